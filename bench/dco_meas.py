@@ -1,0 +1,185 @@
+"""Measure the ridpll DCO (cells/dco.sp) at given codes and vp: frequency, supply current, K_vp.
+
+Importable by other benches. Each call writes a plain ngspice deck that includes a corner header, a
+netlist holding the leaf cells (dco_line, dco_mux, dco_fine), the kit's hd standard cells and the
+parent cells/dco.sp, runs it and parses it. Nothing is cached and nothing is shared between calls.
+
+    import dco_meas as dm
+    r = dm.measure(header, netlist, coarse=3, f1=31, f2=3, vp=0.9, workdir='/tmp/x')
+    r['f_hz'], r['i_a']                       # frequency, mean supply current of the DCO
+    r = dm.measure(..., kvp=True, vrep=0.9)   # adds r['kvp_hz_per_v'] from vp = vrep -+ 50 mV
+    rs = dm.measure_many(header, netlist, [dict(coarse=0, f1=0, f2=0, vp=0.9, fest=9e8), ...],
+                         workdir, workers=2)          # one ngspice session a worker, alter between points
+fest is a guess of the frequency (it sets the run length and the 50 steps a cycle); a point whose run was
+too short is rerun longer.
+
+The ring's code pins enter through the kit buffers inside cells/dco.sp; en rises through its buffer at
+0.1 ns; vp is held by a source through 45 kOhm with 2 pF to vss (the pump's R and ripple capacitor);
+osc drives two kit buf_2 inputs (the prescaler's and the output buffer's input stand-ins) and 2 fF.
+The frequency is measured over NCYC cycles after NSETTLE cycles at 50 time steps a cycle.
+A simulation or measure that fails raises DcoSimError.
+"""
+import os
+import re
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+DCO_SP = os.path.join(ROOT, 'cells', 'dco.sp')
+STDCELLS = os.path.join(os.environ.get('PDK_ROOT', '/opt/pdk'),
+                        'sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice')
+M_BITS, N_F1, N_F2 = 5, 63, 7
+NSETTLE, NCYC = 2, 2
+
+
+class DcoSimError(RuntimeError):
+    pass
+
+
+def pins(m_bits=M_BITS, n_f1=N_F1, n_f2=N_F2):
+    return (['en', 'vp'] + [f'sel{i}' for i in range(m_bits)] + [f'f1_{i}' for i in range(n_f1)]
+            + [f'f2_{i}' for i in range(n_f2)])
+
+
+def header_vdd(header):
+    m = re.search(r'^\s*\.param\s+vdd\s*=\s*([0-9.eE+-]+)', open(header).read(), re.M | re.I)
+    if not m:
+        raise DcoSimError(f"no .param vdd in {header}")
+    return float(m.group(1))
+
+
+def std_subset(workdir, names=('sky130_fd_sc_hd__buf_1', 'sky130_fd_sc_hd__buf_2', 'sky130_fd_sc_hd__inv_1')):
+    """The kit cells that the decks use, copied out of the kit's library (parsing all of it costs ~40 s)."""
+    txt = open(STDCELLS).read()
+    out = []
+    for n in names:
+        m = re.search(r'^\.subckt\s+' + n + r'\s.*?^\.ends', txt, re.M | re.S | re.I)
+        out.append(m.group(0))
+    path = os.path.join(workdir, 'stdcells_used.spice')
+    with open(path, 'w') as fh:
+        fh.write("* kit cells used by the DCO decks, copied from sky130_fd_sc_hd.spice\n" + "\n".join(out) + "\n")
+    return path
+
+
+def dco_levels(p, m_bits=M_BITS, n_f1=N_F1, n_f2=N_F2):
+    """Pin levels of cells/dco.sp at a point: binary coarse, thermometer f1 and f2 (active high)."""
+    lv = {f'sel{i}': bool(p['coarse'] >> i & 1) for i in range(m_bits)}
+    lv.update({f'f1_{i}': i < p['f1'] for i in range(n_f1)})
+    lv.update({f'f2_{i}': i < p['f2'] for i in range(n_f2)})
+    return lv
+
+
+def deck_text(header, netlist, points, vdd, std, dco_sp=DCO_SP, subckt='dco', pin_list=None,
+              levels=dco_levels, title='dco points'):
+    """One deck, one ngspice session, several operating points (alter + tran for each).
+    A point is a dict: coarse (binary), f1 (0..63 engaged, thermometer), f2 (0..7), vp, fest.
+    pin_list: the subcircuit's pins between vss and osc (default: those of cells/dco.sp);
+    levels(point): {pin: bool} for every code pin (pins other than en and vp)."""
+    pin_list = pin_list or pins()
+    code_pins = [q for q in pin_list if q not in ('en', 'vp')]
+    src = ["Ven en 0 pwl(0 0 0.1n 0 0.15n {vdd})"] + [f"V{q} {q} 0 0" for q in code_pins]
+    conn = " ".join(pin_list)
+    ctl = []
+    for k, p in enumerate(points):
+        per = 1.0 / p['fest']
+        tstop = (NSETTLE + NCYC + 1.0) * per + 0.3e-9
+        lv = levels(p)
+        for q in code_pins:
+            ctl.append(f"alter @v{q}[dc] = {vdd if lv[q] else 0.0}")
+        ctl.append(f"alter @vvp[dc] = {p['vp']}")
+        ctl.append(f"tran {per / 50:.4g} {tstop:.4g} 0 {per / 50:.4g}")
+        ctl.append(f"meas tran ta{k} when v(osc)={vdd / 2} rise={NSETTLE}")
+        ctl.append(f"meas tran tb{k} when v(osc)={vdd / 2} rise={NSETTLE + NCYC}")
+        ctl.append(f"meas tran ia{k} avg i(Vdd) from=ta{k} to=tb{k}")
+        ctl.append(f"echo pt{k} $&ta{k} $&tb{k} $&ia{k}")
+        ctl.append("destroy all")
+    return f"""* {title}
+.include {header}
+.include {netlist}
+.include {std}
+{'.include ' + dco_sp if dco_sp else ''}
+Vdd vdd 0 {{vdd}}
+Vss vss 0 0
+{chr(10).join(src)}
+Vvp vps 0 0.9
+Rvp vps vp 45k
+Cvp vp 0 2p
+Xdut vdd vss {conn} osc {subckt}
+Xld1 osc vss vss vdd vdd ld1 sky130_fd_sc_hd__buf_2
+Xld2 osc vss vss vdd vdd ld2 sky130_fd_sc_hd__buf_2
+Cw_osc osc vss 2f
+.options method=trap
+.control
+set num_threads=1
+{chr(10).join(ctl)}
+.endc
+.end
+"""
+
+
+def _run_chunk(header, netlist, points, workdir, name, **kw):
+    vdd = header_vdd(header)
+    std = std_subset(workdir)
+    path = os.path.join(workdir, name + '.sp')
+    with open(path, 'w') as fh:
+        fh.write(deck_text(header, netlist, points, vdd, std, **kw))
+    r = subprocess.run(['ngspice', '-b', path], capture_output=True, text=True)
+    out = r.stdout + r.stderr
+    with open(path[:-3] + '.log', 'w') as fh:
+        fh.write(out)
+    got = {}
+    for k, ta, tb, ia in re.findall(r'^pt(\d+)\s+([-+0-9.eE]+)\s+([-+0-9.eE]+)\s+([-+0-9.eE]+)\s*$', out, re.M):
+        got[int(k)] = (float(ta), float(tb), float(ia))
+    res = []
+    for k, p in enumerate(points):
+        if k in got and got[k][1] > got[k][0] > 0:
+            ta, tb, ia = got[k]
+            res.append(dict(p, f_hz=NCYC / (tb - ta), i_a=-ia))
+        else:
+            res.append(None)
+    return res
+
+
+def measure_many(header, netlist, points, workdir, workers=1, name='dco', **kw):
+    """points: dicts with coarse, f1, f2 and optional vp (0.9), fest (frequency guess, Hz).
+    Returns the points with f_hz and i_a added, in order. Points are split over `workers` ngspice
+    sessions; a point whose measure failed (ring slower than guessed) is rerun with a longer run."""
+    os.makedirs(workdir, exist_ok=True)
+    pts = [dict(dict(vp=0.9, fest=6e8), **p) for p in points]
+    out = [None] * len(pts)
+    for attempt in range(3):
+        todo = [i for i in range(len(pts)) if out[i] is None]
+        if not todo:
+            break
+        nw = max(1, min(workers, len(todo)))
+        chunks = [todo[j::nw] for j in range(nw)]
+        def job(j):
+            return _run_chunk(header, netlist, [pts[i] for i in chunks[j]], workdir, f"{name}_a{attempt}_w{j}", **kw)
+        with ThreadPoolExecutor(max_workers=nw) as ex:
+            rs = list(ex.map(job, range(nw)))
+        for j, r in enumerate(rs):
+            for i, v in zip(chunks[j], r):
+                out[i] = v
+        for i in todo:
+            if out[i] is None:
+                pts[i]['fest'] /= 2.5
+    if any(v is None for v in out):
+        bad = [pts[i] for i in range(len(pts)) if out[i] is None]
+        raise DcoSimError(f"simulation failed at {bad[:3]} (see {workdir})")
+    return out
+
+
+def measure(header, netlist, coarse, f1, f2, vp=0.9, workdir='.', fest=6e8, kvp=False, vrep=0.9, **kw):
+    """Frequency (f_hz) and supply current (i_a) at one point; with kvp, also kvp_hz_per_v from
+    vp = vrep -+ 50 mV (the point itself is then measured at vp = vrep)."""
+    if kvp:
+        pts = [dict(coarse=coarse, f1=f1, f2=f2, vp=v, fest=fest) for v in (vrep, vrep - 0.05, vrep + 0.05)]
+        mid, lo, hi = measure_many(header, netlist, pts, workdir, **kw)
+        mid['kvp_hz_per_v'] = (hi['f_hz'] - lo['f_hz']) / 0.1
+        return mid
+    return measure_many(header, netlist, [dict(coarse=coarse, f1=f1, f2=f2, vp=vp, fest=fest)], workdir, **kw)[0]
+
+
+def workers_from_env():
+    n = os.cpu_count() or 1
+    return max(1, min(int(os.environ.get('OSC_WORKERS', '2')), n))

@@ -1,0 +1,101 @@
+* div: prescaler (psc) and pulse-swallow counter (swc) of ridpll, design deck
+* The runner bench/div.py writes header.spice (corner models, temperature, .param vdd),
+* cells.spice (psc and swc) and params.spice (.param fin) into the run folder and runs this deck there.
+* osc comes from a pulse source through a kit clkbuf_4 (real edges, real source impedance);
+* P and S enter through kit buffers as the logic drives them. Loads: fb sees 10 fF of wire plus a kit
+* buffer input (the pfd's flip-flop clocks and the bbpd's input buffer are of that size); dclk sees a
+* kit flip-flop clock pin and a kit clkbuf_1 input, as in the logic.
+* Figures: nNN = osc cycles between fb rising edges with P, S set for N = NN (two periods each,
+* both must agree), dclk_ratio = osc cycles per dclk cycle, p_uw = power of psc + swc at the
+* N = 32 setting.
+.include header.spice
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include cells.spice
+.include params.spice
+.param p0=0 p1=0 p2=0 p3=1 p4=0 sv=0
+Vdd vdd 0 {vdd}
+* own supply for the divider, to read its power
+Vdiv vdiv 0 {vdd}
+Vosc src 0 pulse(0 {vdd} 0.2n 60p 60p {0.5/fin-60p} {1/fin})
+Xbo src 0 0 vdd vdd osc sky130_fd_sc_hd__clkbuf_4
+VP0 ps0 0 {p0*vdd}
+VP1 ps1 0 {p1*vdd}
+VP2 ps2 0 {p2*vdd}
+VP3 ps3 0 {p3*vdd}
+VP4 ps4 0 {p4*vdd}
+VSel ss 0 {sv*vdd}
+XbP0 ps0 0 0 vdd vdd P0 sky130_fd_sc_hd__buf_1
+XbP1 ps1 0 0 vdd vdd P1 sky130_fd_sc_hd__buf_1
+XbP2 ps2 0 0 vdd vdd P2 sky130_fd_sc_hd__buf_1
+XbP3 ps3 0 0 vdd vdd P3 sky130_fd_sc_hd__buf_1
+XbP4 ps4 0 0 vdd vdd P4 sky130_fd_sc_hd__buf_1
+XbS  ss  0 0 vdd vdd S  sky130_fd_sc_hd__buf_1
+Xpsc vdiv 0 osc mc p dclk psc
+Xswc vdiv 0 p P0 P1 P2 P3 P4 S mc fb swc
+* fb load: wire and the next stages' inputs
+Cfb fb 0 10f
+Xlfb fb 0 0 vdd vdd fbl sky130_fd_sc_hd__buf_1
+* dclk load: a kit flip-flop's clock and a kit clkbuf input
+Xldf dq dclk 0 0 vdd vdd dq_q sky130_fd_sc_hd__dfxtp_1
+Xldb dclk 0 0 vdd vdd dclkl sky130_fd_sc_hd__clkbuf_1
+Vdq dq 0 0
+.options method=trap
+.control
+set num_threads=1
+let fin = 1/@vosc[pulse][6]
+* N = 2P + S: (P, S) = (8, 0), (8, 1), (15, 1), (16, 0)
+foreach nn 16 17 31 32
+  if $nn = 16
+    alterparam p0=0 
+    alterparam p1=0
+    alterparam p2=0
+    alterparam p3=1
+    alterparam p4=0
+    alterparam sv=0
+  end
+  if $nn = 17
+    alterparam sv=1
+  end
+  if $nn = 31
+    alterparam p0=1
+    alterparam p1=1
+    alterparam p2=1
+    alterparam p3=1
+    alterparam p4=0
+    alterparam sv=1
+  end
+  if $nn = 32
+    alterparam p0=0
+    alterparam p1=0
+    alterparam p2=0
+    alterparam p3=0
+    alterparam p4=1
+    alterparam sv=0
+  end
+  reset
+  let tper = 1/fin
+  let tstop = tper*(40*2 + 3*$nn + 20)
+  let tstep = tper/50
+  tran $&tstep $&tstop
+  * the counter has settled after at most 32 prescaler cycles (<= 96 osc cycles); take the last two
+  meas tran ta when v(fb)=0.5*vdd rise=last
+  let t3 = ta - 2.5*$nn*tper
+  meas tran t1 when v(fb)=0.5*vdd rise=1 from=$&t3
+  meas tran t2 when v(fb)=0.5*vdd rise=2 from=$&t3
+  let na = (t2 - t1)*fin
+  let nb = (ta - t2)*fin
+  echo n$nn = $&na
+  echo n$nn = $&nb
+  if $nn = 32
+    meas tran d1 when v(dclk)=0.5*vdd rise=10
+    meas tran d2 when v(dclk)=0.5*vdd rise=14
+    let dr = (d2 - d1)*fin/4
+    echo dclk_ratio = $&dr
+    meas tran idiv avg i(vdiv) from=$&t1 to=$&ta
+    let puw = -idiv*mean(v(vdd))*1e6
+    echo p_uw = $&puw
+  end
+  destroy all
+end
+.endc
+.end

@@ -1,0 +1,563 @@
+#!/usr/bin/env python3
+"""ridpll closed-loop benches: `model` and `loop` (one script, two signoff benches).
+
+    python3 bench/loop.py model     block measurements at the corner, the fitted loop model
+    python3 bench/loop.py loop      the same, then the whole transistor deck at N = 32 with the RTL
+                                    in d_cosim (Icarus), and the model's response from the same start
+
+Both run inside signoff's run folder ($SIGNOFF_DIR) with the corner's model header ($SIGNOFF_HEADER)
+and the leaf cells ($SIGNOFF_NETLIST). Nothing is cached: each run measures what it needs.
+
+Block measurements (schematic, this corner):
+  pump   vrep, R, and the up/dn current of every pump code 16..63 (vp held at vrep)
+  DCO    the codes nearest the target frequency (coarse band at fine-mid, then fine-1, then fine-2),
+         K_vp about vrep, and one fine-2 step, at 800 MHz (N = 32) and at each N of the model
+Model (model/loop_linear.py, parameters from those measurements): the pump code for each N, the
+closed-loop -3 dB bandwidth and phase margin over N = 16..32.
+Loop (transistors, N = 32, 800 MHz): cells/ridpll_analog.sp with every analog block as transistors,
+the control logic rtl/ in d_cosim through bench/loop_top.sv, which presets BAND (DCO running at the
+measured codes, pump off, vp = vrep) and then TRACK. A short first run finds the feedback's edges; the
+main run moves the reference's later edges so that the loop starts 400 ps behind (fb lags ref), and
+runs until the lock window has passed. Figures:
+  lock_error_ps   largest |t_fb - t_ref| over the last 10 reference cycles
+  lock_out        1 if the lock output is high at the end, else 0
+  spur_dbc        reference spur of the oscillator's phase over the locked window (-> dBc at 800 MHz)
+  power_mw        mean supply power of all analog blocks over the last 10 reference cycles
+  wander_ps       rms time error of the oscillator over the locked window: deterministic wander of a
+                  noiseless run (sigma-delta and bang-bang), never random jitter
+  model_error_pct largest gap between the model's and the transistors' phase error after the step,
+                  as a share of the step
+  sim_time_us, wall_s, and the measured block figures.
+Exit status is non-zero when a simulation fails or a figure can't be measured.
+"""
+import math
+import os
+import pathlib
+import re
+import subprocess
+import sys
+import time
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "bench"))
+sys.path.insert(0, str(ROOT / "model"))
+
+import dco_meas  # noqa: E402
+import loop_linear  # noqa: E402
+
+STDCELLS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+F_REF = 25e6
+N_LOOP = 32
+STEP_PS = 400.0            # the loop starts with fb this much behind ref
+LOCK_WINDOW = 10           # reference cycles at the end over which lock_error_ps is taken
+M, F1, F2 = dco_meas.M_BITS, dco_meas.N_F1, dco_meas.N_F2
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def say(text):
+    """A log line (no '=' in it: signoff reads 'name = value' lines as figures)."""
+    print(text.replace("=", ":"), flush=True)
+
+
+def figure(name, value):
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+# ------------------------------------------------------------------ set-up
+def environment():
+    need = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER")
+    missing = [k for k in need if not os.environ.get(k)]
+    if missing:
+        raise BenchError(f"missing environment {missing}: run through signoff")
+    env = {k.lower()[8:]: os.environ[k] for k in need}
+    env["vdd"] = dco_meas.header_vdd(env["header"])
+    env["dir"] = pathlib.Path(env["dir"])
+    return env
+
+
+def kit_cells(env, texts):
+    """The kit cells that the decks instantiate, copied out of the kit's library (it is slow to parse whole)."""
+    names = sorted(set(n.lower() for t in texts for n in re.findall(r"sky130_fd_sc_hd__\w+", t)))
+    lib = STDCELLS.read_text()
+    out = ["* kit cells used by the closed-loop decks, copied from sky130_fd_sc_hd.spice"]
+    for n in names:
+        m = re.search(r"^\.subckt\s+" + n + r"\s.*?^\.ends", lib, re.M | re.S | re.I)
+        if not m:
+            raise BenchError(f"kit cell {n} not in {STDCELLS}")
+        out.append(m.group(0))
+    path = env["dir"] / "kit_cells.spice"
+    path.write_text("\n".join(out) + "\n")
+    return path
+
+
+def ngspice(deck, name, env, timeout_min=40):
+    path = env["dir"] / f"{name}.sp"
+    path.write_text(deck)
+    log = env["dir"] / f"{name}.log"
+    try:
+        run = subprocess.run(["ngspice", "-b", str(path)], cwd=env["dir"], capture_output=True, text=True,
+                             timeout=timeout_min * 60)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"ngspice {name} ran over {timeout_min} minutes")
+    out = run.stdout + run.stderr
+    log.write_text(out)
+    bad = re.search(r"(?im)^.*(error|singular matrix|timestep too small|simulation\(s\) aborted).*$", out)
+    if run.returncode != 0 or bad:
+        raise BenchError(f"ngspice {name} failed (exit {run.returncode}): {bad.group(0) if bad else ''} (log {log})")
+    return out
+
+
+def values(out, prefix):
+    """Lines 'prefix k v1 v2 ...' printed by echo, as {k: [floats]}."""
+    got = {}
+    for line in out.splitlines():
+        parts = line.split()
+        if len(parts) >= 3 and parts[0] == prefix:
+            got[parts[1]] = [float(x) for x in parts[2:]]
+    return got
+
+
+# ------------------------------------------------------------------ pump at this corner
+def measure_pump(env, kit):
+    """vrep, R and the up/dn current of codes 16..63, vp held at vrep (+-0 mV) by a source."""
+    vdd = env["vdd"]
+    codes = list(range(16, 64))
+    lines = []
+    for c in codes:
+        bits = [(c >> i) & 1 for i in range(6)]
+        for kind, up, dn in (("up", 1, 0), ("dn", 0, 1)):
+            for i, b in enumerate(bits):
+                lines.append(f"alter @vt{i}[dc] = {vdd * b}")
+            lines.append(f"alter @vu[dc] = {vdd * up}")
+            lines.append(f"alter @vd[dc] = {vdd * dn}")
+            lines.append("op")
+            lines.append(f"let i_{kind}{c} = -i(vfrc)")
+            lines.append(f"echo {kind} {c} $&i_{kind}{c}")
+    deck = f"""* pump at this corner: vrep, R, up/dn current per code
+.include {env['header']}
+.include {env['netlist']}
+.include {kit}
+Vdd vdd 0 {{vdd}}
+Vdl vdl 0 {{vdd}}
+Xb bvdd 0 vdd nbias pbias bias
+Vbb bvdd 0 {{vdd}}
+Ven sen 0 {{vdd}}
+Vu su 0 0
+Vd sd 0 0
+{chr(10).join(f'Vt{i} st{i} 0 0' for i in range(6))}
+Xben sen 0 0 vdl vdl en sky130_fd_sc_hd__buf_1
+Xbu su 0 0 vdl vdl up sky130_fd_sc_hd__buf_1
+Xbd sd 0 0 vdl vdl dn sky130_fd_sc_hd__buf_1
+{chr(10).join(f'Xbt{i} st{i} 0 0 vdl vdl t{i} sky130_fd_sc_hd__buf_1' for i in range(6))}
+Xcp vdd 0 up dn en t0 t1 t2 t3 t4 t5 nbias pbias vp vrep cp
+* vp held at vrep by a follower of vrep's own value: a 0 V source from a copy node that the
+* control section sets to the measured vrep (two passes below)
+Vfrc vp vfix 0
+Vfix vfix 0 0.9
+.control
+set num_threads=1
+op
+let vr = v(vrep)
+let vr5 = v(vrep) + 0.05
+set vrv = "$&vr"
+set vr5v = "$&vr5"
+echo vrep0 0 $vrv
+alter @vfix[dc] = $vrv
+op
+let ir = -i(vfrc)
+echo izero 0 $&ir
+{chr(10).join(l for l in lines)}
+alter @vfix[dc] = $vr5v
+alter @vu[dc] = 0
+alter @vd[dc] = 0
+op
+let ir5 = -i(vfrc)
+echo ir50 0 $&ir5
+.endc
+.end
+"""
+    out = ngspice(deck, "pump", env, timeout_min=10)
+    vrep = values(out, "vrep0")["0"][0]
+    i0 = values(out, "izero")["0"][0]
+    i50 = values(out, "ir50")["0"][0]
+    up = {int(k): abs(v[0] - i0) for k, v in values(out, "up").items()}
+    dn = {int(k): abs(v[0] - i0) for k, v in values(out, "dn").items()}
+    if len(up) != len(codes) or len(dn) != len(codes):
+        raise BenchError("pump bench gave no current for some codes")
+    r = 0.05 / (i0 - i50) if abs(i0 - i50) > 1e-9 else float("nan")
+    # the ripple pole: a 50 fC kick into vp (pump on, up = dn = 0), then vp's decay to vrep
+    kick = f"""* pump at this corner: vp's decay after a charge kick (R || Cr to vrep)
+.include {env['header']}
+.include {env['netlist']}
+.include {kit}
+Vdd vdd 0 {{vdd}}
+Vdl vdl 0 {{vdd}}
+Vbb bvdd 0 {{vdd}}
+Xb bvdd 0 vdd nbias pbias bias
+Ven sen 0 {{vdd}}
+Xben sen 0 0 vdl vdl en sky130_fd_sc_hd__buf_1
+Xbu 0 0 0 vdl vdl up sky130_fd_sc_hd__buf_1
+Xbd 0 0 0 vdl vdl dn sky130_fd_sc_hd__buf_1
+Xbt 0 0 0 vdl vdl t0 sky130_fd_sc_hd__buf_1
+Xcp vdd 0 up dn en t0 t0 t0 t0 t0 t0 nbias pbias vp vrep cp
+Ikick 0 vp PULSE(0 50u 20n 10p 10p 1n 1)
+.options method=trap
+.control
+set num_threads=1
+tran 20p 140n 0 20p
+let dv = v(vp) - v(vrep)
+meas tran dv0 find dv at=19n
+meas tran dvpk max dv from=20n to=30n
+let dvrel = dv - dv0
+meas tran area integ dvrel from=20n to=140n
+let lvl = dvpk - dv0
+let l37 = dv0 + lvl * 0.3679
+meas tran t37 when dv=l37 fall=1 from=21n
+echo kick 0 $&dv0 $&dvpk $&area $&t37
+.endc
+.end
+"""
+    out = ngspice(kick, "pump_kick", env, timeout_min=10)
+    dv0, dvpk, area, t37 = values(out, "kick")["0"]
+    tau = t37 - 21e-9 + 0.5e-9
+    r_eff = area / 50e-15
+    return {"vrep": vrep, "r": abs(r), "up": up, "dn": dn, "tau": tau, "r_eff": r_eff, "cr": tau / r_eff}
+
+
+# ------------------------------------------------------------------ DCO at this corner
+def dco_codes_for(env, f_target, vrep, tag):
+    """Codes nearest f_target at vp = vrep. The period is close to linear in each code (a coarse cell,
+    a fine-1 load and a fine-2 load each add a fixed delay), so a few points place each code:
+    the coarse band from its two ends at fine-mid (then its neighbours), fine-1 from its two ends in
+    that band, fine-2 from its two ends; then K_vp about vrep at the chosen point."""
+    wd = str(env["dir"] / f"dco_{tag}")
+    hdr, net = env["header"], env["netlist"]
+    mid1, mid2 = F1 // 2 + 1, 3
+    meas = lambda pts, name: dco_meas.measure_many(hdr, net, [dict(p, vp=vrep, fest=f_target) for p in pts], wd, name=name)
+    ends = meas([dict(coarse=0, f1=mid1, f2=mid2), dict(coarse=2 ** M - 1, f1=mid1, f2=mid2)], "bands")
+    t0, t1 = 1 / ends[0]["f_hz"], 1 / ends[1]["f_hz"]
+    c_est = (1 / f_target - t0) / ((t1 - t0) / (2 ** M - 1))
+    near = sorted(set(min(2 ** M - 1, max(0, int(math.floor(c_est)) + d)) for d in (-1, 0, 1, 2)))
+    bands = meas([dict(coarse=c, f1=mid1, f2=mid2) for c in near], "bands_near")
+    # the slowest band whose fine-mid frequency is still at or above the target (fine-1 then slows it)
+    above = [b for b in bands if b["f_hz"] >= f_target]
+    c = (max(above, key=lambda b: b["coarse"]) if above else max(bands, key=lambda b: b["f_hz"]))["coarse"]
+    span = meas([dict(coarse=c, f1=0, f2=mid2), dict(coarse=c, f1=F1, f2=mid2)], "fine1")
+    ta, tb = 1 / span[0]["f_hz"], 1 / span[1]["f_hz"]
+    k = int(round(min(F1, max(0, (1 / f_target - ta) / ((tb - ta) / F1)))))
+    pts = meas([dict(coarse=c, f1=k, f2=0), dict(coarse=c, f1=k, f2=F2)], "fine2")
+    tc, td = 1 / pts[0]["f_hz"], 1 / pts[1]["f_hz"]
+    lsb2 = (pts[0]["f_hz"] - pts[1]["f_hz"]) / F2
+    j = (1 / f_target - tc) / ((td - tc) / F2)
+    # keep fine-2's integer part inside 1..5 so the dither and the first corrections have room
+    if j < 1 and k > 0:
+        k, j = k - 1, j + (tb - ta) / F1 / ((td - tc) / F2)
+    elif j > 5 and k < F1:
+        k, j = k + 1, j - (tb - ta) / F1 / ((td - tc) / F2)
+    j = int(round(min(5, max(1, j))))
+    kv = dco_meas.measure(hdr, net, c, k, j, workdir=wd, fest=f_target, kvp=True, vrep=vrep)
+    return {"coarse": c, "f1": k, "f2": j, "f_hz": kv["f_hz"], "i_a": kv["i_a"],
+            "kvp": kv["kvp_hz_per_v"], "lsb2_hz": lsb2}
+
+
+# ------------------------------------------------------------------ the model at this corner
+def model_params(pump, dco800):
+    table = {c: 0.5 * (pump["up"][c] + pump["dn"][c]) for c in pump["up"]}
+    # The trim aims f_c at 0.8..1.6 MHz: the sampled loop's -3 dB bandwidth is about 1.25 f_c, so this
+    # window centres the bandwidth rows (docs/failures/model_bandwidth_ratio.md).
+    return {"r": pump["r_eff"], "cr": pump["cr"], "icp_table": table, "kvp800": dco800["kvp"],
+            "lsb800": dco800["lsb2_hz"], "f_ref": F_REF, "fc_window": (0.8e6, 1.6e6)}
+
+
+def run_model(env, pump, dco800):
+    """Trim, bandwidth and margin over N = 16..32 with K_vp measured at 400, 600 and 800 MHz."""
+    p = model_params(pump, dco800)
+    kv = {800e6: dco800["kvp"]}
+    for f in (400e6, 600e6):
+        kv[f] = dco_codes_for(env, f, pump["vrep"], f"{int(f / 1e6)}")["kvp"]
+    fs = np.array(sorted(kv))
+    ks = np.array([kv[f] for f in fs])
+    expo, logk0 = np.polyfit(np.log(fs / 800e6), np.log(ks), 1)
+    p["kvp800"], p["kvp_exp"] = float(np.exp(logk0)), float(expo)
+    bws, pms = [], []
+    for n in range(16, 33):
+        code, figs, ok = loop_linear.trim(n, p)
+        bws.append(figs["bw_MHz"] * 1e6)
+        pms.append(figs["pm_deg"])
+        say(f"model N {n}: code {code} f_c {figs['fc_MHz']:.3f} MHz bw {figs['bw_MHz']:.3f} MHz pm {figs['pm_deg']:.1f} deg ok {ok}")
+    figure("bw_min_mhz", min(bws) / 1e6)
+    figure("bw_max_mhz", max(bws) / 1e6)
+    figure("pm_min_deg", min(pms))
+    figure("kvp_exp", expo)
+    figure("kvp400_mhz_per_v", kv[400e6] / 1e6)
+    return p
+
+
+# ------------------------------------------------------------------ the transistor loop
+T0_REF = 20e-9             # first reference rising edge
+T_RST = 10e-9              # rst_n released
+T_REF = 1.0 / F_REF
+T_PRE = 20e-9              # reference period while the logic takes its presets
+
+
+def compile_logic(env, codes, trim):
+    """The control logic and the bench's preset wrapper, for d_cosim (Icarus)."""
+    vvp = env["dir"] / "loop_top.vvp"
+    p = codes
+    args = ["iverilog", "-g2012", "-s", "loop_top", "-o", str(vvp),
+            "-P", f"loop_top.M={M}", "-P", f"loop_top.F1={F1}", "-P", f"loop_top.F2={F2}",
+            "-P", f"loop_top.COARSE={p['coarse']}", "-P", f"loop_top.FINE1={p['f1']}",
+            "-P", f"loop_top.F2INT={p['f2']}", "-P", f"loop_top.TRIM={trim}",
+            "-P", f"loop_top.P={N_LOOP // 2}", "-P", f"loop_top.S={N_LOOP % 2}",
+            "-f", "rtl/files.f", "bench/loop_top.sv"]
+    run = subprocess.run(args, cwd=ROOT, capture_output=True, text=True)
+    if run.returncode != 0:
+        raise BenchError("iverilog failed: " + run.stdout + run.stderr)
+    return vvp
+
+
+def ref_edges(t5):
+    """Reference rising edges: five from T0_REF, 20 ns apart while the logic leaves reset and takes its
+    presets (the DCO starts at the fourth), then from t5 on at the nominal period (t5 sets the loop's
+    starting phase)."""
+    edges = [T0_REF + k * T_PRE for k in range(5)]
+    k = 0
+    while True:
+        e = t5 + k * T_REF
+        edges.append(e)
+        k += 1
+        if e > 20e-6:
+            return edges
+
+
+def ref_pwl(edges, vdd, tstop, tr=100e-12):
+    pts = [(0.0, 0.0)]
+    for i, e in enumerate(edges):
+        if e - tr / 2 > tstop:
+            break
+        nxt = edges[i + 1] if i + 1 < len(edges) else e + T_REF
+        fall = e + 0.5 * (nxt - e)
+        pts += [(e - tr / 2, 0.0), (e + tr / 2, vdd), (fall - tr / 2, vdd), (fall + tr / 2, 0.0)]
+    return " ".join(f"{t:.6e} {v:g}" for t, v in pts)
+
+
+def loop_deck(env, kit, vvp, edges, tstop, tstep, trim_unused=None):
+    vdd = env["vdd"]
+    sel = [f"sel{i}" for i in range(M)]
+    f1 = [f"f1_{i}" for i in range(F1)]
+    f2 = [f"f2_{i}" for i in range(F2)]
+    trim = [f"trim{i}" for i in range(6)]
+    pc = [f"P{i}" for i in range(5)]
+    pd = [f"pdiv{i}" for i in range(3)]
+    # d_cosim's output ports in order, each top bit first (loop_top.sv)
+    f1_nodes = f1[::-1] if F1 > 32 else ["f1h_unused"] + f1[::-1]
+    outs = sel[::-1] + f1_nodes + f2[::-1] + trim[::-1] + ["pump_en", "dco_en"] + pc[::-1] + ["S"] + \
+        pd[::-1] + ["oen", "lock", "lol", "cal_fail"]
+    douts = ["d_" + n for n in outs]
+    ports = (["vdd", "vss", "ref", "bias_en", "pump_en", "dco_en"] + sel + f1 + f2 + trim + pc + ["S"] + pd +
+             ["oen", "clk_out", "fb", "late", "dclk", "vp", "vrep"])
+
+    def wrap(words, n=14):
+        return "\n".join("+ " + " ".join(words[i:i + n]) for i in range(0, len(words), n))
+
+    return f"""* ridpll closed loop on transistors, N = {N_LOOP}, corner {env['corner']}
+.include {env['header']}
+.include {env['netlist']}
+.include {kit}
+.include {ROOT / 'cells' / 'dco.sp'}
+.include {ROOT / 'cells' / 'ridpll_analog.sp'}
+* bypass: devices whose terminals did not move are not re-evaluated (0.01 % on the ring's frequency,
+* about a fifth less time); KLU: a third of the time of the default solver on this 9,600-equation
+* matrix (transient only: no .noise here)
+.options method=trap bypass=1 klu
+Vdd vdd 0 {{vdd}}
+Vss vss 0 0
+Vio vio 0 {{vdd}}
+* reference: an edge source through the kit's clock buffer (its own supply, outside the IP's power)
+Vrefs refs 0 PWL({ref_pwl(edges, vdd, tstop)})
+Xrefb refs vss vss vio vio ref sky130_fd_sc_hd__clkbuf_4
+Vbias_en bias_en 0 {{vdd}}
+Vrst rstn 0 PWL(0 0 {T_RST:.3e} 0 {T_RST + 0.1e-9:.4e} {vdd})
+* the logic: rtl/ridpll_ctrl in Icarus through d_cosim, presets by bench/loop_top.sv
+aadc [ref dclk rstn late fb] [d_ref d_dclk d_rst d_late d_fb] adcb
+.model adcb adc_bridge in_low={vdd / 2:.4f} in_high={vdd / 2:.4f} rise_delay=1p fall_delay=1p
+acosim [d_ref d_dclk d_rst d_late d_fb] [{' '.join(douts)}] ctrl
+.model ctrl d_cosim simulation="ivlng" sim_args=["{vvp}"]
+adac [{' '.join(douts)}] [{' '.join(outs)}] dacb
+.model dacb dac_bridge out_low=0 out_high={vdd:.4f} out_undef={vdd / 2:.4f} t_rise=100p t_fall=100p
+* the IP's analog part: every block as transistors
+Xpll {' '.join(ports[:6])}
+{wrap(ports[6:])} ridpll_analog
+* loads: clk_out drives a kit clkbuf_16 and 100 fF; fb, late and dclk drive the logic's flops
+Xld_out clk_out vss vss vio vio clk_buf sky130_fd_sc_hd__clkbuf_16
+Cld_out clk_out vss 100f
+Xld_fb fb vss vss vss vio vio nc_fb sky130_fd_sc_hd__dfxtp_1
+Xld_late ref_n late vss vss vio vio nc_late sky130_fd_sc_hd__dfxtp_1
+Xld_refn ref vss vss vio vio ref_n sky130_fd_sc_hd__inv_1
+Xld_dclk dclk vss vss vio vio nc_dclk sky130_fd_sc_hd__clkbuf_1
+.control
+set num_threads=1
+* keep ngspice's default truncation tolerance (7), which XSPICE devices would cut to 1: the d_cosim
+* events are breakpoints of their own, and the analog part keeps its usual time-step control
+set xtrtol=7
+save time v(ref) v(fb) v(xpll.osc) v(vp) v(vrep) v(lock) v(lol) v(pump_en) v(clk_out) i(vdd)
+tran {tstep:.3e} {tstop:.4e} 0 {tstep:.3e}
+rusage all
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+wrdata loop.txt v(ref) v(fb) v(xpll.osc) v(vp) v(vrep) v(lock) v(lol) v(pump_en) v(clk_out) i(vdd)
+.endc
+.end
+"""
+
+
+def read_wave(env, name="loop.txt"):
+    path = env["dir"] / name
+    if not path.exists():
+        raise BenchError(f"no waveform {path}")
+    with open(path) as fh:
+        head = fh.readline().split()
+    data = np.loadtxt(path, skiprows=1)
+    cols = {h: data[:, i] for i, h in enumerate(head)}
+    return cols
+
+
+def rising(t, v, level):
+    """Times where v rises through level (linear interpolation)."""
+    above = v >= level
+    idx = np.nonzero(~above[:-1] & above[1:])[0]
+    t0, t1, v0, v1 = t[idx], t[idx + 1], v[idx], v[idx + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def fb_ref_gaps(t_ref, t_fb):
+    """For each reference edge, t_fb - t_ref of the nearest feedback edge."""
+    out = []
+    for r in t_ref:
+        j = np.argmin(np.abs(t_fb - r))
+        out.append((r, t_fb[j] - r))
+    return np.array(out)
+
+
+def sinusoid_amplitude(t, x, f):
+    """Least-squares amplitude of the f component of x(t) (after removing a line)."""
+    a = np.column_stack([np.ones_like(t), t - t.mean(), np.cos(2 * np.pi * f * t), np.sin(2 * np.pi * f * t)])
+    c, *_ = np.linalg.lstsq(a, x, rcond=None)
+    return math.hypot(c[2], c[3])
+
+
+def run_loop(env, kit, pump, dco800, p):
+    code, figs, ok = loop_linear.trim(N_LOOP, p)
+    say(f"loop preset: coarse {dco800['coarse']} fine1 {dco800['f1']} fine2 {dco800['f2']} pump code {code} "
+        f"(model f_c {figs['fc_MHz']:.3f} MHz, bw {figs['bw_MHz']:.3f} MHz, pm {figs['pm_deg']:.1f} deg)")
+    vvp = compile_logic(env, dco800, code)
+    tstep = 1.0 / dco800["f_hz"] / 50
+    # first run: the feedback's edges while BAND holds the pump off
+    nominal = ref_edges(T0_REF + 5 * T_PRE)
+    t_pre = T0_REF + 4 * T_PRE + 2.1 * T_REF
+    wall0 = time.time()
+    ngspice(loop_deck(env, kit, vvp, nominal, t_pre, tstep), "loop_pre", env, timeout_min=30)
+    w = read_wave(env)
+    t_fb = rising(w["time"], w["v(fb)"], env["vdd"] / 2)
+    dco_start = T0_REF + 3 * T_PRE
+    later = t_fb[t_fb > T0_REF + 4 * T_PRE + 0.6 * T_REF]
+    if len(later) == 0:
+        raise BenchError("no feedback edge in the first run: the DCO or the dividers did not start")
+    t5 = later[0] - STEP_PS * 1e-12
+    say(f"first run: feedback edges at {', '.join(f'{x * 1e9:.3f}' for x in t_fb[t_fb > dco_start][:4])} ns; "
+        f"reference edge 5 moved to {t5 * 1e9:.3f} ns")
+    # main run: the pump closes the loop at reference edge 6; lock rises after 32 quiet cycles and the
+    # run ends 4 cycles after that
+    t_track = t5 + T_REF
+    tstop = t_track + 37 * T_REF
+    edges = ref_edges(t5)
+    ngspice(loop_deck(env, kit, vvp, edges, tstop, tstep), "loop_main", env, timeout_min=150)
+    wall = time.time() - wall0
+    w = read_wave(env)
+    t, vdd = w["time"], env["vdd"]
+    tr = rising(t, w["v(ref)"], vdd / 2)
+    tf = rising(t, w["v(fb)"], vdd / 2)
+    tr = tr[(tr > t_track - 0.5 * T_REF) & (tr < tstop - 2e-9)]
+    gaps = fb_ref_gaps(tr, tf)
+    for r, g in gaps:
+        say(f"edge {r * 1e9:9.3f} ns  fb - ref {g * 1e12:8.1f} ps")
+    last = gaps[-LOCK_WINDOW:, 1]
+    lock_err = float(np.max(np.abs(last))) * 1e12
+    lock_out = 1 if w["v(lock)"][-1] > vdd / 2 else 0
+    i_lock = np.nonzero(w["v(lock)"] > vdd / 2)[0]
+    # oscillator edges over the locked window (the last 20 reference cycles)
+    t_win0 = tstop - 20 * T_REF
+    to = rising(t, w["v(xpll.osc)"], vdd / 2)
+    to = to[to > t_win0]
+    k = np.arange(len(to))
+    fit = np.polyfit(k, to, 1)
+    err = to - np.polyval(fit, k)
+    f0 = 1.0 / fit[0]
+    amp = sinusoid_amplitude(to, err, F_REF)
+    spur = 20 * math.log10(max(math.pi * f0 * amp, 1e-12))
+    sel = t > tstop - LOCK_WINDOW * T_REF
+    power = float(-np.mean(w["i(vdd)"][sel]) * vdd) * 1e3
+    figure("lock_error_ps", lock_err)
+    figure("lock_out", lock_out)
+    if len(i_lock):
+        figure("lock_rise_us", (t[i_lock[0]] - t_track) * 1e6)
+    figure("spur_dbc", spur)
+    figure("power_mw", power)
+    figure("wander_ps", float(np.std(err)) * 1e12)
+    figure("f_locked_mhz", f0 / 1e6)
+    figure("sim_time_us", tstop * 1e6)
+    figure("wall_s", wall)
+    # the model's response to the same start: the transistor's gaps from the first pumped edge on
+    e_tr = gaps[:, 1]
+    start = int(np.argmax(np.abs(e_tr) > 0.5 * STEP_PS * 1e-12))
+    e_tr = e_tr[start:]
+    _, e_mod, _ = loop_linear.step_response(N_LOOP, code, p, step=e_tr[0], cycles=len(e_tr), nonlinear=True)
+    e_mod = np.asarray(e_mod)[:len(e_tr)]
+    n = min(len(e_mod), len(e_tr), 30)
+    figure("model_error_pct", float(np.max(np.abs(e_tr[:n] - e_mod[:n])) / abs(e_tr[0]) * 100))
+    np.savetxt(env["dir"] / "loop_gaps.txt", gaps, header="t_ref_s fb_minus_ref_s")
+
+
+def main():
+    mode = sys.argv[1] if len(sys.argv) > 1 else "loop"
+    if mode not in ("model", "loop"):
+        raise BenchError("usage: loop.py model|loop")
+    env = environment()
+    texts = [pathlib.Path(env["netlist"]).read_text(), (ROOT / "cells" / "dco.sp").read_text(),
+             (ROOT / "cells" / "ridpll_analog.sp").read_text(),
+             "sky130_fd_sc_hd__buf_1 sky130_fd_sc_hd__clkbuf_4 sky130_fd_sc_hd__clkbuf_16 "
+             "sky130_fd_sc_hd__clkbuf_1 sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__inv_1"]
+    kit = kit_cells(env, texts)
+    pump = measure_pump(env, kit)
+    say(f"pump: vrep {pump['vrep']:.4f} V, R {pump['r'] / 1e3:.1f} kOhm, Icp(16) {pump['up'][16] * 1e6:.1f}/"
+        f"{pump['dn'][16] * 1e6:.1f} uA, Icp(63) {pump['up'][63] * 1e6:.1f}/{pump['dn'][63] * 1e6:.1f} uA")
+    figure("vrep_v", pump["vrep"])
+    figure("r_kohm", pump["r"] / 1e3)
+    figure("r_eff_kohm", pump["r_eff"] / 1e3)
+    figure("cr_ff", pump["cr"] * 1e15)
+    figure("icp16_ua", pump["up"][16] * 1e6)
+    figure("icp63_ua", pump["up"][63] * 1e6)
+    dco800 = dco_codes_for(env, N_LOOP * F_REF, pump["vrep"], "800")
+    say(f"dco at {dco800['f_hz'] / 1e6:.2f} MHz: coarse {dco800['coarse']} fine1 {dco800['f1']} fine2 {dco800['f2']}")
+    figure("kvp800_mhz_per_v", dco800["kvp"] / 1e6)
+    figure("lsb2_800_mhz", dco800["lsb2_hz"] / 1e6)
+    p = model_params(pump, dco800)
+    if mode == "model":
+        run_model(env, pump, dco800)
+    else:
+        run_loop(env, kit, pump, dco800, p)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, dco_meas.DcoSimError) as error:
+        print(f"bench failed: {error}".replace("=", ":"), file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,66 @@
+`timescale 1ns/1ps
+// loop_top: the closed-loop bench's wrapper of ridpll_ctrl for ngspice's d_cosim (Icarus).
+//
+// One input vector and output ports of at most 32 bits each (ngspice's Icarus bridge maps a wider
+// vector wrongly): d_cosim takes the ports in order, each with its top bit first. The wrapper is bench code, not product: it presets the state that the next issue's sequencer
+// (band search, pump trim) will reach by itself, by hierarchical assignment after reset, in two steps:
+//   1. three reference edges after reset's release: mode BAND (the DCO runs at the preset codes, the
+//      pump is off and vp sits at vrep), with band, trim, P/S, fine1 and the accumulator preset;
+//   2. three reference edges later: mode TRACK, so the pump closes the loop at the next edge, with the
+//      integral step's gear preset to the tracking step (u_integ.gear_q = 0): the state of a loop that
+//      has finished its hand-off, which then meets the phase error that the bench sets up.
+// The logic's own parameters (FB, KI, KI_START, F1_IN_F2, LOCK_N) keep their defaults.
+// The preset values come from the bench script as compile-time parameters (iverilog -P).
+module loop_top #(
+  parameter int M = 4, F1 = 15, F2 = 7,
+  parameter int COARSE = 0, FINE1 = 7, F2INT = 3, TRIM = 32, P = 16, S = 0
+) (
+  input  wire [4:0] din,                       // {refclk, dclk, rst_n, late, fb}
+  output wire [M-1:0]  o_coarse,
+  output wire [(F1 > 32 ? F1 - 32 : 1)-1:0] o_f1h,   // fine1[F1-1:32] (one unused bit if F1 <= 32)
+  output wire [(F1 > 32 ? 32 : F1)-1:0]      o_f1l,   // fine1[31:0]
+  output wire [F2-1:0] o_f2,
+  output wire [20:0]   o_misc                          // see the assignment below
+);
+  wire refclk = din[4], dclk = din[3], rst_n = din[2], late = din[1], fb = din[0];
+
+  logic [M-1:0] coarse; logic [F1-1:0] fine1; logic [F2-1:0] fine2; logic [5:0] trim;
+  logic pump_en, dco_en, scnt, oen, lock, lol, cal_fail; logic [4:0] pcnt; logic [2:0] pdiv;
+
+  ridpll_ctrl #(.M(M), .F1(F1), .F2(F2)) dut (
+    .refclk, .dclk, .rst_n, .late, .fb,
+    .coarse, .fine1, .fine2, .trim, .pump_en, .dco_en, .pcnt, .scnt, .pdiv, .oen,
+    .lock, .lol, .cal_fail);
+
+  assign o_coarse = coarse;
+  if (F1 > 32) begin : g_wide
+    assign o_f1h = fine1[F1-1:32];
+    assign o_f1l = fine1[31:0];
+  end else begin : g_narrow
+    assign o_f1h = 1'b0;
+    assign o_f1l = fine1;
+  end
+  assign o_f2   = fine2;
+  assign o_misc = {trim, pump_en, dco_en, pcnt, scnt, pdiv, oen, lock, lol, cal_fail};
+
+  initial begin
+    @(posedge rst_n);
+    repeat (3) @(posedge refclk);
+    @(negedge refclk);
+    dut.band_q        = M'(COARSE);
+    dut.trim_q        = 6'(TRIM);
+    dut.pcnt_q        = 5'(P);
+    dut.scnt_q        = 1'(S);
+    dut.pdiv_q        = 3'b001;
+    dut.u_integ.f1_q  = FINE1;
+    dut.u_integ.acc_q = '0;
+    dut.u_integ.acc_q = F2INT << ($bits(dut.u_integ.acc_q) - $clog2(F2));  // int part, fraction 0
+    dut.mode_q        = dut.MODE_BAND;
+    $display("loop_top preset BAND at %0t ps", $realtime * 1000);
+    repeat (3) @(posedge refclk);
+    @(negedge refclk);
+    dut.mode_q        = dut.MODE_TRACK;
+    dut.u_integ.gear_q = '0;
+    $display("loop_top preset TRACK at %0t ps", $realtime * 1000);
+  end
+endmodule

@@ -1,0 +1,126 @@
+* dco_fine: fine stage of the ridpll DCO: two drivers, 63 fine-1 NOR2 loads (thermometer), 7 fine-2
+* inverter loads (thermometer) and the pfet proportional load on vp
+* Ports: vdd vss y f1_0 .. f1_62 f2_0 .. f2_6 vp osc. Fine-1 pins are active low here (0 = engaged);
+* the parent's kit inverters make the dco pins active high. Fine-2 pins: 1 = engaged (slower).
+* y -> D1 -> n1 -> D2 -> osc (non-inverting; the enable NAND makes the ring's inversion odd).
+* Fine-1 loads alternate between n1 and osc; fine-2 loads sit on osc; the pfet load on y.
+
+* dco_f1: NOR2 load. Input a is the ring node, b the active-low bit (the parent's kit inverter makes
+* the dco pin active high). Engaged (b = 0): the NOR switches, pA forms its channel and adds Miller
+* charge. Idle (b = 1): pB is off and pA's source floats near |Vtp|, so pA's channel mostly stays
+* away; nA's channel stays. Measured alpha (idle delay / engaged extra delay) = 1.4 at ss: see
+* docs/blocks/dco.md. pA long (0.5 um) for the most switched channel.
+.subckt dco_f1 vdd vss a b
+Xpb x b vdd vdd sky130_fd_pr__pfet_01v8 W=1.3 L=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 ; pB on the supply side: off when idle
+Xpa o a x vdd sky130_fd_pr__pfet_01v8 W=1.3 L=0.5 ad=0.377 as=0.377 pd=3.18 ps=3.18 ; pA on the output side: its switched channel is the step
+Xna o a vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; nA minimum: its channel is there in both states
+Xnb o b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Cw_o o vss 0.3f ; wire load estimate
+Cw_x x vss 0.2f ; wire load estimate
+.ends dco_f1
+
+* dco_f2: inverter load whose rails are the bit (pmos source) and its complement (nmos source):
+* engaged = an inverter; idle = neither channel can form. Minimum devices: one LSB ~ 1 ps of loop delay
+.subckt dco_f2 vdd vss a en
+Xin eb en vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xip eb en vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xp o a en vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; source on the bit
+Xn o a eb vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; source on the bit complement
+Cw_o o vss 0.2f ; wire load estimate
+Cw_eb eb vss 0.3f ; wire load estimate
+.ends dco_f2
+
+* dco_drv: the fine drivers D1 (y -> n1) and D2 (n1 -> osc) and the pfet proportional load on y
+.subckt dco_drv vdd vss y n1 osc vp
+Xd1n n1 y vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; D1: drives 32 fine-1 loads
+Xd1p n1 y vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xd2n osc n1 vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; D2: 31 fine-1 and 7 fine-2 loads, the enable NAND, the next stages
+Xd2p osc n1 vdd vdd sky130_fd_pr__pfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Cw_n1 n1 vss 2f ; wire load estimate
+Cw_osc osc vss 2f ; wire load estimate
+* pfet proportional load: a MIM capacitor from y to z, and a pfet (gate vp) from z to vdd. The pfet
+* is a resistance that rises with vp: the capacitor then follows y more and loads it less, so the
+* ring speeds up as vp rises (K_vp > 0). The pfet's source sits at vdd, so it conducts over the whole
+* swing (a pfet switch gated by vp = 0.9 V opens only in the top 0.2 V of the swing: K_vp ~ 0 at ff).
+* It sits on y, where R0 gives fast edges: on n1, behind 32 fine loads, the edges are so slow that the
+* capacitor loads n1 whatever the resistance (K_vp 8 MHz/V at ff).
+* 6 um / 0.15 and 2 x 2 um: RC near y's edge time; ~60 ps of the ss loop.
+XMpv z vp vdd vdd sky130_fd_pr__pfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; W sets the resistance, with the cap the gain
+Xcv y z sky130_fd_pr__cap_mim_m3_1 w=2 l=2 ; coupling capacitor
+Cw_z z vss 0.5f ; wire load estimate
+.ends dco_drv
+
+.subckt dco_fine vdd vss y f1_0 f1_1 f1_2 f1_3 f1_4 f1_5 f1_6 f1_7 f1_8 f1_9 f1_10 f1_11 f1_12 f1_13 f1_14 f1_15 f1_16 f1_17 f1_18 f1_19 f1_20 f1_21 f1_22 f1_23 f1_24 f1_25 f1_26 f1_27 f1_28 f1_29 f1_30 f1_31 f1_32 f1_33 f1_34 f1_35 f1_36 f1_37 f1_38 f1_39 f1_40 f1_41 f1_42 f1_43 f1_44 f1_45 f1_46 f1_47 f1_48 f1_49 f1_50 f1_51 f1_52 f1_53 f1_54 f1_55 f1_56 f1_57 f1_58 f1_59 f1_60 f1_61 f1_62 f2_0 f2_1 f2_2 f2_3 f2_4 f2_5 f2_6 vp osc
+* f1_k are active low at this leaf (0 = engaged); f2_k active high
+Xdrv vdd vss y n1 osc vp dco_drv
+Xf1_0 vdd vss n1 f1_0 dco_f1
+Xf1_1 vdd vss osc f1_1 dco_f1
+Xf1_2 vdd vss n1 f1_2 dco_f1
+Xf1_3 vdd vss osc f1_3 dco_f1
+Xf1_4 vdd vss n1 f1_4 dco_f1
+Xf1_5 vdd vss osc f1_5 dco_f1
+Xf1_6 vdd vss n1 f1_6 dco_f1
+Xf1_7 vdd vss osc f1_7 dco_f1
+Xf1_8 vdd vss n1 f1_8 dco_f1
+Xf1_9 vdd vss osc f1_9 dco_f1
+Xf1_10 vdd vss n1 f1_10 dco_f1
+Xf1_11 vdd vss osc f1_11 dco_f1
+Xf1_12 vdd vss n1 f1_12 dco_f1
+Xf1_13 vdd vss osc f1_13 dco_f1
+Xf1_14 vdd vss n1 f1_14 dco_f1
+Xf1_15 vdd vss osc f1_15 dco_f1
+Xf1_16 vdd vss n1 f1_16 dco_f1
+Xf1_17 vdd vss osc f1_17 dco_f1
+Xf1_18 vdd vss n1 f1_18 dco_f1
+Xf1_19 vdd vss osc f1_19 dco_f1
+Xf1_20 vdd vss n1 f1_20 dco_f1
+Xf1_21 vdd vss osc f1_21 dco_f1
+Xf1_22 vdd vss n1 f1_22 dco_f1
+Xf1_23 vdd vss osc f1_23 dco_f1
+Xf1_24 vdd vss n1 f1_24 dco_f1
+Xf1_25 vdd vss osc f1_25 dco_f1
+Xf1_26 vdd vss n1 f1_26 dco_f1
+Xf1_27 vdd vss osc f1_27 dco_f1
+Xf1_28 vdd vss n1 f1_28 dco_f1
+Xf1_29 vdd vss osc f1_29 dco_f1
+Xf1_30 vdd vss n1 f1_30 dco_f1
+Xf1_31 vdd vss osc f1_31 dco_f1
+Xf1_32 vdd vss n1 f1_32 dco_f1
+Xf1_33 vdd vss osc f1_33 dco_f1
+Xf1_34 vdd vss n1 f1_34 dco_f1
+Xf1_35 vdd vss osc f1_35 dco_f1
+Xf1_36 vdd vss n1 f1_36 dco_f1
+Xf1_37 vdd vss osc f1_37 dco_f1
+Xf1_38 vdd vss n1 f1_38 dco_f1
+Xf1_39 vdd vss osc f1_39 dco_f1
+Xf1_40 vdd vss n1 f1_40 dco_f1
+Xf1_41 vdd vss osc f1_41 dco_f1
+Xf1_42 vdd vss n1 f1_42 dco_f1
+Xf1_43 vdd vss osc f1_43 dco_f1
+Xf1_44 vdd vss n1 f1_44 dco_f1
+Xf1_45 vdd vss osc f1_45 dco_f1
+Xf1_46 vdd vss n1 f1_46 dco_f1
+Xf1_47 vdd vss osc f1_47 dco_f1
+Xf1_48 vdd vss n1 f1_48 dco_f1
+Xf1_49 vdd vss osc f1_49 dco_f1
+Xf1_50 vdd vss n1 f1_50 dco_f1
+Xf1_51 vdd vss osc f1_51 dco_f1
+Xf1_52 vdd vss n1 f1_52 dco_f1
+Xf1_53 vdd vss osc f1_53 dco_f1
+Xf1_54 vdd vss n1 f1_54 dco_f1
+Xf1_55 vdd vss osc f1_55 dco_f1
+Xf1_56 vdd vss n1 f1_56 dco_f1
+Xf1_57 vdd vss osc f1_57 dco_f1
+Xf1_58 vdd vss n1 f1_58 dco_f1
+Xf1_59 vdd vss osc f1_59 dco_f1
+Xf1_60 vdd vss n1 f1_60 dco_f1
+Xf1_61 vdd vss osc f1_61 dco_f1
+Xf1_62 vdd vss n1 f1_62 dco_f1
+Xf2_0 vdd vss osc f2_0 dco_f2
+Xf2_1 vdd vss osc f2_1 dco_f2
+Xf2_2 vdd vss osc f2_2 dco_f2
+Xf2_3 vdd vss osc f2_3 dco_f2
+Xf2_4 vdd vss osc f2_4 dco_f2
+Xf2_5 vdd vss osc f2_5 dco_f2
+Xf2_6 vdd vss osc f2_6 dco_f2
+.ends dco_fine

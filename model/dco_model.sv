@@ -1,0 +1,87 @@
+`timescale 1ns/1ps
+// dco_model: real-number model of the coarse/fine delay-line DCO (dco_line, dco_mux, dco_fine).
+//
+//   T = T0 + coarse*T_D1 + n1*T_D2 + n2*T_D3 - K_T*(vp - vrep),   K_T = K_vp800 / (800 MHz)^2
+//
+// n1, n2 are the counts of engaged fine-1 and fine-2 loads (thermometer ones; a one is a load, slower).
+// The pfet load's gain is a fixed period step per volt, so K_vp = K_T * f^2 (60 MHz/V at 800 MHz,
+// 15 MHz/V at 400 MHz). The phase is integrated exactly for a frequency that is piecewise constant:
+// at any change of a code or of vp the phase so far is banked and the next edge rescheduled, so the
+// only error is the simulator's 1 ps time grid (+-0.5 ps an edge, not accumulated).
+// Defaults are first-cut numbers (fine-2 LSB 1.25 MHz at 800 MHz, fine-1 step = 2 LSB, fine span
+// 2.3 coarse steps, 800 MHz at coarse 0 with fine at mid); every one can be replaced by a plusarg
+// (+dco_t0_ps=, +dco_td1_ps=, +dco_td2_ps=, +dco_td3_ps=, +dco_kvp800=, +dco_vrep=) with the
+// figures fitted to the oscillator bench at a corner.
+module dco_model #(
+  parameter int  M      = 6,        // coarse bits (2^M cells)
+  parameter int  F1     = 15,       // fine-1 loads
+  parameter int  F2     = 7,        // fine-2 loads
+  parameter real T0_PS  = 1212.95,  // lightest code; 800 MHz at coarse 0, fine1 8 of 15, fine2 3
+  parameter real TD1_PS = 30.0,     // coarse step
+  parameter real TD2_PS = 3.9,      // fine-1 step (~2 fine-2 LSB)
+  parameter real TD3_PS = 1.95,     // fine-2 step: 1.25 MHz at 800 MHz
+  parameter real KVP800 = 60e6,     // Hz/V at 800 MHz
+  parameter real VREP   = 0.9       // V, vp in lock
+) (
+  input  logic          en,         // ring enable (osc low while off)
+  input  logic [M-1:0]  coarse,
+  input  logic [F1-1:0] fine1,      // thermometer
+  input  logic [F2-1:0] fine2,      // thermometer
+  input  real           vp,
+  output logic          osc,
+  output real           period_ps   // the period now (for benches and traces)
+);
+  real t0, td1, td2, td3, kvp800, vrep, kt_ps;   // kt_ps: ps per volt of vp
+  real ph;                                       // phase since the last edge, in half periods
+  real f_half;                                   // half periods per ns
+  realtime t_last;
+
+  initial begin
+    t0 = T0_PS; td1 = TD1_PS; td2 = TD2_PS; td3 = TD3_PS; kvp800 = KVP800; vrep = VREP;
+    void'($value$plusargs("dco_t0_ps=%f", t0));
+    void'($value$plusargs("dco_td1_ps=%f", td1));
+    void'($value$plusargs("dco_td2_ps=%f", td2));
+    void'($value$plusargs("dco_td3_ps=%f", td3));
+    void'($value$plusargs("dco_kvp800=%f", kvp800));
+    void'($value$plusargs("dco_vrep=%f", vrep));
+    kt_ps = kvp800 / (800e6 * 800e6) * 1e12;
+    osc = 1'b0; ph = 0.0; t_last = 0; f_half = 0.0; period_ps = t0;
+  end
+
+  function automatic int ones(input logic [63:0] v);
+    ones = 0;
+    for (int i = 0; i < 64; i++) ones += (v[i] === 1'b1);
+  endfunction
+
+  function automatic real period_now();
+    real vpv;
+    vpv = (vp == vp) ? vp : vrep;    // a vp not yet driven (NaN) counts as vrep
+    return t0 + td1 * real'(coarse === {M{1'bx}} ? 0 : int'(coarse)) + td2 * ones(64'(fine1))
+         + td3 * ones(64'(fine2)) - kt_ps * (vpv - vrep);
+  endfunction
+
+  // Edge loop: wait for the rest of the half period at the present frequency, then toggle.
+  always begin : run
+    if (en !== 1'b1 || f_half <= 0.0) begin
+      @(en or coarse or fine1 or fine2 or vp);
+    end else begin
+      #((1.0 - ph) / f_half);
+      ph = ph + f_half * ($realtime - t_last) - 1.0;   // keep the grid's remainder
+      t_last = $realtime;
+      osc = ~osc;
+    end
+  end
+
+  // Any change: bank the phase at the old frequency, take the new one, reschedule.
+  always @(en or coarse or fine1 or fine2 or vp) begin
+    if (en === 1'b1 && f_half > 0.0) ph = ph + f_half * ($realtime - t_last);
+    t_last = $realtime;
+    period_ps = period_now();
+    if (en === 1'b1) begin
+      f_half = 2.0e3 / period_ps;     // half periods per ns
+    end else begin
+      f_half = 0.0; ph = 0.0; osc = 1'b0;
+    end
+    disable run;
+  end
+endmodule

@@ -1,0 +1,42 @@
+`timescale 1ns/1ps
+// div_model: real-number model of the feedback divider (psc + swc) and the dclk divider.
+//
+//   N = 2P + S (P = 8..16, S = 0..1): fb rises on every N-th rising edge of osc and falls N/2 (rounded
+//   down) edges later; dclk = osc / 4 (toggles on every second rising edge of osc).
+// N is taken at each wrap of the count, as the swallow counter reloads P and S. The prescaler's and
+// counter's clock-to-output delays are a fixed skew of fb, outside the loop's dynamics: one delay
+// (+div_dly_ps=, default 0) stands for them.
+module div_model #(
+  parameter real DLY_PS = 0.0
+) (
+  input  logic       osc,
+  input  logic       rst_n,    // holds the counts at zero, fb and dclk low
+  input  logic [4:0] p,
+  input  logic       s,
+  output logic       fb,
+  output logic       dclk
+);
+  real dly;
+  int  cnt, n_now, q;
+  initial begin
+    dly = DLY_PS;
+    void'($value$plusargs("div_dly_ps=%f", dly));
+    fb = 1'b0; dclk = 1'b0; cnt = 0; q = 0; n_now = 0;
+  end
+
+  always @(posedge osc or negedge rst_n) begin
+    if (rst_n !== 1'b1) begin
+      cnt = 0; q = 0; fb <= 1'b0; dclk <= 1'b0;
+    end else begin
+      if (cnt == 0) begin
+        n_now = 2 * int'(p) + int'(s);
+        if (n_now < 2) n_now = 2;
+        fb <= #(dly * 1e-3) 1'b1;
+      end
+      if (cnt == n_now / 2) fb <= #(dly * 1e-3) 1'b0;
+      cnt = (cnt + 1 >= n_now) ? 0 : cnt + 1;
+      q = (q + 1) % 2;
+      if (q == 0) dclk <= #(dly * 1e-3) ~dclk;
+    end
+  end
+endmodule

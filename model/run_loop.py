@@ -1,0 +1,230 @@
+#!/usr/bin/env python3
+"""Run the closed loop of the real-number models around ridpll_ctrl (model/tb_loop.sv) in Icarus.
+
+The loop starts in TRACK at N with the codes that put the ring model on N * f_ref, the pump code
+that loop_linear.trim() picks, and a phase error; the runner prints the lock time, the final error
+(largest |fb - ref| over the last 10 reference cycles) and how the phase error settled. It exits
+non-zero when Icarus fails to build or run the bench, or when the run ends without its summary line.
+
+  python3 model/run_loop.py                    N = 32, +400 ps, 200 cycles
+  python3 model/run_loop.py --n 16 --phase-ps -300 --cycles 400 --df-lsb 1.5
+  python3 model/run_loop.py --all-n --fb 12 --ki 4     every N = 16..32, +-400 ps
+
+API:
+  dco_defaults()                    the ring model's parameters (mirrors dco_model.sv's defaults)
+  codes_for(n, dco, m, f1, f2, fb)  (coarse, fine1 count, acc as int.frac integer) for f = N f_ref
+  build(workdir, params)            compile; returns the vvp image path (raises on failure)
+  run(n, phase_ps, cycles, ...)     build and run; returns a dict: trace arrays and summary
+  summary(trace, tol_ps, last)      lock time, final error, settling cycles of a parsed trace
+"""
+import argparse
+import math
+import os
+import subprocess
+import sys
+import tempfile
+
+import numpy as np
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+sys.path.insert(0, HERE)
+import loop_linear  # noqa: E402
+
+MODELS = ["dco_model.sv", "div_model.sv", "pfd_cp_model.sv", "bbpd_model.sv", "tb_loop.sv"]
+
+# The tb's build parameters (tb_loop's defaults): coarse bits, fine loads, fraction bits, K_i.
+BUILD = {"M": 6, "F1": 15, "F2": 7, "FB": 8, "KI": 16}
+
+
+def dco_defaults():
+    """dco_model.sv's default parameters (ps, Hz/V, V)."""
+    return {"t0_ps": 1212.95, "td1_ps": 30.0, "td2_ps": 3.9, "td3_ps": 1.95, "kvp800": 60e6,
+            "vrep": 0.9}
+
+
+def codes_for(n, dco, m, f1, f2, fb, f_ref=25e6):
+    """Codes that put the ring model on N f_ref with vp = vrep: the band whose fine-1 count needed
+    (with fine2 at its middle) is nearest fine-1's middle, then fine1, then the accumulator
+    int.frac (FB fraction bits) that is left, kept inside 0..F2-1."""
+    t_t = 1e12 / (n * f_ref)
+    mid2 = (f2 - 1) // 2
+    best = None
+    for c in range(2 ** m):
+        need = (t_t - dco["t0_ps"] - c * dco["td1_ps"] - mid2 * dco["td3_ps"]) / dco["td2_ps"]
+        k1 = int(round(need))
+        if k1 < 0 or k1 > f1:
+            continue
+        acc = (t_t - dco["t0_ps"] - c * dco["td1_ps"] - k1 * dco["td2_ps"]) / dco["td3_ps"]
+        score = abs(k1 - (f1 + 1) / 2)
+        if 0 <= acc < f2 - 1 and (best is None or score < best[0]):
+            best = (score, c, k1, int(round(acc * 2 ** fb)))
+    if best is None:
+        raise ValueError("no code reaches N = %d on this ring model" % n)
+    return best[1], best[2], best[3]
+
+
+def build(workdir, params=None):
+    """Compile the RTL (rtl/files.f) and the models; returns the vvp image. Raises on failure."""
+    b = dict(BUILD)
+    b.update(params or {})
+    with open(os.path.join(ROOT, "rtl", "files.f")) as f:
+        rtl = [os.path.join(ROOT, x.strip()) for x in f if x.strip() and not x.startswith("#")]
+    out = os.path.join(workdir, "tb_loop.vvp")
+    cmd = ["iverilog", "-g2012", "-o", out, "-s", "tb_loop"]
+    cmd += ["-Ptb_loop.%s=%d" % (k, v) for k, v in b.items()]
+    cmd += rtl + [os.path.join(HERE, x) for x in MODELS]
+    r = subprocess.run(cmd, capture_output=True, text=True)
+    if r.returncode != 0:
+        raise RuntimeError("iverilog failed:\n" + r.stdout + r.stderr)
+    return out
+
+
+def parse(text):
+    """Trace lines of tb_loop into arrays; returns dict or raises if the summary is missing."""
+    rows, end = [], None
+    for line in text.splitlines():
+        w = line.split()
+        if not w:
+            continue
+        if w[0] == "E" and len(w) == 8:
+            rows.append([float(x) for x in w[1:]])
+        elif w[0] == "END":
+            end = [int(x) for x in w[1:]]
+    if end is None or not rows:
+        raise RuntimeError("tb_loop ended without its summary")
+    a = np.array(rows)
+    return {"t_ns": a[:, 0], "err_ps": a[:, 1], "vp_mV": a[:, 2], "lock": a[:, 3].astype(int),
+            "lol": a[:, 4].astype(int), "f1": a[:, 5].astype(int), "acc": a[:, 6].astype(int),
+            "lock_end": end[0], "lol_end": end[1], "cal_fail_end": end[2], "cycles": end[3]}
+
+
+def summary(tr, tol_ps=300.0, last=10, fine_ps=30.0):
+    """Lock time (ns from the first fb edge), final error (largest |err| over the last `last`
+    edges), and the edge after which |err| stays within tol_ps and within fine_ps."""
+    e = np.abs(tr["err_ps"])
+    t0 = tr["t_ns"][0]
+    on = np.nonzero(tr["lock"] == 1)[0]
+
+    def settle(tol):
+        bad = np.nonzero(e > tol)[0]
+        return int(bad[-1]) + 1 if len(bad) else 0
+    return {
+        "lock_time_ns": float(tr["t_ns"][on[0]] - t0) if len(on) else float("nan"),
+        "final_err_ps": float(np.max(e[-last:])),
+        "rms_last_ps": float(np.sqrt(np.mean(tr["err_ps"][-last:] ** 2))),
+        "settle_cycles": settle(tol_ps),
+        "settle_fine_cycles": settle(fine_ps),
+        "lock_end": tr["lock_end"], "lol_end": tr["lol_end"],
+    }
+
+
+def run(n=32, phase_ps=400.0, cycles=200, build_params=None, plusargs=None, df_lsb=0.0,
+        loop_params=None, workdir=None, image=None):
+    """Build (unless an image from build() is given) and run tb_loop at N; returns parse() +
+    summary() + the codes used."""
+    b = dict(BUILD)
+    b.update(build_params or {})
+    lp = loop_linear.params(loop_params)
+    code, _, _ = loop_linear.trim(n, lp)
+    dco = dco_defaults()
+    coarse, k1, acc = codes_for(n, dco, b["M"], b["F1"], b["F2"], b["FB"], lp["f_ref"])
+    acc_start = acc + int(round(df_lsb * 2 ** b["FB"]))     # DCO slow by df_lsb fine-2 LSB
+    p, s = n // 2, n % 2
+    args = ["+coarse=%d" % coarse, "+f1=%d" % k1, "+acc=%d" % acc_start, "+trim=%d" % code,
+            "+p=%d" % p, "+s=%d" % s, "+phase_ps=%g" % phase_ps, "+cycles=%d" % cycles,
+            "+fref_mhz=%g" % (lp["f_ref"] / 1e6)] + list(plusargs or [])
+    with tempfile.TemporaryDirectory(prefix="ridpll_loop_") as tmp:
+        if image is None:
+            image = build(workdir or tmp, b)
+        r = subprocess.run(["vvp", "-n", image] + args, capture_output=True, text=True)
+    if r.returncode != 0 or "TIMEOUT" in r.stdout:
+        raise RuntimeError("vvp failed (%d):\n%s%s" % (r.returncode, r.stdout[-2000:], r.stderr))
+    tr = parse(r.stdout)
+    tr.update(summary(tr))
+    tr.update({"N": n, "trim": code, "coarse": coarse, "f1_start": k1, "acc_start": acc_start,
+               "acc_right": acc, "build": b})
+    return tr
+
+
+def all_n(a, plus):
+    """One run per N and sign of the phase step; exit status 1 if any does not settle."""
+    bp = {"FB": a.fb, "KI": a.ki}
+    with tempfile.TemporaryDirectory(prefix="ridpll_loop_") as tmp:
+        try:
+            image = build(tmp, dict(BUILD, **bp))
+        except RuntimeError as ex:
+            print("run_loop: %s" % ex, file=sys.stderr)
+            return 2
+        return _all_n(a, plus, bp, image)
+
+
+def _all_n(a, plus, bp, image):
+    bad = 0
+    print("%4s %8s %5s %6s %14s %14s %12s %10s %6s" % ("N", "phase", "trim", "coarse",
+          "lock_time_ns", "final_err_ps", "settle_300", "settle_30", "lock"))
+    for n in range(16, 33):
+        for sign in (1, -1):
+            try:
+                tr = run(n, sign * a.phase_ps, a.cycles, bp, plus, a.df_lsb, image=image)
+            except (RuntimeError, ValueError) as ex:
+                print("run_loop: N %d: %s" % (n, ex), file=sys.stderr)
+                return 2
+            ok = tr["lock_end"] == 1 and tr["final_err_ps"] <= 300.0
+            bad += not ok
+            print("%4d %8.0f %5d %6d %14.1f %14.1f %12d %10d %6d%s" % (
+                n, sign * a.phase_ps, tr["trim"], tr["coarse"], tr["lock_time_ns"],
+                tr["final_err_ps"], tr["settle_cycles"], tr["settle_fine_cycles"], tr["lock_end"],
+                "" if ok else "  NOT SETTLED"))
+    print("runs_not_settled = %d" % bad)
+    return 1 if bad else 0
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap.add_argument("--n", type=int, default=32)
+    ap.add_argument("--phase-ps", type=float, default=400.0)
+    ap.add_argument("--cycles", type=int, default=200)
+    ap.add_argument("--df-lsb", type=float, default=0.0, help="start with the ring slow by this "
+                    "many fine-2 LSB (a frequency step for the integral path)")
+    ap.add_argument("--fb", type=int, default=BUILD["FB"], help="accumulator fraction bits")
+    ap.add_argument("--ki", type=int, default=BUILD["KI"], help="K_i in fraction LSBs")
+    ap.add_argument("--trace", action="store_true", help="print every edge")
+    ap.add_argument("--all-n", action="store_true", help="run every N = 16..32 with +-phase and "
+                    "print one line each")
+    ap.add_argument("plusargs", nargs="*", help="model plusargs, e.g. +cp_r=40e3")
+    a = ap.parse_args(argv)
+    plus = [x if x.startswith("+") else "+" + x for x in a.plusargs]
+    if a.all_n:
+        return all_n(a, plus)
+    try:
+        tr = run(a.n, a.phase_ps, a.cycles, {"FB": a.fb, "KI": a.ki},
+                 [x if x.startswith("+") else "+" + x for x in a.plusargs], a.df_lsb)
+    except (RuntimeError, ValueError) as ex:
+        print("run_loop: %s" % ex, file=sys.stderr)
+        return 2
+    if a.trace:
+        for i in range(len(tr["t_ns"])):
+            print("%4d %10.3f ns %8.1f ps %8.2f mV lock %d" % (i, tr["t_ns"][i], tr["err_ps"][i],
+                                                             tr["vp_mV"][i], tr["lock"][i]))
+    b = tr["build"]
+    print("tb_loop (real-number models around ridpll_ctrl, Icarus): N %d, start %+.0f ps, %d cycles"
+          % (a.n, a.phase_ps, tr["cycles"]))
+    print("codes: coarse %d fine1 %d acc %d/%d (right %d/%d) trim %d; K_i %d/2^%d LSB"
+          % (tr["coarse"], tr["f1_start"], tr["acc_start"], 2 ** b["FB"], tr["acc_right"],
+             2 ** b["FB"], tr["trim"], b["KI"], b["FB"]))
+    print("lock_time_ns = %.1f" % tr["lock_time_ns"])
+    print("final_err_ps = %.1f   (largest |fb - ref| over the last 10 cycles)" % tr["final_err_ps"])
+    print("rms_last_ps = %.1f" % tr["rms_last_ps"])
+    print("settle_300ps_cycles = %d" % tr["settle_cycles"])
+    print("settle_30ps_cycles = %d" % tr["settle_fine_cycles"])
+    print("lock_end = %d  lol_end = %d" % (tr["lock_end"], tr["lol_end"]))
+    print("settling of |err| (ps), every 10th edge: " +
+          " ".join("%.0f" % abs(x) for x in tr["err_ps"][::10]))
+    ok = tr["lock_end"] == 1 and tr["final_err_ps"] <= 300.0
+    print("settled: %s" % ("yes" if ok else "NO"))
+    return 0 if ok else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

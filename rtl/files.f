@@ -1,0 +1,4 @@
+rtl/lockdet.sv
+rtl/integ.sv
+rtl/sdm.sv
+rtl/ridpll_ctrl.sv

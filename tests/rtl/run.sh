@@ -1,0 +1,49 @@
+#!/usr/bin/env bash
+# Unit tests of the control logic: the Icarus benches in this folder (each prints PASS/FAIL lines),
+# Verilator's lint at the default DCO split and both neighbours, and Yosys (read_slang, synth).
+# Prints "N passed, N failed" and exits non-zero on any failure. A bench that does not compile,
+# crashes, or does not print its summary counts as a failure. Run from anywhere.
+set -u
+root=$(cd "$(dirname "$0")/../.." && pwd)
+work=$(mktemp -d /tmp/ridpll_rtl_tests.XXXXXX)
+trap 'rm -rf "$work"' EXIT
+files=$(sed -e '/^[[:space:]]*$/d' -e "s#^#$root/#" "$root/rtl/files.f")
+pass=0
+fail=0
+
+# Icarus benches
+for tb in tb_integ_sdm tb_lockdet tb_top; do
+  if iverilog -g2012 -s "$tb" -o "$work/$tb.vvp" $files "$root/tests/rtl/$tb.sv" >"$work/$tb.comp" 2>&1 \
+     && vvp -n "$work/$tb.vvp" >"$work/$tb.log" 2>&1 \
+     && grep -q ': [0-9]* passed, [0-9]* failed$' "$work/$tb.log"; then
+    grep -E '^(PASS|FAIL) ' "$work/$tb.log" | sed "s/^/$tb: /"
+    p=$(grep -c '^PASS ' "$work/$tb.log")
+    f=$(grep -c '^FAIL ' "$work/$tb.log")
+    pass=$((pass + p)); fail=$((fail + f))
+  else
+    echo "FAIL $tb: did not compile or run to its end"
+    cat "$work/$tb.comp" "$work/$tb.log" 2>/dev/null | tail -20
+    fail=$((fail + 1))
+  fi
+done
+
+# Verilator lint, -Wall, at the default split and at M = 5 / F1 = 7 and M = 3 / F1 = 31
+for g in "" "-GM=5 -GF1=7" "-GM=3 -GF1=31"; do
+  if verilator --lint-only -Wall --top-module ridpll_ctrl $g $files >"$work/lint.log" 2>&1 \
+     && ! grep -q '%Warning' "$work/lint.log"; then
+    echo "PASS lint: verilator -Wall ${g:-default split} clean"; pass=$((pass + 1))
+  else
+    echo "FAIL lint: verilator -Wall ${g:-default split}"; grep -E '%(Warning|Error)' "$work/lint.log" | head; fail=$((fail + 1))
+  fi
+done
+
+# Yosys: read_slang and generic synthesis, no warning
+if (cd "$root" && yosys -p "read_slang -f rtl/files.f; synth -top ridpll_ctrl") >"$work/yosys.log" 2>&1 \
+   && ! grep -qi 'warning:' "$work/yosys.log"; then
+  echo "PASS synth: yosys read_slang, synth -top ridpll_ctrl, no warning"; pass=$((pass + 1))
+else
+  echo "FAIL synth: yosys"; grep -iE 'warning|error' "$work/yosys.log" | head; fail=$((fail + 1))
+fi
+
+echo "$pass passed, $fail failed"
+[ "$fail" -eq 0 ]

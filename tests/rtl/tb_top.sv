@@ -1,0 +1,117 @@
+`timescale 1ns/1ps
+// Unit bench of ridpll_ctrl: the preset names that a closed-loop bench wrapper uses, the enables
+// in each mode, the crossing of the accumulator to sdm, lock in TRACK, acquisition, and lol.
+// fb follows ref 0.3 ns late (one edge a cycle); late is a fixed-seed pseudo-random bit.
+// Prints one line per check, starting PASS or FAIL.
+module tb_top;
+  logic refclk = 1'b0, dclk = 1'b0, rst_n = 1'b1, late = 1'b0, fb = 1'b0;
+  logic [3:0]  coarse;
+  logic [14:0] fine1;
+  logic [6:0]  fine2;
+  logic [5:0]  trim;
+  logic        pump_en, dco_en, scnt, oen, lock, lol, cal_fail;
+  logic [4:0]  pcnt;
+  logic [2:0]  pdiv;
+  bit          late_fixed = 1'b0, late_val = 1'b0;
+
+  ridpll_ctrl dut (
+    .refclk(refclk), .dclk(dclk), .rst_n(rst_n), .late(late), .fb(fb),
+    .coarse(coarse), .fine1(fine1), .fine2(fine2), .trim(trim), .pump_en(pump_en), .dco_en(dco_en),
+    .pcnt(pcnt), .scnt(scnt), .pdiv(pdiv), .oen(oen), .lock(lock), .lol(lol), .cal_fail(cal_fail));
+
+  always #20  refclk = ~refclk;
+  always #2.5 dclk = ~dclk;
+  integer seed = 3;
+  always @(posedge refclk) begin
+    #0.3 fb = 1'b1;
+    #0.2 late = late_fixed ? late_val : ($random(seed) & 1);
+    #10  fb = 1'b0;
+  end
+
+  int n_pass = 0, n_fail = 0;
+  task automatic check(input bit ok, input string what);
+    if (ok) begin n_pass++; $display("PASS %s", what); end
+    else    begin n_fail++; $display("FAIL %s", what); end
+  endtask
+
+  initial begin
+    int n, n_set, f1_0;
+    bit ok;
+    #3 rst_n = 1'b0;
+    #100 rst_n = 1'b1;
+    repeat (4) @(posedge refclk);
+    #1;
+    check(dut.mode_q == dut.MODE_RESET && !pump_en && !dco_en && !oen && !lock,
+          "after reset: mode RESET, pump, DCO and output off");
+
+    // ------------------------------------------------ preset as the closed-loop wrapper does
+    @(negedge refclk);
+    dut.mode_q        = dut.MODE_TRACK;
+    dut.band_q        = 4'd11;
+    dut.trim_q        = 6'd40;
+    dut.pcnt_q        = 5'd16;
+    dut.scnt_q        = 1'b0;
+    dut.pdiv_q        = 3'b001;
+    dut.u_integ.f1_q  = 4'd6;
+    dut.u_integ.acc_q = 15'((3 << 12) + 2048); // 3.5 fine-2 LSBs (FB = 12)
+    @(posedge refclk); #1;
+    check(coarse == 11 && trim == 40 && pcnt == 16 && !scnt && pdiv == 3'b001,
+          "preset: band, trim, P, S and post-divide reach the outputs");
+    check(pump_en && dco_en && oen && $countones(fine1) == 6 && fine1[5:0] == 6'h3f,
+          "TRACK: pump, DCO and output on; fine1 at the preset 6 loads");
+    repeat (4) @(posedge dclk); #0.2;
+    check(dut.u_sdm.int_q == dut.u_integ.xfer_q[14:12] && dut.u_sdm.frac_q == dut.u_integ.xfer_q[11:0],
+          "crossing: sdm holds integ's last value within 4 dclk cycles");
+    // The gear starts at KI_START; a random late reverses about every other cycle, so the step
+    // reaches KI after about 12 cycles (6 reversals); lock comes 32 quiet cycles after that.
+    n = 1;                             // one reference edge since the preset
+    n_set = 0;
+    ok = 1;
+    while (!lock && n < 200) begin
+      if (dut.u_integ.ki_settled && n_set == 0) n_set = n;
+      ok &= (dut.u_integ.ki_settled || dut.u_lockdet.cnt_q == 0);
+      @(posedge refclk); #1; n++;
+    end
+    check(lock && ok && n_set >= 6 && n - n_set >= 32 && n - n_set <= 34,
+          $sformatf("TRACK: step settled %0d cycles after the preset, lock %0d cycles after that",
+                    n_set, n - n_set));
+    ok = 1;
+    repeat (100) begin @(posedge refclk); #1; ok &= lock && !lol && $countones(fine1) == 6; end
+    check(ok, "TRACK with a random late: lock held 100 cycles, fine1 untouched");
+
+    // ------------------------------------------------ acquisition
+    @(negedge refclk);
+    dut.mode_q = dut.MODE_ACQUIRE;
+    late_fixed = 1'b1; late_val = 1'b1;
+    @(posedge refclk); #1;
+    check(!lock && pump_en && dco_en && !oen, "ACQUIRE: lock and output drop, pump and DCO stay on");
+    f1_0 = $countones(fine1);
+    repeat (3) @(posedge refclk); #1;
+    check($countones(fine1) == f1_0 - 3, "ACQUIRE: late removes one fine1 load a cycle");
+    repeat (6) @(posedge dclk); #0.2;
+    check(fine2 == 7'b0000111, "ACQUIRE: fine2 held at 3 loads");
+
+    // ------------------------------------------------ lol: fine1 at an end while tracking
+    @(negedge refclk);
+    dut.mode_q        = dut.MODE_TRACK;
+    dut.u_integ.f1_q  = 4'd0;
+    dut.u_integ.acc_q = 15'd8;
+    late_val = 1'b1;
+    repeat (3) @(posedge refclk); #1;
+    check(lol && !lock && fine1 == '0, "TRACK, fine1 at 0, late: lol high, lock low, codes held");
+    late_fixed = 1'b0;
+    repeat (50) @(posedge refclk); #1;
+    check(lol && !lock, "lol stays (sticky until reset) and lock stays low");
+
+    // ------------------------------------------------ the enables of the other modes
+    @(negedge refclk); dut.mode_q = dut.MODE_BAND;
+    @(posedge refclk); #1;
+    check(!pump_en && dco_en && !oen, "BAND: DCO on, pump off, output gated");
+    @(negedge refclk); dut.mode_q = dut.MODE_BIAS;
+    @(posedge refclk); #1;
+    check(!pump_en && !dco_en && !oen, "BIAS: DCO, pump and output off");
+
+    $display("top: %0d passed, %0d failed", n_pass, n_fail);
+    $finish;
+  end
+endmodule

@@ -1,0 +1,238 @@
+# Loop model: equations, block models and the loop numbers
+
+Everything on this page comes from the model (Python phase-domain model and SystemVerilog real-number
+models in Icarus), at the architecture's first-cut block numbers. None of it is from a transistor
+simulation yet: each model takes its parameters from arguments, so that the block benches' fitted
+figures replace the defaults at each corner.
+
+| file | what it is |
+|---|---|
+| `model/loop_linear.py` | the loop sampled at f_ref (z-domain): gains, f_c, PM, -3 dB bandwidth, step response, pump trim |
+| `model/dco_model.sv` | ring: period from coarse, fine-1 and fine-2 counts and vp; exact phase integration |
+| `model/div_model.sv` | N = 2P + S feedback divider and dclk = osc/4 |
+| `model/pfd_cp_model.sv` | tri-state PFD with reset pulse, 6-bit pump into R ‖ Cr to vrep, vp clamp, exact RC solution |
+| `model/bbpd_model.sv` | bang-bang detector: late = fb lags ref at ref's rising edge, offset, seeded noise |
+| `model/tb_loop.sv` | the closed loop of those models around `ridpll_ctrl` (rtl/files.f), preset in TRACK |
+| `model/run_loop.py` | compiles and runs tb_loop in Icarus, prints lock time, final error, settling |
+| `model/plots.py` | the four figures below |
+
+## Equations
+
+Phase error e[k] = t_fb[k] − t_ref[k] at reference edge k (s, positive: fb late, the ring must speed
+up). f = N·f_ref, T = 1/f_ref.
+
+Gains of the blocks (defaults in brackets; all are arguments):
+
+- pfet load: K_vp(f) = K_vp800·(f/800 MHz)² [60 MHz/V; 15 MHz/V at 400 MHz], a fixed period step per
+  volt K_T = K_vp/f² = 93.75 ps/V. A measured K_vp at each N replaces the law (`kvp`).
+- fine-2 LSB: LSB_Hz(f) = 1.25 MHz·(f/800 MHz)² (a fixed period step T_D3 = 1.95 ps). In vp terms one
+  LSB is LSB_Hz/K_vp = 20.8 mV at every N.
+- pump: Icp = code·I_unit [3 µA, codes 16..63] or a measured table per code (`icp_table`).
+- filter: R ‖ Cr to vrep [45 kΩ, 0.3 pF: τ = 13.5 ns, pole 11.8 MHz], vp clamped to vrep ± 100 mV.
+- detector: d = ±1, linearised about zero for input jitter σ_t: E[d] = erf(e/(√2·σ_t)) ≈ 2·K_bb·e,
+  K_bb = 1/(√(2π)·σ_t) [σ_t = 6 ps: K_bb = 6.65·10¹⁰ /s]. The factor 2 is the ±1 output (the
+  accumulator adds −K_i when late and +K_i when early).
+
+Proportional path. A pulse of width |e| puts Icp·e on Cr; vp relaxes to vrep with τ; the ring gains
+K_vp·∫(vp − vrep)dt = K_vp·Icp·R·e cycles, a share 1 − a in the next cycle and a(1 − a), a²(1 − a), …
+after, a = exp(−T/τ) = 0.052. As time at the fb edge:
+
+    Kpc = K_vp·Icp·R / f                       (share of the error corrected per cycle)
+    P(z) = Kpc·(1 − a) / (1 − a·z⁻¹)
+
+Integral path. The decision at edge k moves fine2 d_i = max(t_late, n_lat) + dclk_lat·4/N periods
+later: `late` taken on ref's falling edge (t_late = 0.5), the accumulator at the next rising edge
+(n_lat = 1), then 3..4 dclk cycles of the crossing and fine2's register (dclk_lat = 3.5; the logic
+datasheet, sdm): d_i = 1.44 T at N = 32, 1.88 T at N = 16. With d_i = m + φ:
+
+    Kic = 2·K_bb·K_i·LSB_Hz·T / f
+    I(z) = Kic·((1 − φ)·z⁻ᵐ + φ·z⁻⁽ᵐ⁺¹⁾) / (1 − z⁻¹)
+
+Loop: e[k+1] = e[k] − p[k] − i[k] + (reference disturbance), so
+
+    L(z) = (P(z) + I(z)) / (z − 1),      H(z) = L / (1 + L)   (t_ref → t_fb)
+
+f_c is where |L(e^{jωT})| = 1, PM = 180° + ∠L there, the bandwidth is where |H| falls through −3 dB
+past its peak. In the continuous limit these read as the architecture's Loop budget:
+
+    f_c = Icp·R·K_vp / (2π·N)
+    f_z = 2·K_bb·K_i·LSB_Hz / (2π·K_vp·Icp·R)          (integral zero, kept ≤ f_c/6)
+    PM ≈ 90° − 360°·f_c·T/2 − (under 1° for the ripple pole) − atan(f_z/f_c)
+
+Note Kpc = 2π·f_c/f_ref: at f_c ≈ 1 MHz every N corrects about a quarter of the error per cycle.
+
+`step_response(..., nonlinear=True)` steps the same loop one cycle at a time with the detector as a
+sign (offset, seeded noise), the pump's pulse integrated exactly into R ‖ Cr with the clamp, and K_i
+steps; this is the model that the transistor loop's phase-step response is compared with. The linear
+form overstates the integral path for errors well beyond σ_t (the detector saturates), see loop_step.png.
+
+### What the model leaves out
+
+Noise (the noise budget is a separate script; σ_t here is an assumption, stated, not a result); the
+pulse's position inside the cycle and its own width (≤ 0.5 ns against 40 ns); the PFD reset pulse
+(up and dn cancel in the linear model; the SV model has it); pump up/dn mismatch, leakage and the
+PFD-to-BBPD zero offset (they move the static error, not the dynamics); the clamp except in the
+per-cycle model; the ΣΔ's quantisation (its mean is taken) and the fine-2/fine-1 hand-off; the
+divider's and detector's delays (a fixed skew); terms beyond first order in Δf/f.
+
+## Python API (`model/loop_linear.py`)
+
+Every function takes a dict `p` of overrides of `DEFAULTS` (keys: f_ref, kvp800, kvp_exp, kvp, r, cr,
+i_unit, icp_table, code_min, code_max, vclamp, lsb800, k_i, sigma_t, bb_offset, bb_noise, t_late,
+n_lat, dclk_lat, fc_window, bw_window, pm_min, fc_target).
+
+| function | returns |
+|---|---|
+| `params(p)` | DEFAULTS updated with p |
+| `kvp(n, p)`, `lsb_hz(n, p)`, `icp(code, p)`, `k_bb(p)`, `delay_i(n, p)` | the gains above |
+| `coeffs(n, icp, p)` | Kpc, a, Kic, m, φ, T |
+| `fc_formula(n, icp, p)`, `fz_formula(n, icp, p)` | continuous-limit f_c and f_z (Hz) |
+| `open_loop(n, icp, freq, p)`, `closed_loop(...)` | complex L and H at freq (Hz array) |
+| `crossover(n, icp, p)`, `phase_margin(...)`, `bandwidth(...)`, `peaking_db(...)` | f_c (Hz), PM (deg), −3 dB (Hz), peak (dB) |
+| `analyse(n, code, p)` | dict of every figure at one (N, code) |
+| `trim(n, p, kvp_measured=None)` | (code, analyse-dict, ok): the code that centres f_c and the bandwidth in their windows (log distance) with PM ≥ pm_min |
+| `ki_max(p)` | largest K_i = 2^−k with f_z ≤ f_c/6 at every N after trim |
+| `step_response(n, code, p, step, cycles, nonlinear, seed, df, ki_gear)` | (k, e[k], vp[k]); df: ring slow by df Hz; ki_gear = (K_i, cycles) |
+| `settling(e, tol, last)` | (largest \|e\| over the last cycles, cycle after which \|e\| ≤ tol) |
+| `table(p)`, `spread(n, code, p, icpr, kv)` | trim over N; figures at an untrimmed Icp·R and K_vp spread |
+| `print_table`, `print_kvp_trim`, `print_spread` | the printed tables of `python3 model/loop_linear.py [--set KEY=VALUE ...]` (exit 1 if some N has no code that fits) |
+
+`model/run_loop.py`: `dco_defaults()`, `codes_for(n, dco, m, f1, f2, fb)` → (coarse, fine-1 count,
+accumulator int.frac as an integer), `build(workdir, params)` → vvp image (raises on an Icarus error),
+`run(n, phase_ps, cycles, build_params, plusargs, df_lsb, loop_params)` → trace arrays and summary,
+`summary(trace)`; command line `python3 model/run_loop.py [--n N] [--phase-ps P] [--cycles C]
+[--df-lsb D] [--fb FB] [--ki KI] [--trace] [--all-n] [+plusarg=value ...]`, exit 2 when Icarus
+fails, 1 when a run ends without lock or with more than 300 ps over its last 10 cycles.
+
+## Block models (SystemVerilog, Icarus, `timescale 1ns/1ps`)
+
+Each has parameters with the defaults below and reads a plusarg of the same meaning, so that a bench
+passes the corner's fitted figures without recompiling.
+
+- `dco_model #(M, F1, F2, T0_PS, TD1_PS, TD2_PS, TD3_PS, KVP800, VREP) (en, coarse, fine1, fine2, vp →
+  osc, period_ps)`: T = T0 + coarse·T_D1 + n1·T_D2 + n2·T_D3 − K_T·(vp − vrep), n1, n2 the counts of
+  ones. Phase is banked and the next edge rescheduled at every change of a code or vp, so the phase is
+  exact for a piecewise-constant frequency (±0.5 ps an edge from the 1 ps grid, not accumulated).
+  Defaults M = 6, F1 = 15, T_D1 = 30 ps, T_D2 = 3.9 ps, T_D3 = 1.95 ps, T0 = 1212.95 ps (800 MHz at
+  coarse 0, fine1 8, fine2 3): with a 1.25 MHz LSB and F1 = 15 the fine span (72 ps) covers 2 coarse
+  steps only if T_D1 ≤ 36 ps, so about 6 coarse bits; the logic's default M = 4 needs a larger LSB or
+  more fine-1 loads (the split is the oscillator designer's). Plusargs `+dco_t0_ps= +dco_td1_ps=
+  +dco_td2_ps= +dco_td3_ps= +dco_kvp800= +dco_vrep=`.
+- `div_model #(DLY_PS) (osc, rst_n, p[4:0], s → fb, dclk)`: fb rises every N = 2P + S osc edges
+  (N taken at each wrap), dclk toggles every second osc edge. `+div_dly_ps=`.
+- `pfd_cp_model #(I_UNIT, R, CR, VREP, VCLAMP, T_RST_PS, MISMATCH, DV_MV) (ref_clk, fb, en, trim[5:0] →
+  up, dn, vp)`: flip-flop PFD with a T_RST (200 ps) reset; I = en·(up − dn·(1 + mismatch))·trim·I_unit;
+  v(t) = I·R + (v0 − I·R)·e^(−t/RCr) between events, clipped at ±VCLAMP. vp is published as the exact
+  mean of v over the coming step (v moves ≤ 5 mV in it, 1 ps..2 ns), so the ring model sees each
+  pulse's exact area. `+cp_i_unit= +cp_r= +cp_cr= +cp_vrep= +cp_vclamp= +cp_t_rst_ps= +cp_mismatch=`.
+- `bbpd_model #(OFFSET_PS, T_RES_PS, SIGMA_PS, SEED) (ref_clk, fb → late)`: late = 1 when fb's rising
+  edge comes after ref's + offset (+ Gaussian noise from a fixed seed), shown T_RES (300 ps) after ref.
+  `+bb_offset_ps= +bb_t_res_ps= +bb_sigma_ps= +bb_seed=`.
+- `tb_loop #(M, F1, F2, FB, KI)`: resets ridpll_ctrl, presets TRACK by the logic datasheet's names
+  (mode_q, band_q, trim_q, pcnt_q, scnt_q, u_integ.f1_q/fine1_q/acc_q/xfer_q, u_sdm.int_q/frac_q/fine2_q,
+  rdclk_q, late_q, the enables), arms the detectors one ref edge ahead and starts the ring so that fb's
+  first edge lags ref by `+phase_ps=`. Prints one `E` line per fb edge and an `END` summary.
+
+## Results (model)
+
+### Trim over N — `python3 model/loop_linear.py`
+
+Defaults above, K_i = 2^−10 LSB, σ_t = 6 ps, f_c window 0.75..1.2 MHz (architecture), bandwidth window
+1.0..2.0 MHz, PM ≥ 55°:
+
+| N | f (MHz) | code | Icp (µA) | Icp·R (V) | K_vp (MHz/V) | Kpc | f_c (MHz) | f_z (kHz) | −3 dB (MHz) | PM (°) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 16 | 400 | 50 | 150 | 6.75 | 15.0 | 0.253 | 0.99 | 63.8 | 1.23 | 78.5 |
+| 20 | 500 | 40 | 120 | 5.40 | 23.4 | 0.253 | 0.99 | 79.7 | 1.24 | 77.6 |
+| 24 | 600 | 33 | 99 | 4.46 | 33.8 | 0.251 | 0.98 | 96.7 | 1.25 | 76.6 |
+| 28 | 700 | 28 | 84 | 3.78 | 45.9 | 0.248 | 0.97 | 113.9 | 1.25 | 75.6 |
+| 32 | 800 | 24 | 72 | 3.24 | 60.0 | 0.243 | 0.95 | 132.9 | 1.24 | 74.4 |
+
+Over N = 16..32: bandwidth 1.22..1.25 MHz, PM ≥ 74.4°, peaking ≤ 0.9 dB; every N fits. The bandwidth
+is 1.24..1.31·f_c, not the 1.4..1.6 of the Loop budget: in the sampled loop the pump's charge acts
+inside the next cycle, so the 12 MHz ripple pole costs under 1°, and the margin is higher than the
+budget's 66°. Consequence (docs/failures, "the crossover window cannot hold the bandwidth rows"):
+the f_c window's lower end gives less than 1.0 MHz, and an untrimmed ±25% of Icp·R (bias, R) takes
+the bandwidth to 0.92..1.60 MHz at these codes — below bandwidth_low.
+
+With the window moved to the bandwidth's centre — `python3 model/loop_linear.py --set
+fc_window=0.8e6,1.6e6` — the codes are 57 (N = 16) .. 28 (N = 32), f_c ≈ 1.13 MHz, bandwidth
+1.40..1.45 MHz, PM ≥ 75.4°, and Icp·R × 0.75..1.25 stays inside: 1.03..1.88 MHz, PM ≥ 72.9°.
+
+The pump's range against a measured K_vp (same command, second table): the trim finds a code for
+K_vp from 0.7× to 1.4× the f² law at every N; at N = 16 and 0.7× it is at code 63 already (bandwidth
+1.07 MHz), and at 0.6× nothing fits (0.92 MHz). The top of the code range, not the window, sets the
+lowest K_vp the trim can take at N = 16, with either window.
+
+### Loop numbers recommended
+
+| quantity | N = 32 (800 MHz, K_vp 60 MHz/V) | N = 16 (400 MHz, K_vp 15 MHz/V) |
+|---|---|---|
+| pump code, architecture window (f_c ≈ 0.95..0.99 MHz) | 24 (72 µA) | 50 (150 µA) |
+| pump code, recommended window (f_c ≈ 1.13 MHz) | 28 (84 µA) | 57 (171 µA) |
+| R, Cr | 45 kΩ, 0.3 pF (keep) | same |
+| Kpc = K_vp·Icp·R/f (correction per cycle) | 0.243 (0.284) | 0.253 (0.289) |
+| static error per LSB of residual frequency | 257 ps | 125 ps |
+| K_i in tracking | 2^−10 fine-2 LSB (FB = 12, KI = 4) | same |
+| K_i for the first 64 TRACK cycles (gear) | 2^−4 LSB | same |
+
+- The correction per cycle is sensible: Kpc ≈ 0.25 (= 2π·f_c/f_ref) at every N, well below the
+  sampled loop's limit of 2; a 400 ps step is under 300 ps after 1..2 cycles and under 30 ps after
+  about 9 (loop_step.png). The peak of vp for a 400 ps pulse is Icp·e/Cr = 96 mV at N = 32 and 200 mV at
+  N = 16: at N ≤ 20 the clamp (±100 mV) limits the pulses of errors above about 200..250 ps; the step
+  still settles (Icarus, below).
+- The clamp also bounds what the proportional path can hold: the mean of vp over a cycle is at most
+  about 100 mV·τ/T = 34 mV, 1.6 fine-2 LSB at any N. A residual of 2 LSB at the entry to TRACK runs the
+  phase to 2.5 ns before a K_i of 2^−10 catches it (loop_wander.png, right) — hence the gear.
+- K_i: at σ_t = 6 ps (the random-jitter budget at ss, Budgets) K_i = 2^−10 puts f_z at 64..133 kHz,
+  ≤ f_c/6 at every N (`ki_max()` returns 2^−10). Less jitter raises K_bb: PM is still ≥ 66° at
+  σ_t = 3 ps and ≥ 58.5° at 2 ps. The noiseless bang-bang limit cycle is 0.2..0.3 ps rms at 2^−10,
+  1.35 ps at 2^−8, 21.6 ps at 2^−4 (about 345 ps × K_i at N = 32; budget 1.2 ps), loop_wander.png left.
+  The logic's default KI = 16/2^8 = 2^−4 wanders 23 ps rms in the Icarus loop.
+- Detector gain assumed: K_bb = 1/(√(2π)·σ_t) = 6.65·10¹⁰ /s at σ_t = 6 ps, so the ±1 output's mean
+  moves by 2·K_bb per second of error. σ_t = 6 ps because that is the random-jitter budget at ss
+  (Budgets: in-band plus the DCO outside the loop), which the detector sees as the fb − ref spread;
+  a figure from the noise budget and the detector bench replaces it.
+
+### Closed loop in Icarus — `python3 model/run_loop.py`
+
+Real-number models around ridpll_ctrl (rtl/files.f as of this run, its defaults FB = 8, KI = 16),
+N = 32, preset in TRACK at coarse 0, fine1 8, accumulator 3.0, trim 24, fb 400 ps late:
+
+    lock_time_ns = 1359.6   final_err_ps = 31.0   rms_last_ps = 22.9
+    settle_300ps_cycles = 2   settle_30ps_cycles = 194   lock_end = 1   lol_end = 0
+
+It settles (lock rises 34 cycles after the start, the last 10 cycles within 31 ps) but keeps the
+±30 ps limit cycle of K_i = 2^−4. With the recommended step — `python3 model/run_loop.py --fb 12
+--ki 4` —: final_err_ps = 6.0, rms_last_ps = 3.1 (the ΣΔ's dither at dclk), settle_30ps_cycles = 9,
+lock at 1359.6 ns. At N = 16 with fb 400 ps early — `python3 model/run_loop.py --n 16 --phase-ps -400
+--fb 12 --ki 4` — it also settles; the Icarus loop and `step_response(..., nonlinear=True)` agree
+within 2.1% of the step (8.5 ps) at N = 16 and 32 with K_i = 2^−10 (within 5..10% at K_i = 2^−4,
+where the limit cycles' phases differ). A run of 200 cycles takes about 2 s.
+
+Every N — `python3 model/run_loop.py --all-n --fb 12 --ki 4` (N = 16..32, fb ±400 ps, 200 cycles,
+trim from `trim()`, codes from `codes_for()`): all 34 runs settle, lock at 1320..1360 ns, last 10
+cycles within 3..8 ps, under 300 ps after 2..3 cycles and under 30 ps after 9..11;
+`runs_not_settled = 0`.
+
+## Figures (all from the model; `python3 model/plots.py` writes them)
+
+- `docs/plots/loop_bode.png`: |L|, |H| and ∠L after trim at N = 16, 24, 32 (linear z-domain model).
+- `docs/plots/loop_trim.png`: pump code and −3 dB bandwidth over N for both f_c windows, with the band
+  that an untrimmed Icp·R × 0.75..1.25 covers.
+- `docs/plots/loop_step.png`: a 400 ps phase step at N = 32 from TRACK: linear model, per-cycle model,
+  and the Icarus loop around ridpll_ctrl at K_i = 2^−10 and at the logic's default 2^−4.
+- `docs/plots/loop_wander.png`: bang-bang limit cycle against K_i (per-cycle model, no noise); entry to
+  TRACK with the ring 2 LSB slow, with and without the 2^−4 gear.
+
+## Not done
+
+- Parameters fitted from the block benches at each corner (they don't exist yet); every number above is
+  at the architecture's first-cut values.
+- The lock-time row (from reset, band search included) needs the sequencer, band search and trim of
+  the logic's next issue; tb_loop starts in TRACK only.
+- Noise: the jitter budget script, the ΣΔ and bang-bang wander with noise; `bb_noise` and
+  `+bb_sigma_ps` exist but no run here depends on them.
+- The comparison with the transistor loop (model_agreement row) and the `model`/`loop` benches that
+  measure the blocks through the sign-off header; the gear and K_i = 2^−10 are recommendations to the
+  logic, not in rtl/ yet.

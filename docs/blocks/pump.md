@@ -1,0 +1,163 @@
+# Pump blocks: bias, cp, pfd (datasheet)
+
+The proportional path's analog front: a beta-multiplier reference (`cells/bias.sp`), a 6-bit
+charge pump with its resistor, ripple capacitor, replica buffer and clamp (`cells/cp.sp`), and a
+tri-state PFD (`cells/pfd.sp`). Every figure below is from the **schematic** (kit devices, junction
+areas, estimated wire loads), made by the design benches `bench/bias.sp`, `bench/cp.sp` and
+`bench/pfd.sp` run through `python3 bench/blocks.py BLOCK CORNER` (header built from
+`$PDK_ROOT/sky130A/libs.tech/combined`; tt: 1.80 V 27 C; ss: 1.71 V 125 C, res/cap high;
+ff: 1.89 V -40 C, res/cap low). Mismatch runs add a seed (`... cp tt 1`). Plots:
+`python3 bench/plot_pump.py`. These are design benches, not signoff rows.
+
+## Ports (fixed)
+
+| block | ports |
+|---|---|
+| bias | `vdd vss en nbias pbias` |
+| cp | `vdd vss up dn en trim0 trim1 trim2 trim3 trim4 trim5 nbias pbias vp vrep` |
+| pfd | `vdd vss ref fb up dn` |
+
+Reference devices for mirroring (stated in `cells/bias.sp`):
+- **nbias** = gate of an nfet `sky130_fd_pr__nfet_01v8`, 7 fingers of W=2 L=2, diode, ~21 uA
+  (3 uA a finger).
+- **pbias** = gate of a pfet `sky130_fd_pr__pfet_01v8`, 8 fingers of W=4 L=2, diode, ~21 uA
+  (2.6 uA a finger). Its VSG is 1.09..1.28 V (the kit's pfet |Vth| is ~1 V at L=2).
+
+## bias
+
+Beta multiplier in near-weak inversion (MN2 = 8 x MN1, RS res_high_po ~3.8 kOhm), so I ~ n·Vt·ln8/RS
+and mobility drops out; start-up pfet/nfet pair; en low pulls nbias to vss and pbias to vdd.
+
+| figure (bench/bias.sp) | tt | ss | ff |
+|---|---|---|---|
+| reference current, nbias copy (uA) | 21.16 | 22.36 | 23.26 |
+| reference current, pbias copy (uA) | 20.85 | 22.03 | 22.92 |
+| spread vs the 21 uA design value | +1% | +6% | +11% |
+| supply current, on (uA) | 64.2 | 67.4 | 71.0 |
+| en low: nbias (V) / pbias below vdd (mV) / supply (uA) | 0.00 / 0.00 / 0.0001 | 0.00 / 0.02 / 0.004 | 0.00 / 0.00 / 0.0001 |
+| start-up, 0 -> vdd in 100 ns: within 5% of final, after the ramp ends (ns) | 51 | 73 | 44 |
+| start-up, 0 -> vdd in 10 us: within 5% before the ramp ends (us) | 1.9 | 2.1 | 0.13 |
+
+Start-up plot: `pump_bias_start.png` (100 ns ramp, each bias loaded by a pump at code 63).
+
+## cp
+
+- Trim DAC: 63 nfet units (W=2 L=2) mirroring nbias in binary groups, summed into a pfet diode;
+  up source = copy of it, dn source through a second copy into an nfet diode. Icp = code x ~3 uA.
+- Current steering: each source is always on and is switched between vp and a dummy path to vrep;
+  up pair pfets with their well on the source node, dn pair LVT nfets.
+- R = 4 x res_high_po (w=1 l=33.4) from vp to vrep; Cr = MIM 12 x 12 um from vp to vss.
+- vrep: two-stage Miller OTA (LVT nfet input) in unity gain on vdd/2 of a res_high_po divider
+  (40 uA); its class-A sink follows Icp so it can take a whole dummy current.
+- Clamp: pfet/nfet followers on vp referenced to divider taps at vrep +-100 mV (see below).
+- en low: DAC and sources off, vp = vrep (measured -0.5..-0.6 mV with up held on).
+
+### Pump current per code (uA, up / dn), bench/cp.sp, vp held at vrep + dv
+
+| corner | dv (mV) | code 16 | code 32 | code 48 | code 63 |
+|---|---|---|---|---|---|
+| tt | -100 | 47.1 / 47.9 | 93.4 / 94.5 | 139.2 / 140.4 | 181.7 / 183.0 |
+| tt | 0 | 47.0 / 48.2 | 93.3 / 95.0 | 139.0 / 141.1 | 181.4 / 183.8 |
+| tt | +100 | 46.9 / 48.5 | 93.0 / 95.4 | 138.7 / 141.6 | 181.1 / 184.4 |
+| ss | -100 | 49.8 / 50.4 | 98.7 / 99.4 | 146.9 / 147.4 | 191.4 / 191.7 |
+| ss | 0 | 49.7 / 50.7 | 98.5 / 99.8 | 146.6 / 148.1 | 191.0 / 192.4 |
+| ss | +100 | 49.5 / 50.9 | 98.2 / 100.2 | 146.2 / 148.5 | 190.5 / 193.0 |
+| ff | -100 | 51.6 / 52.7 | 102.4 / 104.1 | 152.8 / 154.8 | 199.6 / 201.8 |
+| ff | 0 | 51.5 / 53.2 | 102.3 / 104.8 | 152.6 / 155.7 | 199.4 / 202.9 |
+| ff | +100 | 51.4 / 53.6 | 102.2 / 105.4 | 152.4 / 156.4 | 199.0 / 203.8 |
+
+All 48 codes at five dv values are in the run folder's `cp_table.txt`; plot `pump_icp.png`.
+- Largest step over codes 16..63 (up): 6.21% tt, 6.23% ss, 6.21% ff (16 -> 17; the floor is 1/16).
+- (up - dn)/mean over all used codes: -1.3..-2.5% (tt), -0.7..-2.0% (ss), -1.8..-3.1% (ff) at vp = vrep;
+  worst -4.1% (ff, code 16, vrep + 100 mV); dn is always the larger.
+- Mismatch (fixed seeds 1..3, tt): see "Mismatch" below.
+
+### R, Cr, vrep, clamp, supply (bench/cp.sp)
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| R (kOhm) | 44.9 | 53.6 | 37.7 |
+| Cr (fF, MIM alone) | 295 | 334 | 259 |
+| R·Cr pole (MHz) | 12.0 | 8.9 | 16.3 |
+| vrep (V) | 0.902 | 0.857 | 0.947 |
+| vrep - vdd/2 (mV) | +1.9 | +2.2 | +1.5 |
+| vrep with up held on / dn held on, code 63 (V) | 0.897 / 0.901 | 0.852 / 0.857 | 0.942 / 0.946 |
+| clamp taps (mV from vm) | +-99.6 | +-94.6 | +-104.6 |
+| load on vp at vrep +-10 mV, pump idle (uS) | 22.7 | 19.1 | 27.1 |
+| of which above 1/R (%) | +2.1 | +2.5 | +2.2 |
+| vp - vrep, up held on, code 16 / 63 (mV) | +400 / +542 | +487 / +628 | +316 / +449 |
+| vp - vrep, dn held on, code 16 / 63 (mV) | -347 / -448 | -432 / -548 | -293 / -372 |
+| cp supply, idle, code 16 / 32 / 48 / 63 (uA) | 264 / 452 / 637 / 809 | 268 / 466 / 660 / 840 | 297 / 503 / 707 / 897 |
+
+Clamp transient (code 63, up held 1 us then dn held 1 us): `pump_clamp.png`; settled levels as in
+the table, first overshoot 10 mV beyond them. **The clamp does not meet vrep +-100 mV** (see
+the failure note on the vp clamp): a clamp without gain that does not load R at lock can't hold
+190 uA within 100 mV, and a clamp with gain would have to close a loop around 0.3 pF above
+3 GHz. The passive clamp keeps vp from railing (it stops 0.3..0.63 V from vrep) and adds 2..2.5%
+to 1/R near vrep (row above), a gain loss of the proportional path that the trim absorbs.
+
+## pfd
+
+Two static resettable flip-flops with D = 1 (transmission-gate master-slave, NAND/NOR reset), an
+AND built as a NOR of the complements with split series stacks (no ref/fb asymmetry), one inverter
+of reset delay; up/dn buffered to drive the pump's switch drivers.
+
+| figure (bench/pfd.sp; ref and fb through kit buf_2, each PFD loaded by a pump at code 40) | tt | ss | ff |
+|---|---|---|---|
+| reset pulse, both up and dn high (ps) | 338 | 478 | 252 |
+| ref leads 300 ps: up / dn width (ps) | 637 / 343 | 770 / 479 | 553 / 258 |
+| ref lags 300 ps: up / dn width (ps) | 330 / 646 | 462 / 782 | 247 / 560 |
+| ref (buffer output) to up (ps) | 237 | 322 | 182 |
+| up/dn rise skew, in phase (ps) | 10.8 | 13.8 | 9.4 |
+| pfd supply at 25 MHz, one PFD (uA) | 6.8 | 6.7 | 6.9 |
+| in lock (in phase), vp - vrep excursion (mV) | +11.9 / -41.3 | +13.3 / -55.1 | +12.2 / -38.8 |
+| in lock, mean of vp - vrep over a cycle (mV) | +1.45 | +2.73 | +0.05 |
+
+The mean in lock is the pump's net charge a cycle times R / T_ref: 1.3 fC (tt), 2.0 fC (ss),
+0.05 fC (ff), i.e. 11 ps, 17 ps and 0.4 ps of equivalent static phase error at code 40, 3..4% of
+the reset pulse (the spur budget allows 10%). It is made of the static up/dn difference (dn
+larger by ~2%, negative) and the switching charge (positive), see the failure note on the
+steering pairs. Waveforms: `pump_pfd.png` (tt). The -55 mV dip at ss lasts ~200 ps inside the
+reset pulse; it exceeds the +-50 mV lock window only at that instant.
+
+## Mismatch
+
+Fixed-seed device mismatch (kit mismatch model on, `.option seed=1..3`, tt; multi-finger devices
+carry `mult` so the model scales their spread as 1/sqrt(fingers)):
+
+| seed | code 16 up / dn (uA) | code 63 up / dn (uA) | (up - dn)/mean over codes 16..63 | largest step (%) |
+|---|---|---|---|---|
+| 1 | 46.3 / 48.1 | 179.2 / 182.9 | -1.5..-3.0% (vrep-100 mV), -2.1..-3.8% (vrep), -2.6..-4.7% (vrep+100 mV) | 6.27 |
+| 2 | 46.8 / 48.6 | 181.6 / 185.2 | -1.4..-2.8%, -1.9..-3.6%, -2.5..-4.5% | 6.21 |
+| 3 | 47.8 / 48.9 | 184.5 / 186.7 | -0.6..-1.5%, -1.2..-2.3%, -1.7..-3.2% | 6.27 |
+
+vrep - vdd/2 moves to -3.1 / +1.3 / +5.5 mV (buffer offset); the clamp levels move by < 15 mV.
+With mismatch seed 1 the PFD bench (tt) gives a 324 ps reset pulse and a mean vp - vrep in lock of
++2.70 mV (2.4 fC a cycle, 21 ps at code 40, 6.5% of the reset pulse).
+The first DAC (units W=1 L=1, devices without `mult`) gave an 8.1% step and -7% up/dn at
+seed 1; the units are now W=L=2 and the dn mirror L=2.
+
+## Supply, bias + cp + pfd
+
+| | tt | ss | ff |
+|---|---|---|---|
+| code 16 (uA) | 64 + 264 + 7 = 335 | 67 + 268 + 7 = 342 | 71 + 297 + 7 = 375 |
+| code 63 (uA) | 64 + 809 + 7 = 880 | 67 + 840 + 7 = 914 | 71 + 897 + 7 = 975 |
+| power at code 63 (mW) | 1.58 | 1.56 | 1.84 |
+
+The budget for cp + vrep + bias is 2.5 mW and for pfd + bbpd 0.5 mW (architecture, "Budgets").
+
+## Spread the loop must absorb
+
+Icp·R at a fixed code, relative to tt: ss x1.26 (Icp +5%, R +19%), ff x0.92 (Icp +10%, R -16%).
+The ripple pole moves from 12.0 MHz (tt) to 8.9 MHz (ss) and 16.3 MHz (ff): R and the MIM are
+both high at ss. The vp node also carries the switches' and clamps' junction and overlap
+capacitance on top of Cr (not separately measured here).
+
+## Not done / open
+
+- Clamp at vrep +-100 mV: not met (above); the lead decides between a wider window and a
+  different action.
+- Charge of a reset pulse: 1..2 fC a cycle remains; limited-swing switch drivers would cut it and
+  the -55 mV dip.
+- The benches are schematic only; no layout.

@@ -1,0 +1,33 @@
+# Review table
+
+Each finding of the design review of the plan (R1..R12), and each case of the second review of the
+plan (issue "Cases from a second review of the plan", S1..S5), with the test or run that covers it and
+its state. "Met" means the named run was made and gave the figure quoted; "open" items stand in
+signoff/pending under the key given. Figures from block benches are schematic; model figures say so.
+
+## Design review of the plan
+
+| finding | fix in the design | test or run that covers it | state |
+|---|---|---|---|
+| R1 ring can't reach 800 MHz at ss | skewed NAND2 tree (t0 two gates from the output), stage-by-stage ss budget, alpha of a NOR2 load measured first | `osc` bench at ss (range_top), alpha and shortest loop in docs/blocks/dco.md | see docs/blocks/dco.md; range_top per the last `signoff run` |
+| R2 split formula forgot the fine-2 bits | m = 1/2 log2(2^(l-3) C_nor2 / (2 C_inv + 4 C_nand2)) | model/split.py from bench/split_caps.sp; `osc` at tt prints the three powers (split_least_power) | built; row per the last `signoff run` |
+| R3 trim aimed the crossover, rows bound the -3 dB bandwidth | the model gives bandwidth = 1.25 f_c in the sampled loop (docs/failures/model_bandwidth_ratio.md); the trim aims f_c at 0.8..1.6 MHz so the bandwidth sits at 1.0..2.0 MHz | `model` bench: bw_min_mhz, bw_max_mhz, pm_min_deg over N = 16..32 at each corner, from the pump and DCO measured at that corner | built; rows per the last `signoff run` |
+| R4 pump trim could not span the gain | 6-bit pump, codes 16..63, 47..184 uA at tt (bench/cp.sp) | `model` bench bandwidth rows, from the pump current of every code measured at the corner | built; the untrimmed R/bias spread question is S5 |
+| R5 band search could leave the target outside fine range | counting dclk, a fifth probe, fine span >= 2 steps, ACQUIRE band moves | fine span: `osc` (fine_span); the band search is not built | `review-R5` open (band search is the next issue's) |
+| R6 cal_fail at the top of the range | end band judged at its extreme code; >= 820 MHz at fine-mid of the top band at ss | `osc` at ss; `logic` case at N = 32 on the ss model | `review-R6` open (band search not built) |
+| R7 ΣΔ at the reference would dither 18 ps rms | ΣΔ at dclk = f_dco/4 (rtl/sdm.sv) | `loop` prints wander_ps (noiseless run, not random jitter); tests/rtl/tb_integ_sdm.sv (mean of fine2 over 2560 dclk cycles) | built; the noise budget's quantisation term is `jitter-budget` (open) |
+| R8 fine-2/fine-1 hand-off ping-ponged | acquire on fine1 alone; F1_IN_F2 whole-step shift, elaboration refuses F1_IN_F2 > (F2-1)/2 | tests/rtl/tb_integ_sdm.sv drift runs (no reversal, jump <= |r-2| + K_i); fine2_span row (`osc`) | unit bench met (`bash tests/rtl/run.sh`); the `logic` case on the ring model is `review-R8` (open) |
+| R9 spur budget contradicted the detector's | f_c lowered, ripple pole 12 MHz, systematic offset budget 60 ps | `det` prints offset_signed_ps (systematic, no mismatch: -0.5..-1.2 ps) beside the mismatch spread; `loop` spur_dbc | det met; reference_spur per the last `signoff run` |
+| R10 reference loss went unseen | dclk watchdog; vp clamp to vrep +- 100 mV | pump bench shows the clamp (bench/cp.sp): it holds 0.3..0.63 V, not 100 mV (docs/failures/pump_clamp.md); watchdog not built | `review-R10` open |
+| R11 register writes and post-divide changes could glitch | synchronous register port, one-hot pdiv changed while gated | `logic` cases (register block not built) | `review-R11` open |
+| R12 transistor loop could take over 30 minutes a corner | start in TRACK from preset codes, <= 3 us simulated | `loop` prints sim_time_us and wall_s at each corner | see the README's results: the run takes longer than 30 minutes a corner (`review-R12` open) |
+
+## Second review of the plan (cases S1..S5)
+
+| case | what held for the plan | state |
+|---|---|---|
+| S1 fine range can't follow supply and temperature drift after the band is placed | Held: the fine half-span is sized for half a coarse step plus margin, not for the drift of a ring from 1.89 V to 1.71 V and over temperature (measured drift in docs/blocks/dco.md). Rule for the fine stage: half-span >= 0.5 coarse step + full supply/temperature drift; a bench that places the band at one extreme and tracks to the other. | still open: `review2-S1` |
+| S2 changing the coarse tap in a running ring can inject extra edges | Held for the plan: the sequencer changed the band while the ring ran. Rule for the band search (next issue): stop the ring with dco_line's en, wait until the line has emptied, change the select, restart, and only then start fcount. | not built yet: `review2-S2` |
+| S3 ACQUIRE steers frequency from a phase-only detector | Held: acquisition from `late` alone can run fine1 to its end on a right band. Rule for ACQUIRE (next issue): set fine1 from fcount's frequency error, restart the swallow counter on a reference edge, then let `late` steer. | not built yet: `review2-S3` |
+| S4 tracking K_i far too small to finish the hand-off | Held. Fixed in rtl/integ.sv: the step starts at 2^-4 LSB on entry to TRACK and halves at each reversal of `late` down to 2^-10 LSB; lock may not rise until it has (tests/rtl: gear, floor, lock held off). The loop model puts lock 3.0..7.9 us after entry to TRACK. | fixed (logic); lock time from reset is `lock_time` (open) |
+| S5 bandwidth trim can't see R or bias spread | Held: the measured Icp*R spread is x1.26 at ss and x0.92 at ff against tt (docs/blocks/pump.md), which the corners hide; the fallback through K_vp can't see it. Rule for TRIM (next issue): set the code from a scaled pump current through a matching res_high_po against a fraction of the supply, then scale by the N and band table. | not built yet: `review2-S5` |
