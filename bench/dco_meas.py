@@ -1,8 +1,11 @@
 """Measure the ridpll DCO (cells/dco.sp) at given codes and vp: frequency, supply current, K_vp.
 
-Importable by other benches. Each call writes a plain ngspice deck that includes a corner header, a
-netlist holding the leaf cells (dco_line, dco_mux, dco_fine), the kit's hd standard cells and the
-parent cells/dco.sp, runs it and parses it. Nothing is cached and nothing is shared between calls.
+Importable by other benches. Each call writes plain ngspice decks that include a corner header, a
+netlist holding the leaf cells (dco_line, dco_mux, dco_fine), the kit cells they use (buf_1, buf_2, inv_1,
+copied out of the kit's hd library into the work folder: parsing the whole library costs ~40 s) and the
+parent cells/dco.sp, runs them and parses them. Nothing is cached and nothing is shared between calls.
+Several points share one ngspice session (the kit models' expansion costs ~45 s a session): the code
+sources are changed with `alter` and each point is its own `tran`.
 
     import dco_meas as dm
     r = dm.measure(header, netlist, coarse=3, f1=31, f2=3, vp=0.9, workdir='/tmp/x')
@@ -18,6 +21,10 @@ The ring's code pins enter through the kit buffers inside cells/dco.sp; en rises
 osc drives two kit buf_2 inputs (the prescaler's and the output buffer's input stand-ins) and 2 fF.
 The frequency is measured over NCYC cycles after NSETTLE cycles at 50 time steps a cycle.
 A simulation or measure that fails raises DcoSimError.
+
+Other helpers: pins() (the parent's pin list after vdd vss), dco_levels(point) (pin levels at a point),
+header_vdd(header), deck_text(...) (the deck, for a bench that adds its own measures), workers_from_env()
+(OSC_WORKERS, default 2, at most the cores).
 """
 import os
 import re

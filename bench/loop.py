@@ -262,7 +262,7 @@ def dco_codes_for(env, f_target, vrep, tag):
     j = int(round(min(5, max(1, j))))
     kv = dco_meas.measure(hdr, net, c, k, j, workdir=wd, fest=f_target, kvp=True, vrep=vrep)
     return {"coarse": c, "f1": k, "f2": j, "f_hz": kv["f_hz"], "i_a": kv["i_a"],
-            "kvp": kv["kvp_hz_per_v"], "lsb2_hz": lsb2}
+            "kvp": kv["kvp_hz_per_v"], "lsb2_hz": lsb2, "td2": (tb - ta) / F1, "td3": (td - tc) / F2}
 
 
 # ------------------------------------------------------------------ the model at this corner
@@ -312,7 +312,7 @@ def compile_logic(env, codes, trim):
     args = ["iverilog", "-g2012", "-s", "loop_top", "-o", str(vvp),
             "-P", f"loop_top.M={M}", "-P", f"loop_top.F1={F1}", "-P", f"loop_top.F2={F2}",
             "-P", f"loop_top.COARSE={p['coarse']}", "-P", f"loop_top.FINE1={p['f1']}",
-            "-P", f"loop_top.F2INT={p['f2']}", "-P", f"loop_top.TRIM={trim}",
+            "-P", f"loop_top.F2Q={int(round(p['f2q'] * 4096))}", "-P", f"loop_top.TRIM={trim}",
             "-P", f"loop_top.P={N_LOOP // 2}", "-P", f"loop_top.S={N_LOOP % 2}",
             "-f", "rtl/files.f", "bench/loop_top.sv"]
     run = subprocess.run(args, cwd=ROOT, capture_output=True, text=True)
@@ -321,14 +321,14 @@ def compile_logic(env, codes, trim):
     return vvp
 
 
-def ref_edges(t5):
+def ref_edges(t5, step=0.0):
     """Reference rising edges: five from T0_REF, 20 ns apart while the logic leaves reset and takes its
-    presets (the DCO starts at the fourth), then from t5 on at the nominal period (t5 sets the loop's
-    starting phase)."""
+    presets (the DCO starts at the fourth), then from t5 on at the nominal period, with the edges from
+    the seventh on moved `step` earlier: the loop meets a phase step of `step` (fb lagging) there."""
     edges = [T0_REF + k * T_PRE for k in range(5)]
     k = 0
     while True:
-        e = t5 + k * T_REF
+        e = t5 + k * T_REF - (step if k >= 2 else 0.0)
         edges.append(e)
         k += 1
         if e > 20e-6:
@@ -454,29 +454,54 @@ def sinusoid_amplitude(t, x, f):
 
 def run_loop(env, kit, pump, dco800, p):
     code, figs, ok = loop_linear.trim(N_LOOP, p)
-    say(f"loop preset: coarse {dco800['coarse']} fine1 {dco800['f1']} fine2 {dco800['f2']} pump code {code} "
+    f_t = N_LOOP * F_REF
+    dco = dict(dco800, f2q=float(dco800["f2"]))
+    say(f"loop preset: coarse {dco['coarse']} fine1 {dco['f1']} fine2 {dco['f2']} pump code {code} "
         f"(model f_c {figs['fc_MHz']:.3f} MHz, bw {figs['bw_MHz']:.3f} MHz, pm {figs['pm_deg']:.1f} deg)")
-    vvp = compile_logic(env, dco800, code)
     tstep = 1.0 / dco800["f_hz"] / 50
-    # first run: the feedback's edges while BAND holds the pump off
     nominal = ref_edges(T0_REF + 5 * T_PRE)
     t_pre = T0_REF + 4 * T_PRE + 2.1 * T_REF
+    dco_start = T0_REF + 3 * T_PRE
     wall0 = time.time()
+    # first run: BAND holds the pump off while the ring runs at the preset codes with all its loads.
+    # It gives the ring's frequency in the loop (from 30 ns after the start, once fine-2 has its preset)
+    # and the feedback's edges.
+    vvp = compile_logic(env, dco, code)
     ngspice(loop_deck(env, kit, vvp, nominal, t_pre, tstep), "loop_pre", env, timeout_min=30)
     w = read_wave(env)
+    to = rising(w["time"], w["v(xpll.osc)"], env["vdd"] / 2)
+    to = to[(to > dco_start + 30e-9) & (to < t_pre - 1e-9)]
+    if len(to) < 20:
+        raise BenchError("the ring did not run in the first run")
+    f_band = (len(to) - 1) / (to[-1] - to[0])
     t_fb = rising(w["time"], w["v(fb)"], env["vdd"] / 2)
-    dco_start = T0_REF + 3 * T_PRE
     later = t_fb[t_fb > T0_REF + 4 * T_PRE + 0.6 * T_REF]
     if len(later) == 0:
         raise BenchError("no feedback edge in the first run: the DCO or the dividers did not start")
-    t5 = later[0] - STEP_PS * 1e-12
-    say(f"first run: feedback edges at {', '.join(f'{x * 1e9:.3f}' for x in t_fb[t_fb > dco_start][:4])} ns; "
-        f"reference edge 5 moved to {t5 * 1e9:.3f} ns")
-    # main run: the pump closes the loop at reference edge 6; lock rises after 32 quiet cycles and the
-    # run ends 4 cycles after that
-    t_track = t5 + T_REF
-    tstop = t_track + 37 * T_REF
-    edges = ref_edges(t5)
+    # set fine-2's position (integer and fraction, dithered by the sigma-delta) for f_t exactly, from
+    # the fine-2 step of the ring's code search; fine-1 takes whole steps if fine-2 would leave 1..5
+    q = dco["f2"] + (1 / f_t - 1 / f_band) / dco800["td3"]
+    k = dco["f1"]
+    if q < 1 or q > 5:
+        move = int(round((q - 3) * dco800["td3"] / dco800["td2"]))
+        k = min(F1, max(0, k + move))
+        q -= (k - dco["f1"]) * dco800["td2"] / dco800["td3"]
+    q = min(5.999, max(0.0, q))
+    dco.update(f1=k, f2=int(q), f2q=q)
+    # the feedback edge moves with the new frequency from the ring's start on
+    f_new = f_t
+    t_fb_new = dco_start + (later[0] - dco_start) * f_band / f_new
+    t5 = t_fb_new
+    figure("f_band_mhz", f_band / 1e6)
+    say(f"first run: ring at {f_band / 1e6:.3f} MHz in BAND; fine1 {k}, fine2 position {q:.4f}; feedback edge "
+        f"{later[0] * 1e9:.3f} ns, expected at {t_fb_new * 1e9:.3f} ns; reference edge 5 moved there")
+    vvp = compile_logic(env, dco, code)
+    # main run: reference edges 5 and 6 on the feedback's, the pump closes the loop at edge 6, and
+    # edge 7 comes STEP_PS early (the phase step). Lock may rise 32 quiet cycles after TRACK (edge 5);
+    # the run ends 4 cycles after that.
+    t_track = t5 + 2 * T_REF - STEP_PS * 1e-12
+    tstop = t5 + 38 * T_REF
+    edges = ref_edges(t5, STEP_PS * 1e-12)
     ngspice(loop_deck(env, kit, vvp, edges, tstop, tstep), "loop_main", env, timeout_min=150)
     wall = time.time() - wall0
     w = read_wave(env)

@@ -13,7 +13,7 @@
 // The preset values come from the bench script as compile-time parameters (iverilog -P).
 module loop_top #(
   parameter int M = 4, F1 = 15, F2 = 7,
-  parameter int COARSE = 0, FINE1 = 7, F2INT = 3, TRIM = 32, P = 16, S = 0
+  parameter int COARSE = 0, FINE1 = 7, F2Q = 3 * 4096, TRIM = 32, P = 16, S = 0   // F2Q: fine-2 position in 1/4096 LSB
 ) (
   input  wire [4:0] din,                       // {refclk, dclk, rst_n, late, fb}
   output wire [M-1:0]  o_coarse,
@@ -43,6 +43,7 @@ module loop_top #(
   assign o_f2   = fine2;
   assign o_misc = {trim, pump_en, dco_en, pcnt, scnt, pdiv, oen, lock, lol, cal_fail};
 
+  int fbw;
   initial begin
     @(posedge rst_n);
     repeat (3) @(posedge refclk);
@@ -53,8 +54,8 @@ module loop_top #(
     dut.scnt_q        = 1'(S);
     dut.pdiv_q        = 3'b001;
     dut.u_integ.f1_q  = FINE1;
-    dut.u_integ.acc_q = '0;
-    dut.u_integ.acc_q = F2INT << ($bits(dut.u_integ.acc_q) - $clog2(F2));  // int part, fraction 0
+    fbw = $bits(dut.u_integ.acc_q) - $clog2(F2);              // the accumulator's fraction bits
+    dut.u_integ.acc_q = (fbw >= 12) ? (F2Q << (fbw - 12)) : (F2Q >> (12 - fbw));
     dut.mode_q        = dut.MODE_BAND;
     $display("loop_top preset BAND at %0t ps", $realtime * 1000);
     repeat (3) @(posedge refclk);

@@ -10,9 +10,8 @@ codes enter through the kit cells inside cells/dco.sp, en rises through its kit 
 Figures (name = value, nothing else in that form):
   fmin_mhz, fmax_mhz              lowest (coarse 31, every fine load engaged) and highest (code 0) frequency
   fine_span_coarse_steps          smallest fine range (fine-1 and fine-2 full) over the coarse bands that
-                                  serve 400..800 MHz, in periods of the step to the next band; the span is
-                                  measured at the first, middle and last candidate band and the smallest
-                                  is used for every band (fine_span_spread_pct says how far they differ)
+                                  serve 400..800 MHz, in periods of the step to the next band, each band
+                                  with its own span (fine_span_spread_pct: how far the spans differ)
   fine2_span_fine1_steps          fine-2 range in fine-1 steps, at the band nearest 800 MHz (fine-1 at 31)
   fmax_top_band_mid_mhz           band 0 at fine mid (fine-1 31, fine-2 3)
   kvp_800_mhz_per_v, kvp_400_mhz_per_v   K_vp from vp = 0.9 -+ 0.05 V at the points nearest 800 / 400 MHz
@@ -20,7 +19,7 @@ Figures (name = value, nothing else in that form):
   fine2_step_800_mhz              the point nearest 800 MHz and the steps there
   tt only: power_split_mw, power_fewer_coarse_mw, power_more_coarse_mw, split_margin_pct (the chosen
   split m = 5 and its neighbours m = 4, 6, each built from the same unit cells at equal LSB, and equal
-  range where the topology allows, see docs/blocks/dco.md), power_dco_800_mw (cells/dco.sp itself).
+  range where the topology allows, see the DCO datasheet, 'The split'), power_dco_800_mw (cells/dco.sp itself).
 Exits 1 if any simulation fails.
 
 python3 bench/osc.py --plot [CORNER ...]   runs the sweep at the corners (headers from $HDR_DIR, default
@@ -107,19 +106,16 @@ def sweep(header, netlist, workdir, workers):
     c8, a8 = nearest(F_HI)
     c4, a4 = nearest(F_LO)
     a_lo, a_hi = max(0, a8 - 8), min(NF1, a8 + 8)
-    # the fine loads sit after the mux, so the fine span hardly depends on the band: it is measured at the
-    # first, middle and last candidate band (the long codes cost the most simulation time)
-    spanned = sorted({cand[0], cand[len(cand) // 2], cand[-1]})
-    keys = ([(c, 0, 0, VREP) for c in bands] + [(c, NF1, 7, VREP) for c in spanned]
+    # the fine span moves by 10..23 % between bands: it is measured at every candidate band
+    keys = ([(c, 0, 0, VREP) for c in bands] + [(c, NF1, 7, VREP) for c in cand]
             + [(c8, a8, 3, VREP), (c8, a8, 3, VREP - 0.05), (c8, a8, 3, VREP + 0.05),
                (c4, a4, 3, VREP), (c4, a4, 3, VREP - 0.05), (c4, a4, 3, VREP + 0.05),
                (c8, a_lo, 0, VREP), (c8, a_hi, 0, VREP), (c8, 31, 0, VREP), (c8, 31, 7, VREP),
                (0, 31, 3, VREP), (c8 + 1, 0, 0, VREP)])
     s.run(keys, fguess)
-    spans = [per(s.f(c, NF1, 7)) - per(s.f(c, 0, 0)) for c in spanned]
-    s.span_min = min(spans)
+    spans = [per(s.f(c, NF1, 7)) - per(s.f(c, 0, 0)) for c in cand]
     s.span_spread = (max(spans) - min(spans)) / min(spans)
-    serving = [c for c in cand if 1 / (per(s.f(c, 0, 0)) + s.span_min) <= F_HI and s.f(c, 0, 0) >= F_LO]
+    serving = [c for c in cand if s.f(c, NF1, 7) <= F_HI and s.f(c, 0, 0) >= F_LO]
     return s, serving, (c8, a8), (c4, a4), (a_lo, a_hi)
 
 
@@ -130,8 +126,9 @@ def figures(s, serving, p8, p4, alim):
     ratios = []
     for c in serving:
         if c + 1 < NC:
+            span = per(s.f(c, NF1, 7)) - per(s.f(c, 0, 0))
             step = per(s.f(c + 1, 0, 0)) - per(s.f(c, 0, 0))
-            ratios.append(s.span_min / step)
+            ratios.append(span / step)
     out['fine_span_coarse_steps'] = min(ratios) if ratios else 0.0
     out['fine_span_spread_pct'] = s.span_spread * 100
     out['serving_bands'] = len(serving)
@@ -283,7 +280,7 @@ def plot(corners):
     for corner in corners:
         hdr = os.path.join(hdr_dir, f'{corner}.spice')
         wd = os.path.join(dm.ROOT, 'build', 'osc_plot', corner)
-        codes = [0, 1, 2, 3, 4, 6, 8, 10, 12, 16]
+        codes = [0, 2, 4, 6, 8, 12, 16]
         pts = [dict(coarse=c, f1=a, f2=b, fest=1 / (2 * (520e-12 + 120e-12 * c + (170e-12 if a else 0))))
                for c in codes for a, b in ((0, 0), (NF1, 7))]
         rs = dm.measure_many(hdr, net, pts, wd, workers=dm.workers_from_env(), name='plot')

@@ -54,7 +54,7 @@ def ring_deck(header, netlist, std, vdd, state):
         L.append(f"Xf2_{i} vdd vss osc vss dco_f2")
     L += ["Xld1 osc vss vss vdd vdd ld1 sky130_fd_sc_hd__buf_2", "Xld2 osc vss vss vdd vdd ld2 sky130_fd_sc_hd__buf_2",
           "Cw_osc osc vss 2f ; wire load estimate",
-          ".options method=trap", ".tran 10p 12n 0 10p", ".control", "set num_threads=1", "run",
+          ".options method=trap", ".tran 10p 20n 0 10p", ".control", "set num_threads=1", "run",
           f"meas tran ta when v(osc)={vdd / 2} rise=4", f"meas tran tb when v(osc)={vdd / 2} rise=10",
           "let per = (tb - ta) / 6", "print per", ".endc", ".end"]
     return "\n".join(L) + "\n"

@@ -27,11 +27,11 @@ Vs2 s2 0 {vdd}
 Xu2 s2 vss i2 s2 s2 r2 dco_lvl
 Cw_r2 r2 vss 1f ; wire load estimate (return wire)
 
-* unit 3: dco_f1, engaged
+* unit 3: dco_f1, engaged (its b input is active low: tied to vss)
 Xd3 src vss vss vdd vdd d3 sky130_fd_sc_hd__buf_1
 Vm3 d3 i3 0
 Vs3 s3 0 {vdd}
-Xu3 s3 vss i3 s3 dco_f1
+Xu3 s3 vss i3 vss dco_f1
 
 .options method=trap
 .tran 10p 8.2n 0 10p

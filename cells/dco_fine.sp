@@ -8,8 +8,8 @@
 * dco_f1: NOR2 load. Input a is the ring node, b the active-low bit (the parent's kit inverter makes
 * the dco pin active high). Engaged (b = 0): the NOR switches, pA forms its channel and adds Miller
 * charge. Idle (b = 1): pB is off and pA's source floats near |Vtp|, so pA's channel mostly stays
-* away; nA's channel stays. Measured alpha (idle delay / engaged extra delay) = 1.4 at ss: see
-* docs/blocks/dco.md. pA long (0.5 um) for the most switched channel.
+* away; nA's channel stays. Measured alpha (idle delay / engaged extra delay) = 1.0 at ss: see
+* the DCO datasheet, 'First risk'. pA long (0.5 um) for the most switched channel.
 .subckt dco_f1 vdd vss a b
 Xpb x b vdd vdd sky130_fd_pr__pfet_01v8 W=1.3 L=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 ; pB on the supply side: off when idle
 Xpa o a x vdd sky130_fd_pr__pfet_01v8 W=1.3 L=0.5 ad=0.377 as=0.377 pd=3.18 ps=3.18 ; pA on the output side: its switched channel is the step

@@ -2,12 +2,12 @@
 * Ports: vdd vss en osc t0 .. t31 (m = 5). t0 is the enable NAND's output; t(k) is the output of the
 * k-th forward inverter. The line is 16 cells of two inverters, tapped after each inverter: one coarse
 * step is one forward inverter plus one return NAND of dco_mux (two gate delays), the smallest step that
-* keeps the tap t0 two gates from the output (see docs/blocks/dco.md, 'Coarse line and mux').
+* keeps the tap t0 two gates from the output (DCO datasheet, 'Circuit').
 * Every forward inverter toggles at every code (its power is the 2^m term of the split).
 
 * dco_tap: one forward inverter of the line. Lmin, not 2*Lmin: the coarse step sets the fine span that
-* the shortest loop must carry in its lightest state (alpha = 1.4, three times the step); 2*Lmin costs
-* about 40 ps a step at ss. 1.2/1.8 um: self-load dominates the 1 fF wire and the T-NAND input.
+* the shortest loop must carry in its lightest state (alpha = 1.0: twice the step); 2*Lmin costs
+* a longer step (not simulated). 1.2/1.8 um: self-load dominates the 1 fF wire and the T-NAND input.
 .subckt dco_tap vdd vss a z
 Xnn z a vss vss sky130_fd_pr__nfet_01v8 W=1.2 L=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 ; regular Vt: the line is off the fast path
 Xnp z a vdd vdd sky130_fd_pr__pfet_01v8 W=1.8 L=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18

@@ -29,15 +29,15 @@ STD = os.path.join(os.environ.get('PDK_ROOT', '/opt/pdk'), 'sky130A/libs.ref/sky
 
 # Ring delays (half period, ps) of the built DCO, schematic with junction areas and wire loads, from the
 # osc bench (signoff sim signoff/ridpll.toml osc) at ss and ff and from bench/osc_alpha.py at ss; the runs
-# are named in docs/blocks/dco.md.
+# are named in the DCO datasheet, 'The split'.
 D = dict(
     step_ss=125.0,    # coarse step T_D1 (one forward inverter + one return NAND2), ss, bands 1..16
-    step_ff=71.0,     # the same at ff
+    step_ff=70.0,     # the same at ff
     light_ss=495.0,   # lightest code at ss (code 0, fine idle): 1010.7 MHz
-    light_ff=285.0,   # lightest code at ff: 1753 MHz
+    light_ff=298.0,   # lightest code at ff: 1676.7 MHz
     span_ss=233.0,    # fine span (fine-1 and fine-2 full) at band 0, ss
-    span_ff=134.0,    # the same at ff
-    alpha=1.39,       # idle delay of the fine-1 loads / their engaged extra delay (NOR2 load, ss)
+    span_ff=137.0,    # the same at ff
+    alpha=1.00,       # idle delay of the fine-1 loads / their engaged extra delay (bench/osc_alpha.py, ss)
     t_d3_ss=0.70,     # fine-2 LSB at ss (0.90 MHz at 806 MHz)
     span_ratio=2.0,   # fine span designed in coarse steps
 )

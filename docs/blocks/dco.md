@@ -18,7 +18,7 @@ At the parent every code is active high: a larger coarse code is a longer (slowe
 engages its load (slower), vp up makes the ring faster (K_vp > 0). The parent puts a kit
 `sky130_fd_sc_hd__buf_1` on en, sel and f2 pins and a kit `sky130_fd_sc_hd__inv_1` on each f1 pin: the
 NOR2 load takes its enable active low, so the kit inverter is the code buffer and the leaf has no extra
-inverter per load (63 fewer devices pairs). Unit cells used by the split bench: `dco_en`, `dco_tap`
+inverter per load (63 fewer inverters). Unit cells used by the split bench: `dco_en`, `dco_tap`
 (dco_line.sp), `dco_lvl0`, `dco_lvl`, `dco_dec5` (dco_mux.sp), `dco_drv`, `dco_f1`, `dco_f2` (dco_fine.sp).
 
 ## Circuit
@@ -31,24 +31,80 @@ R(k) = NAND(r(k+1), T(k)) carries it back to y = R(0); a(k) = (code == k) comes 
 decoder. The return chain above the turn is static; its far input is sel0, which makes r(c+1) = 1 for odd and
 even codes alike. Tap c passes c forward inverters, T and c+1 returns: 2c+2 inversions from t0, even for every
 code, and t0 reaches y through two gates (the review's fast path). One coarse step is one forward inverter and
-one return NAND. A tree with t0 two gates from the output cannot have steps below one 2:1 level (see
-docs/failures/dco_coarse_step.md), and two-inverter taps with a two-NAND level were four gate delays a step.
+one return NAND. A tree with t0 two gates from the output cannot have steps below one 2:1 level (see the failure note
+'DCO: coarse step of two inverters and a two-gate mux level was too large for the fine span'), and two-inverter taps with a two-NAND level were four gate delays a step.
 Coarse cells are Lmin, not 2*Lmin: speed does not allow it here, because the step sets the fine span, whose
-idle delay the shortest loop carries (alpha below); 2*Lmin cost about 40 ps a step at ss.
+idle delay the shortest loop carries (alpha below); 2*Lmin would lengthen the step (not simulated).
 
 *Fine stage.* 63 fine-1 NOR2 loads alternate between n1 and osc (thermometer); 7 fine-2 inverter loads with
 their rails on the bit and its complement sit on osc (thermometer). The pfet proportional load is a 2x2 um MIM
 capacitor from y to a node z and a 6 um pfet (gate vp) from z to vdd: the pfet is a resistance that grows with
 vp, the capacitor then follows y and loads it less, so the ring speeds up as vp rises. It sits on y, where R0
-gives fast edges; on n1 the edges are too slow beside its RC (docs/failures/dco_pfet_switch.md).
+gives fast edges; on n1 the edges are too slow beside its RC (failure note 'DCO: a pfet switch gated by vp gave K_vp near zero at ff').
 
 ## First risk (review R1): alpha and the shortest loop at ss
 
-FILL_ALPHA
+Run: `python3 bench/osc_alpha.py --header <ss header>` (schematic, ss 1.71 V 125 C, the cells as
+committed). alpha is taken on all 63 fine-1 NOR2 loads at once (a short ring of dco_en, dco_lvl0, dco_drv
+and the loads: none, all idle, all engaged; the fine-2 loads idle in all three); the ratio is one load's.
+
+| item | ss |
+|---|---|
+| fine-1 loads' idle delay (63 loads), half period | 216.3 ps |
+| fine-1 span (idle to all engaged), half period | 217.2 ps |
+| **alpha** = idle / span | **1.00** (budget <= 0.75: not met) |
+| one fine-1 load's step T_D2, half period | 3.45 ps |
+| enable NAND (osc -> t0) | 72.6 ps |
+| mux level 0, T0 + R0 with the pfet load on y (t0 -> y) | 132.9 ps (the pfet load's share: about 68 ps, from a scratch dco_meas run at ss, code 1, with a 2.2 um MIM on y against the load on n1; budget 70 ps) |
+| D1 with 32 idle fine-1 loads (y -> n1) | 149.1 ps |
+| D2 with 31 idle fine-1, 7 fine-2 loads, the enable NAND and the next stages (n1 -> osc) | 142.9 ps |
+| **shortest loop** (code 0, all fine idle, vp = 0.9 V), half period | **497.5 ps** (budget 560) -> 1005 MHz |
+
+Earlier shapes of the load, measured in scratch rings at ss on 16 loads, gave alpha 1.4 to 2.5
+(failure note 'DCO: fine-1 NOR2 load's idle delay is 1.4x its switched delay'). The fine loads' idle delay is the largest item of the shortest loop: the
+range budget is met by making the coarse step small (two gate delays), not by a small alpha.
 
 ## The split
 
-FILL_SPLIT
+Runs: `python3 model/split.py --header <tt header>` (it runs bench/split_caps.sp, schematic, tt) and the
+osc bench at tt (`signoff sim signoff/ridpll.toml osc --corner tt`).
+
+Switched capacitance of the units at the sizes used (split_caps, tt): **C_inv = 7.23 fF** (one forward
+inverter of the line with its tap wire), **C_nand2 = 6.91 fF** (half of a 2:1 level: T and R passing the
+edge), **C_nor2 = 6.74 fF** (one fine-1 load, engaged).
+
+Range/LSB relation (model/split.py, delays from the osc and osc_alpha runs above): at ff the coarse stage
+must take the ring from its lightest code (1677 MHz) to 360 MHz:
+14 steps of 70 ps (half period); at ss those steps and the fine span make T_range = 3966 ps; with the LSB
+T_D3 = 0.70 ps (0.9 MHz at 806 MHz, ss), l > log2(T_range / 2 T_D3) = 11.5, so **l >= 12**. The coarse step
+is two gate delays whatever m is, so the coarse stage holds more range than that count; the stage relations
+(fine span (2^n - 1) T_D2 + 7 T_D3 >= 2 T_D1 with 7 T_D3 >= 1.5 T_D2) then ask n = 7 at m = 4: **l = 14**.
+The corrected formula (review R2) gives m = 1/2 log2(2^(l-3) C_nor2 / (2 C_inv + 4 C_nand2)) = **4.18**.
+
+| m | n | forward inverters a tap | step (ss) | f_max at ss | feasible | switched C (this ring) |
+|---|---|---|---|---|---|---|
+| 3 | 8 | 3 | 250 ps | 656 MHz | no (speed) | 2009 fF |
+| 4 | 7 | 1 | 125 ps | 977 MHz | yes | 1199 fF |
+| **5** | **6** | 1 | 125 ps | 977 MHz | yes | **1105 fF** |
+| 6 | 5 | 1 | 125 ps | 977 MHz | no (fine-2 < one fine-1 step) | 1563 fF |
+| 7 | 4 | 1 | 125 ps | 977 MHz | no | 2802 fF |
+
+Switched C counts, per tap, one forward inverter and the two NAND2 of its level (in this ring the paper's
+2 C_inv + 4 C_nand2 per cell is per two taps), and 2^n fine-1 loads. **Chosen: m = 5, n = 6** (l = 14):
+32 taps, 63 fine-1 loads, 7 fine-2 loads. The formula's 4.18 rounds to 4; m = 4 reaches 360 MHz at ff with
+one step to spare (15 steps for 14), m = 5 with 17 and the least switched capacitance of the two.
+
+Power record, osc bench at tt (each ring built by the bench from the same unit cells, equal LSB, at the
+coarse band whose fine-mid frequency is nearest 800 MHz, energy a cycle x 800 MHz):
+
+| split | built as | power at 800 MHz |
+|---|---|---|
+| m = 5, n = 6 (chosen) | 32 taps of one inverter, 63 fine-1 loads | **1.71 mW** |
+| m = 4, n = 7 (fewer coarse) | 16 taps of three inverters (equal range), 127 fine-1 loads | 2.43 mW |
+| m = 6, n = 5 (more coarse) | 64 taps of one inverter (the step can't halve: twice the range), 31 fine-1 loads | 2.11 mW |
+
+split_margin_pct = (2.11 - 1.71) / 1.71 = **23.5 %** (row >= 0: met). The DCO itself (cells/dco.sp with its
+code buffers and decoder) draws 0.886 mA at 802.8 MHz, tt: **1.59 mW at 800 MHz** (budget 6 mW).
 
 ## Range, fine spans, steps and K_vp by corner
 
@@ -58,50 +114,78 @@ code, fine-1 count, fine-2 = 3), f1 = fine-1 loads engaged.
 
 | figure | ss | tt | ff |
 |---|---|---|---|
-| f_max (code 0, fine idle), MHz | 1010.7 | 1322.9 | FF_FMAX |
-| f_min (code 31, all fine engaged), MHz | 119.2 | 156.4 | FF_FMIN |
-| band 0 at fine mid (f1 31, f2 3), MHz | 825.5 | 1076.6 | FF_MID |
-| bands that serve 400..800 MHz | 0..6 | 1..9 | FF_BANDS |
-| fine span, smallest over those bands, in coarse steps (row >= 1.5) | 1.56 | 1.66 | FF_SPAN |
-| fine-2 span in fine-1 steps (row >= 1.0) | 1.35 | 1.38 | FF_F2 |
-| point nearest 800 MHz: coarse, f1, f2 -> MHz | 0, 35, 3 -> 806.0 | 2, 20, 3 -> 802.8 | FF_P800 |
-| supply current there, mA | 0.924 | 0.886 | FF_I800 |
-| coarse step there, MHz | 176.8 | 101.4 | FF_CSTEP |
-| fine-1 step there, MHz | 4.68 | 3.81 | FF_F1STEP |
-| fine-2 step there, MHz | 0.90 | 0.75 | FF_F2STEP |
-| K_vp at that point (vp = 0.9 -+ 0.05 V), MHz/V | 93.1 | 64.3 | FF_KVP8 |
-| K_vp at the point nearest 400 MHz, MHz/V | 34.3 | -14.7 | FF_KVP4 |
+| f_max (code 0, fine idle), MHz | 1010.7 | 1322.9 | 1676.7 |
+| f_min (code 31, all fine engaged), MHz | 119.2 | 156.4 | 194.5 |
+| band 0 at fine mid (f1 31, f2 3), MHz | 825.5 | 1076.6 | 1373.3 |
+| bands that serve 400..800 MHz | 0..6 | 1..9 | 3..13 |
+| fine span, smallest over those bands, in coarse steps (row >= 1.5) | 1.56 | 1.66 | **1.47** (see below) |
+| fine-2 span in fine-1 steps (row >= 1.0) | 1.35 | 1.38 | 1.02 |
+| point nearest 800 MHz: coarse, f1, f2 -> MHz | 0, 35, 3 -> 806.0 | 2, 20, 3 -> 802.8 | 3, 50, 3 -> 793.7 |
+| supply current there, mA | 0.924 | 0.886 | 1.108 |
+| coarse step there, MHz | 176.8 | 101.4 | 115.2 |
+| fine-1 step there, MHz | 4.68 | 3.81 | 3.20 |
+| fine-2 step there, MHz | 0.90 | 0.75 | 1.02STEP |
+| K_vp at that point (vp = 0.9 -+ 0.05 V), MHz/V | 93.1 | 64.3 | 26.5 |
+| K_vp at the point nearest 400 MHz, MHz/V | 34.3 | -14.7 | 14.6 |
 
-The fine span is measured at the first, middle and last candidate band and the smallest is used for every
-band (it moved by 23% (ss) and 10% (tt) between those bands, the largest at band 0); the step is each band's
-own. Power of the DCO at 800 MHz, tt: 1.59 mW (cells/dco.sp with its code buffers, energy a cycle x 800 MHz,
+In these three runs the bench measured the fine span at the first, middle and last candidate band and used
+the smallest for every band (the spans differed by 23 % (ss), 10 % (tt) and 23 % (ff)); the step is each
+band's own. That is pessimistic, and at ff it printed **1.47, below the row's 1.5**. bench/osc.py now
+measures the span at every candidate band, as the row defines it; that version has **not been run** at any
+corner yet. An earlier ff run that measured every band (the same cells but the pfet load on n1, before it
+moved to y) gave 1.96. Power of the DCO at 800 MHz, tt: 1.59 mW (cells/dco.sp with its code buffers, energy a cycle x 800 MHz,
 tt run above).
 
 ## Supply and temperature drift at a fixed code
 
-FILL_DRIFT
+Run: `python3 bench/osc_drift.py --header <tt header> --code 2 20 3` (schematic, typical process,
+cells/dco.sp at the tt point nearest 800 MHz: coarse 2, fine-1 20, fine-2 3, vp = 0.9 V).
+
+| condition | f (MHz) |
+|---|---|
+| 1.8 V, 27 C | 803.2 |
+| 1.71 V, 27 C | 746.2 |
+| 1.89 V, 27 C | 860.4 |
+| 1.8 V, -40 C | 830.5 |
+| 1.8 V, 125 C | 774.4 |
+
+Supply 1.71 -> 1.89 V moves the frequency by **114 MHz, 14.2 %** (30.4 fine-1 steps of 3.75 MHz);
+temperature -40 -> 125 C by **56 MHz, 7.0 %** (14.9 fine-1 steps). The fine range is 63 fine-1 steps
+(plus fine-2), so its half-span is about 118 MHz at 800 MHz, tt. Half a coarse step there is 51 MHz. The
+review's aim, half-span >= half a coarse step + the drift (51 + 114 + 56 = 221 MHz), is **not reached**:
+after the band is placed, the fine range follows about 67 MHz of drift each way, i.e. the whole temperature
+range or about 60 % of the supply range, not both. Reaching it would need about twice the fine span, which
+the shortest loop at ss can't carry with alpha = 1.0 (estimate from alpha, not simulated: f_max at ss
+would fall from 1011 to about 690 MHz);
+the sequencer's re-band on fine-1 at an end (ACQUIRE) or a regulated ring supply are the ways out.
 
 ## Plots
 
-`docs/plots/dco_tuning.png` (schematic; `python3 bench/osc.py --plot ss tt ff`, headers from $HDR_DIR): the
-frequency of each coarse band at both fine ends, at each corner, over the 400..800 MHz window.
+DCO tuning plot (schematic; made by `OSC_WORKERS=1 python3 bench/osc.py --plot ss ff`, corner headers from
+$HDR_DIR): the frequency of coarse codes 0, 2, 4, 6, 8, 12, 16 at both fine ends (the band between them
+shaded), at ss and ff, over the 400..800 MHz window. tt was left out for time; `--plot ss tt ff` adds it.
 
 ## Not met or open
 
-- **K_vp at the low end.** The RC-coupled pfet load gives K_vp = 93 (ss) and 64 (tt) MHz/V at 800 MHz,
-  but at the point nearest 400 MHz it is 34 MHz/V at ss and **-14.7 MHz/V at tt** (wrong sign): the load's
-  gain against vp is not monotonic over the bands, and the proportional path would push the wrong way at
-  N = 16 at tt. Not fixed. What to try: size the pfet so that its RC stays below y's edge time at every
+- **K_vp spread and sign.** The RC-coupled pfet load gives K_vp = 93 (ss), 64 (tt) and 26.5 (ff) MHz/V
+  at 800 MHz (aim 60: a 3.5:1 spread over corners), and at the point nearest 400 MHz 34 (ss),
+  **-14.7 (tt, wrong sign)** and 14.6 (ff) MHz/V: the load's gain against vp is not monotonic over the
+  bands, and the proportional path would push the wrong way at N = 16 at tt. Not fixed. What to try: size the pfet so that its RC stays below y's edge time at every
   code (a larger W with a smaller capacitor), or move vrep; the loop model must use the measured K_vp per
   band and corner, not K ~ f^2.
-- **Fine span designed 2 coarse steps: not reached.** Smallest over the serving bands 1.56 (ss), 1.66 (tt)
-  (row 1.5, met). Band 0's step is the largest (its level uses the larger fast-path gates).
-- **7 T_D3 >= 1.5 T_D2 designed: not reached.** 1.35 (ss), 1.38 (tt) fine-1 steps (row 1.0, met).
-- **alpha = 1.4, not <= 0.75** (see above and docs/failures/dco_alpha.md); the range rows are met with it.
+- **Fine span designed 2 coarse steps: not reached.** 1.56 (ss), 1.66 (tt), 1.47 (ff, row 1.5 missed) with
+  the pessimistic three-band method; the bench now measures every band but was not rerun (see the range
+  section). If ff still misses, widen the fine-1 pA (1.3 -> 1.5 um): there is speed to spare at ss
+  (f_max 1011 MHz against 880).
+- **7 T_D3 >= 1.5 T_D2 designed: not reached.** 1.35 (ss), 1.38 (tt), 1.02 (ff) fine-1 steps (row 1.0,
+  met, at ff by 2 %). Widen the fine-2 devices (0.42 -> 0.55 um) with the fine-1 change.
+- **alpha = 1.0, not <= 0.75** (see 'First risk'); the range rows are met with it.
 - **Coarse cells at Lmin**, not 2*Lmin (flicker): speed does not allow it with this alpha.
 - **Bench time.** The osc bench took 7.8 min (ss), 10.8 min (tt, with the three split rings) and about
-  FF_TIME min (ff) of wall time with two ngspice workers on a loaded machine; long coarse codes cost the most
+  22 min (ff) of wall time with two ngspice workers on a loaded machine; long coarse codes cost the most
   (about 11 Newton iterations a time point at code 31). One core would be about twice that: more than the
   10 minutes asked, within the bench's 25 minutes except perhaps at ff.
-- The fine span is measured at three bands, not at every band (see the range section).
+- **Drift.** The fine half-span covers half a coarse step plus about 67 MHz of drift, against 114 MHz
+  (supply) + 56 MHz (temperature) at tt (see the drift section).
+- The ff figures come from the three-band version of the bench (see the range section).
 

@@ -55,7 +55,7 @@ two successive fb rising edges, taken twice per setting after the counter has se
 | ff, 0.8 GHz | 16.000, 16.000 | 17.000, 16.999 | 31.000, 31.001 | 32.000, 32.000 | 4.000 | 342 µW |
 | ff, 0.4 GHz | 16.000, 16.000 | 17.000, 16.989 | 30.989, 31.011 | 32.000, 32.000 | 4.000 | 172 µW |
 
-(The ±0.011-cycle scatter at 0.4 GHz is the crossing interpolation at 50 steps a cycle, 62 ps steps.)
+(The ±0.011-cycle scatter at 0.4 GHz is the crossing interpolation at 50 steps a cycle (50 ps steps at 400 MHz).)
 
 - **Toggle frequency of the prescaler at ss** (`bench/psc_toggle.sp`, psc alone, mc held at 0 and at
   1 through a kit buffer, p loaded with a kit clkbuf_1 input and 4 fF): divides by 2, by 3 and

@@ -45,12 +45,14 @@ through 45 kΩ, clk_out into a kit clkbuf_16 and 100 fF; runs `signoff sim signo
 | corner | code (coarse, fine-1, fine-2) | osc | ring's own duty | clk_out duty | outbuf's own error | outbuf power |
 |---|---|---|---|---|---|---|
 | ss, 1.71 V, 125 °C | 0, 35, 3 | 801.0 MHz | 48.60 % | **51.70 %** | +0.30 % | 0.86 mW |
-| tt, 1.8 V, 27 °C | 2, 19, 3 | 806.7 MHz | 48.25 % | **51.98 %** | +0.23 % | 0.93 mW |
+| tt, 1.8 V, 27 °C | 2, 19, 3 | 806.4 MHz | 48.24 % | **52.00 %** | +0.24 % | 0.94 mW |
 | ff, 1.89 V, -40 °C | 4, 24, 3 | 796.8 MHz | 48.11 % | **52.02 %** | +0.13 % | 1.00 mW |
 
 (clk_out is the inverse of osc at /1, so the outbuf's own error is clk_out duty + ring duty - 100.
-The tt row is from the bench's search version of 15:57, which measured cycles 4 to 9; the ss and ff
-rows from the final deck, cycles 3 to 8.)
+One run takes 1.3 to 1.6 minutes on this shared machine, most of it reading the models; a second
+duty run is added only when the frequency is more than 2 % from 800 MHz, as at ss, where the
+starting code came from an earlier ring. With mismatch, two samples at ss (`--samples 2`) gave
+clk_out duty 51.5 and 52.0 %, ring 48.4 and 48.6 %, at 804 and 807 MHz.)
 
 Kit-driven, design deck `bench/outbuf_dev.sp` (run by `python3 bench/div.py --outbuf`; osc from a
 pulse source through a kit clkbuf_2, edges about 80 ps), 800 MHz:
@@ -70,11 +72,11 @@ runs in the scratch area, MC_MM_SWITCH = 1, seeds 1..10, schematic): the outbuf'
 from 0.0 % to +1.7 % about its nominal, sigma about 0.55 % (1.4 % with the first, small input
 inverter). The ring's own spread is the DCO's.
 
-Power at 800 MHz, tt: 0.93 mW (ring-driven), against a budget of 2 mW.
+Power at 800 MHz, tt: 0.94 mW (ring-driven), against a budget of 2 mW.
 
 ## Files
 
 `cells/outbuf.sp`; `bench/outbuf_dev.sp` (design deck), `bench/buf.sp` (the signoff bench
 buf), `bench/div.py --outbuf` (runner). Failure notes: "Output buffer: duty drifted 3 % between ss
 and ff", "Output buffer: the ring's slow edges added 2.3 % of duty at ss", "Output buffer: mismatch
-spread the duty by 1.4 % (sigma)".
+spread the duty by 1.4 % (sigma)", "Bench buf: one run took over 10 minutes".

@@ -13,5 +13,8 @@ and the Miller charge of a toggling output.
 
 **Fix.** Kept the NOR2 load at its best measured shape (nA minimum, pA long 0.5 um next to the output, pB on
 the supply side) and paid for it in the range budget: the shortest loop carries alpha x span = 1.4 x 2 coarse
-steps, which is why the coarse step had to shrink to two gate delays (dco_coarse_step.md). The design target
+steps, which is why the coarse step had to shrink to two gate delays (failure note 'DCO: coarse step of two inverters and a two-gate mux level was too large'). The design target
 alpha <= 0.75 is not met; the range rows are met with it.
+
+**As built.** The 63 loads with pA 1.3/0.5 um, measured together with the fine-2 loads idle in every state
+(`python3 bench/osc_alpha.py`, ss): alpha = 1.00 (216 ps idle, 217 ps span, half period).

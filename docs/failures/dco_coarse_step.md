@@ -3,7 +3,7 @@
 **Seen.** First build (ring of dco_line cells of two inverters, taps into a caterpillar NAND2 mux with a
 through gate and a combine gate per level, ss corner, scratch ring decks at code 0..3): the coarse step was
 205 ps of half period (cells 0.84/1.26 um) and 93 ps at best with larger gates, 113..153 ps with smaller
-ones. With the fine loads' idle delay at alpha = 1.4 (see dco_alpha.md) a fine span of two such steps costs
+ones. With the fine loads' idle delay at alpha = 1.4 (failure note on the NOR2 load's idle delay) a fine span of two such steps costs
 about 3x the step in the shortest loop: 250 ps base + 3 x 205 ps gives about 580 MHz at ss.
 
 **Cause.** A skewed tree that keeps t0 two gates from the output cannot give steps smaller than one 2:1 level:

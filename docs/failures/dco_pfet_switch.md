@@ -11,7 +11,7 @@ much depends on |Vtp| and vdd far more than on vp.
 **Fix.** The capacitor couples the ring node y (the mux output, whose edges are fast) to a node z, and the pfet (gate vp) ties z to vdd: its source is at vdd, so
 it conducts over the whole swing and acts as a resistance that grows with vp; a larger resistance lets the
 capacitor follow n1 and load it less, so the ring speeds up as vp rises. Scratch ring at ss and ff,
-vp = 0.8..1.0 V, monotonic at both corners; sized for about 60 MHz/V at 800 MHz (see docs/blocks/dco.md).
+vp = 0.8..1.0 V, monotonic at both corners; sized for about 60 MHz/V at 800 MHz (DCO datasheet, 'Range, fine spans, steps and K_vp by corner').
 
 **Seen again.** The coupled load on n1 (6 um, 2.2x2.2 um MIM) gave K_vp = 7.8 MHz/V at 800 MHz, ff (osc bench,
 ff): n1 carries 32 fine-1 loads, its edges are slow beside the RC, and the capacitor loads it whatever the

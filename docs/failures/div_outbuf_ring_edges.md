@@ -13,4 +13,5 @@ shift smaller.
 
 **Fix.** The input inverter's pfet/nfet ratio went from 2.0 to 1.5, which lowers its threshold;
 the ring's slow edges were reproduced for tuning by a kit clkbuf_1 with 10 fF on osc (188/98 ps
-edges at ss). With the ring: duty 49.97 % (ss), 50.10 % (tt), 49.86 % (ff).
+edges at ss). With the ring (the DCO cells as they stood before 15:53): clk_out duty 49.97 % (ss), 50.10 % (tt),
+49.86 % (ff); the outbuf's own error +0.2, -0.3, -0.8 %.
