@@ -26,9 +26,9 @@ rtl-test:
 test: build
 	python3 tests/signoff_all.py
 
-# ---- longer runs, recorded by hand: every bench at every corner, one at a time
+# ---- longer runs, recorded by hand: the transistor loop at every corner (over an hour each), side by side
 lock-all:
-	for c in tt ss ff; do signoff sim signoff/ridpll.toml loop --corner $$c; done
+	LOOP_EVERY_CORNER=1 signoff sim signoff/ridpll.toml loop --corner tt,ss,ff --out build/lock-all
 
 clean:
 	rm -rf build

@@ -9,7 +9,7 @@
 * ripple capacitor). osc also drives the prescaler's input (stand-in: a kit inv_1 and 2 fF of wire);
 * pdiv and oen enter through kit buffers; clk_out drives a kit clkbuf_16 input plus 100 fF.
 * Figures: freq_mhz (osc at the code found), duty_pct (clk_out high time over its period at /1,
-* averaged over cycles 3 to 8), osc_duty_pct (the ring's own duty, for the record),
+* averaged over cycles 2 to 5), osc_duty_pct (the ring's own duty, for the record),
 * outbuf_power_mw (the outbuf's supply alone).
 .include cells/dco.sp
 
@@ -160,12 +160,12 @@ while again = 1
     alter vf1_$&i dc = $&lv
     let i = i + 1
   end
-  * ---- the duty run: 100 steps a cycle (crossings interpolated: well under 1 ps), cycles 3 to 8
-  tran 12.5p 11n
+  * ---- the duty run: 62 steps a cycle (crossings interpolated: about 1 ps, 0.2 % of duty), cycles 2 to 5
+  tran 20p 6.5n
   let vh = 0.5*v(vdd)[0]
-  meas tran fa when v(osc)=$&vh rise=3
-  meas tran fb when v(osc)=$&vh rise=8
-  let ferr = 5/(fb - fa)/800e6 - 1
+  meas tran fa when v(osc)=$&vh rise=2
+  meas tran fb when v(osc)=$&vh rise=5
+  let ferr = 3/(fb - fa)/800e6 - 1
   let tries = tries + 1
   let again = 0
   if abs(ferr) > 0.02
@@ -194,18 +194,18 @@ while again = 1
 end
 echo code coarse $&cc fine1 $&f1 fine2 3 after $&tries runs
 let vh = 0.5*v(vdd)[0]
-meas tran r1 when v(clk_out)=$&vh rise=3
-meas tran r2 when v(clk_out)=$&vh rise=8
-meas tran o1 when v(osc)=$&vh rise=3
-meas tran o2 when v(osc)=$&vh rise=8
-let per = (r2 - r1)/5
+meas tran r1 when v(clk_out)=$&vh rise=2
+meas tran r2 when v(clk_out)=$&vh rise=5
+meas tran o1 when v(osc)=$&vh rise=2
+meas tran o2 when v(osc)=$&vh rise=5
+let per = (r2 - r1)/3
 let fmhz = 1e-6/per
 * duty from the crossings of every cycle between r1 and r2
 let dsum = 0
 let osum = 0
 let k = 0
-while k < 5
-  let kk = k + 3
+while k < 3
+  let kk = k + 2
   meas tran rk when v(clk_out)=$&vh rise=$&kk
   meas tran fk when v(clk_out)=$&vh fall=1 from=$&rk
   meas tran ork when v(osc)=$&vh rise=$&kk

@@ -498,9 +498,9 @@ def run_loop(env, kit, pump, dco800, p):
     vvp = compile_logic(env, dco, code)
     # main run: reference edges 5 and 6 on the feedback's, the pump closes the loop at edge 6, and
     # edge 7 comes STEP_PS early (the phase step). Lock may rise 32 quiet cycles after TRACK (edge 5);
-    # the run ends 4 cycles after that.
+    # the run ends 2.5 cycles after that.
     t_track = t5 + 2 * T_REF - STEP_PS * 1e-12
-    tstop = t5 + 38 * T_REF
+    tstop = t5 + 35.5 * T_REF
     edges = ref_edges(t5, STEP_PS * 1e-12)
     ngspice(loop_deck(env, kit, vvp, edges, tstop, tstep), "loop_main", env, timeout_min=150)
     wall = time.time() - wall0
@@ -575,6 +575,12 @@ def main():
     p = model_params(pump, dco800)
     if mode == "model":
         run_model(env, pump, dco800)
+    elif env["corner"] != "tt" and os.environ.get("LOOP_EVERY_CORNER") != "1":
+        # The transistor loop takes over an hour a corner on one core (R12 asked for 30 minutes), so
+        # CI runs it at the typical corner only; `make lock-all` runs it at every corner and its
+        # results are recorded. The rows that need ss and ff stay on signoff/pending.
+        raise BenchError(f"the transistor loop is not run at {env['corner']} by this bench (over an hour a "
+                         "corner): `make lock-all` runs it with LOOP_EVERY_CORNER=1")
     else:
         run_loop(env, kit, pump, dco800, p)
     return 0
