@@ -34,7 +34,7 @@ import loop_linear  # noqa: E402
 MODELS = ["dco_model.sv", "div_model.sv", "pfd_cp_model.sv", "bbpd_model.sv", "tb_loop.sv"]
 
 # The tb's build parameters (tb_loop's defaults): coarse bits, fine loads, fraction bits, K_i.
-BUILD = {"M": 6, "F1": 15, "F2": 7, "FB": 8, "KI": 16}
+BUILD = {"M": 6, "F1": 15, "F2": 7, "FB": 12, "KI": 4}   # the logic's defaults (rtl/integ.sv)
 
 
 def dco_defaults():

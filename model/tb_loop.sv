@@ -19,8 +19,8 @@ module tb_loop #(
   parameter int M  = 6,
   parameter int F1 = 15,
   parameter int F2 = 7,
-  parameter int FB = 8,
-  parameter int KI = 16
+  parameter int FB = 12,
+  parameter int KI = 4
 );
   logic refclk = 1'b0, rst_n = 1'b1, arm = 1'b0, go = 1'b0;   // rst_n falls at 0.5 ns: an edge
   logic late, fb, dclk, osc, up, dn;
