@@ -31,7 +31,44 @@ lockdet. Port lists: `cells/README.md`, `docs/blocks/logic.md`.
 
 ## Results
 
-RESULTS_TABLE
+Figures from `signoff run signoff/ridpll.toml` (CI's run of this commit, schematic unless it says model),
+with the bench that printed each. Limits are the specification's (signoff/ridpll.limits.toml).
+
+| row | limit | tt | ss | ff | source (bench, kind) | state |
+|---|---|---|---|---|---|---|
+| range_bottom: lowest frequency | ≤ 400 MHz | 156.4 | 112.1 | 194.5 | `osc`, schematic | met |
+| range_top: highest frequency | ≥ 800 MHz | 1322.9 | 1013.9 | 1676.7 | `osc`, schematic | met |
+| fine_span (coarse steps) | ≥ 1.5 | 1.74 | 1.75 | 1.64 | `osc`, schematic | met |
+| fine2_span (fine-1 steps) | ≥ 1.0 | 1.38 | 1.40 | 1.02 | `osc`, schematic | met (ff by 2 %) |
+| split_least_power (m = 5, n = 6) | ≥ 0 % | 23.5 | | | `osc`, schematic | met |
+| split powers: chosen / one coarse bit fewer / more | recorded | 1.71 / 2.43 / 2.11 mW | | | `osc`, schematic | recorded |
+| static_phase_error, worst of 30 samples | ≤ 150 ps | 6.1 | 6.9 | 7.6 | `det`, schematic, mismatch | met |
+| duty_cycle, 30 samples | 45..55 % | 51.5..52.4 | 50.9..52.5 | 51.4..52.5 | `buf`, schematic, mismatch | met |
+| bandwidth_low / bandwidth_high | 1.0 / 2.0 MHz | 1.009 / 1.448 | no figure (K_vp < 0 near 400 MHz) | no figure | `model`, model fitted to the corner's benches | open |
+| phase_margin | ≥ 55° | 77.2 | no figure | no figure_PM | `model`, model | open |
+| random_jitter | ≤ 15 ps | | not built | | | open |
+| lock_time | ≤ 20 µs | not built | | | | open |
+| lock_typical: largest fb − ref, last 10 cycles | ≤ 300 ps | 561 (546..562) | | | `loop`, schematic, transistors + RTL | not met (attempt 1) |
+| lock_flag_typical | 1 | 1 (lock 1.24 µs after the pump closed the loop) | | | `loop`, schematic | met |
+| lock_corners / lock_flag_corners | | as above | not run in CI | not run in CI | `loop` | open |
+| reference_spur | ≤ −35 dBc | −21.8 | not run in CI | not run in CI | `loop`, schematic | open |
+| power, all analog blocks, locked | ≤ 30 mW | 3.95 mW | | | `loop`, schematic | 3.95 mW_STATE |
+| model_agreement | ≤ 20 % | 182 | not run in CI | not run in CI | `loop` against model/loop_linear.py | open |
+| reset_known | 0 | 0 | | | `reset`, Icarus | met |
+| logic_bench, logic_cases, logic_calibration_failure | | not built | | | | open |
+| flow_* (slack, routing) | | not built | | | | open |
+
+The transistor loop's figures at tt come from `signoff sim signoff/ridpll.toml loop --corner tt`
+(run to t5 + 38 reference cycles, 1.67 µs simulated, 5825 s of wall time on one core of a loaded
+machine); CI's run of the same bench ends 2.5 cycles earlier and prints its own. The loop holds
+800.0 MHz and lock, but with a standing 550 ps error (docs/failures/loop_standing_error.md,
+docs/attempts/lock_typical-1.md): its plot is docs/plots/lock_tt.png. The transistor loop at ss and ff
+was not run this session (`make lock-all`). Other figures: the DCO draws 1.59 mW at 800 MHz (tt, `osc`);
+the ring's codes for 800 MHz are coarse 0/2/3, fine-1 36/20/50 at ss/tt/ff; K_vp at 800 MHz is
+94/64/26 MHz/V (`osc`, schematic); the pump sources 46.9..181.3 µA over codes 16..63 at tt (`loop`, schematic).
+
+![lock at tt](docs/plots/lock_tt.png)
+
 
 Block datasheets: `docs/blocks/` (dco, pump, bbpd, divider, outbuf, logic, model). Review findings and
 their tests: `docs/review.md`. Design failures met, with cause and fix: `docs/failures/`.

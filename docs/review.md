@@ -9,18 +9,18 @@ signoff/pending under the key given. Figures from block benches are schematic; m
 
 | finding | fix in the design | test or run that covers it | state |
 |---|---|---|---|
-| R1 ring can't reach 800 MHz at ss | skewed NAND2 tree (t0 two gates from the output), stage-by-stage ss budget, alpha of a NOR2 load measured first | `osc` bench at ss (range_top), alpha and shortest loop in docs/blocks/dco.md | see docs/blocks/dco.md; range_top per the last `signoff run` |
-| R2 split formula forgot the fine-2 bits | m = 1/2 log2(2^(l-3) C_nor2 / (2 C_inv + 4 C_nand2)) | model/split.py from bench/split_caps.sp; `osc` at tt prints the three powers (split_least_power) | built; row per the last `signoff run` |
-| R3 trim aimed the crossover, rows bound the -3 dB bandwidth | the model gives bandwidth = 1.25 f_c in the sampled loop (docs/failures/model_bandwidth_ratio.md); the trim aims f_c at 0.8..1.6 MHz so the bandwidth sits at 1.0..2.0 MHz | `model` bench: bw_min_mhz, bw_max_mhz, pm_min_deg over N = 16..32 at each corner, from the pump and DCO measured at that corner | built; rows per the last `signoff run` |
+| R1 ring can't reach 800 MHz at ss | skewed NAND2 chain (t0 two gates from the output), one-inverter taps, stage-by-stage ss budget, alpha measured first | `osc` at ss: f_max 1013.9 MHz, band 0 at fine-mid 825 MHz; alpha 1.00 (budget 0.75, not met) and shortest loop 497.5 ps (budget 560) at ss (bench/osc_alpha.py) | range_top met |
+| R2 split formula forgot the fine-2 bits | m = 1/2 log2(2^(l-3) C_nor2 / (2 C_inv + 4 C_nand2)) = 4.18 at l = 14 | model/split.py from bench/split_caps.sp; `osc` at tt: 1.71 / 2.43 / 2.11 mW (chosen m = 5 / m - 1 / m + 1) | split_least_power met (23.5 %) |
+| R3 trim aimed the crossover, rows bound the -3 dB bandwidth | the model gives bandwidth = 1.25 f_c in the sampled loop (docs/failures/model_bandwidth_ratio.md); the trim aims f_c at 0.8..1.6 MHz so the bandwidth sits at 1.0..2.0 MHz | `model` bench: at tt 1.009..1.448 MHz, PM >= 77.2 deg; no figure at ss and ff (K_vp near 400 MHz is negative or near zero at ss) | open (pending rows bandwidth_low, bandwidth_high, phase_margin) |
 | R4 pump trim could not span the gain | 6-bit pump, codes 16..63, 47..184 uA at tt (bench/cp.sp) | `model` bench bandwidth rows, from the pump current of every code measured at the corner | built; the untrimmed R/bias spread question is S5 |
 | R5 band search could leave the target outside fine range | counting dclk, a fifth probe, fine span >= 2 steps, ACQUIRE band moves | fine span: `osc` (fine_span); the band search is not built | `review-R5` open (band search is the next issue's) |
 | R6 cal_fail at the top of the range | end band judged at its extreme code; >= 820 MHz at fine-mid of the top band at ss | `osc` at ss; `logic` case at N = 32 on the ss model | `review-R6` open (band search not built) |
 | R7 ΣΔ at the reference would dither 18 ps rms | ΣΔ at dclk = f_dco/4 (rtl/sdm.sv) | `loop` prints wander_ps (noiseless run, not random jitter); tests/rtl/tb_integ_sdm.sv (mean of fine2 over 2560 dclk cycles) | built; the noise budget's quantisation term is `jitter-budget` (open) |
 | R8 fine-2/fine-1 hand-off ping-ponged | acquire on fine1 alone; F1_IN_F2 whole-step shift, elaboration refuses F1_IN_F2 > (F2-1)/2 | tests/rtl/tb_integ_sdm.sv drift runs (no reversal, jump <= |r-2| + K_i); fine2_span row (`osc`) | unit bench met (`bash tests/rtl/run.sh`); the `logic` case on the ring model is `review-R8` (open) |
-| R9 spur budget contradicted the detector's | f_c lowered, ripple pole 12 MHz, systematic offset budget 60 ps | `det` prints offset_signed_ps (systematic, no mismatch: -0.5..-1.2 ps) beside the mismatch spread; `loop` spur_dbc | det met; reference_spur per the last `signoff run` |
+| R9 spur budget contradicted the detector's | f_c lowered, ripple pole 12 MHz, systematic offset budget 60 ps | `det` prints offset_signed_ps (systematic, no mismatch: -0.5..-1.2 ps) beside the mismatch spread; `loop` spur_dbc | det met; reference_spur not met at tt (-21.8 dBc, from the standing error of lock_typical) |
 | R10 reference loss went unseen | dclk watchdog; vp clamp to vrep +- 100 mV | pump bench shows the clamp (bench/cp.sp): it holds 0.3..0.63 V, not 100 mV (docs/failures/pump_clamp.md); watchdog not built | `review-R10` open |
 | R11 register writes and post-divide changes could glitch | synchronous register port, one-hot pdiv changed while gated | `logic` cases (register block not built) | `review-R11` open |
-| R12 transistor loop could take over 30 minutes a corner | start in TRACK from preset codes, <= 3 us simulated | `loop` prints sim_time_us and wall_s at each corner | see the README's results: the run takes longer than 30 minutes a corner (`review-R12` open) |
+| R12 transistor loop could take over 30 minutes a corner | start in TRACK from preset codes, <= 3 us simulated (1.67 us here) | `loop` prints sim_time_us and wall_s | not fixed: 5825 s of wall time at tt (docs/failures/loop_run_time.md); CI runs the loop at tt only, `make lock-all` every corner; the two-run method needs its rows in the locked limits (pending rows lock_corners and below) |
 
 ## Second review of the plan (cases S1..S5)
 
