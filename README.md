@@ -31,8 +31,11 @@ lockdet. Port lists: `cells/README.md`, `docs/blocks/logic.md`.
 
 ## Results
 
-Figures from `signoff run signoff/ridpll.toml` (CI's run of this commit, schematic unless it says model),
-with the bench that printed each. Limits are the specification's (signoff/ridpll.limits.toml).
+Figures from this session's `signoff run signoff/ridpll.toml` on a clean clone (schematic unless it
+says model), and for the transistor loop from `signoff sim signoff/ridpll.toml loop --corner tt`, with
+the bench that printed each. Limits are the specification's (signoff/ridpll.limits.toml). The model
+bench gives no figure at ss and ff: a K_vp it measures near 400 or 600 MHz is zero or negative there
+(the pfet load's gain falls on long codes), and its power-law fit of K_vp then fails.
 
 | row | limit | tt | ss | ff | source (bench, kind) | state |
 |---|---|---|---|---|---|---|
@@ -44,15 +47,15 @@ with the bench that printed each. Limits are the specification's (signoff/ridpll
 | split powers: chosen / one coarse bit fewer / more | recorded | 1.71 / 2.43 / 2.11 mW | | | `osc`, schematic | recorded |
 | static_phase_error, worst of 30 samples | ≤ 150 ps | 6.1 | 6.9 | 7.6 | `det`, schematic, mismatch | met |
 | duty_cycle, 30 samples | 45..55 % | 51.5..52.4 | 50.9..52.5 | 51.4..52.5 | `buf`, schematic, mismatch | met |
-| bandwidth_low / bandwidth_high | 1.0 / 2.0 MHz | 1.009 / 1.448 | no figure (K_vp < 0 near 400 MHz) | no figure | `model`, model fitted to the corner's benches | open |
-| phase_margin | ≥ 55° | 77.2 | no figure | no figure_PM | `model`, model | open |
+| bandwidth_low / bandwidth_high | 1.0 / 2.0 MHz | 1.009 / 1.448 | no figure | no figure | `model`, model fitted to the corner's benches | open |
+| phase_margin | ≥ 55° | 77.2 | no figure | no figure | `model`, model | open |
 | random_jitter | ≤ 15 ps | | not built | | | open |
 | lock_time | ≤ 20 µs | not built | | | | open |
 | lock_typical: largest fb − ref, last 10 cycles | ≤ 300 ps | 561 (546..562) | | | `loop`, schematic, transistors + RTL | not met (attempt 1) |
 | lock_flag_typical | 1 | 1 (lock 1.24 µs after the pump closed the loop) | | | `loop`, schematic | met |
 | lock_corners / lock_flag_corners | | as above | not run in CI | not run in CI | `loop` | open |
 | reference_spur | ≤ −35 dBc | −21.8 | not run in CI | not run in CI | `loop`, schematic | open |
-| power, all analog blocks, locked | ≤ 30 mW | 3.95 mW | | | `loop`, schematic | 3.95 mW_STATE |
+| power, all analog blocks, locked | ≤ 30 mW | 3.95 mW | | | `loop`, schematic | met (stretch 18 mW met too) |
 | model_agreement | ≤ 20 % | 182 | not run in CI | not run in CI | `loop` against model/loop_linear.py | open |
 | reset_known | 0 | 0 | | | `reset`, Icarus | met |
 | logic_bench, logic_cases, logic_calibration_failure | | not built | | | | open |
