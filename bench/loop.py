@@ -554,7 +554,14 @@ def main():
     if mode not in ("model", "loop"):
         raise BenchError("usage: loop.py model|loop")
     env = environment()
-    texts = [pathlib.Path(env["netlist"]).read_text(), (ROOT / "cells" / "dco.sp").read_text(),
+    netlist_text = pathlib.Path(env["netlist"]).read_text()
+    if mode == "loop" and env["corner"] != "tt" and os.environ.get("LOOP_EVERY_CORNER") != "1":
+        # The transistor loop takes over an hour a corner on one core (R12 asked for 30 minutes), so
+        # CI runs it at the typical corner only; `make lock-all` runs it at every corner and its
+        # results are recorded. The rows that need ss and ff stay on signoff/pending.
+        raise BenchError(f"the transistor loop is not run at {env['corner']} by this bench (over an hour a "
+                         "corner): `make lock-all` runs it with LOOP_EVERY_CORNER=1")
+    texts = [netlist_text, (ROOT / "cells" / "dco.sp").read_text(),
              (ROOT / "cells" / "ridpll_analog.sp").read_text(),
              "sky130_fd_sc_hd__buf_1 sky130_fd_sc_hd__clkbuf_4 sky130_fd_sc_hd__clkbuf_16 "
              "sky130_fd_sc_hd__clkbuf_1 sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__inv_1"]
@@ -575,12 +582,6 @@ def main():
     p = model_params(pump, dco800)
     if mode == "model":
         run_model(env, pump, dco800)
-    elif env["corner"] != "tt" and os.environ.get("LOOP_EVERY_CORNER") != "1":
-        # The transistor loop takes over an hour a corner on one core (R12 asked for 30 minutes), so
-        # CI runs it at the typical corner only; `make lock-all` runs it at every corner and its
-        # results are recorded. The rows that need ss and ff stay on signoff/pending.
-        raise BenchError(f"the transistor loop is not run at {env['corner']} by this bench (over an hour a "
-                         "corner): `make lock-all` runs it with LOOP_EVERY_CORNER=1")
     else:
         run_loop(env, kit, pump, dco800, p)
     return 0
