@@ -160,8 +160,9 @@ while again = 1
     alter vf1_$&i dc = $&lv
     let i = i + 1
   end
-  * ---- the duty run: 62 steps a cycle (crossings interpolated: about 1 ps, 0.2 % of duty), cycles 2 to 5
-  tran 20p 6.5n
+  * ---- the duty run: 62 steps a cycle (crossings interpolated: about 1 ps, 0.2 % of duty), cycles 2 to 5,
+  *      8.5 ns: room for the fifth rising edge of a ring up to 20 % slow
+  tran 20p 8.5n
   let vh = 0.5*v(vdd)[0]
   meas tran fa when v(osc)=$&vh rise=2
   meas tran fb when v(osc)=$&vh rise=5
