@@ -46,7 +46,7 @@ bench gives no figure at ss and ff: a K_vp it measures near 400 or 600 MHz is ze
 | split_least_power (m = 5, n = 6) | ≥ 0 % | 23.5 | | | `osc`, schematic | met |
 | split powers: chosen / one coarse bit fewer / more | recorded | 1.71 / 2.43 / 2.11 mW | | | `osc`, schematic | recorded |
 | static_phase_error, worst of 30 samples | ≤ 150 ps | 6.1 | 6.9 | 7.6 | `det`, schematic, mismatch | met |
-| duty_cycle, 30 samples | 45..55 % | 51.5..52.4 | 50.9..52.5 | 51.4..52.5 | `buf`, schematic, mismatch | met |
+| duty_cycle, 30 samples a corner | 45..55 % | 50.9..52.5 over the 90 runs | | | `buf`, schematic, mismatch (`signoff sim ... buf --corner tt,ss,ff`, after the fix in docs/failures/buf_run_too_short.md) | met |
 | bandwidth_low / bandwidth_high | 1.0 / 2.0 MHz | 1.009 / 1.448 | no figure | no figure | `model`, model fitted to the corner's benches | open |
 | phase_margin | ≥ 55° | 77.2 | no figure | no figure | `model`, model | open |
 | random_jitter | ≤ 15 ps | | not built | | | open |
