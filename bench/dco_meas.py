@@ -31,12 +31,17 @@ import re
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
 
+import numpy as np
+
+import measure as waveform
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DCO_SP = os.path.join(ROOT, 'cells', 'dco.sp')
 STDCELLS = os.path.join(os.environ.get('PDK_ROOT', '/opt/pdk'),
                         'sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice')
 M_BITS, N_F1, N_F2 = 5, 63, 7
-NSETTLE, NCYC = 2, 2
+NSETTLE, NCYC = 2, 2                    # quick points: code searches only
+PRECISE_SETTLE, PRECISE_COUNT = 8, 20   # precise points: every fitted figure
 
 
 class DcoSimError(RuntimeError):
@@ -77,7 +82,7 @@ def dco_levels(p, m_bits=M_BITS, n_f1=N_F1, n_f2=N_F2):
 
 
 def deck_text(header, netlist, points, vdd, std, dco_sp=DCO_SP, subckt='dco', pin_list=None,
-              levels=dco_levels, title='dco points'):
+              levels=dco_levels, title='dco points', precise=False, wave_prefix='pt'):
     """One deck, one ngspice session, several operating points (alter + tran for each).
     A point is a dict: coarse (binary), f1 (0..63 engaged, thermometer), f2 (0..7), vp, fest.
     pin_list: the subcircuit's pins between vss and osc (default: those of cells/dco.sp);
@@ -89,16 +94,23 @@ def deck_text(header, netlist, points, vdd, std, dco_sp=DCO_SP, subckt='dco', pi
     ctl = []
     for k, p in enumerate(points):
         per = 1.0 / p['fest']
-        tstop = (NSETTLE + NCYC + 1.0) * per + 0.3e-9
         lv = levels(p)
         for q in code_pins:
             ctl.append(f"alter @v{q}[dc] = {vdd if lv[q] else 0.0}")
         ctl.append(f"alter @vvp[dc] = {p['vp']}")
-        ctl.append(f"tran {per / 50:.4g} {tstop:.4g} 0 {per / 50:.4g}")
-        ctl.append(f"meas tran ta{k} when v(osc)={vdd / 2} rise={NSETTLE}")
-        ctl.append(f"meas tran tb{k} when v(osc)={vdd / 2} rise={NSETTLE + NCYC}")
-        ctl.append(f"meas tran ia{k} avg i(Vdd) from=ta{k} to=tb{k}")
-        ctl.append(f"echo pt{k} $&ta{k} $&tb{k} $&ia{k}")
+        if precise:
+            # every point its own supply (pushing): the code sources follow it
+            ctl.append(f"alter @vdd[dc] = {p.get('vdd', vdd)}")
+            tstop = (PRECISE_SETTLE + PRECISE_COUNT + 1.5) * per + 0.3e-9
+            ctl.append(f"tran {per / 200:.4g} {tstop:.4g} 0 {per / 200:.4g}")
+            ctl.append(f"wrdata {wave_prefix}{k}.txt v(osc) i(vdd)")
+        else:
+            tstop = (NSETTLE + NCYC + 1.0) * per + 0.3e-9
+            ctl.append(f"tran {per / 50:.4g} {tstop:.4g} 0 {per / 50:.4g}")
+            ctl.append(f"meas tran ta{k} when v(osc)={vdd / 2} rise={NSETTLE}")
+            ctl.append(f"meas tran tb{k} when v(osc)={vdd / 2} rise={NSETTLE + NCYC}")
+            ctl.append(f"meas tran ia{k} avg i(Vdd) from=ta{k} to=tb{k}")
+            ctl.append(f"echo pt{k} $&ta{k} $&tb{k} $&ia{k}")
         ctl.append("destroy all")
     return f"""* {title}
 .include {header}
@@ -118,6 +130,9 @@ Cw_osc osc vss 2f
 .options method=trap
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
 {chr(10).join(ctl)}
 .endc
 .end
@@ -190,3 +205,83 @@ def measure(header, netlist, coarse, f1, f2, vp=0.9, workdir='.', fest=6e8, kvp=
 def workers_from_env():
     n = os.cpu_count() or 1
     return max(1, min(int(os.environ.get('OSC_WORKERS', '2')), n))
+
+
+def _run_precise_chunk(header, netlist, points, workdir, name, **kw):
+    vdd = header_vdd(header)
+    std = std_subset(workdir)
+    path = os.path.join(workdir, name + '.sp')
+    prefix = name + '_pt'
+    with open(path, 'w') as fh:
+        fh.write(deck_text(header, netlist, points, vdd, std, precise=True, wave_prefix=prefix, **kw))
+    r = subprocess.run(['ngspice', '-b', path], capture_output=True, text=True, cwd=workdir)
+    out = r.stdout + r.stderr
+    with open(path[:-3] + '.log', 'w') as fh:
+        fh.write(out)
+    if r.returncode != 0 or re.search(r'(?im)^\s*error|simulation\(s\) aborted|timestep too small', out):
+        raise DcoSimError(f"ngspice failed on {path} (see its log)")
+    res = []
+    for k, p in enumerate(points):
+        wave = os.path.join(workdir, f"{prefix}{k}.txt")
+        try:
+            cols = waveform.read_columns(wave, ['v(osc)', 'i(vdd)'])
+            per = waveform.period(cols['time'], cols['v(osc)'], p.get('vdd', vdd) / 2,
+                                 settle=PRECISE_SETTLE, count=PRECISE_COUNT)
+        except waveform.MeasureError as error:
+            res.append(error)
+            continue
+        tc, _ = waveform.crossings(cols['time'], cols['v(osc)'], p.get('vdd', vdd) / 2)
+        t0, t1 = tc[PRECISE_SETTLE], tc[PRECISE_SETTLE + PRECISE_COUNT]
+        sel = (cols['time'] >= t0) & (cols['time'] <= t1)
+        ts, cur = cols['time'][sel], cols['i(vdd)'][sel]
+        i_a = -float(np.sum(0.5 * (cur[1:] + cur[:-1]) * np.diff(ts)) / (ts[-1] - ts[0]))
+        res.append(dict(p, f_hz=1.0 / per, i_a=i_a))
+    return res
+
+
+def measure_precise(header, netlist, points, workdir, workers=1, name='dcop', **kw):
+    """Frequency and supply current at each point from PRECISE_COUNT periods after PRECISE_SETTLE
+    settling cycles, every crossing interpolated between points at period/200 (bench/measure.py).
+    A point may set its own supply (vdd). A point whose run was too short or whose grid was too
+    coarse for the frequency it reached is rerun with the frequency it showed; a point that still
+    gives no period raises DcoSimError."""
+    os.makedirs(workdir, exist_ok=True)
+    pts = [dict(dict(vp=0.9, fest=6e8), **p) for p in points]
+    out = [None] * len(pts)
+    for attempt in range(3):
+        todo = [i for i in range(len(pts)) if not isinstance(out[i], dict)]
+        if not todo:
+            break
+        nw = max(1, min(workers, len(todo)))
+        chunks = [todo[j::nw] for j in range(nw)]
+
+        def job(j):
+            return _run_precise_chunk(header, netlist, [pts[i] for i in chunks[j]], workdir,
+                                      f"{name}_a{attempt}_w{j}", **kw)
+        with ThreadPoolExecutor(max_workers=nw) as ex:
+            rs = list(ex.map(job, range(nw)))
+        for j, r in enumerate(rs):
+            for i, v in zip(chunks[j], r):
+                out[i] = v
+        for i in todo:
+            if not isinstance(out[i], dict):
+                pts[i]['fest'] = _refit_guess(workdir, f"{name}_a{attempt}_w", chunks, i, pts[i])
+    bad = [(pts[i], out[i]) for i in range(len(pts)) if not isinstance(out[i], dict)]
+    if bad:
+        raise DcoSimError(f"no period at {bad[0][0]}: {bad[0][1]} (see {workdir})")
+    return out
+
+
+def _refit_guess(workdir, stem, chunks, i, p):
+    """A better frequency guess for a point that gave no period: from the crossings it did give."""
+    for j, chunk in enumerate(chunks):
+        if i in chunk:
+            wave = os.path.join(workdir, f"{stem}{j}_pt{chunk.index(i)}.txt")
+            try:
+                cols = waveform.read_columns(wave, ['v(osc)'])
+                tc, _ = waveform.crossings(cols['time'], cols['v(osc)'], float(np.max(cols['v(osc)'])) / 2)
+                if len(tc) >= 4:
+                    return 1.0 / float(np.median(np.diff(tc[2:])))
+            except waveform.MeasureError:
+                pass
+    return p['fest'] / 2.5

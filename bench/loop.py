@@ -45,6 +45,7 @@ sys.path.insert(0, str(ROOT / "bench"))
 sys.path.insert(0, str(ROOT / "model"))
 
 import dco_meas  # noqa: E402
+import measure  # noqa: E402
 import loop_linear  # noqa: E402
 
 STDCELLS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -549,18 +550,259 @@ def run_loop(env, kit, pump, dco800, p):
     np.savetxt(env["dir"] / "loop_gaps.txt", gaps, header="t_ref_s fb_minus_ref_s")
 
 
+
+# ------------------------------------------------------------------ the settling run
+SETTLE_LAG = 400e-12       # fb behind ref at the edge where the pump closes the loop
+SETTLE_T0 = 20e-9          # first reference edge; they come every T_REF from here
+SETTLE_TRACK_EDGE = 6      # the reference edge (from 0) at which pump_en rises (loop_top's presets)
+SETTLE_DCO_EDGE = 3        # the reference edge at which dco_en rises
+SETTLE_FLAT = 3e-12        # s a cycle: flat when the trend moves the error under a tenth of 300 ps in 10 cycles
+SETTLE_RUNS_US = (8.0, 16.0, 32.0)   # simulated lengths tried in turn until the error is flat and lock high
+VP_OFFSETS = (-0.1, -0.05, -0.025, 0.025, 0.05, 0.1)
+VDD_OFFSET = 0.02
+
+
+def fill(template, fields):
+    """A template's text with its @NAME@ fields filled; a field left over is an error."""
+    text = pathlib.Path(template).read_text()
+    for k, v in fields.items():
+        text = text.replace(f"@{k}@", str(v))
+    left = re.findall(r"@[A-Z0-9_]+@", text)
+    if left:
+        raise BenchError(f"{template}: fields not filled: {sorted(set(left))}")
+    return text
+
+
+def workers():
+    return max(1, min(8, (os.cpu_count() or 2) // 2))
+
+
+def search_band(env, f_target, vrep, tag):
+    """The band and fine-1 count nearest f_target with fine-2 at its middle, from quick points (short
+    runs that place the codes only; no figure is taken from them)."""
+    wd = str(env["dir"] / f"search_{tag}")
+    hdr, net = env["header"], env["netlist"]
+    mid1, mid2 = F1 // 2 + 1, 3
+    meas = lambda pts, name: dco_meas.measure_many(hdr, net, [dict(p, vp=vrep, fest=f_target) for p in pts],
+                                                   wd, workers=2, name=name)
+    ends = meas([dict(coarse=0, f1=mid1, f2=mid2), dict(coarse=2 ** M - 1, f1=mid1, f2=mid2)], "bands")
+    t0, t1 = 1 / ends[0]["f_hz"], 1 / ends[1]["f_hz"]
+    c_est = (1 / f_target - t0) / ((t1 - t0) / (2 ** M - 1))
+    near = sorted(set(min(2 ** M - 1, max(0, int(math.floor(c_est)) + d)) for d in (-1, 0, 1, 2)))
+    bands = meas([dict(coarse=c, f1=mid1, f2=mid2) for c in near], "bands_near")
+    above = [b for b in bands if b["f_hz"] >= f_target]
+    c = (max(above, key=lambda b: b["coarse"]) if above else max(bands, key=lambda b: b["f_hz"]))["coarse"]
+    span = meas([dict(coarse=c, f1=0, f2=mid2), dict(coarse=c, f1=F1, f2=mid2)], "fine1")
+    ta, tb = 1 / span[0]["f_hz"], 1 / span[1]["f_hz"]
+    k = int(round(min(F1, max(0, (1 / f_target - ta) / ((tb - ta) / F1)))))
+    return c, min(F1 - 2, max(2, k))
+
+
+def fit_ring(env, vrep, f_target):
+    """The ring model at this corner, from precise points (bench/measure.py): the band's period at
+    fine-1 k, each fine-1 load's own step from k - 2 to k + 2, the fine-2 step, the gain of vp over
+    vrep +- 25..100 mV, and the supply pushing."""
+    c, k = search_band(env, f_target, vrep, f"{int(f_target / 1e6)}")
+    vdd = env["vdd"]
+    centre = dict(coarse=c, f1=k, f2=3, vp=vrep, vdd=vdd, fest=f_target)
+    pts = [centre]
+    pts += [dict(centre, f1=j) for j in (k - 2, k - 1, k + 1, k + 2)]
+    pts += [dict(centre, f2=0), dict(centre, f2=F2)]
+    pts += [dict(centre, vp=vrep + d) for d in VP_OFFSETS]
+    pts += [dict(centre, vdd=vdd - VDD_OFFSET), dict(centre, vdd=vdd + VDD_OFFSET)]
+    res = dco_meas.measure_precise(env["header"], env["netlist"], pts, str(env["dir"] / "ring_fit"),
+                                   workers=workers(), name="fit")
+    per = lambda r: 1e9 / r["f_hz"]                       # ns
+    t_k = {r["f1"]: per(r) for r in res[:5]}
+    steps = {j: t_k[j + 1] - t_k[j] for j in range(k - 2, k + 2)}   # load j engaged: f1 = j -> j + 1
+    if min(steps.values()) <= 0:
+        raise BenchError(f"a fine-1 load does not slow the ring: steps {steps} ns")
+    even = np.mean([v for j, v in steps.items() if j % 2 == 0])
+    odd = np.mean([v for j, v in steps.items() if j % 2 == 1])
+    all_steps = [steps.get(j, even if j % 2 == 0 else odd) for j in range(F1)]
+    step2 = (per(res[6]) - per(res[5])) / F2
+    if step2 <= 0:
+        raise BenchError("the fine-2 loads do not slow the ring")
+    offsets = [0.0] + list(VP_OFFSETS)
+    freqs = [res[0]["f_hz"]] + [r["f_hz"] for r in res[7:13]]
+    kvp_lin = measure.kvp(offsets, freqs)
+    quad = np.polyfit(offsets, freqs, 2)
+    pushing = (res[14]["f_hz"] - res[13]["f_hz"]) / (2 * VDD_OFFSET)
+    t_base = t_k[k] - sum(all_steps[:k]) - 3 * step2
+    return {"coarse": c, "k": k, "f_centre": res[0]["f_hz"], "i_centre": res[0]["i_a"], "t_base_ns": t_base,
+            "steps_ns": all_steps, "step2_ns": step2, "kvp": kvp_lin, "k1": quad[1], "k2": quad[0],
+            "pushing": pushing, "vrep": vrep}
+
+
+def ring_period_ns(fit, f1, f2):
+    return fit["t_base_ns"] + sum(fit["steps_ns"][:f1]) + f2 * fit["step2_ns"]
+
+
+def divider_delays(env, kit, f_ring):
+    """Delay from the ring's rising edge to fb's and to dclk's, modulo the ring period, at N = 32."""
+    per = 1.0 / f_ring
+    wave = env["dir"] / "divider.txt"
+    deck = fill(ROOT / "bench" / "settle_divider.sp", {
+        "HEADER": env["header"], "NETLIST": env["netlist"], "KIT_CELLS": kit,
+        "HALF": f"{0.5 * per - 60e-12:.6e}", "PERIOD": f"{per:.6e}",
+        "TSTEP": f"{per / 200:.4e}", "TSTOP": f"{0.2e-9 + 4.2 * N_LOOP * per:.4e}", "WAVE": wave})
+    ngspice(deck, "divider", env, timeout_min=20)
+    w = measure.read_columns(wave, ["v(osc)", "v(fb)", "v(dclk)"])
+    half = env["vdd"] / 2
+    to, _ = measure.crossings(w["time"], w["v(osc)"], half)
+    out = {}
+    for name in ("fb", "dclk"):
+        te, _ = measure.crossings(w["time"], w[f"v({name})"], half)
+        te = te[te > to[0] + 2 * N_LOOP * per]
+        if len(te) < 1:
+            raise BenchError(f"the divider gave no {name} edge")
+        d = [(e - to[to < e][-1]) for e in te]
+        out[name] = float(np.mean(d))
+    count = measure.crossings(w["time"], w["v(fb)"], half)[0]
+    count = count[count > to[0] + 2 * N_LOOP * per]
+    if len(count) >= 2 and abs((count[1] - count[0]) / per - N_LOOP) > 0.5:
+        raise BenchError(f"the divider counts {(count[1] - count[0]) / per:.2f} ring periods, not {N_LOOP}")
+    return out
+
+
+def ring_model_text(fit, d_fb, vdd, n):
+    f1_pins = [f"f1_{i}" for i in range(F1)]
+    f2_pins = [f"f2_{i}" for i in range(F2)]
+    wrap = lambda words: "\n+ ".join(" ".join(words[i:i + 16]) for i in range(0, len(words), 16))
+    f1_terms = "\n+ ".join(f"+ {s:.6e} * v({p}, vss) / {vdd}" for p, s in zip(f1_pins, fit["steps_ns"]))
+    f2_terms = "\n+ ".join(f"+ {fit['step2_ns']:.6e} * v({p}, vss) / {vdd}" for p in f2_pins)
+    fnom = n * F_REF
+    # tanh edges of about 30 ps at the divided outputs
+    return fill(ROOT / "model" / "ring_model.sp", {
+        "F1_PINS": wrap(f1_pins), "F2_PINS": wrap(f2_pins), "T_BASE": f"{fit['t_base_ns']:.9e}",
+        "F1_TERMS": f1_terms, "F2_TERMS": f2_terms,
+        "K1": f"{fit['k1'] / 1e9:.6e}", "K2": f"{fit['k2'] / 1e9:.6e}", "VREP": f"{fit['vrep']:.6f}",
+        "PUSH": f"{fit['pushing'] / 1e9:.6e}", "VDD0": f"{vdd}", "FNOM": f"{fnom / 1e9:.9f}",
+        "FNOM_HZ": f"{fnom:.6e}", "DIV_DELAY": f"{d_fb:.6e}", "N": n,
+        "SHARP_FB": f"{2.2 * n / (2 * math.pi * fnom * 30e-12):.1f}",
+        "SHARP_DCLK": f"{2.2 * 4 / (2 * math.pi * fnom * 30e-12):.1f}"})
+
+
+def cosim_nets():
+    """d_cosim's output nets in order (loop_top.sv: each port top bit first) and the deck's names."""
+    sel = [f"sel{i}" for i in range(M)]
+    f1 = [f"f1_{i}" for i in range(F1)]
+    f2 = [f"f2_{i}" for i in range(F2)]
+    trim = [f"trim{i}" for i in range(6)]
+    pc = [f"P{i}" for i in range(5)]
+    pd = [f"pdiv{i}" for i in range(3)]
+    f1_nodes = f1[::-1] if F1 > 32 else ["f1h_unused"] + f1[::-1]
+    outs = sel[::-1] + f1_nodes + f2[::-1] + trim[::-1] + ["pump_en", "dco_en"] + pc[::-1] + ["S"] + \
+        pd[::-1] + ["oen", "lock", "lol", "cal_fail"]
+    return outs, ["d_" + n for n in outs]
+
+
+def settle_deck(env, kit, vvp, ring_file, ph0, tstop, wave):
+    vdd = env["vdd"]
+    outs, douts = cosim_nets()
+    edges = [SETTLE_T0 + j * T_REF for j in range(int(tstop / T_REF) + 2)]
+    wrap = lambda words: "\n+ ".join(" ".join(words[i:i + 16]) for i in range(0, len(words), 16))
+    deck = fill(ROOT / "bench" / "settle.sp", {
+        "HEADER": env["header"], "NETLIST": env["netlist"], "KIT_CELLS": kit, "RING_MODEL": ring_file,
+        "T_RST": f"{T_RST:.3e}", "T_RST_END": f"{T_RST + 0.1e-9:.4e}", "REF_PWL": ref_pwl(edges, vdd, tstop),
+        "VHALF": f"{vdd / 2:.4f}", "VDD": f"{vdd:.4f}", "VVP": vvp,
+        "DIGITAL_OUTS": " ".join(douts), "ANALOG_OUTS": " ".join(outs),
+        "F1_NETS": wrap([f"f1_{i}" for i in range(F1)]), "F2_NETS": wrap([f"f2_{i}" for i in range(F2)]),
+        "TSTEP": "20p", "TSTOP": f"{tstop:.4e}", "TMAX": "200p", "WAVE": wave, "PH0": f"{ph0:.9f}"})
+    return deck
+
+
+def settle_run(env, kit, vvp, ring_file, ph0, tstop, name):
+    wave = env["dir"] / f"{name}.txt"
+    deck = settle_deck(env, kit, vvp, ring_file, ph0, tstop, wave)
+    ngspice(deck, name, env, timeout_min=40)
+    return measure.read_columns(wave, ["v(ref)", "v(fb)", "v(vp)", "v(vrep)", "v(lock)", "v(lol)",
+                                       "v(xring.freq)", "v(xring.ph)"])
+
+
+def run_settle(env, kit, pump):
+    wall0 = time.time()
+    vdd = env["vdd"]
+    f_t = N_LOOP * F_REF
+    fit = fit_ring(env, pump["vrep"], f_t)
+    figure("kvp800_mhz_per_v", fit["kvp"] / 1e6)
+    figure("kvp800_curvature_mhz_per_v2", fit["k2"] / 1e6)
+    figure("pushing_mhz_per_v", fit["pushing"] / 1e6)
+    figure("fine1_step_ps", float(np.mean(fit["steps_ns"][fit["k"] - 2:fit["k"] + 2])) * 1e3)
+    figure("fine2_step_ps", fit["step2_ns"] * 1e3)
+    figure("fine2_span_fine1_steps", F2 * fit["step2_ns"] / float(np.mean(fit["steps_ns"][fit["k"] - 2:fit["k"] + 2])))
+    figure("dco_power_mw", fit["i_centre"] * vdd * 1e3)
+    delays = divider_delays(env, kit, fit["f_centre"])
+    figure("div_fb_delay_ps", delays["fb"] * 1e12)
+    figure("div_dclk_delay_ps", delays["dclk"] * 1e12)
+    p = model_params(pump, {"kvp": fit["kvp"], "lsb2_hz": fit["step2_ns"] * 1e-9 * f_t ** 2})
+    code, figs, ok = loop_linear.trim(N_LOOP, p)
+    figure("pump_code", code)
+    # the fine-1 count nearest the target with fine-2 at its middle, and the start one fine-1 step
+    # or more slower, as an acquisition that ended a step off would leave it
+    f_of = lambda f1: 1e9 / ring_period_ns(fit, f1, 3)
+    k_near = min(range(fit["k"] - 2, fit["k"] + 3), key=lambda j: abs(f_of(j) - f_t))
+    k_start = next(j for j in range(k_near, F1 + 1) if f_t - f_of(j) >= f_of(j) - f_of(j + 1))
+    f_start = f_of(k_start)
+    say(f"settle: band {fit['coarse']}, fine1 {k_near} nearest {f_t / 1e6:.0f} MHz ({f_of(k_near) / 1e6:.3f}), "
+        f"start at fine1 {k_start} ({f_start / 1e6:.3f} MHz), pump code {code} (model f_c {figs['fc_MHz']:.3f} MHz, "
+        f"bw {figs['bw_MHz']:.3f} MHz, pm {figs['pm_deg']:.1f} deg)")
+    figure("start_freq_error_mhz", (f_start - f_t) / 1e6)
+    ring_file = env["dir"] / "ring_model_fitted.sp"
+    ring_file.write_text(ring_model_text(fit, delays["fb"], vdd, N_LOOP))
+    vvp = compile_logic(env, dict(coarse=fit["coarse"], f1=k_start, f2q=3.0), code)
+    # phase at the start: the ring runs from dco_en's edge; put fb SETTLE_LAG behind the reference
+    # edge at which the pump starts, then correct by what a short run shows
+    t_en = SETTLE_T0 + SETTLE_DCO_EDGE * T_REF + 0.13e-9
+    t_track = SETTLE_T0 + SETTLE_TRACK_EDGE * T_REF
+    phase_at = lambda ph0, t: ph0 + f_start * (t - t_en) - f_t * delays["fb"]
+    ph0 = -phase_at(0.0, t_track + SETTLE_LAG) % N_LOOP
+    for attempt in range(3):
+        w = settle_run(env, kit, vvp, ring_file, ph0, t_track + 2e-9, f"settle_pre{attempt}")
+        tr, _ = measure.crossings(w["time"], w["v(ref)"], vdd / 2)
+        tf, _ = measure.crossings(w["time"], w["v(fb)"], vdd / 2)
+        gap = measure.edge_gaps(tr[-1:], tf, T_REF)[0, 1]
+        say(f"settle: start run {attempt}: fb - ref {gap * 1e12:.1f} ps at the edge where the pump starts")
+        if abs(gap - SETTLE_LAG) < 10e-12:
+            break
+        ph0 = (ph0 + (gap - SETTLE_LAG) * f_start) % N_LOOP
+    figure("start_error_ps", gap * 1e12)
+    for run, length in enumerate(SETTLE_RUNS_US):
+        tstop = t_track + length * 1e-6
+        w = settle_run(env, kit, vvp, ring_file, ph0, tstop, f"settle_main{run}")
+        t = w["time"]
+        tr, _ = measure.crossings(t, w["v(ref)"], vdd / 2)
+        tf, _ = measure.crossings(t, w["v(fb)"], vdd / 2)
+        tr = tr[(tr > t_track - 0.5 * T_REF) & (tr < tstop - 2e-9)]
+        gaps = measure.edge_gaps(tr, tf, T_REF)
+        lock_out = measure.level_at_end(t, w["v(lock)"], vdd / 2, 2e-9)
+        drift = measure.trend(gaps, LOCK_WINDOW)
+        if lock_out and abs(drift) <= SETTLE_FLAT:
+            break
+        say(f"settle: after {length} us lock {lock_out}, trend {drift * 1e12:.2f} ps a cycle: longer run")
+    np.savetxt(env["dir"] / "settle_gaps.txt", gaps, header="t_ref_s fb_minus_ref_s")
+    for r, g in gaps[::max(1, len(gaps) // 40)]:
+        say(f"edge {r * 1e9:9.3f} ns  fb - ref {g * 1e12:8.1f} ps")
+    figure("lock_error_ps", measure.lock_error(gaps, LOCK_WINDOW) * 1e12)
+    figure("lock_out", lock_out)
+    figure("trend_ps_per_cycle", drift * 1e12)
+    rise = measure.first_time_above(t, w["v(lock)"], vdd / 2)
+    figure("lock_rise_us", (rise - t_track) * 1e6 if math.isfinite(rise) else -1)
+    figure("lol_out", 1 if w["v(lol)"][-1] > vdd / 2 else 0)
+    figure("wander_ps", float(np.sqrt(np.mean(gaps[-32:, 1] ** 2))) * 1e12)
+    sel = t > tstop - LOCK_WINDOW * T_REF
+    figure("f_end_mhz", float(np.mean(w["v(xring.freq)"][sel])) * 1e3)
+    figure("vp_minus_vrep_mv", float(np.mean(w["v(vp)"][sel] - w["v(vrep)"][sel])) * 1e3)
+    figure("sim_time_us", tstop * 1e6)
+    figure("wall_s", time.time() - wall0)
+
+
 def main():
-    mode = sys.argv[1] if len(sys.argv) > 1 else "loop"
-    if mode not in ("model", "loop"):
-        raise BenchError("usage: loop.py model|loop")
+    mode = sys.argv[1] if len(sys.argv) > 1 else "settle"
+    if mode not in ("model", "settle", "full"):
+        raise BenchError("usage: loop.py model|settle|full")
     env = environment()
     netlist_text = pathlib.Path(env["netlist"]).read_text()
-    if mode == "loop" and env["corner"] != "tt" and os.environ.get("LOOP_EVERY_CORNER") != "1":
-        # The transistor loop takes over an hour a corner on one core (R12 asked for 30 minutes), so
-        # CI runs it at the typical corner only; `make lock-all` runs it at every corner and its
-        # results are recorded. The rows that need ss and ff stay on signoff/pending.
-        raise BenchError(f"the transistor loop is not run at {env['corner']} by this bench (over an hour a "
-                         "corner): `make lock-all` runs it with LOOP_EVERY_CORNER=1")
     texts = [netlist_text, (ROOT / "cells" / "dco.sp").read_text(),
              (ROOT / "cells" / "ridpll_analog.sp").read_text(),
              "sky130_fd_sc_hd__buf_1 sky130_fd_sc_hd__clkbuf_4 sky130_fd_sc_hd__clkbuf_16 "
@@ -575,6 +817,9 @@ def main():
     figure("cr_ff", pump["cr"] * 1e15)
     figure("icp16_ua", pump["up"][16] * 1e6)
     figure("icp63_ua", pump["up"][63] * 1e6)
+    if mode == "settle":
+        run_settle(env, kit, pump)
+        return 0
     dco800 = dco_codes_for(env, N_LOOP * F_REF, pump["vrep"], "800")
     say(f"dco at {dco800['f_hz'] / 1e6:.2f} MHz: coarse {dco800['coarse']} fine1 {dco800['f1']} fine2 {dco800['f2']}")
     figure("kvp800_mhz_per_v", dco800["kvp"] / 1e6)
@@ -590,6 +835,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (BenchError, dco_meas.DcoSimError) as error:
+    except (BenchError, dco_meas.DcoSimError, measure.MeasureError) as error:
         print(f"bench failed: {error}".replace("=", ":"), file=sys.stderr)
         sys.exit(1)

@@ -1,18 +1,17 @@
 `timescale 1ns/1ps
-// loop_top: the closed-loop bench's wrapper of ridpll_ctrl for ngspice's d_cosim (Icarus).
+// loop_top: the closed-loop benches' wrapper of ridpll_ctrl for ngspice's d_cosim (Icarus).
 //
 // One input vector and output ports of at most 32 bits each (ngspice's Icarus bridge maps a wider
-// vector wrongly): d_cosim takes the ports in order, each with its top bit first. The wrapper is bench code, not product: it presets the state that the next issue's sequencer
-// (band search, pump trim) will reach by itself, by hierarchical assignment after reset, in two steps:
+// vector wrongly): d_cosim takes the ports in order, each with its top bit first. The wrapper is bench
+// code, not product. It presets by hierarchical assignment the state that the sequencer's band search
+// and trim reach, in two steps:
 //   1. three reference edges after reset's release: mode BAND (the DCO runs at the preset codes, the
 //      pump is off and vp sits at vrep), with band, trim, P/S, fine1 and the accumulator preset;
-//   2. three reference edges later: mode TRACK, so the pump closes the loop at the next edge, with the
-//      integral step's gear preset to the tracking step (u_integ.gear_q = 0): the state of a loop that
-//      has finished its hand-off, which then meets the phase error that the bench sets up.
-// The logic's own parameters (FB, KI, KI_START, F1_IN_F2, LOCK_N) keep their defaults.
+//   2. three reference edges later: mode TRACK, which the integral path enters as it always does,
+//      with its step at the top of its gear.
 // The preset values come from the bench script as compile-time parameters (iverilog -P).
 module loop_top #(
-  parameter int M = 4, F1 = 15, F2 = 7,
+  parameter int M = 5, F1 = 63, F2 = 7,
   parameter int COARSE = 0, FINE1 = 7, F2Q = 3 * 4096, TRIM = 32, P = 16, S = 0   // F2Q: fine-2 position in 1/4096 LSB
 ) (
   input  wire [4:0] din,                       // {refclk, dclk, rst_n, late, fb}
@@ -61,7 +60,6 @@ module loop_top #(
     repeat (3) @(posedge refclk);
     @(negedge refclk);
     dut.mode_q        = dut.MODE_TRACK;
-    dut.u_integ.gear_q = '0;
     $display("loop_top preset TRACK at %0t ps", $realtime * 1000);
   end
 endmodule

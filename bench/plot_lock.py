@@ -1,10 +1,10 @@
 #!/usr/bin/env python3
-"""Plot the closed-loop transistor run: fb - ref at each reference edge, vp - vrep, and lock.
+"""Plot a closed-loop run: fb - ref at each reference edge, vp - vrep, and lock.
 
     python3 bench/plot_lock.py RUN_FOLDER OUT.png
 
-RUN_FOLDER is the loop bench's run folder (build/signoff/ridpll.sim.loop/spec/loop/CORNER), which holds
-loop.txt (waveforms of the main run) and loop_gaps.txt (fb - ref per reference edge).
+RUN_FOLDER is a run folder of bench/loop.py: the settling run's (settle_gaps.txt and its last
+settle_main*.txt) or the whole transistor loop's (loop_gaps.txt and loop.txt).
 """
 import pathlib
 import sys
@@ -18,10 +18,17 @@ import numpy as np  # noqa: E402
 
 def main(folder, out):
     folder = pathlib.Path(folder)
-    gaps = np.loadtxt(folder / "loop_gaps.txt")
-    with open(folder / "loop.txt") as fh:
+    if (folder / "settle_gaps.txt").exists():
+        gaps = np.loadtxt(folder / "settle_gaps.txt")
+        wave_file = sorted(folder.glob("settle_main*.txt"))[-1]
+        title = "settling run: oscillator and dividers behavioural,\npump, PFD, detector and bias on transistors"
+    else:
+        gaps = np.loadtxt(folder / "loop_gaps.txt")
+        wave_file = folder / "loop.txt"
+        title = "closed loop,\nevery analog block on transistors"
+    with open(wave_file) as fh:
         head = fh.readline().split()
-    wave = np.loadtxt(folder / "loop.txt", skiprows=1)
+    wave = np.loadtxt(wave_file, skiprows=1)
     col = {h: wave[:, i] for i, h in enumerate(head)}
     t = col["time"] * 1e6
     fig, ax = plt.subplots(3, 1, figsize=(7, 6), sharex=True)
@@ -34,7 +41,7 @@ def main(folder, out):
     ax[2].set_ylabel("lock (V)")
     ax[2].set_xlabel("time (us)")
     corner = folder.name
-    fig.suptitle(f"ridpll closed loop on transistors (schematic), N = 32, {corner}: bench/loop.py loop", fontsize=9)
+    fig.suptitle(f"ridpll {title} (schematic), N = 32, {corner}", fontsize=9)
     fig.tight_layout()
     fig.savefig(out, dpi=80)
 

@@ -1,0 +1,88 @@
+* settle: ridpll's settling run, N = 32, oscillator and dividers behavioural, pump, PFD, detector and bias on transistors
+* bench/loop.py fills in the fields between at signs and runs this deck in the bench's run folder.
+
+* INCLUDES
+.include @HEADER@
+.include @NETLIST@
+.include @KIT_CELLS@
+.include @RING_MODEL@
+
+.options method=trap
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Vio vio 0 {vdd}
+Vrst rstn 0 PWL(0 0 @T_RST@ 0 @T_RST_END@ {vdd})
+
+* REFERENCE
+* an edge source through the kit's clock buffer, on its own supply (outside the IP's power)
+Vrefs refs 0 PWL(@REF_PWL@)
+Xrefb refs vss vss vio vio ref sky130_fd_sc_hd__clkbuf_4
+
+* LOGIC
+* rtl/ridpll_ctrl in Icarus, wrapped by bench/loop_top.sv, which presets the state at reset release
+aadc [ref dclk rstn late fb] [d_ref d_dclk d_rst d_late d_fb] adcb
+.model adcb adc_bridge in_low=@VHALF@ in_high=@VHALF@ rise_delay=1p fall_delay=1p
+acosim [d_ref d_dclk d_rst d_late d_fb] [@DIGITAL_OUTS@] ctrl
+.model ctrl d_cosim simulation="ivlng" sim_args=["@VVP@"]
+adac [@DIGITAL_OUTS@] [@ANALOG_OUTS@] dacb
+.model dacb dac_bridge out_low=0 out_high=@VDD@ out_undef=@VHALF@ t_rise=100p t_fall=100p
+
+* CODE BUFFERS
+Xb_ben bias_en vss vss vdd vdd ben sky130_fd_sc_hd__buf_1
+Xb_pen pump_en vss vss vdd vdd pen sky130_fd_sc_hd__buf_1
+Xb_t0 trim0 vss vss vdd vdd tb0 sky130_fd_sc_hd__buf_1
+Xb_t1 trim1 vss vss vdd vdd tb1 sky130_fd_sc_hd__buf_1
+Xb_t2 trim2 vss vss vdd vdd tb2 sky130_fd_sc_hd__buf_1
+Xb_t3 trim3 vss vss vdd vdd tb3 sky130_fd_sc_hd__buf_1
+Xb_t4 trim4 vss vss vdd vdd tb4 sky130_fd_sc_hd__buf_1
+Xb_t5 trim5 vss vss vdd vdd tb5 sky130_fd_sc_hd__buf_1
+Vbias_en bias_en 0 {vdd}
+
+* TRANSISTOR BLOCKS
+Xbias vdd vss ben nbias pbias bias
+Xpfd vdd vss ref fb up dn pfd
+Xcp vdd vss up dn pen tb0 tb1 tb2 tb3 tb4 tb5 nbias pbias vp vrep cp
+Xbbpd vdd vss ref fb late bbpd
+
+* BEHAVIOURAL RING AND DIVIDERS
+* the divided edges leave through kit buffers, the stand-ins for the divider's output stages
+Xring vdd vss dco_en vp
++ @F1_NETS@
++ @F2_NETS@
++ fb_model dclk_model ring_model
+Xfbb fb_model vss vss vdd vdd fb sky130_fd_sc_hd__clkbuf_4
+Xdclkb dclk_model vss vss vdd vdd dclk sky130_fd_sc_hd__clkbuf_1
+
+* LOADS AND WIRES
+* fb, late and dclk each drive a flop of the logic; wire estimates as in cells/ridpll_analog.sp
+Xld_fb fb vss vss vss vio vio nc_fb sky130_fd_sc_hd__dfxtp_1
+Xld_refn ref vss vss vio vio ref_n sky130_fd_sc_hd__inv_1
+Xld_late ref_n late vss vss vio vio nc_late sky130_fd_sc_hd__dfxtp_1
+Xld_dclk dclk vss vss vss vio vio nc_dclk sky130_fd_sc_hd__dfxtp_1
+Cw_ref ref vss 5f
+Cw_fb fb vss 8f
+Cw_up up vss 3f
+Cw_dn dn vss 3f
+Cw_vp vp vss 5f
+Cw_dclk dclk vss 5f
+Cw_late late vss 3f
+Cw_nb nbias vss 5f
+Cw_pb pbias vss 5f
+
+* START
+* the ring's phase at t = 0, in cycles (the ring waits for dco_en)
+.ic v(xring.ph)=@PH0@
+
+.control
+set num_threads=1
+* XSPICE would cut the truncation tolerance to 1; the d_cosim events are breakpoints of their own
+set xtrtol=7
+save time v(ref) v(fb) v(vp) v(vrep) v(lock) v(lol) v(pump_en) v(dco_en) v(xring.freq) v(xring.ph) i(vdd)
+tran @TSTEP@ @TSTOP@ 0 @TMAX@
+rusage all
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+wrdata @WAVE@ v(ref) v(fb) v(vp) v(vrep) v(lock) v(lol) v(pump_en) v(dco_en) v(xring.freq) v(xring.ph) i(vdd)
+.endc
+.end

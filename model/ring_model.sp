@@ -1,0 +1,32 @@
+* ring_model: the DCO and its dividers as a phase model, fitted to the oscillator and divider benches at one corner
+* The settling run's script fills in the fields between at signs from its block measurements.
+*
+* f = 1 / (T_BASE + sum of the engaged loads' steps) + K1 (vp - VREP) + K2 (vp - VREP)^2 + PUSH (vdd - VDD0)
+* Periods are in ns and frequencies in GHz, so every node stays near 1 V. Each fine-1 load has its own
+* period step (they alternate between two nodes of the ring); the seven fine-2 loads share one.
+* The ring's phase, less FNOM * time, is the voltage on cph in cycles (1 pF charged by 1 mA per GHz),
+* so it stays small. fb rises each N ring cycles, DIV_DELAY after the ring edge that ends them;
+* dclk rises each 4 ring cycles.
+.subckt ring_model vdd vss en vp
++ @F1_PINS@
++ @F2_PINS@
++ fb dclk
+
+* CODE PERIOD
+Bper per vss V = @T_BASE@
++ @F1_TERMS@
++ @F2_TERMS@
+
+* FREQUENCY AND PHASE
+Bfreq freq vss V = 1 / v(per) + @K1@ * (v(vp) - @VREP@) + @K2@ * (v(vp) - @VREP@) * (v(vp) - @VREP@) + @PUSH@ * (v(vdd, vss) - @VDD0@)
+Bph vss ph I = 1e-3 * (v(freq) * max(0, min(1, v(en, vss) / @VDD0@)) - @FNOM@)
+Cph ph vss 1p
+
+* DIVIDED EDGES
+Bfb fb vss V = @VDD0@ / 2 * (1 + tanh(@SHARP_FB@ * sin(6.283185307179586 * (@FNOM_HZ@ * (time - @DIV_DELAY@) + v(ph)) / @N@)))
+Bdclk dclk vss V = @VDD0@ / 2 * (1 + tanh(@SHARP_DCLK@ * sin(6.283185307179586 * (@FNOM_HZ@ * time + v(ph)) / 4)))
+
+* LOAD ON VP
+* the gate of the ring's proportional pfet (6 um x 0.15 um, with its overlaps)
+Cvp vp vdd 10f
+.ends ring_model
