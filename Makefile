@@ -22,6 +22,7 @@ rtl:
 
 rtl-test:
 	bash tests/rtl/run.sh
+	python3 -m unittest discover -s tests/model -t .
 
 test: build
 	python3 tests/signoff_all.py

@@ -5,7 +5,7 @@
 // plus the synchronisers' latency, at each edge of both clocks over 20 reference cycles; the values
 // are also compared with the documented reset state. Prints figures only at the end.
 module reset_case #(
-  parameter int  M = 4, parameter int F1 = 15, parameter int F2 = 7,
+  parameter int  M = ridpll_pkg::M, parameter int F1 = ridpll_pkg::F1, parameter int F2 = ridpll_pkg::F2,
   parameter bit  DCLK_STOPPED = 1'b0,   // dclk (and fb) stand still through reset, start later
   parameter real DCLK_HALF = 2.5        // dclk half period: 2.5 ns = 800 MHz / 4
 ) ();
@@ -131,21 +131,22 @@ module reset_tb;
     $fatal(1, "reset test did not finish in 2000 reference cycles");
   end
 
-  reset_case #(.M(4), .F1(15), .DCLK_STOPPED(1'b0))                   c_run ();
-  reset_case #(.M(4), .F1(15), .DCLK_STOPPED(1'b1))                   c_stop ();
-  reset_case #(.M(5), .F1(7),  .DCLK_STOPPED(1'b0), .DCLK_HALF(5.0))  c_run_m5 ();
-  reset_case #(.M(3), .F1(31), .DCLK_STOPPED(1'b1), .DCLK_HALF(5.0))  c_stop_m3 ();
+  // the IP's split (rtl/ridpll_pkg.sv) and its two neighbours
+  reset_case #(.DCLK_STOPPED(1'b0))                                    c_run ();
+  reset_case #(.DCLK_STOPPED(1'b1))                                    c_stop ();
+  reset_case #(.M(4), .F1(127), .DCLK_STOPPED(1'b0), .DCLK_HALF(5.0))  c_run_m4 ();
+  reset_case #(.M(6), .F1(31),  .DCLK_STOPPED(1'b1), .DCLK_HALF(5.0))  c_stop_m6 ();
 
   initial begin
     int unknown, wrong;
-    wait (c_run.done && c_stop.done && c_run_m5.done && c_stop_m3.done);
+    wait (c_run.done && c_stop.done && c_run_m4.done && c_stop_m6.done);
     unknown = $countones(c_run.bad_unknown) + $countones(c_stop.bad_unknown)
-            + $countones(c_run_m5.bad_unknown) + $countones(c_stop_m3.bad_unknown);
+            + $countones(c_run_m4.bad_unknown) + $countones(c_stop_m6.bad_unknown);
     wrong   = $countones(c_run.bad_value) + $countones(c_stop.bad_value)
-            + $countones(c_run_m5.bad_value) + $countones(c_stop_m3.bad_value);
+            + $countones(c_run_m4.bad_value) + $countones(c_stop_m6.bad_value);
     $display("unknown_outputs = %0d", unknown);
     $display("reset_value_errors = %0d", wrong);
-    $display("cases = %0d", c_run.cases + c_stop.cases + c_run_m5.cases + c_stop_m3.cases);
+    $display("cases = %0d", c_run.cases + c_stop.cases + c_run_m4.cases + c_stop_m6.cases);
     $display("reset test finished");
     $finish;
   end

@@ -8,18 +8,20 @@
 // 15 MHz/V at 400 MHz). The phase is integrated exactly for a frequency that is piecewise constant:
 // at any change of a code or of vp the phase so far is banked and the next edge rescheduled, so the
 // only error is the simulator's 1 ps time grid (+-0.5 ps an edge, not accumulated).
-// Defaults are first-cut numbers (fine-2 LSB 1.25 MHz at 800 MHz, fine-1 step = 2 LSB, fine span
-// 2.3 coarse steps, 800 MHz at coarse 0 with fine at mid); every one can be replaced by a plusarg
-// (+dco_t0_ps=, +dco_td1_ps=, +dco_td2_ps=, +dco_td3_ps=, +dco_kvp800=, +dco_vrep=) with the
-// figures fitted to the oscillator bench at a corner.
+// Defaults are the IP's split (rtl/ridpll_pkg.sv) with the steps that the oscillator bench measured at
+// tt near 800 MHz, taken as fixed period steps (coarse 101.4 MHz, fine-1 3.81 MHz, fine-2 0.75 MHz at
+// 802.8 MHz: one fine-1 step is 5.08 fine-2 LSBs); 800 MHz at coarse 2, fine-1 20, fine-2 3, the
+// bench's point. K_vp stays at the architecture's 60 MHz/V (tt measured 64.3). Every one can be
+// replaced by a plusarg (+dco_t0_ps=, +dco_td1_ps=, +dco_td2_ps=, +dco_td3_ps=, +dco_kvp800=,
+// +dco_vrep=) with the figures fitted to the oscillator bench at a corner.
 module dco_model #(
-  parameter int  M      = 6,        // coarse bits (2^M cells)
-  parameter int  F1     = 15,       // fine-1 loads
-  parameter int  F2     = 7,        // fine-2 loads
-  parameter real T0_PS  = 1212.95,  // lightest code; 800 MHz at coarse 0, fine1 8 of 15, fine2 3
-  parameter real TD1_PS = 30.0,     // coarse step
-  parameter real TD2_PS = 3.9,      // fine-1 step (~2 fine-2 LSB)
-  parameter real TD3_PS = 1.95,     // fine-2 step: 1.25 MHz at 800 MHz
+  parameter int  M      = ridpll_pkg::M,   // coarse bits (2^M cells)
+  parameter int  F1     = ridpll_pkg::F1,  // fine-1 loads
+  parameter int  F2     = ridpll_pkg::F2,  // fine-2 loads
+  parameter real T0_PS  = 813.708,  // lightest code; 800 MHz at coarse 2, fine1 20, fine2 3
+  parameter real TD1_PS = 157.3,    // coarse step
+  parameter real TD2_PS = 5.91,     // fine-1 step (5.08 fine-2 LSBs)
+  parameter real TD3_PS = 1.164,    // fine-2 step: 0.745 MHz at 800 MHz
   parameter real KVP800 = 60e6,     // Hz/V at 800 MHz
   parameter real VREP   = 0.9       // V, vp in lock
 ) (

@@ -30,17 +30,24 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
 sys.path.insert(0, HERE)
 import loop_linear  # noqa: E402
+from ip_split import ip_split  # noqa: E402
 
 MODELS = ["dco_model.sv", "div_model.sv", "pfd_cp_model.sv", "bbpd_model.sv", "tb_loop.sv"]
 
-# The tb's build parameters (tb_loop's defaults): coarse bits, fine loads, fraction bits, K_i.
-BUILD = {"M": 6, "F1": 15, "F2": 7, "FB": 12, "KI": 4}   # the logic's defaults (rtl/integ.sv)
+# The tb's build parameters: the IP's split (rtl/ridpll_pkg.sv), fraction bits and K_i.
+_SPLIT = ip_split()
+BUILD = dict(_SPLIT, FB=12, KI=4)
 
 
 def dco_defaults():
     """dco_model.sv's default parameters (ps, Hz/V, V)."""
-    return {"t0_ps": 1212.95, "td1_ps": 30.0, "td2_ps": 3.9, "td3_ps": 1.95, "kvp800": 60e6,
+    return {"t0_ps": 813.708, "td1_ps": 157.3, "td2_ps": 5.91, "td3_ps": 1.164, "kvp800": 60e6,
             "vrep": 0.9}
+
+
+def lsb_hz(n, dco, f_ref=25e6):
+    """One fine-2 LSB of the ring model in Hz at N f_ref (a fixed period step T_D3)."""
+    return (n * f_ref) ** 2 * dco["td3_ps"] * 1e-12
 
 
 def codes_for(n, dco, m, f1, f2, fb, f_ref=25e6):
@@ -87,7 +94,7 @@ def parse(text):
         w = line.split()
         if not w:
             continue
-        if w[0] == "E" and len(w) == 8:
+        if w[0] == "E" and len(w) == 9:
             rows.append([float(x) for x in w[1:]])
         elif w[0] == "END":
             end = [int(x) for x in w[1:]]
@@ -96,6 +103,7 @@ def parse(text):
     a = np.array(rows)
     return {"t_ns": a[:, 0], "err_ps": a[:, 1], "vp_mV": a[:, 2], "lock": a[:, 3].astype(int),
             "lol": a[:, 4].astype(int), "f1": a[:, 5].astype(int), "acc": a[:, 6].astype(int),
+            "gear": a[:, 7].astype(int),
             "lock_end": end[0], "lol_end": end[1], "cal_fail_end": end[2], "cycles": end[3]}
 
 
@@ -115,25 +123,31 @@ def summary(tr, tol_ps=300.0, last=10, fine_ps=30.0):
         "rms_last_ps": float(np.sqrt(np.mean(tr["err_ps"][-last:] ** 2))),
         "settle_cycles": settle(tol_ps),
         "settle_fine_cycles": settle(fine_ps),
+        "settle_100ps_ns": float(tr["t_ns"][settle(100.0)] - t0) if settle(100.0) < len(e)
+        else float("nan"),
         "lock_end": tr["lock_end"], "lol_end": tr["lol_end"],
     }
 
 
 def run(n=32, phase_ps=400.0, cycles=200, build_params=None, plusargs=None, df_lsb=0.0,
-        loop_params=None, workdir=None, image=None):
+        loop_params=None, workdir=None, image=None, df_mhz=0.0):
     """Build (unless an image from build() is given) and run tb_loop at N; returns parse() +
-    summary() + the codes used."""
+    summary() + the codes used. df_lsb starts the accumulator that many fine-2 LSBs above the
+    right code; df_mhz makes the ring model that many MHz slower than its codes say (its T0 moves),
+    so the logic starts at the right code for a nominal ring, as after ACQUIRE."""
     b = dict(BUILD)
     b.update(build_params or {})
-    lp = loop_linear.params(loop_params)
-    code, _, _ = loop_linear.trim(n, lp)
     dco = dco_defaults()
+    lp = loop_linear.params(dict({"lsb800": lsb_hz(32, dco)}, **(loop_params or {})))
+    code, _, _ = loop_linear.trim(n, lp)
     coarse, k1, acc = codes_for(n, dco, b["M"], b["F1"], b["F2"], b["FB"], lp["f_ref"])
     acc_start = acc + int(round(df_lsb * 2 ** b["FB"]))     # DCO slow by df_lsb fine-2 LSB
+    f_t = n * lp["f_ref"]
+    t0_ps = dco["t0_ps"] + 1e12 / (f_t - df_mhz * 1e6) - 1e12 / f_t
     p, s = n // 2, n % 2
     args = ["+coarse=%d" % coarse, "+f1=%d" % k1, "+acc=%d" % acc_start, "+trim=%d" % code,
             "+p=%d" % p, "+s=%d" % s, "+phase_ps=%g" % phase_ps, "+cycles=%d" % cycles,
-            "+fref_mhz=%g" % (lp["f_ref"] / 1e6)] + list(plusargs or [])
+            "+fref_mhz=%g" % (lp["f_ref"] / 1e6), "+dco_t0_ps=%.4f" % t0_ps] + list(plusargs or [])
     with tempfile.TemporaryDirectory(prefix="ridpll_loop_") as tmp:
         if image is None:
             image = build(workdir or tmp, b)
@@ -143,13 +157,14 @@ def run(n=32, phase_ps=400.0, cycles=200, build_params=None, plusargs=None, df_l
     tr = parse(r.stdout)
     tr.update(summary(tr))
     tr.update({"N": n, "trim": code, "coarse": coarse, "f1_start": k1, "acc_start": acc_start,
-               "acc_right": acc, "build": b})
+               "acc_right": acc, "build": b, "df_lsb": df_lsb, "df_mhz": df_mhz,
+               "lsb_mhz": lsb_hz(n, dco, lp["f_ref"]) / 1e6})
     return tr
 
 
 def all_n(a, plus):
     """One run per N and sign of the phase step; exit status 1 if any does not settle."""
-    bp = {"FB": a.fb, "KI": a.ki}
+    bp = {"FB": a.fb, "KI": a.ki, "RUN": a.run}
     with tempfile.TemporaryDirectory(prefix="ridpll_loop_") as tmp:
         try:
             image = build(tmp, dict(BUILD, **bp))
@@ -166,7 +181,8 @@ def _all_n(a, plus, bp, image):
     for n in range(16, 33):
         for sign in (1, -1):
             try:
-                tr = run(n, sign * a.phase_ps, a.cycles, bp, plus, a.df_lsb, image=image)
+                tr = run(n, sign * a.phase_ps, a.cycles, bp, plus, a.df_lsb, image=image,
+                         df_mhz=a.df_mhz)
             except (RuntimeError, ValueError) as ex:
                 print("run_loop: N %d: %s" % (n, ex), file=sys.stderr)
                 return 2
@@ -189,6 +205,10 @@ def main(argv=None):
                     "many fine-2 LSB (a frequency step for the integral path)")
     ap.add_argument("--fb", type=int, default=BUILD["FB"], help="accumulator fraction bits")
     ap.add_argument("--ki", type=int, default=BUILD["KI"], help="K_i in fraction LSBs")
+    ap.add_argument("--run", type=int, default=BUILD["RUN"], help="equal decisions that double the "
+                    "integral step (8..16)")
+    ap.add_argument("--df-mhz", type=float, default=0.0, help="make the ring model slower than its "
+                    "codes by this many MHz (the codes start right for a nominal ring)")
     ap.add_argument("--trace", action="store_true", help="print every edge")
     ap.add_argument("--all-n", action="store_true", help="run every N = 16..32 with +-phase and "
                     "print one line each")
@@ -198,8 +218,8 @@ def main(argv=None):
     if a.all_n:
         return all_n(a, plus)
     try:
-        tr = run(a.n, a.phase_ps, a.cycles, {"FB": a.fb, "KI": a.ki},
-                 [x if x.startswith("+") else "+" + x for x in a.plusargs], a.df_lsb)
+        tr = run(a.n, a.phase_ps, a.cycles, {"FB": a.fb, "KI": a.ki, "RUN": a.run}, plus, a.df_lsb,
+                 df_mhz=a.df_mhz)
     except (RuntimeError, ValueError) as ex:
         print("run_loop: %s" % ex, file=sys.stderr)
         return 2
@@ -210,14 +230,18 @@ def main(argv=None):
     b = tr["build"]
     print("tb_loop (real-number models around ridpll_ctrl, Icarus): N %d, start %+.0f ps, %d cycles"
           % (a.n, a.phase_ps, tr["cycles"]))
-    print("codes: coarse %d fine1 %d acc %d/%d (right %d/%d) trim %d; K_i %d/2^%d LSB"
+    print("start off frequency: ring slow by %.3f MHz, accumulator %+.3f LSB (LSB %.3f MHz)"
+          % (tr["df_mhz"], tr["df_lsb"], tr["lsb_mhz"]))
+    print("codes: coarse %d fine1 %d acc %d/%d (right %d/%d) trim %d; K_i %d/2^%d LSB, RUN %d"
           % (tr["coarse"], tr["f1_start"], tr["acc_start"], 2 ** b["FB"], tr["acc_right"],
-             2 ** b["FB"], tr["trim"], b["KI"], b["FB"]))
+             2 ** b["FB"], tr["trim"], b["KI"], b["FB"], b["RUN"]))
     print("lock_time_ns = %.1f" % tr["lock_time_ns"])
     print("final_err_ps = %.1f   (largest |fb - ref| over the last 10 cycles)" % tr["final_err_ps"])
     print("rms_last_ps = %.1f" % tr["rms_last_ps"])
     print("settle_300ps_cycles = %d" % tr["settle_cycles"])
     print("settle_30ps_cycles = %d" % tr["settle_fine_cycles"])
+    print("settle_100ps_ns = %.1f   (from the first fb edge; |err| < 100 ps from there on)"
+          % tr["settle_100ps_ns"])
     print("lock_end = %d  lol_end = %d" % (tr["lock_end"], tr["lol_end"]))
     print("settling of |err| (ps), every 10th edge: " +
           " ".join("%.0f" % abs(x) for x in tr["err_ps"][::10]))

@@ -11,16 +11,20 @@
 // with the codes given, and the ring is started so that fb's first rising edge lags ref's by
 // +phase_ps= (the PFD and detector see ref from one edge before). vp starts at vrep.
 // Plusargs: +coarse= +f1= +acc= (int.frac as an integer, FB fraction bits) +trim= +p= +s=
-//           +phase_ps= +cycles= (reference cycles after the start) +fref_mhz=, and every model's own.
+//           +phase_ps= +cycles= (reference cycles after the start) +fref_mhz=, +gear= (the integral
+//           step's gear at the start, KI << gear; without it TRACK starts at the top), and every
+//           model's own.
 // Trace (one line per fb rising edge, parsed by run_loop.py):
-//   E <t_ns> <err_ps: fb rise - nearest ref rise> <vp_mV - vrep> <lock> <lol> <f1 count> <acc>
+//   E <t_ns> <err_ps: fb rise - nearest ref rise> <vp_mV - vrep> <lock> <lol> <f1 count> <acc> <gear>
 // Summary: END <lock> <lol> <cal_fail> <cycles>
 module tb_loop #(
-  parameter int M  = 6,
-  parameter int F1 = 15,
-  parameter int F2 = 7,
-  parameter int FB = 12,
-  parameter int KI = 4
+  parameter int M        = ridpll_pkg::M,
+  parameter int F1       = ridpll_pkg::F1,
+  parameter int F2       = ridpll_pkg::F2,
+  parameter int F1_IN_F2 = ridpll_pkg::F1_IN_F2,
+  parameter int RUN      = ridpll_pkg::RUN,
+  parameter int FB       = 12,
+  parameter int KI       = 4
 );
   logic refclk = 1'b0, rst_n = 1'b1, arm = 1'b0, go = 1'b0;   // rst_n falls at 0.5 ns: an edge
   logic late, fb, dclk, osc, up, dn;
@@ -35,11 +39,12 @@ module tb_loop #(
   real vp, period_ps;
 
   real fref_mhz, phase_ps, t_ref_ns, vrep;
-  int  cycles, pc_coarse, pc_f1, pc_acc, pc_trim, pc_p, pc_s;
+  int  cycles, pc_coarse, pc_f1, pc_acc, pc_trim, pc_p, pc_s, pc_gear;
 
   initial begin
     fref_mhz = 25.0; phase_ps = 400.0; cycles = 200; vrep = 0.9;
     pc_coarse = 0; pc_f1 = (F1 + 1) / 2; pc_acc = ((F2 - 1) / 2) << FB; pc_trim = 25; pc_p = 16; pc_s = 0;
+    pc_gear = -1;                    // -1: the gear enters TRACK at its top, as the logic does
     void'($value$plusargs("fref_mhz=%f", fref_mhz));
     void'($value$plusargs("phase_ps=%f", phase_ps));
     void'($value$plusargs("cycles=%d", cycles));
@@ -49,6 +54,7 @@ module tb_loop #(
     void'($value$plusargs("trim=%d", pc_trim));
     void'($value$plusargs("p=%d", pc_p));
     void'($value$plusargs("s=%d", pc_s));
+    void'($value$plusargs("gear=%d", pc_gear));
     void'($value$plusargs("cp_vrep=%f", vrep));
     t_ref_ns = 1.0e3 / fref_mhz;
   end
@@ -60,7 +66,7 @@ module tb_loop #(
   end
   wire ref_pd = refclk & arm;        // the detectors see ref from the armed edge on
 
-  ridpll_ctrl #(.M(M), .F1(F1), .F2(F2), .FB(FB), .KI(KI)) dut (
+  ridpll_ctrl #(.M(M), .F1(F1), .F2(F2), .F1_IN_F2(F1_IN_F2), .RUN(RUN), .FB(FB), .KI(KI)) dut (
     .refclk(refclk), .dclk(dclk), .rst_n(rst_n), .late(late), .fb(fb),
     .coarse(coarse), .fine1(fine1), .fine2(fine2), .trim(trim), .pump_en(pump_en), .dco_en(dco_en),
     .pcnt(pcnt), .scnt(scnt), .pdiv(pdiv), .oen(oen), .lock(lock), .lol(lol), .cal_fail(cal_fail));
@@ -100,6 +106,7 @@ module tb_loop #(
     dut.u_sdm.ph_q      = '0;
     dut.u_sdm.fine2_q   = F2'((64'(1) << (pc_acc >> FB)) - 1);
     dut.late_q          = (phase_ps > 0.0);  // the decision the first edge will give
+    if (pc_gear >= 0) dut.u_integ.gear_q = $bits(dut.u_integ.gear_q)'(pc_gear);
     dut.pump_en_q       = 1'b1;
     dut.dco_en_q        = 1'b1;
     dut.oen_q           = 1'b1;
@@ -129,8 +136,8 @@ module tb_loop #(
   always @(posedge fb) if (arm) begin
     err = ($realtime - t_ref_last) * 1e3;
     if (err > 0.5e3 * t_ref_ns) err = err - 1e3 * t_ref_ns;
-    $display("E %0.3f %0.1f %0.2f %0d %0d %0d %0d", $realtime, err, (vp - vrep) * 1e3, lock, lol,
-             dut.u_integ.f1_q, dut.u_integ.acc_q);
+    $display("E %0.3f %0.1f %0.2f %0d %0d %0d %0d %0d", $realtime, err, (vp - vrep) * 1e3, lock, lol,
+             dut.u_integ.f1_q, dut.u_integ.acc_q, dut.u_integ.gear_q);
   end
 
   // ---- guard: a run that never finishes

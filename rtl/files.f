@@ -1,3 +1,4 @@
+rtl/ridpll_pkg.sv
 rtl/lockdet.sv
 rtl/integ.sv
 rtl/sdm.sv

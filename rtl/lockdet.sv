@@ -1,38 +1,30 @@
 `timescale 1ns/1ps
-// lockdet: lock detector (reference domain).
-//
-// A reference cycle is quiet when exactly one feedback edge fell in it and fine1 did not step.
-// The feedback count: a toggle flop clocked by fb flips once per fb edge; its level is synchronised
-// into the reference domain by two flops and compared with the level seen one cycle before. In lock
-// fb's edge sits beside ref's rising edge, so the synchroniser samples on ref's falling edge, half a
-// period away from it; one change = one fb edge, no change = none or two (both not quiet). Three fb
-// edges in one reference period would need f_fb >= 75 MHz, which the divider can't make.
-// lock rises after LOCK_N consecutive quiet cycles in TRACK, and falls at the first cycle that is not
-// quiet or is outside TRACK. It counts only in TRACK once integ's step has geared down to its tracking
-// value (ki_settled): while the step is larger the loop is still pulling in, so no lock before it.
+// Lock detector of ridpll: consecutive quiet reference cycles in TRACK.
 module lockdet #(
-  parameter int LOCK_N = 32            // quiet cycles before lock (Sequencer, modes and faults)
+  parameter int LOCK_N     = 32,   // quiet cycles before lock
+  parameter int REV_WINDOW = 8     // a quiet cycle has a reversal of late within this many cycles
 ) (
-  input  logic clk,                    // refclk
-  input  logic rst_n,                  // reference-domain reset (asynchronous assert, synchronised release)
-  input  logic fb,                     // feedback divider output
-  input  logic trk,                    // mode is TRACK
-  input  logic f1_step,                // fine1 changed (from integ)
-  input  logic ki_settled,             // integral step at its tracking value KI (from integ)
+  input  logic clk,                // refclk
+  input  logic rst_n,              // reference-domain reset
+  input  logic fb,                 // feedback divider output
+  input  logic track,              // mode is TRACK, no lol
+  input  logic late,               // detector decision, registered on refclk's falling edge
+  input  logic f1_step,            // fine1 changed (from integ)
   output logic lock
 );
   localparam int CW = $clog2(LOCK_N + 1);
+  localparam int SW = $clog2(REV_WINDOW + 1);
 
-  // fb domain: one flop. It takes the reference-domain reset; its release, asynchronous to fb, can
-  // only move the first toggle by one fb edge, and only changes of its level are used (a cycle that
-  // sees no change is not quiet, so at worst lock comes one cycle later).
+  // FEEDBACK EDGES
+  // One toggle flop on fb, reset by the reference domain: its release, asynchronous to fb, moves the
+  // first toggle by one fb edge at most, and only changes of its level are used.
   logic fbt_q;
   always_ff @(posedge fb or negedge rst_n) begin
     if (!rst_n) fbt_q <= 1'b0;
     else        fbt_q <= ~fbt_q;
   end
 
-  // Two-flop synchroniser on refclk's falling edge, and the level seen one cycle before.
+  // In lock fb's edge sits beside ref's rising edge, so the synchroniser samples on the falling edge.
   logic s1_q, s2_q, s3_q;
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -46,24 +38,41 @@ module lockdet #(
     end
   end
 
-  logic          quiet;
-  logic [CW-1:0] cnt_q, cnt_d;         // consecutive quiet cycles, saturating at LOCK_N
-  logic          lock_q;
-
-  assign quiet = (s2_q != s3_q) && !f1_step;   // half-cycle path from the falling edge: 20 ns
+  // REVERSALS OF LATE
+  logic          lp_q, armed_q;    // previous TRACK decision, and that it exists
+  logic [SW-1:0] since_q, since_d; // cycles since the last reversal, REV_WINDOW = none in the window
   always_comb begin
-    if (!trk || !ki_settled || !quiet) cnt_d = '0;
-    else if (cnt_q == CW'(LOCK_N))     cnt_d = cnt_q;
-    else                               cnt_d = cnt_q + 1'b1;
+    if (!track)                          since_d = SW'(REV_WINDOW);
+    else if (armed_q && late != lp_q)    since_d = '0;
+    else if (since_q == SW'(REV_WINDOW)) since_d = since_q;
+    else                                 since_d = since_q + 1'b1;
+  end
+
+  // QUIET CYCLES AND LOCK
+  // One change of the synchronised level is one fb edge; none is no edge or two.
+  logic          quiet;
+  logic [CW-1:0] cnt_q, cnt_d;     // consecutive quiet cycles, saturating at LOCK_N
+  logic          lock_q;
+  assign quiet = (s2_q != s3_q) && !f1_step && (since_d != SW'(REV_WINDOW));
+  always_comb begin
+    if (!track || !quiet)          cnt_d = '0;
+    else if (cnt_q == CW'(LOCK_N)) cnt_d = cnt_q;
+    else                           cnt_d = cnt_q + 1'b1;
   end
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      cnt_q  <= '0;
-      lock_q <= 1'b0;
+      lp_q    <= 1'b0;
+      armed_q <= 1'b0;
+      since_q <= SW'(REV_WINDOW);
+      cnt_q   <= '0;
+      lock_q  <= 1'b0;
     end else begin
-      cnt_q  <= cnt_d;
-      lock_q <= (cnt_d == CW'(LOCK_N));
+      lp_q    <= late;
+      armed_q <= track;
+      since_q <= since_d;
+      cnt_q   <= cnt_d;
+      lock_q  <= (cnt_d == CW'(LOCK_N));
     end
   end
 

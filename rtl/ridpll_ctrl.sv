@@ -1,31 +1,15 @@
 `timescale 1ns/1ps
-// ridpll_ctrl: the control logic of ridpll, top level.
-//
-// Two clocks: refclk (25 MHz) for everything but sdm, which runs on dclk = f_dco / 4.
-// This level holds the mode and the codes that only the sequencer changes (band, pump trim, P/S,
-// post-divide, calibration-failed), registers `late` on refclk's falling edge (design review, the note
-// on `late`: the sense amp resolves 0.2..0.5 ns after ref's rising edge), and makes the resets.
-// integ holds fine1, the integral accumulator and the gear of its step, sdm the fine-2 dither,
-// lockdet lock (held off until the step has geared down to KI).
-//
-// This issue builds the closed-loop part only. The sequencer, band search, pump trim, watchdog and
-// register block come next; until then nothing moves mode_q out of MODE_RESET, and the other codes
-// keep their reset values unless a bench wrapper presets them (names in the logic datasheet).
-//
-// Reset: rst_n clears every flop at once (asynchronously) and is released through a two-flop
-// synchroniser in each clock domain. With dclk stopped, sdm stays in reset, fine2 at its reset value.
-// After reset: mode RESET; coarse = 2^(M-1); fine1 = (F1+1)/2 loads; fine2 = (F2-1)/2 loads;
-// trim = 32; P = 16, S = 0 (N = 32); pdiv = divide by 4; pump_en, dco_en, oen, lock, lol, cal_fail low.
+// Control logic of ridpll, top level: mode, held codes, resets, integral path and lock.
 module ridpll_ctrl #(
-  parameter int M        = 4,     // coarse bits (band select, binary)
-  parameter int F1       = 15,    // fine-1 loads (thermometer)
-  parameter int F2       = 7,     // fine-2 loads (thermometer)
-  parameter int FB       = 12,    // accumulator fraction bits
-  parameter int KI       = 4,     // tracking integral step in fraction LSBs (2^-10 of a fine-2 LSB)
-  parameter int KI_START = 1 << (FB - 4),  // step at TRACK's entry (2^-4 LSB), halved at each
-                                  // reversal of late down to KI (integ)
-  parameter int F1_IN_F2 = 2,     // one fine-1 step in whole fine-2 LSBs, for the hand-off
-  parameter int LOCK_N   = 32     // quiet cycles before lock
+  parameter int M        = ridpll_pkg::M,         // coarse bits (band select, binary)
+  parameter int F1       = ridpll_pkg::F1,        // fine-1 loads (thermometer)
+  parameter int F2       = ridpll_pkg::F2,        // fine-2 loads (thermometer)
+  parameter int FB       = 12,                    // accumulator fraction bits
+  parameter int KI       = 4,                     // tracking integral step, fraction LSBs
+  parameter int KI_START = 1 << (FB - 4),         // integral step at TRACK's entry
+  parameter int F1_IN_F2 = ridpll_pkg::F1_IN_F2,  // hand-off shift, whole fine-2 LSBs
+  parameter int RUN      = ridpll_pkg::RUN,       // equal decisions that double the integral step
+  parameter int LOCK_N   = 32                     // quiet cycles before lock
 ) (
   input  logic refclk, dclk, rst_n,
   input  logic late,              // bang-bang detector: 1 = fb lags ref
@@ -41,8 +25,7 @@ module ridpll_ctrl #(
   output logic          oen,
   output logic          lock, lol, cal_fail);
 
-  // Modes of the sequencer (Sequencer, modes and faults). RESET, BIAS, BAND and TRIM are entered by
-  // the sequencer of the next issue; here they decode the enables only.
+  // Modes of the sequencer. Nothing here moves mode_q out of RESET yet: a bench presets it.
   typedef enum logic [2:0] {
     MODE_RESET   = 3'd0,
     MODE_BIAS    = 3'd1,
@@ -54,7 +37,8 @@ module ridpll_ctrl #(
 
   localparam int IW = $clog2(F2);
 
-  // ---------------------------------------------------------------- resets
+  // RESETS
+  // rst_n asserts everywhere at once and is released through a two-flop synchroniser per domain.
   logic [1:0] rref_q, rdclk_q;
   logic       rst_ref_n, rst_dclk_n;
   always_ff @(posedge refclk or negedge rst_n) begin
@@ -68,14 +52,15 @@ module ridpll_ctrl #(
   assign rst_ref_n  = rref_q[1];
   assign rst_dclk_n = rdclk_q[1];
 
-  // ---------------------------------------------------------------- late, on refclk's falling edge
+  // LATE
+  // Taken on refclk's falling edge: the sense amp resolves 0.2..0.5 ns after ref's rising edge.
   logic late_q;
   always_ff @(negedge refclk or negedge rst_ref_n) begin
     if (!rst_ref_n) late_q <= 1'b0;
     else            late_q <= late;
   end
 
-  // ---------------------------------------------------------------- mode and sequencer-held codes
+  // MODE AND HELD CODES
   mode_t        mode_q;           // preset name: mode_q
   logic [M-1:0] band_q;           // band_q
   logic [5:0]   trim_q;           // trim_q
@@ -85,7 +70,6 @@ module ridpll_ctrl #(
   logic         cal_fail_q;
   logic         pump_en_q, dco_en_q, oen_q;
 
-  // Held here; the sequencer, band search, pump trim and register block of the next issue write them.
   always_ff @(posedge refclk or negedge rst_ref_n) begin
     if (!rst_ref_n) begin
       mode_q     <= MODE_RESET;
@@ -106,8 +90,9 @@ module ridpll_ctrl #(
     end
   end
 
-  // Registered enables, so each reaches the analog blocks as one clean edge. The DCO also runs in
-  // BAND and TRIM, where the band search and the trim count dclk; the pump only closes the loop.
+  // ENABLES
+  // Registered, so each reaches the analog blocks as one clean edge. The DCO also runs in BAND and
+  // TRIM, where the band search and the trim count dclk.
   logic run_loop;
   assign run_loop = (mode_q == MODE_ACQUIRE) || (mode_q == MODE_TRACK);
   always_ff @(posedge refclk or negedge rst_ref_n) begin
@@ -122,16 +107,17 @@ module ridpll_ctrl #(
     end
   end
 
-  // ---------------------------------------------------------------- integral path, dither, lock
+  // INTEGRAL PATH, DITHER, LOCK
   logic [IW-1:0] xfer_int;
   logic [FB-1:0] xfer_frac;
-  logic          xfer_tog, f1_step, ki_settled, lol_int;
+  logic          xfer_tog, f1_step, lol_int;
 
-  integ #(.F1(F1), .F2(F2), .FB(FB), .KI(KI), .KI_START(KI_START), .F1_IN_F2(F1_IN_F2)) u_integ (
+  integ #(.F1(F1), .F2(F2), .FB(FB), .KI(KI), .KI_START(KI_START), .F1_IN_F2(F1_IN_F2), .RUN(RUN))
+  u_integ (
     .clk(refclk), .rst_n(rst_ref_n),
-    .acq(mode_q == MODE_ACQUIRE), .trk(mode_q == MODE_TRACK), .late(late_q),
+    .acquire(mode_q == MODE_ACQUIRE), .track(mode_q == MODE_TRACK), .late(late_q),
     .fine1(fine1), .xfer_int(xfer_int), .xfer_frac(xfer_frac), .xfer_tog(xfer_tog),
-    .f1_step(f1_step), .ki_settled(ki_settled), .lol(lol_int));
+    .f1_step(f1_step), .lol(lol_int));
 
   sdm #(.F2(F2), .FB(FB)) u_sdm (
     .dclk(dclk), .rst_n(rst_dclk_n),
@@ -140,8 +126,8 @@ module ridpll_ctrl #(
 
   lockdet #(.LOCK_N(LOCK_N)) u_lockdet (
     .clk(refclk), .rst_n(rst_ref_n), .fb(fb),
-    .trk(mode_q == MODE_TRACK && !lol_int), .f1_step(f1_step), .ki_settled(ki_settled),
-    .lock(lock));                 // lol: lock low; no lock before the step has geared down
+    .track(mode_q == MODE_TRACK && !lol_int), .late(late_q), .f1_step(f1_step),
+    .lock(lock));
 
   assign coarse   = band_q;
   assign trim     = trim_q;

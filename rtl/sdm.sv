@@ -1,17 +1,7 @@
 `timescale 1ns/1ps
-// sdm: first-order sigma-delta on the integral path's fraction, clocked at dclk = f_dco / 4.
-//
-// Crossing: toggle handshake (no Gray code: acc moves by a step of many LSBs). integ, in the reference
-// domain, loads its holding register and flips xfer_tog on the same reference edge. Here the flag goes
-// through two flops (s1, s2); a third (s3) remembers the last level taken, and when s2 differs from s3
-// the holding register is taken whole. It was loaded at least two dclk cycles earlier and stays still
-// for a reference period, so no bit is caught changing while dclk >= 75 MHz (see integ).
-//
-// Each dclk cycle the fraction is added to a phase accumulator; its carry is the dither bit, so over
-// K cycles the carries sum to floor((ph0 + K * frac) / 2^FB): the mean of fine2 is int + frac / 2^FB
-// within 1/K. fine2 = therm(int + carry), registered, so the DCO sees one clean edge per change.
+// First-order sigma-delta of ridpll's fine-2 code, clocked at dclk = f_dco / 4.
 module sdm #(
-  parameter int F2 = 7,                // fine-2 loads
+  parameter int F2 = ridpll_pkg::F2,   // fine-2 loads
   parameter int FB = 12,               // fraction bits
   parameter int IW = $clog2(F2)        // width of int 0..F2-1
 ) (
@@ -25,6 +15,8 @@ module sdm #(
   localparam int MID = (F2 - 1) / 2;   // same reset value as integ's acquisition position
   localparam int VW  = $clog2(F2 + 1); // width of int + carry, 0..F2
 
+  // A toggle handshake, not Gray code: acc moves by a step of many LSBs. s3_q is the last level taken;
+  // the holding register was loaded two dclk cycles before s2_q shows the new level.
   logic          s1_q, s2_q, s3_q;     // toggle synchroniser and last level taken
   logic [IW-1:0] int_q;                // value taken from the holding register
   logic [FB-1:0] frac_q;
@@ -32,6 +24,7 @@ module sdm #(
   logic          carry;
   logic [F2-1:0] fine2_q;
 
+  // carry of the phase accumulator dithers fine2
   assign {carry, ph_d} = {1'b0, ph_q} + {1'b0, frac_q};
 
   always_ff @(posedge dclk or negedge rst_n) begin

@@ -27,8 +27,8 @@ for tb in tb_integ_sdm tb_lockdet tb_top; do
   fi
 done
 
-# Verilator lint, -Wall, at the default split and at M = 5 / F1 = 7 and M = 3 / F1 = 31
-for g in "" "-GM=5 -GF1=7" "-GM=3 -GF1=31"; do
+# Verilator lint, -Wall, at the IP's split (rtl/ridpll_pkg.sv) and at M = 4 / F1 = 127 and M = 6 / F1 = 31
+for g in "" "-GM=4 -GF1=127" "-GM=6 -GF1=31"; do
   if verilator --lint-only -Wall --top-module ridpll_ctrl $g $files >"$work/lint.log" 2>&1 \
      && ! grep -q '%Warning' "$work/lint.log"; then
     echo "PASS lint: verilator -Wall ${g:-default split} clean"; pass=$((pass + 1))

@@ -1,9 +1,10 @@
 `timescale 1ns/1ps
-// Unit bench of integ and sdm (default parameters: F1 = 15, F2 = 7, FB = 12, KI = 4 (2^-10 LSB),
-// KI_START = 256 (2^-4 LSB, six halvings above KI), F1_IN_F2 = 2).
+// Unit bench of integ and sdm at their defaults (the IP's split, FB = 12, KI = 4, KI_START = 256).
 // Prints one line per check, starting PASS or FAIL. Fixed seed.
 module tb_integ_sdm;
-  localparam int F1 = 15, F2 = 7, FB = 12, KI = 4, KIS = 256, G = 6, SH = 2;
+  localparam int F1 = ridpll_pkg::F1, F2 = ridpll_pkg::F2, SH = ridpll_pkg::F1_IN_F2;
+  localparam int RUN = ridpll_pkg::RUN;
+  localparam int FB = 12, KI = 4, KIS = 256, G = 6, MID1 = (F1 + 1) / 2;
   localparam int AWD = 3 + FB;        // width of integ's acc_q
   localparam real LSB = 1.0 / (1 << FB);
   localparam int  NDRIFT = 32768;     // cycles of a 5-step drift
@@ -13,15 +14,14 @@ module tb_integ_sdm;
   logic [F1-1:0] fine1;
   logic [2:0]    xfer_int;
   logic [FB-1:0] xfer_frac;
-  logic          xfer_tog, f1_step, ki_settled, lol;
+  logic          xfer_tog, f1_step, lol;
   logic [F2-1:0] fine2;
   real           dclk_half = 2.5;     // 200 MHz: f_dco = 800 MHz
 
-  integ #(.F1(F1), .F2(F2), .FB(FB), .KI(KI), .F1_IN_F2(SH)) dut_i (   // KI_START at its default
-    .clk(refclk), .rst_n(rst_n), .acq(acq), .trk(trk), .late(late), .fine1(fine1),
-    .xfer_int(xfer_int), .xfer_frac(xfer_frac), .xfer_tog(xfer_tog), .f1_step(f1_step),
-    .ki_settled(ki_settled), .lol(lol));
-  sdm #(.F2(F2), .FB(FB)) dut_s (
+  integ dut_i (
+    .clk(refclk), .rst_n(rst_n), .acquire(acq), .track(trk), .late(late), .fine1(fine1),
+    .xfer_int(xfer_int), .xfer_frac(xfer_frac), .xfer_tog(xfer_tog), .f1_step(f1_step), .lol(lol));
+  sdm dut_s (
     .dclk(dclk), .rst_n(rst_n), .xfer_int(xfer_int), .xfer_frac(xfer_frac), .xfer_tog(xfer_tog),
     .fine2(fine2));
 
@@ -90,19 +90,28 @@ module tb_integ_sdm;
     m = real'(sum) / n;
   endtask
 
+  // One TRACK decision; ok stays set while the accumulator moves by exactly -step (late) or +step.
+  task automatic step_is(input logic l, input int want, inout bit ok);
+    real a;
+    a = accval(); cycle(l);
+    ok &= (accval() == a + (l ? -1.0 : 1.0) * want * LSB) && dut_i.f1_q == MID1;
+  endtask
+
   initial begin
-    int   f1_0, steps, rev;
+    int   f1_0, steps, rev, g;
     real  a0, jump, m, want, lo, hi, jmax;
     bit   ok;
     int   ints[5], fracs[5];
-    real  rs[3];
+    real  rs[4];
     ints[0] = 0; ints[1] = 2;  ints[2] = 3;   ints[3] = 6;   ints[4] = 0;
     fracs[0] = 1; fracs[1] = 1365; fracs[2] = 2048; fracs[3] = 4095; fracs[4] = 0;
-    rs[0] = 1.6; rs[1] = 2.0; rs[2] = 2.45;
+    // one fine-1 step in fine-2 LSBs: 5.19, 5.07, 6.86 at ss, tt, ff (osc bench), and 4.6 below
+    rs[0] = 5.19; rs[1] = 5.07; rs[2] = 6.86; rs[3] = 4.6;
 
     // ------------------------------------------------ reset values
     #3; rst_n = 1'b0; #1;
-    check(dut_i.f1_q == 8 && $countones(fine1) == 8 && fine1 == 15'h00ff, "reset: fine1 at 8 loads, thermometer");
+    check(dut_i.f1_q == MID1 && $countones(fine1) == MID1 && fine1 == {{(F1 - MID1){1'b0}}, {MID1{1'b1}}},
+          $sformatf("reset: fine1 at %0d loads, thermometer", MID1));
     check(fine2 == 7'b0000111 && lol == 1'b0, "reset: fine2 at 3 loads, lol low");
     repeat (3) @(posedge refclk);
     #7 rst_n = 1'b1;
@@ -115,123 +124,142 @@ module tb_integ_sdm;
       f1_0 = dut_i.f1_q; cycle(1'b1);
       ok &= (dut_i.f1_q == f1_0 - 1) && f1_step && ($countones(fine1) == dut_i.f1_q);
     end
-    check(ok && dut_i.f1_q == 5, "acquire: late removes one fine1 load a cycle (8 to 5)");
+    check(ok && dut_i.f1_q == MID1 - 3, "acquire: late removes one fine1 load a cycle");
     ok = 1;
     for (int k = 0; k < 4; k++) begin
       f1_0 = dut_i.f1_q; cycle(1'b0);
       ok &= (dut_i.f1_q == f1_0 + 1) && ($countones(fine1) == dut_i.f1_q);
     end
-    check(ok && dut_i.f1_q == 9, "acquire: early adds one fine1 load a cycle (5 to 9)");
+    check(ok && dut_i.f1_q == MID1 + 1, "acquire: early adds one fine1 load a cycle");
     ok = 1;
-    for (int k = 0; k < 12; k++) begin
+    for (int k = 0; k < MID1 + 10; k++) begin
       cycle(1'b1);
       ok &= ($countones(fine2) == 3) && (xfer_int == 3) && (xfer_frac == 0);
     end
     check(ok && dut_i.f1_q == 0 && fine1 == '0 && !lol, "acquire: fine1 stops at 0 loads, fine2 held at 3, no lol");
-    repeat (20) cycle(1'b0);
-    check(dut_i.f1_q == F1 && fine1 == '1 && !lol, "acquire: fine1 stops at 15 loads");
+    repeat (F1 + 10) cycle(1'b0);
+    check(dut_i.f1_q == F1 && fine1 == '1 && !lol, $sformatf("acquire: fine1 stops at %0d loads", F1));
 
     // ------------------------------------------------ tracking: the gear of the integral step
     acq = 1'b0;
     cycle(1'b1);
-    dut_i.f1_q = 4'd8;
+    dut_i.f1_q = 6'(MID1);
     dut_i.acc_q = AWD'(3 << FB);
     repeat (2) cycle(1'b0);     // settles fine1_q, hold mode: nothing moves; last sample early
-    check(dut_i.f1_q == 8 && $countones(fine1) == 8 && dut_i.acc_q == (3 << FB) && dut_i.gear_q == G
-          && !ki_settled, "hold: preset fine1 and acc stay put, gear at KI_START outside TRACK");
+    check(dut_i.f1_q == MID1 && $countones(fine1) == MID1 && dut_i.acc_q == (3 << FB) && dut_i.gear_q == G,
+          "hold: preset fine1 and acc stay put, gear at KI_START outside TRACK");
     trk = 1'b1;
-    a0 = accval(); cycle(1'b1); // differs from the last sample outside TRACK: not a reversal
-    check(accval() == a0 - KIS * LSB && dut_i.f1_q == 8 && !ki_settled,
-          "gear: first TRACK step is KI_START (late subtracts 2^-4 LSB)");
     ok = 1;
-    for (int k = 0; k < 5; k++) begin
-      a0 = accval(); cycle(1'b1); ok &= (accval() == a0 - KIS * LSB) && !ki_settled;
-    end
-    check(ok && dut_i.gear_q == G, "gear: a run of equal late samples keeps KI_START");
+    step_is(1'b1, KIS, ok);     // differs from the last sample outside TRACK: not a reversal
+    check(ok, "gear: first TRACK step is KI_START (late subtracts 2^-4 LSB)");
     ok = 1;
-    for (int k = 1; k <= G; k++) begin  // reversal k: step KIS / 2^k, settled only after the 6th
-      a0 = accval(); cycle(!k[0]);      // early, late, early, ... (the run before was late)
-      ok &= (accval() == a0 + (k[0] ? 1.0 : -1.0) * (KIS >> k) * LSB) && (ki_settled == (k == G));
-    end
-    check(ok, "gear: each reversal of late halves the step, 256 to 4 in 6 reversals, settled at the 6th");
+    for (int k = 1; k < RUN; k++) step_is(1'b1, KIS, ok);
+    check(ok && dut_i.gear_q == G && dut_i.run_q == 0,
+          $sformatf("gear: a run of %0d equal decisions at KI_START stays there (cap), run restarts", RUN));
     ok = 1;
-    for (int k = 0; k < 20; k++) begin
-      a0 = accval(); cycle(k[0]); ok &= (accval() == a0 + (k[0] ? -1.0 : 1.0) * KI * LSB) && ki_settled;
+    for (int k = 1; k <= G; k++) step_is(!k[0], KIS >> k, ok);   // early, late, early, ...
+    check(ok && dut_i.gear_q == 0, "gear: each reversal of late halves the step, 256 to 4 in 6 reversals");
+    ok = 1;
+    for (int k = 0; k < 20; k++) step_is(k[0], KI, ok);
+    check(ok && dut_i.gear_q == 0, "gear: floor at KI over 20 more reversals");
+
+    // after RUN equal decisions the step doubles, again after another RUN, up to KI_START
+    dut_i.acc_q = AWD'(6 << FB);    // between edges, in TRACK
+    ok = 1;
+    g = 0;
+    for (int j = 1; j <= (G + 2) * RUN; j++) begin  // the last reversal (late) was decision 1 of the run
+      if ((j + 1) % RUN == 0 && g < G) g++;
+      step_is(1'b1, KI << g, ok);
     end
-    check(ok && dut_i.gear_q == 0, "gear: floor at KI over 20 more reversals, ki_settled held");
-    a0 = accval(); cycle(1'b1); cycle(1'b1);
-    check(accval() == a0 - 2 * KI * LSB && dut_i.f1_q == 8, "track: late subtracts KI");
+    check(ok && dut_i.gear_q == G,
+          $sformatf("gear: doubles after each run of %0d equal decisions, 4 to 256, and no further", RUN));
+    // a reversal halves and restarts the run
+    dut_i.acc_q = AWD'(3 << FB);
+    ok = 1;
+    for (int j = 1; j < RUN; j++) step_is(1'b0, KIS / 2, ok);      // reversal, then RUN - 2 more
+    for (int j = 1; j < RUN; j++) step_is(1'b1, KIS / 4, ok);      // reversal at run RUN - 1
+    check(ok && dut_i.gear_q == G - 2,
+          $sformatf("gear: a reversal at a run of %0d halves and restarts the run (no doubling)", RUN - 1));
+    ok = 1;
+    step_is(1'b1, KIS / 2, ok);
+    check(ok && dut_i.gear_q == G - 1, "gear: the next equal decision completes the run and doubles");
+    ok = 1;
+    for (int j = 1; j < RUN; j++) step_is(1'b1, KIS / 2, ok);
+    step_is(1'b1, KIS, ok);
+    check(ok && dut_i.gear_q == G, "gear: another full run doubles again, to KI_START");
+
+    dut_i.gear_q = '0; dut_i.acc_q = AWD'(3 << FB);
+    a0 = accval(); cycle(1'b0); cycle(1'b1); cycle(1'b1);
+    check(accval() == a0 - KI * LSB && dut_i.f1_q == MID1, "track: late subtracts KI");
     a0 = accval(); cycle(1'b0); cycle(1'b0); cycle(1'b0);
-    check(accval() == a0 + 3 * KI * LSB && dut_i.f1_q == 8, "track: early adds KI");
+    check(accval() == a0 + 3 * KI * LSB && dut_i.f1_q == MID1, "track: early adds KI");
     repeat (8) @(posedge dclk); #0.1;
     check(dut_s.int_q == dut_i.acc_q[AWD-1:FB] && dut_s.frac_q == dut_i.acc_q[FB-1:0],
           "crossing: sdm holds the accumulator 8 dclk cycles later");
     trk = 1'b0; cycle(1'b0);
-    check(dut_i.gear_q == G && !ki_settled, "gear: back at KI_START on leaving TRACK");
+    check(dut_i.gear_q == G && dut_i.run_q == 0, "gear: back at KI_START on leaving TRACK, run cleared");
     trk = 1'b1;
     a0 = accval(); cycle(1'b0); cycle(1'b1);
-    check(accval() == a0 + KIS * LSB - (KIS / 2) * LSB && !ki_settled,
+    check(accval() == a0 + KIS * LSB - (KIS / 2) * LSB,
           "gear: restarts at KI_START on the next entry to TRACK, halves at its first reversal");
     dut_i.gear_q = 3'd0;               // between edges, in TRACK
     a0 = accval(); cycle(1'b0);
-    check(accval() == a0 + KI * LSB && ki_settled, "gear: preset u_integ.gear_q = 0 tracks at KI at once");
+    check(accval() == a0 + KI * LSB, "gear: preset u_integ.gear_q = 0 tracks at KI at once");
 
-    // ------------------------------------------------ hand-off at fine2's bottom: fine1 steps once
-    // at TRACK's entry (step KI_START), then the gear settles under alternating late and early.
+    // ------------------------------------------------ hand-off at fine2's ends: fine1 steps once,
+    // acc shifts by F1_IN_F2; then alternating late and early steps fine1 no more
     trk = 1'b0; cycle(1'b0);
     dut_i.acc_q = AWD'(KIS / 2);  // 1/32 LSB: the next late (step 1/16) underflows
     trk = 1'b1;
     cycle(1'b1);
-    check(dut_i.f1_q == 7 && accval() == SH + (KIS / 2 - KIS) * LSB,
-          "hand-off low at KI_START: fine1 -1, acc shifted up by F1_IN_F2");
+    check(dut_i.f1_q == MID1 - 1 && accval() == SH + (KIS / 2 - KIS) * LSB,
+          $sformatf("hand-off low at KI_START: fine1 -1, acc shifted up by F1_IN_F2 = %0d", SH));
     ok = 1;
-    for (int k = 0; k < 60; k++) begin cycle(k % 2); ok &= (dut_i.f1_q == 7); end
-    check(ok && ki_settled, "hand-off low: alternating late and early after it steps fine1 no more");
+    for (int k = 0; k < 60; k++) begin cycle(k % 2); ok &= (dut_i.f1_q == MID1 - 1); end
+    check(ok && dut_i.gear_q == 0, "hand-off low: alternating late and early after it steps fine1 no more");
     trk = 1'b0; cycle(1'b0);
     dut_i.acc_q = AWD'((F2 << FB) - KIS / 2);  // 6.97 LSB: the next early overflows
     trk = 1'b1;
     cycle(1'b0);
-    check(dut_i.f1_q == 8 && accval() == F2 - SH + (KIS / 2) * LSB,
-          "hand-off high at KI_START: fine1 +1, acc shifted down by F1_IN_F2");
+    check(dut_i.f1_q == MID1 && accval() == F2 - SH + (KIS / 2) * LSB,
+          $sformatf("hand-off high at KI_START: fine1 +1, acc shifted down by F1_IN_F2 = %0d", SH));
     ok = 1;
-    for (int k = 0; k < 60; k++) begin cycle(~k[0]); ok &= (dut_i.f1_q == 8); end
-    check(ok && ki_settled, "hand-off high: alternating early and late after it steps fine1 no more");
+    for (int k = 0; k < 60; k++) begin cycle(~k[0]); ok &= (dut_i.f1_q == MID1); end
+    check(ok && dut_i.gear_q == 0, "hand-off high: alternating early and late after it steps fine1 no more");
     // the same at the tracking step: gear preset to KI
     trk = 1'b0; cycle(1'b0);
     dut_i.acc_q = AWD'(KI / 2);
     trk = 1'b1; dut_i.gear_q = 3'd0;
     cycle(1'b1);
-    check(dut_i.f1_q == 7 && accval() == SH + (KI / 2 - KI) * LSB,
+    check(dut_i.f1_q == MID1 - 1 && accval() == SH + (KI / 2 - KI) * LSB,
           "hand-off low at KI: fine1 -1, acc shifted up by F1_IN_F2");
     ok = 1;
-    for (int k = 0; k < 60; k++) begin cycle(k % 2); ok &= (dut_i.f1_q == 7); end
+    for (int k = 0; k < 60; k++) begin cycle(k % 2); ok &= (dut_i.f1_q == MID1 - 1); end
     check(ok, "hand-off low at KI: alternating late and early after it steps fine1 no more");
     trk = 1'b0; cycle(1'b0);
     dut_i.acc_q = AWD'((F2 << FB) - KI / 2);
     trk = 1'b1; dut_i.gear_q = 3'd0;
     cycle(1'b0);
-    check(dut_i.f1_q == 8 && accval() == F2 - SH + (KI / 2) * LSB,
+    check(dut_i.f1_q == MID1 && accval() == F2 - SH + (KI / 2) * LSB,
           "hand-off high at KI: fine1 +1, acc shifted down by F1_IN_F2");
     ok = 1;
-    for (int k = 0; k < 60; k++) begin cycle(~k[0]); ok &= (dut_i.f1_q == 8); end
+    for (int k = 0; k < 60; k++) begin cycle(~k[0]); ok &= (dut_i.f1_q == MID1); end
     check(ok, "hand-off high at KI: alternating early and late after it steps fine1 no more");
 
     // ------------------------------------------------ drifting target over several fine1 steps (R8)
-    // r = real size of one fine1 step in fine-2 LSBs (F1_IN_F2 = 2 is its nearest whole value).
-    // The target moves 5 r LSBs in NDRIFT cycles: at most 12.25 / 32768 = 0.37 KI a cycle, inside
-    // what the tracking step can follow (one KI a cycle).
+    // r = real size of one fine1 step in fine-2 LSBs (F1_IN_F2 is its nearest whole value). The
+    // target moves 5 r LSBs in NDRIFT cycles: 0.7..1.1 KI a cycle, which the reopening gear follows.
     dclk_half = 20.0;                  // sdm is not observed here: a slow dclk saves simulation time
     begin
       foreach (rs[i]) begin
-        // Over a drift of 5 fine1 steps, acc (range 7 LSB) absorbs the rest: the step count lies in
-        // (5 r - 7) / r .. (5 r + 7) / r; beyond the step of that edge the code jumps by
-        // |r - F1_IN_F2| at a hand-off.
+        // acc (range 7 LSB) absorbs the rest of the drift: the step count lies in (5 r - 7) / r ..
+        // (5 r + 7) / r; beyond the step of that edge the code jumps by |r - F1_IN_F2| at a hand-off.
         lo = $ceil((5.0 * rs[i] - 7.0) / rs[i]);
         hi = $floor((5.0 * rs[i] + 7.0) / rs[i]);
         jmax = ((rs[i] > SH) ? rs[i] - SH : SH - rs[i]) + 1e-6;
         for (int d = 0; d < 2; d++) begin
           trk = 1'b0; cycle(1'b0);
-          dut_i.f1_q = 4'd8; dut_i.acc_q = AWD'(3 << FB);
+          dut_i.f1_q = 6'(MID1); dut_i.acc_q = AWD'(3 << FB);
           trk = 1'b1;
           a0 = code(rs[i]);
           track_run(rs[i], a0, d ? a0 + 5.0 * rs[i] : a0 - 5.0 * rs[i], NDRIFT, 0.5, steps, rev, jump);
@@ -241,7 +269,7 @@ module tb_integ_sdm;
         end
         // Target parked where a hand-off just happened, with noise of +/- 1 LSB: at most one step.
         trk = 1'b0; cycle(1'b0);
-        dut_i.f1_q = 4'd8; dut_i.acc_q = AWD'(KIS);
+        dut_i.f1_q = 6'(MID1); dut_i.acc_q = AWD'(KIS);
         trk = 1'b1;
         a0 = code(rs[i]);
         track_run(rs[i], a0 - 0.1, a0 - 0.1, 4000, 1.0, steps, rev, jump);
@@ -252,7 +280,7 @@ module tb_integ_sdm;
 
     // ------------------------------------------------ fine1 at its end while tracking: lol, codes hold
     trk = 1'b0; cycle(1'b0);
-    dut_i.f1_q = 4'd0; dut_i.acc_q = AWD'(KIS / 2);
+    dut_i.f1_q = 6'd0; dut_i.acc_q = AWD'(KIS / 2);
     trk = 1'b1;
     cycle(1'b1);
     check(lol && dut_i.f1_q == 0 && dut_i.acc_q == KIS / 2, "fine1 at 0, late: lol rises, codes hold");
@@ -261,14 +289,15 @@ module tb_integ_sdm;
     check(ok, "after lol: codes stay held, lol stays high");
     trk = 1'b0;
     rst_n = 1'b0; #1;
-    check(!lol && dut_i.f1_q == 8, "reset clears lol");
+    check(!lol && dut_i.f1_q == MID1, "reset clears lol");
     @(posedge refclk); #7 rst_n = 1'b1;
     repeat (2) @(posedge refclk);
     #1;
-    dut_i.f1_q = 4'd15; dut_i.acc_q = AWD'((F2 << FB) - KIS / 2);
+    dut_i.f1_q = 6'(F1); dut_i.acc_q = AWD'((F2 << FB) - KIS / 2);
     trk = 1'b1;
     cycle(1'b0);
-    check(lol && dut_i.f1_q == 15 && dut_i.acc_q == (F2 << FB) - KIS / 2, "fine1 at 15, early: lol rises, codes hold");
+    check(lol && dut_i.f1_q == F1 && dut_i.acc_q == (F2 << FB) - KIS / 2,
+          $sformatf("fine1 at %0d, early: lol rises, codes hold", F1));
     trk = 1'b0;
     rst_n = 1'b0; @(posedge refclk); #7 rst_n = 1'b1;
     repeat (2) @(posedge refclk);

@@ -1,15 +1,25 @@
 `timescale 1ns/1ps
-// Unit bench of lockdet (LOCK_N = 32). fb is a 25 MHz clock whose rising edge sits near ref's, with
-// edges that can be dropped or added, a seeded timing jitter, and a frequency offset.
+// Unit bench of lockdet (LOCK_N = 32, REV_WINDOW = 8). fb is a 25 MHz clock whose rising edge sits
+// near ref's, with edges that can be dropped or added, a seeded timing jitter, and a frequency offset;
+// late changes at ref's falling edge, as the top's register does, in runs of a set length.
 // Prints one line per check, starting PASS or FAIL.
 module tb_lockdet;
-  logic refclk = 1'b0, rst_n = 1'b1, fb = 1'b0, trk = 1'b0, f1_step = 1'b0, ki_settled = 1'b0;
+  logic refclk = 1'b0, rst_n = 1'b1, fb = 1'b0, trk = 1'b0, f1_step = 1'b0, late = 1'b0;
   logic lock;
 
-  lockdet #(.LOCK_N(32)) dut (.clk(refclk), .rst_n(rst_n), .fb(fb), .trk(trk), .f1_step(f1_step),
-                              .ki_settled(ki_settled), .lock(lock));
+  lockdet #(.LOCK_N(32), .REV_WINDOW(8)) dut (.clk(refclk), .rst_n(rst_n), .fb(fb), .track(trk),
+                                              .late(late), .f1_step(f1_step), .lock(lock));
 
   always #20 refclk = ~refclk;
+
+  // late: runs of late_run equal decisions (1 = alternating, 0 = held)
+  int late_run = 1, late_count = 0;
+  always @(negedge refclk) begin
+    if (late_run != 0 && ++late_count >= late_run) begin
+      late = ~late;
+      late_count = 0;
+    end
+  end
 
   // fb: rising edge at ref's rising edge + skew (+/- jitter), high 20 ns; controls below.
   real    fb_period = 40.0, fb_skew = 0.3, fb_jit = 0.0;
@@ -36,6 +46,10 @@ module tb_lockdet;
     else    begin n_fail++; $display("FAIL %s", what); end
   endtask
 
+  // quiet cycles seen in TRACK (the detector's own decision, taken before each edge)
+  int quiet_seen = 0;
+  always @(posedge refclk) quiet_seen <= quiet_seen + int'(trk && dut.quiet);
+
   // Reference cycles from now until lock rises (limit: max), sampled after each rising edge.
   task automatic cycles_to_lock(input int max, output int n);
     n = 0;
@@ -58,20 +72,41 @@ module tb_lockdet;
     // ------------------------------------------------ counts only in TRACK
     ok = 1;
     repeat (100) begin @(posedge refclk); #1; ok &= !lock && dut.cnt_q == 0; end
-    check(ok, "no lock and no count outside TRACK (100 cycles)");
+    check(ok, "no lock and no count outside TRACK (100 cycles, alternating late)");
 
-    // ------------------------------------------------ no count in TRACK until the step has geared down
-    @(negedge refclk); trk = 1'b1;
+    // ------------------------------------------------ no reversal of late: no lock
+    @(negedge refclk); late_run = 0; trk = 1'b1;
     ok = 1;
-    repeat (100) begin @(posedge refclk); #1; ok &= !lock && dut.cnt_q == 0; end
-    check(ok, "TRACK, step not settled: no lock and no count (100 quiet cycles)");
+    repeat (64) begin @(posedge refclk); #1; ok &= !lock && dut.cnt_q == 0; end
+    check(ok, "TRACK, late held for 64 cycles, one fb edge a cycle: no lock and no count");
 
     // ------------------------------------------------ lock after exactly 32 quiet cycles
-    @(negedge refclk); ki_settled = 1'b1;
+    @(negedge refclk); trk = 1'b0;
+    @(negedge refclk); late_run = 1; trk = 1'b1; quiet_seen = 0;
     cycles_to_lock(200, n);
-    check(n == 32, $sformatf("lock rises at the 32nd quiet cycle after ki_settled (%0d)", n));
+    // the first TRACK edge has no earlier TRACK decision to reverse
+    check(quiet_seen == 32 && n == 33,
+          $sformatf("alternating late: lock rises at the 32nd quiet cycle (%0d quiet, edge %0d in TRACK)",
+                    quiet_seen, n));
     lock_held(200, held);
     check(held, "lock held over 200 quiet cycles");
+
+    // ------------------------------------------------ the reversal window: runs of 8 keep lock, 9 drop it
+    late_run = 8;
+    lock_held(200, held);
+    check(held, "runs of 8 equal decisions (a reversal every 8 cycles): lock held 200 cycles");
+    late_run = 9;
+    n = 0;
+    while (lock && n < 20) begin @(posedge refclk); #1; n++; end
+    check(!lock && n <= 10, $sformatf("runs of 9 equal decisions: lock drops (%0d cycles)", n));
+    ok = 1;
+    repeat (200) begin @(posedge refclk); #1; ok &= !lock; end
+    check(ok, "runs of 9 equal decisions: no lock over 200 cycles");
+    n = 0;
+    do begin @(posedge refclk); #1; n++; end while (dut.cnt_q != 0 && n < 20);
+    late_run = 1;
+    cycles_to_lock(200, n);
+    check(n == 32, $sformatf("alternating again: lock 32 quiet cycles after the last cycle that was not (%0d)", n));
 
     // ------------------------------------------------ a missing fb edge drops lock
     fb_drop = 1;
@@ -100,7 +135,7 @@ module tb_lockdet;
     check(!lock && dut.cnt_q == 0, "leaving TRACK drops lock at the next edge");
     @(negedge refclk); trk = 1'b1;
     cycles_to_lock(200, n);
-    check(n == 32, $sformatf("back in TRACK: lock after 32 cycles again (%0d)", n));
+    check(n == 33, $sformatf("back in TRACK: lock at the 33rd edge, the 32nd quiet cycle, again (%0d)", n));
 
     // ------------------------------------------------ fb edge on either side of ref's edge, with jitter
     fb_jit = 2.0;                      // fb rises 1.7 ns before to 2.3 ns after ref

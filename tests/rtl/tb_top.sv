@@ -1,18 +1,19 @@
 `timescale 1ns/1ps
-// Unit bench of ridpll_ctrl: the preset names that a closed-loop bench wrapper uses, the enables
-// in each mode, the crossing of the accumulator to sdm, lock in TRACK, acquisition, and lol.
-// fb follows ref 0.3 ns late (one edge a cycle); late is a fixed-seed pseudo-random bit.
+// Unit bench of ridpll_ctrl at its defaults: the preset names that a closed-loop bench wrapper uses,
+// the enables in each mode, the crossing of the accumulator to sdm, lock in TRACK, acquisition, lol.
+// fb follows ref 0.3 ns late (one edge a cycle); late is a fixed-seed pseudo-random bit or held.
 // Prints one line per check, starting PASS or FAIL.
 module tb_top;
+  localparam int M = ridpll_pkg::M, F1 = ridpll_pkg::F1, F2 = ridpll_pkg::F2;
   logic refclk = 1'b0, dclk = 1'b0, rst_n = 1'b1, late = 1'b0, fb = 1'b0;
-  logic [3:0]  coarse;
-  logic [14:0] fine1;
-  logic [6:0]  fine2;
-  logic [5:0]  trim;
-  logic        pump_en, dco_en, scnt, oen, lock, lol, cal_fail;
-  logic [4:0]  pcnt;
-  logic [2:0]  pdiv;
-  bit          late_fixed = 1'b0, late_val = 1'b0;
+  logic [M-1:0]  coarse;
+  logic [F1-1:0] fine1;
+  logic [F2-1:0] fine2;
+  logic [5:0]    trim;
+  logic          pump_en, dco_en, scnt, oen, lock, lol, cal_fail;
+  logic [4:0]    pcnt;
+  logic [2:0]    pdiv;
+  bit            late_fixed = 1'b0, late_val = 1'b0;
 
   ridpll_ctrl dut (
     .refclk(refclk), .dclk(dclk), .rst_n(rst_n), .late(late), .fb(fb),
@@ -28,14 +29,31 @@ module tb_top;
     #10  fb = 1'b0;
   end
 
+  // the registered decision at each rising edge, for the reversal window
+  bit hist[$];
+  always @(posedge refclk) hist.push_back(dut.late_q);
+
   int n_pass = 0, n_fail = 0;
   task automatic check(input bit ok, input string what);
     if (ok) begin n_pass++; $display("PASS %s", what); end
     else    begin n_fail++; $display("FAIL %s", what); end
   endtask
 
+  // every one of the last k edges had a reversal of late within its last 8 decisions
+  function automatic bit reversals_in_window(input int k);
+    int last;
+    bit seen;
+    last = hist.size() - 1;
+    for (int j = last - k + 1; j <= last; j++) begin
+      seen = 0;
+      for (int i = j - 7; i <= j; i++) if (i > 0 && hist[i] != hist[i - 1]) seen = 1;
+      if (!seen) return 0;
+    end
+    return 1;
+  endfunction
+
   initial begin
-    int n, n_set, f1_0;
+    int n, n_start, f1_0, gmax;
     bit ok;
     #3 rst_n = 1'b0;
     #100 rst_n = 1'b1;
@@ -43,41 +61,59 @@ module tb_top;
     #1;
     check(dut.mode_q == dut.MODE_RESET && !pump_en && !dco_en && !oen && !lock,
           "after reset: mode RESET, pump, DCO and output off");
+    check(coarse == M'(1) << (M - 1) && $countones(fine1) == (F1 + 1) / 2 && $countones(fine2) == (F2 - 1) / 2,
+          $sformatf("after reset: coarse %0d, fine1 %0d loads, fine2 %0d loads (the IP's split)",
+                    coarse, $countones(fine1), $countones(fine2)));
 
     // ------------------------------------------------ preset as the closed-loop wrapper does
     @(negedge refclk);
     dut.mode_q        = dut.MODE_TRACK;
-    dut.band_q        = 4'd11;
+    dut.band_q        = M'(11);
     dut.trim_q        = 6'd40;
     dut.pcnt_q        = 5'd16;
     dut.scnt_q        = 1'b0;
     dut.pdiv_q        = 3'b001;
-    dut.u_integ.f1_q  = 4'd6;
+    dut.u_integ.f1_q  = 6'd20;
     dut.u_integ.acc_q = 15'((3 << 12) + 2048); // 3.5 fine-2 LSBs (FB = 12)
     @(posedge refclk); #1;
+    n_start = hist.size();
     check(coarse == 11 && trim == 40 && pcnt == 16 && !scnt && pdiv == 3'b001,
           "preset: band, trim, P, S and post-divide reach the outputs");
-    check(pump_en && dco_en && oen && $countones(fine1) == 6 && fine1[5:0] == 6'h3f,
-          "TRACK: pump, DCO and output on; fine1 at the preset 6 loads");
+    check(pump_en && dco_en && oen && $countones(fine1) == 20 && fine1[19:0] == 20'hfffff,
+          "TRACK: pump, DCO and output on; fine1 at the preset 20 loads");
     repeat (4) @(posedge dclk); #0.2;
     check(dut.u_sdm.int_q == dut.u_integ.xfer_q[14:12] && dut.u_sdm.frac_q == dut.u_integ.xfer_q[11:0],
           "crossing: sdm holds integ's last value within 4 dclk cycles");
-    // The gear starts at KI_START; a random late reverses about every other cycle, so the step
-    // reaches KI after about 12 cycles (6 reversals); lock comes 32 quiet cycles after that.
-    n = 1;                             // one reference edge since the preset
-    n_set = 0;
+    // Lock needs 32 consecutive cycles with one fb edge and a reversal of late within the last 8.
+    n = 1;
+    while (!lock && n < 400) begin @(posedge refclk); #1; n++; end
+    check(lock && n >= 33 && reversals_in_window(32),
+          $sformatf("TRACK, random late: lock %0d cycles after the preset, each of the last 32 with a reversal in 8",
+                    n));
     ok = 1;
-    while (!lock && n < 200) begin
-      if (dut.u_integ.ki_settled && n_set == 0) n_set = n;
-      ok &= (dut.u_integ.ki_settled || dut.u_lockdet.cnt_q == 0);
-      @(posedge refclk); #1; n++;
+    repeat (100) begin
+      @(posedge refclk); #1;
+      ok &= (lock == reversals_in_window(32)) && !lol && $countones(fine1) == 20;
     end
-    check(lock && ok && n_set >= 6 && n - n_set >= 32 && n - n_set <= 34,
-          $sformatf("TRACK: step settled %0d cycles after the preset, lock %0d cycles after that",
-                    n_set, n - n_set));
+    check(ok, "TRACK, random late: lock high exactly while every one of the last 32 cycles had a reversal in 8");
+
+    // ------------------------------------------------ late held: the gear reopens and lock drops
+    @(negedge refclk);
+    dut.u_integ.gear_q = '0;
+    late_fixed = 1'b1; late_val = 1'b0;
+    n = 0;
+    while (lock && n < 20) begin @(posedge refclk); #1; n++; end
+    check(!lock && n <= 10, $sformatf("late held: lock drops %0d cycles later", n));
+    gmax = 0;
     ok = 1;
-    repeat (100) begin @(posedge refclk); #1; ok &= lock && !lol && $countones(fine1) == 6; end
-    check(ok, "TRACK with a random late: lock held 100 cycles, fine1 untouched");
+    repeat (6 * ridpll_pkg::RUN + 8) begin
+      @(posedge refclk); #1;
+      ok &= !lock;
+      if (dut.u_integ.gear_q > gmax) gmax = dut.u_integ.gear_q;
+    end
+    check(ok && gmax == 6, $sformatf("late held %0d more cycles: lock low, the step reopens to KI_START (gear %0d)",
+                                     6 * ridpll_pkg::RUN + 8, gmax));
+    late_fixed = 1'b0;
 
     // ------------------------------------------------ acquisition
     @(negedge refclk);
@@ -94,7 +130,7 @@ module tb_top;
     // ------------------------------------------------ lol: fine1 at an end while tracking
     @(negedge refclk);
     dut.mode_q        = dut.MODE_TRACK;
-    dut.u_integ.f1_q  = 4'd0;
+    dut.u_integ.f1_q  = 6'd0;
     dut.u_integ.acc_q = 15'd8;
     late_val = 1'b1;
     repeat (3) @(posedge refclk); #1;

@@ -1,11 +1,26 @@
-# Control logic (closed-loop part): ridpll_ctrl, integ, sdm, lockdet
+# Control logic (closed-loop part): ridpll_pkg, ridpll_ctrl, integ, sdm, lockdet
 
 Synthesisable SystemVerilog in `rtl/`, one module a file, each with `timescale 1ns/1ps` (the closed-loop
-bench runs the top in ngspice's d_cosim with Icarus). File list in order: `rtl/files.f`
-(lockdet, integ, sdm, ridpll_ctrl). This issue builds the logic that acts in the closed-loop run: the
-integral path, its ΣΔ, lock detection and the resets. The sequencer, band search, pump trim, watchdog
-and register block come next (architecture, "Sequencer, modes and faults"); until then nothing in the
-logic moves the mode out of RESET, and a bench wrapper presets the state it needs.
+bench runs the top in ngspice's d_cosim with Icarus). File list in order: `rtl/files.f` (ridpll_pkg,
+lockdet, integ, sdm, ridpll_ctrl). This part of the logic acts in the closed loop: the integral path,
+its ΣΔ, lock detection and the resets. The sequencer, band search, pump trim, watchdog and register
+block are not built (architecture, "Sequencer, modes and faults"); nothing in the logic moves the mode
+out of RESET, and a bench wrapper presets the state it needs.
+
+## The split: ridpll_pkg
+
+The IP's DCO split and the integral path's constants stand in one place, `rtl/ridpll_pkg.sv`. Every
+module takes its defaults from it; the benches take it through the defaults or name `ridpll_pkg::`, and
+the model reads it with `model/ip_split.py` (`ip_split()` returns the five values as a dict and raises
+ValueError if one is missing or is not a decimal number).
+
+| name | value | meaning |
+|---|---|---|
+| M | 5 | coarse bits (32 bands) |
+| F1 | 63 | fine-1 loads (thermometer) |
+| F2 | 7 | fine-2 loads (thermometer) |
+| F1_IN_F2 | 5 | one fine-1 step in whole fine-2 LSBs: seven fine-2 loads span 1.38 fine-1 steps at tt (`osc`), so one step is 5.07 LSBs |
+| RUN | 16 | equal decisions of `late` that double the integral step (allowed 8..16; see the gear) |
 
 ## Clocks
 
@@ -17,31 +32,39 @@ logic moves the mode out of RESET, and a bench wrapper presets the state it need
 
 ## Top: ridpll_ctrl
 
-```
-module ridpll_ctrl #(
-  parameter int M = 4, F1 = 15, F2 = 7,        // DCO split: coarse bits, fine-1 loads, fine-2 loads
-  parameter int FB = 12,                       // accumulator fraction bits
-  parameter int KI = 4,                        // tracking integral step, fraction LSBs (2^-10 fine-2 LSB)
-  parameter int KI_START = 1 << (FB - 4),      // step at TRACK's entry (2^-4 LSB = 256 at FB = 12)
-  parameter int F1_IN_F2 = 2,                  // one fine-1 step in whole fine-2 LSBs (hand-off)
-  parameter int LOCK_N = 32)                   // quiet cycles before lock
- (input  logic refclk, dclk, rst_n, late, fb,
-  output logic [M-1:0] coarse, [F1-1:0] fine1, [F2-1:0] fine2, [5:0] trim,
-  output logic pump_en, dco_en, [4:0] pcnt, scnt, [2:0] pdiv, oen, lock, lol, cal_fail);
-```
+| parameter | default | meaning |
+|---|---|---|
+| M, F1, F2 | 5, 63, 7 (package) | DCO split |
+| FB | 12 | accumulator fraction bits |
+| KI | 4 | tracking step in fraction LSBs (2^-10 fine-2 LSB) |
+| KI_START | 1 << (FB − 4) = 256 | step at TRACK's entry (2^-4 LSB); KI times a power of two, below 2^FB |
+| F1_IN_F2 | 5 (package) | hand-off shift, whole fine-2 LSBs; 1..F2 − 2 |
+| RUN | 16 (package) | equal decisions that double the step; 8..16 |
+| LOCK_N | 32 | quiet cycles before lock |
 
-The parameters after F2 have defaults; an instance that sets only M, F1 and F2 gets the values
-above. FB = 12 and KI = 4 are the loop model's tracking step ("Model: an integral step of 1/16 LSB
-wanders 21 ps rms", Fix); KI_START follows FB, so an instance that sets FB alone keeps a 2^-4 LSB
-start (at FB = 8 with KI = 16 the gear has no halving left and the step is KI from the start).
-KI_START must be KI times a power of two and below 2^FB; elaboration fails otherwise.
-`pdiv` is one-hot: bit 0 = ÷1, bit 1 = ÷2, bit 2 = ÷4.
+An instance that sets only M, F1 and F2 gets the other values above. FB = 12 and KI = 4 are the loop
+model's tracking step ("Model: an integral step of 1/16 LSB wanders 21 ps rms", Fix). Elaboration fails
+on a KI_START that is not KI times a power of two below 2^FB, on F1_IN_F2 outside 1..F2 − 2 and on RUN
+outside 8..16.
+
+| port | dir | width | meaning |
+|---|---|---|---|
+| refclk, dclk, rst_n | in | 1 | reference, f_dco / 4, reset (active low, asynchronous) |
+| late | in | 1 | bang-bang detector: 1 = fb lags ref |
+| fb | in | 1 | feedback divider output |
+| coarse | out | M | band, binary; larger = slower |
+| fine1 | out | F1 | thermometer, bit i = load i engaged (slower) |
+| fine2 | out | F2 | thermometer, F2 equal loads |
+| trim | out | 6 | pump code (16..63 used) |
+| pump_en, dco_en, oen | out | 1 | enables, registered decodes of the mode |
+| pcnt, scnt | out | 5, 1 | P and S of the swallow counter, N = 2P + S |
+| pdiv | out | 3 | one-hot post-divide: bit 0 = ÷1, bit 1 = ÷2, bit 2 = ÷4 |
+| lock, lol, cal_fail | out | 1 | lock, loss of lock (sticky), calibration failed (held at 0) |
 
 State held here (reference domain): `mode_q` (enum `mode_t`: MODE_RESET, MODE_BIAS, MODE_BAND,
-MODE_TRIM, MODE_ACQUIRE, MODE_TRACK), `band_q`, `trim_q`, `pcnt_q`, `scnt_q`, `pdiv_q`, `cal_fail_q`.
-They hold their values in this issue; the next issue's blocks write them. `late` is registered on
-refclk's falling edge (`late_q`), after the sense amp has resolved (design review, the note on `late`).
-The enables are registered decodes of the mode, so each reaches the analog blocks as one edge:
+MODE_TRIM, MODE_ACQUIRE, MODE_TRACK), `band_q`, `trim_q`, `pcnt_q`, `scnt_q`, `pdiv_q`, `cal_fail_q`;
+they hold their values until a sequencer writes them. `late` is registered on refclk's falling edge
+(`late_q`), after the sense amp has resolved; integ and lockdet both take `late_q`. The enables:
 
 | mode | pump_en | dco_en | oen |
 |---|---|---|---|
@@ -50,27 +73,24 @@ The enables are registered decodes of the mode, so each reaches the analog block
 | ACQUIRE | 1 | 1 | 0 |
 | TRACK | 1 | 1 | 1 |
 
-The DCO also runs in BAND and TRIM because the band search and the trim count dclk there
-(architecture, "Sequencer, modes and faults"); the pump closes the loop in ACQUIRE and TRACK only.
-`lol` (from integ) holds the codes and forces lock low; it leaves the pump and the output as they are
-(the watchdog of the next issue turns the pump off on a lost reference).
+The DCO also runs in BAND and TRIM because the band search and the trim count dclk there; the pump
+closes the loop in ACQUIRE and TRACK only. `lol` (from integ) holds the codes and forces lock low; it
+leaves the pump and the output as they are.
 
 ### Reset
 
-`rst_n` clears every flop at once (asynchronous assertion, no clock needed) and is released through a
-two-flop synchroniser in each clock domain (`rref_q` on refclk, `rdclk_q` on dclk). With dclk stopped,
-the dclk domain stays in reset, and fine2 keeps its reset value, until dclk runs. The feedback domain
-has one toggle flop, reset by the reference-domain reset: only changes of its level are used, so a
-release that is asynchronous to fb can delay lock by one cycle at most.
-
-What reset gives (and what the top holds until a preset or the next issue's sequencer moves it):
+`rst_n` clears every flop at once (no clock needed) and is released through a two-flop synchroniser in
+each clock domain (`rref_q` on refclk, `rdclk_q` on dclk). With dclk stopped, the dclk domain stays in
+reset, and fine2 keeps its reset value, until dclk runs. The feedback domain has one toggle flop, reset
+by the reference-domain reset: only changes of its level are used, so a release that is asynchronous to
+fb can delay lock by one cycle at most.
 
 | output | after reset |
 |---|---|
 | mode (internal) | MODE_RESET |
-| coarse | 2^(M-1) (middle band) |
-| fine1 | (F1+1)/2 loads engaged (8 of 15) |
-| fine2 | (F2-1)/2 loads engaged (3 of 7), accumulator 3.0 |
+| coarse | 2^(M-1) = 16 (middle band) |
+| fine1 | (F1+1)/2 = 32 loads engaged |
+| fine2 | (F2-1)/2 = 3 loads engaged, accumulator 3.0 |
 | trim | 32 (geometric middle of the used codes 16..63) |
 | pcnt, scnt | 16, 0 (N = 32) |
 | pdiv | 3'b100 (÷4, the slowest clock) |
@@ -83,61 +103,65 @@ the wrapper, with the instance of ridpll_ctrl called `dut` here:
 
 | name | type | meaning |
 |---|---|---|
-| `dut.mode_q` | `mode_t` | assign an enum label: `dut.mode_q = dut.MODE_TRACK;` (Icarus accepts the hierarchical label; a plain number needs a cast) |
+| `dut.mode_q` | `mode_t` | an enum label: `dut.mode_q = dut.MODE_TRACK;` (Icarus accepts the hierarchical label; a plain number needs a cast) |
 | `dut.band_q` | `logic [M-1:0]` | coarse band |
 | `dut.trim_q` | `logic [5:0]` | pump code |
 | `dut.pcnt_q`, `dut.scnt_q` | `logic [4:0]`, `logic` | P and S (N = 2P + S) |
 | `dut.pdiv_q` | `logic [2:0]` | one-hot post-divide |
-| `dut.u_integ.f1_q` | `logic [$clog2(F1+1)-1:0]` | fine-1 loads engaged, 0..F1 (a count; the `fine1` thermometer follows at the next refclk edge) |
-| `dut.u_integ.acc_q` | `logic [$clog2(F2)+FB-1:0]` | accumulator int.frac in fine-2 LSBs, int in 0..F2-1 (with FB = 12: `(int << 12) + frac`, 15 bits); it is sent to sdm at the next refclk edge, and fine2 follows 3..4 dclk cycles later |
-| `dut.u_integ.gear_q` | `logic [GW-1:0]`, GW = $clog2(G+1) (3 at the defaults) | the gear: step = KI << gear_q, G = log2(KI_START/KI) = 6 at TRACK's entry, 0 = tracking step KI (`ki_settled`). Outside TRACK it returns to G at every edge, so preset it together with `mode_q = MODE_TRACK` (or later); 0 starts at KI with lock allowed at once |
-| `dut.u_lockdet.cnt_q` | `logic [$clog2(LOCK_N+1)-1:0]` | quiet-cycle count, if a run must start already counted |
+| `dut.u_integ.f1_q` | `logic [5:0]` (`$clog2(F1+1)`) | fine-1 loads engaged, 0..F1; the `fine1` thermometer follows at the next refclk edge |
+| `dut.u_integ.acc_q` | `logic [14:0]` (`$clog2(F2)+FB`) | accumulator int.frac in fine-2 LSBs, int in 0..F2−1: `(int << 12) + frac`; sent to sdm at the next refclk edge, fine2 follows 3..4 dclk cycles later |
+| `dut.u_integ.gear_q` | `logic [2:0]` | the gear: step = KI << gear_q, 0..G with G = log2(KI_START/KI) = 6. Outside TRACK it returns to G at every edge, so preset it with `mode_q = MODE_TRACK` (or later) |
+| `dut.u_integ.run_q` | `logic [3:0]` (`$clog2(RUN)`) | equal decisions since the last reversal or doubling; 0 outside TRACK |
+| `dut.u_lockdet.cnt_q` | `logic [5:0]` | quiet-cycle count, if a run must start already counted |
 
 A bench that starts the ring already running (the loop model's `tb_loop`) also presets the copies that
 otherwise follow a cycle or a clock-domain crossing later, so that every code agrees at the first edge:
 
 | name | type | meaning |
 |---|---|---|
-| `dut.u_integ.fine1_q` | `logic [F1-1:0]` | fine-1 thermometer, bits 0..f1_q-1 set (else it follows `f1_q` at the next refclk edge) |
-| `dut.u_integ.xfer_q` | `logic [$clog2(F2)+FB-1:0]` | holding register of the crossing, = `acc_q` (if it differs, integ sends `acc_q` at the next refclk edge) |
-| `dut.u_sdm.int_q` | `logic [$clog2(F2)-1:0]` | integer part that sdm dithers on, = `acc_q >> FB` |
-| `dut.u_sdm.frac_q` | `logic [FB-1:0]` | fraction that sdm dithers with, = `acc_q[FB-1:0]` |
-| `dut.u_sdm.ph_q` | `logic [FB-1:0]` | the ΣΔ's phase accumulator (0 is as good as any) |
-| `dut.u_sdm.fine2_q` | `logic [F2-1:0]` | fine-2 thermometer, bits 0..int_q-1 set (else it follows at the next dclk edge) |
-| `dut.rdclk_q` | `logic [1:0]` | dclk-domain reset synchroniser; `2'b11` = released (for a ring started after the release) |
+| `dut.u_integ.fine1_q` | `logic [F1-1:0]` | fine-1 thermometer, bits 0..f1_q−1 set |
+| `dut.u_integ.xfer_q` | `logic [14:0]` | holding register of the crossing, = `acc_q` (if it differs, integ sends `acc_q` at the next refclk edge) |
+| `dut.u_sdm.int_q`, `dut.u_sdm.frac_q` | `logic [2:0]`, `logic [11:0]` | the value sdm dithers on, = `acc_q >> FB` and `acc_q[FB-1:0]` |
+| `dut.u_sdm.ph_q` | `logic [11:0]` | the ΣΔ's phase accumulator (0 is as good as any) |
+| `dut.u_sdm.fine2_q` | `logic [F2-1:0]` | fine-2 thermometer, bits 0..int_q−1 set |
+| `dut.rdclk_q` | `logic [1:0]` | dclk-domain reset synchroniser; `2'b11` = released |
 | `dut.late_q` | `logic` | `late` taken at the last falling edge of refclk |
 | `dut.pump_en_q`, `dut.dco_en_q`, `dut.oen_q` | `logic` | the registered enables (else they follow `mode_q` at the next refclk edge) |
 
-The enables follow a preset of `mode_q` at the next refclk edge. Starting in TRACK: reset, wait for the
-release (3 refclk edges), preset the codes and `mode_q = MODE_TRACK`; the step starts at KI_START, and
-lock rises 32 quiet cycles after it has geared down to KI (6 reversals of `late` at the defaults).
+Starting in TRACK: reset, wait for the release (3 refclk edges), preset the codes and
+`mode_q = MODE_TRACK`; the step starts at KI_START, as it does on every entry to TRACK.
 
 ## integ (reference domain)
 
 - ACQUIRE: fine1 moves one thermometer step a cycle: `late` (fb lags, DCO slow) removes a load
-  (faster), early adds one; it stops at 0 and F1. fine2 is held at (F2-1)/2 (accumulator = 3.0).
-- TRACK: fine1 is frozen. The accumulator int.frac (int 0..F2-1, FB fraction bits) adds -step when
-  late, +step when early, each cycle; the step is geared (below). When it would leave [0, F2), fine1 steps once toward that end (one more
-  load at the top, one fewer at the bottom) and the accumulator shifts back by F1_IN_F2 whole LSBs.
-  With F1_IN_F2 ≤ (F2-1)/2 (checked at elaboration) it lands at least F1_IN_F2 LSBs inside the other
-  end, so the next hand-off needs a real drift of that size: no ping-pong (design review R8). The code
-  jumps by |r − F1_IN_F2| fine-2 LSBs at a hand-off, r being the true fine-1 step in fine-2 LSBs; the
-  loop designer sets F1_IN_F2 to the nearest whole r.
-- Gear of the step (loop model, "Model: an integral step of 1/16 LSB wanders 21 ps rms"; second
-  review, case 4). step = KI << `gear_q`, always KI times a power of two, made by a shift. Outside
-  TRACK `gear_q` is held at G = log2(KI_START/KI), so every entry to TRACK starts at KI_START = 2^-4 LSB
-  (a 2-LSB frequency error is removed in 32 cycles). In TRACK, a reversal of `late` (a sample that
-  differs from the previous TRACK sample; the first sample in TRACK has none to differ from) halves the
-  step, down to KI and never below; the edge of the reversal already takes the halved step, so the
-  accumulator bisects the frequency error. A run of equal samples keeps the step: while the phase
-  still runs one way the step stays large. The worst case needs G reversals: 6 at the defaults
-  (256, 128, 64, 32, 16, 8, 4 fraction LSBs). `ki_settled` = (`gear_q` == 0) goes to lockdet, which
-  does not count quiet cycles before it. The gear does not reopen inside TRACK (a hand-off leaves it
-  as it is) and holds with lol. Three flops: `gear_q`, the previous sample `lp_q`, and `armed_q`
-  (`lp_q` holds a TRACK sample).
-- If fine1 would step past 0 or F1 in TRACK, `lol` rises (sticky until reset in this issue) and
-  fine1 and the accumulator hold in every mode until reset.
-- Other modes: fine1 and the accumulator hold. fine1 never changes except as above.
+  (faster), early adds one; it stops at 0 and F1. fine2 is held at (F2−1)/2 (accumulator 3.0).
+- TRACK: fine1 is frozen. The accumulator int.frac (int 0..F2−1, FB fraction bits) adds −step when
+  late, +step when early, each cycle. When it would leave [0, F2), fine1 steps once toward that end
+  (one more load at the top, one fewer at the bottom) and the accumulator shifts back by F1_IN_F2 whole
+  LSBs. It lands F2 − F1_IN_F2 ≥ 2 LSBs from the far end, so the hand-off back needs a real drift of two
+  LSBs: no ping-pong (design review R8). At a hand-off the code jumps by |r − F1_IN_F2| fine-2 LSBs,
+  r being the true fine-1 step: 0.07 at tt (r = 5.07), 0.19 at ss (5.19), 1.86 at ff (6.86).
+- Gear of the step. step = KI << `gear_q`, always KI times a power of two, made by a shift. Outside
+  TRACK `gear_q` is held at G and the run count at 0, so every entry to TRACK starts at KI_START.
+  In TRACK, each decision either reverses `late` (it differs from the previous TRACK decision; the
+  first decision in TRACK has none to differ from) or extends the run of equal decisions:
+
+  | event | step | run count |
+  |---|---|---|
+  | reversal | halves, not below KI | restarts at 1 (the reversal is the run's first decision) |
+  | RUN-th equal decision of a run | doubles, not above KI_START | restarts at 0 |
+  | other equal decision | kept | + 1 |
+
+  The edge of a reversal or a doubling already takes the new step. The halving bisects a frequency
+  error; the doubling reopens the step on a residual error, a drift or a supply step that the
+  proportional path would otherwise hold as a standing phase error (design review L1). From KI the
+  step is back at KI_START after 6 × RUN = 96 equal decisions (3.8 µs). RUN = 16 is above the runs of
+  the loop's own limit cycle (11..14 decisions at N = 16..32 in the loop model); RUN = 8 doubled inside
+  it and held the step at the top (docs/failures/logic_gear_run_8.md). A hand-off leaves the gear as it
+  is; lol holds it.
+- If fine1 would step past 0 or F1 in TRACK, `lol` rises (sticky until reset) and fine1, the
+  accumulator and the gear hold in every mode until reset.
+- Other modes: fine1 and the accumulator hold.
 - `fine1` is a registered thermometer (no decode glitch reaches the DCO); `f1_step` tells lockdet.
 
 ## sdm (dclk domain) and the crossing
@@ -146,60 +170,75 @@ First-order ΣΔ: each dclk cycle the fraction is added to an FB-bit phase accum
 the dither bit; `fine2 = therm(int + carry)`, registered. Over K cycles the mean of fine2 is
 int + frac/2^FB within 1/K.
 
-Crossing: toggle handshake, not Gray code (the accumulator moves by a step of many LSBs, not by one). integ loads a
+Crossing: toggle handshake, not Gray code (the accumulator moves by a step of many LSBs). integ loads a
 holding register (`u_integ.xfer_q`) with the new accumulator and flips `xfer_tog` on the same refclk
-edge, whenever the new value differs from the last one sent (so a preset accumulator is sent too).
-sdm passes the flag through two flops and takes the whole holding register when the synchronised level
-differs from the last one taken, 2..3 dclk cycles after the toggle. The holding register is then still
-for a reference period, so no bit is caught changing as long as 3 dclk periods < 40 ns, dclk ≥ 75 MHz.
-The accumulator changes every cycle only in TRACK, where f_dco = N·25 MHz ≥ 400 MHz (dclk ≥ 100 MHz);
-in every other mode the holding register is still, whatever dclk is.
+edge, whenever the new value differs from the last one sent. sdm passes the flag through two flops and
+takes the whole holding register when the synchronised level differs from the last one taken, 2..3 dclk
+cycles after the toggle. The holding register is then still for a reference period, so no bit is caught
+changing as long as 3 dclk periods < 40 ns, dclk ≥ 75 MHz. The accumulator changes every cycle only in
+TRACK, where dclk ≥ 100 MHz; in every other mode the holding register is still, whatever dclk is.
 
-Latency of the integral path, for the loop model: `late` is taken at refclk's falling edge (T/2 after
-ref's edge), the accumulator and holding register move at the next rising edge (T after), sdm takes the
-value 2..3 dclk cycles later and fine2 moves one dclk cycle after that: T + 3..4 dclk in all
-(55..60 ns at 800 MHz, 70..80 ns at 400 MHz).
+Latency of the integral path: `late` is taken at refclk's falling edge (T/2 after ref's edge), the
+accumulator and holding register move at the next rising edge (T after), sdm takes the value 2..3 dclk
+cycles later and fine2 moves one dclk cycle after that: T + 3..4 dclk in all (55..60 ns at 800 MHz,
+70..80 ns at 400 MHz).
 
 ## lockdet (reference domain)
 
-A toggle flop clocked by fb flips once per fb edge. Its level is synchronised by two flops on refclk's
-falling edge: in lock fb's edge sits beside ref's rising edge, so sampling on the falling edge keeps
-half a period (20 ns) from it. One change per cycle = one fb edge; none = no edge or two. A cycle is
-quiet when it saw one fb edge and fine1 did not step. Only in TRACK (and without lol), the count of
-consecutive quiet cycles goes up, and only once integ's step has geared down to KI (`ki_settled`);
-lock rises at the 32nd and falls at the first cycle that is not quiet, on leaving TRACK, or on lol.
-Counting fb edges shows a frequency lock, not a phase lock: with the ring 2 LSB slow at TRACK's entry
-the phase runs to 2.5 ns while every cycle stays quiet, and lock rose at 1.3 µs in the loop model
-before the hold-off ("Logic: lock rose during the pull-in").
+| parameter | default | meaning |
+|---|---|---|
+| LOCK_N | 32 | consecutive quiet cycles before lock |
+| REV_WINDOW | 8 | a quiet cycle has a reversal of `late` within this many cycles |
 
-## The gear in the closed loop (loop model)
+| port | dir | meaning |
+|---|---|---|
+| clk, rst_n | in | refclk, reference-domain reset |
+| fb | in | feedback divider output |
+| track | in | mode is TRACK and lol is low |
+| late | in | `late_q` of the top |
+| f1_step | in | fine1 changed at the last edge (integ) |
+| lock | out | registered |
 
-`python3 model/run_loop.py --fb 12 --ki 4 --cycles 400 [--df-lsb D] [+bb_sigma_ps=S +bb_seed=5]`
-(N = 32, fb 400 ps late at TRACK's entry; the model's tb_loop does not set KI_START, so it runs at
-the default 2^-4 LSB; lock time counted from the first fb edge in TRACK):
+A toggle flop clocked by fb flips once per fb edge; its level is synchronised by two flops on refclk's
+falling edge (in lock fb's edge sits beside ref's rising edge, so the falling edge keeps 20 ns from it).
+One change per cycle = one fb edge; none = no edge or two. A cycle is quiet when it saw one fb edge,
+fine1 did not step, and `late` reversed in this cycle or one of the 7 before it (design review L2:
+counting fb edges alone showed a frequency lock, and lock rose on transistors with a standing 550 ps
+error). Reversals count only between TRACK decisions, so the first cycle in TRACK is never quiet. In
+TRACK without lol the count of consecutive quiet cycles goes up; lock rises at the 32nd and falls at the
+first cycle that is not quiet, on leaving TRACK, or on lol. The integral step's gear no longer gates the
+count: with a reopening gear it would drop lock at every doubling, and the reversal window keeps lock
+low during the pull-in by itself.
 
-| start | σ of the detector | settled within 30 ps after | lock at | last 10 cycles, largest / rms |
-|---|---|---|---|---|
-| on frequency | 0, 2, 6 ps | 22 cycles | 4.48, 3.40, 3.00 µs | 8 / 4.0 ps (σ = 0) |
-| ring 2 LSB slow | 0, 2, 6 ps | 67 cycles (peak 641 ps) | 5.80, 5.44, 6.16 µs | 8 / 3.9 ps (σ = 0) |
-| ring 2 LSB fast | 0, 2, 6 ps | 130 cycles (peak 712 ps) | 7.88, 7.48, 7.52 µs | 0 / 0 ps |
+## The loop model with this logic
 
-Without the gear (KI = 2^-10 from the start) the slow ring's phase runs to 2.5 ns and is still 1.8 ns
-off after 400 cycles, with lock high from 1.3 µs. With the gear every case settles, and lock now comes
-after it. In a noiseless loop the runs of equal `late` between reversals last 15..20 cycles, whatever
-the step (the step halves as the distance to the right code halves), so the six halvings take about
-80 cycles (3.2 µs) even on frequency; detector noise shortens them. This is longer than the 1.3 µs
-that the lock-time row gives the hand-off (architecture, "Budgets"): lock after TRACK's entry takes
-3.0..7.9 µs against 2.6 µs for hand-off and detect together; the lock-time total still stays below the
-20 µs specification in these runs, but the row's share needs the model's review.
+`python3 model/run_loop.py` builds tb_loop with the package's split (model/ip_split.py) and runs the
+ring model at the oscillator bench's tt steps (docs/blocks/model.md). `--df-mhz D` makes the ring
+D MHz slower than its codes, so that the logic enters TRACK at the right code for a nominal ring, as
+after ACQUIRE; `+gear=G` starts the gear at G instead of the top. N = 32, 250 cycles (10 µs), no
+detector noise, RUN = 16 unless the row says:
+
+| start | peak | below 100 ps from | largest over the 10 cycles to 5 µs | last 10 cycles | lock at |
+|---|---|---|---|---|---|
+| ring 2.7 MHz slow, fb +400 ps | 952 ps | 2.32 µs | 5 ps | 1 ps | 6.56 µs |
+| ring 2.7 MHz fast, fb −400 ps | 677 ps | 2.04 µs | 4 ps | 2 ps | 6.60 µs |
+| ring 2.7 MHz slow, gear at KI (`+gear=0`) | 2.38 ns | 5.52 µs | 1686 ps | 1 ps | 10.24 µs (400 cycles) |
+| ring 2.7 MHz slow, RUN = 8 | 861 ps | 2.16 µs | 19 ps | 18 ps | none |
+| ring 2.7 MHz slow, RUN = 12 | 912 ps | 2.24 µs | 6 ps | 2 ps | 7.76 µs |
+
+The first two rows are the settling case of design review L1 (`tests/model/test_loop_settling.py`).
+The third is the start that the transistor bench used to preset (the gear already at KI): the step
+reopens in 96 cycles and the loop settles, where a gear that only halved held the 2.7 MHz as a standing
+error. `--all-n` (N = 16..32, ±400 ps, on frequency, 200 cycles): every run ends within 5 ps and lock
+rises at 3.6..7.8 µs; at N = 32 with +400 ps lock had dropped again by the 200th cycle (below).
 
 ## Size
 
 Generic synthesis (`synth`, `dfflibmap`, `abc` on the sky130hd tt Liberty, unplaced), each module as its
-own top, at the defaults (FB = 12): integ 3233 µm² (56 flip-flops: the wider accumulator and holding
-register, and the gear), sdm 1519 µm² (37), lockdet 418 µm² (11). The top itself synthesises to no
-cells today: nothing moves `mode_q` from its reset value yet, so Yosys folds every code to its constant.
-The flow has something to time only once the sequencer writes the mode.
+own top, at the defaults: integ 5111 µm² (110 flip-flops: the 63-bit fine-1 register, the accumulator,
+the holding register, the gear and the run count), sdm 1519 µm² (37), lockdet 647 µm² (17). The top
+itself synthesises to no cells (101 port bits, the IP's widths): nothing moves `mode_q` from its reset
+value yet, so Yosys folds every code to its constant.
 
 For the flow's constraints: refclk 40 ns and dclk 5 ns are asynchronous to each other (the crossing
 is the handshake above); `fb` clocks one flop whose output is synchronised; the paths from refclk's
@@ -208,47 +247,67 @@ falling-edge flops (`late_q`, lockdet's synchroniser) to rising-edge flops have 
 ## Tests
 
 Unit benches (Icarus, self-checking) in `tests/rtl/`, run with `bash tests/rtl/run.sh`, which also
-runs `verilator --lint-only -Wall` at the default split and at M = 5 / F1 = 7 and M = 3 / F1 = 31, and
-`yosys -p "read_slang -f rtl/files.f; synth -top ridpll_ctrl"` (no warning). Result of that command:
-`81 passed, 0 failed`.
+runs `verilator --lint-only -Wall` at the IP's split and at M = 4 / F1 = 127 and M = 6 / F1 = 31, and
+`yosys -p "read_slang -f rtl/files.f; synth -top ridpll_ctrl"` (no warning). Result: `95 passed,
+0 failed`. `make rtl-test` runs it and then `python3 -m unittest discover -s tests/model -t .`
+(8 tests: the package reader and the loop model's settling case).
 
-- `tb_integ_sdm.sv` (48 checks, at the defaults FB = 12, KI = 4, KI_START = 256): reset values;
-  acquisition steps and ends; hold with preset codes and the gear at KI_START outside TRACK; the gear:
-  the first TRACK step is KI_START even when `late` differs from the last sample outside TRACK, a run
-  of equal samples keeps it, each of six reversals halves it (256 to 4) with `ki_settled` exactly at the
-  sixth, 20 more reversals stay at KI, it returns to KI_START on leaving TRACK and restarts there on the
-  next entry, a preset `gear_q = 0` tracks at KI at once; tracking subtracts KI when late and adds it
-  when early; the crossing; hand-off at both ends (fine1 ±1, shift by F1_IN_F2) at KI_START and at KI,
-  each with no further step under 60 cycles of alternating late/early; a bang-bang frequency model with
-  a fixed-seed ±0.5 LSB detector noise drifting 5 fine-1 steps down and up in 32768 cycles (≤ 0.37 KI
-  a cycle), with the true fine-1 step r = 1.6, 2.0 and 2.45 fine-2 LSBs: the step count within what the
-  accumulator's range allows, no reversal, code jump beyond the edge's own step ≤ |r − 2|; a target
-  parked at a hand-off point with ±1 LSB noise steps fine1 at most once in 4000 cycles; lol at both ends
-  with codes held; mean of fine2 over 2560 dclk cycles equals int + frac for five values at dclk = 200
-  and 100 MHz. A copy whose hand-off reloads the middle (the R8 fault) fails 10 of these checks; one
-  whose gear never halves fails 7; one whose gear does not restart outside TRACK fails 7.
-- `tb_lockdet.sv` (16 checks): no count outside TRACK; no count in TRACK while `ki_settled` is low
-  (100 quiet cycles); lock at exactly the 32nd quiet cycle after it rises; held 200 cycles; dropped by a
-  missing fb edge, an extra fb edge, a fine1 step, leaving TRACK, and again after 32 cycles each time;
-  held with ±2 ns of fb jitter around ref's rising edge; no lock with fb 5% fast or slow. A copy that
-  synchronises on refclk's rising edge fails the jitter check (and the missing-edge one); a copy that
-  ignores `ki_settled` fails 2.
-- `tb_top.sv` (13 checks): the preset names above reach the outputs, enables per mode, the crossing in
-  the top, after a preset into TRACK with a random `late` the step settles (9 cycles with this seed)
-  and lock rises 32 cycles after that and not before, acquisition, lol (sticky, lock low).
+- `tb_integ_sdm.sv` (55 checks, at the defaults): reset values; acquisition steps and ends; hold with
+  preset codes and the gear at KI_START outside TRACK; the gear: the first TRACK step is KI_START, a run
+  of RUN equal decisions at the top stays there and restarts the run, six reversals halve it from 256 to
+  4, 20 more stay at KI, then (8 × RUN equal decisions) it doubles after each RUN, 4 to 256, and no
+  further; a reversal at a run of RUN − 1 halves and restarts the run, the run's RUN-th decision
+  doubles, another full run doubles again; it returns to KI_START and a cleared run on leaving TRACK;
+  tracking subtracts KI when late and adds it when early; the crossing; hand-off at both ends at
+  KI_START and at KI (fine1 ±1, acc shifted by 5 LSBs), each with no further step under 60 cycles of
+  alternating decisions; a bang-bang frequency model with ±0.5 LSB detector noise drifting 5 fine-1
+  steps down and up in 32768 cycles, with r = 5.19, 5.07, 6.86 (ss, tt, ff) and 4.6 fine-2 LSBs: the
+  step count within what the accumulator's range allows, no reversal, code jump beyond the edge's own
+  step ≤ |r − 5|; a target parked at a hand-off point with ±1 LSB noise steps fine1 at most once in
+  4000 cycles; lol at both ends with codes held; mean of fine2 over 2560 dclk cycles equals int + frac
+  for five values at dclk = 200 and 100 MHz. A copy whose gear never doubles fails 4 of these; one
+  whose reversal does not restart the run fails 4.
+- `tb_lockdet.sv` (20 checks): no count outside TRACK; `late` held for 64 cycles in TRACK with one fb
+  edge a cycle: no count, no lock; alternating `late`: lock at the 32nd quiet cycle (the 33rd edge in
+  TRACK); held 200 cycles; runs of 8 equal decisions keep lock, runs of 9 drop it within 10 cycles and
+  keep it low; dropped by a missing fb edge, an extra fb edge, a fine1 step, leaving TRACK, and again
+  after 32 quiet cycles each time; held with ±2 ns of fb jitter around ref's rising edge; no lock with
+  fb 5 % fast or slow. A copy without the reversal window fails 6.
+- `tb_top.sv` (16 checks): reset values at the IP's split; the preset names reach the outputs; enables
+  per mode; the crossing in the top; with a random `late`, lock rises only after 32 cycles that each had
+  a reversal within 8, and over 100 cycles is high exactly when that holds; `late` held: lock drops
+  within 10 cycles and the step reopens to KI_START; acquisition; lol (sticky, lock low). A copy whose
+  gear never doubles fails 1; one without the reversal window fails 3.
 
-Reset test: `cd /work/main && python3 bench/reset.py` (also `signoff sim signoff/ridpll.toml reset`),
-which compiles `rtl/files.f` with `bench/reset_tb.sv` in Icarus. Four instances, each from unknown flops
-at time 0: the default split with both clocks running, the default split with dclk and fb stopped
-through reset and started 23 reference cycles after the release, M = 5 / F1 = 7 running, M = 3 /
-F1 = 31 with dclk stopped. Each checks every output bit at the assertion, and at every edge of both
-clocks for 20 reference cycles after the release and the synchronisers' latency; then presets a TRACK
-state (accumulator 5.0 at FB = 12), runs 200 cycles, freezes both clocks, asserts rst_n and checks the outputs at once, and checks
-again after a second release. Result: `unknown_outputs = 0`, `reset_value_errors = 0`, `cases = 10`.
-A copy with a synchronous dclk-domain reset synchroniser gives 28 unknown output bits.
+Reset test: `python3 bench/reset.py` (also `signoff sim signoff/ridpll.toml reset`), which compiles
+`rtl/files.f` with `bench/reset_tb.sv` in Icarus. Four instances, each from unknown flops at time 0:
+the IP's split with both clocks running, the IP's split with dclk and fb stopped through reset and
+started 23 reference cycles after the release, M = 4 / F1 = 127 running, M = 6 / F1 = 31 with dclk
+stopped. Each checks every output bit at the assertion, and at every edge of both clocks for 20
+reference cycles after the release and the synchronisers' latency; then presets a TRACK state, runs 200
+cycles, freezes both clocks, asserts rst_n and checks the outputs at once, and checks again after a
+second release. Result: `unknown_outputs = 0`, `reset_value_errors = 0`, `cases = 10`. The planted
+fault `tests/faults/sdm_fine2_no_reset.patch` (fine2's register left out of the reset) gives 28 unknown
+output bits.
 
-## Not in this issue
+## Open
 
-Sequencer (BIAS timing, BAND, TRIM, ACQUIRE → TRACK hand-off and its band moves, 256-cycle limit and
-cal_fail), band search with fcount, pump trim table, dclk watchdog (R10), register block and the
-post-divide gating (R11). `cal_fail` is a register held at 0 until then; `lol` is cleared by reset only.
+- **Lock drops in a settled loop.** With the loop settled within 5 ps, lock fell 1 to 4 times in
+  800 cycles at N = 32 (loop model, ±400 ps starts, detector noise 0, 2 and 6 ps rms: locked 62..66,
+  76..81 and 91..95 % of the time after it first rose). The accumulator sits near a whole LSB (the
+  model's codes put the right value at 3.0; a real ring passes there as it drifts), so the first-order
+  ΣΔ's carry comes once in hundreds of dclk cycles; each lone carry moves the phase about 5 ps (4 ring
+  periods of one fine-2 load), and while the proportional path pulls it back the decisions run one way
+  for 9 or more cycles, beyond the 8-cycle reversal window. What to weigh: a window sized from the
+  loop's recovery, a window on the phase error's size (the other form that L2 allows), or a ΣΔ whose
+  lone carries are broken up (second order, or a dithered LSB).
+- **Hand-off at ff.** F1_IN_F2 = 5 is tt's nearest whole value; at ff (r = 6.86) each hand-off jumps
+  the code by 1.86 LSBs and leaves the accumulator 0.14 LSB from the far end after the loop has
+  recovered. The unit bench's drift and parked cases pass at r = 6.86, but the loop model has not been
+  run with the ff steps.
+- The gear reopening after a supply step (design review L6) has no model case: tb_loop has no
+  disturbance during a run.
+- Sequencer (BIAS timing, BAND, TRIM, ACQUIRE → TRACK hand-off and its band moves, 256-cycle limit and
+  cal_fail), band search with fcount, pump trim table, dclk watchdog (R10), register block and the
+  post-divide gating (R11) are not built. `cal_fail` is a register held at 0; `lol` is cleared by reset
+  only.

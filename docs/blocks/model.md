@@ -6,6 +6,13 @@ starts at 2^-4 on entry to TRACK (docs/blocks/logic.md), and model/run_loop.py a
 with those. `python3 model/run_loop.py` (N = 32, +400 ps, model) after that change: settled, lock high at
 the end, largest |fb - ref| over the last 10 cycles within 10 ps (rms 4.0 ps), under 300 ps after 2 cycles.
 
+Since then tb_loop and the ring model take the IP's split from rtl/ridpll_pkg.sv (M = 5, 63 fine-1 and
+7 fine-2 loads; model/ip_split.py reads it for run_loop.py), the ring model's default steps are the
+oscillator bench's at tt (fine-2 LSB 0.745 MHz at 800 MHz, one fine-1 step 5.08 LSBs), run() gives
+loop_linear the same LSB, and the logic's gear also reopens (RUN = 16). The Icarus figures below this
+note predate those changes; the present ones, the 2.7 MHz settling case among them, are in the logic
+datasheet (docs/blocks/logic.md, "The loop model with this logic").
+
 Everything on this page comes from the model (Python phase-domain model and SystemVerilog real-number
 models in Icarus), at the architecture's first-cut block numbers. None of it is from a transistor
 simulation yet: each model takes its parameters from arguments, so that the block benches' fitted
@@ -105,10 +112,14 @@ n_lat, dclk_lat, fc_window, bw_window, pm_min, fc_target).
 
 `model/run_loop.py`: `dco_defaults()`, `codes_for(n, dco, m, f1, f2, fb)` → (coarse, fine-1 count,
 accumulator int.frac as an integer), `build(workdir, params)` → vvp image (raises on an Icarus error),
-`run(n, phase_ps, cycles, build_params, plusargs, df_lsb, loop_params)` → trace arrays and summary,
-`summary(trace)`; command line `python3 model/run_loop.py [--n N] [--phase-ps P] [--cycles C]
-[--df-lsb D] [--fb FB] [--ki KI] [--trace] [--all-n] [+plusarg=value ...]`, exit 2 when Icarus
-fails, 1 when a run ends without lock or with more than 300 ps over its last 10 cycles.
+`run(n, phase_ps, cycles, build_params, plusargs, df_lsb, loop_params, df_mhz=...)` → trace arrays
+(with the gear) and summary, `summary(trace)` (also settle_100ps_ns), `lsb_hz(n, dco)`; `BUILD` holds
+the split of `model/ip_split.py` with FB = 12, KI = 4. df_lsb starts the accumulator that many LSBs
+above the right code; df_mhz makes the ring that many MHz slower than its codes (its T0 moves), so the
+logic starts at the right code for a nominal ring. Command line `python3 model/run_loop.py [--n N]
+[--phase-ps P] [--cycles C] [--df-lsb D] [--df-mhz F] [--fb FB] [--ki KI] [--run R] [--trace]
+[--all-n] [+plusarg=value ...]`, exit 2 when Icarus fails, 1 when a run ends without lock or with more
+than 300 ps over its last 10 cycles.
 
 ## Block models (SystemVerilog, Icarus, `timescale 1ns/1ps`)
 
@@ -119,11 +130,11 @@ passes the corner's fitted figures without recompiling.
   osc, period_ps)`: T = T0 + coarse·T_D1 + n1·T_D2 + n2·T_D3 − K_T·(vp − vrep), n1, n2 the counts of
   ones. Phase is banked and the next edge rescheduled at every change of a code or vp, so the phase is
   exact for a piecewise-constant frequency (±0.5 ps an edge from the 1 ps grid, not accumulated).
-  Defaults M = 6, F1 = 15, T_D1 = 30 ps, T_D2 = 3.9 ps, T_D3 = 1.95 ps, T0 = 1212.95 ps (800 MHz at
-  coarse 0, fine1 8, fine2 3): with a 1.25 MHz LSB and F1 = 15 the fine span (72 ps) covers 2 coarse
-  steps only if T_D1 ≤ 36 ps, so about 6 coarse bits; the logic's default M = 4 needs a larger LSB or
-  more fine-1 loads (the split is the oscillator designer's). Plusargs `+dco_t0_ps= +dco_td1_ps=
-  +dco_td2_ps= +dco_td3_ps= +dco_kvp800= +dco_vrep=`.
+  Defaults: the package's M = 5, F1 = 63, F2 = 7; T_D1 = 157.3 ps, T_D2 = 5.91 ps, T_D3 = 1.164 ps,
+  the oscillator bench's coarse, fine-1 and fine-2 steps at tt near 800 MHz (101.4, 3.81 and 0.75 MHz
+  at 802.8 MHz); T0 = 813.708 ps puts 800 MHz at that point (coarse 2, fine1 20, fine2 3), and the
+  linear model then spans 164..1229 MHz (bench: 156..1323). K_vp800 stays 60 MHz/V (tt measured 64.3).
+  Plusargs `+dco_t0_ps= +dco_td1_ps= +dco_td2_ps= +dco_td3_ps= +dco_kvp800= +dco_vrep=`.
 - `div_model #(DLY_PS) (osc, rst_n, p[4:0], s → fb, dclk)`: fb rises every N = 2P + S osc edges
   (N taken at each wrap), dclk toggles every second osc edge. `+div_dly_ps=`.
 - `pfd_cp_model #(I_UNIT, R, CR, VREP, VCLAMP, T_RST_PS, MISMATCH, DV_MV) (ref_clk, fb, en, trim[5:0] →
@@ -134,10 +145,12 @@ passes the corner's fitted figures without recompiling.
 - `bbpd_model #(OFFSET_PS, T_RES_PS, SIGMA_PS, SEED) (ref_clk, fb → late)`: late = 1 when fb's rising
   edge comes after ref's + offset (+ Gaussian noise from a fixed seed), shown T_RES (300 ps) after ref.
   `+bb_offset_ps= +bb_t_res_ps= +bb_sigma_ps= +bb_seed=`.
-- `tb_loop #(M, F1, F2, FB, KI)`: resets ridpll_ctrl, presets TRACK by the logic datasheet's names
-  (mode_q, band_q, trim_q, pcnt_q, scnt_q, u_integ.f1_q/fine1_q/acc_q/xfer_q, u_sdm.int_q/frac_q/fine2_q,
-  rdclk_q, late_q, the enables), arms the detectors one ref edge ahead and starts the ring so that fb's
-  first edge lags ref by `+phase_ps=`. Prints one `E` line per fb edge and an `END` summary.
+- `tb_loop #(M, F1, F2, F1_IN_F2, RUN, FB, KI)` (the first five from the package): resets ridpll_ctrl,
+  presets TRACK by the logic datasheet's names (mode_q, band_q, trim_q, pcnt_q, scnt_q,
+  u_integ.f1_q/fine1_q/acc_q/xfer_q, u_sdm.int_q/frac_q/fine2_q, rdclk_q, late_q, the enables, and
+  u_integ.gear_q if `+gear=` is given), arms the detectors one ref edge ahead and starts the ring so
+  that fb's first edge lags ref by `+phase_ps=`. Prints one `E` line per fb edge (with the gear) and an
+  `END` summary.
 
 ## Results (model)
 
