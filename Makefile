@@ -1,19 +1,19 @@
 # ridpll: hybrid clock-multiplying PLL on SKY130.
-#   make        the closed loop on transistors at the typical corner, and its plot docs/plots/lock_tt.png
-#   make test   what CI runs: build from source, then `signoff run` on every configuration in signoff/
+#   make            the settling run at the typical corner and its plot docs/plots/lock_tt.png (about 15 minutes)
+#   make test       what CI runs: build from source, the measurement tests, then `signoff run` on every configuration
+#   make lock-full  the whole transistor loop at the typical corner (over an hour), recorded by hand
 SHELL := /bin/bash
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all lock build rtl rtl-test test lock-all clean
+.PHONY: all settle build rtl rtl-test measure-test test lock-full clean
 
-all: lock
+all: settle
 
-lock:
-	signoff sim signoff/ridpll.toml loop --corner tt
-	python3 bench/plot_lock.py build/signoff/ridpll.sim.loop/spec/loop/tt docs/plots/lock_tt.png
+settle:
+	signoff sim signoff/ridpll.toml settle --corner tt
+	python3 bench/plot_lock.py build/signoff/ridpll.sim.settle/spec/settle/tt docs/plots/lock_tt.png
 
 # ---- build from source: the logic compiles in Icarus and synthesises in Yosys, and its unit benches pass
-build: rtl rtl-test
+build: rtl rtl-test measure-test
 
 rtl:
 	mkdir -p build/rtl
@@ -24,12 +24,17 @@ rtl-test:
 	bash tests/rtl/run.sh
 	python3 -m unittest discover -s tests/model -t .
 
+# ---- the measurements that the benches print, on signals with known answers
+measure-test:
+	python3 -m unittest discover -s tests/measure -v
+
 test: build
 	python3 tests/signoff_all.py
 
-# ---- longer runs, recorded by hand: the transistor loop at every corner (over an hour each), side by side
-lock-all:
-	LOOP_EVERY_CORNER=1 signoff sim signoff/ridpll.toml loop --corner tt,ss,ff --out build/lock-all
+# ---- the whole transistor loop at the typical corner, outside CI (over an hour); its figures are recorded
+lock-full:
+	signoff sim bench/lock_full.toml full --corner tt --out build/lock-full
+	python3 bench/plot_lock.py build/lock-full/spec/full/tt docs/plots/lock_full_tt.png
 
 clean:
 	rm -rf build

@@ -1,8 +1,9 @@
 `timescale 1ns/1ps
 // Lock detector of ridpll: consecutive quiet reference cycles in TRACK.
 module lockdet #(
-  parameter int LOCK_N     = 32,   // quiet cycles before lock
-  parameter int REV_WINDOW = 8     // a quiet cycle has a reversal of late within this many cycles
+  parameter int LOCK_N      = 32,  // quiet cycles before lock
+  parameter int REV_WINDOW  = 8,   // a quiet cycle has a reversal of late within this many cycles
+  parameter int LOSS_WINDOW = 32   // once locked, lock falls after this many cycles without a reversal
 ) (
   input  logic clk,                // refclk
   input  logic rst_n,              // reference-domain reset
@@ -13,7 +14,7 @@ module lockdet #(
   output logic lock
 );
   localparam int CW = $clog2(LOCK_N + 1);
-  localparam int SW = $clog2(REV_WINDOW + 1);
+  localparam int SW = $clog2(LOSS_WINDOW + 1);
 
   // FEEDBACK EDGES
   // One toggle flop on fb, reset by the reference domain: its release, asynchronous to fb, moves the
@@ -40,31 +41,39 @@ module lockdet #(
 
   // REVERSALS OF LATE
   logic          lp_q, armed_q;    // previous TRACK decision, and that it exists
-  logic [SW-1:0] since_q, since_d; // cycles since the last reversal, REV_WINDOW = none in the window
+  logic [SW-1:0] since_q, since_d; // cycles since the last reversal, saturating at LOSS_WINDOW
   always_comb begin
-    if (!track)                          since_d = SW'(REV_WINDOW);
-    else if (armed_q && late != lp_q)    since_d = '0;
-    else if (since_q == SW'(REV_WINDOW)) since_d = since_q;
-    else                                 since_d = since_q + 1'b1;
+    if (!track)                           since_d = SW'(LOSS_WINDOW);
+    else if (armed_q && late != lp_q)     since_d = '0;
+    else if (since_q == SW'(LOSS_WINDOW)) since_d = since_q;
+    else                                  since_d = since_q + 1'b1;
   end
 
   // QUIET CYCLES AND LOCK
-  // One change of the synchronised level is one fb edge; none is no edge or two.
-  logic          quiet;
+  // One change of the synchronised level is one fb edge; none is no edge or two. Lock rises on
+  // LOCK_N quiet cycles. Once up, it holds across fine-1 hand-offs and the sigma-delta's lone dither
+  // pulses, which leave runs of up to 14 equal decisions, and falls on a wrong fb count or when late
+  // has not reversed for LOSS_WINDOW cycles.
+  logic          one_edge, quiet, holds;
   logic [CW-1:0] cnt_q, cnt_d;     // consecutive quiet cycles, saturating at LOCK_N
-  logic          lock_q;
-  assign quiet = (s2_q != s3_q) && !f1_step && (since_d != SW'(REV_WINDOW));
+  logic          lock_q, lock_d;
+  assign one_edge = (s2_q != s3_q);
+  assign quiet    = one_edge && !f1_step && (since_d < SW'(REV_WINDOW));
+  assign holds    = one_edge && (since_d < SW'(LOSS_WINDOW));
   always_comb begin
     if (!track || !quiet)          cnt_d = '0;
     else if (cnt_q == CW'(LOCK_N)) cnt_d = cnt_q;
     else                           cnt_d = cnt_q + 1'b1;
+    if (!track)      lock_d = 1'b0;
+    else if (lock_q) lock_d = holds;
+    else             lock_d = (cnt_d == CW'(LOCK_N));
   end
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       lp_q    <= 1'b0;
       armed_q <= 1'b0;
-      since_q <= SW'(REV_WINDOW);
+      since_q <= SW'(LOSS_WINDOW);
       cnt_q   <= '0;
       lock_q  <= 1'b0;
     end else begin
@@ -72,7 +81,7 @@ module lockdet #(
       armed_q <= track;
       since_q <= since_d;
       cnt_q   <= cnt_d;
-      lock_q  <= (cnt_d == CW'(LOCK_N));
+      lock_q  <= lock_d;
     end
   end
 

@@ -1,5 +1,5 @@
 `timescale 1ns/1ps
-// Unit bench of lockdet (LOCK_N = 32, REV_WINDOW = 8). fb is a 25 MHz clock whose rising edge sits
+// Unit bench of lockdet (LOCK_N = 32, REV_WINDOW = 8, LOSS_WINDOW = 32). fb is a 25 MHz clock whose rising edge sits
 // near ref's, with edges that can be dropped or added, a seeded timing jitter, and a frequency offset;
 // late changes at ref's falling edge, as the top's register does, in runs of a set length.
 // Prints one line per check, starting PASS or FAIL.
@@ -7,7 +7,7 @@ module tb_lockdet;
   logic refclk = 1'b0, rst_n = 1'b1, fb = 1'b0, trk = 1'b0, f1_step = 1'b0, late = 1'b0;
   logic lock;
 
-  lockdet #(.LOCK_N(32), .REV_WINDOW(8)) dut (.clk(refclk), .rst_n(rst_n), .fb(fb), .track(trk),
+  lockdet #(.LOCK_N(32), .REV_WINDOW(8), .LOSS_WINDOW(32)) dut (.clk(refclk), .rst_n(rst_n), .fb(fb), .track(trk),
                                               .late(late), .f1_step(f1_step), .lock(lock));
 
   always #20 refclk = ~refclk;
@@ -91,17 +91,21 @@ module tb_lockdet;
     lock_held(200, held);
     check(held, "lock held over 200 quiet cycles");
 
-    // ------------------------------------------------ the reversal window: runs of 8 keep lock, 9 drop it
+    // ------------------------------------------------ windows: 8 cycles to rise, 32 to fall
     late_run = 8;
     lock_held(200, held);
     check(held, "runs of 8 equal decisions (a reversal every 8 cycles): lock held 200 cycles");
-    late_run = 9;
+    late_run = 31;
+    lock_held(300, held);
+    check(held, "locked, runs of 31 equal decisions (dither pulses, limit cycles): lock held 300 cycles");
+    @(negedge refclk); late_run = 0;
     n = 0;
-    while (lock && n < 20) begin @(posedge refclk); #1; n++; end
-    check(!lock && n <= 10, $sformatf("runs of 9 equal decisions: lock drops (%0d cycles)", n));
+    while (lock && n < 80) begin @(posedge refclk); #1; n++; end
+    check(!lock && n >= 2 && n <= 33, $sformatf("locked, late held: lock falls once 32 cycles pass without a reversal (%0d)", n));
+    late_run = 9;
     ok = 1;
     repeat (200) begin @(posedge refclk); #1; ok &= !lock; end
-    check(ok, "runs of 9 equal decisions: no lock over 200 cycles");
+    check(ok, "not locked, runs of 9 equal decisions: no lock over 200 cycles");
     n = 0;
     do begin @(posedge refclk); #1; n++; end while (dut.cnt_q != 0 && n < 20);
     late_run = 1;
@@ -124,11 +128,17 @@ module tb_lockdet;
     cycles_to_lock(200, n);
     check(n >= 32 && n <= 34, $sformatf("lock again after the extra edge (%0d)", n));
 
-    // ------------------------------------------------ a fine1 step drops lock
+    // ------------------------------------------------ a fine1 step: held in lock, restarts the count before it
     @(negedge refclk); f1_step = 1'b1; @(negedge refclk); f1_step = 1'b0;
-    check(!lock, "a fine1 step drops lock at the next edge");
+    lock_held(50, held);
+    check(held, "locked, a fine1 step (a hand-off): lock held");
+    @(negedge refclk); trk = 1'b0; @(negedge refclk); trk = 1'b1;
+    repeat (20) @(posedge refclk);
+    @(negedge refclk); f1_step = 1'b1; @(negedge refclk); f1_step = 1'b0;
+    #1;
+    check(!lock && dut.cnt_q == 0, "not locked, a fine1 step restarts the count of quiet cycles");
     cycles_to_lock(200, n);
-    check(n == 32, $sformatf("lock again 32 quiet cycles after the step (%0d)", n));
+    check(n == 32, $sformatf("lock 32 quiet cycles after the step (%0d)", n));
 
     // ------------------------------------------------ leaving TRACK drops lock and clears the count
     @(negedge refclk); trk = 1'b0; @(posedge refclk); #1;

@@ -93,17 +93,17 @@ module tb_top;
     ok = 1;
     repeat (100) begin
       @(posedge refclk); #1;
-      ok &= (lock == reversals_in_window(32)) && !lol && $countones(fine1) == 20;
+      ok &= lock && !lol && $countones(fine1) == 20;
     end
-    check(ok, "TRACK, random late: lock high exactly while every one of the last 32 cycles had a reversal in 8");
+    check(ok, "TRACK, random late: lock held 100 cycles (a reversal within every 32)");
 
     // ------------------------------------------------ late held: the gear reopens and lock drops
     @(negedge refclk);
     dut.u_integ.gear_q = '0;
     late_fixed = 1'b1; late_val = 1'b0;
     n = 0;
-    while (lock && n < 20) begin @(posedge refclk); #1; n++; end
-    check(!lock && n <= 10, $sformatf("late held: lock drops %0d cycles later", n));
+    while (lock && n < 40) begin @(posedge refclk); #1; n++; end
+    check(!lock && n <= 34, $sformatf("late held: lock drops %0d cycles later (32 without a reversal)", n));
     gmax = 0;
     ok = 1;
     repeat (6 * ridpll_pkg::RUN + 8) begin
