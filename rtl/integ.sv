@@ -5,7 +5,7 @@ module integ #(
   parameter int F2       = ridpll_pkg::F2,        // fine-2 loads; fine2 = int + dither in 0..F2
   parameter int FB       = 12,                    // fraction bits of the accumulator (>= 6)
   parameter int KI       = 4,                     // tracking step, fraction LSBs (2^-10 fine-2 LSB)
-  parameter int KI_START = 1 << (FB - 4),         // step at TRACK's entry (2^-4 LSB)
+  parameter int KI_START = 1 << (FB - 3),         // step at TRACK's entry (2^-3 LSB)
   parameter int F1_IN_F2 = ridpll_pkg::F1_IN_F2,  // one fine-1 step in whole fine-2 LSBs
   parameter int RUN      = ridpll_pkg::RUN,       // equal decisions that double the step, 8..16
   parameter int F1W      = $clog2(F1 + 1),        // width of the fine-1 count 0..F1
@@ -21,6 +21,8 @@ module integ #(
   output logic [FB-1:0]     xfer_frac,  //   and fraction
   output logic              xfer_tog,   // flips when the holding register is loaded
   output logic              f1_step,    // fine1 changed at the last edge
+  output logic              step_low,   // the step has geared down to 4 KI or less
+  output logic              step_high,  // the step has reopened to KI_START / 4 or more
   output logic              lol         // fine1 would have stepped past an end in TRACK (sticky)
 );
   localparam int MID = (F2 - 1) / 2;    // fine2 position held in acquisition
@@ -45,6 +47,9 @@ module integ #(
   end
   if (KI_START < KI || KI_START >= (1 << FB) || (KI << G) != KI_START) begin : g_bad_gear
     $error("integ: KI_START must be KI times a power of two, below 2^FB");
+  end
+  if (G < 5) begin : g_short_gear
+    $error("integ: the lock detector needs KI_START >= 32 KI (five gear positions)");
   end
   if (RUN < 8 || RUN > 16) begin : g_bad_run
     $error("integ: RUN must lie in 8..16");
@@ -163,6 +168,8 @@ module integ #(
   assign xfer_int  = xfer_q[IW+FB-1:FB];
   assign xfer_frac = xfer_q[FB-1:0];
   assign xfer_tog  = tog_q;
+  assign step_low  = (gear_q <= GW'(2));
+  assign step_high = (gear_q >= GW'(G - 2));
   assign f1_step   = step_q;
   assign lol       = lol_q;
 endmodule

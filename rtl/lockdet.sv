@@ -1,9 +1,8 @@
 `timescale 1ns/1ps
 // Lock detector of ridpll: consecutive quiet reference cycles in TRACK.
 module lockdet #(
-  parameter int LOCK_N      = 32,  // quiet cycles before lock
-  parameter int REV_WINDOW  = 8,   // a quiet cycle has a reversal of late within this many cycles
-  parameter int LOSS_WINDOW = 32   // once locked, lock falls after this many cycles without a reversal
+  parameter int LOCK_N     = 32,   // quiet cycles before lock
+  parameter int REV_WINDOW = 64    // lock needs a reversal of late within this many cycles
 ) (
   input  logic clk,                // refclk
   input  logic rst_n,              // reference-domain reset
@@ -11,10 +10,12 @@ module lockdet #(
   input  logic track,              // mode is TRACK, no lol
   input  logic late,               // detector decision, registered on refclk's falling edge
   input  logic f1_step,            // fine1 changed (from integ)
+  input  logic step_low,           // the integral step has geared down (from integ)
+  input  logic step_high,          // the integral step has reopened (from integ)
   output logic lock
 );
   localparam int CW = $clog2(LOCK_N + 1);
-  localparam int SW = $clog2(LOSS_WINDOW + 1);
+  localparam int SW = $clog2(REV_WINDOW + 1);
 
   // FEEDBACK EDGES
   // One toggle flop on fb, reset by the reference domain: its release, asynchronous to fb, moves the
@@ -41,25 +42,29 @@ module lockdet #(
 
   // REVERSALS OF LATE
   logic          lp_q, armed_q;    // previous TRACK decision, and that it exists
-  logic [SW-1:0] since_q, since_d; // cycles since the last reversal, saturating at LOSS_WINDOW
+  logic [SW-1:0] since_q, since_d; // cycles since the last reversal, saturating at REV_WINDOW
   always_comb begin
-    if (!track)                           since_d = SW'(LOSS_WINDOW);
-    else if (armed_q && late != lp_q)     since_d = '0;
-    else if (since_q == SW'(LOSS_WINDOW)) since_d = since_q;
-    else                                  since_d = since_q + 1'b1;
+    if (!track)                          since_d = SW'(REV_WINDOW);
+    else if (armed_q && late != lp_q)    since_d = '0;
+    else if (since_q == SW'(REV_WINDOW)) since_d = since_q;
+    else                                 since_d = since_q + 1'b1;
   end
 
   // QUIET CYCLES AND LOCK
-  // One change of the synchronised level is one fb edge; none is no edge or two. Lock rises on
-  // LOCK_N quiet cycles. Once up, it holds across fine-1 hand-offs and the sigma-delta's lone dither
-  // pulses, which leave runs of up to 14 equal decisions, and falls on a wrong fb count or when late
-  // has not reversed for LOSS_WINDOW cycles.
-  logic          one_edge, quiet, holds;
+  // Phase lock is read from the integral path's gear, an adaptive window on the reversals of late:
+  // the step comes down only by reversals and reopens after each run of equal decisions, so it is
+  // low only while late keeps reversing. A fixed 8-cycle window missed lock in a noiseless loop
+  // whose phase sat within 5 ps, where the sigma-delta's sparse dither pulses leave runs of 9..48
+  // equal decisions. A reversal within REV_WINDOW is required as well, so a standing phase error never
+  // counts. Lock rises on LOCK_N quiet cycles; it falls on a wrong fb count, when the step reopens,
+  // when late stops reversing, on leaving TRACK or on lol, and holds across a fine-1 hand-off.
+  logic          one_edge, reversing, quiet, holds;
   logic [CW-1:0] cnt_q, cnt_d;     // consecutive quiet cycles, saturating at LOCK_N
   logic          lock_q, lock_d;
-  assign one_edge = (s2_q != s3_q);
-  assign quiet    = one_edge && !f1_step && (since_d < SW'(REV_WINDOW));
-  assign holds    = one_edge && (since_d < SW'(LOSS_WINDOW));
+  assign one_edge  = (s2_q != s3_q);
+  assign reversing = (since_d < SW'(REV_WINDOW));
+  assign quiet     = one_edge && reversing && step_low && !f1_step;
+  assign holds     = one_edge && reversing && !step_high;
   always_comb begin
     if (!track || !quiet)          cnt_d = '0;
     else if (cnt_q == CW'(LOCK_N)) cnt_d = cnt_q;
@@ -73,7 +78,7 @@ module lockdet #(
     if (!rst_n) begin
       lp_q    <= 1'b0;
       armed_q <= 1'b0;
-      since_q <= SW'(LOSS_WINDOW);
+      since_q <= SW'(REV_WINDOW);
       cnt_q   <= '0;
       lock_q  <= 1'b0;
     end else begin

@@ -6,7 +6,7 @@ module ridpll_ctrl #(
   parameter int F2       = ridpll_pkg::F2,        // fine-2 loads (thermometer)
   parameter int FB       = 12,                    // accumulator fraction bits
   parameter int KI       = 4,                     // tracking integral step, fraction LSBs
-  parameter int KI_START = 1 << (FB - 4),         // integral step at TRACK's entry
+  parameter int KI_START = 1 << (FB - 3),         // integral step at TRACK's entry
   parameter int F1_IN_F2 = ridpll_pkg::F1_IN_F2,  // hand-off shift, whole fine-2 LSBs
   parameter int RUN      = ridpll_pkg::RUN,       // equal decisions that double the integral step
   parameter int LOCK_N   = 32                     // quiet cycles before lock
@@ -110,14 +110,14 @@ module ridpll_ctrl #(
   // INTEGRAL PATH, DITHER, LOCK
   logic [IW-1:0] xfer_int;
   logic [FB-1:0] xfer_frac;
-  logic          xfer_tog, f1_step, lol_int;
+  logic          xfer_tog, f1_step, step_low, step_high, lol_int;
 
   integ #(.F1(F1), .F2(F2), .FB(FB), .KI(KI), .KI_START(KI_START), .F1_IN_F2(F1_IN_F2), .RUN(RUN))
   u_integ (
     .clk(refclk), .rst_n(rst_ref_n),
     .acquire(mode_q == MODE_ACQUIRE), .track(mode_q == MODE_TRACK), .late(late_q),
     .fine1(fine1), .xfer_int(xfer_int), .xfer_frac(xfer_frac), .xfer_tog(xfer_tog),
-    .f1_step(f1_step), .lol(lol_int));
+    .f1_step(f1_step), .step_low(step_low), .step_high(step_high), .lol(lol_int));
 
   sdm #(.F2(F2), .FB(FB)) u_sdm (
     .dclk(dclk), .rst_n(rst_dclk_n),
@@ -127,7 +127,7 @@ module ridpll_ctrl #(
   lockdet #(.LOCK_N(LOCK_N)) u_lockdet (
     .clk(refclk), .rst_n(rst_ref_n), .fb(fb),
     .track(mode_q == MODE_TRACK && !lol_int), .late(late_q), .f1_step(f1_step),
-    .lock(lock));
+    .step_low(step_low), .step_high(step_high), .lock(lock));
 
   assign coarse   = band_q;
   assign trim     = trim_q;

@@ -1,10 +1,10 @@
 `timescale 1ns/1ps
-// Unit bench of integ and sdm at their defaults (the IP's split, FB = 12, KI = 4, KI_START = 256).
+// Unit bench of integ and sdm at their defaults (the IP's split, FB = 12, KI = 4, KI_START = 512).
 // Prints one line per check, starting PASS or FAIL. Fixed seed.
 module tb_integ_sdm;
   localparam int F1 = ridpll_pkg::F1, F2 = ridpll_pkg::F2, SH = ridpll_pkg::F1_IN_F2;
   localparam int RUN = ridpll_pkg::RUN;
-  localparam int FB = 12, KI = 4, KIS = 256, G = 6, MID1 = (F1 + 1) / 2;
+  localparam int FB = 12, KI = 4, KIS = 512, G = 7, MID1 = (F1 + 1) / 2;
   localparam int AWD = 3 + FB;        // width of integ's acc_q
   localparam real LSB = 1.0 / (1 << FB);
   localparam int  NDRIFT = 32768;     // cycles of a 5-step drift
@@ -151,28 +151,28 @@ module tb_integ_sdm;
     trk = 1'b1;
     ok = 1;
     step_is(1'b1, KIS, ok);     // differs from the last sample outside TRACK: not a reversal
-    check(ok, "gear: first TRACK step is KI_START (late subtracts 2^-4 LSB)");
+    check(ok, "gear: first TRACK step is KI_START (late subtracts 2^-3 LSB)");
     ok = 1;
     for (int k = 1; k < RUN; k++) step_is(1'b1, KIS, ok);
     check(ok && dut_i.gear_q == G && dut_i.run_q == 0,
           $sformatf("gear: a run of %0d equal decisions at KI_START stays there (cap), run restarts", RUN));
     ok = 1;
     for (int k = 1; k <= G; k++) step_is(!k[0], KIS >> k, ok);   // early, late, early, ...
-    check(ok && dut_i.gear_q == 0, "gear: each reversal of late halves the step, 256 to 4 in 6 reversals");
+    check(ok && dut_i.gear_q == 0, "gear: each reversal of late halves the step, KI_START to KI in G reversals");
     ok = 1;
     for (int k = 0; k < 20; k++) step_is(k[0], KI, ok);
     check(ok && dut_i.gear_q == 0, "gear: floor at KI over 20 more reversals");
 
     // after RUN equal decisions the step doubles, again after another RUN, up to KI_START
-    dut_i.acc_q = AWD'(6 << FB);    // between edges, in TRACK
+    dut_i.acc_q = AWD'((F2 << FB) - 1);   // between edges, in TRACK: room for the whole climb
     ok = 1;
     g = 0;
-    for (int j = 1; j <= (G + 2) * RUN; j++) begin  // the last reversal (late) was decision 1 of the run
+    for (int j = 1; j <= (G + 1) * RUN; j++) begin  // the last reversal (late) was decision 1 of the run
       if ((j + 1) % RUN == 0 && g < G) g++;
       step_is(1'b1, KI << g, ok);
     end
     check(ok && dut_i.gear_q == G,
-          $sformatf("gear: doubles after each run of %0d equal decisions, 4 to 256, and no further", RUN));
+          $sformatf("gear: doubles after each run of %0d equal decisions, KI to KI_START, and no further", RUN));
     // a reversal halves and restarts the run
     dut_i.acc_q = AWD'(3 << FB);
     ok = 1;
@@ -209,7 +209,7 @@ module tb_integ_sdm;
     // ------------------------------------------------ hand-off at fine2's ends: fine1 steps once,
     // acc shifts by F1_IN_F2; then alternating late and early steps fine1 no more
     trk = 1'b0; cycle(1'b0);
-    dut_i.acc_q = AWD'(KIS / 2);  // 1/32 LSB: the next late (step 1/16) underflows
+    dut_i.acc_q = AWD'(KIS / 2);  // half a step: the next late underflows
     trk = 1'b1;
     cycle(1'b1);
     check(dut_i.f1_q == MID1 - 1 && accval() == SH + (KIS / 2 - KIS) * LSB,

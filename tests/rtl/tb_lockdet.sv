@@ -1,14 +1,16 @@
 `timescale 1ns/1ps
-// Unit bench of lockdet (LOCK_N = 32, REV_WINDOW = 8, LOSS_WINDOW = 32). fb is a 25 MHz clock whose rising edge sits
+// Unit bench of lockdet (LOCK_N = 32, REV_WINDOW = 64), with the gear's two flags driven by hand. fb is a 25 MHz clock whose rising edge sits
 // near ref's, with edges that can be dropped or added, a seeded timing jitter, and a frequency offset;
 // late changes at ref's falling edge, as the top's register does, in runs of a set length.
 // Prints one line per check, starting PASS or FAIL.
 module tb_lockdet;
   logic refclk = 1'b0, rst_n = 1'b1, fb = 1'b0, trk = 1'b0, f1_step = 1'b0, late = 1'b0;
+  logic step_low = 1'b1, step_high = 1'b0;
   logic lock;
 
-  lockdet #(.LOCK_N(32), .REV_WINDOW(8), .LOSS_WINDOW(32)) dut (.clk(refclk), .rst_n(rst_n), .fb(fb), .track(trk),
-                                              .late(late), .f1_step(f1_step), .lock(lock));
+  lockdet #(.LOCK_N(32), .REV_WINDOW(64)) dut (.clk(refclk), .rst_n(rst_n), .fb(fb), .track(trk),
+                                               .late(late), .f1_step(f1_step), .step_low(step_low),
+                                               .step_high(step_high), .lock(lock));
 
   always #20 refclk = ~refclk;
 
@@ -78,7 +80,7 @@ module tb_lockdet;
     @(negedge refclk); late_run = 0; trk = 1'b1;
     ok = 1;
     repeat (64) begin @(posedge refclk); #1; ok &= !lock && dut.cnt_q == 0; end
-    check(ok, "TRACK, late held for 64 cycles, one fb edge a cycle: no lock and no count");
+    check(ok, "TRACK, late held for 64 cycles, one fb edge a cycle, step geared down: no lock and no count");
 
     // ------------------------------------------------ lock after exactly 32 quiet cycles
     @(negedge refclk); trk = 1'b0;
@@ -91,26 +93,31 @@ module tb_lockdet;
     lock_held(200, held);
     check(held, "lock held over 200 quiet cycles");
 
-    // ------------------------------------------------ windows: 8 cycles to rise, 32 to fall
-    late_run = 8;
-    lock_held(200, held);
-    check(held, "runs of 8 equal decisions (a reversal every 8 cycles): lock held 200 cycles");
-    late_run = 31;
+    // ------------------------------------------------ the gear's flags and the reversal window
+    late_run = 48;
     lock_held(300, held);
-    check(held, "locked, runs of 31 equal decisions (dither pulses, limit cycles): lock held 300 cycles");
+    check(held, "locked, runs of 48 equal decisions (sparse dither pulses): lock held 300 cycles");
     @(negedge refclk); late_run = 0;
     n = 0;
-    while (lock && n < 80) begin @(posedge refclk); #1; n++; end
-    check(!lock && n >= 2 && n <= 33, $sformatf("locked, late held: lock falls once 32 cycles pass without a reversal (%0d)", n));
-    late_run = 9;
-    ok = 1;
-    repeat (200) begin @(posedge refclk); #1; ok &= !lock; end
-    check(ok, "not locked, runs of 9 equal decisions: no lock over 200 cycles");
-    n = 0;
-    do begin @(posedge refclk); #1; n++; end while (dut.cnt_q != 0 && n < 20);
+    while (lock && n < 120) begin @(posedge refclk); #1; n++; end
+    check(!lock && n >= 17 && n <= 65, $sformatf("locked, late held: lock falls once 64 cycles pass without a reversal (%0d)", n));
     late_run = 1;
     cycles_to_lock(200, n);
-    check(n == 32, $sformatf("alternating again: lock 32 quiet cycles after the last cycle that was not (%0d)", n));
+    check(n == 32, $sformatf("alternating again: lock 32 quiet cycles later (%0d)", n));
+    @(negedge refclk); step_high = 1'b1;
+    @(posedge refclk); #1;
+    check(!lock, "locked, the step reopens (step_high): lock falls at the next edge");
+    step_high = 1'b0; step_low = 1'b0;
+    ok = 1;
+    repeat (200) begin @(posedge refclk); #1; ok &= !lock && dut.cnt_q == 0; end
+    check(ok, "alternating late with the step not geared down: no count and no lock over 200 cycles");
+    @(negedge refclk); step_low = 1'b1;
+    cycles_to_lock(200, n);
+    check(n == 32, $sformatf("the step geared down: lock 32 quiet cycles later (%0d)", n));
+    @(negedge refclk); step_low = 1'b0;
+    lock_held(100, held);
+    check(held, "locked, the step between low and reopened: lock held 100 cycles");
+    step_low = 1'b1;
 
     // ------------------------------------------------ a missing fb edge drops lock
     fb_drop = 1;

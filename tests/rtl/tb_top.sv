@@ -39,19 +39,6 @@ module tb_top;
     else    begin n_fail++; $display("FAIL %s", what); end
   endtask
 
-  // every one of the last k edges had a reversal of late within its last 8 decisions
-  function automatic bit reversals_in_window(input int k);
-    int last;
-    bit seen;
-    last = hist.size() - 1;
-    for (int j = last - k + 1; j <= last; j++) begin
-      seen = 0;
-      for (int i = j - 7; i <= j; i++) if (i > 0 && hist[i] != hist[i - 1]) seen = 1;
-      if (!seen) return 0;
-    end
-    return 1;
-  endfunction
-
   initial begin
     int n, n_start, f1_0, gmax;
     bit ok;
@@ -84,12 +71,11 @@ module tb_top;
     repeat (4) @(posedge dclk); #0.2;
     check(dut.u_sdm.int_q == dut.u_integ.xfer_q[14:12] && dut.u_sdm.frac_q == dut.u_integ.xfer_q[11:0],
           "crossing: sdm holds integ's last value within 4 dclk cycles");
-    // Lock needs 32 consecutive cycles with one fb edge and a reversal of late within the last 8.
+    // Lock needs 32 consecutive cycles with one fb edge, the step geared down and a recent reversal.
     n = 1;
     while (!lock && n < 400) begin @(posedge refclk); #1; n++; end
-    check(lock && n >= 33 && reversals_in_window(32),
-          $sformatf("TRACK, random late: lock %0d cycles after the preset, each of the last 32 with a reversal in 8",
-                    n));
+    check(lock && n >= 33 + 5 && dut.u_integ.gear_q <= 2,
+          $sformatf("TRACK, random late: lock %0d cycles after the preset, once the step has geared down", n));
     ok = 1;
     repeat (100) begin
       @(posedge refclk); #1;
@@ -102,17 +88,17 @@ module tb_top;
     dut.u_integ.gear_q = '0;
     late_fixed = 1'b1; late_val = 1'b0;
     n = 0;
-    while (lock && n < 40) begin @(posedge refclk); #1; n++; end
-    check(!lock && n <= 34, $sformatf("late held: lock drops %0d cycles later (32 without a reversal)", n));
+    while (lock && n < 100) begin @(posedge refclk); #1; n++; end
+    check(!lock && n <= 66, $sformatf("late held: lock drops %0d cycles later (64 without a reversal)", n));
     gmax = 0;
     ok = 1;
-    repeat (6 * ridpll_pkg::RUN + 8) begin
+    repeat (7 * ridpll_pkg::RUN + 8) begin
       @(posedge refclk); #1;
       ok &= !lock;
       if (dut.u_integ.gear_q > gmax) gmax = dut.u_integ.gear_q;
     end
-    check(ok && gmax == 6, $sformatf("late held %0d more cycles: lock low, the step reopens to KI_START (gear %0d)",
-                                     6 * ridpll_pkg::RUN + 8, gmax));
+    check(ok && gmax == 7, $sformatf("late held %0d more cycles: lock low, the step reopens to KI_START (gear %0d)",
+                                     7 * ridpll_pkg::RUN + 8, gmax));
     late_fixed = 1'b0;
 
     // ------------------------------------------------ acquisition
