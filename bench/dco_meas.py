@@ -29,17 +29,22 @@ header_vdd(header), deck_text(...) (the deck, for a bench that adds its own meas
 import os
 import re
 import subprocess
+import sys
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
 import measure as waveform
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), 'model'))
+import ip_split  # noqa: E402
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DCO_SP = os.path.join(ROOT, 'cells', 'dco.sp')
 STDCELLS = os.path.join(os.environ.get('PDK_ROOT', '/opt/pdk'),
                         'sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice')
-M_BITS, N_F1, N_F2 = 5, 63, 7
+_SPLIT = ip_split.ip_split()
+M_BITS, N_F1, N_F2 = _SPLIT['M'], _SPLIT['F1'], _SPLIT['F2']   # the IP's split, from rtl/ridpll_pkg.sv
 NSETTLE, NCYC = 2, 2                    # quick points: code searches only
 PRECISE_SETTLE, PRECISE_COUNT = 8, 20   # precise points: every fitted figure
 

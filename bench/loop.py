@@ -557,8 +557,8 @@ SETTLE_T0 = 20e-9          # first reference edge; they come every T_REF from he
 SETTLE_TRACK_EDGE = 6      # the reference edge (from 0) at which pump_en rises (loop_top's presets)
 SETTLE_DCO_EDGE = 3        # the reference edge at which dco_en rises
 SETTLE_FLAT = 3e-12        # s a cycle: flat when the trend moves the error under a tenth of 300 ps in 10 cycles
-SETTLE_RUNS_US = (8.0, 16.0, 32.0)   # simulated lengths tried in turn until the error is flat and lock high
-VP_OFFSETS = (-0.1, -0.05, -0.025, 0.025, 0.05, 0.1)
+SETTLE_RUNS_US = (10.0, 20.0)   # simulated lengths tried in turn until the error is flat and lock high
+VP_OFFSETS = (-0.1, -0.05, -0.025, 0.05, 0.1)
 VDD_OFFSET = 0.02
 
 
@@ -574,12 +574,13 @@ def fill(template, fields):
 
 
 def workers():
-    return max(1, min(8, (os.cpu_count() or 2) // 2))
+    return max(1, min(8, (os.cpu_count() or 2) * 5 // 8))
 
 
 def search_band(env, f_target, vrep, tag):
-    """The band and fine-1 count nearest f_target with fine-2 at its middle, from quick points (short
-    runs that place the codes only; no figure is taken from them)."""
+    """The band and fine-1 count nearest f_target with fine-2 at its middle, and the mean fine-1
+    step in seconds, from quick points (short runs that place the codes only; no figure is taken
+    from them)."""
     wd = str(env["dir"] / f"search_{tag}")
     hdr, net = env["header"], env["netlist"]
     mid1, mid2 = F1 // 2 + 1, 3
@@ -594,42 +595,46 @@ def search_band(env, f_target, vrep, tag):
     c = (max(above, key=lambda b: b["coarse"]) if above else max(bands, key=lambda b: b["f_hz"]))["coarse"]
     span = meas([dict(coarse=c, f1=0, f2=mid2), dict(coarse=c, f1=F1, f2=mid2)], "fine1")
     ta, tb = 1 / span[0]["f_hz"], 1 / span[1]["f_hz"]
-    k = int(round(min(F1, max(0, (1 / f_target - ta) / ((tb - ta) / F1)))))
-    return c, min(F1 - 2, max(2, k))
+    step = (tb - ta) / F1
+    k = int(round(min(F1, max(0, (1 / f_target - ta) / step))))
+    return c, min(F1 - 2, max(1, k)), step
 
 
 def fit_ring(env, vrep, f_target):
-    """The ring model at this corner, from precise points (bench/measure.py): the band's period at
-    fine-1 k, each fine-1 load's own step from k - 2 to k + 2, the fine-2 step, the gain of vp over
-    vrep +- 25..100 mV, and the supply pushing."""
-    c, k = search_band(env, f_target, vrep, f"{int(f_target / 1e6)}")
+    """The ring model at this corner, from precise points (bench/measure.py). A first round at the
+    searched codes gives the fine-2 step, the gain of vp over vrep -100..+100 mV and the supply
+    pushing, and places fine-1 on the target; a second round gives the period there and the own
+    steps of the fine-1 loads k - 1, k and k + 1 (the others take the mean step of their node)."""
+    c, k0, step_guess = search_band(env, f_target, vrep, f"{int(f_target / 1e6)}")
     vdd = env["vdd"]
-    centre = dict(coarse=c, f1=k, f2=3, vp=vrep, vdd=vdd, fest=f_target)
-    pts = [centre]
-    pts += [dict(centre, f1=j) for j in (k - 2, k - 1, k + 1, k + 2)]
-    pts += [dict(centre, f2=0), dict(centre, f2=F2)]
-    pts += [dict(centre, vp=vrep + d) for d in VP_OFFSETS]
-    pts += [dict(centre, vdd=vdd - VDD_OFFSET), dict(centre, vdd=vdd + VDD_OFFSET)]
-    res = dco_meas.measure_precise(env["header"], env["netlist"], pts, str(env["dir"] / "ring_fit"),
-                                   workers=workers(), name="fit")
+    wd, n_workers = str(env["dir"] / "ring_fit"), workers()
+    centre = dict(coarse=c, f1=k0, f2=3, vp=vrep, vdd=vdd, fest=f_target)
+    first = [centre, dict(centre, f2=0), dict(centre, f2=F2)]
+    first += [dict(centre, vp=vrep + d) for d in VP_OFFSETS]
+    first += [dict(centre, vdd=vdd + VDD_OFFSET)]
+    res = dco_meas.measure_precise(env["header"], env["netlist"], first, wd, workers=n_workers, name="fit1")
     per = lambda r: 1e9 / r["f_hz"]                       # ns
-    t_k = {r["f1"]: per(r) for r in res[:5]}
-    steps = {j: t_k[j + 1] - t_k[j] for j in range(k - 2, k + 2)}   # load j engaged: f1 = j -> j + 1
+    step2 = (per(res[2]) - per(res[1])) / F2
+    if step2 <= 0:
+        raise BenchError("the fine-2 loads do not slow the ring")
+    offsets = [0.0] + list(VP_OFFSETS)
+    freqs = [res[0]["f_hz"]] + [r["f_hz"] for r in res[3:3 + len(VP_OFFSETS)]]
+    kvp_lin = measure.kvp(offsets, freqs)
+    quad = np.polyfit(offsets, freqs, 2)
+    pushing = (res[-1]["f_hz"] - res[0]["f_hz"]) / VDD_OFFSET
+    k = int(round(k0 + (1 / f_target - 1 / res[0]["f_hz"]) / step_guess))
+    k = min(F1 - 2, max(1, k))
+    second = [dict(centre, f1=j) for j in (k - 1, k, k + 1, k + 2)]
+    res2 = dco_meas.measure_precise(env["header"], env["netlist"], second, wd, workers=n_workers, name="fit2")
+    t_k = {r["f1"]: per(r) for r in res2}
+    steps = {j: t_k[j + 1] - t_k[j] for j in range(k - 1, k + 2)}   # load j engaged: f1 = j -> j + 1
     if min(steps.values()) <= 0:
         raise BenchError(f"a fine-1 load does not slow the ring: steps {steps} ns")
     even = np.mean([v for j, v in steps.items() if j % 2 == 0])
     odd = np.mean([v for j, v in steps.items() if j % 2 == 1])
     all_steps = [steps.get(j, even if j % 2 == 0 else odd) for j in range(F1)]
-    step2 = (per(res[6]) - per(res[5])) / F2
-    if step2 <= 0:
-        raise BenchError("the fine-2 loads do not slow the ring")
-    offsets = [0.0] + list(VP_OFFSETS)
-    freqs = [res[0]["f_hz"]] + [r["f_hz"] for r in res[7:13]]
-    kvp_lin = measure.kvp(offsets, freqs)
-    quad = np.polyfit(offsets, freqs, 2)
-    pushing = (res[14]["f_hz"] - res[13]["f_hz"]) / (2 * VDD_OFFSET)
     t_base = t_k[k] - sum(all_steps[:k]) - 3 * step2
-    return {"coarse": c, "k": k, "f_centre": res[0]["f_hz"], "i_centre": res[0]["i_a"], "t_base_ns": t_base,
+    return {"coarse": c, "k": k, "f_centre": res2[1]["f_hz"], "i_centre": res2[1]["i_a"], "t_base_ns": t_base,
             "steps_ns": all_steps, "step2_ns": step2, "kvp": kvp_lin, "k1": quad[1], "k2": quad[0],
             "pushing": pushing, "vrep": vrep}
 
@@ -708,7 +713,7 @@ def settle_deck(env, kit, vvp, ring_file, ph0, tstop, wave):
         "VHALF": f"{vdd / 2:.4f}", "VDD": f"{vdd:.4f}", "VVP": vvp,
         "DIGITAL_OUTS": " ".join(douts), "ANALOG_OUTS": " ".join(outs),
         "F1_NETS": wrap([f"f1_{i}" for i in range(F1)]), "F2_NETS": wrap([f"f2_{i}" for i in range(F2)]),
-        "TSTEP": "20p", "TSTOP": f"{tstop:.4e}", "TMAX": "200p", "WAVE": wave, "PH0": f"{ph0:.9f}"})
+        "TSTEP": "20p", "TSTOP": f"{tstop:.4e}", "TMAX": "1n", "WAVE": wave, "PH0": f"{ph0:.9f}"})
     return deck
 
 
@@ -728,9 +733,10 @@ def run_settle(env, kit, pump):
     figure("kvp800_mhz_per_v", fit["kvp"] / 1e6)
     figure("kvp800_curvature_mhz_per_v2", fit["k2"] / 1e6)
     figure("pushing_mhz_per_v", fit["pushing"] / 1e6)
-    figure("fine1_step_ps", float(np.mean(fit["steps_ns"][fit["k"] - 2:fit["k"] + 2])) * 1e3)
+    local = float(np.mean(fit["steps_ns"][fit["k"] - 1:fit["k"] + 2]))
+    figure("fine1_step_ps", local * 1e3)
     figure("fine2_step_ps", fit["step2_ns"] * 1e3)
-    figure("fine2_span_fine1_steps", F2 * fit["step2_ns"] / float(np.mean(fit["steps_ns"][fit["k"] - 2:fit["k"] + 2])))
+    figure("fine2_span_fine1_steps", F2 * fit["step2_ns"] / local)
     figure("dco_power_mw", fit["i_centre"] * vdd * 1e3)
     delays = divider_delays(env, kit, fit["f_centre"])
     figure("div_fb_delay_ps", delays["fb"] * 1e12)
@@ -741,8 +747,9 @@ def run_settle(env, kit, pump):
     # the fine-1 count nearest the target with fine-2 at its middle, and the start one fine-1 step
     # or more slower, as an acquisition that ended a step off would leave it
     f_of = lambda f1: 1e9 / ring_period_ns(fit, f1, 3)
-    k_near = min(range(fit["k"] - 2, fit["k"] + 3), key=lambda j: abs(f_of(j) - f_t))
-    k_start = next(j for j in range(k_near, F1 + 1) if f_t - f_of(j) >= f_of(j) - f_of(j + 1))
+    k_near = min(range(F1 + 1), key=lambda j: abs(f_of(j) - f_t))
+    step1 = f_of(k_near) - f_of(k_near + 1)
+    k_start = next(j for j in range(k_near + 1, F1 + 1) if f_t - f_of(j) >= step1)
     f_start = f_of(k_start)
     say(f"settle: band {fit['coarse']}, fine1 {k_near} nearest {f_t / 1e6:.0f} MHz ({f_of(k_near) / 1e6:.3f}), "
         f"start at fine1 {k_start} ({f_start / 1e6:.3f} MHz), pump code {code} (model f_c {figs['fc_MHz']:.3f} MHz, "

@@ -45,26 +45,24 @@ Xcp vdd vss up dn pen tb0 tb1 tb2 tb3 tb4 tb5 nbias pbias vp vrep cp
 Xbbpd vdd vss ref fb late bbpd
 
 * BEHAVIOURAL RING AND DIVIDERS
-* the divided edges leave through kit buffers, the stand-ins for the divider's output stages
+* fb leaves through a kit buffer, the stand-in for the divider's output stage, because the PFD and
+* the detector take it on transistors; dclk feeds only the logic, so it goes straight to its bridge
 Xring vdd vss dco_en vp
 + @F1_NETS@
 + @F2_NETS@
-+ fb_model dclk_model ring_model
++ fb_model dclk ring_model
 Xfbb fb_model vss vss vdd vdd fb sky130_fd_sc_hd__clkbuf_4
-Xdclkb dclk_model vss vss vdd vdd dclk sky130_fd_sc_hd__clkbuf_1
 
 * LOADS AND WIRES
-* fb, late and dclk each drive a flop of the logic; wire estimates as in cells/ridpll_analog.sp
+* fb and late each drive a flop of the logic; wire estimates as in cells/ridpll_analog.sp
 Xld_fb fb vss vss vss vio vio nc_fb sky130_fd_sc_hd__dfxtp_1
 Xld_refn ref vss vss vio vio ref_n sky130_fd_sc_hd__inv_1
 Xld_late ref_n late vss vss vio vio nc_late sky130_fd_sc_hd__dfxtp_1
-Xld_dclk dclk vss vss vss vio vio nc_dclk sky130_fd_sc_hd__dfxtp_1
 Cw_ref ref vss 5f
 Cw_fb fb vss 8f
 Cw_up up vss 3f
 Cw_dn dn vss 3f
 Cw_vp vp vss 5f
-Cw_dclk dclk vss 5f
 Cw_late late vss 3f
 Cw_nb nbias vss 5f
 Cw_pb pbias vss 5f
