@@ -1,8 +1,8 @@
 # Review table
 
-Each finding of the design review of the plan (R1..R12), and each case of the second review of the
-plan (issue "Cases from a second review of the plan", S1..S5), with the test or run that covers it and
-its state. "Met" means the named run was made and gave the figure quoted; "open" items stand in
+Each finding of the design review of the plan (R1..R12), each case of the second review of the plan
+(S1..S5) and each finding of the review of the first closed loop (L1..L8), with the test or run that
+covers it and its state. "Met" means the named run was made and gave the figure quoted; "open" items stand in
 signoff/pending under the key given. Figures from block benches are schematic; model figures say so.
 
 ## Design review of the plan
@@ -15,12 +15,12 @@ signoff/pending under the key given. Figures from block benches are schematic; m
 | R4 pump trim could not span the gain | 6-bit pump, codes 16..63, 47..184 uA at tt (bench/cp.sp) | `model` bench bandwidth rows, from the pump current of every code measured at the corner | built; the untrimmed R/bias spread question is S5 |
 | R5 band search could leave the target outside fine range | counting dclk, a fifth probe, fine span >= 2 steps, ACQUIRE band moves | fine span: `osc` (fine_span); the band search is not built | `review-R5` open (band search is the next issue's) |
 | R6 cal_fail at the top of the range | end band judged at its extreme code; >= 820 MHz at fine-mid of the top band at ss | `osc` at ss; `logic` case at N = 32 on the ss model | `review-R6` open (band search not built) |
-| R7 ΣΔ at the reference would dither 18 ps rms | ΣΔ at dclk = f_dco/4 (rtl/sdm.sv) | `loop` prints wander_ps (noiseless run, not random jitter); tests/rtl/tb_integ_sdm.sv (mean of fine2 over 2560 dclk cycles) | built; the noise budget's quantisation term is `jitter-budget` (open) |
-| R8 fine-2/fine-1 hand-off ping-ponged | acquire on fine1 alone; F1_IN_F2 whole-step shift, elaboration refuses F1_IN_F2 > (F2-1)/2 | tests/rtl/tb_integ_sdm.sv drift runs (no reversal, jump <= |r-2| + K_i); fine2_span row (`osc`) | unit bench met (`bash tests/rtl/run.sh`); the `logic` case on the ring model is `review-R8` (open) |
+| R7 ΣΔ at the reference would dither 18 ps rms | ΣΔ at dclk = f_dco/4 (rtl/sdm.sv) | `settle` prints wander_ps (rms of fb - ref over its last 32 cycles, a noiseless run: not random jitter); tests/rtl/tb_integ_sdm.sv (mean of fine2 over 2560 dclk cycles) | built; the noise budget's quantisation term is `jitter-budget` (open) |
+| R8 fine-2/fine-1 hand-off ping-ponged | acquire on fine1 alone; F1_IN_F2 = 5 whole-step shift (one fine-1 step is 5.07 fine-2 LSBs at tt), elaboration refuses F1_IN_F2 > F2 - 2, so a hand-off lands at least 2 LSBs from the far end; lock holds across a hand-off | tests/rtl/tb_integ_sdm.sv drift runs (no reversal, jump <= |r-2| + K_i); fine2_span row (`osc`) | unit bench met (`bash tests/rtl/run.sh`); the `logic` case on the ring model is `review-R8` (open) |
 | R9 spur budget contradicted the detector's | f_c lowered, ripple pole 12 MHz, systematic offset budget 60 ps | `det` prints offset_signed_ps (systematic, no mismatch: -0.5..-1.2 ps) beside the mismatch spread; `loop` spur_dbc | det met; reference_spur not met at tt (-21.8 dBc, from the standing error of lock_typical) |
 | R10 reference loss went unseen | dclk watchdog; vp clamp to vrep +- 100 mV | pump bench shows the clamp (bench/cp.sp): it holds 0.3..0.63 V, not 100 mV (docs/failures/pump_clamp.md); watchdog not built | `review-R10` open |
 | R11 register writes and post-divide changes could glitch | synchronous register port, one-hot pdiv changed while gated | `logic` cases (register block not built) | `review-R11` open |
-| R12 transistor loop could take over 30 minutes a corner | start in TRACK from preset codes, <= 3 us simulated (1.67 us here) | `loop` prints sim_time_us and wall_s | not fixed: 5825 s of wall time at tt (docs/failures/loop_run_time.md); CI runs the loop at tt only, `make lock-all` every corner; the two-run method needs its rows in the locked limits (pending rows lock_corners and below) |
+| R12 transistor loop could take over 30 minutes a corner | the specification's two runs: the settling run with the oscillator and dividers behavioural (`settle`), and ten cycles on transistors started in lock (`cycles`, `step`) | `settle` prints sim_time_us and wall_s at every corner; the whole transistor loop took 5825 s at tt (docs/failures/loop_run_time.md) and is `make lock-full`, outside CI | settling run built; the ten-cycle runs are open (`review-L7`) |
 
 ## Second review of the plan (cases S1..S5)
 
@@ -29,5 +29,18 @@ signoff/pending under the key given. Figures from block benches are schematic; m
 | S1 fine range can't follow supply and temperature drift after the band is placed | Held: the fine half-span is sized for half a coarse step plus margin, not for the drift of a ring from 1.89 V to 1.71 V and over temperature (measured drift in docs/blocks/dco.md). Rule for the fine stage: half-span >= 0.5 coarse step + full supply/temperature drift; a bench that places the band at one extreme and tracks to the other. | still open: `review2-S1` |
 | S2 changing the coarse tap in a running ring can inject extra edges | Held for the plan: the sequencer changed the band while the ring ran. Rule for the band search (next issue): stop the ring with dco_line's en, wait until the line has emptied, change the select, restart, and only then start fcount. | not built yet: `review2-S2` |
 | S3 ACQUIRE steers frequency from a phase-only detector | Held: acquisition from `late` alone can run fine1 to its end on a right band. Rule for ACQUIRE (next issue): set fine1 from fcount's frequency error, restart the swallow counter on a reference edge, then let `late` steer. | not built yet: `review2-S3` |
-| S4 tracking K_i far too small to finish the hand-off | Held. Fixed in rtl/integ.sv: the step starts at 2^-4 LSB on entry to TRACK and halves at each reversal of `late` down to 2^-10 LSB; lock may not rise until it has (tests/rtl: gear, floor, lock held off). The loop model puts lock 3.0..7.9 us after entry to TRACK. | fixed (logic); lock time from reset is `lock_time` (open) |
+| S4 tracking K_i far too small to finish the hand-off | Held. Fixed in rtl/integ.sv: the step starts at 2^-4 LSB on entry to TRACK, halves at each reversal of `late` down to 2^-10 LSB, and doubles again after 16 equal decisions (L1). | fixed (logic); lock time from reset is `lock_time` (open) |
 | S5 bandwidth trim can't see R or bias spread | Held: the measured Icp*R spread is x1.26 at ss and x0.92 at ff against tt (docs/blocks/pump.md), which the corners hide; the fallback through K_vp can't see it. Rule for TRIM (next issue): set the code from a scaled pump current through a matching res_high_po against a fraction of the supply, then scale by the N and band table. | not built yet: `review2-S5` |
+
+## Review of the first closed loop (L1..L8)
+
+| finding | fix in the design | test or run that covers it | state |
+|---|---|---|---|
+| L1 the integral path can't remove a realistic frequency error | the step enters TRACK at 2^-3 LSB, halves at each reversal and doubles again, up to its entry step, after 16 equal decisions (RUN in rtl/ridpll_pkg.sv; 8 held the gear at its top, docs/failures/logic_gear_run_8.md) | tests/rtl/tb_integ_sdm.sv (the gear both ways); tests/model/test_loop_settling.py (model: TRACK entered 2.7 MHz off settles below 100 ps in 1.44 us slow, 1.12 us fast); the settling run | met |
+| L2 lock never looks at phase | a quiet cycle needs the integral step geared down (five reversals of `late` from the entry step, none undone by a run) and a reversal within 64 cycles; lock falls when the step reopens or late stops reversing; an 8-cycle window missed lock in a settled noiseless loop (docs/failures/logic_lock_drops_in_lock.md) | tests/rtl/tb_lockdet.sv (late held 64 cycles: no lock; the flags and the window both ways); tests/rtl/tb_top.sv; lock_out of the settling run | met |
+| L3 the oscillator bench can't resolve K_vp | precise points: 8 settling cycles, 20 measured periods, crossings interpolated between points at period/200 (bench/measure.py, its tests in tests/measure) | the settling run's fit uses them; the `osc` bench still uses its quick points | `review-L3` open |
+| L4 K_vp spreads more than the trim can cover | not changed yet | K_vp at 800 MHz from the settling run's fit; every band serving 400..800 MHz is not measured yet | `review-L4` open |
+| L5 the closed-loop bench did not measure what it claims | the settling run enters TRACK as the logic does (gear at its top), starts a fine-1 step or more off frequency and 300..500 ps behind, and runs until the trend over 10 cycles is flat and lock is high | `settle` prints start_freq_error_mhz, start_error_ps, trend_ps_per_cycle | settling run met; ten-cycle runs open (`review-L7`) |
+| L6 the ring is ten times more sensitive to supply than to vp | the settling run's ring model carries the pushing measured at its corner | `settle` prints pushing_mhz_per_v; the model case with a 10 mV supply step is not built | `review-L6` open |
+| L7 the transistor loop spent its time before measuring | two runs: settling run (behavioural ring and dividers), ten cycles on transistors | `settle` wall time; `cycles` and `step` not built | `review-L7` open |
+| L8 the logic synthesised is not the IP's | one package for the split, rtl/ridpll_pkg.sv, read by the RTL, model/ip_split.py and the benches; the synthesised top has the IP's 101 port bits | `make rtl`; the flow's netlist is not built | `review-L8` open (flow) |

@@ -37,7 +37,7 @@ ValueError if one is missing or is not a decimal number).
 | M, F1, F2 | 5, 63, 7 (package) | DCO split |
 | FB | 12 | accumulator fraction bits |
 | KI | 4 | tracking step in fraction LSBs (2^-10 fine-2 LSB) |
-| KI_START | 1 << (FB − 4) = 256 | step at TRACK's entry (2^-4 LSB); KI times a power of two, below 2^FB |
+| KI_START | 1 << (FB − 3) = 512 | step at TRACK's entry (2^-3 LSB); KI times a power of two, below 2^FB |
 | F1_IN_F2 | 5 (package) | hand-off shift, whole fine-2 LSBs; 1..F2 − 2 |
 | RUN | 16 (package) | equal decisions that double the step; 8..16 |
 | LOCK_N | 32 | quiet cycles before lock |
@@ -110,7 +110,7 @@ the wrapper, with the instance of ridpll_ctrl called `dut` here:
 | `dut.pdiv_q` | `logic [2:0]` | one-hot post-divide |
 | `dut.u_integ.f1_q` | `logic [5:0]` (`$clog2(F1+1)`) | fine-1 loads engaged, 0..F1; the `fine1` thermometer follows at the next refclk edge |
 | `dut.u_integ.acc_q` | `logic [14:0]` (`$clog2(F2)+FB`) | accumulator int.frac in fine-2 LSBs, int in 0..F2−1: `(int << 12) + frac`; sent to sdm at the next refclk edge, fine2 follows 3..4 dclk cycles later |
-| `dut.u_integ.gear_q` | `logic [2:0]` | the gear: step = KI << gear_q, 0..G with G = log2(KI_START/KI) = 6. Outside TRACK it returns to G at every edge, so preset it with `mode_q = MODE_TRACK` (or later) |
+| `dut.u_integ.gear_q` | `logic [2:0]` | the gear: step = KI << gear_q, 0..G with G = log2(KI_START/KI) = 7. Outside TRACK it returns to G at every edge, so preset it with `mode_q = MODE_TRACK` (or later) |
 | `dut.u_integ.run_q` | `logic [3:0]` (`$clog2(RUN)`) | equal decisions since the last reversal or doubling; 0 outside TRACK |
 | `dut.u_lockdet.cnt_q` | `logic [5:0]` | quiet-cycle count, if a run must start already counted |
 
@@ -155,7 +155,7 @@ Starting in TRACK: reset, wait for the release (3 refclk edges), preset the code
   The edge of a reversal or a doubling already takes the new step. The halving bisects a frequency
   error; the doubling reopens the step on a residual error, a drift or a supply step that the
   proportional path would otherwise hold as a standing phase error (design review L1). From KI the
-  step is back at KI_START after 6 × RUN = 96 equal decisions (3.8 µs). RUN = 16 is above the runs of
+  step is back at KI_START after 7 × RUN = 112 equal decisions (4.5 µs). RUN = 16 is above the runs of
   the loop's own limit cycle (11..14 decisions at N = 16..32 in the loop model); RUN = 8 doubled inside
   it and held the step at the top (docs/failures/logic_gear_run_8.md). A hand-off leaves the gear as it
   is; lol holds it.
@@ -188,7 +188,7 @@ cycles later and fine2 moves one dclk cycle after that: T + 3..4 dclk in all (55
 | parameter | default | meaning |
 |---|---|---|
 | LOCK_N | 32 | consecutive quiet cycles before lock |
-| REV_WINDOW | 8 | a quiet cycle has a reversal of `late` within this many cycles |
+| REV_WINDOW | 64 | lock needs a reversal of `late` within this many cycles |
 
 | port | dir | meaning |
 |---|---|---|
@@ -197,18 +197,22 @@ cycles later and fine2 moves one dclk cycle after that: T + 3..4 dclk in all (55
 | track | in | mode is TRACK and lol is low |
 | late | in | `late_q` of the top |
 | f1_step | in | fine1 changed at the last edge (integ) |
+| step_low | in | integ's step is 4 KI or less (gear ≤ 2) |
+| step_high | in | integ's step is KI_START / 4 or more (gear ≥ G − 2) |
 | lock | out | registered |
 
 A toggle flop clocked by fb flips once per fb edge; its level is synchronised by two flops on refclk's
 falling edge (in lock fb's edge sits beside ref's rising edge, so the falling edge keeps 20 ns from it).
-One change per cycle = one fb edge; none = no edge or two. A cycle is quiet when it saw one fb edge,
-fine1 did not step, and `late` reversed in this cycle or one of the 7 before it (design review L2:
-counting fb edges alone showed a frequency lock, and lock rose on transistors with a standing 550 ps
-error). Reversals count only between TRACK decisions, so the first cycle in TRACK is never quiet. In
-TRACK without lol the count of consecutive quiet cycles goes up; lock rises at the 32nd and falls at the
-first cycle that is not quiet, on leaving TRACK, or on lol. The integral step's gear no longer gates the
-count: with a reopening gear it would drop lock at every doubling, and the reversal window keeps lock
-low during the pull-in by itself.
+One change per cycle = one fb edge; none = no edge or two.
+
+Lock means phase lock (design review L2), read from the integral path's gear: the step comes down only
+by reversals of `late` and reopens after every RUN equal decisions, so it is low only while `late` keeps
+reversing. A cycle is quiet when it saw one fb edge, fine1 did not step, the step is geared down
+(`step_low`, five reversals from the entry step) and `late` reversed within the last 64 cycles, so a
+standing phase error never counts. Lock rises at the 32nd consecutive quiet cycle in TRACK. It falls on
+a cycle with no fb edge or two, when the step reopens (`step_high`), after 64 cycles without a
+reversal, on leaving TRACK, or on lol; it holds across a fine-1 hand-off. A fixed 8-cycle reversal
+window missed lock in a settled noiseless loop (docs/failures/logic_lock_drops_in_lock.md).
 
 ## The loop model with this logic
 
@@ -216,21 +220,15 @@ low during the pull-in by itself.
 ring model at the oscillator bench's tt steps (docs/blocks/model.md). `--df-mhz D` makes the ring
 D MHz slower than its codes, so that the logic enters TRACK at the right code for a nominal ring, as
 after ACQUIRE; `+gear=G` starts the gear at G instead of the top. N = 32, 250 cycles (10 µs), no
-detector noise, RUN = 16 unless the row says:
+detector noise:
 
-| start | peak | below 100 ps from | largest over the 10 cycles to 5 µs | last 10 cycles | lock at |
-|---|---|---|---|---|---|
-| ring 2.7 MHz slow, fb +400 ps | 952 ps | 2.32 µs | 5 ps | 1 ps | 6.56 µs |
-| ring 2.7 MHz fast, fb −400 ps | 677 ps | 2.04 µs | 4 ps | 2 ps | 6.60 µs |
-| ring 2.7 MHz slow, gear at KI (`+gear=0`) | 2.38 ns | 5.52 µs | 1686 ps | 1 ps | 10.24 µs (400 cycles) |
-| ring 2.7 MHz slow, RUN = 8 | 861 ps | 2.16 µs | 19 ps | 18 ps | none |
-| ring 2.7 MHz slow, RUN = 12 | 912 ps | 2.24 µs | 6 ps | 2 ps | 7.76 µs |
+| start | below 100 ps from | last 10 cycles | lock at |
+|---|---|---|---|
+| ring 2.7 MHz slow, fb +400 ps | 1.44 µs | 3 ps | 6.00 µs |
+| ring 2.7 MHz fast, fb −400 ps | 1.12 µs | 2 ps | 5.12 µs |
 
-The first two rows are the settling case of design review L1 (`tests/model/test_loop_settling.py`).
-The third is the start that the transistor bench used to preset (the gear already at KI): the step
-reopens in 96 cycles and the loop settles, where a gear that only halved held the 2.7 MHz as a standing
-error. `--all-n` (N = 16..32, ±400 ps, on frequency, 200 cycles): every run ends within 5 ps and lock
-rises at 3.6..7.8 µs; at N = 32 with +400 ps lock had dropped again by the 200th cycle (below).
+These are the settling case of design review L1 (`tests/model/test_loop_settling.py`). `--all-n`
+(N = 16..32, ±400 ps, on frequency, 200 cycles): every run ends within 5 ps and locks at 3.8..5.3 µs.
 
 ## Size
 
@@ -248,14 +246,14 @@ falling-edge flops (`late_q`, lockdet's synchroniser) to rising-edge flops have 
 
 Unit benches (Icarus, self-checking) in `tests/rtl/`, run with `bash tests/rtl/run.sh`, which also
 runs `verilator --lint-only -Wall` at the IP's split and at M = 4 / F1 = 127 and M = 6 / F1 = 31, and
-`yosys -p "read_slang -f rtl/files.f; synth -top ridpll_ctrl"` (no warning). Result: `95 passed,
+`yosys -p "read_slang -f rtl/files.f; synth -top ridpll_ctrl"` (no warning). Result: `99 passed,
 0 failed`. `make rtl-test` runs it and then `python3 -m unittest discover -s tests/model -t .`
 (8 tests: the package reader and the loop model's settling case).
 
 - `tb_integ_sdm.sv` (55 checks, at the defaults): reset values; acquisition steps and ends; hold with
   preset codes and the gear at KI_START outside TRACK; the gear: the first TRACK step is KI_START, a run
-  of RUN equal decisions at the top stays there and restarts the run, six reversals halve it from 256 to
-  4, 20 more stay at KI, then (8 × RUN equal decisions) it doubles after each RUN, 4 to 256, and no
+  of RUN equal decisions at the top stays there and restarts the run, seven reversals halve it from 512 to
+  4, 20 more stay at KI, then ((G + 1) × RUN equal decisions) it doubles after each RUN, 4 to 512, and no
   further; a reversal at a run of RUN − 1 halves and restarts the run, the run's RUN-th decision
   doubles, another full run doubles again; it returns to KI_START and a cleared run on leaving TRACK;
   tracking subtracts KI when late and adds it when early; the crossing; hand-off at both ends at
@@ -265,19 +263,18 @@ runs `verilator --lint-only -Wall` at the IP's split and at M = 4 / F1 = 127 and
   step count within what the accumulator's range allows, no reversal, code jump beyond the edge's own
   step ≤ |r − 5|; a target parked at a hand-off point with ±1 LSB noise steps fine1 at most once in
   4000 cycles; lol at both ends with codes held; mean of fine2 over 2560 dclk cycles equals int + frac
-  for five values at dclk = 200 and 100 MHz. A copy whose gear never doubles fails 4 of these; one
-  whose reversal does not restart the run fails 4.
-- `tb_lockdet.sv` (20 checks): no count outside TRACK; `late` held for 64 cycles in TRACK with one fb
-  edge a cycle: no count, no lock; alternating `late`: lock at the 32nd quiet cycle (the 33rd edge in
-  TRACK); held 200 cycles; runs of 8 equal decisions keep lock, runs of 9 drop it within 10 cycles and
-  keep it low; dropped by a missing fb edge, an extra fb edge, a fine1 step, leaving TRACK, and again
-  after 32 quiet cycles each time; held with ±2 ns of fb jitter around ref's rising edge; no lock with
-  fb 5 % fast or slow. A copy without the reversal window fails 6.
+  for five values at dclk = 200 and 100 MHz.
+- `tb_lockdet.sv` (24 checks): no count outside TRACK; `late` held for 64 cycles in TRACK with one fb
+  edge a cycle: no count, no lock; alternating `late`: lock at the 32nd quiet cycle; held over runs of
+  8 and of 48 equal decisions; falls within 64 cycles of the last reversal when `late` is held; falls
+  at once when the step reopens; no count while the step is not geared down; held while the step lies
+  between its two flags; dropped by a missing or an extra fb edge and by leaving TRACK, and back after
+  32 quiet cycles each time; held across a fine1 step, which restarts the count before lock; held with
+  ±2 ns of fb jitter; no lock with fb 5 % fast or slow.
 - `tb_top.sv` (16 checks): reset values at the IP's split; the preset names reach the outputs; enables
-  per mode; the crossing in the top; with a random `late`, lock rises only after 32 cycles that each had
-  a reversal within 8, and over 100 cycles is high exactly when that holds; `late` held: lock drops
-  within 10 cycles and the step reopens to KI_START; acquisition; lol (sticky, lock low). A copy whose
-  gear never doubles fails 1; one without the reversal window fails 3.
+  per mode; the crossing in the top; with a random `late`, lock rises only once the step has geared down,
+  after 32 quiet cycles, and stays high over 100 cycles; `late` held: lock drops
+  within 64 cycles and the step reopens to KI_START; acquisition; lol (sticky, lock low).
 
 Reset test: `python3 bench/reset.py` (also `signoff sim signoff/ridpll.toml reset`), which compiles
 `rtl/files.f` with `bench/reset_tb.sv` in Icarus. Four instances, each from unknown flops at time 0:

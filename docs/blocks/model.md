@@ -2,7 +2,7 @@
 
 Note on the logic's defaults: the Icarus runs quoted on this page were made when the logic defaulted to
 FB = 8, KI = 16. The logic now defaults to FB = 12, KI = 4 (2^-10 of a fine-2 step) with a gear that
-starts at 2^-4 on entry to TRACK (docs/blocks/logic.md), and model/run_loop.py and model/tb_loop.sv build
+starts at 2^-3 on entry to TRACK (docs/blocks/logic.md), and model/run_loop.py and model/tb_loop.sv build
 with those. `python3 model/run_loop.py` (N = 32, +400 ps, model) after that change: settled, lock high at
 the end, largest |fb - ref| over the last 10 cycles within 10 ps (rms 4.0 ps), under 300 ps after 2 cycles.
 
