@@ -584,9 +584,10 @@ def search_band(env, f_target, vrep, tag):
     wd = str(env["dir"] / f"search_{tag}")
     hdr, net = env["header"], env["netlist"]
     mid1, mid2 = F1 // 2 + 1, 3
-    meas = lambda pts, name: dco_meas.measure_many(hdr, net, [dict(p, vp=vrep, fest=f_target) for p in pts],
+    meas = lambda pts, name: dco_meas.measure_many(hdr, net, [dict(dict(vp=vrep, fest=f_target), **p) for p in pts],
                                                    wd, workers=2, name=name)
-    ends = meas([dict(coarse=0, f1=mid1, f2=mid2), dict(coarse=2 ** M - 1, f1=mid1, f2=mid2)], "bands")
+    ends = meas([dict(coarse=0, f1=mid1, f2=mid2), dict(coarse=2 ** M - 1, f1=mid1, f2=mid2, fest=f_target / 5)],
+                "bands")
     t0, t1 = 1 / ends[0]["f_hz"], 1 / ends[1]["f_hz"]
     c_est = (1 / f_target - t0) / ((t1 - t0) / (2 ** M - 1))
     near = sorted(set(min(2 ** M - 1, max(0, int(math.floor(c_est)) + d)) for d in (-1, 0, 1, 2)))
@@ -603,29 +604,31 @@ def search_band(env, f_target, vrep, tag):
 def fit_ring(env, vrep, f_target):
     """The ring model at this corner, from precise points (bench/measure.py). A first round at the
     searched codes gives the fine-2 step, the gain of vp over vrep -100..+100 mV and the supply
-    pushing, and places fine-1 on the target; a second round gives the period there and the own
-    steps of the fine-1 loads k - 1, k and k + 1 (the others take the mean step of their node)."""
+    pushing (fine-2 from 3 loads to none), and places fine-1 on the target; a second round gives
+    the period there and the own steps of the fine-1 loads k - 1, k and k + 1 (the others take the
+    mean step of their node)."""
     c, k0, step_guess = search_band(env, f_target, vrep, f"{int(f_target / 1e6)}")
     vdd = env["vdd"]
     wd, n_workers = str(env["dir"] / "ring_fit"), workers()
     centre = dict(coarse=c, f1=k0, f2=3, vp=vrep, vdd=vdd, fest=f_target)
-    first = [centre, dict(centre, f2=0), dict(centre, f2=F2)]
+    first = [centre, dict(centre, f2=0)]
     first += [dict(centre, vp=vrep + d) for d in VP_OFFSETS]
     first += [dict(centre, vdd=vdd + VDD_OFFSET)]
     res = dco_meas.measure_precise(env["header"], env["netlist"], first, wd, workers=n_workers, name="fit1")
     per = lambda r: 1e9 / r["f_hz"]                       # ns
-    step2 = (per(res[2]) - per(res[1])) / F2
+    step2 = (per(res[0]) - per(res[1])) / 3
     if step2 <= 0:
         raise BenchError("the fine-2 loads do not slow the ring")
     offsets = [0.0] + list(VP_OFFSETS)
-    freqs = [res[0]["f_hz"]] + [r["f_hz"] for r in res[3:3 + len(VP_OFFSETS)]]
+    freqs = [res[0]["f_hz"]] + [r["f_hz"] for r in res[2:2 + len(VP_OFFSETS)]]
     kvp_lin = measure.kvp(offsets, freqs)
     quad = np.polyfit(offsets, freqs, 2)
     pushing = (res[-1]["f_hz"] - res[0]["f_hz"]) / VDD_OFFSET
     k = int(round(k0 + (1 / f_target - 1 / res[0]["f_hz"]) / step_guess))
     k = min(F1 - 2, max(1, k))
-    second = [dict(centre, f1=j) for j in (k - 1, k, k + 1, k + 2)]
+    second = [dict(centre, f1=j) for j in (k - 1, k, k + 1, k + 2) if j != k0]
     res2 = dco_meas.measure_precise(env["header"], env["netlist"], second, wd, workers=n_workers, name="fit2")
+    res2 += [res[0]] if k0 in (k - 1, k, k + 1, k + 2) else []
     t_k = {r["f1"]: per(r) for r in res2}
     steps = {j: t_k[j + 1] - t_k[j] for j in range(k - 1, k + 2)}   # load j engaged: f1 = j -> j + 1
     if min(steps.values()) <= 0:
@@ -634,7 +637,8 @@ def fit_ring(env, vrep, f_target):
     odd = np.mean([v for j, v in steps.items() if j % 2 == 1])
     all_steps = [steps.get(j, even if j % 2 == 0 else odd) for j in range(F1)]
     t_base = t_k[k] - sum(all_steps[:k]) - 3 * step2
-    return {"coarse": c, "k": k, "f_centre": res2[1]["f_hz"], "i_centre": res2[1]["i_a"], "t_base_ns": t_base,
+    at_k = next(r for r in res2 if r["f1"] == k)
+    return {"coarse": c, "k": k, "f_centre": at_k["f_hz"], "i_centre": at_k["i_a"], "t_base_ns": t_base,
             "steps_ns": all_steps, "step2_ns": step2, "kvp": kvp_lin, "k1": quad[1], "k2": quad[0],
             "pushing": pushing, "vrep": vrep}
 
@@ -650,7 +654,7 @@ def divider_delays(env, kit, f_ring):
     deck = fill(ROOT / "bench" / "settle_divider.sp", {
         "HEADER": env["header"], "NETLIST": env["netlist"], "KIT_CELLS": kit,
         "HALF": f"{0.5 * per - 60e-12:.6e}", "PERIOD": f"{per:.6e}",
-        "TSTEP": f"{per / 200:.4e}", "TSTOP": f"{0.2e-9 + 4.2 * N_LOOP * per:.4e}", "WAVE": wave})
+        "TSTEP": f"{per / 40:.4e}", "TSTOP": f"{0.2e-9 + 3.3 * N_LOOP * per:.4e}", "WAVE": wave})
     ngspice(deck, "divider", env, timeout_min=20)
     w = measure.read_columns(wave, ["v(osc)", "v(fb)", "v(dclk)"])
     half = env["vdd"] / 2
@@ -658,14 +662,16 @@ def divider_delays(env, kit, f_ring):
     out = {}
     for name in ("fb", "dclk"):
         te, _ = measure.crossings(w["time"], w[f"v({name})"], half)
-        te = te[te > to[0] + 2 * N_LOOP * per]
+        te = te[te > to[0] + 1.2 * N_LOOP * per]
         if len(te) < 1:
             raise BenchError(f"the divider gave no {name} edge")
         d = [(e - to[to < e][-1]) for e in te]
         out[name] = float(np.mean(d))
     count = measure.crossings(w["time"], w["v(fb)"], half)[0]
-    count = count[count > to[0] + 2 * N_LOOP * per]
-    if len(count) >= 2 and abs((count[1] - count[0]) / per - N_LOOP) > 0.5:
+    count = count[count > to[0] + 1.2 * N_LOOP * per]
+    if len(count) < 2:
+        raise BenchError("the divider gave fewer than two fb edges to count")
+    if abs((count[1] - count[0]) / per - N_LOOP) > 0.5:
         raise BenchError(f"the divider counts {(count[1] - count[0]) / per:.2f} ring periods, not {N_LOOP}")
     return out
 
