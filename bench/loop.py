@@ -1,33 +1,34 @@
 #!/usr/bin/env python3
-"""ridpll closed-loop benches: `model` and `loop` (one script, two signoff benches).
+"""ridpll closed-loop benches: `model` and `settle` (one script, signoff/ridpll.toml), and `full`.
 
     python3 bench/loop.py model     block measurements at the corner, the fitted loop model
-    python3 bench/loop.py loop      the same, then the whole transistor deck at N = 32 with the RTL
-                                    in d_cosim (Icarus), and the model's response from the same start
+    python3 bench/loop.py settle    the settling run: ring and dividers as a phase model fitted at the
+                                    corner (model/ring_model.sp), pump, PFD, detector and bias on
+                                    transistors, the logic in d_cosim (Icarus)
+    python3 bench/loop.py full      the whole transistor loop at N = 32 (bench/lock_full.toml, over an
+                                    hour a corner, outside CI)
 
-Both run inside signoff's run folder ($SIGNOFF_DIR) with the corner's model header ($SIGNOFF_HEADER)
+Each runs inside signoff's run folder ($SIGNOFF_DIR) with the corner's model header ($SIGNOFF_HEADER)
 and the leaf cells ($SIGNOFF_NETLIST). Nothing is cached: each run measures what it needs.
 
 Block measurements (schematic, this corner):
   pump   vrep, R, and the up/dn current of every pump code 16..63 (vp held at vrep)
-  DCO    the codes nearest the target frequency (coarse band at fine-mid, then fine-1, then fine-2),
-         K_vp about vrep, and one fine-2 step, at 800 MHz (N = 32) and at each N of the model
-Model (model/loop_linear.py, parameters from those measurements): the pump code for each N, the
-closed-loop -3 dB bandwidth and phase margin over N = 16..32.
-Loop (transistors, N = 32, 800 MHz): cells/ridpll_analog.sp with every analog block as transistors,
-the control logic rtl/ in d_cosim through bench/loop_top.sv, which presets BAND (DCO running at the
-measured codes, pump off, vp = vrep) and then TRACK. A short first run finds the feedback's edges; the
-main run moves the reference's later edges so that the loop starts 400 ps behind (fb lags ref), and
-runs until the lock window has passed. Figures:
+  ring   settle: precise points (bench/measure.py) at the band nearest 800 MHz: the fine-1 steps near
+         the target, the fine-2 step, vp over vrep -100..+100 mV, the supply pushing; the dividers'
+         delays on transistors. model: quick points at 400, 600 and 800 MHz
+Model (model/loop_linear.py): the pump code for each N, the closed-loop -3 dB bandwidth and phase
+margin over N = 16..32.
+Settling run (N = 32, 800 MHz, bench/settle.sp): bench/loop_top.sv presets BAND (ring running, pump
+off, vp at vrep) and then TRACK, which the integral path enters at the top of its gear; the ring
+starts a fine-1 step or more slow and fb 300..500 ps behind ref where the pump starts. It runs 10 us,
+or 20 us if the error's trend over the last 10 cycles is not flat or lock is low. Figures:
   lock_error_ps   largest |t_fb - t_ref| over the last 10 reference cycles
-  lock_out        1 if the lock output is high at the end, else 0
-  spur_dbc        reference spur of the oscillator's phase over the locked window (-> dBc at 800 MHz)
-  power_mw        mean supply power of all analog blocks over the last 10 reference cycles
-  wander_ps       rms time error of the oscillator over the locked window: deterministic wander of a
-                  noiseless run (sigma-delta and bang-bang), never random jitter
-  model_error_pct largest gap between the model's and the transistors' phase error after the step,
-                  as a share of the step
-  sim_time_us, wall_s, and the measured block figures.
+  lock_out        1 if the lock output is high over the last 2 ns, else 0
+  start_error_ps, start_freq_error_mhz   the phase and frequency error where the pump starts
+  trend_ps_per_cycle, lock_rise_us, lol_out, f_end_mhz, vp_minus_vrep_mv
+  wander_ps       rms of fb - ref over the last 32 cycles: deterministic wander of a noiseless run
+                  (sigma-delta and bang-bang), never random jitter
+  sim_time_us, wall_s, and the fitted block figures.
 Exit status is non-zero when a simulation fails or a figure can't be measured.
 """
 import math

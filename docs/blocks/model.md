@@ -28,6 +28,27 @@ figures replace the defaults at each corner.
 | `model/tb_loop.sv` | the closed loop of those models around `ridpll_ctrl` (rtl/files.f), preset in TRACK |
 | `model/run_loop.py` | compiles and runs tb_loop in Icarus, prints lock time, final error, settling |
 | `model/plots.py` | the four figures below |
+| `model/ring_model.sp` | the ring and dividers of the settling run as an ngspice phase model, fitted at each corner (below) |
+
+## Ring model of the settling run
+
+The settling run (`signoff sim signoff/ridpll.toml settle`, bench/loop.py) keeps the pump, PFD,
+detector and bias on transistors and the logic in d_cosim, and replaces the ring and its dividers by
+`model/ring_model.sp`, an ngspice subcircuit whose numbers the script fills in from transistor runs at
+the same corner:
+
+- f = 1/T + K1·(vp − vrep) + K2·(vp − vrep)² + K_dd·(vdd − vdd0), with T = T_base plus the step of
+  every engaged fine-1 load and fine-2 load. The fine-1 loads k − 1, k and k + 1 around the target
+  have their own steps; the others take the mean step of their node (they alternate between n1 and
+  osc). K1 and K2 are a quadratic fit over vrep −100..+100 mV.
+- The points are precise: 8 settling cycles, 20 measured periods, each crossing between points at
+  period/200 (bench/measure.py). Two rounds: the first at the searched codes (centre, fine-2 at 0,
+  five vp offsets, vdd + 20 mV), the second at fine-1 k − 1..k + 2 once k is placed on the target.
+- The phase is the voltage on a 1 pF capacitor charged by 1 mA per GHz of f − N·f_ref, so it stays
+  within a few cycles; fb rises every N cycles, the dividers' delay (psc and swc on transistors at
+  the corner, modulo a ring period) after the ring edge; dclk every 4 cycles. The ring runs only while
+  dco_en is high.
+- The vp node carries the load pfet's gate (10 fF); fb leaves through a kit clkbuf_4.
 
 ## Equations
 
