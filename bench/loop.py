@@ -557,7 +557,7 @@ SETTLE_LAG = 400e-12       # fb behind ref at the edge where the pump closes the
 SETTLE_T0 = 20e-9          # first reference edge; they come every T_REF from here
 SETTLE_TRACK_EDGE = 6      # the reference edge (from 0) at which pump_en rises (loop_top's presets)
 SETTLE_DCO_EDGE = 3        # the reference edge at which dco_en rises
-SETTLE_FLAT = 3e-12        # s a cycle: flat when the trend moves the error under a tenth of 300 ps in 10 cycles
+SETTLE_FLAT = 10e-12       # s a cycle: flat when the trend moves the error under a third of 300 ps in 10 cycles
 SETTLE_RUNS_US = (10.0, 20.0)   # simulated lengths tried in turn until the error is flat and lock high
 VP_OFFSETS = (-0.1, -0.05, -0.025, 0.05, 0.1)
 VDD_OFFSET = 0.02
@@ -575,7 +575,9 @@ def fill(template, fields):
 
 
 def workers():
-    return max(1, min(8, (os.cpu_count() or 2) * 5 // 8))
+    """ngspice sessions for the ring fit. signoff runs the three corners and the other benches beside
+    this one, so two sessions a corner keep the machine near one process a core."""
+    return max(1, min(2, (os.cpu_count() or 2) // 4))
 
 
 def search_band(env, f_target, vrep, tag):
