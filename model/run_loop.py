@@ -9,6 +9,8 @@ non-zero when Icarus fails to build or run the bench, or when the run ends witho
   python3 model/run_loop.py                    N = 32, +400 ps, 200 cycles
   python3 model/run_loop.py --n 16 --phase-ps -300 --cycles 400 --df-lsb 1.5
   python3 model/run_loop.py --all-n --fb 12 --ki 4     every N = 16..32, +-400 ps
+  python3 model/run_loop.py --df-mhz 2.7 --cycles 600 --vdd-step-mv 10 --vdd-step-cycle 200
+                                               the ring's supply +10 mV at ref edge 200
 
 API:
   dco_defaults()                    the ring model's parameters (mirrors dco_model.sv's defaults)
@@ -16,6 +18,8 @@ API:
   build(workdir, params)            compile; returns the vvp image path (raises on failure)
   run(n, phase_ps, cycles, ...)     build and run; returns a dict: trace arrays and summary
   summary(trace, tol_ps, last)      lock time, final error, settling cycles of a parsed trace
+  supply_step(trace, tol_ps, last)  the loop's answer to the supply step: peak error, recovery time,
+                                    lock before, whether lock dropped and rose again, lol
 """
 import argparse
 import math
@@ -42,7 +46,7 @@ BUILD = dict(_SPLIT, FB=12, KI=4)
 def dco_defaults():
     """dco_model.sv's default parameters (ps, Hz/V, V)."""
     return {"t0_ps": 813.708, "td1_ps": 157.3, "td2_ps": 5.91, "td3_ps": 1.164, "kvp800": 60e6,
-            "vrep": 0.9}
+            "vrep": 0.9, "kvdd800": 608e6, "vdd0": 1.8}
 
 
 def lsb_hz(n, dco, f_ref=25e6):
@@ -89,13 +93,15 @@ def build(workdir, params=None):
 
 def parse(text):
     """Trace lines of tb_loop into arrays; returns dict or raises if the summary is missing."""
-    rows, end = [], None
+    rows, end, step = [], None, None
     for line in text.splitlines():
         w = line.split()
         if not w:
             continue
         if w[0] == "E" and len(w) == 9:
             rows.append([float(x) for x in w[1:]])
+        elif w[0] == "V" and len(w) == 3:
+            step = (float(w[1]), float(w[2]))
         elif w[0] == "END":
             end = [int(x) for x in w[1:]]
     if end is None or not rows:
@@ -104,7 +110,8 @@ def parse(text):
     return {"t_ns": a[:, 0], "err_ps": a[:, 1], "vp_mV": a[:, 2], "lock": a[:, 3].astype(int),
             "lol": a[:, 4].astype(int), "f1": a[:, 5].astype(int), "acc": a[:, 6].astype(int),
             "gear": a[:, 7].astype(int),
-            "lock_end": end[0], "lol_end": end[1], "cal_fail_end": end[2], "cycles": end[3]}
+            "lock_end": end[0], "lol_end": end[1], "cal_fail_end": end[2], "cycles": end[3],
+            "vdd_step": step}
 
 
 def summary(tr, tol_ps=300.0, last=10, fine_ps=30.0):
@@ -129,12 +136,48 @@ def summary(tr, tol_ps=300.0, last=10, fine_ps=30.0):
     }
 
 
+def supply_step(tr, tol_ps=100.0, last=10, fine_ps=30.0):
+    """The loop's answer to the ring's supply step (tb_loop's V line): the largest |err| over the
+    `last` edges before it, the peak error after it (signed), the time from the step until |err|
+    stays within tol_ps and within fine_ps (nan if it never does before the run ends), lock on the
+    edge before the step, whether lock fell after it and when it rose again, and whether lol rose
+    at any edge of the run. Raises if the run shows no step."""
+    if tr["vdd_step"] is None:
+        raise RuntimeError("the run shows no supply step")
+    t_s, mv = tr["vdd_step"]
+    t, e, lock = tr["t_ns"], np.abs(tr["err_ps"]), tr["lock"]
+    k0 = int(np.searchsorted(t, t_s))          # first fb edge at or after the step
+    if k0 < last or k0 >= len(t):
+        raise RuntimeError("the supply step at %.1f ns leaves too few edges around it" % t_s)
+    after = e[k0:]
+    kp = k0 + int(np.argmax(after))
+
+    def recover(tol):
+        bad = np.nonzero(after > tol)[0]
+        k = k0 + (int(bad[-1]) + 1 if len(bad) else 0)
+        return float(t[k] - t_s) if k < len(t) else float("nan")
+    drops = np.nonzero(lock[k0:] == 0)[0]
+    dropped = len(drops) > 0                   # low at some edge after the step (or still low)
+    fell_ns = float(t[k0 + drops[0]] - t_s) if dropped else float("nan")
+    rose_ns = float("nan")
+    if dropped and k0 + drops[-1] + 1 < len(t):
+        rose_ns = float(t[k0 + drops[-1] + 1] - t_s)
+    return {"step_mv": mv, "step_t_ns": t_s, "step_pre_err_ps": float(e[k0 - last:k0].max()),
+            "step_peak_err_ps": float(tr["err_ps"][kp]), "step_peak_after_ns": float(t[kp] - t_s),
+            "step_recover_ns": recover(tol_ps), "step_recover_fine_ns": recover(fine_ps),
+            "step_lock_before": int(lock[k0 - 1]), "step_lock_dropped": bool(dropped),
+            "step_lock_fell_ns": fell_ns, "step_lock_rose_ns": rose_ns,
+            "lol_any": int(tr["lol"].max())}
+
+
 def run(n=32, phase_ps=400.0, cycles=200, build_params=None, plusargs=None, df_lsb=0.0,
-        loop_params=None, workdir=None, image=None, df_mhz=0.0):
+        loop_params=None, workdir=None, image=None, df_mhz=0.0, vdd_step_mv=0.0, vdd_step_cycle=0):
     """Build (unless an image from build() is given) and run tb_loop at N; returns parse() +
     summary() + the codes used. df_lsb starts the accumulator that many fine-2 LSBs above the
     right code; df_mhz makes the ring model that many MHz slower than its codes say (its T0 moves),
-    so the logic starts at the right code for a nominal ring, as after ACQUIRE."""
+    so the logic starts at the right code for a nominal ring, as after ACQUIRE. vdd_step_mv steps
+    the ring's supply by that many mV at reference edge vdd_step_cycle; then supply_step() is added
+    (and the run raises if the step did not happen)."""
     b = dict(BUILD)
     b.update(build_params or {})
     dco = dco_defaults()
@@ -148,6 +191,8 @@ def run(n=32, phase_ps=400.0, cycles=200, build_params=None, plusargs=None, df_l
     args = ["+coarse=%d" % coarse, "+f1=%d" % k1, "+acc=%d" % acc_start, "+trim=%d" % code,
             "+p=%d" % p, "+s=%d" % s, "+phase_ps=%g" % phase_ps, "+cycles=%d" % cycles,
             "+fref_mhz=%g" % (lp["f_ref"] / 1e6), "+dco_t0_ps=%.4f" % t0_ps] + list(plusargs or [])
+    if vdd_step_mv != 0.0:
+        args += ["+vdd_step_mv=%g" % vdd_step_mv, "+vdd_step_cycle=%d" % vdd_step_cycle]
     with tempfile.TemporaryDirectory(prefix="ridpll_loop_") as tmp:
         if image is None:
             image = build(workdir or tmp, b)
@@ -156,6 +201,11 @@ def run(n=32, phase_ps=400.0, cycles=200, build_params=None, plusargs=None, df_l
         raise RuntimeError("vvp failed (%d):\n%s%s" % (r.returncode, r.stdout[-2000:], r.stderr))
     tr = parse(r.stdout)
     tr.update(summary(tr))
+    if vdd_step_mv != 0.0:
+        if tr["vdd_step"] is None:
+            raise RuntimeError("the supply step at ref edge %d did not happen in %d cycles"
+                               % (vdd_step_cycle, tr["cycles"]))
+        tr.update(supply_step(tr))
     tr.update({"N": n, "trim": code, "coarse": coarse, "f1_start": k1, "acc_start": acc_start,
                "acc_right": acc, "build": b, "df_lsb": df_lsb, "df_mhz": df_mhz,
                "lsb_mhz": lsb_hz(n, dco, lp["f_ref"]) / 1e6})
@@ -196,6 +246,25 @@ def _all_n(a, plus, bp, image):
     return 1 if bad else 0
 
 
+def print_supply_step(tr):
+    """The supply step's figures, as the command line and the model case print them."""
+    print("supply step %+.1f mV at ref edge (t %.1f ns): lock before %d, largest |err| over the 10 "
+          "edges before %.1f ps" % (tr["step_mv"], tr["step_t_ns"], tr["step_lock_before"],
+                                    tr["step_pre_err_ps"]))
+    print("  peak_err_ps = %+.1f   (%.0f ns after the step)" % (tr["step_peak_err_ps"],
+                                                               tr["step_peak_after_ns"]))
+    print("  recover_100ps_ns = %.1f   recover_30ps_ns = %.1f   (from the step; |err| stays within)"
+          % (tr["step_recover_ns"], tr["step_recover_fine_ns"]))
+    if tr["step_lock_dropped"]:
+        rose = tr["step_lock_rose_ns"]
+        print("  lock %s %.1f ns after the step; %s   lol rose: %s" % (
+            "dropped:" if tr["step_lock_before"] else "low before the step, low at",
+            tr["step_lock_fell_ns"], "rose %.1f ns after the step" % rose if rose == rose
+            else "not high again", "yes" if tr["lol_any"] else "no"))
+    else:
+        print("  lock dropped: no   lol rose: %s" % ("yes" if tr["lol_any"] else "no"))
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("--n", type=int, default=32)
@@ -209,6 +278,10 @@ def main(argv=None):
                     "integral step (8..16)")
     ap.add_argument("--df-mhz", type=float, default=0.0, help="make the ring model slower than its "
                     "codes by this many MHz (the codes start right for a nominal ring)")
+    ap.add_argument("--vdd-step-mv", type=float, default=0.0, help="step the ring's supply by this "
+                    "many mV (pushing K_vdd800 = 608 MHz/V, +dco_kvdd800=)")
+    ap.add_argument("--vdd-step-cycle", type=int, default=200, help="the reference edge after the "
+                    "start at which the supply steps")
     ap.add_argument("--trace", action="store_true", help="print every edge")
     ap.add_argument("--all-n", action="store_true", help="run every N = 16..32 with +-phase and "
                     "print one line each")
@@ -219,7 +292,7 @@ def main(argv=None):
         return all_n(a, plus)
     try:
         tr = run(a.n, a.phase_ps, a.cycles, {"FB": a.fb, "KI": a.ki, "RUN": a.run}, plus, a.df_lsb,
-                 df_mhz=a.df_mhz)
+                 df_mhz=a.df_mhz, vdd_step_mv=a.vdd_step_mv, vdd_step_cycle=a.vdd_step_cycle)
     except (RuntimeError, ValueError) as ex:
         print("run_loop: %s" % ex, file=sys.stderr)
         return 2
@@ -246,6 +319,9 @@ def main(argv=None):
     print("settling of |err| (ps), every 10th edge: " +
           " ".join("%.0f" % abs(x) for x in tr["err_ps"][::10]))
     ok = tr["lock_end"] == 1 and tr["final_err_ps"] <= 300.0
+    if a.vdd_step_mv != 0.0:
+        print_supply_step(tr)
+        ok = ok and tr["lol_any"] == 0
     print("settled: %s" % ("yes" if ok else "NO"))
     return 0 if ok else 1
 

@@ -2,7 +2,7 @@
 // tb_loop: the closed loop of the real-number block models around the control logic ridpll_ctrl.
 //
 //   ref -> pfd_cp_model -> vp -> dco_model -> osc -> div_model -> fb -> pfd_cp_model, bbpd_model
-//                                   ^ coarse, fine1, fine2          dclk -> ridpll_ctrl (sdm)
+//                                   ^ coarse, fine1, fine2, vdd     dclk -> ridpll_ctrl (sdm)
 //   bbpd_model -> late -> ridpll_ctrl -> codes, trim, pump_en, dco_en, P, S
 //
 // Start: reset, then the logic's state is preset by hierarchical assignment (the preset names of the
@@ -13,9 +13,12 @@
 // Plusargs: +coarse= +f1= +acc= (int.frac as an integer, FB fraction bits) +trim= +p= +s=
 //           +phase_ps= +cycles= (reference cycles after the start) +fref_mhz=, +gear= (the integral
 //           step's gear at the start, KI << gear; without it TRACK starts at the top), and every
-//           model's own.
+//           model's own. +vdd_step_mv= +vdd_step_cycle=: the ring's supply steps from its nominal
+//           (+dco_vdd0=, 1.8 V) by that many mV at that reference edge after the start (ref edges
+//           counted as for +cycles=); no step without +vdd_step_mv=.
 // Trace (one line per fb rising edge, parsed by run_loop.py):
 //   E <t_ns> <err_ps: fb rise - nearest ref rise> <vp_mV - vrep> <lock> <lol> <f1 count> <acc> <gear>
+// Supply step (at the ref edge it is applied on): V <t_ns> <step_mV>
 // Summary: END <lock> <lol> <cal_fail> <cycles>
 module tb_loop #(
   parameter int M        = ridpll_pkg::M,
@@ -37,6 +40,8 @@ module tb_loop #(
   logic scnt, oen, lock, lol, cal_fail;
   logic [2:0] pdiv;
   real vp, period_ps;
+  real vdd, vdd0, vdd_step_mv;       // the ring's supply, its nominal, the step
+  int  vdd_step_cycle;
 
   real fref_mhz, phase_ps, t_ref_ns, vrep;
   int  cycles, pc_coarse, pc_f1, pc_acc, pc_trim, pc_p, pc_s, pc_gear;
@@ -56,6 +61,11 @@ module tb_loop #(
     void'($value$plusargs("s=%d", pc_s));
     void'($value$plusargs("gear=%d", pc_gear));
     void'($value$plusargs("cp_vrep=%f", vrep));
+    vdd0 = 1.8; vdd_step_mv = 0.0; vdd_step_cycle = 0;
+    void'($value$plusargs("dco_vdd0=%f", vdd0));      // the ring model's nominal, the same plusarg
+    void'($value$plusargs("vdd_step_mv=%f", vdd_step_mv));
+    void'($value$plusargs("vdd_step_cycle=%d", vdd_step_cycle));
+    vdd = vdd0;
     t_ref_ns = 1.0e3 / fref_mhz;
   end
 
@@ -72,8 +82,8 @@ module tb_loop #(
     .pcnt(pcnt), .scnt(scnt), .pdiv(pdiv), .oen(oen), .lock(lock), .lol(lol), .cal_fail(cal_fail));
 
   dco_model #(.M(M), .F1(F1), .F2(F2)) u_dco (
-    .en(dco_en & go), .coarse(coarse), .fine1(fine1), .fine2(fine2), .vp(vp), .osc(osc),
-    .period_ps(period_ps));
+    .en(dco_en & go), .coarse(coarse), .fine1(fine1), .fine2(fine2), .vp(vp), .vdd(vdd),
+    .osc(osc), .period_ps(period_ps));
 
   div_model u_div (.osc(osc), .rst_n(rst_n), .p(pcnt), .s(scnt), .fb(fb), .dclk(dclk));
 
@@ -131,6 +141,10 @@ module tb_loop #(
     if (n_ref > cycles) begin
       $display("END %0d %0d %0d %0d", lock, lol, cal_fail, n_ref - 1);
       $finish;
+    end
+    if (vdd_step_mv != 0.0 && n_ref == vdd_step_cycle) begin
+      vdd = vdd0 + vdd_step_mv * 1e-3;
+      $display("V %0.3f %0.2f", $realtime, vdd_step_mv);
     end
   end
   always @(posedge fb) if (arm) begin

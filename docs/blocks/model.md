@@ -21,12 +21,12 @@ figures replace the defaults at each corner.
 | file | what it is |
 |---|---|
 | `model/loop_linear.py` | the loop sampled at f_ref (z-domain): gains, f_c, PM, -3 dB bandwidth, step response, pump trim |
-| `model/dco_model.sv` | ring: period from coarse, fine-1 and fine-2 counts and vp; exact phase integration |
+| `model/dco_model.sv` | ring: period from coarse, fine-1 and fine-2 counts, vp and the supply; exact phase integration |
 | `model/div_model.sv` | N = 2P + S feedback divider and dclk = osc/4 |
 | `model/pfd_cp_model.sv` | tri-state PFD with reset pulse, 6-bit pump into R ‖ Cr to vrep, vp clamp, exact RC solution |
 | `model/bbpd_model.sv` | bang-bang detector: late = fb lags ref at ref's rising edge, offset, seeded noise |
 | `model/tb_loop.sv` | the closed loop of those models around `ridpll_ctrl` (rtl/files.f), preset in TRACK |
-| `model/run_loop.py` | compiles and runs tb_loop in Icarus, prints lock time, final error, settling |
+| `model/run_loop.py` | compiles and runs tb_loop in Icarus, prints lock time, final error, settling, the answer to a supply step |
 | `model/plots.py` | the four figures below |
 | `model/ring_model.sp` | the ring and dividers of the settling run as an ngspice phase model, fitted at each corner (below) |
 
@@ -59,6 +59,8 @@ Gains of the blocks (defaults in brackets; all are arguments):
 
 - pfet load: K_vp(f) = K_vp800·(f/800 MHz)² [60 MHz/V; 15 MHz/V at 400 MHz], a fixed period step per
   volt K_T = K_vp/f² = 93.75 ps/V. A measured K_vp at each N replaces the law (`kvp`).
+- supply pushing (ring model only): K_vdd(f) = K_vdd800·(f/800 MHz)² [608 MHz/V], the ring's
+  frequency moving by K_vdd·(vdd − vdd0); a fixed period step K_Tdd = 950 ps/V.
 - fine-2 LSB: LSB_Hz(f) = 1.25 MHz·(f/800 MHz)² (a fixed period step T_D3 = 1.95 ps). In vp terms one
   LSB is LSB_Hz/K_vp = 20.8 mV at every N.
 - pump: Icp = code·I_unit [3 µA, codes 16..63] or a measured table per code (`icp_table`).
@@ -107,7 +109,8 @@ pulse's position inside the cycle and its own width (≤ 0.5 ns against 40 ns); 
 (up and dn cancel in the linear model; the SV model has it); pump up/dn mismatch, leakage and the
 PFD-to-BBPD zero offset (they move the static error, not the dynamics); the clamp except in the
 per-cycle model; the ΣΔ's quantisation (its mean is taken) and the fine-2/fine-1 hand-off; the
-divider's and detector's delays (a fixed skew); terms beyond first order in Δf/f.
+divider's and detector's delays (a fixed skew); the supply, except the ring's pushing in the ring
+model; terms beyond first order in Δf/f.
 
 ## Python API (`model/loop_linear.py`)
 
@@ -133,29 +136,35 @@ n_lat, dclk_lat, fc_window, bw_window, pm_min, fc_target).
 
 `model/run_loop.py`: `dco_defaults()`, `codes_for(n, dco, m, f1, f2, fb)` → (coarse, fine-1 count,
 accumulator int.frac as an integer), `build(workdir, params)` → vvp image (raises on an Icarus error),
-`run(n, phase_ps, cycles, build_params, plusargs, df_lsb, loop_params, df_mhz=...)` → trace arrays
-(with the gear) and summary, `summary(trace)` (also settle_100ps_ns), `lsb_hz(n, dco)`; `BUILD` holds
+`run(n, phase_ps, cycles, build_params, plusargs, df_lsb, loop_params, df_mhz=..., vdd_step_mv=...,
+vdd_step_cycle=...)` → trace arrays (with the gear) and summary, `summary(trace)` (also
+settle_100ps_ns), `supply_step(trace)` (peak error, time until |err| stays within 100 and 30 ps,
+lock before the step, when lock fell and rose again, lol at any edge), `lsb_hz(n, dco)`; `BUILD` holds
 the split of `model/ip_split.py` with FB = 12, KI = 4. df_lsb starts the accumulator that many LSBs
 above the right code; df_mhz makes the ring that many MHz slower than its codes (its T0 moves), so the
-logic starts at the right code for a nominal ring. Command line `python3 model/run_loop.py [--n N]
-[--phase-ps P] [--cycles C] [--df-lsb D] [--df-mhz F] [--fb FB] [--ki KI] [--run R] [--trace]
-[--all-n] [+plusarg=value ...]`, exit 2 when Icarus fails, 1 when a run ends without lock or with more
-than 300 ps over its last 10 cycles.
+logic starts at the right code for a nominal ring; vdd_step_mv steps the ring's supply at reference
+edge vdd_step_cycle (a run that ends before that edge raises). Command line `python3 model/run_loop.py
+[--n N] [--phase-ps P] [--cycles C] [--df-lsb D] [--df-mhz F] [--fb FB] [--ki KI] [--run R]
+[--vdd-step-mv V --vdd-step-cycle K] [--trace] [--all-n] [+plusarg=value ...]`, exit 2 when Icarus
+fails or the step did not happen, 1 when a run ends without lock, with more than 300 ps over its last
+10 cycles, or with lol raised after a supply step.
 
 ## Block models (SystemVerilog, Icarus, `timescale 1ns/1ps`)
 
 Each has parameters with the defaults below and reads a plusarg of the same meaning, so that a bench
 passes the corner's fitted figures without recompiling.
 
-- `dco_model #(M, F1, F2, T0_PS, TD1_PS, TD2_PS, TD3_PS, KVP800, VREP) (en, coarse, fine1, fine2, vp →
-  osc, period_ps)`: T = T0 + coarse·T_D1 + n1·T_D2 + n2·T_D3 − K_T·(vp − vrep), n1, n2 the counts of
-  ones. Phase is banked and the next edge rescheduled at every change of a code or vp, so the phase is
-  exact for a piecewise-constant frequency (±0.5 ps an edge from the 1 ps grid, not accumulated).
+- `dco_model #(M, F1, F2, T0_PS, TD1_PS, TD2_PS, TD3_PS, KVP800, VREP, KVDD800, VDD0) (en, coarse,
+  fine1, fine2, vp, vdd → osc, period_ps)`: T = T0 + coarse·T_D1 + n1·T_D2 + n2·T_D3 − K_T·(vp − vrep)
+  − K_Tdd·(vdd − vdd0), n1, n2 the counts of ones; vdd unconnected is VDD0 (1.8 V). Phase is banked
+  and the following edge rescheduled at every change of a code, vp or vdd, so the phase is exact for a
+  piecewise-constant frequency (±0.5 ps an edge from the 1 ps grid, not accumulated).
   Defaults: the package's M = 5, F1 = 63, F2 = 7; T_D1 = 157.3 ps, T_D2 = 5.91 ps, T_D3 = 1.164 ps,
   the oscillator bench's coarse, fine-1 and fine-2 steps at tt near 800 MHz (101.4, 3.81 and 0.75 MHz
   at 802.8 MHz); T0 = 813.708 ps puts 800 MHz at that point (coarse 2, fine1 20, fine2 3), and the
   linear model then spans 164..1229 MHz (bench: 156..1323). K_vp800 stays 60 MHz/V (tt measured 64.3).
-  Plusargs `+dco_t0_ps= +dco_td1_ps= +dco_td2_ps= +dco_td3_ps= +dco_kvp800= +dco_vrep=`.
+  K_vdd800 = 608 MHz/V (below, "Supply step at N = 32"). Plusargs `+dco_t0_ps= +dco_td1_ps=
+  +dco_td2_ps= +dco_td3_ps= +dco_kvp800= +dco_vrep= +dco_kvdd800= +dco_vdd0=`.
 - `div_model #(DLY_PS) (osc, rst_n, p[4:0], s → fb, dclk)`: fb rises every N = 2P + S osc edges
   (N taken at each wrap), dclk toggles every second osc edge. `+div_dly_ps=`.
 - `pfd_cp_model #(I_UNIT, R, CR, VREP, VCLAMP, T_RST_PS, MISMATCH, DV_MV) (ref_clk, fb, en, trim[5:0] →
@@ -170,8 +179,9 @@ passes the corner's fitted figures without recompiling.
   presets TRACK by the logic datasheet's names (mode_q, band_q, trim_q, pcnt_q, scnt_q,
   u_integ.f1_q/fine1_q/acc_q/xfer_q, u_sdm.int_q/frac_q/fine2_q, rdclk_q, late_q, the enables, and
   u_integ.gear_q if `+gear=` is given), arms the detectors one ref edge ahead and starts the ring so
-  that fb's first edge lags ref by `+phase_ps=`. Prints one `E` line per fb edge (with the gear) and an
-  `END` summary.
+  that fb's first edge lags ref by `+phase_ps=`. `+vdd_step_mv= +vdd_step_cycle=` step the ring's
+  supply from `+dco_vdd0=` at that reference edge after the start. Prints one `E` line per fb edge
+  (with the gear), a `V` line at the supply step and an `END` summary.
 
 ## Results (model)
 
@@ -254,6 +264,34 @@ Every N — `python3 model/run_loop.py --all-n --fb 12 --ki 4` (N = 16..32, fb �
 trim from `trim()`, codes from `codes_for()`): all 34 runs settle, lock at 1320..1360 ns, last 10
 cycles within 3..8 ps, under 300 ps after 2..3 cycles and under 30 ps after 9..11;
 `runs_not_settled = 0`.
+
+### Supply step at N = 32 — `python3 -m unittest tests.model.test_loop_supply_step -v`
+
+The ring model carries the ring's supply pushing: T = … − K_Tdd·(vdd − vdd0), i.e. the frequency moves
+by K_vdd(f)·(vdd − vdd0) with K_vdd(f) = 608 MHz/V·(f/800 MHz)², scaled with f² like K_vp (a fixed
+period step of 950 ps/V). The 608 MHz/V is the pushing of the settling run's ring fit at tt, schematic
+(`signoff sim signoff/ridpll.toml settle --corner tt`: the ring at its centre code and at vdd + 20 mV,
+bench/loop.py; README, Results). Only the ring sees the supply here; the pump, bias, detector and
+dividers do not. A 10 mV step moves the ring 6.08 MHz at 800 MHz, 8.2 fine-2 LSBs, five times what the
+clamped proportional path can hold (about 1.6 LSB), so the integral path must carry it.
+
+The case (model, Icarus; `tests/model/test_loop_supply_step.py`): N = 32, the two starts of the
+settling case, the supply stepped at reference edge 200 (8.0 µs after the first fb edge; lock high
+since 5.2 µs slow, 4.8 µs fast), 800 cycles. It passes when the last 10 cycles are within 100 ps, lol
+never rises and lock is high at the end. Times are from the step:
+
+| start | step | peak \|fb − ref\| | within 100 ps from | within 30 ps from | lock | last 10 cycles | case |
+|---|---|---|---|---|---|---|---|
+| ring 2.7 MHz slow, fb +400 ps | +10 mV | 15.06 ns (fb early), at 4.6 µs | 11.76 µs | 12.40 µs | falls at 2.63 µs, high again at 15.48 µs | 2 ps | passes |
+| ring 2.7 MHz fast, fb −400 ps | −10 mV | 14.94 ns (fb late), at 4.8 µs | 11.60 µs | 12.28 µs | falls at 2.65 µs, high again at 15.32 µs | 2 ps | passes |
+
+The loop recovers, slowly: in lock the integral step is at the bottom of its gear, 2^−10 LSB; it
+doubles after each 16 equal decisions and reaches its top, 2^−3 LSB, 4.5 µs after the step, while the
+phase runs at about 300 ps a cycle (6.08 MHz / 800 MHz × 40 ns) to 15 ns, 38 % of a reference period.
+Fine-1 then takes three hand-offs and gives one back, the error overshoots by 2.5..2.6 ns the other way
+with vp at its clamp, and settles. lol stays low. The same runs from the command line: `python3
+model/run_loop.py --df-mhz 2.7 --cycles 800 --vdd-step-mv 10 --vdd-step-cycle 200` and `python3
+model/run_loop.py --df-mhz -2.7 --phase-ps -400 --cycles 800 --vdd-step-mv -10 --vdd-step-cycle 200`.
 
 ## Figures (all from the model; `python3 model/plots.py` writes them)
 
