@@ -41,6 +41,6 @@ signoff/pending under the key given. Figures from block benches are schematic; m
 | L3 the oscillator bench can't resolve K_vp | precise points: 8 settling cycles, 20 measured periods, crossings interpolated between points at period/200 (bench/measure.py, its tests in tests/measure) | the settling run's fit uses them; the `osc` bench still uses its quick points | `review-L3` open |
 | L4 K_vp spreads more than the trim can cover | not changed yet | K_vp at 800 MHz from the settling run's fit; every band serving 400..800 MHz is not measured yet | `review-L4` open |
 | L5 the closed-loop bench did not measure what it claims | the settling run enters TRACK as the logic does (gear at its top), starts a fine-1 step or more off frequency and 300..500 ps behind, and runs until the trend over 10 cycles is flat and lock is high | `settle` prints start_freq_error_mhz, start_error_ps, trend_ps_per_cycle | settling run met; ten-cycle runs open (`review-L7`) |
-| L6 the ring is ten times more sensitive to supply than to vp | the settling run's ring model carries the pushing measured at its corner | `settle` prints pushing_mhz_per_v; the model case with a 10 mV supply step is not built | `review-L6` open |
+| L6 the ring is ten times more sensitive to supply than to vp | the settling run's ring model carries the pushing measured at its corner; the loop model's ring carries it too (K_vdd = 608 MHz/V at 800 MHz, f^2 law) | `settle` prints pushing_mhz_per_v; tests/model/test_loop_supply_step.py (model, N = 32: a +-10 mV step after lock is recovered without lol, below 100 ps 11.8 / 11.6 us after the step, but the phase runs to 15 ns and lock is low for about 12.7 us: 10 mV is 8.2 fine-2 steps and the gear takes about 4.5 us to reopen) | case met; the excursion stands open as `review-L6` |
 | L7 the transistor loop spent its time before measuring | two runs: settling run (behavioural ring and dividers), ten cycles on transistors | `settle` wall time; `cycles` and `step` not built | `review-L7` open |
 | L8 the logic synthesised is not the IP's | one package for the split, rtl/ridpll_pkg.sv, read by the RTL, model/ip_split.py and the benches; the synthesised top has the IP's 101 port bits | `make rtl`; the flow's netlist is not built | `review-L8` open (flow) |

@@ -248,7 +248,7 @@ Unit benches (Icarus, self-checking) in `tests/rtl/`, run with `bash tests/rtl/r
 runs `verilator --lint-only -Wall` at the IP's split and at M = 4 / F1 = 127 and M = 6 / F1 = 31, and
 `yosys -p "read_slang -f rtl/files.f; synth -top ridpll_ctrl"` (no warning). Result: `99 passed,
 0 failed`. `make rtl-test` runs it and then `python3 -m unittest discover -s tests/model -t .`
-(8 tests: the package reader and the loop model's settling case).
+(12 tests: the package reader, the loop model's settling cases and its supply-step cases).
 
 - `tb_integ_sdm.sv` (55 checks, at the defaults): reset values; acquisition steps and ends; hold with
   preset codes and the gear at KI_START outside TRACK; the gear: the first TRACK step is KI_START, a run
