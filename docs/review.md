@@ -13,7 +13,7 @@ signoff/pending under the key given. Figures from block benches are schematic; m
 | R2 split formula forgot the fine-2 bits | m = 1/2 log2(2^(l-3) C_nor2 / (2 C_inv + 4 C_nand2)) = 4.18 at l = 14 | model/split.py from bench/split_caps.sp; `osc` at tt: 1.71 / 2.43 / 2.11 mW (chosen m = 5 / m - 1 / m + 1) | split_least_power met (23.5 %) |
 | R3 trim aimed the crossover, rows bound the -3 dB bandwidth | the model gives bandwidth = 1.25 f_c in the sampled loop (docs/failures/model_bandwidth_ratio.md); the trim aims f_c at 0.8..1.6 MHz so the bandwidth sits at 1.0..2.0 MHz | `model` bench: at tt 1.009..1.448 MHz, PM >= 77.2 deg; no figure at ss and ff (K_vp near 400 MHz is negative or near zero at ss) | open (pending rows bandwidth_low, bandwidth_high, phase_margin) |
 | R4 pump trim could not span the gain | 6-bit pump, codes 16..63, 47..184 uA at tt (bench/cp.sp) | `model` bench bandwidth rows, from the pump current of every code measured at the corner | built; the untrimmed R/bias spread question is S5 |
-| R5 band search could leave the target outside fine range | counting dclk, a fifth probe, fine span >= 2 steps, ACQUIRE band moves | fine span: `osc` (fine_span); the band search is not built | `review-R5` open (band search is the next issue's) |
+| R5 band search could leave the target outside fine range | counting dclk, a fifth probe, fine span >= 2 steps, ACQUIRE band moves | fine span: `osc` (fine_span); the band search is not built | `review-R5` open (band search not built) |
 | R6 cal_fail at the top of the range | end band judged at its extreme code; >= 820 MHz at fine-mid of the top band at ss | `osc` at ss; `logic` case at N = 32 on the ss model | `review-R6` open (band search not built) |
 | R7 ΣΔ at the reference would dither 18 ps rms | ΣΔ at dclk = f_dco/4 (rtl/sdm.sv) | `settle` prints wander_ps (rms of fb - ref over its last 32 cycles, a noiseless run: not random jitter); tests/rtl/tb_integ_sdm.sv (mean of fine2 over 2560 dclk cycles) | built; the noise budget's quantisation term is `jitter-budget` (open) |
 | R8 fine-2/fine-1 hand-off ping-ponged | acquire on fine1 alone; F1_IN_F2 = 5 whole-step shift (one fine-1 step is 5.07 fine-2 LSBs at tt), elaboration refuses F1_IN_F2 > F2 - 2, so a hand-off lands at least 2 LSBs from the far end; lock holds across a hand-off | tests/rtl/tb_integ_sdm.sv drift runs (no reversal, jump <= |r-2| + K_i); fine2_span row (`osc`) | unit bench met (`bash tests/rtl/run.sh`); the `logic` case on the ring model is `review-R8` (open) |
@@ -27,10 +27,10 @@ signoff/pending under the key given. Figures from block benches are schematic; m
 | case | what held for the plan | state |
 |---|---|---|
 | S1 fine range can't follow supply and temperature drift after the band is placed | Held: the fine half-span is sized for half a coarse step plus margin, not for the drift of a ring from 1.89 V to 1.71 V and over temperature (measured drift in docs/blocks/dco.md). Rule for the fine stage: half-span >= 0.5 coarse step + full supply/temperature drift; a bench that places the band at one extreme and tracks to the other. | still open: `review2-S1` |
-| S2 changing the coarse tap in a running ring can inject extra edges | Held for the plan: the sequencer changed the band while the ring ran. Rule for the band search (next issue): stop the ring with dco_line's en, wait until the line has emptied, change the select, restart, and only then start fcount. | not built yet: `review2-S2` |
-| S3 ACQUIRE steers frequency from a phase-only detector | Held: acquisition from `late` alone can run fine1 to its end on a right band. Rule for ACQUIRE (next issue): set fine1 from fcount's frequency error, restart the swallow counter on a reference edge, then let `late` steer. | not built yet: `review2-S3` |
+| S2 changing the coarse tap in a running ring can inject extra edges | Held for the plan: the sequencer changed the band while the ring ran. Rule for the band search: stop the ring with dco_line's en, wait until the line has emptied, change the select, restart, and only then start fcount. | not built yet: `review2-S2` |
+| S3 ACQUIRE steers frequency from a phase-only detector | Held: acquisition from `late` alone can run fine1 to its end on a right band. Rule for ACQUIRE: set fine1 from fcount's frequency error, restart the swallow counter on a reference edge, then let `late` steer. | not built yet: `review2-S3` |
 | S4 tracking K_i far too small to finish the hand-off | Held. Fixed in rtl/integ.sv: the step starts at 2^-4 LSB on entry to TRACK, halves at each reversal of `late` down to 2^-10 LSB, and doubles again after 16 equal decisions (L1). | fixed (logic); lock time from reset is `lock_time` (open) |
-| S5 bandwidth trim can't see R or bias spread | Held: the measured Icp*R spread is x1.26 at ss and x0.92 at ff against tt (docs/blocks/pump.md), which the corners hide; the fallback through K_vp can't see it. Rule for TRIM (next issue): set the code from a scaled pump current through a matching res_high_po against a fraction of the supply, then scale by the N and band table. | not built yet: `review2-S5` |
+| S5 bandwidth trim can't see R or bias spread | Held: the measured Icp*R spread is x1.26 at ss and x0.92 at ff against tt (docs/blocks/pump.md), which the corners hide; the fallback through K_vp can't see it. Rule for TRIM: set the code from a scaled pump current through a matching res_high_po against a fraction of the supply, then scale by the N and band table. | not built yet: `review2-S5` |
 
 ## Review of the first closed loop (L1..L8)
 

@@ -19,4 +19,4 @@ fine-2 steps in the 35 cycles of the run.
 search) and, once the codes have moved, take a second first-run to check the frequency in the loop
 before the phase step; or preset the gear one or two steps above the tracking step so that the
 integral path removes the rest within the run. Either needs a new transistor run (about 80 minutes
-at tt), which this session did not have; lock_typical stays on signoff/pending with its figure.
+at tt), which was not run then; the settling run later met lock_typical with the gear repaired.
