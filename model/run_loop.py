@@ -114,16 +114,19 @@ def parse(text):
             "vdd_step": step}
 
 
+def settled_from(err_abs, tol):
+    """Index of the first edge after which |err| stays within tol (len(err_abs) if it never does)."""
+    bad = np.nonzero(err_abs > tol)[0]
+    return int(bad[-1]) + 1 if len(bad) else 0
+
+
 def summary(tr, tol_ps=300.0, last=10, fine_ps=30.0):
     """Lock time (ns from the first fb edge), final error (largest |err| over the last `last`
     edges), and the edge after which |err| stays within tol_ps and within fine_ps."""
     e = np.abs(tr["err_ps"])
     t0 = tr["t_ns"][0]
     on = np.nonzero(tr["lock"] == 1)[0]
-
-    def settle(tol):
-        bad = np.nonzero(e > tol)[0]
-        return int(bad[-1]) + 1 if len(bad) else 0
+    settle = lambda tol: settled_from(e, tol)
     return {
         "lock_time_ns": float(tr["t_ns"][on[0]] - t0) if len(on) else float("nan"),
         "final_err_ps": float(np.max(e[-last:])),
@@ -153,8 +156,7 @@ def supply_step(tr, tol_ps=100.0, last=10, fine_ps=30.0):
     kp = k0 + int(np.argmax(after))
 
     def recover(tol):
-        bad = np.nonzero(after > tol)[0]
-        k = k0 + (int(bad[-1]) + 1 if len(bad) else 0)
+        k = k0 + settled_from(after, tol)
         return float(t[k] - t_s) if k < len(t) else float("nan")
     drops = np.nonzero(lock[k0:] == 0)[0]
     dropped = len(drops) > 0                   # low at some edge after the step (or still low)
