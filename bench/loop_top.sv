@@ -6,7 +6,9 @@
 // code, not product. It presets by hierarchical assignment the state that the sequencer's band search
 // and trim reach, in two steps:
 //   1. three reference edges after reset's release: mode BAND (the DCO runs at the preset codes, the
-//      pump is off and vp sits at vrep), with band, trim, P/S, fine1 and the accumulator preset;
+//      pump is off and vp sits at vrep), with band, trim, P/S, fine1 and the accumulator preset. The
+//      band search starts only on the edge where the sequencer itself enters BAND, so here it stays
+//      idle, changes no code and leaves the ring running until the wrapper moves the mode on;
 //   2. three reference edges later: mode TRACK, which the integral path enters as it always does,
 //      with its step at the top of its gear.
 // The preset values come from the bench script as compile-time parameters (iverilog -P).
@@ -28,7 +30,8 @@ module loop_top #(
 
   ridpll_ctrl #(.M(M), .F1(F1), .F2(F2)) dut (
     .refclk, .dclk, .rst_n, .late, .fb,
-    .coarse, .fine1, .fine2, .trim, .pump_en, .dco_en, .pcnt, .scnt, .pdiv, .oen,
+    .reg_we(1'b0), .reg_addr(2'b00), .reg_wdata(8'h00), .reg_rdata(),
+    .coarse, .fine1, .fine2, .trim, .pump_en, .dco_en, .div_en(), .pcnt, .scnt, .pdiv, .oen,
     .lock, .lol, .cal_fail);
 
   assign o_coarse = coarse;

@@ -24,8 +24,10 @@ module reset_case #(
 
   ridpll_ctrl #(.M(M), .F1(F1), .F2(F2)) dut (
     .refclk(refclk), .dclk(dclk), .rst_n(rst_n), .late(late), .fb(fb),
+    .reg_we(1'b0), .reg_addr(2'b00), .reg_wdata(8'h00), .reg_rdata(),
     .coarse(coarse), .fine1(fine1), .fine2(fine2), .trim(trim), .pump_en(pump_en), .dco_en(dco_en),
-    .pcnt(pcnt), .scnt(scnt), .pdiv(pdiv), .oen(oen), .lock(lock), .lol(lol), .cal_fail(cal_fail));
+    .div_en(), .pcnt(pcnt), .scnt(scnt), .pdiv(pdiv), .oen(oen), .lock(lock), .lol(lol),
+    .cal_fail(cal_fail));
 
   wire [NOUT-1:0] outs = {coarse, fine1, fine2, trim, pump_en, dco_en, pcnt, scnt, pdiv, oen,
                           lock, lol, cal_fail};

@@ -78,8 +78,10 @@ module tb_loop #(
 
   ridpll_ctrl #(.M(M), .F1(F1), .F2(F2), .F1_IN_F2(F1_IN_F2), .RUN(RUN), .FB(FB), .KI(KI)) dut (
     .refclk(refclk), .dclk(dclk), .rst_n(rst_n), .late(late), .fb(fb),
+    .reg_we(1'b0), .reg_addr(2'b00), .reg_wdata(8'h00), .reg_rdata(),
     .coarse(coarse), .fine1(fine1), .fine2(fine2), .trim(trim), .pump_en(pump_en), .dco_en(dco_en),
-    .pcnt(pcnt), .scnt(scnt), .pdiv(pdiv), .oen(oen), .lock(lock), .lol(lol), .cal_fail(cal_fail));
+    .div_en(), .pcnt(pcnt), .scnt(scnt), .pdiv(pdiv), .oen(oen), .lock(lock), .lol(lol),
+    .cal_fail(cal_fail));
 
   dco_model #(.M(M), .F1(F1), .F2(F2)) u_dco (
     .en(dco_en & go), .coarse(coarse), .fine1(fine1), .fine2(fine2), .vp(vp), .vdd(vdd),

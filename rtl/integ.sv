@@ -16,14 +16,19 @@ module integ #(
   input  logic              acquire,    // mode is ACQUIRE
   input  logic              track,      // mode is TRACK
   input  logic              late,       // detector decision, registered on refclk's falling edge
+  input  logic              hold,       // the top's lol: every register holds, as on lol
+  input  logic              clear,      // an accepted register write: lol falls
+  input  logic              load,       // fine-1 to load_f1 and the accumulator to its middle
+  input  logic [F1W-1:0]    load_f1,
   output logic [F1-1:0]     fine1,      // registered thermometer of f1_q
+  output logic [F1W-1:0]    f1_count,   // f1_q: fine-1 loads engaged, 0..F1
   output logic [IW-1:0]     xfer_int,   // holding register toward sdm: integer part
   output logic [FB-1:0]     xfer_frac,  //   and fraction
   output logic              xfer_tog,   // flips when the holding register is loaded
   output logic              f1_step,    // fine1 changed at the last edge
   output logic              step_low,   // the step has geared down to 4 KI or less
   output logic              step_high,  // the step has reopened to KI_START / 4 or more
-  output logic              lol         // fine1 would have stepped past an end in TRACK (sticky)
+  output logic              lol         // fine1 would have stepped past an end in TRACK (sticky until clear)
 );
   localparam int MID = (F2 - 1) / 2;    // fine2 position held in acquisition
   localparam int F1C = (F1 + 1) / 2;    // fine-1 loads engaged after reset
@@ -66,6 +71,8 @@ module integ #(
   logic              lp_q, lp_d;        // previous TRACK decision
   logic              armed_q, armed_d;  // lp_q holds a TRACK decision
   logic signed [AW-1:0] step, sum;
+  logic              frozen;
+  assign frozen = lol_q || hold;
 
   always_comb begin
     f1_d    = f1_q;
@@ -82,7 +89,7 @@ module integ #(
       gear_d  = GW'(G);
       run_d   = '0;
       armed_d = 1'b0;
-    end else if (!lol_q) begin
+    end else if (!frozen) begin
       lp_d    = late;
       armed_d = 1'b1;
       if (armed_q && late != lp_q) begin                  // reversal: halve
@@ -99,7 +106,7 @@ module integ #(
     sum  = $signed({2'b00, acc_q}) + (late ? -step : step);
 
     // ACQUIRE: one fine-1 step a cycle
-    if (acquire && !lol_q) begin
+    if (acquire && !frozen) begin
       acc_d = ACQ_ACC;
       if (late) begin
         if (f1_q != '0) f1_d = f1_q - 1'b1;              // fewer loads: faster
@@ -108,7 +115,7 @@ module integ #(
       end
 
     // TRACK: accumulator, hand-off at fine2's ends
-    end else if (track && !lol_q) begin
+    end else if (track && !frozen) begin
       if (sum < 0) begin
         if (f1_q == '0) lol_d = 1'b1;
         else begin
@@ -125,6 +132,13 @@ module integ #(
         acc_d = (IW + FB)'(sum);
       end
     end
+
+    // LOADS AND CLEAR (band search and acquisition, register writes)
+    if (load) begin
+      f1_d  = load_f1;
+      acc_d = ACQ_ACC;
+    end
+    if (clear) lol_d = 1'b0;
   end
 
   always_ff @(posedge clk or negedge rst_n) begin
@@ -165,6 +179,7 @@ module integ #(
   endfunction
 
   assign fine1     = fine1_q;
+  assign f1_count  = f1_q;
   assign xfer_int  = xfer_q[IW+FB-1:FB];
   assign xfer_frac = xfer_q[FB-1:0];
   assign xfer_tog  = tog_q;

@@ -12,7 +12,7 @@ pass=0
 fail=0
 
 # Icarus benches
-for tb in tb_integ_sdm tb_lockdet tb_top; do
+for tb in tb_integ_sdm tb_lockdet tb_top tb_fcount tb_watchdog tb_regs tb_pump_trim; do
   if iverilog -g2012 -s "$tb" -o "$work/$tb.vvp" $files "$root/tests/rtl/$tb.sv" >"$work/$tb.comp" 2>&1 \
      && vvp -n "$work/$tb.vvp" >"$work/$tb.log" 2>&1 \
      && grep -q ': [0-9]* passed, [0-9]* failed$' "$work/$tb.log"; then
@@ -37,9 +37,10 @@ for g in "" "-GM=4 -GF1=127" "-GM=6 -GF1=31"; do
   fi
 done
 
-# Yosys: read_slang and generic synthesis, no warning
+# Yosys: read_slang and generic synthesis, no warning. ABC's scorr step notes on every design that the
+# netlist handed to it is combinational (the flops stay in Yosys); that note alone is not counted.
 if (cd "$root" && yosys -p "read_slang -f rtl/files.f; synth -top ridpll_ctrl") >"$work/yosys.log" 2>&1 \
-   && ! grep -qi 'warning:' "$work/yosys.log"; then
+   && ! grep -i 'warning:' "$work/yosys.log" | grep -qv '^ABC: Warning: The network is combinational'; then
   echo "PASS synth: yosys read_slang, synth -top ridpll_ctrl, no warning"; pass=$((pass + 1))
 else
   echo "FAIL synth: yosys"; grep -iE 'warning|error' "$work/yosys.log" | head; fail=$((fail + 1))

@@ -19,7 +19,8 @@ module tb_integ_sdm;
   real           dclk_half = 2.5;     // 200 MHz: f_dco = 800 MHz
 
   integ dut_i (
-    .clk(refclk), .rst_n(rst_n), .acquire(acq), .track(trk), .late(late), .fine1(fine1),
+    .clk(refclk), .rst_n(rst_n), .acquire(acq), .track(trk), .late(late),
+    .hold(1'b0), .clear(1'b0), .load(1'b0), .load_f1('0), .fine1(fine1), .f1_count(),
     .xfer_int(xfer_int), .xfer_frac(xfer_frac), .xfer_tog(xfer_tog), .f1_step(f1_step), .lol(lol));
   sdm dut_s (
     .dclk(dclk), .rst_n(rst_n), .xfer_int(xfer_int), .xfer_frac(xfer_frac), .xfer_tog(xfer_tog),

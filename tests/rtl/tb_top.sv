@@ -17,8 +17,10 @@ module tb_top;
 
   ridpll_ctrl dut (
     .refclk(refclk), .dclk(dclk), .rst_n(rst_n), .late(late), .fb(fb),
+    .reg_we(1'b0), .reg_addr(2'b00), .reg_wdata(8'h00), .reg_rdata(),
     .coarse(coarse), .fine1(fine1), .fine2(fine2), .trim(trim), .pump_en(pump_en), .dco_en(dco_en),
-    .pcnt(pcnt), .scnt(scnt), .pdiv(pdiv), .oen(oen), .lock(lock), .lol(lol), .cal_fail(cal_fail));
+    .div_en(), .pcnt(pcnt), .scnt(scnt), .pdiv(pdiv), .oen(oen), .lock(lock), .lol(lol),
+    .cal_fail(cal_fail));
 
   always #20  refclk = ~refclk;
   always #2.5 dclk = ~dclk;
@@ -46,8 +48,8 @@ module tb_top;
     #100 rst_n = 1'b1;
     repeat (4) @(posedge refclk);
     #1;
-    check(dut.mode_q == dut.MODE_RESET && !pump_en && !dco_en && !oen && !lock,
-          "after reset: mode RESET, pump, DCO and output off");
+    check(dut.mode_q == dut.MODE_BIAS && !pump_en && !dco_en && !oen && !lock,
+          "after reset: mode BIAS (RESET for one cycle), pump, DCO and output off");
     check(coarse == M'(1) << (M - 1) && $countones(fine1) == (F1 + 1) / 2 && $countones(fine2) == (F2 - 1) / 2,
           $sformatf("after reset: coarse %0d, fine1 %0d loads, fine2 %0d loads (the IP's split)",
                     coarse, $countones(fine1), $countones(fine2)));
@@ -102,8 +104,10 @@ module tb_top;
     late_fixed = 1'b0;
 
     // ------------------------------------------------ acquisition
+    // preset the acquisition at its steering step (after fine-1's setting and the divider restart)
     @(negedge refclk);
-    dut.mode_q = dut.MODE_ACQUIRE;
+    dut.mode_q            = dut.MODE_ACQUIRE;
+    dut.u_acquire.state_q = dut.u_acquire.S_STEER;
     late_fixed = 1'b1; late_val = 1'b1;
     @(posedge refclk); #1;
     check(!lock && pump_en && dco_en && !oen, "ACQUIRE: lock and output drop, pump and DCO stay on");
@@ -123,7 +127,7 @@ module tb_top;
     check(lol && !lock && fine1 == '0, "TRACK, fine1 at 0, late: lol high, lock low, codes held");
     late_fixed = 1'b0;
     repeat (50) @(posedge refclk); #1;
-    check(lol && !lock, "lol stays (sticky until reset) and lock stays low");
+    check(lol && !lock, "lol stays (sticky until a register write) and lock stays low");
 
     // ------------------------------------------------ the enables of the other modes
     @(negedge refclk); dut.mode_q = dut.MODE_BAND;
