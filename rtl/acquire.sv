@@ -19,6 +19,7 @@ module acquire #(
   input  logic               active,         // mode is ACQUIRE; otherwise idle
   input  logic               hold,           // lol: every register holds
   input  logic               late,           // detector decision (registered on refclk's falling edge)
+  input  logic               fb_once,        // one fb edge in the last reference cycle (lockdet)
   input  logic [F1W-1:0]     f1_count,       // fine-1 loads engaged (integ)
   input  logic [M-1:0]       band,           // coarse code now
   input  logic signed [CW:0] error,          // band search: count at fine-1 middle less 8 N
@@ -116,6 +117,9 @@ module acquire #(
               moves_d  = moves_q + 1'b1;
               slower_d = pin_slow;
             end
+          end else if (!fb_once) begin
+            // A cycle slip flips late as a reversal would: the count starts again.
+            rev_d = '0;
           end else if (reversal) begin
             if (rev_q == RW'(REVERSALS - 1)) begin
               state_d = S_IDLE;

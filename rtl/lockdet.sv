@@ -12,6 +12,7 @@ module lockdet #(
   input  logic f1_step,            // fine1 changed (from integ)
   input  logic step_low,           // the integral step has geared down (from integ)
   input  logic step_high,          // the integral step has reopened (from integ)
+  output logic fb_once,            // the last reference cycle saw exactly one fb edge
   output logic lock
 );
   localparam int CW = $clog2(LOCK_N + 1);
@@ -90,5 +91,6 @@ module lockdet #(
     end
   end
 
-  assign lock = lock_q;
+  assign fb_once = one_edge;
+  assign lock    = lock_q;
 endmodule

@@ -133,13 +133,13 @@ module ridpll_ctrl #(
 
   // ACQUISITION
   logic           acq_f1_load, acq_band_load, acq_steer, acq_ring, acq_div, acq_pump;
-  logic           acq_done, acq_fail;
+  logic           acq_done, acq_fail, fb_once;
   logic [F1W-1:0] acq_f1, f1_count;
   logic [M-1:0]   acq_band;
 
   acquire #(.M(M), .F1(F1), .CW(CW)) u_acquire (
     .clk(refclk), .rst_n(rst_ref_n),
-    .start(enter_acquire), .active(mode_q == MODE_ACQUIRE), .hold(hold), .late(late_q),
+    .start(enter_acquire), .active(mode_q == MODE_ACQUIRE), .hold(hold), .late(late_q), .fb_once(fb_once),
     .f1_count(f1_count), .band(band_q), .error(bs_error), .n(n),
     .f1_load(acq_f1_load), .f1_value(acq_f1), .band_load(acq_band_load), .band_value(acq_band),
     .steer(acq_steer), .ring_run(acq_ring), .div_run(acq_div), .pump_run(acq_pump),
@@ -279,7 +279,7 @@ module ridpll_ctrl #(
   lockdet #(.LOCK_N(LOCK_N)) u_lockdet (
     .clk(refclk), .rst_n(rst_ref_n), .fb(fb),
     .track(mode_q == MODE_TRACK && !hold), .late(late_q), .f1_step(f1_step),
-    .step_low(step_low), .step_high(step_high), .lock(lock_int));
+    .step_low(step_low), .step_high(step_high), .fb_once(fb_once), .lock(lock_int));
 
   // OUTPUTS
   // The two masks by wd_lost mix domains on purpose: with the reference stopped nothing else can

@@ -1,5 +1,6 @@
 #!/usr/bin/env bash
-# Unit tests of the control logic: the Icarus benches in this folder (each prints PASS/FAIL lines),
+# Unit tests of the control logic: the Icarus benches in this folder (each prints PASS/FAIL lines;
+# ring_model.sv is the behavioural ring that the sequence benches close their loops around),
 # Verilator's lint at the default DCO split and both neighbours, and Yosys (read_slang, synth).
 # Prints "N passed, N failed" and exits non-zero on any failure. A bench that does not compile,
 # crashes, or does not print its summary counts as a failure. Run from anywhere.
@@ -12,8 +13,9 @@ pass=0
 fail=0
 
 # Icarus benches
-for tb in tb_integ_sdm tb_lockdet tb_top tb_fcount tb_watchdog tb_regs tb_pump_trim; do
-  if iverilog -g2012 -s "$tb" -o "$work/$tb.vvp" $files "$root/tests/rtl/$tb.sv" >"$work/$tb.comp" 2>&1 \
+for tb in tb_integ_sdm tb_lockdet tb_top tb_fcount tb_watchdog tb_regs tb_pump_trim tb_sequence; do
+  if iverilog -g2012 -s "$tb" -o "$work/$tb.vvp" $files "$root/tests/rtl/ring_model.sv" "$root/tests/rtl/$tb.sv" \
+       >"$work/$tb.comp" 2>&1 \
      && vvp -n "$work/$tb.vvp" >"$work/$tb.log" 2>&1 \
      && grep -q ': [0-9]* passed, [0-9]* failed$' "$work/$tb.log"; then
     grep -E '^(PASS|FAIL) ' "$work/$tb.log" | sed "s/^/$tb: /"
