@@ -146,12 +146,14 @@ module ridpll_ctrl #(
     .done(acq_done), .fail(acq_fail));
 
   // MODE
-  // A write of N restarts at BAND from any later mode. A write that clears a lol raised outside
-  // TRACK restarts there too: a count or an acquisition that lost its reference has nothing to resume.
+  // A write of N restarts at BAND from any later mode. So does any write that clears a lol, unless
+  // the watchdog raised it in TRACK: the held codes are still right once the reference is back, but
+  // fine-1 at its end needs another band, and a count or an acquisition that lost its reference has
+  // nothing to resume.
   logic [BW-1:0] bias_q;
   logic          looping;
   assign looping = (mode_q != MODE_RESET) && (mode_q != MODE_BIAS);
-  assign restart = looping && (n_write || (reg_clear && hold && mode_q != MODE_TRACK));
+  assign restart = looping && (n_write || (reg_clear && hold && (mode_q != MODE_TRACK || lol_int)));
 
   always_comb begin
     mode_d        = mode_q;

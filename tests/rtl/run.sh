@@ -13,7 +13,7 @@ pass=0
 fail=0
 
 # Icarus benches
-for tb in tb_integ_sdm tb_lockdet tb_top tb_fcount tb_watchdog tb_regs tb_pump_trim tb_sequence; do
+for tb in tb_integ_sdm tb_lockdet tb_top tb_fcount tb_watchdog tb_regs tb_pump_trim tb_sequence tb_control; do
   if iverilog -g2012 -s "$tb" -o "$work/$tb.vvp" $files "$root/tests/rtl/ring_model.sv" "$root/tests/rtl/$tb.sv" \
        >"$work/$tb.comp" 2>&1 \
      && vvp -n "$work/$tb.vvp" >"$work/$tb.log" 2>&1 \

@@ -95,6 +95,7 @@ module tb_sequence;
     acq_set_f1 = -1; acq_div_edge = -1; acq_pump_edge = -1; f1_jumps = 0; oen_early = 0;
     prev_f1 = -1; watch_fb = 1'b0;
     ring.s2_errors = 0;
+    ring.coarse_changes = 0;
     repeat (4) @(negedge refclk);
     reg_addr = 2'd0; reg_wdata = 8'(n); reg_we = 1'b1;
     @(negedge refclk); reg_we = 1'b0;
