@@ -158,7 +158,7 @@ module acquire #(
 
   // OUTPUTS
   // One band toward the end that fine-1 reached, fine-1 back to its middle: one band step is about
-  // 27 fine-1 steps at tt, so the same frequency lands near the middle of the next band.
+  // 27 fine-1 steps at tt, so the same frequency lands near the middle of the neighbouring band.
   logic go;
   assign go         = active && !hold && !start;
   assign f1_load    = go && ((state_q == S_SET) || (state_q == S_MOVE));

@@ -215,7 +215,7 @@ module ridpll_ctrl #(
 
   // POST-DIVIDE CHANGE
   // oen falls first; pdiv changes after two cycles with oen low (the buffer gates clk_out on the
-  // selected clock's next low phase, within 10 ns), and oen may rise two cycles after that.
+  // selected clock's following low phase, within 10 ns), and oen may rise two cycles after that.
   logic       change_q;
   logic [2:0] settle_q;
   always_ff @(posedge refclk or negedge rst_ref_n) begin

@@ -83,7 +83,7 @@ module tb_fcount;
     ok &= (int'(count) == c);
     window(c, still);
     check(ok && still && c >= 255 && c <= 257,
-          $sformatf("dclk stopped 10 cycles with the gate closed: count held; next window %0d", c));
+          $sformatf("dclk stopped 10 cycles with the gate closed: count held; the following window %0d", c));
 
     // ------------------------------------------------ no unknown bit in any reading
     known = 1'b1;

@@ -142,7 +142,7 @@ module tb_regs;
     @(negedge refclk); addr = 2'd3;
     #1 ok = (rdata == r);
     @(posedge refclk); #1;
-    check(ok && rdata == 8'd19, "read data is registered: it follows the address at the next edge");
+    check(ok && rdata == 8'd19, "read data is registered: it follows the address one edge later");
 
     $display("regs: %0d passed, %0d failed", n_pass, n_fail);
     $finish;

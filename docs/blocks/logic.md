@@ -1,11 +1,15 @@
-# Control logic (closed-loop part): ridpll_pkg, ridpll_ctrl, integ, sdm, lockdet
+# Control logic: ridpll_ctrl and its blocks
 
 Synthesisable SystemVerilog in `rtl/`, one module a file, each with `timescale 1ns/1ps` (the closed-loop
 bench runs the top in ngspice's d_cosim with Icarus). File list in order: `rtl/files.f` (ridpll_pkg,
-lockdet, integ, sdm, ridpll_ctrl). This part of the logic acts in the closed loop: the integral path,
-its ΣΔ, lock detection and the resets. The sequencer, band search, pump trim, watchdog and register
-block are not built (architecture, "Sequencer, modes and faults"); nothing in the logic moves the mode
-out of RESET, and a bench wrapper presets the state it needs.
+lockdet, integ, sdm, fcount, watchdog, regs, pump_trim, band_search, acquire, ridpll_ctrl).
+
+From reset the logic brings the loop up by itself. It waits for the bias, places the ring's band by a
+binary search on a dclk count, sets the pump code from a table, acquires on fine-1 and hands over to
+the integral path on fine-2, where lock is judged. A register port synchronous to the reference sets
+N and the post-divide and reads the status. A watchdog on dclk drops lock and turns the pump off when
+the reference stops. The sequence follows the architecture ("Sequencer, modes and faults", "Locking
+technique") with the fixes of the design reviews of the plan (R5, R6, R8, R10, R11; S2, S3, S5).
 
 ## The split: ridpll_pkg
 
@@ -22,13 +26,31 @@ ValueError if one is missing or is not a decimal number).
 | F1_IN_F2 | 5 | one fine-1 step in whole fine-2 LSBs: seven fine-2 loads span 1.38 fine-1 steps at tt (`osc`), so one step is 5.07 LSBs |
 | RUN | 16 | equal decisions of `late` that double the integral step (allowed 8..16; see the gear) |
 
-## Clocks
+## Clocks and crossings
 
 | domain | clock | blocks |
 |---|---|---|
-| reference | `refclk`, 25 MHz, rising edge (falling edge for `late` and lockdet's synchroniser) | ridpll_ctrl registers, integ, lockdet |
-| DCO | `dclk` = f_dco / 4, 100..200 MHz in TRACK | sdm, its reset synchroniser |
+| reference | `refclk`, 25 MHz, rising edge (falling edge for `late` and lockdet's synchroniser) | ridpll_ctrl's registers, regs, band_search, pump_trim (combinational), acquire, integ, lockdet, the watchdog's toggle and acknowledgement |
+| DCO | `dclk` = f_dco / 4: 100..200 MHz in TRACK, up to about 420 MHz in BAND (top band at ff) | fcount, the watchdog's counter, sdm, the reset synchroniser |
+| fcount's upper bits | `j_q[1]` of fcount, dclk / 4 | fcount's upper eight bits |
 | feedback | `fb`, 25 MHz | one toggle flop in lockdet |
+
+The dclk domain is kept shallow for BAND's rates: fcount runs only two flops at dclk (a Johnson
+prescaler, one gate each) and counts the rest at dclk / 4; the watchdog is a two-flop synchroniser and
+a 6-bit saturating counter; sdm's adder is still outside TRACK, where its fraction is 0 (the band
+search and the acquisition load the accumulator at 3.0).
+
+| crossing | from, to | how |
+|---|---|---|
+| accumulator to sdm | reference, dclk | toggle handshake, the holding register still a reference period (sdm below) |
+| fcount's gate | reference, dclk | a level from one flop, two flops; opening and closing pass the same synchroniser |
+| fcount's count | dclk, reference | quasi-static: read only when the gate has been closed two refclk cycles, differences of two readings only |
+| reference toggle | reference, dclk | a toggle flop on refclk, two flops and a third holding the last level |
+| lost | dclk, reference | a level, two flops (`seen`); held in dclk until acknowledged |
+| acknowledgement | reference, dclk | a level, two flops |
+| lost to lock and pump_en | dclk, outputs | one AND each: with the reference stopped nothing else can move them |
+| fb edges | feedback, reference | toggle flop, two flops on refclk's falling edge (lockdet below) |
+| register port | reference | synchronous to refclk, no synchroniser |
 
 ## Top: ridpll_ctrl
 
@@ -41,6 +63,7 @@ ValueError if one is missing or is not a decimal number).
 | F1_IN_F2 | 5 (package) | hand-off shift, whole fine-2 LSBs; 1..F2 − 2 |
 | RUN | 16 (package) | equal decisions that double the step; 8..16 |
 | LOCK_N | 32 | quiet cycles before lock |
+| BIAS_CYCLES | 25 | length of BIAS in refclk cycles (1 µs) |
 
 An instance that sets only M, F1 and F2 gets the other values above. FB = 12 and KI = 4 are the loop
 model's tracking step ("Model: an integral step of 1/16 LSB wanders 21 ps rms", Fix). Elaboration fails
@@ -52,30 +75,79 @@ outside 8..16.
 | refclk, dclk, rst_n | in | 1 | reference, f_dco / 4, reset (active low, asynchronous) |
 | late | in | 1 | bang-bang detector: 1 = fb lags ref |
 | fb | in | 1 | feedback divider output |
+| reg_we | in | 1 | register write strobe: one write on each rising edge, however long it is held |
+| reg_addr | in | 2 | register address |
+| reg_wdata | in | 8 | write data |
+| reg_rdata | out | 8 | read data, registered: the register addressed at the last refclk edge |
 | coarse | out | M | band, binary; larger = slower |
 | fine1 | out | F1 | thermometer, bit i = load i engaged (slower) |
 | fine2 | out | F2 | thermometer, F2 equal loads |
 | trim | out | 6 | pump code (16..63 used) |
-| pump_en, dco_en, oen | out | 1 | enables, registered decodes of the mode |
+| pump_en, dco_en | out | 1 | pump and ring enables |
+| div_en | out | 1 | 0 holds the swallow counter at its start (fb low); rises on a refclk edge in ACQUIRE |
 | pcnt, scnt | out | 5, 1 | P and S of the swallow counter, N = 2P + S |
 | pdiv | out | 3 | one-hot post-divide: bit 0 = ÷1, bit 1 = ÷2, bit 2 = ÷4 |
-| lock, lol, cal_fail | out | 1 | lock, loss of lock (sticky), calibration failed (held at 0) |
+| oen | out | 1 | clk_out enable |
+| lock, lol, cal_fail | out | 1 | lock, loss of lock (sticky until a write), calibration failed |
 
-State held here (reference domain): `mode_q` (enum `mode_t`: MODE_RESET, MODE_BIAS, MODE_BAND,
-MODE_TRIM, MODE_ACQUIRE, MODE_TRACK), `band_q`, `trim_q`, `pcnt_q`, `scnt_q`, `pdiv_q`, `cal_fail_q`;
-they hold their values until a sequencer writes them. `late` is registered on refclk's falling edge
-(`late_q`), after the sense amp has resolved; integ and lockdet both take `late_q`. The enables:
+The register port, P, S, pdiv and every enable are refclk registers; `lock` and `pump_en` are also
+masked by the watchdog's dclk flag. `div_en` has no pin on the swallow counter as drawn (its cell has no
+reset); the restart of design review S3 needs one there.
 
-| mode | pump_en | dco_en | oen |
-|---|---|---|---|
-| RESET, BIAS | 0 | 0 | 0 |
-| BAND, TRIM | 0 | 1 | 0 |
-| ACQUIRE | 1 | 1 | 0 |
-| TRACK | 1 | 1 | 1 |
+### Modes and the sequence
 
-The DCO also runs in BAND and TRIM because the band search and the trim count dclk there; the pump
-closes the loop in ACQUIRE and TRACK only. `lol` (from integ) holds the codes and forces lock low; it
-leaves the pump and the output as they are.
+| mode | what runs | dco_en | pump_en | div_en | oen | leaves on |
+|---|---|---|---|---|---|---|
+| RESET | one cycle after the release | 0 | 0 | 0 | 0 | always |
+| BIAS | 1 µs for the bias to settle | 0 | 0 | 0 | 0 | 25 cycles |
+| BAND | band_search with fcount; S = 0, fine-1 at its middle, fine-2 at 3, pump off (vp at vrep) | per probe | 0 | 0 | 0 | band placed (TRIM) or cal_fail |
+| TRIM | trim from pump_trim, one cycle | 1 | 0 | 0 | 0 | always |
+| ACQUIRE | acquire: fine-1 from the count, swallow counter restart, late steers fine-1 | 1 (0 for a band move) | after the restart | after the restart | 0 | four reversals (TRACK) or cal_fail |
+| TRACK | integ, sdm and lockdet as before | 1 | 1 | 1 | 1 | a write of N |
+
+P and S take N on the entry to ACQUIRE, before the swallow counter restarts; BAND runs with S = 0.
+cal_fail stops the sequence where it is, with lock low, the pump off and clk_out gated; the ring keeps
+running at its last codes. A write of N restarts at BAND from BAND, TRIM, ACQUIRE or TRACK (lock falls
+within two cycles of the write) and clears cal_fail; during BIAS it only sets N.
+
+Lock from reset on the behavioural ring of the unit benches (tb_sequence) takes 355..433 cycles
+(14.2..17.3 µs): the release and BIAS 27 cycles, BAND 194 for five probes and the placing (232 and 270
+when an end band takes one or two probes more), TRIM 1, ACQUIRE 21..35, and TRACK 108..131 until lock.
+The loop model has not run from reset yet.
+
+### Registers
+
+| address | name | access | reset | content |
+|---|---|---|---|---|
+| 0 | N | read, write | 32 | feedback divide, 16..32 |
+| 1 | post-divide | read, write | 4 | divide ratio 1, 2 or 4, which is also the one-hot pdiv code |
+| 2 | status | read; a write clears lol and refused | 0 | bit 0 lock, 1 lol, 2 cal_fail, 3 refused, 6..4 mode (0 RESET .. 5 TRACK), 7 zero |
+| 3 | band | read only | 16 | the placed coarse code |
+
+A write of N outside 16..32, of a post-divide other than 1, 2 or 4, or to address 3 is refused: the
+refused bit is set and nothing else changes (lol stays). Every accepted write clears lol and the
+refused bit. A strobe already high when reset releases writes nothing.
+
+### Loss of lock and the watchdog
+
+lol rises when fine-1 would step past an end in TRACK (integ), or when the watchdog sees no reference
+toggle for 63 dclk cycles (0.3 µs at 800 MHz). On lol lock falls, the pump turns off (vp relaxes to
+vrep), and every code and the sequence hold; the ring keeps running at its codes, and in TRACK clk_out
+keeps running. While the reference is away nothing in the reference domain moves, so the watchdog's
+dclk flag `lost` masks lock and pump_en directly and drives lol. When the reference returns, the flag
+reaches the reference domain two edges later (`seen`), where it sets the sticky lol and holds the
+codes; `lost` clears only after that has been acknowledged. The integral path takes those two edges
+(two steps of at most 2^-3 LSB). lol stays until an accepted write. A write that clears a lol raised by
+the watchdog in TRACK resumes tracking at the held codes; any other clearing write restarts at BAND,
+because fine-1 at its end needs another band and a search or an acquisition that lost its reference
+has nothing to resume. With the ring stopped (BIAS, between probes) the watchdog does not count.
+
+### Post-divide change and the output gate
+
+oen is high only in TRACK. An accepted post-divide write drops oen at once; pdiv takes the new one-hot
+code after two cycles with oen low, and oen returns two cycles after that (about 250 ns in all). The
+output buffer latches oen while its selected clock is low, so clk_out stops and starts on a low phase,
+and pdiv changes only while clk_out is held low.
 
 ### Reset
 
@@ -87,19 +159,27 @@ fb can delay lock by one cycle at most.
 
 | output | after reset |
 |---|---|
-| mode (internal) | MODE_RESET |
+| mode (internal) | MODE_RESET, then MODE_BIAS at the first edge after the release |
 | coarse | 2^(M-1) = 16 (middle band) |
 | fine1 | (F1+1)/2 = 32 loads engaged |
 | fine2 | (F2-1)/2 = 3 loads engaged, accumulator 3.0 |
 | trim | 32 (geometric middle of the used codes 16..63) |
 | pcnt, scnt | 16, 0 (N = 32) |
 | pdiv | 3'b100 (÷4, the slowest clock) |
-| pump_en, dco_en, oen, lock, lol, cal_fail | 0 |
+| pump_en, dco_en, div_en, oen, lock, lol, cal_fail | 0 |
+| reg_rdata | 0 |
+
+Every output holds these values through BIAS. The first probe of BAND (1.1 µs after the release)
+raises dco_en at the same band and fine codes.
 
 ### Preset names (for a bench wrapper, after reset has released)
 
-Assign between reference edges (for example at refclk's falling edge), by hierarchical assignment from
-the wrapper, with the instance of ridpll_ctrl called `dut` here:
+A bench that starts in TRACK from preset codes sets the state by hierarchical assignment between
+reference edges (for example at refclk's falling edge), with the instance of ridpll_ctrl called `dut`
+here. The sequencer leaves TRACK only on a write of N, so a preset TRACK holds. BAND preset this way
+holds too: the band search starts only on the edge where the sequencer itself enters BAND, and while
+idle it changes no code and leaves the ring running (the closed-loop wrapper `bench/loop_top.sv` uses
+this for three cycles before TRACK). ACQUIRE needs its steering state preset as well.
 
 | name | type | meaning |
 |---|---|---|
@@ -108,8 +188,9 @@ the wrapper, with the instance of ridpll_ctrl called `dut` here:
 | `dut.trim_q` | `logic [5:0]` | pump code |
 | `dut.pcnt_q`, `dut.scnt_q` | `logic [4:0]`, `logic` | P and S (N = 2P + S) |
 | `dut.pdiv_q` | `logic [2:0]` | one-hot post-divide |
-| `dut.u_integ.f1_q` | `logic [5:0]` (`$clog2(F1+1)`) | fine-1 loads engaged, 0..F1; the `fine1` thermometer follows at the next refclk edge |
-| `dut.u_integ.acc_q` | `logic [14:0]` (`$clog2(F2)+FB`) | accumulator int.frac in fine-2 LSBs, int in 0..F2−1: `(int << 12) + frac`; sent to sdm at the next refclk edge, fine2 follows 3..4 dclk cycles later |
+| `dut.u_acquire.state_q` | `state_t` | with `mode_q = MODE_ACQUIRE`: `dut.u_acquire.S_STEER` steers at once |
+| `dut.u_integ.f1_q` | `logic [5:0]` (`$clog2(F1+1)`) | fine-1 loads engaged, 0..F1; the `fine1` thermometer follows at the following refclk edge |
+| `dut.u_integ.acc_q` | `logic [14:0]` (`$clog2(F2)+FB`) | accumulator int.frac in fine-2 LSBs, int in 0..F2−1: `(int << 12) + frac`; sent to sdm at the following refclk edge, fine2 follows 3..4 dclk cycles later |
 | `dut.u_integ.gear_q` | `logic [2:0]` | the gear: step = KI << gear_q, 0..G with G = log2(KI_START/KI) = 7. Outside TRACK it returns to G at every edge, so preset it with `mode_q = MODE_TRACK` (or later) |
 | `dut.u_integ.run_q` | `logic [3:0]` (`$clog2(RUN)`) | equal decisions since the last reversal or doubling; 0 outside TRACK |
 | `dut.u_lockdet.cnt_q` | `logic [5:0]` | quiet-cycle count, if a run must start already counted |
@@ -120,20 +201,145 @@ otherwise follow a cycle or a clock-domain crossing later, so that every code ag
 | name | type | meaning |
 |---|---|---|
 | `dut.u_integ.fine1_q` | `logic [F1-1:0]` | fine-1 thermometer, bits 0..f1_q−1 set |
-| `dut.u_integ.xfer_q` | `logic [14:0]` | holding register of the crossing, = `acc_q` (if it differs, integ sends `acc_q` at the next refclk edge) |
+| `dut.u_integ.xfer_q` | `logic [14:0]` | holding register of the crossing, = `acc_q` (if it differs, integ sends `acc_q` at the following refclk edge) |
 | `dut.u_sdm.int_q`, `dut.u_sdm.frac_q` | `logic [2:0]`, `logic [11:0]` | the value sdm dithers on, = `acc_q >> FB` and `acc_q[FB-1:0]` |
 | `dut.u_sdm.ph_q` | `logic [11:0]` | the ΣΔ's phase accumulator (0 is as good as any) |
 | `dut.u_sdm.fine2_q` | `logic [F2-1:0]` | fine-2 thermometer, bits 0..int_q−1 set |
 | `dut.rdclk_q` | `logic [1:0]` | dclk-domain reset synchroniser; `2'b11` = released |
 | `dut.late_q` | `logic` | `late` taken at the last falling edge of refclk |
-| `dut.pump_en_q`, `dut.dco_en_q`, `dut.oen_q` | `logic` | the registered enables (else they follow `mode_q` at the next refclk edge) |
+| `dut.pump_en_q`, `dut.dco_en_q`, `dut.div_en_q`, `dut.oen_q` | `logic` | the registered enables (else they follow the mode at the following refclk edge) |
 
 Starting in TRACK: reset, wait for the release (3 refclk edges), preset the codes and
-`mode_q = MODE_TRACK`; the step starts at KI_START, as it does on every entry to TRACK.
+`mode_q = MODE_TRACK`; the step starts at KI_START, as it does on every entry to TRACK. The register
+block keeps its reset N (32) and post-divide (÷4) unless a write changes them; neither is read in TRACK.
+The wrappers connect the register port with the strobe low. The loop model's traces with this logic are
+the same, edge for edge, as with the logic before the sequencer (three cases compared: N = 32 and 16,
+and the ring 2.7 MHz slow).
+
+## band_search (reference domain)
+
+| port | dir | meaning |
+|---|---|---|
+| clk, rst_n | in | refclk, reference-domain reset |
+| start | in | the sequencer enters BAND at this edge |
+| active | in | mode is BAND; otherwise idle |
+| hold | in | lol: every register holds |
+| target | in | 8 N, the count of f_dco / 4 over 32 reference cycles |
+| count | in | fcount |
+| gate | out | fcount's gate, registered |
+| ring_run | out | 0 stops the ring |
+| band_load, band_value | out | load the coarse code |
+| f1_load, f1_value | out | load fine-1 (and the accumulator to 3.0) |
+| done | out | the placed band is loaded and the ring runs |
+| fail | out | the target is out of reach (held) |
+| error | out | count of the placed band at fine-1's middle, less the target |
+
+A probe takes 38 cycles: the ring stops (dco_en low), the band and fine-1 are loaded a cycle later,
+the ring restarts a cycle after that (design review S2), the gate opens a cycle later for 32 cycles, and
+the count is read two cycles after it closes. The search is a successive approximation from the MSB:
+a probe that counts at least 8 N keeps its bit. After M probes the kept code is the slowest band that
+reaches the target, and both bracketing bands have been counted, so the nearer of the two is placed
+with no further count (design review R5; the architecture's fifth probe was for M = 4). The target
+beyond an end takes extra probes, the end band judged at its extreme fine-1 code with fine-2 at its
+middle, the codes that ACQUIRE can reach (R6):
+
+| case | extra probes | placed | else |
+|---|---|---|---|
+| every probe below the target | band 0 at the middle; if still below, band 0 at fine-1 0 | the nearer of bands 0 and 1; band 0 if it reaches at fine-1 0 | cal_fail |
+| every probe at or above | band 2^M − 1 at fine-1 F1 | band 2^M − 1 if it is at or below the target there | cal_fail |
+
+Placing is a last stop, load and restart at fine-1's middle. `error` keeps the placed band's count at
+fine-1's middle for ACQUIRE.
+
+## fcount (dclk domain)
+
+| port | dir | meaning |
+|---|---|---|
+| dclk, rst_n | in | dclk, dclk-domain reset |
+| gate | in | from a refclk flop |
+| count | out | CW = 10 bits, modulo 1024, never cleared |
+
+The gate passes two flops; a two-flop Johnson prescaler (00, 01, 11, 10) advances while it is open,
+and its second flop clocks the upper eight bits. The count is read only while the gate has been closed
+for two refclk cycles and only differences of two readings are used. Over 32 reference cycles dclk gives
+8 f_dco / f_ref counts: 128..256 over 400..800 MHz, 538 at 420 MHz of dclk, one count being f_ref / 8 =
+3.125 MHz (0.4 % at 800 MHz).
+
+## pump_trim (combinational)
+
+| port | dir | meaning |
+|---|---|---|
+| n | in | N, 16..32 |
+| band | in | placed band |
+| icpr_scale | in | nominal Icp·R over the measured, in 1/16 (16 = unity) |
+| code | out | pump code, 16..63 |
+
+The parameter TABLE holds a code for every N and band, entry (N − 16)·2^M + band. Its values are to be
+fitted from the oscillator and pump benches at each corner, where the placed band stands for the ring's
+corner, and committed with their generator. Until then every band holds the loop model's code for that
+N at tt (f_c 0.95..0.99 MHz):
+
+| N | 16 | 17 | 18 | 19 | 20 | 21 | 22 | 23 | 24 | 25 | 26 | 27 | 28 | 29 | 30 | 31 | 32 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| code | 50 | 47 | 44 | 42 | 40 | 38 | 36 | 34 | 33 | 31 | 30 | 29 | 28 | 27 | 26 | 25 | 24 |
+
+The code is multiplied by icpr_scale / 16, rounded and clamped to 16..63. This is the hook for the
+measurement of Icp·R spread that the second review of the plan asks for (S5); no comparator is built
+and the top holds the scale at 16.
+
+## acquire (reference domain)
+
+| parameter | default | meaning |
+|---|---|---|
+| K_COUNT | 846 | fine-1 steps per count times N²: 3.125 MHz / ((N f_ref)² T_D2) with T_D2 = 5.91 ps (tt) |
+| REVERSALS | 4 | reversals of late that end the acquisition |
+| LIMIT | 256 | cycles from the start before cal_fail |
+| MOVES | 2 | band moves allowed |
+
+| port | dir | meaning |
+|---|---|---|
+| start, active, hold | in | as band_search's |
+| late, fb_once | in | `late_q`; one fb edge in the last cycle (lockdet) |
+| f1_count, band, error, n | in | fine-1 now (integ), coarse now, band_search's error, N |
+| f1_load, f1_value, band_load, band_value | out | loads |
+| steer | out | integ's acquisition input |
+| ring_run, div_run, pump_run | out | requests for dco_en, div_en and pump_en |
+| done, fail | out | enter TRACK; cal_fail |
+
+Following design review S3, fine-1 is first set from the counted error, to the middle plus
+error × K_COUNT / N² (rounded, clamped to 0..F1). Then the swallow counter restarts on a refclk edge
+(div_en rises), so fb's first edge follows ref's. The pump turns on a cycle later, and from the cycle
+after that `late` steers fine-1 one step a cycle (integ's ACQUIRE), fine-2 held at 3. Four reversals
+of `late` hand over to TRACK. A cycle with no fb edge or two is a cycle slip, whose flipped decision
+is not a reversal, so it starts the count again. When fine-1 is at 0 and `late` still asks for a faster
+ring (or at F1 and early), the ring stops, the band moves one step that way with fine-1 back at its
+middle, the ring restarts and the swallow counter restarts again. A third such pin, a pin in an end
+band, or 256 cycles from the start raise cal_fail.
+
+## watchdog (dclk and reference domains)
+
+| parameter | default | meaning |
+|---|---|---|
+| LIMIT | 63 | dclk cycles without a reference toggle: 3.7 reference periods at 420 MHz, 8..16 in TRACK |
+
+| port | dir | meaning |
+|---|---|---|
+| refclk, rst_ref_n, dclk, rst_dclk_n | in | both clocks and resets |
+| lost | out | dclk flop: no toggle for LIMIT cycles, held until acknowledged |
+| seen | out | lost, synchronised to refclk |
+
+A toggle flop on refclk is synchronised into dclk; each change clears a 6-bit counter that saturates at
+LIMIT. A single missing or extra reference edge does not trip it at any dclk rate.
+
+## regs (reference domain)
+
+The register block decodes the port (write on the strobe's rising edge), holds N, the post-divide asked
+for and the refused flag, and gives the top one-cycle pulses for a write of N, a write of the
+post-divide and a clearing write. Its read data is registered.
 
 ## integ (reference domain)
 
-- ACQUIRE: fine1 moves one thermometer step a cycle: `late` (fb lags, DCO slow) removes a load
+- ACQUIRE (the `acquire` input, acquire's steering state): fine1 moves one thermometer step a cycle: `late` (fb lags, DCO slow) removes a load
   (faster), early adds one; it stops at 0 and F1. fine2 is held at (F2−1)/2 (accumulator 3.0).
 - TRACK: fine1 is frozen. The accumulator int.frac (int 0..F2−1, FB fraction bits) adds −step when
   late, +step when early, each cycle. When it would leave [0, F2), fine1 steps once toward that end
@@ -159,8 +365,10 @@ Starting in TRACK: reset, wait for the release (3 refclk edges), preset the code
   the loop's own limit cycle (11..14 decisions at N = 16..32 in the loop model); RUN = 8 doubled inside
   it and held the step at the top (docs/failures/logic_gear_run_8.md). A hand-off leaves the gear as it
   is; lol holds it.
-- If fine1 would step past 0 or F1 in TRACK, `lol` rises (sticky until reset) and fine1, the
-  accumulator and the gear hold in every mode until reset.
+- If fine1 would step past 0 or F1 in TRACK, `lol` rises and fine1, the accumulator and the gear
+  hold in every mode until `clear` (an accepted register write). `hold` (the top's lol, which includes
+  the watchdog) holds them the same way.
+- `load` sets fine1 to `load_f1` and the accumulator to 3.0 (band search and acquisition).
 - Other modes: fine1 and the accumulator hold.
 - `fine1` is a registered thermometer (no decode glitch reaches the DCO); `f1_step` tells lockdet.
 
@@ -176,10 +384,14 @@ edge, whenever the new value differs from the last one sent. sdm passes the flag
 takes the whole holding register when the synchronised level differs from the last one taken, 2..3 dclk
 cycles after the toggle. The holding register is then still for a reference period, so no bit is caught
 changing as long as 3 dclk periods < 40 ns, dclk ≥ 75 MHz. The accumulator changes every cycle only in
-TRACK, where dclk ≥ 100 MHz; in every other mode the holding register is still, whatever dclk is.
+TRACK, where dclk ≥ 100 MHz; in every other mode it changes at most once, when a load of the band
+search or the acquisition sets it to 3.0, and is then still, whatever dclk is. A load made while the
+ring is stopped reaches sdm when dclk runs again, two cycles before the count's gate opens. With the
+fraction at 0 the phase accumulator no longer moves, so at BAND's rates only a few dclk cycles after
+a restart from TRACK see the adder switch, and none of them falls inside a count.
 
 Latency of the integral path: `late` is taken at refclk's falling edge (T/2 after ref's edge), the
-accumulator and holding register move at the next rising edge (T after), sdm takes the value 2..3 dclk
+accumulator and holding register move at the following rising edge (T after), sdm takes the value 2..3 dclk
 cycles later and fine2 moves one dclk cycle after that: T + 3..4 dclk in all (55..60 ns at 800 MHz,
 70..80 ns at 400 MHz).
 
@@ -199,6 +411,7 @@ cycles later and fine2 moves one dclk cycle after that: T + 3..4 dclk in all (55
 | f1_step | in | fine1 changed at the last edge (integ) |
 | step_low | in | integ's step is 4 KI or less (gear ≤ 2) |
 | step_high | in | integ's step is KI_START / 4 or more (gear ≥ G − 2) |
+| fb_once | out | one fb edge in the last cycle (acquire's slip check) |
 | lock | out | registered |
 
 A toggle flop clocked by fb flips once per fb edge; its level is synchronised by two flops on refclk's
@@ -232,38 +445,73 @@ These are the settling case of design review L1 (`tests/model/test_loop_settling
 
 ## Size
 
-Generic synthesis (`synth`, `dfflibmap`, `abc` on the sky130hd tt Liberty, unplaced), each module as its
-own top, at the defaults: integ 5111 µm² (110 flip-flops: the 63-bit fine-1 register, the accumulator,
-the holding register, the gear and the run count), sdm 1519 µm² (37), lockdet 647 µm² (17). The top
-itself synthesises to no cells (101 port bits, the IP's widths): nothing moves `mode_q` from its reset
-value yet, so Yosys folds every code to its constant.
+Generic synthesis (`synth -flatten`, `dfflibmap`, `abc` on the sky130hd tt Liberty, unplaced), each
+module as its own top, at the defaults:
 
-For the flow's constraints: refclk 40 ns and dclk 5 ns are asynchronous to each other (the crossing
-is the handshake above); `fb` clocks one flop whose output is synchronised; the paths from refclk's
-falling-edge flops (`late_q`, lockdet's synchroniser) to rising-edge flops have half a period.
+| module | area (µm²) | flip-flops |
+|---|---|---|
+| integ | 5244 | 110 |
+| band_search | 6480 | 77 |
+| acquire | 3287 | 26 |
+| sdm | 1519 | 37 |
+| pump_trim | 1040 | 0 |
+| regs | 861 | 21 |
+| lockdet | 810 | 20 |
+| watchdog | 515 | 16 |
+| fcount | 423 | 12 |
+| ridpll_ctrl (all) | 19889 | 362 |
+
+The top has 121 port bits (the IP's widths). For the flow's constraints: refclk 40 ns and dclk are
+asynchronous to each other; dclk is 2.4 ns at its fastest (BAND, top band at ff) and 5 ns in TRACK at
+800 MHz; fcount's `j_q[1]` is a generated clock of dclk / 4; the crossings in the table above are false
+paths by design (handshakes, level synchronisers and quasi-static reads); `fb` clocks one flop whose
+output is synchronised; the paths from refclk's falling-edge flops (`late_q`, lockdet's synchroniser)
+to rising-edge flops have half a period.
 
 ## Tests
 
-Unit benches (Icarus, self-checking) in `tests/rtl/`, run with `bash tests/rtl/run.sh`, which also
-runs `verilator --lint-only -Wall` at the IP's split and at M = 4 / F1 = 127 and M = 6 / F1 = 31, and
-`yosys -p "read_slang -f rtl/files.f; synth -top ridpll_ctrl"` (no warning). Result: `99 passed,
-0 failed`. `make rtl-test` runs it and then `python3 -m unittest discover -s tests/model -t .`
-(12 tests: the package reader, the loop model's settling cases and its supply-step cases).
+Unit benches (Icarus, self-checking, one PASS or FAIL line per check, fixed cases and seeds) in
+`tests/rtl/`, run with `bash tests/rtl/run.sh`, which also runs `verilator --lint-only -Wall` at the
+IP's split and at M = 4 / F1 = 127 and M = 6 / F1 = 31, and `yosys -p "read_slang -f rtl/files.f;
+synth -top ridpll_ctrl"` with no warning (ABC's note that the netlist handed to it is combinational,
+printed for every design, is not counted). The sequence benches close their loops around
+`tests/rtl/ring_model.sv`: a ring whose period is T0 + coarse·T_D1 + fine-1·T_D2 + fine-2·T_D3 (tt steps
+157.3, 5.91, 1.164 ps), stopped by dco_en, with dclk = osc / 4, a swallow counter held by div_en, a
+bang-bang detector that samples fb at ref's edge, and a proportional path that removes half the phase
+error a cycle within ±10 ps of period while the pump is on. It counts coarse changes made while the
+ring runs or within 5 ns of its stop or restart.
 
-- `tb_integ_sdm.sv` (55 checks, at the defaults): reset values; acquisition steps and ends; hold with
-  preset codes and the gear at KI_START outside TRACK; the gear: the first TRACK step is KI_START, a run
-  of RUN equal decisions at the top stays there and restarts the run, seven reversals halve it from 512 to
-  4, 20 more stay at KI, then ((G + 1) × RUN equal decisions) it doubles after each RUN, 4 to 512, and no
-  further; a reversal at a run of RUN − 1 halves and restarts the run, the run's RUN-th decision
-  doubles, another full run doubles again; it returns to KI_START and a cleared run on leaving TRACK;
-  tracking subtracts KI when late and adds it when early; the crossing; hand-off at both ends at
-  KI_START and at KI (fine1 ±1, acc shifted by 5 LSBs), each with no further step under 60 cycles of
-  alternating decisions; a bang-bang frequency model with ±0.5 LSB detector noise drifting 5 fine-1
-  steps down and up in 32768 cycles, with r = 5.19, 5.07, 6.86 (ss, tt, ff) and 4.6 fine-2 LSBs: the
-  step count within what the accumulator's range allows, no reversal, code jump beyond the edge's own
-  step ≤ |r − 5|; a target parked at a hand-off point with ±1 LSB noise steps fine1 at most once in
-  4000 cycles; lol at both ends with codes held; mean of fine2 over 2560 dclk cycles equals int + frac
-  for five values at dclk = 200 and 100 MHz.
+`bash tests/rtl/run.sh` gave `213 passed, 0 failed`:
+
+| bench | checks | what it covers |
+|---|---|---|
+| tb_integ_sdm | 55 | integ and sdm, as before (below) |
+| tb_lockdet | 24 | lockdet, as before (below) |
+| tb_top | 16 | reset values (mode BIAS after the release), the preset names, enables per mode, the crossing, lock in TRACK, the gear and lock with `late` held, acquisition steering, lol at fine-1's end |
+| tb_fcount | 8 | counts over 32 cycles at dclk 420, 200, 100 and 62.5 MHz within ±1 of 1280 ns × f, still while the gate is closed, four windows across the wrap of 2^10, dclk stopped with the gate closed, no unknown bit |
+| tb_watchdog | 13 | no alarm over 2000 cycles at 420 and 62.5 MHz, nor for one missing or one extra edge at 420 MHz, nor with dclk stopped; reference stopped low: lost after 66 dclk cycles, seen two edges after it returns, lost and seen fall in order; reference stuck high at 420 MHz |
+| tb_regs | 14 | reset values, a strobe high at the release, every N 16..32, post-divide 1, 2, 4, a strobe held 200 cycles (one write), data changed under a held strobe, refused writes (N 0, 15, 33, 64, 255; post-divide 0, 3, 5, 8, 255; address 3), the flag cleared by an accepted write, the status write, the status and band map, the registered read |
+| tb_pump_trim | 4 | the default table at every N in four bands, the scale at five values, both clamps, a marked table read at its mark only |
+| tb_sequence | 52 | lock from reset around the ring model: R5 with the nearer bracket slower (T0 800 ps, band 2 after probes 16, 8, 4, 2, 1) and faster (T0 880 ps, band 1); N = 16, 24, 32 on a tt ring; R6 at the fast end (band 0 judged at fine-1 0) and the slow end (band 31 at fine-1 63, T_D1 40 ps); in each, the probe sequence, no coarse change with the ring running, ACQUIRE's fine-1 from the count against the ideal code (within 3), the divider restart on a ref edge with fb's first edge within 2 ring periods and the pump a cycle later, one fine-1 step a cycle, TRACK, lock within 20 µs (14.2..17.3 µs), no lol, clk_out gated until TRACK; cal_fail with the ring too slow and too fast (sequence stopped 200 cycles, pump off, ring running); a band move (late forced slow until fine-1 pins, then the ring's own), two moves and a third pin, the 256-cycle limit, and a ring 14 % slow after BAND whose cycle slips never reach TRACK |
+| tb_control | 23 | clk_out gated until TRACK; status and band reads; all six post-divide changes in lock through a behavioural output buffer (one-hot, changed only after two cycles with oen low, oen back two cycles later, no pulse shorter than the faster setting's half period, lock held); refused writes in lock change nothing; one extra reference edge (no lol); reference stopped 4 µs: lock low, lol, pump off within 0.5 µs, codes held, ring and clk_out running, lol held 200 cycles after it returns, through a status read and a refused write, cleared by a status write, lock back in 49 cycles; lol from fine-1 at 0 in TRACK held 100 cycles, cleared by a post-divide write that restarts at BAND; a strobe held over 300 cycles writing N = 24 (one restart, lock at 600 MHz); cal_fail cleared by a write of N |
+| lint, synth | 4 | as above |
+
+Details of the older benches:
+
+- `tb_integ_sdm.sv` (55 checks, at the defaults, the new inputs tied off): reset values; acquisition
+  steps and ends; hold with preset codes and the gear at KI_START outside TRACK; the gear: the first
+  TRACK step is KI_START, a run of RUN equal decisions at the top stays there and restarts the run,
+  seven reversals halve it from 512 to 4, 20 more stay at KI, then ((G + 1) × RUN equal decisions) it
+  doubles after each RUN, 4 to 512, and no further; a reversal at a run of RUN − 1 halves and restarts
+  the run, the run's RUN-th decision doubles, another full run doubles again; it returns to KI_START
+  and a cleared run on leaving TRACK; tracking subtracts KI when late and adds it when early; the
+  crossing; hand-off at both ends at KI_START and at KI (fine1 ±1, acc shifted by 5 LSBs), each with no
+  further step under 60 cycles of alternating decisions; a bang-bang frequency model with ±0.5 LSB
+  detector noise drifting 5 fine-1 steps down and up in 32768 cycles, with r = 5.19, 5.07, 6.86 (ss,
+  tt, ff) and 4.6 fine-2 LSBs: the step count within what the accumulator's range allows, no reversal,
+  code jump beyond the edge's own step ≤ |r − 5|; a target parked at a hand-off point with ±1 LSB noise
+  steps fine1 at most once in 4000 cycles; lol at both ends with codes held; mean of fine2 over 2560
+  dclk cycles equals int + frac for five values at dclk = 200 and 100 MHz.
 - `tb_lockdet.sv` (24 checks): no count outside TRACK; `late` held for 64 cycles in TRACK with one fb
   edge a cycle: no count, no lock; alternating `late`: lock at the 32nd quiet cycle; held over runs of
   8 and of 48 equal decisions; falls within 64 cycles of the last reversal when `late` is held; falls
@@ -271,10 +519,10 @@ runs `verilator --lint-only -Wall` at the IP's split and at M = 4 / F1 = 127 and
   between its two flags; dropped by a missing or an extra fb edge and by leaving TRACK, and back after
   32 quiet cycles each time; held across a fine1 step, which restarts the count before lock; held with
   ±2 ns of fb jitter; no lock with fb 5 % fast or slow.
-- `tb_top.sv` (16 checks): reset values at the IP's split; the preset names reach the outputs; enables
-  per mode; the crossing in the top; with a random `late`, lock rises only once the step has geared down,
-  after 32 quiet cycles, and stays high over 100 cycles; `late` held: lock drops
-  within 64 cycles and the step reopens to KI_START; acquisition; lol (sticky, lock low).
+
+`make rtl-test` runs the script and then `python3 -m unittest discover -s tests/model -t .` (12 tests:
+the package reader, the loop model's settling cases and its supply-step cases; all pass with this
+logic), and `python3 model/run_loop.py` settles as before (last 10 cycles within 4 ps, lock at the end).
 
 Reset test: `python3 bench/reset.py` (also `signoff sim signoff/ridpll.toml reset`), which compiles
 `rtl/files.f` with `bench/reset_tb.sv` in Icarus. Four instances, each from unknown flops at time 0:
@@ -283,9 +531,12 @@ started 23 reference cycles after the release, M = 4 / F1 = 127 running, M = 6 /
 stopped. Each checks every output bit at the assertion, and at every edge of both clocks for 20
 reference cycles after the release and the synchronisers' latency; then presets a TRACK state, runs 200
 cycles, freezes both clocks, asserts rst_n and checks the outputs at once, and checks again after a
-second release. Result: `unknown_outputs = 0`, `reset_value_errors = 0`, `cases = 10`. The planted
-fault `tests/faults/sdm_fine2_no_reset.patch` (fine2's register left out of the reset) gives 28 unknown
-output bits.
+second release. Result with the sequencer: `unknown_outputs = 0`, `reset_value_errors = 2`,
+`cases = 10`. The two value errors are dco_en in the two stopped-dclk cases: their second watch runs to
+about 43 cycles after the release, past BIAS's 25, and sees the first probe of BAND raise dco_en, as
+the sequence does. The test's expected state is the reset state throughout; only `unknown_outputs` is a
+row. The planted fault `tests/faults/sdm_fine2_no_reset.patch` (fine2's register left out of the
+reset) gives unknown output bits as before.
 
 ## Open
 
@@ -304,7 +555,16 @@ output bits.
   run with the ff steps.
 - The gear reopening after a supply step (design review L6) has no model case: tb_loop has no
   disturbance during a run.
-- Sequencer (BIAS timing, BAND, TRIM, ACQUIRE → TRACK hand-off and its band moves, 256-cycle limit and
-  cal_fail), band search with fcount, pump trim table, dclk watchdog (R10), register block and the
-  post-divide gating (R11) are not built. `cal_fail` is a register held at 0; `lol` is cleared by reset
-  only.
+- **The swallow counter has no restart pin.** `div_en` is an output of the logic, but the swallow
+  counter as drawn has no reset, so the restart of design review S3 does not reach the divider yet, and
+  no bench connects `div_en`.
+- **Trim table and K_COUNT at tt only.** The pump table holds the loop model's tt code for each N in
+  every band, and acquire's fine-1 gain takes T_D2 at tt; neither is fitted per corner yet. The Icp·R
+  measurement (S5) is a hook held at unity.
+- **Lock time from reset on the model.** The sequence locks within 14.2..17.3 µs on the unit benches'
+  ring; the model bench does not run from reset yet (the specification's lock-time row).
+- **ACQUIRE against a large frequency error.** A ring more than a few fine-1 steps off at ACQUIRE's
+  start slips cycles under the bang-bang steering; the slip check keeps such a loop out of TRACK and it
+  ends in cal_fail at 256 cycles rather than moving the band. A ring drifting that far between the
+  count and ACQUIRE is not expected; fcount's 0.4 % leaves about one fine-1 step.
+- The reset test's expected state does not follow BAND's first probe (see Reset test above).
