@@ -1,10 +1,11 @@
 # ridpll: hybrid clock-multiplying PLL on SKY130.
 #   make            the settling run at the typical corner and its plot docs/plots/lock_tt.png (about 15 minutes)
 #   make test       what CI runs: build from source, the measurement tests, then `signoff run` on every configuration
-#   make lock-full  the whole transistor loop at the typical corner (over an hour), recorded by hand
+#   make lock-full  the whole transistor loop at the typical corner (over an hour), its figures recorded in the README
+#   make osc-bands  K_vp at every band serving 400..800 MHz at every corner, outside CI (about three hours)
 SHELL := /bin/bash
 
-.PHONY: all settle build rtl rtl-test measure-test test lock-full clean
+.PHONY: all settle build rtl rtl-test measure-test test lock-full osc-bands clean
 
 all: settle
 
@@ -35,6 +36,10 @@ test: build
 lock-full:
 	signoff sim bench/lock_full.toml full --corner tt --out build/lock-full
 	python3 bench/plot_lock.py build/lock-full/spec/full/tt docs/plots/lock_full_tt.png
+
+# ---- K_vp at every band that serves 400..800 MHz, every corner (CI measures the bands nearest 400, 600, 800 MHz)
+osc-bands:
+	OSC_KVP_BANDS=all signoff sim signoff/ridpll.toml osc --corner tt,ss,ff --out build/osc-bands
 
 clean:
 	rm -rf build

@@ -17,7 +17,8 @@ fest is a guess of the frequency (it sets the run length and the 50 steps a cycl
 too short is rerun longer.
 
 The ring's code pins enter through the kit buffers inside cells/dco.sp; en rises through its buffer at
-0.1 ns; vp is held by a source through 45 kOhm with 2 pF to vss (the pump's R and ripple capacitor);
+0.1 ns; vp is held by a source through 45 kOhm with 0.3 pF to vss (the pump's R and ripple capacitor); KLU
+(the same figures as the default solver, a fifth faster);
 osc drives two kit buf_2 inputs (the prescaler's and the output buffer's input stand-ins) and 2 fF.
 The frequency is measured over NCYC cycles after NSETTLE cycles at 50 time steps a cycle.
 A simulation or measure that fails raises DcoSimError.
@@ -47,6 +48,7 @@ _SPLIT = ip_split.ip_split()
 M_BITS, N_F1, N_F2 = _SPLIT['M'], _SPLIT['F1'], _SPLIT['F2']   # the IP's split, from rtl/ridpll_pkg.sv
 NSETTLE, NCYC = 2, 2                    # quick points: code searches only
 PRECISE_SETTLE, PRECISE_COUNT = 8, 20   # precise points: every fitted figure
+PRECISE_GRID = 200                      # time steps a period (review L3); span points may use 50
 
 
 class DcoSimError(RuntimeError):
@@ -87,7 +89,7 @@ def dco_levels(p, m_bits=M_BITS, n_f1=N_F1, n_f2=N_F2):
 
 
 def deck_text(header, netlist, points, vdd, std, dco_sp=DCO_SP, subckt='dco', pin_list=None,
-              levels=dco_levels, title='dco points', precise=False, wave_prefix='pt'):
+              levels=dco_levels, title='dco points', precise=False, wave_prefix='pt', grid=PRECISE_GRID):
     """One deck, one ngspice session, several operating points (alter + tran for each).
     A point is a dict: coarse (binary), f1 (0..63 engaged, thermometer), f2 (0..7), vp, fest.
     pin_list: the subcircuit's pins between vss and osc (default: those of cells/dco.sp);
@@ -107,7 +109,7 @@ def deck_text(header, netlist, points, vdd, std, dco_sp=DCO_SP, subckt='dco', pi
             # every point its own supply (pushing): the code sources follow it
             ctl.append(f"alter @vdd[dc] = {p.get('vdd', vdd)}")
             tstop = (PRECISE_SETTLE + PRECISE_COUNT + 1.5) * per + 0.3e-9
-            ctl.append(f"tran {per / 200:.4g} {tstop:.4g} 0 {per / 200:.4g}")
+            ctl.append(f"tran {per / grid:.4g} {tstop:.4g} 0 {per / grid:.4g}")
             ctl.append(f"wrdata {wave_prefix}{k}.txt v(osc) i(vdd)")
         else:
             tstop = (NSETTLE + NCYC + 1.0) * per + 0.3e-9
@@ -126,13 +128,15 @@ Vdd vdd 0 {{vdd}}
 Vss vss 0 0
 {chr(10).join(src)}
 Vvp vps 0 0.9
+* vp as the loop loads it: the pump's R to vrep and its ripple capacitor Cr (cells/cp.sp); the MOS
+* capacitor's gate couples the ring's edges into vp, and the gain is measured with that ripple
 Rvp vps vp 45k
-Cvp vp 0 2p
+Cvp vp 0 0.3p
 Xdut vdd vss {conn} osc {subckt}
 Xld1 osc vss vss vdd vdd ld1 sky130_fd_sc_hd__buf_2
 Xld2 osc vss vss vdd vdd ld2 sky130_fd_sc_hd__buf_2
 Cw_osc osc vss 2f
-.options method=trap
+.options method=trap klu
 .control
 set num_threads=1
 set wr_singlescale
@@ -212,13 +216,13 @@ def workers_from_env():
     return max(1, min(int(os.environ.get('OSC_WORKERS', '2')), n))
 
 
-def _run_precise_chunk(header, netlist, points, workdir, name, **kw):
+def _run_precise_chunk(header, netlist, points, workdir, name, grid=PRECISE_GRID, **kw):
     vdd = header_vdd(header)
     std = std_subset(workdir)
     path = os.path.join(workdir, name + '.sp')
     prefix = name + '_pt'
     with open(path, 'w') as fh:
-        fh.write(deck_text(header, netlist, points, vdd, std, precise=True, wave_prefix=prefix, **kw))
+        fh.write(deck_text(header, netlist, points, vdd, std, precise=True, wave_prefix=prefix, grid=grid, **kw))
     r = subprocess.run(['ngspice', '-b', path], capture_output=True, text=True, cwd=workdir)
     out = r.stdout + r.stderr
     with open(path[:-3] + '.log', 'w') as fh:
@@ -231,22 +235,25 @@ def _run_precise_chunk(header, netlist, points, workdir, name, **kw):
         try:
             cols = waveform.read_columns(wave, ['v(osc)', 'i(vdd)'])
             per = waveform.period(cols['time'], cols['v(osc)'], p.get('vdd', vdd) / 2,
-                                 settle=PRECISE_SETTLE, count=PRECISE_COUNT)
+                                 settle=PRECISE_SETTLE, count=PRECISE_COUNT, grid=grid)
         except waveform.MeasureError as error:
             res.append(error)
             continue
         tc, _ = waveform.crossings(cols['time'], cols['v(osc)'], p.get('vdd', vdd) / 2)
         t0, t1 = tc[PRECISE_SETTLE], tc[PRECISE_SETTLE + PRECISE_COUNT]
-        sel = (cols['time'] >= t0) & (cols['time'] <= t1)
-        ts, cur = cols['time'][sel], cols['i(vdd)'][sel]
-        i_a = -float(np.sum(0.5 * (cur[1:] + cur[:-1]) * np.diff(ts)) / (ts[-1] - ts[0]))
+        try:
+            i_a = -waveform.mean_between(cols['time'], cols['i(vdd)'], t0, t1)   # over the measured periods
+        except waveform.MeasureError as error:
+            res.append(error)
+            continue
         res.append(dict(p, f_hz=1.0 / per, i_a=i_a))
     return res
 
 
 def measure_precise(header, netlist, points, workdir, workers=1, name='dcop', **kw):
     """Frequency and supply current at each point from PRECISE_COUNT periods after PRECISE_SETTLE
-    settling cycles, every crossing interpolated between points at period/200 (bench/measure.py).
+    settling cycles, every crossing interpolated between points at period/grid (bench/measure.py;
+    grid = 200 unless given).
     A point may set its own supply (vdd). A point whose run was too short or whose grid was too
     coarse for the frequency it reached is rerun with the frequency it showed; a point that still
     gives no period raises DcoSimError."""

@@ -232,11 +232,13 @@ echo kick 0 $&dv0 $&dvpk $&area $&t37
 
 
 # ------------------------------------------------------------------ DCO at this corner
-def dco_codes_for(env, f_target, vrep, tag):
+def dco_codes_for(env, f_target, vrep, tag, steps=True):
     """Codes nearest f_target at vp = vrep. The period is close to linear in each code (a coarse cell,
     a fine-1 load and a fine-2 load each add a fixed delay), so a few points place each code:
     the coarse band from its two ends at fine-mid (then its neighbours), fine-1 from its two ends in
-    that band, fine-2 from its two ends; then K_vp about vrep at the chosen point."""
+    that band, fine-2 from its two ends (quick points, codes only); then precise points at the chosen
+    code: vp at five offsets about vrep (K_vp) and, with steps, the code itself and fine-2 at both
+    ends (its step)."""
     wd = str(env["dir"] / f"dco_{tag}")
     hdr, net = env["header"], env["netlist"]
     mid1, mid2 = F1 // 2 + 1, 3
@@ -254,7 +256,6 @@ def dco_codes_for(env, f_target, vrep, tag):
     k = int(round(min(F1, max(0, (1 / f_target - ta) / ((tb - ta) / F1)))))
     pts = meas([dict(coarse=c, f1=k, f2=0), dict(coarse=c, f1=k, f2=F2)], "fine2")
     tc, td = 1 / pts[0]["f_hz"], 1 / pts[1]["f_hz"]
-    lsb2 = (pts[0]["f_hz"] - pts[1]["f_hz"]) / F2
     j = (1 / f_target - tc) / ((td - tc) / F2)
     # keep fine-2's integer part inside 1..5 so the dither and the first corrections have room
     if j < 1 and k > 0:
@@ -262,9 +263,20 @@ def dco_codes_for(env, f_target, vrep, tag):
     elif j > 5 and k < F1:
         k, j = k + 1, j - (tb - ta) / F1 / ((td - tc) / F2)
     j = int(round(min(5, max(1, j))))
-    kv = dco_meas.measure(hdr, net, c, k, j, workdir=wd, fest=f_target, kvp=True, vrep=vrep)
-    return {"coarse": c, "f1": k, "f2": j, "f_hz": kv["f_hz"], "i_a": kv["i_a"],
-            "kvp": kv["kvp_hz_per_v"], "lsb2_hz": lsb2, "td2": (tb - ta) / F1, "td3": (td - tc) / F2}
+    # the figures: precise points (bench/measure.py) at the chosen code, fine-2 at both ends, and vp
+    # at five offsets 25..100 mV about vrep for K_vp
+    centre = dict(coarse=c, f1=k, f2=j, vp=vrep, fest=f_target)
+    pre = [dict(centre, vp=vrep + d) for d in VP_OFFSETS]
+    if steps:
+        pre += [centre, dict(centre, f2=0), dict(centre, f2=F2)]
+    res = dco_meas.measure_precise(hdr, net, pre, wd, workers=workers(), name="precise")
+    kvp = measure.kvp(list(VP_OFFSETS), [r["f_hz"] for r in res[:len(VP_OFFSETS)]])
+    out = {"coarse": c, "f1": k, "f2": j, "kvp": kvp, "td2": (tb - ta) / F1}
+    if steps:
+        mid, lo, hi = res[len(VP_OFFSETS):]
+        out.update(f_hz=mid["f_hz"], i_a=mid["i_a"], lsb2_hz=(lo["f_hz"] - hi["f_hz"]) / F2,
+                   td3=(1 / hi["f_hz"] - 1 / lo["f_hz"]) / F2)
+    return out
 
 
 # ------------------------------------------------------------------ the model at this corner
@@ -277,11 +289,12 @@ def model_params(pump, dco800):
 
 
 def run_model(env, pump, dco800):
-    """Trim, bandwidth and margin over N = 16..32 with K_vp measured at 400, 600 and 800 MHz."""
+    """Trim, bandwidth and margin over N = 16..32 with K_vp measured at 400 and 800 MHz and a power
+    law between them (the MOS-capacitor load's K_vp / f^2 stays within a few per cent over the bands)."""
     p = model_params(pump, dco800)
     kv = {800e6: dco800["kvp"]}
-    for f in (400e6, 600e6):
-        kv[f] = dco_codes_for(env, f, pump["vrep"], f"{int(f / 1e6)}")["kvp"]
+    for f in (400e6,):
+        kv[f] = dco_codes_for(env, f, pump["vrep"], f"{int(f / 1e6)}", steps=False)["kvp"]
     fs = np.array(sorted(kv))
     ks = np.array([kv[f] for f in fs])
     expo, logk0 = np.polyfit(np.log(fs / 800e6), np.log(ks), 1)
@@ -575,9 +588,9 @@ def fill(template, fields):
 
 
 def workers():
-    """ngspice sessions for the ring fit. signoff runs the three corners and the other benches beside
-    this one, so two sessions a corner keep the machine near one process a core."""
-    return max(1, min(2, (os.cpu_count() or 2) // 4))
+    """ngspice sessions for the ring's points. signoff runs the three corners of this bench beside
+    the model's, after the block benches: three sessions a corner keep 8 cores near one a core."""
+    return max(1, min(3, ((os.cpu_count() or 1) + 1) // 3))
 
 
 def search_band(env, f_target, vrep, tag):

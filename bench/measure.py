@@ -148,3 +148,16 @@ def first_time_above(t, v, level):
     """Time at which v first rises through level, or nan if it never does."""
     tc, _ = crossings(t, v, level, "rise")
     return float(tc[0]) if len(tc) else math.nan
+
+
+def mean_between(t, x, t0, t1):
+    """Time average of x over [t0, t1] (trapezoids on the simulator's own points), e.g. a supply
+    current over whole periods; the window must lie inside the waveform and hold two points or more."""
+    t, x = _clean(t, x)
+    if not (t[0] <= t0 < t1 <= t[-1]):
+        raise MeasureError(f"mean: window {t0:.4g}..{t1:.4g} s is not inside the waveform {t[0]:.4g}..{t[-1]:.4g} s")
+    sel = (t >= t0) & (t <= t1)
+    if np.count_nonzero(sel) < 2:
+        raise MeasureError("mean: fewer than two points in the window")
+    ts, xs = t[sel], x[sel]
+    return float(np.sum(0.5 * (xs[1:] + xs[:-1]) * np.diff(ts)) / (ts[-1] - ts[0]))

@@ -2,25 +2,38 @@
 """osc: code sweep of the ridpll DCO (cells/dco.sp) at one corner, and the split's power record at tt.
 
 Command bench (signoff/ridpll.toml, bench osc). Reads $SIGNOFF_HEADER (corner models, .param vdd),
-$SIGNOFF_NETLIST (the leaf cells dco_line, dco_mux, dco_fine), $SIGNOFF_CORNER and $SIGNOFF_DIR.
-Decks: written by bench/dco_meas.py into $SIGNOFF_DIR, each with the kit's hd cells and cells/dco.sp;
-codes enter through the kit cells inside cells/dco.sp, en rises through its kit buffer, vp is held at
-0.9 V through 45 kOhm with 2 pF, osc drives two kit buf_2 inputs. Schematic, junction areas, wire loads.
+$SIGNOFF_NETLIST (the leaf cells dco_line, dco_mux, dco_fine, and bias and cp for vrep), $SIGNOFF_CORNER
+and $SIGNOFF_DIR. Decks: written by bench/dco_meas.py into $SIGNOFF_DIR, each with the kit's hd cells and
+cells/dco.sp; codes enter through the kit cells inside cells/dco.sp, en rises through its kit buffer, vp
+is held about vrep through the pump's R and ripple capacitor, osc drives two kit buf_2 inputs.
+Schematic, junction areas, wire loads.
+
+Quick points (2 + 2 cycles at period/50) only place codes. Every figure comes from points of 8
+settling cycles and 20 measured periods (bench/measure.py, tests/measure): at period/200 for the range
+top, K_vp and the steps near 800 MHz (review L3); at period/50 for the range bottom and the fine spans,
+differences of hundreds of picoseconds (at most 1.8 ps off a period). vrep is the operating point of
+bias and cp at this corner.
 
 Figures (name = value, nothing else in that form):
+  vrep_v                          vrep at this corner (the vp about which K_vp is taken)
   fmin_mhz, fmax_mhz              lowest (coarse 31, every fine load engaged) and highest (code 0) frequency
   fine_span_coarse_steps          smallest fine range (fine-1 and fine-2 full) over the coarse bands that
-                                  serve 400..800 MHz, in periods of the step to the next band, each band
-                                  with its own span (fine_span_spread_pct: how far the spans differ)
+                                  serve 400..800 MHz, in periods of the step to the next band
+                                  (fine_span_spread_pct: how far the bands' spans differ)
   fine2_span_fine1_steps          fine-2 range in fine-1 steps, at the band nearest 800 MHz (fine-1 at 31)
-  fmax_top_band_mid_mhz           band 0 at fine mid (fine-1 31, fine-2 3)
-  kvp_800_mhz_per_v, kvp_400_mhz_per_v   K_vp from vp = 0.9 -+ 0.05 V at the points nearest 800 / 400 MHz
+  kvp_min_mhz_per_v, kvp_max_mhz_per_v
+                                  K_vp at fine mid of the bands nearest 400 and 800 MHz (every
+                                  serving band with OSC_KVP_BANDS=all), a straight line through vp =
+                                  vrep - 100, - 50, - 25, + 50, + 100 mV; smallest and largest
+  kvp_norm_spread                 largest over smallest K_vp / f^2 over those bands; kvp_bands: how many
+  kvp_800_mhz_per_v, kvp_400_mhz_per_v   K_vp of the band whose fine mid lies nearest 800 / 400 MHz,
+                                  brought to 800 / 400 MHz by the f^2 law
   code800_coarse, code800_f1, f800_mhz, i800_ma, coarse_step_800_mhz, fine1_step_800_mhz,
   fine2_step_800_mhz              the point nearest 800 MHz and the steps there
   tt only: power_split_mw, power_fewer_coarse_mw, power_more_coarse_mw, split_margin_pct (the chosen
   split m = 5 and its neighbours m = 4, 6, each built from the same unit cells at equal LSB, and equal
   range where the topology allows, see the DCO datasheet, 'The split'), power_dco_800_mw (cells/dco.sp itself).
-Exits 1 if any simulation fails.
+Lines starting with '#' give each measured band's K_vp. Exits 1 if any simulation or measure fails.
 
 python3 bench/osc.py --plot [CORNER ...]   runs the sweep at the corners (headers from $HDR_DIR, default
 /tmp/hdr) and draws docs/plots/dco_tuning.png.
@@ -31,124 +44,220 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import dco_meas as dm  # noqa: E402
+import measure as waveform  # noqa: E402
+import numpy as np  # noqa: E402
 
 M_BITS, NF1, NF2 = dm.M_BITS, dm.N_F1, dm.N_F2
 NC = 2 ** M_BITS
 F_LO, F_HI = 400e6, 800e6
-VREP = 0.9
+
+
+KVP_OFFSETS = (-0.100, -0.050, -0.025, 0.050, 0.100)   # vp - vrep: five points, 25..100 mV both sides
+# Span points: differences of hundreds of ps; a crossing on a period/50 grid is off by up to 18 ps, so the
+# mean of 20 periods by at most 1.8 ps (0.5 % of a span). The figures that resolve picoseconds use 200.
+SPAN_GRID = 50
 
 
 def per(f):
     return 1.0 / f
 
 
+def vrep_at(header, netlist, workdir):
+    """vrep at this corner: the operating point of the bias and the pump (pump off, vp = vrep)."""
+    os.makedirs(workdir, exist_ok=True)
+    vdd = dm.header_vdd(header)
+    deck = os.path.join(workdir, 'vrep.sp')
+    with open(deck, 'w') as fh:
+        fh.write(f"""* vrep at this corner: bias and pump, pump off (en = 0: vp = vrep through R)
+.include {header}
+.include {netlist}
+Vdd vdd 0 {{vdd}}
+Xb vdd 0 vdd nbias pbias bias
+Xcp vdd 0 0 0 0 0 0 0 0 vdd 0 nbias pbias vp vrep cp
+.control
+set num_threads=1
+op
+print v(vrep) v(vp)
+.endc
+.end
+""")
+    import subprocess
+    r = subprocess.run(['ngspice', '-b', deck], capture_output=True, text=True, cwd=workdir)
+    out = r.stdout + r.stderr
+    with open(deck[:-3] + '.log', 'w') as fh:
+        fh.write(out)
+    import re
+    m = re.search(r'^v\(vrep\)\s*=\s*([-+0-9.eE]+)', out, re.M)
+    if r.returncode != 0 or not m or re.search(r'(?im)^\s*error', out):
+        raise dm.DcoSimError(f"no vrep from {deck} (see its log)")
+    v = float(m.group(1))
+    if not 0.3 * vdd < v < 0.7 * vdd:
+        raise dm.DcoSimError(f"vrep {v} V is outside 0.3..0.7 vdd: the bias or the pump did not start")
+    return v
+
+
 class Sweep:
+    """Points by key (coarse, f1, f2, vp). Quick points (2 + 2 cycles at period/50) only place the
+    codes; every figure comes from precise points (8 settling cycles, 20 measured periods, crossings
+    between points at period/200: bench/measure.py)."""
+
     def __init__(self, header, netlist, workdir, workers):
         self.h, self.n, self.d, self.w = header, netlist, workdir, workers
-        self.pts = {}
+        self.quick, self.pts = {}, {}
         self.batch = 0
 
-    def run(self, keys, fest):
-        """keys: (coarse, f1, f2, vp). fest(key) -> frequency guess."""
-        todo = [k for k in dict.fromkeys(keys) if k not in self.pts]
+    def run_quick(self, keys, fest):
+        todo = [k for k in dict.fromkeys(keys) if k not in self.quick]
         if not todo:
             return
         self.batch += 1
         rs = dm.measure_many(self.h, self.n, [dict(coarse=c, f1=a, f2=b, vp=v, fest=fest(c, a, b))
                                               for c, a, b, v in todo],
-                             self.d, workers=self.w, name=f"osc{self.batch}")
+                             self.d, workers=self.w, name=f"quick{self.batch}")
         for k, r in zip(todo, rs):
-            self.pts[k] = r
+            self.quick[k] = r
 
-    def f(self, c, a, b, v=VREP):
-        return self.pts[(c, a, b, v)]['f_hz']
+    def run_precise(self, keys, grid=dm.PRECISE_GRID):
+        todo = [k for k in dict.fromkeys(keys) if (k, grid) not in self.pts]
+        if not todo:
+            return
+        self.batch += 1
+        guess = lambda k: self.quick[k]['f_hz'] if k in self.quick else self.qf(k[0], k[1], k[2])
+        rs = dm.measure_precise(self.h, self.n, [dict(coarse=c, f1=a, f2=b, vp=v, fest=guess((c, a, b, v)))
+                                                 for c, a, b, v in todo],
+                                self.d, workers=self.w, name=f"precise{self.batch}", grid=grid)
+        for k, r in zip(todo, rs):
+            self.pts[(k, grid)] = r
 
-    def i(self, c, a, b, v=VREP):
-        return self.pts[(c, a, b, v)]['i_a']
+    def f(self, c, a, b, v, grid=dm.PRECISE_GRID):
+        return self.pts[((c, a, b, v), grid)]['f_hz']
+
+    def i(self, c, a, b, v, grid=dm.PRECISE_GRID):
+        return self.pts[((c, a, b, v), grid)]['i_a']
 
 
-def sweep(header, netlist, workdir, workers):
+def sweep(header, netlist, workdir, workers, vrep):
     s = Sweep(header, netlist, workdir, workers)
-    # 1. a coarse skeleton: the delay is near linear in the code
+    # 1. quick points: a coarse skeleton (the delay is near linear in the code)
     sk = [0, 1, 2, 4, 8, 16]
     guess = lambda c, a, b: 1.0 / (2 * (520e-12 + 120e-12 * c + 2.6e-12 * a + 1e-12 * b))   # ss-like: a run too short costs a rerun
-    s.run([(c, 0, 0, VREP) for c in sk] + [(0, NF1, 7, VREP), (NC - 1, NF1, 7, VREP)], guess)
-    t0 = per(s.f(0, 0, 0)); tl = per(s.f(16, 0, 0))
-    step = (tl - per(s.f(1, 0, 0))) / 15
-    span = per(s.f(0, NF1, 7)) - t0
+    s.run_quick([(c, 0, 0, vrep) for c in sk] + [(0, NF1, 7, vrep), (NC - 1, NF1, 7, vrep)], guess)
+    q = lambda c, a, b: s.quick[(c, a, b, vrep)]['f_hz']
+    t0 = per(q(0, 0, 0))
+    step = (per(q(16, 0, 0)) - per(q(1, 0, 0))) / 15
+    span = per(q(0, NF1, 7)) - t0
 
     def tpred(c, a=0, b=0):
         for cc in (c, c - 1, c + 1):
-            if (cc, 0, 0, VREP) in s.pts:
-                base = per(s.f(cc, 0, 0)) + (c - cc) * step
+            if (cc, 0, 0, vrep) in s.quick:
+                base = per(q(cc, 0, 0)) + (c - cc) * step
                 break
         else:
-            base = per(s.f(1, 0, 0)) + (c - 1) * step
+            base = per(q(1, 0, 0)) + (c - 1) * step
         return base + span * (a + b * 0.15) / (NF1 + 1.05)
-    fguess = lambda c, a, b: 1.0 / tpred(c, a, b)
-    # 2. in one more batch: every band that may serve 400..800 MHz at both fine ends and the band after
-    # each, the points nearest 800 and 400 MHz (fine-1 set from the skeleton) with vp -+ 50 mV for K_vp,
-    # fine-1 steps and the fine-2 span there, and band 0 at fine mid
+    s.qf = lambda c, a, b: 1.0 / tpred(c, a, b)
+    # 2. quick points at both fine ends of every band that may serve 400..800 MHz: which bands serve
     cand = [c for c in range(NC) if 1 / (tpred(c) + span) < F_HI * 1.1 and 1 / tpred(c) > F_LO * 0.9]
-    bands = sorted(set(cand) | {c + 1 for c in cand if c + 1 < NC})
+    s.run_quick([(c, 0, 0, vrep) for c in cand] + [(c, NF1, 7, vrep) for c in cand], s.qf)
+    serving = [c for c in cand if q(c, NF1, 7) <= F_HI * 1.03 and q(c, 0, 0) >= F_LO * 0.97]
 
     def nearest(ft):
         best = None
-        for c in cand:
-            lo, hi = tpred(c), tpred(c) + span
+        for c in serving:
+            lo, hi = per(q(c, 0, 0)), per(q(c, NF1, 7))
             if lo <= 1 / ft <= hi:
                 a = int(round((1 / ft - lo) / (hi - lo) * (NF1 + 1.05) - 3 * 0.15))
                 a = max(0, min(NF1, a))
                 cost = abs(a - NF1 / 2)
                 if best is None or cost < best[2]:
                     best = (c, a, cost)
-        return best[:2] if best else (cand[0], NF1 // 2)
+        return best[:2] if best else (serving[0], NF1 // 2)
     c8, a8 = nearest(F_HI)
-    c4, a4 = nearest(F_LO)
     a_lo, a_hi = max(0, a8 - 8), min(NF1, a8 + 8)
-    # the fine span moves by 10..23 % between bands: it is measured at every candidate band
-    keys = ([(c, 0, 0, VREP) for c in bands] + [(c, NF1, 7, VREP) for c in cand]
-            + [(c8, a8, 3, VREP), (c8, a8, 3, VREP - 0.05), (c8, a8, 3, VREP + 0.05),
-               (c4, a4, 3, VREP), (c4, a4, 3, VREP - 0.05), (c4, a4, 3, VREP + 0.05),
-               (c8, a_lo, 0, VREP), (c8, a_hi, 0, VREP), (c8, 31, 0, VREP), (c8, 31, 7, VREP),
-               (0, 31, 3, VREP), (c8 + 1, 0, 0, VREP)])
-    s.run(keys, fguess)
-    spans = [per(s.f(c, NF1, 7)) - per(s.f(c, 0, 0)) for c in cand]
-    s.span_spread = (max(spans) - min(spans)) / min(spans)
-    serving = [c for c in cand if s.f(c, NF1, 7) <= F_HI and s.f(c, 0, 0) >= F_LO]
-    return s, serving, (c8, a8), (c4, a4), (a_lo, a_hi)
+    # 3. every figure from points of 8 settling cycles and 20 measured periods. At period/200
+    # (review L3): the range top, the point nearest 800 MHz with its fine-1 step and fine-2 span, and
+    # K_vp over five vp offsets at the chosen bands (kvp_bands). At period/50 (SPAN_GRID): the range
+    # bottom and each serving band at both fine ends with the next band's fast end, whose differences
+    # are hundreds of picoseconds
+    keys = [(0, 0, 0, vrep), (c8, a8, 3, vrep), (c8, a_lo, 0, vrep), (c8, a_hi, 0, vrep),
+            (c8, 31, 0, vrep), (c8, 31, 7, vrep)]
+    kbands = kvp_bands(serving, lambda c: 2 / (per(q(c, 0, 0)) + per(q(c, NF1, 7))))
+    for c in kbands:
+        keys += [(c, 31, 3, vrep + d) for d in KVP_OFFSETS]
+    s.run_precise(keys)
+    spans = [(NC - 1, NF1, 7, vrep)]
+    for c in serving:
+        spans += [(c, 0, 0, vrep), (c, NF1, 7, vrep)] + ([(c + 1, 0, 0, vrep)] if c + 1 < NC else [])
+    s.run_precise(spans, grid=SPAN_GRID)
+    return s, serving, kbands, (c8, a8), (a_lo, a_hi)
 
 
-def figures(s, serving, p8, p4, alim):
+def kvp_bands(serving, f_mid):
+    """The bands whose K_vp is measured: by default those whose fine mid lies nearest 400 and 800 MHz
+    (five precise points a band cost about 15 CPU-minutes, and every band at every corner would take
+    CI past its time); OSC_KVP_BANDS=all measures every serving band (make osc-bands)."""
+    if os.environ.get('OSC_KVP_BANDS', '') == 'all':
+        return list(serving)
+    return sorted({min(serving, key=lambda c: abs(f_mid(c) - ft)) for ft in (F_LO, F_HI)})
+
+
+def figures(s, serving, kbands, p8, alim, vrep):
     out = {}
-    out['fmin_mhz'] = s.f(NC - 1, NF1, 7) / 1e6
-    out['fmax_mhz'] = s.f(0, 0, 0) / 1e6
-    ratios = []
+    out['vrep_v'] = vrep
+    g = SPAN_GRID
+    out['fmin_mhz'] = s.f(NC - 1, NF1, 7, vrep, g) / 1e6
+    out['fmax_mhz'] = s.f(0, 0, 0, vrep) / 1e6
+    ratios, spans = [], []
     for c in serving:
         if c + 1 < NC:
-            span = per(s.f(c, NF1, 7)) - per(s.f(c, 0, 0))
-            step = per(s.f(c + 1, 0, 0)) - per(s.f(c, 0, 0))
+            span = per(s.f(c, NF1, 7, vrep, g)) - per(s.f(c, 0, 0, vrep, g))
+            step = per(s.f(c + 1, 0, 0, vrep, g)) - per(s.f(c, 0, 0, vrep, g))
             ratios.append(span / step)
-    out['fine_span_coarse_steps'] = min(ratios) if ratios else 0.0
-    out['fine_span_spread_pct'] = s.span_spread * 100
+            spans.append(span)
+    if not ratios:
+        raise dm.DcoSimError("no band serves 400..800 MHz")
+    out['fine_span_coarse_steps'] = min(ratios)
+    out['fine_span_spread_pct'] = (max(spans) - min(spans)) / min(spans) * 100
     out['serving_bands'] = len(serving)
-    out['serving_band_first'] = serving[0] if serving else -1
-    out['serving_band_last'] = serving[-1] if serving else -1
+    out['serving_band_first'] = serving[0]
+    out['serving_band_last'] = serving[-1]
     c8, a8 = p8
     a_lo, a_hi = alim
-    td2 = (per(s.f(c8, a_hi, 0)) - per(s.f(c8, a_lo, 0))) / (a_hi - a_lo)
-    f2span = per(s.f(c8, 31, 7)) - per(s.f(c8, 31, 0))
+    td2 = (per(s.f(c8, a_hi, 0, vrep)) - per(s.f(c8, a_lo, 0, vrep))) / (a_hi - a_lo)
+    f2span = per(s.f(c8, 31, 7, vrep)) - per(s.f(c8, 31, 0, vrep))
     out['fine2_span_fine1_steps'] = f2span / td2
-    out['fmax_top_band_mid_mhz'] = s.f(0, 31, 3) / 1e6
-    for tag, (c, a) in (('800', p8), ('400', p4)):
-        out[f'kvp_{tag}_mhz_per_v'] = (s.f(c, a, 3, VREP + 0.05) - s.f(c, a, 3, VREP - 0.05)) / 0.1 / 1e6
-    f8 = s.f(c8, a8, 3)
+    # K_vp at each chosen band: a straight line through the five offsets (bench/measure.py)
+    kv = {}
+    for c in kbands:
+        freqs = [s.f(c, 31, 3, vrep + d) for d in KVP_OFFSETS]
+        kv[c] = (waveform.kvp(list(KVP_OFFSETS), freqs), float(np.mean(freqs)))
+    ks = [k for k, _ in kv.values()]
+    out['kvp_min_mhz_per_v'] = min(ks) / 1e6
+    out['kvp_max_mhz_per_v'] = max(ks) / 1e6
+    # spread after the f^2 law that any delay-based gain follows: K_vp / f^2, largest over smallest
+    norm = [k / f ** 2 for k, f in kv.values()]
+    out['kvp_norm_spread'] = max(norm) / min(norm) if min(norm) > 0 else float('inf')
+    out['kvp_bands'] = len(kbands)
+    c_lo = max(kbands, key=lambda c: per(kv[c][1]))
+    c_hi = min(kbands, key=lambda c: per(kv[c][1]))
+    out['kvp_slowest_band_mhz_per_v'] = kv[c_lo][0] / 1e6
+    out['f_slowest_band_mhz'] = kv[c_lo][1] / 1e6
+    out['kvp_fastest_band_mhz_per_v'] = kv[c_hi][0] / 1e6
+    out['f_fastest_band_mhz'] = kv[c_hi][1] / 1e6
+    # K_vp at 800 MHz by the f^2 law from the band whose fine mid lies nearest 800 MHz
+    cn = min(kbands, key=lambda c: abs(kv[c][1] - F_HI))
+    out['kvp_800_mhz_per_v'] = kv[cn][0] / 1e6 * (F_HI / kv[cn][1]) ** 2
+    cn4 = min(kbands, key=lambda c: abs(kv[c][1] - F_LO))
+    out['kvp_400_mhz_per_v'] = kv[cn4][0] / 1e6 * (F_LO / kv[cn4][1]) ** 2
+    for c in kbands:
+        print(f"# band {c}: fine mid {kv[c][1] / 1e6:.1f} MHz, K_vp {kv[c][0] / 1e6:.2f} MHz/V")
+    f8 = s.f(c8, a8, 3, vrep)
     out['code800_coarse'] = c8
     out['code800_f1'] = a8
     out['code800_f2'] = 3
     out['f800_mhz'] = f8 / 1e6
-    out['i800_ma'] = s.i(c8, a8, 3) * 1e3
-    step8 = per(s.f(c8 + 1, 0, 0)) - per(s.f(c8, 0, 0))
+    out['i800_ma'] = s.i(c8, a8, 3, vrep) * 1e3
+    step8 = per(s.f(c8 + 1, 0, 0, vrep, g)) - per(s.f(c8, 0, 0, vrep, g))
     out['coarse_step_800_mhz'] = f8 * f8 * step8 / 1e6
     out['fine1_step_800_mhz'] = f8 * f8 * td2 / 1e6
     out['fine2_step_800_mhz'] = f8 * f8 * f2span / 7 / 1e6
@@ -204,7 +313,7 @@ def ring_levels(m, nf1):
     return lv
 
 
-def power_at_800(header, netlist, workdir, workers, m, k_inv, nf1, step_guess):
+def power_at_800(header, netlist, workdir, workers, m, k_inv, nf1, step_guess, vrep):
     """Oscillator power at 800 MHz: the band that holds 800 MHz with fine-1 near mid, fine-2 at 3;
     energy a cycle from the supply current, times 800 MHz."""
     name = f'ring_m{m}'
@@ -218,12 +327,15 @@ def power_at_800(header, netlist, workdir, workers, m, k_inv, nf1, step_guess):
     lv = ring_levels(m, nf1)
     kw = dict(dco_sp=None, subckt=name, pin_list=pins, levels=lv)
     mid = nf1 // 2
-    # coarse codes around the guess, fine at mid
+    # coarse codes around the guess, fine at mid: quick points place the band, one precise point
+    # (bench/measure.py) gives the energy a cycle
     cs = sorted(set(max(0, min(2 ** m - 1, c)) for c in range(step_guess - 1, step_guess + 3)))
-    pts = [dict(coarse=c, f1=mid, f2=3, fest=1 / (2 * (620e-12 + 100e-12 * (k_inv + 1) / 2 * c))) for c in cs]
+    pts = [dict(coarse=c, f1=mid, f2=3, vp=vrep, fest=1 / (2 * (620e-12 + 100e-12 * (k_inv + 1) / 2 * c)))
+           for c in cs]
     rs = dm.measure_many(header, net2, pts, workdir, workers=workers, name=f'pw_m{m}', **kw)
-    # take the band whose fine-mid frequency is nearest 800 MHz and scale its energy a cycle
-    r = min(rs, key=lambda r: abs(r['f_hz'] - F_HI))
+    best = min(rs, key=lambda r: abs(r['f_hz'] - F_HI))
+    r = dm.measure_precise(header, net2, [dict(best, fest=best['f_hz'])], workdir, workers=1,
+                           name=f'pwp_m{m}', **kw)[0]
     vdd = dm.header_vdd(header)
     e_cycle = vdd * r['i_a'] / r['f_hz']
     return e_cycle * F_HI * 1e3, r
@@ -239,19 +351,24 @@ def main():
     if not header or not netlist:
         sys.stderr.write("osc: SIGNOFF_HEADER and SIGNOFF_NETLIST must be set\n")
         return 2
-    workers = dm.workers_from_env()
+    # three corners of this bench run side by side with the other benches: a third of the cores each
+    workers = max(1, min(3, ((os.cpu_count() or 1) + 1) // 3))
     try:
-        s, serving, p8, p4, alim = sweep(header, netlist, os.path.join(workdir, 'sweep'), workers)
-        out = figures(s, serving, p8, p4, alim)
+        vrep = vrep_at(header, netlist, os.path.join(workdir, 'vrep'))
+        s, serving, kbands, p8, alim = sweep(header, netlist, os.path.join(workdir, 'sweep'), workers, vrep)
+        out = figures(s, serving, kbands, p8, alim, vrep)
         if corner == 'tt':
             vdd = dm.header_vdd(header)
             out['power_dco_800_mw'] = vdd * out['i800_ma'] * F_HI / (out['f800_mhz'] * 1e6)
             c8 = p8[0]
-            pw = {}
-            for m, k_inv, nf1, cg in ((M_BITS, 1, NF1, c8), (M_BITS - 1, 3, 2 * NF1 + 1, max(0, c8 // 2)),
-                                      (M_BITS + 1, 1, (NF1 - 1) // 2, c8)):
-                pw[m], _ = power_at_800(header, netlist, os.path.join(workdir, f'split_m{m}'), workers,
-                                        m, k_inv, nf1, cg)
+            # the three rings side by side, one ngspice session each
+            from concurrent.futures import ThreadPoolExecutor
+            rings = ((M_BITS, 1, NF1, c8), (M_BITS - 1, 3, 2 * NF1 + 1, max(0, c8 // 2)),
+                     (M_BITS + 1, 1, (NF1 - 1) // 2, c8))
+            with ThreadPoolExecutor(max_workers=len(rings)) as ex:
+                done = list(ex.map(lambda r: power_at_800(header, netlist, os.path.join(workdir, f'split_m{r[0]}'),
+                                                          1, r[0], r[1], r[2], r[3], vrep), rings))
+            pw = {r[0]: d[0] for r, d in zip(rings, done)}
             out['power_split_mw'] = pw[M_BITS]
             out['power_fewer_coarse_mw'] = pw[M_BITS - 1]
             out['power_more_coarse_mw'] = pw[M_BITS + 1]

@@ -69,15 +69,15 @@ module reset_case #(
     end
   endtask
 
-  // 20 reference cycles of samples after each edge of either clock (no fork: Icarus 12 on this
+  // ncyc reference cycles of samples after each edge of either clock (no fork: Icarus 12 on this
   // machine aborts on join_any with disable).
   bit    watching = 1'b0;
   string where_now = "";
   always @(posedge dclk) if (watching) #0.2 sample(where_now);
-  task automatic watch(input string where);
+  task automatic watch(input string where, input int ncyc);
     where_now = where;
     watching  = 1'b1;
-    repeat (20) begin @(posedge refclk); #1 sample(where); end
+    repeat (ncyc) begin @(posedge refclk); #1 sample(where); end
     watching  = 1'b0;
   endtask
 
@@ -90,12 +90,14 @@ module reset_case #(
     rst_n = 1'b1;
     repeat (3) @(posedge refclk);      // reference synchroniser: 2 edges, and one more
     if (!DCLK_STOPPED) repeat (3) @(posedge dclk);
-    watch("after release");
+    // BIAS lasts 25 reference cycles after the release, and every output holds its reset value
+    // through it: the watches stay inside it (the band search then starts the ring by design)
+    watch("after release", DCLK_STOPPED ? 10 : 20);
     cases++;
     if (DCLK_STOPPED) begin            // the DCO starts later: dclk domain leaves reset now
       dclk_run = 1'b1;
       repeat (3) @(posedge dclk);
-      watch("after dclk starts");
+      watch("after dclk starts", 8);
       cases++;
     end
 
@@ -121,7 +123,7 @@ module reset_case #(
     repeat (5) @(posedge refclk);
     #3.3 rst_n = 1'b1;
     repeat (3) @(posedge refclk);
-    watch("after release from a running state");
+    watch("after release from a running state", 20);
     cases++;
     done = 1'b1;
   end

@@ -1,9 +1,9 @@
 * dco_fine: fine stage of the ridpll DCO: two drivers, 63 fine-1 NOR2 loads (thermometer), 7 fine-2
-* inverter loads (thermometer) and the pfet proportional load on vp
+* inverter loads (thermometer) and the proportional load on vp (a pfet MOS capacitor)
 * Ports: vdd vss y f1_0 .. f1_62 f2_0 .. f2_6 vp osc. Fine-1 pins are active low here (0 = engaged);
 * the parent's kit inverters make the dco pins active high. Fine-2 pins: 1 = engaged (slower).
 * y -> D1 -> n1 -> D2 -> osc (non-inverting; the enable NAND makes the ring's inversion odd).
-* Fine-1 loads alternate between n1 and osc; fine-2 loads sit on osc; the pfet load on y.
+* Fine-1 loads alternate between n1 and osc; fine-2 loads sit on osc; the proportional load on y.
 
 * dco_f1: NOR2 load. Input a is the ring node, b the active-low bit (the parent's kit inverter makes
 * the dco pin active high). Engaged (b = 0): the NOR switches, pA forms its channel and adds Miller
@@ -30,7 +30,7 @@ Cw_o o vss 0.2f ; wire load estimate
 Cw_eb eb vss 0.3f ; wire load estimate
 .ends dco_f2
 
-* dco_drv: the fine drivers D1 (y -> n1) and D2 (n1 -> osc) and the pfet proportional load on y
+* dco_drv: the fine drivers D1 (y -> n1) and D2 (n1 -> osc) and the proportional load on y
 .subckt dco_drv vdd vss y n1 osc vp
 Xd1n n1 y vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; D1: drives 32 fine-1 loads
 Xd1p n1 y vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -38,16 +38,18 @@ Xd2n osc n1 vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 p
 Xd2p osc n1 vdd vdd sky130_fd_pr__pfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 Cw_n1 n1 vss 2f ; wire load estimate
 Cw_osc osc vss 2f ; wire load estimate
-* pfet proportional load: a MIM capacitor from y to z, and a pfet (gate vp) from z to vdd. The pfet
-* is a resistance that rises with vp: the capacitor then follows y more and loads it less, so the
-* ring speeds up as vp rises (K_vp > 0). The pfet's source sits at vdd, so it conducts over the whole
-* swing (a pfet switch gated by vp = 0.9 V opens only in the top 0.2 V of the swing: K_vp ~ 0 at ff).
-* It sits on y, where R0 gives fast edges: on n1, behind 32 fine loads, the edges are so slow that the
-* capacitor loads n1 whatever the resistance (K_vp 8 MHz/V at ff).
-* 6 um / 0.15 and 2 x 2 um: RC near y's edge time; ~60 ps of the ss loop.
-XMpv z vp vdd vdd sky130_fd_pr__pfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; W sets the resistance, with the cap the gain
-Xcv y z sky130_fd_pr__cap_mim_m3_1 w=2 l=2 ; coupling capacitor
-Cw_z z vss 0.5f ; wire load estimate
+* Proportional load: a pfet MOS capacitor, gate on vp, source and drain on y, well on vdd. Its
+* channel forms only while y stands above vp + |Vtp|, so on each falling edge of y the driver first
+* removes a charge Cox*A*(vdd - vp - |Vtp|) and only then reaches D1's threshold: the ring speeds up
+* as vp rises (K_vp > 0), and dQ/dvp = -Cox*A does not depend on where the threshold lies, so the gain
+* is a slope over the whole vp range, not a threshold (an RC-coupled pfet resistor gave zero and
+* negative gains near 400 MHz). It sits on y, whose driver is the mux's small NAND2 R0: the most
+* delay per unit charge, so the smallest capacitor for the gain. Gain over corners follows R0's
+* drive: K_vp/f^2 at 800 MHz = 141 (ss), 68 (tt), 34 (ff) MHz/V per GHz^2 (scratch precise runs,
+* schematic); see the DCO datasheet, 'Proportional load'.
+* W = 10, L = 1: Cox*A ~ 85 fF; K_vp ~ 40 MHz/V at 800 MHz, tt. L = 1 (not 0.15) keeps the channel
+* charge large against the overlap and junction capacitance that load y at every vp.
+XMcv y vp y vdd sky130_fd_pr__pfet_01v8 W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 .ends dco_drv
 
 .subckt dco_fine vdd vss y f1_0 f1_1 f1_2 f1_3 f1_4 f1_5 f1_6 f1_7 f1_8 f1_9 f1_10 f1_11 f1_12 f1_13 f1_14 f1_15 f1_16 f1_17 f1_18 f1_19 f1_20 f1_21 f1_22 f1_23 f1_24 f1_25 f1_26 f1_27 f1_28 f1_29 f1_30 f1_31 f1_32 f1_33 f1_34 f1_35 f1_36 f1_37 f1_38 f1_39 f1_40 f1_41 f1_42 f1_43 f1_44 f1_45 f1_46 f1_47 f1_48 f1_49 f1_50 f1_51 f1_52 f1_53 f1_54 f1_55 f1_56 f1_57 f1_58 f1_59 f1_60 f1_61 f1_62 f2_0 f2_1 f2_2 f2_3 f2_4 f2_5 f2_6 vp osc

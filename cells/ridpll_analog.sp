@@ -8,7 +8,7 @@
 *   *_en, sel, f1, f2, trim, P, S, pdiv, oen   logic codes (ref domain; f2 in the dclk domain)
 *   clk_out    output clock; fb, late, dclk to the logic; vp, vrep observed
 *
-* Signal flow: ref, fb -> pfd -> up/dn -> cp -> vp -> dco_fine's pfet load; ref, fb -> bbpd -> late;
+* Signal flow: ref, fb -> pfd -> up/dn -> cp -> vp -> dco_fine's proportional load (pfet MOS capacitor); ref, fb -> bbpd -> late;
 * dco -> osc -> psc (2/3, and /4 = dclk) -> p -> swc (N = 2P + S) -> fb; osc -> outbuf -> clk_out.
 * Inter-block nets carry wire-load estimates (routes of 50..150 um: about 0.1 fF/um of metal 1/2).
 *

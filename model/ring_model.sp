@@ -27,6 +27,8 @@ Bfb fb vss V = @VDD0@ / 2 * (1 + tanh(@SHARP_FB@ * sin(6.283185307179586 * (@FNO
 Bdclk dclk vss V = @VDD0@ / 2 * (1 + tanh(@SHARP_DCLK@ * sin(6.283185307179586 * (@FNOM_HZ@ * time + v(ph)) / 4)))
 
 * LOAD ON VP
-* the gate of the ring's proportional pfet (6 um x 0.15 um, with its overlaps)
-Cvp vp vdd 10f
+* the gate of the ring's proportional MOS capacitor (10 um x 1 um, Cox*A ~ 85 fF): its channel is there
+* while y stands above vp + |Vtp|, about a third of each period, so the pump sees about 35 fF on average
+* (estimate, not fitted; the ripple it couples at the ring's frequency is left out of this model)
+Cvp vp vdd 35f
 .ends ring_model

@@ -152,3 +152,30 @@ class Columns(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class Mean(unittest.TestCase):
+    def test_known_average_and_window(self):
+        # a supply current of 1 mA with 3 mA pulses a quarter of each 1 ns period: mean 1.5 mA
+        t = np.arange(0.0, 10e-9, 1e-12)
+        i = np.where((t % 1e-9) < 0.25e-9, 3e-3, 1e-3)
+        self.assertAlmostEqual(measure.mean_between(t, i, 2e-9, 8e-9), 1.5e-3, delta=2e-6)
+        # the window matters: the first quarter only
+        self.assertAlmostEqual(measure.mean_between(t, i, 2e-9, 2.2e-9), 3e-3, delta=2e-6)
+
+    def test_sign_kept(self):
+        t = np.arange(0.0, 1e-9, 1e-12)
+        self.assertLess(measure.mean_between(t, -np.ones_like(t), 0.1e-9, 0.9e-9), 0.0)
+
+    def test_window_outside_or_reversed(self):
+        t = np.arange(0.0, 1e-9, 1e-12)
+        for t0, t1 in ((0.5e-9, 2e-9), (0.8e-9, 0.2e-9), (-1e-9, 0.5e-9)):
+            with self.assertRaises(measure.MeasureError):
+                measure.mean_between(t, np.ones_like(t), t0, t1)
+
+    def test_garbled(self):
+        t = np.arange(0.0, 1e-9, 1e-12)
+        x = np.ones_like(t)
+        x[10] = np.nan
+        with self.assertRaises(measure.MeasureError):
+            measure.mean_between(t, x, 0.1e-9, 0.9e-9)

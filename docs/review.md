@@ -38,8 +38,8 @@ signoff/pending under the key given. Figures from block benches are schematic; m
 |---|---|---|---|
 | L1 the integral path can't remove a realistic frequency error | the step enters TRACK at 2^-3 LSB, halves at each reversal and doubles again, up to its entry step, after 16 equal decisions (RUN in rtl/ridpll_pkg.sv; 8 held the gear at its top, docs/failures/logic_gear_run_8.md) | tests/rtl/tb_integ_sdm.sv (the gear both ways); tests/model/test_loop_settling.py (model: TRACK entered 2.7 MHz off settles below 100 ps in 1.44 us slow, 1.12 us fast); the settling run | met |
 | L2 lock never looks at phase | a quiet cycle needs the integral step geared down (five reversals of `late` from the entry step, none undone by a run) and a reversal within 64 cycles; lock falls when the step reopens or late stops reversing; an 8-cycle window missed lock in a settled noiseless loop (docs/failures/logic_lock_drops_in_lock.md) | tests/rtl/tb_lockdet.sv (late held 64 cycles: no lock; the flags and the window both ways); tests/rtl/tb_top.sv; lock_out of the settling run | met |
-| L3 the oscillator bench can't resolve K_vp | precise points: 8 settling cycles, 20 measured periods, crossings interpolated between points at period/200 (bench/measure.py, its tests in tests/measure) | the settling run's fit uses them; the `osc` bench still uses its quick points | `review-L3` open |
-| L4 K_vp spreads more than the trim can cover | not changed yet | K_vp at 800 MHz from the settling run's fit; every band serving 400..800 MHz is not measured yet | `review-L4` open |
+| L3 the oscillator bench can't resolve K_vp | points of 8 settling cycles and 20 measured periods, crossings interpolated between points at period/200 (bench/measure.py, its tests in tests/measure); the `osc` bench takes every figure from them: K_vp (five vp offsets 25..100 mV about the corner's vrep), the range top and the steps near 800 MHz at period/200, the fine spans and the range bottom at period/50 (differences of hundreds of ps, at most 1.8 ps off a period); quick points only place codes; the `model` bench's K_vp and fine-2 step and the settling run's ring fit use the same points | `osc` prints kvp_min_mhz_per_v, kvp_max_mhz_per_v, kvp_norm_spread; the project's row kvp_positive | CI measures K_vp at the bands nearest 400 and 800 MHz (each band costs about 15 CPU-minutes); every serving band only by `make osc-bands`, not run yet: `review-L3` open |
+| L4 K_vp spreads more than the trim can cover | the proportional load is a pfet MOS capacitor on y with its gate on vp (cells/dco_fine.sp): dQ/dvp = -Cox*A, a slope over the whole vp range (docs/failures/dco_rc_load_threshold.md) | `osc` kvp_positive at every corner; K_vp / f^2 by corner in the DCO datasheet | gain positive and monotonic; spread over corners about 4:1 against 3:1 (it follows y's driver): `review-L4` open |
 | L5 the closed-loop bench did not measure what it claims | the settling run enters TRACK as the logic does (gear at its top), starts a fine-1 step or more off frequency and 300..500 ps behind, and runs until the trend over 10 cycles is flat and lock is high | `settle` prints start_freq_error_mhz, start_error_ps, trend_ps_per_cycle | settling run met; ten-cycle runs open (`review-L7`) |
 | L6 the ring is ten times more sensitive to supply than to vp | the settling run's ring model carries the pushing measured at its corner; the loop model's ring carries it too (K_vdd = 608 MHz/V at 800 MHz, f^2 law) | `settle` prints pushing_mhz_per_v; tests/model/test_loop_supply_step.py (model, N = 32: a +-10 mV step after lock is recovered without lol, below 100 ps 11.8 / 11.6 us after the step, but the phase runs to 15 ns and lock is low for about 12.7 us: 10 mV is 8.2 fine-2 steps and the gear takes about 4.5 us to reopen) | case met; the excursion stands open as `review-L6` |
 | L7 the transistor loop spent its time before measuring | two runs: settling run (behavioural ring and dividers), ten cycles on transistors | `settle` wall time; `cycles` and `step` not built | `review-L7` open |
