@@ -13,13 +13,13 @@ signoff/pending under the key given. Figures from block benches are schematic; m
 | R2 split formula forgot the fine-2 bits | m = 1/2 log2(2^(l-3) C_nor2 / (2 C_inv + 4 C_nand2)) = 4.18 at l = 14 | model/split.py from bench/split_caps.sp; `osc` at tt: 1.71 / 2.43 / 2.11 mW (chosen m = 5 / m - 1 / m + 1) | split_least_power met (23.5 %) |
 | R3 trim aimed the crossover, rows bound the -3 dB bandwidth | the model gives bandwidth = 1.25 f_c in the sampled loop (docs/failures/model_bandwidth_ratio.md); the trim aims f_c at 0.8..1.6 MHz so the bandwidth sits at 1.0..2.0 MHz | `model` bench: at tt 1.009..1.448 MHz, PM >= 77.2 deg; no figure at ss and ff (K_vp near 400 MHz is negative or near zero at ss) | open (pending rows bandwidth_low, bandwidth_high, phase_margin) |
 | R4 pump trim could not span the gain | 6-bit pump, codes 16..63, 47..184 uA at tt (bench/cp.sp) | `model` bench bandwidth rows, from the pump current of every code measured at the corner | built; the untrimmed R/bias spread question is S5 |
-| R5 band search could leave the target outside fine range | counting dclk, a fifth probe, fine span >= 2 steps, ACQUIRE band moves | fine span: `osc` (fine_span); the band search is not built | `review-R5` open (band search not built) |
-| R6 cal_fail at the top of the range | end band judged at its extreme code; >= 820 MHz at fine-mid of the top band at ss | `osc` at ss; `logic` case at N = 32 on the ss model | `review-R6` open (band search not built) |
+| R5 band search could leave the target outside fine range | counting dclk over 32 reference cycles, a fifth probe picks the nearer bracketing band, fine span >= 2 steps, ACQUIRE band moves (rtl/band_search.sv, rtl/acquire.sv) | tests/rtl/tb_sequence.sv (the fifth probe both ways, band moves, behavioural ring); fine span: `osc`; every N on each corner's fitted model: `logic` bench, not built | unit cases met; `review-R5` open for the logic bench |
+| R6 cal_fail at the top of the range | an end band is judged at its extreme fine-1 code before cal_fail (rtl/band_search.sv); the range top at ss | tests/rtl/tb_sequence.sv (both end bands, cal_fail at both ends); `osc` at ss; `logic` case at N = 32 on the ss fit not built | unit cases met; `review-R6` open for the logic bench |
 | R7 ΣΔ at the reference would dither 18 ps rms | ΣΔ at dclk = f_dco/4 (rtl/sdm.sv) | `settle` prints wander_ps (rms of fb - ref over its last 32 cycles, a noiseless run: not random jitter); tests/rtl/tb_integ_sdm.sv (mean of fine2 over 2560 dclk cycles) | built; the noise budget's quantisation term is `jitter-budget` (open) |
 | R8 fine-2/fine-1 hand-off ping-ponged | acquire on fine1 alone; F1_IN_F2 = 5 whole-step shift (one fine-1 step is 5.07 fine-2 LSBs at tt), elaboration refuses F1_IN_F2 > F2 - 2, so a hand-off lands at least 2 LSBs from the far end; lock holds across a hand-off | tests/rtl/tb_integ_sdm.sv drift runs (no reversal, jump <= |r-2| + K_i); fine2_span row (`osc`) | unit bench met (`bash tests/rtl/run.sh`); the `logic` case on the ring model is `review-R8` (open) |
 | R9 spur budget contradicted the detector's | f_c lowered, ripple pole 12 MHz, systematic offset budget 60 ps | `det` prints offset_signed_ps (systematic, no mismatch: -0.5..-1.2 ps) beside the mismatch spread; `loop` spur_dbc | det met; reference_spur not met at tt (-21.8 dBc, from the standing error of lock_typical) |
-| R10 reference loss went unseen | dclk watchdog; vp clamp to vrep +- 100 mV | pump bench shows the clamp (bench/cp.sp): it holds 0.3..0.63 V, not 100 mV (docs/failures/pump_clamp.md); watchdog not built | `review-R10` open |
-| R11 register writes and post-divide changes could glitch | synchronous register port, one-hot pdiv changed while gated | `logic` cases (register block not built) | `review-R11` open |
+| R10 reference loss went unseen | dclk watchdog (rtl/watchdog.sv): ref toggles synchronised into dclk clear a counter; on a trip lock drops, lol sets, the pump turns off and the codes hold; vp clamp to vrep +- 100 mV | tests/rtl/tb_watchdog.sv, tb_control.sv (reference stopped low, stuck high, one missing or extra edge); the pump bench shows the clamp holds 0.3..0.63 V, not 100 mV (docs/failures/pump_clamp.md) | watchdog met; clamp open: `review-R10` |
+| R11 register writes and post-divide changes could glitch | register port synchronous to ref, one write per strobe, refused writes flagged and changing nothing else, one-hot pdiv changed only while clk_out is gated (rtl/regs.sv) | tests/rtl/tb_regs.sv, tb_control.sv (held strobe, refused writes, every post-divide change through a behavioural output buffer); `logic` cases on the fitted models not built | unit cases met; `review-R11` open for the logic bench |
 | R12 transistor loop could take over 30 minutes a corner | the specification's two runs: the settling run with the oscillator and dividers behavioural (`settle`), and ten cycles on transistors started in lock (`cycles`, `step`) | `settle` prints sim_time_us and wall_s at every corner; the whole transistor loop took 5825 s at tt (docs/failures/loop_run_time.md) and is `make lock-full`, outside CI | settling run built; the ten-cycle runs are open (`review-L7`) |
 
 ## Second review of the plan (cases S1..S5)
@@ -27,10 +27,10 @@ signoff/pending under the key given. Figures from block benches are schematic; m
 | case | what held for the plan | state |
 |---|---|---|
 | S1 fine range can't follow supply and temperature drift after the band is placed | Held: the fine half-span is sized for half a coarse step plus margin, not for the drift of a ring from 1.89 V to 1.71 V and over temperature (measured drift in docs/blocks/dco.md). Rule for the fine stage: half-span >= 0.5 coarse step + full supply/temperature drift; a bench that places the band at one extreme and tracks to the other. | still open: `review2-S1` |
-| S2 changing the coarse tap in a running ring can inject extra edges | Held for the plan: the sequencer changed the band while the ring ran. Rule for the band search: stop the ring with dco_line's en, wait until the line has emptied, change the select, restart, and only then start fcount. | not built yet: `review2-S2` |
-| S3 ACQUIRE steers frequency from a phase-only detector | Held: acquisition from `late` alone can run fine1 to its end on a right band. Rule for ACQUIRE: set fine1 from fcount's frequency error, restart the swallow counter on a reference edge, then let `late` steer. | not built yet: `review2-S3` |
+| S2 changing the coarse tap in a running ring can inject extra edges | the band search and ACQUIRE's band moves stop the ring (dco_en low) before every coarse change and restart it after (rtl/band_search.sv, rtl/acquire.sv) | tests/rtl/tb_sequence.sv: no coarse change while the ring runs | unit cases met; `review2-S2` open for the logic bench |
+| S3 ACQUIRE steers frequency from a phase-only detector | ACQUIRE sets fine-1 from fcount's frequency error, restarts the swallow counter on a reference edge, then lets `late` steer (rtl/acquire.sv) | tests/rtl/tb_sequence.sv (the hand-over, behavioural ring) | unit cases met; the divider has no restart input yet: `review2-S3` open |
 | S4 tracking K_i far too small to finish the hand-off | Held. Fixed in rtl/integ.sv: the step starts at 2^-4 LSB on entry to TRACK, halves at each reversal of `late` down to 2^-10 LSB, and doubles again after 16 equal decisions (L1). | fixed (logic); lock time from reset is `lock_time` (open) |
-| S5 bandwidth trim can't see R or bias spread | Held: the measured Icp*R spread is x1.26 at ss and x0.92 at ff against tt (docs/blocks/pump.md), which the corners hide; the fallback through K_vp can't see it. Rule for TRIM: set the code from a scaled pump current through a matching res_high_po against a fraction of the supply, then scale by the N and band table. | not built yet: `review2-S5` |
+| S5 bandwidth trim can't see R or bias spread | the trim is a table by N and placed band (rtl/pump_trim.sv, typical-corner values) with an input for an Icp*R scale; the measurement itself (a scaled pump current through a matching res_high_po against a fraction of the supply) is not built | tests/rtl/tb_pump_trim.sv (table, hook, clamps) | `review2-S5` open |
 
 ## Review of the first closed loop (L1..L8)
 

@@ -307,8 +307,8 @@ model/run_loop.py --df-mhz -2.7 --phase-ps -400 --cycles 800 --vdd-step-mv -10 -
 
 - Parameters fitted from the block benches at each corner (they don't exist yet); every number above is
   at the architecture's first-cut values.
-- The lock-time row (from reset, band search included) needs the sequencer, band search and trim,
-  which are not built; tb_loop starts in TRACK only.
+- The lock-time row (from reset, band search included): the sequencer, band search and trim now exist
+  in rtl/, but tb_loop starts in TRACK only and no model run from reset is made yet.
 - Noise: the jitter budget script, the ΣΔ and bang-bang wander with noise; `bb_noise` and
   `+bb_sigma_ps` exist but no run here depends on them.
 - The comparison with the transistor loop (model_agreement row) and the `model`/`loop` benches that
