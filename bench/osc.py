@@ -122,12 +122,24 @@ class Sweep:
         if not todo:
             return
         self.batch += 1
-        guess = lambda k: self.quick[k]['f_hz'] if k in self.quick else self.qf(k[0], k[1], k[2])
+        guess = lambda k: self.quick[k]['f_hz'] if k in self.quick else self.between(k)
         rs = dm.measure_precise(self.h, self.n, [dict(coarse=c, f1=a, f2=b, vp=v, fest=guess((c, a, b, v)))
                                                  for c, a, b, v in todo],
                                 self.d, workers=self.w, name=f"precise{self.batch}", grid=grid)
         for k, r in zip(todo, rs):
             self.pts[(k, grid)] = r
+
+    def between(self, k):
+        """A frequency guess for a code without a quick point: the period interpolated between its
+        band's two quick fine ends, else the skeleton's line. A guess far off costs a rerun."""
+        c, a, b, _ = k
+        ends = [key for key in self.quick if key[0] == c and key[1:3] in ((0, 0), (NF1, 7))]
+        lo = next((self.quick[e]['f_hz'] for e in ends if e[1] == 0), None)
+        hi = next((self.quick[e]['f_hz'] for e in ends if e[1] == NF1), None)
+        if lo and hi:
+            x = (a + 0.15 * b) / (NF1 + 1.05)
+            return 1.0 / (1.0 / lo + x * (1.0 / hi - 1.0 / lo))
+        return self.qf(c, a, b)
 
     def f(self, c, a, b, v, grid=dm.PRECISE_GRID):
         return self.pts[((c, a, b, v), grid)]['f_hz']
