@@ -2,8 +2,8 @@
 
 Coarse/fine delay-line ring of ridpll. Every figure below is from the **schematic** (kit devices with junction
 areas and perimeters, an estimated wire load on every internal net, codes entering through kit cells, osc
-loaded by two kit buf_2 inputs and 2 fF, vp held at 0.9 V through 45 kOhm with 2 pF) and names the run that
-made it. Corners are the specification's: tt 1.8 V 27 C; ss 1.71 V 125 C; ff 1.89 V -40 C.
+loaded by two kit buf_2 inputs and 2 fF, vp held at the corner's vrep through 45 kOhm with 0.3 pF, the pump's R
+and ripple capacitor) and names the run that made it. Corners are the specification's: tt 1.8 V 27 C; ss 1.71 V 125 C; ff 1.89 V -40 C.
 
 ## Ports
 
@@ -37,10 +37,12 @@ Coarse cells are Lmin, not 2*Lmin: speed does not allow it here, because the ste
 idle delay the shortest loop carries (alpha below); 2*Lmin would lengthen the step (not simulated).
 
 *Fine stage.* 63 fine-1 NOR2 loads alternate between n1 and osc (thermometer); 7 fine-2 inverter loads with
-their rails on the bit and its complement sit on osc (thermometer). The pfet proportional load is a 2x2 um MIM
-capacitor from y to a node z and a 6 um pfet (gate vp) from z to vdd: the pfet is a resistance that grows with
-vp, the capacitor then follows y and loads it less, so the ring speeds up as vp rises. It sits on y, where R0
-gives fast edges; on n1 the edges are too slow beside its RC (failure note 'DCO: a pfet switch gated by vp gave K_vp near zero at ff').
+their rails on the bit and its complement sit on osc (thermometer). The proportional load is a pfet MOS
+capacitor (W = 10 um, L = 1 um) with its gate on vp and its source and drain on y: its channel holds
+Cox*A*(vdd - vp - |Vtp|) while y is high, and each falling edge of y must remove that charge first, so the
+ring speeds up as vp rises with dQ/dvp = -Cox*A, a slope over the whole vp range. It replaced an RC-coupled
+pfet resistor whose gain was a threshold (failure note 'DCO: the RC-coupled pfet load was a threshold, not a
+gain'). It sits on y, behind the mux's small NAND2 R0: the most delay per unit charge.
 
 ## First risk (review R1): alpha and the shortest loop at ss
 
@@ -99,42 +101,61 @@ coarse band whose fine-mid frequency is nearest 800 MHz, energy a cycle x 800 MH
 
 | split | built as | power at 800 MHz |
 |---|---|---|
-| m = 5, n = 6 (chosen) | 32 taps of one inverter, 63 fine-1 loads | **1.71 mW** |
-| m = 4, n = 7 (fewer coarse) | 16 taps of three inverters (equal range), 127 fine-1 loads | 2.43 mW |
-| m = 6, n = 5 (more coarse) | 64 taps of one inverter (the step can't halve: twice the range), 31 fine-1 loads | 2.11 mW |
+| m = 5, n = 6 (chosen) | 32 taps of one inverter, 63 fine-1 loads | **1.67 mW** (1.71 with the RC-coupled load) |
+| m = 4, n = 7 (fewer coarse) | 16 taps of three inverters (equal range), 127 fine-1 loads | 2.43 mW (2.43) |
+| m = 6, n = 5 (more coarse) | 64 taps of one inverter (the step can't halve: twice the range), 31 fine-1 loads | 2.15 mW (2.11) |
 
-split_margin_pct = (2.11 - 1.71) / 1.71 = **23.5 %** (row >= 0: met). The DCO itself (cells/dco.sp with its
-code buffers and decoder) draws 0.886 mA at 802.8 MHz, tt: **1.59 mW at 800 MHz** (budget 6 mW).
+split_margin_pct = (2.15 - 1.67) / 1.67 = **28.8 %** (row >= 0: met; 23.5 % with the RC-coupled load, quick
+points). Figures from the osc run of the section below (precise points); the DCO itself draws **1.81 mW at
+800 MHz** (budget 6 mW).
 
 ## Range, fine spans, steps and K_vp by corner
 
-Runs: `signoff sim signoff/ridpll.toml osc --corner ss|tt|ff` (bench/osc.py, the cells as committed),
-schematic. Figures are the bench's printout; steps near 800 MHz are at the point nearest 800 MHz (coarse
-code, fine-1 count, fine-2 = 3), f1 = fine-1 loads engaged.
+Run: `signoff sim signoff/ridpll.toml osc --corner tt,ss,ff` (bench/osc.py, the cells with the MOS-capacitor
+load), schematic. Quick points (2 + 2 cycles) only place codes. K_vp, the range top and the steps near
+800 MHz come from points of 8 settling cycles and 20 measured periods at period/200; the fine spans and the
+range bottom from the same at period/50 (differences of hundreds of picoseconds, at most 1.8 ps off a
+period). K_vp is a straight line through vp = vrep - 100, - 50, - 25, + 50, + 100 mV, at fine mid of the
+bands nearest 400 and 800 MHz (every serving band is `make osc-bands`, not run yet).
 
 | figure | ss | tt | ff |
 |---|---|---|---|
-| f_max (code 0, fine idle), MHz | 1010.7 | 1322.9 | 1676.7 |
-| f_min (code 31, all fine engaged), MHz | 119.2 | 156.4 | 194.5 |
-| band 0 at fine mid (f1 31, f2 3), MHz | 825.5 | 1076.6 | 1373.3 |
+| vrep (bias and pump at the corner), V | 0.857 | 0.902 | 0.946 |
+| f_max (code 0, fine idle), MHz (row >= 800) | 979.5 | 1287.6 | 1649.4 |
+| f_min (code 31, all fine engaged), MHz (row <= 400) | 114.1 | 152.1 | 193.8 |
 | bands that serve 400..800 MHz | 0..6 | 1..9 | 3..13 |
-| fine span, smallest over those bands, in coarse steps (row >= 1.5) | 1.56 | 1.66 | **1.47** (see below) |
-| fine-2 span in fine-1 steps (row >= 1.0) | 1.35 | 1.38 | 1.02 |
-| point nearest 800 MHz: coarse, f1, f2 -> MHz | 0, 35, 3 -> 806.0 | 2, 20, 3 -> 802.8 | 3, 50, 3 -> 793.7 |
-| supply current there, mA | 0.924 | 0.886 | 1.108 |
-| coarse step there, MHz | 176.8 | 101.4 | 115.2 |
-| fine-1 step there, MHz | 4.68 | 3.81 | 3.20 |
-| fine-2 step there, MHz | 0.90 | 0.75 | 1.02STEP |
-| K_vp at that point (vp = 0.9 -+ 0.05 V), MHz/V | 93.1 | 64.3 | 26.5 |
-| K_vp at the point nearest 400 MHz, MHz/V | 34.3 | -14.7 | 14.6 |
+| fine span, smallest over those bands, coarse steps (row >= 1.5) | 1.80 | 2.05 | 1.98 |
+| how far the bands' spans differ | 15.6 % | 13.8 % | 22.5 % |
+| fine-2 span at the band nearest 800 MHz, fine-1 steps (row >= 1.0) | 1.39 | 1.31 | 1.28 |
+| point nearest 800 MHz: coarse, f1, f2 -> MHz | 0, 29, 3 -> 809.6 | 1, 43, 3 -> 811.6 | 3, 43, 3 -> 816.0 |
+| supply current there, mA | 0.894 | 1.020 | 1.093 |
+| coarse step there, MHz | 172.4 | 108.3 | 89.4 |
+| fine-1 step there, MHz | 4.80 | 3.99 | 3.27 |
+| fine-2 step there, MHz | 0.95 | 0.74 | 0.60 |
+| K_vp, band nearest 800 MHz (fine mid), MHz/V | 86.0 at 799.2 MHz | 46.6 at 861.5 MHz | 23.5 at 856.5 MHz |
+| K_vp, band nearest 400 MHz (fine mid), MHz/V | 24.4 at 424.6 MHz | 12.9 at 438.9 MHz | 6.5 at 432.9 MHz |
+| K_vp brought to 800 / 400 MHz by f^2, MHz/V | 86.2 / 21.6 | 40.2 / 10.7 | 20.5 / 5.5 |
+| K_vp / f^2, largest over smallest of the two bands | 1.003 | 1.066 | 1.082 |
 
-In these three runs the bench measured the fine span at the first, middle and last candidate band and used
-the smallest for every band (the spans differed by 23 % (ss), 10 % (tt) and 23 % (ff)); the step is each
-band's own. That is pessimistic, and at ff it printed **1.47, below the row's 1.5**. bench/osc.py now
-measures the span at every candidate band, as the row defines it; that version has **not been run** at any
-corner yet. An earlier ff run that measured every band (the same cells but the pfet load on n1, before it
-moved to y) gave 1.96. Power of the DCO at 800 MHz, tt: 1.59 mW (cells/dco.sp with its code buffers, energy a cycle x 800 MHz,
-tt run above).
+Wall time of this run, three corners side by side with three ngspice sessions each on 8 cores: ss 35 min,
+tt about 60 min (with the split's three rings, then run one after another), ff about 68 min; at tt and ff
+six points were run twice because their frequency guesses were too far off (fixed since: a guess from the
+band's quick fine ends).
+
+Power record at tt, same run (split rings built from the same unit cells, equal LSB, one precise point each
+at the band whose fine mid lies nearest 800 MHz, energy a cycle x 800 MHz): **1.67 mW** chosen (m = 5),
+2.43 mW (m = 4), 2.15 mW (m = 6): split_margin_pct **28.8 %**. The DCO itself (cells/dco.sp with its code
+buffers) draws 1.02 mA at 811.6 MHz: **1.81 mW at 800 MHz**.
+
+### Proportional load: gain over corners
+
+K_vp / f^2 is nearly the same over the bands of one corner (within 8 %), so the gain follows the f^2 law of
+any delay load, and it is positive and monotonic over vrep +- 100 mV at every band measured. Over corners it
+follows the drive of y's NAND2: at 800 MHz 86.2 (ss), 40.2 (tt) and 20.5 (ff) MHz/V, **4.2:1** from ss to ff,
+against the 3:1 the loop's trim can take (review L4): not met. The gain's curvature over +-100 mV is
+about -83 MHz/V^2 at tt (settling run's fit): the slope falls from about 60 to 26 MHz/V across the range, as
+the channel's window vdd - vp - |Vtp| closes. A load whose charge is delivered by a current from the bias
+block, which spreads about +-25 % over corners, instead of by R0's drive, is the way to 3:1.
 
 ## Supply and temperature drift at a fixed code
 
@@ -168,24 +189,14 @@ shaded), at ss and ff, over the 400..800 MHz window. tt was left out for time; `
 
 ## Not met or open
 
-- **K_vp spread and sign.** The RC-coupled pfet load gives K_vp = 93 (ss), 64 (tt) and 26.5 (ff) MHz/V
-  at 800 MHz (aim 60: a 3.5:1 spread over corners), and at the point nearest 400 MHz 34 (ss),
-  **-14.7 (tt, wrong sign)** and 14.6 (ff) MHz/V: the load's gain against vp is not monotonic over the
-  bands, and the proportional path would push the wrong way at N = 16 at tt. Not fixed. What to try: size the pfet so that its RC stays below y's edge time at every
-  code (a larger W with a smaller capacitor), or move vrep; the loop model must use the measured K_vp per
-  band and corner, not K ~ f^2.
-- **Fine span designed 2 coarse steps: not reached.** 1.56 (ss), 1.66 (tt), 1.47 (ff, row 1.5 missed) with
-  the pessimistic three-band method; the bench now measures every band but was not rerun (see the range
-  section). If ff still misses, widen the fine-1 pA (1.3 -> 1.5 um): there is speed to spare at ss
-  (f_max 1011 MHz against 880).
-- **7 T_D3 >= 1.5 T_D2 designed: not reached.** 1.35 (ss), 1.38 (tt), 1.02 (ff) fine-1 steps (row 1.0,
-  met, at ff by 2 %). Widen the fine-2 devices (0.42 -> 0.55 um) with the fine-1 change.
+- **K_vp spread over corners: 4.2:1 against 3:1** (see 'Proportional load'). The sign and the shape are
+  mended (positive, monotonic at every band measured).
+- **K_vp at every serving band** is measured only by `make osc-bands`, not run yet; CI measures the bands
+  nearest 400 and 800 MHz.
 - **alpha = 1.0, not <= 0.75** (see 'First risk'); the range rows are met with it.
 - **Coarse cells at Lmin**, not 2*Lmin (flicker): speed does not allow it with this alpha.
-- **Bench time.** The osc bench took 7.8 min (ss), 10.8 min (tt, with the three split rings) and about
-  22 min (ff) of wall time with two ngspice workers on a loaded machine; long coarse codes cost the most
-  (about 11 Newton iterations a time point at code 31). One core would be about twice that: more than the
-  10 minutes asked, within the bench's 25 minutes except perhaps at ff.
+- **Bench time.** The osc bench takes 35..68 min a corner on a shared 8-core machine (run above), about two
+  thirds of it in the precise points: more than the 30 minutes a transistor bench may take in CI.
 - **Drift.** The fine half-span covers half a coarse step plus about 67 MHz of drift, against 114 MHz
   (supply) + 56 MHz (temperature) at tt (see the drift section).
 - The ff figures come from the three-band version of the bench (see the range section).

@@ -13,3 +13,8 @@ error (design review L3).
 **Fix.** Every figure the settling run fits is taken from precise points, and its second round places
 fine-1 from a precise point before the fine-1 steps are measured; quick points only pick the band.
 The `osc` bench still reports from quick points (`review-L3` on signoff/pending).
+
+**Seen again.** With the figures taken from points of 8 + 20 periods (`signoff sim signoff/ridpll.toml osc
+--corner tt,ss,ff`), the smallest fine span at tt is 2.05 coarse steps where quick points had printed 1.74
+(1.80 against 1.56 at ss, 1.98 against 1.47 at ff, the load on y changed in between): a quick point reads the
+two ends of a band unequally, and a span is their difference. Quick points now only place codes.
