@@ -617,20 +617,29 @@ def search_band(env, f_target, vrep, tag):
     return c, min(F1 - 2, max(1, k)), step
 
 
+# Quick points (a period/50 grid) read the period about 0.7 % long at 800 MHz against points at
+# period/200 (tt: 777.5 against 782.9 MHz), so the fine-1 count they place lies one to two steps
+# below the precise one (tt: 44 against 46); the fit centres its fine-1 window this much higher.
+QUICK_F1_SHIFT = 2
+
+
 def fit_ring(env, vrep, f_target):
-    """The ring model at this corner, from precise points (bench/measure.py). A first round at the
-    searched codes gives the fine-2 step, the gain of vp over vrep -100..+100 mV and the supply
-    pushing (fine-2 from 3 loads to none), and places fine-1 on the target; a second round gives
-    the period there and the own steps of the fine-1 loads k - 1, k and k + 1 (the others take the
-    mean step of their node)."""
+    """The ring model at this corner, from precise points (bench/measure.py), all in one round: at the
+    fine-1 count k placed by the quick search (shifted by QUICK_F1_SHIFT), the period, the fine-2 step
+    (fine-2 from 3 loads to none), the gain of vp over vrep -100..+100 mV and the supply pushing; the
+    own steps of the fine-1 loads k - 1, k and k + 1 from the counts k - 1 .. k + 2 (the other loads
+    take the mean step of their node)."""
     c, k0, step_guess = search_band(env, f_target, vrep, f"{int(f_target / 1e6)}")
+    k = min(F1 - 2, max(1, k0 + QUICK_F1_SHIFT))
     vdd = env["vdd"]
-    wd, n_workers = str(env["dir"] / "ring_fit"), workers()
-    centre = dict(coarse=c, f1=k0, f2=3, vp=vrep, vdd=vdd, fest=f_target)
-    first = [centre, dict(centre, f2=0)]
-    first += [dict(centre, vp=vrep + d) for d in VP_OFFSETS]
-    first += [dict(centre, vdd=vdd + VDD_OFFSET)]
-    res = dco_meas.measure_precise(env["header"], env["netlist"], first, wd, workers=n_workers, name="fit1")
+    # the fit is the settling run's longest serial part: four sessions (3, 3, 3 and 2 points)
+    wd, n_workers = str(env["dir"] / "ring_fit"), max(1, min(4, ((os.cpu_count() or 1) + 1) // 2))
+    centre = dict(coarse=c, f1=k, f2=3, vp=vrep, vdd=vdd, fest=f_target)
+    pts = [centre, dict(centre, f2=0)]
+    pts += [dict(centre, vp=vrep + d) for d in VP_OFFSETS]
+    pts += [dict(centre, vdd=vdd + VDD_OFFSET)]
+    pts += [dict(centre, f1=j) for j in (k - 1, k + 1, k + 2)]
+    res = dco_meas.measure_precise(env["header"], env["netlist"], pts, wd, workers=n_workers, name="fit")
     per = lambda r: 1e9 / r["f_hz"]                       # ns
     step2 = (per(res[0]) - per(res[1])) / 3
     if step2 <= 0:
@@ -639,13 +648,8 @@ def fit_ring(env, vrep, f_target):
     freqs = [res[0]["f_hz"]] + [r["f_hz"] for r in res[2:2 + len(VP_OFFSETS)]]
     kvp_lin = measure.kvp(offsets, freqs)
     quad = np.polyfit(offsets, freqs, 2)
-    pushing = (res[-1]["f_hz"] - res[0]["f_hz"]) / VDD_OFFSET
-    k = int(round(k0 + (1 / f_target - 1 / res[0]["f_hz"]) / step_guess))
-    k = min(F1 - 2, max(1, k))
-    second = [dict(centre, f1=j) for j in (k - 1, k, k + 1, k + 2) if j != k0]
-    res2 = dco_meas.measure_precise(env["header"], env["netlist"], second, wd, workers=n_workers, name="fit2")
-    res2 += [res[0]] if k0 in (k - 1, k, k + 1, k + 2) else []
-    t_k = {r["f1"]: per(r) for r in res2}
+    pushing = (res[2 + len(VP_OFFSETS)]["f_hz"] - res[0]["f_hz"]) / VDD_OFFSET
+    t_k = {r["f1"]: per(r) for r in [res[0]] + res[-3:]}
     steps = {j: t_k[j + 1] - t_k[j] for j in range(k - 1, k + 2)}   # load j engaged: f1 = j -> j + 1
     if min(steps.values()) <= 0:
         raise BenchError(f"a fine-1 load does not slow the ring: steps {steps} ns")
@@ -653,8 +657,9 @@ def fit_ring(env, vrep, f_target):
     odd = np.mean([v for j, v in steps.items() if j % 2 == 1])
     all_steps = [steps.get(j, even if j % 2 == 0 else odd) for j in range(F1)]
     t_base = t_k[k] - sum(all_steps[:k]) - 3 * step2
-    at_k = next(r for r in res2 if r["f1"] == k)
-    return {"coarse": c, "k": k, "f_centre": at_k["f_hz"], "i_centre": at_k["i_a"], "t_base_ns": t_base,
+    say(f"ring fit: band {c}, fine-1 window {k - 1}..{k + 2} (quick search placed {k0}), "
+        f"f at {k}: {res[0]['f_hz'] / 1e6:.3f} MHz")
+    return {"coarse": c, "k": k, "f_centre": res[0]["f_hz"], "i_centre": res[0]["i_a"], "t_base_ns": t_base,
             "steps_ns": all_steps, "step2_ns": step2, "kvp": kvp_lin, "k1": quad[1], "k2": quad[0],
             "pushing": pushing, "vrep": vrep}
 

@@ -30,6 +30,8 @@ Figures (name = value, nothing else in that form):
                                   brought to 800 / 400 MHz by the f^2 law
   code800_coarse, code800_f1, f800_mhz, i800_ma, coarse_step_800_mhz, fine1_step_800_mhz,
   fine2_step_800_mhz              the point nearest 800 MHz and the steps there
+  pushing_800_mhz_per_v           supply pushing: that point again with vdd 20 mV higher, brought to
+                                  800 MHz by the f^2 law
   tt only: power_split_mw, power_fewer_coarse_mw, power_more_coarse_mw, split_margin_pct (the chosen
   split m = 5 and its neighbours m = 4, 6, each built from the same unit cells at equal LSB, and equal
   range where the topology allows, see the DCO datasheet, 'The split'), power_dco_800_mw (cells/dco.sp itself).
@@ -56,6 +58,7 @@ KVP_OFFSETS = (-0.100, -0.050, -0.025, 0.050, 0.100)   # vp - vrep: five points,
 # Span points: differences of hundreds of ps; a crossing on a period/50 grid is off by up to 18 ps, so the
 # mean of 20 periods by at most 1.8 ps (0.5 % of a span). The figures that resolve picoseconds use 200.
 SPAN_GRID = 50
+PUSH_DV = 0.02     # supply pushing: the point nearest 800 MHz again with the supply 20 mV higher
 
 
 def per(f):
@@ -122,9 +125,10 @@ class Sweep:
         if not todo:
             return
         self.batch += 1
-        guess = lambda k: self.quick[k]['f_hz'] if k in self.quick else self.between(k)
-        rs = dm.measure_precise(self.h, self.n, [dict(coarse=c, f1=a, f2=b, vp=v, fest=guess((c, a, b, v)))
-                                                 for c, a, b, v in todo],
+        guess = lambda k: self.quick[k[:4]]['f_hz'] if k[:4] in self.quick else self.between(k[:4])
+        # a key is (coarse, fine-1, fine-2, vp), or with a fifth entry, the point's own supply
+        point = lambda k: dict(coarse=k[0], f1=k[1], f2=k[2], vp=k[3], fest=guess(k), **({'vdd': k[4]} if len(k) > 4 else {}))
+        rs = dm.measure_precise(self.h, self.n, [point(k) for k in todo],
                                 self.d, workers=self.w, name=f"precise{self.batch}", grid=grid)
         for k, r in zip(todo, rs):
             self.pts[(k, grid)] = r
@@ -141,8 +145,8 @@ class Sweep:
             return 1.0 / (1.0 / lo + x * (1.0 / hi - 1.0 / lo))
         return self.qf(c, a, b)
 
-    def f(self, c, a, b, v, grid=dm.PRECISE_GRID):
-        return self.pts[((c, a, b, v), grid)]['f_hz']
+    def f(self, c, a, b, v, grid=dm.PRECISE_GRID, vdd=None):
+        return self.pts[((c, a, b, v) + ((vdd,) if vdd is not None else ()), grid)]['f_hz']
 
     def i(self, c, a, b, v, grid=dm.PRECISE_GRID):
         return self.pts[((c, a, b, v), grid)]['i_a']
@@ -150,6 +154,7 @@ class Sweep:
 
 def sweep(header, netlist, workdir, workers, vrep):
     s = Sweep(header, netlist, workdir, workers)
+    s.vdd = dm.header_vdd(header)
     # 1. quick points: a coarse skeleton (the delay is near linear in the code)
     sk = [0, 1, 2, 4, 8, 16]
     guess = lambda c, a, b: 1.0 / (2 * (520e-12 + 120e-12 * c + 2.6e-12 * a + 1e-12 * b))   # ss-like: a run too short costs a rerun
@@ -192,7 +197,7 @@ def sweep(header, netlist, workdir, workers, vrep):
     # bottom and each serving band at both fine ends with the next band's fast end, whose differences
     # are hundreds of picoseconds
     keys = [(0, 0, 0, vrep), (c8, a8, 3, vrep), (c8, a_lo, 0, vrep), (c8, a_hi, 0, vrep),
-            (c8, 31, 0, vrep), (c8, 31, 7, vrep)]
+            (c8, 31, 0, vrep), (c8, 31, 7, vrep), (c8, a8, 3, vrep, s.vdd + PUSH_DV)]
     kbands = kvp_bands(serving, lambda c: 2 / (per(q(c, 0, 0)) + per(q(c, NF1, 7))))
     for c in kbands:
         keys += [(c, 31, 3, vrep + d) for d in KVP_OFFSETS]
@@ -273,6 +278,9 @@ def figures(s, serving, kbands, p8, alim, vrep):
     out['coarse_step_800_mhz'] = f8 * f8 * step8 / 1e6
     out['fine1_step_800_mhz'] = f8 * f8 * td2 / 1e6
     out['fine2_step_800_mhz'] = f8 * f8 * f2span / 7 / 1e6
+    # supply pushing at that point, brought to 800 MHz by the f^2 law of a delay-based gain
+    push = (s.f(c8, a8, 3, vrep, vdd=s.vdd + PUSH_DV) - f8) / PUSH_DV
+    out['pushing_800_mhz_per_v'] = push / 1e6 * (F_HI / f8) ** 2
     return out
 
 
