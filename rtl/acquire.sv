@@ -55,6 +55,8 @@ module acquire #(
   logic          lp_q, lp_d;           // previous steering decision
   logic          armed_q, armed_d;     // lp_q holds one
   logic          slower_q, slower_d;   // direction of the band move
+  logic [F1W-1:0] turn1_q, turn1_d;    // fine-1 at the last counted reversal
+  logic [F1W-1:0] turn2_q, turn2_d;    //   and at the one before
   logic          done_c;
 
   // FINE-1 FROM THE COUNT: middle + error * steps per count, rounded and clamped
@@ -79,6 +81,14 @@ module acquire #(
   assign reversal = armed_q && (late != lp_q);
   assign at_end   = (pin_fast && band == '0) || (pin_slow && band == TOP);
 
+  // HAND-OVER CODE
+  // Steering one step a cycle, fine-1 runs a limit cycle about the right code, several steps each way
+  // when the pump's clamp limits its damping (loop model), and each reversal of late comes at one of
+  // its turns. TRACK starts from the centre of the last three turns, weighted 1, 2, 1, which also
+  // cancels a swing that grows or shrinks steadily; the code at the last reversal is a turn itself.
+  logic [F1W-1:0] centre;
+  assign centre = F1W'(({2'b00, turn2_q} + {1'b0, turn1_q, 1'b0} + {2'b00, f1_count} + (F1W + 2)'(2)) >> 2);
+
   always_comb begin
     state_d  = state_q;
     cycles_d = cycles_q;
@@ -87,6 +97,8 @@ module acquire #(
     lp_d     = lp_q;
     armed_d  = armed_q;
     slower_d = slower_q;
+    turn1_d  = turn1_q;
+    turn2_d  = turn2_q;
     done_c   = 1'b0;
 
     if (start) begin
@@ -121,6 +133,8 @@ module acquire #(
             // A cycle slip flips late as a reversal would: the count starts again.
             rev_d = '0;
           end else if (reversal) begin
+            turn1_d = f1_count;
+            turn2_d = turn1_q;
             if (rev_q == RW'(REVERSALS - 1)) begin
               state_d = S_IDLE;
               done_c  = 1'b1;
@@ -145,6 +159,8 @@ module acquire #(
       lp_q     <= 1'b0;
       armed_q  <= 1'b0;
       slower_q <= 1'b0;
+      turn1_q  <= F1MID;
+      turn2_q  <= F1MID;
     end else begin
       state_q  <= state_d;
       cycles_q <= cycles_d;
@@ -153,6 +169,8 @@ module acquire #(
       lp_q     <= lp_d;
       armed_q  <= armed_d;
       slower_q <= slower_d;
+      turn1_q  <= turn1_d;
+      turn2_q  <= turn2_d;
     end
   end
 
@@ -161,8 +179,9 @@ module acquire #(
   // 27 fine-1 steps at tt, so the same frequency lands near the middle of the neighbouring band.
   logic go;
   assign go         = active && !hold && !start;
-  assign f1_load    = go && ((state_q == S_SET) || (state_q == S_MOVE));
+  assign f1_load    = go && ((state_q == S_SET) || (state_q == S_MOVE) || done_c);
   assign f1_value   = (state_q == S_MOVE) ? F1MID
+                    : done_c ? centre
                     : (f1_set < 0) ? '0 : (f1_set > 14'(F1)) ? F1W'(F1) : F1W'(f1_set);
   assign band_load  = go && (state_q == S_MOVE);
   assign band_value = slower_q ? band + 1'b1 : band - 1'b1;

@@ -9,7 +9,8 @@
 // late = 1 when fb is still low there (fb lags), valid 0.3 ns later. The proportional path: while
 // pump_en is high, each fb edge sets prop = -ALPHA * (t_fb - t_ref) / N, clamped to +-10 ps (a
 // vp clamp of about 100 mV at 60 MHz/V); with the pump off prop is 0 (vp at vrep).
-// The bench sets t0_ps, td1_ps, td2_ps, td3_ps and drift_ps by hierarchical assignment.
+// The bench sets t0_ps, td1_ps, td2_ps, td3_ps, drift_ps, alpha and prop_max_ps by hierarchical
+// assignment.
 // Design review S2 is watched: s2_errors counts coarse changes while en is high or within 5 ns of
 // its fall, and rises of en within 5 ns of a coarse change.
 module ring_model #(
@@ -33,7 +34,7 @@ module ring_model #(
   output logic          late
 );
   real t0_ps = 800.0, td1_ps = 157.3, td2_ps = 5.91, td3_ps = 1.164;
-  real drift_ps = 0.0, prop_ps = 0.0;
+  real drift_ps = 0.0, prop_ps = 0.0, alpha = ALPHA, prop_max_ps = 10.0;
   int  s2_errors = 0, coarse_changes = 0;
 
   function automatic real period_ps();
@@ -91,9 +92,9 @@ module ring_model #(
     err_ps = ($realtime - t_ref) * 1.0e3;
     if (err_ps > 20.0e3) err_ps = err_ps - 40.0e3;
     if (pump_en === 1'b1) begin
-      prop_ps = -ALPHA * err_ps / real'(n_now);
-      if (prop_ps > 10.0)  prop_ps = 10.0;
-      if (prop_ps < -10.0) prop_ps = -10.0;
+      prop_ps = -alpha * err_ps / real'(n_now);
+      if (prop_ps > prop_max_ps)  prop_ps = prop_max_ps;
+      if (prop_ps < -prop_max_ps) prop_ps = -prop_max_ps;
     end
   end
   always @(negedge pump_en) prop_ps = 0.0;

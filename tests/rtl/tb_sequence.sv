@@ -86,6 +86,7 @@ module tb_sequence;
   // a fresh start: ring parameters, N by a register write during BIAS, then reset's release
   task automatic start(input real t0, input real td1, input int n);
     ring.t0_ps = t0; ring.td1_ps = td1; ring.drift_ps = 0.0;
+    ring.alpha = 0.5; ring.prop_max_ps = 10.0;
     late_force = 1'b0;
     @(negedge refclk); rst_n = 1'b0;
     #100;
@@ -257,6 +258,22 @@ module tb_sequence;
     ok = 1'b1;
     repeat (100) begin @(posedge refclk); #1; ok &= cal_fail && !lock && !pump_en && !oen && dco_en; end
     check(ok, "ACQUIRE cal_fail: lock low, pump off, output gated, ring running, for 100 cycles");
+
+    // ---------------------------------------------- ACQUIRE: hand-over with the loop model's pump
+    // A quarter of the error a cycle within +-3 ps of period, about what vp's clamp at vrep +-100 mV
+    // gives at 60 MHz/V: the steering's limit cycle runs several fine-1 steps each way, and TRACK
+    // must start from its middle, not from the code at the fourth reversal.
+    for (int t = 0; t < 3; t++) begin
+      start(800.0 + 4.0 * t, 157.3, 32);
+      ring.alpha = 0.25;
+      ring.prop_max_ps = 3.0;
+      wait (dut.mode_q == dut.MODE_TRACK || t_calfail >= 0);
+      #1;
+      b0 = int'(dut.u_integ.f1_q) - ideal_f1(coarse, 32);
+      check(t_calfail < 0 && b0 <= 1 && b0 >= -1,
+            $sformatf("ACQUIRE with a clamped pump (T0 %.0f ps): TRACK entered at fine-1 %0d, ideal %0d",
+                      ring.t0_ps, dut.u_integ.f1_q, ideal_f1(coarse, 32)));
+    end
 
     // ---------------------------------------------- ACQUIRE: a ring 200 ps (14 %) slow after BAND
     // late slips a cycle every few cycles and flips as a reversal would; the slips are not counted,
