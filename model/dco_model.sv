@@ -18,7 +18,8 @@
 // bench's point. K_vp stays at the architecture's 60 MHz/V (tt measured 64.3). Every one can be
 // replaced by a plusarg (+dco_t0_ps=, +dco_td1_ps=, +dco_td2_ps=, +dco_td3_ps=, +dco_kvp800=,
 // +dco_vrep=, +dco_kvdd800=, +dco_vdd0=) with the figures fitted at a corner.
-// vdd left unconnected is the nominal supply VDD0.
+// vdd left unconnected is the nominal supply VDD0. dt_ps adds to the period (a drift of the ring that
+// no code or voltage explains, for the logic bench); unconnected it is zero.
 module dco_model #(
   parameter int  M      = ridpll_pkg::M,   // coarse bits (2^M cells)
   parameter int  F1     = ridpll_pkg::F1,  // fine-1 loads
@@ -38,6 +39,7 @@ module dco_model #(
   input  logic [F2-1:0] fine2,      // thermometer
   input  real           vp,
   input  real           vdd = VDD0, // ring supply
+  input  real           dt_ps = 0.0,
   output logic          osc,
   output real           period_ps   // the period now (for benches and traces)
 );
@@ -63,22 +65,22 @@ module dco_model #(
     osc = 1'b0; ph = 0.0; t_last = 0; f_half = 0.0; period_ps = t0;
   end
 
+  // $countones counts the bits at 1 only; a loop over the bits cost most of a run's time.
   function automatic int ones(input logic [63:0] v);
-    ones = 0;
-    for (int i = 0; i < 64; i++) ones += (v[i] === 1'b1);
+    return $countones(v);
   endfunction
 
   function automatic real period_now();
     real vpv;
     vpv = (vp == vp) ? vp : vrep;    // a vp not yet driven (NaN) counts as vrep
     return t0 + td1 * real'(coarse === {M{1'bx}} ? 0 : int'(coarse)) + td2 * ones(64'(fine1))
-         + td3 * ones(64'(fine2)) - kt_ps * (vpv - vrep) - ktdd_ps * (vdd - vdd0);
+         + td3 * ones(64'(fine2)) - kt_ps * (vpv - vrep) - ktdd_ps * (vdd - vdd0) + dt_ps;
   endfunction
 
   // Edge loop: wait for the rest of the half period at the present frequency, then toggle.
   always begin : run
     if (en !== 1'b1 || f_half <= 0.0) begin
-      @(en or coarse or fine1 or fine2 or vp or vdd);
+      @(en or coarse or fine1 or fine2 or vp or vdd or dt_ps);
     end else begin
       #((1.0 - ph) / f_half);
       ph = ph + f_half * ($realtime - t_last) - 1.0;   // keep the grid's remainder
@@ -88,7 +90,7 @@ module dco_model #(
   end
 
   // Any change: bank the phase at the old frequency, take the new one, reschedule.
-  always @(en or coarse or fine1 or fine2 or vp or vdd) begin
+  always @(en or coarse or fine1 or fine2 or vp or vdd or dt_ps) begin
     if (en === 1'b1 && f_half > 0.0) ph = ph + f_half * ($realtime - t_last);
     t_last = $realtime;
     period_ps = period_now();

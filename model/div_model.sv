@@ -6,11 +6,15 @@
 // N is taken at each wrap of the count, as the swallow counter reloads P and S. The prescaler's and
 // counter's clock-to-output delays are a fixed skew of fb, outside the loop's dynamics: one delay
 // (+div_dly_ps=, default 0) stands for them.
+// run low (the logic's div_en) holds the swallow counter at its start with fb low, so fb's first rise
+// comes at the first osc rise after run rises (design review S3); dclk keeps running. Unconnected,
+// run is high.
 module div_model #(
   parameter real DLY_PS = 0.0
 ) (
   input  logic       osc,
   input  logic       rst_n,    // holds the counts at zero, fb and dclk low
+  input  logic       run = 1'b1,
   input  logic [4:0] p,
   input  logic       s,
   output logic       fb,
@@ -27,6 +31,10 @@ module div_model #(
   always @(posedge osc or negedge rst_n) begin
     if (rst_n !== 1'b1) begin
       cnt = 0; q = 0; fb <= 1'b0; dclk <= 1'b0;
+    end else if (run !== 1'b1) begin
+      cnt = 0; fb <= #(dly * 1e-3) 1'b0;
+      q = (q + 1) % 2;
+      if (q == 0) dclk <= #(dly * 1e-3) ~dclk;
     end else begin
       if (cnt == 0) begin
         n_now = 2 * int'(p) + int'(s);
@@ -38,5 +46,11 @@ module div_model #(
       q = (q + 1) % 2;
       if (q == 0) dclk <= #(dly * 1e-3) ~dclk;
     end
+  end
+
+  // A stopped ring gives no osc edge, so the hold takes effect at run's fall as well.
+  always @(negedge run) if (rst_n === 1'b1) begin
+    cnt = 0;
+    fb <= #(dly * 1e-3) 1'b0;
   end
 endmodule

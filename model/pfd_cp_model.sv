@@ -4,7 +4,8 @@
 // PFD: up rises on ref's rising edge, dn on fb's; when both are high they clear together T_RST later
 //   (the reset path's delay), so each cycle leaves one pulse of width |t_fb - t_ref| plus T_RST on
 //   both. Edges that arrive during the reset are lost, as in the flip-flops.
-// Pump: I = en * (up * Icp - dn * Icp * (1 + MISMATCH)), Icp = trim * I_UNIT (codes 16..63).
+// Pump: I = en * (up * Icp - dn * Icp * (1 + MISMATCH)), Icp = trim * I_UNIT + I_ZERO (codes 16..63;
+//   I_ZERO is the straight line's current at code 0, from the pump's end codes at a corner).
 // Filter: vp - vrep = v, R (res_high_po) to vrep and Cr to vss (vrep steady):
 //   Cr dv/dt = I - v / R,  so between events  v(t) = I R + (v0 - I R) exp(-t / (R Cr))  exactly,
 //   clamped to +-VCLAMP (the clamp takes the excess current; the clamped trajectory is the clip of
@@ -13,10 +14,11 @@
 //   moves by at most DV_MV within it (1 ps .. 2 ns) and ends where the clamp is met; an event cuts
 //   the step short and republishes. A DCO that integrates its phase over a piecewise-constant vp
 //   thus sees the exact area of every pulse.
-// Parameters can be replaced by plusargs: +cp_i_unit=, +cp_r=, +cp_cr=, +cp_vrep=, +cp_vclamp=,
+// Parameters can be replaced by plusargs: +cp_i_unit=, +cp_i_zero=, +cp_r=, +cp_cr=, +cp_vrep=, +cp_vclamp=,
 // +cp_t_rst_ps=, +cp_mismatch=.
 module pfd_cp_model #(
   parameter real I_UNIT   = 3e-6,     // A per code (50..190 uA over 16..63)
+  parameter real I_ZERO   = 0.0,      // A
   parameter real R        = 45e3,     // Ohm
   parameter real CR       = 0.3e-12,  // F, ripple pole 1/(2 pi R Cr) = 11.8 MHz
   parameter real VREP     = 0.9,      // V
@@ -33,13 +35,14 @@ module pfd_cp_model #(
   output logic       dn,
   output real        vp
 );
-  real i_unit, r, cr, vrep, vcl, t_rst, mism, tau;
+  real i_unit, i_zero, r, cr, vrep, vcl, t_rst, mism, tau;
   real v, i_net;
   realtime t_last;
 
   initial begin
-    i_unit = I_UNIT; r = R; cr = CR; vrep = VREP; vcl = VCLAMP; t_rst = T_RST_PS; mism = MISMATCH;
+    i_unit = I_UNIT; i_zero = I_ZERO; r = R; cr = CR; vrep = VREP; vcl = VCLAMP; t_rst = T_RST_PS; mism = MISMATCH;
     void'($value$plusargs("cp_i_unit=%f", i_unit));
+    void'($value$plusargs("cp_i_zero=%f", i_zero));
     void'($value$plusargs("cp_r=%f", r));
     void'($value$plusargs("cp_cr=%f", cr));
     void'($value$plusargs("cp_vrep=%f", vrep));
@@ -90,7 +93,7 @@ module pfd_cp_model #(
 
   function automatic real pump_i();
     if (en !== 1'b1) return 0.0;
-    return i_unit * real'(int'(trim)) * (real'(up === 1'b1) - real'(dn === 1'b1) * (1.0 + mism));
+    return (i_unit * real'(int'(trim)) + i_zero) * (real'(up === 1'b1) - real'(dn === 1'b1) * (1.0 + mism));
   endfunction
 
   task automatic bank();

@@ -35,7 +35,7 @@ module tb_loop #(
   logic [F1-1:0] fine1;
   logic [F2-1:0] fine2;
   logic [5:0] trim;
-  logic pump_en, dco_en;
+  logic pump_en, dco_en, div_en;
   logic [4:0] pcnt;
   logic scnt, oen, lock, lol, cal_fail;
   logic [2:0] pdiv;
@@ -80,14 +80,14 @@ module tb_loop #(
     .refclk(refclk), .dclk(dclk), .rst_n(rst_n), .late(late), .fb(fb),
     .reg_we(1'b0), .reg_addr(2'b00), .reg_wdata(8'h00), .reg_rdata(),
     .coarse(coarse), .fine1(fine1), .fine2(fine2), .trim(trim), .pump_en(pump_en), .dco_en(dco_en),
-    .div_en(), .pcnt(pcnt), .scnt(scnt), .pdiv(pdiv), .oen(oen), .lock(lock), .lol(lol),
+    .div_en(div_en), .pcnt(pcnt), .scnt(scnt), .pdiv(pdiv), .oen(oen), .lock(lock), .lol(lol),
     .cal_fail(cal_fail));
 
   dco_model #(.M(M), .F1(F1), .F2(F2)) u_dco (
     .en(dco_en & go), .coarse(coarse), .fine1(fine1), .fine2(fine2), .vp(vp), .vdd(vdd),
     .osc(osc), .period_ps(period_ps));
 
-  div_model u_div (.osc(osc), .rst_n(rst_n), .p(pcnt), .s(scnt), .fb(fb), .dclk(dclk));
+  div_model u_div (.osc(osc), .rst_n(rst_n), .run(div_en), .p(pcnt), .s(scnt), .fb(fb), .dclk(dclk));
 
   pfd_cp_model u_cp (.ref_clk(ref_pd), .fb(fb), .en(pump_en), .trim(trim), .up(up), .dn(dn), .vp(vp));
 
@@ -121,6 +121,7 @@ module tb_loop #(
     if (pc_gear >= 0) dut.u_integ.gear_q = $bits(dut.u_integ.gear_q)'(pc_gear);
     dut.pump_en_q       = 1'b1;
     dut.dco_en_q        = 1'b1;
+    dut.div_en_q        = 1'b1;
     dut.oen_q           = 1'b1;
     t_r1 = $realtime - 1.0 + t_ref_ns;       // the next rising edge of ref
     #0.1;                                    // the ring model has taken the preset codes
