@@ -1,0 +1,207 @@
+#!/usr/bin/env python3
+"""Run ridpll_ctrl from reset around the block models (model/tb_start.sv) in Icarus, with one corner's
+row of model/corner_fits.csv, and give the time from reset's release to lock.
+
+    python3 model/run_start.py --corner ss --n 32
+    python3 model/run_start.py --corner tt --all-n      every N = 16..32, and the longest lock time
+"""
+import argparse
+import math
+import os
+import subprocess
+import sys
+import tempfile
+
+import numpy as np
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+sys.path.insert(0, HERE)
+import fit_table  # noqa: E402
+
+MODELS = ["dco_model.sv", "div_model.sv", "pfd_cp_model.sv", "bbpd_model.sv", "tb_start.sv"]
+MODES = ("RESET", "BIAS", "BAND", "TRIM", "ACQUIRE", "TRACK")
+F_REF = 25e6
+LIMIT_US = 40.0                  # a run from reset ends here if lock has not risen
+
+
+class RunError(RuntimeError):
+    pass
+
+
+def fits(corner, path=fit_table.TABLE):
+    """One corner's row of the table, as floats."""
+    return fit_table.read(path)[corner]
+
+
+def plusargs(fit):
+    """The ring and pump models' plusargs for one row of the table. The pump's current per code is the
+    straight line through its end codes."""
+    i_unit = (fit["icp63_ua"] - fit["icp16_ua"]) / 47.0
+    i_zero = fit["icp16_ua"] - 16 * i_unit
+    return ["+dco_t0_ps=%.4f" % fit["t0_ps"], "+dco_td1_ps=%.4f" % fit["td1_ps"],
+            "+dco_td2_ps=%.5f" % fit["td2_ps"], "+dco_td3_ps=%.5f" % fit["td3_ps"],
+            "+dco_kvp800=%.6g" % (fit["kvp_800_mhz_per_v"] * 1e6), "+dco_vrep=%.5f" % fit["vrep_v"],
+            "+dco_kvdd800=%.6g" % (fit["pushing_800_mhz_per_v"] * 1e6),
+            "+cp_i_unit=%.6g" % (i_unit * 1e-6), "+cp_i_zero=%.6g" % (i_zero * 1e-6),
+            "+cp_r=%.6g" % (fit["r_eff_kohm"] * 1e3), "+cp_cr=%.6g" % (fit["cr_ff"] * 1e-15),
+            "+cp_vrep=%.5f" % fit["vrep_v"]]
+
+
+def period_ps(fit, coarse, f1, f2, dt_ps=0.0):
+    """The ring model's period at a code, vp at vrep, nominal supply."""
+    return fit["t0_ps"] + coarse * fit["td1_ps"] + f1 * fit["td2_ps"] + f2 * fit["td3_ps"] + dt_ps
+
+
+def build(workdir):
+    """Compile rtl/files.f with the models and tb_start; returns the vvp image. Raises RunError."""
+    with open(os.path.join(ROOT, "rtl", "files.f")) as f:
+        rtl = [os.path.join(ROOT, x.strip()) for x in f if x.strip() and not x.startswith("#")]
+    out = os.path.join(workdir, "tb_start.vvp")
+    cmd = ["iverilog", "-g2012", "-o", out, "-s", "tb_start"] + rtl + [os.path.join(HERE, x) for x in MODELS]
+    try:
+        r = subprocess.run(cmd, capture_output=True, text=True)
+    except OSError as e:
+        raise RunError("can't run iverilog: %s" % e)
+    if r.returncode != 0:
+        raise RunError("iverilog failed:\n" + r.stdout + r.stderr)
+    return out
+
+
+def parse(text):
+    """tb_start's trace as a dict of lists and arrays; raises RunError without its END line."""
+    tr = {"modes": [], "flags": [], "probes": [], "writes": [], "reads": [], "windows": [],
+          "events": [], "rel": None, "end": None}
+    rows = []
+    for line in text.splitlines():
+        w = line.split()
+        if not w:
+            continue
+        k = w[0]
+        try:
+            if k == "E" and len(w) == 10:
+                rows.append([float(x) for x in w[1:]])
+            elif k == "M" and len(w) == 7:
+                tr["modes"].append((int(w[1]), float(w[2]), int(w[3]), int(w[4]), int(w[5]), int(w[6])))
+            elif k == "F" and len(w) == 8:
+                tr["flags"].append((float(w[1]),) + tuple(int(x) for x in w[2:]))
+            elif k == "P" and len(w) == 5:
+                tr["probes"].append((int(w[1]), float(w[2]), int(w[3]), int(w[4])))
+            elif k == "W" and len(w) == 6:
+                tr["writes"].append((int(w[1]), float(w[2]), int(w[3]), int(w[4]), int(w[5])))
+            elif k == "R" and len(w) == 5:
+                tr["reads"].append((int(w[1]), float(w[2]), int(w[3]), int(w[4])))
+            elif k == "Q" and len(w) == 7:
+                tr["windows"].append((float(w[1]), int(w[2]), int(w[3]), float(w[4]), float(w[5]),
+                                      float(w[6])))
+            elif k == "D" and len(w) >= 3:
+                tr["events"].append((float(w[1]), w[2], float(w[3]) if len(w) > 3 else 0.0))
+            elif k == "REL" and len(w) == 2:
+                tr["rel"] = float(w[1])
+            elif k == "END" and len(w) == 16:
+                names = ("cyc", "t", "lock", "lol", "cal_fail", "mode", "coarse", "f1", "s2_errors",
+                         "coarse_changes", "not_onehot", "pdiv_open", "oen_outside", "clk_outside")
+                tr["end"] = dict(zip(names, [int(w[1]), float(w[2])] + [int(x) for x in w[3:15]]))
+                tr["end"]["why"] = w[15]
+        except ValueError:
+            raise RunError("garbled trace line: %r" % line)
+    if tr["end"] is None or tr["rel"] is None:
+        raise RunError("tb_start ended without its summary")
+    a = np.array(rows) if rows else np.zeros((0, 9))
+    for j, name in enumerate(("t_ns", "err_ps", "vp_mv", "lock", "lol", "f1", "acc", "gear", "coarse")):
+        tr[name] = a[:, j] if j < 3 else a[:, j].astype(int)
+    tr["lock_us"] = first_us(tr, 1)
+    tr["track_us"] = mode_us(tr, "TRACK")
+    return tr
+
+
+def first_us(tr, col, value=1, after_ns=0.0):
+    """Time (us from the release) of the first flag line at or after after_ns whose column col
+    (1 lock, 2 lol, 3 cal_fail, 4 oen, 5 pump_en, 6 div_en) has the value; nan if none."""
+    for f in tr["flags"]:
+        if f[0] >= after_ns and f[col] == value:
+            return (f[0] - tr["rel"]) * 1e-3
+    return math.nan
+
+
+def mode_us(tr, name):
+    """Time (us from the release) at which the mode first became name; nan if never."""
+    m = MODES.index(name)
+    for x in tr["modes"]:
+        if x[2] == m:
+            return (x[1] - tr["rel"]) * 1e-3
+    return math.nan
+
+
+def run(fit, n, extra=(), writes=None, cycles=1000, end_after_lock=None, image=None, workdir=None):
+    """Build (unless image is given) and run tb_start at N with a row of the table; extra are further
+    plusargs, writes a list of (base, cycle, op, addr, data, held) for the register port (base 0:
+    cycles after the release, 1: after lock first rose; op 0 write, 1 read). Returns parse()'s dict.
+    Raises RunError when Icarus fails."""
+    with tempfile.TemporaryDirectory(prefix="ridpll_start_") as tmp:
+        wd = workdir or tmp
+        if image is None:
+            image = build(wd)
+        args = ["+n=%d" % n, "+cycles=%d" % cycles] + plusargs(fit) + list(extra)
+        if end_after_lock is not None:
+            args.append("+end_after_lock=%d" % end_after_lock)
+        if writes:
+            path = os.path.join(tmp, "writes.txt")
+            with open(path, "w") as f:
+                for w in writes:
+                    f.write(" ".join("%d" % x for x in w) + "\n")
+            args.append("+writes=%s" % path)
+        try:
+            r = subprocess.run(["vvp", "-n", image] + args, capture_output=True, text=True)
+        except OSError as e:
+            raise RunError("can't run vvp: %s" % e)
+    if r.returncode != 0:
+        raise RunError("vvp failed (%d):\n%s%s" % (r.returncode, r.stdout[-2000:], r.stderr))
+    tr = parse(r.stdout)
+    tr["n"] = n
+    return tr
+
+
+def lock_from_reset(fit, n, image=None, limit_us=LIMIT_US):
+    """Time in us from reset's release to lock's first rise, band search, trim and acquisition
+    included, for the RTL around the models with one row of the table (fits(corner)); nan if lock does
+    not rise within limit_us. Raises RunError when Icarus fails."""
+    tr = run(fit, n, cycles=int(limit_us * F_REF * 1e-6) + 1, end_after_lock=0, image=image)
+    return tr["lock_us"]
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap.add_argument("--corner", default="tt", choices=fit_table.CORNERS)
+    ap.add_argument("--n", type=int, default=32)
+    ap.add_argument("--all-n", action="store_true")
+    ap.add_argument("--table", default=fit_table.TABLE)
+    a = ap.parse_args(argv)
+    try:
+        fit = fits(a.corner, a.table)
+    except fit_table.FitError as e:
+        print("run_start: %s" % e, file=sys.stderr)
+        return 2
+    ns = range(16, 33) if a.all_n else [a.n]
+    times = []
+    with tempfile.TemporaryDirectory(prefix="ridpll_start_") as tmp:
+        try:
+            image = build(tmp)
+            for n in ns:
+                tr = run(fit, n, cycles=int(LIMIT_US * F_REF * 1e-6) + 1, end_after_lock=40, image=image)
+                last = np.abs(tr["err_ps"][-10:]).max() if len(tr["err_ps"]) >= 10 else math.nan
+                band = [m for m in tr["modes"] if m[2] == MODES.index("ACQUIRE")]
+                print("N %2d at %s: band %s, trim %d, TRACK at %.2f us, lock at %.2f us, last 10 cycles "
+                      "within %.0f ps" % (n, a.corner, band[0][3] if band else "none",
+                                          band[0][5] if band else -1, tr["track_us"], tr["lock_us"], last))
+                times.append(tr["lock_us"])
+        except RunError as e:
+            print("run_start: %s" % e, file=sys.stderr)
+            return 2
+    worst = max(times) if not any(math.isnan(t) for t in times) else math.nan
+    print("lock_time_us = %.3f" % worst)
+    return 0 if worst == worst else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
