@@ -83,7 +83,7 @@ def parse(text):
                 rows.append([float(x) for x in w[1:]])
             elif k == "M" and len(w) == 7:
                 tr["modes"].append((int(w[1]), float(w[2]), int(w[3]), int(w[4]), int(w[5]), int(w[6])))
-            elif k == "F" and len(w) == 8:
+            elif k == "F" and len(w) == 9:
                 tr["flags"].append((float(w[1]),) + tuple(int(x) for x in w[2:]))
             elif k == "P" and len(w) == 5:
                 tr["probes"].append((int(w[1]), float(w[2]), int(w[3]), int(w[4])))
@@ -117,7 +117,7 @@ def parse(text):
 
 def first_us(tr, col, value=1, after_ns=0.0):
     """Time (us from the release) of the first flag line at or after after_ns whose column col
-    (1 lock, 2 lol, 3 cal_fail, 4 oen, 5 pump_en, 6 div_en) has the value; nan if none."""
+    (1 lock, 2 lol, 3 cal_fail, 4 oen, 5 pump_en, 6 div_en, 7 dco_en) has the value; nan if none."""
     for f in tr["flags"]:
         if f[0] >= after_ns and f[col] == value:
             return (f[0] - tr["rel"]) * 1e-3

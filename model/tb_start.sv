@@ -336,8 +336,9 @@ module tb_start;
     #0.1;
     $display("M %0d %0.3f %0d %0d %0d %0d", cyc, $realtime, dut.mode_q, coarse, dut.u_integ.f1_q, trim);
   end
-  always @(lock or lol or cal_fail or oen or pump_en or div_en) if (released)
-    $strobe("F %0.3f %0d %0d %0d %0d %0d %0d", $realtime, lock, lol, cal_fail, oen, pump_en, div_en);
+  always @(lock or lol or cal_fail or oen or pump_en or div_en or dco_en) if (released)
+    $strobe("F %0.3f %0d %0d %0d %0d %0d %0d %0d", $realtime, lock, lol, cal_fail, oen, pump_en, div_en,
+            dco_en);
   always @(posedge dco_en) if (dut.mode_q == dut.MODE_BAND)
     $display("P %0d %0.3f %0d %0d", cyc, $realtime, coarse, dut.u_integ.f1_q);
   real err;
