@@ -165,8 +165,9 @@ def judge_lock_every_n(corner):
             if bad:
                 other.append("N %d: %s" % (n, ", ".join(bad)))
         locked = sum(1 for tr in trs if tr["lock_us"] <= LOCK_LIMIT_US)
-        text = ("from reset at %s, N 16..32: %d of 17 locked within %.0f us, longest lock %.2f us at N %d"
-                % (corner, locked, LOCK_LIMIT_US, worst[0], worst[1]))
+        text = "from reset at %s, N 16..32: %d of 17 locked within %.0f us" % (corner, locked, LOCK_LIMIT_US)
+        if worst[1]:
+            text += ", longest lock %.2f us at N %d" % worst
         if misses:
             text += "; over the limit: " + ", ".join(misses)
         if other:
@@ -218,8 +219,9 @@ def case_band_edges(corner, fit):
             if problems:
                 bad.append("N %d: %s" % (n, ", ".join(problems)))
         text = ("band edges at %s (R5), N 16..32, each target halfway between two bands' fine middles "
-                "+-5 %% of a step: fine-1 at TRACK's entry at least %d from its ends, longest lock %.2f us "
-                "at N %d" % (corner, margin, worst[0], worst[1]))
+                "+-5 %% of a step: fine-1 at TRACK's entry at least %d from its ends" % (corner, margin))
+        if worst[1]:
+            text += ", longest lock within the limit %.2f us at N %d" % worst
         return not bad, text + ("; " + "; ".join(bad) if bad else "")
     return Case("band_edges_" + corner, runs, judge)
 
@@ -498,8 +500,10 @@ def case_supply(fit):
             lol = ever(tr, LOL, 1, 0.0)
             good = not lol and last_err(tr) < 100.0 and tr["end"]["lock"] == 1
             ok &= good
-            parts.append("%+.0f mV: peak %.2f ns, within 100 ps from %.1f us, lol %s, lock %d at the end" % (
-                tr["tag"], e.max() * 1e-3, back, "rose" if lol else "low", tr["end"]["lock"]))
+            parts.append("%+.0f mV: peak %.2f ns, %s, lol %s, lock %d at the end" % (
+                tr["tag"], e.max() * 1e-3, "within 100 ps from %.1f us" % back if back == back
+                else "not back within 100 ps in %.1f us" % ((tr["end"]["t"] - ts) * 1e-3),
+                "rose" if lol else "low", tr["end"]["lock"]))
         return ok, "supply step (L6) at tt, N 32, after lock: " + "; ".join(parts)
     return Case("supply_step", runs, judge)
 
