@@ -29,6 +29,8 @@ figures replace the defaults at each corner.
 | `model/run_loop.py` | compiles and runs tb_loop in Icarus, prints lock time, final error, settling, the answer to a supply step |
 | `model/plots.py` | the four figures below |
 | `model/ring_model.sp` | the ring and dividers of the settling run as an ngspice phase model, fitted at each corner (below) |
+| `model/fit_table.py`, `model/corner_fits.csv` | the corner-fit table (ring law and pump at tt, ss, ff) and its generator, from the osc and model benches' printed figures |
+| `model/tb_start.sv`, `model/run_start.py` | the same models around `ridpll_ctrl` from reset, with register writes, reference loss, drift and supply steps; `lock_from_reset(fit, n)` |
 
 ## Ring model of the settling run
 
@@ -163,15 +165,18 @@ passes the corner's fitted figures without recompiling.
   the oscillator bench's coarse, fine-1 and fine-2 steps at tt near 800 MHz (101.4, 3.81 and 0.75 MHz
   at 802.8 MHz); T0 = 813.708 ps puts 800 MHz at that point (coarse 2, fine1 20, fine2 3), and the
   linear model then spans 164..1229 MHz (bench: 156..1323). K_vp800 stays 60 MHz/V (tt measured 64.3).
-  K_vdd800 = 608 MHz/V (below, "Supply step at N = 32"). Plusargs `+dco_t0_ps= +dco_td1_ps=
+  K_vdd800 = 608 MHz/V (below, "Supply step at N = 32"). The input dt_ps (0 when unconnected) adds to
+  the period, for drift. Plusargs `+dco_t0_ps= +dco_td1_ps=
   +dco_td2_ps= +dco_td3_ps= +dco_kvp800= +dco_vrep= +dco_kvdd800= +dco_vdd0=`.
-- `div_model #(DLY_PS) (osc, rst_n, p[4:0], s → fb, dclk)`: fb rises every N = 2P + S osc edges
-  (N taken at each wrap), dclk toggles every second osc edge. `+div_dly_ps=`.
-- `pfd_cp_model #(I_UNIT, R, CR, VREP, VCLAMP, T_RST_PS, MISMATCH, DV_MV) (ref_clk, fb, en, trim[5:0] →
-  up, dn, vp)`: flip-flop PFD with a T_RST (200 ps) reset; I = en·(up − dn·(1 + mismatch))·trim·I_unit;
+- `div_model #(DLY_PS) (osc, rst_n, run, p[4:0], s → fb, dclk)`: fb rises every N = 2P + S osc edges
+  (N taken at each wrap), dclk toggles every second osc edge. run (the logic's div_en, high when
+  unconnected) low holds the swallow counter at its start with fb low, so fb's first rise is the first
+  osc rise after run rises. `+div_dly_ps=`.
+- `pfd_cp_model #(I_UNIT, I_ZERO, R, CR, VREP, VCLAMP, T_RST_PS, MISMATCH, DV_MV) (ref_clk, fb, en, trim[5:0] →
+  up, dn, vp)`: flip-flop PFD with a T_RST (200 ps) reset; I = en·(up − dn·(1 + mismatch))·(trim·I_unit + I_zero);
   v(t) = I·R + (v0 − I·R)·e^(−t/RCr) between events, clipped at ±VCLAMP. vp is published as the exact
   mean of v over the coming step (v moves ≤ 5 mV in it, 1 ps..2 ns), so the ring model sees each
-  pulse's exact area. `+cp_i_unit= +cp_r= +cp_cr= +cp_vrep= +cp_vclamp= +cp_t_rst_ps= +cp_mismatch=`.
+  pulse's exact area. `+cp_i_unit= +cp_i_zero= +cp_r= +cp_cr= +cp_vrep= +cp_vclamp= +cp_t_rst_ps= +cp_mismatch=`.
 - `bbpd_model #(OFFSET_PS, T_RES_PS, SIGMA_PS, SEED) (ref_clk, fb → late)`: late = 1 when fb's rising
   edge comes after ref's + offset (+ Gaussian noise from a fixed seed), shown T_RES (300 ps) after ref.
   `+bb_offset_ps= +bb_t_res_ps= +bb_sigma_ps= +bb_seed=`.
@@ -307,8 +312,11 @@ model/run_loop.py --df-mhz -2.7 --phase-ps -400 --cycles 800 --vdd-step-mv -10 -
 
 - Parameters fitted from the block benches at each corner (they don't exist yet); every number above is
   at the architecture's first-cut values.
-- The lock-time row (from reset, band search included): the sequencer, band search and trim now exist
-  in rtl/, but tb_loop starts in TRACK only and no model run from reset is made yet.
+- The lock-time row (from reset, band search included): `model/run_start.py` runs the logic from reset
+  around the models at a row of `model/corner_fits.csv` (`lock_from_reset(fits(corner), n)` returns the
+  time from the release to lock in µs, nan without lock within 40 µs); the model bench does not call it
+  yet. With the datasheets' figures it gives 13.3..16.9 µs at ss, 19.8..26.7 µs at tt and no lock at ff
+  over N = 16..32 (logic datasheet, "Logic bench").
 - Noise: the jitter budget script, the ΣΔ and bang-bang wander with noise; `bb_noise` and
   `+bb_sigma_ps` exist but no run here depends on them.
 - The comparison with the transistor loop (model_agreement row) and the `model`/`loop` benches that
