@@ -7,11 +7,11 @@
 * through a kit buffer (sky130_fd_sc_hd__buf_1).
 *   X1: vp near vrep, pump idle: the load on vp (conductance at vrep +-10 mV).
 *   X1: vp held at vrep + dv by a source; up (dn) current = the source's current with up (dn) on
-*       minus the same with both off (so R and the clamps cancel out), for every code 16..63 and
+*       minus the same with both off (so R and the clamps cancel out), for every code 8..63 and
 *       dv = -100, -50, 0, +50, +100 mV.
 *   X2: vp free: the clamp levels (up, then dn, held on), en low (vp must equal vrep), and a
 *       transient at code 63 (up on 0.1..1.1 us, dn on 1.3..2.3 us) for the clamp plot.
-* R (4 x res_high_po w=1 l=33.4) and Cr (MIM 12 x 12) are measured on copies of the same devices.
+* R (9 x res_high_po w=1 l=33.4) and Cr (MIM 12 x 12) are measured on copies of the same devices.
 * Lines "fig name = value" are figures; lines "tab ..." are the per-code table.
 
 .include header.spice
@@ -60,7 +60,12 @@ vrr rr 0 dc 1
 xr1 rr ra 0 sky130_fd_pr__res_high_po w=1 l=33.4
 xr2 ra rb 0 sky130_fd_pr__res_high_po w=1 l=33.4
 xr3 rb rc 0 sky130_fd_pr__res_high_po w=1 l=33.4
-xr4 rc 0 0 sky130_fd_pr__res_high_po w=1 l=33.4
+xr4 rc rd 0 sky130_fd_pr__res_high_po w=1 l=33.4
+xr5 rd re 0 sky130_fd_pr__res_high_po w=1 l=33.4
+xr6 re rf 0 sky130_fd_pr__res_high_po w=1 l=33.4
+xr7 rf rg 0 sky130_fd_pr__res_high_po w=1 l=33.4
+xr8 rg rh 0 sky130_fd_pr__res_high_po w=1 l=33.4
+xr9 rh 0 0 sky130_fd_pr__res_high_po w=1 l=33.4
 vcc cc 0 dc 0 ac 1
 xcr cc 0 sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
@@ -189,7 +194,7 @@ destroy all
 * ---------------------------------------------------------------- current per code (X1)
 * up = I(up on) - I(both off), dn = I(both off) - I(dn on), at vp = vrep + dv
 setplot const
-let code = 16
+let code = 8
 while code < 64
   let k = 0
   let rest = code

@@ -17,7 +17,7 @@ fest is a guess of the frequency (it sets the run length and the 50 steps a cycl
 too short is rerun longer.
 
 The ring's code pins enter through the kit buffers inside cells/dco.sp; en rises through its buffer at
-0.1 ns; vp is held by a source through 45 kOhm with 0.3 pF to vss (the pump's R and ripple capacitor); KLU
+0.1 ns; vp is held by a source through 100 kOhm with 0.3 pF to vss (the pump's R and ripple capacitor); KLU
 (the same figures as the default solver, a fifth faster);
 osc drives two kit buf_2 inputs (the prescaler's and the output buffer's input stand-ins) and 2 fF.
 The frequency is measured over NCYC cycles after NSETTLE cycles at 50 time steps a cycle.
@@ -130,7 +130,7 @@ Vss vss 0 0
 Vvp vps 0 0.9
 * vp as the loop loads it: the pump's R to vrep and its ripple capacitor Cr (cells/cp.sp); the MOS
 * capacitor's gate couples the ring's edges into vp, and the gain is measured with that ripple
-Rvp vps vp 45k
+Rvp vps vp 100k
 Cvp vp 0 0.3p
 Xdut vdd vss {conn} osc {subckt}
 Xld1 osc vss vss vdd vdd ld1 sky130_fd_sc_hd__buf_2

@@ -126,9 +126,9 @@ def values(out, prefix):
 
 # ------------------------------------------------------------------ pump at this corner
 def measure_pump(env, kit):
-    """vrep, R and the up/dn current of codes 16..63, vp held at vrep (+-0 mV) by a source."""
+    """vrep, R and the up/dn current of codes 8..63, vp held at vrep (+-0 mV) by a source."""
     vdd = env["vdd"]
-    codes = list(range(16, 64))
+    codes = list(range(8, 64))
     lines = []
     for c in codes:
         bits = [(c >> i) & 1 for i in range(6)]
@@ -211,12 +211,12 @@ Ikick 0 vp PULSE(0 50u 20n 10p 10p 1n 1)
 .options method=trap
 .control
 set num_threads=1
-tran 20p 140n 0 20p
+tran 20p 320n 0 20p
 let dv = v(vp) - v(vrep)
 meas tran dv0 find dv at=19n
 meas tran dvpk max dv from=20n to=30n
 let dvrel = dv - dv0
-meas tran area integ dvrel from=20n to=140n
+meas tran area integ dvrel from=20n to=320n
 let lvl = dvpk - dv0
 let l37 = dv0 + lvl * 0.3679
 meas tran t37 when dv=l37 fall=1 from=21n
@@ -348,6 +348,18 @@ def ref_edges(t5, step=0.0):
         k += 1
         if e > 20e-6:
             return edges
+
+
+def comb_pwl(edges, tstop, half=0.8e-9, step=100e-12):
+    """Corners of a 0 V source every `step` within `half` of each edge: time points for ngspice."""
+    times = [0.0]
+    k = int(round(half / step))
+    for e in edges:
+        for j in range(-k, k + 1):
+            t = e + j * step
+            if times[-1] < t < tstop:
+                times.append(t)
+    return " ".join(f"{t:.6e} 0" for t in times)
 
 
 def ref_pwl(edges, vdd, tstop, tr=100e-12):
@@ -740,6 +752,7 @@ def settle_deck(env, kit, vvp, ring_file, ph0, tstop, wave):
     deck = fill(ROOT / "bench" / "settle.sp", {
         "HEADER": env["header"], "NETLIST": env["netlist"], "KIT_CELLS": kit, "RING_MODEL": ring_file,
         "T_RST": f"{T_RST:.3e}", "T_RST_END": f"{T_RST + 0.1e-9:.4e}", "REF_PWL": ref_pwl(edges, vdd, tstop),
+        "BRK_PWL": comb_pwl(edges, tstop),
         "VHALF": f"{vdd / 2:.4f}", "VDD": f"{vdd:.4f}", "VVP": vvp,
         "DIGITAL_OUTS": " ".join(douts), "ANALOG_OUTS": " ".join(outs),
         "F1_NETS": wrap([f"f1_{i}" for i in range(F1)]), "F2_NETS": wrap([f"f2_{i}" for i in range(F2)]),
@@ -852,6 +865,7 @@ def main():
     figure("r_kohm", pump["r"] / 1e3)
     figure("r_eff_kohm", pump["r_eff"] / 1e3)
     figure("cr_ff", pump["cr"] * 1e15)
+    figure("icp8_ua", pump["up"][8] * 1e6)
     figure("icp16_ua", pump["up"][16] * 1e6)
     figure("icp63_ua", pump["up"][63] * 1e6)
     if mode == "settle":

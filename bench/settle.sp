@@ -18,6 +18,13 @@ Vrst rstn 0 PWL(0 0 @T_RST@ 0 @T_RST_END@ {vdd})
 Vrefs refs 0 PWL(@REF_PWL@)
 Xrefb refs vss vss vio vio ref sky130_fd_sc_hd__clkbuf_4
 
+* TIME POINTS NEAR THE REFERENCE EDGES
+* The ring model's edges come from B-sources, which give ngspice no breakpoints: a step of up to TMAX
+* that ended on a reference corner once jumped an fb edge, and the PFD then saw fb 450 ps early (tt,
+* 9.46 us). These corners of a 0 V source hold the step to 100 ps within 0.8 ns of each reference edge.
+Vbrk brk 0 PWL(@BRK_PWL@)
+Rbrk brk 0 1k
+
 * LOGIC
 * rtl/ridpll_ctrl in Icarus, wrapped by bench/loop_top.sv, which presets the state at reset release
 aadc [ref dclk rstn late fb] [d_ref d_dclk d_rst d_late d_fb] adcb

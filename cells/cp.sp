@@ -2,8 +2,8 @@
 *
 * ports: vdd vss up dn en trim0 trim1 trim2 trim3 trim4 trim5 nbias pbias vp vrep
 *
-* Icp = code x I_unit, code = trim5..trim0 (16..63 in use), I_unit = one nbias finger (nfet
-* W=2 L=2, ~3 uA at the bias block's 21 uA reference): ~48..190 uA, steps <= 1/16 = 6.25%.
+* Icp = code x I_unit, code = trim5..trim0 (8..63 in use), I_unit = one nbias finger (nfet
+* W=2 L=2, ~3 uA at the bias block's 21 uA reference): ~24..190 uA, steps <= 1/8 = 12.5%.
 * up = 1 sources Icp into vp (vp rises), dn = 1 sinks Icp from vp. en = 0: pump off, vp = vrep.
 *
 *  trim DAC     63 unit nfets (binary groups) mirror nbias; their sum flows in the pfet diode MPD
@@ -11,8 +11,9 @@
 *  dn source    MPM copies MPD into the nfet diode MND; MNDN = copy of MND; steered by MDN / MDD
 *  The sources never switch off: their drains stay near vrep, so little charge is shared at an edge.
 *  The dummy paths end on vrep, where the up and dn dummy currents cancel.
-*  R            res_high_po, 4 x (w=1 l=33.4) ~ 45 kOhm (tt) from vp to vrep
-*  Cr           MIM 12 x 12 um ~ 0.30 pF (tt) from vp to vss: R*Cr pole ~ 12 MHz (tt)
+*  R            res_high_po, 9 x (w=1 l=33.4) ~ 100 kOhm (tt) from vp to vrep: the MOS-capacitor
+*               load's K_vp at ff, N = 16 needs 2x the Icp*R that 45 kOhm gave at code 63
+*  Cr           MIM 12 x 12 um ~ 0.30 pF (tt) from vp to vss: R*Cr pole ~ 5.3 MHz (tt), 4x f_c
 *  vrep         two-stage Miller OTA in unity gain on vdd/2 from a res_high_po divider; its class-A
 *               sink follows Icp (copy of MND) so it can absorb a whole dummy current
 *  clamp        pfet / nfet followers on vp whose gates sit one VGS (replicas 4x, biased well below
@@ -85,7 +86,12 @@ XMDD vrep dnb sd vss sky130_fd_pr__nfet_01v8_lvt W=8 L=0.15 ad=2.32 as=2.32 pd=1
 XR1 vp r1 vss sky130_fd_pr__res_high_po w=1 l=33.4
 XR2 r1 r2 vss sky130_fd_pr__res_high_po w=1 l=33.4
 XR3 r2 r3 vss sky130_fd_pr__res_high_po w=1 l=33.4
-XR4 r3 vrep vss sky130_fd_pr__res_high_po w=1 l=33.4
+XR4 r3 r4 vss sky130_fd_pr__res_high_po w=1 l=33.4
+XR5 r4 r5 vss sky130_fd_pr__res_high_po w=1 l=33.4
+XR6 r5 r6 vss sky130_fd_pr__res_high_po w=1 l=33.4
+XR7 r6 r7 vss sky130_fd_pr__res_high_po w=1 l=33.4
+XR8 r7 r8 vss sky130_fd_pr__res_high_po w=1 l=33.4
+XR9 r8 vrep vss sky130_fd_pr__res_high_po w=1 l=33.4
 XCR vp vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
 * ---------------------------------------------------------------- reference divider (~40 uA)

@@ -59,11 +59,11 @@ DEFAULTS = {
     "kvp800": 60e6,       # Hz/V, pfet-load gain at 800 MHz (architecture: cap ~60 MHz/V)
     "kvp_exp": 2.0,       # K_vp ~ f^2 (15 MHz/V at 400 MHz)
     "kvp": None,          # Hz/V: a measured K_vp at this N overrides the f^2 law when given
-    "r": 45e3,            # Ohm, res_high_po to vrep
-    "cr": 0.3e-12,        # F, ripple capacitor (pole 1/(2 pi R Cr) = 11.8 MHz)
-    "i_unit": 3e-6,       # A per pump code (codes 16..63: 48..189 uA)
+    "r": 100e3,           # Ohm, res_high_po to vrep (9 units)
+    "cr": 0.3e-12,        # F, ripple capacitor (pole 1/(2 pi R Cr) = 5.3 MHz)
+    "i_unit": 3e-6,       # A per pump code (codes 8..63: 24..189 uA)
     "icp_table": None,    # measured pump current per code {code: A}, overrides i_unit when given
-    "code_min": 16,
+    "code_min": 8,
     "code_max": 63,
     "vclamp": 0.1,        # V, vp clamp about vrep (nonlinear step response only)
     "lsb800": 1.25e6,     # Hz, one fine-2 LSB at 800 MHz
