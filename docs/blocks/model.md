@@ -65,8 +65,8 @@ Gains of the blocks (defaults in brackets; all are arguments):
   frequency moving by K_vdd·(vdd − vdd0); a fixed period step K_Tdd = 950 ps/V.
 - fine-2 LSB: LSB_Hz(f) = 1.25 MHz·(f/800 MHz)² (a fixed period step T_D3 = 1.95 ps). In vp terms one
   LSB is LSB_Hz/K_vp = 20.8 mV at every N.
-- pump: Icp = code·I_unit [3 µA, codes 16..63] or a measured table per code (`icp_table`).
-- filter: R ‖ Cr to vrep [45 kΩ, 0.3 pF: τ = 13.5 ns, pole 11.8 MHz], vp clamped to vrep ± 100 mV.
+- pump: Icp = code·I_unit [3 µA, codes 8..63] or a measured table per code (`icp_table`).
+- filter: R ‖ Cr to vrep [100 kΩ, 0.3 pF: τ = 30 ns, pole 5.3 MHz], vp clamped to vrep ± 100 mV.
 - detector: d = ±1, linearised about zero for input jitter σ_t: E[d] = erf(e/(√2·σ_t)) ≈ 2·K_bb·e,
   K_bb = 1/(√(2π)·σ_t) [σ_t = 6 ps: K_bb = 6.65·10¹⁰ /s]. The factor 2 is the ±1 output (the
   accumulator adds −K_i when late and +K_i when early).
@@ -225,7 +225,7 @@ lowest K_vp the trim can take at N = 16, with either window.
 |---|---|---|
 | pump code, architecture window (f_c ≈ 0.95..0.99 MHz) | 24 (72 µA) | 50 (150 µA) |
 | pump code, recommended window (f_c ≈ 1.13 MHz) | 28 (84 µA) | 57 (171 µA) |
-| R, Cr | 45 kΩ, 0.3 pF (keep) | same |
+| R, Cr | 45 kΩ, 0.3 pF in this first cut; 100 kΩ, 0.3 pF and codes 8..63 since the MOS-capacitor load (failure note on the pump's gain at ff) | same |
 | Kpc = K_vp·Icp·R/f (correction per cycle) | 0.243 (0.284) | 0.253 (0.289) |
 | static error per LSB of residual frequency | 257 ps | 125 ps |
 | K_i in tracking | 2^−10 fine-2 LSB (FB = 12, KI = 4) | same |

@@ -46,7 +46,7 @@ Start-up plot: `pump_bias_start.png` (100 ns ramp, each bias loaded by a pump at
   up source = copy of it, dn source through a second copy into an nfet diode. Icp = code x ~3 uA.
 - Current steering: each source is always on and is switched between vp and a dummy path to vrep;
   up pair pfets with their well on the source node, dn pair LVT nfets.
-- R = 4 x res_high_po (w=1 l=33.4) from vp to vrep; Cr = MIM 12 x 12 um from vp to vss.
+- R = 9 x res_high_po (w=1 l=33.4) from vp to vrep; Cr = MIM 12 x 12 um from vp to vss.
 - vrep: two-stage Miller OTA (LVT nfet input) in unity gain on vdd/2 of a res_high_po divider
   (40 uA); its class-A sink follows Icp so it can take a whole dummy current.
 - Clamp: pfet/nfet followers on vp referenced to divider taps at vrep +-100 mV (see below).
@@ -74,26 +74,31 @@ All 48 codes at five dv values are in the run folder's `cp_table.txt`; plot `pum
 
 ### R, Cr, vrep, clamp, supply (bench/cp.sp)
 
+R is nine res_high_po units (w = 1, l = 33.4 um) since the proportional load became a MOS capacitor,
+whose gain at ff needs twice the Icp·R that four units gave (failure note on the pump's gain at ff).
+The rows for R, the pole, the load on vp and the clamp come from `python3 bench/blocks.py cp tt|ss|ff`
+with nine units (schematic); the others did not move with R and are from the four-unit run.
+
 | figure | tt | ss | ff |
 |---|---|---|---|
-| R (kOhm) | 44.9 | 53.6 | 37.7 |
+| R (kOhm) | 101.1 | 120.6 | 84.7 |
 | Cr (fF, MIM alone) | 295 | 334 | 259 |
-| R·Cr pole (MHz) | 12.0 | 8.9 | 16.3 |
+| R·Cr pole (MHz) | 5.3 | 3.9 | 7.3 |
 | vrep (V) | 0.902 | 0.857 | 0.947 |
 | vrep - vdd/2 (mV) | +1.9 | +2.2 | +1.5 |
 | vrep with up held on / dn held on, code 63 (V) | 0.897 / 0.901 | 0.852 / 0.857 | 0.942 / 0.946 |
 | clamp taps (mV from vm) | +-99.6 | +-94.6 | +-104.6 |
-| load on vp at vrep +-10 mV, pump idle (uS) | 22.7 | 19.1 | 27.1 |
-| of which above 1/R (%) | +2.1 | +2.5 | +2.2 |
-| vp - vrep, up held on, code 16 / 63 (mV) | +400 / +542 | +487 / +628 | +316 / +449 |
-| vp - vrep, dn held on, code 16 / 63 (mV) | -347 / -448 | -432 / -548 | -293 / -372 |
+| load on vp at vrep +-10 mV, pump idle (uS) | 10.4 | 8.8 | 12.4 |
+| of which above 1/R (%) | +4.6 | +5.6 | +5.0 |
+| vp - vrep, up held on, code 16 / 63 (mV) | +409 / +547 | +497 / +632 | +322 / +453 |
+| vp - vrep, dn held on, code 16 / 63 (mV) | -352 / -451 | -439 / -552 | -298 / -374 |
 | cp supply, idle, code 16 / 32 / 48 / 63 (uA) | 264 / 452 / 637 / 809 | 268 / 466 / 660 / 840 | 297 / 503 / 707 / 897 |
 
 Clamp transient (code 63, up held 1 us then dn held 1 us): `pump_clamp.png`; settled levels as in
 the table, first overshoot 10 mV beyond them. **The clamp does not meet vrep +-100 mV** (see
 the failure note on the vp clamp): a clamp without gain that does not load R at lock can't hold
 190 uA within 100 mV, and a clamp with gain would have to close a loop around 0.3 pF above
-3 GHz. The passive clamp keeps vp from railing (it stops 0.3..0.63 V from vrep) and adds 2..2.5%
+3 GHz. The passive clamp keeps vp from railing (it stops 0.3..0.63 V from vrep) and adds 4.6..5.6%
 to 1/R near vrep (row above), a gain loss of the proportional path that the trim absorbs.
 
 ## pfd
@@ -150,7 +155,7 @@ The budget for cp + vrep + bias is 2.5 mW and for pfd + bbpd 0.5 mW (architectur
 ## Spread the loop must absorb
 
 Icp·R at a fixed code, relative to tt: ss x1.26 (Icp +5%, R +19%), ff x0.92 (Icp +10%, R -16%).
-The ripple pole moves from 12.0 MHz (tt) to 8.9 MHz (ss) and 16.3 MHz (ff): R and the MIM are
+The ripple pole moves from 5.3 MHz (tt) to 3.9 MHz (ss) and 7.3 MHz (ff): R and the MIM are
 both high at ss. The vp node also carries the switches' and clamps' junction and overlap
 capacitance on top of Cr (not separately measured here).
 
