@@ -37,7 +37,7 @@ lock-full:
 	signoff sim bench/lock_full.toml full --corner tt --out build/lock-full
 	python3 bench/plot_lock.py build/lock-full/spec/full/tt docs/plots/lock_full_tt.png
 
-# ---- K_vp at every band that serves 400..800 MHz, every corner (CI measures the bands nearest 400, 600, 800 MHz)
+# ---- K_vp at every band that serves 400..800 MHz, every corner (CI measures the bands nearest 400 and 800 MHz)
 osc-bands:
 	OSC_KVP_BANDS=all signoff sim signoff/ridpll.toml osc --corner tt,ss,ff --out build/osc-bands
 
