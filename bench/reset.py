@@ -23,7 +23,8 @@ FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$")
 def rtl_files():
     with open(os.path.join(ROOT, "rtl", "files.f")) as f:
         names = [ln.strip() for ln in f if ln.strip() and not ln.strip().startswith("//")]
-    return [os.path.join(ROOT, n) for n in names]
+    return ["-I" + os.path.join(ROOT, n[len("+incdir+"):]) if n.startswith("+incdir+") else os.path.join(ROOT, n)
+            for n in names]
 
 
 def fail(what, proc=None):

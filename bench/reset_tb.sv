@@ -37,7 +37,7 @@ module reset_case #(
     logic [F2-1:0] f2 = '0;
     for (int i = 0; i < (F1 + 1) / 2; i++) f1[i] = 1'b1;
     for (int i = 0; i < (F2 - 1) / 2; i++) f2[i] = 1'b1;
-    return {M'(1) << (M - 1), f1, f2, 6'd32, 1'b0, 1'b0, 5'd16, 1'b0, 3'b100, 1'b0, 1'b0, 1'b0, 1'b0};
+    return {M'(1) << (M - 1), f1, f2, 6'd22, 1'b0, 1'b0, 5'd16, 1'b0, 3'b100, 1'b0, 1'b0, 1'b0, 1'b0};
   endfunction
 
   // Clocks: ref 25 MHz; dclk gated by dclk_run; fb follows ref 0.3 ns late while dclk runs (the

@@ -4,7 +4,7 @@
 // PFD: up rises on ref's rising edge, dn on fb's; when both are high they clear together T_RST later
 //   (the reset path's delay), so each cycle leaves one pulse of width |t_fb - t_ref| plus T_RST on
 //   both. Edges that arrive during the reset are lost, as in the flip-flops.
-// Pump: I = en * (up * Icp - dn * Icp * (1 + MISMATCH)), Icp = trim * I_UNIT + I_ZERO (codes 16..63;
+// Pump: I = en * (up * Icp - dn * Icp * (1 + MISMATCH)), Icp = trim * I_UNIT + I_ZERO (codes 8..63;
 //   I_ZERO is the straight line's current at code 0, from the pump's end codes at a corner).
 // Filter: vp - vrep = v, R (res_high_po) to vrep and Cr to vss (vrep steady):
 //   Cr dv/dt = I - v / R,  so between events  v(t) = I R + (v0 - I R) exp(-t / (R Cr))  exactly,
@@ -17,10 +17,10 @@
 // Parameters can be replaced by plusargs: +cp_i_unit=, +cp_i_zero=, +cp_r=, +cp_cr=, +cp_vrep=, +cp_vclamp=,
 // +cp_t_rst_ps=, +cp_mismatch=.
 module pfd_cp_model #(
-  parameter real I_UNIT   = 3e-6,     // A per code (50..190 uA over 16..63)
+  parameter real I_UNIT   = 3e-6,     // A per code (24..190 uA over 8..63)
   parameter real I_ZERO   = 0.0,      // A
-  parameter real R        = 45e3,     // Ohm
-  parameter real CR       = 0.3e-12,  // F, ripple pole 1/(2 pi R Cr) = 11.8 MHz
+  parameter real R        = 100e3,    // Ohm, 9 res_high_po units (estimate until the model bench measures it)
+  parameter real CR       = 0.3e-12,  // F, ripple pole 1/(2 pi R Cr) = 5.3 MHz
   parameter real VREP     = 0.9,      // V
   parameter real VCLAMP   = 0.1,      // V about vrep
   parameter real T_RST_PS = 200.0,    // PFD reset pulse (>= 150 ps at ff)

@@ -35,6 +35,7 @@ ROOT = os.path.dirname(HERE)
 sys.path.insert(0, HERE)
 import loop_linear  # noqa: E402
 from ip_split import ip_split  # noqa: E402
+import run_start  # noqa: E402
 
 MODELS = ["dco_model.sv", "div_model.sv", "pfd_cp_model.sv", "bbpd_model.sv", "tb_loop.sv"]
 
@@ -79,8 +80,7 @@ def build(workdir, params=None):
     """Compile the RTL (rtl/files.f) and the models; returns the vvp image. Raises on failure."""
     b = dict(BUILD)
     b.update(params or {})
-    with open(os.path.join(ROOT, "rtl", "files.f")) as f:
-        rtl = [os.path.join(ROOT, x.strip()) for x in f if x.strip() and not x.startswith("#")]
+    rtl = run_start.rtl_args()
     out = os.path.join(workdir, "tb_loop.vvp")
     cmd = ["iverilog", "-g2012", "-o", out, "-s", "tb_loop"]
     cmd += ["-Ptb_loop.%s=%d" % (k, v) for k, v in b.items()]
@@ -193,6 +193,9 @@ def run(n=32, phase_ps=400.0, cycles=200, build_params=None, plusargs=None, df_l
     args = ["+coarse=%d" % coarse, "+f1=%d" % k1, "+acc=%d" % acc_start, "+trim=%d" % code,
             "+p=%d" % p, "+s=%d" % s, "+phase_ps=%g" % phase_ps, "+cycles=%d" % cycles,
             "+fref_mhz=%g" % (lp["f_ref"] / 1e6), "+dco_t0_ps=%.4f" % t0_ps] + list(plusargs or [])
+
+    # The pump model takes the first +cp_r= it finds: the caller's, else the loop model's, whose code this is.
+    args += ["+cp_r=%g" % lp["r"], "+cp_cr=%g" % lp["cr"], "+cp_i_unit=%g" % lp["i_unit"]]
     if vdd_step_mv != 0.0:
         args += ["+vdd_step_mv=%g" % vdd_step_mv, "+vdd_step_cycle=%d" % vdd_step_cycle]
     with tempfile.TemporaryDirectory(prefix="ridpll_loop_") as tmp:

@@ -53,12 +53,25 @@ def period_ps(fit, coarse, f1, f2, dt_ps=0.0):
     return fit["t0_ps"] + coarse * fit["td1_ps"] + f1 * fit["td2_ps"] + f2 * fit["td3_ps"] + dt_ps
 
 
+def rtl_args():
+    """rtl/files.f as Icarus arguments: its files, and its include folders as -I, from the root."""
+    out = []
+    with open(os.path.join(ROOT, "rtl", "files.f")) as f:
+        for x in f:
+            x = x.strip()
+            if not x or x.startswith("#"):
+                continue
+            if x.startswith("+incdir+"):
+                out.append("-I" + os.path.join(ROOT, x[len("+incdir+"):]))
+            else:
+                out.append(os.path.join(ROOT, x))
+    return out
+
+
 def build(workdir):
     """Compile rtl/files.f with the models and tb_start; returns the vvp image. Raises RunError."""
-    with open(os.path.join(ROOT, "rtl", "files.f")) as f:
-        rtl = [os.path.join(ROOT, x.strip()) for x in f if x.strip() and not x.startswith("#")]
     out = os.path.join(workdir, "tb_start.vvp")
-    cmd = ["iverilog", "-g2012", "-o", out, "-s", "tb_start"] + rtl + [os.path.join(HERE, x) for x in MODELS]
+    cmd = ["iverilog", "-g2012", "-o", out, "-s", "tb_start"] + rtl_args() + [os.path.join(HERE, x) for x in MODELS]
     try:
         r = subprocess.run(cmd, capture_output=True, text=True)
     except OSError as e:

@@ -1,3 +1,4 @@
++incdir+rtl
 rtl/ridpll_pkg.sv
 rtl/lockdet.sv
 rtl/integ.sv

@@ -22,7 +22,7 @@ module ridpll_ctrl #(
   output logic [M-1:0]  coarse,   // band (binary); larger = slower
   output logic [F1-1:0] fine1,    // thermometer, bit i = load i engaged (slower)
   output logic [F2-1:0] fine2,    // thermometer, F2 equal loads
-  output logic [5:0]    trim,     // pump code (16..63 used)
+  output logic [5:0]    trim,     // pump code (8..63 used)
   output logic          pump_en, dco_en,
   output logic          div_en,   // 0 holds the swallow counter at its start; rises on a refclk edge
   output logic [4:0]    pcnt,     // P of the swallow counter (N = 2P + S)
@@ -191,7 +191,7 @@ module ridpll_ctrl #(
       mode_q     <= MODE_RESET;
       bias_q     <= '0;
       band_q     <= M'(1) << (M - 1);  // middle band
-      trim_q     <= 6'd32;             // geometric middle of the used codes 16..63
+      trim_q     <= 6'd22;             // geometric middle of the used codes 8..63
       pcnt_q     <= 5'd16;             // N = 32, the top of the range
       scnt_q     <= 1'b0;
       cal_fail_q <= 1'b0;

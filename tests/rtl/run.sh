@@ -8,7 +8,7 @@ set -u
 root=$(cd "$(dirname "$0")/../.." && pwd)
 work=$(mktemp -d /tmp/ridpll_rtl_tests.XXXXXX)
 trap 'rm -rf "$work"' EXIT
-files=$(sed -e '/^[[:space:]]*$/d' -e "s#^#$root/#" "$root/rtl/files.f")
+files=$(sed -e '/^[[:space:]]*$/d' -e "s#^+incdir+#-I#" -e "s#^\([^-]\)#$root/\1#" -e "s#^-I#-I$root/#" "$root/rtl/files.f")
 pass=0
 fail=0
 
