@@ -121,7 +121,7 @@ def fill(codes, bands):
     return row
 
 
-def build(table, m=None, f1=None):
+def build(table, m=None, f1=None, ns=NS):
     """The trim table from the corner fits: {"rows": {n: [code by band]}, "land": {(corner, n): [bands]},
     "own": {(corner, n): code}, "notes": [text]}. Raises TrimError when a corner places no band."""
     split = ip_split.ip_split()
@@ -130,7 +130,7 @@ def build(table, m=None, f1=None):
     bands = 2 ** m
     params = {c: loop_params(table[c]) for c in fit_table.CORNERS}
     land, own, notes, rows = {}, {}, [], {}
-    for n in NS:
+    for n in ns:
         by_band = {}
         for c in fit_table.CORNERS:
             got = placed(table[c], n, bands, f1)
