@@ -1,6 +1,8 @@
 """Pump trim table (model/trim_table.py): a known small ring gives known bands and codes; a band shared
 by two corners, the bands between and beyond the landings; a missing corner or a garbled table fails;
 the committed include file is what the committed corner fits give."""
+import contextlib
+import io
 import os
 import sys
 import tempfile
@@ -125,7 +127,8 @@ class Inputs(unittest.TestCase):
     def test_missing_corner(self):
         with tempfile.TemporaryDirectory() as d:
             path = self.write(d, ("tt", "ss"))
-            self.assertEqual(trim_table.main(["--table", path, "--out", os.path.join(d, "t.svh")]), 2)
+            with contextlib.redirect_stderr(io.StringIO()):
+                self.assertEqual(trim_table.main(["--table", path, "--out", os.path.join(d, "t.svh")]), 2)
             self.assertFalse(os.path.exists(os.path.join(d, "t.svh")))
 
     def test_garbled_table(self):
@@ -135,11 +138,14 @@ class Inputs(unittest.TestCase):
                 text = f.read()
             with open(path, "w") as f:
                 f.write(text.replace("300,", "3x0,", 1))
-            self.assertEqual(trim_table.main(["--table", path, "--out", os.path.join(d, "t.svh")]), 2)
+            with contextlib.redirect_stderr(io.StringIO()):
+                self.assertEqual(trim_table.main(["--table", path, "--out", os.path.join(d, "t.svh")]), 2)
             self.assertFalse(os.path.exists(os.path.join(d, "t.svh")))
 
     def test_committed_table(self):
-        self.assertEqual(trim_table.main(["--check"]), 0)
+        with contextlib.redirect_stdout(io.StringIO()) as out:
+            self.assertEqual(trim_table.main(["--check"]), 0)
+        self.assertIn("cells outside the windows: 0", out.getvalue())
 
 
 if __name__ == "__main__":

@@ -30,6 +30,7 @@ figures replace the defaults at each corner.
 | `model/plots.py` | the four figures below |
 | `model/ring_model.sp` | the ring and dividers of the settling run as an ngspice phase model, fitted at each corner (below) |
 | `model/fit_table.py`, `model/corner_fits.csv` | the corner-fit table (ring law and pump at tt, ss, ff) and its generator, from the osc and model benches' printed figures |
+| `model/trim_table.py` | the pump trim table by N and placed band (`rtl/pump_trim_table.svh`), fitted from the corner fits with `trim` |
 | `model/tb_start.sv`, `model/run_start.py` | the same models around `ridpll_ctrl` from reset, with register writes, reference loss, drift and supply steps; `lock_from_reset(fit, n)` |
 
 ## Ring model of the settling run
@@ -218,6 +219,27 @@ The pump's range against a measured K_vp (same command, second table): the trim 
 K_vp from 0.7× to 1.4× the f² law at every N; at N = 16 and 0.7× it is at code 63 already (bandwidth
 1.07 MHz), and at 0.6× nothing fits (0.92 MHz). The top of the code range, not the window, sets the
 lowest K_vp the trim can take at N = 16, with either window.
+
+### Trim table by N and band — `python3 model/trim_table.py`
+
+The logic's pump table (`rtl/pump_trim_table.svh`, the logic datasheet's pump_trim section) is this
+script's output. For each corner of `model/corner_fits.csv` and each N it places the band as the band
+search does and runs `trim` with that corner's K_vp (f² from 800 MHz), R, Cr, fine-2 step and pump
+current per code (codes 8..63, the line through codes 16 and 63), f_c window 0.8..1.6 MHz. The R it
+uses is the 9-unit design's estimate (the 4-unit figure × 9/4). Where each corner lands (model):
+
+| corner | codes (N = 16 → 32) | f_c (MHz) | −3 dB (MHz) | PM (°) | at Icp·R × 0.75..1.25 (MHz) |
+|---|---|---|---|---|---|
+| ss | 14 → 8 (8 from N = 26) | 1.01..1.24 | 1.45..1.92 | ≥ 67.9 | 1.05..2.47 |
+| tt | 39 → 19 | 1.06..1.10 | 1.45..1.53 | ≥ 73.4 | 1.04..2.01 |
+| ff | 63 → 42 (63 up to N = 21) | 0.83..1.12 | 1.02..1.46 | ≥ 76.3 | 0.76..1.93 |
+
+Every cell is inside the windows at the fitted Icp·R; the ±25 % of Icp·R that the band does not see
+leaves the bandwidth window at ss (high N) and ff (low N), where the codes reach the ends of the range.
+
+The pump model's default R (`pfd_cp_model`) is now 100 kΩ, the 9-unit estimate, with a ripple pole of
+5.3 MHz at 0.3 pF. `run_loop.py` passes the loop model's R, Cr and unit current to it, so its runs
+keep the R that chose their code; the Icarus figures on this page were made with 45 kΩ.
 
 ### Loop numbers recommended
 
