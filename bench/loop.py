@@ -192,7 +192,9 @@ echo ir50 0 $&ir5
     if len(up) != len(codes) or len(dn) != len(codes):
         raise BenchError("pump bench gave no current for some codes")
     r = 0.05 / (i0 - i50) if abs(i0 - i50) > 1e-9 else float("nan")
-    # the ripple pole: a 50 fC kick into vp (pump on, up = dn = 0), then vp's decay to vrep
+    # the ripple pole: a 10 fC kick into vp (pump on, up = dn = 0), then vp's decay to vrep. The kick
+    # lifts vp about 33 mV, inside the clamp's quiet range: 50 fC (170 mV) turned the clamp's followers
+    # on and read R up to 15 % low at ff
     kick = f"""* pump at this corner: vp's decay after a charge kick (R || Cr to vrep)
 .include {env['header']}
 .include {env['netlist']}
@@ -207,7 +209,7 @@ Xbu 0 0 0 vdl vdl up sky130_fd_sc_hd__buf_1
 Xbd 0 0 0 vdl vdl dn sky130_fd_sc_hd__buf_1
 Xbt 0 0 0 vdl vdl t0 sky130_fd_sc_hd__buf_1
 Xcp vdd 0 up dn en t0 t0 t0 t0 t0 t0 nbias pbias vp vrep cp
-Ikick 0 vp PULSE(0 50u 20n 10p 10p 1n 1)
+Ikick 0 vp PULSE(0 10u 20n 10p 10p 1n 1)
 .options method=trap
 .control
 set num_threads=1
@@ -227,7 +229,7 @@ echo kick 0 $&dv0 $&dvpk $&area $&t37
     out = ngspice(kick, "pump_kick", env, timeout_min=10)
     dv0, dvpk, area, t37 = values(out, "kick")["0"]
     tau = t37 - 21e-9 + 0.5e-9
-    r_eff = area / 50e-15
+    r_eff = area / 10e-15
     return {"vrep": vrep, "r": abs(r), "up": up, "dn": dn, "tau": tau, "r_eff": r_eff, "cr": tau / r_eff}
 
 
