@@ -30,7 +30,7 @@ module tb_pump_trim;
   // log-interpolated) and one beyond them (N = 32, band 31). They change with the table.
   int cell_n[10]    = '{16, 16, 16, 24, 24, 24, 32, 32, 32, 16};
   int cell_band[10] = '{ 5,  9, 13,  2,  4,  7,  0,  2,  4,  7};
-  int cell_code[10] = '{14, 39, 63,  9, 25, 56,  8, 19, 42, 23};
+  int cell_code[10] = '{14, 39, 63,  9, 26, 56,  8, 19, 42, 23};
   int scales[5]     = '{8, 13, 16, 20, 31};
 
   initial begin
