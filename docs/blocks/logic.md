@@ -485,43 +485,43 @@ signoff run folder's osc and model logs, or for now from `tests/cases/corner_fig
 which copy the DCO and pump datasheets' figures and say where each came from. The ring's law is
 anchored at the point nearest 800 MHz with its three steps taken as fixed period steps; the pump's
 current is the straight line through codes 16 and 63, extended down to code 8. The pump's R in the
-corner figures is the 9-unit design's estimate, the 4-unit figure × 9/4, until the model bench measures
-it. Pushing is measured at tt only; ss and ff carry
+corner figures is the model bench's own figure for the 9-unit pump (97.3, 115.0 and 80.9 kΩ at tt, ss
+and ff, from a 10 fC kick). Pushing is measured at tt only; ss and ff carry
 tt's 608 MHz/V as a stand-in, so the supply-step case runs at tt alone. The detector is noiseless and
 the pump clamps at vrep ± 100 mV. Each case prints one line, PASS or FAIL with its figures, and the
 bench ends with `failures`, `cases` and `calfail_flagged`. A run that Icarus can't complete fails its
 case and makes the bench exit non-zero.
 
-Results of `python3 bench/logic.py` on commit 707f501 (model, the trim table generated from the corner
-fits with the 9-unit R estimate, 49 s wall on two workers): `failures = 4`, `cases = 17`,
+Results of `python3 bench/logic.py` on commit 077617f (model, the trim table generated from the corner
+fits with the model bench's pump figures, about two minutes on one core): `failures = 5`, `cases = 17`,
 `calfail_flagged = 1`. The column before gives the same bench on commit c58c37a, with the former table
 (one tt code a N) and the 4-unit R: `failures = 8`.
 
-| case | what runs | before (c58c37a) | result (707f501) |
+| case | what runs | before (c58c37a) | result (077617f) |
 |---|---|---|---|
 | from reset, tt | every N = 16..32, lock within 20 µs of the release, no lol, fb's first edge within two ring periods of a ref edge at the divider's restart, S2 and the output gate watched | FAIL: 1 of 17, 20.4..26.7 µs | PASS: 17 of 17, longest 16.66 µs (N = 17) |
 | from reset, ss | as above | PASS: longest 16.90 µs | PASS: longest 16.78 µs (N = 32) |
-| from reset, ff | as above | FAIL: none by 30 µs | FAIL: 16 of 17, N = 17 at 22.78 µs |
-| band edges, tt (R5) | every N with the ring shifted so the target lies halfway between two bands' fine middles, 5 % of a step to either side | FAIL: 16 of 17 after 20 µs | PASS: fine-1 at least 19 codes from its ends, lock within 19.50 µs |
+| from reset, ff | as above | FAIL: none by 30 µs | FAIL: 16 of 17, N = 17 at 21.66 µs |
+| band edges, tt (R5) | every N with the ring shifted so the target lies halfway between two bands' fine middles, 5 % of a step to either side | FAIL: 16 of 17 after 20 µs | FAIL: fine-1 at least 19 codes from its ends, 16 of 17 within 18.82 µs, N = 27 at 20.8 µs |
 | band edges, ss (R5) | as above | PASS: within 17.02 µs | PASS: at least 15 codes from the ends, lock within 16.86 µs |
-| band edges, ff (R5) | as above | FAIL: no lock by 30 µs | FAIL: at least 18 codes from the ends; N = 16 and 19 lock at 20.1 µs, the rest within 19.90 µs |
+| band edges, ff (R5) | as above | FAIL: no lock by 30 µs | FAIL: at least 18 codes from the ends; N = 16, 17, 18 and 19 lock at 20.1..22.0 µs, the rest within 19.18 µs |
 | R6, ss | N = 32 on the ss fit (band 0's fine middle at 795.4 MHz) and with the ring slowed to put it at 740 MHz | PASS: 16.90, 15.66 µs | PASS: band 0 judged at fine-1 0 and placed, lock 16.78 and 16.50 µs |
-| R8 drift, tt | after lock the ring drifts 2 fine-1 steps slower at 2^-8 fine-2 LSB a cycle, holds 4 µs and drifts back; no lol, lock held, \|fb − ref\| ≤ 100 ps | FAIL: 103 ps, lock fell | FAIL: four hand-offs, no lol, 97 ps, but lock fell |
-| drift past the fine range, tt | fine-1 placed high in its band, the ring drifting faster at 2^-4 LSB a cycle until fine-1 reaches its end | PASS: lol at 91.3 µs | PASS: lol at 86.7 µs with fine-1 at 63; lock high above 300 ps for 35 cycles at most (lockdet's window 64); codes held, lock low, pump off after lol |
-| reference lost, tt (R10) | the reference stopped 4 µs in lock, a status read, a clearing write; one extra reference edge in a second run | FAIL: no relock after the write | PASS: lock, pump and lol right within 0.5 µs, codes held, lol sticky until the write, lock again 15.90 µs after it; the extra edge raises no lol |
-| registers, tt (R11) | refused writes (N 15, N 33, post-divide 3, address 3), all six post-divide changes in lock, a strobe held 300 cycles writing N = 24 | PASS: lock at N = 24 22.0 µs after the write | PASS: shortest clk_out pulse 1.00 of the faster half period; one restart, lock at N = 24 14.70 µs after the write |
+| R8 drift, tt | after lock the ring drifts 2 fine-1 steps slower at 2^-8 fine-2 LSB a cycle, holds 4 µs and drifts back; no lol, lock held, \|fb − ref\| ≤ 100 ps | FAIL: 103 ps, lock fell | FAIL: four hand-offs, no lol, 100 ps, and lock fell |
+| drift past the fine range, tt | fine-1 placed high in its band, the ring drifting faster at 2^-4 LSB a cycle until fine-1 reaches its end | PASS: lol at 91.3 µs | PASS: lol at 86.7 µs with fine-1 at 63; lock high above 300 ps for 39 cycles at most (lockdet's window 64); codes held, lock low, pump off after lol |
+| reference lost, tt (R10) | the reference stopped 4 µs in lock, a status read, a clearing write; one extra reference edge in a second run | FAIL: no relock after the write | PASS: lock, pump and lol right within 0.5 µs, codes held, lol sticky until the write, lock again 15.54 µs after it; the extra edge raises no lol |
+| registers, tt (R11) | refused writes (N 15, N 33, post-divide 3, address 3), all six post-divide changes in lock, a strobe held 300 cycles writing N = 24 | PASS: lock at N = 24 22.0 µs after the write | PASS: shortest clk_out pulse 1.00 of the faster half period; one restart, lock at N = 24 14.46 µs after the write |
 | calibration that can't succeed, tt | a ring too slow for N = 32 (band 0 at fine-1 0: 720 MHz) and one too fast for N = 16 (bands 40 ps apart) | PASS | PASS: cal_fail at 11.78 and 10.26 µs, sequence stopped in BAND |
-| gear, tt (L1) | N = 32, the ring stepped ±2.7 MHz at TRACK's entry; \|fb − ref\| < 100 ps from 5 to 10 µs after it | PASS: 77, 64 ps | PASS: 3 and 3 ps |
-| gear, ss (L1) | as above | PASS: 4, 4 ps | PASS: 4 and 4 ps |
-| gear, ff (L1) | as above | FAIL: 4142, 2034 ps | FAIL: 1535 ps (+2.7 MHz) and 24 ps (−2.7 MHz) |
-| lock with late held, tt (L2) | late held 64 cycles from TRACK's entry, and 64 cycles in lock | PASS | PASS: lock low through the first hold; in lock it fell 2.56 µs into the hold and rose 2.84 µs after it |
-| supply step, tt (L6) | ±10 mV on the ring's supply 100 cycles after lock, 800 cycles | FAIL: slipped, lock low at the end | PASS: peak 17.43 and 16.75 ns, within 100 ps from 12.8 and 12.4 µs, no lol, lock at the end |
+| gear, tt (L1) | N = 32, the ring stepped ±2.7 MHz at TRACK's entry; \|fb − ref\| < 100 ps from 5 to 10 µs after it | PASS: 77, 64 ps | PASS: 2 and 3 ps |
+| gear, ss (L1) | as above | PASS: 4, 4 ps | PASS: 5 and 3 ps |
+| gear, ff (L1) | as above | FAIL: 4142, 2034 ps | FAIL: 1133 ps (+2.7 MHz) and 18 ps (−2.7 MHz) |
+| lock with late held, tt (L2) | late held 64 cycles from TRACK's entry, and 64 cycles in lock | PASS | PASS: lock low through the first hold; in lock it fell 2.52 µs into the hold and rose 2.96 µs after it |
+| supply step, tt (L6) | ±10 mV on the ring's supply 100 cycles after lock, 800 cycles | FAIL: slipped, lock low at the end | PASS: peak 17.05 and 16.36 ns, within 100 ps from 12.5 and 12.1 µs, no lol, lock at the end |
 
 What the table changed is the proportional gain at tt and ff: the loop model's f_c is now 1.06..1.10
 MHz at tt and 0.83..1.12 MHz at ff where they were 0.61..0.63 and 0.30..0.33 MHz
-(docs/failures/logic_trim_table_tt_only.md). The four cases that still fail have these causes.
+(docs/failures/logic_trim_table_tt_only.md). The five cases that still fail have these causes.
 
-- **ff, lock from reset and at the band edges (20.1..22.8 µs).** At ff and N ≤ 21 the table is at
+- **ff, lock from reset and at the band edges (20.1..22.0 µs), and tt at the band edge of N = 27 (20.8 µs).** At ff and N ≤ 21 the table is at
   code 63 (f_c 0.83..1.09 MHz, model). ACQUIRE hands over with 1.3..1.9 ns of phase and the ring
   several fine-2 LSBs off, which the proportional path can't hold: vp sits at the clamp (+100 mV) for
   the first 1..2 µs of TRACK, and K_vp·100 mV at ff (about 0.6 MHz at N = 17) is below the error. The
@@ -530,14 +530,14 @@ MHz at tt and 0.83..1.12 MHz at ff where they were 0.61..0.63 and 0.30..0.33 MHz
   itself comes 11.9 µs after the release. A shorter acquisition, a hand-off that does not overshoot at ff's
   step ratio (r = 5.45 with these figures against F1_IN_F2 = 5), or a pump that reaches higher at
   ff would each bring it inside; the trim table can give no more than code 63.
-- **Gear at ff, +2.7 MHz (1535 ps).** The same mechanism: 2.7 MHz is 4.5 fine-2 LSBs at ff (0.6 MHz
+- **Gear at ff, +2.7 MHz (1133 ps).** The same mechanism: 2.7 MHz is 4.5 fine-2 LSBs at ff (0.6 MHz
   each) and more than the clamp lets the proportional path hold (K_vp·100 mV is 2.05 MHz at 800 MHz),
   so the phase grows to 4.3 ns while the integral path moves at its top step. Fine-1 hands off twice
   the same way and back, and the error is under 100 ps only from 7.6 µs after TRACK's entry. The
   slower step (−2.7 MHz) needs no second hand-off and passes.
 - **R8 drift at tt (lock fell).** Not the trim's: the drift of 2^-8 LSB a cycle is faster than the
   tracking step (2^-10), so `late` runs one way, the gear opens and lock falls (lockdet's step and
-  reversal conditions). The error now stays within 97 ps.
+  reversal conditions). The error reaches 100 ps, the case's limit.
 
 Not covered: ACQUIRE's band moves, its two-move and 256-cycle limits and a watchdog trip outside
 TRACK on the fitted models (the unit benches cover them with `late` forced); detector noise, pump
