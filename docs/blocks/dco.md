@@ -2,8 +2,8 @@
 
 Coarse/fine delay-line ring of ridpll. Every figure below is from the **schematic** (kit devices with junction
 areas and perimeters, an estimated wire load on every internal net, codes entering through kit cells, osc
-loaded by two kit buf_2 inputs and 2 fF, vp held at the corner's vrep through 45 kOhm with 0.3 pF, the pump's R
-and ripple capacitor) and names the run that made it. Corners are the specification's: tt 1.8 V 27 C; ss 1.71 V 125 C; ff 1.89 V -40 C.
+loaded by two kit buf_2 inputs and 2 fF, vp held at the corner's vrep through the pump's R and ripple capacitor: 45 kOhm with 0.3 pF in the
+range table below, 100 kOhm since the pump's R became nine units, which moves f by 0.02 % at 800 MHz) and names the run that made it. Corners are the specification's: tt 1.8 V 27 C; ss 1.71 V 125 C; ff 1.89 V -40 C.
 
 ## Ports
 
@@ -136,6 +136,12 @@ bands nearest 400 and 800 MHz (every serving band is `make osc-bands`, not run y
 | K_vp, band nearest 400 MHz (fine mid), MHz/V | 24.4 at 424.6 MHz | 12.9 at 438.9 MHz | 6.5 at 432.9 MHz |
 | K_vp brought to 800 / 400 MHz by f^2, MHz/V | 86.2 / 21.6 | 40.2 / 10.7 | 20.5 / 5.5 |
 | K_vp / f^2, largest over smallest of the two bands | 1.003 | 1.066 | 1.082 |
+
+Supply pushing at the point nearest 800 MHz (that point again with vdd 20 mV higher, brought to 800 MHz by
+f^2): **607.9 MHz/V** at tt (`signoff sim signoff/ridpll.toml osc --corner tt` on commit 8cc8947,
+schematic). The settling run's ring fits give 610.7 (tt), 636.6 (ss) and 559.6 (ff) MHz/V at 800 MHz
+(`signoff sim signoff/ridpll.toml settle --corner tt,ss,ff` on commit 8890300, schematic). 10 mV of supply
+is about eight fine-2 steps.
 
 Wall time of this run, three corners side by side with three ngspice sessions each on 8 cores: ss 35 min,
 tt about 60 min (with the split's three rings, then run one after another), ff about 68 min; at tt and ff
