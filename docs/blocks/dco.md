@@ -140,7 +140,7 @@ bands nearest 400 and 800 MHz (every serving band is `make osc-bands`, not run y
 Supply pushing at the point nearest 800 MHz (that point again with vdd 20 mV higher, brought to 800 MHz by
 f^2): **607.9 MHz/V** at tt (`signoff sim signoff/ridpll.toml osc --corner tt` on commit 8cc8947,
 schematic). The settling run's ring fits give 610.7 (tt), 636.6 (ss) and 559.6 (ff) MHz/V at 800 MHz
-(`signoff sim signoff/ridpll.toml settle --corner tt,ss,ff` on commit 8890300, schematic). 10 mV of supply
+(`signoff sim signoff/ridpll.toml settle --corner tt,ss,ff` started on commit e3109a9, schematic). 10 mV of supply
 is about eight fine-2 steps.
 
 Wall time of this run, three corners side by side with three ngspice sessions each on 8 cores: ss 35 min,
