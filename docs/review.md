@@ -36,11 +36,11 @@ signoff/pending under the key given. Figures from block benches are schematic; m
 
 | finding | fix in the design | test or run that covers it | state |
 |---|---|---|---|
-| L1 the integral path can't remove a realistic frequency error | the step enters TRACK at 2^-3 LSB, halves at each reversal and doubles again, up to its entry step, after 16 equal decisions (RUN in rtl/ridpll_pkg.sv; 8 held the gear at its top, docs/failures/logic_gear_run_8.md) | tests/rtl/tb_integ_sdm.sv (the gear both ways); tests/model/test_loop_settling.py (model: TRACK entered 2.7 MHz off settles below 100 ps in 1.44 us slow, 1.12 us fast); the settling run | met |
+| L1 the integral path can't remove a realistic frequency error | the step enters TRACK at 2^-3 LSB, halves at each reversal and doubles again, up to its entry step, after 16 equal decisions (RUN in rtl/ridpll_pkg.sv; 8 held the gear at its top, docs/failures/logic_gear_run_8.md) | tests/rtl/tb_integ_sdm.sv (the gear both ways); tests/model/test_loop_settling.py (model: TRACK entered 2.7 MHz off settles below 100 ps in 1.44 us slow, 1.12 us fast); the settling run | met at tt and ss (logic bench: 2 and 5 ps); the logic bench's gear case fails at ff (+2.7 MHz: 1133 ps, the clamped proportional path), `review-L1` |
 | L2 lock never looks at phase | a quiet cycle needs the integral step geared down (five reversals of `late` from the entry step, none undone by a run) and a reversal within 64 cycles; lock falls when the step reopens or late stops reversing; an 8-cycle window missed lock in a settled noiseless loop (docs/failures/logic_lock_drops_in_lock.md) | tests/rtl/tb_lockdet.sv (late held 64 cycles: no lock; the flags and the window both ways); tests/rtl/tb_top.sv; lock_out of the settling run | met |
 | L3 the oscillator bench can't resolve K_vp | points of 8 settling cycles and 20 measured periods, crossings interpolated between points at period/200 (bench/measure.py, its tests in tests/measure); the `osc` bench takes every figure from them: K_vp (five vp offsets 25..100 mV about the corner's vrep), the range top and the steps near 800 MHz at period/200, the fine spans and the range bottom at period/50 (differences of hundreds of ps, at most 1.8 ps off a period); quick points only place codes; the `model` bench's K_vp and fine-2 step and the settling run's ring fit use the same points | `osc` prints kvp_min_mhz_per_v, kvp_max_mhz_per_v, kvp_norm_spread; the project's row kvp_positive | CI measures K_vp at the bands nearest 400 and 800 MHz (each band costs about 15 CPU-minutes); every serving band only by `make osc-bands`, not run yet: `review-L3` open |
-| L4 K_vp spreads more than the trim can cover | the proportional load is a pfet MOS capacitor on y with its gate on vp (cells/dco_fine.sp): dQ/dvp = -Cox*A, a slope over the whole vp range (docs/failures/dco_rc_load_threshold.md) | `osc` kvp_positive at every corner; K_vp / f^2 by corner in the DCO datasheet | gain positive and monotonic; spread over corners about 4:1 against 3:1 (it follows y's driver): `review-L4` open |
+| L4 K_vp spreads more than the trim can cover | the proportional load is a pfet MOS capacitor on y with its gate on vp (cells/dco_fine.sp): dQ/dvp = -Cox*A, a slope over the whole vp range (docs/failures/dco_rc_load_threshold.md); the pump's R is nine res_high_po units and its codes 8..63, and the trim is a table by N and placed band (docs/failures/pump_gain_short_at_ff.md, model/trim_table.py) | `osc` kvp_positive at every corner; K_vp / f^2 by corner in the DCO datasheet; `model` bandwidth_low, bandwidth_high, phase_margin at every corner | gain positive and monotonic; spread over corners about 4:1 against 3:1 (it follows y's driver), `review-L4` open; the bandwidth rows are met at every corner in the model with the ss end at code 8 and the ff end at code 63 |
 | L5 the closed-loop bench did not measure what it claims | the settling run enters TRACK as the logic does (gear at its top), starts a fine-1 step or more off frequency and 300..500 ps behind, and runs until the trend over 10 cycles is flat and lock is high | `settle` prints start_freq_error_mhz, start_error_ps, trend_ps_per_cycle | settling run met; ten-cycle runs open (`review-L7`) |
-| L6 the ring is ten times more sensitive to supply than to vp | the settling run's ring model carries the pushing measured at its corner; the loop model's ring carries it too (K_vdd = 608 MHz/V at 800 MHz, f^2 law) | `settle` prints pushing_mhz_per_v; tests/model/test_loop_supply_step.py (model, N = 32: a +-10 mV step after lock is recovered without lol, below 100 ps 11.8 / 11.6 us after the step, but the phase runs to 15 ns and lock is low for about 12.7 us: 10 mV is 8.2 fine-2 steps and the gear takes about 4.5 us to reopen) | case met; the excursion stands open as `review-L6` |
+| L6 the ring is ten times more sensitive to supply than to vp | the settling run's ring model carries the pushing measured at its corner; the loop model's ring carries it too (K_vdd = 608 MHz/V at 800 MHz, f^2 law) | `osc` prints pushing_800_mhz_per_v (607.9 MHz/V at tt); `settle` prints pushing_mhz_per_v; the logic bench's supply-step case (model, tt: +-10 mV after lock recovered without lol, within 100 ps 12.5 / 12.1 us after the step) | recovered, but the phase swings 17 ns first: `review-L6` open |
 | L7 the transistor loop spent its time before measuring | two runs: settling run (behavioural ring and dividers), ten cycles on transistors | `settle` wall time; `cycles` and `step` not built | `review-L7` open |
 | L8 the logic synthesised is not the IP's | one package for the split, rtl/ridpll_pkg.sv, read by the RTL, model/ip_split.py and the benches; the synthesised top has the IP's 101 port bits | `make rtl`; the flow's netlist is not built | `review-L8` open (flow) |
