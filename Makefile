@@ -1,5 +1,5 @@
 # ridpll: hybrid clock-multiplying PLL on SKY130.
-#   make            the settling run at the typical corner and its plot docs/plots/lock_tt.png (about 15 minutes)
+#   make            the settling run at the typical corner and its plot doc/plots/lock_tt.png (about 15 minutes)
 #   make test       what CI runs: build from source, the measurement tests, then `signoff run` on every configuration
 #   make lock-full  the whole transistor loop at the typical corner (over an hour), its figures recorded in the README
 #   make osc-bands  K_vp at every band serving 400..800 MHz at every corner, outside CI (about three hours)
@@ -11,7 +11,7 @@ all: settle
 
 settle:
 	signoff sim signoff/ridpll.toml settle --corner tt
-	python3 bench/plot_lock.py build/signoff/ridpll.sim.settle/spec/settle/tt docs/plots/lock_tt.png
+	python3 bench/plot_lock.py build/signoff/ridpll.sim.settle/spec/settle/tt doc/plots/lock_tt.png
 
 # ---- build from source: the logic compiles in Icarus and synthesises in Yosys, and its unit benches pass
 build: rtl rtl-test measure-test
@@ -35,7 +35,7 @@ test: build
 # ---- the whole transistor loop at the typical corner, outside CI (over an hour); its figures are recorded
 lock-full:
 	signoff sim bench/lock_full.toml full --corner tt --out build/lock-full
-	python3 bench/plot_lock.py build/lock-full/spec/full/tt docs/plots/lock_full_tt.png
+	python3 bench/plot_lock.py build/lock-full/spec/full/tt doc/plots/lock_full_tt.png
 
 # ---- K_vp at every band that serves 400..800 MHz, every corner (CI measures the bands nearest 400 and 800 MHz)
 osc-bands:

@@ -285,7 +285,7 @@ def dco_codes_for(env, f_target, vrep, tag, steps=True):
 def model_params(pump, dco800):
     table = {c: 0.5 * (pump["up"][c] + pump["dn"][c]) for c in pump["up"]}
     # The trim aims f_c at 0.8..1.6 MHz: the sampled loop's -3 dB bandwidth is about 1.25 f_c, so this
-    # window centres the bandwidth rows (docs/failures/model_bandwidth_ratio.md).
+    # window centres the bandwidth rows (doc/failures/model_bandwidth_ratio.md).
     return {"r": pump["r_eff"], "cr": pump["cr"], "icp_table": table, "kvp800": dco800["kvp"],
             "lsb800": dco800["lsb2_hz"], "f_ref": F_REF, "fc_window": (0.8e6, 1.6e6)}
 

@@ -38,7 +38,7 @@ Figures (name = value, nothing else in that form):
 Lines starting with '#' give each measured band's K_vp. Exits 1 if any simulation or measure fails.
 
 python3 bench/osc.py --plot [CORNER ...]   runs the sweep at the corners (headers from $HDR_DIR, default
-/tmp/hdr) and draws docs/plots/dco_tuning.png.
+/tmp/hdr) and draws doc/plots/dco_tuning.png.
 """
 import math
 import os
@@ -433,7 +433,7 @@ def plot(corners):
     ax.legend(fontsize=7)
     ax.grid(True, which='both', lw=0.3)
     fig.tight_layout()
-    out = os.path.join(dm.ROOT, 'docs', 'plots', 'dco_tuning.png')
+    out = os.path.join(dm.ROOT, 'doc', 'plots', 'dco_tuning.png')
     fig.savefig(out)
     print(f"# wrote {out}")
     return 0

@@ -4,7 +4,7 @@ bench/blocks.py writes under build/blocks/ (run `python3 bench/blocks.py BLOCK C
 
     python3 bench/plot_pump.py
 
-writes docs/blocks/pump_icp.png (pump current per code, tt/ss/ff), pump_clamp.png (clamp
+writes doc/blocks/pump_icp.png (pump current per code, tt/ss/ff), pump_clamp.png (clamp
 transient, code 63), pump_pfd.png (PFD outputs and vp, tt) and pump_bias_start.png (bias
 start-up on a 100 ns supply ramp, tt/ss/ff), and prints the per-code summary of each corner.
 """
@@ -17,7 +17,7 @@ import numpy as np  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 RUNS = os.path.join(ROOT, "build", "blocks")
-OUT = os.path.join(ROOT, "docs", "blocks")
+OUT = os.path.join(ROOT, "doc", "blocks")
 CORNERS = ("tt", "ss", "ff")
 COLORS = {"tt": "k", "ss": "tab:blue", "ff": "tab:red"}
 

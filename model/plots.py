@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
-"""Figures of the loop model for docs/blocks/model.md (all from the model; none from transistors).
+"""Figures of the loop model for doc/blocks/model.md (all from the model; none from transistors).
 
-  python3 model/plots.py            writes docs/plots/loop_bode.png, loop_trim.png, loop_step.png,
+  python3 model/plots.py            writes doc/plots/loop_bode.png, loop_trim.png, loop_step.png,
                                     loop_wander.png
 
 Each figure's title names this command and says that it comes from the model.
@@ -20,7 +20,7 @@ sys.path.insert(0, HERE)
 import loop_linear as L  # noqa: E402
 import run_loop  # noqa: E402
 
-OUT = os.path.join(os.path.dirname(HERE), "docs", "plots")
+OUT = os.path.join(os.path.dirname(HERE), "doc", "plots")
 SRC = "model: python3 model/plots.py"
 
 
@@ -139,4 +139,4 @@ if __name__ == "__main__":
     trim_plot(P)
     step(P)
     wander(P)
-    print("wrote loop_bode.png loop_trim.png loop_step.png loop_wander.png in docs/plots")
+    print("wrote loop_bode.png loop_trim.png loop_step.png loop_wander.png in doc/plots")

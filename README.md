@@ -27,7 +27,7 @@ synthesisable SystemVerilog (`rtl/`); the loop's equations and real-number block
 Leaf blocks (`cells/`, one a file): bias, cp, pfd, bbpd, dco_line, dco_mux, dco_fine, psc, swc,
 outbuf; parents `cells/dco.sp` and `cells/ridpll_analog.sp` only wire leaves and the kit's buffers.
 Logic (`rtl/`): ridpll_ctrl with integ (accumulator, gear-shifted integral step), sdm (ΣΔ at dclk),
-lockdet. Port lists: `cells/README.md`, `docs/blocks/logic.md`.
+lockdet. Port lists: `cells/README.md`, `doc/blocks/logic.md`.
 
 ## Results
 
@@ -69,17 +69,17 @@ MHz/V. The model bench gives no figure at ss and ff: a K_vp it measures near 400
 negative there, and its fit of K_vp then fails (the proportional load is being redesigned, review L4).
 Other figures: the DCO draws 1.59 mW at 800 MHz (tt, `osc`); the pump sources 46.9..181.3 µA over codes
 16..63 at tt (`model`). The whole transistor loop (`make lock-full`) was last run before the repairs of
-the gear and the lock detector (docs/attempts/lock_typical-1.md) and has not been run with the present
+the gear and the lock detector (doc/attempts/lock_typical-1.md) and has not been run with the present
 logic.
 
-![lock at tt](docs/plots/lock_tt.png)
+![lock at tt](doc/plots/lock_tt.png)
 
-Block datasheets: `docs/blocks/` (dco, pump, bbpd, divider, outbuf, logic, model). Review findings and
-their tests: `docs/review.md`. Design failures met, with cause and fix: `docs/failures/`.
+Block datasheets: `doc/blocks/` (dco, pump, bbpd, divider, outbuf, logic, model). Review findings and
+their tests: `doc/review.md`. Design failures met, with cause and fix: `doc/failures/`.
 
 ## Commands
 
-    make          # the settling run at tt and docs/plots/lock_tt.png (about 30 min)
+    make          # the settling run at tt and doc/plots/lock_tt.png (about 30 min)
     make test     # what CI runs: build from source, then `signoff run` on every configuration in signoff/
                   # (about 70 min on 8 cores)
     make lock-full # the whole loop on transistors at tt, outside CI (hours; not run with the present logic)

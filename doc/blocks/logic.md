@@ -343,7 +343,7 @@ after that `late` steers fine-1 one step a cycle (integ's ACQUIRE), fine-2 held 
 of `late` hand over to TRACK. Steered this way fine-1 swings about the right code, several steps each
 way when the pump's clamp limits its damping, and each reversal comes at a turn of the swing, so the
 hand-over loads fine-1 with the centre of the last three turns, weighted 1, 2, 1
-(docs/failures/logic_acquire_handover.md). A cycle with no fb edge or two is a cycle slip, whose flipped decision
+(doc/failures/logic_acquire_handover.md). A cycle with no fb edge or two is a cycle slip, whose flipped decision
 is not a reversal, so it starts the count again. When fine-1 is at 0 and `late` still asks for a faster
 ring (or at F1 and early), the ring stops, the band moves one step that way with fine-1 back at its
 middle, the ring restarts and the swallow counter restarts again. A third such pin, a pin in an end
@@ -396,7 +396,7 @@ post-divide and a clearing write. Its read data is registered.
   proportional path would otherwise hold as a standing phase error (design review L1). From KI the
   step is back at KI_START after 7 × RUN = 112 equal decisions (4.5 µs). RUN = 16 is above the runs of
   the loop's own limit cycle (11..14 decisions at N = 16..32 in the loop model); RUN = 8 doubled inside
-  it and held the step at the top (docs/failures/logic_gear_run_8.md). A hand-off leaves the gear as it
+  it and held the step at the top (doc/failures/logic_gear_run_8.md). A hand-off leaves the gear as it
   is; lol holds it.
 - If fine1 would step past 0 or F1 in TRACK, `lol` rises and fine1, the accumulator and the gear
   hold in every mode until `clear` (an accepted register write). `hold` (the top's lol, which includes
@@ -458,12 +458,12 @@ reversing. A cycle is quiet when it saw one fb edge, fine1 did not step, the ste
 standing phase error never counts. Lock rises at the 32nd consecutive quiet cycle in TRACK. It falls on
 a cycle with no fb edge or two, when the step reopens (`step_high`), after 64 cycles without a
 reversal, on leaving TRACK, or on lol; it holds across a fine-1 hand-off. A fixed 8-cycle reversal
-window missed lock in a settled noiseless loop (docs/failures/logic_lock_drops_in_lock.md).
+window missed lock in a settled noiseless loop (doc/failures/logic_lock_drops_in_lock.md).
 
 ## The loop model with this logic
 
 `python3 model/run_loop.py` builds tb_loop with the package's split (model/ip_split.py) and runs the
-ring model at the oscillator bench's tt steps (docs/blocks/model.md). `--df-mhz D` makes the ring
+ring model at the oscillator bench's tt steps (doc/blocks/model.md). `--df-mhz D` makes the ring
 D MHz slower than its codes, so that the logic enters TRACK at the right code for a nominal ring, as
 after ACQUIRE; `+gear=G` starts the gear at G instead of the top. N = 32, 250 cycles (10 µs), no
 detector noise:
@@ -519,7 +519,7 @@ fits with the model bench's pump figures, about two minutes on one core): `failu
 
 What the table changed is the proportional gain at tt and ff: the loop model's f_c is now 1.06..1.10
 MHz at tt and 0.83..1.12 MHz at ff where they were 0.61..0.63 and 0.30..0.33 MHz
-(docs/failures/logic_trim_table_tt_only.md). The five cases that still fail have these causes.
+(doc/failures/logic_trim_table_tt_only.md). The five cases that still fail have these causes.
 
 - **ff, lock from reset and at the band edges (20.1..22.0 µs), and tt at the band edge of N = 27 (20.8 µs).** At ff and N ≤ 21 the table is at
   code 63 (f_c 0.83..1.09 MHz, model). ACQUIRE hands over with 1.3..1.9 ns of phase and the ring

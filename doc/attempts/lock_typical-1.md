@@ -12,5 +12,5 @@ pump-off run in the loop (793.9 MHz there) to fine-1 47, fine-2 2.948; pump code
 Result: lock_out 1 (lock 1.24 us after the pump closed the loop), f 800.0 MHz, lock_error_ps 561
 (limit 300), spur -21.8 dBc, power 3.95 mW, wander 25 ps rms (noiseless run), wall time 5825 s.
 
-Cause and fix: docs/failures/loop_standing_error.md (the preset leaves the ring 3.5 fine-2 steps
+Cause and fix: doc/failures/loop_standing_error.md (the preset leaves the ring 3.5 fine-2 steps
 slow at vp = vrep; the proportional path holds it as a standing error).

@@ -2,7 +2,7 @@
 
 Note on the logic's defaults: the Icarus runs quoted on this page were made when the logic defaulted to
 FB = 8, KI = 16. The logic now defaults to FB = 12, KI = 4 (2^-10 of a fine-2 step) with a gear that
-starts at 2^-3 on entry to TRACK (docs/blocks/logic.md), and model/run_loop.py and model/tb_loop.sv build
+starts at 2^-3 on entry to TRACK (doc/blocks/logic.md), and model/run_loop.py and model/tb_loop.sv build
 with those. `python3 model/run_loop.py` (N = 32, +400 ps, model) after that change: settled, lock high at
 the end, largest |fb - ref| over the last 10 cycles within 10 ps (rms 4.0 ps), under 300 ps after 2 cycles.
 
@@ -11,7 +11,7 @@ Since then tb_loop and the ring model take the IP's split from rtl/ridpll_pkg.sv
 oscillator bench's at tt (fine-2 LSB 0.745 MHz at 800 MHz, one fine-1 step 5.08 LSBs), run() gives
 loop_linear the same LSB, and the logic's gear also reopens (RUN = 16). The Icarus figures below this
 note predate those changes; the present ones, the 2.7 MHz settling case among them, are in the logic
-datasheet (docs/blocks/logic.md, "The loop model with this logic").
+datasheet (doc/blocks/logic.md, "The loop model with this logic").
 
 Everything on this page comes from the model (Python phase-domain model and SystemVerilog real-number
 models in Icarus), at the architecture's first-cut block numbers. None of it is from a transistor
@@ -207,7 +207,7 @@ Defaults above, K_i = 2^−10 LSB, σ_t = 6 ps, f_c window 0.75..1.2 MHz (archit
 Over N = 16..32: bandwidth 1.22..1.25 MHz, PM ≥ 74.4°, peaking ≤ 0.9 dB; every N fits. The bandwidth
 is 1.24..1.31·f_c, not the 1.4..1.6 of the Loop budget: in the sampled loop the pump's charge acts
 inside the next cycle, so the 12 MHz ripple pole costs under 1°, and the margin is higher than the
-budget's 66°. Consequence (docs/failures, "the crossover window cannot hold the bandwidth rows"):
+budget's 66°. Consequence (doc/failures, "the crossover window cannot hold the bandwidth rows"):
 the f_c window's lower end gives less than 1.0 MHz, and an untrimmed ±25% of Icp·R (bias, R) takes
 the bandwidth to 0.92..1.60 MHz at these codes — below bandwidth_low.
 
@@ -322,12 +322,12 @@ model/run_loop.py --df-mhz -2.7 --phase-ps -400 --cycles 800 --vdd-step-mv -10 -
 
 ## Figures (all from the model; `python3 model/plots.py` writes them)
 
-- `docs/plots/loop_bode.png`: |L|, |H| and ∠L after trim at N = 16, 24, 32 (linear z-domain model).
-- `docs/plots/loop_trim.png`: pump code and −3 dB bandwidth over N for both f_c windows, with the band
+- `doc/plots/loop_bode.png`: |L|, |H| and ∠L after trim at N = 16, 24, 32 (linear z-domain model).
+- `doc/plots/loop_trim.png`: pump code and −3 dB bandwidth over N for both f_c windows, with the band
   that an untrimmed Icp·R × 0.75..1.25 covers.
-- `docs/plots/loop_step.png`: a 400 ps phase step at N = 32 from TRACK: linear model, per-cycle model,
+- `doc/plots/loop_step.png`: a 400 ps phase step at N = 32 from TRACK: linear model, per-cycle model,
   and the Icarus loop around ridpll_ctrl at K_i = 2^−10 and at the logic's default 2^−4.
-- `docs/plots/loop_wander.png`: bang-bang limit cycle against K_i (per-cycle model, no noise); entry to
+- `doc/plots/loop_wander.png`: bang-bang limit cycle against K_i (per-cycle model, no noise); entry to
   TRACK with the ring 2 LSB slow, with and without the 2^−4 gear.
 
 ## Not done

@@ -188,7 +188,7 @@ the sequencer's re-band on fine-1 at an end (ACQUIRE) or a regulated ring supply
 
 ## Plots
 
-DCO tuning plot, docs/plots/dco_tuning.png: **not made yet** (its run was stopped to free the
+DCO tuning plot, doc/plots/dco_tuning.png: **not made yet** (its run was stopped to free the
 machine for CI). It is made (schematic) by `OSC_WORKERS=1 python3 bench/osc.py --plot ss ff`, corner headers from
 $HDR_DIR): the frequency of coarse codes 0, 2, 4, 6, 8, 12, 16 at both fine ends (the band between them
 shaded), at ss and ff, over the 400..800 MHz window. tt was left out for time; `--plot ss tt ff` adds it.

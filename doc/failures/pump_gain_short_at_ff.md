@@ -1,6 +1,6 @@
 # Pump: Icp*R too small for the MOS-capacitor load at ff
 
-**Seen.** With the proportional load redesigned as a MOS capacitor (docs/failures/dco_rc_load_threshold.md),
+**Seen.** With the proportional load redesigned as a MOS capacitor (doc/failures/dco_rc_load_threshold.md),
 the model bench measured K_vp at 800 MHz of 42.8 MHz/V (tt), 86.9 (ss) and 21.8 (ff), schematic. The
 loop model then trimmed N = 16 at ff to a bandwidth of 0.57 MHz at code 63 and tt to 0.96 MHz, below
 the 1.0 MHz asked. The logic bench, around the same fits, found lock from reset late at tt and never at
