@@ -1,0 +1,348 @@
+Design review table
+===================
+
+We track every finding of three reviews here. These are the design review of the plan (R1..R12), the
+second review of the plan (S1..S5) and the review of the first closed loop (L1..L8). Each row gives the
+case that showed the finding, its severity, the fix in the design or the reason there is none, the test
+or run that covers it, and its state. The failing cases are the ones stated in the reviews. Figures from
+the block benches are schematic, and model figures are marked as such.
+
+Severity is judged by the effect on the specification's rows:
+
+- **critical** means a row could not be met or the loop could not lock,
+- **major** means a degraded figure or a missing check,
+- **minor** means a documentation or margin matter.
+
+The state is one of these:
+
+- **met** means the named test or run was made and gave the figure quoted,
+- **open** means the finding stands in signoff/pending under the key given,
+- **not built** means the test or run does not exist yet, and its key is given.
+
+Design review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 22 8 22 20 14
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - State
+   * - R1. The ring can't reach 800 MHz at ss.
+     - At ss with m = 4 and the shortest code, a balanced eight-level NAND2 tree, the enable NAND and
+       the fine drivers come to 665 ps before the fine loads (at least 210 ps) and the pfet load (at
+       least 117 ps). That is about 990 ps a half period, or 500 MHz.
+     - critical
+     - A skewed NAND2 tree with t0 two gates from the output, taps of one inverter, and a
+       stage-by-stage budget at ss with alpha measured first (cells/dco_line.sp, cells/dco_mux.sp).
+     - ``osc`` at ss (``range_top``) and bench/osc_alpha.py at ss.
+     - Met. f_max at ss is 979.5 MHz and the shortest loop is 497.5 ps against a budget of 560 ps.
+       Alpha is 1.00 against its budget of 0.75, which is not met, so the range is reached with a
+       small coarse step instead (doc/blocks/dco.md).
+   * - R2. The split formula left out the three fixed fine-2 bits.
+     - With l counting every bit, n = l − m − 3. The plan's formula used 2^l where the three fine-2
+       bits make it 2^(l−3), which put m 1.5 bits too high.
+     - major
+     - m = ½·log2(2^(l−3)·C_nor2 / (2·C_inv + 4·C_nand2)), which gives 4.18 at l = 14 from the
+       measured capacitances. m = 5 was chosen because it reaches the range with more steps to spare
+       than m = 4 and switches the least capacitance of the two.
+     - model/split.py from bench/split_caps.sp, and ``osc`` at tt with m and m ± 1
+       (``split_least_power``).
+     - Met. The powers are 1.67, 2.43 and 2.15 mW at m = 5, 4 and 6, a margin of 28.8 %
+       (doc/blocks/dco.md).
+   * - R3. The trim aimed the crossover, but the rows bound the closed-loop −3 dB bandwidth.
+     - At every corner and N, the integral zero, the ripple pole and the loop delay put the −3 dB
+       bandwidth near 1.6·f_c. An f_c of 1.4 MHz then gives 2.24 MHz, and the window's top of
+       1.75 MHz gives 2.8 MHz, above the 2.0 MHz limit.
+     - critical
+     - The sampled-loop model gives a bandwidth of 1.25·f_c (doc/failures/model_bandwidth_ratio.md).
+       The trim aims f_c at 0.8..1.6 MHz, so the bandwidth sits inside 1.0..2.0 MHz.
+     - ``model`` bench rows ``bandwidth_low``, ``bandwidth_high`` and ``phase_margin`` at every
+       corner and N.
+     - Met at every corner with the 9-unit pump (model). The model bench gives 1.46..1.53 MHz and
+       72.5° at tt, 1.47..1.94 MHz and 66.7° at ss, and 1.29..1.48 MHz and 75.8° at ff.
+   * - R4. The pump trim could not span the gain.
+     - N = 16 with K_vp near 15 MHz/V needs Icp·R of about 6.4 V. A 5-bit pump over codes 8..31 spans
+       3.9:1, not the 10:1 needed.
+     - critical
+     - A 6-bit pump. Its R became nine res_high_po units (about 100 kΩ at tt) and its codes 8..63
+       when the proportional load became a MOS capacitor (doc/failures/pump_gain_short_at_ff.md). It
+       gives 47..184 µA over codes 16..63 at tt (bench/cp.sp).
+     - ``model`` bandwidth rows at every corner and N, from the pump current per code measured at the
+       corner.
+     - Met at every corner (model), as for R3. The spread of R and bias that the table can't see is
+       S5.
+   * - R5. The band search could leave the target outside the fine range.
+     - At ff and N = 16, counting fb over 32 cycles resolves ±3.1 % against a band step of 5.6 %. The
+       search's error is one-sided up to a step and the fine range reached ±0.75 step, so about a
+       third of the pairs of N and corner never lock.
+     - critical
+     - The band search counts dclk over 32 reference cycles (8N counts) and a fifth probe picks the
+       nearer bracketing band. The fine span is designed for about two coarse steps (1.80 at least,
+       measured). ACQUIRE moves the band when fine-1 pins, with two moves or 256 cycles before
+       cal_fail (rtl/band_search.sv, rtl/acquire.sv).
+     - tests/rtl/tb_sequence.sv covers the fifth probe both ways and the band moves around a
+       behavioural ring. The logic bench (bench/logic.py) runs the band-edge case at every N on each
+       corner's fit.
+     - Open, ``review-R5``. The unit cases pass and the band-edge case passes at ss. Lock comes after
+       20 µs at tt for N = 27 (20.8 µs) and at ff for N = 16..19.
+   * - R6. cal_fail rose wrongly at the top of the range.
+     - At ss and N = 30..32, the top band counted at fine-mid gives about 740 MHz, though its lightest
+       code reaches 800 MHz.
+     - critical
+     - An end band is judged at its extreme fine-1 code before cal_fail (rtl/band_search.sv). The
+       range budget asks for 820 MHz or more at fine-mid of the top band.
+     - tests/rtl/tb_sequence.sv (both end bands, cal_fail at both ends), ``osc`` at ss, and the logic
+       bench's R6 case at N = 32 on the ss fit.
+     - Met. The logic bench judges band 0 at fine-1 0, places it and locks in 16.78 and 16.50 µs
+       (doc/blocks/logic.md). Band 0's fine middle is 795.4 MHz on the ss fit, below the 820 MHz
+       budget, and the end-band rule carries the case.
+   * - R7. A ΣΔ at the reference rate would dither 18 ps rms.
+     - At ss and N = 32 in tracking, one fine-2 LSB (about 1.25 MHz) held for one reference period
+       moves the phase 62 ps.
+     - major
+     - The ΣΔ runs at dclk = f_dco/4 (rtl/sdm.sv), at most 8 ps a step and about 0.8 ps in band. The
+       deterministic wander is reported apart from random jitter.
+     - ``settle`` prints ``wander_ps``, the rms of fb − ref over the last 32 cycles of a noiseless
+       run. tests/rtl/tb_integ_sdm.sv checks the mean of fine2 over 2560 dclk cycles.
+     - Open, ``budget-wander`` and ``jitter-budget``. The wander is 3.2, 3.6 and 2.5 ps at tt, ss and
+       ff against a budget of 1.5 ps. The noise budget's quantisation term is not written.
+   * - R8. The fine-2 to fine-1 hand-off ping-ponged.
+     - fine2 at 7 steps fine1 and reloads 4. That is +4 LSB, about 5 MHz, and a phase hit of
+       0.5..0.7 ns (above 300 ps), after which it steps back.
+     - critical
+     - ACQUIRE works on fine-1 alone with fine-2 held. At an end fine-2 shifts by F1_IN_F2 = 5 LSBs,
+       the whole equivalent of one fine-1 step (5.07 LSBs at tt), and elaboration refuses F1_IN_F2
+       above F2 − 2, so a hand-off lands at least two LSBs from the far end (rtl/integ.sv,
+       rtl/ridpll_pkg.sv).
+     - The drift runs of tests/rtl/tb_integ_sdm.sv (no reversal, bounded code jump), ``fine2_span``
+       from ``osc``, and the logic bench's drift case at tt.
+     - Open, ``review-R8``. The unit benches pass. On the logic bench fine-1 hands off without
+       ping-pong, but a drift of 2^-8 LSB a cycle outruns the tracking step of 2^-10, so ``late``
+       stays one way and lock falls.
+   * - R9. The spur budget contradicted the detector's.
+     - At ss with f_c at 1.75 MHz, a 90 ps offset between the PFD and the bang-bang detector
+       (detector 3σ plus pump mismatch) gives −34.9 dBc against the −35 dBc limit.
+     - critical
+     - R3's lower crossover with a ripple pole at 12 MHz gave −43 dBc at 90 ps in the plan's
+       estimate, and the 9-unit R has since lowered the pole to about 5.3 MHz. The systematic offset
+       is budgeted at 60 ps or less.
+     - ``det`` prints ``offset_signed_ps`` (systematic, without mismatch) beside the mismatch spread.
+       ``reference_spur`` is taken from the ten-cycle run ``cycles``.
+     - The detector is met, with a systematic offset of −0.5..−1.2 ps (doc/blocks/bbpd.md). The spur
+       is not built (``ridpll:spec:reference_spur``). The whole transistor loop gave −21.8 dBc at tt
+       before the gear and lock repairs.
+   * - R10. Reference loss went unseen.
+     - The reference stops while locked. The logic, clocked by it, freezes with lock high, the PFD
+       holds DN, vp rails and the clock moves by tens of MHz.
+     - major
+     - A dclk watchdog (rtl/watchdog.sv) is cleared by synchronised reference toggles. On a trip lock
+       drops, lol sets, the pump turns off and the codes hold. A clamp holds vp within vrep ± 100 mV.
+     - tests/rtl/tb_watchdog.sv and tests/rtl/tb_control.sv (reference stopped low, stuck high, one
+       missing or extra edge), the logic bench's reference-lost case, and the pump bench
+       (bench/cp.sp) for the clamp.
+     - Open, ``review-R10``. The watchdog passes on the unit benches and on the logic bench (relock
+       15.54 µs after the clearing write). The clamp holds vp within 0.3..0.63 V of vrep, not 100 mV
+       (doc/failures/pump_clamp.md).
+   * - R11. Register writes and post-divide changes could glitch or deadlock.
+     - A post-divide change from 2 to 4 that passes 00 (÷1) sends 800 MHz pulses to a 200 MHz
+       system. A write strobe held high restarts the band search every cycle.
+     - major
+     - The register port is synchronous to ref and writes once a strobe. Refused writes are flagged
+       and change nothing else. The post-divide is one-hot and changes only while clk_out is gated
+       low (rtl/regs.sv).
+     - tests/rtl/tb_regs.sv and tests/rtl/tb_control.sv (held strobe, refused writes, every
+       post-divide change through a behavioural output buffer), and the logic bench's register case.
+     - Met. On the logic bench the shortest clk_out pulse is 1.00 of the faster half period, and a
+       held strobe gives one restart (doc/blocks/logic.md).
+   * - R12. The transistor closed loop could take over 30 minutes a corner.
+     - At ss and N = 32, 5..6 µs simulated at about 1 ms a time point takes 20..40 minutes.
+     - major
+     - The specification's two runs. The settling run (``settle``) has the oscillator and dividers
+       behavioural, and ten reference cycles on transistors start in lock (``cycles``, ``step``).
+     - ``settle`` prints ``sim_time_us`` and ``wall_s`` at every corner. The whole transistor loop
+       is ``make lock-full``, outside CI (5825 s at tt, doc/failures/loop_run_time.md).
+     - Open, ``review-L7``. The settling run is built and took 1710 s at tt and 2124..2508 s at ss
+       and ff on a loaded machine. The ten-cycle runs are not built.
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 22 8 22 20 14
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - State
+   * - S1. The fine range can't follow supply and temperature drift after the band is placed.
+     - A band placed at one supply and temperature, then the supply moving over 1.71..1.89 V and the
+       temperature over −40..125 °C. At the tt point nearest 800 MHz the ring moves 114 MHz with
+       supply and 56 MHz with temperature, while the fine half-span of about 118 MHz also carries
+       half a coarse step (51 MHz).
+     - critical
+     - None yet. The rule for the fine stage is a half-span of at least half a coarse step plus the
+       whole drift, which needs about twice the present fine span, and the shortest loop at ss can't
+       carry that with alpha at 1.0. A re-band from ACQUIRE when fine-1 reaches an end, or a
+       regulated ring supply, are the ways out (doc/blocks/dco.md).
+     - bench/osc_drift.py measures the drift at a fixed code. A bench that places the band at one
+       extreme and tracks to the other is not built.
+     - Open, ``review2-S1``.
+   * - S2. Changing the coarse tap in a running ring can inject extra edges.
+     - A coarse code changed while the ring runs, by the band search or by one of ACQUIRE's band
+       moves.
+     - critical
+     - The band search and ACQUIRE's band moves stop the ring (dco_en low) before every coarse change
+       and restart it after (rtl/band_search.sv, rtl/acquire.sv).
+     - tests/rtl/tb_sequence.sv counts coarse changes made while the ring runs or within 5 ns of its
+       stop or restart. The logic bench's from-reset cases watch the same.
+     - Met on the unit benches and on the logic bench.
+   * - S3. ACQUIRE steered frequency from a phase-only detector.
+     - ACQUIRE steering fine-1 from ``late``, which gives only the sign of the phase. With the ring
+       off frequency the phase slips cycles, and the decisions no longer tell which way the
+       frequency is wrong.
+     - critical
+     - ACQUIRE sets fine-1 from fcount's frequency error, restarts the swallow counter on a reference
+       edge through div_en, and then lets ``late`` steer (rtl/acquire.sv).
+     - tests/rtl/tb_sequence.sv (the hand-over around a behavioural ring) and the logic bench's
+       from-reset cases, whose model divider takes div_en.
+     - Open, ``review2-S3``. The divider cell has no restart input yet, so div_en reaches no
+       transistor divider.
+   * - S4. The tracking K_i was far too small to finish the hand-off.
+     - TRACK entered with ACQUIRE's residual of up to half a fine-1 step (±1.9 MHz) and an integral
+       step of 2^-10 fine-2 LSB. A residual of 2.7 MHz takes about 3,700 cycles (150 µs).
+     - critical
+     - A gear in rtl/integ.sv. The step enters TRACK at 2^-3 LSB, halves at each reversal of ``late``
+       down to 2^-10 LSB, and doubles again after 16 equal decisions (L1).
+     - tests/rtl/tb_integ_sdm.sv (the gear both ways), tests/model/test_loop_settling.py, and the
+       logic bench's gear cases.
+     - Met for the logic. Lock time from reset stays open as ``ridpll:spec:lock_time``.
+   * - S5. The bandwidth trim can't see R or bias spread.
+     - ±25 % of Icp·R at a fixed N and band, which a table indexed by N and band can't see. In the
+       model it takes the bandwidth out of 1..2 MHz at ss (high N, code 8) and at ff (low N,
+       code 63).
+     - critical
+     - The trim is a table by N and placed band, fitted from the corner fits (model/trim_table.py,
+       rtl/pump_trim_table.svh), with an input for an Icp·R scale (rtl/pump_trim.sv). The
+       measurement itself, a scaled pump current through a matching res_high_po compared with a
+       fraction of the supply, is not built, and the scale is held at unity.
+     - tests/rtl/tb_pump_trim.sv (table, scale input, clamps).
+     - Open, ``review2-S5``.
+
+Review of the first closed loop
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 22 8 22 20 14
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - State
+   * - L1. The integral path can't remove a realistic frequency error.
+     - A tracking step of 2^-10 fine-2 LSB moves 0.73 kHz a cycle at tt. The proportional path holds
+       about 200 ps per MHz of residual, so a residual above about 1.5 MHz breaks 300 ps, and ACQUIRE
+       leaves up to ±1.9 MHz. 2.7 MHz takes about 3,700 cycles (150 µs), and a reversal from ringing
+       or noise shrank the gear for good.
+     - critical
+     - The step enters TRACK at 2^-3 LSB, halves at each reversal and doubles again, up to its entry
+       step, after RUN = 16 equal decisions (rtl/ridpll_pkg.sv). A run of 8 held the gear at its top
+       (doc/failures/logic_gear_run_8.md).
+     - tests/rtl/tb_integ_sdm.sv (the gear both ways), tests/model/test_loop_settling.py (TRACK
+       entered 2.7 MHz off settles below 100 ps in 1.44 µs slow and 1.12 µs fast, model), the
+       settling run, and the logic bench's gear cases.
+     - Open, ``review-L1``. The gear case passes at tt and ss (2 and 5 ps). At ff the +2.7 MHz case
+       ends at 1133 ps, because 4.5 fine-2 LSBs are more than the clamped proportional path holds.
+   * - L2. Lock never looked at phase.
+     - A quiet cycle was one fb edge and no fine-1 step, so lock rose with a standing error of
+       550 ps.
+     - major
+     - A cycle is quiet only when the integral step has geared down (five reversals of ``late`` from
+       the entry step) and ``late`` reversed within the last 64 cycles. Lock falls when the step
+       reopens or ``late`` stops reversing. An 8-cycle window missed lock in a settled noiseless loop
+       (doc/failures/logic_lock_drops_in_lock.md).
+     - tests/rtl/tb_lockdet.sv (``late`` held 64 cycles gives no lock, the flags and the window both
+       ways), tests/rtl/tb_top.sv, the logic bench's case with ``late`` held, and lock_out of the
+       settling run.
+     - Met.
+   * - L3. The oscillator bench can't resolve K_vp.
+     - Two settling and two measured cycles at a step of period/50 give ±18 ps of crossing error a
+       period, while ±50 mV of vp moves the period 9.5 ps at 400 MHz. A run averaging 5..6 periods
+       gave K_vp of about +22 MHz/V at 389 MHz (tt) where the bench reported −14.7 MHz/V.
+     - major
+     - Points of 8 settling cycles and 20 measured periods, with crossings interpolated at period/200
+       (bench/measure.py, tested in tests/measure). K_vp is a straight line through five vp offsets
+       of 25..100 mV about the corner's vrep. Quick points only place codes, and the model bench and
+       the settling run's ring fit use the same points.
+     - ``osc`` prints ``kvp_min_mhz_per_v``, ``kvp_max_mhz_per_v`` and ``kvp_norm_spread``, and the
+       row ``kvp_positive``. ``make osc-bands`` measures every serving band.
+     - Open, ``review-L3``. CI measures K_vp at the bands nearest 400 and 800 MHz only (about
+       15 CPU-minutes a band), and ``make osc-bands`` has not been run.
+   * - L4. K_vp spread more than the pump trim could cover.
+     - The pfet resistor load saw V_SG of about 0.9 V, near threshold, so its gain moved e-fold per
+       40 mV of vp, Vth or temperature. The 800 MHz figures (93, 64 and 26 MHz/V at ss, tt and ff)
+       gave about 5:1 across corners and 10:1 with N, against the trim's 3.9:1. At ss near 417 MHz
+       the frequency did not move from vrep − 100 mV to vrep + 50 mV.
+     - critical
+     - The proportional load is a pfet MOS capacitor on y with its gate on vp (cells/dco_fine.sp),
+       whose dQ/dvp = −Cox·A is a slope over the whole vp range
+       (doc/failures/dco_rc_load_threshold.md). The pump's R is nine res_high_po units with codes
+       8..63, and the trim is a table by N and placed band (doc/failures/pump_gain_short_at_ff.md,
+       model/trim_table.py).
+     - ``osc`` ``kvp_positive`` at every corner, K_vp / f² by corner in doc/blocks/dco.md, and the
+       ``model`` rows ``bandwidth_low``, ``bandwidth_high`` and ``phase_margin`` at every corner.
+     - Open, ``review-L4``. The gain is positive and monotonic at every band measured, but K_vp / f²
+       spreads 4.2:1 from ss to ff against 3:1. The bandwidth rows are met at every corner in the
+       model, with the ss end at code 8 and the ff end at code 63.
+   * - L5. The closed-loop bench did not measure what its figures claimed.
+     - TRACK entered with the gear at its floor (the logic enters at its top) and 2.7 MHz off
+       frequency. 35 cycles were judged from the last 10 without a check that the error had stopped
+       moving, the model was compared from a start without the frequency offset, and the spur was
+       taken from an unsettled transient.
+     - major
+     - The settling run enters TRACK as the logic does, with the gear at its top, a fine-1 step or
+       more off frequency and 300..500 ps behind. It runs until the trend over 10 cycles is flat and
+       lock is high.
+     - ``settle`` prints ``start_freq_error_mhz``, ``start_error_ps`` and ``trend_ps_per_cycle``.
+     - Met for the settling run. The ten-cycle runs are not built (``review-L7``).
+   * - L6. The ring is ten times more sensitive to supply than to vp.
+     - The DCO drift table gives 746 MHz at 1.71 V and 860 MHz at 1.89 V (about 630 MHz/V) against a
+       K_vp of about 64 MHz/V. 1 mV of supply moves the ring about 0.85 fine-2 LSB, and a 2.4 mV step
+       breaks 300 ps until the integral path catches up.
+     - major
+     - The settling run's ring model and the loop model carry the pushing measured at the corner
+       (608 MHz/V at 800 MHz at tt, scaled with f²). L1's reopening gear bounds the recovery. A
+       regulated ring supply is later work.
+     - ``osc`` prints ``pushing_800_mhz_per_v`` (607.9 MHz/V at tt) and ``settle`` prints
+       ``pushing_mhz_per_v``. tests/model/test_loop_supply_step.py and the logic bench's supply-step
+       case step the supply by 10 mV after lock.
+     - Open, ``review-L6``. The ±10 mV step at tt recovers without lol, within 100 ps 12.5 and
+       12.1 µs after the step, but the phase swings 17 ns first. Pushing is measured at tt only.
+   * - L7. The transistor loop spent its time before measuring.
+     - 470 s went on the first 160 ns with the ring stopped (step capped at T/50), a ten-minute first
+       run only corrected the codes that L3 got wrong, and the output driver and post-divider toggled
+       only for the power figure.
+     - major
+     - The specification's two runs at every corner. The settling run has the oscillator and
+       dividers behavioural, and ten reference cycles on transistors start in lock, with presets at
+       reset release, the ring started near t = 0 and power taken from the ten-cycle run.
+     - ``settle`` prints its wall time. ``cycles`` and ``step`` are not built.
+     - Not built, ``review-L7``.
+   * - L8. The logic synthesised was not the IP's.
+     - The top's defaults were m = 4 and 15 fine-1 loads, but the IP has m = 5 with 63 fine-1 loads
+       and 7 fine-2 loads, so synthesis and the flow timed a different design.
+     - major
+     - One package holds the split, rtl/ridpll_pkg.sv, read by the RTL, model/ip_split.py and the
+       benches. The synthesised top has the IP's 121 port bits.
+     - ``make rtl`` (Yosys ``stat``). The flow's netlist is not built.
+     - Open, ``review-L8``. The flow is not built.

@@ -75,7 +75,7 @@ logic.
 ![lock at tt](doc/plots/lock_tt.png)
 
 Block datasheets: `doc/blocks/` (dco, pump, bbpd, divider, outbuf, logic, model). Review findings and
-their tests: `doc/review.md`. Design failures met, with cause and fix: `doc/failures/`.
+their tests: `doc/design_review.rst`. Design failures met, with cause and fix: `doc/failures/`.
 
 ## Commands
 
