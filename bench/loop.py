@@ -15,7 +15,8 @@ Block measurements (schematic, this corner):
   pump   vrep, R, and the up/dn current of every pump code 16..63 (vp held at vrep)
   ring   settle: precise points (bench/measure.py) at the band nearest 800 MHz: the fine-1 steps near
          the target, the fine-2 step, vp over vrep -100..+100 mV, the supply pushing; the dividers'
-         delays on transistors. model: quick points at 400, 600 and 800 MHz
+         delays on transistors. model: precise points at the code nearest 800 MHz (K_vp over five vp
+         offsets, the fine-2 step), K_vp at other N by the f^2 law
 Model (model/loop_linear.py): the pump code for each N, the closed-loop -3 dB bandwidth and phase
 margin over N = 16..32.
 Settling run (N = 32, 800 MHz, bench/settle.sp): bench/loop_top.sv presets BAND (ring running, pump
@@ -291,16 +292,12 @@ def model_params(pump, dco800):
 
 
 def run_model(env, pump, dco800):
-    """Trim, bandwidth and margin over N = 16..32 with K_vp measured at 400 and 800 MHz and a power
-    law between them (the MOS-capacitor load's K_vp / f^2 stays within a few per cent over the bands)."""
+    """Trim, bandwidth and margin over N = 16..32 with K_vp measured at 800 MHz and carried to the
+    other N by the f^2 law of a delay load: the osc bench finds K_vp / f^2 within 8 % over its bands
+    at every corner, and two-point fits at 400 and 800 MHz gave exponents of 1.86..1.90, so the law
+    reads K_vp at 400 MHz up to 9 % low and the bandwidth at N = 16 low by as much."""
     p = model_params(pump, dco800)
-    kv = {800e6: dco800["kvp"]}
-    for f in (400e6,):
-        kv[f] = dco_codes_for(env, f, pump["vrep"], f"{int(f / 1e6)}", steps=False)["kvp"]
-    fs = np.array(sorted(kv))
-    ks = np.array([kv[f] for f in fs])
-    expo, logk0 = np.polyfit(np.log(fs / 800e6), np.log(ks), 1)
-    p["kvp800"], p["kvp_exp"] = float(np.exp(logk0)), float(expo)
+    p["kvp800"], p["kvp_exp"] = dco800["kvp"], 2.0
     bws, pms = [], []
     for n in range(16, 33):
         code, figs, ok = loop_linear.trim(n, p)
@@ -310,8 +307,7 @@ def run_model(env, pump, dco800):
     figure("bw_min_mhz", min(bws) / 1e6)
     figure("bw_max_mhz", max(bws) / 1e6)
     figure("pm_min_deg", min(pms))
-    figure("kvp_exp", expo)
-    figure("kvp400_mhz_per_v", kv[400e6] / 1e6)
+    figure("kvp400_mhz_per_v", dco800["kvp"] / 4 / 1e6)
     return p
 
 
@@ -322,16 +318,19 @@ T_REF = 1.0 / F_REF
 T_PRE = 20e-9              # reference period while the logic takes its presets
 
 
-def compile_logic(env, codes, trim):
-    """The control logic and the bench's preset wrapper, for d_cosim (Icarus)."""
+def compile_logic(env, codes, trim, extra=()):
+    """The control logic and the bench's preset wrapper, for d_cosim (Icarus); extra: more of
+    loop_top's parameters as (name, value) pairs."""
     vvp = env["dir"] / "loop_top.vvp"
     p = codes
     args = ["iverilog", "-g2012", "-s", "loop_top", "-o", str(vvp),
             "-P", f"loop_top.M={M}", "-P", f"loop_top.F1={F1}", "-P", f"loop_top.F2={F2}",
             "-P", f"loop_top.COARSE={p['coarse']}", "-P", f"loop_top.FINE1={p['f1']}",
             "-P", f"loop_top.F2Q={int(round(p['f2q'] * 4096))}", "-P", f"loop_top.TRIM={trim}",
-            "-P", f"loop_top.P={N_LOOP // 2}", "-P", f"loop_top.S={N_LOOP % 2}",
-            "-f", "rtl/files.f", "bench/loop_top.sv"]
+            "-P", f"loop_top.P={N_LOOP // 2}", "-P", f"loop_top.S={N_LOOP % 2}"]
+    for name, value in extra:
+        args += ["-P", f"loop_top.{name}={value}"]
+    args += ["-f", "rtl/files.f", "bench/loop_top.sv"]
     run = subprocess.run(args, cwd=ROOT, capture_output=True, text=True)
     if run.returncode != 0:
         raise BenchError("iverilog failed: " + run.stdout + run.stderr)
@@ -416,7 +415,7 @@ Vrst rstn 0 PWL(0 0 {T_RST:.3e} 0 {T_RST + 0.1e-9:.4e} {vdd})
 aadc [ref dclk rstn late fb] [d_ref d_dclk d_rst d_late d_fb] adcb
 .model adcb adc_bridge in_low={vdd / 2:.4f} in_high={vdd / 2:.4f} rise_delay=1p fall_delay=1p
 acosim [d_ref d_dclk d_rst d_late d_fb] [{' '.join(douts)}] ctrl
-.model ctrl d_cosim simulation="ivlng" sim_args=["{vvp}"]
+.model ctrl d_cosim simulation="ivlng" sim_args=["{pathlib.Path(vvp).name}"]
 adac [{' '.join(douts)}] [{' '.join(outs)}] dacb
 .model dacb dac_bridge out_low=0 out_high={vdd:.4f} out_undef={vdd / 2:.4f} t_rise=100p t_fall=100p
 * the IP's analog part: every block as transistors
@@ -755,7 +754,7 @@ def settle_deck(env, kit, vvp, ring_file, ph0, tstop, wave):
         "HEADER": env["header"], "NETLIST": env["netlist"], "KIT_CELLS": kit, "RING_MODEL": ring_file,
         "T_RST": f"{T_RST:.3e}", "T_RST_END": f"{T_RST + 0.1e-9:.4e}", "REF_PWL": ref_pwl(edges, vdd, tstop),
         "BRK_PWL": comb_pwl(edges, tstop),
-        "VHALF": f"{vdd / 2:.4f}", "VDD": f"{vdd:.4f}", "VVP": vvp,
+        "VHALF": f"{vdd / 2:.4f}", "VDD": f"{vdd:.4f}", "VVP": pathlib.Path(vvp).name,
         "DIGITAL_OUTS": " ".join(douts), "ANALOG_OUTS": " ".join(outs),
         "F1_NETS": wrap([f"f1_{i}" for i in range(F1)]), "F2_NETS": wrap([f"f2_{i}" for i in range(F2)]),
         "TSTEP": "20p", "TSTOP": f"{tstop:.4e}", "TMAX": "1n", "WAVE": wave, "PH0": f"{ph0:.9f}"})

@@ -14,7 +14,9 @@
 // The preset values come from the bench script as compile-time parameters (iverilog -P).
 module loop_top #(
   parameter int M = 5, F1 = 63, F2 = 7,
-  parameter int COARSE = 0, FINE1 = 7, F2Q = 3 * 4096, TRIM = 32, P = 16, S = 0   // F2Q: fine-2 position in 1/4096 LSB
+  parameter int COARSE = 0, FINE1 = 7, F2Q = 3 * 4096, TRIM = 32, P = 16, S = 0,  // F2Q: fine-2 position in 1/4096 LSB
+  parameter bit LOCKED = 1'b0,   // enter TRACK as in lock: the gear at its bottom and lock high
+  parameter bit TRACE  = 1'b0    // print the accumulator at every reference edge in TRACK
 ) (
   input  wire [4:0] din,                       // {refclk, dclk, rst_n, late, fb}
   output wire [M-1:0]  o_coarse,
@@ -63,6 +65,21 @@ module loop_top #(
     repeat (3) @(posedge refclk);
     @(negedge refclk);
     dut.mode_q        = dut.MODE_TRACK;
+    if (LOCKED) begin
+      dut.u_integ.gear_q    = '0;
+      dut.u_lockdet.since_q = '0;
+      dut.u_lockdet.cnt_q   = $bits(dut.u_lockdet.cnt_q)'(dut.u_lockdet.LOCK_N);
+      dut.u_lockdet.lock_q  = 1'b1;
+    end
     $display("loop_top preset TRACK at %0t ps", $realtime * 1000);
+  end
+
+  // ACCUMULATOR TRACE
+  // The ten-cycle runs read the integral path's answer here: at its tracking step it moves by
+  // thousandths of a fine-2 LSB a cycle, which the fine-2 code does not show in ten cycles.
+  if (TRACE) begin : g_trace
+    always @(posedge refclk)
+      if (dut.mode_q == dut.MODE_TRACK)
+        $display("loop_top acc %0d late %0d at %0t ps", dut.u_integ.acc_q, late, $realtime * 1000);
   end
 endmodule

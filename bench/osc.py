@@ -125,7 +125,12 @@ class Sweep:
         if not todo:
             return
         self.batch += 1
-        guess = lambda k: self.quick[k[:4]]['f_hz'] if k[:4] in self.quick else self.between(k[:4])
+        def guess(k):
+            # a point off vrep takes its code's quick point at vrep: vp moves f by at most a few per cent
+            for key in (k[:4], k[:3] + (self.vrep,)):
+                if key in self.quick:
+                    return self.quick[key]['f_hz']
+            return self.between(k[:4])
         # a key is (coarse, fine-1, fine-2, vp), or with a fifth entry, the point's own supply
         point = lambda k: dict(coarse=k[0], f1=k[1], f2=k[2], vp=k[3], fest=guess(k), **({'vdd': k[4]} if len(k) > 4 else {}))
         rs = dm.measure_precise(self.h, self.n, [point(k) for k in todo],
@@ -155,6 +160,7 @@ class Sweep:
 def sweep(header, netlist, workdir, workers, vrep):
     s = Sweep(header, netlist, workdir, workers)
     s.vdd = dm.header_vdd(header)
+    s.vrep = vrep
     # 1. quick points: a coarse skeleton (the delay is near linear in the code)
     sk = [0, 1, 2, 4, 8, 16]
     guess = lambda c, a, b: 1.0 / (2 * (520e-12 + 120e-12 * c + 2.6e-12 * a + 1e-12 * b))   # ss-like: a run too short costs a rerun
@@ -175,7 +181,9 @@ def sweep(header, netlist, workdir, workers, vrep):
     s.qf = lambda c, a, b: 1.0 / tpred(c, a, b)
     # 2. quick points at both fine ends of every band that may serve 400..800 MHz: which bands serve
     cand = [c for c in range(NC) if 1 / (tpred(c) + span) < F_HI * 1.1 and 1 / tpred(c) > F_LO * 0.9]
-    s.run_quick([(c, 0, 0, vrep) for c in cand] + [(c, NF1, 7, vrep) for c in cand], s.qf)
+    # the K_vp points' code (fine-1 31, fine-2 3) too: its quick point is their precise runs' guess
+    s.run_quick([(c, 0, 0, vrep) for c in cand] + [(c, NF1, 7, vrep) for c in cand] +
+                [(c, 31, 3, vrep) for c in cand], s.qf)
     serving = [c for c in cand if q(c, NF1, 7) <= F_HI * 1.03 and q(c, 0, 0) >= F_LO * 0.97]
 
     def nearest(ft):

@@ -26,7 +26,9 @@ Vbrk brk 0 PWL(@BRK_PWL@)
 Rbrk brk 0 1k
 
 * LOGIC
-* rtl/ridpll_ctrl in Icarus, wrapped by bench/loop_top.sv, which presets the state at reset release
+* rtl/ridpll_ctrl in Icarus, wrapped by bench/loop_top.sv, which presets the state at reset release.
+* The image is named relative to the run folder: ngspice lowercases a model's string parameters, and a
+* path with a capital letter in it was not found.
 aadc [ref dclk rstn late fb] [d_ref d_dclk d_rst d_late d_fb] adcb
 .model adcb adc_bridge in_low=@VHALF@ in_high=@VHALF@ rise_delay=1p fall_delay=1p
 acosim [d_ref d_dclk d_rst d_late d_fb] [@DIGITAL_OUTS@] ctrl

@@ -1,0 +1,247 @@
+#!/usr/bin/env python3
+"""ridpll's ten-cycle runs on transistors: benches `cycles` and `step`.
+
+    python3 bench/cycles.py cycles   ten reference cycles started in lock
+    python3 bench/cycles.py step     the same start with fb moved late by a phase step
+
+Every analog block is on transistors (cells/ridpll_analog.sp in bench/loop.py's deck) and the logic
+runs in d_cosim. The start is computed at the corner: the band that the logic's search places for 800 MHz and
+the fine-1 count nearest it, from quick points (they place codes only), the pump code from the logic's own table for N = 32 and that
+band (rtl/pump_trim_table.svh), vp at vrep with the ripple capacitor charged there (the operating
+point, pump idle), and fine-2's position from a short run in BAND, the pre-roll, which also gives the
+divider's first edge: the reference edges are placed on fb's. The logic then enters TRACK as in lock
+(bench/loop_top.sv with LOCKED: the gear at its bottom, lock high).
+
+Figures (name = value):
+  cycles  count_error     largest |ring periods in a feedback period - N| over the run
+          spur_dbc        the ring's edge-time modulation at 25 MHz over the ten cycles, as one
+                          sideband against the carrier
+          power_mw        the IP's analog supply over the ten cycles
+  step    correction_sign 1 when vp averages above vrep after the step and the accumulator has moved
+                          toward a faster ring (fewer fine-2 loads), else 0
+          model_error_pct largest gap between the transistors' and the loop model's fb - ref over the
+                          cycles after the step, as a share of the step
+  both    f_start_mhz, trim_code, sim_time_us, wall_s and the start's codes
+Exit status is non-zero when a simulation fails or a figure can't be measured.
+"""
+import math
+import pathlib
+import re
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "bench"))
+sys.path.insert(0, str(ROOT / "model"))
+
+import dco_meas  # noqa: E402
+import loop  # noqa: E402
+import loop_linear  # noqa: E402
+import measure  # noqa: E402
+
+N = loop.N_LOOP
+F_T = N * loop.F_REF
+T_REF = loop.T_REF
+STEP = 200e-12            # the phase step of `step`: fb lags this much at the seventh reference edge
+CYCLES = 10
+FB_BITS = 12              # fraction bits of the accumulator (rtl/integ.sv FB)
+
+say, figure, BenchError = loop.say, loop.figure, loop.BenchError
+
+
+def trim_code(n, band):
+    """The pump code that the logic's table gives for N and the placed band."""
+    text = (ROOT / "rtl" / "pump_trim_table.svh").read_text()
+    for codes, row_n, hi, lo in re.findall(r"((?:6'd\d+,?\s*)+)//\s*N = (\d+), bands (\d+)\.\.(\d+)", text):
+        if int(row_n) == n and int(lo) <= band <= int(hi):
+            values = [int(v) for v in re.findall(r"6'd(\d+)", codes)]
+            return values[int(hi) - band]
+    raise BenchError(f"no trim code for N {n}, band {band} in rtl/pump_trim_table.svh")
+
+
+def start_codes(env, vrep):
+    """The band that the logic's band search places for 800 MHz (of the two bands whose fine middles
+    bracket it, the nearer), the fine-1 count nearest 800 MHz in it, and the fine-1 and fine-2 steps
+    there, all from quick points, which place codes only."""
+    c, k, step1 = loop.search_band(env, F_T, vrep, "800")
+    hdr, net, wd = env["header"], env["netlist"], str(env["dir"] / "codes")
+    quick = lambda pts, name: dco_meas.measure_many(hdr, net, [dict(p, vp=vrep, fest=F_T) for p in pts], wd,
+                                                    workers=2, name=name)
+    mid1, mid2 = loop.F1 // 2 + 1, 3
+    if c + 1 < 2 ** loop.M:
+        fast, slow = quick([dict(coarse=c, f1=mid1, f2=mid2), dict(coarse=c + 1, f1=mid1, f2=mid2)], "middles")
+        if F_T - slow["f_hz"] < fast["f_hz"] - F_T:
+            c += 1
+            ends = quick([dict(coarse=c, f1=0, f2=mid2), dict(coarse=c, f1=loop.F1, f2=mid2)], "span")
+            ta, tb = 1 / ends[0]["f_hz"], 1 / ends[1]["f_hz"]
+            step1 = (tb - ta) / loop.F1
+            k = int(round(min(loop.F1 - 2, max(1, (1 / F_T - ta) / step1))))
+    ends = quick([dict(coarse=c, f1=k, f2=0), dict(coarse=c, f1=k, f2=loop.F2)], "fine2")
+    td3 = (1 / ends[1]["f_hz"] - 1 / ends[0]["f_hz"]) / loop.F2
+    if td3 <= 0:
+        raise BenchError("the fine-2 loads do not slow the ring")
+    return c, k, step1, td3
+
+
+def ring_gain(env, c, k, vrep):
+    """K_vp at the start code for the loop model (precise points, five vp offsets and the centre)."""
+    offsets = [0.0] + list(loop.VP_OFFSETS)
+    pts = [dict(coarse=c, f1=k, f2=3, vp=vrep + d, fest=F_T) for d in offsets]
+    res = dco_meas.measure_precise(env["header"], env["netlist"], pts, str(env["dir"] / "kvp"),
+                                   workers=loop.workers(), name="kvp")
+    return measure.kvp(offsets, [r["f_hz"] for r in res]), res[0]["f_hz"]
+
+
+def pre_roll(env, kit, codes, trim, tstep):
+    """The ring in BAND at the start codes: its frequency in the loop and fb's first edge."""
+    vvp = loop.compile_logic(env, codes, trim)
+    t_pre = loop.T0_REF + 4 * loop.T_PRE + 2.1 * T_REF
+    dco_start = loop.T0_REF + 3 * loop.T_PRE
+    loop.ngspice(loop.loop_deck(env, kit, vvp, loop.ref_edges(loop.T0_REF + 5 * loop.T_PRE), t_pre, tstep),
+                 "pre_roll", env, timeout_min=30)
+    w = loop.read_wave(env)
+    half = env["vdd"] / 2
+    ring = loop.rising(w["time"], w["v(xpll.osc)"], half)
+    ring = ring[(ring > dco_start + 30e-9) & (ring < t_pre - 1e-9)]
+    if len(ring) < 20:
+        raise BenchError("the ring did not run in the pre-roll")
+    f_band = (len(ring) - 1) / (ring[-1] - ring[0])
+    t_fb = loop.rising(w["time"], w["v(fb)"], half)
+    later = t_fb[t_fb > loop.T0_REF + 4 * loop.T_PRE + 0.6 * T_REF]
+    if len(later) == 0:
+        raise BenchError("no feedback edge in the pre-roll: the DCO or the dividers did not start")
+    return f_band, later[0], dco_start
+
+
+def fine_position(k, f_band, td3, td2):
+    """Fine-1 count and fine-2 position (integer and fraction) for N * f_ref from the pre-roll's ring."""
+    q = 3 + (1 / F_T - 1 / f_band) / td3
+    if q < 1 or q > 5:
+        move = int(round((q - 3) * td3 / td2))
+        k = min(loop.F1, max(0, k + move))
+        q -= move * td2 / td3
+    return k, min(5.999, max(0.0, q))
+
+
+def counts_per_period(t_ring, t_fb):
+    """Ring rising edges in each feedback period (between consecutive fb rising edges)."""
+    return [int(np.count_nonzero((t_ring > a) & (t_ring <= b))) for a, b in zip(t_fb[:-1], t_fb[1:])]
+
+
+def accumulator_trace(log_text):
+    """(time s, accumulator, late) at each reference edge in TRACK, from loop_top's trace lines."""
+    rows = re.findall(r"loop_top acc (-?\d+) late (\d) at ([0-9.]+) ps", log_text)
+    return [(float(t) * 1e-12, int(a), int(lt)) for a, lt, t in rows]
+
+
+def run(mode):
+    wall0 = time.time()
+    env = loop.environment()
+    texts = [pathlib.Path(env["netlist"]).read_text(), (ROOT / "cells" / "dco.sp").read_text(),
+             (ROOT / "cells" / "ridpll_analog.sp").read_text(),
+             "sky130_fd_sc_hd__buf_1 sky130_fd_sc_hd__clkbuf_4 sky130_fd_sc_hd__clkbuf_16 "
+             "sky130_fd_sc_hd__clkbuf_1 sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__inv_1"]
+    kit = loop.kit_cells(env, texts)
+    pump = loop.measure_pump(env, kit)
+    vrep, vdd = pump["vrep"], env["vdd"]
+    c, k, td2, td3 = start_codes(env, vrep)
+    trim = trim_code(N, c)
+    tstep = 1 / F_T / 50
+
+    # PRE-ROLL, AND THE RING'S GAIN FOR THE MODEL (step only) BESIDE IT
+    codes = dict(coarse=c, f1=k, f2q=3.0)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        gain = pool.submit(ring_gain, env, c, k, vrep) if mode == "step" else None
+        f_band, fb_first, dco_start = pre_roll(env, kit, codes, trim, tstep)
+        kvp, _ = gain.result() if gain else (None, None)
+    k1, q = fine_position(k, f_band, td3, td2)
+    say(f"start: band {c}, fine-1 {k} -> {k1}, fine-2 position {q:.4f}, pump code {trim}; the ring ran "
+        f"{f_band / 1e6:.3f} MHz in the pre-roll")
+    figure("start_band", c)
+    figure("start_fine1", k1)
+    figure("start_fine2_position", q)
+    figure("trim_code", trim)
+    figure("f_preroll_mhz", f_band / 1e6)
+
+    # MAIN RUN: the reference's edges 5 and 6 on fb's, TRACK as in lock; `step` moves edge 7 on earlier
+    t5 = dco_start + (fb_first - dco_start) * f_band / F_T
+    step = STEP if mode == "step" else 0.0
+    edges = loop.ref_edges(t5, step)
+    tstop = t5 + (CYCLES + 1.5) * T_REF
+    vvp = loop.compile_logic(env, dict(coarse=c, f1=k1, f2q=q), trim, extra=(("LOCKED", 1), ("TRACE", 1)))
+    log = loop.ngspice(loop.loop_deck(env, kit, vvp, edges, tstop, tstep), f"{mode}_main", env, timeout_min=60)
+    w = loop.read_wave(env)
+    t, half = w["time"], vdd / 2
+    t_ref = loop.rising(t, w["v(ref)"], half)
+    t_fb = loop.rising(t, w["v(fb)"], half)
+    t_ring = loop.rising(t, w["v(xpll.osc)"], half)
+    t_ref = t_ref[(t_ref > t5 - 0.5 * T_REF) & (t_ref < tstop - 2e-9)]
+    gaps = loop.fb_ref_gaps(t_ref, t_fb)
+    for r, g in gaps:
+        say(f"edge {r * 1e9:9.3f} ns  fb - ref {g * 1e12:8.1f} ps")
+    window = t > tstop - CYCLES * T_REF
+
+    if mode == "cycles":
+        fb_run = t_fb[t_fb > t5 - 0.5 * T_REF]
+        counts = counts_per_period(t_ring, fb_run)
+        if len(counts) < CYCLES - 1:
+            raise BenchError(f"only {len(counts)} feedback periods in the run")
+        say(f"ring periods in each feedback period: {counts}")
+        figure("count_error", max(abs(n - N) for n in counts))
+        ring = t_ring[t_ring > tstop - CYCLES * T_REF]
+        index = np.arange(len(ring))
+        fit = np.polyfit(index, ring, 1)
+        wobble = ring - np.polyval(fit, index)
+        f0 = 1.0 / fit[0]
+        amp = loop.sinusoid_amplitude(ring, wobble, loop.F_REF)
+        figure("spur_dbc", 20 * math.log10(max(math.pi * f0 * amp, 1e-12)))
+        figure("power_mw", float(-np.mean(w["i(vdd)"][window]) * vdd) * 1e3)
+        figure("f_locked_mhz", f0 / 1e6)
+        figure("lock_error_ps", float(np.max(np.abs(gaps[:, 1]))) * 1e12)
+    else:
+        t_step = edges[7] - 0.5 * T_REF
+        after = t > t_step
+        vp_mean = float(np.mean(w["v(vp)"][after] - w["v(vrep)"][after]))
+        trace = accumulator_trace(log)
+        before = [a for ts, a, _ in trace if ts < t_step]
+        later = [a for ts, a, _ in trace if ts > t_step]
+        if not before or not later:
+            raise BenchError("no accumulator trace around the step (loop_top TRACE)")
+        moved = (later[-1] - before[-1]) / 2 ** FB_BITS
+        lates = [lt for ts, _, lt in trace if ts > t_step]
+        say(f"after the step: mean vp - vrep {vp_mean * 1e3:.2f} mV, accumulator moved {moved:+.5f} fine-2 LSB, "
+            f"late {lates}")
+        figure("vp_mean_mv", vp_mean * 1e3)
+        figure("acc_moved_lsb", moved)
+        figure("correction_sign", 1 if (vp_mean > 0 and moved < 0) else 0)
+        # the loop model from the same start: the transistors' gaps from the step's edge on
+        e_tr = gaps[gaps[:, 0] > t_step, 1]
+        if len(e_tr) < 3:
+            raise BenchError("too few reference edges after the step")
+        p = loop.model_params(pump, {"kvp": kvp, "lsb2_hz": td3 * F_T ** 2})
+        _, e_mod, _ = loop_linear.step_response(N, trim, p, step=e_tr[0], cycles=len(e_tr), nonlinear=True)
+        e_mod = np.asarray(e_mod)[:len(e_tr)]
+        say("model fb - ref: " + " ".join(f"{x * 1e12:.1f}" for x in e_mod))
+        figure("model_error_pct", float(np.max(np.abs(e_tr - e_mod)) / STEP * 100))
+        figure("kvp800_mhz_per_v", kvp / 1e6)
+    figure("sim_time_us", tstop * 1e6)
+    figure("wall_s", time.time() - wall0)
+
+
+def main():
+    mode = sys.argv[1] if len(sys.argv) > 1 else ""
+    if mode not in ("cycles", "step"):
+        raise BenchError("usage: cycles.py cycles|step")
+    run(mode)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, dco_meas.DcoSimError, measure.MeasureError) as error:
+        print(f"bench failed: {error}".replace("=", ":"), file=sys.stderr)
+        sys.exit(1)
