@@ -55,6 +55,13 @@ class DcoSimError(RuntimeError):
     pass
 
 
+def ngspice_command(path):
+    """ngspice in batch mode, at the niceness that the calling bench set in DCO_MEAS_NICE. Priority
+    changes when a session runs against the others, never what it computes."""
+    nice = int(os.environ.get('DCO_MEAS_NICE', '0'))
+    return (['nice', '-n', str(nice)] if nice else []) + ['ngspice', '-b', path]
+
+
 def pins(m_bits=M_BITS, n_f1=N_F1, n_f2=N_F2):
     return (['en', 'vp'] + [f'sel{i}' for i in range(m_bits)] + [f'f1_{i}' for i in range(n_f1)]
             + [f'f2_{i}' for i in range(n_f2)])
@@ -154,7 +161,7 @@ def _run_chunk(header, netlist, points, workdir, name, **kw):
     path = os.path.join(workdir, name + '.sp')
     with open(path, 'w') as fh:
         fh.write(deck_text(header, netlist, points, vdd, std, **kw))
-    r = subprocess.run(['ngspice', '-b', path], capture_output=True, text=True)
+    r = subprocess.run(ngspice_command(path), capture_output=True, text=True)
     out = r.stdout + r.stderr
     with open(path[:-3] + '.log', 'w') as fh:
         fh.write(out)
@@ -223,7 +230,7 @@ def _run_precise_chunk(header, netlist, points, workdir, name, grid=PRECISE_GRID
     prefix = name + '_pt'
     with open(path, 'w') as fh:
         fh.write(deck_text(header, netlist, points, vdd, std, precise=True, wave_prefix=prefix, grid=grid, **kw))
-    r = subprocess.run(['ngspice', '-b', path], capture_output=True, text=True, cwd=workdir)
+    r = subprocess.run(ngspice_command(path), capture_output=True, text=True, cwd=workdir)
     out = r.stdout + r.stderr
     with open(path[:-3] + '.log', 'w') as fh:
         fh.write(out)

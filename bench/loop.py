@@ -872,6 +872,8 @@ def main():
     if mode == "settle":
         run_settle(env, kit, pump)
         return 0
+    # the model's ring points run at a lower priority than the settling run's, which ends CI
+    os.environ["DCO_MEAS_NICE"] = "5"
     dco800 = dco_codes_for(env, N_LOOP * F_REF, pump["vrep"], "800")
     say(f"dco at {dco800['f_hz'] / 1e6:.2f} MHz: coarse {dco800['coarse']} fine1 {dco800['f1']} fine2 {dco800['f2']}")
     figure("kvp800_mhz_per_v", dco800["kvp"] / 1e6)

@@ -379,8 +379,12 @@ def main():
     if not header or not netlist:
         sys.stderr.write("osc: SIGNOFF_HEADER and SIGNOFF_NETLIST must be set\n")
         return 2
-    # three corners of this bench run side by side with the other benches: a third of the cores each
+    # three corners of this bench run side by side with the other benches: a third of the cores each.
+    # signoff starts this bench first and the settling run last, after the 180 mismatch samples of det
+    # and buf; at a lower priority here those samples drain sooner and the settling run, whose end is
+    # CI's, starts earlier
     workers = max(1, min(3, ((os.cpu_count() or 1) + 1) // 3))
+    os.environ['DCO_MEAS_NICE'] = '10'
     try:
         vrep = vrep_at(header, netlist, os.path.join(workdir, 'vrep'))
         s, serving, kbands, p8, alim = sweep(header, netlist, os.path.join(workdir, 'sweep'), workers, vrep)
