@@ -16,4 +16,4 @@ strong pull-down (pfet 0.42, nfet W=2). PFD bench in lock, mean of vp - vrep: +1
 +2.73 mV (ss), +0.05 mV (ff): 1.3, 2.0 and 0.05 fC a cycle, 3..4% of the reset pulse.
 Cost: the dip of vp inside the reset pulse grew from -17 mV to -41 mV (tt) and -55 mV (ss).
 A limited-swing driver (gates moving only across the switches' conduction region) would remove
-both and is the next step if the spur row needs it.
+both, and is the remedy if the spur row needs it.
