@@ -95,27 +95,6 @@ def ring_gain(env, c, k, vrep):
     return measure.kvp(offsets, [r["f_hz"] for r in res]), res[0]["f_hz"]
 
 
-def pre_roll(env, kit, codes, trim, tstep):
-    """The ring in BAND at the start codes: its frequency in the loop and fb's first edge."""
-    vvp = loop.compile_logic(env, codes, trim)
-    t_pre = loop.T0_REF + 4 * loop.T_PRE + 2.1 * T_REF
-    dco_start = loop.T0_REF + 3 * loop.T_PRE
-    loop.ngspice(loop.loop_deck(env, kit, vvp, loop.ref_edges(loop.T0_REF + 5 * loop.T_PRE), t_pre, tstep),
-                 "pre_roll", env, timeout_min=30)
-    w = loop.read_wave(env)
-    half = env["vdd"] / 2
-    ring = loop.rising(w["time"], w["v(xpll.osc)"], half)
-    ring = ring[(ring > dco_start + 30e-9) & (ring < t_pre - 1e-9)]
-    if len(ring) < 20:
-        raise BenchError("the ring did not run in the pre-roll")
-    f_band = (len(ring) - 1) / (ring[-1] - ring[0])
-    t_fb = loop.rising(w["time"], w["v(fb)"], half)
-    later = t_fb[t_fb > loop.T0_REF + 4 * loop.T_PRE + 0.6 * T_REF]
-    if len(later) == 0:
-        raise BenchError("no feedback edge in the pre-roll: the DCO or the dividers did not start")
-    return f_band, later[0], dco_start
-
-
 def fine_position(k, f_band, td3, td2):
     """Fine-1 count and fine-2 position (integer and fraction) for N * f_ref from the pre-roll's ring."""
     q = 3 + (1 / F_T - 1 / f_band) / td3
@@ -140,11 +119,7 @@ def accumulator_trace(log_text):
 def run(mode):
     wall0 = time.time()
     env = loop.environment()
-    texts = [pathlib.Path(env["netlist"]).read_text(), (ROOT / "cells" / "dco.sp").read_text(),
-             (ROOT / "cells" / "ridpll_analog.sp").read_text(),
-             "sky130_fd_sc_hd__buf_1 sky130_fd_sc_hd__clkbuf_4 sky130_fd_sc_hd__clkbuf_16 "
-             "sky130_fd_sc_hd__clkbuf_1 sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__inv_1"]
-    kit = loop.kit_cells(env, texts)
+    kit = loop.loop_kit_cells(env)
     pump = loop.measure_pump(env, kit)
     vrep, vdd = pump["vrep"], env["vdd"]
     c, k, td2, td3 = start_codes(env, vrep)
@@ -155,7 +130,7 @@ def run(mode):
     codes = dict(coarse=c, f1=k, f2q=3.0)
     with ThreadPoolExecutor(max_workers=2) as pool:
         gain = pool.submit(ring_gain, env, c, k, vrep) if mode == "step" else None
-        f_band, fb_first, dco_start = pre_roll(env, kit, codes, trim, tstep)
+        f_band, fb_first, dco_start = loop.band_pre_roll(env, kit, codes, trim, tstep, "pre_roll")
         kvp, _ = gain.result() if gain else (None, None)
     k1, q = fine_position(k, f_band, td3, td2)
     say(f"start: band {c}, fine-1 {k} -> {k1}, fine-2 position {q:.4f}, pump code {trim}; the ring ran "

@@ -98,6 +98,15 @@ def kit_cells(env, texts):
     return path
 
 
+def loop_kit_cells(env):
+    """The kit cells of the closed-loop decks: those in the leaf cells, the parents and the benches' loads."""
+    texts = [pathlib.Path(env["netlist"]).read_text(), (ROOT / "cells" / "dco.sp").read_text(),
+             (ROOT / "cells" / "ridpll_analog.sp").read_text(),
+             "sky130_fd_sc_hd__buf_1 sky130_fd_sc_hd__clkbuf_4 sky130_fd_sc_hd__clkbuf_16 "
+             "sky130_fd_sc_hd__clkbuf_1 sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__inv_1"]
+    return kit_cells(env, texts)
+
+
 def ngspice(deck, name, env, timeout_min=40):
     path = env["dir"] / f"{name}.sp"
     path.write_text(deck)
@@ -480,6 +489,27 @@ def sinusoid_amplitude(t, x, f):
     return math.hypot(c[2], c[3])
 
 
+def band_pre_roll(env, kit, codes, trim, tstep, name):
+    """The ring in BAND at the preset codes, the pump off and all its loads on: its frequency in the
+    loop (from 30 ns after its start, once fine-2 has its preset), fb's first edge after the
+    presets, and the ring's start time."""
+    vvp = compile_logic(env, codes, trim)
+    t_pre = T0_REF + 4 * T_PRE + 2.1 * T_REF
+    dco_start = T0_REF + 3 * T_PRE
+    ngspice(loop_deck(env, kit, vvp, ref_edges(T0_REF + 5 * T_PRE), t_pre, tstep), name, env, timeout_min=30)
+    w = read_wave(env)
+    half = env["vdd"] / 2
+    ring = rising(w["time"], w["v(xpll.osc)"], half)
+    ring = ring[(ring > dco_start + 30e-9) & (ring < t_pre - 1e-9)]
+    if len(ring) < 20:
+        raise BenchError("the ring did not run in the pre-roll")
+    t_fb = rising(w["time"], w["v(fb)"], half)
+    later = t_fb[t_fb > T0_REF + 4 * T_PRE + 0.6 * T_REF]
+    if len(later) == 0:
+        raise BenchError("no feedback edge in the pre-roll: the DCO or the dividers did not start")
+    return (len(ring) - 1) / (ring[-1] - ring[0]), float(later[0]), dco_start
+
+
 def run_loop(env, kit, pump, dco800, p):
     code, figs, ok = loop_linear.trim(N_LOOP, p)
     f_t = N_LOOP * F_REF
@@ -487,25 +517,8 @@ def run_loop(env, kit, pump, dco800, p):
     say(f"loop preset: coarse {dco['coarse']} fine1 {dco['f1']} fine2 {dco['f2']} pump code {code} "
         f"(model f_c {figs['fc_MHz']:.3f} MHz, bw {figs['bw_MHz']:.3f} MHz, pm {figs['pm_deg']:.1f} deg)")
     tstep = 1.0 / dco800["f_hz"] / 50
-    nominal = ref_edges(T0_REF + 5 * T_PRE)
-    t_pre = T0_REF + 4 * T_PRE + 2.1 * T_REF
-    dco_start = T0_REF + 3 * T_PRE
     wall0 = time.time()
-    # first run: BAND holds the pump off while the ring runs at the preset codes with all its loads.
-    # It gives the ring's frequency in the loop (from 30 ns after the start, once fine-2 has its preset)
-    # and the feedback's edges.
-    vvp = compile_logic(env, dco, code)
-    ngspice(loop_deck(env, kit, vvp, nominal, t_pre, tstep), "loop_pre", env, timeout_min=30)
-    w = read_wave(env)
-    to = rising(w["time"], w["v(xpll.osc)"], env["vdd"] / 2)
-    to = to[(to > dco_start + 30e-9) & (to < t_pre - 1e-9)]
-    if len(to) < 20:
-        raise BenchError("the ring did not run in the first run")
-    f_band = (len(to) - 1) / (to[-1] - to[0])
-    t_fb = rising(w["time"], w["v(fb)"], env["vdd"] / 2)
-    later = t_fb[t_fb > T0_REF + 4 * T_PRE + 0.6 * T_REF]
-    if len(later) == 0:
-        raise BenchError("no feedback edge in the first run: the DCO or the dividers did not start")
+    f_band, first_fb, dco_start = band_pre_roll(env, kit, dco, code, tstep, "loop_pre")
     # set fine-2's position (integer and fraction, dithered by the sigma-delta) for f_t exactly, from
     # the fine-2 step of the ring's code search; fine-1 takes whole steps if fine-2 would leave 1..5
     q = dco["f2"] + (1 / f_t - 1 / f_band) / dco800["td3"]
@@ -518,11 +531,11 @@ def run_loop(env, kit, pump, dco800, p):
     dco.update(f1=k, f2=int(q), f2q=q)
     # the feedback edge moves with the new frequency from the ring's start on
     f_new = f_t
-    t_fb_new = dco_start + (later[0] - dco_start) * f_band / f_new
+    t_fb_new = dco_start + (first_fb - dco_start) * f_band / f_new
     t5 = t_fb_new
     figure("f_band_mhz", f_band / 1e6)
     say(f"first run: ring at {f_band / 1e6:.3f} MHz in BAND; fine1 {k}, fine2 position {q:.4f}; feedback edge "
-        f"{later[0] * 1e9:.3f} ns, expected at {t_fb_new * 1e9:.3f} ns; reference edge 5 moved there")
+        f"{first_fb * 1e9:.3f} ns, expected at {t_fb_new * 1e9:.3f} ns; reference edge 5 moved there")
     vvp = compile_logic(env, dco, code)
     # main run: reference edges 5 and 6 on the feedback's, the pump closes the loop at edge 6, and
     # edge 7 comes STEP_PS early (the phase step). Lock may rise 32 quiet cycles after TRACK (edge 5);
@@ -853,12 +866,7 @@ def main():
     if mode not in ("model", "settle", "full"):
         raise BenchError("usage: loop.py model|settle|full")
     env = environment()
-    netlist_text = pathlib.Path(env["netlist"]).read_text()
-    texts = [netlist_text, (ROOT / "cells" / "dco.sp").read_text(),
-             (ROOT / "cells" / "ridpll_analog.sp").read_text(),
-             "sky130_fd_sc_hd__buf_1 sky130_fd_sc_hd__clkbuf_4 sky130_fd_sc_hd__clkbuf_16 "
-             "sky130_fd_sc_hd__clkbuf_1 sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__inv_1"]
-    kit = kit_cells(env, texts)
+    kit = loop_kit_cells(env)
     pump = measure_pump(env, kit)
     say(f"pump: vrep {pump['vrep']:.4f} V, R {pump['r'] / 1e3:.1f} kOhm, Icp(16) {pump['up'][16] * 1e6:.1f}/"
         f"{pump['dn'][16] * 1e6:.1f} uA, Icp(63) {pump['up'][63] * 1e6:.1f}/{pump['dn'][63] * 1e6:.1f} uA")
