@@ -9,7 +9,8 @@ runs in d_cosim. The start is computed at the corner: the band that the logic's 
 the fine-1 count nearest it, from quick points (they place codes only), the pump code from the logic's own table for N = 32 and that
 band (rtl/pump_trim_table.svh), vp at vrep with the ripple capacitor charged there (the operating
 point, pump idle), and fine-2's position from a short run in BAND, the pre-roll, which also gives the
-divider's first edge: the reference edges are placed on fb's. The logic then enters TRACK as in lock
+divider's first edge: the reference edges are placed on fb's. The fine steps that place fine-2, and
+the K_vp of the step's model, come from the ring fit near 800 MHz (bench/ring_fit.py, precise points). The logic then enters TRACK as in lock
 (bench/loop_top.sv with LOCKED: the gear at its bottom, lock high).
 
 Figures (name = value):
@@ -29,7 +30,6 @@ import pathlib
 import re
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -64,8 +64,8 @@ def trim_code(n, band):
 
 def start_codes(env, vrep):
     """The band that the logic's band search places for 800 MHz (of the two bands whose fine middles
-    bracket it, the nearer), the fine-1 count nearest 800 MHz in it, and the fine-1 and fine-2 steps
-    there, all from quick points, which place codes only."""
+    bracket it, the nearer) and the fine-1 count nearest 800 MHz in it, from quick points, which place
+    codes only."""
     c, k, step1 = loop.search_band(env, F_T, vrep, "800")
     hdr, net, wd = env["header"], env["netlist"], str(env["dir"] / "codes")
     quick = lambda pts, name: dco_meas.measure_many(hdr, net, [dict(p, vp=vrep, fest=F_T) for p in pts], wd,
@@ -79,20 +79,7 @@ def start_codes(env, vrep):
             ta, tb = 1 / ends[0]["f_hz"], 1 / ends[1]["f_hz"]
             step1 = (tb - ta) / loop.F1
             k = int(round(min(loop.F1 - 2, max(1, (1 / F_T - ta) / step1))))
-    ends = quick([dict(coarse=c, f1=k, f2=0), dict(coarse=c, f1=k, f2=loop.F2)], "fine2")
-    td3 = (1 / ends[1]["f_hz"] - 1 / ends[0]["f_hz"]) / loop.F2
-    if td3 <= 0:
-        raise BenchError("the fine-2 loads do not slow the ring")
-    return c, k, step1, td3
-
-
-def ring_gain(env, c, k, vrep):
-    """K_vp at the start code for the loop model (precise points, five vp offsets and the centre)."""
-    offsets = [0.0] + list(loop.VP_OFFSETS)
-    pts = [dict(coarse=c, f1=k, f2=3, vp=vrep + d, fest=F_T) for d in offsets]
-    res = dco_meas.measure_precise(env["header"], env["netlist"], pts, str(env["dir"] / "kvp"),
-                                   workers=loop.workers(), name="kvp")
-    return measure.kvp(offsets, [r["f_hz"] for r in res]), res[0]["f_hz"]
+    return c, k
 
 
 def fine_position(k, f_band, td3, td2):
@@ -121,17 +108,22 @@ def run(mode):
     env = loop.environment()
     kit = loop.loop_kit_cells(env)
     pump = loop.measure_pump(env, kit)
-    vrep, vdd = pump["vrep"], env["vdd"]
-    c, k, td2, td3 = start_codes(env, vrep)
+    vdd = env["vdd"]
+    # The fine steps and K_vp from the ring fit near 800 MHz (precise points, shared within signoff's
+    # run with the osc, model and settling benches). Quick points can't give the fine-2 step: a run
+    # whose start took it from them began 0.2 % fast and slipped 290 ps in four cycles.
+    fit = loop.ring_at(env, F_T)
+    vrep = fit["vrep"]
+    td2 = float(np.mean(fit["steps_ns"][fit["k"] - 1:fit["k"] + 2])) * 1e-9
+    td3 = fit["step2_ns"] * 1e-9
+    kvp = fit["kvp"]
+    c, k = start_codes(env, vrep)
     trim = trim_code(N, c)
     tstep = 1 / F_T / 50
 
-    # PRE-ROLL, AND THE RING'S GAIN FOR THE MODEL (step only) BESIDE IT
+    # PRE-ROLL
     codes = dict(coarse=c, f1=k, f2q=3.0)
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        gain = pool.submit(ring_gain, env, c, k, vrep) if mode == "step" else None
-        f_band, fb_first, dco_start = loop.band_pre_roll(env, kit, codes, trim, tstep, "pre_roll")
-        kvp, _ = gain.result() if gain else (None, None)
+    f_band, fb_first, dco_start = loop.band_pre_roll(env, kit, codes, trim, tstep, "pre_roll")
     k1, q = fine_position(k, f_band, td3, td2)
     say(f"start: band {c}, fine-1 {k} -> {k1}, fine-2 position {q:.4f}, pump code {trim}; the ring ran "
         f"{f_band / 1e6:.3f} MHz in the pre-roll")

@@ -3,8 +3,7 @@
 Importable by other benches. Each call writes plain ngspice decks that include a corner header, a
 netlist holding the leaf cells (dco_line, dco_mux, dco_fine), the kit cells they use (buf_1, buf_2, inv_1,
 copied out of the kit's hd library into the work folder: parsing the whole library costs ~40 s) and the
-parent cells/dco.sp, runs them and parses them. Nothing is cached and nothing is shared between calls.
-Several points share one ngspice session (the kit models' expansion costs ~45 s a session): the code
+parent cells/dco.sp, runs them and parses them. Several points share one ngspice session (the kit models' expansion costs ~45 s a session): the code
 sources are changed with `alter` and each point is its own `tran`.
 
     import dco_meas as dm
@@ -23,10 +22,18 @@ osc drives two kit buf_2 inputs (the prescaler's and the output buffer's input s
 The frequency is measured over NCYC cycles after NSETTLE cycles at 50 time steps a cycle.
 A simulation or measure that fails raises DcoSimError.
 
+Points are shared between the benches of one signoff run (point_cache below): a point's result is
+kept under the hash of the whole deck that makes it, with every included file read in, so the osc,
+model and settling benches at a corner simulate a common point once, whichever asks first; a bench
+that asks for a point another bench is running waits for it.
+
 Other helpers: pins() (the parent's pin list after vdd vss), dco_levels(point) (pin levels at a point),
 header_vdd(header), deck_text(...) (the deck, for a bench that adds its own measures), workers_from_env()
 (OSC_WORKERS, default 2, at most the cores).
 """
+import fcntl
+import hashlib
+import json
 import os
 import re
 import subprocess
@@ -85,6 +92,141 @@ def std_subset(workdir, names=('sky130_fd_sc_hd__buf_1', 'sky130_fd_sc_hd__buf_2
     with open(path, 'w') as fh:
         fh.write("* kit cells used by the DCO decks, copied from sky130_fd_sc_hd.spice\n" + "\n".join(out) + "\n")
     return path
+
+
+def _masters(text):
+    """The subcircuit names that a netlist's instances (x lines) call."""
+    joined = re.sub(r'\n\+', ' ', text)
+    out = []
+    for line in joined.splitlines():
+        if line[:1] in 'xX':
+            words = [w for w in line.split()[1:] if '=' not in w]
+            if words:
+                out.append(words[-1].lower())
+    return out
+
+
+def ring_cells(netlist, workdir, roots):
+    """The subcircuits of the bench's netlist that `roots` reach, in the netlist's order, written to
+    workdir/ring_cells.spice. The benches' netlists hold different cells; the decks include only what the
+    ring uses, so that a point's deck reads the same in every bench."""
+    txt = open(netlist).read()
+    blocks = {m.group(1).lower(): m for m in
+              re.finditer(r'^\.subckt\s+(\S+).*?^\.ends\b[^\n]*', txt, re.M | re.S | re.I)}
+    need, todo = set(), [r.lower() for r in roots]
+    while todo:
+        n = todo.pop()
+        if n in blocks and n not in need:
+            need.add(n)
+            todo += _masters(blocks[n].group(0))
+    kept = sorted((blocks[n] for n in need), key=lambda m: m.start())
+    path = os.path.join(workdir, 'ring_cells.spice')
+    text = "* the subcircuits of the bench's netlist that the ring uses (bench/dco_meas.py)\n"
+    with open(path, 'w') as fh:
+        fh.write(text + "\n".join(m.group(0) for m in kept) + "\n")
+    return path
+
+
+def _ring_roots(dco_sp=DCO_SP, subckt='dco', **_):
+    roots = [subckt]
+    if dco_sp:
+        roots += _masters(open(dco_sp).read())
+    return roots
+
+
+# ------------------------------------------------------------------ points shared within a signoff run
+_HERE = os.path.dirname(os.path.abspath(__file__))
+_DIGESTS = {}
+
+
+def _digest(path):
+    st = os.stat(path)
+    k = (path, st.st_mtime_ns, st.st_size)
+    if k not in _DIGESTS:
+        with open(path, 'rb') as fh:
+            _DIGESTS[k] = hashlib.sha256(fh.read()).hexdigest()
+    return _DIGESTS[k]
+
+
+def cache_dir():
+    """The folder of shared points: beside the benches' folders of this signoff run
+    (SIGNOFF_DIR is .../spec/BENCH/CORNER), which signoff empties when a run starts. Outside signoff
+    nothing is shared."""
+    sd = os.environ.get('SIGNOFF_DIR')
+    if not sd:
+        return None
+    return os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(sd))), 'ring_points')
+
+
+def point_key(kind, deck):
+    """The hash of a one-point deck with each included file replaced by the hash of its contents,
+    and of this file and bench/measure.py, which turn the waveform into the figures."""
+    h = hashlib.sha256(kind.encode())
+    for src in ('dco_meas.py', 'measure.py'):
+        h.update(_digest(os.path.join(_HERE, src)).encode())
+    for line in deck.splitlines():
+        m = re.match(r'^\.include\s+(\S+)\s*$', line, re.I)
+        h.update((f".include {_digest(m.group(1))}" if m else line).encode() + b"\n")
+    return h.hexdigest()[:32]
+
+
+def _shared(kind, points, deck_of, compute):
+    """Results of `points` (dicts), each taken from the shared folder when a bench made it before,
+    waited for when a bench is making it now, and made by compute(indices) otherwise. A point's
+    lock is held by the process that makes it; a process waits only after releasing its own."""
+    cdir = cache_dir()
+    n = len(points)
+    if not cdir:
+        return compute(list(range(n)))
+    os.makedirs(cdir, exist_ok=True)
+    keys = [point_key(kind, deck_of(p)) for p in points]
+    out = [None] * n
+
+    def load(i):
+        path = os.path.join(cdir, keys[i] + '.json')
+        if os.path.exists(path):
+            with open(path) as fh:
+                out[i] = dict(points[i], **json.load(fh))
+        return out[i] is not None
+
+    def store(i, r):
+        got = {k: v for k, v in r.items() if k not in points[i] or k == 'fest'}
+        tmp = os.path.join(cdir, f"{keys[i]}.{os.getpid()}.tmp")
+        with open(tmp, 'w') as fh:
+            json.dump(got, fh)
+        os.replace(tmp, os.path.join(cdir, keys[i] + '.json'))
+
+    mine, theirs, held = [], [], []
+    for i in range(n):
+        if load(i):
+            continue
+        fh = open(os.path.join(cdir, keys[i] + '.lock'), 'a+')
+        try:
+            fcntl.flock(fh, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        except BlockingIOError:
+            fh.close()
+            theirs.append(i)
+            continue
+        if load(i):                       # made between the look and the lock
+            fh.close()
+            continue
+        held.append(fh)
+        mine.append(i)
+    try:
+        if mine:
+            for i, r in zip(mine, compute(mine)):
+                out[i] = r
+                store(i, r)
+    finally:
+        for fh in held:
+            fh.close()
+    for i in theirs:
+        with open(os.path.join(cdir, keys[i] + '.lock'), 'a+') as fh:
+            fcntl.flock(fh, fcntl.LOCK_EX)          # until the other bench is done with it
+            if not load(i):                          # it failed there: make it here
+                out[i] = compute([i])[0]
+                store(i, out[i])
+    return out
 
 
 def dco_levels(p, m_bits=M_BITS, n_f1=N_F1, n_f2=N_F2):
@@ -184,6 +326,14 @@ def measure_many(header, netlist, points, workdir, workers=1, name='dco', **kw):
     sessions; a point whose measure failed (ring slower than guessed) is rerun with a longer run."""
     os.makedirs(workdir, exist_ok=True)
     pts = [dict(dict(vp=0.9, fest=6e8), **p) for p in points]
+    net = ring_cells(netlist, workdir, _ring_roots(**kw))
+    vdd, std = header_vdd(header), std_subset(workdir)
+    deck_of = lambda p: deck_text(header, net, [p], vdd, std, **kw)
+    return _shared('quick', pts, deck_of, lambda idx: _many(header, net, [pts[i] for i in idx], workdir,
+                                                            workers, name, **kw))
+
+
+def _many(header, netlist, pts, workdir, workers, name, **kw):
     out = [None] * len(pts)
     for attempt in range(3):
         todo = [i for i in range(len(pts)) if out[i] is None]
@@ -266,6 +416,16 @@ def measure_precise(header, netlist, points, workdir, workers=1, name='dcop', **
     gives no period raises DcoSimError."""
     os.makedirs(workdir, exist_ok=True)
     pts = [dict(dict(vp=0.9, fest=6e8), **p) for p in points]
+    net = ring_cells(netlist, workdir, _ring_roots(**kw))
+    vdd, std = header_vdd(header), std_subset(workdir)
+    grid = kw.get('grid', PRECISE_GRID)
+    deck_of = lambda p: deck_text(header, net, [p], vdd, std, precise=True, wave_prefix='pt', grid=grid,
+                                  **{k: v for k, v in kw.items() if k != 'grid'})
+    return _shared('precise', pts, deck_of, lambda idx: _precise(header, net, [pts[i] for i in idx], workdir,
+                                                                 workers, name, **kw))
+
+
+def _precise(header, netlist, pts, workdir, workers, name, **kw):
     out = [None] * len(pts)
     for attempt in range(3):
         todo = [i for i in range(len(pts)) if not isinstance(out[i], dict)]

@@ -9,16 +9,20 @@
                                     hour a corner, outside CI)
 
 Each runs inside signoff's run folder ($SIGNOFF_DIR) with the corner's model header ($SIGNOFF_HEADER)
-and the leaf cells ($SIGNOFF_NETLIST). Nothing is cached: each run measures what it needs.
+and the leaf cells ($SIGNOFF_NETLIST). The ring's points are shared within one signoff run
+(bench/dco_meas.py): both benches ask for the osc bench's fit near 800 MHz (bench/ring_fit.py), which
+signoff starts first, and read its points when they are made.
 
 Block measurements (schematic, this corner):
-  pump   vrep, R, and the up/dn current of every pump code 16..63 (vp held at vrep)
-  ring   settle: precise points (bench/measure.py) at the band nearest 800 MHz: the fine-1 steps near
-         the target, the fine-2 step, vp over vrep -100..+100 mV, the supply pushing; the dividers'
-         delays on transistors. model: precise points at the code nearest 800 MHz (K_vp over five vp
-         offsets, the fine-2 step), K_vp at other N by the f^2 law
+  pump   vrep, R, and the up/dn current of every pump code 8..63 (vp held at vrep)
+  ring   the fit near 800 MHz (bench/ring_fit.py, precise points, bench/measure.py): the fine-1 steps
+         near the target, the fine-2 step, vp over vrep -100..+100 mV, the supply pushing. settle adds
+         the dividers' delays on transistors; model takes K_vp at other N by the f^2 law
 Model (model/loop_linear.py): the pump code for each N, the closed-loop -3 dB bandwidth and phase
-margin over N = 16..32.
+margin over N = 16..32. lock_time_us: the longest time from reset's release to lock over N = 16..32,
+the logic (rtl/) in Icarus around the block models (model/run_start.py) with this corner's period law
+and pump line (the fit, one more precise point in the next slower band for the coarse step, the
+pump's currents at codes 16 and 63).
 Settling run (N = 32, 800 MHz, bench/settle.sp): bench/loop_top.sv presets BAND (ring running, pump
 off, vp at vrep) and then TRACK, which the integral path enters at the top of its gear; the ring
 starts a fine-1 step or more slow and fb 300..500 ps behind ref where the pump starts. It runs 10 us,
@@ -48,7 +52,11 @@ sys.path.insert(0, str(ROOT / "model"))
 
 import dco_meas  # noqa: E402
 import measure  # noqa: E402
+import ring_fit  # noqa: E402
+from ring_fit import VP_OFFSETS, ring_period_ns  # noqa: E402,F401
 import loop_linear  # noqa: E402
+import fit_table  # noqa: E402
+import run_start  # noqa: E402
 
 STDCELLS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 F_REF = 25e6
@@ -244,51 +252,20 @@ echo kick 0 $&dv0 $&dvpk $&area $&t37
 
 
 # ------------------------------------------------------------------ DCO at this corner
-def dco_codes_for(env, f_target, vrep, tag, steps=True):
-    """Codes nearest f_target at vp = vrep. The period is close to linear in each code (a coarse cell,
-    a fine-1 load and a fine-2 load each add a fixed delay), so a few points place each code:
-    the coarse band from its two ends at fine-mid (then its neighbours), fine-1 from its two ends in
-    that band, fine-2 from its two ends (quick points, codes only); then precise points at the chosen
-    code: vp at five offsets about vrep (K_vp) and, with steps, the code itself and fine-2 at both
-    ends (its step)."""
-    wd = str(env["dir"] / f"dco_{tag}")
-    hdr, net = env["header"], env["netlist"]
-    mid1, mid2 = F1 // 2 + 1, 3
-    meas = lambda pts, name: dco_meas.measure_many(hdr, net, [dict(p, vp=vrep, fest=f_target) for p in pts], wd, name=name)
-    ends = meas([dict(coarse=0, f1=mid1, f2=mid2), dict(coarse=2 ** M - 1, f1=mid1, f2=mid2)], "bands")
-    t0, t1 = 1 / ends[0]["f_hz"], 1 / ends[1]["f_hz"]
-    c_est = (1 / f_target - t0) / ((t1 - t0) / (2 ** M - 1))
-    near = sorted(set(min(2 ** M - 1, max(0, int(math.floor(c_est)) + d)) for d in (-1, 0, 1, 2)))
-    bands = meas([dict(coarse=c, f1=mid1, f2=mid2) for c in near], "bands_near")
-    # the slowest band whose fine-mid frequency is still at or above the target (fine-1 then slows it)
-    above = [b for b in bands if b["f_hz"] >= f_target]
-    c = (max(above, key=lambda b: b["coarse"]) if above else max(bands, key=lambda b: b["f_hz"]))["coarse"]
-    span = meas([dict(coarse=c, f1=0, f2=mid2), dict(coarse=c, f1=F1, f2=mid2)], "fine1")
-    ta, tb = 1 / span[0]["f_hz"], 1 / span[1]["f_hz"]
-    k = int(round(min(F1, max(0, (1 / f_target - ta) / ((tb - ta) / F1)))))
-    pts = meas([dict(coarse=c, f1=k, f2=0), dict(coarse=c, f1=k, f2=F2)], "fine2")
-    tc, td = 1 / pts[0]["f_hz"], 1 / pts[1]["f_hz"]
-    j = (1 / f_target - tc) / ((td - tc) / F2)
-    # keep fine-2's integer part inside 1..5 so the dither and the first corrections have room
-    if j < 1 and k > 0:
-        k, j = k - 1, j + (tb - ta) / F1 / ((td - tc) / F2)
-    elif j > 5 and k < F1:
-        k, j = k + 1, j - (tb - ta) / F1 / ((td - tc) / F2)
-    j = int(round(min(5, max(1, j))))
-    # the figures: precise points (bench/measure.py) at the chosen code, fine-2 at both ends, and vp
-    # at five offsets 25..100 mV about vrep for K_vp
-    centre = dict(coarse=c, f1=k, f2=j, vp=vrep, fest=f_target)
-    pre = [dict(centre, vp=vrep + d) for d in VP_OFFSETS]
-    if steps:
-        pre += [centre, dict(centre, f2=0), dict(centre, f2=F2)]
-    res = dco_meas.measure_precise(hdr, net, pre, wd, workers=workers(), name="precise")
-    kvp = measure.kvp(list(VP_OFFSETS), [r["f_hz"] for r in res[:len(VP_OFFSETS)]])
-    out = {"coarse": c, "f1": k, "f2": j, "kvp": kvp, "td2": (tb - ta) / F1}
-    if steps:
-        mid, lo, hi = res[len(VP_OFFSETS):]
-        out.update(f_hz=mid["f_hz"], i_a=mid["i_a"], lsb2_hz=(lo["f_hz"] - hi["f_hz"]) / F2,
-                   td3=(1 / hi["f_hz"] - 1 / lo["f_hz"]) / F2)
-    return out
+def ring_at(env, f_target):
+    """The ring fitted near f_target at this corner (bench/ring_fit.py), at vp about the vrep of the bias
+    and pump's operating point: the same points as the osc bench's, which signoff's run shares."""
+    vrep = ring_fit.vrep_at(env["header"], env["netlist"], str(env["dir"] / "vrep"))
+    return ring_fit.fit_ring(env["header"], env["netlist"], str(env["dir"] / "ring_fit"), env["vdd"], vrep,
+                             f_target, workers=max(1, min(4, ((os.cpu_count() or 1) + 1) // 2)), log=say)
+
+
+def dco_from_fit(fit, f_target):
+    """The figures the model and the whole loop take from the fit: code, K_vp, the fine steps."""
+    local = float(np.mean(fit["steps_ns"][fit["k"] - 1:fit["k"] + 2])) * 1e-9
+    return {"coarse": fit["coarse"], "f1": fit["k"], "f2": 3, "f_hz": fit["f_centre"], "i_a": fit["i_centre"],
+            "kvp": fit["kvp"], "lsb2_hz": fit["step2_ns"] * 1e-9 * f_target ** 2, "td2": local,
+            "td3": fit["step2_ns"] * 1e-9}
 
 
 # ------------------------------------------------------------------ the model at this corner
@@ -318,6 +295,56 @@ def run_model(env, pump, dco800):
     figure("pm_min_deg", min(pms))
     figure("kvp400_mhz_per_v", dco800["kvp"] / 4 / 1e6)
     return p
+
+
+def corner_row(env, pump, fit):
+    """The period law and pump line of model/corner_fits.csv, from this corner's own points: the fit
+    near 800 MHz (period, fine-1 and fine-2 steps, K_vp and pushing, brought to 800 MHz by the f^2
+    law), the coarse step from one more precise point at the same fine codes in the next band, and the
+    pump's currents at codes 16 and 63."""
+    f_t = N_LOOP * F_REF
+    c, k = fit["coarse"], fit["k"]
+    other = c + 1 if c + 1 < 2 ** M else c - 1      # the next slower band, as the osc bench steps
+    quick = fit["bands_quick_hz"]
+    guess = f_t * quick[other] / quick[c] if other in quick and c in quick else f_t
+    pt = dict(coarse=other, f1=k, f2=3, vp=fit["vrep"], vdd=env["vdd"], fest=guess)
+    r = dco_meas.measure_precise(env["header"], env["netlist"], [pt], str(env["dir"] / "coarse_step"),
+                                 name="coarse")[0]
+    f0 = fit["f_centre"]
+    td1 = abs(1 / r["f_hz"] - 1 / f0)
+    td2 = float(np.mean(fit["steps_ns"][k - 1:k + 2])) * 1e-9
+    td3 = fit["step2_ns"] * 1e-9
+    t0 = 1 / f0 - c * td1 - k * td2 - 3 * td3
+    to_800 = (f_t / f0) ** 2
+    osc = {"vrep_v": fit["vrep"], "f800_mhz": f0 / 1e6, "code800_coarse": c, "code800_f1": k, "code800_f2": 3,
+           "coarse_step_800_mhz": td1 * f0 ** 2 / 1e6, "fine1_step_800_mhz": td2 * f0 ** 2 / 1e6,
+           "fine2_step_800_mhz": td3 * f0 ** 2 / 1e6, "kvp_800_mhz_per_v": fit["kvp"] * to_800 / 1e6,
+           "pushing_800_mhz_per_v": fit["pushing"] * to_800 / 1e6,
+           "fmax_mhz": 1e-6 / t0, "fmin_mhz": 1e-6 / (t0 + (2 ** M - 1) * td1 + F1 * td2 + F2 * td3)}
+    model = {"r_eff_kohm": pump["r_eff"] / 1e3, "cr_ff": pump["cr"] * 1e15,
+             "icp16_ua": 0.5 * (pump["up"][16] + pump["dn"][16]) * 1e6,
+             "icp63_ua": 0.5 * (pump["up"][63] + pump["dn"][63]) * 1e6}
+    return fit_table.row(env["corner"], osc, model)
+
+
+def lock_times(env, pump, fit):
+    """Lock from reset's release over N = 16..32: the logic (rtl/) in Icarus around the block models
+    (model/run_start.py) with this corner's row."""
+    row = corner_row(env, pump, fit)
+    say("corner row: " + " ".join(f"{k} {row[k]:.6g}" for k in fit_table.COLUMNS[1:]))
+    image = run_start.build(str(env["dir"]))
+    times = {}
+    for n in range(16, 33):
+        times[n] = run_start.lock_from_reset(row, n, image=image)
+        say(f"model N {n}: lock from reset {times[n]:.2f} us")
+    missed = [n for n, t in times.items() if math.isnan(t)]
+    figure("coarse_step_800_mhz", row["coarse_step_800_mhz"])
+    if missed:
+        # printed as the run's length, a bound that fails the row, never a time that was not seen
+        say(f"model: lock did not rise within {run_start.LIMIT_US:.0f} us at N {missed}")
+        figure("lock_time_us", run_start.LIMIT_US)
+    else:
+        figure("lock_time_us", max(times.values()))
 
 
 # ------------------------------------------------------------------ the transistor loop
@@ -598,8 +625,6 @@ SETTLE_TRACK_EDGE = 6      # the reference edge (from 0) at which pump_en rises 
 SETTLE_DCO_EDGE = 3        # the reference edge at which dco_en rises
 SETTLE_FLAT = 10e-12       # s a cycle: flat when the trend moves the error under a third of 300 ps in 10 cycles
 SETTLE_RUNS_US = (10.0, 20.0)   # simulated lengths tried in turn until the error is flat and lock high
-VP_OFFSETS = (-0.1, -0.05, -0.025, 0.05, 0.1)
-VDD_OFFSET = 0.02
 
 
 def fill(template, fields):
@@ -620,78 +645,7 @@ def workers():
 
 
 def search_band(env, f_target, vrep, tag):
-    """The band and fine-1 count nearest f_target with fine-2 at its middle, and the mean fine-1
-    step in seconds, from quick points (short runs that place the codes only; no figure is taken
-    from them)."""
-    wd = str(env["dir"] / f"search_{tag}")
-    hdr, net = env["header"], env["netlist"]
-    mid1, mid2 = F1 // 2 + 1, 3
-    meas = lambda pts, name: dco_meas.measure_many(hdr, net, [dict(dict(vp=vrep, fest=f_target), **p) for p in pts],
-                                                   wd, workers=2, name=name)
-    ends = meas([dict(coarse=0, f1=mid1, f2=mid2), dict(coarse=2 ** M - 1, f1=mid1, f2=mid2, fest=f_target / 5)],
-                "bands")
-    t0, t1 = 1 / ends[0]["f_hz"], 1 / ends[1]["f_hz"]
-    c_est = (1 / f_target - t0) / ((t1 - t0) / (2 ** M - 1))
-    near = sorted(set(min(2 ** M - 1, max(0, int(math.floor(c_est)) + d)) for d in (-1, 0, 1, 2)))
-    bands = meas([dict(coarse=c, f1=mid1, f2=mid2) for c in near], "bands_near")
-    above = [b for b in bands if b["f_hz"] >= f_target]
-    c = (max(above, key=lambda b: b["coarse"]) if above else max(bands, key=lambda b: b["f_hz"]))["coarse"]
-    span = meas([dict(coarse=c, f1=0, f2=mid2), dict(coarse=c, f1=F1, f2=mid2)], "fine1")
-    ta, tb = 1 / span[0]["f_hz"], 1 / span[1]["f_hz"]
-    step = (tb - ta) / F1
-    k = int(round(min(F1, max(0, (1 / f_target - ta) / step))))
-    return c, min(F1 - 2, max(1, k)), step
-
-
-# Quick points (a period/50 grid) read the period about 0.7 % long at 800 MHz against points at
-# period/200 (tt: 777.5 against 782.9 MHz), so the fine-1 count they place lies one to two steps
-# below the precise one (tt: 44 against 46); the fit centres its fine-1 window this much higher.
-QUICK_F1_SHIFT = 2
-
-
-def fit_ring(env, vrep, f_target):
-    """The ring model at this corner, from precise points (bench/measure.py), all in one round: at the
-    fine-1 count k placed by the quick search (shifted by QUICK_F1_SHIFT), the period, the fine-2 step
-    (fine-2 from 3 loads to none), the gain of vp over vrep -100..+100 mV and the supply pushing; the
-    own steps of the fine-1 loads k - 1, k and k + 1 from the counts k - 1 .. k + 2 (the other loads
-    take the mean step of their node)."""
-    c, k0, step_guess = search_band(env, f_target, vrep, f"{int(f_target / 1e6)}")
-    k = min(F1 - 2, max(1, k0 + QUICK_F1_SHIFT))
-    vdd = env["vdd"]
-    # the fit is the settling run's longest serial part: four sessions (3, 3, 3 and 2 points)
-    wd, n_workers = str(env["dir"] / "ring_fit"), max(1, min(4, ((os.cpu_count() or 1) + 1) // 2))
-    centre = dict(coarse=c, f1=k, f2=3, vp=vrep, vdd=vdd, fest=f_target)
-    pts = [centre, dict(centre, f2=0)]
-    pts += [dict(centre, vp=vrep + d) for d in VP_OFFSETS]
-    pts += [dict(centre, vdd=vdd + VDD_OFFSET)]
-    pts += [dict(centre, f1=j) for j in (k - 1, k + 1, k + 2)]
-    res = dco_meas.measure_precise(env["header"], env["netlist"], pts, wd, workers=n_workers, name="fit")
-    per = lambda r: 1e9 / r["f_hz"]                       # ns
-    step2 = (per(res[0]) - per(res[1])) / 3
-    if step2 <= 0:
-        raise BenchError("the fine-2 loads do not slow the ring")
-    offsets = [0.0] + list(VP_OFFSETS)
-    freqs = [res[0]["f_hz"]] + [r["f_hz"] for r in res[2:2 + len(VP_OFFSETS)]]
-    kvp_lin = measure.kvp(offsets, freqs)
-    quad = np.polyfit(offsets, freqs, 2)
-    pushing = (res[2 + len(VP_OFFSETS)]["f_hz"] - res[0]["f_hz"]) / VDD_OFFSET
-    t_k = {r["f1"]: per(r) for r in [res[0]] + res[-3:]}
-    steps = {j: t_k[j + 1] - t_k[j] for j in range(k - 1, k + 2)}   # load j engaged: f1 = j -> j + 1
-    if min(steps.values()) <= 0:
-        raise BenchError(f"a fine-1 load does not slow the ring: steps {steps} ns")
-    even = np.mean([v for j, v in steps.items() if j % 2 == 0])
-    odd = np.mean([v for j, v in steps.items() if j % 2 == 1])
-    all_steps = [steps.get(j, even if j % 2 == 0 else odd) for j in range(F1)]
-    t_base = t_k[k] - sum(all_steps[:k]) - 3 * step2
-    say(f"ring fit: band {c}, fine-1 window {k - 1}..{k + 2} (quick search placed {k0}), "
-        f"f at {k}: {res[0]['f_hz'] / 1e6:.3f} MHz")
-    return {"coarse": c, "k": k, "f_centre": res[0]["f_hz"], "i_centre": res[0]["i_a"], "t_base_ns": t_base,
-            "steps_ns": all_steps, "step2_ns": step2, "kvp": kvp_lin, "k1": quad[1], "k2": quad[0],
-            "pushing": pushing, "vrep": vrep}
-
-
-def ring_period_ns(fit, f1, f2):
-    return fit["t_base_ns"] + sum(fit["steps_ns"][:f1]) + f2 * fit["step2_ns"]
+    return ring_fit.search_band(env["header"], env["netlist"], str(env["dir"] / f"search_{tag}"), vrep, f_target)
 
 
 def divider_delays(env, kit, f_ring):
@@ -786,7 +740,7 @@ def run_settle(env, kit, pump):
     wall0 = time.time()
     vdd = env["vdd"]
     f_t = N_LOOP * F_REF
-    fit = fit_ring(env, pump["vrep"], f_t)
+    fit = ring_at(env, f_t)
     figure("kvp800_mhz_per_v", fit["kvp"] / 1e6)
     figure("kvp800_curvature_mhz_per_v2", fit["k2"] / 1e6)
     figure("pushing_mhz_per_v", fit["pushing"] / 1e6)
@@ -882,13 +836,15 @@ def main():
         return 0
     # the model's ring points run at a lower priority than the settling run's, which ends CI
     os.environ["DCO_MEAS_NICE"] = "5"
-    dco800 = dco_codes_for(env, N_LOOP * F_REF, pump["vrep"], "800")
+    fit = ring_at(env, N_LOOP * F_REF)
+    dco800 = dco_from_fit(fit, N_LOOP * F_REF)
     say(f"dco at {dco800['f_hz'] / 1e6:.2f} MHz: coarse {dco800['coarse']} fine1 {dco800['f1']} fine2 {dco800['f2']}")
     figure("kvp800_mhz_per_v", dco800["kvp"] / 1e6)
     figure("lsb2_800_mhz", dco800["lsb2_hz"] / 1e6)
     p = model_params(pump, dco800)
     if mode == "model":
         run_model(env, pump, dco800)
+        lock_times(env, pump, fit)
     else:
         run_loop(env, kit, pump, dco800, p)
     return 0
@@ -897,6 +853,7 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (BenchError, dco_meas.DcoSimError, measure.MeasureError) as error:
+    except (BenchError, dco_meas.DcoSimError, measure.MeasureError, run_start.RunError,
+            fit_table.FitError) as error:
         print(f"bench failed: {error}".replace("=", ":"), file=sys.stderr)
         sys.exit(1)

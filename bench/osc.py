@@ -20,13 +20,15 @@ Figures (name = value, nothing else in that form):
   fine_span_coarse_steps          smallest fine range (fine-1 and fine-2 full) over the coarse bands that
                                   serve 400..800 MHz, in periods of the step to the next band
                                   (fine_span_spread_pct: how far the bands' spans differ)
-  fine2_span_fine1_steps          fine-2 range in fine-1 steps, at the band nearest 800 MHz (fine-1 at 31)
+  fine2_span_fine1_steps          fine-2 range in fine-1 steps, at the point nearest 800 MHz
   kvp_min_mhz_per_v, kvp_max_mhz_per_v
-                                  K_vp at fine mid of the bands nearest 400 and 800 MHz (every
-                                  serving band with OSC_KVP_BANDS=all), a straight line through vp =
-                                  vrep - 100, - 50, - 25, + 50, + 100 mV; smallest and largest
+                                  K_vp, a straight line through vp = vrep - 100, - 50, - 25, + 50,
+                                  + 100 mV: at the point nearest 800 MHz (the ring fit, which adds vrep
+                                  itself), and at fine-1 31, fine-2 3 of the band whose fine mid lies
+                                  nearest 400 MHz (every serving band with OSC_KVP_BANDS=all); smallest
+                                  and largest
   kvp_norm_spread                 largest over smallest K_vp / f^2 over those bands; kvp_bands: how many
-  kvp_800_mhz_per_v, kvp_400_mhz_per_v   K_vp of the band whose fine mid lies nearest 800 / 400 MHz,
+  kvp_800_mhz_per_v, kvp_400_mhz_per_v   K_vp of the measured point nearest 800 / 400 MHz,
                                   brought to 800 / 400 MHz by the f^2 law
   code800_coarse, code800_f1, f800_mhz, i800_ma, coarse_step_800_mhz, fine1_step_800_mhz,
   fine2_step_800_mhz              the point nearest 800 MHz and the steps there
@@ -46,6 +48,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import dco_meas as dm  # noqa: E402
+import ring_fit  # noqa: E402
 import measure as waveform  # noqa: E402
 import numpy as np  # noqa: E402
 
@@ -58,45 +61,10 @@ KVP_OFFSETS = (-0.100, -0.050, -0.025, 0.050, 0.100)   # vp - vrep: five points,
 # Span points: differences of hundreds of ps; a crossing on a period/50 grid is off by up to 18 ps, so the
 # mean of 20 periods by at most 1.8 ps (0.5 % of a span). The figures that resolve picoseconds use 200.
 SPAN_GRID = 50
-PUSH_DV = 0.02     # supply pushing: the point nearest 800 MHz again with the supply 20 mV higher
 
 
 def per(f):
     return 1.0 / f
-
-
-def vrep_at(header, netlist, workdir):
-    """vrep at this corner: the operating point of the bias and the pump (pump off, vp = vrep)."""
-    os.makedirs(workdir, exist_ok=True)
-    vdd = dm.header_vdd(header)
-    deck = os.path.join(workdir, 'vrep.sp')
-    with open(deck, 'w') as fh:
-        fh.write(f"""* vrep at this corner: bias and pump, pump off (en = 0: vp = vrep through R)
-.include {header}
-.include {netlist}
-Vdd vdd 0 {{vdd}}
-Xb vdd 0 vdd nbias pbias bias
-Xcp vdd 0 0 0 0 0 0 0 0 vdd 0 nbias pbias vp vrep cp
-.control
-set num_threads=1
-op
-print v(vrep) v(vp)
-.endc
-.end
-""")
-    import subprocess
-    r = subprocess.run(['ngspice', '-b', deck], capture_output=True, text=True, cwd=workdir)
-    out = r.stdout + r.stderr
-    with open(deck[:-3] + '.log', 'w') as fh:
-        fh.write(out)
-    import re
-    m = re.search(r'^v\(vrep\)\s*=\s*([-+0-9.eE]+)', out, re.M)
-    if r.returncode != 0 or not m or re.search(r'(?im)^\s*error', out):
-        raise dm.DcoSimError(f"no vrep from {deck} (see its log)")
-    v = float(m.group(1))
-    if not 0.3 * vdd < v < 0.7 * vdd:
-        raise dm.DcoSimError(f"vrep {v} V is outside 0.3..0.7 vdd: the bias or the pump did not start")
-    return v
 
 
 class Sweep:
@@ -120,13 +88,26 @@ class Sweep:
         for k, r in zip(todo, rs):
             self.quick[k] = r
 
-    def run_precise(self, keys, grid=dm.PRECISE_GRID):
+    def run_precise(self, keys, grid=dm.PRECISE_GRID, fest=None):
+        """fest: a frequency guess for every key (a dict by key, or one number), else guess() below."""
         todo = [k for k in dict.fromkeys(keys) if (k, grid) not in self.pts]
         if not todo:
             return
         self.batch += 1
         def guess(k):
-            # a point off vrep takes its code's quick point at vrep: vp moves f by at most a few per cent
+            if isinstance(fest, dict):
+                return fest[k]
+            if fest:
+                return fest
+            # a point inside a band whose fine ends were measured: the period interpolated between them
+            # (quick points at 400 MHz read up to 6 % slow, past the 5 % a precise point's grid allows)
+            c, a, b = k[:3]
+            lo = self.pts.get(((c, 0, 0, self.vrep), SPAN_GRID))
+            hi = self.pts.get(((c, NF1, 7, self.vrep), SPAN_GRID))
+            if lo and hi and (a, b) not in ((0, 0), (NF1, 7)):
+                x = (a + 0.15 * b) / (NF1 + 1.05)
+                return 1.0 / (1.0 / lo['f_hz'] + x * (1.0 / hi['f_hz'] - 1.0 / lo['f_hz']))
+            # else its code's quick point at vrep: vp moves f by at most a few per cent
             for key in (k[:4], k[:3] + (self.vrep,)):
                 if key in self.quick:
                     return self.quick[key]['f_hz']
@@ -157,7 +138,7 @@ class Sweep:
         return self.pts[((c, a, b, v), grid)]['i_a']
 
 
-def sweep(header, netlist, workdir, workers, vrep):
+def sweep(header, netlist, workdir, workers, vrep, after_fit=lambda c8: None):
     s = Sweep(header, netlist, workdir, workers)
     s.vdd = dm.header_vdd(header)
     s.vrep = vrep
@@ -186,44 +167,47 @@ def sweep(header, netlist, workdir, workers, vrep):
                 [(c, 31, 3, vrep) for c in cand], s.qf)
     serving = [c for c in cand if q(c, NF1, 7) <= F_HI * 1.03 and q(c, 0, 0) >= F_LO * 0.97]
 
-    def nearest(ft):
-        best = None
-        for c in serving:
-            lo, hi = per(q(c, 0, 0)), per(q(c, NF1, 7))
-            if lo <= 1 / ft <= hi:
-                a = int(round((1 / ft - lo) / (hi - lo) * (NF1 + 1.05) - 3 * 0.15))
-                a = max(0, min(NF1, a))
-                cost = abs(a - NF1 / 2)
-                if best is None or cost < best[2]:
-                    best = (c, a, cost)
-        return best[:2] if best else (serving[0], NF1 // 2)
-    c8, a8 = nearest(F_HI)
+    # 3. the point nearest 800 MHz: the ring fit that the model and settling benches take too
+    # (bench/ring_fit.py: the band and fine-1 count from a quick search, then precise points for the
+    # period, the fine steps about it, K_vp over five vp offsets and the pushing), shared within
+    # signoff's run, so it comes first
+    s.fit = ring_fit.fit_ring(header, netlist, os.path.join(workdir, 'fit'), s.vdd, vrep, F_HI,
+                              workers=workers, log=lambda text: print('# ' + text, flush=True))
+    c8, a8 = s.fit['coarse'], s.fit['k']
+    after_fit(c8)
     a_lo, a_hi = max(0, a8 - 8), min(NF1, a8 + 8)
-    # 3. every figure from points of 8 settling cycles and 20 measured periods. At period/200
-    # (review L3): the range top, the point nearest 800 MHz with its fine-1 step and fine-2 span, and
-    # K_vp over five vp offsets at the chosen bands (kvp_bands). At period/50 (SPAN_GRID): the range
-    # bottom and each serving band at both fine ends with the next band's fast end, whose differences
-    # are hundreds of picoseconds
-    keys = [(0, 0, 0, vrep), (c8, a8, 3, vrep), (c8, a_lo, 0, vrep), (c8, a_hi, 0, vrep),
-            (c8, 31, 0, vrep), (c8, 31, 7, vrep), (c8, a8, 3, vrep, s.vdd + PUSH_DV)]
-    kbands = kvp_bands(serving, lambda c: 2 / (per(q(c, 0, 0)) + per(q(c, NF1, 7))))
+    # 4. every other figure from points of 8 settling cycles and 20 measured periods. At period/200
+    # (review L3): the fine-1 step over 16 loads and the fine-2 span about the 800 MHz point, the range
+    # top, and K_vp over the five vp offsets at the band whose fine mid lies nearest 400 MHz
+    # (kvp_bands). At period/50 (SPAN_GRID): the range bottom and each serving band at both fine ends
+    # with the next band's fast end, whose differences are hundreds of picoseconds
+    # the fit's own point (fine-2 at 0) with the fit's guess, so that it is the shared one; the others
+    # guessed by the fit's period law
+    law = lambda a, b: 1e9 / ring_fit.ring_period_ns(s.fit, a, b)
+    extra = {(c8, a8, 0, vrep): F_HI, (c8, a_lo, 0, vrep): law(a_lo, 0), (c8, a_hi, 0, vrep): law(a_hi, 0),
+             (c8, a8, 7, vrep): law(a8, 7)}
+    s.run_precise(list(extra), fest=extra)
+    spans = [(NC - 1, NF1, 7, vrep)]
+    for c in sorted(set(serving) | {c8}):
+        spans += [(c, 0, 0, vrep), (c, NF1, 7, vrep)] + ([(c + 1, 0, 0, vrep)] if c + 1 < NC else [])
+    s.run_precise(spans, grid=SPAN_GRID)
+    # after the spans, which give the K_vp points' guesses
+    keys = [(0, 0, 0, vrep)]
+    kbands = kvp_bands(serving, lambda c: 2 / (per(q(c, 0, 0)) + per(q(c, NF1, 7))), c8)
     for c in kbands:
         keys += [(c, 31, 3, vrep + d) for d in KVP_OFFSETS]
     s.run_precise(keys)
-    spans = [(NC - 1, NF1, 7, vrep)]
-    for c in serving:
-        spans += [(c, 0, 0, vrep), (c, NF1, 7, vrep)] + ([(c + 1, 0, 0, vrep)] if c + 1 < NC else [])
-    s.run_precise(spans, grid=SPAN_GRID)
     return s, serving, kbands, (c8, a8), (a_lo, a_hi)
 
 
-def kvp_bands(serving, f_mid):
-    """The bands whose K_vp is measured: by default those whose fine mid lies nearest 400 and 800 MHz
-    (five precise points a band cost about 15 CPU-minutes, and every band at every corner would take
-    CI past its time); OSC_KVP_BANDS=all measures every serving band (make osc-bands)."""
+def kvp_bands(serving, f_mid, c8):
+    """The bands whose K_vp is measured at fine-1 31, fine-2 3 besides the 800 MHz point's band c8
+    (whose K_vp is the ring fit's): by default the band whose fine mid lies nearest 400 MHz (five
+    precise points a band cost about 15 CPU-minutes, and every band at every corner would take CI past
+    its time); OSC_KVP_BANDS=all measures every serving band (make osc-bands)."""
     if os.environ.get('OSC_KVP_BANDS', '') == 'all':
-        return list(serving)
-    return sorted({min(serving, key=lambda c: abs(f_mid(c) - ft)) for ft in (F_LO, F_HI)})
+        return [c for c in serving if c != c8]
+    return [c for c in {min(serving, key=lambda c: abs(f_mid(c) - F_LO))} if c != c8]
 
 
 def figures(s, serving, kbands, p8, alim, vrep):
@@ -249,10 +233,10 @@ def figures(s, serving, kbands, p8, alim, vrep):
     c8, a8 = p8
     a_lo, a_hi = alim
     td2 = (per(s.f(c8, a_hi, 0, vrep)) - per(s.f(c8, a_lo, 0, vrep))) / (a_hi - a_lo)
-    f2span = per(s.f(c8, 31, 7, vrep)) - per(s.f(c8, 31, 0, vrep))
+    f2span = per(s.f(c8, a8, 7, vrep)) - per(s.f(c8, a8, 0, vrep))
     out['fine2_span_fine1_steps'] = f2span / td2
     # K_vp at each chosen band: a straight line through the five offsets (bench/measure.py)
-    kv = {}
+    kv = {p8[0]: (s.fit['kvp'], float(np.mean(s.fit['kvp_freqs'])))}
     for c in kbands:
         freqs = [s.f(c, 31, 3, vrep + d) for d in KVP_OFFSETS]
         kv[c] = (waveform.kvp(list(KVP_OFFSETS), freqs), float(np.mean(freqs)))
@@ -262,33 +246,32 @@ def figures(s, serving, kbands, p8, alim, vrep):
     # spread after the f^2 law that any delay-based gain follows: K_vp / f^2, largest over smallest
     norm = [k / f ** 2 for k, f in kv.values()]
     out['kvp_norm_spread'] = max(norm) / min(norm) if min(norm) > 0 else float('inf')
-    out['kvp_bands'] = len(kbands)
-    c_lo = max(kbands, key=lambda c: per(kv[c][1]))
-    c_hi = min(kbands, key=lambda c: per(kv[c][1]))
+    out['kvp_bands'] = len(kv)
+    c_lo = max(kv, key=lambda c: per(kv[c][1]))
+    c_hi = min(kv, key=lambda c: per(kv[c][1]))
     out['kvp_slowest_band_mhz_per_v'] = kv[c_lo][0] / 1e6
     out['f_slowest_band_mhz'] = kv[c_lo][1] / 1e6
     out['kvp_fastest_band_mhz_per_v'] = kv[c_hi][0] / 1e6
     out['f_fastest_band_mhz'] = kv[c_hi][1] / 1e6
     # K_vp at 800 MHz by the f^2 law from the band whose fine mid lies nearest 800 MHz
-    cn = min(kbands, key=lambda c: abs(kv[c][1] - F_HI))
+    cn = min(kv, key=lambda c: abs(kv[c][1] - F_HI))
     out['kvp_800_mhz_per_v'] = kv[cn][0] / 1e6 * (F_HI / kv[cn][1]) ** 2
-    cn4 = min(kbands, key=lambda c: abs(kv[c][1] - F_LO))
+    cn4 = min(kv, key=lambda c: abs(kv[c][1] - F_LO))
     out['kvp_400_mhz_per_v'] = kv[cn4][0] / 1e6 * (F_LO / kv[cn4][1]) ** 2
-    for c in kbands:
+    for c in sorted(kv):
         print(f"# band {c}: fine mid {kv[c][1] / 1e6:.1f} MHz, K_vp {kv[c][0] / 1e6:.2f} MHz/V")
-    f8 = s.f(c8, a8, 3, vrep)
+    f8 = s.fit['f_centre']
     out['code800_coarse'] = c8
     out['code800_f1'] = a8
     out['code800_f2'] = 3
     out['f800_mhz'] = f8 / 1e6
-    out['i800_ma'] = s.i(c8, a8, 3, vrep) * 1e3
+    out['i800_ma'] = s.fit['i_centre'] * 1e3
     step8 = per(s.f(c8 + 1, 0, 0, vrep, g)) - per(s.f(c8, 0, 0, vrep, g))
     out['coarse_step_800_mhz'] = f8 * f8 * step8 / 1e6
     out['fine1_step_800_mhz'] = f8 * f8 * td2 / 1e6
     out['fine2_step_800_mhz'] = f8 * f8 * f2span / 7 / 1e6
     # supply pushing at that point, brought to 800 MHz by the f^2 law of a delay-based gain
-    push = (s.f(c8, a8, 3, vrep, vdd=s.vdd + PUSH_DV) - f8) / PUSH_DV
-    out['pushing_800_mhz_per_v'] = push / 1e6 * (F_HI / f8) ** 2
+    out['pushing_800_mhz_per_v'] = s.fit['pushing'] / 1e6 * (F_HI / f8) ** 2
     return out
 
 
@@ -386,20 +369,28 @@ def main():
     workers = max(1, min(3, ((os.cpu_count() or 1) + 1) // 3))
     os.environ['DCO_MEAS_NICE'] = '10'
     try:
-        vrep = vrep_at(header, netlist, os.path.join(workdir, 'vrep'))
-        s, serving, kbands, p8, alim = sweep(header, netlist, os.path.join(workdir, 'sweep'), workers, vrep)
+        vrep = ring_fit.vrep_at(header, netlist, os.path.join(workdir, 'vrep'))
+        # at tt, the split's three rings (one ngspice session each) start once the fit has placed the
+        # 800 MHz band, beside the rest of the sweep
+        from concurrent.futures import ThreadPoolExecutor
+        ex = ThreadPoolExecutor(max_workers=3) if corner == 'tt' else None
+        rings, futs = [], []
+
+        def after_fit(c8):
+            if ex is None:
+                return
+            rings.extend(((M_BITS, 1, NF1, c8), (M_BITS - 1, 3, 2 * NF1 + 1, max(0, c8 // 2)),
+                          (M_BITS + 1, 1, (NF1 - 1) // 2, c8)))
+            futs.extend(ex.submit(power_at_800, header, netlist, os.path.join(workdir, f'split_m{r[0]}'),
+                                  1, r[0], r[1], r[2], r[3], vrep) for r in rings)
+        s, serving, kbands, p8, alim = sweep(header, netlist, os.path.join(workdir, 'sweep'), workers, vrep,
+                                             after_fit)
         out = figures(s, serving, kbands, p8, alim, vrep)
         if corner == 'tt':
             vdd = dm.header_vdd(header)
             out['power_dco_800_mw'] = vdd * out['i800_ma'] * F_HI / (out['f800_mhz'] * 1e6)
-            c8 = p8[0]
-            # the three rings side by side, one ngspice session each
-            from concurrent.futures import ThreadPoolExecutor
-            rings = ((M_BITS, 1, NF1, c8), (M_BITS - 1, 3, 2 * NF1 + 1, max(0, c8 // 2)),
-                     (M_BITS + 1, 1, (NF1 - 1) // 2, c8))
-            with ThreadPoolExecutor(max_workers=len(rings)) as ex:
-                done = list(ex.map(lambda r: power_at_800(header, netlist, os.path.join(workdir, f'split_m{r[0]}'),
-                                                          1, r[0], r[1], r[2], r[3], vrep), rings))
+            done = [f.result() for f in futs]
+            ex.shutdown()
             pw = {r[0]: d[0] for r, d in zip(rings, done)}
             out['power_split_mw'] = pw[M_BITS]
             out['power_fewer_coarse_mw'] = pw[M_BITS - 1]
