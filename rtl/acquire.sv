@@ -11,6 +11,7 @@ module acquire #(
   parameter int REVERSALS = 4,               // reversals of late that end the acquisition
   parameter int LIMIT     = 256,             // cycles from the start before cal_fail
   parameter int MOVES     = 2,               // band moves allowed
+  parameter int KICK      = 2,               // proportional term while steering, fine-1 steps
   parameter int F1W       = $clog2(F1 + 1)
 ) (
   input  logic               clk,            // refclk
@@ -45,7 +46,7 @@ module acquire #(
   // ref's and late starts from a small phase error (design review S3). A band move stops the ring
   // around the coarse change (S2) and restarts the counter again.
   typedef enum logic [3:0] {
-    S_IDLE, S_SET, S_RESTART, S_WAIT, S_STEER, S_STOP, S_MOVE, S_START, S_FAIL
+    S_IDLE, S_SET, S_RESTART, S_WAIT, S_STEER, S_MIRROR, S_STOP, S_MOVE, S_START, S_FAIL
   } state_t;
 
   state_t        state_q, state_d;
@@ -57,7 +58,8 @@ module acquire #(
   logic          slower_q, slower_d;   // direction of the band move
   logic [F1W-1:0] turn1_q, turn1_d;    // fine-1 at the last counted reversal
   logic [F1W-1:0] turn2_q, turn2_d;    //   and at the one before
-  logic          done_c;
+  logic [F1W-1:0] hand_q, hand_d;      // the code TRACK starts from
+  logic          kick_c, mirror_c, done_c;
 
   // FINE-1 FROM THE COUNT: middle + error * steps per count, rounded and clamped
   function automatic logic [7:0] gain(input logic [5:0] nn);   // steps per count in 1/16
@@ -89,6 +91,30 @@ module acquire #(
   logic [F1W-1:0] centre;
   assign centre = F1W'(({2'b00, turn2_q} + {1'b0, turn1_q, 1'b0} + {2'b00, f1_count} + (F1W + 2)'(2)) >> 2);
 
+  // PROPORTIONAL KICK
+  // Steered by the sign alone, fine-1 integrates into the ring's phase, another integrator, and only
+  // the pump damps the pair. At ff and low N the pump at its clamp holds less than one fine-1 step,
+  // and the swing grew to ten steps each way (block models from reset, N = 17). So fine-1 also
+  // carries a proportional term of KICK steps on the sign of late: at each counted reversal it jumps
+  // 2 KICK steps beyond the cycle's own step. A cycle slip takes no kick. The term alternates from
+  // turn to turn, so the 1, 2, 1 centre cancels it.
+  logic signed [F1W+1:0] kicked;
+  assign kicked = late ? $signed({2'b00, f1_count}) - (F1W + 2)'(2 * KICK + 1)
+                       : $signed({2'b00, f1_count}) + (F1W + 2)'(2 * KICK + 1);
+
+  // MIRROR CYCLE
+  // The last reversal is seen a cycle after the phase crossed zero, and the ring has run that cycle
+  // at the turn's code: its drift was the phase error that TRACK began with (up to 2.5 ns from
+  // reset). One cycle at the turn mirrored 1.5 times about the centre takes that drift back and
+  // centres what is left on zero, then the centre is loaded and TRACK begins.
+  logic signed [F1W+2:0] offset, mirror;
+  assign offset = $signed({3'b000, f1_count}) - $signed({3'b000, centre});
+  assign mirror = $signed({3'b000, centre}) - offset - (offset >>> 1);
+
+  function automatic logic [F1W-1:0] clamp(input logic signed [F1W+2:0] x);
+    clamp = (x < 0) ? '0 : (x > (F1W + 3)'(F1)) ? F1W'(F1) : F1W'(x);
+  endfunction
+
   always_comb begin
     state_d  = state_q;
     cycles_d = cycles_q;
@@ -99,6 +125,9 @@ module acquire #(
     slower_d = slower_q;
     turn1_d  = turn1_q;
     turn2_d  = turn2_q;
+    hand_d   = hand_q;
+    kick_c   = 1'b0;
+    mirror_c = 1'b0;
     done_c   = 1'b0;
 
     if (start) begin
@@ -136,12 +165,18 @@ module acquire #(
             turn1_d = f1_count;
             turn2_d = turn1_q;
             if (rev_q == RW'(REVERSALS - 1)) begin
-              state_d = S_IDLE;
-              done_c  = 1'b1;
+              state_d  = S_MIRROR;
+              hand_d   = centre;
+              mirror_c = 1'b1;
             end else begin
-              rev_d = rev_q + 1'b1;
+              rev_d  = rev_q + 1'b1;
+              kick_c = 1'b1;
             end
           end
+        end
+        S_MIRROR: begin
+          state_d = S_IDLE;
+          done_c  = 1'b1;
         end
         S_STOP: state_d = S_MOVE;
         S_MOVE: state_d = S_START;
@@ -161,6 +196,7 @@ module acquire #(
       slower_q <= 1'b0;
       turn1_q  <= F1MID;
       turn2_q  <= F1MID;
+      hand_q   <= F1MID;
     end else begin
       state_q  <= state_d;
       cycles_q <= cycles_d;
@@ -171,6 +207,7 @@ module acquire #(
       slower_q <= slower_d;
       turn1_q  <= turn1_d;
       turn2_q  <= turn2_d;
+      hand_q   <= hand_d;
     end
   end
 
@@ -179,16 +216,19 @@ module acquire #(
   // 27 fine-1 steps at tt, so the same frequency lands near the middle of the neighbouring band.
   logic go;
   assign go         = active && !hold && !start;
-  assign f1_load    = go && ((state_q == S_SET) || (state_q == S_MOVE) || done_c);
+  assign f1_load    = go && ((state_q == S_SET) || (state_q == S_MOVE) || kick_c || mirror_c || done_c);
   assign f1_value   = (state_q == S_MOVE) ? F1MID
-                    : done_c ? centre
+                    : done_c ? hand_q
+                    : mirror_c ? clamp(mirror)
+                    : kick_c ? clamp((F1W + 3)'(kicked))
                     : (f1_set < 0) ? '0 : (f1_set > 14'(F1)) ? F1W'(F1) : F1W'(f1_set);
   assign band_load  = go && (state_q == S_MOVE);
   assign band_value = slower_q ? band + 1'b1 : band - 1'b1;
   assign steer      = go && (state_q == S_STEER);
   assign ring_run   = (state_q != S_STOP) && (state_q != S_MOVE);
-  assign div_run    = (state_q == S_RESTART) || (state_q == S_WAIT) || (state_q == S_STEER);
-  assign pump_run   = (state_q == S_WAIT) || (state_q == S_STEER);
+  assign div_run    = (state_q == S_RESTART) || (state_q == S_WAIT) || (state_q == S_STEER)
+                      || (state_q == S_MIRROR);
+  assign pump_run   = (state_q == S_WAIT) || (state_q == S_STEER) || (state_q == S_MIRROR);
   assign done       = go && done_c;
   assign fail       = (state_q == S_FAIL);
 endmodule

@@ -1,10 +1,11 @@
 `timescale 1ns/1ps
-// Band search of ridpll: binary search of the coarse code on dclk counted over 32 reference cycles.
+// Band search of ridpll: binary search of the coarse code on dclk, each probe counted short first.
 module band_search #(
   parameter int M      = ridpll_pkg::M,   // coarse bits
   parameter int F1     = ridpll_pkg::F1,  // fine-1 loads
   parameter int CW     = 10,              // fcount width
-  parameter int WINDOW = 32,              // reference cycles a count
+  parameter int WINDOW = 32,              // reference cycles of a full count
+  parameter int SHORT  = 4,               // reference cycles of a probe's first count
   parameter int F1W    = $clog2(F1 + 1)
 ) (
   input  logic                clk,        // refclk
@@ -12,7 +13,7 @@ module band_search #(
   input  logic                start,      // a new search, on the edge where the mode enters BAND
   input  logic                active,     // mode is BAND; otherwise the search is idle
   input  logic                hold,       // lol: every register holds
-  input  logic [CW-1:0]       target,     // 8 N: dclk = f_dco / 4 over 32 cycles of f_ref
+  input  logic [CW-1:0]       target,     // 8 N: dclk = f_dco / 4 over WINDOW cycles of f_ref
   input  logic [CW-1:0]       count,      // fcount
   output logic                gate,       // to fcount, registered
   output logic                ring_run,   // 0 asks the top to stop the ring
@@ -22,22 +23,37 @@ module band_search #(
   output logic [F1W-1:0]      f1_value,
   output logic                done,       // the placed band is loaded and the ring runs
   output logic                fail,       // the target is out of reach (held)
-  output logic signed [CW:0]  error       // count of the placed band at fine-1 middle, less target
+  output logic signed [CW:0]  error       // full count of the placed band at fine-1 middle, less target
 );
-  localparam logic [M-1:0]   TOP   = '1;                  // slowest band
-  localparam logic [F1W-1:0] F1MID = F1W'((F1 + 1) / 2);  // integ's reset position
-  localparam int             TW    = $clog2(WINDOW);
+  localparam logic [M-1:0]   TOP    = '1;                  // slowest band
+  localparam logic [F1W-1:0] F1MID  = F1W'((F1 + 1) / 2);  // integ's reset position
+  localparam int             TW     = $clog2(WINDOW);
+  localparam int             RATIO  = WINDOW / SHORT;
+  // A full count stays below 2^CW: about 530 at band 0, fine-1 0 at ff, 512 for a ring twice the
+  // target at N = 32. A short count scaled by RATIO is kept RATIO times wider, so no value wraps.
+  localparam int             VW     = CW + $clog2(RATIO);
+  // A short count times RATIO lies within RATIO of what the full window counts, and a full count
+  // within one of the ring's true figure, so a short value decides only beyond RATIO + 1.
+  localparam int             UNSURE = RATIO + 1;
+
+  // PARAMETER CHECKS
+  if (SHORT < 1 || SHORT > WINDOW || WINDOW % SHORT != 0) begin : g_bad_short
+    $error("band_search: SHORT must divide WINDOW");
+  end
 
   // A probe stops the ring, loads the band and fine-1 one cycle later, restarts the ring a cycle
   // after that (design review S2: a coarse change in a running ring can inject edges), opens the gate
-  // a cycle later, and reads the count two cycles after closing it: 38 cycles.
+  // a cycle later, and reads the count two cycles after closing it. The first count runs SHORT
+  // cycles, 10 in all at 4; only a count too near the target to decide is followed at once, with the
+  // ring running, by a full one of WINDOW cycles (34 more).
   typedef enum logic [2:0] {
     S_IDLE, S_STOP, S_SET, S_START, S_OPEN, S_COUNT, S_CLOSE, S_FAIL
   } state_t;
 
-  // What the probe is for: the binary search, then the end cases (design review R6), then placing.
+  // What the probe is for: the binary search, the end cases (design review R6), a full count of a
+  // bracket, then placing.
   typedef enum logic [2:0] {
-    P_SEARCH, P_FAST_MID, P_FAST_END, P_SLOW_END, P_PLACE
+    P_SEARCH, P_FAST_MID, P_FAST_END, P_SLOW_END, P_REFINE, P_PLACE
   } phase_t;
 
   typedef enum logic [1:0] {FINE_MID, FINE_FAST, FINE_SLOW} fine_t;
@@ -50,38 +66,53 @@ module band_search #(
   logic [M-1:0]         probe_q, probe_d;   // band of this probe
   logic [TW-1:0]        timer_q, timer_d;
   logic                 gate_q, gate_d;
+  logic                 full_q, full_d;     // this count runs the full window
   logic [CW-1:0]        first_q, first_d;   // count at the gate's opening
-  logic [CW-1:0]        fast_q, fast_d;     // count of the slowest band found at or above target
-  logic [CW-1:0]        slow_q, slow_d;     // count of the fastest band found below target
+  logic [VW-1:0]        fast_q, fast_d;     // count of the slowest band found at or above target
+  logic [VW-1:0]        slow_q, slow_d;     // count of the fastest band found below target
+  logic                 fast_full_q, fast_full_d, slow_full_q, slow_full_d;
   logic                 any_fast_q, any_fast_d, any_slow_q, any_slow_d;
   logic signed [CW:0]   error_q, error_d;
 
-  // counts and their distances from the target
+  // THIS PROBE'S COUNT
+  // sure: a full count, or a short one far enough from the target to give the same decision
   logic [CW-1:0]      measured;
-  logic               reached;              // this probe is at or above the target
-  logic signed [CW:0] above, below, d_fast, d_slow;
+  logic [VW-1:0]      value;
+  logic signed [VW:0] above;
+  logic               sure, reached;
   assign measured = count - first_q;
-  assign reached  = (measured >= target);
-  assign above    = $signed({1'b0, measured}) - $signed({1'b0, target});
-  assign below    = $signed({1'b0, target}) - $signed({1'b0, measured});
-  assign d_fast   = $signed({1'b0, fast_q}) - $signed({1'b0, target});
-  assign d_slow   = $signed({1'b0, target}) - $signed({1'b0, slow_q});
+  assign value    = full_q ? VW'(measured) : VW'(measured) * VW'(RATIO);
+  assign above    = $signed({1'b0, value}) - $signed((VW + 1)'(target));
+  assign sure     = full_q || (above >= (VW + 1)'(UNSURE)) || (above <= -(VW + 1)'(UNSURE));
+  assign reached  = (above >= 0);
+
+  // PLACING
+  // The nearer bracket is placed once its own count is a full one, which gives ACQUIRE its fine-1.
+  // A bracket decided on a short count is counted in full when it looks the nearer, or when the
+  // short counts leave the nearer in doubt: the placing is the one that full counts of both give.
+  logic               decide;
+  logic signed [VW:0] e_fast, e_slow, u_fast, u_slow;
+  logic               near_fast, near_sure, near_full;
 
   always_comb begin
-    state_d    = state_q;
-    phase_d    = phase_q;
-    fine_d     = fine_q;
-    bit_d      = bit_q;
-    base_d     = base_q;
-    probe_d    = probe_q;
-    timer_d    = timer_q;
-    gate_d     = gate_q;
-    first_d    = first_q;
-    fast_d     = fast_q;
-    slow_d     = slow_q;
-    any_fast_d = any_fast_q;
-    any_slow_d = any_slow_q;
-    error_d    = error_q;
+    state_d     = state_q;
+    phase_d     = phase_q;
+    fine_d      = fine_q;
+    bit_d       = bit_q;
+    base_d      = base_q;
+    probe_d     = probe_q;
+    timer_d     = timer_q;
+    gate_d      = gate_q;
+    full_d      = full_q;
+    first_d     = first_q;
+    fast_d      = fast_q;
+    slow_d      = slow_q;
+    fast_full_d = fast_full_q;
+    slow_full_d = slow_full_q;
+    any_fast_d  = any_fast_q;
+    any_slow_d  = any_slow_q;
+    error_d     = error_q;
+    decide      = 1'b0;
 
     if (start) begin
       state_d    = S_STOP;
@@ -109,9 +140,10 @@ module band_search #(
           first_d = count;
           gate_d  = 1'b1;
           timer_d = '0;
+          full_d  = (phase_q == P_REFINE);
         end
         S_COUNT: begin
-          if (timer_q == TW'(WINDOW - 1)) begin
+          if (timer_q == TW'((full_q ? WINDOW : SHORT) - 1)) begin
             state_d = S_CLOSE;
             gate_d  = 1'b0;
             timer_d = '0;
@@ -120,7 +152,17 @@ module band_search #(
           end
         end
         S_CLOSE: begin
-          if (timer_q == TW'(1)) begin
+          if (timer_q != TW'(1)) begin
+            timer_d = timer_q + 1'b1;
+          end else if (!sure) begin
+            // Too near to decide: a full count at once, the ring still running at the same codes.
+            // The gate has been closed two cycles, so the count is still and can be taken as the start.
+            state_d = S_COUNT;
+            first_d = count;
+            gate_d  = 1'b1;
+            timer_d = '0;
+            full_d  = 1'b1;
+          end else begin
             state_d = S_STOP;
             case (phase_q)
               // Successive approximation: keep the bit if the probe still reaches the target. After
@@ -128,12 +170,14 @@ module band_search #(
               // have been counted unless the target lies beyond an end.
               P_SEARCH: begin
                 if (reached) begin
-                  base_d     = probe_q;
-                  fast_d     = measured;
-                  any_fast_d = 1'b1;
+                  base_d      = probe_q;
+                  fast_d      = value;
+                  fast_full_d = full_q;
+                  any_fast_d  = 1'b1;
                 end else begin
-                  slow_d     = measured;
-                  any_slow_d = 1'b1;
+                  slow_d      = value;
+                  slow_full_d = full_q;
+                  any_slow_d  = 1'b1;
                 end
                 if (bit_q != '0) begin
                   bit_d   = bit_q - 1'b1;
@@ -146,95 +190,115 @@ module band_search #(
                   probe_d = TOP;
                   fine_d  = FINE_SLOW;
                 end else begin
-                  phase_d = P_PLACE;
-                  if (($signed({1'b0, fast_d}) - $signed({1'b0, target}))
-                      <= ($signed({1'b0, target}) - $signed({1'b0, slow_d}))) begin
-                    probe_d = base_d;
-                    error_d = $signed({1'b0, fast_d}) - $signed({1'b0, target});
-                  end else begin
-                    probe_d = base_d + 1'b1;
-                    error_d = $signed({1'b0, slow_d}) - $signed({1'b0, target});
-                  end
+                  decide = 1'b1;
                 end
               end
-              // Band 0 at fine-1 middle: the nearer of bands 0 and 1, or judge band 0 at its fastest.
+              // Band 0 at fine-1 middle: it brackets the target with band 1, or band 0 is judged at
+              // its fastest.
               P_FAST_MID: begin
+                fast_d      = value;                      // band 0 at the middle, for ACQUIRE
+                fast_full_d = full_q;
                 if (reached) begin
-                  phase_d = P_PLACE;
-                  if (above <= d_slow) begin
-                    probe_d = '0;
-                    error_d = above;
-                  end else begin
-                    probe_d = M'(1);
-                    error_d = -d_slow;
-                  end
+                  any_fast_d = 1'b1;
+                  decide     = 1'b1;
                 end else begin
                   phase_d = P_FAST_END;
                   fine_d  = FINE_FAST;
-                  fast_d  = measured;                     // band 0 at the middle, for ACQUIRE
                 end
               end
               // An end band at its extreme fine-1 code: placed if the target lies within its reach.
               P_FAST_END: begin
                 if (reached) begin
-                  phase_d = P_PLACE;
-                  fine_d  = FINE_MID;
-                  error_d = d_fast;
+                  any_slow_d = 1'b0;                      // band 0 alone
+                  decide     = 1'b1;
                 end else begin
                   state_d = S_FAIL;
                 end
               end
               P_SLOW_END: begin
-                if (below >= 0) begin
-                  phase_d = P_PLACE;
-                  fine_d  = FINE_MID;
-                  error_d = d_fast;
+                if (above <= 0) decide  = 1'b1;
+                else            state_d = S_FAIL;
+              end
+              P_REFINE: begin
+                if (probe_q == base_q) begin
+                  fast_d      = value;
+                  fast_full_d = 1'b1;
                 end else begin
-                  state_d = S_FAIL;
+                  slow_d      = value;
+                  slow_full_d = 1'b1;
                 end
+                decide = 1'b1;
               end
               default: state_d = S_FAIL;
             endcase
-          end else begin
-            timer_d = timer_q + 1'b1;
           end
         end
         default: ;                                        // S_IDLE, S_FAIL hold
       endcase
     end
+
+    // PLACE OR COUNT A BRACKET IN FULL
+    e_fast    = $signed({1'b0, fast_d}) - $signed((VW + 1)'(target));
+    e_slow    = $signed((VW + 1)'(target)) - $signed({1'b0, slow_d});
+    u_fast    = fast_full_d ? '0 : (VW + 1)'(UNSURE);
+    u_slow    = slow_full_d ? '0 : (VW + 1)'(UNSURE);
+    near_fast = !any_slow_d || (e_fast <= e_slow);
+    near_sure = !any_slow_d || (near_fast ? (e_fast + u_fast <= e_slow - u_slow)
+                                          : (e_slow + u_slow < e_fast - u_fast));
+    near_full = near_fast ? fast_full_d : slow_full_d;
+    if (decide) begin
+      fine_d = FINE_MID;
+      if (!near_full) begin
+        phase_d = P_REFINE;
+        probe_d = near_fast ? base_d : base_d + 1'b1;
+      end else if (!near_sure) begin                      // the other is then a short count
+        phase_d = P_REFINE;
+        probe_d = near_fast ? base_d + 1'b1 : base_d;
+      end else begin
+        phase_d = P_PLACE;
+        probe_d = near_fast ? base_d : base_d + 1'b1;
+        error_d = near_fast ? (CW + 1)'(e_fast) : (CW + 1)'(-e_slow);
+      end
+    end
   end
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      state_q    <= S_IDLE;
-      phase_q    <= P_SEARCH;
-      fine_q     <= FINE_MID;
-      bit_q      <= '0;
-      base_q     <= '0;
-      probe_q    <= M'(1) << (M - 1);
-      timer_q    <= '0;
-      gate_q     <= 1'b0;
-      first_q    <= '0;
-      fast_q     <= '0;
-      slow_q     <= '0;
-      any_fast_q <= 1'b0;
-      any_slow_q <= 1'b0;
-      error_q    <= '0;
+      state_q     <= S_IDLE;
+      phase_q     <= P_SEARCH;
+      fine_q      <= FINE_MID;
+      bit_q       <= '0;
+      base_q      <= '0;
+      probe_q     <= M'(1) << (M - 1);
+      timer_q     <= '0;
+      gate_q      <= 1'b0;
+      full_q      <= 1'b0;
+      first_q     <= '0;
+      fast_q      <= '0;
+      slow_q      <= '0;
+      fast_full_q <= 1'b0;
+      slow_full_q <= 1'b0;
+      any_fast_q  <= 1'b0;
+      any_slow_q  <= 1'b0;
+      error_q     <= '0;
     end else begin
-      state_q    <= state_d;
-      phase_q    <= phase_d;
-      fine_q     <= fine_d;
-      bit_q      <= bit_d;
-      base_q     <= base_d;
-      probe_q    <= probe_d;
-      timer_q    <= timer_d;
-      gate_q     <= gate_d;
-      first_q    <= first_d;
-      fast_q     <= fast_d;
-      slow_q     <= slow_d;
-      any_fast_q <= any_fast_d;
-      any_slow_q <= any_slow_d;
-      error_q    <= error_d;
+      state_q     <= state_d;
+      phase_q     <= phase_d;
+      fine_q      <= fine_d;
+      bit_q       <= bit_d;
+      base_q      <= base_d;
+      probe_q     <= probe_d;
+      timer_q     <= timer_d;
+      gate_q      <= gate_d;
+      full_q      <= full_d;
+      first_q     <= first_d;
+      fast_q      <= fast_d;
+      slow_q      <= slow_d;
+      fast_full_q <= fast_full_d;
+      slow_full_q <= slow_full_d;
+      any_fast_q  <= any_fast_d;
+      any_slow_q  <= any_slow_d;
+      error_q     <= error_d;
     end
   end
 

@@ -9,6 +9,8 @@
 module tb_sequence;
   localparam int M = ridpll_pkg::M, F1 = ridpll_pkg::F1, F2 = ridpll_pkg::F2;
   localparam int MID1 = (F1 + 1) / 2;
+  int KICK;
+  initial KICK = dut.u_acquire.KICK;
 
   logic refclk = 1'b0, rst_n = 1'b1, reg_we = 1'b0;
   logic [1:0] reg_addr = '0;
@@ -49,7 +51,7 @@ module tb_sequence;
   // entry, the ACQUIRE hand-over, and violations seen at every edge.
   int      probe_band[$], probe_f1[$];
   int      edge_no, t_band, t_acq, t_track, t_lock, t_calfail;
-  int      acq_set_f1, acq_div_edge, acq_pump_edge, f1_jumps, oen_early;
+  int      acq_set_f1, acq_div_edge, acq_pump_edge, f1_jumps, kicks, oen_early;
   realtime t_div_rise, t_fb_first;
   bit      watch_fb;
   int      prev_f1;
@@ -60,6 +62,18 @@ module tb_sequence;
   end
   always @(posedge div_en) begin t_div_rise = $realtime; watch_fb = 1'b1; end
   always @(posedge fb) if (watch_fb) begin t_fb_first = $realtime; watch_fb = 1'b0; end
+
+  // acquire's kick at this edge, and the cycle slips it sees, read before the edge's updates
+  bit kick_prev;
+  int slips, slips_taken;
+  always @(posedge refclk) begin
+    kick_prev = dut.u_acquire.kick_c;
+    if (dut.mode_q == dut.MODE_ACQUIRE && dut.u_acquire.state_q == dut.u_acquire.S_STEER
+        && !dut.u_acquire.fb_once && dut.u_acquire.reversal) begin
+      slips++;
+      if (dut.u_acquire.kick_c || dut.u_acquire.rev_d > dut.u_acquire.rev_q) slips_taken++;
+    end
+  end
 
   always @(posedge refclk) begin
     #0.5;
@@ -73,9 +87,17 @@ module tb_sequence;
       acq_set_f1 = int'(dut.u_integ.f1_q);
     if (dut.mode_q == dut.MODE_ACQUIRE && div_en && acq_div_edge < 0)  acq_div_edge = edge_no;
     if (dut.mode_q == dut.MODE_ACQUIRE && pump_en && acq_pump_edge < 0) acq_pump_edge = edge_no;
-    if (dut.u_acquire.state_q == dut.u_acquire.S_STEER && prev_f1 >= 0
-        && (int'(dut.u_integ.f1_q) - prev_f1 > 1 || prev_f1 - int'(dut.u_integ.f1_q) > 1))
-      f1_jumps++;
+    // One fine-1 step a cycle while steering, and 2 KICK + 1 at a kicked reversal unless an end stops it.
+    if (dut.u_acquire.state_q == dut.u_acquire.S_STEER && prev_f1 >= 0) begin
+      if (kick_prev) begin
+        kicks++;
+        if (!(int'(dut.u_integ.f1_q) - prev_f1 == 2 * KICK + 1 || prev_f1 - int'(dut.u_integ.f1_q) == 2 * KICK + 1
+              || dut.u_integ.f1_q == 0 || dut.u_integ.f1_q == F1))
+          f1_jumps++;
+      end else if (int'(dut.u_integ.f1_q) - prev_f1 > 1 || prev_f1 - int'(dut.u_integ.f1_q) > 1) begin
+        f1_jumps++;
+      end
+    end
     prev_f1 = int'(dut.u_integ.f1_q);
     if (dut.mode_q == dut.MODE_TRACK && t_track < 0)   t_track = edge_no;
     if (lock && t_lock < 0)                            t_lock = edge_no;
@@ -93,7 +115,8 @@ module tb_sequence;
     @(negedge refclk); rst_n = 1'b1;
     probe_band.delete(); probe_f1.delete();
     edge_no = 0; t_band = -1; t_acq = -1; t_track = -1; t_lock = -1; t_calfail = -1;
-    acq_set_f1 = -1; acq_div_edge = -1; acq_pump_edge = -1; f1_jumps = 0; oen_early = 0;
+    acq_set_f1 = -1; acq_div_edge = -1; acq_pump_edge = -1; f1_jumps = 0; kicks = 0; oen_early = 0;
+    slips = 0; slips_taken = 0;
     prev_f1 = -1; watch_fb = 1'b0;
     ring.s2_errors = 0;
     ring.coarse_changes = 0;
@@ -113,18 +136,43 @@ module tb_sequence;
     return 1.0e6 / (ring.t0_ps + ring.td1_ps * band + ring.td2_ps * f1 + ring.td3_ps * ((F2 - 1) / 2));
   endfunction
 
-  // the band that the search should place: the nearer of the two bands bracketing N * 25 MHz at
-  // fine-1's middle, counted as fcount does (8 f / f_ref over 32 cycles, truncated)
-  function automatic int nearer_band(input int n);
-    int b_fast;
-    real c_fast, c_slow, target;
+  // Whether the search may place a band: the nearer of the two bands bracketing N * 25 MHz at
+  // fine-1's middle. A full count reads the ring's 8 f / f_ref over 32 cycles within one either way,
+  // so a bracket within one count of the target may count on either side, and two distances within
+  // two counts of each other may place either band (the rule of model/trim_table.py). A truncated
+  // count held an exact answer where the ring's own figures were 0.16 counts apart (N = 16 below).
+  function automatic bit band_ok(input int n, input int band);
+    int  top;
+    real c_top, c_next, target;
+    bit  ok;
     target = 8.0 * n;
-    b_fast = -1;
-    for (int b = 0; b < 2 ** M; b++) if ($floor(f_mhz(b, MID1) * 8.0 / 25.0) >= target) b_fast = b;
-    if (b_fast < 0 || b_fast == 2 ** M - 1) return b_fast;
-    c_fast = $floor(f_mhz(b_fast, MID1) * 8.0 / 25.0);
-    c_slow = $floor(f_mhz(b_fast + 1, MID1) * 8.0 / 25.0);
-    return (c_fast - target <= target - c_slow) ? b_fast : b_fast + 1;
+    ok = 1'b0;
+    for (int sure = 0; sure < 2; sure++) begin
+      top = -1;
+      for (int b = 0; b < 2 ** M; b++)
+        if (f_mhz(b, MID1) * 8.0 / 25.0 >= target + (sure ? 1.0 : -1.0)) top = b;
+      if (top >= 0 && top < 2 ** M - 1) begin
+        c_top  = f_mhz(top, MID1) * 8.0 / 25.0;
+        c_next = f_mhz(top + 1, MID1) * 8.0 / 25.0;
+        if (band == top && c_top - target <= target - c_next + 2.0)     ok = 1'b1;
+        if (band == top + 1 && c_top - target >= target - c_next - 2.0) ok = 1'b1;
+      end
+    end
+    return ok;
+  endfunction
+
+  // The probes of a search that ends inside the range: five of the binary search from band
+  // 2^(M-1), then full counts of the brackets (none, one or both), then the placed band; every one
+  // at fine-1's middle.
+  function automatic bit search_shape_ok();
+    bit ok;
+    ok = probe_band.size() >= 6 && probe_band.size() <= 8 && probe_band[0] == 2 ** (M - 1)
+         && probe_band[probe_band.size() - 1] == int'(coarse);
+    foreach (probe_band[i]) begin
+      ok &= probe_f1[i] == MID1;
+      if (i >= 5) ok &= probe_band[i] - int'(coarse) <= 1 && int'(coarse) - probe_band[i] <= 1;
+    end
+    return ok;
   endfunction
 
   // fine-1 count that puts the ring nearest N * 25 MHz in a band
@@ -147,8 +195,8 @@ module tb_sequence;
     int err, want_f1, ideal;
     start(t0, td1, n);
     run_until_settled(800);
-    check(t_calfail < 0 && coarse == want_band
-          && (want_probes == "" ? probe_band.size() == 6 : probes() == want_probes),
+    check(t_calfail < 0 && (want_band < 0 ? band_ok(n, int'(coarse)) : coarse == want_band)
+          && (want_probes == "" ? search_shape_ok() : probes() == want_probes),
           $sformatf("%s: band %0d placed; ring starts in BAND (band/fine-1):%s", name, coarse, probes()));
     check(ring.s2_errors == 0 && ring.coarse_changes > 0,
           $sformatf("%s: the ring was stopped around each of %0d coarse changes", name, ring.coarse_changes));
@@ -164,8 +212,8 @@ module tb_sequence;
           $sformatf("%s: swallow counter restarts at a ref edge (%0d after entry), fb %.2f ns later, pump a cycle after",
                     name, acq_div_edge - t_acq, t_fb_first - t_div_rise));
     check(f1_jumps == 0 && t_track > 0 && t_track - t_acq < 256 && dut.u_acquire.moves_q == 0,
-          $sformatf("%s: late steers fine-1 one step a cycle; TRACK %0d cycles after ACQUIRE's entry, no band move",
-                    name, t_track - t_acq));
+          $sformatf("%s: late steers fine-1 one step a cycle, %0d more at each of %0d kicked reversals; TRACK %0d cycles after ACQUIRE's entry, no band move",
+                    name, 2 * KICK, kicks, t_track - t_acq));
     check(t_lock > 0 && t_lock <= 500 && !lol && oen_early == 0 && oen && trim == dut.u_trim.code,
           $sformatf("%s: lock %0d cycles (%.1f us) from reset, no lol, clk_out gated until TRACK, trim %0d",
                     name, t_lock, t_lock * 0.04, trim));
@@ -202,9 +250,9 @@ module tb_sequence;
     // T0 880 ps: band 1 counts 260, band 2 counts 230: band 1 is nearer.
     lock_case("R5 nearer is the faster bracket", 880.0, 157.3, 32, 1, " 16/32 8/32 4/32 2/32 1/32 1/32");
     // tt-like ring (T0 813.7 ps) at three N, the band checked against the ring's own counts
-    lock_case("N = 16, tt ring", 813.7, 157.3, 16, nearer_band(16), "");
-    lock_case("N = 24, tt ring", 813.7, 157.3, 24, nearer_band(24), "");
-    lock_case("N = 32, tt ring", 813.7, 157.3, 32, nearer_band(32), "");
+    lock_case("N = 16, tt ring", 813.7, 157.3, 16, -1, "");
+    lock_case("N = 24, tt ring", 813.7, 157.3, 24, -1, "");
+    lock_case("N = 32, tt ring", 813.7, 157.3, 32, -1, "");
 
     // ---------------------------------------------- R6: end bands at their extreme fine-1 code
     // T0 1100 ps: band 0 at fine-1 middle counts 247 < 256, at fine-1 0 it counts 290.
@@ -276,15 +324,21 @@ module tb_sequence;
     end
 
     // ---------------------------------------------- ACQUIRE: a ring 200 ps (14 %) slow after BAND
-    // late slips a cycle every few cycles and flips as a reversal would; the slips are not counted,
-    // so the acquisition never hands a slipping loop to TRACK.
+    // late slips a cycle every few cycles and flips as a reversal would. A slip is neither counted
+    // nor kicked, so no slipping loop is handed to TRACK, and the kicks at the real reversals all
+    // push the ring faster: fine-1 pins at 0 and the band moves one step (157 ps), which brings the
+    // ring back within fine-1's reach. Steering one step a cycle alone never pinned, and the same
+    // ring ended in cal_fail at the 256-cycle limit.
     start(800.0, 157.3, 32);
     wait (dut.mode_q == dut.MODE_ACQUIRE);
+    b0 = coarse;
     ring.drift_ps = 200.0;
     run_until_settled(800);
-    check(t_calfail > 0 && t_track < 0 && !lock,
-          $sformatf("ACQUIRE with the ring 14 %% slow: cycle slips are no reversals; cal_fail %0d cycles after entry, never TRACK (moves %0d)",
-                    t_calfail - t_acq, dut.u_acquire.moves_q));
+    check(slips > 0 && slips_taken == 0 && t_calfail < 0 && dut.u_acquire.moves_q == 1 && coarse == b0 - 1
+          && t_lock > 0 && !lol && int'(dut.u_integ.f1_q) - ideal_f1(coarse, 32) <= 3
+          && ideal_f1(coarse, 32) - int'(dut.u_integ.f1_q) <= 3,
+          $sformatf("ACQUIRE with the ring 14 %% slow: %0d cycle slips, %0d counted or kicked; band %0d to %0d, lock at fine-1 %0d (ideal %0d)",
+                    slips, slips_taken, b0, coarse, dut.u_integ.f1_q, ideal_f1(coarse, 32)));
 
     // ---------------------------------------------- ACQUIRE: 256-cycle limit
     // late is forced: slow until two band moves are spent, then it sweeps fine-1 between 1 and 62,

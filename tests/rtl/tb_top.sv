@@ -104,11 +104,15 @@ module tb_top;
     late_fixed = 1'b0;
 
     // ------------------------------------------------ acquisition
-    // preset the acquisition at its steering step (after fine-1's setting and the divider restart)
+    // preset the acquisition at its steering step (after fine-1's setting and the divider restart),
+    // with no decision of its own yet, as S_WAIT leaves it, and late already taken at 1: a stale or a
+    // changing decision would read as a reversal and kick fine-1 by 2 KICK + 1
+    late_fixed = 1'b1; late_val = 1'b1;
+    @(posedge refclk);
     @(negedge refclk);
     dut.mode_q            = dut.MODE_ACQUIRE;
     dut.u_acquire.state_q = dut.u_acquire.S_STEER;
-    late_fixed = 1'b1; late_val = 1'b1;
+    dut.u_acquire.armed_q = 1'b0;
     @(posedge refclk); #1;
     check(!lock && pump_en && dco_en && !oen, "ACQUIRE: lock and output drop, pump and DCO stay on");
     f1_0 = $countones(fine1);
