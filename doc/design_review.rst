@@ -81,15 +81,17 @@ Design review of the plan
        search's error is one-sided up to a step and the fine range reached ±0.75 step, so about a
        third of the pairs of N and corner never lock.
      - critical
-     - The band search counts dclk over 32 reference cycles (8N counts) and a fifth probe picks the
-       nearer bracketing band. The fine span is designed for about two coarse steps (1.80 at least,
+     - The band search counts dclk over 32 reference cycles (8N counts) wherever a count over 4
+       cycles can't decide a probe, and places the nearer bracketing band on full counts of both
+       (the fifth probe's choice). The fine span is designed for about two coarse steps (1.80 at least,
        measured). ACQUIRE moves the band when fine-1 pins, with two moves or 256 cycles before
        cal_fail (rtl/band_search.sv, rtl/acquire.sv).
      - tests/rtl/tb_sequence.sv covers the fifth probe both ways and the band moves around a
        behavioural ring. The logic bench (bench/logic.py) runs the band-edge case at every N on each
        corner's fit.
-     - Open, ``review-R5``. The unit cases pass and the band-edge case passes at ss. Lock comes after
-       20 µs at tt for N = 27 (20.8 µs) and at ff for N = 16..19.
+     - Met. The unit cases pass, and the band-edge case passes at every corner (python3
+       bench/logic.py on commit 368982b, model): fine-1 enters TRACK at least 14 codes from its
+       ends and lock comes within 14.86 µs.
    * - R6. cal_fail rose wrongly at the top of the range.
      - At ss and N = 30..32, the top band counted at fine-mid gives about 740 MHz, though its lightest
        code reaches 800 MHz.

@@ -44,7 +44,7 @@ says model, and names its run. Limits are the specification's (signoff/ridpll.li
   every mismatch sample of both benches before it was stopped (see ci-time on signoff/pending).
 - **model, settle**: `signoff sim signoff/ridpll.toml model|settle --corner tt,ss,ff` on a clone of
   commit 3c2803e in a path with capital letters.
-- **logic, reset**: `python3 bench/logic.py` and `python3 bench/reset.py` on commit e9af2b2 (the logic bench's case lines are in the logic datasheet).
+- **logic, reset**: `python3 bench/logic.py` and `python3 bench/reset.py` on commit 368982b (the logic bench's case lines are in the logic datasheet); lock_time from `python3 model/run_start.py --corner C --all-n` on the same commit.
 
 | row | limit | tt | ss | ff | source | state |
 |---|---|---|---|---|---|---|
@@ -61,10 +61,10 @@ says model, and names its run. Limits are the specification's (signoff/ridpll.li
 | phase_margin (°) | ≥ 55 | 72.5 | 66.7 | 75.8 | model bench, model | met |
 | lock_typical / lock_corners, largest fb − ref over the last 10 cycles (ps) | ≤ 300 | 4.7 | 7.6 | 1.1 | settle | met |
 | lock_flag_typical / lock_flag_corners | 1 | 1 (lock at 7.60 µs) | 1 (4.84 µs) | 1 (8.96 µs) | settle | met |
-| logic_bench, failed cases | 0 | 5 | | | logic, model | open: ff lock time, one tt band edge, gear at ff, R8 drift |
+| logic_bench, failed cases | 0 | 2 | | | logic, model | open: gear at ff, R8 drift |
 | logic_cases / logic_calibration_failure | ≥ 6 / 1 | 17 / 1 | | | logic, model | met |
 | reset_known, unknown outputs | 0 | 0 | | | reset, Icarus | met |
-| lock_time (µs) | ≤ 20 | 16.66 | 16.78 | 21.66 | logic bench's from-reset case, model; the model bench does not print it yet | open |
+| lock_time (µs) | ≤ 20 | 12.66 | 11.82 | 15.54 | run_start over N = 16..32 on the corner fits, model; the model bench does not print it yet | open (within the limit on the model) |
 | cycles_count, cycles_correction, reference_spur, power, model_agreement | | | | | bench/cycles.py written, not run, not in CI | open |
 | random_jitter, flow_* | | | | | not built | open |
 

@@ -104,7 +104,7 @@ reset); the restart of design review S3 needs one there.
 | BIAS | 1 µs for the bias to settle | 0 | 0 | 0 | 0 | 25 cycles |
 | BAND | band_search with fcount; S = 0, fine-1 at its middle, fine-2 at 3, pump off (vp at vrep) | per probe | 0 | 0 | 0 | band placed (TRIM) or cal_fail |
 | TRIM | trim from pump_trim, one cycle | 1 | 0 | 0 | 0 | always |
-| ACQUIRE | acquire: fine-1 from the count, swallow counter restart, late steers fine-1 | 1 (0 for a band move) | after the restart | after the restart | 0 | four reversals (TRACK) or cal_fail |
+| ACQUIRE | acquire: fine-1 from the count, swallow counter restart, late steers fine-1 with a kick at each reversal | 1 (0 for a band move) | after the restart | after the restart | 0 | four reversals and a mirror cycle (TRACK) or cal_fail |
 | TRACK | integ, sdm and lockdet as before | 1 | 1 | 1 | 1 | a write of N |
 
 P and S take N on the entry to ACQUIRE, before the swallow counter restarts; BAND runs with S = 0.
@@ -112,11 +112,38 @@ cal_fail stops the sequence where it is, with lock low, the pump off and clk_out
 running at its last codes. A write of N restarts at BAND from BAND, TRIM, ACQUIRE or TRACK (lock falls
 within two cycles of the write) and clears cal_fail; during BIAS it only sets N.
 
-Lock from reset on the behavioural ring of the unit benches (tb_sequence) takes 321..393 cycles
-(12.8..15.7 µs): the release and BIAS 27 cycles, BAND 194 for five probes and the placing (232 and 270
-when an end band takes one or two probes more), TRIM 1, then ACQUIRE and TRACK until lock. Around the
-block models at each corner's fit it takes up to 16.7 µs at tt, 16.8 µs at ss and 22.8 µs at ff (the
-logic bench below).
+#### Lock time from reset
+
+The specification's lock-time row asks for lock within 20 µs of reset's release, band search and trim
+included, at every N and corner; we aim at 16 µs on the corner fits. Where the time goes, from the
+mode changes in the traces of `python3 model/run_start.py --corner C --all-n` for tt, ss and ff (block
+models around the RTL, one corner's row of `model/corner_fits.csv`, N = 16..32; model):
+
+| part | before (commit f2c6988) | now (commit 368982b) |
+|---|---|---|
+| release and BIAS | 1.1 µs | 1.1 µs |
+| BAND | 7.72 µs (193 cycles); 9.24 and 10.76 µs with the end probes at ss | 3.48..6.20 µs (87..155 cycles) |
+| TRIM | one cycle | one cycle |
+| ACQUIRE | 0.92..3.08 µs | 0.60..1.44 µs |
+| \|fb − ref\| at the first fb edge in TRACK | 0.5..2.6 ns | within 0.45 ns |
+| TRACK until lock | 3.60..9.76 µs | 3.44..6.84 µs |
+| longest lock, tt | 16.66 µs (N = 17) | 12.66 µs (N = 19) |
+| longest lock, ss | 16.78 µs (N = 32) | 11.82 µs (N = 29) |
+| longest lock, ff | 21.66 µs (N = 17) | 15.54 µs (N = 16) |
+
+Three changes brought it there (failure note "Logic: lock from reset took 21.7 µs at ff, over the 20 µs row"):
+
+- BAND counts each probe over 4 reference cycles and runs the full 32-cycle count only where the short
+  one can't decide (band_search below).
+- ACQUIRE damps fine-1's swing with a proportional kick of two steps at each reversal, which shortens
+  it and leaves a smaller swing to hand over (acquire below).
+- One mirror cycle before TRACK takes back the phase that the detection of the last reversal left, so
+  TRACK starts within 0.45 ns instead of up to 2.6 ns.
+
+What remains at ff and N ≤ 18 is the gear's descent in TRACK (Open below). LOCK_N and the lock
+condition are as before, and the last 10 cycles lie within 5 ps in every run. On the behavioural ring
+of the unit benches (tb_sequence) lock from reset takes 214..342 cycles (8.6..13.7 µs) where it took
+321..393 (12.8..15.7 µs); the longest is the slow-end case of R6, whose trim code is 63.
 
 ### Registers
 
@@ -191,7 +218,7 @@ this for three cycles before TRACK). ACQUIRE needs its steering state preset as 
 | `dut.trim_q` | `logic [5:0]` | pump code |
 | `dut.pcnt_q`, `dut.scnt_q` | `logic [4:0]`, `logic` | P and S (N = 2P + S) |
 | `dut.pdiv_q` | `logic [2:0]` | one-hot post-divide |
-| `dut.u_acquire.state_q` | `state_t` | with `mode_q = MODE_ACQUIRE`: `dut.u_acquire.S_STEER` steers at once |
+| `dut.u_acquire.state_q` | `state_t` | with `mode_q = MODE_ACQUIRE`: `dut.u_acquire.S_STEER` steers at once; also clear `dut.u_acquire.armed_q` and let `late_q` settle first, or the first decision reads as a reversal and kicks fine-1 |
 | `dut.u_integ.f1_q` | `logic [5:0]` (`$clog2(F1+1)`) | fine-1 loads engaged, 0..F1; the `fine1` thermometer follows at the following refclk edge |
 | `dut.u_integ.acc_q` | `logic [14:0]` (`$clog2(F2)+FB`) | accumulator int.frac in fine-2 LSBs, int in 0..F2−1: `(int << 12) + frac`; sent to sdm at the following refclk edge, fine2 follows 3..4 dclk cycles later |
 | `dut.u_integ.gear_q` | `logic [2:0]` | the gear: step = KI << gear_q, 0..G with G = log2(KI_START/KI) = 7. Outside TRACK it returns to G at every edge, so preset it with `mode_q = MODE_TRACK` (or later) |
@@ -235,24 +262,53 @@ and the ring 2.7 MHz slow).
 | f1_load, f1_value | out | load fine-1 (and the accumulator to 3.0) |
 | done | out | the placed band is loaded and the ring runs |
 | fail | out | the target is out of reach (held) |
-| error | out | count of the placed band at fine-1's middle, less the target |
+| error | out | full count of the placed band at fine-1's middle, less the target |
 
-A probe takes 38 cycles: the ring stops (dco_en low), the band and fine-1 are loaded a cycle later,
-the ring restarts a cycle after that (design review S2), the gate opens a cycle later for 32 cycles, and
-the count is read two cycles after it closes. The search is a successive approximation from the MSB:
-a probe that counts at least 8 N keeps its bit. After M probes the kept code is the slowest band that
-reaches the target, and both bracketing bands have been counted, so the nearer of the two is placed
-with no further count (design review R5; the architecture's fifth probe was for M = 4). The target
-beyond an end takes extra probes, the end band judged at its extreme fine-1 code with fine-2 at its
-middle, the codes that ACQUIRE can reach (R6):
+| parameter | default | meaning |
+|---|---|---|
+| CW | 10 | fcount's width |
+| WINDOW | 32 | reference cycles of a full count (target 8 N) |
+| SHORT | 4 | reference cycles of a probe's first count; WINDOW must be a multiple |
+
+A probe stops the ring (dco_en low), loads the band and fine-1 a cycle later, restarts the ring a
+cycle after that (design review S2) and opens the gate a cycle later. The first count runs SHORT
+cycles and is read two cycles after the gate closes. Scaled by WINDOW / SHORT = 8, it lies within 8 of
+what the full window would count, and a full count lies within one of the ring's true figure, so the
+short count decides the bit only when it lies 9 or more from the target. Nearer than that, the gate
+opens again at once, with the ring still running at the same codes, for a full count of WINDOW
+cycles; the reading, taken with the gate closed two cycles as the crossing asks, is still and serves
+as that count's start. The short counts cost no resolution: every decision either agrees with what a
+full count would give or is taken on one.
+
+| step | cycles |
+|---|---|
+| a probe decided on its short count | 10 |
+| a probe that goes on to a full count | 44 |
+| a full count of a bracket | 38 |
+| placing: stop, load and restart | 3 |
+
+The search is a successive approximation from the MSB: a probe that counts at least 8 N keeps its
+bit. After M probes the kept code is the slowest band that reaches the target, and both bracketing
+bands have been counted (design review R5; the architecture's fifth probe was for M = 4). The nearer
+of the two is placed, but only on full counts: the placed band's own count is always a full one,
+since ACQUIRE's fine-1 comes from it, and a bracket decided on a short count is counted again in full
+when it looks the nearer, or when the short counts leave the nearer in doubt (each short value taken
+as ±9). So the band placed is the one that full counts of both brackets give, after none, one or two
+extra full counts. The target beyond an end takes extra probes, the end band judged at its extreme
+fine-1 code with fine-2 at its middle, the codes that ACQUIRE can reach (R6); each is counted short
+first as well:
 
 | case | extra probes | placed | else |
 |---|---|---|---|
 | every probe below the target | band 0 at the middle; if still below, band 0 at fine-1 0 | the nearer of bands 0 and 1; band 0 if it reaches at fine-1 0 | cal_fail |
 | every probe at or above | band 2^M − 1 at fine-1 F1 | band 2^M − 1 if it is at or below the target there | cal_fail |
 
-Placing is a last stop, load and restart at fine-1's middle. `error` keeps the placed band's count at
-fine-1's middle for ACQUIRE.
+Placing is a last stop, load and restart at fine-1's middle. `error` keeps the placed band's full
+count at fine-1's middle, less the target, for ACQUIRE.
+
+Counter widths: a full count stays below 2^CW = 1024, about 530 at band 0 and fine-1 0 at ff and 512
+for a ring twice the target at N = 32, so the difference of two readings never wraps. A short count
+is an eighth of that; the search keeps its scaled values in CW + 3 bits.
 
 ## fcount (dclk domain)
 
@@ -266,7 +322,8 @@ The gate passes two flops; a two-flop Johnson prescaler (00, 01, 11, 10) advance
 and its second flop clocks the upper eight bits. The count is read only while the gate has been closed
 for two refclk cycles and only differences of two readings are used. Over 32 reference cycles dclk gives
 8 f_dco / f_ref counts: 128..256 over 400..800 MHz, 538 at 420 MHz of dclk, one count being f_ref / 8 =
-3.125 MHz (0.4 % at 800 MHz).
+3.125 MHz (0.4 % at 800 MHz). The band search's short count over 4 cycles gives f_dco / f_ref: 16..32
+over 400..800 MHz, one count being 25 MHz.
 
 ## pump_trim (combinational)
 
@@ -325,6 +382,7 @@ and the top holds the scale at 16.
 | REVERSALS | 4 | reversals of late that end the acquisition |
 | LIMIT | 256 | cycles from the start before cal_fail |
 | MOVES | 2 | band moves allowed |
+| KICK | 2 | proportional term while steering, fine-1 steps |
 
 | port | dir | meaning |
 |---|---|---|
@@ -340,14 +398,27 @@ Following design review S3, fine-1 is first set from the counted error, to the m
 error × K_COUNT / N² (rounded, clamped to 0..F1). Then the swallow counter restarts on a refclk edge
 (div_en rises), so fb's first edge follows ref's. The pump turns on a cycle later, and from the cycle
 after that `late` steers fine-1 one step a cycle (integ's ACQUIRE), fine-2 held at 3. Four reversals
-of `late` hand over to TRACK. Steered this way fine-1 swings about the right code, several steps each
-way when the pump's clamp limits its damping, and each reversal comes at a turn of the swing, so the
-hand-over loads fine-1 with the centre of the last three turns, weighted 1, 2, 1
-(doc/failures/logic_acquire_handover.md). A cycle with no fb edge or two is a cycle slip, whose flipped decision
+of `late` hand over to TRACK. Steered this way fine-1 swings about the right code, and each reversal
+comes at a turn of the swing, so the hand-over loads fine-1 with the centre of the last three turns,
+weighted 1, 2, 1 (doc/failures/logic_acquire_handover.md). A cycle with no fb edge or two is a cycle slip, whose flipped decision
 is not a reversal, so it starts the count again. When fine-1 is at 0 and `late` still asks for a faster
 ring (or at F1 and early), the ring stops, the band moves one step that way with fine-1 back at its
 middle, the ring restarts and the swallow counter restarts again. A third such pin, a pin in an end
 band, or 256 cycles from the start raise cal_fail.
+
+Fine-1 steered by the sign of the phase alone integrates into the ring's phase, itself an integral,
+and only the pump damps the pair. At ff and low N the pump at code 63 and its clamp holds less than
+one fine-1 step, and the swing grew to ten steps each way (block models from reset, N = 17). So
+fine-1 also carries a proportional term of KICK steps on the sign of `late`: at each counted reversal,
+before the last, it jumps 2 KICK steps beyond the cycle's own step, toward the side that `late` now
+asks for. The term alternates from turn to turn and the 1, 2, 1 centre cancels it. A cycle slip takes no kick; with a ring far slow, the slips
+flip `late` toward early and the real reversals all kick toward faster, so fine-1 pins and the band
+moves (the unit bench's ring 14 % slow moves one band and locks, where it used to end in cal_fail).
+
+The last reversal is seen a cycle after the phase crossed zero, and the ring has run that cycle at the
+turn's code. The acquisition therefore spends one more cycle (S_MIRROR) at the turn mirrored 1.5 times
+about the centre, C − 1.5 (T − C), clamped to 0..F1: that takes the cycle's drift back and centres the
+rest on zero. The centre is loaded at the following edge, on the mode's change to TRACK.
 
 ## watchdog (dclk and reference domains)
 
@@ -492,52 +563,46 @@ the pump clamps at vrep ± 100 mV. Each case prints one line, PASS or FAIL with 
 bench ends with `failures`, `cases` and `calfail_flagged`. A run that Icarus can't complete fails its
 case and makes the bench exit non-zero.
 
-Results of `python3 bench/logic.py` on commit 077617f (model, the trim table generated from the corner
-fits with the model bench's pump figures, about two minutes on one core): `failures = 5`, `cases = 17`,
-`calfail_flagged = 1`. The column before gives the same bench on commit c58c37a, with the former table
-(one tt code a N) and the 4-unit R: `failures = 8`.
+Results of `python3 bench/logic.py` on commit 368982b (model, the band search's short counts, the
+kick and the mirror cycle in ACQUIRE; about a minute on two cores): `failures = 2`, `cases = 17`,
+`calfail_flagged = 1`. The column before gives the same bench on commit f2c6988, the branch's start
+(the same figures as on commit 077617f, where the trim table came in): `failures = 5`. The trim
+table's own before and after are in the failure note "Logic: a pump trim table with the typical
+corner's codes in every band left ff and tt unlocked".
 
-| case | what runs | before (c58c37a) | result (077617f) |
+| case | what runs | before (f2c6988) | result (368982b) |
 |---|---|---|---|
-| from reset, tt | every N = 16..32, lock within 20 µs of the release, no lol, fb's first edge within two ring periods of a ref edge at the divider's restart, S2 and the output gate watched | FAIL: 1 of 17, 20.4..26.7 µs | PASS: 17 of 17, longest 16.66 µs (N = 17) |
-| from reset, ss | as above | PASS: longest 16.90 µs | PASS: longest 16.78 µs (N = 32) |
-| from reset, ff | as above | FAIL: none by 30 µs | FAIL: 16 of 17, N = 17 at 21.66 µs |
-| band edges, tt (R5) | every N with the ring shifted so the target lies halfway between two bands' fine middles, 5 % of a step to either side | FAIL: 16 of 17 after 20 µs | FAIL: fine-1 at least 19 codes from its ends, 16 of 17 within 18.82 µs, N = 27 at 20.8 µs |
-| band edges, ss (R5) | as above | PASS: within 17.02 µs | PASS: at least 15 codes from the ends, lock within 16.86 µs |
-| band edges, ff (R5) | as above | FAIL: no lock by 30 µs | FAIL: at least 18 codes from the ends; N = 16, 17, 18 and 19 lock at 20.1..22.0 µs, the rest within 19.18 µs |
-| R6, ss | N = 32 on the ss fit (band 0's fine middle at 795.4 MHz) and with the ring slowed to put it at 740 MHz | PASS: 16.90, 15.66 µs | PASS: band 0 judged at fine-1 0 and placed, lock 16.78 and 16.50 µs |
-| R8 drift, tt | after lock the ring drifts 2 fine-1 steps slower at 2^-8 fine-2 LSB a cycle, holds 4 µs and drifts back; no lol, lock held, \|fb − ref\| ≤ 100 ps | FAIL: 103 ps, lock fell | FAIL: four hand-offs, no lol, 100 ps, and lock fell |
-| drift past the fine range, tt | fine-1 placed high in its band, the ring drifting faster at 2^-4 LSB a cycle until fine-1 reaches its end | PASS: lol at 91.3 µs | PASS: lol at 86.7 µs with fine-1 at 63; lock high above 300 ps for 39 cycles at most (lockdet's window 64); codes held, lock low, pump off after lol |
-| reference lost, tt (R10) | the reference stopped 4 µs in lock, a status read, a clearing write; one extra reference edge in a second run | FAIL: no relock after the write | PASS: lock, pump and lol right within 0.5 µs, codes held, lol sticky until the write, lock again 15.54 µs after it; the extra edge raises no lol |
-| registers, tt (R11) | refused writes (N 15, N 33, post-divide 3, address 3), all six post-divide changes in lock, a strobe held 300 cycles writing N = 24 | PASS: lock at N = 24 22.0 µs after the write | PASS: shortest clk_out pulse 1.00 of the faster half period; one restart, lock at N = 24 14.46 µs after the write |
-| calibration that can't succeed, tt | a ring too slow for N = 32 (band 0 at fine-1 0: 720 MHz) and one too fast for N = 16 (bands 40 ps apart) | PASS | PASS: cal_fail at 11.78 and 10.26 µs, sequence stopped in BAND |
-| gear, tt (L1) | N = 32, the ring stepped ±2.7 MHz at TRACK's entry; \|fb − ref\| < 100 ps from 5 to 10 µs after it | PASS: 77, 64 ps | PASS: 2 and 3 ps |
-| gear, ss (L1) | as above | PASS: 4, 4 ps | PASS: 5 and 3 ps |
-| gear, ff (L1) | as above | FAIL: 4142, 2034 ps | FAIL: 1133 ps (+2.7 MHz) and 18 ps (−2.7 MHz) |
-| lock with late held, tt (L2) | late held 64 cycles from TRACK's entry, and 64 cycles in lock | PASS | PASS: lock low through the first hold; in lock it fell 2.52 µs into the hold and rose 2.96 µs after it |
-| supply step, tt (L6) | ±10 mV on the ring's supply 100 cycles after lock, 800 cycles | FAIL: slipped, lock low at the end | PASS: peak 17.05 and 16.36 ns, within 100 ps from 12.5 and 12.1 µs, no lol, lock at the end |
+| from reset, tt | every N = 16..32, lock within 20 µs of the release, no lol, fb's first edge within two ring periods of a ref edge at the divider's restart, S2 and the output gate watched | PASS: 17 of 17, longest 16.66 µs (N = 17) | PASS: 17 of 17, longest 12.66 µs (N = 19) |
+| from reset, ss | as above | PASS: longest 16.78 µs (N = 32) | PASS: longest 11.82 µs (N = 29) |
+| from reset, ff | as above | FAIL: 16 of 17, N = 17 at 21.66 µs | PASS: 17 of 17, longest 15.54 µs (N = 16) |
+| band edges, tt (R5) | every N with the ring shifted so the target lies halfway between two bands' fine middles, 5 % of a step to either side | FAIL: fine-1 at least 19 codes from its ends, 16 of 17 within 18.82 µs, N = 27 at 20.8 µs | PASS: at least 18 codes from the ends, lock within 14.74 µs |
+| band edges, ss (R5) | as above | PASS: at least 15 codes from the ends, lock within 16.86 µs | PASS: at least 14 codes from the ends, lock within 11.98 µs |
+| band edges, ff (R5) | as above | FAIL: at least 18 codes from the ends; N = 16, 17, 18 and 19 lock at 20.1..22.0 µs, the rest within 19.18 µs | PASS: at least 18 codes from the ends, lock within 14.86 µs |
+| R6, ss | N = 32 on the ss fit (band 0's fine middle at 795.4 MHz) and with the ring slowed to put it at 740 MHz | PASS: band 0 judged at fine-1 0 and placed, lock 16.78 and 16.50 µs | PASS: band 0 judged at fine-1 0 and placed, lock 9.98 and 9.82 µs |
+| R8 drift, tt | after lock the ring drifts 2 fine-1 steps slower at 2^-8 fine-2 LSB a cycle, holds 4 µs and drifts back; no lol, lock held, \|fb − ref\| ≤ 100 ps | FAIL: four hand-offs, no lol, 100 ps, and lock fell | FAIL: four hand-offs, no lol, 88 ps, and lock fell |
+| drift past the fine range, tt | fine-1 placed high in its band, the ring drifting faster at 2^-4 LSB a cycle until fine-1 reaches its end | PASS: lol at 86.7 µs with fine-1 at 63 | PASS: lol at 82.7 µs with fine-1 at 63; lock high above 300 ps for 39 cycles at most (lockdet's window 64); codes held, lock low, pump off after lol |
+| reference lost, tt (R10) | the reference stopped 4 µs in lock, a status read, a clearing write; one extra reference edge in a second run | PASS: lock again 15.54 µs after the write | PASS: lock, pump and lol right within 0.5 µs, codes held, lol sticky until the write, lock again 15.42 µs after it; the extra edge raises no lol |
+| registers, tt (R11) | refused writes (N 15, N 33, post-divide 3, address 3), all six post-divide changes in lock, a strobe held 300 cycles writing N = 24 | PASS: lock at N = 24 14.46 µs after the write | PASS: shortest clk_out pulse 1.00 of the faster half period; one restart, lock at N = 24 8.46 µs after the write |
+| calibration that can't succeed, tt | a ring too slow for N = 32 (band 0 at fine-1 0: 720 MHz) and one too fast for N = 16 (bands 40 ps apart) | PASS: cal_fail at 11.78 and 10.26 µs | PASS: cal_fail at 3.94 and 4.90 µs, sequence stopped in BAND |
+| gear, tt (L1) | N = 32, the ring stepped ±2.7 MHz at TRACK's entry; \|fb − ref\| < 100 ps from 5 to 10 µs after it | PASS: 2 and 3 ps | PASS: 2 and 3 ps |
+| gear, ss (L1) | as above | PASS: 5 and 3 ps | PASS: 5 and 3 ps |
+| gear, ff (L1) | as above | FAIL: 1133 ps (+2.7 MHz) and 18 ps (−2.7 MHz) | FAIL: 1204 ps (+2.7 MHz) and 2 ps (−2.7 MHz) |
+| lock with late held, tt (L2) | late held 64 cycles from TRACK's entry, and 64 cycles in lock | PASS: in lock it fell 2.52 µs into the hold and rose 2.96 µs after it | PASS: lock low through the first hold; in lock it fell 2.52 µs into the hold and rose 2.48 µs after it |
+| supply step, tt (L6) | ±10 mV on the ring's supply 100 cycles after lock, 800 cycles | PASS: peak 17.05 and 16.36 ns, within 100 ps from 12.5 and 12.1 µs | PASS: peak 16.91 and 16.63 ns, within 100 ps from 12.3 and 12.1 µs, no lol, lock at the end |
 
-What the table changed is the proportional gain at tt and ff: the loop model's f_c is now 1.06..1.10
-MHz at tt and 0.83..1.12 MHz at ff where they were 0.61..0.63 and 0.30..0.33 MHz
-(doc/failures/logic_trim_table_tt_only.md). The five cases that still fail have these causes.
+The lock-time cases all pass now, with the lock condition unchanged (section "Lock time from reset"
+above). The two cases that still fail are the ones the lock-time work does not touch.
 
-- **ff, lock from reset and at the band edges (20.1..22.0 µs), and tt at the band edge of N = 27 (20.8 µs).** At ff and N ≤ 21 the table is at
-  code 63 (f_c 0.83..1.09 MHz, model). ACQUIRE hands over with 1.3..1.9 ns of phase and the ring
-  several fine-2 LSBs off, which the proportional path can't hold: vp sits at the clamp (+100 mV) for
-  the first 1..2 µs of TRACK, and K_vp·100 mV at ff (about 0.6 MHz at N = 17) is below the error. The
-  accumulator crosses a fine-1 hand-off, overshoots by one fine-1 step and crosses back (at N = 17,
-  fine-1 27 → 26 → 27 → 26 in 6 µs), and the gear comes down about 9 µs after TRACK's entry, which
-  itself comes 11.9 µs after the release. A shorter acquisition, a hand-off that does not overshoot at ff's
-  step ratio (r = 5.45 with these figures against F1_IN_F2 = 5), or a pump that reaches higher at
-  ff would each bring it inside; the trim table can give no more than code 63.
-- **Gear at ff, +2.7 MHz (1133 ps).** The same mechanism: 2.7 MHz is 4.5 fine-2 LSBs at ff (0.6 MHz
-  each) and more than the clamp lets the proportional path hold (K_vp·100 mV is 2.05 MHz at 800 MHz),
-  so the phase grows to 4.3 ns while the integral path moves at its top step. Fine-1 hands off twice
-  the same way and back, and the error is under 100 ps only from 7.6 µs after TRACK's entry. The
-  slower step (−2.7 MHz) needs no second hand-off and passes.
-- **R8 drift at tt (lock fell).** Not the trim's: the drift of 2^-8 LSB a cycle is faster than the
-  tracking step (2^-10), so `late` runs one way, the gear opens and lock falls (lockdet's step and
-  reversal conditions). The error reaches 100 ps, the case's limit.
+- **Gear at ff, +2.7 MHz (1204 ps).** The ring is stepped at TRACK's entry, so ACQUIRE's hand-over
+  does not help. 2.7 MHz is 4.5 fine-2 LSBs at ff (0.6 MHz each) and more than the clamp lets the
+  proportional path hold (K_vp·100 mV is 2.05 MHz at 800 MHz), so the phase grows to several ns while
+  the integral path moves at its top step, and fine-1 hands off twice the same way and back. The
+  slower step (−2.7 MHz) needs no second hand-off and passes. A hand-off that does not overshoot at
+  ff's step ratio (r = 5.45 with these figures against F1_IN_F2 = 5), or a pump that reaches higher at
+  ff, would each help; the trim table can give no more than code 63.
+- **R8 drift at tt (lock fell).** The drift of 2^-8 LSB a cycle is faster than the tracking step
+  (2^-10), so `late` runs one way, the gear opens and lock falls (lockdet's step and reversal
+  conditions). The error reaches 88 ps against the case's 100 ps.
 
 Not covered: ACQUIRE's band moves, its two-move and 256-cycle limits and a watchdog trip outside
 TRACK on the fitted models (the unit benches cover them with `late` forced); detector noise, pump
@@ -547,21 +612,23 @@ of 1 °C/s at 800 MHz); a fit table from a signoff run folder.
 
 ## Size
 
-Generic synthesis (`synth -flatten`, `dfflibmap`, `abc` on the sky130hd tt Liberty, unplaced), each
-module as its own top, at the defaults:
+Generic synthesis (`read_slang -f rtl/files.f --top T; synth -flatten -top T; dfflibmap; abc; stat`
+on the sky130hd tt Liberty, unplaced), each module as its own top, at the defaults, on commit
+368982b. The column before is the same on commit f2c6988; only band_search and acquire changed,
+pump_trim's larger figure being the generated trim table's.
 
-| module | area (µm²) | flip-flops |
-|---|---|---|
-| integ | 5244 | 110 |
-| band_search | 6480 | 77 |
-| acquire | 3287 | 26 |
-| sdm | 1519 | 37 |
-| pump_trim | 1040 | 0 |
-| regs | 861 | 21 |
-| lockdet | 810 | 20 |
-| watchdog | 515 | 16 |
-| fcount | 423 | 12 |
-| ridpll_ctrl (all) | 19889 | 362 |
+| module | area (µm²) | flip-flops | before: area, flip-flops |
+|---|---|---|---|
+| integ | 5244 | 110 | 5244, 110 |
+| band_search | 7196 | 87 | 6480, 77 |
+| acquire | 4911 | 45 | 3950, 38 |
+| sdm | 1519 | 37 | 1519, 37 |
+| pump_trim | 2044 | 0 | 2044, 0 |
+| regs | 861 | 21 | 861, 21 |
+| lockdet | 810 | 20 | 810, 20 |
+| watchdog | 515 | 16 | 515, 16 |
+| fcount | 423 | 12 | 423, 12 |
+| ridpll_ctrl (all) | 23930 | 391 | 21529, 374 |
 
 The top has 121 port bits (the IP's widths). For the flow's constraints: refclk 40 ns and dclk are
 asynchronous to each other; dclk is 2.4 ns at its fastest (BAND, top band at ff) and 5 ns in TRACK at
@@ -583,7 +650,7 @@ bang-bang detector that samples fb at ref's edge, and a proportional path that r
 error a cycle within ±10 ps of period while the pump is on. It counts coarse changes made while the
 ring runs or within 5 ns of its stop or restart.
 
-`bash tests/rtl/run.sh` gave `217 passed, 0 failed`:
+`bash tests/rtl/run.sh` on commit 368982b gave `217 passed, 0 failed`:
 
 | bench | checks | what it covers |
 |---|---|---|
@@ -594,7 +661,7 @@ ring runs or within 5 ns of its stop or restart.
 | tb_watchdog | 13 | no alarm over 2000 cycles at 420 and 62.5 MHz, nor for one missing or one extra edge at 420 MHz, nor with dclk stopped; reference stopped low: lost after 66 dclk cycles, seen two edges after it returns, lost and seen fall in order; reference stuck high at 420 MHz |
 | tb_regs | 14 | reset values, a strobe high at the release, every N 16..32, post-divide 1, 2, 4, a strobe held 200 cycles (one write), data changed under a held strobe, refused writes (N 0, 15, 33, 64, 255; post-divide 0, 3, 5, 8, 255; address 3), the flag cleared by an accepted write, the status write, the status and band map, the registered read |
 | tb_pump_trim | 5 | the generated table's code where ss, tt and ff land at N = 16, 24, 32, between two landings and beyond them; the scale at five values; both clamps (8, 63); a marked table read at its mark only, at the IP's split and at M = 4 and 6 |
-| tb_sequence | 55 | lock from reset around the ring model: R5 with the nearer bracket slower (T0 800 ps, band 2 after probes 16, 8, 4, 2, 1) and faster (T0 880 ps, band 1); N = 16, 24, 32 on a tt ring; R6 at the fast end (band 0 judged at fine-1 0) and the slow end (band 31 at fine-1 63, T_D1 40 ps); in each, the probe sequence, no coarse change with the ring running, ACQUIRE's fine-1 from the count against the ideal code (within 3), the divider restart on a ref edge with fb's first edge within 2 ring periods and the pump a cycle later, one fine-1 step a cycle, TRACK, lock within 20 µs (12.8..15.7 µs), no lol, clk_out gated until TRACK; ACQUIRE's hand-over with the ring's correction clamped to ±3 ps of period (T0 800, 804, 808 ps), TRACK entered within one fine-1 step of the ideal code; cal_fail with the ring too slow and too fast (sequence stopped 200 cycles, pump off, ring running); a band move (late forced slow until fine-1 pins, then the ring's own), two moves and a third pin, the 256-cycle limit, and a ring 14 % slow after BAND whose cycle slips never reach TRACK |
+| tb_sequence | 55 | lock from reset around the ring model: R5 with the nearer bracket slower (T0 800 ps, band 2 after probes 16, 8, 4, 2, 1) and faster (T0 880 ps, band 1); N = 16, 24, 32 on a tt ring; R6 at the fast end (band 0 judged at fine-1 0) and the slow end (band 31 at fine-1 63, T_D1 40 ps); in each, the probe sequence (for the tt ring: five probes of the search from band 16, at most two full counts of the brackets, then the placed band, every one at fine-1's middle, and the band placed the nearer bracket or either one when their distances lie within two counts), no coarse change with the ring running, ACQUIRE's fine-1 from the count against the ideal code (within 3), the divider restart on a ref edge with fb's first edge within 2 ring periods and the pump a cycle later, one fine-1 step a cycle and 2 KICK + 1 at a kicked reversal, TRACK, lock within 20 µs (8.6..13.7 µs), no lol, clk_out gated until TRACK; ACQUIRE's hand-over with the ring's correction clamped to ±3 ps of period (T0 800, 804, 808 ps), TRACK entered within one fine-1 step of the ideal code; cal_fail with the ring too slow and too fast (sequence stopped 200 cycles, pump off, ring running); a band move (late forced slow until fine-1 pins, then the ring's own), two moves and a third pin, the 256-cycle limit, and a ring 14 % slow after BAND whose cycle slips are neither counted nor kicked, which moves one band faster and locks at the ideal code (within 3) |
 | tb_control | 23 | clk_out gated until TRACK; status and band reads; all six post-divide changes in lock through a behavioural output buffer (one-hot, changed only after two cycles with oen low, oen back two cycles later, no pulse shorter than the faster setting's half period, lock held); refused writes in lock change nothing; one extra reference edge (no lol); reference stopped 4 µs: lock low, lol, pump off within 0.5 µs, codes held, ring and clk_out running, lol held 200 cycles after it returns, through a status read and a refused write, cleared by a status write, lock back in 49 cycles; lol from fine-1 at 0 in TRACK held 100 cycles, cleared by a post-divide write that restarts at BAND; a strobe held over 300 cycles writing N = 24 (one restart, lock at 600 MHz); cal_fail cleared by a write of N |
 | lint, synth | 4 | as above |
 
@@ -633,11 +700,9 @@ started 23 reference cycles after the release, M = 4 / F1 = 127 running, M = 6 /
 stopped. Each checks every output bit at the assertion, and at every edge of both clocks for 20
 reference cycles after the release and the synchronisers' latency; then presets a TRACK state, runs 200
 cycles, freezes both clocks, asserts rst_n and checks the outputs at once, and checks again after a
-second release. Result with the sequencer: `unknown_outputs = 0`, `reset_value_errors = 2`,
-`cases = 10`. The two value errors are dco_en in the two stopped-dclk cases: their second watch runs to
-about 43 cycles after the release, past BIAS's 25, and sees the first probe of BAND raise dco_en, as
-the sequence does. The test's expected state is the reset state throughout; only `unknown_outputs` is a
-row. The planted fault `tests/faults/sdm_fine2_no_reset.patch` (fine2's register left out of the
+second release. Result on commit 368982b, and the same on commit f2c6988: `unknown_outputs = 0`,
+`reset_value_errors = 0`, `cases = 10`. The test's expected state is the reset state throughout; only
+`unknown_outputs` is a row. The planted fault `tests/faults/sdm_fine2_no_reset.patch` (fine2's register left out of the
 reset) gives unknown output bits as before.
 
 ## Open
@@ -668,7 +733,14 @@ reset) gives unknown output bits as before.
 - **Lock time from reset on the model.** `model/run_start.py` runs it (`lock_from_reset`); the model
   bench does not call it yet (the specification's lock-time row).
 - **ACQUIRE against a large frequency error.** A ring more than a few fine-1 steps off at ACQUIRE's
-  start slips cycles under the bang-bang steering; the slip check keeps such a loop out of TRACK and it
-  ends in cal_fail at 256 cycles rather than moving the band. A ring drifting that far between the
-  count and ACQUIRE is not expected; fcount's 0.4 % leaves about one fine-1 step.
-- The reset test's expected state does not follow BAND's first probe (see Reset test above).
+  start slips cycles under the bang-bang steering. The slip check keeps such a loop out of TRACK, and
+  since a slip takes no kick while every real reversal kicks the same way, fine-1 pins and the band
+  moves: the unit bench's ring 14 % slow moves one band and locks. The fast side follows the same rule
+  but has no case. A ring drifting that far between the count and ACQUIRE is not expected; fcount's
+  0.4 % leaves about one fine-1 step.
+- **Gear descent at ff and low N.** In TRACK the loop's own limit cycle at ff and N ≤ 18 runs 14..19
+  equal decisions (block models from reset), about RUN = 16, so a run often doubles the step that the
+  reversal after it halves, and the gear takes 4..6 µs to come down. That is most of the longest lock,
+  15.54 µs at ff and N = 16. RUN = 24 took ff's longest lock from 17.1 to 16.6 µs with the former band
+  search, but it slows the step's reopening after a frequency step by half (L1, R8) and lies outside
+  the 8..16 that integ allows, so RUN stays at 16.
