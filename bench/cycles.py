@@ -97,10 +97,16 @@ def counts_per_period(t_ring, t_fb):
     return [int(np.count_nonzero((t_ring > a) & (t_ring <= b))) for a, b in zip(t_fb[:-1], t_fb[1:])]
 
 
-def accumulator_trace(log_text):
-    """(time s, accumulator, late) at each reference edge in TRACK, from loop_top's trace lines."""
-    rows = re.findall(r"loop_top acc (-?\d+) late (\d) at ([0-9.]+) ps", log_text)
-    return [(float(t) * 1e-12, int(a), int(lt)) for a, lt, t in rows]
+def accumulator_trace(log_text, edges):
+    """(time s, accumulator, late) at each reference edge in TRACK, from loop_top's trace lines, which
+    count the reference's rising edges from the start (edges: their times in the deck)."""
+    rows = re.findall(r"loop_top acc (-?\d+) late (\d) at reference edge (\d+)", log_text)
+    out = []
+    for a, lt, n in rows:
+        if not 1 <= int(n) <= len(edges):
+            raise BenchError(f"loop_top traced reference edge {n}, the deck has {len(edges)}")
+        out.append((edges[int(n) - 1], int(a), int(lt)))
+    return out
 
 
 def run(mode):
@@ -172,7 +178,7 @@ def run(mode):
         t_step = edges[7] - 0.5 * T_REF
         after = t > t_step
         vp_mean = float(np.mean(w["v(vp)"][after] - w["v(vrep)"][after]))
-        trace = accumulator_trace(log)
+        trace = accumulator_trace(log, edges)
         before = [a for ts, a, _ in trace if ts < t_step]
         later = [a for ts, a, _ in trace if ts > t_step]
         if not before or not later:

@@ -61,7 +61,7 @@ module loop_top #(
     fbw = $bits(dut.u_integ.acc_q) - $clog2(F2);              // the accumulator's fraction bits
     dut.u_integ.acc_q = (fbw >= 12) ? (F2Q << (fbw - 12)) : (F2Q >> (12 - fbw));
     dut.mode_q        = dut.MODE_BAND;
-    $display("loop_top preset BAND at %0t ps", $realtime * 1000);
+    $display("loop_top preset BAND at %0.3f ns", $realtime);
     repeat (3) @(posedge refclk);
     @(negedge refclk);
     dut.mode_q        = dut.MODE_TRACK;
@@ -71,15 +71,19 @@ module loop_top #(
       dut.u_lockdet.cnt_q   = $bits(dut.u_lockdet.cnt_q)'(dut.u_lockdet.LOCK_N);
       dut.u_lockdet.lock_q  = 1'b1;
     end
-    $display("loop_top preset TRACK at %0t ps", $realtime * 1000);
+    $display("loop_top preset TRACK at %0.3f ns", $realtime);
   end
 
   // ACCUMULATOR TRACE
   // The ten-cycle runs read the integral path's answer here: at its tracking step it moves by
-  // thousandths of a fine-2 LSB a cycle, which the fine-2 code does not show in ten cycles.
+  // thousandths of a fine-2 LSB a cycle, which the fine-2 code does not show in ten cycles. Each line
+  // names its reference edge by count, and the bench takes the edge's time from its own deck.
   if (TRACE) begin : g_trace
-    always @(posedge refclk)
+    int ref_count = 0;
+    always @(posedge refclk) begin
+      ref_count <= ref_count + 1;
       if (dut.mode_q == dut.MODE_TRACK)
-        $display("loop_top acc %0d late %0d at %0t ps", dut.u_integ.acc_q, late, $realtime * 1000);
+        $display("loop_top acc %0d late %0d at reference edge %0d", dut.u_integ.acc_q, late, ref_count + 1);
+    end
   end
 endmodule
