@@ -117,7 +117,7 @@ def run(mode):
     vdd = env["vdd"]
     # The fine steps and K_vp from the ring fit near 800 MHz (precise points, shared within signoff's
     # run with the osc, model and settling benches). Quick points can't give the fine-2 step: a run
-    # whose start took it from them began 0.2 % fast and slipped 290 ps in four cycles.
+    # whose start took it from them slipped 150 ps early in its first three cycles.
     fit = loop.ring_at(env, F_T)
     vrep = fit["vrep"]
     td2 = float(np.mean(fit["steps_ns"][fit["k"] - 1:fit["k"] + 2])) * 1e-9

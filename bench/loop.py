@@ -523,7 +523,10 @@ def band_pre_roll(env, kit, codes, trim, tstep, name):
     vvp = compile_logic(env, codes, trim)
     t_pre = T0_REF + 4 * T_PRE + 2.1 * T_REF
     dco_start = T0_REF + 3 * T_PRE
-    ngspice(loop_deck(env, kit, vvp, ref_edges(T0_REF + 5 * T_PRE), t_pre, tstep), name, env, timeout_min=30)
+    # No reference edge after the presets' five: loop_top moves to TRACK on the third edge after BAND,
+    # and a pre-roll that reached it measured the ring with the pump acting on an unaligned phase
+    # (doc/failures/cycles_start_not_in_lock.md).
+    ngspice(loop_deck(env, kit, vvp, ref_edges(t_pre + T_REF), t_pre, tstep), name, env, timeout_min=30)
     w = read_wave(env)
     half = env["vdd"] / 2
     ring = rising(w["time"], w["v(xpll.osc)"], half)

@@ -259,7 +259,7 @@ def figures(s, serving, kbands, p8, alim, vrep):
     cn4 = min(kv, key=lambda c: abs(kv[c][1] - F_LO))
     out['kvp_400_mhz_per_v'] = kv[cn4][0] / 1e6 * (F_LO / kv[cn4][1]) ** 2
     for c in sorted(kv):
-        print(f"# band {c}: fine mid {kv[c][1] / 1e6:.1f} MHz, K_vp {kv[c][0] / 1e6:.2f} MHz/V")
+        print(f"# band {c}: at {kv[c][1] / 1e6:.1f} MHz, K_vp {kv[c][0] / 1e6:.2f} MHz/V")
     f8 = s.fit['f_centre']
     out['code800_coarse'] = c8
     out['code800_f1'] = a8
@@ -362,11 +362,11 @@ def main():
     if not header or not netlist:
         sys.stderr.write("osc: SIGNOFF_HEADER and SIGNOFF_NETLIST must be set\n")
         return 2
-    # three corners of this bench run side by side with the other benches: a third of the cores each.
-    # signoff starts this bench first and the settling run last, after the 180 mismatch samples of det
-    # and buf; at a lower priority here those samples drain sooner and the settling run, whose end is
-    # CI's, starts earlier
-    workers = max(1, min(3, ((os.cpu_count() or 1) + 1) // 3))
+    # Five sessions a corner at a lower priority: beside det and buf's mismatch samples and the settling
+    # runs they take the cores those leave, and once the others are done the corner with the most bands
+    # (ff), which ends CI, runs on five cores rather than three (the clean-clone CI of 10aa1de spent its
+    # last 20 minutes on ff's points alone, on three cores)
+    workers = max(1, min(5, (os.cpu_count() or 1) * 5 // 8))
     os.environ['DCO_MEAS_NICE'] = '10'
     try:
         vrep = ring_fit.vrep_at(header, netlist, os.path.join(workdir, 'vrep'))

@@ -168,8 +168,9 @@ Design review of the plan
        behavioural, and ten reference cycles on transistors start in lock (``cycles``, ``step``).
      - ``settle`` prints ``sim_time_us`` and ``wall_s`` at every corner. The whole transistor loop
        is ``make lock-full``, outside CI (5825 s at tt, doc/failures/loop_run_time.md).
-     - Open, ``review-L7``. The settling run is built and took 1710 s at tt and 2124..2508 s at ss
-       and ff on a loaded machine. The ten-cycle runs are not built.
+     - Open, ``review-L7``. The settling run is in CI. The ten-cycle runs are built and run outside
+       CI (``make cycles``, bench/cycles.toml), 2571..3314 s a run and a corner with six side by side
+       (``signoff sim bench/cycles.toml cycles step --corner tt,ss,ff``, commit ebd7edf).
 
 Second review of the plan
 -------------------------
@@ -284,8 +285,9 @@ Review of the first closed loop
      - major
      - Points of 8 settling cycles and 20 measured periods, with crossings interpolated at period/200
        (bench/measure.py, tested in tests/measure). K_vp is a straight line through five vp offsets
-       of 25..100 mV about the corner's vrep. Quick points only place codes, and the model bench and
-       the settling run's ring fit use the same points.
+       of 25..100 mV about the corner's vrep. Quick points only place codes. One ring fit near
+       800 MHz (bench/ring_fit.py) serves the osc, model, settling and ten-cycle benches, and a point
+       is simulated once within a signoff run (bench/dco_meas.py keeps it under its deck's hash).
      - ``osc`` prints ``kvp_min_mhz_per_v``, ``kvp_max_mhz_per_v`` and ``kvp_norm_spread``, and the
        row ``kvp_positive``. ``make osc-bands`` measures every serving band.
      - Open, ``review-L3``. CI measures K_vp at the bands nearest 400 and 800 MHz only (about
@@ -316,7 +318,8 @@ Review of the first closed loop
        more off frequency and 300..500 ps behind. It runs until the trend over 10 cycles is flat and
        lock is high.
      - ``settle`` prints ``start_freq_error_mhz``, ``start_error_ps`` and ``trend_ps_per_cycle``.
-     - Met for the settling run. The ten-cycle runs are not built (``review-L7``).
+     - Met for the settling run. The ten-cycle runs are built and do not start in lock yet
+       (``review-L7``).
    * - L6. The ring is ten times more sensitive to supply than to vp.
      - The DCO drift table gives 746 MHz at 1.71 V and 860 MHz at 1.89 V (about 630 MHz/V) against a
        K_vp of about 64 MHz/V. 1 mV of supply moves the ring about 0.85 fine-2 LSB, and a 2.4 mV step
@@ -338,8 +341,13 @@ Review of the first closed loop
      - The specification's two runs at every corner. The settling run has the oscillator and
        dividers behavioural, and ten reference cycles on transistors start in lock, with presets at
        reset release, the ring started near t = 0 and power taken from the ten-cycle run.
-     - ``settle`` prints its wall time. ``cycles`` and ``step`` are not built.
-     - Not built, ``review-L7``.
+     - ``settle``, ``cycles`` and ``step`` print ``wall_s``. ``make cycles`` runs the ten-cycle runs
+       at every corner (bench/cycles.toml), outside CI.
+     - Open, ``review-L7``. The ten-cycle runs count 32 ring periods in every feedback period at every
+       corner, and power is 3.57 mW at tt, but they do not start in lock. fb slips 150..650 ps early
+       in the first cycles, so the spur at ss (-33.6 dBc) and ff (-33.1 dBc) is over its limit
+       (doc/failures/cycles_start_not_in_lock.md). The step run's figures are not in yet
+       (doc/failures/step_trace_edge_count.md).
    * - L8. The logic synthesised was not the IP's.
      - The top's defaults were m = 4 and 15 fine-1 loads, but the IP has m = 5 with 63 fine-1 loads
        and 7 fine-2 loads, so synthesis and the flow timed a different design.

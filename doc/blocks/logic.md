@@ -131,6 +131,10 @@ models around the RTL, one corner's row of `model/corner_fits.csv`, N = 16..32; 
 | longest lock, ss | 16.78 µs (N = 32) | 11.82 µs (N = 29) |
 | longest lock, ff | 21.66 µs (N = 17) | 15.54 µs (N = 16) |
 
+The row itself is printed by the model bench, which builds the corner's row from its own transistor
+points (loop model datasheet, "Lock time from reset — the model bench"): 12.50 µs at tt, 12.14 µs at ss
+and 15.46 µs at ff in the clean-clone CI of commit 10aa1de (model).
+
 Three changes brought it there (failure note "Logic: lock from reset took 21.7 µs at ff, over the 20 µs row"):
 
 - BAND counts each probe over 4 reference cycles and runs the full 32-cycle count only where the short
@@ -730,8 +734,6 @@ reset) gives unknown output bits as before.
   regenerated from a run folder once the model bench measures the 9-unit pump. acquire's fine-1 gain
   still takes T_D2 at tt. The Icp·R measurement (S5) is a hook held at unity, and without it the ±25 %
   of Icp·R does not fit the bandwidth window at the table's codes (pump_trim above).
-- **Lock time from reset on the model.** `model/run_start.py` runs it (`lock_from_reset`); the model
-  bench does not call it yet (the specification's lock-time row).
 - **ACQUIRE against a large frequency error.** A ring more than a few fine-1 steps off at ACQUIRE's
   start slips cycles under the bang-bang steering. The slip check keeps such a loop out of TRACK, and
   since a slip takes no kick while every real reversal kicks the same way, fine-1 pins and the band

@@ -320,6 +320,24 @@ with vp at its clamp, and settles. lol stays low. The same runs from the command
 model/run_loop.py --df-mhz 2.7 --cycles 800 --vdd-step-mv 10 --vdd-step-cycle 200` and `python3
 model/run_loop.py --df-mhz -2.7 --phase-ps -400 --cycles 800 --vdd-step-mv -10 --vdd-step-cycle 200`.
 
+### Lock time from reset — the model bench
+
+The model bench (`python3 bench/loop.py model`, in CI) takes the corner's period law and pump line from
+its own points: the ring fit near 800 MHz (period, fine-1 and fine-2 steps, K_vp and pushing, brought
+to 800 MHz by f²), one more precise point at the same fine codes in the next slower band for the
+coarse step, and the pump's currents at codes 16 and 63. With that row it runs the logic from reset
+around the block models (`model/run_start.py`) for N = 16..32 and prints the longest time from the
+release to lock. In the clean-clone CI of commit 10aa1de (model, schematic points):
+
+| corner | coarse step at 800 MHz | lock_time_us (row ≤ 20) |
+|---|---|---|
+| tt | 105.3 MHz | 12.50 |
+| ss | 172.9 MHz | 12.14 |
+| ff | 83.2 MHz | 15.46 |
+
+At ff the longest time is at low N, where the gear takes longest to come down in TRACK (logic datasheet,
+"Lock time from reset").
+
 ## Figures (all from the model; `python3 model/plots.py` writes them)
 
 - `doc/plots/loop_bode.png`: |L|, |H| and ∠L after trim at N = 16, 24, 32 (linear z-domain model).
@@ -334,11 +352,6 @@ model/run_loop.py --df-mhz -2.7 --phase-ps -400 --cycles 800 --vdd-step-mv -10 -
 
 - Parameters fitted from the block benches at each corner (they don't exist yet); every number above is
   at the architecture's first-cut values.
-- The lock-time row (from reset, band search included): `model/run_start.py` runs the logic from reset
-  around the models at a row of `model/corner_fits.csv` (`lock_from_reset(fits(corner), n)` returns the
-  time from the release to lock in µs, nan without lock within 40 µs); the model bench does not call it
-  yet. With the datasheets' figures it gives 13.3..16.9 µs at ss, 19.8..26.7 µs at tt and no lock at ff
-  over N = 16..32 (logic datasheet, "Logic bench").
 - Noise: the jitter budget script, the ΣΔ and bang-bang wander with noise; `bb_noise` and
   `+bb_sigma_ps` exist but no run here depends on them.
 - The comparison with the transistor loop (model_agreement row) and the `model`/`loop` benches that
