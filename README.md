@@ -70,6 +70,10 @@ says model, and names its run. Limits are the specification's (signoff/ridpll.li
 | cycles_correction, model_agreement | 1, ≤ 20 % | | | | step, outside CI | open: no valid run yet |
 | random_jitter, flow_* | | | | | not built | open |
 
+range_bottom and fine_span come from points at period/50, which read the ring 2..8 % slow against
+period/200 (the ring itself runs slow at that step). That leaves fine_span on the safe side (2.51
+against 2.47 coarse steps at ff band 12) and range_bottom about 5 % low (doc/failures/osc_span_grid_bias.md).
+
 The settling run (`settle`) has the pump, PFD, detector, bias and reference path on transistors, the
 ring and dividers as a phase model fitted at its corner to precise transistor points of the ring
 (`bench/loop.py`, `bench/ring_fit.py`, `model/ring_model.sp`) and the logic in d_cosim. It enters TRACK
