@@ -111,42 +111,40 @@ points). Figures from the osc run of the section below (precise points); the DCO
 
 ## Range, fine spans, steps and K_vp by corner
 
-Run: `signoff sim signoff/ridpll.toml osc --corner tt,ss,ff` (bench/osc.py, the cells with the MOS-capacitor
-load), schematic. Quick points (2 + 2 cycles) only place codes. K_vp, the range top and the steps near
-800 MHz come from points of 8 settling cycles and 20 measured periods at period/200; the fine spans and the
-range bottom from the same at period/50 (differences of hundreds of picoseconds, at most 1.8 ps off a
-period). K_vp is a straight line through vp = vrep - 100, - 50, - 25, + 50, + 100 mV, at fine mid of the
-bands nearest 400 and 800 MHz (every serving band is `make osc-bands`, not run yet).
+Run: the clean-clone CI of commit 10aa1de (`signoff run signoff/ridpll.toml`, bench osc, bench/osc.py),
+schematic. Quick points (2 + 2 cycles) only place codes. The point nearest 800 MHz is the ring fit's
+(bench/ring_fit.py, which the model and settling benches share): its period, fine-1 and fine-2 steps, K_vp
+and pushing come from points of 8 settling cycles and 20 measured periods at period/200, as do the range
+top and K_vp at the band whose fine mid lies nearest 400 MHz. The fine spans and the range bottom come from
+the same at period/50, which reads the ring 2..8 % slow (doc/failures/osc_span_grid_bias.md). K_vp is a
+straight line through vp = vrep - 100, - 50, - 25, + 50, + 100 mV (and vrep itself at 800 MHz); every
+serving band is `make osc-bands`, not run yet.
 
 | figure | ss | tt | ff |
 |---|---|---|---|
 | vrep (bias and pump at the corner), V | 0.857 | 0.902 | 0.946 |
-| f_max (code 0, fine idle), MHz (row >= 800) | 979.5 | 1287.6 | 1649.4 |
-| f_min (code 31, all fine engaged), MHz (row <= 400) | 114.1 | 152.1 | 193.8 |
+| f_max (code 0, fine idle), MHz (row >= 800) | 978.8 | 1287.3 | 1649.3 |
+| f_min (code 31, all fine engaged), MHz (row <= 400) | 114.0 | 151.5 | 193.5 |
 | bands that serve 400..800 MHz | 0..6 | 1..9 | 3..13 |
-| fine span, smallest over those bands, coarse steps (row >= 1.5) | 1.80 | 2.05 | 1.98 |
-| how far the bands' spans differ | 15.6 % | 13.8 % | 22.5 % |
-| fine-2 span at the band nearest 800 MHz, fine-1 steps (row >= 1.0) | 1.39 | 1.31 | 1.28 |
-| point nearest 800 MHz: coarse, f1, f2 -> MHz | 0, 29, 3 -> 809.6 | 1, 43, 3 -> 811.6 | 3, 43, 3 -> 816.0 |
-| supply current there, mA | 0.894 | 1.020 | 1.093 |
-| coarse step there, MHz | 172.4 | 108.3 | 89.4 |
-| fine-1 step there, MHz | 4.80 | 3.99 | 3.27 |
-| fine-2 step there, MHz | 0.95 | 0.74 | 0.60 |
-| K_vp, band nearest 800 MHz (fine mid), MHz/V | 86.0 at 799.2 MHz | 46.6 at 861.5 MHz | 23.5 at 856.5 MHz |
-| K_vp, band nearest 400 MHz (fine mid), MHz/V | 24.4 at 424.6 MHz | 12.9 at 438.9 MHz | 6.5 at 432.9 MHz |
-| K_vp brought to 800 / 400 MHz by f^2, MHz/V | 86.2 / 21.6 | 40.2 / 10.7 | 20.5 / 5.5 |
-| K_vp / f^2, largest over smallest of the two bands | 1.003 | 1.066 | 1.082 |
+| fine span, smallest over those bands, coarse steps (row >= 1.5) | 1.80 | 2.07 | 1.90 |
+| how far the bands' spans differ | 15.7 % | 13.4 % | 27.1 % |
+| fine-2 span at the point nearest 800 MHz, fine-1 steps (row >= 1.0) | 1.39 | 1.32 | 1.30 |
+| point nearest 800 MHz: coarse, f1, f2 -> MHz | 0, 31, 3 -> 799.6 | 1, 46, 3 -> 800.5 | 3, 45, 3 -> 809.5 |
+| supply current there, mA | 0.895 | 1.025 | 1.097 |
+| coarse step there, MHz | 168.2 | 105.5 | 87.8 |
+| fine-1 step there, MHz | 4.69 | 3.89 | 3.23 |
+| fine-2 step there, MHz | 0.93 | 0.73 | 0.60 |
+| K_vp at the point nearest 800 MHz, MHz/V | 88.9 | 43.7 | 22.3 |
+| K_vp, band nearest 400 MHz (fine-1 31, fine-2 3), MHz/V | 24.9 at 424.5 MHz | 13.1 at 438.9 MHz | 6.6 at 432.9 MHz |
+| K_vp brought to 800 / 400 MHz by f^2, MHz/V | 89.2 / 22.1 | 43.7 / 10.9 | 21.8 / 5.6 |
+| K_vp / f^2, largest over smallest of the two | 1.007 | 1.001 | 1.034 |
 
 Supply pushing at the point nearest 800 MHz (that point again with vdd 20 mV higher, brought to 800 MHz by
-f^2): **607.9 MHz/V** at tt (`signoff sim signoff/ridpll.toml osc --corner tt` on commit 8cc8947,
-schematic). The settling run's ring fits give 610.7 (tt), 636.6 (ss) and 559.6 (ff) MHz/V at 800 MHz
-(`signoff sim signoff/ridpll.toml settle --corner tt,ss,ff` started on commit e3109a9, schematic). 10 mV of supply
-is about eight fine-2 steps.
+f^2), same run: **610.0 MHz/V** at tt, 637.2 at ss and 546.6 at ff. 10 mV of supply is about eight fine-2
+steps.
 
-Wall time of this run, three corners side by side with three ngspice sessions each on 8 cores: ss 35 min,
-tt about 60 min (with the split's three rings, then run one after another), ff about 68 min; at tt and ff
-six points were run twice because their frequency guesses were too far off (fixed since: a guess from the
-band's quick fine ends).
+Wall time in that CI, three corners side by side beside the other benches: ss and tt about 75 minutes,
+ff about 95 (eleven serving bands, five points run twice). osc now runs five sessions a corner.
 
 Power record at tt, same run (split rings built from the same unit cells, equal LSB, one precise point each
 at the band whose fine mid lies nearest 800 MHz, energy a cycle x 800 MHz): **1.67 mW** chosen (m = 5),
@@ -157,8 +155,8 @@ buffers) draws 1.02 mA at 811.6 MHz: **1.81 mW at 800 MHz**.
 
 K_vp / f^2 is nearly the same over the bands of one corner (within 8 %), so the gain follows the f^2 law of
 any delay load, and it is positive and monotonic over vrep +- 100 mV at every band measured. Over corners it
-follows the drive of y's NAND2: at 800 MHz 86.2 (ss), 40.2 (tt) and 20.5 (ff) MHz/V, **4.2:1** from ss to ff,
-against the 3:1 the loop's trim can take (review L4): not met. The gain's curvature over +-100 mV is
+follows the drive of y's NAND2: at 800 MHz 89.2 (ss), 43.7 (tt) and 21.8 (ff) MHz/V in the CI of 10aa1de,
+**4.1:1** from ss to ff, against the 3:1 the loop's trim can take (review L4): not met. The gain's curvature over +-100 mV is
 about -83 MHz/V^2 at tt (settling run's fit): the slope falls from about 60 to 26 MHz/V across the range, as
 the channel's window vdd - vp - |Vtp| closes. A load whose charge is delivered by a current from the bias
 block, which spreads about +-25 % over corners, instead of by R0's drive, is the way to 3:1.
