@@ -306,7 +306,7 @@ Review of the first closed loop
      - ``osc`` ``kvp_positive`` at every corner, K_vp / f² by corner in doc/blocks/dco.md, and the
        ``model`` rows ``bandwidth_low``, ``bandwidth_high`` and ``phase_margin`` at every corner.
      - Open, ``review-L4``. The gain is positive and monotonic at every band measured, but K_vp / f²
-       spreads 4.2:1 from ss to ff against 3:1. The bandwidth rows are met at every corner in the
+       spreads 4.1:1 from ss to ff against 3:1 (CI of 10aa1de). The bandwidth rows are met at every corner in the
        model, with the ss end at code 8 and the ff end at code 63.
    * - L5. The closed-loop bench did not measure what its figures claimed.
      - TRACK entered with the gear at its floor (the logic enters at its top) and 2.7 MHz off

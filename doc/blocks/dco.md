@@ -193,7 +193,7 @@ shaded), at ss and ff, over the 400..800 MHz window. tt was left out for time; `
 
 ## Not met or open
 
-- **K_vp spread over corners: 4.2:1 against 3:1** (see 'Proportional load'). The sign and the shape are
+- **K_vp spread over corners: 4.1:1 against 3:1** (see 'Proportional load'). The sign and the shape are
   mended (positive, monotonic at every band measured).
 - **K_vp at every serving band** is measured only by `make osc-bands`, not run yet; CI measures the bands
   nearest 400 and 800 MHz.
