@@ -362,11 +362,10 @@ def main():
     if not header or not netlist:
         sys.stderr.write("osc: SIGNOFF_HEADER and SIGNOFF_NETLIST must be set\n")
         return 2
-    # Five sessions a corner at a lower priority: beside det and buf's mismatch samples and the settling
-    # runs they take the cores those leave, and once the others are done the corner with the most bands
-    # (ff), which ends CI, runs on five cores rather than three (the clean-clone CI of 10aa1de spent its
-    # last 20 minutes on ff's points alone, on three cores)
-    workers = max(1, min(5, (os.cpu_count() or 1) * 5 // 8))
+    # Three sessions a corner at a lower priority, beside det and buf's mismatch samples and the
+    # settling runs. Five would end ff sooner, but every DCO session holds about 770 MB, and fifteen
+    # of them with the settling runs' fits and the samples would pass the machine's 23 GB.
+    workers = max(1, min(3, ((os.cpu_count() or 1) + 1) // 3))
     os.environ['DCO_MEAS_NICE'] = '10'
     try:
         vrep = ring_fit.vrep_at(header, netlist, os.path.join(workdir, 'vrep'))

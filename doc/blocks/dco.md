@@ -144,7 +144,7 @@ f^2), same run: **610.0 MHz/V** at tt, 637.2 at ss and 546.6 at ff. 10 mV of sup
 steps.
 
 Wall time in that CI, three corners side by side beside the other benches: ss and tt about 75 minutes,
-ff about 95 (eleven serving bands, five points run twice). osc now runs five sessions a corner.
+ff about 95 (eleven serving bands, five points run twice), three ngspice sessions a corner.
 
 Power record at tt, same run (split rings built from the same unit cells, equal LSB, one precise point each
 at the band whose fine mid lies nearest 800 MHz, energy a cycle x 800 MHz): **1.67 mW** chosen (m = 5),
