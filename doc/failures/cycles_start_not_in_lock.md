@@ -12,7 +12,13 @@ The runs above take the steps from the precise ring fit near 800 MHz (bench/ring
 tt that moved fine-2's position from 3.97 to 3.44, but the slip did not shrink: the run with the quick
 steps went from -136 to -289 ps in three cycles, the run with the fit's from -152 to -376 ps.
 
-**Measured in the same runs.** Over the last 150 ns vp sits 21 mV (tt), 34 mV (ss) and 71 mV (ff)
+**Second suspect.** The pre-roll's reference kept its edges after the presets, so loop_top moved it to
+TRACK at about 130 ns and part of its measurement window (110..183 ns) ran with the pump on an unaligned
+phase. The pre-roll now has no reference edge after the presets' five (bench/loop.py, band_pre_roll).
+At tt its frequency moved only from 793.196 to 793.416 MHz, and the run (e53dec6's benches) still went
+from -163 to -341 ps in three cycles and then held near -165 ps (spur -48.0 dBc).
+
+**Measured in the ebd7edf runs.** Over the last 150 ns vp sits 21 mV (tt), 34 mV (ss) and 71 mV (ff)
 below vrep (mean of v(vp) - v(vrep) in the runs' waveforms), so the proportional path is holding back
 a ring that would run faster still, by about 0.9 MHz at tt, 2.9 MHz at ss and 1.5 MHz at ff at the
 corners' K_vp.
