@@ -120,9 +120,8 @@ def run(mode):
     # whose start took it from them slipped 150 ps early in its first three cycles.
     fit = loop.ring_at(env, F_T)
     vrep = fit["vrep"]
-    td2 = float(np.mean(fit["steps_ns"][fit["k"] - 1:fit["k"] + 2])) * 1e-9
-    td3 = fit["step2_ns"] * 1e-9
-    kvp = fit["kvp"]
+    dco = loop.dco_from_fit(fit, F_T)
+    td2, td3, kvp = dco["td2"], dco["td3"], dco["kvp"]
     c, k = start_codes(env, vrep)
     trim = trim_code(N, c)
     tstep = 1 / F_T / 50

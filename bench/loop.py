@@ -262,9 +262,8 @@ def ring_at(env, f_target):
 
 def dco_from_fit(fit, f_target):
     """The figures the model and the whole loop take from the fit: code, K_vp, the fine steps."""
-    local = float(np.mean(fit["steps_ns"][fit["k"] - 1:fit["k"] + 2])) * 1e-9
     return {"coarse": fit["coarse"], "f1": fit["k"], "f2": 3, "f_hz": fit["f_centre"], "i_a": fit["i_centre"],
-            "kvp": fit["kvp"], "lsb2_hz": fit["step2_ns"] * 1e-9 * f_target ** 2, "td2": local,
+            "kvp": fit["kvp"], "lsb2_hz": fit["step2_ns"] * 1e-9 * f_target ** 2, "td2": fit["step1_ns"] * 1e-9,
             "td3": fit["step2_ns"] * 1e-9}
 
 
@@ -312,8 +311,8 @@ def corner_row(env, pump, fit):
                                  name="coarse")[0]
     f0 = fit["f_centre"]
     td1 = abs(1 / r["f_hz"] - 1 / f0)
-    td2 = float(np.mean(fit["steps_ns"][k - 1:k + 2])) * 1e-9
-    td3 = fit["step2_ns"] * 1e-9
+    dco = dco_from_fit(fit, f_t)
+    td2, td3 = dco["td2"], dco["td3"]
     t0 = 1 / f0 - c * td1 - k * td2 - 3 * td3
     to_800 = (f_t / f0) ** 2
     osc = {"vrep_v": fit["vrep"], "f800_mhz": f0 / 1e6, "code800_coarse": c, "code800_f1": k, "code800_f2": 3,
@@ -747,7 +746,7 @@ def run_settle(env, kit, pump):
     figure("kvp800_mhz_per_v", fit["kvp"] / 1e6)
     figure("kvp800_curvature_mhz_per_v2", fit["k2"] / 1e6)
     figure("pushing_mhz_per_v", fit["pushing"] / 1e6)
-    local = float(np.mean(fit["steps_ns"][fit["k"] - 1:fit["k"] + 2]))
+    local = fit["step1_ns"]
     figure("fine1_step_ps", local * 1e3)
     figure("fine2_step_ps", fit["step2_ns"] * 1e3)
     figure("fine2_span_fine1_steps", F2 * fit["step2_ns"] / local)

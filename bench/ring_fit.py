@@ -129,7 +129,8 @@ def fit_ring(header, netlist, workdir, vdd, vrep, f_target, workers=3, log=print
     log(f"ring fit: band {c}, fine-1 window {k - 1}..{k + 2} (quick search placed {k0}), "
         f"f at {k}: {res[0]['f_hz'] / 1e6:.3f} MHz")
     return {"coarse": c, "k": k, "f_centre": res[0]["f_hz"], "i_centre": res[0]["i_a"], "t_base_ns": t_base,
-            "steps_ns": all_steps, "step2_ns": step2, "kvp": kvp_lin, "k1": quad[1], "k2": quad[0],
+            "steps_ns": all_steps, "step1_ns": float(np.mean(list(steps.values()))),  # loads k - 1 .. k + 1
+            "step2_ns": step2, "kvp": kvp_lin, "k1": quad[1], "k2": quad[0],
             "pushing": pushing, "vrep": vrep, "kvp_freqs": freqs, "kvp_offsets": offsets,
             "bands_quick_hz": quick}
 
