@@ -15,3 +15,7 @@ operating point, and points shared within one signoff run by the hash of their d
 (bench/dco_meas.py, tests/measure/test_shared_points.py). The osc bench, which signoff starts first,
 makes the fit's points; model and settle read them. At tt the split rings start as soon as the fit has
 placed the band, beside the rest of the sweep. buf's deck uses KLU (the same figures, a tenth faster).
+
+**Not taken.** Five osc sessions a corner would end ff sooner (the CI of 10aa1de spent its last 20
+minutes on osc at ff alone, on three cores), but a DCO session holds about 770 MB, and fifteen beside
+the settling runs' fits and the mismatch samples would pass the machine's 23 GB; osc keeps three.
