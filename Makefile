@@ -10,9 +10,18 @@ SHELL := /bin/bash
 
 all: settle
 
+# the bench's log is printed as it grows, so a run of half an hour is never silent
 settle:
-	signoff sim signoff/ridpll.toml settle --corner tt
-	python3 bench/plot_lock.py build/signoff/ridpll.sim.settle/spec/settle/tt doc/plots/lock_tt.png
+	@echo "settling run at tt: pump, dividers and ring fit, then 10 us of loop (about 30 minutes)"
+	@signoff sim signoff/ridpll.toml settle --corner tt --out build/settle & run=$$!; \
+	  log=build/settle/spec/settle/tt/command.log; shown=0; \
+	  while kill -0 $$run 2>/dev/null; do \
+	    sleep 20; \
+	    if [ -f $$log ]; then lines=$$(wc -l < $$log); \
+	      if [ $$lines -gt $$shown ]; then tail -n +$$((shown + 1)) $$log | head -n $$((lines - shown)); shown=$$lines; \
+	      else echo "  $$(date +%T) still running ($$lines log lines)"; fi; fi; \
+	  done; wait $$run
+	python3 bench/plot_lock.py build/settle/spec/settle/tt doc/plots/lock_tt.png
 
 # ---- build from source: the logic compiles in Icarus and synthesises in Yosys, and its unit benches pass
 build: rtl rtl-test measure-test
