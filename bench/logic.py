@@ -508,6 +508,58 @@ def case_supply(fit):
     return Case("supply_step", runs, judge)
 
 
+SLIP_STEP = 0.05                  # the ring's period steps by this share of N T_ref
+SLIP_LOL_CYCLES = 64              # lol within this many reference cycles of the step
+
+
+def case_slip(fit):
+    """M6: 100 cycles after lock the ring's period steps 5 % up or down in one reference cycle, beyond
+    what the loop can follow: fb slips a cycle every 20 or so, and the second slip before lock is back
+    raises lol."""
+    n = 32
+    runs = []
+    for sign in (1, -1):
+        dt = sign * SLIP_STEP * t_target(n)
+        extra = ["+drift_after_lock=100", "+drift_ps_per_us=%.6f" % (dt / (T_REF_NS * 1e-3)),
+                 "+drift_us=%.3f" % (T_REF_NS * 1e-3)]
+        runs.append(run_spec(fit, n, extra=extra, end_after_lock=400, tag=sign))
+
+    def judge(trs):
+        parts, ok = [], True
+        for tr in trs:
+            name = "%d %% %s" % (round(SLIP_STEP * 100), "slower" if tr["tag"] > 0 else "faster")
+            ts = event(tr, "drift_start")
+            if ts != ts:
+                ok = False
+                parts.append("%s: no step (lock %.2f us)" % (name, tr["lock_us"]))
+                continue
+            early = ever(tr, LOL, 1, 0.0, ts)
+            t_lol = rises(tr, LOL, ts)
+            if not t_lol:
+                ok = False
+                parts.append("%s: lol never rose%s" % (name, ", lol before the step" if early else ""))
+                continue
+            tl = t_lol[0]
+            delay = (tl - ts) / T_REF_NS
+            k = np.searchsorted(tr["t_ns"], tl) - 1
+            f1_at = int(tr["f1"][k]) if k >= 0 else -1
+            after = tr["t_ns"] > tl + 2 * T_REF_NS
+            held = len(set(tr["f1"][after])) <= 1 and len(set(tr["coarse"][after])) <= 1
+            lock_after = ever(tr, LOCK, 1, tl)
+            pump_after = ever(tr, PUMP_EN, 1, tl + 2 * T_REF_NS)
+            sticky = not ever(tr, LOL, 0, tl, tr["end"]["t"])
+            good = (not early and delay <= SLIP_LOL_CYCLES and 0 < f1_at < 63 and held and not lock_after
+                    and not pump_after and sticky and not hygiene(tr))
+            ok &= good
+            parts.append("%s: lol %.0f cycles (%.2f us) after the step with fine-1 at %d; lock %s, pump %s, "
+                         "codes %s, lol %s" % (name, delay, delay * T_REF_NS * 1e-3, f1_at,
+                                               "rose" if lock_after else "low", "on" if pump_after else "off",
+                                               "held" if held else "moved", "held" if sticky else "fell"))
+        return ok, ("cycle slip (M6) at tt, N %d, the ring stepped in lock (lol within %d cycles): %s"
+                    % (n, SLIP_LOL_CYCLES, "; ".join(parts)))
+    return Case("slip", runs, judge)
+
+
 def cases(table):
     out = [Case("reset_" + c, [run_spec(table[c], n, cycles=cycles(30.0), end_after_lock=20) for n in NS],
                 judge_lock_every_n(c)) for c in CORNERS]
@@ -521,6 +573,7 @@ def cases(table):
     out += [case_gear(c, table[c]) for c in CORNERS]
     out.append(case_lock_hold(table["tt"]))
     out.append(case_supply(table["tt"]))
+    out.append(case_slip(table["tt"]))
     return out
 
 

@@ -16,7 +16,7 @@ import sys
 import tempfile
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-FIGURES = ("unknown_outputs", "reset_value_errors", "cases")
+FIGURES = ("unknown_outputs", "reset_value_errors", "cases", "noref_lol_us")
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 

@@ -7,12 +7,17 @@
 module reset_case #(
   parameter int  M = ridpll_pkg::M, parameter int F1 = ridpll_pkg::F1, parameter int F2 = ridpll_pkg::F2,
   parameter bit  DCLK_STOPPED = 1'b0,   // dclk (and fb) stand still through reset, start later
-  parameter real DCLK_HALF = 2.5        // dclk half period: 2.5 ns = 800 MHz / 4
+  parameter real DCLK_HALF = 2.5,       // dclk half period: 2.5 ns = 800 MHz / 4
+  parameter bit  NO_REF = 1'b0          // no reference ever; dclk runs while dco_en is high
 ) ();
   localparam int NOUT = M + F1 + F2 + 6 + 2 + 5 + 1 + 3 + 4;
+  localparam int LOL_BIT = 1, DCO_EN_BIT = 13;
+  // The watchdog's 63 dclk cycles and its synchronisers at the reset band's slowest dclk (ss:
+  // 183 MHz / 4) take 1.44 us; lol must be up within 2 us of the release.
+  localparam real NOREF_LOL_US = 2.0, NOREF_WATCH_US = 10.0;
 
   logic refclk = 1'b0, dclk = 1'b0, rst_n = 1'bx, late = 1'bx, fb = 1'b0;
-  bit   ref_run = 1'b1, dclk_run = 1'b0;
+  bit   ref_run = !NO_REF, dclk_run = 1'b0;
 
   logic [M-1:0]  coarse;
   logic [F1-1:0] fine1;
@@ -55,14 +60,25 @@ module reset_case #(
   int cases = 0;
   bit done = 1'b0;
 
+  // Without a reference the ring runs at the reset codes from the release, and lol rises by
+  // NOREF_LOL_US; every other output keeps its reset value.
+  realtime t_release = 0.0, t_lol = -1.0;
+  always @(posedge lol) if (NO_REF && rst_n === 1'b1 && t_lol < 0.0) t_lol = $realtime;
+
   task automatic sample(input string where);
-    logic [NOUT-1:0] want;
+    logic [NOUT-1:0] want, care;
     want = reset_state();
+    care = '1;
+    if (NO_REF && rst_n === 1'b1) begin
+      want[DCO_EN_BIT] = 1'b1;
+      want[LOL_BIT]    = 1'b1;
+      if ($realtime - t_release < NOREF_LOL_US * 1.0e3) care[LOL_BIT] = 1'b0;
+    end
     for (int i = 0; i < NOUT; i++) begin
       if (outs[i] !== 1'b0 && outs[i] !== 1'b1) begin
         if (!bad_unknown[i]) $display("unknown output bit %0d %s", i, where);
         bad_unknown[i] = 1'b1;
-      end else if (outs[i] !== want[i]) begin
+      end else if (care[i] && outs[i] !== want[i]) begin
         if (!bad_value[i]) $display("output bit %0d not at its reset value %s", i, where);
         bad_value[i] = 1'b1;
       end
@@ -81,6 +97,29 @@ module reset_case #(
     watching  = 1'b0;
   endtask
 
+  // ---------------------------------------------------- no reference at all
+  // The ring, and so dclk, runs while dco_en is high. Outputs are checked at every dclk edge and
+  // every 100 ns for NOREF_WATCH_US after the release.
+  real noref_lol_us = -1.0;
+  if (NO_REF) begin : g_no_ref
+    always @(dco_en) dclk_run = (dco_en === 1'b1);
+    initial begin
+      #1 rst_n = 1'b0;
+      #0.1 sample("at power-up assertion, no reference");
+      #400.7;
+      rst_n     = 1'b1;
+      t_release = $realtime;
+      #0.1 sample("at the release, no reference");
+      where_now = "after the release, no reference";
+      watching  = 1'b1;
+      repeat (int'(NOREF_WATCH_US * 10.0)) begin #100; sample(where_now); end
+      watching  = 1'b0;
+      noref_lol_us = t_lol < 0.0 ? NOREF_WATCH_US : (t_lol - t_release) * 1.0e-3;
+      if (t_lol < 0.0) $display("no reference: lol did not rise in %.1f us", NOREF_WATCH_US);
+      cases++;
+      done = 1'b1;
+    end
+  end else begin : g_ref
   initial begin
     dclk_run = !DCLK_STOPPED;
     // ---------------------------------------------------- power-up reset
@@ -127,6 +166,7 @@ module reset_case #(
     cases++;
     done = 1'b1;
   end
+  end
 endmodule
 
 module reset_tb;
@@ -141,16 +181,25 @@ module reset_tb;
   reset_case #(.M(4), .F1(127), .DCLK_STOPPED(1'b0), .DCLK_HALF(5.0))  c_run_m4 ();
   reset_case #(.M(6), .F1(31),  .DCLK_STOPPED(1'b1), .DCLK_HALF(5.0))  c_stop_m6 ();
 
+  // no reference: the reset band's dclk at ss (183 MHz / 4) and at ff (343 MHz / 4)
+  reset_case #(.NO_REF(1'b1), .DCLK_HALF(10.94))                       c_noref_ss ();
+  reset_case #(.M(6), .F1(31), .NO_REF(1'b1), .DCLK_HALF(5.83))        c_noref_m6 ();
+
   initial begin
     int unknown, wrong;
-    wait (c_run.done && c_stop.done && c_run_m4.done && c_stop_m6.done);
+    wait (c_run.done && c_stop.done && c_run_m4.done && c_stop_m6.done && c_noref_ss.done && c_noref_m6.done);
     unknown = $countones(c_run.bad_unknown) + $countones(c_stop.bad_unknown)
-            + $countones(c_run_m4.bad_unknown) + $countones(c_stop_m6.bad_unknown);
+            + $countones(c_run_m4.bad_unknown) + $countones(c_stop_m6.bad_unknown)
+            + $countones(c_noref_ss.bad_unknown) + $countones(c_noref_m6.bad_unknown);
     wrong   = $countones(c_run.bad_value) + $countones(c_stop.bad_value)
-            + $countones(c_run_m4.bad_value) + $countones(c_stop_m6.bad_value);
+            + $countones(c_run_m4.bad_value) + $countones(c_stop_m6.bad_value)
+            + $countones(c_noref_ss.bad_value) + $countones(c_noref_m6.bad_value);
     $display("unknown_outputs = %0d", unknown);
     $display("reset_value_errors = %0d", wrong);
-    $display("cases = %0d", c_run.cases + c_stop.cases + c_run_m4.cases + c_stop_m6.cases);
+    $display("cases = %0d", c_run.cases + c_stop.cases + c_run_m4.cases + c_stop_m6.cases
+                            + c_noref_ss.cases + c_noref_m6.cases);
+    $display("noref_lol_us = %.3f", c_noref_ss.noref_lol_us > c_noref_m6.noref_lol_us
+                                    ? c_noref_ss.noref_lol_us : c_noref_m6.noref_lol_us);
     $display("reset test finished");
     $finish;
   end

@@ -2,7 +2,8 @@
 // Lock detector of ridpll: consecutive quiet reference cycles in TRACK.
 module lockdet #(
   parameter int LOCK_N     = 32,   // quiet cycles before lock
-  parameter int REV_WINDOW = 64    // lock needs a reversal of late within this many cycles
+  parameter int REV_WINDOW = 64,   // lock needs a reversal of late within this many cycles
+  parameter int LOW_LIMIT  = 2048  // cycles of lock low, after it had risen, that count as a lost lock
 ) (
   input  logic clk,                // refclk
   input  logic rst_n,              // reference-domain reset
@@ -13,10 +14,12 @@ module lockdet #(
   input  logic step_low,           // the integral step has geared down (from integ)
   input  logic step_high,          // the integral step has reopened (from integ)
   output logic fb_once,            // the last reference cycle saw exactly one fb edge
-  output logic lock
+  output logic lock,
+  output logic lost                // one cycle: a second slip before lock came back, or lock low too long
 );
   localparam int CW = $clog2(LOCK_N + 1);
   localparam int SW = $clog2(REV_WINDOW + 1);
+  localparam int LW = $clog2(LOW_LIMIT + 1);
 
   // FEEDBACK EDGES
   // One toggle flop on fb, reset by the reference domain: its release, asynchronous to fb, moves the
@@ -91,6 +94,41 @@ module lockdet #(
     end
   end
 
+  // LOST LOCK
+  // A cycle with no fb edge or two in TRACK is a slip, and it drops lock. One extra reference edge
+  // also leaves a cycle with no fb edge while the ring stays on frequency, so a single slip is not
+  // flagged: a second one before lock has come back is. Slips count once a cycle in TRACK has seen
+  // one fb edge, so a TRACK entered before fb runs (a preset bench) is not taken for a slipping loop.
+  // The loop that lost lock without slipping is caught by the time lock stays low after it had risen.
+  logic          slip, running_q, slipped_q, risen_q, lost_q;
+  logic [LW-1:0] low_q;
+  assign slip = track && running_q && !one_edge;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      running_q <= 1'b0;
+      slipped_q <= 1'b0;
+      risen_q   <= 1'b0;
+      low_q     <= '0;
+      lost_q    <= 1'b0;
+    end else if (!track) begin
+      running_q <= 1'b0;
+      slipped_q <= 1'b0;
+      risen_q   <= 1'b0;
+      low_q     <= '0;
+      lost_q    <= 1'b0;
+    end else begin
+      if (one_edge) running_q <= 1'b1;
+      if (slip)        slipped_q <= 1'b1;
+      else if (lock_q) slipped_q <= 1'b0;
+      if (lock_q) risen_q <= 1'b1;
+      if (lock_q || !risen_q)          low_q <= '0;
+      else if (low_q != LW'(LOW_LIMIT)) low_q <= low_q + 1'b1;
+      lost_q <= (slip && slipped_q) || (low_q == LW'(LOW_LIMIT));
+    end
+  end
+
   assign fb_once = one_edge;
   assign lock    = lock_q;
+  assign lost    = lost_q;
 endmodule

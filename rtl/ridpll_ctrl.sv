@@ -10,6 +10,7 @@ module ridpll_ctrl #(
   parameter int F1_IN_F2    = ridpll_pkg::F1_IN_F2,  // hand-off shift, whole fine-2 LSBs
   parameter int RUN         = ridpll_pkg::RUN,       // equal decisions that double the integral step
   parameter int LOCK_N      = 32,                    // quiet cycles before lock
+  parameter int LOW_LIMIT   = 2048,                  // cycles of lock low, after it had risen, before lol
   parameter int BIAS_CYCLES = 25                     // BIAS: 1 us of refclk
 ) (
   input  logic refclk, dclk, rst_n,
@@ -61,6 +62,13 @@ module ridpll_ctrl #(
   assign rst_ref_n  = rref_q[1];
   assign rst_dclk_n = rdclk_q[1];
 
+  // RING START WITHOUT THE REFERENCE
+  // The ring runs at its reset codes, pump off, from the release of rst_n until the reference domain
+  // leaves reset, so dclk and the watchdog run even when no reference ever comes. With the reference
+  // present this is a burst of two reference periods at most, far from the watchdog's limit.
+  logic ring_start;
+  assign ring_start = rst_n && !rst_ref_n;
+
   // LATE
   // Taken on refclk's falling edge: the sense amp resolves 0.2..0.5 ns after ref's rising edge.
   logic late_q;
@@ -96,17 +104,22 @@ module ridpll_ctrl #(
   // nothing in the reference domain moves. wd_seen is the same flag in the reference domain, where
   // it sets the sticky wd_lol_q. Any lol holds every code and the sequence, turns the pump off and
   // drops lock; the ring keeps running in its band and clk_out keeps running in TRACK.
-  logic wd_lost, wd_seen, wd_lol_q, hold;
+  logic wd_lost, wd_seen, wd_lol_q, lost_lock, lost_lol_q, hold;
 
   watchdog u_watchdog (
     .refclk(refclk), .rst_ref_n(rst_ref_n), .dclk(dclk), .rst_dclk_n(rst_dclk_n),
     .lost(wd_lost), .seen(wd_seen));
 
   always_ff @(posedge refclk or negedge rst_ref_n) begin
-    if (!rst_ref_n) wd_lol_q <= 1'b0;
-    else            wd_lol_q <= wd_seen || (wd_lol_q && !reg_clear);
+    if (!rst_ref_n) begin
+      wd_lol_q   <= 1'b0;
+      lost_lol_q <= 1'b0;
+    end else begin
+      wd_lol_q   <= wd_seen || (wd_lol_q && !reg_clear);
+      lost_lol_q <= lost_lock || (lost_lol_q && !reg_clear);
+    end
   end
-  assign hold       = lol_int || wd_lol_q || wd_seen;
+  assign hold       = lol_int || lost_lol_q || wd_lol_q || wd_seen;
   assign lol_status = hold;
 
   // FREQUENCY COUNT AND BAND SEARCH
@@ -147,13 +160,14 @@ module ridpll_ctrl #(
 
   // MODE
   // A write of N restarts at BAND from any later mode. So does any write that clears a lol, unless
-  // the watchdog raised it in TRACK: the held codes are still right once the reference is back, but
-  // fine-1 at its end needs another band, and a count or an acquisition that lost its reference has
-  // nothing to resume.
+  // the watchdog alone raised it in TRACK: the held codes are still right once the reference is back,
+  // but fine-1 at its end needs another band, a lock lost in TRACK leaves codes that no longer hold
+  // the ring, and a count or an acquisition that lost its reference has nothing to resume.
   logic [BW-1:0] bias_q;
   logic          looping;
   assign looping = (mode_q != MODE_RESET) && (mode_q != MODE_BIAS);
-  assign restart = looping && (n_write || (reg_clear && hold && (mode_q != MODE_TRACK || lol_int)));
+  assign restart = looping
+                   && (n_write || (reg_clear && hold && (mode_q != MODE_TRACK || lol_int || lost_lol_q)));
 
   always_comb begin
     mode_d        = mode_q;
@@ -278,21 +292,25 @@ module ridpll_ctrl #(
     .xfer_int(xfer_int), .xfer_frac(xfer_frac), .xfer_tog(xfer_tog),
     .fine2(fine2));
 
-  lockdet #(.LOCK_N(LOCK_N)) u_lockdet (
+  lockdet #(.LOCK_N(LOCK_N), .LOW_LIMIT(LOW_LIMIT)) u_lockdet (
     .clk(refclk), .rst_n(rst_ref_n), .fb(fb),
     .track(mode_q == MODE_TRACK && !hold), .late(late_q), .f1_step(f1_step),
-    .step_low(step_low), .step_high(step_high), .fb_once(fb_once), .lock(lock_int));
+    .step_low(step_low), .step_high(step_high), .fb_once(fb_once), .lock(lock_int), .lost(lost_lock));
 
   // OUTPUTS
   // The two masks by wd_lost mix domains on purpose: with the reference stopped nothing else can
   // drop lock or the pump. lost is one flop and the registers it masks are still while it moves.
+  // wd_lost also keeps the ring running in RESET and BIAS, where no code moves, until the reference
+  // domain has acknowledged it: a reference that comes late must find dclk running to clear the flag.
+  logic early;
+  assign early    = (mode_q == MODE_RESET) || (mode_q == MODE_BIAS);
   assign coarse   = band_q;
   assign trim     = trim_q;
   assign pcnt     = pcnt_q;
   assign scnt     = scnt_q;
   assign pdiv     = pdiv_q;
   assign pump_en  = pump_en_q && !wd_lost;
-  assign dco_en   = dco_en_q;
+  assign dco_en   = dco_en_q || ring_start || (wd_lost && early);
   assign div_en   = div_en_q;
   assign oen      = oen_q;
   assign lock     = lock_int && !wd_lost;

@@ -6,7 +6,8 @@
 // in lock (one-hot, changed only while gated, no pulse shorter than the faster setting's); refused
 // writes; the reference stopped (watchdog) and one extra reference edge; lol sticky until a write,
 // from the watchdog and from fine-1 at its end; a held strobe writing N (one restart, relock at the
-// new N); cal_fail cleared by a write of N. Fixed cases. Prints one line per check, PASS or FAIL.
+// new N); cal_fail cleared by a write of N; cycle slips in TRACK; no reference at the release of
+// reset, then a late one. Fixed cases. Prints one line per check, PASS or FAIL.
 module tb_control;
   localparam int M = ridpll_pkg::M, F1 = ridpll_pkg::F1, F2 = ridpll_pkg::F2;
 
@@ -294,6 +295,62 @@ module tb_control;
     cycles_until_lock(800, n);
     check(ok && lock && !cal_fail && coarse == 2,
           $sformatf("a write of N clears cal_fail and restarts: lock %0d cycles later", n));
+
+    // ---------------------------------------------- cycle slips in TRACK
+    // The ring steps 5 % fast in lock: fb gains an edge every 20 cycles, far more than the
+    // proportional path's 10 ps holds.
+    repeat (100) @(posedge refclk);
+    @(negedge refclk);
+    f0 = int'(dut.u_integ.f1_q); band0 = coarse;
+    ring.drift_ps = -62.5;
+    n = 0;
+    while (!lol && n < 400) begin @(posedge refclk); #1; n++; end
+    ok = lol && !lock;
+    @(posedge refclk); #1;
+    ok &= !pump_en && dut.mode_q == dut.MODE_TRACK;
+    c0 = int'(dut.u_integ.f1_q);
+    repeat (100) begin
+      @(posedge refclk); #1;
+      ok &= lol && !lock && !pump_en && coarse == band0 && int'(dut.u_integ.f1_q) == c0;
+    end
+    check(ok && n <= 64 && c0 > 0 && c0 < F1,
+          $sformatf("ring 5 %% fast in lock: lol %0d cycles after the step (fine-1 %0d, not at an end), lock low, pump off a cycle later, codes held 100 cycles", n, c0));
+    ring.drift_ps = 0.0;
+    c0 = band_entries;
+    write(2'd2, 8'h00, 1);
+    repeat (3) @(posedge refclk); #1;
+    ok = !lol && dut.mode_q == dut.MODE_BAND && band_entries == c0 + 1;
+    cycles_until_lock(800, n);
+    check(ok && lock && !lol, $sformatf("a status write clears the slip's lol and restarts at BAND: lock %0d cycles later", n));
+
+    // ---------------------------------------------- no reference at the release of reset
+    ref_run = 1'b0;
+    #100 rst_n = 1'b0;
+    #100 rst_n = 1'b1;
+    #1 ok = dco_en && !pump_en && !lol && !lock && !cal_fail;
+    n = 0;
+    while (!lol && n < 4000) begin #1; n++; end
+    c0 = 0;
+    repeat (200) begin @(posedge osc); c0++; end
+    check(ok && lol && n < 2000 && !lock && !pump_en && !cal_fail && dco_en && coarse == 5'd16
+          && int'(dut.u_integ.f1_q) == (F1 + 1) / 2 && fine2 == 7'b0000111 && trim == 6'd22
+          && dut.mode_q == dut.MODE_RESET,
+          $sformatf("no reference: the ring starts at the release at its reset codes (%.1f ps), lol %.2f us later, lock low, pump off",
+                    ring.period_ps(), n * 1.0e-3));
+    #8000 ref_run = 1'b1;
+    repeat (8) @(posedge refclk);
+    #1 ok = lol && !dco_en && !pump_en && dut.mode_q == dut.MODE_BIAS;
+    read(2'd2, r);
+    repeat (100) @(posedge refclk);
+    #1 ok &= lol && !dco_en && dut.mode_q == dut.MODE_BIAS && r[1] && !r[0];
+    check(ok, "the reference arrives 10 us late: lol held and read in status, the ring stops once the flag is acknowledged, BIAS holds");
+    c0 = band_entries;
+    write(2'd2, 8'h00, 1);
+    repeat (3) @(posedge refclk); #1;
+    ok = !lol;
+    cycles_until_lock(800, n);
+    check(ok && lock && band_entries == c0 + 1 && !cal_fail,
+          $sformatf("a status write clears lol: BIAS runs on to BAND and lock %0d cycles after the write", n));
 
     check(oen_outside == 0 && not_onehot == 0 && pdiv_open == 0,
           "whole run: oen never high outside TRACK, pdiv always one-hot and never changed with oen high");

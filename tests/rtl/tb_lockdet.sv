@@ -1,16 +1,30 @@
 `timescale 1ns/1ps
-// Unit bench of lockdet (LOCK_N = 32, REV_WINDOW = 64), with the gear's two flags driven by hand. fb is a 25 MHz clock whose rising edge sits
+// Unit bench of lockdet (LOCK_N = 32, REV_WINDOW = 64, LOW_LIMIT = 2048), with the gear's two flags driven by hand. fb is a 25 MHz clock whose rising edge sits
 // near ref's, with edges that can be dropped or added, a seeded timing jitter, and a frequency offset;
 // late changes at ref's falling edge, as the top's register does, in runs of a set length.
 // Prints one line per check, starting PASS or FAIL.
 module tb_lockdet;
   logic refclk = 1'b0, rst_n = 1'b1, fb = 1'b0, trk = 1'b0, f1_step = 1'b0, late = 1'b0;
   logic step_low = 1'b1, step_high = 1'b0;
-  logic lock;
+  logic lock, lost;
 
-  lockdet #(.LOCK_N(32), .REV_WINDOW(64)) dut (.clk(refclk), .rst_n(rst_n), .fb(fb), .track(trk),
-                                               .late(late), .f1_step(f1_step), .step_low(step_low),
-                                               .step_high(step_high), .lock(lock));
+  lockdet #(.LOCK_N(32), .REV_WINDOW(64), .LOW_LIMIT(2048))
+  dut (.clk(refclk), .rst_n(rst_n), .fb(fb), .track(trk), .late(late), .f1_step(f1_step),
+       .step_low(step_low), .step_high(step_high), .fb_once(), .lock(lock), .lost(lost));
+
+  // lost pulses seen since the last clear, and the edge count at the first
+  int lost_count = 0, edge_count = 0, lost_edge = -1;
+  always @(posedge refclk) begin
+    edge_count++;
+    #0.5 if (lost === 1'b1) begin
+      if (lost_count == 0) lost_edge = edge_count;
+      lost_count++;
+    end
+  end
+  task automatic clear_lost();
+    lost_count = 0;
+    lost_edge  = -1;
+  endtask
 
   always #20 refclk = ~refclk;
 
@@ -26,6 +40,7 @@ module tb_lockdet;
   // fb: rising edge at ref's rising edge + skew (+/- jitter), high 20 ns; controls below.
   real    fb_period = 40.0, fb_skew = 0.3, fb_jit = 0.0;
   bit     fb_drop = 0, fb_extra = 0;
+  int     fb_skip = 0;                 // edges to leave out in a row
   integer seed = 7;
   initial begin
     real t_nom, t_edge;
@@ -33,7 +48,8 @@ module tb_lockdet;
     forever begin
       t_edge = t_nom + fb_skew + fb_jit * ($random(seed) % 1001) / 1000.0;
       #(t_edge - $realtime);
-      if (fb_drop) fb_drop = 0;        // one missing edge
+      if (fb_skip > 0) fb_skip--;
+      else if (fb_drop) fb_drop = 0;   // one missing edge
       else begin
         fb = 1'b1; #10 fb = 1'b0;
         if (fb_extra) begin fb_extra = 0; #5 fb = 1'b1; #3 fb = 1'b0; end
@@ -64,7 +80,7 @@ module tb_lockdet;
   endtask
 
   initial begin
-    int  n;
+    int  n, e0;
     bit  held, ok;
     #5 rst_n = 1'b0; #1;
     check(lock === 1'b0, "reset: lock low at once");
@@ -126,6 +142,7 @@ module tb_lockdet;
     check(!lock && n <= 3, $sformatf("a missing fb edge drops lock (%0d cycles)", n));
     cycles_to_lock(200, n);
     check(n >= 32 && n <= 34, $sformatf("lock again after 32 quiet cycles (%0d)", n));
+    check(lost_count == 0, "a single missing fb edge, lock back after it: no lost lock");
 
     // ------------------------------------------------ an extra fb edge drops lock
     fb_extra = 1;
@@ -134,6 +151,7 @@ module tb_lockdet;
     check(!lock && n <= 3, $sformatf("an extra fb edge drops lock (%0d cycles)", n));
     cycles_to_lock(200, n);
     check(n >= 32 && n <= 34, $sformatf("lock again after the extra edge (%0d)", n));
+    check(lost_count == 0, "a single extra fb edge, lock back after it: no lost lock");
 
     // ------------------------------------------------ a fine1 step: held in lock, restarts the count before it
     @(negedge refclk); f1_step = 1'b1; @(negedge refclk); f1_step = 1'b0;
@@ -170,6 +188,88 @@ module tb_lockdet;
     ok = 1;
     repeat (400) begin @(posedge refclk); #1; ok &= !lock; end
     check(ok, "fb 5% slow: no lock over 400 cycles");
+
+    // ------------------------------------------------ a second slip before lock is back
+    fb_period = 40.0;
+    @(negedge refclk); trk = 1'b0; @(negedge refclk); trk = 1'b1;
+    cycles_to_lock(200, n);
+    clear_lost();
+    fb_drop = 1;
+    repeat (20) @(posedge refclk);
+    check(!lock && lost_count == 0, "locked, one missing fb edge: lock falls, no lost lock");
+    e0 = edge_count;
+    fb_drop = 1;
+    repeat (10) @(posedge refclk);
+    check(lost_count == 1 && lost_edge - e0 >= 1 && lost_edge - e0 <= 4,
+          $sformatf("a second missing edge 20 cycles later, lock still low: lost for one cycle, %0d edges after the edge it was due at",
+                    lost_edge - e0));
+    cycles_to_lock(200, n);
+    clear_lost();
+    fb_extra = 1;
+    repeat (20) @(posedge refclk);
+    fb_extra = 1;
+    repeat (10) @(posedge refclk);
+    check(lost_count == 1, "an extra fb edge, then another 20 cycles later before lock is back: lost");
+    cycles_to_lock(200, n);
+    clear_lost();
+    fb_drop = 1;
+    cycles_to_lock(200, n);
+    fb_drop = 1;
+    repeat (40) @(posedge refclk);
+    check(lost_count == 0, "a missing edge, lock back, another missing edge: no lost lock");
+    cycles_to_lock(200, n);
+    clear_lost();
+    fb_period = 38.0;
+    repeat (60) @(posedge refclk);
+    check(lost_count >= 1, $sformatf("locked, fb 5%% fast (an extra edge every 19 cycles): lost %0d times in 60 cycles", lost_count));
+    fb_period = 40.0;
+    @(negedge refclk); trk = 1'b0; @(negedge refclk); trk = 1'b1;
+    clear_lost();
+    fb_drop = 1;
+    repeat (20) @(posedge refclk);
+    fb_drop = 1;
+    repeat (10) @(posedge refclk);
+    check(lost_count == 1, "two missing edges in TRACK before lock ever rose: lost");
+    @(negedge refclk); trk = 1'b0;
+    clear_lost();
+    fb_drop = 1;
+    repeat (20) @(posedge refclk);
+    fb_drop = 1;
+    repeat (10) @(posedge refclk);
+    check(lost_count == 0, "two missing edges outside TRACK: no lost lock");
+    @(negedge refclk); fb_skip = 6;
+    repeat (3) @(negedge refclk);
+    trk = 1'b1;
+    cycles_to_lock(200, n);
+    check(lock && lost_count == 0,
+          $sformatf("TRACK entered before fb runs (its first three cycles see no fb edge): no lost lock, lock %0d cycles later", n));
+    clear_lost();
+    fb_skip = 3;
+    repeat (10) @(posedge refclk);
+    check(lost_count >= 1, "locked, three fb edges missing in a row: lost");
+
+    // ------------------------------------------------ lock low too long after it had risen
+    @(negedge refclk); trk = 1'b1;
+    cycles_to_lock(200, n);
+    clear_lost();
+    @(negedge refclk); step_high = 1'b1; step_low = 1'b0;
+    repeat (2000) @(posedge refclk);
+    @(negedge refclk); step_high = 1'b0; step_low = 1'b1;
+    cycles_to_lock(200, n);
+    repeat (50) @(posedge refclk);
+    check(lock && lost_count == 0, $sformatf("lock low 2000 cycles and %0d more to relock, under 2048: no lost lock", n));
+    @(negedge refclk); step_high = 1'b1; step_low = 1'b0;
+    @(posedge refclk); #1 e0 = edge_count;
+    check(!lock, "the step reopens: lock falls");
+    repeat (2100) @(posedge refclk);
+    check(lost_count >= 1 && lost_edge - e0 == 2049,
+          $sformatf("lock held low: lost %0d edges after lock fell (LOW_LIMIT + 1)", lost_edge - e0));
+    @(negedge refclk); trk = 1'b0;
+    @(negedge refclk); trk = 1'b1;
+    clear_lost();
+    repeat (2200) @(posedge refclk);
+    check(lost_count == 0 && !lock, "back in TRACK, lock never rose, 2200 cycles: no lost lock");
+    step_high = 1'b0; step_low = 1'b1;
 
     $display("lockdet: %0d passed, %0d failed", n_pass, n_fail);
     $finish;

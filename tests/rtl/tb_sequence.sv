@@ -246,7 +246,10 @@ module tb_sequence;
     // ---------------------------------------------- R5: counts at fine-1 middle, N = 32 (256 counts)
     // Every probe is a ring start in BAND; the last one places the band at fine-1's middle.
     // T0 800 ps: band 1 counts 278, band 2 counts 244: the search keeps band 1, band 2 is nearer.
-    lock_case("R5 nearer is the slower bracket", 800.0, 157.3, 32, 2, " 16/32 8/32 4/32 2/32 1/32 2/32");
+    // Band 2's short count is 30 or 31 by the prescaler's phase. The ring's start at the release
+    // leaves it at 30, 16 from the target once scaled, so the probe decides short and band 2 is
+    // counted again in full as the nearer bracket before it is placed.
+    lock_case("R5 nearer is the slower bracket", 800.0, 157.3, 32, 2, " 16/32 8/32 4/32 2/32 1/32 2/32 2/32");
     // T0 880 ps: band 1 counts 260, band 2 counts 230: band 1 is nearer.
     lock_case("R5 nearer is the faster bracket", 880.0, 157.3, 32, 1, " 16/32 8/32 4/32 2/32 1/32 1/32");
     // tt-like ring (T0 813.7 ps) at three N, the band checked against the ring's own counts
