@@ -10,8 +10,10 @@ From reset the logic brings the loop up by itself. It waits for the bias, places
 binary search on a dclk count, sets the pump code from a table, acquires on fine-1 and hands over to
 the integral path on fine-2, where lock is judged. A register port synchronous to the reference sets
 N and the post-divide and reads the status. A watchdog on dclk drops lock and turns the pump off when
-the reference stops. The sequence follows the architecture ("Sequencer, modes and faults", "Locking
-technique") with the fixes of the design reviews of the plan (R5, R6, R8, R10, R11; S2, S3, S5).
+the reference stops, and lol also rises when fb slips cycles or lock stays lost. The ring starts at
+its reset codes when reset releases, so the watchdog also flags a reference that never comes. The
+sequence follows the architecture ("Sequencer, modes and faults", "Locking technique") with the fixes
+of the design reviews of the plan (R5, R6, R8, R10, R11; S2, S3, S5; M6, M7).
 
 ## The split: ridpll_pkg
 
@@ -51,6 +53,8 @@ search and the acquisition load the accumulator at 3.0).
 | lost | dclk, reference | a level, two flops (`seen`); held in dclk until acknowledged |
 | acknowledgement | reference, dclk | a level, two flops |
 | lost to lock and pump_en | dclk, outputs | one AND each: with the reference stopped nothing else can move them |
+| lost to dco_en | dclk, output | one OR, in RESET and BIAS only, where no code moves: the ring runs until the flag is acknowledged |
+| rst_n to dco_en | reset input, output | one OR with the reference domain's synchroniser: the ring runs from the release until that domain leaves reset |
 | fb edges | feedback, reference | toggle flop, two flops on refclk's falling edge (lockdet below) |
 | register port | reference | synchronous to refclk, no synchroniser |
 
@@ -65,6 +69,7 @@ search and the acquisition load the accumulator at 3.0).
 | F1_IN_F2 | 5 (package) | hand-off shift, whole fine-2 LSBs; 1..F2 − 2 |
 | RUN | 16 (package) | equal decisions that double the step; 8..16 |
 | LOCK_N | 32 | quiet cycles before lock |
+| LOW_LIMIT | 2048 | cycles of lock low in TRACK, after it had risen, that raise lol (81.92 µs) |
 | BIAS_CYCLES | 25 | length of BIAS in refclk cycles (1 µs) |
 
 An instance that sets only M, F1 and F2 gets the other values above. FB = 12 and KI = 4 are the loop
@@ -85,23 +90,23 @@ outside 8..16.
 | fine1 | out | F1 | thermometer, bit i = load i engaged (slower) |
 | fine2 | out | F2 | thermometer, F2 equal loads |
 | trim | out | 6 | pump code (8..63 used) |
-| pump_en, dco_en | out | 1 | pump and ring enables |
+| pump_en, dco_en | out | 1 | pump and ring enables; dco_en is also high from reset's release until the reference domain leaves reset |
 | div_en | out | 1 | 0 holds the swallow counter at its start (fb low); rises on a refclk edge in ACQUIRE |
 | pcnt, scnt | out | 5, 1 | P and S of the swallow counter, N = 2P + S |
 | pdiv | out | 3 | one-hot post-divide: bit 0 = ÷1, bit 1 = ÷2, bit 2 = ÷4 |
 | oen | out | 1 | clk_out enable |
-| lock, lol, cal_fail | out | 1 | lock, loss of lock (sticky until a write), calibration failed |
+| lock, lol, cal_fail | out | 1 | lock, loss of lock (sticky until a write; its sources are under "Loss of lock"), calibration failed |
 
 The register port, P, S, pdiv and every enable are refclk registers; `lock` and `pump_en` are also
-masked by the watchdog's dclk flag. `div_en` has no pin on the swallow counter as drawn (its cell has no
+masked by the watchdog's dclk flag, and `dco_en` is also raised by the ring start (Reset below). `div_en` has no pin on the swallow counter as drawn (its cell has no
 reset); the restart of design review S3 needs one there.
 
 ### Modes and the sequence
 
 | mode | what runs | dco_en | pump_en | div_en | oen | leaves on |
 |---|---|---|---|---|---|---|
-| RESET | one cycle after the release | 0 | 0 | 0 | 0 | always |
-| BIAS | 1 µs for the bias to settle | 0 | 0 | 0 | 0 | 25 cycles |
+| RESET | until the reference domain leaves reset, then one cycle | 1 (the ring start) | 0 | 0 | 0 | always |
+| BIAS | 1 µs for the bias to settle | 0 (1 while the watchdog's flag waits for its acknowledgement) | 0 | 0 | 0 | 25 cycles |
 | BAND | band_search with fcount; S = 0, fine-1 at its middle, fine-2 at 3, pump off (vp at vrep) | per probe | 0 | 0 | 0 | band placed (TRIM) or cal_fail |
 | TRIM | trim from pump_trim, one cycle | 1 | 0 | 0 | 0 | always |
 | ACQUIRE | acquire: fine-1 from the count, swallow counter restart, late steers fine-1 with a kick at each reversal | 1 (0 for a band move) | after the restart | after the restart | 0 | four reversals and a mirror cycle (TRACK) or cal_fail |
@@ -164,17 +169,62 @@ refused bit. A strobe already high when reset releases writes nothing.
 
 ### Loss of lock and the watchdog
 
-lol rises when fine-1 would step past an end in TRACK (integ), or when the watchdog sees no reference
-toggle for 63 dclk cycles (0.3 µs at 800 MHz). On lol lock falls, the pump turns off (vp relaxes to
-vrep), and every code and the sequence hold; the ring keeps running at its codes, and in TRACK clk_out
-keeps running. While the reference is away nothing in the reference domain moves, so the watchdog's
-dclk flag `lost` masks lock and pump_en directly and drives lol. When the reference returns, the flag
+lol is the OR of four sticky sources. On lol lock falls, the pump turns off (vp relaxes to vrep), and
+every code and the sequence hold. The ring keeps running at its codes, and in TRACK clk_out keeps
+running. lol stays until an accepted write.
+
+| source | lol rises when | time to lol | a clearing write |
+|---|---|---|---|
+| fine-1 at an end (integ) | fine-1 would step past 0 or F1 in TRACK | the same edge | restarts at BAND |
+| cycle slips (lockdet) | a second cycle with no fb edge or two, in TRACK, before lock has come back from the first | 3 cycles (120 ns) after the reference edge of the second slip's missing or extra fb edge; a ring stepped 5 % off in lock gives lol 35..38 cycles (1.40..1.52 µs) after the step | restarts at BAND |
+| lock lost (lockdet) | lock stays low for LOW_LIMIT = 2048 cycles in TRACK after it had risen | 2050 cycles (82.0 µs) after lock fell | restarts at BAND |
+| watchdog | no reference toggle for 63 dclk cycles | 0.15 µs at 420 MHz of dclk, 0.32..0.63 µs in TRACK (dclk 100..200 MHz), 0.7..1.4 µs at the reset band (dclk 46..86 MHz) | resumes TRACK at the held codes in TRACK, else restarts at BAND |
+
+Cycle slips. A cycle with no fb edge or two drops lock at once, as before. A single one is not a
+lol: one extra reference edge, which leaves the ring on frequency, also gives one reference period
+with no fb edge, and no edge count can tell it from a slip of fb (doc/failures/logic_lol_single_slip.md).
+A ring that really runs off frequency keeps `late` one way and slips again before lock can return. Slips count only once a cycle in TRACK has seen one fb edge, so a TRACK entered before fb runs
+(a preset bench) is not taken for a slipping loop (doc/failures/logic_slip_preset_track.md).
+
+Lock lost. The bound starts when lock falls in TRACK after it rose there, and is cleared by lock,
+by lol and by leaving TRACK, so relocks after a write of N, after cal_fail or after a clearing write
+never count. We chose 2048 cycles from the longest stretches of lock low that the logic bench shows in
+cases where the loop is on frequency. The stretches come from the traces of the logic bench's runs on
+commit 04de9cc (model); the bench itself does not print them.
+
+| case | longest stretch with lock low in TRACK |
+|---|---|
+| drift past the fine range (2^-4 LSB a cycle, until fine-1's end) | 64.7 µs, ended by fine-1's lol |
+| supply step ±10 mV (L6) | 13.3 µs |
+| R8 drift (2^-8 LSB a cycle) | 6.8 µs |
+| late held 64 cycles in lock (L2) | 3.0 µs |
+| one extra reference edge | 1.3 µs |
+
+A bound of 1024 cycles (41 µs) raised lol in the first of these with fine-1 at 56, while the loop was
+following the drift (doc/failures/logic_lol_bound_1024.md). 2048 cycles is about four times the 20 µs
+lock-time row and leaves 17 µs over the drift case.
+
+Watchdog. While the reference is away nothing in the reference domain moves, so the watchdog's dclk
+flag `lost` masks lock and pump_en directly and drives lol. When the reference returns, the flag
 reaches the reference domain two edges later (`seen`), where it sets the sticky lol and holds the
 codes; `lost` clears only after that has been acknowledged. The integral path takes those two edges
-(two steps of at most 2^-3 LSB). lol stays until an accepted write. A write that clears a lol raised by
-the watchdog in TRACK resumes tracking at the held codes; any other clearing write restarts at BAND,
-because fine-1 at its end needs another band and a search or an acquisition that lost its reference
-has nothing to resume. With the ring stopped (BIAS, between probes) the watchdog does not count.
+(two steps of at most 2^-3 LSB). A write that clears a lol raised by the watchdog alone in TRACK
+resumes tracking at the held codes; any other clearing write restarts at BAND, because fine-1 at its
+end needs another band, a lock lost in TRACK leaves codes that no longer hold the ring, and a search
+or an acquisition that lost its reference has nothing to resume. With the ring stopped (BIAS, between
+probes) the watchdog does not count.
+
+No reference at reset. The ring starts at its reset codes, pump off, when rst_n releases, and runs
+until the reference domain's synchroniser releases. With no reference that never happens: dclk runs
+at the reset band (183..343 MHz over ss..ff on the corner fits), the watchdog counts and raises lol
+1.43 µs after the release at the ss rate (reset test, `noref_lol_us`); lock, pump_en and cal_fail stay
+low. With the reference present the ring runs for two reference periods at most, then stops for BIAS;
+at the reset band's dclk that is under 7 of the watchdog's 63 cycles. When a reference comes late, the
+reference domain leaves reset with the watchdog's flag up. `lost` keeps the ring running in RESET and
+BIAS until the flag is acknowledged (a reference edge after `seen`, then two dclk cycles), so that it
+can clear. The sticky lol then
+holds the sequence in BIAS, and a clearing write lets BIAS run on to BAND. A reference that stops in
+BIAS or between two probes of BAND is still not flagged, since the ring is stopped there.
 
 ### Post-divide change and the output gate
 
@@ -200,11 +250,16 @@ fb can delay lock by one cycle at most.
 | trim | 22 (geometric middle of the used codes 8..63) |
 | pcnt, scnt | 16, 0 (N = 32) |
 | pdiv | 3'b100 (÷4, the slowest clock) |
-| pump_en, dco_en, div_en, oen, lock, lol, cal_fail | 0 |
+| pump_en, div_en, oen, lock, lol, cal_fail | 0 |
+| dco_en | 0 while rst_n is low; 1 from the release until the reference domain leaves reset (two reference edges), then 0 |
 | reg_rdata | 0 |
 
 Every output holds these values through BIAS. The first probe of BAND (1.1 µs after the release)
-raises dco_en at the same band and fine codes.
+raises dco_en at the same band and fine codes. The ring's start at the release runs dclk a few cycles,
+which releases the dclk domain then and moves the prescaler's phase at the first probe. Counts then
+differ by one from a start with dclk at rest, which in the logic bench moved the longest lock from
+reset at ff from 15.54 µs (N = 16) to 13.74 µs (N = 18). Without a reference, dco_en stays high and lol
+rises (Loss of lock above).
 
 ### Preset names (for a bench wrapper, after reset has released)
 
@@ -428,7 +483,7 @@ rest on zero. The centre is loaded at the following edge, on the mode's change t
 
 | parameter | default | meaning |
 |---|---|---|
-| LIMIT | 63 | dclk cycles without a reference toggle: 3.7 reference periods at 420 MHz, 8..16 in TRACK |
+| LIMIT | 63 | dclk cycles without a reference toggle: 3.7 reference periods at 420 MHz, 8..16 in TRACK, 18..34 at the reset band |
 
 | port | dir | meaning |
 |---|---|---|
@@ -437,7 +492,10 @@ rest on zero. The centre is loaded at the following edge, on the mode's change t
 | seen | out | lost, synchronised to refclk |
 
 A toggle flop on refclk is synchronised into dclk; each change clears a 6-bit counter that saturates at
-LIMIT. A single missing or extra reference edge does not trip it at any dclk rate.
+LIMIT. A single missing or extra reference edge does not trip it at any dclk rate. Without a
+reference the reference domain stays in reset and the toggle flop with it, so the counter runs from
+the dclk domain's release, two dclk cycles after the ring starts, and `lost` rises 66 dclk cycles after
+the ring's start.
 
 ## regs (reference domain)
 
@@ -509,6 +567,7 @@ cycles later and fine2 moves one dclk cycle after that: T + 3..4 dclk in all (55
 |---|---|---|
 | LOCK_N | 32 | consecutive quiet cycles before lock |
 | REV_WINDOW | 64 | lock needs a reversal of `late` within this many cycles |
+| LOW_LIMIT | 2048 | cycles of lock low in TRACK, after it had risen, that make `lost` |
 
 | port | dir | meaning |
 |---|---|---|
@@ -521,6 +580,7 @@ cycles later and fine2 moves one dclk cycle after that: T + 3..4 dclk in all (55
 | step_high | in | integ's step is KI_START / 4 or more (gear ≥ G − 2) |
 | fb_once | out | one fb edge in the last cycle (acquire's slip check) |
 | lock | out | registered |
+| lost | out | registered: a second slip before lock came back, or lock low LOW_LIMIT cycles after it rose; the top keeps it as a sticky lol |
 
 A toggle flop clocked by fb flips once per fb edge; its level is synchronised by two flops on refclk's
 falling edge (in lock fb's edge sits beside ref's rising edge, so the falling edge keeps 20 ns from it).
@@ -534,6 +594,13 @@ standing phase error never counts. Lock rises at the 32nd consecutive quiet cycl
 a cycle with no fb edge or two, when the step reopens (`step_high`), after 64 cycles without a
 reversal, on leaving TRACK, or on lol; it holds across a fine-1 hand-off. A fixed 8-cycle reversal
 window missed lock in a settled noiseless loop (doc/failures/logic_lock_drops_in_lock.md).
+
+Lost lock. In TRACK a cycle with no fb edge or two is a slip, counted once a TRACK cycle has seen one
+fb edge. A slip sets a flag that lock clears; a slip with the flag set makes `lost` for one cycle,
+two edges after the reference edge at which the fb edge was missing or extra. A counter of cycles with
+lock low starts when lock falls after it had risen in TRACK and makes `lost` at LOW_LIMIT + 1 edges
+after the fall (2049). Leaving TRACK, or lol, clears the flag, the counter and the record that lock
+had risen.
 
 ## The loop model with this logic
 
@@ -567,34 +634,36 @@ the pump clamps at vrep ± 100 mV. Each case prints one line, PASS or FAIL with 
 bench ends with `failures`, `cases` and `calfail_flagged`. A run that Icarus can't complete fails its
 case and makes the bench exit non-zero.
 
-Results of `python3 bench/logic.py` on commit 368982b (model, the band search's short counts, the
-kick and the mirror cycle in ACQUIRE; about a minute on two cores): `failures = 2`, `cases = 17`,
-`calfail_flagged = 1`. The column before gives the same bench on commit f2c6988, the branch's start
-(the same figures as on commit 077617f, where the trim table came in): `failures = 5`. The trim
-table's own before and after are in the failure note "Logic: a pump trim table with the typical
-corner's codes in every band left ff and tt unlocked".
+Results of `python3 bench/logic.py` on commit 04de9cc (model; 45 s on two cores with
+LOGIC_WORKERS=2): `failures = 2`, `cases = 18`, `calfail_flagged = 1`. The column before gives the same
+bench on commit 368982b, before lol took slips and a lost lock and before the ring started at reset:
+`failures = 2`, `cases = 17`. The same two cases fail, for the same reasons. The ring's start at the
+release moves fcount's prescaler phase at the first probe, which shifts the lock times from reset by a
+few cycles of counting and acquisition (Reset above). No case that locks, rides a supply step or
+relocks raises the new lol.
 
-| case | what runs | before (f2c6988) | result (368982b) |
+| case | what runs | before (368982b) | result (04de9cc) |
 |---|---|---|---|
-| from reset, tt | every N = 16..32, lock within 20 µs of the release, no lol, fb's first edge within two ring periods of a ref edge at the divider's restart, S2 and the output gate watched | PASS: 17 of 17, longest 16.66 µs (N = 17) | PASS: 17 of 17, longest 12.66 µs (N = 19) |
-| from reset, ss | as above | PASS: longest 16.78 µs (N = 32) | PASS: longest 11.82 µs (N = 29) |
-| from reset, ff | as above | FAIL: 16 of 17, N = 17 at 21.66 µs | PASS: 17 of 17, longest 15.54 µs (N = 16) |
-| band edges, tt (R5) | every N with the ring shifted so the target lies halfway between two bands' fine middles, 5 % of a step to either side | FAIL: fine-1 at least 19 codes from its ends, 16 of 17 within 18.82 µs, N = 27 at 20.8 µs | PASS: at least 18 codes from the ends, lock within 14.74 µs |
-| band edges, ss (R5) | as above | PASS: at least 15 codes from the ends, lock within 16.86 µs | PASS: at least 14 codes from the ends, lock within 11.98 µs |
-| band edges, ff (R5) | as above | FAIL: at least 18 codes from the ends; N = 16, 17, 18 and 19 lock at 20.1..22.0 µs, the rest within 19.18 µs | PASS: at least 18 codes from the ends, lock within 14.86 µs |
-| R6, ss | N = 32 on the ss fit (band 0's fine middle at 795.4 MHz) and with the ring slowed to put it at 740 MHz | PASS: band 0 judged at fine-1 0 and placed, lock 16.78 and 16.50 µs | PASS: band 0 judged at fine-1 0 and placed, lock 9.98 and 9.82 µs |
-| R8 drift, tt | after lock the ring drifts 2 fine-1 steps slower at 2^-8 fine-2 LSB a cycle, holds 4 µs and drifts back; no lol, lock held, \|fb − ref\| ≤ 100 ps | FAIL: four hand-offs, no lol, 100 ps, and lock fell | FAIL: four hand-offs, no lol, 88 ps, and lock fell |
-| drift past the fine range, tt | fine-1 placed high in its band, the ring drifting faster at 2^-4 LSB a cycle until fine-1 reaches its end | PASS: lol at 86.7 µs with fine-1 at 63 | PASS: lol at 82.7 µs with fine-1 at 63; lock high above 300 ps for 39 cycles at most (lockdet's window 64); codes held, lock low, pump off after lol |
-| reference lost, tt (R10) | the reference stopped 4 µs in lock, a status read, a clearing write; one extra reference edge in a second run | PASS: lock again 15.54 µs after the write | PASS: lock, pump and lol right within 0.5 µs, codes held, lol sticky until the write, lock again 15.42 µs after it; the extra edge raises no lol |
-| registers, tt (R11) | refused writes (N 15, N 33, post-divide 3, address 3), all six post-divide changes in lock, a strobe held 300 cycles writing N = 24 | PASS: lock at N = 24 14.46 µs after the write | PASS: shortest clk_out pulse 1.00 of the faster half period; one restart, lock at N = 24 8.46 µs after the write |
-| calibration that can't succeed, tt | a ring too slow for N = 32 (band 0 at fine-1 0: 720 MHz) and one too fast for N = 16 (bands 40 ps apart) | PASS: cal_fail at 11.78 and 10.26 µs | PASS: cal_fail at 3.94 and 4.90 µs, sequence stopped in BAND |
-| gear, tt (L1) | N = 32, the ring stepped ±2.7 MHz at TRACK's entry; \|fb − ref\| < 100 ps from 5 to 10 µs after it | PASS: 2 and 3 ps | PASS: 2 and 3 ps |
-| gear, ss (L1) | as above | PASS: 5 and 3 ps | PASS: 5 and 3 ps |
-| gear, ff (L1) | as above | FAIL: 1133 ps (+2.7 MHz) and 18 ps (−2.7 MHz) | FAIL: 1204 ps (+2.7 MHz) and 2 ps (−2.7 MHz) |
-| lock with late held, tt (L2) | late held 64 cycles from TRACK's entry, and 64 cycles in lock | PASS: in lock it fell 2.52 µs into the hold and rose 2.96 µs after it | PASS: lock low through the first hold; in lock it fell 2.52 µs into the hold and rose 2.48 µs after it |
-| supply step, tt (L6) | ±10 mV on the ring's supply 100 cycles after lock, 800 cycles | PASS: peak 17.05 and 16.36 ns, within 100 ps from 12.5 and 12.1 µs | PASS: peak 16.91 and 16.63 ns, within 100 ps from 12.3 and 12.1 µs, no lol, lock at the end |
+| from reset, tt | every N = 16..32, lock within 20 µs of the release, no lol, fb's first edge within two ring periods of a ref edge at the divider's restart, S2 and the output gate watched | PASS: 17 of 17, longest 12.66 µs (N = 19) | PASS: 17 of 17, longest 12.94 µs (N = 17) |
+| from reset, ss | as above | PASS: longest 11.82 µs (N = 29) | PASS: longest 11.86 µs (N = 21) |
+| from reset, ff | as above | PASS: 17 of 17, longest 15.54 µs (N = 16) | PASS: 17 of 17, longest 13.74 µs (N = 18) |
+| band edges, tt (R5) | every N with the ring shifted so the target lies halfway between two bands' fine middles, 5 % of a step to either side | PASS: at least 18 codes from the ends, lock within 14.74 µs | PASS: at least 18 codes from the ends, lock within 14.74 µs |
+| band edges, ss (R5) | as above | PASS: at least 14 codes from the ends, lock within 11.98 µs | PASS: at least 14 codes from the ends, lock within 12.54 µs |
+| band edges, ff (R5) | as above | PASS: at least 18 codes from the ends, lock within 14.86 µs | PASS: at least 18 codes from the ends, lock within 14.86 µs |
+| R6, ss | N = 32 on the ss fit (band 0's fine middle at 795.4 MHz) and with the ring slowed to put it at 740 MHz | PASS: band 0 judged at fine-1 0 and placed, lock 9.98 and 9.82 µs | PASS: band 0 judged at fine-1 0 and placed, lock 10.02 and 9.82 µs |
+| R8 drift, tt | after lock the ring drifts 2 fine-1 steps slower at 2^-8 fine-2 LSB a cycle, holds 4 µs and drifts back; no lol, lock held, \|fb − ref\| ≤ 100 ps | FAIL: four hand-offs, no lol, 88 ps, and lock fell | FAIL: four hand-offs, no lol, 90 ps, and lock fell (low 6.8 µs at most each time) |
+| drift past the fine range, tt | fine-1 placed high in its band, the ring drifting faster at 2^-4 LSB a cycle until fine-1 reaches its end | PASS: lol at 82.7 µs with fine-1 at 63; lock high above 300 ps for 39 cycles at most (lockdet's window 64); codes held, lock low, pump off after lol | PASS: lol at 82.7 µs with fine-1 at 63, as before; lock low for the last 64.7 µs before it |
+| reference lost, tt (R10) | the reference stopped 4 µs in lock, a status read, a clearing write; one extra reference edge in a second run | PASS: lock, pump and lol right within 0.5 µs, codes held, lol sticky until the write, lock again 15.42 µs after it; the extra edge raises no lol | PASS: as before, lock again 15.54 µs after the write; the extra edge raises no lol |
+| registers, tt (R11) | refused writes (N 15, N 33, post-divide 3, address 3), all six post-divide changes in lock, a strobe held 300 cycles writing N = 24 | PASS: shortest clk_out pulse 1.00 of the faster half period; one restart, lock at N = 24 8.46 µs after the write | PASS: shortest clk_out pulse 1.00 of the faster half period; one restart, lock at N = 24 8.66 µs after the write |
+| calibration that can't succeed, tt | a ring too slow for N = 32 (band 0 at fine-1 0: 720 MHz) and one too fast for N = 16 (bands 40 ps apart) | PASS: cal_fail at 3.94 and 4.90 µs, sequence stopped in BAND | PASS: cal_fail at 3.94 and 4.90 µs, sequence stopped in BAND |
+| gear, tt (L1) | N = 32, the ring stepped ±2.7 MHz at TRACK's entry; \|fb − ref\| < 100 ps from 5 to 10 µs after it | PASS: 2 and 3 ps | PASS: 2 and 2 ps |
+| gear, ss (L1) | as above | PASS: 5 and 3 ps | PASS: 4 and 3 ps |
+| gear, ff (L1) | as above | FAIL: 1204 ps (+2.7 MHz) and 2 ps (−2.7 MHz) | FAIL: 1204 ps (+2.7 MHz) and 2 ps (−2.7 MHz) |
+| lock with late held, tt (L2) | late held 64 cycles from TRACK's entry, and 64 cycles in lock | PASS: lock low through the first hold; in lock it fell 2.52 µs into the hold and rose 2.48 µs after it | PASS: lock low through the first hold; in lock it fell 2.52 µs into the hold and rose 2.96 µs after it |
+| supply step, tt (L6) | ±10 mV on the ring's supply 100 cycles after lock, 800 cycles | PASS: peak 16.91 and 16.63 ns, within 100 ps from 12.3 and 12.1 µs, no lol, lock at the end | PASS: peak 16.79 and 16.62 ns, within 100 ps from 12.2 and 12.1 µs, no lol, lock at the end |
+| cycle slip, tt (M6) | N = 32, 100 cycles after lock the ring's period steps 5 % up or down in one cycle; lol within 64 cycles of the step, fine-1 not at an end, then lock low, pump off, codes and lol held | (new) | PASS: lol 38 cycles (1.52 µs) after the slower step and 35 cycles (1.40 µs) after the faster one, fine-1 at 19 |
 
-The lock-time cases all pass now, with the lock condition unchanged (section "Lock time from reset"
+The lock-time cases all pass, with the lock condition unchanged (section "Lock time from reset"
 above). The two cases that still fail are the ones the lock-time work does not touch.
 
 - **Gear at ff, +2.7 MHz (1204 ps).** The ring is stepped at TRACK's entry, so ACQUIRE's hand-over
@@ -606,10 +675,12 @@ above). The two cases that still fail are the ones the lock-time work does not t
   ff, would each help; the trim table can give no more than code 63.
 - **R8 drift at tt (lock fell).** The drift of 2^-8 LSB a cycle is faster than the tracking step
   (2^-10), so `late` runs one way, the gear opens and lock falls (lockdet's step and reversal
-  conditions). The error reaches 88 ps against the case's 100 ps.
+  conditions). The error reaches 90 ps against the case's 100 ps. Lock is low for 6.8 µs at most each
+  time, far from the lost-lock bound, so no lol rises.
 
-Not covered: ACQUIRE's band moves, its two-move and 256-cycle limits and a watchdog trip outside
-TRACK on the fitted models (the unit benches cover them with `late` forced); detector noise, pump
+Not covered: the lost-lock bound and a reference that never comes on the fitted models (the unit
+benches and the reset test cover them); ACQUIRE's band moves, its two-move and 256-cycle limits and a
+watchdog trip outside TRACK on the fitted models (the unit benches cover them with `late` forced); detector noise, pump
 mismatch and the PFD's reset pulse by corner; the clamp's real levels (0.3..0.63 V from vrep); the
 supply step at ss and ff; drift at real rates (2^-8 LSB a cycle is about 200 times a temperature drift
 of 1 °C/s at 800 MHz); a fit table from a signoff run folder.
@@ -619,7 +690,10 @@ of 1 °C/s at 800 MHz); a fit table from a signoff run folder.
 Generic synthesis (`read_slang -f rtl/files.f --top T; synth -flatten -top T; dfflibmap; abc; stat`
 on the sky130hd tt Liberty, unplaced), each module as its own top, at the defaults, on commit
 368982b. The column before is the same on commit f2c6988; only band_search and acquire changed,
-pump_trim's larger figure being the generated trim table's.
+pump_trim's larger figure being the generated trim table's. On commit 04de9cc lockdet gives
+1461 µm² and 36 flip-flops (the slip flag, the record that lock rose, the 12-bit count of cycles with
+lock low, fb running and the lost flag), and ridpll_ctrl 24290 µm² and 408 flip-flops (lockdet's 16
+and the sticky lol); the others are unchanged.
 
 | module | area (µm²) | flip-flops | before: area, flip-flops |
 |---|---|---|---|
@@ -654,19 +728,19 @@ bang-bang detector that samples fb at ref's edge, and a proportional path that r
 error a cycle within ±10 ps of period while the pump is on. It counts coarse changes made while the
 ring runs or within 5 ns of its stop or restart.
 
-`bash tests/rtl/run.sh` on commit 368982b gave `217 passed, 0 failed`:
+`bash tests/rtl/run.sh` on commit 04de9cc gave `237 passed, 0 failed` (217 on commit 368982b):
 
 | bench | checks | what it covers |
 |---|---|---|
 | tb_integ_sdm | 55 | integ and sdm, as before (below) |
-| tb_lockdet | 24 | lockdet, as before (below) |
+| tb_lockdet | 39 | lockdet, as before, and its lost-lock output (below) |
 | tb_top | 16 | reset values (mode BIAS after the release), the preset names, enables per mode, the crossing, lock in TRACK, the gear and lock with `late` held, acquisition steering, lol at fine-1's end |
 | tb_fcount | 8 | counts over 32 cycles at dclk 420, 200, 100 and 62.5 MHz within ±1 of 1280 ns × f, still while the gate is closed, four windows across the wrap of 2^10, dclk stopped with the gate closed, no unknown bit |
 | tb_watchdog | 13 | no alarm over 2000 cycles at 420 and 62.5 MHz, nor for one missing or one extra edge at 420 MHz, nor with dclk stopped; reference stopped low: lost after 66 dclk cycles, seen two edges after it returns, lost and seen fall in order; reference stuck high at 420 MHz |
 | tb_regs | 14 | reset values, a strobe high at the release, every N 16..32, post-divide 1, 2, 4, a strobe held 200 cycles (one write), data changed under a held strobe, refused writes (N 0, 15, 33, 64, 255; post-divide 0, 3, 5, 8, 255; address 3), the flag cleared by an accepted write, the status write, the status and band map, the registered read |
 | tb_pump_trim | 5 | the generated table's code where ss, tt and ff land at N = 16, 24, 32, between two landings and beyond them; the scale at five values; both clamps (8, 63); a marked table read at its mark only, at the IP's split and at M = 4 and 6 |
-| tb_sequence | 55 | lock from reset around the ring model: R5 with the nearer bracket slower (T0 800 ps, band 2 after probes 16, 8, 4, 2, 1) and faster (T0 880 ps, band 1); N = 16, 24, 32 on a tt ring; R6 at the fast end (band 0 judged at fine-1 0) and the slow end (band 31 at fine-1 63, T_D1 40 ps); in each, the probe sequence (for the tt ring: five probes of the search from band 16, at most two full counts of the brackets, then the placed band, every one at fine-1's middle, and the band placed the nearer bracket or either one when their distances lie within two counts), no coarse change with the ring running, ACQUIRE's fine-1 from the count against the ideal code (within 3), the divider restart on a ref edge with fb's first edge within 2 ring periods and the pump a cycle later, one fine-1 step a cycle and 2 KICK + 1 at a kicked reversal, TRACK, lock within 20 µs (8.6..13.7 µs), no lol, clk_out gated until TRACK; ACQUIRE's hand-over with the ring's correction clamped to ±3 ps of period (T0 800, 804, 808 ps), TRACK entered within one fine-1 step of the ideal code; cal_fail with the ring too slow and too fast (sequence stopped 200 cycles, pump off, ring running); a band move (late forced slow until fine-1 pins, then the ring's own), two moves and a third pin, the 256-cycle limit, and a ring 14 % slow after BAND whose cycle slips are neither counted nor kicked, which moves one band faster and locks at the ideal code (within 3) |
-| tb_control | 23 | clk_out gated until TRACK; status and band reads; all six post-divide changes in lock through a behavioural output buffer (one-hot, changed only after two cycles with oen low, oen back two cycles later, no pulse shorter than the faster setting's half period, lock held); refused writes in lock change nothing; one extra reference edge (no lol); reference stopped 4 µs: lock low, lol, pump off within 0.5 µs, codes held, ring and clk_out running, lol held 200 cycles after it returns, through a status read and a refused write, cleared by a status write, lock back in 49 cycles; lol from fine-1 at 0 in TRACK held 100 cycles, cleared by a post-divide write that restarts at BAND; a strobe held over 300 cycles writing N = 24 (one restart, lock at 600 MHz); cal_fail cleared by a write of N |
+| tb_sequence | 55 | lock from reset around the ring model: R5 with the nearer bracket slower (T0 800 ps, band 2 after probes 16, 8, 4, 2, 1 and a full count of band 2, whose short count of 30 lies 16 from the target once scaled at the prescaler phase that the ring's start at the release leaves) and faster (T0 880 ps, band 1); N = 16, 24, 32 on a tt ring; R6 at the fast end (band 0 judged at fine-1 0) and the slow end (band 31 at fine-1 63, T_D1 40 ps); in each, the probe sequence (for the tt ring: five probes of the search from band 16, at most two full counts of the brackets, then the placed band, every one at fine-1's middle, and the band placed the nearer bracket or either one when their distances lie within two counts), no coarse change with the ring running, ACQUIRE's fine-1 from the count against the ideal code (within 3), the divider restart on a ref edge with fb's first edge within 2 ring periods and the pump a cycle later, one fine-1 step a cycle and 2 KICK + 1 at a kicked reversal, TRACK, lock within 20 µs (8.6..13.7 µs), no lol, clk_out gated until TRACK; ACQUIRE's hand-over with the ring's correction clamped to ±3 ps of period (T0 800, 804, 808 ps), TRACK entered within one fine-1 step of the ideal code; cal_fail with the ring too slow and too fast (sequence stopped 200 cycles, pump off, ring running); a band move (late forced slow until fine-1 pins, then the ring's own), two moves and a third pin, the 256-cycle limit, and a ring 14 % slow after BAND whose cycle slips are neither counted nor kicked, which moves one band faster and locks at the ideal code (within 3) |
+| tb_control | 23 | clk_out gated until TRACK; status and band reads; all six post-divide changes in lock through a behavioural output buffer (one-hot, changed only after two cycles with oen low, oen back two cycles later, no pulse shorter than the faster setting's half period, lock held); refused writes in lock change nothing; one extra reference edge (no lol); reference stopped 4 µs: lock low, lol, pump off within 0.5 µs, codes held, ring and clk_out running, lol held 200 cycles after it returns, through a status read and a refused write, cleared by a status write, lock back in 49 cycles; lol from fine-1 at 0 in TRACK held 100 cycles, cleared by a post-divide write that restarts at BAND; a strobe held over 300 cycles writing N = 24 (one restart, lock at 600 MHz); cal_fail cleared by a write of N; the ring stepped 5 % fast in lock: lol 34 cycles later with fine-1 at 20, lock low, the pump off a cycle later, codes held 100 cycles, and a status write that restarts at BAND and relocks; no reference at the release: the ring runs at the reset codes, lol 0.93 µs later, lock low, pump off; the reference 10 µs late: lol held and read, the ring stopped after the acknowledgement, BIAS held until a status write, then BAND and lock |
 | lint, synth | 4 | as above |
 
 Details of the older benches:
@@ -691,23 +765,46 @@ Details of the older benches:
   at once when the step reopens; no count while the step is not geared down; held while the step lies
   between its two flags; dropped by a missing or an extra fb edge and by leaving TRACK, and back after
   32 quiet cycles each time; held across a fine1 step, which restarts the count before lock; held with
-  ±2 ns of fb jitter; no lock with fb 5 % fast or slow.
+  ±2 ns of fb jitter; no lock with fb 5 % fast or slow. Lost lock (15 checks): none for a single
+  missing or extra fb edge after which lock returns, nor for two missing edges with lock back between
+  them, nor outside TRACK, nor for a TRACK entered before fb runs (three empty cycles); lost for a
+  second missing edge before lock is back (two edges after the edge it was due at), for a second extra
+  edge, for three missing edges in lock, for fb 5 % fast in lock and for two missing edges before lock
+  ever rose; none for lock low 2000 cycles plus its 32-cycle relock; lost 2049 edges after lock fell
+  when it stays low; none for 2200 cycles of lock low when it never rose.
 
 `make rtl-test` runs the script and then `python3 -m unittest discover -s tests/model -t .` (37 tests:
 the package reader, the loop model's settling cases and its supply-step cases, the corner-fit table's
 generator, the trim table's generator and the run from reset; all pass with this logic), and `python3 model/run_loop.py` settles as before (last 10 cycles within 4 ps, lock at the end).
 
 Reset test: `python3 bench/reset.py` (also `signoff sim signoff/ridpll.toml reset`), which compiles
-`rtl/files.f` with `bench/reset_tb.sv` in Icarus. Four instances, each from unknown flops at time 0:
+`rtl/files.f` with `bench/reset_tb.sv` in Icarus. Six instances, each from unknown flops at time 0:
 the IP's split with both clocks running, the IP's split with dclk and fb stopped through reset and
 started 23 reference cycles after the release, M = 4 / F1 = 127 running, M = 6 / F1 = 31 with dclk
-stopped. Each checks every output bit at the assertion, and at every edge of both clocks for 20
-reference cycles after the release and the synchronisers' latency; then presets a TRACK state, runs 200
-cycles, freezes both clocks, asserts rst_n and checks the outputs at once, and checks again after a
-second release. Result on commit 368982b, and the same on commit f2c6988: `unknown_outputs = 0`,
-`reset_value_errors = 0`, `cases = 10`. The test's expected state is the reset state throughout; only
-`unknown_outputs` is a row. The planted fault `tests/faults/sdm_fine2_no_reset.patch` (fine2's register left out of the
-reset) gives unknown output bits as before.
+stopped, and two with no reference at all, where dclk runs only while dco_en is high: the IP's split
+at the reset band's dclk at ss (183 MHz / 4) and M = 6 / F1 = 31 at ff's (343 MHz / 4). The first four
+check every output bit at the assertion, and at every edge of both clocks for 20 reference cycles
+after the release and the synchronisers' latency; then preset a TRACK state, run 200 cycles, freeze
+both clocks, assert rst_n and check the outputs at once, and check again after a second release. The
+two without a reference check every output at the assertion, at the release, at every dclk edge and
+every 100 ns for 10 µs: the reset codes, dco_en high from the release, lock, pump_en and cal_fail low,
+and lol high from 2 µs on. `noref_lol_us` is the later of the two times from the release to lol (the
+watch's 10 µs if lol never rises, which also counts as reset_value_errors).
+
+| figure | RTL of commit e08435a, this test | commit 04de9cc |
+|---|---|---|
+| unknown_outputs | 0 | 0 |
+| reset_value_errors | 4 (dco_en and lol in both cases without a reference) | 0 |
+| cases | 12 | 12 |
+| noref_lol_us | 10.000 (lol never rose) | 1.425 |
+
+The four older instances gave the same as on commit 368982b (`unknown_outputs = 0`,
+`reset_value_errors = 0`, `cases = 10` then).
+
+The expected state is the reset state throughout, with dco_en and lol as above in the two cases
+without a reference; only `unknown_outputs` is a row. The planted fault
+`tests/faults/sdm_fine2_no_reset.patch` (fine2's register left out of the reset) gives 42 unknown output
+bits on commit 04de9cc.
 
 ## Open
 
@@ -746,3 +843,14 @@ reset) gives unknown output bits as before.
   15.54 µs at ff and N = 16. RUN = 24 took ff's longest lock from 17.1 to 16.6 µs with the former band
   search, but it slows the step's reopening after a frequency step by half (L1, R8) and lies outside
   the 8..16 that integ allows, so RUN stays at 16.
+- **A single cycle slip raises no lol.** One extra reference edge and one slip of fb give the same
+  edge count, so lol waits for a second slip before lock is back, or for the lost-lock bound. A slip
+  after which the loop relocks at once is seen only as lock low for those cycles.
+- **A reference lost with the ring stopped.** In BIAS and between two probes of BAND the ring is
+  stopped, so the watchdog does not count and a reference that stops there is not flagged.
+- **The ring's start at reset in the closed-loop benches.** dco_en is now high from rst_n's release to
+  the reference domain's second edge. bench/loop_top.sv presets BAND after three reference edges and
+  bench/loop.py's settling run takes the ring's start at the third edge (SETTLE_DCO_EDGE); in those
+  decks the ring also runs from the release to the second reference edge, 30..50 ns, which moves the
+  ring's and the dividers' phase at the preset. The settling run's first short runs measure and
+  correct the start's phase; the change has not been run in those decks.
