@@ -10,8 +10,8 @@ rtl/lockdet.sv changed, run through the bench's case functions (`reference_lost`
 **Cause.** An extra reference edge splits one reference period in two, and the shorter one holds no
 fb edge. lockdet counts fb edges against reference periods, so this is the same pattern as fb losing
 an edge, while the ring is still on frequency. After the reference stop, the clearing write resumes
-TRACK at the held codes from whatever phase the free-running ring had reached, and the first slip of
-that pull-in raised lol again, which held the loop.
+TRACK at the held codes from whatever phase the free-running ring had reached. A slip in that
+pull-in, 4.4 µs after the write, raised lol again, which held the loop.
 
 **Fix.** A slip drops lock as before, but lol rises only on a second slip before lock has come back.
 A ring that is really off frequency keeps slipping and meets that at its second slip (35..38 cycles
