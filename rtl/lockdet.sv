@@ -15,7 +15,7 @@ module lockdet #(
   input  logic step_high,          // the integral step has reopened (from integ)
   output logic fb_once,            // the last reference cycle saw exactly one fb edge
   output logic lock,
-  output logic lost                // one cycle: a second slip before lock came back, or lock low too long
+  output logic lost                // a second slip before lock came back, or lock low LOW_LIMIT cycles after it rose
 );
   localparam int CW = $clog2(LOCK_N + 1);
   localparam int SW = $clog2(REV_WINDOW + 1);

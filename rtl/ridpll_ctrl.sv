@@ -302,15 +302,15 @@ module ridpll_ctrl #(
   // drop lock or the pump. lost is one flop and the registers it masks are still while it moves.
   // wd_lost also keeps the ring running in RESET and BIAS, where no code moves, until the reference
   // domain has acknowledged it: a reference that comes late must find dclk running to clear the flag.
-  logic early;
-  assign early    = (mode_q == MODE_RESET) || (mode_q == MODE_BIAS);
+  logic before_band;
+  assign before_band = (mode_q == MODE_RESET) || (mode_q == MODE_BIAS);
   assign coarse   = band_q;
   assign trim     = trim_q;
   assign pcnt     = pcnt_q;
   assign scnt     = scnt_q;
   assign pdiv     = pdiv_q;
   assign pump_en  = pump_en_q && !wd_lost;
-  assign dco_en   = dco_en_q || ring_start || (wd_lost && early);
+  assign dco_en   = dco_en_q || ring_start || (wd_lost && before_band);
   assign div_en   = div_en_q;
   assign oen      = oen_q;
   assign lock     = lock_int && !wd_lost;
