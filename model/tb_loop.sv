@@ -109,7 +109,10 @@ module tb_loop #(
     dut.pcnt_q          = 5'(pc_p);
     dut.scnt_q          = 1'(pc_s);
     dut.u_integ.f1_q    = $bits(dut.u_integ.f1_q)'(pc_f1);
-    dut.u_integ.fine1_q = F1'((64'(1) << pc_f1) - 1);
+    dut.u_integ.out1_q  = $bits(dut.u_integ.out1_q)'(pc_f1);
+    dut.u_integ.rise_q  = F1'((64'(1) << pc_f1) - 1);
+    dut.u_integ.fall_q  = F1'((64'(1) << pc_f1) - 1);
+    dut.u_integ.sel_q   = 1'b1;
     dut.u_integ.acc_q   = $bits(dut.u_integ.acc_q)'(pc_acc);
     dut.u_integ.xfer_q  = $bits(dut.u_integ.xfer_q)'(pc_acc);
     dut.rdclk_q         = 2'b11;             // dclk-domain reset released (dclk starts with the ring)

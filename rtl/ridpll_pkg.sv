@@ -10,6 +10,13 @@ package ridpll_pkg;
   localparam int F1_IN_F2 = 5;    // hand-off shift, whole fine-2 LSBs
   // The loop's own bang-bang limit cycle runs 12..14 equal decisions at the larger steps (loop
   // model, N = 16..32): a shorter RUN doubles inside it and holds the step there.
-  localparam int RUN      = 16;   // equal decisions that double the integral step
+  localparam int RUN      = 16;   // equal decisions that reopen the integral step
+  // The reopened step doubles on every further equal decision of the run (a surge) up to 2 fine-2
+  // LSBs a cycle, which catches a 25 mV supply step before the phase slips. At the top it takes SPAN
+  // steps (16 LSBs, about 12 MHz at tt), so a held decision can't walk the ring out of reach.
+  localparam int REOPEN   = 3;    // a run reopens the step to at least KI_START / 2^REOPEN
+  localparam int SURGE    = 4;    // gear positions above KI_START
+  localparam int SPAN     = 8;    // steps a surge takes at its top
+  localparam int KP       = 8;    // proportional term on the sign of late, in steps
   /* verilator lint_on UNUSEDPARAM */
 endpackage

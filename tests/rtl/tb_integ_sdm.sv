@@ -3,7 +3,8 @@
 // Prints one line per check, starting PASS or FAIL. Fixed seed.
 module tb_integ_sdm;
   localparam int F1 = ridpll_pkg::F1, F2 = ridpll_pkg::F2, SH = ridpll_pkg::F1_IN_F2;
-  localparam int RUN = ridpll_pkg::RUN;
+  localparam int RUN = ridpll_pkg::RUN, REOPEN = ridpll_pkg::REOPEN, SURGE = ridpll_pkg::SURGE;
+  localparam int SPAN = ridpll_pkg::SPAN, KP = ridpll_pkg::KP, GT = 7 + SURGE;
   localparam int FB = 12, KI = 4, KIS = 512, G = 7, MID1 = (F1 + 1) / 2;
   localparam int AWD = 3 + FB;        // width of integ's acc_q
   localparam real LSB = 1.0 / (1 << FB);
@@ -53,7 +54,7 @@ module tb_integ_sdm;
 
   // Frequency-domain bang-bang model: late when the code is slower than the target, with noise.
   // Returns the number of fine1 steps and of direction reversals, and the largest code jump at a
-  // hand-off beyond the integral step taken at that edge.
+  // hand-off beyond the move taken at that edge.
   task automatic track_run(input real r, input real t0, input real t1, input int ncyc,
                            input real noise, output int steps, output int reversals,
                            output real max_jump);
@@ -91,11 +92,24 @@ module tb_integ_sdm;
     m = real'(sum) / n;
   endtask
 
-  // One TRACK decision; ok stays set while the accumulator moves by exactly -step (late) or +step.
+  // The code in fraction LSBs with a fine-1 step counted as F1_IN_F2: a hand-off leaves it unchanged.
+  function automatic longint whole();
+    return longint'(dut_i.f1_q) * (SH << FB) + longint'(dut_i.acc_q);
+  endfunction
+
+  // The applied code (fine-1 as applied and the holding register of the crossing), in the same units.
+  function automatic longint applied();
+    return longint'(dut_i.out1_q) * (SH << FB) + longint'(dut_i.xfer_q);
+  endfunction
+
+  // One TRACK decision; ok stays set while the integral moves by exactly the step want (0 for none),
+  // the gear takes the step's size, and the applied code is the integral plus KP steps of the new
+  // gear toward this decision.
   task automatic step_is(input logic l, input int want, inout bit ok);
-    real a;
-    a = accval(); cycle(l);
-    ok &= (accval() == a + (l ? -1.0 : 1.0) * want * LSB) && dut_i.f1_q == MID1;
+    longint c;
+    c = whole(); cycle(l);
+    ok &= (whole() == c + (l ? -1 : 1) * longint'(want)) && (want == 0 || (KI << dut_i.gear_q) == want)
+          && (applied() == whole() + (l ? -1 : 1) * longint'(KP) * (longint'(KI) << dut_i.gear_q));
   endtask
 
   initial begin
@@ -152,77 +166,90 @@ module tb_integ_sdm;
     trk = 1'b1;
     ok = 1;
     step_is(1'b1, KIS, ok);     // differs from the last sample outside TRACK: not a reversal
-    check(ok, "gear: first TRACK step is KI_START (late subtracts 2^-3 LSB)");
+    check(ok && dut_i.f1_q == MID1,
+          "gear: first TRACK step is KI_START (2^-3 LSB), applied with a proportional term of KP steps");
     ok = 1;
-    for (int k = 1; k < RUN; k++) step_is(1'b1, KIS, ok);
-    check(ok && dut_i.gear_q == G && dut_i.run_q == 0,
-          $sformatf("gear: a run of %0d equal decisions at KI_START stays there (cap), run restarts", RUN));
+    for (int k = 2; k < RUN; k++) step_is(1'b1, KIS, ok);
+    check(ok && dut_i.gear_q == G && !dut_i.step_high,
+          $sformatf("gear: %0d equal decisions at KI_START keep the step", RUN - 1));
     ok = 1;
-    for (int k = 1; k <= G; k++) step_is(!k[0], KIS >> k, ok);   // early, late, early, ...
-    check(ok && dut_i.gear_q == 0, "gear: each reversal of late halves the step, KI_START to KI in G reversals");
+    for (int k = 1; k <= SURGE; k++) begin
+      step_is(1'b1, KIS << k, ok);
+      ok &= dut_i.step_high;
+    end
+    check(ok && dut_i.gear_q == GT,
+          $sformatf("gear: the %0dth equal decision surges, the step doubling on each one up to 2 LSBs", RUN));
+    ok = 1;
+    for (int k = 0; k < SPAN; k++) step_is(1'b1, KIS << SURGE, ok);
+    for (int k = 0; k < 3; k++) step_is(1'b1, 0, ok);
+    check(ok && dut_i.gear_q == GT,
+          $sformatf("gear: %0d more steps at the top, then the proportional term alone", SPAN));
+    ok = 1;
+    for (int k = 1; k <= GT; k++) step_is(!k[0], KI << (GT - k), ok);   // early, late, early, ...
+    check(ok && dut_i.gear_q == 0 && !dut_i.step_high,
+          $sformatf("gear: each reversal of late halves the step, the top to KI in %0d reversals", GT));
     ok = 1;
     for (int k = 0; k < 20; k++) step_is(k[0], KI, ok);
     check(ok && dut_i.gear_q == 0, "gear: floor at KI over 20 more reversals");
 
-    // after RUN equal decisions the step doubles, again after another RUN, up to KI_START
-    dut_i.acc_q = AWD'((F2 << FB) - 1);   // between edges, in TRACK: room for the whole climb
+    // from KI, the run's RUN-th decision reopens the step to KI_START / 2^REOPEN and surges
     ok = 1;
-    g = 0;
-    for (int j = 1; j <= (G + 1) * RUN; j++) begin  // the last reversal (late) was decision 1 of the run
-      if ((j + 1) % RUN == 0 && g < G) g++;
-      step_is(1'b1, KI << g, ok);
-    end
-    check(ok && dut_i.gear_q == G,
-          $sformatf("gear: doubles after each run of %0d equal decisions, KI to KI_START, and no further", RUN));
-    // a reversal halves and restarts the run
-    dut_i.acc_q = AWD'(3 << FB);
+    for (int j = 2; j < RUN; j++) step_is(1'b1, KI, ok);   // the last reversal (late) was decision 1
+    step_is(1'b1, KIS >> REOPEN, ok);
+    check(ok && !dut_i.step_high && dut_i.surge_q,
+          $sformatf("gear: a run of %0d equal decisions at KI reopens the step to KI_START / %0d at once",
+                    RUN, 1 << REOPEN));
     ok = 1;
-    for (int j = 1; j < RUN; j++) step_is(1'b0, KIS / 2, ok);      // reversal, then RUN - 2 more
-    for (int j = 1; j < RUN; j++) step_is(1'b1, KIS / 4, ok);      // reversal at run RUN - 1
-    check(ok && dut_i.gear_q == G - 2,
-          $sformatf("gear: a reversal at a run of %0d halves and restarts the run (no doubling)", RUN - 1));
+    for (int k = 1; k <= REOPEN + 1; k++) step_is(1'b1, (KIS >> REOPEN) << k, ok);
+    check(ok && dut_i.step_high && dut_i.gear_q == G + 1, "gear: the surge doubles on, step_high above KI_START");
+    // a reversal halves and ends the surge; a run of RUN - 1 then keeps the step
     ok = 1;
-    step_is(1'b1, KIS / 2, ok);
-    check(ok && dut_i.gear_q == G - 1, "gear: the next equal decision completes the run and doubles");
-    ok = 1;
-    for (int j = 1; j < RUN; j++) step_is(1'b1, KIS / 2, ok);
-    step_is(1'b1, KIS, ok);
-    check(ok && dut_i.gear_q == G, "gear: another full run doubles again, to KI_START");
+    step_is(1'b0, KIS, ok);
+    for (int j = 2; j < RUN; j++) step_is(1'b0, KIS, ok);
+    check(ok && dut_i.gear_q == G && !dut_i.surge_q,
+          $sformatf("gear: a reversal halves and ends the surge; %0d equal decisions keep the step", RUN - 1));
 
-    dut_i.gear_q = '0; dut_i.acc_q = AWD'(3 << FB);
-    a0 = accval(); cycle(1'b0); cycle(1'b1); cycle(1'b1);
-    check(accval() == a0 - KI * LSB && dut_i.f1_q == MID1, "track: late subtracts KI");
-    a0 = accval(); cycle(1'b0); cycle(1'b0); cycle(1'b0);
-    check(accval() == a0 + 3 * KI * LSB && dut_i.f1_q == MID1, "track: early adds KI");
+    dut_i.gear_q = '0; dut_i.acc_q = AWD'(3 << FB); dut_i.f1_q = 6'(MID1);
+    ok = 1;
+    step_is(1'b1, KI, ok); step_is(1'b1, KI, ok);
+    check(ok && dut_i.f1_q == MID1, "track: late subtracts KI");
+    ok = 1;
+    step_is(1'b0, KI, ok); step_is(1'b0, KI, ok); step_is(1'b0, KI, ok);
+    check(ok && dut_i.f1_q == MID1, "track: early adds KI");
     repeat (8) @(posedge dclk); #0.1;
-    check(dut_s.int_q == dut_i.acc_q[AWD-1:FB] && dut_s.frac_q == dut_i.acc_q[FB-1:0],
-          "crossing: sdm holds the accumulator 8 dclk cycles later");
+    check(dut_s.int_q == dut_i.xfer_q[AWD-1:FB] && dut_s.frac_q == dut_i.xfer_q[FB-1:0],
+          "crossing: sdm holds the applied fine-2 code 8 dclk cycles later");
     trk = 1'b0; cycle(1'b0);
-    check(dut_i.gear_q == G && dut_i.run_q == 0, "gear: back at KI_START on leaving TRACK, run cleared");
+    check(dut_i.gear_q == G && dut_i.run_q == 0 && !dut_i.surge_q && dut_i.spent_q == 0,
+          "gear: back at KI_START on leaving TRACK, run and surge cleared");
     trk = 1'b1;
-    a0 = accval(); cycle(1'b0); cycle(1'b1);
-    check(accval() == a0 + KIS * LSB - (KIS / 2) * LSB,
-          "gear: restarts at KI_START on the next entry to TRACK, halves at its first reversal");
-    dut_i.gear_q = 3'd0;               // between edges, in TRACK
-    a0 = accval(); cycle(1'b0);
-    check(accval() == a0 + KI * LSB, "gear: preset u_integ.gear_q = 0 tracks at KI at once");
+    ok = 1;
+    step_is(1'b0, KIS, ok); step_is(1'b1, KIS / 2, ok);
+    check(ok, "gear: restarts at KI_START on the next entry to TRACK, halves at its first reversal");
+    dut_i.gear_q = 4'd0;               // between edges, in TRACK
+    ok = 1;
+    step_is(1'b1, KI, ok);
+    check(ok, "gear: preset u_integ.gear_q = 0 tracks at KI at once");
 
     // ------------------------------------------------ hand-off at fine2's ends: fine1 steps once,
     // acc shifts by F1_IN_F2; then alternating late and early steps fine1 no more
     trk = 1'b0; cycle(1'b0);
+    dut_i.f1_q = 6'(MID1);
     dut_i.acc_q = AWD'(KIS / 2);  // half a step: the next late underflows
     trk = 1'b1;
-    cycle(1'b1);
-    check(dut_i.f1_q == MID1 - 1 && accval() == SH + (KIS / 2 - KIS) * LSB,
+    ok = 1;
+    step_is(1'b1, KIS, ok);
+    check(ok && dut_i.f1_q == MID1 - 1 && accval() == SH + (KIS / 2 - KIS) * LSB,
           $sformatf("hand-off low at KI_START: fine1 -1, acc shifted up by F1_IN_F2 = %0d", SH));
     ok = 1;
     for (int k = 0; k < 60; k++) begin cycle(k % 2); ok &= (dut_i.f1_q == MID1 - 1); end
     check(ok && dut_i.gear_q == 0, "hand-off low: alternating late and early after it steps fine1 no more");
     trk = 1'b0; cycle(1'b0);
-    dut_i.acc_q = AWD'((F2 << FB) - KIS / 2);  // 6.97 LSB: the next early overflows
+    dut_i.acc_q = AWD'((F2 << FB) - KIS / 2);  // 6.94 LSB: the next early overflows
     trk = 1'b1;
-    cycle(1'b0);
-    check(dut_i.f1_q == MID1 && accval() == F2 - SH + (KIS / 2) * LSB,
+    ok = 1;
+    step_is(1'b0, KIS, ok);
+    check(ok && dut_i.f1_q == MID1 && accval() == F2 - SH + (KIS / 2) * LSB,
           $sformatf("hand-off high at KI_START: fine1 +1, acc shifted down by F1_IN_F2 = %0d", SH));
     ok = 1;
     for (int k = 0; k < 60; k++) begin cycle(~k[0]); ok &= (dut_i.f1_q == MID1); end
@@ -230,18 +257,20 @@ module tb_integ_sdm;
     // the same at the tracking step: gear preset to KI
     trk = 1'b0; cycle(1'b0);
     dut_i.acc_q = AWD'(KI / 2);
-    trk = 1'b1; dut_i.gear_q = 3'd0;
-    cycle(1'b1);
-    check(dut_i.f1_q == MID1 - 1 && accval() == SH + (KI / 2 - KI) * LSB,
+    trk = 1'b1; dut_i.gear_q = 4'd0;
+    ok = 1;
+    step_is(1'b1, KI, ok);
+    check(ok && dut_i.f1_q == MID1 - 1 && accval() == SH + (KI / 2 - KI) * LSB,
           "hand-off low at KI: fine1 -1, acc shifted up by F1_IN_F2");
     ok = 1;
     for (int k = 0; k < 60; k++) begin cycle(k % 2); ok &= (dut_i.f1_q == MID1 - 1); end
     check(ok, "hand-off low at KI: alternating late and early after it steps fine1 no more");
     trk = 1'b0; cycle(1'b0);
     dut_i.acc_q = AWD'((F2 << FB) - KI / 2);
-    trk = 1'b1; dut_i.gear_q = 3'd0;
-    cycle(1'b0);
-    check(dut_i.f1_q == MID1 && accval() == F2 - SH + (KI / 2) * LSB,
+    trk = 1'b1; dut_i.gear_q = 4'd0;
+    ok = 1;
+    step_is(1'b0, KI, ok);
+    check(ok && dut_i.f1_q == MID1 && accval() == F2 - SH + (KI / 2) * LSB,
           "hand-off high at KI: fine1 +1, acc shifted down by F1_IN_F2");
     ok = 1;
     for (int k = 0; k < 60; k++) begin cycle(~k[0]); ok &= (dut_i.f1_q == MID1); end

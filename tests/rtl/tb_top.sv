@@ -68,6 +68,7 @@ module tb_top;
     n_start = hist.size();
     check(coarse == 11 && trim == 40 && pcnt == 16 && !scnt && pdiv == 3'b001,
           "preset: band, trim, P, S and post-divide reach the outputs");
+    @(negedge refclk); #1;           // in TRACK fine1 follows on the falling edge
     check(pump_en && dco_en && oen && $countones(fine1) == 20 && fine1[19:0] == 20'hfffff,
           "TRACK: pump, DCO and output on; fine1 at the preset 20 loads");
     repeat (4) @(posedge dclk); #0.2;
@@ -99,7 +100,8 @@ module tb_top;
       ok &= !lock;
       if (dut.u_integ.gear_q > gmax) gmax = dut.u_integ.gear_q;
     end
-    check(ok && gmax == 7, $sformatf("late held %0d more cycles: lock low, the step reopens to KI_START (gear %0d)",
+    check(ok && gmax == 7 + ridpll_pkg::SURGE,
+          $sformatf("late held %0d more cycles: lock low, the step surges to its top (gear %0d)",
                                      7 * ridpll_pkg::RUN + 8, gmax));
     late_fixed = 1'b0;
 
