@@ -140,9 +140,36 @@ class Case:
         self.name, self.runs, self.judge = name, runs, judge
 
 
-def run_spec(fit, n, **kw):
+def fb_high(n):
+    """fb's high time in ring cycles: the swallow counter sets fb at its terminal count and clears it
+    near half of P, N/2 rounded down."""
+    return n // 2
+
+
+def run_spec(fit, n, high=None, **kw):
     kw.setdefault("cycles", cycles(40.0))
+    kw["extra"] = list(kw.get("extra", ())) + ["+div_high=%d" % (fb_high(n) if high is None else high)]
     return dict(fit=fit, n=n, **kw)
+
+
+def slips(tr, after_ns=0.0):
+    """Cycle slips after after_ns: consecutive fb edges whose error (wrapped to a reference period)
+    jumps by more than half a period."""
+    k = tr["t_ns"] >= after_ns
+    return int(np.count_nonzero(np.abs(np.diff(tr["err_ps"][k])) > 500.0 * T_REF_NS))
+
+
+def back_within(tr, t0_ns, limit_ps=100.0):
+    """Time (us) from t0_ns after which |fb - ref| stays within limit_ps to the run's end; nan if the
+    last edge is still outside."""
+    k = tr["t_ns"] >= t0_ns
+    e = np.abs(tr["err_ps"][k])
+    bad = np.nonzero(e > limit_ps)[0]
+    if not len(bad):
+        return 0.0
+    if bad[-1] + 1 >= len(e):
+        return math.nan
+    return (tr["t_ns"][k][bad[-1] + 1] - t0_ns) * 1e-3
 
 
 def judge_lock_every_n(corner):
@@ -320,11 +347,11 @@ def case_drift_past(fit, n, rate_lsb):
     return Case("drift_past_range", runs, judge)
 
 
-def case_reference(fit):
-    stop = [run_spec(fit, 32, extra=["+ref_stop_after_lock=50", "+ref_stop_ns=4000"],
+def case_reference(fit, high=None):
+    stop = [run_spec(fit, 32, high=high, extra=["+ref_stop_after_lock=50", "+ref_stop_ns=4000"],
                      writes=[(1, 150, 1, 2, 0, 0), (1, 250, 0, 2, 0, 1), (1, 255, 1, 2, 0, 0)],
                      end_after_lock=900, cycles=cycles(70.0), tag="stop")]
-    extra = [run_spec(fit, 32, extra=["+ref_extra_after_lock=50"], end_after_lock=250, tag="extra")]
+    extra = [run_spec(fit, 32, high=high, extra=["+ref_extra_after_lock=50"], end_after_lock=250, tag="extra")]
 
     def judge(trs):
         tr, tx = trs
@@ -480,9 +507,14 @@ def case_lock_hold(fit):
     return Case("lock_late_held", runs, judge)
 
 
-def case_supply(fit):
-    runs = [run_spec(fit, 32, extra=["+vdd_step_after_lock=100", "+vdd_step_mv=%g" % mv], end_after_lock=800,
-                     cycles=cycles(80.0), tag=mv) for mv in (10.0, -10.0)]
+SUPPLY_BACK_US = 10.0
+
+
+def case_supply(corner, fit, mvs=(10.0, -10.0, 25.0, -25.0), high=None):
+    """Supply steps on the ring after lock (review M5): no cycle slip, back within 100 ps within 10 us,
+    lock high again, lol low."""
+    runs = [run_spec(fit, 32, high=high, extra=["+vdd_step_after_lock=100", "+vdd_step_mv=%g" % mv],
+                     end_after_lock=900, cycles=cycles(80.0), tag=mv) for mv in mvs]
 
     def judge(trs):
         parts, ok = [], True
@@ -494,18 +526,63 @@ def case_supply(fit):
                 continue
             k = tr["t_ns"] >= ts
             e = np.abs(tr["err_ps"][k])
-            bad = np.nonzero(e > 100.0)[0]
-            back = (tr["t_ns"][k][bad[-1] + 1] - ts) * 1e-3 if len(bad) and bad[-1] + 1 < len(e) else (
-                0.0 if not len(bad) else math.nan)
+            back = back_within(tr, ts)
+            slipped = slips(tr, ts)
             lol = ever(tr, LOL, 1, 0.0)
-            good = not lol and last_err(tr) < 100.0 and tr["end"]["lock"] == 1
+            relock = rises(tr, LOCK, ts)
+            good = (not lol and slipped == 0 and back <= SUPPLY_BACK_US and tr["end"]["lock"] == 1
+                    and (bool(relock) or not ever(tr, LOCK, 0, ts)))
             ok &= good
-            parts.append("%+.0f mV: peak %.2f ns, %s, lol %s, lock %d at the end" % (
-                tr["tag"], e.max() * 1e-3, "within 100 ps from %.1f us" % back if back == back
-                else "not back within 100 ps in %.1f us" % ((tr["end"]["t"] - ts) * 1e-3),
+            parts.append("%+.0f mV: peak %.2f ns, %d slips, %s, lock %s, lol %s" % (
+                tr["tag"], e.max() * 1e-3, slipped,
+                "within 100 ps from %.2f us" % back if back == back else "not back within 100 ps",
+                "again at %.2f us" % ((relock[-1] - ts) * 1e-3) if relock else
+                ("held" if tr["end"]["lock"] == 1 else "low at the end"), "rose" if lol else "low"))
+        return ok, ("supply step (L6, M5) at %s, N 32, after lock (no slip, within 100 ps within %.0f us, lock "
+                    "again, no lol): %s" % (corner, SUPPLY_BACK_US, "; ".join(parts)))
+    return Case("supply_step_" + corner, runs, judge)
+
+
+LEAD_BACK_US = 8.0
+
+
+def case_lead(fit, high=None):
+    """TRACK entered with fb leading by a quarter and by 40 % of a reference period (review M4): the
+    loop pulls in without a wrong-way run, back within 100 ps within 8 us of the step, no lol."""
+    runs = []
+    for n in (16, 32):
+        for share in (0.25, 0.40):
+            k = int(round(share * T_REF_NS * n * F_REF_MHZ * 1e-3))      # ring cycles
+            runs.append(run_spec(fit, n, high=high, extra=["+track_lead=%d" % k], cycles=cycles(40.0),
+                                 end_after_lock=100, tag=(share, k)))
+
+    def judge(trs):
+        parts, ok = [], True
+        for tr in trs:
+            share, k = tr["tag"]
+            t0 = event(tr, "track_lead")
+            if t0 != t0:
+                ok = False
+                parts.append("N %d: no step (TRACK %.2f us)" % (tr["n"], tr["track_us"]))
+                continue
+            lead_ps = k * 1e6 / (tr["n"] * F_REF_MHZ)
+            kk = tr["t_ns"] > t0
+            peak = float(np.abs(tr["err_ps"][kk]).max()) if kk.any() else math.nan
+            back = back_within(tr, t0)
+            slipped = slips(tr, t0)
+            lol = ever(tr, LOL, 1, 0.0)
+            good = (not lol and slipped == 0 and back <= LEAD_BACK_US and peak <= lead_ps + 1000.0
+                    and tr["end"]["lock"] == 1)
+            ok &= good
+            parts.append("N %d, %.0f %% (%.2f ns): peak %.2f ns, %d slips, %s, lol %s, lock %d at the end" % (
+                tr["n"], 100 * share, lead_ps * 1e-3, peak * 1e-3, slipped,
+                "within 100 ps after %.2f us" % back if back == back else "not back within 100 ps",
                 "rose" if lol else "low", tr["end"]["lock"]))
-        return ok, "supply step (L6) at tt, N 32, after lock: " + "; ".join(parts)
-    return Case("supply_step", runs, judge)
+        return ok, ("fb leading at TRACK's entry (M4) at tt, fb high %s (peak at most 1 ns over the lead, "
+                    "within 100 ps within %.0f us, no lol): %s" % (
+                        "N/2 ring cycles" if high is None else "%d ring cycles" % high, LEAD_BACK_US,
+                        "; ".join(parts)))
+    return Case("fb_lead", runs, judge)
 
 
 def cases(table):
@@ -520,7 +597,8 @@ def cases(table):
     out.append(case_cal_fail(table["tt"]))
     out += [case_gear(c, table[c]) for c in CORNERS]
     out.append(case_lock_hold(table["tt"]))
-    out.append(case_supply(table["tt"]))
+    out += [case_supply(c, table[c]) for c in CORNERS]
+    out.append(case_lead(table["tt"]))
     return out
 
 

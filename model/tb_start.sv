@@ -21,6 +21,7 @@ module tb_start;
   int  n, max_cycles, end_after_lock;
   real fref_mhz, t_ref_ns;
   real track_step_mhz;
+  int  track_lead;
   int  late_hold_track, late_hold_after_lock, late_hold_cycles;
   int  vdd_step_after_lock;
   real vdd_step_mv;
@@ -30,7 +31,7 @@ module tb_start;
   real drift_ps_per_us, drift_us, drift_hold_us;
   initial begin
     n = 32; max_cycles = 1000; end_after_lock = -1; fref_mhz = 25.0;
-    track_step_mhz = 0.0;
+    track_step_mhz = 0.0; track_lead = 0;
     late_hold_track = 0; late_hold_after_lock = -1; late_hold_cycles = 64;
     vdd_step_after_lock = -1; vdd_step_mv = 0.0;
     ref_stop_after_lock = -1; ref_extra_after_lock = -1; ref_stop_ns = 4000.0;
@@ -41,6 +42,7 @@ module tb_start;
     void'($value$plusargs("end_after_lock=%d", end_after_lock));
     void'($value$plusargs("fref_mhz=%f", fref_mhz));
     void'($value$plusargs("track_step_mhz=%f", track_step_mhz));
+    void'($value$plusargs("track_lead=%d", track_lead));
     void'($value$plusargs("late_hold_track=%d", late_hold_track));
     void'($value$plusargs("late_hold_after_lock=%d", late_hold_after_lock));
     void'($value$plusargs("late_hold_cycles=%d", late_hold_cycles));
@@ -179,6 +181,18 @@ module tb_start;
     f = n * fref_mhz;
     dt_ps = dt_ps + 1.0e6 / (f - track_step_mhz) - 1.0e6 / f;
     $display("D %0.3f track_step %0.4f", $realtime, track_step_mhz);
+  end
+
+  // fb's phase steps early by track_lead osc cycles at TRACK's entry: the divider's count moves on
+  // just after an fb edge, the ring's frequency unchanged.
+  initial begin : track_phase
+    wait (released);
+    if (track_lead <= 0) disable track_phase;
+    wait (dut.mode_q == dut.MODE_TRACK);
+    @(posedge fb);
+    #0.01;
+    u_div.cnt = u_div.cnt + track_lead;
+    $display("D %0.3f track_lead %0d", $realtime, track_lead);
   end
 
   initial begin : late_track
