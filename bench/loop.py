@@ -22,7 +22,10 @@ Model (model/loop_linear.py): the pump code for each N, the closed-loop -3 dB ba
 margin over N = 16..32. lock_time_us: the longest time from reset's release to lock over N = 16..32,
 the logic (rtl/) in Icarus around the block models (model/run_start.py) with this corner's period law
 and pump line (the fit, one more precise point in the next slower band for the coarse step, the
-pump's currents at codes 16 and 63).
+pump's currents at codes 16 and 63). With the same row at N = 32: supply_step_max_mv, the largest step
+on the ring's supply after lock that both signs ride without a cycle slip or lol (a bisection of the loop
+model over 5..80 mV to 1 mV), and prop_hold_fine1_steps, the frequency offset in fine-1 steps that the
+proportional path alone holds with fb 300 ps off.
 Settling run (N = 32, 800 MHz, bench/settle.sp): bench/loop_top.sv presets BAND (ring running, pump
 off, vp at vrep) and then TRACK, which the integral path enters at the top of its gear; the ring
 starts a fine-1 step or more slow and fb 300..500 ps behind ref where the pump starts. It runs 10 us,
@@ -57,6 +60,7 @@ from ring_fit import VP_OFFSETS, ring_period_ns  # noqa: E402,F401
 import loop_linear  # noqa: E402
 import fit_table  # noqa: E402
 import run_start  # noqa: E402
+import trim_table  # noqa: E402
 
 STDCELLS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 F_REF = 25e6
@@ -344,6 +348,28 @@ def lock_times(env, pump, fit):
         figure("lock_time_us", run_start.LIMIT_US)
     else:
         figure("lock_time_us", max(times.values()))
+    supply_step_max(row, image)
+    prop_hold(row)
+
+
+def supply_step_max(row, image):
+    """The largest supply step after lock at N = 32 that the loop model rides at this corner's row."""
+    def rides(mv):
+        ok = run_start.rides_supply_step(row, mv, image=image)
+        say(f"model supply step {mv:+.2f} mV: {'rides' if ok else 'slips or raises lol'}")
+        return ok
+
+    figure("supply_step_max_mv", run_start.largest_step(rides))
+
+
+def prop_hold(row, err=300e-12):
+    """The frequency offset, in fine-1 steps at 800 MHz, that the proportional path holds with fb err
+    off at N = 32, at the pump code that the trim gives this corner's row there."""
+    p = trim_table.loop_params(row)
+    code, _, _ = loop_linear.trim(N_LOOP, p)
+    hold = loop_linear.prop_hold_hz(N_LOOP, code, p, err=err)
+    say(f"model: at code {code} the proportional path holds {hold / 1e6:.3f} MHz with fb {err * 1e12:.0f} ps off")
+    figure("prop_hold_fine1_steps", hold / (row["fine1_step_800_mhz"] * 1e6))
 
 
 # ------------------------------------------------------------------ the transistor loop

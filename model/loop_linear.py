@@ -342,6 +342,21 @@ def _pulse_area(v0, e, i_cp, r, tau, vclamp, T):
     return area, v
 
 
+def prop_hold_hz(n, code, p=None, err=300e-12, cycles=200):
+    """The frequency offset (Hz) that the proportional path alone holds with a standing phase error
+    err: the pump's pulse of width err each cycle into R || Cr, vp clamped, run to its periodic
+    state; the ring gains K_vp times the mean of vp - vrep. Unclamped this is K_vp Icp R err / T."""
+    p = params(p)
+    if err <= 0 or cycles < 1:
+        raise ValueError("need err > 0 and cycles >= 1")
+    i_cp = icp(code, p)
+    T, tau = 1.0 / p["f_ref"], p["r"] * p["cr"]
+    v, area = 0.0, 0.0
+    for _ in range(cycles):
+        area, v = _pulse_area(v, err, i_cp, p["r"], tau, p["vclamp"], T)
+    return kvp(n, p) * area / T
+
+
 def settling(e, tol=300e-12, last=10):
     """(largest |e| over the last `last` cycles, first cycle after which |e| stays <= tol)."""
     a = np.abs(e)

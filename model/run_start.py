@@ -183,6 +183,48 @@ def lock_from_reset(fit, n, image=None, limit_us=LIMIT_US):
     return tr["lock_us"]
 
 
+def slip_count(tr, after_ns=0.0):
+    """Cycle slips after after_ns: consecutive fb edges whose error, wrapped to a reference period,
+    jumps by more than half a period."""
+    k = tr["t_ns"] >= after_ns
+    return int(np.count_nonzero(np.abs(np.diff(tr["err_ps"][k])) > 0.5e12 / F_REF))
+
+
+def rides_supply_step(fit, mv, image=None, n=32):
+    """Whether the loop rides a step of mv millivolts on the ring's supply, 100 cycles after lock, at
+    N with one row of the table: no cycle slip and no lol over the 400 cycles after it. Raises
+    RunError when Icarus fails or the step did not happen."""
+    tr = run(fit, n, extra=["+vdd_step_after_lock=100", "+vdd_step_mv=%g" % mv, "+div_high=%d" % (n // 2)],
+             cycles=int(LIMIT_US * F_REF * 1e-6) + 500, end_after_lock=500, image=image)
+    steps = [e[0] for e in tr["events"] if e[1] == "vdd_step"]
+    if not steps:
+        raise RunError("the supply step of %g mV did not happen (lock %.2f us)" % (mv, tr["lock_us"]))
+    lol = any(f[2] for f in tr["flags"])
+    return slip_count(tr, steps[0]) == 0 and not lol
+
+
+def largest_step(rides, lo=5.0, hi=80.0, resolution=1.0):
+    """The largest step in [lo, hi] (mV) for which rides(+step) and rides(-step) both hold, by
+    bisection from lo, which must ride (else 0.0 is returned), to within resolution; hi if hi rides."""
+    if not 0.0 < lo < hi or resolution <= 0.0:
+        raise ValueError("need 0 < lo < hi and resolution > 0")
+
+    def both(mv):
+        return rides(mv) and rides(-mv)
+
+    if not both(lo):
+        return 0.0
+    if both(hi):
+        return hi
+    while hi - lo > resolution:
+        mid = 0.5 * (lo + hi)
+        if both(mid):
+            lo = mid
+        else:
+            hi = mid
+    return lo
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("--corner", default="tt", choices=fit_table.CORNERS)
