@@ -52,7 +52,13 @@ module tb_integ_sdm;
     return dut_i.f1_q * r + accval();
   endfunction
 
-  // Frequency-domain bang-bang model: late when the code is slower than the target, with noise.
+  // The code the ring runs at: fine-1 as applied and fine-2 as sent to sdm, both carrying the
+  // proportional term.
+  function automatic real ring_code(input real r);
+    return dut_i.out1_q * r + dut_i.xfer_q * LSB;
+  endfunction
+
+  // Frequency-domain bang-bang model: late when the ring's code is slower than the target, with noise.
   // Returns the number of fine1 steps and of direction reversals, and the largest code jump at a
   // hand-off beyond the move taken at that edge.
   task automatic track_run(input real r, input real t0, input real t1, input int ncyc,
@@ -66,7 +72,7 @@ module tb_integ_sdm;
       nz  = noise * ($random(seed) % 1001) / 1000.0;   // uniform in -noise..noise
       c_pre = code(r);
       dir = dut_i.f1_q;
-      @(negedge refclk); late = (c_pre + nz > tgt);
+      @(negedge refclk); late = (ring_code(r) + nz > tgt);
       #1 stp = (late ? -1.0 : 1.0) * dut_i.step * LSB;    // the signed step this edge takes
       @(posedge refclk); #1;
       c_post = code(r) - stp;                              // the jump beyond the step
