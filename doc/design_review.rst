@@ -123,9 +123,11 @@ Design review of the plan
        rtl/ridpll_pkg.sv).
      - The drift runs of tests/rtl/tb_integ_sdm.sv (no reversal, bounded code jump), ``fine2_span``
        from ``osc``, and the logic bench's drift case at tt.
-     - Open, ``review-R8``. The unit benches pass. On the logic bench fine-1 hands off without
-       ping-pong, but a drift of 2^-8 LSB a cycle outruns the tracking step of 2^-10, so ``late``
-       stays one way and lock falls.
+     - Met in the model. The unit benches pass, at r = 6.86 too. On the logic bench (commit c38870a)
+       the drift of 2^-8 LSB a cycle crosses two fine-1 steps and back with four hand-offs, 69 ps at
+       most and lock held: fine-1 now takes its code on the falling edge in TRACK, level with fine-2
+       after the crossing (doc/failures/logic_handoff_phase_hit.md), and the surging gear ends the
+       runs before lockdet's 64-cycle window.
    * - R9. The spur budget contradicted the detector's.
      - At ss with f_c at 1.75 MHz, a 90 ps offset between the PFD and the bang-bang detector
        (detector 3σ plus pump mismatch) gives −34.9 dBc against the −35 dBc limit.
@@ -258,14 +260,16 @@ Review of the first closed loop
        leaves up to ±1.9 MHz. 2.7 MHz takes about 3,700 cycles (150 µs), and a reversal from ringing
        or noise shrank the gear for good.
      - critical
-     - The step enters TRACK at 2^-3 LSB, halves at each reversal and doubles again, up to its entry
-       step, after RUN = 16 equal decisions (rtl/ridpll_pkg.sv). A run of 8 held the gear at its top
-       (doc/failures/logic_gear_run_8.md).
+     - The step enters TRACK at 2^-3 LSB and halves at each reversal. A run of RUN = 16 equal
+       decisions reopens it and surges it to 2 fine-2 LSBs a cycle, with a proportional term of 8
+       steps on the applied codes (rtl/integ.sv, rtl/ridpll_pkg.sv). A run of 8 held the gear at its
+       top (doc/failures/logic_gear_run_8.md).
      - tests/rtl/tb_integ_sdm.sv (the gear both ways), tests/model/test_loop_settling.py (TRACK
        entered 2.7 MHz off settles below 100 ps in 1.44 µs slow and 1.12 µs fast, model), the
        settling run, and the logic bench's gear cases.
-     - Open, ``review-L1``. The gear case passes at tt and ss (2 and 5 ps). At ff the +2.7 MHz case
-       ends at 1133 ps, because 4.5 fine-2 LSBs are more than the clamped proportional path holds.
+     - Met in the model. The gear case passes at tt, ss and ff (2..3 ps from 5 to 10 µs, logic
+       bench on commit c38870a); at ff the +2.7 MHz case ended at 1204 ps with the gear that stopped
+       at 2^-3 LSB.
    * - L2. Lock never looked at phase.
      - A quiet cycle was one fb edge and no fine-1 step, so lock rose with a standing error of
        550 ps.
@@ -326,13 +330,15 @@ Review of the first closed loop
        breaks 300 ps until the integral path catches up.
      - major
      - The settling run's ring model and the loop model carry the pushing measured at the corner
-       (608 MHz/V at 800 MHz at tt, scaled with f²). L1's reopening gear bounds the recovery. A
-       regulated ring supply is later work.
+       (608 MHz/V at 800 MHz at tt, scaled with f²). L1's gear surges on a long run and carries a
+       25 mV step without a slip (design review M5). A regulated ring supply is later work.
      - ``osc`` prints ``pushing_800_mhz_per_v`` (607.9 MHz/V at tt) and ``settle`` prints
-       ``pushing_mhz_per_v``. tests/model/test_loop_supply_step.py and the logic bench's supply-step
-       case step the supply by 10 mV after lock.
-     - Open, ``review-L6``. The ±10 mV step at tt recovers without lol, within 100 ps 12.5 and
-       12.1 µs after the step, but the phase swings 17 ns first. Pushing is measured at tt only.
+       ``pushing_mhz_per_v``. tests/model/test_loop_supply_step.py steps the supply by 10 mV after
+       lock, the logic bench's supply-step cases by ±10 and ±25 mV at every corner's fit, and the
+       model bench prints ``supply_step_max_mv``.
+     - Open, ``review-L6``. ±10 and ±25 mV after lock ride at every corner's fit without a slip or
+       lol, within 100 ps 2.0..4.2 µs after the step (logic bench, commit c38870a, model). Pushing is
+       measured at tt only, and ss and ff carry it.
    * - L7. The transistor loop spent its time before measuring.
      - 470 s went on the first 160 ns with the ring stopped (step capped at T/50), a ten-minute first
        run only corrected the codes that L3 got wrong, and the output driver and post-divider toggled

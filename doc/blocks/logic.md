@@ -26,13 +26,17 @@ ValueError if one is missing or is not a decimal number).
 | F1 | 63 | fine-1 loads (thermometer) |
 | F2 | 7 | fine-2 loads (thermometer) |
 | F1_IN_F2 | 5 | one fine-1 step in whole fine-2 LSBs: seven fine-2 loads span 1.38 fine-1 steps at tt (`osc`), so one step is 5.07 LSBs |
-| RUN | 16 | equal decisions of `late` that double the integral step (allowed 8..16; see the gear) |
+| RUN | 16 | equal decisions of `late` that reopen the integral step and start a surge (allowed 8..16; see the gear) |
+| REOPEN | 3 | the surge starts from KI_START / 2^REOPEN at least (2^-6 LSB) |
+| SURGE | 4 | gear positions above KI_START: the top step is 2 fine-2 LSBs a cycle |
+| SPAN | 8 | steps a surge takes at its top |
+| KP | 8 | proportional term on the applied codes, in steps of the present gear |
 
 ## Clocks and crossings
 
 | domain | clock | blocks |
 |---|---|---|
-| reference | `refclk`, 25 MHz, rising edge (falling edge for `late` and lockdet's synchroniser) | ridpll_ctrl's registers, regs, band_search, pump_trim (combinational), acquire, integ, lockdet, the watchdog's toggle and acknowledgement |
+| reference | `refclk`, 25 MHz, rising edge (falling edge for `late`, lockdet's synchroniser and fine1 in TRACK) | ridpll_ctrl's registers, regs, band_search, pump_trim (combinational), acquire, integ, lockdet, the watchdog's toggle and acknowledgement |
 | DCO | `dclk` = f_dco / 4: 100..200 MHz in TRACK, up to about 420 MHz in BAND (top band at ff) | fcount, the watchdog's counter, sdm, the reset synchroniser |
 | fcount's upper bits | `j_q[1]` of fcount, dclk / 4 | fcount's upper eight bits |
 | feedback | `fb`, 25 MHz | one toggle flop in lockdet |
@@ -63,7 +67,7 @@ search and the acquisition load the accumulator at 3.0).
 | KI | 4 | tracking step in fraction LSBs (2^-10 fine-2 LSB) |
 | KI_START | 1 << (FB − 3) = 512 | step at TRACK's entry (2^-3 LSB); KI times a power of two, below 2^FB |
 | F1_IN_F2 | 5 (package) | hand-off shift, whole fine-2 LSBs; 1..F2 − 2 |
-| RUN | 16 (package) | equal decisions that double the step; 8..16 |
+| RUN | 16 (package) | equal decisions that reopen the step; 8..16 |
 | LOCK_N | 32 | quiet cycles before lock |
 | BIAS_CYCLES | 25 | length of BIAS in refclk cycles (1 µs) |
 
@@ -225,8 +229,9 @@ this for three cycles before TRACK). ACQUIRE needs its steering state preset as 
 | `dut.u_acquire.state_q` | `state_t` | with `mode_q = MODE_ACQUIRE`: `dut.u_acquire.S_STEER` steers at once; also clear `dut.u_acquire.armed_q` and let `late_q` settle first, or the first decision reads as a reversal and kicks fine-1 |
 | `dut.u_integ.f1_q` | `logic [5:0]` (`$clog2(F1+1)`) | fine-1 loads engaged, 0..F1; the `fine1` thermometer follows at the following refclk edge |
 | `dut.u_integ.acc_q` | `logic [14:0]` (`$clog2(F2)+FB`) | accumulator int.frac in fine-2 LSBs, int in 0..F2−1: `(int << 12) + frac`; sent to sdm at the following refclk edge, fine2 follows 3..4 dclk cycles later |
-| `dut.u_integ.gear_q` | `logic [2:0]` | the gear: step = KI << gear_q, 0..G with G = log2(KI_START/KI) = 7. Outside TRACK it returns to G at every edge, so preset it with `mode_q = MODE_TRACK` (or later) |
-| `dut.u_integ.run_q` | `logic [3:0]` (`$clog2(RUN)`) | equal decisions since the last reversal or doubling; 0 outside TRACK |
+| `dut.u_integ.gear_q` | `logic [3:0]` | the gear: step = KI << gear_q, 0..GT with G = log2(KI_START/KI) = 7 the entry and GT = G + SURGE = 11 the top. Outside TRACK it returns to G at every edge, so preset it with `mode_q = MODE_TRACK` (or later) |
+| `dut.u_integ.run_q` | `logic [3:0]` (`$clog2(RUN)`) | equal decisions since the last reversal or reopening; 0 outside TRACK |
+| `dut.u_integ.surge_q`, `dut.u_integ.spent_q` | `logic`, `logic [3:0]` | the run has surged; steps taken at the top |
 | `dut.u_lockdet.cnt_q` | `logic [5:0]` | quiet-cycle count, if a run must start already counted |
 
 A bench that starts the ring already running (the loop model's `tb_loop`) also presets the copies that
@@ -234,8 +239,10 @@ otherwise follow a cycle or a clock-domain crossing later, so that every code ag
 
 | name | type | meaning |
 |---|---|---|
-| `dut.u_integ.fine1_q` | `logic [F1-1:0]` | fine-1 thermometer, bits 0..f1_q−1 set |
-| `dut.u_integ.xfer_q` | `logic [14:0]` | holding register of the crossing, = `acc_q` (if it differs, integ sends `acc_q` at the following refclk edge) |
+| `dut.u_integ.out1_q` | `logic [5:0]` | fine-1 as applied, = `f1_q` with no decision yet in TRACK |
+| `dut.u_integ.rise_q`, `dut.u_integ.fall_q` | `logic [F1-1:0]` | the fine-1 thermometer on the rising edge (outside TRACK) and on the falling edge (TRACK), bits 0..f1_q−1 set |
+| `dut.u_integ.sel_q` | `logic` | 1 puts `fall_q` on fine1: set it with `mode_q = MODE_TRACK` |
+| `dut.u_integ.xfer_q` | `logic [14:0]` | holding register of the crossing, the applied fine-2 code, = `acc_q` with no decision yet in TRACK (if it differs, integ sends the applied code at the following refclk edge) |
 | `dut.u_sdm.int_q`, `dut.u_sdm.frac_q` | `logic [2:0]`, `logic [11:0]` | the value sdm dithers on, = `acc_q >> FB` and `acc_q[FB-1:0]` |
 | `dut.u_sdm.ph_q` | `logic [11:0]` | the ΣΔ's phase accumulator (0 is as good as any) |
 | `dut.u_sdm.fine2_q` | `logic [F2-1:0]` | fine-2 thermometer, bits 0..int_q−1 set |
@@ -449,36 +456,55 @@ post-divide and a clearing write. Its read data is registered.
 
 - ACQUIRE (the `acquire` input, acquire's steering state): fine1 moves one thermometer step a cycle: `late` (fb lags, DCO slow) removes a load
   (faster), early adds one; it stops at 0 and F1. fine2 is held at (F2−1)/2 (accumulator 3.0).
-- TRACK: fine1 is frozen. The accumulator int.frac (int 0..F2−1, FB fraction bits) adds −step when
-  late, +step when early, each cycle. When it would leave [0, F2), fine1 steps once toward that end
-  (one more load at the top, one fewer at the bottom) and the accumulator shifts back by F1_IN_F2 whole
-  LSBs. It lands F2 − F1_IN_F2 ≥ 2 LSBs from the far end, so the hand-off back needs a real drift of two
-  LSBs: no ping-pong (design review R8). At a hand-off the code jumps by |r − F1_IN_F2| fine-2 LSBs,
-  r being the true fine-1 step: 0.07 at tt (r = 5.07), 0.19 at ss (5.19), 1.86 at ff (6.86).
-- Gear of the step. step = KI << `gear_q`, always KI times a power of two, made by a shift. Outside
-  TRACK `gear_q` is held at G and the run count at 0, so every entry to TRACK starts at KI_START.
-  In TRACK, each decision either reverses `late` (it differs from the previous TRACK decision; the
-  first decision in TRACK has none to differ from) or extends the run of equal decisions:
+- TRACK: the integral is fine-1's count `f1_q` and the accumulator int.frac (int 0..F2−1, FB fraction
+  bits). The accumulator adds −step when late, +step when early, each cycle. When it would leave
+  [0, F2), `f1_q` steps once toward that end (one more load at the top, one fewer at the bottom) and
+  the accumulator shifts back by F1_IN_F2 whole LSBs. It lands F2 − F1_IN_F2 ≥ 2 LSBs from the far end,
+  so the hand-off back needs a real drift of two LSBs: no ping-pong (design review R8). The step never
+  passes those two LSBs, so one step can't hand back. At a hand-off the code jumps by |r − F1_IN_F2|
+  fine-2 LSBs, r being the true fine-1 step: 0.07 at tt (r = 5.07), 0.05 at ss (5.05) and 0.45 at ff
+  (5.45) in the corner fits, and up to 2 at the limit fine2_span ≥ 1.0 (the unit bench runs 6.86).
+- Applied codes. In TRACK the codes sent to the ring carry a proportional term of KP steps of the
+  present gear toward the last decision: KP × step is added to the accumulator's value when early and
+  taken off when late. Where fine-2 can't hold the sum, whole fine-1 steps of F1_IN_F2 LSBs spill into
+  the applied fine-1 (`out1_q`), clipped at fine-1's ends. The term never enters the integral, so the
+  hand-off rule above holds for any step. In lock (step 2^-10 LSB) it is 2^-7 LSB, below the ΣΔ's
+  dither. The applied fine-2 goes to the crossing (`xfer_q`).
+- Gear of the step. step = KI << `gear_q`, always KI times a power of two, made by a shift, from KI
+  (2^-10 LSB) through KI_START (2^-3 LSB, position G = 7, the entry) to 2 LSBs (position GT = G + SURGE
+  = 11, the top). Outside TRACK `gear_q` is held at G and the run count at 0, so every entry to TRACK
+  starts at KI_START. In TRACK, each decision either reverses `late` (it differs from the previous
+  TRACK decision; the first decision in TRACK has none to differ from) or extends the run of equal
+  decisions:
 
   | event | step | run count |
   |---|---|---|
-  | reversal | halves, not below KI | restarts at 1 (the reversal is the run's first decision) |
-  | RUN-th equal decision of a run | doubles, not above KI_START | restarts at 0 |
+  | reversal | halves, not below KI; the surge ends | restarts at 1 (the reversal is the run's first decision) |
+  | RUN-th equal decision of a run | reopens to KI_START / 2^REOPEN (2^-6 LSB), or doubles if it is there already; the surge starts | restarts at 0 |
+  | equal decision in a surge | doubles up to the top; there, SPAN more steps, then none (the proportional term stays) | kept |
   | other equal decision | kept | + 1 |
 
-  The edge of a reversal or a doubling already takes the new step. The halving bisects a frequency
-  error; the doubling reopens the step on a residual error, a drift or a supply step that the
-  proportional path would otherwise hold as a standing phase error (design review L1). From KI the
-  step is back at KI_START after 7 × RUN = 112 equal decisions (4.5 µs). RUN = 16 is above the runs of
-  the loop's own limit cycle (11..14 decisions at N = 16..32 in the loop model); RUN = 8 doubled inside
-  it and held the step at the top (doc/failures/logic_gear_run_8.md). A hand-off leaves the gear as it
-  is; lol holds it.
-- If fine1 would step past 0 or F1 in TRACK, `lol` rises and fine1, the accumulator and the gear
+  The edge of a reversal or a reopening already takes the new step. The halving bisects a frequency
+  error; the surge reopens the step on a residual error, a drift or a supply step that the proportional
+  path would otherwise hold as a standing phase error (design review L1), and catches a 25 mV supply
+  step (about 20 LSBs) before the phase slips (design review M5): from KI the step reaches 2 LSBs 23
+  decisions after the run began. RUN = 16 is above the runs of the loop's own limit cycle (11..14
+  decisions at N = 16..32 in the loop model); RUN = 8 doubled inside it and held the step at the top
+  (doc/failures/logic_gear_run_8.md). The SPAN steps at the top bound the walk of a held or stuck
+  decision to 16 LSBs and the proportional term, which the loop can still pull back; without the bound
+  the L2 case's 64 held decisions ran fine-1 to its end (doc/failures/logic_supply_step_slip.md). A
+  hand-off leaves the gear as it is; lol holds it.
+- fine1 takes the applied fine-1 code on the rising edge outside TRACK and on the falling edge in
+  TRACK, where the crossing delays fine2 by 3..4 dclk cycles after the rising edge: a hand-off then
+  moves both codes within a few ns of each other (doc/failures/logic_handoff_phase_hit.md). The
+  select (`sel_q`) follows `track` on the falling edge, where both registers hold the same code.
+- If `f1_q` would step past 0 or F1 in TRACK, `lol` rises and fine1, the accumulator and the gear
   hold in every mode until `clear` (an accepted register write). `hold` (the top's lol, which includes
   the watchdog) holds them the same way.
 - `load` sets fine1 to `load_f1` and the accumulator to 3.0 (band search and acquisition).
 - Other modes: fine1 and the accumulator hold.
-- `fine1` is a registered thermometer (no decode glitch reaches the DCO); `f1_step` tells lockdet.
+- `fine1` is a registered thermometer (no decode glitch reaches the DCO); `f1_step` tells lockdet when
+  the integral's `f1_q` steps, not when the proportional term spills.
 
 ## sdm (dclk domain) and the crossing
 
@@ -518,7 +544,7 @@ cycles later and fine2 moves one dclk cycle after that: T + 3..4 dclk in all (55
 | late | in | `late_q` of the top |
 | f1_step | in | fine1 changed at the last edge (integ) |
 | step_low | in | integ's step is 4 KI or less (gear ≤ 2) |
-| step_high | in | integ's step is KI_START / 4 or more (gear ≥ G − 2) |
+| step_high | in | integ's step has surged above KI_START (gear > G) |
 | fb_once | out | one fb edge in the last cycle (acquire's slip check) |
 | lock | out | registered |
 
@@ -531,8 +557,10 @@ by reversals of `late` and reopens after every RUN equal decisions, so it is low
 reversing. A cycle is quiet when it saw one fb edge, fine1 did not step, the step is geared down
 (`step_low`, five reversals from the entry step) and `late` reversed within the last 64 cycles, so a
 standing phase error never counts. Lock rises at the 32nd consecutive quiet cycle in TRACK. It falls on
-a cycle with no fb edge or two, when the step reopens (`step_high`), after 64 cycles without a
-reversal, on leaving TRACK, or on lol; it holds across a fine-1 hand-off. A fixed 8-cycle reversal
+a cycle with no fb edge or two, when the step surges above KI_START (`step_high`, RUN + REOPEN + 1 =
+20 equal decisions from the tracking step), after 64 cycles without a reversal, on leaving TRACK, or
+on lol; it holds across a fine-1 hand-off. A drift that a reopening of a few positions follows, as in
+the R8 case, keeps lock: the surge reverses before it passes KI_START. A fixed 8-cycle reversal
 window missed lock in a settled noiseless loop (doc/failures/logic_lock_drops_in_lock.md).
 
 ## The loop model with this logic
@@ -561,57 +589,86 @@ which copy the DCO and pump datasheets' figures and say where each came from. Th
 anchored at the point nearest 800 MHz with its three steps taken as fixed period steps; the pump's
 current is the straight line through codes 16 and 63, extended down to code 8. The pump's R in the
 corner figures is the model bench's own figure for the 9-unit pump (97.3, 115.0 and 80.9 kΩ at tt, ss
-and ff, from a 10 fC kick). Pushing is measured at tt only; ss and ff carry
-tt's 608 MHz/V as a stand-in, so the supply-step case runs at tt alone. The detector is noiseless and
-the pump clamps at vrep ± 100 mV. Each case prints one line, PASS or FAIL with its figures, and the
-bench ends with `failures`, `cases` and `calfail_flagged`. A run that Icarus can't complete fails its
-case and makes the bench exit non-zero.
+and ff, from a 10 fC kick). Pushing is measured at tt only; ss and ff carry tt's 608 MHz/V as a
+stand-in. fb's high time is passed to the divider model as N/2 ring cycles (`+div_high=`), the
+swallow counter that sets fb at its terminal count and clears it near half of P. The detector is
+noiseless and the pump clamps at vrep ± 100 mV. Each case prints one line, PASS or FAIL with its
+figures, and the bench ends with `failures`, `cases` and `calfail_flagged`. A run that Icarus can't
+complete fails its case and makes the bench exit non-zero.
 
-Results of `python3 bench/logic.py` on commit 368982b (model, the band search's short counts, the
-kick and the mirror cycle in ACQUIRE; about a minute on two cores): `failures = 2`, `cases = 17`,
-`calfail_flagged = 1`. The column before gives the same bench on commit f2c6988, the branch's start
-(the same figures as on commit 077617f, where the trim table came in): `failures = 5`. The trim
-table's own before and after are in the failure note "Logic: a pump trim table with the typical
-corner's codes in every band left ff and tt unlocked".
+Results of `LOGIC_WORKERS=2 python3 bench/logic.py` on commit c38870a (model, the surging gear, the
+proportional term on the applied codes and fine-1 on the falling edge in TRACK; 36 s on two cores):
+`failures = 0`, `cases = 20`, `calfail_flagged = 1`. The column before gives the same bench on commit
+e08435a, with the cases it had then (the same figures as on commit 368982b): `failures = 2`,
+`cases = 17`.
 
-| case | what runs | before (f2c6988) | result (368982b) |
+| case | what runs | before (e08435a) | result (c38870a) |
 |---|---|---|---|
-| from reset, tt | every N = 16..32, lock within 20 µs of the release, no lol, fb's first edge within two ring periods of a ref edge at the divider's restart, S2 and the output gate watched | PASS: 17 of 17, longest 16.66 µs (N = 17) | PASS: 17 of 17, longest 12.66 µs (N = 19) |
-| from reset, ss | as above | PASS: longest 16.78 µs (N = 32) | PASS: longest 11.82 µs (N = 29) |
-| from reset, ff | as above | FAIL: 16 of 17, N = 17 at 21.66 µs | PASS: 17 of 17, longest 15.54 µs (N = 16) |
-| band edges, tt (R5) | every N with the ring shifted so the target lies halfway between two bands' fine middles, 5 % of a step to either side | FAIL: fine-1 at least 19 codes from its ends, 16 of 17 within 18.82 µs, N = 27 at 20.8 µs | PASS: at least 18 codes from the ends, lock within 14.74 µs |
-| band edges, ss (R5) | as above | PASS: at least 15 codes from the ends, lock within 16.86 µs | PASS: at least 14 codes from the ends, lock within 11.98 µs |
-| band edges, ff (R5) | as above | FAIL: at least 18 codes from the ends; N = 16, 17, 18 and 19 lock at 20.1..22.0 µs, the rest within 19.18 µs | PASS: at least 18 codes from the ends, lock within 14.86 µs |
-| R6, ss | N = 32 on the ss fit (band 0's fine middle at 795.4 MHz) and with the ring slowed to put it at 740 MHz | PASS: band 0 judged at fine-1 0 and placed, lock 16.78 and 16.50 µs | PASS: band 0 judged at fine-1 0 and placed, lock 9.98 and 9.82 µs |
-| R8 drift, tt | after lock the ring drifts 2 fine-1 steps slower at 2^-8 fine-2 LSB a cycle, holds 4 µs and drifts back; no lol, lock held, \|fb − ref\| ≤ 100 ps | FAIL: four hand-offs, no lol, 100 ps, and lock fell | FAIL: four hand-offs, no lol, 88 ps, and lock fell |
-| drift past the fine range, tt | fine-1 placed high in its band, the ring drifting faster at 2^-4 LSB a cycle until fine-1 reaches its end | PASS: lol at 86.7 µs with fine-1 at 63 | PASS: lol at 82.7 µs with fine-1 at 63; lock high above 300 ps for 39 cycles at most (lockdet's window 64); codes held, lock low, pump off after lol |
-| reference lost, tt (R10) | the reference stopped 4 µs in lock, a status read, a clearing write; one extra reference edge in a second run | PASS: lock again 15.54 µs after the write | PASS: lock, pump and lol right within 0.5 µs, codes held, lol sticky until the write, lock again 15.42 µs after it; the extra edge raises no lol |
-| registers, tt (R11) | refused writes (N 15, N 33, post-divide 3, address 3), all six post-divide changes in lock, a strobe held 300 cycles writing N = 24 | PASS: lock at N = 24 14.46 µs after the write | PASS: shortest clk_out pulse 1.00 of the faster half period; one restart, lock at N = 24 8.46 µs after the write |
-| calibration that can't succeed, tt | a ring too slow for N = 32 (band 0 at fine-1 0: 720 MHz) and one too fast for N = 16 (bands 40 ps apart) | PASS: cal_fail at 11.78 and 10.26 µs | PASS: cal_fail at 3.94 and 4.90 µs, sequence stopped in BAND |
+| from reset, tt | every N = 16..32, lock within 20 µs of the release, no lol, fb's first edge within two ring periods of a ref edge at the divider's restart, S2 and the output gate watched | PASS: longest 12.66 µs (N = 19) | PASS: longest 12.34 µs (N = 18) |
+| from reset, ss | as above | PASS: longest 11.82 µs (N = 29) | PASS: longest 11.70 µs (N = 21) |
+| from reset, ff | as above | PASS: longest 15.54 µs (N = 16) | PASS: longest 12.74 µs (N = 18) |
+| band edges, tt (R5) | every N with the ring shifted so the target lies halfway between two bands' fine middles, 5 % of a step to either side | PASS: at least 18 codes from the ends, lock within 14.74 µs | PASS: at least 18 codes from the ends, lock within 11.58 µs |
+| band edges, ss (R5) | as above | PASS: at least 14 codes from the ends, lock within 11.98 µs | PASS: at least 14 codes from the ends, lock within 11.58 µs |
+| band edges, ff (R5) | as above | PASS: at least 18 codes from the ends, lock within 14.86 µs | PASS: at least 18 codes from the ends, lock within 12.30 µs |
+| R6, ss | N = 32 on the ss fit (band 0's fine middle at 795.4 MHz) and with the ring slowed to put it at 740 MHz | PASS: band 0 judged at fine-1 0 and placed, lock 9.98 and 9.82 µs | PASS: band 0 judged at fine-1 0 and placed, lock 9.50 and 9.50 µs |
+| R8 drift, tt | after lock the ring drifts 2 fine-1 steps slower at 2^-8 fine-2 LSB a cycle, holds 4 µs and drifts back; no lol, lock held, \|fb − ref\| ≤ 100 ps | FAIL: four hand-offs, no lol, 88 ps, and lock fell | PASS: four hand-offs, no lol, 69 ps, lock held |
+| drift past the fine range, tt | fine-1 placed high in its band, the ring drifting faster at 2^-4 LSB a cycle until fine-1 reaches its end | PASS: lol at 82.7 µs with fine-1 at 63 | PASS: lol at 79.1 µs with fine-1 at 63; lock high above 300 ps for no cycle; codes held, lock low, pump off after lol |
+| reference lost, tt (R10) | the reference stopped 4 µs in lock, a status read, a clearing write; one extra reference edge in a second run | PASS: lock again 15.42 µs after the write | PASS: lock, pump and lol right within 0.5 µs, codes held, lol sticky until the write, lock again 5.10 µs after it; the extra edge raises no lol |
+| registers, tt (R11) | refused writes (N 15, N 33, post-divide 3, address 3), all six post-divide changes in lock, a strobe held 300 cycles writing N = 24 | PASS: lock at N = 24 8.46 µs after the write | PASS: shortest clk_out pulse 1.00 of the faster half period; one restart, lock at N = 24 8.22 µs after the write |
+| calibration that can't succeed, tt | a ring too slow for N = 32 (band 0 at fine-1 0: 720 MHz) and one too fast for N = 16 (bands 40 ps apart) | PASS: cal_fail at 3.94 and 4.90 µs | PASS: cal_fail at 3.94 and 4.90 µs, sequence stopped in BAND |
 | gear, tt (L1) | N = 32, the ring stepped ±2.7 MHz at TRACK's entry; \|fb − ref\| < 100 ps from 5 to 10 µs after it | PASS: 2 and 3 ps | PASS: 2 and 3 ps |
-| gear, ss (L1) | as above | PASS: 5 and 3 ps | PASS: 5 and 3 ps |
-| gear, ff (L1) | as above | FAIL: 1133 ps (+2.7 MHz) and 18 ps (−2.7 MHz) | FAIL: 1204 ps (+2.7 MHz) and 2 ps (−2.7 MHz) |
-| lock with late held, tt (L2) | late held 64 cycles from TRACK's entry, and 64 cycles in lock | PASS: in lock it fell 2.52 µs into the hold and rose 2.96 µs after it | PASS: lock low through the first hold; in lock it fell 2.52 µs into the hold and rose 2.48 µs after it |
-| supply step, tt (L6) | ±10 mV on the ring's supply 100 cycles after lock, 800 cycles | PASS: peak 17.05 and 16.36 ns, within 100 ps from 12.5 and 12.1 µs | PASS: peak 16.91 and 16.63 ns, within 100 ps from 12.3 and 12.1 µs, no lol, lock at the end |
+| gear, ss (L1) | as above | PASS: 5 and 3 ps | PASS: 3 and 3 ps |
+| gear, ff (L1) | as above | FAIL: 1204 ps (+2.7 MHz) and 2 ps (−2.7 MHz) | PASS: 3 and 2 ps |
+| lock with late held, tt (L2) | late held 64 cycles from TRACK's entry, and 64 cycles in lock | PASS: in lock it fell 2.52 µs into the hold and rose 2.48 µs after it | PASS: lock low through the first hold; in lock it fell 0.80 µs into the hold and rose 5.68 µs after it |
+| supply step, tt (L6, M5) | ±10 and ±25 mV on the ring's supply 100 cycles after lock, N = 32; no slip, within 100 ps within 10 µs, lock again, no lol | ±10 mV only: peak 16.91 and 16.63 ns, within 100 ps from 12.3 and 12.1 µs (PASS) | PASS (below) |
+| supply step, ss (M5) | as above | no case (±25 mV slipped, and ±10 mV did at ff) | PASS (below) |
+| supply step, ff (M5) | as above | no case | PASS (below) |
+| fb leading, tt (M4) | TRACK entered with fb stepped early by 25 % and 40 % of a reference period (whole ring cycles) at N = 16 and 32; peak at most 1 ns over the lead, no slip, within 100 ps within 8 µs, no lol, lock at the end | no case | PASS: within 100 ps 2.84, 3.04, 2.32 and 3.04 µs after the step, peak no more than 0.2 ns over the lead |
 
-The lock-time cases all pass now, with the lock condition unchanged (section "Lock time from reset"
-above). The two cases that still fail are the ones the lock-time work does not touch.
+The supply steps, all at N = 32 on the corner fits (model, the same run). Times are from the step;
+none slipped and none raised lol.
 
-- **Gear at ff, +2.7 MHz (1204 ps).** The ring is stepped at TRACK's entry, so ACQUIRE's hand-over
-  does not help. 2.7 MHz is 4.5 fine-2 LSBs at ff (0.6 MHz each) and more than the clamp lets the
-  proportional path hold (K_vp·100 mV is 2.05 MHz at 800 MHz), so the phase grows to several ns while
-  the integral path moves at its top step, and fine-1 hands off twice the same way and back. The
-  slower step (−2.7 MHz) needs no second hand-off and passes. A hand-off that does not overshoot at
-  ff's step ratio (r = 5.45 with these figures against F1_IN_F2 = 5), or a pump that reaches higher at
-  ff, would each help; the trim table can give no more than code 63.
-- **R8 drift at tt (lock fell).** The drift of 2^-8 LSB a cycle is faster than the tracking step
-  (2^-10), so `late` runs one way, the gear opens and lock falls (lockdet's step and reversal
-  conditions). The error reaches 88 ps against the case's 100 ps.
+| corner | step | peak \|fb − ref\| | within 100 ps from | lock again |
+|---|---|---|---|---|
+| tt | +10 / −10 mV | 3.93 / 4.03 ns | 2.20 / 2.20 µs | 4.52 / 4.32 µs |
+| tt | +25 / −25 mV | 14.14 / 14.28 ns | 2.64 / 2.80 µs | 6.64 / 5.92 µs |
+| ss | +10 / −10 mV | 1.18 / 1.10 ns | 2.20 / 2.04 µs | 4.88 / 5.92 µs |
+| ss | +25 / −25 mV | 10.57 / 8.64 ns | 2.32 / 2.00 µs | 4.40 / 5.68 µs |
+| ff | +10 / −10 mV | 5.36 / 5.49 ns | 2.24 / 2.36 µs | 4.84 / 4.84 µs |
+| ff | +25 / −25 mV | 16.12 / 16.17 ns | 4.20 / 4.20 µs | 6.40 / 7.88 µs |
+
+The peak at ff is 3.8 ns short of half a reference period, past which the detector reads the wrong
+sign. The model bench finds the largest step that both signs ride without a slip or lol (loop model
+datasheet, "Supply step and proportional hold: the model bench").
+
+**Tracking floor.** The surge and the proportional term leave lock as it was: from reset to lock and
+then 1300 cycles at N = 16 and 32 on each corner's fit, detector noise 0 and 6 ps rms, the rms of
+fb − ref over the last 1000 cycles is 0.92..2.26 ps on commit c38870a against 0.89..2.14 ps on commit
+e08435a, with lock high throughout (model, tb_start). The gear stays at its floor, where the
+proportional term is 2^-7 LSB.
+
+**fb's high time.** The same cases with fb high for three prescaler cycles (`+div_high=6`, the swallow
+counter as first drawn), run outside the bench (`case_reference`, `case_supply` and `case_lead` of
+bench/logic.py with `high=6`, commit c38870a, model):
+
+| case | fb high N/2 (in the bench) | fb high 6 ring cycles |
+|---|---|---|
+| reference lost (R10) | PASS: lock again 5.10 µs after the write | PASS: lock again 5.10 µs after the write |
+| supply ±10 mV, every corner | PASS | PASS, the same figures (fb lags or leads by less than 6 ring cycles) |
+| supply +25 mV (fb leads) | PASS at every corner | FAIL at every corner: 42..44 slips, lock low at the end |
+| supply −25 mV (fb lags) | PASS at every corner | PASS, the same figures |
+| fb leading 25 % and 40 %, N = 16 | PASS | PASS (6 ring cycles are 15 ns at 400 MHz) |
+| fb leading 25 %, N = 32 | PASS | PASS, within 100 ps after 2.84 µs |
+| fb leading 40 %, N = 32 | PASS | FAIL: one slip (peak 19.68 ns), back within 100 ps after 3.52 µs |
+
+With fb high for 7.5 ns at 800 MHz a lead beyond it reads late, so the surge runs the wrong way and the
+phase slips: the supply-step cases need the divider that holds fb for half of N.
 
 Not covered: ACQUIRE's band moves, its two-move and 256-cycle limits and a watchdog trip outside
 TRACK on the fitted models (the unit benches cover them with `late` forced); detector noise, pump
 mismatch and the PFD's reset pulse by corner; the clamp's real levels (0.3..0.63 V from vrep); the
-supply step at ss and ff; drift at real rates (2^-8 LSB a cycle is about 200 times a temperature drift
+ring's own pushing at ss and ff (tt's stands in); a supply step on the pump, bias and detector as well
+as the ring; drift at real rates (2^-8 LSB a cycle is about 200 times a temperature drift
 of 1 °C/s at 800 MHz); a fit table from a signoff run folder.
 
 ## Size
@@ -619,7 +676,9 @@ of 1 °C/s at 800 MHz); a fit table from a signoff run folder.
 Generic synthesis (`read_slang -f rtl/files.f --top T; synth -flatten -top T; dfflibmap; abc; stat`
 on the sky130hd tt Liberty, unplaced), each module as its own top, at the defaults, on commit
 368982b. The column before is the same on commit f2c6988; only band_search and acquire changed,
-pump_trim's larger figure being the generated trim table's.
+pump_trim's larger figure being the generated trim table's. integ and the top were run again on commit
+c38870a (the surge, the proportional term and the second fine-1 register): integ 9957 µm² with 186
+flip-flops, ridpll_ctrl 28400 µm² with 467.
 
 | module | area (µm²) | flip-flops | before: area, flip-flops |
 |---|---|---|---|
@@ -639,7 +698,7 @@ asynchronous to each other; dclk is 2.4 ns at its fastest (BAND, top band at ff)
 800 MHz; fcount's `j_q[1]` is a generated clock of dclk / 4; the crossings in the table above are false
 paths by design (handshakes, level synchronisers and quasi-static reads); `fb` clocks one flop whose
 output is synchronised; the paths from refclk's falling-edge flops (`late_q`, lockdet's synchroniser)
-to rising-edge flops have half a period.
+to rising-edge flops, and from integ's `out1_q` to its falling-edge fine-1 register, have half a period.
 
 ## Tests
 
@@ -654,13 +713,13 @@ bang-bang detector that samples fb at ref's edge, and a proportional path that r
 error a cycle within ±10 ps of period while the pump is on. It counts coarse changes made while the
 ring runs or within 5 ns of its stop or restart.
 
-`bash tests/rtl/run.sh` on commit 368982b gave `217 passed, 0 failed`:
+`bash tests/rtl/run.sh` on commit c38870a gave `218 passed, 0 failed` (217 on commit 368982b):
 
 | bench | checks | what it covers |
 |---|---|---|
-| tb_integ_sdm | 55 | integ and sdm, as before (below) |
+| tb_integ_sdm | 56 | integ and sdm (below) |
 | tb_lockdet | 24 | lockdet, as before (below) |
-| tb_top | 16 | reset values (mode BIAS after the release), the preset names, enables per mode, the crossing, lock in TRACK, the gear and lock with `late` held, acquisition steering, lol at fine-1's end |
+| tb_top | 16 | reset values (mode BIAS after the release), the preset names, enables per mode, the crossing, lock in TRACK, the gear surging to its top and lock with `late` held, acquisition steering, lol at fine-1's end |
 | tb_fcount | 8 | counts over 32 cycles at dclk 420, 200, 100 and 62.5 MHz within ±1 of 1280 ns × f, still while the gate is closed, four windows across the wrap of 2^10, dclk stopped with the gate closed, no unknown bit |
 | tb_watchdog | 13 | no alarm over 2000 cycles at 420 and 62.5 MHz, nor for one missing or one extra edge at 420 MHz, nor with dclk stopped; reference stopped low: lost after 66 dclk cycles, seen two edges after it returns, lost and seen fall in order; reference stuck high at 420 MHz |
 | tb_regs | 14 | reset values, a strobe high at the release, every N 16..32, post-divide 1, 2, 4, a strobe held 200 cycles (one write), data changed under a held strobe, refused writes (N 0, 15, 33, 64, 255; post-divide 0, 3, 5, 8, 255; address 3), the flag cleared by an accepted write, the status write, the status and band map, the registered read |
@@ -671,20 +730,23 @@ ring runs or within 5 ns of its stop or restart.
 
 Details of the older benches:
 
-- `tb_integ_sdm.sv` (55 checks, at the defaults, the new inputs tied off): reset values; acquisition
-  steps and ends; hold with preset codes and the gear at KI_START outside TRACK; the gear: the first
-  TRACK step is KI_START, a run of RUN equal decisions at the top stays there and restarts the run,
-  seven reversals halve it from 512 to 4, 20 more stay at KI, then ((G + 1) × RUN equal decisions) it
-  doubles after each RUN, 4 to 512, and no further; a reversal at a run of RUN − 1 halves and restarts
-  the run, the run's RUN-th decision doubles, another full run doubles again; it returns to KI_START
-  and a cleared run on leaving TRACK; tracking subtracts KI when late and adds it when early; the
-  crossing; hand-off at both ends at KI_START and at KI (fine1 ±1, acc shifted by 5 LSBs), each with no
-  further step under 60 cycles of alternating decisions; a bang-bang frequency model with ±0.5 LSB
-  detector noise drifting 5 fine-1 steps down and up in 32768 cycles, with r = 5.19, 5.07, 6.86 (ss,
-  tt, ff) and 4.6 fine-2 LSBs: the step count within what the accumulator's range allows, no reversal,
-  code jump beyond the edge's own step ≤ |r − 5|; a target parked at a hand-off point with ±1 LSB noise
-  steps fine1 at most once in 4000 cycles; lol at both ends with codes held; mean of fine2 over 2560
-  dclk cycles equals int + frac for five values at dclk = 200 and 100 MHz.
+- `tb_integ_sdm.sv` (56 checks, at the defaults, the new inputs tied off): reset values; acquisition
+  steps and ends; hold with preset codes and the gear at KI_START outside TRACK; the gear, each step
+  checked on the integral (fine-1 counted as 5 LSBs) and on the applied codes, which carry KP steps of
+  the new gear toward the decision: the first TRACK step is KI_START; 15 equal decisions keep it; the
+  16th surges, the step doubling on each decision to 2 LSBs with `step_high` set; SPAN more steps at
+  the top, then none; eleven reversals halve it from the top to KI, 20 more stay at KI; from KI a run
+  of RUN reopens it to KI_START / 8 and the surge doubles on past KI_START; a reversal ends the surge
+  and 15 equal decisions then keep the step; it returns to KI_START with the run and surge cleared on
+  leaving TRACK; tracking subtracts KI when late and adds it when early; the crossing carries the
+  applied fine-2 code; hand-off at both ends at KI_START and at KI (fine1 ±1, acc shifted by 5 LSBs),
+  each with no further step under 60 cycles of alternating decisions; a bang-bang frequency model,
+  deciding on the code the ring runs at (the applied codes, fine-1 worth r LSBs) with ±0.5 LSB
+  detector noise, drifting 5 fine-1 steps down and up in 32768 cycles, with r = 5.19, 5.07, 6.86 and
+  4.6 fine-2 LSBs: the step count within what the accumulator's range allows, no reversal, code jump
+  beyond the edge's own step ≤ |r − 5|; a target parked at a hand-off point with ±1 LSB noise steps
+  fine1 at most once in 4000 cycles; lol at both ends with codes held; mean of fine2 over 2560 dclk
+  cycles equals int + frac for five values at dclk = 200 and 100 MHz.
 - `tb_lockdet.sv` (24 checks): no count outside TRACK; `late` held for 64 cycles in TRACK with one fb
   edge a cycle: no count, no lock; alternating `late`: lock at the 32nd quiet cycle; held over runs of
   8 and of 48 equal decisions; falls within 64 cycles of the last reversal when `late` is held; falls
@@ -693,9 +755,10 @@ Details of the older benches:
   32 quiet cycles each time; held across a fine1 step, which restarts the count before lock; held with
   ±2 ns of fb jitter; no lock with fb 5 % fast or slow.
 
-`make rtl-test` runs the script and then `python3 -m unittest discover -s tests/model -t .` (37 tests:
+`make rtl-test` runs the script and then `python3 -m unittest discover -s tests/model -t .` (49 tests:
 the package reader, the loop model's settling cases and its supply-step cases, the corner-fit table's
-generator, the trim table's generator and the run from reset; all pass with this logic), and `python3 model/run_loop.py` settles as before (last 10 cycles within 4 ps, lock at the end).
+generator, the trim table's generator, the run from reset and the model bench's supply and
+proportional figures; all pass on commit c38870a), and `python3 model/run_loop.py` settles as before (last 10 cycles within 4 ps, lock at the end).
 
 Reset test: `python3 bench/reset.py` (also `signoff sim signoff/ridpll.toml reset`), which compiles
 `rtl/files.f` with `bench/reset_tb.sv` in Icarus. Four instances, each from unknown flops at time 0:
@@ -720,12 +783,15 @@ reset) gives unknown output bits as before.
   for 9 or more cycles, beyond the 8-cycle reversal window. What to weigh: a window sized from the
   loop's recovery, a window on the phase error's size (the other form that L2 allows), or a ΣΔ whose
   lone carries are broken up (second order, or a dithered LSB).
-- **Hand-off at ff.** F1_IN_F2 = 5 is tt's nearest whole value; at ff (r = 6.86) each hand-off jumps
-  the code by 1.86 LSBs and leaves the accumulator 0.14 LSB from the far end after the loop has
-  recovered. The unit bench's drift and parked cases pass at r = 6.86, but the loop model has not been
-  run with the ff steps.
-- The gear reopening after a supply step (design review L6) has no model case: tb_loop has no
-  disturbance during a run.
+- **Hand-off at a wide fine-1 step.** F1_IN_F2 = 5 is tt's nearest whole value. The corner fits give
+  r = 5.05..5.45, but fine2_span ≥ 1.0 allows r up to 7, where a hand-off jumps the code by nearly
+  the two LSBs of hysteresis. The unit bench's drift and parked cases pass at r = 6.86 with the surge;
+  the loop model has not been run with such a ring.
+- **Supply steps beyond the model's ring.** The supply-step cases step the ring alone, with tt's
+  pushing at every corner. A step also moves the pump, bias and detector, and the ring's own pushing
+  at ss and ff is not measured. The largest step that rides is 32.5, 37.8 and 29.6 mV at tt, ss and ff
+  on the corner fits (the model bench's `supply_step_max_mv`, loop model datasheet), so ±25 mV leaves
+  little room at ff.
 - **The swallow counter has no restart pin.** `div_en` is an output of the logic, but the swallow
   counter as drawn has no reset, so the restart of design review S3 does not reach the divider cell.
   The loop model's divider takes it (model/div_model.sv) and the logic bench runs the hand-over with it.
@@ -740,9 +806,8 @@ reset) gives unknown output bits as before.
   moves: the unit bench's ring 14 % slow moves one band and locks. The fast side follows the same rule
   but has no case. A ring drifting that far between the count and ACQUIRE is not expected; fcount's
   0.4 % leaves about one fine-1 step.
-- **Gear descent at ff and low N.** In TRACK the loop's own limit cycle at ff and N ≤ 18 runs 14..19
-  equal decisions (block models from reset), about RUN = 16, so a run often doubles the step that the
-  reversal after it halves, and the gear takes 4..6 µs to come down. That is most of the longest lock,
-  15.54 µs at ff and N = 16. RUN = 24 took ff's longest lock from 17.1 to 16.6 µs with the former band
-  search, but it slows the step's reopening after a frequency step by half (L1, R8) and lies outside
-  the 8..16 that integ allows, so RUN stays at 16.
+- **Gear descent at ff and low N.** In TRACK the loop's own limit cycle at ff and N ≤ 18 ran 14..19
+  equal decisions (block models from reset), about RUN = 16, so a run often doubled the step that the
+  reversal after it halved, and the gear took 4..6 µs to come down; ff's longest lock from reset was
+  15.54 µs at N = 16. With the surge and the proportional term (commit c38870a) it is 12.74 µs at
+  N = 18, and RUN stays at 16.

@@ -31,7 +31,7 @@ figures replace the defaults at each corner.
 | `model/ring_model.sp` | the ring and dividers of the settling run as an ngspice phase model, fitted at each corner (below) |
 | `model/fit_table.py`, `model/corner_fits.csv` | the corner-fit table (ring law and pump at tt, ss, ff) and its generator, from the osc and model benches' printed figures |
 | `model/trim_table.py` | the pump trim table by N and placed band (`rtl/pump_trim_table.svh`), fitted from the corner fits with `trim` |
-| `model/tb_start.sv`, `model/run_start.py` | the same models around `ridpll_ctrl` from reset, with register writes, reference loss, drift and supply steps; `lock_from_reset(fit, n)` |
+| `model/tb_start.sv`, `model/run_start.py` | the same models around `ridpll_ctrl` from reset, with register writes, reference loss, drift, supply steps and fb's phase stepped at TRACK's entry (`+track_lead=` osc cycles); `lock_from_reset(fit, n)`, `rides_supply_step(fit, mv)`, `largest_step(rides)`, `slip_count(trace)` |
 
 ## Ring model of the settling run
 
@@ -133,6 +133,7 @@ n_lat, dclk_lat, fc_window, bw_window, pm_min, fc_target).
 | `trim(n, p, kvp_measured=None)` | (code, analyse-dict, ok): the code that centres f_c and the bandwidth in their windows (log distance) with PM ≥ pm_min |
 | `ki_max(p)` | largest K_i = 2^−k with f_z ≤ f_c/6 at every N after trim |
 | `step_response(n, code, p, step, cycles, nonlinear, seed, df, ki_gear)` | (k, e[k], vp[k]); df: ring slow by df Hz; ki_gear = (K_i, cycles) |
+| `prop_hold_hz(n, code, p, err)` | the frequency offset (Hz) the proportional path alone holds with a standing error err, clamp included |
 | `settling(e, tol, last)` | (largest \|e\| over the last cycles, cycle after which \|e\| ≤ tol) |
 | `table(p)`, `spread(n, code, p, icpr, kv)` | trim over N; figures at an untrimmed Icp·R and K_vp spread |
 | `print_table`, `print_kvp_trim`, `print_spread` | the printed tables of `python3 model/loop_linear.py [--set KEY=VALUE ...]` (exit 1 if some N has no code that fits) |
@@ -169,10 +170,13 @@ passes the corner's fitted figures without recompiling.
   K_vdd800 = 608 MHz/V (below, "Supply step at N = 32"). The input dt_ps (0 when unconnected) adds to
   the period, for drift. Plusargs `+dco_t0_ps= +dco_td1_ps=
   +dco_td2_ps= +dco_td3_ps= +dco_kvp800= +dco_vrep= +dco_kvdd800= +dco_vdd0=`.
-- `div_model #(DLY_PS) (osc, rst_n, run, p[4:0], s → fb, dclk)`: fb rises every N = 2P + S osc edges
-  (N taken at each wrap), dclk toggles every second osc edge. run (the logic's div_en, high when
+- `div_model #(DLY_PS, HIGH) (osc, rst_n, run, p[4:0], s → fb, dclk)`: fb rises every N = 2P + S osc
+  edges (N taken at each wrap) and stays high HIGH osc cycles, N/2 rounded down when HIGH is 0 (the
+  swallow counter that clears fb near half of P; 6 is a counter that holds fb three prescaler cycles);
+  dclk toggles every second osc edge. The detector reads fb's level, so fb leading by more than its
+  high time reads late. run (the logic's div_en, high when
   unconnected) low holds the swallow counter at its start with fb low, so fb's first rise is the first
-  osc rise after run rises. `+div_dly_ps=`.
+  osc rise after run rises. `+div_dly_ps= +div_high=`.
 - `pfd_cp_model #(I_UNIT, I_ZERO, R, CR, VREP, VCLAMP, T_RST_PS, MISMATCH, DV_MV) (ref_clk, fb, en, trim[5:0] →
   up, dn, vp)`: flip-flop PFD with a T_RST (200 ps) reset; I = en·(up − dn·(1 + mismatch))·(trim·I_unit + I_zero);
   v(t) = I·R + (v0 − I·R)·e^(−t/RCr) between events, clipped at ±VCLAMP. vp is published as the exact
@@ -183,7 +187,7 @@ passes the corner's fitted figures without recompiling.
   `+bb_offset_ps= +bb_t_res_ps= +bb_sigma_ps= +bb_seed=`.
 - `tb_loop #(M, F1, F2, F1_IN_F2, RUN, FB, KI)` (the first five from the package): resets ridpll_ctrl,
   presets TRACK by the logic datasheet's names (mode_q, band_q, trim_q, pcnt_q, scnt_q,
-  u_integ.f1_q/fine1_q/acc_q/xfer_q, u_sdm.int_q/frac_q/fine2_q, rdclk_q, late_q, the enables, and
+  u_integ.f1_q/out1_q/rise_q/fall_q/sel_q/acc_q/xfer_q, u_sdm.int_q/frac_q/fine2_q, rdclk_q, late_q, the enables, and
   u_integ.gear_q if `+gear=` is given), arms the detectors one ref edge ahead and starts the ring so
   that fb's first edge lags ref by `+phase_ps=`. `+vdd_step_mv= +vdd_step_cycle=` step the ring's
   supply from `+dco_vdd0=` at that reference edge after the start. Prints one `E` line per fb edge
@@ -305,18 +309,23 @@ clamped proportional path can hold (about 1.6 LSB), so the integral path must ca
 The case (model, Icarus; `tests/model/test_loop_supply_step.py`): N = 32, the two starts of the
 settling case, the supply stepped at reference edge 200 (8.0 µs after the first fb edge; lock high
 since 5.2 µs slow, 4.8 µs fast), 800 cycles. It passes when the last 10 cycles are within 100 ps, lol
-never rises and lock is high at the end. Times are from the step:
+never rises and lock is high at the end. Times are from the step; the first two rows are the gear
+that reopened one position every 16 equal decisions, the last two the surging gear of commit c38870a:
 
-| start | step | peak \|fb − ref\| | within 100 ps from | within 30 ps from | lock | last 10 cycles | case |
-|---|---|---|---|---|---|---|---|
-| ring 2.7 MHz slow, fb +400 ps | +10 mV | 15.06 ns (fb early), at 4.6 µs | 11.76 µs | 12.40 µs | falls at 2.63 µs, high again at 15.48 µs | 2 ps | passes |
-| ring 2.7 MHz fast, fb −400 ps | −10 mV | 14.94 ns (fb late), at 4.8 µs | 11.60 µs | 12.28 µs | falls at 2.65 µs, high again at 15.32 µs | 2 ps | passes |
+| start | step | gear | peak \|fb − ref\| | within 100 ps from | within 30 ps from | lock | last 10 cycles | case |
+|---|---|---|---|---|---|---|---|---|
+| ring 2.7 MHz slow, fb +400 ps | +10 mV | reopening | 15.06 ns (fb early), at 4.6 µs | 11.76 µs | 12.40 µs | falls at 2.63 µs, high again at 15.48 µs | 2 ps | passes |
+| ring 2.7 MHz fast, fb −400 ps | −10 mV | reopening | 14.94 ns (fb late), at 4.8 µs | 11.60 µs | 12.28 µs | falls at 2.65 µs, high again at 15.32 µs | 2 ps | passes |
+| ring 2.7 MHz slow, fb +400 ps | +10 mV | surging | 3.07 ns (fb early), at 0.88 µs | 1.96 µs | 2.24 µs | falls at 0.92 µs, high again at 4.28 µs | 2 ps | passes |
+| ring 2.7 MHz fast, fb −400 ps | −10 mV | surging | 2.68 ns (fb late), at 0.76 µs | 1.68 µs | 2.04 µs | falls at 0.76 µs, high again at 3.88 µs | 2 ps | passes |
 
-The loop recovers, slowly: in lock the integral step is at the bottom of its gear, 2^−10 LSB; it
-doubles after each 16 equal decisions and reaches its top, 2^−3 LSB, 4.5 µs after the step, while the
-phase runs at about 300 ps a cycle (6.08 MHz / 800 MHz × 40 ns) to 15 ns, 38 % of a reference period.
-Fine-1 then takes three hand-offs and gives one back, the error overshoots by 2.5..2.6 ns the other way
-with vp at its clamp, and settles. lol stays low. The same runs from the command line: `python3
+With the reopening gear the loop recovered slowly: in lock the integral step is at the bottom of its
+gear, 2^−10 LSB; it doubled after each 16 equal decisions and reached its top, 2^−3 LSB, 4.5 µs after
+the step, while the phase ran at about 300 ps a cycle (6.08 MHz / 800 MHz × 40 ns) to 15 ns, 38 % of a
+reference period. At 20 mV the same gear slipped cycles (design review M5). The surging gear (logic
+datasheet, integ) reopens at the 16th equal decision and doubles on each further one to 2 LSBs a
+cycle, with a proportional term of 8 steps on the applied codes, so the phase turns within about 20
+cycles of the step. lol stays low. The same runs from the command line: `python3
 model/run_loop.py --df-mhz 2.7 --cycles 800 --vdd-step-mv 10 --vdd-step-cycle 200` and `python3
 model/run_loop.py --df-mhz -2.7 --phase-ps -400 --cycles 800 --vdd-step-mv -10 --vdd-step-cycle 200`.
 
@@ -337,6 +346,32 @@ release to lock. In the clean-clone CI of commit 10aa1de (model, schematic point
 
 At ff the longest time is at low N, where the gear takes longest to come down in TRACK (logic datasheet,
 "Lock time from reset").
+
+### Supply step and proportional hold — the model bench
+
+With the same row at N = 32 the model bench prints two more figures:
+
+- `supply_step_max_mv`: the largest step on the ring's supply, 100 cycles after lock, that both signs
+  ride without a cycle slip or lol over the next 400 cycles, found by bisection over 5..80 mV to 1 mV
+  (`run_start.rides_supply_step`, `run_start.largest_step`). A slip is two fb edges whose errors,
+  wrapped to a reference period, differ by more than half of it (`run_start.slip_count`).
+- `prop_hold_fine1_steps`: the frequency offset that the proportional path alone holds with fb 300 ps
+  off, in fine-1 steps at 800 MHz, at the code that `trim` gives N = 32: the pump's 300 ps pulse each
+  cycle into R ‖ Cr with the clamp, run to its periodic state, times K_vp (`loop_linear.prop_hold_hz`).
+  Unclamped it is K_vp·Icp·R·e/T.
+
+Both were not run through `signoff sim` here: the bench's row needs the transistor points of its
+corner. The same functions on the rows of `model/corner_fits.csv` (model, the logic of commit
+c38870a, about 12 s a corner in Icarus):
+
+| corner | supply_step_max_mv | prop_hold_fine1_steps | hold (MHz) | code at N = 32 |
+|---|---|---|---|---|
+| tt | 32.5 | 0.41 | 1.63 | 19 |
+| ss | 37.8 | 0.40 | 1.90 | 8 |
+| ff | 29.6 | 0.31 | 1.00 | 42 |
+
+The proportional path holds under half a fine-1 step within 300 ps at every corner (clamped at ff),
+so every supply step beyond about 2 mV is the integral path's to carry.
 
 ## Figures (all from the model; `python3 model/plots.py` writes them)
 
