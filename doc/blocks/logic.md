@@ -571,13 +571,14 @@ D MHz slower than its codes, so that the logic enters TRACK at the right code fo
 after ACQUIRE; `+gear=G` starts the gear at G instead of the top. N = 32, 250 cycles (10 µs), no
 detector noise:
 
-| start | below 100 ps from | last 10 cycles | lock at |
-|---|---|---|---|
-| ring 2.7 MHz slow, fb +400 ps | 1.44 µs | 3 ps | 6.00 µs |
-| ring 2.7 MHz fast, fb −400 ps | 1.12 µs | 2 ps | 5.12 µs |
+| start | below 100 ps from, before | last 10 cycles | lock at | below 100 ps from, c38870a | last 10 cycles | lock at |
+|---|---|---|---|---|---|---|
+| ring 2.7 MHz slow, fb +400 ps | 1.44 µs | 3 ps | 6.00 µs | 1.52 µs | 2 ps | 5.40 µs |
+| ring 2.7 MHz fast, fb −400 ps | 1.12 µs | 2 ps | 5.12 µs | 1.44 µs | 3 ps | 3.64 µs |
 
-These are the settling case of design review L1 (`tests/model/test_loop_settling.py`). `--all-n`
-(N = 16..32, ±400 ps, on frequency, 200 cycles): every run ends within 5 ps and locks at 3.8..5.3 µs.
+These are the settling case of design review L1 (`tests/model/test_loop_settling.py`); the first
+columns are the gear before the surge. `--all-n` (N = 16..32, ±400 ps, on frequency, 200 cycles):
+every run ends within 5 ps and locks at 3.8..5.3 µs before, at 2.5..4.5 µs on commit c38870a.
 
 ## Logic bench
 
