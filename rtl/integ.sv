@@ -1,5 +1,5 @@
 `timescale 1ns/1ps
-// Digital integral path of ridpll: fine-1 acquisition, the geared fine-2 accumulator and its hand-off.
+// Digital integral path of ridpll: fine-1 acquisition, the geared accumulator, its hand-off and the applied codes.
 module integ #(
   parameter int F1       = ridpll_pkg::F1,        // fine-1 loads (thermometer bits)
   parameter int F2       = ridpll_pkg::F2,        // fine-2 loads; fine2 = int + dither in 0..F2
@@ -9,7 +9,7 @@ module integ #(
   parameter int F1_IN_F2 = ridpll_pkg::F1_IN_F2,  // one fine-1 step in whole fine-2 LSBs
   parameter int RUN      = ridpll_pkg::RUN,       // equal decisions that reopen the step, 8..16
   parameter int SURGE    = ridpll_pkg::SURGE,     // gear positions above KI_START
-  parameter int REOPEN   = ridpll_pkg::REOPEN,    // positions below KI_START that a long run reopens to
+  parameter int REOPEN   = ridpll_pkg::REOPEN,    // a long run reopens the step to KI_START / 2^REOPEN
   parameter int KP       = ridpll_pkg::KP,        // proportional term in steps, a power of two or 0
   parameter int SPAN     = ridpll_pkg::SPAN,      // steps a surge may take at the top
   parameter int F1W      = $clog2(F1 + 1),        // width of the fine-1 count 0..F1
@@ -24,15 +24,15 @@ module integ #(
   input  logic              clear,      // an accepted register write: lol falls
   input  logic              load,       // fine-1 to load_f1 and the accumulator to its middle
   input  logic [F1W-1:0]    load_f1,
-  output logic [F1-1:0]     fine1,      // thermometer of f1_q, registered on the falling edge
+  output logic [F1-1:0]     fine1,      // applied fine-1 thermometer, on the falling edge in TRACK
   output logic [F1W-1:0]    f1_count,   // f1_q: fine-1 loads engaged, 0..F1
-  output logic [IW-1:0]     xfer_int,   // holding register toward sdm: integer part
+  output logic [IW-1:0]     xfer_int,   // applied fine-2 code toward sdm: integer part
   output logic [FB-1:0]     xfer_frac,  //   and fraction
   output logic              xfer_tog,   // flips when the holding register is loaded
-  output logic              f1_step,    // fine1 changed at the last edge
+  output logic              f1_step,    // f1_q changed at the last edge
   output logic              step_low,   // the step has geared down to 4 KI or less
   output logic              step_high,  // the step has surged above KI_START
-  output logic              lol         // fine1 would have stepped past an end in TRACK (sticky until clear)
+  output logic              lol         // f1_q would have stepped past an end in TRACK (sticky until clear)
 );
   localparam int MID  = (F2 - 1) / 2;   // fine2 position held in acquisition
   localparam int F1C  = (F1 + 1) / 2;   // fine-1 loads engaged after reset

@@ -12,8 +12,9 @@ package ridpll_pkg;
   // model, N = 16..32): a shorter RUN doubles inside it and holds the step there.
   localparam int RUN      = 16;   // equal decisions that reopen the integral step
   // The reopened step doubles on every further equal decision of the run (a surge) up to 2 fine-2
-  // LSBs a cycle, which catches a 25 mV supply step before the phase slips. At the top it takes SPAN
-  // steps (16 LSBs, about 12 MHz at tt), so a held decision can't walk the ring out of reach.
+  // LSBs a cycle, which catches a 25 mV supply step before the phase slips. It takes SPAN more steps
+  // at the top, so a surge walks about 20 LSBs (15 MHz at tt) at most and a held decision can't
+  // walk the ring out of reach.
   localparam int REOPEN   = 3;    // a run reopens the step to at least KI_START / 2^REOPEN
   localparam int SURGE    = 4;    // gear positions above KI_START
   localparam int SPAN     = 8;    // steps a surge takes at its top

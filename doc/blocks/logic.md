@@ -491,7 +491,7 @@ post-divide and a clearing write. Its read data is registered.
   decisions after the run began. RUN = 16 is above the runs of the loop's own limit cycle (11..14
   decisions at N = 16..32 in the loop model); RUN = 8 doubled inside it and held the step at the top
   (doc/failures/logic_gear_run_8.md). The SPAN steps at the top bound the walk of a held or stuck
-  decision to 16 LSBs and the proportional term, which the loop can still pull back; without the bound
+  decision to about 20 LSBs and the proportional term, which the loop can still pull back; without the bound
   the L2 case's 64 held decisions ran fine-1 to its end (doc/failures/logic_supply_step_slip.md). A
   hand-off leaves the gear as it is; lol holds it.
 - fine1 takes the applied fine-1 code on the rising edge outside TRACK and on the falling edge in

@@ -21,7 +21,8 @@ back within 100 ps 2.0..4.2 us after the step (`python3 bench/logic.py`, model).
 The first versions of the surge failed in other cases, each kept here.
 
 - With no bound at the top, `late` held for 64 cycles (the L2 case) walked fine-1 from 19 to 0 and
-  raised lol. The 8-step bound at the top keeps a held decision to 16 LSBs plus the proportional term.
+  raised lol. The bound of 8 more steps at the top keeps a held decision to about 20 LSBs plus the
+  proportional term.
 - With the proportional term inside the accumulator, a kick near fine-2's end handed off to fine-1,
   and the unit bench's drift at a fine-1 step of 6.86 LSBs ping-ponged. The term now only shapes the
   applied codes, and the integral's hand-off rule is the one it had.
