@@ -639,7 +639,8 @@ none slipped and none raised lol.
 | ff | +25 / −25 mV | 16.12 / 16.17 ns | 4.20 / 4.20 µs | 6.40 / 7.88 µs |
 
 The peak at ff is 3.8 ns short of half a reference period, past which the detector reads the wrong
-sign. The model bench finds the largest step that both signs ride without a slip or lol (loop model
+sign. N = 32 is the hardest: the same ±25 mV steps at N = 16 and 24, run outside the bench on the same
+commit, peak at 5.0..12.6 ns and are back within 100 ps within 4.6 µs, with no slip or lol. The model bench finds the largest step that both signs ride without a slip or lol (loop model
 datasheet, "Supply step and proportional hold: the model bench").
 
 **Tracking floor.** The surge and the proportional term leave lock as it was: from reset to lock and
