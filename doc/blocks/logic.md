@@ -640,7 +640,9 @@ none slipped and none raised lol.
 
 The peak at ff is 3.8 ns short of half a reference period, past which the detector reads the wrong
 sign. N = 32 is the hardest: the same ±25 mV steps at N = 16 and 24, run outside the bench on the same
-commit, peak at 5.0..12.6 ns and are back within 100 ps within 4.6 µs, with no slip or lol. The model bench finds the largest step that both signs ride without a slip or lol (loop model
+commit, peak at 5.0..12.6 ns and are back within 100 ps within 4.6 µs, with no slip or lol. With
+6 ps rms of detector noise the ±25 mV steps at N = 32 peak at 14.3 ns at tt and 16.8 ns at ff, back
+within 3.8 µs, no slip. The model bench finds the largest step that both signs ride without a slip or lol (loop model
 datasheet, "Supply step and proportional hold: the model bench").
 
 **Tracking floor.** The surge and the proportional term leave lock as it was: from reset to lock and
