@@ -4,9 +4,11 @@
 #   make lock-full  the whole transistor loop at the typical corner (over an hour), its figures recorded in the README
 #   make cycles     the ten-cycle runs on transistors (cycles, step) at every corner, outside CI
 #   make osc-bands  K_vp at every band serving 400..800 MHz at every corner, outside CI (about three hours)
+#   make crossings  each block's shortest bench at the crossings of the corners, outside CI (about 25 minutes)
+#   make crossings-main  the same benches at tt, ss and ff, to compare with
 SHELL := /bin/bash
 
-.PHONY: all settle build rtl rtl-test measure-test test lock-full cycles osc-bands clean
+.PHONY: all settle build rtl rtl-test measure-test test lock-full cycles osc-bands crossings crossings-main clean
 
 all: settle
 
@@ -45,6 +47,16 @@ cycles:
 # ---- K_vp at every band that serves 400..800 MHz, every corner (CI measures the bands nearest 400 and 800 MHz)
 osc-bands:
 	OSC_KVP_BANDS=all signoff sim signoff/ridpll.toml osc --corner tt,ss,ff --out build/osc-bands
+
+# ---- each block's shortest bench at the crossings of the corners, outside CI, two simulations at once
+CROSSING_BENCHES := det buf cp bias pfd dco
+CROSSING_CORNERS := ss_cold,ff_hot,ss_rc_low,ff_rc_high
+
+crossings:
+	signoff sim bench/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j 2 --out build/crossings
+
+crossings-main:
+	signoff sim bench/crossings.toml $(CROSSING_BENCHES) --corner tt,ss,ff -j 2 --out build/crossings-main
 
 clean:
 	rm -rf build

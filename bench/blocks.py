@@ -2,6 +2,7 @@
 """Design-bench runner for the pump blocks (bias, cp, pfd).
 
     python3 bench/blocks.py BLOCK CORNER [SEED]
+    python3 bench/blocks.py BLOCK              as a signoff command bench
 
 BLOCK is bias, cp or pfd; CORNER is tt, ss or ff. With SEED, device mismatch is switched on
 (MC_MM_SWITCH=1, .option seed=SEED) and the run folder is BLOCK_CORNER_mmSEED. The runner makes a run folder
@@ -12,8 +13,12 @@ build/blocks/BLOCK_CORNER/, writes there
     BLOCK.sp        a copy of bench/BLOCK.sp
 
 and runs ngspice in batch mode in that folder (one process, one thread). The deck prints its
-figures as `name = value` lines; the runner copies them to stdout and exits non-zero if
+figures as `fig name = value` lines; the runner copies them to stdout and exits non-zero if
 ngspice fails or prints no figure.
+
+Under signoff (BLOCK alone) the run folder is $SIGNOFF_DIR/BLOCK, header.spice includes $SIGNOFF_HEADER,
+cells.spice includes the kit's hd cells and $SIGNOFF_NETLIST, and the figures are printed as
+`name = value`.
 
 Corners (the same as the project's development headers):
     tt  fet tt, res/cap typical, 1.80 V,   27 C
@@ -75,18 +80,61 @@ def cells():
     return "\n".join(lines) + "\n"
 
 
+def pump_figures(table):
+    """Summary of cp.sp's per-code table (lines "code dv up_ua dn_ua"): the currents at codes 16 and 63
+    at vp = vrep, the worst (up - dn)/mean over every code and dv (signed), and the least and largest
+    step of the up current between neighbouring codes 16..63 at vp = vrep."""
+    rows = {}
+    for line in table:
+        words = line.split()
+        if len(words) != 4:
+            raise ValueError(f"pump table: garbled line {line!r}")
+        code, dv, up, dn = int(words[0]), float(words[1]), float(words[2]), float(words[3])
+        if not (up > 0 and dn > 0):
+            raise ValueError(f"pump table: no current at code {code}, dv {dv}: {line!r}")
+        rows[(code, round(dv * 1e3))] = (up, dn)
+    needed = [(c, 0) for c in range(16, 64)]
+    missing = [k for k in needed if k not in rows]
+    if missing:
+        raise ValueError(f"pump table: no row at code {missing[0][0]}, vp = vrep")
+    out = {}
+    for c in (16, 63):
+        out[f"icp_up_code{c}_ua"], out[f"icp_dn_code{c}_ua"] = rows[(c, 0)]
+    out["up_dn_worst_pct"] = max((200 * (u - d) / (u + d) for u, d in rows.values()), key=abs)
+    steps = [100 * (rows[(c + 1, 0)][0] / rows[(c, 0)][0] - 1) for c in range(16, 63)]
+    out["up_step_least_pct"], out["up_step_largest_pct"] = min(steps), max(steps)
+    return out
+
+
+def signoff_files(block):
+    """header.spice and cells.spice of a signoff command bench: its corner header and netlist."""
+    hdr, net, run = (os.environ.get(k) for k in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
+    if not (hdr and net and run):
+        sys.exit("blocks.py: SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR must be set")
+    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    hd = os.path.join(pdk, "sky130A", "libs.ref", "sky130_fd_sc_hd", "spice", "sky130_fd_sc_hd.spice")
+    run = os.path.join(run, block)
+    return run, f".include {os.path.abspath(hdr)}\n", f".include {hd}\n.include {os.path.abspath(net)}\n"
+
+
 def main():
-    if len(sys.argv) < 3 or sys.argv[1] not in CELLS or sys.argv[2] not in CORNERS:
+    if len(sys.argv) == 2 and sys.argv[1] in CELLS:
+        block = sys.argv[1]
+        run, head, cell_lines = signoff_files(block)
+        name = None
+    elif len(sys.argv) >= 3 and sys.argv[1] in CELLS and sys.argv[2] in CORNERS:
+        block, corner = sys.argv[1], sys.argv[2]
+        seed = int(sys.argv[3]) if len(sys.argv) > 3 else None
+        name = f"{block}_{corner}" if seed is None else f"{block}_{corner}_mm{seed}"
+        run = os.path.join(ROOT, "build", "blocks", name)
+        head, cell_lines = header(corner, seed), cells()
+    else:
         sys.exit(__doc__)
-    block, corner = sys.argv[1], sys.argv[2]
-    seed = int(sys.argv[3]) if len(sys.argv) > 3 else None
-    name = f"{block}_{corner}" if seed is None else f"{block}_{corner}_mm{seed}"
-    run = os.path.join(ROOT, "build", "blocks", name)
     os.makedirs(run, exist_ok=True)
     with open(os.path.join(run, "header.spice"), "w") as f:
-        f.write(header(corner, seed))
+        f.write(head)
     with open(os.path.join(run, "cells.spice"), "w") as f:
-        f.write(cells())
+        f.write(cell_lines)
     with open(os.path.join(ROOT, "bench", block + ".sp")) as f:
         deck = f.read()
     with open(os.path.join(run, block + ".sp"), "w") as f:
@@ -98,17 +146,19 @@ def main():
         f.write(p.stdout + p.stderr)
     figures = [l.strip() for l in p.stdout.splitlines() if l.startswith("fig ")]
     for l in figures:
-        print(f"{name} {l[4:]}")
+        print(l[4:] if name is None else f"{name} {l[4:]}")
     table = [l.strip()[4:] for l in p.stdout.splitlines() if l.startswith("tab ")]
     if table:
         with open(os.path.join(run, block + "_table.txt"), "w") as f:
             f.write("\n".join(table) + "\n")
+        for key, value in pump_figures(table).items():
+            print(f"{key} = {value:.6g}" if name is None else f"{name} {key} = {value:.6g}")
     failed = [l for l in (p.stdout + p.stderr).splitlines()
               if l.lower().startswith("error") or "failed" in l.lower()]
     if p.returncode != 0 or not figures or failed:
         for l in failed[:10]:
             sys.stderr.write(l + "\n")
-        sys.stderr.write(f"{name}: ngspice failed, see {run}/ngspice.log\n")
+        sys.stderr.write(f"{name or block}: ngspice failed, see {run}/ngspice.log\n")
         sys.exit(1)
 
 
