@@ -5,7 +5,7 @@
 #   make cycles     the ten-cycle runs on transistors (cycles, step) at every corner, outside CI
 #   make osc-bands  K_vp at every band serving 400..800 MHz at every corner, outside CI (about three hours)
 #   make crossings  each block's shortest bench at the crossings of the corners, outside CI (about 25 minutes)
-#   make crossings-main  the same benches at tt, ss and ff, to compare with
+#   make crossings-main  the same benches at the main corners, to compare with
 SHELL := /bin/bash
 
 .PHONY: all settle build rtl rtl-test measure-test test lock-full cycles osc-bands crossings crossings-main clean
@@ -55,8 +55,11 @@ CROSSING_CORNERS := ss_cold,ff_hot,ss_rc_low,ff_rc_high
 crossings:
 	signoff sim bench/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j 2 --out build/crossings
 
+# the same benches at the main corners; det, buf and dco hold no res or cap, so at ss and ff they repeat
+# ss_rc_low and ff_rc_high
 crossings-main:
-	signoff sim bench/crossings.toml $(CROSSING_BENCHES) --corner tt,ss,ff -j 2 --out build/crossings-main
+	signoff sim bench/crossings.toml $(CROSSING_BENCHES) --corner tt -j 2 --out build/crossings-tt
+	signoff sim bench/crossings.toml cp bias pfd --corner ss,ff -j 2 --out build/crossings-main
 
 clean:
 	rm -rf build

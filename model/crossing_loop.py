@@ -1,0 +1,46 @@
+#!/usr/bin/env python3
+import argparse
+import os
+import sys
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, HERE)
+import fit_table  # noqa: E402
+import loop_linear  # noqa: E402
+import trim_table  # noqa: E402
+
+
+def crossing_params(base, icp16_ua, icp63_ua, r_eff_kohm, cr_ff, kvp800_mhz_per_v):
+    """Loop parameters of a corner whose pump and ring gain were measured, the rest taken from base."""
+    fit = dict(base, icp16_ua=icp16_ua, icp63_ua=icp63_ua, r_eff_kohm=r_eff_kohm, cr_ff=cr_ff,
+               kvp_800_mhz_per_v=kvp800_mhz_per_v)
+    return trim_table.loop_params(fit)
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description="Bandwidth and phase margin with the trim table's code, "
+                                             "from a corner's measured pump and ring gain (model)")
+    ap.add_argument("--like", choices=fit_table.CORNERS, required=True,
+                    help="the corner fit that supplies what was not measured (the fine-2 step)")
+    ap.add_argument("--icp16", type=float, required=True, help="pump current at code 16, uA")
+    ap.add_argument("--icp63", type=float, required=True, help="pump current at code 63, uA")
+    ap.add_argument("--r-eff", type=float, required=True, help="load on vp at vrep, kOhm")
+    ap.add_argument("--cr", type=float, required=True, help="ripple capacitance on vp, fF")
+    ap.add_argument("--kvp800", type=float, required=True, help="K_vp brought to 800 MHz, MHz/V")
+    ap.add_argument("--band", action="append", required=True, metavar="N:BAND",
+                    help="the band placed at N (repeat)")
+    args = ap.parse_args(argv)
+
+    fits = fit_table.read()
+    table = trim_table.build(fits)["rows"]
+    p = crossing_params(fits[args.like], args.icp16, args.icp63, args.r_eff, args.cr, args.kvp800)
+    print(f"{'N':>3} {'band':>4} {'code':>4} {'bw MHz':>7} {'PM deg':>7} {'fc MHz':>7}")
+    for item in args.band:
+        n, band = (int(x) for x in item.split(":"))
+        code = table[n][band]
+        r = loop_linear.analyse(n, code, p)
+        print(f"{n:3d} {band:4d} {code:4d} {r['bw_MHz']:7.2f} {r['pm_deg']:7.1f} {r['fc_MHz']:7.2f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,53 @@
+# Crossings: the proportional gain leaves the trim's reach at ss cold and ff hot
+
+**Seen.** At the crossings of the corners (`make crossings` on commit 79223aa, schematic) every block
+still works, but the proportional path's gain moves far from what the pump trim expects for the placed
+band. K_vp at 800 MHz comes from bench/dco_ends.py (20 periods at period/200, vp 50 mV either side of
+vdd/2), the pump's current and its load on vp at vrep from bench/cp.sp:
+
+| corner | K_vp at 800 MHz (MHz/V) | Icp at code 63 (uA) | load on vp (kOhm) | Icp*R at code 63 against tt | band at 800 MHz |
+|---|---|---|---|---|---|
+| tt, 1.80 V, 27 C | 42.7 | 181.5 | 96.6 | 1.00 | 2 |
+| ss, 1.71 V, 125 C | 90.0 | 190.8 | 114.2 | 1.24 | 0 |
+| ff, 1.89 V, -40 C | 21.3 | 203.9 | 80.6 | 0.94 | 4 |
+| ss, 1.71 V, -40 C | 17.0 | 131.2 | 108.6 | 0.81 | 0 |
+| ff, 1.71 V, 125 C | 67.9 | 253.7 | 79.8 | 1.16 | 2 |
+| ss, 1.71 V, 125 C, res and cap low | 90.0 | 254.2 | 85.8 | 1.24 | 0 |
+| ff, 1.89 V, -40 C, res and cap high | 21.3 | 199.5 | 106.0 | 1.21 | 4 |
+
+With the trim table's code for the band placed at N = 32 and N = 16, the loop model
+(`python3 model/crossing_loop.py` with the figures above and the fine-2 step of the main corner of the
+same process) gives the bandwidth and phase margin below. At the main corners its figures stay inside
+1.0 to 2.0 MHz, as the model bench's do (1.14 to 1.92 MHz over every N in the clean-clone CI of 10aa1de).
+
+| corner | N = 32 | N = 16 |
+|---|---|---|
+| tt | 1.58 MHz, 72.3 deg (code 19) | 1.57 MHz, 73.9 deg (code 39) |
+| ss | 1.95 MHz, 66.6 deg (code 8) | 1.59 MHz, 70.4 deg (code 14) |
+| ff | 1.54 MHz, 75.5 deg (code 42) | 1.07 MHz, 78.8 deg (code 63) |
+| ss, -40 C | **0.52 MHz, 21.9 deg** (code 8) | **0.37 MHz, 28.2 deg** (code 14) |
+| ff, 1.71 V, 125 C | **3.36 MHz**, 68.5 deg (code 19) | **3.40 MHz**, 68.7 deg (code 39) |
+| ss, res and cap low | 1.89 MHz, 72.6 deg (code 8) | 1.49 MHz, 75.7 deg (code 14) |
+| ff, res and cap high | **2.25 MHz**, 67.3 deg (code 42) | 1.56 MHz, 72.4 deg (code 63) |
+
+The specification asks 1.0 to 2.0 MHz and at least 55 degrees at every corner and N.
+
+**Cause.** The trim table is indexed by N and the placed band, on the assumption that the band stands
+for the ring's corner. At the crossings it does not.
+
+- K_vp follows the temperature more than the process. From 125 C to -40 C it falls 5.3 times at ss and
+  3.2 times at ff (1.71 V hot, 1.89 V cold), while ss and ff differ by less than 1.4 times at one
+  temperature.
+- The beta multiplier's current is PTAT, so at ss and -40 C Icp*R falls to 0.81 of tt's.
+- Band 0 serves 800 MHz at ss both hot and cold, so the cold ring gets the hot ring's lowest code with
+  about one eighth of its loop gain. The integral zero then sits close to the crossover, which costs the
+  phase margin.
+- At ff, 1.71 V and 125 C the ring places tt's band and gets tt's code with 1.6 times tt's K_vp.
+- At ff with res and cap high the pump's R rises by a third while the bias current falls only 2 %, so
+  Icp*R rises by 29 %.
+
+**Fix.** Not made. No change inside a cell moves K_vp's temperature law without moving the main corners'
+figures, and a table by band cannot tell ss cold from ss hot at band 0. The way out is a measured loop
+gain in the trim (the Icp*R hook that the logic holds at unity, extended to K_vp, for example from the
+frequency step that a known pump pulse gives during ACQUIRE), or a proportional load whose gain does not
+follow the temperature. The case stands on signoff/pending as crossing-loop-gain.
