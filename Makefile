@@ -4,7 +4,7 @@
 #   make lock-full  the whole transistor loop at the typical corner (over an hour), its figures recorded in the README
 #   make cycles     the ten-cycle runs on transistors (cycles, step) at every corner, outside CI
 #   make osc-bands  K_vp at every band serving 400..800 MHz at every corner, outside CI (about three hours)
-#   make crossings  each block's shortest bench at the crossings of the corners, outside CI (about 25 minutes)
+#   make crossings  each block's shortest bench at the crossings of the corners, outside CI (about 30 minutes)
 #   make crossings-main  the same benches at the main corners, to compare with
 SHELL := /bin/bash
 

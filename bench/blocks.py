@@ -151,8 +151,6 @@ def main():
     if table:
         with open(os.path.join(run, block + "_table.txt"), "w") as f:
             f.write("\n".join(table) + "\n")
-        for key, value in pump_figures(table).items():
-            print(f"{key} = {value:.6g}" if name is None else f"{name} {key} = {value:.6g}")
     failed = [l for l in (p.stdout + p.stderr).splitlines()
               if l.lower().startswith("error") or "failed" in l.lower()]
     if p.returncode != 0 or not figures or failed:
@@ -160,6 +158,9 @@ def main():
             sys.stderr.write(l + "\n")
         sys.stderr.write(f"{name or block}: ngspice failed, see {run}/ngspice.log\n")
         sys.exit(1)
+    if table:
+        for key, value in pump_figures(table).items():
+            print(f"{key} = {value:.6g}" if name is None else f"{name} {key} = {value:.6g}")
 
 
 if __name__ == "__main__":

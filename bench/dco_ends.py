@@ -72,8 +72,8 @@ def main():
     workdir = os.environ.get('SIGNOFF_DIR')
     if not (header and netlist and workdir):
         sys.exit("dco_ends: SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR must be set")
-    # Quick points (2 + 2 cycles at period/50) read the ring a few per cent slow against the osc
-    # bench's precise points: these figures show whether a block still works, not its margin.
+    # Quick points (2 + 2 cycles at period/50) read the ring a few per cent slow against precise ones.
+    # They place the bands and show the range; the span and K_vp near 800 MHz are measured precisely.
     vp = dm.header_vdd(header) / 2
     points = {}
 
@@ -84,7 +84,7 @@ def main():
             points[k] = r['f_hz']
             print(f"# coarse {k[0]:2d} fine {k[1][0]:2d}/{k[1][1]} {r['f_hz'] / 1e6:8.1f} MHz", flush=True)
 
-    # SKELETON: BOTH CODE ENDS AT BOTH FINE ENDS
+    # BOTH CODE ENDS AT BOTH FINE ENDS
     slow_guess = lambda c, fine: 1.0 / (2 * (520e-12 + 120e-12 * c + 2.6e-12 * fine[0] + 1e-12 * fine[1]))
     run([(0, (0, 0)), (NC - 1, FULL), (0, FULL), (NC - 1, (0, 0))], slow_guess, 'ends')
     t0, t31 = period(points, 0, (0, 0)), period(points, NC - 1, (0, 0))
