@@ -101,6 +101,11 @@ loop (`make lock-full`) was last run before the repairs of the gear and the lock
 
 ![lock at tt](doc/plots/lock_tt.png)
 
+At the crossings of the corners (ss at -40 C, ff at 1.71 V and 125 C, each process with the other end
+of res and cap) every block's shortest bench still works (`make crossings`, `doc/crossings.md`). The
+loop's gain does not follow: the loop model with those blocks' figures and the trim table's code gives
+0.37..0.52 MHz at ss and -40 C and 3.4 MHz at ff, 1.71 V and 125 C (crossing-loop-gain, open).
+
 Block datasheets: `doc/blocks/` (dco, pump, bbpd, divider, outbuf, logic, model). Review findings and
 their tests: `doc/design_review.rst`. Design failures met, with cause and fix: `doc/failures/`.
 
@@ -111,6 +116,7 @@ their tests: `doc/design_review.rst`. Design failures met, with cause and fix: `
                   # (about 95 min on 8 cores; see ci-time on signoff/pending)
     make cycles   # the ten-cycle runs on transistors at every corner, outside CI (about 45 min a run)
     make lock-full # the whole loop on transistors at tt, outside CI (hours; not run with the present logic)
+    make crossings # each block's shortest bench at the crossings of the corners, outside CI (about 30 min)
 
 `.ci/run` installs what the project uses (Python packages from `requirements.txt`), checks that the
 tools are there, and runs `make test`, which ends with one line `N passed, N failed` counting
