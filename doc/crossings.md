@@ -97,8 +97,8 @@ What moves out of the specification is the loop's gain, which the blocks set tog
 - At ss_cold K_vp falls to 17.0 MHz/V (90.0 at ss) and the PTAT pump to 0.81 of tt's Icp*R, on the same
   band as ss. With the trim table's code the model gives 0.37..0.52 MHz and 21.9..28.2 degrees.
 - At ff_hot K_vp rises to 67.9 MHz/V on tt's band, and the model gives 3.36..3.40 MHz.
-- At ff_rc_high the pump's R is a third higher than at ff with the same current, and the model gives
-  2.25 MHz at N = 32.
+- At ff_rc_high the pump's R is a third higher than at ff with nearly the same current, and the model
+  gives 2.25 MHz at N = 32.
 
 The trim table cannot see these cases, because it is indexed by N and the band and K_vp follows the
 temperature. We did not mend it. No change inside a cell moves K_vp's temperature law without moving
@@ -108,9 +108,9 @@ crossing-loop-gain, with its failure note doc/failures/crossing_loop_gain.md.
 ## Other observations
 
 - At ff_hot the pump's idle load on vp is 15.8 % above 1/R (about 5 % elsewhere), and vp sits 5.5 mV
-  below vrep with the pump disabled. Leakage at 125 C in ff adds to R's conductance. It lowers the
-  proportional gain slightly and moves the static phase by a few millivolts of vp, which the integral
-  path absorbs.
+  below vrep with the pump disabled. Leakage at 125 C in ff is the likely source, which we did not trace.
+  It lowers the proportional gain slightly and moves vp by a few millivolts, which the integral path
+  absorbs.
 - At ss_rc_low the PFD's reset pulse dips vp 91 mV below vrep (51 mV at ss). Cr is at its smallest
   there, the pump current at its largest and the reset pulse at its longest. The mean over a cycle
   stays at 5.6 mV.
@@ -120,3 +120,13 @@ crossing-loop-gain, with its failure note doc/failures/crossing_loop_gain.md.
   points against the row's 1.5.
 - buf's duty is highest at the 1.71 V crossings: 30 samples reach 53.8 % at ss_cold and 54.0 % at
   ff_hot, against 52.2 % at most at the main corners, 1 point inside the row's 55 %.
+
+## Not run
+
+- The divider's bench, as said above.
+- The fine-2 span, the range bottom from precise points, K_vp at the band nearest 400 MHz and the fine
+  span of every serving band. The DCO bench measures only the two bands nearest 400 and 800 MHz.
+- Mismatch at ss_rc_low and ff_rc_high, where det and buf are the main corners' runs.
+- Any closed-loop run at a crossing. The loop rows are the linear model with the crossings' block
+  figures, at the band that the DCO bench finds nearest the target. The band search may place the next
+  band, and at ss_rc_low and N = 16 the next slower band's code would give 2.01 MHz.

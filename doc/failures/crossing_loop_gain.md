@@ -30,7 +30,9 @@ same process) gives the bandwidth and phase margin below. At the main corners it
 | ss, res and cap low | 1.89 MHz, 72.6 deg (code 8) | 1.49 MHz, 75.7 deg (code 14) |
 | ff, res and cap high | **2.25 MHz**, 67.3 deg (code 42) | 1.56 MHz, 72.4 deg (code 63) |
 
-The specification asks 1.0 to 2.0 MHz and at least 55 degrees at every corner and N.
+The specification asks 1.0 to 2.0 MHz and at least 55 degrees at every corner and N. The band is the one
+that bench/dco_ends.py finds nearest the target; the band search may place its neighbour, and at ss with
+res and cap low and N = 16 the next slower band's code would give 2.01 MHz.
 
 **Cause.** The trim table is indexed by N and the placed band, on the assumption that the band stands
 for the ring's corner. At the crossings it does not.
