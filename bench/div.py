@@ -9,10 +9,14 @@ there (at most two at once, each single-threaded) and prints a summary:
   tt at 0.8 GHz : N = 32, power of psc + swc
   ss at 1.3 GHz : N = 17, 32 (margin of the counter)
   and bench/psc_toggle.sp at ss: the prescaler alone, mc held at 0 and at 1, 1.1 to 3 GHz
-Exit status is non-zero when any simulation fails or any count is wrong.
+At every N it prints fb's high time as a fraction of its period and fb's rise after the osc edge.
+Exit status is non-zero when any simulation fails, any count is wrong or fb's high time is not
+within 40..60 % of its period.
 With --outbuf it runs the output buffer's design deck bench/outbuf_dev.sp instead, at tt, ss and
 ff, 800 MHz, and prints its figures (duty at /1, /2, /4, the outbuf's own duty error, power, gating).
-Usage: python3 bench/div.py [--quick | --outbuf]   (--quick: the ss 1.1 GHz and ff 0.8 GHz cases)
+With --crossings it runs the crossed corners instead: ss models at 1.71 V and -40 C, ff models at
+1.71 V and 125 C, each at 1.1 and 0.4 GHz.
+Usage: python3 bench/div.py [--quick | --outbuf | --crossings]   (--quick: the ss 1.1 GHz and ff 0.8 GHz cases)
 """
 import os, re, subprocess, sys
 from concurrent.futures import ThreadPoolExecutor
@@ -25,6 +29,8 @@ CORNERS = {  # process, res/cap files, rescap folder name, vdd, temperature
     "tt": ("tt", "nom", "nom", "res_typical__cap_typical", 1.8, 27),
     "ss": ("ss", "high", "high", "res_high__cap_high", 1.71, 125),
     "ff": ("ff", "low", "low", "res_low__cap_low", 1.89, -40),
+    "ss_cold": ("ss", "high", "high", "res_high__cap_high", 1.71, -40),
+    "ff_hot": ("ff", "low", "low", "res_low__cap_low", 1.71, 125),
 }
 
 
@@ -58,7 +64,7 @@ def run(case):
     r = subprocess.run(["ngspice", "-b", "div.sp"], cwd=d, capture_output=True, text=True)
     log = r.stdout + r.stderr
     open(os.path.join(d, "run.log"), "w").write(log)
-    figs = re.findall(r"^(n\d+|dclk_ratio|p_uw) = ([-+0-9.eE]+)\s*$", log, re.M)
+    figs = re.findall(r"^([nhd]\d+|dclk_ratio|p_uw) = ([-+0-9.eE]+)\s*$", log, re.M)
     return name, corner, fin, nlist, r.returncode, figs
 
 
@@ -103,8 +109,11 @@ def main_outbuf():
 def main():
     if "--outbuf" in sys.argv:
         return main_outbuf()
-    quick = "--quick" in sys.argv
+    quick = "--quick" in sys.argv or "--crossings" in sys.argv
     cases = [("ss_1g1", "ss", 1.1e9, [16, 17, 31, 32]), ("ff_0g8", "ff", 0.8e9, [16, 17, 31, 32])]
+    if "--crossings" in sys.argv:
+        cases = [(f"{c}_{f}", c, fin, [16, 17, 31, 32]) for c in ("ss_cold", "ff_hot")
+                 for f, fin in (("1g1", 1.1e9), ("0g4", 0.4e9))]
     if not quick:
         cases += [("ff_0g4", "ff", 0.4e9, [16, 17, 31, 32]), ("tt_0g8", "tt", 0.8e9, [32]),
                   ("ss_0g4", "ss", 0.4e9, [17, 32]),
@@ -119,9 +128,14 @@ def main():
             for n in nlist:
                 vals = got.get(f"n{n}", [])
                 good = len(vals) == 2 and all(abs(v - n) < 0.05 for v in vals)
-                ok &= good
+                high = got.get(f"h{n}", [float("nan")])[0]
+                rise = got.get(f"d{n}", [float("nan")])[0]
+                half = 0.4 <= high <= 0.6
+                ok &= good and half
                 print(f"{name}: corner {corner} fin {fin/1e6:.0f} MHz: N {n}: counted "
-                      + " ".join(f"{v:.3f}" for v in vals) + ("" if good else "  WRONG"))
+                      + " ".join(f"{v:.3f}" for v in vals) + ("" if good else "  WRONG")
+                      + f", fb high {high:.3f} of its period" + ("" if half else "  OUT OF 40..60 %")
+                      + f", fb {rise:.0f} ps after osc")
             if "dclk_ratio" in got:
                 ok &= abs(got["dclk_ratio"][0] - 4) < 0.01
                 print(f"{name}: dclk ratio {got['dclk_ratio'][0]:.3f}")

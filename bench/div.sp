@@ -6,8 +6,9 @@
 * buffer input (the pfd's flip-flop clocks and the bbpd's input buffer are of that size); dclk sees a
 * kit flip-flop clock pin and a kit clkbuf_1 input, as in the logic.
 * Figures: nNN = osc cycles between fb rising edges with P, S set for N = NN (two periods each,
-* both must agree), dclk_ratio = osc cycles per dclk cycle, p_uw = power of psc + swc at the
-* N = 32 setting.
+* both must agree), hNN = fb's high time over its period, dNN = fb's rise after the last osc rise
+* (ps, modulo one osc period), dclk_ratio = osc cycles per dclk cycle, p_uw = power of psc + swc at
+* the N = 32 setting.
 .include header.spice
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include cells.spice
@@ -86,6 +87,13 @@ foreach nn 16 17 31 32
   let nb = (ta - t2)*fin
   echo n$nn = $&na
   echo n$nn = $&nb
+  meas tran tf when v(fb)=0.5*vdd fall=1 from=$&t1
+  let hf = (tf - t1)/(t2 - t1)
+  echo h$nn = $&hf
+  let tlo = t1 - tper
+  meas tran to when v(osc)=0.5*vdd rise=1 from=$&tlo
+  let dps = (t1 - to)*1e12
+  echo d$nn = $&dps
   if $nn = 32
     meas tran d1 when v(dclk)=0.5*vdd rise=10
     meas tran d2 when v(dclk)=0.5*vdd rise=14

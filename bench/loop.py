@@ -651,42 +651,67 @@ def search_band(env, f_target, vrep, tag):
 
 
 def divider_delays(env, kit, f_ring):
-    """Delay from the ring's rising edge to fb's and to dclk's, modulo the ring period, at N = 32."""
+    """Delay from the ring's rising edge to fb's and to dclk's, modulo the ring period, and fb's high
+    time as a fraction of its period, at N = 32."""
     per = 1.0 / f_ring
     wave = env["dir"] / "divider.txt"
     deck = fill(ROOT / "bench" / "settle_divider.sp", {
         "HEADER": env["header"], "NETLIST": env["netlist"], "KIT_CELLS": kit,
         "HALF": f"{0.5 * per - 60e-12:.6e}", "PERIOD": f"{per:.6e}",
-        "TSTEP": f"{per / 40:.4e}", "TSTOP": f"{0.2e-9 + 3.3 * N_LOOP * per:.4e}", "WAVE": wave})
+        "TSTEP": f"{per / 40:.4e}", "TSTOP": f"{0.2e-9 + 4.3 * N_LOOP * per:.4e}", "WAVE": wave})
     ngspice(deck, "divider", env, timeout_min=20)
     w = measure.read_columns(wave, ["v(osc)", "v(fb)", "v(dclk)"])
     half = env["vdd"] / 2
     to, _ = measure.crossings(w["time"], w["v(osc)"], half)
+
+    # the counter starts from whatever state the operating point left: skip two fb periods
+    settled = to[0] + 2.1 * N_LOOP * per
     out = {}
     for name in ("fb", "dclk"):
         te, _ = measure.crossings(w["time"], w[f"v({name})"], half)
-        te = te[te > to[0] + 1.2 * N_LOOP * per]
+        te = te[te > settled]
         if len(te) < 1:
             raise BenchError(f"the divider gave no {name} edge")
         d = [(e - to[to < e][-1]) for e in te]
         out[name] = float(np.mean(d))
     count = measure.crossings(w["time"], w["v(fb)"], half)[0]
-    count = count[count > to[0] + 1.2 * N_LOOP * per]
+    count = count[count > settled]
     if len(count) < 2:
         raise BenchError("the divider gave fewer than two fb edges to count")
     if abs((count[1] - count[0]) / per - N_LOOP) > 0.5:
         raise BenchError(f"the divider counts {(count[1] - count[0]) / per:.2f} ring periods, not {N_LOOP}")
+
+    falls, _ = measure.crossings(w["time"], w["v(fb)"], half, edge="fall")
+    out["fb_duty"] = high_fraction(count, falls)
     return out
 
 
-def ring_model_text(fit, d_fb, vdd, n):
+def high_fraction(rises, falls):
+    """Mean high time over the mean period, pairing each fall with the rise just before it."""
+    rises = np.asarray(rises, dtype=float)
+    falls = np.asarray(falls, dtype=float)
+    if len(rises) < 2:
+        raise BenchError(f"{len(rises)} rising edges, two needed for a period")
+    highs = [f - rises[rises < f][-1] for f in falls if np.any(rises < f)]
+    if not highs:
+        raise BenchError("no falling edge after a rising edge")
+    duty = float(np.mean(highs) / np.mean(np.diff(rises)))
+    if not 0.0 < duty < 1.0:
+        raise BenchError(f"high for {duty:.3f} of the period")
+    return duty
+
+
+def ring_model_text(fit, d_fb, fb_duty, vdd, n):
     f1_pins = [f"f1_{i}" for i in range(F1)]
     f2_pins = [f"f2_{i}" for i in range(F2)]
     wrap = lambda words: "\n+ ".join(" ".join(words[i:i + 16]) for i in range(0, len(words), 16))
     f1_terms = "\n+ ".join(f"+ {s:.6e} * v({p}, vss) / {vdd}" for p, s in zip(f1_pins, fit["steps_ns"]))
     f2_terms = "\n+ ".join(f"+ {fit['step2_ns']:.6e} * v({p}, vss) / {vdd}" for p in f2_pins)
     fnom = n * F_REF
-    # tanh edges of about 30 ps at the divided outputs
+
+    # tanh edges of about 30 ps at the divided outputs; fb's window cos(x - pi duty) > cos(pi duty)
+    # has slope sin(pi duty) at its edges, so its gain is divided by that
+    centre = math.pi * fb_duty
     return fill(ROOT / "model" / "ring_model.sp", {
         "F1_PINS": wrap(f1_pins), "F2_PINS": wrap(f2_pins), "T_BASE": f"{fit['t_base_ns']:.9e}",
         "F1_TERMS": f1_terms, "F2_TERMS": f2_terms,
@@ -696,7 +721,8 @@ def ring_model_text(fit, d_fb, vdd, n):
         "S_LO": f"{max(0.0, fit['k1'] + 2 * fit['k2'] * min(VP_OFFSETS)) / 1e9:.6e}",
         "PUSH": f"{fit['pushing'] / 1e9:.6e}", "VDD0": f"{vdd}", "FNOM": f"{fnom / 1e9:.9f}",
         "FNOM_HZ": f"{fnom:.6e}", "DIV_DELAY": f"{d_fb:.6e}", "N": n,
-        "SHARP_FB": f"{2.2 * n / (2 * math.pi * fnom * 30e-12):.1f}",
+        "FB_CENTRE": f"{centre:.9f}", "FB_LEVEL": f"{math.cos(centre):.9f}",
+        "SHARP_FB": f"{2.2 * n / (2 * math.pi * fnom * 30e-12) / math.sin(centre):.1f}",
         "SHARP_DCLK": f"{2.2 * 4 / (2 * math.pi * fnom * 30e-12):.1f}"})
 
 
@@ -754,6 +780,7 @@ def run_settle(env, kit, pump):
     delays = divider_delays(env, kit, fit["f_centre"])
     figure("div_fb_delay_ps", delays["fb"] * 1e12)
     figure("div_dclk_delay_ps", delays["dclk"] * 1e12)
+    figure("div_fb_duty", delays["fb_duty"])
     p = model_params(pump, {"kvp": fit["kvp"], "lsb2_hz": fit["step2_ns"] * 1e-9 * f_t ** 2})
     code, figs, ok = loop_linear.trim(N_LOOP, p)
     figure("pump_code", code)
@@ -769,7 +796,7 @@ def run_settle(env, kit, pump):
         f"bw {figs['bw_MHz']:.3f} MHz, pm {figs['pm_deg']:.1f} deg)")
     figure("start_freq_error_mhz", (f_start - f_t) / 1e6)
     ring_file = env["dir"] / "ring_model_fitted.sp"
-    ring_file.write_text(ring_model_text(fit, delays["fb"], vdd, N_LOOP))
+    ring_file.write_text(ring_model_text(fit, delays["fb"], delays["fb_duty"], vdd, N_LOOP))
     vvp = compile_logic(env, dict(coarse=fit["coarse"], f1=k_start, f2q=3.0), code)
     # phase at the start: the ring runs from dco_en's edge; put fb SETTLE_LAG behind the reference
     # edge at which the pump starts, then correct by what a short run shows
@@ -804,6 +831,7 @@ def run_settle(env, kit, pump):
     for r, g in gaps[::max(1, len(gaps) // 40)]:
         say(f"edge {r * 1e9:9.3f} ns  fb - ref {g * 1e12:8.1f} ps")
     figure("lock_error_ps", measure.lock_error(gaps, LOCK_WINDOW) * 1e12)
+    figure("settle_peak_error_ps", measure.lock_error(gaps, len(gaps)) * 1e12)
     figure("lock_out", lock_out)
     figure("trend_ps_per_cycle", drift * 1e12)
     rise = measure.first_time_above(t, w["v(lock)"], vdd / 2)

@@ -3,11 +3,11 @@
 *   p      : prescaler output (psc); the counter clocks on p's rising edge
 *   P4..P0 : P, 8..16 (static, from the logic through kit buffers); S: 0 or 1
 *   mc     : to psc; 1 for one prescaler cycle in P when S = 1 (that cycle divides by 3)
-*   fb     : one rising edge every P prescaler cycles = 2P + S osc cycles; high for 3 prescaler
-*            cycles (6..7 osc cycles: 7.5 ns at 800 MHz, 15 ns at 400 MHz), low for the rest.
-*            fb is a flip-flop output, so it is glitch-free; only its rising edge is timed (pfd).
-*            The bbpd samples its level at ref's rising edge: the level is solid for >= 7.5 ns
-*            after fb's rising edge and >= 25 ns before it.
+*   fb     : one rising edge every P prescaler cycles = 2P + S osc cycles; high for P - (P >> 1)
+*            prescaler cycles (2P - 2(P >> 1) + S osc cycles: 16 of 16, 9 of 17, 17 of 31,
+*            16 of 32), about half the period. fb is a flip-flop output, so it is glitch-free;
+*            the pfd times its rising edge only. The bbpd samples its level at ref's rising edge,
+*            so its sign is right for any phase error within about half a period either way.
 *
 * Counter: five static master-slave flip-flops hold cnt, counting P, P-1, .., 1 and loading P at
 * cnt = 1 (tc). There is no reset: any state (0 wraps to 31) reaches 1 within 32 cycles.
@@ -15,7 +15,9 @@
 *   cnt - 1: d0 = not b0, d1 = xnor(b1, b0), di = xor(bi, z(i-1)), z(i) = no bit 0..i set (the borrow).
 *   mc flip-flop: D = nand(S, tc), mc = QB = S and tc, one cycle later: a clean level that changes
 *   just after p's rising edge, which psc samples only 2 osc periods later (the setup budget).
-*   fb flip-flop: D = nor3(b2, b3, b4) (cnt in 1..3), fb = Q driven through two inverters.
+*   fb flip-flop: D = tc or (fb and cnt[3:0] != q), q = (P >> 1) + 1 from static gates on P, so
+*   fb is set at the load of P and cleared at the edge that leaves cnt = q; fb = Q through two
+*   inverters. The compare is three gates from the bits, well off the borrow chain's path.
 * The longest path (p to the clock buffer, clock to b0, the borrow chain of three NOR2/INV pairs,
 * the XOR AOI22, the mux AOI22, set-up) is about 1.2 ns at ss: the count is right with osc at
 * 1.3 GHz (p period 1.54 ns) and wrong at 1.5 GHz (1.33 ns); 1.1 GHz is required.
@@ -261,14 +263,114 @@ XMFMf2p FMs ck FMfd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.121
 XMFMf2b FMfd mcq vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMFMi3n mc mcq vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMFMi3p mc mcq vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* ---- feedback output: fb = (cnt in 1..3), registered, then two inverters to the pin
+* ---- half count: q = (P >> 1) + 1 from the static P pins
+*      q0 = not P1, q1 = P2 xor P1, q2 = P3 xor (P2 and P1), q3 = P4 xor (P3 and P2 and P1)
+XMh1in P1b P1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ static: minimum devices, speed does not matter
+XMh1ip P1b P1 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMh2in P2b P2 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMh2ip P2b P2 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMh3in P3b P3 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMh3ip P3b P3 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMh4in P4b P4 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMh4ip P4b P4 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMhq1n1 q1b P2 hq1_a vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMhq1n2 hq1_a P1b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMhq1n3 q1b P2b hq1_b vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMhq1n4 hq1_b P1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMhq1p1 hq1_t P2 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMhq1p2 hq1_t P1b vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMhq1p3 q1b P2b hq1_t vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMhq1p4 q1b P1 hq1_t vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMhq1in q1 q1b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMhq1ip q1 q1b vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMhc2n1 c2b P2 hc2_s vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMhc2n2 hc2_s P1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMhc2p1 c2b P2 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMhc2p2 c2b P1 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMhc2in c2 c2b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMhc2ip c2 c2b vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMhq2n1 q2b P3 hq2_a vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMhq2n2 hq2_a c2b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMhq2n3 q2b P3b hq2_b vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMhq2n4 hq2_b c2 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMhq2p1 hq2_t P3 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMhq2p2 hq2_t c2b vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMhq2p3 q2b P3b hq2_t vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMhq2p4 q2b c2 hq2_t vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMhq2in q2 q2b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMhq2ip q2 q2b vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMhc3n1 c3b c2 hc3_s vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMhc3n2 hc3_s P3 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMhc3p1 c3b c2 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMhc3p2 c3b P3 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMhc3in c3 c3b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMhc3ip c3 c3b vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMhq3n1 q3b P4 hq3_a vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMhq3n2 hq3_a c3b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMhq3n3 q3b P4b hq3_b vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMhq3n4 hq3_b c3 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMhq3p1 hq3_t P4 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMhq3p2 hq3_t c3b vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMhq3p3 q3b P4b hq3_t vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMhq3p4 q3b c3 hq3_t vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMhq3in q3 q3b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMhq3ip q3 q3b vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* ---- half-count match: hmb = not (cnt[3:0] = q), each e_i = xnor(b_i, q_i) as an AOI22
+*      cnt[4] is left out: q is 5..9 and in the count's cycle only cnt = 16 has bit 4 set
+XMhe0n1 e0 b0 he0_a vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum: off the critical path, and each b sees only 2 more fF
+XMhe0n2 he0_a P1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMhe0n3 e0 b0b he0_b vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMhe0n4 he0_b P1b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMhe0p1 he0_t b0 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMhe0p2 he0_t P1 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMhe0p3 e0 b0b he0_t vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMhe0p4 e0 P1b he0_t vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMhe1n1 e1 b1 he1_a vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMhe1n2 he1_a q1b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMhe1n3 e1 b1b he1_b vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMhe1n4 he1_b q1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMhe1p1 he1_t b1 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMhe1p2 he1_t q1b vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMhe1p3 e1 b1b he1_t vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMhe1p4 e1 q1 he1_t vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMhe2n1 e2 b2 he2_a vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMhe2n2 he2_a q2b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMhe2n3 e2 b2b he2_b vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMhe2n4 he2_b q2 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMhe2p1 he2_t b2 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMhe2p2 he2_t q2b vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMhe2p3 e2 b2b he2_t vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMhe2p4 e2 q2 he2_t vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMhe3n1 e3 b3 he3_a vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMhe3n2 he3_a q3b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMhe3n3 e3 b3b he3_b vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMhe3n4 he3_b q3 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMhe3p1 he3_t b3 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMhe3p2 he3_t q3b vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMhe3p3 e3 b3b he3_t vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMhe3p4 e3 q3 he3_t vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMhmn1 hmb e0 hm_s1 vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ four in series: twice the width
+XMhmn2 hm_s1 e1 hm_s2 vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMhmn3 hm_s2 e2 hm_s3 vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMhmn4 hm_s3 e3 vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMhmp1 hmb e0 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMhmp2 hmb e1 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMhmp3 hmb e2 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMhmp4 hmb e3 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* ---- feedback output: fbd = tc or (fb and hmb), registered, then two inverters to the pin
+*      fb rises at the edge that loads P and falls at the edge that leaves cnt = q: high for
+*      P - q + 1 = P - (P >> 1) prescaler cycles, the swallowed cycle among them.
 *      (fb drives the pfd's two flip-flop clocks, the bbpd input buffer and wire: ~15 fF)
-XMfbnn0 fbd b2 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMfbnn1 fbd b3 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMfbnn2 fbd b4 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMfbnp1 fbn_s1 b2 vdd vdd sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-XMfbnp2 fbn_s2 b3 fbn_s1 vdd sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-XMfbnp3 fbd b4 fbn_s2 vdd sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+*      The hold input taps the pin and not fbq or fbqb. The pin's driver barely feels one more
+*      gate, while a load inside the flip-flop's output chain would slow fb's rising edge.
+XMfbsn1 fbdb fb fbs_a vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum: fbd has a whole p period
+XMfbsn2 fbs_a hmb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMfbsn3 fbdb tc vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMfbsp1 fbs_t fb vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMfbsp2 fbs_t hmb vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMfbsp3 fbdb tc fbs_t vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMfbsin fbd fbdb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ drives one transmission gate
+XMfbsip fbd fbdb vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * flip-flop FB: D = fbd, Q = fbq, QB = fbqb
 XMFBt1n fbd ckb FBm vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMFBt1p fbd ck FBm vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -402,8 +504,6 @@ Cw107 FMs vss 1f
 Cw108 FMfc vss 1f
 Cw109 FMfd vss 1f
 Cw110 fbd vss 1f
-Cw111 fbn_s1 vss 1f
-Cw112 fbn_s2 vss 1f
 Cw113 FBmb vss 1f
 Cw114 fbq vss 1f
 Cw115 fbqb vss 1f
@@ -413,4 +513,52 @@ Cw118 FBfb vss 1f
 Cw119 FBs vss 1f
 Cw120 FBfc vss 1f
 Cw121 FBfd vss 1f
+Cwh0 P1b vss 1f
+Cwh1 P2b vss 1f
+Cwh2 P3b vss 1f
+Cwh3 P4b vss 1f
+Cwh4 q1b vss 1f
+Cwh5 q1 vss 1f
+Cwh6 hq1_a vss 1f
+Cwh7 hq1_b vss 1f
+Cwh8 hq1_t vss 1f
+Cwh9 c2b vss 1f
+Cwh10 hc2_s vss 1f
+Cwh11 c2 vss 1f
+Cwh12 q2b vss 1f
+Cwh13 q2 vss 1f
+Cwh14 hq2_a vss 1f
+Cwh15 hq2_b vss 1f
+Cwh16 hq2_t vss 1f
+Cwh17 c3b vss 1f
+Cwh18 hc3_s vss 1f
+Cwh19 c3 vss 1f
+Cwh20 q3b vss 1f
+Cwh21 q3 vss 1f
+Cwh22 hq3_a vss 1f
+Cwh23 hq3_b vss 1f
+Cwh24 hq3_t vss 1f
+Cwh25 e0 vss 1f
+Cwh26 he0_a vss 1f
+Cwh27 he0_b vss 1f
+Cwh28 he0_t vss 1f
+Cwh29 e1 vss 1f
+Cwh30 he1_a vss 1f
+Cwh31 he1_b vss 1f
+Cwh32 he1_t vss 1f
+Cwh33 e2 vss 1f
+Cwh34 he2_a vss 1f
+Cwh35 he2_b vss 1f
+Cwh36 he2_t vss 1f
+Cwh37 e3 vss 1f
+Cwh38 he3_a vss 1f
+Cwh39 he3_b vss 1f
+Cwh40 he3_t vss 1f
+Cwh41 hmb vss 1f
+Cwh42 hm_s1 vss 1f
+Cwh43 hm_s2 vss 1f
+Cwh44 hm_s3 vss 1f
+Cwh45 fbdb vss 1f
+Cwh46 fbs_a vss 1f
+Cwh47 fbs_t vss 1f
 .ends swc

@@ -6,8 +6,9 @@
 * Periods are in ns and frequencies in GHz, so every node stays near 1 V. Each fine-1 load has its own
 * period step (they alternate between two nodes of the ring); the seven fine-2 loads share one.
 * The ring's phase, less FNOM * time, is the voltage on cph in cycles (1 pF charged by 1 mA per GHz),
-* so it stays small. fb rises each N ring cycles, DIV_DELAY after the ring edge that ends them;
-* dclk rises each 4 ring cycles.
+* so it stays small. fb rises each N ring cycles, DIV_DELAY after the ring edge that ends them, and
+* stays high for the fraction of its period that the divider bench measures at the corner; dclk rises
+* each 4 ring cycles.
 .subckt ring_model vdd vss en vp
 + @F1_PINS@
 + @F2_PINS@
@@ -29,7 +30,10 @@ Bph vss ph I = 1e-3 * (v(freq) * max(0, min(1, v(en, vss) / @VDD0@)) - @FNOM@)
 Cph ph vss 1p
 
 * DIVIDED EDGES
-Bfb fb vss V = @VDD0@ / 2 * (1 + tanh(@SHARP_FB@ * sin(6.283185307179586 * (@FNOM_HZ@ * (time - @DIV_DELAY@) + v(ph)) / @N@)))
+* fb is high while its phase x (0 at the rising edge) lies within the window cos(x - FB_CENTRE) > FB_LEVEL,
+* FB_CENTRE being pi times the high fraction
+Bfb fb vss V = @VDD0@ / 2 * (1 + tanh(@SHARP_FB@ * (cos(6.283185307179586 * (@FNOM_HZ@ * (time - @DIV_DELAY@) + v(ph)) / @N@
++ - @FB_CENTRE@) - @FB_LEVEL@)))
 Bdclk dclk vss V = @VDD0@ / 2 * (1 + tanh(@SHARP_DCLK@ * sin(6.283185307179586 * (@FNOM_HZ@ * time + v(ph)) / 4)))
 
 * LOAD ON VP
