@@ -30,11 +30,21 @@ estimated wire load on every internal net). Every figure below is from the schem
   next = tc ? P : count - 1 through a borrow chain (NOR2/INV pairs), XOR/XNOR as AOI22 and an AOI22
   mux into each flip-flop. No reset: any state (0 wraps to 31) reaches 1 within 32 p cycles.
   mc = registered (S and tc): one divide-by-3 cycle in every P when S = 1.
-- **fb** is a flip-flop output (D = count in 1..3, through nor3), driven by two inverters: glitch-free,
-  high for 3 prescaler cycles (6 or 7 osc cycles: 7.5 ns at 800 MHz, 15 ns at 400 MHz) and low for
-  the rest of the 40 ns reference period. The pfd uses its rising edge only. The bbpd samples its
-  level at ref's rising edge: in lock the level is stable for at least 7.5 ns after fb's rising
-  edge and 25 ns before it, so the sign is right for any phase error from -25 ns to +7.5 ns.
+- **fb** is a flip-flop output driven by two inverters, so it is glitch-free. Its D input is
+  tc or (fb and count[3:0] != q), with q = (P >> 1) + 1 made by static gates from the P pins. fb
+  rises at the p edge that loads P and falls at the edge that leaves count q, so it is high for
+  P - (P >> 1) prescaler cycles, the divide-by-3 cycle among them.
+- **fb high time.** That is 2P - 2(P >> 1) + S osc cycles of 2P + S: 0.50 of the period at even P
+  and S = 0, at most 0.58 (N = 19). At 800 MHz and N = 32 fb is high for 20 ns of the 40 ns
+  reference period. The pfd uses fb's rising edge only. The bbpd samples fb's level at ref's rising
+  edge, so its sign is right for a lead of up to the high time and a lag of up to the low time,
+  about half a reference period either way.
+- **Count compare.** The compare of count[3:0] with q is three gates from the count's bits (an
+  AOI22 XNOR per bit, a NAND4, then the set/hold AOI21 and an inverter), well off the borrow chain's
+  path. Bit 4 is left out because q is 5..9 and only count 16 has bit 4 set in the cycle.
+- **Hold tap.** The hold input of the set/hold gate taps the fb pin, not the flip-flop's own output
+  nodes, whose extra load would slow fb's rising edge. The rising edge moved by 4 ps at tt and at
+  ss (table below).
 - Loads in the bench: fb drives 10 fF and a kit buf_1 input (the pfd's two flip-flop clocks and the
   bbpd's input inverter are of that size); dclk drives a kit dfxtp_1 clock pin and a kit clkbuf_1
   input; osc comes from a pulse source through a kit clkbuf_4; P and S through kit buf_1.
@@ -44,32 +54,68 @@ estimated wire load on every internal net). Every figure below is from the schem
 Runs: `python3 bench/div.py`, which writes `build/blocks/div/<case>/` (deck `bench/div.sp`, header
 built from the kit's combined models: ss = 1.71 V, 125 °C; tt = 1.8 V, 27 °C; ff = 1.89 V, -40 °C)
 and runs `bench/psc_toggle.sp` for the prescaler alone. The count is the number of osc cycles between
-two successive fb rising edges, taken twice per setting after the counter has settled.
+two successive fb rising edges, taken twice per setting after the counter has settled. The high
+fraction is fb's high time over that period, and the rise is fb's rising crossing after the last
+osc rising crossing (modulo one osc period). Every figure below is from the run of the committed
+cells on this branch.
 
 | case (corner, osc) | N = 16 | N = 17 | N = 31 | N = 32 | dclk ratio | power psc + swc (N = 32) |
 |---|---|---|---|---|---|---|
-| ss, 1.1 GHz | 16.000, 16.000 | 17.001, 17.000 | 31.000, 31.000 | 32.000, 32.000 | 4.000 | 403 µW |
-| ss, 1.3 GHz | | 17.001, 17.000 | | 32.000, 32.000 | 4.000 | 475 µW |
-| ss, 0.4 GHz | | 17.000, 17.000 | | 32.000, 32.000 | 4.000 | 150 µW |
-| tt, 0.8 GHz | | | | 32.000, 32.000 | 4.000 | **315 µW** |
-| ff, 0.8 GHz | 16.000, 16.000 | 17.000, 16.999 | 31.000, 31.001 | 32.000, 32.000 | 4.000 | 342 µW |
-| ff, 0.4 GHz | 16.000, 16.000 | 17.000, 16.989 | 30.989, 31.011 | 32.000, 32.000 | 4.000 | 172 µW |
+| ss, 1.1 GHz | 16.000, 16.000 | 17.000, 17.000 | 31.000, 31.000 | 32.000, 32.000 | 4.000 | 419 µW |
+| ss, 1.3 GHz | | 17.001, 17.000 | | 32.000, 32.000 | 4.000 | 493 µW |
+| ss, 0.4 GHz | | 17.000, 17.000 | | 32.000, 32.000 | 4.000 | 156 µW |
+| tt, 0.8 GHz | | | | 32.000, 32.000 | 4.000 | **327 µW** |
+| ff, 0.8 GHz | 16.000, 16.000 | 17.000, 16.999 | 31.000, 31.001 | 32.000, 32.000 | 4.000 | 354 µW |
+| ff, 0.4 GHz | 16.000, 16.000 | 17.000, 16.990 | 30.990, 31.010 | 32.000, 32.000 | 4.000 | 178 µW |
 
-(The ±0.011-cycle scatter at 0.4 GHz is the crossing interpolation at 50 steps a cycle (50 ps steps at 400 MHz).)
+(The ±0.010-cycle scatter at 0.4 GHz is the crossing interpolation at 50 steps a cycle (50 ps steps at 400 MHz).)
 
+| case (corner, osc) | fb high, N = 16 | N = 17 | N = 31 | N = 32 | fb rise after osc |
+|---|---|---|---|---|---|
+| ss, 1.1 GHz | 0.500 | 0.529 | 0.549 | 0.500 | 889..891 ps |
+| ss, 1.3 GHz | | 0.529 | | 0.500 | 118 ps |
+| ss, 0.4 GHz | | 0.529 | | 0.500 | 912 ps |
+| tt, 0.8 GHz | | | | 0.500 | 668 ps |
+| ff, 0.8 GHz | 0.499 | 0.529 | 0.548 | 0.500 | 530..533 ps |
+| ff, 0.4 GHz | 0.499 | 0.528 | 0.548 | 0.499 | 562..564 ps |
+
+- **Against the three-cycle fb.** The same deck on the previous swc (fb high for count 1..3)
+  measured a high fraction of 0.375 at N = 16 and 0.187 at N = 32, fb's rise at 664 ps (tt,
+  0.8 GHz) and 887 ps (ss, 1.1 GHz), and 315 µW and 403 µW. The half-period fb moves the rising
+  edge by 4 ps later and adds 12 µW at tt 800 MHz (16 µW at ss 1.1 GHz), for 92 more devices, most
+  of them static.
 - **Toggle frequency of the prescaler at ss** (`bench/psc_toggle.sp`, psc alone, mc held at 0 and at
   1 through a kit buffer, p loaded with a kit clkbuf_1 input and 4 fF): divides by 2, by 3 and
   (dclk) by 4 correctly at every frequency tried, 1.1, 1.5, 2.0, 2.5 and 3.0 GHz. The highest
-  frequency tried, 3.0 GHz, is a lower bound of its toggle frequency; the requirement is 1.1 GHz.
-- **The whole divider** (psc + swc) counts correctly at ss up to 1.3 GHz; at 1.5 GHz the counter's
+  frequency tried, 3.0 GHz, is a lower bound of its toggle frequency. The requirement is 1.1 GHz.
+- **The whole divider** (psc + swc) counts correctly at ss up to 1.3 GHz. At 1.5 GHz the counter's
   borrow-and-mux path no longer fits one p period (1.33 ns) and the count is wrong (see the failure
   note "Divider: the counter is too slow at 1.5 GHz at ss"). In lock the ring runs at 800 MHz at most.
-- **Power at 800 MHz, tt**: 315 µW for psc and swc together (dclk and fb loaded as above), against a
+- **Power at 800 MHz, tt**: 327 µW for psc and swc together (dclk and fb loaded as above), against a
   budget of 2.5 mW for psc, swc and the divide-by-4.
+
+## Crossed corners (schematic, outside CI)
+
+`python3 bench/div.py --crossings` runs the corners' models at the other end of supply and
+temperature: ss at 1.71 V and -40 °C, ff at 1.71 V and 125 °C.
+
+| case (models, supply, temperature, osc) | N = 16 | N = 17 | N = 31 | N = 32 | fb high | power (N = 32) |
+|---|---|---|---|---|---|---|
+| ss, 1.71 V, -40 °C, 1.1 GHz | 16.000, 16.000 | 17.000, 16.999 | 31.000, 31.001 | 32.000, 32.000 | 0.500..0.549 | 386 µW |
+| ss, 1.71 V, -40 °C, 0.4 GHz | 16.000, 16.000 | 17.000, 17.000 | 31.000, 31.000 | 32.000, 32.000 | 0.500..0.548 | 140 µW |
+| ff, 1.71 V, 125 °C, 1.1 GHz | 16.000, 16.000 | 16.999, 17.000 | 31.000, 30.999 | 32.000, 32.000 | 0.499..0.548 | 445 µW |
+| ff, 1.71 V, 125 °C, 0.4 GHz | 8, 24 (wrong) | 8, 32 (wrong) | 15, 60 (wrong) | 16, 48 (wrong) | 0.499..0.533 | 267 µW |
+
+At ff, 1.71 V, 125 °C and 0.4 GHz the prescaler divides by 1: p rises at every osc edge, while
+the swc counts its P states correctly and dclk still divides by 4. The previous swc fails the same
+way in the same case, so the fault is the prescaler's. Single runs of the same deck at that corner
+count right at 0.6 GHz (N = 16, 32) and 0.8 GHz (N = 16, 32, 332 µW) and wrong at 0.5 GHz. See the failure note "Divider: the prescaler
+divides by 1 at ff, 1.71 V, 125 °C, 400 MHz".
 
 ## Files
 
 `cells/psc.sp`, `cells/swc.sp`; `bench/div.sp` (counts, power), `bench/psc_toggle.sp` (toggle
 margin), `bench/div.py` (runner: builds the corner header from `$PDK_ROOT`, at most two ngspice runs
-at once; `--quick` for the ss 1.1 GHz and ff 0.8 GHz cases only). Failure note: "Divider: the
-counter is too slow at 1.5 GHz at ss".
+at once; `--quick` for the ss 1.1 GHz and ff 0.8 GHz cases only, `--crossings` for the crossed
+corners). Failure notes: "Divider: the counter is too slow at 1.5 GHz at ss", "Divider: fb high for
+three prescaler cycles only", "Divider: the prescaler divides by 1 at ff, 1.71 V, 125 °C, 400 MHz".

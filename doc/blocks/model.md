@@ -51,6 +51,9 @@ the same corner:
   within a few cycles; fb rises every N cycles, the dividers' delay (psc and swc on transistors at
   the corner, modulo a ring period) after the ring edge; dclk every 4 cycles. The ring runs only while
   dco_en is high.
+- fb stays high for the fraction of its period that the same divider run measures (its falling
+  crossing after each counted rise), about half. The bang-bang detector reads fb's level, so a 50 %
+  model duty would hide a divider whose fb is high for only part of the period.
 - The vp node carries the load pfet's gate (10 fF); fb leaves through a kit clkbuf_4.
 
 ## Equations
