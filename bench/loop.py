@@ -28,6 +28,7 @@ off, vp at vrep) and then TRACK, which the integral path enters at the top of it
 starts a fine-1 step or more slow and fb 300..500 ps behind ref where the pump starts. It runs 10 us,
 or 20 us if the error's trend over the last 10 cycles is not flat or lock is low. Figures:
   lock_error_ps   largest |t_fb - t_ref| over the last 10 reference cycles
+  settle_peak_error_ps   largest |t_fb - t_ref| from the edge where the pump starts to the end
   lock_out        1 if the lock output is high over the last 2 ns, else 0
   start_error_ps, start_freq_error_mhz   the phase and frequency error where the pump starts
   trend_ps_per_cycle, lock_rise_us, lol_out, f_end_mhz, vp_minus_vrep_mv
