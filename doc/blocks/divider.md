@@ -63,12 +63,15 @@ cells on this branch.
 |---|---|---|---|---|---|---|
 | ss, 1.1 GHz | 16.000, 16.000 | 17.000, 17.000 | 31.000, 31.000 | 32.000, 32.000 | 4.000 | 419 µW |
 | ss, 1.3 GHz | | 17.001, 17.000 | | 32.000, 32.000 | 4.000 | 493 µW |
+| ss, 1.35 GHz | | 17.001, 17.000 | | 32.000, 32.000 | 4.000 | 510 µW |
+| ss, 1.4 GHz | | wrong | | wrong | 4.000 | |
 | ss, 0.4 GHz | | 17.000, 17.000 | | 32.000, 32.000 | 4.000 | 156 µW |
 | tt, 0.8 GHz | | | | 32.000, 32.000 | 4.000 | **327 µW** |
 | ff, 0.8 GHz | 16.000, 16.000 | 17.000, 16.999 | 31.000, 31.001 | 32.000, 32.000 | 4.000 | 354 µW |
 | ff, 0.4 GHz | 16.000, 16.000 | 17.000, 16.990 | 30.990, 31.010 | 32.000, 32.000 | 4.000 | 178 µW |
 
 (The ±0.010-cycle scatter at 0.4 GHz is the crossing interpolation at 50 steps a cycle (50 ps steps at 400 MHz).)
+The 1.35 and 1.4 GHz rows are single runs of the same deck, outside the runner's list of cases.
 
 | case (corner, osc) | fb high, N = 16 | N = 17 | N = 31 | N = 32 | fb rise after osc |
 |---|---|---|---|---|---|
@@ -88,9 +91,12 @@ cells on this branch.
   1 through a kit buffer, p loaded with a kit clkbuf_1 input and 4 fF): divides by 2, by 3 and
   (dclk) by 4 correctly at every frequency tried, 1.1, 1.5, 2.0, 2.5 and 3.0 GHz. The highest
   frequency tried, 3.0 GHz, is a lower bound of its toggle frequency. The requirement is 1.1 GHz.
-- **The whole divider** (psc + swc) counts correctly at ss up to 1.3 GHz. At 1.5 GHz the counter's
-  borrow-and-mux path no longer fits one p period (1.33 ns) and the count is wrong (see the failure
-  note "Divider: the counter is too slow at 1.5 GHz at ss"). In lock the ring runs at 800 MHz at most.
+- **The whole divider** (psc + swc) counts correctly at ss up to 1.35 GHz (N = 17 and 32, 510 µW).
+  At 1.4 and 1.5 GHz the counter's borrow-and-mux path no longer fits one p period and the count is
+  wrong (see the failure note "Divider: the counter is too slow at 1.5 GHz at ss"). The previous swc
+  was right at 1.4 GHz for N = 17 and wrong for N = 32. The compare adds one gate input to each
+  count bit and to tc, about 2 fF each. In lock the ring runs at 800 MHz at most, and 1.1 GHz is
+  required.
 - **Power at 800 MHz, tt**: 327 µW for psc and swc together (dclk and fb loaded as above), against a
   budget of 2.5 mW for psc, swc and the divide-by-4.
 

@@ -20,5 +20,8 @@ reference period.
 - The rising edge is still the same flip-flop's output through the same two inverters. It moved
   4 ps later at tt 800 MHz and at ss 1.1 GHz, from the small loads that the set/hold gate adds to
   tc and the fb pin. Power at tt 800 MHz went from 315 µW to 327 µW.
+- The count stays right at ss up to 1.35 GHz against the 1.1 GHz required. The compare's gate
+  inputs on the count bits and on tc cost the previous swc's count at 1.4 GHz for N = 17, which
+  was already wrong there for N = 32.
 - The settling run's ring model takes fb's high fraction from the divider on transistors at the
   corner (`divider_delays` in bench/loop.py), with its rising edge where it was.
