@@ -17,6 +17,7 @@
 *     mc is sampled only at the edge that ends A's high cycle (A = 1 opens the nand), so it may move
 *     freely while A is low. Every state reaches the loop within two cycles: no reset is needed.
 *   Divide by 4: q3+ = not q4,  q4+ = not (not q3) = q3 (Johnson 00 -> 10 -> 11 -> 01).
+* In each first stage the clocked pfet is next to x and the logic's pfets next to the supply.
 * Sizes: L = 0.15 everywhere (speed). First stages: pfet stack of two at 1.0 um, nfet stack of two at
 * 0.84 um; second stages: precharge pfet 0.84, nfet stack 1.0; output stages 1.0. These toggle beyond
 * 3 GHz at ss (divider datasheet, "Figures"). The clock buffer keeps the load on osc to one
@@ -34,9 +35,12 @@ XMb2n ck ob vss vss sky130_fd_pr__nfet_01v8 W=1.26 L=0.15 ad=0.3654 as=0.3654 pd
 XMb2p ck ob vdd vdd sky130_fd_pr__pfet_01v8 W=2.52 L=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 * ---- TSPC flip-flop 1: q1+ = nand(q1, q2), q1 = not A
 * stage 1 (p-latch, transparent while ck is low), logic merged
-XM11c s1 ck vdd vdd sky130_fd_pr__pfet_01v8 W=1.0 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM11p0 x1 q1 s1 vdd sky130_fd_pr__pfet_01v8 W=1.0 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM11p1 x1 q2 s1 vdd sky130_fd_pr__pfet_01v8 W=1.0 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+*   The clocked pfet sits next to x, so while ck is high the logic's pfet node cannot share its
+*   charge with x. With it at the supply end, x rose to about 0.65 V when q1 fell, and at ff, 1.71 V,
+*   125 C that discharged y within a 1.25 ns clock-high phase (divide by 1 at 400 MHz).
+XM11c x1 ck s1 vdd sky130_fd_pr__pfet_01v8 W=1.0 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM11p0 s1 q1 vdd vdd sky130_fd_pr__pfet_01v8 W=1.0 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM11p1 s1 q2 vdd vdd sky130_fd_pr__pfet_01v8 W=1.0 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM11n0 x1 q1 n1_0 vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XM11n1 n1_0 q2 vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * stage 2 (precharged while ck is low, evaluates not x at ck rising)
@@ -49,9 +53,9 @@ XM13n q1 y1 o1 vss sky130_fd_pr__nfet_01v8 W=1.0 L=0.15 ad=0.29 as=0.29 pd=2.58 
 XM13c o1 ck vss vss sky130_fd_pr__nfet_01v8 W=1.0 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * ---- TSPC flip-flop 2: q2+ = nand(A, mc), q2 = not C
 * stage 1 (p-latch, transparent while ck is low), logic merged
-XM21c s2 ck vdd vdd sky130_fd_pr__pfet_01v8 W=1.0 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM21p0 x2 A s2 vdd sky130_fd_pr__pfet_01v8 W=1.0 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM21p1 x2 mc s2 vdd sky130_fd_pr__pfet_01v8 W=1.0 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM21c x2 ck s2 vdd sky130_fd_pr__pfet_01v8 W=1.0 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM21p0 s2 A vdd vdd sky130_fd_pr__pfet_01v8 W=1.0 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM21p1 s2 mc vdd vdd sky130_fd_pr__pfet_01v8 W=1.0 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM21n0 x2 A n2_0 vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XM21n1 n2_0 mc vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * stage 2 (precharged while ck is low, evaluates not x at ck rising)
@@ -70,8 +74,8 @@ XMpn p A vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.
 XMpp p A vdd vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 * ---- TSPC flip-flop 3: q3+ = not q4
 * stage 1 (p-latch, transparent while ck is low), logic merged
-XM31c s3 ck vdd vdd sky130_fd_pr__pfet_01v8 W=1.0 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM31p0 x3 q4 s3 vdd sky130_fd_pr__pfet_01v8 W=1.0 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM31c x3 ck s3 vdd sky130_fd_pr__pfet_01v8 W=1.0 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM31p0 s3 q4 vdd vdd sky130_fd_pr__pfet_01v8 W=1.0 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM31n0 x3 q4 vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * stage 2 (precharged while ck is low, evaluates not x at ck rising)
 XM32p y3 ck vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -83,8 +87,8 @@ XM33n q3 y3 o3 vss sky130_fd_pr__nfet_01v8 W=1.0 L=0.15 ad=0.29 as=0.29 pd=2.58 
 XM33c o3 ck vss vss sky130_fd_pr__nfet_01v8 W=1.0 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * ---- TSPC flip-flop 4: q4+ = not i3 = q3
 * stage 1 (p-latch, transparent while ck is low), logic merged
-XM41c s4 ck vdd vdd sky130_fd_pr__pfet_01v8 W=1.0 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM41p0 x4 i3 s4 vdd sky130_fd_pr__pfet_01v8 W=1.0 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM41c x4 ck s4 vdd sky130_fd_pr__pfet_01v8 W=1.0 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM41p0 s4 i3 vdd vdd sky130_fd_pr__pfet_01v8 W=1.0 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM41n0 x4 i3 vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * stage 2 (precharged while ck is low, evaluates not x at ck rising)
 XM42p y4 ck vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
