@@ -19,8 +19,8 @@
 *   Divide by 4: q3+ = not q4,  q4+ = not (not q3) = q3 (Johnson 00 -> 10 -> 11 -> 01).
 * In each first stage the clocked pfet is next to x and the logic's pfets next to the supply.
 * Sizes: L = 0.15 everywhere (speed). First stages: pfet stack of two at 1.0 um, nfet stack of two at
-* 0.84 um; second stages: precharge pfet 0.84, nfet stack 1.0; output stages 1.0. These toggle beyond
-* 3 GHz at ss (divider datasheet, "Figures"). The clock buffer keeps the load on osc to one
+* 0.84 um; second stages: precharge pfet 0.84, nfet stack 1.0; output stages 1.0. These toggle to
+* 2.5 GHz at ss (divider datasheet, "Figures"). The clock buffer keeps the load on osc to one
 * 0.42/0.84 inverter (about 2.5 fF with wire), since osc is the ring's own node.
 * Wire load estimate: 1 fF on each internal net, 2 fF on the clock net ck.
 

@@ -14,7 +14,9 @@ estimated wire load on every internal net). Every figure below is from the schem
 
 - **psc** is four true single-phase-clock (TSPC) flip-flops on one clock buffer (the osc pin sees one
   0.42/0.84 um inverter, about 2.5 fF with wire). Each flip-flop computes q+ = G(inputs), G an
-  inverting static gate merged into its first (p-latch) stage. The prescaler holds (not A, not C):
+  inverting static gate merged into its first (p-latch) stage. In that stage the clocked pfet sits
+  next to the output node, so the gate's own pfet node cannot share charge with it while the clock
+  is high. The prescaler holds (not A, not C):
   q1+ = nand(q1, q2), q2+ = nand(A, mc); with mc = 0, q2 stays 1 and q1 toggles; with mc = 1 it walks
   11 → 01 → 10. The divide-by-4 is a two-bit Johnson counter (q3+ = not q4, q4+ = q3), so dclk has
   50 % duty and moves on osc's rising edge. No reset: every state joins the cycle within two clocks.
@@ -43,8 +45,8 @@ estimated wire load on every internal net). Every figure below is from the schem
   AOI22 XNOR per bit, a NAND4, then the set/hold AOI21 and an inverter), well off the borrow chain's
   path. Bit 4 is left out because q is 5..9 and only count 16 has bit 4 set in the cycle.
 - **Hold tap.** The hold input of the set/hold gate taps the fb pin, not the flip-flop's own output
-  nodes, whose extra load would slow fb's rising edge. The rising edge moved by 4 ps at tt and at
-  ss (table below).
+  nodes, whose extra load would slow fb's rising edge. The rising edge moved by 2 to 4 ps at tt and
+  at ss (table below).
 - Loads in the bench: fb drives 10 fF and a kit buf_1 input (the pfd's two flip-flop clocks and the
   bbpd's input inverter are of that size); dclk drives a kit dfxtp_1 clock pin and a kit clkbuf_1
   input; osc comes from a pulse source through a kit clkbuf_4; P and S through kit buf_1.
@@ -61,43 +63,45 @@ cells on this branch.
 
 | case (corner, osc) | N = 16 | N = 17 | N = 31 | N = 32 | dclk ratio | power psc + swc (N = 32) |
 |---|---|---|---|---|---|---|
-| ss, 1.1 GHz | 16.000, 16.000 | 17.000, 17.000 | 31.000, 31.000 | 32.000, 32.000 | 4.000 | 419 µW |
-| ss, 1.3 GHz | | 17.001, 17.000 | | 32.000, 32.000 | 4.000 | 493 µW |
-| ss, 1.35 GHz | | 17.001, 17.000 | | 32.000, 32.000 | 4.000 | 510 µW |
-| ss, 1.4 GHz | | wrong | | wrong | 4.000 | |
-| ss, 0.4 GHz | | 17.000, 17.000 | | 32.000, 32.000 | 4.000 | 156 µW |
-| tt, 0.8 GHz | | | | 32.000, 32.000 | 4.000 | **327 µW** |
-| ff, 0.8 GHz | 16.000, 16.000 | 17.000, 16.999 | 31.000, 31.001 | 32.000, 32.000 | 4.000 | 354 µW |
-| ff, 0.4 GHz | 16.000, 16.000 | 17.000, 16.990 | 30.990, 31.010 | 32.000, 32.000 | 4.000 | 178 µW |
+| ss, 1.1 GHz | 16.000, 16.000 | 16.997, 17.003 | 31.003, 30.997 | 32.000, 32.000 | 4.000 | 416 µW |
+| ss, 1.3 GHz | | 16.996, 17.003 | | 32.000, 32.000 | 4.000 | 490 µW |
+| ss, 1.35 GHz | | @S135_17@ | | @S135_32@ | 4.000 | @S135_P@ |
+| ss, 1.4 GHz | | @S14_17@ | | @S14_32@ | 4.000 | |
+| ss, 0.4 GHz | | 16.999, 17.001 | | 32.000, 32.000 | 4.000 | 153 µW |
+| tt, 0.8 GHz | | | | 32.000, 32.000 | 4.000 | **325 µW** |
+| ff, 0.8 GHz | 16.000, 16.000 | 17.003, 16.998 | 31.003, 31.002 | 32.000, 32.000 | 4.000 | 353 µW |
+| ff, 0.4 GHz | 16.000, 16.000 | 17.000, 16.988 | 30.999, 31.011 | 32.000, 32.000 | 4.000 | 176 µW |
 
-(The ±0.010-cycle scatter at 0.4 GHz is the crossing interpolation at 50 steps a cycle (50 ps steps at 400 MHz).)
-The 1.35 and 1.4 GHz rows are single runs of the same deck, outside the runner's list of cases.
+The scatter of up to ±0.012 cycles is the crossing interpolation at 50 steps a cycle (18 ps steps at
+1.1 GHz, 50 ps at 400 MHz). The 1.35 and 1.4 GHz rows are single runs of the same deck, outside the
+runner's list of cases.
 
 | case (corner, osc) | fb high, N = 16 | N = 17 | N = 31 | N = 32 | fb rise after osc |
 |---|---|---|---|---|---|
-| ss, 1.1 GHz | 0.500 | 0.529 | 0.549 | 0.500 | 889..891 ps |
+| ss, 1.1 GHz | 0.500 | 0.529 | 0.548 | 0.500 | 889..891 ps |
 | ss, 1.3 GHz | | 0.529 | | 0.500 | 118 ps |
-| ss, 0.4 GHz | | 0.529 | | 0.500 | 912 ps |
-| tt, 0.8 GHz | | | | 0.500 | 668 ps |
-| ff, 0.8 GHz | 0.499 | 0.529 | 0.548 | 0.500 | 530..533 ps |
-| ff, 0.4 GHz | 0.499 | 0.528 | 0.548 | 0.499 | 562..564 ps |
+| ss, 0.4 GHz | | 0.529 | | 0.500 | 913..914 ps |
+| tt, 0.8 GHz | | | | 0.500 | 666 ps |
+| ff, 0.8 GHz | 0.499 | 0.529 | 0.548 | 0.500 | 526..534 ps |
+| ff, 0.4 GHz | 0.499 | 0.528 | 0.548 | 0.499 | 538..564 ps |
 
-- **Against the three-cycle fb.** The same deck on the previous swc (fb high for count 1..3)
-  measured a high fraction of 0.375 at N = 16 and 0.187 at N = 32, fb's rise at 664 ps (tt,
+- **Against the three-cycle fb.** The same deck on the previous psc and swc (fb high for count
+  1..3) measured a high fraction of 0.375 at N = 16 and 0.187 at N = 32, fb's rise at 664 ps (tt,
   0.8 GHz) and 887 ps (ss, 1.1 GHz), and 315 µW and 403 µW. The half-period fb moves the rising
-  edge by 4 ps later and adds 12 µW at tt 800 MHz (16 µW at ss 1.1 GHz), for 92 more devices, most
-  of them static.
+  edge by 2 ps later at tt and 3 ps at ss, and adds 10 µW at tt 800 MHz (13 µW at ss 1.1 GHz), for
+  92 more devices, most of them static.
 - **Toggle frequency of the prescaler at ss** (`bench/psc_toggle.sp`, psc alone, mc held at 0 and at
   1 through a kit buffer, p loaded with a kit clkbuf_1 input and 4 fF): divides by 2, by 3 and
-  (dclk) by 4 correctly at every frequency tried, 1.1, 1.5, 2.0, 2.5 and 3.0 GHz. The highest
-  frequency tried, 3.0 GHz, is a lower bound of its toggle frequency. The requirement is 1.1 GHz.
-- **The whole divider** (psc + swc) counts correctly at ss up to 1.35 GHz (N = 17 and 32, 510 µW).
-  At 1.4 and 1.5 GHz the counter's borrow-and-mux path no longer fits one p period and the count is
-  wrong (see the failure note "Divider: the counter is too slow at 1.5 GHz at ss"). The previous swc
-  was right at 1.4 GHz for N = 17 and wrong for N = 32. The compare adds one gate input to each
-  count bit and to tc, about 2 fF each. In lock the ring runs at 800 MHz at most, and 1.1 GHz is
+  (dclk) by 4 correctly at 1.1, 1.5, 2.0 and 2.5 GHz, and wrongly at 3.0 GHz. With the clocked pfet
+  at the supply end of each first stage it was still right at 3.0 GHz, but it divided by 1 at ff,
+  1.71 V, 125 °C below 0.6 GHz (crossed corners below). The requirement is 1.1 GHz.
+- **The whole divider** (psc + swc) counts correctly at ss up to 1.35 GHz (N = 17 and 32). At 1.4
+  and 1.5 GHz the counter's borrow-and-mux path no longer fits one p period and the count is wrong
+  (see the failure note "Divider: the counter is too slow at 1.5 GHz at ss"). The previous swc was
+  right at 1.4 GHz for N = 17 and wrong for N = 32. The compare adds one gate input to each count
+  bit and to tc, about 2 fF each. In lock the ring runs at 800 MHz at most, and 1.1 GHz is
   required.
-- **Power at 800 MHz, tt**: 327 µW for psc and swc together (dclk and fb loaded as above), against a
+- **Power at 800 MHz, tt**: 325 µW for psc and swc together (dclk and fb loaded as above), against a
   budget of 2.5 mW for psc, swc and the divide-by-4.
 
 ## Crossed corners (schematic, outside CI)
@@ -107,16 +111,17 @@ temperature: ss at 1.71 V and -40 °C, ff at 1.71 V and 125 °C.
 
 | case (models, supply, temperature, osc) | N = 16 | N = 17 | N = 31 | N = 32 | fb high | power (N = 32) |
 |---|---|---|---|---|---|---|
-| ss, 1.71 V, -40 °C, 1.1 GHz | 16.000, 16.000 | 17.000, 16.999 | 31.000, 31.001 | 32.000, 32.000 | 0.500..0.549 | 386 µW |
-| ss, 1.71 V, -40 °C, 0.4 GHz | 16.000, 16.000 | 17.000, 17.000 | 31.000, 31.000 | 32.000, 32.000 | 0.500..0.548 | 140 µW |
-| ff, 1.71 V, 125 °C, 1.1 GHz | 16.000, 16.000 | 16.999, 17.000 | 31.000, 30.999 | 32.000, 32.000 | 0.499..0.548 | 445 µW |
-| ff, 1.71 V, 125 °C, 0.4 GHz | 8, 24 (wrong) | 8, 32 (wrong) | 15, 60 (wrong) | 16, 48 (wrong) | 0.499..0.533 | 267 µW |
+| ss, 1.71 V, -40 °C, 1.1 GHz | 16.000, 16.000 | 17.003, 16.998 | 30.997, 30.998 | 32.000, 32.000 | 0.500..0.549 | 384 µW |
+| ss, 1.71 V, -40 °C, 0.4 GHz | 16.000, 16.000 | 17.001, 16.999 | 30.999, 30.999 | 32.000, 32.000 | 0.500..0.548 | 139 µW |
+| ff, 1.71 V, 125 °C, 1.1 GHz | 16.000, 16.000 | 16.997, 17.002 | 31.002, 30.998 | 32.000, 32.000 | 0.499..0.548 | 437 µW |
+| ff, 1.71 V, 125 °C, 0.4 GHz | 16.000, 16.000 | 17.000, 17.000 | 31.000, 31.000 | 32.000, 32.000 | 0.500..0.548 | 169 µW |
 
-At ff, 1.71 V, 125 °C and 0.4 GHz the prescaler divides by 1: p rises at every osc edge, while
-the swc counts its P states correctly and dclk still divides by 4. The previous swc fails the same
-way in the same case, so the fault is the prescaler's. Single runs of the same deck at that corner
-count right at 0.6 GHz (N = 16, 32) and 0.8 GHz (N = 16, 32, 332 µW) and wrong at 0.5 GHz. See the failure note "Divider: the prescaler
-divides by 1 at ff, 1.71 V, 125 °C, 400 MHz".
+fb rises 876..877 ps and 892..893 ps after osc in the ss cases, 620..622 ps and 643..644 ps in
+the ff cases. With the clocked pfet at the supply end of the prescaler's first stages, the ff case
+at 0.4 GHz counted 8 and 24 at N = 16 and was wrong at every N, because p rose at every osc edge.
+Single runs of the same deck at that corner counted right at 0.6 and 0.8 GHz and wrong at 0.5 GHz.
+The swc with the three-cycle fb failed in the same way (failure note "Divider: the prescaler
+divides by 1 at ff, 1.71 V, 125 °C, 400 MHz").
 
 ## Files
 

@@ -15,11 +15,13 @@ reference period.
 **Fix.**
 - fb's flip-flop now takes tc or (fb and count[3:0] != (P >> 1) + 1). fb is set at the load of P
   and cleared at the edge that leaves count (P >> 1) + 1, so it is high for P - (P >> 1) prescaler
-  cycles. The divider bench measures 0.500, 0.529, 0.549 and 0.500 of the period at N = 16, 17,
+  cycles. The divider bench measures 0.500, 0.529, 0.548 and 0.500 of the period at N = 16, 17,
   31 and 32 at ss 1.1 GHz, and the same within 0.001 at every other case.
 - The rising edge is still the same flip-flop's output through the same two inverters. It moved
-  4 ps later at tt 800 MHz and at ss 1.1 GHz, from the small loads that the set/hold gate adds to
-  tc and the fb pin. Power at tt 800 MHz went from 315 µW to 327 µW.
+  4 ps later at tt 800 MHz and at ss 1.1 GHz with this change alone, from the small loads that the
+  set/hold gate adds to tc and the fb pin, and 2 to 3 ps later together with the prescaler's fix
+  ("Divider: the prescaler divides by 1 at ff, 1.71 V, 125 °C, 400 MHz"). Power at tt 800 MHz
+  went from 315 µW to 325 µW.
 - The count stays right at ss up to 1.35 GHz against the 1.1 GHz required. The compare's gate
   inputs on the count bits and on tc cost the previous swc's count at 1.4 GHz for N = 17, which
   was already wrong there for N = 32.
