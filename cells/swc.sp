@@ -19,8 +19,8 @@
 *   fb is set at the load of P and cleared at the edge that leaves cnt = q; fb = Q through two
 *   inverters. The compare is three gates from the bits, well off the borrow chain's path.
 * The longest path (p to the clock buffer, clock to b0, the borrow chain of three NOR2/INV pairs,
-* the XOR AOI22, the mux AOI22, set-up) is about 1.2 ns at ss: the count is right with osc at
-* 1.35 GHz (p period 1.48 ns) and wrong at 1.4 GHz (1.43 ns); 1.1 GHz is required.
+* the XOR AOI22, the mux AOI22, set-up) is about 1.2 ns at ss: at N = 32 the count is right with
+* osc at 1.35 GHz (p period 1.48 ns) and wrong at 1.4 GHz (1.43 ns); 1.1 GHz is required.
 * Sizes: minimum width logic (0.42 nfet, 0.84..1.26 pfet in stacks) keeps the clock load low;
 * the feedback devices of the flip-flops are minimum and clocked, so a write never fights them.
 * Wire load estimate: 1 fF on each internal net, 3 fF on the two clock nets.

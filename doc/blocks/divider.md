@@ -65,16 +65,17 @@ cells on this branch.
 |---|---|---|---|---|---|---|
 | ss, 1.1 GHz | 16.000, 16.000 | 16.997, 17.003 | 31.003, 30.997 | 32.000, 32.000 | 4.000 | 416 µW |
 | ss, 1.3 GHz | | 16.996, 17.003 | | 32.000, 32.000 | 4.000 | 490 µW |
-| ss, 1.35 GHz | | @S135_17@ | | @S135_32@ | 4.000 | @S135_P@ |
-| ss, 1.4 GHz | | @S14_17@ | | @S14_32@ | 4.000 | |
+| ss, 1.35 GHz | | 16.996, 17.003 | | 32.000, 32.000 | 4.000 | 508 µW |
+| ss, 1.4 GHz | | 16.996, 17.003 | | wrong | 4.000 | |
+| ss, 1.5 GHz | | 16.996, 17.003 | | wrong | 4.000 | |
 | ss, 0.4 GHz | | 16.999, 17.001 | | 32.000, 32.000 | 4.000 | 153 µW |
 | tt, 0.8 GHz | | | | 32.000, 32.000 | 4.000 | **325 µW** |
 | ff, 0.8 GHz | 16.000, 16.000 | 17.003, 16.998 | 31.003, 31.002 | 32.000, 32.000 | 4.000 | 353 µW |
 | ff, 0.4 GHz | 16.000, 16.000 | 17.000, 16.988 | 30.999, 31.011 | 32.000, 32.000 | 4.000 | 176 µW |
 
 The scatter of up to ±0.012 cycles is the crossing interpolation at 50 steps a cycle (18 ps steps at
-1.1 GHz, 50 ps at 400 MHz). The 1.35 and 1.4 GHz rows are single runs of the same deck, outside the
-runner's list of cases.
+1.1 GHz, 50 ps at 400 MHz). The 1.35, 1.4 and 1.5 GHz rows are single runs of the same deck, outside
+the runner's list of cases.
 
 | case (corner, osc) | fb high, N = 16 | N = 17 | N = 31 | N = 32 | fb rise after osc |
 |---|---|---|---|---|---|
@@ -95,12 +96,12 @@ runner's list of cases.
   (dclk) by 4 correctly at 1.1, 1.5, 2.0 and 2.5 GHz, and wrongly at 3.0 GHz. With the clocked pfet
   at the supply end of each first stage it was still right at 3.0 GHz, but it divided by 1 at ff,
   1.71 V, 125 °C below 0.6 GHz (crossed corners below). The requirement is 1.1 GHz.
-- **The whole divider** (psc + swc) counts correctly at ss up to 1.35 GHz (N = 17 and 32). At 1.4
-  and 1.5 GHz the counter's borrow-and-mux path no longer fits one p period and the count is wrong
-  (see the failure note "Divider: the counter is too slow at 1.5 GHz at ss"). The previous swc was
-  right at 1.4 GHz for N = 17 and wrong for N = 32. The compare adds one gate input to each count
-  bit and to tc, about 2 fF each. In lock the ring runs at 800 MHz at most, and 1.1 GHz is
-  required.
+- **The whole divider** (psc + swc) counts correctly at ss up to 1.35 GHz at N = 32 and up to
+  1.5 GHz at N = 17. At N = 32 the count is wrong at 1.4 and 1.5 GHz, where the counter's
+  borrow-and-mux path no longer fits one p period (see the failure note "Divider: the counter is
+  too slow at 1.5 GHz at ss"). The previous psc and swc were right at 1.4 GHz for N = 17 and wrong
+  for N = 32. With the new swc on the previous psc, N = 17 was wrong at 1.4 GHz as well. The
+  compare adds one gate input to each count bit and to tc, about 2 fF each. In lock the ring runs at 800 MHz at most, and 1.1 GHz is required.
 - **Power at 800 MHz, tt**: 325 µW for psc and swc together (dclk and fb loaded as above), against a
   budget of 2.5 mW for psc, swc and the divide-by-4.
 

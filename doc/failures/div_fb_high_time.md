@@ -22,8 +22,6 @@ reference period.
   set/hold gate adds to tc and the fb pin, and 2 to 3 ps later together with the prescaler's fix
   ("Divider: the prescaler divides by 1 at ff, 1.71 V, 125 °C, 400 MHz"). Power at tt 800 MHz
   went from 315 µW to 325 µW.
-- The count stays right at ss up to 1.35 GHz against the 1.1 GHz required. The compare's gate
-  inputs on the count bits and on tc cost the previous swc's count at 1.4 GHz for N = 17, which
-  was already wrong there for N = 32.
-- The settling run's ring model takes fb's high fraction from the divider on transistors at the
-  corner (`divider_delays` in bench/loop.py), with its rising edge where it was.
+- The count stays right at ss up to 1.35 GHz at N = 32 against the 1.1 GHz required. On the
+  previous prescaler the compare's gate inputs on the count bits and on tc cost the count at
+  1.4 GHz for N = 17. With the prescaler's fix N = 17 is right up to 1.5 GHz again.
