@@ -25,3 +25,8 @@ reference period.
 - The count stays right at ss up to 1.35 GHz at N = 32 against the 1.1 GHz required. On the
   previous prescaler the compare's gate inputs on the count bits and on tc cost the count at
   1.4 GHz for N = 17. With the prescaler's fix N = 17 is right up to 1.5 GHz again.
+- The settling run's ring model takes fb's high fraction from the divider on transistors at the
+  corner (`divider_delays` in bench/loop.py), with its rising edge where it was. With both cells
+  changed, `signoff sim signoff/ridpll.toml settle --corner tt` (ring model, the rest on
+  transistors) measured div_fb_duty 0.4998, lock_error_ps 2.27 with lock high, and
+  settle_peak_error_ps 1690 from a start 409 ps and 7.2 MHz off.
