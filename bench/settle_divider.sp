@@ -1,4 +1,4 @@
-* settle_divider: delays of ridpll's dividers at N = 32 (psc, swc), for the settling run's ring model
+* settle_divider: delays of ridpll's dividers and fb's high time at N = 32 (psc, swc), for the settling run's ring model
 * bench/loop.py fills in the fields between at signs. osc comes from an edge source through a kit clkbuf_4;
 * P and S enter through kit buffers; fb and dclk carry their next stages' loads.
 
