@@ -2,11 +2,10 @@
 #   make            the settling run at the typical corner and its plot doc/plots/lock_tt.png (about 15 minutes)
 #   make test       what CI runs: build from source, the measurement tests, then `signoff run` on every configuration
 #   make lock-full  the whole transistor loop at the typical corner (over an hour), its figures recorded in the README
-#   make cycles     the ten-cycle runs on transistors (cycles, step) at every corner, outside CI
 #   make osc-bands  K_vp at every band serving 400..800 MHz at every corner, outside CI (about three hours)
 SHELL := /bin/bash
 
-.PHONY: all settle build rtl rtl-test measure-test test lock-full cycles osc-bands clean
+.PHONY: all settle build rtl rtl-test measure-test test lock-full osc-bands clean
 
 all: settle
 
@@ -37,10 +36,6 @@ test: build
 lock-full:
 	signoff sim bench/lock_full.toml full --corner tt --out build/lock-full
 	python3 bench/plot_lock.py build/lock-full/spec/full/tt doc/plots/lock_full_tt.png
-
-# ---- the ten-cycle runs on transistors (cycles, step) at every corner, outside CI (about 45 min a run)
-cycles:
-	signoff sim bench/cycles.toml cycles step --corner tt,ss,ff --out build/cycles
 
 # ---- K_vp at every band that serves 400..800 MHz, every corner (CI measures the bands nearest 400 and 800 MHz)
 osc-bands:

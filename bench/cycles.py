@@ -1,33 +1,9 @@
 #!/usr/bin/env python3
-"""ridpll's ten-cycle runs on transistors: benches `cycles` and `step`.
-
-    python3 bench/cycles.py cycles   ten reference cycles started in lock
-    python3 bench/cycles.py step     the same start with fb moved late by a phase step
-
-Every analog block is on transistors (cells/ridpll_analog.sp in bench/loop.py's deck) and the logic
-runs in d_cosim. The start is computed at the corner: the band that the logic's search places for 800 MHz and
-the fine-1 count nearest it, from quick points (they place codes only), the pump code from the logic's own table for N = 32 and that
-band (rtl/pump_trim_table.svh), vp at vrep with the ripple capacitor charged there (the operating
-point, pump idle), and fine-2's position from a short run in BAND, the pre-roll, which also gives the
-divider's first edge: the reference edges are placed on fb's. The fine steps that place fine-2, and
-the K_vp of the step's model, come from the ring fit near 800 MHz (bench/ring_fit.py, precise points). The logic then enters TRACK as in lock
-(bench/loop_top.sv with LOCKED: the gear at its bottom, lock high).
-
-Figures (name = value):
-  cycles  count_error     largest |ring periods in a feedback period - N| over the run
-          spur_dbc        the ring's edge-time modulation at 25 MHz over the ten cycles, as one
-                          sideband against the carrier
-          power_mw        the IP's analog supply over the ten cycles
-  step    correction_sign 1 when vp averages above vrep after the step and the accumulator has moved
-                          toward a faster ring (fewer fine-2 loads), else 0
-          model_error_pct largest gap between the transistors' and the loop model's fb - ref over the
-                          cycles after the step, as a share of the step
-  both    f_start_mhz, trim_code, sim_time_us, wall_s and the start's codes
-Exit status is non-zero when a simulation fails or a figure can't be measured.
-"""
 import math
+import os
 import pathlib
 import re
+import resource
 import sys
 import time
 
@@ -41,13 +17,28 @@ import dco_meas  # noqa: E402
 import loop  # noqa: E402
 import loop_linear  # noqa: E402
 import measure  # noqa: E402
+import ring_fit  # noqa: E402
 
 N = loop.N_LOOP
 F_T = N * loop.F_REF
 T_REF = loop.T_REF
-STEP = 200e-12            # the phase step of `step`: fb lags this much at the seventh reference edge
+GRID = 50                 # time steps a ring period, the pre-roll's and the main run's alike
+STEP = 200e-12            # the phase step of `step`: fb lags this much from STEP_EDGE on
+STEP_EDGE = 3             # reference edges in TRACK before the step
 CYCLES = 10
+START_EDGES = 3           # reference edges over which start_error_ps is taken
 FB_BITS = 12              # fraction bits of the accumulator (rtl/integ.sv FB)
+
+# PRE-ROLL SCHEDULE
+PRESET_SPACING = 5e-9                 # reference period while the logic takes its presets, ring stopped
+Q_LOW, Q_HIGH = 1.5, 4.5              # fine-2 positions of the segments, the same fraction in both
+FIRST_DCLK = 14                       # dclk edges from the fifth reference edge to segment 1
+SEGMENT_DCLK = 5                      # dclk edges a segment after that
+SEGMENTS = 5
+SETTLE = 6e-9                         # left out of a segment's window after its codes change
+RING_SETTLE = 30e-9                   # left out after the ring's start
+KVP_OFFSET = 0.05                     # vp - vrep of the two K_vp points
+KVP_GRID = 100                        # their time steps a period: the grid's bias cancels in K_vp
 
 say, figure, BenchError = loop.say, loop.figure, loop.BenchError
 
@@ -64,32 +55,101 @@ def trim_code(n, band):
 
 def start_codes(env, vrep):
     """The band that the logic's band search places for 800 MHz (of the two bands whose fine middles
-    bracket it, the nearer) and the fine-1 count nearest 800 MHz in it, from quick points, which place
-    codes only."""
-    c, k, step1 = loop.search_band(env, F_T, vrep, "800")
-    hdr, net, wd = env["header"], env["netlist"], str(env["dir"] / "codes")
-    quick = lambda pts, name: dco_meas.measure_many(hdr, net, [dict(p, vp=vrep, fest=F_T) for p in pts], wd,
-                                                    workers=2, name=name)
-    mid1, mid2 = loop.F1 // 2 + 1, 3
-    if c + 1 < 2 ** loop.M:
-        fast, slow = quick([dict(coarse=c, f1=mid1, f2=mid2), dict(coarse=c + 1, f1=mid1, f2=mid2)], "middles")
-        if F_T - slow["f_hz"] < fast["f_hz"] - F_T:
-            c += 1
-            ends = quick([dict(coarse=c, f1=0, f2=mid2), dict(coarse=c, f1=loop.F1, f2=mid2)], "span")
-            ta, tb = 1 / ends[0]["f_hz"], 1 / ends[1]["f_hz"]
-            step1 = (tb - ta) / loop.F1
-            k = int(round(min(loop.F1 - 2, max(1, (1 / F_T - ta) / step1))))
-    return c, k
+    bracket it, the nearer) and a fine-1 count near 800 MHz in it, from quick points, which place
+    codes only. The count is one load below the quick points' own: the ring runs slower in the loop,
+    with its heavier loads, than in the DCO deck."""
+    bands = {}
+    c, k, step1 = ring_fit.search_band(env["header"], env["netlist"], str(env["dir"] / "codes"), vrep, F_T, bands)
+    if c + 1 in bands and c in bands and F_T - bands[c + 1] < bands[c] - F_T:
+        c += 1
+        mid1 = loop.F1 // 2 + 1
+        k = int(round(mid1 + (1 / F_T - 1 / bands[c]) / step1))
+    return c, min(loop.F1 - 2, max(2, k - 1))
 
 
-def fine_position(k, f_band, td3, td2):
-    """Fine-1 count and fine-2 position (integer and fraction) for N * f_ref from the pre-roll's ring."""
-    q = 3 + (1 / F_T - 1 / f_band) / td3
-    if q < 1 or q > 5:
-        move = int(round((q - 3) * td3 / td2))
-        k = min(loop.F1, max(0, k + move))
-        q -= move * td2 / td3
-    return k, min(5.999, max(0.0, q))
+# ------------------------------------------------------------------ measurements on the pre-roll
+def mean_between(t, x, t0, t1):
+    """Time average of x over t0..t1 (the simulator's time points are not evenly spaced)."""
+    sel = (t >= t0) & (t <= t1)
+    if np.count_nonzero(sel) < 2:
+        raise BenchError(f"no waveform between {t0 * 1e9:.2f} and {t1 * 1e9:.2f} ns")
+    ts, xs = t[sel], x[sel]
+    return float(np.sum(0.5 * (xs[1:] + xs[:-1]) * np.diff(ts)) / (ts[-1] - ts[0]))
+
+
+def at_vrep(period, vp_offset, kvp):
+    """A period measured with vp off vrep by vp_offset, brought to vp = vrep by K_vp (Hz/V)."""
+    return 1.0 / (1.0 / period - kvp * vp_offset)
+
+
+def segment_period(t_ring, t0, t1, least=12, spread=None):
+    """The ring's mean period between t0 and t1: the slope of its rising edges' times against their
+    count (a line through every edge, so a crossing's interpolation error weighs little). spread, a
+    list, receives the rms of the edges about that line."""
+    edges = t_ring[(t_ring > t0) & (t_ring < t1)]
+    if len(edges) < least:
+        raise BenchError(f"{len(edges)} ring edges between {t0 * 1e9:.2f} and {t1 * 1e9:.2f} ns, need {least}")
+    index = np.arange(len(edges))
+    line = np.polyfit(index, edges, 1)
+    if spread is not None:
+        spread.append(float(np.std(edges - np.polyval(line, index))))
+    return float(line[0])
+
+
+def fine_model(periods, k):
+    """Fine steps from the segments' periods (s) with clk_out running: segments 0 and 1 at fine-1 k and
+    fine-2 Q_LOW and Q_HIGH, 2 and 3 at k - 1 and k + 1. Returns the step of one fine-2 load and the
+    period at Q_LOW for each fine-1 count (measured at k - 1 .. k + 1, outside by the mean step)."""
+    t1, t2, t3, t4 = periods[0:4]
+    step2 = (t2 - t1) / (Q_HIGH - Q_LOW)
+    below, above = t1 - t3, t4 - t1
+    if step2 <= 0 or below <= 0 or above <= 0:
+        raise BenchError(f"a fine load does not slow the ring in the pre-roll: fine-2 {step2 * 1e12:.3f} ps, "
+                         f"fine-1 {below * 1e12:.3f} and {above * 1e12:.3f} ps")
+    mean = 0.5 * (below + above)
+
+    def at(f1):
+        if f1 <= k - 1:
+            return t3 - (k - 1 - f1) * mean
+        if f1 >= k + 1:
+            return t4 + (f1 - k - 1) * mean
+        return t1
+
+    return {"step2": step2, "step1": mean, "step1_below": below, "step1_above": above, "at": at}
+
+
+def start_position(fine, k, t_target, f1_max=loop.F1, q_max=loop.F2 - 0.001):
+    """Fine-1 count and fine-2 position (integer and fraction) for a ring period t_target. A measured
+    count (k - 1 .. k + 1) is taken when fine-2 lands in 0.5..F2 - 0.5 there; of those, the one that puts
+    fine-2 nearest its middle. Otherwise the nearest count outside, extrapolated by the mean step."""
+    middle = loop.F2 / 2
+    position = lambda f1: Q_LOW + (t_target - fine["at"](f1)) / fine["step2"]
+    measured = [f1 for f1 in (k - 1, k, k + 1) if 0 <= f1 <= f1_max and 0.5 <= position(f1) <= loop.F2 - 0.5]
+    if measured:
+        f1 = min(measured, key=lambda j: abs(position(j) - middle))
+    else:
+        f1 = min(range(f1_max + 1), key=lambda j: abs(position(j) - middle))
+    return f1, min(q_max, max(0.0, position(f1))), f1 in measured
+
+
+def main_fb_edge(t_ring, fb_edge, t_take, shift_before, shift_after):
+    """Where fb's edge in the pre-roll comes in the main run. Both runs count the same ring edges to it;
+    every ring period is shift_before longer in the main run up to the edge at which fine-2 changes
+    (one dclk period after the sigma-delta takes its preset at t_take), and shift_after longer from
+    there on."""
+    before = np.nonzero(t_ring < fb_edge)[0]
+    taken = np.nonzero(t_ring >= t_take + 4 / F_T)[0]
+    if len(before) == 0 or len(taken) == 0:
+        raise BenchError("fb's edge or fine-2's take lies outside the pre-roll's ring edges")
+    i_fb, i_take = int(before[-1]), int(taken[0])
+    if i_take > i_fb:
+        raise BenchError("fine-2 took its preset after fb's first edge in the pre-roll")
+    return fb_edge + i_take * shift_before + (i_fb - i_take) * shift_after
+
+
+def log_times(log_text, pattern):
+    """Times (s) of loop_top's lines that match pattern (its last group: ns)."""
+    return [float(m[-1] if isinstance(m, tuple) else m) * 1e-9 for m in re.findall(pattern, log_text)]
 
 
 def counts_per_period(t_ring, t_fb):
@@ -109,44 +169,112 @@ def accumulator_trace(log_text, edges):
     return out
 
 
+def cpu_seconds():
+    """CPU seconds of this process and its finished simulators."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+# ------------------------------------------------------------------ the runs
+def pre_roll(env, kit, c, k, trim, tstep, kvp):
+    """The ring in BAND through the five segments: their periods at vp = vrep, fb's first edge and
+    fine-2's take. The ring's loads pull vp off vrep by a few millivolts after each code change and
+    R || Cr lets it back over tens of nanoseconds, so each period is corrected by K_vp with the mean
+    vp - vrep of its own window."""
+    schedule = [(FIRST_DCLK, k, Q_HIGH, 1), (SEGMENT_DCLK, k - 1, Q_LOW, 1), (SEGMENT_DCLK, k + 1, Q_LOW, 1),
+                (SEGMENT_DCLK, k, Q_LOW, 0)]
+    path = env["dir"] / "segments.txt"
+    path.write_text("".join(f"{d} {f1} {int(round(q * 4096))} {oe}\n" for d, f1, q, oe in schedule))
+    vvp = loop.compile_logic(env, dict(coarse=c, f1=k, f2q=Q_LOW), trim, extra=(("SEGMENTS", f'"{path}"'), ("CLK_OUT", 1)))
+    dco_start = loop.T0_REF + 3 * PRESET_SPACING
+    fifth = loop.T0_REF + 4 * PRESET_SPACING
+    dclk = 4 / F_T
+    t_stop = fifth + (FIRST_DCLK + SEGMENT_DCLK * (SEGMENTS - 1)) * dclk * 1.03
+    edges = loop.ref_edges(t_stop + T_REF, spacing=PRESET_SPACING)
+    log = loop.ngspice(loop.loop_deck(env, kit, vvp, edges, t_stop, tstep), "pre_roll", env, timeout_min=40)
+    switches = log_times(log, r"loop_top segment \d+ at ([0-9.]+) ns")
+    takes = log_times(log, r"loop_top fine-2 takes \d+ at ([0-9.]+) ns")
+    takes = [t for t in takes if dco_start < t < fifth + FIRST_DCLK * dclk * 0.8]
+    if len(switches) != SEGMENTS - 1 or len(takes) != 1:
+        raise BenchError(f"the pre-roll's trace shows {len(switches)} segment switches and {len(takes)} "
+                         f"fine-2 takes in BAND, not {SEGMENTS - 1} and 1")
+    w = loop.read_wave(env)
+    half = env["vdd"] / 2
+    t_ring = loop.rising(w["time"], w["v(xpll.osc)"], half)
+    t_fb = loop.rising(w["time"], w["v(fb)"], half)
+    starts = [max(takes[0], dco_start + RING_SETTLE)] + [s + SETTLE for s in switches]
+    ends = [s - 0.5e-9 for s in switches] + [t_stop - 0.5e-9]
+    spread = []
+    raw = [segment_period(t_ring, a, b, spread=spread) for a, b in zip(starts, ends)]
+    vp = w["v(vp)"] - w["v(vrep)"]
+    offsets = [mean_between(w["time"], vp, a, b) for a, b in zip(starts, ends)]
+    periods = [at_vrep(p, v, kvp) for p, v in zip(raw, offsets)]
+    first = t_fb[(t_fb > starts[0]) & (t_fb < ends[0] - 1e-9)]
+    if len(first) == 0:
+        raise BenchError("no feedback edge in the pre-roll's first segment: the DCO or the dividers did not start")
+    return {"periods": periods, "raw": raw, "offsets": offsets, "spread": spread, "fb": float(first[0]),
+            "take": takes[0], "t_ring": t_ring, "t_stop": t_stop}
+
+
+def kvp_at(env, c, f1, f2, vrep):
+    """K_vp at the start's codes from two precise DCO points at vrep -+ KVP_OFFSET, in one session."""
+    points = [dict(coarse=c, f1=f1, f2=f2, vp=vrep + d, vdd=env["vdd"], fest=F_T) for d in (-KVP_OFFSET, KVP_OFFSET)]
+    low, high = dco_meas.measure_precise(env["header"], env["netlist"], points, str(env["dir"] / "kvp"),
+                                         workers=1, name="kvp", grid=KVP_GRID)
+    kvp = (high["f_hz"] - low["f_hz"]) / (2 * KVP_OFFSET)
+    if kvp <= 0:
+        raise BenchError(f"K_vp {kvp / 1e6:.2f} MHz/V at the start's codes: vp does not speed the ring")
+    return kvp
+
+
 def run(mode):
     wall0 = time.time()
     env = loop.environment()
+    # dco_meas keeps points for other benches when it sees signoff's run folder: this bench makes its own
+    os.environ.pop("SIGNOFF_DIR", None)
     kit = loop.loop_kit_cells(env)
-    pump = loop.measure_pump(env, kit)
-    vdd = env["vdd"]
-    # The fine steps and K_vp from the ring fit near 800 MHz (precise points, shared within signoff's
-    # run with the osc, model and settling benches). Quick points can't give the fine-2 step: a run
-    # whose start took it from them slipped 150 ps early in its first three cycles.
-    fit = loop.ring_at(env, F_T)
-    vrep = fit["vrep"]
-    dco = loop.dco_from_fit(fit, F_T)
-    td2, td3, kvp = dco["td2"], dco["td3"], dco["kvp"]
+    vrep = ring_fit.vrep_at(env["header"], env["netlist"], str(env["dir"] / "vrep"))
     c, k = start_codes(env, vrep)
     trim = trim_code(N, c)
-    tstep = 1 / F_T / 50
+    say(f"quick points: band {c}, fine-1 about {k}, pump code {trim}")
+    tstep = 1 / F_T / GRID
+
+    kvp = kvp_at(env, c, k, int(Q_LOW), vrep)
+    figure("kvp800_mhz_per_v", kvp / 1e6)
 
     # PRE-ROLL
-    codes = dict(coarse=c, f1=k, f2q=3.0)
-    f_band, fb_first, dco_start = loop.band_pre_roll(env, kit, codes, trim, tstep, "pre_roll")
-    k1, q = fine_position(k, f_band, td3, td2)
-    say(f"start: band {c}, fine-1 {k} -> {k1}, fine-2 position {q:.4f}, pump code {trim}; the ring ran "
-        f"{f_band / 1e6:.3f} MHz in the pre-roll")
+    pre = pre_roll(env, kit, c, k, trim, tstep, kvp)
+    periods = pre["periods"]
+    fine = fine_model(periods, k)
+    k1, q, measured = start_position(fine, k, 1 / F_T)
+    t_main = fine["at"](k1) + (q - Q_LOW) * fine["step2"]
+    shift_before = fine["at"](k1) - fine["at"](k)
+    shift_after = t_main - periods[0]
+    t5 = main_fb_edge(pre["t_ring"], pre["fb"], pre["take"], shift_before, shift_after)
+    for i, (p, r, v, e) in enumerate(zip(periods, pre["raw"], pre["offsets"], pre["spread"])):
+        say(f"pre-roll segment {i}: {1e-6 / r:.3f} MHz at vp - vrep {v * 1e3:+.2f} mV, {1e-6 / p:.3f} MHz at vrep; "
+            f"edges within {e * 1e12:.2f} ps rms of a line")
+    say(f"start: band {c}, fine-1 {k} -> {k1} ({'measured' if measured else 'extrapolated'}), fine-2 position "
+        f"{q:.4f}, pump code {trim}; fb's first edge {pre['fb'] * 1e9:.3f} ns, in the main run {t5 * 1e9:.3f} ns")
     figure("start_band", c)
     figure("start_fine1", k1)
     figure("start_fine2_position", q)
     figure("trim_code", trim)
-    figure("f_preroll_mhz", f_band / 1e6)
+    figure("f_preroll_mhz", 1e-6 / periods[0])
+    figure("fine1_step_ps", fine["step1"] * 1e12)
+    figure("fine2_step_ps", fine["step2"] * 1e12)
+    figure("clk_out_gated_ppm", (periods[0] / periods[4] - 1) * 1e6)
 
-    # MAIN RUN: the reference's edges 5 and 6 on fb's, TRACK as in lock; `step` moves edge 7 on earlier
-    t5 = dco_start + (fb_first - dco_start) * f_band / F_T
+    # MAIN RUN: the reference's first edges in TRACK on fb's, TRACK as in lock
     step = STEP if mode == "step" else 0.0
-    edges = loop.ref_edges(t5, step)
+    edges = loop.ref_edges(t5, step, at=STEP_EDGE, spacing=PRESET_SPACING)
     tstop = t5 + (CYCLES + 1.5) * T_REF
-    vvp = loop.compile_logic(env, dict(coarse=c, f1=k1, f2q=q), trim, extra=(("LOCKED", 1), ("TRACE", 1)))
+    vvp = loop.compile_logic(env, dict(coarse=c, f1=k1, f2q=q), trim, extra=(("LOCKED", 1), ("TRACE", 1), ("CLK_OUT", 1)))
     log = loop.ngspice(loop.loop_deck(env, kit, vvp, edges, tstop, tstep), f"{mode}_main", env, timeout_min=60)
     w = loop.read_wave(env)
-    t, half = w["time"], vdd / 2
+    t, vdd = w["time"], env["vdd"]
+    half = vdd / 2
     t_ref = loop.rising(t, w["v(ref)"], half)
     t_fb = loop.rising(t, w["v(fb)"], half)
     t_ring = loop.rising(t, w["v(xpll.osc)"], half)
@@ -154,7 +282,11 @@ def run(mode):
     gaps = loop.fb_ref_gaps(t_ref, t_fb)
     for r, g in gaps:
         say(f"edge {r * 1e9:9.3f} ns  fb - ref {g * 1e12:8.1f} ps")
+    if len(gaps) < CYCLES:
+        raise BenchError(f"only {len(gaps)} reference edges in the main run")
+    figure("start_error_ps", float(np.max(np.abs(gaps[:START_EDGES, 1]))) * 1e12)
     window = t > tstop - CYCLES * T_REF
+    figure("vp_mean_mv", float(np.mean(w["v(vp)"][window] - w["v(vrep)"][window])) * 1e3)
 
     if mode == "cycles":
         fb_run = t_fb[t_fb > t5 - 0.5 * T_REF]
@@ -165,16 +297,16 @@ def run(mode):
         figure("count_error", max(abs(n - N) for n in counts))
         ring = t_ring[t_ring > tstop - CYCLES * T_REF]
         index = np.arange(len(ring))
-        fit = np.polyfit(index, ring, 1)
-        wobble = ring - np.polyval(fit, index)
-        f0 = 1.0 / fit[0]
+        line = np.polyfit(index, ring, 1)
+        wobble = ring - np.polyval(line, index)
+        f0 = 1.0 / line[0]
         amp = loop.sinusoid_amplitude(ring, wobble, loop.F_REF)
         figure("spur_dbc", 20 * math.log10(max(math.pi * f0 * amp, 1e-12)))
         figure("power_mw", float(-np.mean(w["i(vdd)"][window]) * vdd) * 1e3)
         figure("f_locked_mhz", f0 / 1e6)
         figure("lock_error_ps", float(np.max(np.abs(gaps[:, 1]))) * 1e12)
     else:
-        t_step = edges[7] - 0.5 * T_REF
+        t_step = edges[5 + STEP_EDGE] - 0.5 * T_REF
         after = t > t_step
         vp_mean = float(np.mean(w["v(vp)"][after] - w["v(vrep)"][after]))
         trace = accumulator_trace(log, edges)
@@ -186,21 +318,23 @@ def run(mode):
         lates = [lt for ts, _, lt in trace if ts > t_step]
         say(f"after the step: mean vp - vrep {vp_mean * 1e3:.2f} mV, accumulator moved {moved:+.5f} fine-2 LSB, "
             f"late {lates}")
-        figure("vp_mean_mv", vp_mean * 1e3)
+        figure("vp_step_mean_mv", vp_mean * 1e3)
         figure("acc_moved_lsb", moved)
         figure("correction_sign", 1 if (vp_mean > 0 and moved < 0) else 0)
-        # the loop model from the same start: the transistors' gaps from the step's edge on
+
+        # the loop model from the same state: in lock, fb lagging by the transistors' gap at the step
+        pump = loop.measure_pump(env, kit)
         e_tr = gaps[gaps[:, 0] > t_step, 1]
         if len(e_tr) < 3:
             raise BenchError("too few reference edges after the step")
-        p = loop.model_params(pump, {"kvp": kvp, "lsb2_hz": td3 * F_T ** 2})
+        p = loop.model_params(pump, {"kvp": kvp, "lsb2_hz": fine["step2"] * F_T ** 2})
         _, e_mod, _ = loop_linear.step_response(N, trim, p, step=e_tr[0], cycles=len(e_tr), nonlinear=True)
         e_mod = np.asarray(e_mod)[:len(e_tr)]
         say("model fb - ref: " + " ".join(f"{x * 1e12:.1f}" for x in e_mod))
         figure("model_error_pct", float(np.max(np.abs(e_tr - e_mod)) / STEP * 100))
-        figure("kvp800_mhz_per_v", kvp / 1e6)
-    figure("sim_time_us", tstop * 1e6)
-    figure("wall_s", time.time() - wall0)
+    figure("sim_time_us", (pre["t_stop"] + tstop) * 1e6)
+    figure("wall_min", (time.time() - wall0) / 60)
+    figure("cpu_min", cpu_seconds() / 60)
 
 
 def main():

@@ -372,14 +372,15 @@ def compile_logic(env, codes, trim, extra=()):
     return vvp
 
 
-def ref_edges(t5, step=0.0):
-    """Reference rising edges: five from T0_REF, 20 ns apart while the logic leaves reset and takes its
-    presets (the DCO starts at the fourth), then from t5 on at the nominal period, with the edges from
-    the seventh on moved `step` earlier: the loop meets a phase step of `step` (fb lagging) there."""
-    edges = [T0_REF + k * T_PRE for k in range(5)]
+def ref_edges(t5, step=0.0, at=2, spacing=T_PRE):
+    """Reference rising edges: five from T0_REF, `spacing` apart while the logic leaves reset and takes
+    its presets (the DCO starts at the fourth), then from t5 on at the nominal period, with the edges
+    from the `at`-th after t5 on moved `step` earlier: the loop meets a phase step of `step` (fb
+    lagging) there."""
+    edges = [T0_REF + k * spacing for k in range(5)]
     k = 0
     while True:
-        e = t5 + k * T_REF - (step if k >= 2 else 0.0)
+        e = t5 + k * T_REF - (step if k >= at else 0.0)
         edges.append(e)
         k += 1
         if e > 20e-6:

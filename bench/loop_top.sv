@@ -16,7 +16,9 @@ module loop_top #(
   parameter int M = 5, F1 = 63, F2 = 7,
   parameter int COARSE = 0, FINE1 = 7, F2Q = 3 * 4096, TRIM = 32, P = 16, S = 0,  // F2Q: fine-2 position in 1/4096 LSB
   parameter bit LOCKED = 1'b0,   // enter TRACK as in lock: the gear at its bottom and lock high
-  parameter bit TRACE  = 1'b0    // print the accumulator at every reference edge in TRACK
+  parameter bit TRACE  = 1'b0,   // print the accumulator at every reference edge in TRACK
+  parameter bit CLK_OUT = 1'b0,  // clk_out running from the BAND preset on, as in lock
+  parameter string SEGMENTS = "" // pre-roll schedule file: lines of dclk edges, fine-1, F2Q, oen
 ) (
   input  wire [4:0] din,                       // {refclk, dclk, rst_n, late, fb}
   output wire [M-1:0]  o_coarse,
@@ -61,10 +63,12 @@ module loop_top #(
     fbw = $bits(dut.u_integ.acc_q) - $clog2(F2);              // the accumulator's fraction bits
     dut.u_integ.acc_q = (fbw >= 12) ? (F2Q << (fbw - 12)) : (F2Q >> (12 - fbw));
     dut.mode_q        = dut.MODE_BAND;
+    if (CLK_OUT) force dut.oen_q = 1'b1;
     $display("loop_top preset BAND at %0.3f ns", $realtime);
     repeat (3) @(posedge refclk);
     @(negedge refclk);
     dut.mode_q        = dut.MODE_TRACK;
+    if (CLK_OUT) release dut.oen_q;
     if (LOCKED) begin
       dut.u_integ.gear_q    = '0;
       dut.u_lockdet.since_q = '0;
@@ -73,6 +77,40 @@ module loop_top #(
     end
     $display("loop_top preset TRACK at %0.3f ns", $realtime);
   end
+
+  // PRE-ROLL SEGMENTS
+  // The ring holds each segment's codes while BAND waits for a reference edge that never comes: fine-1
+  // at integ's output register, fine-2 at the sigma-delta's taken value, so no reference edge is
+  // needed to pass them on. oen is forced because outside TRACK the logic clears it.
+  if (SEGMENTS != "") begin : g_segments
+    int fd, edges, f1, f2q, oe, n, sdm_fb;
+    initial begin
+      sdm_fb = $bits(dut.u_sdm.frac_q);
+      fd = $fopen(SEGMENTS, "r");
+      if (fd == 0) $fatal(1, "loop_top: no segment file %s", SEGMENTS);
+      @(posedge rst_n);
+      repeat (5) @(posedge refclk);
+      n = 0;
+      while ($fscanf(fd, "%d %d %d %d", edges, f1, f2q, oe) == 4) begin
+        repeat (edges) @(posedge dclk);
+        @(negedge dclk);
+        for (int i = 0; i < F1; i++) dut.u_integ.fine1_q[i] = (i < f1);
+        dut.u_integ.f1_q = f1;
+        dut.u_sdm.int_q  = f2q >> 12;
+        dut.u_sdm.frac_q = (sdm_fb >= 12) ? (f2q << (sdm_fb - 12)) : (f2q >> (12 - sdm_fb));
+        if (oe) force dut.oen_q = 1'b1;
+        else    force dut.oen_q = 1'b0;
+        n = n + 1;
+        $display("loop_top segment %0d at %0.4f ns", n, $realtime);
+      end
+      $fclose(fd);
+    end
+  end
+
+  // SIGMA-DELTA TRACE
+  // The bench splits the ring's run where fine-2 takes its preset from the reference domain.
+  always @(dut.u_sdm.int_q or dut.u_sdm.frac_q)
+    $display("loop_top fine-2 takes %0d at %0.4f ns", {dut.u_sdm.int_q, dut.u_sdm.frac_q}, $realtime);
 
   // ACCUMULATOR TRACE
   // The ten-cycle runs read the integral path's answer here: at its tracking step it moves by
