@@ -25,6 +25,7 @@ T_REF = loop.T_REF
 GRID = 50                 # time steps a ring period, the pre-roll's and the main run's alike
 STEP = 200e-12            # the phase step of `step`: fb lags this much from STEP_EDGE on
 STEP_EDGE = 3             # reference edges in TRACK before the step
+PUMP_LEAD = 4             # reference edges with the pump on before TRACK (loop_top PUMP_LEAD)
 CYCLES = 10
 START_EDGES = 3           # reference edges over which start_error_ps is taken
 FB_BITS = 12              # fraction bits of the accumulator (rtl/integ.sv FB)
@@ -33,8 +34,8 @@ FB_BITS = 12              # fraction bits of the accumulator (rtl/integ.sv FB)
 PRESET_SPACING = 5e-9                 # reference period while the logic takes its presets, ring stopped
 Q_LOW, Q_HIGH = 1.5, 4.5              # fine-2 positions of the segments, the same fraction in both
 FIRST_DCLK = 14                       # dclk edges from the fifth reference edge to segment 1
-SEGMENT_DCLK = 5                      # dclk edges a segment after that
-SEGMENTS = 5
+SEGMENT_DCLK = 4                      # dclk edges a segment after that
+SEGMENTS = 4
 SETTLE = 6e-9                         # left out of a segment's window after its codes change
 RING_SETTLE = 30e-9                   # left out after the ring's start
 KVP_OFFSET = 0.05                     # vp - vrep of the two K_vp points
@@ -56,14 +57,30 @@ def trim_code(n, band):
 def start_codes(env, vrep):
     """The band that the logic's band search places for 800 MHz (of the two bands whose fine middles
     bracket it, the nearer) and a fine-1 count near 800 MHz in it, from quick points, which place
-    codes only. The count is one load below the quick points' own: the ring runs slower in the loop,
-    with its heavier loads, than in the DCO deck."""
-    bands = {}
-    c, k, step1 = ring_fit.search_band(env["header"], env["netlist"], str(env["dir"] / "codes"), vrep, F_T, bands)
-    if c + 1 in bands and c in bands and F_T - bands[c + 1] < bands[c] - F_T:
+    codes only: the ends of the coarse range, the bands near the target and the fine-1 span of the
+    band taken, one ngspice session each. The count is one load below the quick points' own: the
+    ring runs slower in the loop, with its heavier loads, than in the DCO deck."""
+    mid1, mid2, top = loop.F1 // 2 + 1, 3, 2 ** loop.M - 1
+    workdir = str(env["dir"] / "codes")
+
+    def quick(points, name):
+        points = [dict(dict(vp=vrep, fest=F_T), **p) for p in points]
+        return dco_meas.measure_many(env["header"], env["netlist"], points, workdir, workers=1, name=name)
+
+    ends = quick([dict(coarse=0, f1=mid1, f2=mid2), dict(coarse=top, f1=mid1, f2=mid2, fest=F_T / 5)], "ends")
+    t0, t1 = 1 / ends[0]["f_hz"], 1 / ends[1]["f_hz"]
+    guess = int(math.floor((1 / F_T - t0) / ((t1 - t0) / top)))
+    near = sorted(set(min(top, max(0, guess + d)) for d in (-1, 0, 1, 2)))
+    bands = {r["coarse"]: r["f_hz"] for r in quick([dict(coarse=c, f1=mid1, f2=mid2) for c in near], "bands")}
+    above = [c for c in bands if bands[c] >= F_T]
+    c = max(above) if above else max(bands, key=bands.get)
+    if c + 1 in bands and F_T - bands[c + 1] < bands[c] - F_T:
         c += 1
-        mid1 = loop.F1 // 2 + 1
-        k = int(round(mid1 + (1 / F_T - 1 / bands[c]) / step1))
+    low, high = quick([dict(coarse=c, f1=0, f2=mid2), dict(coarse=c, f1=loop.F1, f2=mid2)], "fine1")
+    step1 = (1 / high["f_hz"] - 1 / low["f_hz"]) / loop.F1
+    if step1 <= 0:
+        raise BenchError(f"the fine-1 loads do not slow the ring in band {c}")
+    k = int(round((1 / F_T - 1 / low["f_hz"]) / step1))
     return c, min(loop.F1 - 2, max(2, k - 1))
 
 
@@ -147,6 +164,20 @@ def main_fb_edge(t_ring, fb_edge, t_take, shift_before, shift_after):
     return fb_edge + i_take * shift_before + (i_fb - i_take) * shift_after
 
 
+def buffer_delay(sources, outputs, spread=20e-12):
+    """Delay from the reference source's edges to ref's (the kit clock buffer between them): each
+    source edge pairs with the first output edge after it; the delays must agree within spread."""
+    delays = []
+    for e in sources:
+        later = outputs[outputs > e]
+        if len(later) == 0:
+            raise BenchError(f"no ref edge after the source's edge at {e * 1e9:.3f} ns")
+        delays.append(float(later[0] - e))
+    if max(delays) - min(delays) > spread or not 0 < np.mean(delays) < 1e-9:
+        raise BenchError(f"the reference buffer's delays {[round(d * 1e12, 1) for d in delays]} ps disagree")
+    return float(np.mean(delays))
+
+
 def log_times(log_text, pattern):
     """Times (s) of loop_top's lines that match pattern (its last group: ns)."""
     return [float(m[-1] if isinstance(m, tuple) else m) * 1e-9 for m in re.findall(pattern, log_text)]
@@ -178,12 +209,11 @@ def cpu_seconds():
 
 # ------------------------------------------------------------------ the runs
 def pre_roll(env, kit, c, k, trim, tstep, kvp):
-    """The ring in BAND through the five segments: their periods at vp = vrep, fb's first edge and
+    """The ring in BAND through the four segments: their periods at vp = vrep, fb's first edge and
     fine-2's take. The ring's loads pull vp off vrep by a few millivolts after each code change and
     R || Cr lets it back over tens of nanoseconds, so each period is corrected by K_vp with the mean
     vp - vrep of its own window."""
-    schedule = [(FIRST_DCLK, k, Q_HIGH, 1), (SEGMENT_DCLK, k - 1, Q_LOW, 1), (SEGMENT_DCLK, k + 1, Q_LOW, 1),
-                (SEGMENT_DCLK, k, Q_LOW, 0)]
+    schedule = [(FIRST_DCLK, k, Q_HIGH, 1), (SEGMENT_DCLK, k - 1, Q_LOW, 1), (SEGMENT_DCLK, k + 1, Q_LOW, 1)]
     path = env["dir"] / "segments.txt"
     path.write_text("".join(f"{d} {f1} {int(round(q * 4096))} {oe}\n" for d, f1, q, oe in schedule))
     vvp = loop.compile_logic(env, dict(coarse=c, f1=k, f2q=Q_LOW), trim, extra=(("SEGMENTS", f'"{path}"'), ("CLK_OUT", 1)))
@@ -214,7 +244,8 @@ def pre_roll(env, kit, c, k, trim, tstep, kvp):
     if len(first) == 0:
         raise BenchError("no feedback edge in the pre-roll's first segment: the DCO or the dividers did not start")
     return {"periods": periods, "raw": raw, "offsets": offsets, "spread": spread, "fb": float(first[0]),
-            "take": takes[0], "t_ring": t_ring, "t_stop": t_stop}
+            "take": takes[0], "t_ring": t_ring, "t_stop": t_stop,
+            "ref_delay": buffer_delay(edges[:5], loop.rising(w["time"], w["v(ref)"], half))}
 
 
 def kvp_at(env, c, f1, f2, vrep):
@@ -264,13 +295,15 @@ def run(mode):
     figure("f_preroll_mhz", 1e-6 / periods[0])
     figure("fine1_step_ps", fine["step1"] * 1e12)
     figure("fine2_step_ps", fine["step2"] * 1e12)
-    figure("clk_out_gated_ppm", (periods[0] / periods[4] - 1) * 1e6)
+    figure("ref_buffer_delay_ps", pre["ref_delay"] * 1e12)
 
-    # MAIN RUN: the reference's first edges in TRACK on fb's, TRACK as in lock
+    # MAIN RUN: the reference's edges on fb's from t5, the pump on from there, TRACK as in lock
     step = STEP if mode == "step" else 0.0
-    edges = loop.ref_edges(t5, step, at=STEP_EDGE, spacing=PRESET_SPACING)
-    tstop = t5 + (CYCLES + 1.5) * T_REF
-    vvp = loop.compile_logic(env, dict(coarse=c, f1=k1, f2q=q), trim, extra=(("LOCKED", 1), ("TRACE", 1), ("CLK_OUT", 1)))
+    edges = loop.ref_edges(t5 - pre["ref_delay"], step, at=PUMP_LEAD + STEP_EDGE, spacing=PRESET_SPACING)
+    t_track = t5 + PUMP_LEAD * T_REF
+    tstop = t_track + (CYCLES + 1.5) * T_REF
+    vvp = loop.compile_logic(env, dict(coarse=c, f1=k1, f2q=q), trim,
+                             extra=(("LOCKED", 1), ("TRACE", 1), ("CLK_OUT", 1), ("PUMP_LEAD", PUMP_LEAD)))
     log = loop.ngspice(loop.loop_deck(env, kit, vvp, edges, tstop, tstep), f"{mode}_main", env, timeout_min=60)
     w = loop.read_wave(env)
     t, vdd = w["time"], env["vdd"]
@@ -279,17 +312,19 @@ def run(mode):
     t_fb = loop.rising(t, w["v(fb)"], half)
     t_ring = loop.rising(t, w["v(xpll.osc)"], half)
     t_ref = t_ref[(t_ref > t5 - 0.5 * T_REF) & (t_ref < tstop - 2e-9)]
-    gaps = loop.fb_ref_gaps(t_ref, t_fb)
-    for r, g in gaps:
-        say(f"edge {r * 1e9:9.3f} ns  fb - ref {g * 1e12:8.1f} ps")
+    everything = loop.fb_ref_gaps(t_ref, t_fb)
+    for r, g in everything:
+        say(f"edge {r * 1e9:9.3f} ns  fb - ref {g * 1e12:8.1f} ps{'  (TRACK)' if r > t_track - 1e-9 else ''}")
+    gaps = everything[everything[:, 0] > t_track - 1e-9]
     if len(gaps) < CYCLES:
-        raise BenchError(f"only {len(gaps)} reference edges in the main run")
+        raise BenchError(f"only {len(gaps)} reference edges in TRACK in the main run")
+    figure("pump_on_error_ps", float(np.max(np.abs(everything[:PUMP_LEAD, 1]))) * 1e12)
     figure("start_error_ps", float(np.max(np.abs(gaps[:START_EDGES, 1]))) * 1e12)
     window = t > tstop - CYCLES * T_REF
     figure("vp_mean_mv", float(np.mean(w["v(vp)"][window] - w["v(vrep)"][window])) * 1e3)
 
     if mode == "cycles":
-        fb_run = t_fb[t_fb > t5 - 0.5 * T_REF]
+        fb_run = t_fb[t_fb > t_track - 0.5 * T_REF]
         counts = counts_per_period(t_ring, fb_run)
         if len(counts) < CYCLES - 1:
             raise BenchError(f"only {len(counts)} feedback periods in the run")
@@ -306,7 +341,7 @@ def run(mode):
         figure("f_locked_mhz", f0 / 1e6)
         figure("lock_error_ps", float(np.max(np.abs(gaps[:, 1]))) * 1e12)
     else:
-        t_step = edges[5 + STEP_EDGE] - 0.5 * T_REF
+        t_step = edges[5 + PUMP_LEAD + STEP_EDGE] - 0.5 * T_REF
         after = t > t_step
         vp_mean = float(np.mean(w["v(vp)"][after] - w["v(vrep)"][after]))
         trace = accumulator_trace(log, edges)

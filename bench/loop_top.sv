@@ -18,6 +18,7 @@ module loop_top #(
   parameter bit LOCKED = 1'b0,   // enter TRACK as in lock: the gear at its bottom and lock high
   parameter bit TRACE  = 1'b0,   // print the accumulator at every reference edge in TRACK
   parameter bit CLK_OUT = 1'b0,  // clk_out running from the BAND preset on, as in lock
+  parameter int PUMP_LEAD = 0,   // reference edges with the pump on before TRACK
   parameter string SEGMENTS = "" // pre-roll schedule file: lines of dclk edges, fine-1, F2Q, oen
 ) (
   input  wire [4:0] din,                       // {refclk, dclk, rst_n, late, fb}
@@ -67,6 +68,15 @@ module loop_top #(
     $display("loop_top preset BAND at %0.3f ns", $realtime);
     repeat (3) @(posedge refclk);
     @(negedge refclk);
+
+    // Enabling the pump upsets vrep for about 100 ns. In lock the pump has long been on, so the
+    // bench turns it on this many edges before TRACK, on edges it has already placed on fb's.
+    if (PUMP_LEAD > 0) begin
+      force dut.pump_en_q = 1'b1;
+      repeat (PUMP_LEAD) @(posedge refclk);
+      @(negedge refclk);
+      release dut.pump_en_q;
+    end
     dut.mode_q        = dut.MODE_TRACK;
     if (CLK_OUT) release dut.oen_q;
     if (LOCKED) begin

@@ -112,6 +112,19 @@ class MainFbEdge(unittest.TestCase):
             cycles.main_fb_edge(ring, ring[20] + 0.3e-9, ring[30], 0.0, 0.0)
 
 
+class BufferDelay(unittest.TestCase):
+    def test_known_delay(self):
+        sources = np.array([20e-9, 25e-9, 30e-9])
+        outputs = np.array([5e-9, 20.12e-9, 25.121e-9, 30.119e-9, 60e-9])
+        self.assertAlmostEqual(cycles.buffer_delay(sources, outputs) / PS, 120.0, places=6)
+
+    def test_missing_or_scattered_edges_fail(self):
+        with self.assertRaises(loop.BenchError):
+            cycles.buffer_delay(np.array([20e-9, 25e-9]), np.array([20.12e-9]))
+        with self.assertRaises(loop.BenchError):
+            cycles.buffer_delay(np.array([20e-9, 25e-9]), np.array([20.12e-9, 25.2e-9]))
+
+
 class Trace(unittest.TestCase):
     def test_log_times_and_counts(self):
         text = "loop_top segment 1 at 160.0000 ns\nnoise\nloop_top segment 2 at 200.5000 ns\n"
