@@ -34,7 +34,7 @@ FB_BITS = 12              # fraction bits of the accumulator (rtl/integ.sv FB)
 PRESET_SPACING = 5e-9                 # reference period while the logic takes its presets, ring stopped
 Q_LOW, Q_HIGH = 1.5, 4.5              # fine-2 positions of the segments, the same fraction in both
 FIRST_DCLK = 14                       # dclk edges from the fifth reference edge to segment 1
-SEGMENT_DCLK = 4                      # dclk edges a segment after that
+SEGMENT_DCLK = 5                      # dclk edges a segment after that
 SEGMENTS = 4
 SETTLE = 6e-9                         # left out of a segment's window after its codes change
 RING_SETTLE = 30e-9                   # left out after the ring's start
@@ -99,7 +99,7 @@ def at_vrep(period, vp_offset, kvp):
     return 1.0 / (1.0 / period - kvp * vp_offset)
 
 
-def segment_period(t_ring, t0, t1, least=12, spread=None):
+def segment_period(t_ring, t0, t1, least=10, spread=None):
     """The ring's mean period between t0 and t1: the slope of its rising edges' times against their
     count (a line through every edge, so a crossing's interpolation error weighs little). spread, a
     list, receives the rms of the edges about that line."""

@@ -213,7 +213,8 @@ reference edges (for example at refclk's falling edge), with the instance of rid
 here. The sequencer leaves TRACK only on a write of N, so a preset TRACK holds. BAND preset this way
 holds too: the band search starts only on the edge where the sequencer itself enters BAND, and while
 idle it changes no code and leaves the ring running (the closed-loop wrapper `bench/loop_top.sv` uses
-this for three cycles before TRACK). ACQUIRE needs its steering state preset as well.
+this before TRACK, and the ten-cycle runs' pre-roll holds BAND for its measured segments with no
+reference edge after the presets). ACQUIRE needs its steering state preset as well.
 
 | name | type | meaning |
 |---|---|---|

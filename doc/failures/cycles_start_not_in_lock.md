@@ -1,29 +1,48 @@
 # Ten-cycle runs: the start is not in lock
 
-**Seen.** `signoff sim bench/cycles.toml cycles --corner tt,ss,ff` (commit ebd7edf, schematic). Every run
-counted 32 ring periods in each feedback period, but fb slipped early from the first edge: at tt from
--150 to -380 ps in four cycles and then about -240 ps, at ss to -690 ps and -610 ps at the end, at ff
-to -440 ps. The spur at ss (-33.6 dBc) and ff (-33.1 dBc) is over the -35 dBc limit, and the ring ran
-800.47 MHz (ss) and 800.35 MHz (ff) over the ten cycles.
+**Seen.** `signoff sim bench/cycles.toml cycles --corner tt,ss,ff` (commit ebd7edf, schematic) counted
+32 ring periods in every feedback period, but fb slipped early from the first edge: at tt from -150 to
+-380 ps in four cycles, at ss to -690 ps, at ff to -440 ps. The spur at ss (-33.6 dBc) and ff
+(-33.1 dBc) was over the -35 dBc limit. Over the last 150 ns vp sat 21, 34 and 71 mV below vrep. Taking
+the fine steps from the precise ring fit, and keeping the pre-roll in BAND, did not remove the slip. The
+same bench rerun at tt on commit e08435a gave -163, -197, -256 and -341 ps at the first four edges.
 
-**First suspect.** The start took the fine-2 step from quick points (two cycles at period/50, a
-crossing error near 18 ps against a fine-2 range of 8 ps), so fine-2's position could be off by an LSB.
-The runs above take the steps from the precise ring fit near 800 MHz (bench/ring_fit.py) instead. At
-tt that moved fine-2's position from 3.97 to 3.44, but the slip did not shrink: the run with the quick
-steps went from -136 to -289 ps in three cycles, the run with the fit's from -152 to -376 ps.
+**Cause.** Three faults of the bench and one property of the pump, each traced at tt (schematic):
 
-**Second suspect.** The pre-roll's reference kept its edges after the presets, so loop_top moved it to
-TRACK at about 130 ns and part of its measurement window (110..183 ns) ran with the pump on an unaligned
-phase. The pre-roll now has no reference edge after the presets' five (bench/loop.py, band_pre_roll).
-At tt its frequency moved only from 793.196 to 793.416 MHz, and the run (e53dec6's benches) still went
-from -163 to -341 ps in three cycles and then held near -165 ps (spur -48.0 dBc).
+- The reference's edges were placed at fb's predicted time in the source, but ref reaches the PFD and
+  the detector through the kit's clock buffer, about 120 ps later. fb started 120..160 ps early by
+  construction. A run with the pre-roll's ring and the new placement predicted fb within 12 ps
+  (100.812 against 100.800 ns) and still read -131 ps at the first edge.
+- The logic's in-lock preset turned the pump on at the first edge of TRACK. Enabling the pump kicks
+  vrep from 0.90 V to 1.20 V and down to 0.48 V over about 80 ns. The PFD, pump and bias alone with the
+  loop's edges show it with up and dn silent, so it is the pump's enable and not the loop. vp follows
+  vrep through R and Cr, vp - vrep swings from -240 to +460 mV, and the ring slips another 100..180 ps in
+  the first three cycles. The tens of millivolts of vp below vrep at the end were the tail of this swing.
+- The ring's loads move vp by up to 11 mV at the ring's start and at every code change (the MOS
+  capacitor couples the ring into vp, and R and Cr take tens of nanoseconds to bring it back). The
+  pre-roll read the ring 0.36 MHz (450 ppm) slow in its first window for this reason alone.
+- The pre-roll ran with clk_out gated, as the logic keeps it outside TRACK. With clk_out running the
+  ring is 200 ppm slower. The fine steps also came from the osc bench's deck at period/200: in the loop
+  deck at period/50 the fine-2 step is 1.08 ps against 1.45 ps, and the fine-1 loads alternate between
+  7.0 and 4.5 ps, which a mean step of 7.3 ps misses by up to an LSB when fine-1 moves two loads.
 
-**Measured in the ebd7edf runs.** Over the last 150 ns vp sits 21 mV (tt), 34 mV (ss) and 71 mV (ff)
-below vrep (mean of v(vp) - v(vrep) in the runs' waveforms), so the proportional path is holding back
-a ring that would run faster still, by about 0.9 MHz at tt, 2.9 MHz at ss and 1.5 MHz at ff at the
-corners' K_vp.
+**Fix.** bench/cycles.py now finds the start in the main run's own deck, at its time step and with its
+loads, and keeps the reference clear of the pump's enable:
 
-**Open.** The ring in TRACK is faster than the frequency the pre-roll placed, by 0.1..0.4 %. The
-pre-roll holds fine-2 at an integer code with the pump off, and TRACK runs the sigma-delta at a
-fractional position, with fine-1 moved by up to two loads and the pump on, so the offset lies between
-the two states. It has not been traced yet (review-L7 on signoff/pending).
+- The pre-roll runs the ring in BAND through four segments (fine-1 k, fine-2 1.5 and 4.5, then fine-1
+  k - 1 and k + 1), with clk_out running from the presets on, as in lock. Each segment's period is
+  brought to vp = vrep with K_vp and the mean vp - vrep of its own window. K_vp comes from two precise
+  DCO points at vrep -+ 50 mV.
+- Fine-1 and fine-2's position (with its dithered fraction) come from the segments, preferring a
+  fine-1 count that a segment measured. fb's edge in the main run is predicted from the pre-roll's
+  ring edges, and the reference's source edge is placed ahead of it by the buffer's delay, measured on
+  the presets' edges in the same pre-roll.
+- bench/loop_top.sv turns the pump on four reference edges before TRACK (PUMP_LEAD), on edges already
+  placed on fb's, so vrep's swing is over before the ten cycles. In the product the pump is enabled in
+  ACQUIRE, long before lock.
+- Each run prints start_error_ps (largest |fb - ref| over the first three edges of TRACK) and
+  pump_on_error_ps (over the edges while the pump settles).
+
+The pump's enable swing is a property of cells/cp.sp (its vrep buffer) and stays open as a note for
+the pump: it does not reach lock, but it moves vp by hundreds of millivolts for 80 ns whenever the pump
+turns on.
