@@ -168,9 +168,10 @@ Design review of the plan
        behavioural, and ten reference cycles on transistors start in lock (``cycles``, ``step``).
      - ``settle`` prints ``sim_time_us`` and ``wall_s`` at every corner. The whole transistor loop
        is ``make lock-full``, outside CI (5825 s at tt, doc/failures/loop_run_time.md).
-     - Open, ``review-L7``. The settling run is in CI. The ten-cycle runs are built and run outside
-       CI (``make cycles``, bench/cycles.toml), 2571..3314 s a run and a corner with six side by side
-       (``signoff sim bench/cycles.toml cycles step --corner tt,ss,ff``, commit ebd7edf).
+     - Open, ``review-L7``. The settling run and the ten-cycle runs are in CI (signoff/ridpll.toml).
+       A ten-cycle run costs about 25 CPU-minutes a corner (``signoff sim signoff/ridpll.toml cycles
+       step --corner tt``): the start lands within 14 ps at the first edge, but the pump's enable
+       swing leaves 185 ps (tt) at the first edges of TRACK.
 
 Second review of the plan
 -------------------------
@@ -341,13 +342,13 @@ Review of the first closed loop
      - The specification's two runs at every corner. The settling run has the oscillator and
        dividers behavioural, and ten reference cycles on transistors start in lock, with presets at
        reset release, the ring started near t = 0 and power taken from the ten-cycle run.
-     - ``settle``, ``cycles`` and ``step`` print ``wall_s``. ``make cycles`` runs the ten-cycle runs
-       at every corner (bench/cycles.toml), outside CI.
-     - Open, ``review-L7``. The ten-cycle runs count 32 ring periods in every feedback period at every
-       corner, and power is 3.57 mW at tt, but they do not start in lock. fb slips 150..650 ps early
-       in the first cycles, so the spur at ss (-33.6 dBc) and ff (-33.1 dBc) is over its limit
-       (doc/failures/cycles_start_not_in_lock.md). The step run's figures are not in yet
-       (doc/failures/step_trace_edge_count.md).
+     - ``settle`` prints ``wall_s``; ``cycles`` and ``step`` print ``wall_min`` and ``cpu_min``. Both
+       ten-cycle benches are in signoff/ridpll.toml at every corner.
+     - Open, ``review-L7``. The ten-cycle runs count 32 ring periods in every feedback period (tt,
+       ss), the spur is -64.5 dBc at tt and -43.1 dBc at ss, power 3.55 mW at tt, and the step is
+       corrected with the right sign at tt. The first edge lands within 30 ps, but the pump's enable
+       swing leaves 185 ps (tt) and 490 ps (ss) at the first edges of TRACK, and model agreement is
+       25.1 % at tt (doc/failures/cycles_start_not_in_lock.md).
    * - L8. The logic synthesised was not the IP's.
      - The top's defaults were m = 4 and 15 fine-1 loads, but the IP has m = 5 with 63 fine-1 loads
        and 7 fine-2 loads, so synthesis and the flow timed a different design.

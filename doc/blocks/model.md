@@ -53,6 +53,62 @@ the same corner:
   dco_en is high.
 - The vp node carries the load pfet's gate (10 fF); fb leaves through a kit clkbuf_4.
 
+## Ten-cycle runs on transistors
+
+The benches `cycles` and `step` (bench/cycles.py, signoff/ridpll.toml) run every analog block on
+transistors (cells/ridpll_analog.sp) with the logic in d_cosim, N = 32 at 800 MHz, at period/50. They
+start in lock from a state that the script finds at the corner, in the main run's own deck:
+
+- quick DCO points place the band and a fine-1 count, one ngspice session a stage, and the logic's
+  table gives the pump code. Two precise DCO points at vrep -+ 50 mV give K_vp.
+- a pre-roll holds the ring in BAND with clk_out running and steps it through four segments (fine-1
+  k at fine-2 1.5 and 4.5, then k - 1 and k + 1). Each segment's period is brought to vp = vrep with
+  K_vp and the mean vp - vrep of its window, since the ring's loads pull vp by up to 11 mV (tt) and
+  125 mV (ss) after each code change. The segments give fine-1 and fine-2's position for 800 MHz.
+- fb's edge in the main run is predicted from the pre-roll's ring edges, and the reference source's
+  edge is placed ahead of it by the reference buffer's delay, measured on the presets' edges.
+- the pump turns on four reference edges before TRACK, and TRACK is entered as in lock (gear at its
+  bottom, lock high). Ten cycles follow. `step` moves the reference 200 ps early from the third edge
+  of TRACK on and compares fb - ref with `step_response` (nonlinear) from the transistors' gap at the
+  step, with the pump measured at the corner, the two-point K_vp and the pre-roll's fine-2 step.
+
+Results (schematic, `signoff sim signoff/ridpll.toml cycles step --corner tt` and `cycles --corner ss`
+on the benches of this change):
+
+| figure | tt | ss |
+|---|---|---|
+| count_error | 0 | 0 |
+| spur_dbc | -64.5 | -43.1 |
+| power_mw | 3.55 | 3.07 |
+| start_error_ps, first three edges of TRACK | 184.6 | 489.8 |
+| pump_on_error_ps, while the pump settles | 136.6 | 375.0 |
+| correction_sign (step) | 1 | |
+| model_error_pct (step) | 25.1 | |
+| cpu_min / wall_min (cycles) | 24.6 / 26.6 | 24.2 / 26.4 |
+
+The first edge now lands within 14 ps (tt) and 30 ps (ss) of the reference. What is left of the start
+error comes after it. Enabling the pump swings vrep by several hundred millivolts for about 80 ns
+(doc/failures/cycles_start_not_in_lock.md), and at ss the ring's own start still holds vp tens of
+millivolts low when the reference begins. The loop then pulls the phase in over the ten cycles (tt:
+185 ps to 37 ps), which also leaves the step's transistor response above the model's by up to 50 ps.
+
+### Cost
+
+Side by side on one machine (8 cores shared with other jobs, three of these runs at once), tt,
+schematic, the whole `signoff sim` process for the old bench and the bench's own count of itself and
+its simulators for the new one:
+
+| ten-cycle run at tt | CPU | wall |
+|---|---|---|
+| before: ring fit (11 precise points), pump bench, code search, pre-roll, main run | 33.2 min | 35.5 min |
+| now: code search, two K_vp points, pre-roll, main run | 24.6 min | 26.6 min |
+
+The run is 1.35 times cheaper, not the three times we aimed at. The main transient sets the floor. It
+took 1023 s of the 1474 s (32,998 time points for 720 ns), the pre-roll 338 s and everything else
+113 s. Dropping the ring fit and the pump bench took the work outside the two transients from 8.9 to
+1.9 CPU-minutes, and the four edges of pump lead add 160 ns to the main run. A coarser step buys little (doc/failures/cycles_time_step.md): at period/25 the
+same deck took a fifth less time and spoiled the ring's edges.
+
 ## Equations
 
 Phase error e[k] = t_fb[k] − t_ref[k] at reference edge k (s, positive: fb late, the ring must speed

@@ -43,6 +43,16 @@ loads, and keeps the reference clear of the pump's enable:
 - Each run prints start_error_ps (largest |fb - ref| over the first three edges of TRACK) and
   pump_on_error_ps (over the edges while the pump settles).
 
-The pump's enable swing is a property of cells/cp.sp (its vrep buffer) and stays open as a note for
-the pump: it does not reach lock, but it moves vp by hundreds of millivolts for 80 ns whenever the pump
-turns on.
+**Result.** `signoff sim signoff/ridpll.toml cycles step --corner tt` and `cycles --corner ss` on these
+benches (schematic): the first edge lands at -13.6 ps (tt) and +29.8 ps (ss), but four edges of pump
+lead are not enough. The swing leaves -137 and +113 ps at tt before TRACK and 185 ps at TRACK's first
+edge, pulled in to 37 ps by the tenth cycle. At ss the ring's start still holds vp about 60 mV low when
+the reference begins (K_vp 91 MHz/V), fb lags 254 ps in the first cycle, and TRACK starts 490 ps off.
+The spur is -64.5 dBc (tt) and -43.1 dBc (ss), and the step's model agreement 25.1 % at tt, since the
+step comes while the loop still pulls its start in.
+
+**Open.** The pump's enable swing is a property of cells/cp.sp (its vrep buffer). In the product the
+pump turns on in ACQUIRE, long before lock, but it moves vp by hundreds of millivolts for 80 ns
+whenever the pump turns on. A bench start that is in lock needs either a pump that enables quietly or
+a lead of about ten reference cycles (about 40 % more main run), and at ss a longer wait after the
+ring's start (review-L7).
