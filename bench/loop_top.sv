@@ -1,17 +1,11 @@
 `timescale 1ns/1ps
-// loop_top: the closed-loop benches' wrapper of ridpll_ctrl for ngspice's d_cosim (Icarus).
-//
-// One input vector and output ports of at most 32 bits each (ngspice's Icarus bridge maps a wider
-// vector wrongly): d_cosim takes the ports in order, each with its top bit first. The wrapper is bench
-// code, not product. It presets by hierarchical assignment the state that the sequencer's band search
-// and trim reach, in two steps:
-//   1. three reference edges after reset's release: mode BAND (the DCO runs at the preset codes, the
-//      pump is off and vp sits at vrep), with band, trim, P/S, fine1 and the accumulator preset. The
-//      band search starts only on the edge where the sequencer itself enters BAND, so here it stays
-//      idle, changes no code and leaves the ring running until the wrapper moves the mode on;
-//   2. three reference edges later: mode TRACK, which the integral path enters as it always does,
-//      with its step at the top of its gear.
-// The preset values come from the bench script as compile-time parameters (iverilog -P).
+// Closed-loop benches' wrapper of ridpll_ctrl for ngspice's d_cosim, presetting BAND and then TRACK.
+
+// PORTS AND PRESETS
+// One input vector and output ports of at most 32 bits each, because ngspice's Icarus bridge maps a
+// wider vector wrongly. Three reference edges after reset's release the wrapper presets BAND (band,
+// trim, P/S, fine-1 and the accumulator), whose band search stays idle and leaves the ring running.
+// Three edges later, or PUMP_LEAD edges after that with the pump on, it presets TRACK.
 module loop_top #(
   parameter int M = 5, F1 = 63, F2 = 7,
   parameter int COARSE = 0, FINE1 = 7, F2Q = 3 * 4096, TRIM = 32, P = 16, S = 0,  // F2Q: fine-2 position in 1/4096 LSB
@@ -118,9 +112,11 @@ module loop_top #(
   end
 
   // SIGMA-DELTA TRACE
-  // The bench splits the ring's run where fine-2 takes its preset from the reference domain.
-  always @(dut.u_sdm.int_q or dut.u_sdm.frac_q)
-    $display("loop_top fine-2 takes %0d at %0.4f ns", {dut.u_sdm.int_q, dut.u_sdm.frac_q}, $realtime);
+  // The pre-roll splits the ring's run where fine-2 takes its preset from the reference domain.
+  if (SEGMENTS != "") begin : g_sdm_trace
+    always @(dut.u_sdm.int_q or dut.u_sdm.frac_q)
+      $display("loop_top fine-2 takes %0d at %0.4f ns", {dut.u_sdm.int_q, dut.u_sdm.frac_q}, $realtime);
+  end
 
   // ACCUMULATOR TRACE
   // The ten-cycle runs read the integral path's answer here: at its tracking step it moves by
