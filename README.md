@@ -42,8 +42,8 @@ says model, and names its run. Limits are the specification's (signoff/ridpll.li
   commit 10aa1de with an empty HOME, 95.6 minutes on 8 cores with a ten-cycle run beside it: every
   row of osc, det, buf, model, settle, logic and reset at every corner. It ended `20 passed, 12 failed`,
   SIGNOFF OPEN: every failure is on signoff/pending.
-- **cycles**: `signoff sim signoff/ridpll.toml cycles step --corner tt` and `cycles --corner ss` with the
-  ten-cycle benches now in signoff/ridpll.toml (doc/blocks/model.md, "Ten-cycle runs on transistors").
+- **cycles**: `signoff sim signoff/ridpll.toml cycles step --corner tt` and `cycles --corner ss` on
+  commit 6096313 (doc/blocks/model.md, "Ten-cycle runs on transistors").
 
 | row | limit | tt | ss | ff | source | state |
 |---|---|---|---|---|---|---|

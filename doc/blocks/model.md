@@ -73,7 +73,7 @@ start in lock from a state that the script finds at the corner, in the main run'
   step, with the pump measured at the corner, the two-point K_vp and the pre-roll's fine-2 step.
 
 Results (schematic, `signoff sim signoff/ridpll.toml cycles step --corner tt` and `cycles --corner ss`
-on the benches of this change):
+on commit 6096313):
 
 | figure | tt | ss |
 |---|---|---|

@@ -43,8 +43,8 @@ loads, and keeps the reference clear of the pump's enable:
 - Each run prints start_error_ps (largest |fb - ref| over the first three edges of TRACK) and
   pump_on_error_ps (over the edges while the pump settles).
 
-**Result.** `signoff sim signoff/ridpll.toml cycles step --corner tt` and `cycles --corner ss` on these
-benches (schematic): the first edge lands at -13.6 ps (tt) and +29.8 ps (ss), but four edges of pump
+**Result.** `signoff sim signoff/ridpll.toml cycles step --corner tt` and `cycles --corner ss` on commit
+6096313 (schematic): the first edge lands at -13.6 ps (tt) and +29.8 ps (ss), but four edges of pump
 lead are not enough. The swing leaves -137 and +113 ps at tt before TRACK and 185 ps at TRACK's first
 edge, pulled in to 37 ps by the tenth cycle. At ss the ring's start still holds vp about 60 mV low when
 the reference begins (K_vp 91 MHz/V), fb lags 254 ps in the first cycle, and TRACK starts 490 ps off.
