@@ -42,8 +42,8 @@ says model, and names its run. Limits are the specification's (signoff/ridpll.li
   commit 10aa1de with an empty HOME, 95.6 minutes on 8 cores with a ten-cycle run beside it: every
   row of osc, det, buf, model, settle, logic and reset at every corner. It ended `20 passed, 12 failed`,
   SIGNOFF OPEN: every failure is on signoff/pending.
-- **cycles**: `signoff sim signoff/ridpll.toml cycles step --corner tt` and `cycles --corner ss` on
-  commit 6096313 (doc/blocks/model.md, "Ten-cycle runs on transistors").
+- **cycles**: `signoff sim signoff/ridpll.toml cycles step --corner tt`, `cycles --corner ss` and `step
+  --corner ss` on commit 6096313 (doc/blocks/model.md, "Ten-cycle runs on transistors").
 
 | row | limit | tt | ss | ff | source | state |
 |---|---|---|---|---|---|---|
@@ -67,8 +67,8 @@ says model, and names its run. Limits are the specification's (signoff/ridpll.li
 | cycles_count, largest \|ring periods in an fb period − N\| | 0 | 0 | 0 | | cycles | met at tt and ss |
 | reference_spur (dBc) | ≤ −35 | −64.5 | −43.1 | | cycles | met at tt and ss |
 | power (mW) | ≤ 30 | 3.55 | | | cycles | met |
-| cycles_correction | 1 | 1 | | | step | met at tt |
-| model_agreement (%) | ≤ 20 | 25.1 | | | step | open: the start still carries the pump's enable swing |
+| cycles_correction | 1 | 1 | 1 | | step | met at tt and ss |
+| model_agreement (%) | ≤ 20 | 25.1 | 94.0 | | step | open: the start still carries the pump's enable swing |
 | random_jitter, flow_* | | | | | not built | open |
 
 range_bottom and fine_span come from points at period/50, which read the ring 2..8 % slow against
