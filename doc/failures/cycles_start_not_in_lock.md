@@ -56,3 +56,9 @@ pump turns on in ACQUIRE, long before lock, but it moves vp by hundreds of milli
 whenever the pump turns on. A bench start that is in lock needs either a pump that enables quietly or
 a lead of about ten reference cycles (about 40 % more main run), and at ss a longer wait after the
 ring's start (review-L7).
+
+The ff pre-roll (same commit) found no fine-2 position for 800 MHz at a measured fine-1 count. The
+fine-1 loads alternate between 3.5 and 6.8 ps there, and fine-2's seven loads span 5.6 ps in the loop
+deck, so 800 MHz fell between fine-1 42 at fine-2's top and 43 at its bottom. The start took 43 with
+fine-2 at 0, 0.08 ps from the target. The osc bench's fine2_span (1.30 fine-1 steps at ff) uses the mean
+step and does not see the larger load.
