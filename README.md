@@ -42,8 +42,7 @@ says model, and names its run. Limits are the specification's (signoff/ridpll.li
   commit 10aa1de with an empty HOME, 95.6 minutes on 8 cores with a ten-cycle run beside it: every
   row of osc, det, buf, model, settle, logic and reset at every corner. It ended `20 passed, 12 failed`,
   SIGNOFF OPEN: every failure is on signoff/pending.
-- **cycles**: `signoff sim signoff/ridpll.toml cycles step --corner tt`, `cycles --corner ss` and `step
-  --corner ss` on commit 6096313 (doc/blocks/model.md, "Ten-cycle runs on transistors").
+- **cycles**: `signoff sim signoff/ridpll.toml cycles step` at tt, ss and ff on commit 6096313 (doc/blocks/model.md, "Ten-cycle runs on transistors").
 
 | row | limit | tt | ss | ff | source | state |
 |---|---|---|---|---|---|---|
@@ -64,11 +63,11 @@ says model, and names its run. Limits are the specification's (signoff/ridpll.li
 | logic_bench, failed cases | 0 | 2 | | | logic, model | open: gear at ff, R8 drift |
 | logic_cases / logic_calibration_failure | ≥ 6 / 1 | 17 / 1 | | | logic, model | met |
 | reset_known, unknown outputs | 0 | 0 | | | reset, Icarus | met |
-| cycles_count, largest \|ring periods in an fb period − N\| | 0 | 0 | 0 | | cycles | met at tt and ss |
-| reference_spur (dBc) | ≤ −35 | −64.5 | −43.1 | | cycles | met at tt and ss |
+| cycles_count, largest \|ring periods in an fb period − N\| | 0 | 0 | 0 | 0 | cycles | met |
+| reference_spur (dBc) | ≤ −35 | −64.5 | −43.1 | −41.5 | cycles | met |
 | power (mW) | ≤ 30 | 3.55 | | | cycles | met |
-| cycles_correction | 1 | 1 | 1 | | step | met at tt and ss |
-| model_agreement (%) | ≤ 20 | 25.1 | 94.0 | | step | open: the start still carries the pump's enable swing |
+| cycles_correction | 1 | 1 | 1 | 0 | step | open at ff: fine-2 starts at 0 and fine-1 hands off |
+| model_agreement (%) | ≤ 20 | 25.1 | 94.0 | 77.4 | step | open: the start still carries the pump's enable swing |
 | random_jitter, flow_* | | | | | not built | open |
 
 range_bottom and fine_span come from points at period/50, which read the ring 2..8 % slow against
@@ -90,7 +89,7 @@ and runs the logic from reset around the block models for the lock-time row.
 
 The ten-cycle runs (`cycles`, `step`, every analog block on transistors) are in CI at every corner,
 about 25 CPU-minutes a run. They find their start in their own deck and place the first reference edge
-within 14 ps (tt) and 30 ps (ss) of fb. Enabling the pump still swings vrep for about 80 ns, so the
+within 14 ps (tt), 30 ps (ss) and 58 ps (ff) of fb. Enabling the pump still swings vrep for about 80 ns, so the
 first edges of TRACK are 185 ps (tt) and 490 ps (ss) off and the loop pulls them in during the ten
 cycles (doc/failures/cycles_start_not_in_lock.md, review-L7).
 

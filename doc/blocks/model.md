@@ -72,26 +72,28 @@ start in lock from a state that the script finds at the corner, in the main run'
   of TRACK on and compares fb - ref with `step_response` (nonlinear) from the transistors' gap at the
   step, with the pump measured at the corner, the two-point K_vp and the pre-roll's fine-2 step.
 
-Results (schematic, `signoff sim signoff/ridpll.toml cycles step --corner tt`, `cycles --corner ss` and
-`step --corner ss` on commit 6096313):
+Results (schematic, `signoff sim signoff/ridpll.toml cycles step` at tt, ss and ff on commit 6096313):
 
-| figure | tt | ss |
-|---|---|---|
-| count_error | 0 | 0 |
-| spur_dbc | -64.5 | -43.1 |
-| power_mw | 3.55 | 3.07 |
-| start_error_ps, first three edges of TRACK | 184.6 | 489.8 |
-| pump_on_error_ps, while the pump settles | 136.6 | 375.0 |
-| correction_sign (step) | 1 | 1 |
-| model_error_pct (step) | 25.1 | 94.0 |
-| cpu_min / wall_min (cycles) | 24.6 / 26.6 | 24.2 / 26.4 |
+| figure | tt | ss | ff |
+|---|---|---|---|
+| count_error | 0 | 0 | 0 |
+| spur_dbc | -64.5 | -43.1 | -41.5 |
+| power_mw | 3.55 | 3.07 | 4.40 |
+| start_error_ps, first three edges of TRACK | 184.6 | 489.8 | 104.6 |
+| pump_on_error_ps, while the pump settles | 136.6 | 375.0 | 116.9 |
+| correction_sign (step) | 1 | 1 | 0 |
+| model_error_pct (step) | 25.1 | 94.0 | 77.4 |
+| cpu_min / wall_min (cycles) | 24.6 / 26.6 | 24.2 / 26.4 | 32.8 / 32.8 |
 
 The first edge now lands within 14 ps (tt) and 30 ps (ss) of the reference. What is left of the start
 error comes after it. Enabling the pump swings vrep by several hundred millivolts for about 80 ns
 (doc/failures/cycles_start_not_in_lock.md), and at ss the ring's own start still holds vp tens of
 millivolts low when the reference begins. The loop then pulls the phase in over the ten cycles (tt:
 185 ps to 37 ps), which also leaves the step's transistor response above the model's by up to 50 ps
-at tt and 190 ps at ss, where the start's own 490 ps decays more slowly than the model's response.
+at tt and 190 ps at ss, where the start's own 490 ps decays more slowly than the model's response. At
+ff fine-2 starts at 0 (doc/failures/cycles_start_not_in_lock.md), the first late decision hands fine-1
+off and fb jumps 139 ps early, so the step finds fb already early, late changes sign and the
+accumulator does not move toward a faster ring.
 
 ### Cost
 
