@@ -1,39 +1,31 @@
-"""Measure the ridpll DCO (cells/dco.sp) at given codes and vp: frequency, supply current, K_vp.
+"""Measure the ridpll DCO (cells/dco.sp) at given codes, vp and supply: frequency and supply current.
 
-Importable by other benches. Each call writes plain ngspice decks that include a corner header, a
-netlist holding the leaf cells (dco_line, dco_mux, dco_fine), the kit cells they use (buf_1, buf_2, inv_1,
-copied out of the kit's hd library into the work folder: parsing the whole library costs ~40 s) and the
-parent cells/dco.sp, runs them and parses them. Several points share one ngspice session (the kit models' expansion costs ~45 s a session): the code
-sources are changed with `alter` and each point is its own `tran`.
+Importable by other benches. Each call writes plain ngspice decks that include a corner header, the
+subcircuits of the bench's netlist that the ring uses, the kit cells they need (buf_1, buf_2, inv_1,
+copied out of the kit's hd library: parsing the whole library costs ~40 s) and the parent cells/dco.sp.
+Every point a bench asks for is simulated by that call, in the bench's own folder.
 
     import dco_meas as dm
-    r = dm.measure(header, netlist, coarse=3, f1=31, f2=3, vp=0.9, workdir='/tmp/x')
-    r['f_hz'], r['i_a']                       # frequency, mean supply current of the DCO
-    r = dm.measure(..., kvp=True, vrep=0.9)   # adds r['kvp_hz_per_v'] from vp = vrep -+ 50 mV
-    rs = dm.measure_many(header, netlist, [dict(coarse=0, f1=0, f2=0, vp=0.9, fest=9e8), ...],
-                         workdir, workers=2)          # one ngspice session a worker, alter between points
-fest is a guess of the frequency (it sets the run length and the 50 steps a cycle); a point whose run was
-too short is rerun longer.
+    rs = dm.measure_precise(header, netlist, [dict(coarse=1, f1=46, f2=3, vp=0.9, fest=8e8), ...],
+                            workdir, workers=3)        # r['f_hz'], r['i_a'] for each point, in order
+    rs = dm.measure_many(header, netlist, points, workdir, workers=2)    # quick points: codes only
 
-The ring's code pins enter through the kit buffers inside cells/dco.sp; en rises through its buffer at
-0.1 ns; vp is held by a source through 100 kOhm with 0.3 pF to vss (the pump's R and ripple capacitor); KLU
-(the same figures as the default solver, a fifth faster);
-osc drives two kit buf_2 inputs (the prescaler's and the output buffer's input stand-ins) and 2 fF.
-The frequency is measured over NCYC cycles after NSETTLE cycles at 50 time steps a cycle.
-A simulation or measure that fails raises DcoSimError.
+A session runs its points as a staircase: one transient in which the code pins, vp and the supply step
+from one point's levels to the next, with 50 ps edges. The ring settles once at the start of the run;
+each later level waits a few periods after its step, then its periods are measured. Quick points
+settle 2 periods and measure 2 at period/50, and only place codes. Precise points settle 8 periods and
+at least 40 ns at the start, wait 2 after each step and measure 20, every crossing between points at period/grid
+(bench/measure.py; grid = 200 unless given). fest is a guess of a point's frequency that sets its
+level's length and the time step; a level that gives no period is run again in a new staircase with
+the frequency it showed, and raises DcoSimError if it still gives none.
 
-Points are shared between the benches of one signoff run (point_cache below): a point's result is
-kept under the hash of the whole deck that makes it, with every included file read in, so the osc,
-model and settling benches at a corner simulate a common point once, whichever asks first; a bench
-that asks for a point another bench is running waits for it.
+The code pins enter through the kit buffers inside cells/dco.sp; en rises through its buffer at
+0.1 ns; osc drives two kit buf_2 inputs (the prescaler's and the output buffer's input stand-ins) and
+2 fF. vp reaches the ring through 2 kOhm and the pump's 0.3 pF ripple capacitor (see deck_text).
 
 Other helpers: pins() (the parent's pin list after vdd vss), dco_levels(point) (pin levels at a point),
-header_vdd(header), deck_text(...) (the deck, for a bench that adds its own measures), workers_from_env()
-(OSC_WORKERS, default 2, at most the cores).
+header_vdd(header), workers_from_env() (OSC_WORKERS, default 2, at most the cores).
 """
-import fcntl
-import hashlib
-import json
 import os
 import re
 import subprocess
@@ -53,9 +45,14 @@ STDCELLS = os.path.join(os.environ.get('PDK_ROOT', '/opt/pdk'),
                         'sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice')
 _SPLIT = ip_split.ip_split()
 M_BITS, N_F1, N_F2 = _SPLIT['M'], _SPLIT['F1'], _SPLIT['F2']   # the IP's split, from rtl/ridpll_pkg.sv
-NSETTLE, NCYC = 2, 2                    # quick points: code searches only
-PRECISE_SETTLE, PRECISE_COUNT = 8, 20   # precise points: every fitted figure
-PRECISE_GRID = 200                      # time steps a period (review L3); span points may use 50
+# bucket: the levels of one session lie within this frequency ratio (its step is its fastest level's)
+QUICK = dict(settle=2, warmup=0.0, transition=2, count=2, grid=50, check=False, bucket=2.5)
+# A started ring keeps slowing for about 40 ns (0.1 % at 800 MHz, 0.7 ps of a period between the first
+# and second halves of periods 8..28): the first level waits that long as well as its 8 periods.
+PRECISE = dict(settle=8, warmup=40e-9, transition=2, count=20, grid=200, check=True, bucket=1.15)
+PRECISE_SETTLE, PRECISE_COUNT, PRECISE_GRID = PRECISE['settle'], PRECISE['count'], PRECISE['grid']
+EDGE = 50e-12            # rise and fall of every step of the staircase
+LENGTH_MARGIN = 1.04     # a level lasts this much longer than its guessed periods
 
 
 class DcoSimError(RuntimeError):
@@ -134,101 +131,6 @@ def _ring_roots(dco_sp=DCO_SP, subckt='dco', **_):
     return roots
 
 
-# ------------------------------------------------------------------ points shared within a signoff run
-_HERE = os.path.dirname(os.path.abspath(__file__))
-_DIGESTS = {}
-
-
-def _digest(path):
-    st = os.stat(path)
-    k = (path, st.st_mtime_ns, st.st_size)
-    if k not in _DIGESTS:
-        with open(path, 'rb') as fh:
-            _DIGESTS[k] = hashlib.sha256(fh.read()).hexdigest()
-    return _DIGESTS[k]
-
-
-def cache_dir():
-    """The folder of shared points: beside the benches' folders of this signoff run
-    (SIGNOFF_DIR is .../spec/BENCH/CORNER), which signoff empties when a run starts. Outside signoff
-    nothing is shared."""
-    sd = os.environ.get('SIGNOFF_DIR')
-    if not sd:
-        return None
-    return os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(sd))), 'ring_points')
-
-
-def point_key(kind, deck):
-    """The hash of a one-point deck with each included file replaced by the hash of its contents,
-    and of this file and bench/measure.py, which turn the waveform into the figures."""
-    h = hashlib.sha256(kind.encode())
-    for src in ('dco_meas.py', 'measure.py'):
-        h.update(_digest(os.path.join(_HERE, src)).encode())
-    for line in deck.splitlines():
-        m = re.match(r'^\.include\s+(\S+)\s*$', line, re.I)
-        h.update((f".include {_digest(m.group(1))}" if m else line).encode() + b"\n")
-    return h.hexdigest()[:32]
-
-
-def _shared(kind, points, deck_of, compute):
-    """Results of `points` (dicts), each taken from the shared folder when a bench made it before,
-    waited for when a bench is making it now, and made by compute(indices) otherwise. A point's
-    lock is held by the process that makes it; a process waits only after releasing its own."""
-    cdir = cache_dir()
-    n = len(points)
-    if not cdir:
-        return compute(list(range(n)))
-    os.makedirs(cdir, exist_ok=True)
-    keys = [point_key(kind, deck_of(p)) for p in points]
-    out = [None] * n
-
-    def load(i):
-        path = os.path.join(cdir, keys[i] + '.json')
-        if os.path.exists(path):
-            with open(path) as fh:
-                out[i] = dict(points[i], **json.load(fh))
-        return out[i] is not None
-
-    def store(i, r):
-        got = {k: v for k, v in r.items() if k not in points[i] or k == 'fest'}
-        tmp = os.path.join(cdir, f"{keys[i]}.{os.getpid()}.tmp")
-        with open(tmp, 'w') as fh:
-            json.dump(got, fh)
-        os.replace(tmp, os.path.join(cdir, keys[i] + '.json'))
-
-    mine, theirs, held = [], [], []
-    for i in range(n):
-        if load(i):
-            continue
-        fh = open(os.path.join(cdir, keys[i] + '.lock'), 'a+')
-        try:
-            fcntl.flock(fh, fcntl.LOCK_EX | fcntl.LOCK_NB)
-        except BlockingIOError:
-            fh.close()
-            theirs.append(i)
-            continue
-        if load(i):                       # made between the look and the lock
-            fh.close()
-            continue
-        held.append(fh)
-        mine.append(i)
-    try:
-        if mine:
-            for i, r in zip(mine, compute(mine)):
-                out[i] = r
-                store(i, r)
-    finally:
-        for fh in held:
-            fh.close()
-    for i in theirs:
-        with open(os.path.join(cdir, keys[i] + '.lock'), 'a+') as fh:
-            fcntl.flock(fh, fcntl.LOCK_EX)          # until the other bench is done with it
-            if not load(i):                          # it failed there: make it here
-                out[i] = compute([i])[0]
-                store(i, out[i])
-    return out
-
-
 def dco_levels(p, m_bits=M_BITS, n_f1=N_F1, n_f2=N_F2):
     """Pin levels of cells/dco.sp at a point: binary coarse, thermometer f1 and f2 (active high)."""
     lv = {f'sel{i}': bool(p['coarse'] >> i & 1) for i in range(m_bits)}
@@ -237,51 +139,72 @@ def dco_levels(p, m_bits=M_BITS, n_f1=N_F1, n_f2=N_F2):
     return lv
 
 
-def deck_text(header, netlist, points, vdd, std, dco_sp=DCO_SP, subckt='dco', pin_list=None,
-              levels=dco_levels, title='dco points', precise=False, wave_prefix='pt', grid=PRECISE_GRID):
-    """One deck, one ngspice session, several operating points (alter + tran for each).
-    A point is a dict: coarse (binary), f1 (0..63 engaged, thermometer), f2 (0..7), vp, fest.
+def _pwl(steps, edge=EDGE):
+    """A PWL source text from (time, value) steps: the first value from time 0, each change ramped
+    over `edge` from its time."""
+    pts = [(0.0, steps[0][1])]
+    for t, v in steps[1:]:
+        if v != pts[-1][1]:
+            pts += [(t, pts[-1][1]), (t + edge, v)]
+    if len(pts) == 1:
+        return f"{pts[0][1]:.6g}"
+    return "pwl(" + " ".join(f"{t:.9g} {v:.6g}" for t, v in pts) + ")"
+
+
+def lead(mode, k, p):
+    """Periods that level k waits before its measured periods: the start-up settling (at least the
+    warm-up time) for the first, the transition for every other."""
+    if k:
+        return mode['transition']
+    return max(mode['settle'], int(np.ceil(mode['warmup'] * p['fest'])))
+
+
+def staircase(points, mode):
+    """The level times of a staircase: for each point, (begin, end) in seconds. The first level holds
+    the enable's rise and the start-up settling, every other level its transition; each then holds
+    count + 1.2 periods of its guessed frequency, all LENGTH_MARGIN longer."""
+    spans, t = [], 0.0
+    for k, p in enumerate(points):
+        length = (lead(mode, k, p) + mode['count'] + 1.2) * LENGTH_MARGIN / p['fest'] + (0.3e-9 if k == 0 else 0.0)
+        spans.append((t, t + length))
+        t += length
+    return spans
+
+
+def deck_text(header, netlist, points, vdd, std, mode=PRECISE, dco_sp=DCO_SP, subckt='dco', pin_list=None,
+              levels=dco_levels, title='dco staircase', wave='stair.txt', grid=None):
+    """One deck, one transient: the points as the levels of a staircase.
+    A point is a dict: coarse (binary), f1 (0..63 engaged, thermometer), f2 (0..7), vp, fest, and
+    optionally vdd (its own supply, which the code pins' high level follows).
     pin_list: the subcircuit's pins between vss and osc (default: those of cells/dco.sp);
     levels(point): {pin: bool} for every code pin (pins other than en and vp)."""
     pin_list = pin_list or pins()
     code_pins = [q for q in pin_list if q not in ('en', 'vp')]
-    src = ["Ven en 0 pwl(0 0 0.1n 0 0.15n {vdd})"] + [f"V{q} {q} 0 0" for q in code_pins]
-    conn = " ".join(pin_list)
-    ctl = []
-    for k, p in enumerate(points):
-        per = 1.0 / p['fest']
-        lv = levels(p)
-        for q in code_pins:
-            ctl.append(f"alter @v{q}[dc] = {vdd if lv[q] else 0.0}")
-        ctl.append(f"alter @vvp[dc] = {p['vp']}")
-        if precise:
-            # every point its own supply (pushing): the code sources follow it
-            ctl.append(f"alter @vdd[dc] = {p.get('vdd', vdd)}")
-            tstop = (PRECISE_SETTLE + PRECISE_COUNT + 1.5) * per + 0.3e-9
-            ctl.append(f"tran {per / grid:.4g} {tstop:.4g} 0 {per / grid:.4g}")
-            ctl.append(f"wrdata {wave_prefix}{k}.txt v(osc) i(vdd)")
-        else:
-            tstop = (NSETTLE + NCYC + 1.0) * per + 0.3e-9
-            ctl.append(f"tran {per / 50:.4g} {tstop:.4g} 0 {per / 50:.4g}")
-            ctl.append(f"meas tran ta{k} when v(osc)={vdd / 2} rise={NSETTLE}")
-            ctl.append(f"meas tran tb{k} when v(osc)={vdd / 2} rise={NSETTLE + NCYC}")
-            ctl.append(f"meas tran ia{k} avg i(Vdd) from=ta{k} to=tb{k}")
-            ctl.append(f"echo pt{k} $&ta{k} $&tb{k} $&ia{k}")
-        ctl.append("destroy all")
+    grid = grid or mode['grid']
+    spans = staircase(points, mode)
+    supply = [p.get('vdd', vdd) for p in points]
+    begin = [b for b, _ in spans]
+    src = [f"Vdd vdd 0 {_pwl(list(zip(begin, supply)))}",
+           f"Ven en 0 pwl(0 0 0.1n 0 0.15n {supply[0]:.6g})"]
+    for q in code_pins:
+        src.append(f"V{q} {q} 0 " + _pwl([(b, s if levels(p)[q] else 0.0)
+                                         for b, s, p in zip(begin, supply, points)]))
+    src.append("Vvp vps 0 " + _pwl([(b, p['vp']) for b, p in zip(begin, points)]))
+    step = min(1.0 / p['fest'] for p in points) / grid
     return f"""* {title}
 .include {header}
 .include {netlist}
 .include {std}
 {'.include ' + dco_sp if dco_sp else ''}
-Vdd vdd 0 {{vdd}}
 Vss vss 0 0
 {chr(10).join(src)}
-Vvp vps 0 0.9
-* vp as the loop loads it: the pump's R to vrep and its ripple capacitor Cr (cells/cp.sp); the MOS
-* capacitor's gate couples the ring's edges into vp, and the gain is measured with that ripple
-Rvp vps vp 100k
+* vp as the loop loads it: the pump's 0.3 pF ripple capacitor on the MOS capacitor's gate. The pump's
+* 100 kOhm would take 30 ns to settle a vp step, so the staircase drives it through 2 kOhm (0.6 ns): a
+* 50 mV step is within 1 mV after two periods at 800 MHz, and 2 kOhm is still three times the
+* capacitor's impedance there, so the ring's edges see nearly the same ripple.
+Rvp vps vp 2k
 Cvp vp 0 0.3p
-Xdut vdd vss {conn} osc {subckt}
+Xdut vdd vss {" ".join(pin_list)} osc {subckt}
 Xld1 osc vss vss vdd vdd ld1 sky130_fd_sc_hd__buf_2
 Xld2 osc vss vss vdd vdd ld2 sky130_fd_sc_hd__buf_2
 Cw_osc osc vss 2f
@@ -291,176 +214,162 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-{chr(10).join(ctl)}
+tran {step:.4g} {spans[-1][1]:.4g} 0 {step:.4g}
+wrdata {wave} v(osc) i(vdd)
 .endc
 .end
 """
 
 
-def _run_chunk(header, netlist, points, workdir, name, **kw):
-    vdd = header_vdd(header)
-    std = std_subset(workdir)
-    path = os.path.join(workdir, name + '.sp')
-    with open(path, 'w') as fh:
-        fh.write(deck_text(header, netlist, points, vdd, std, **kw))
-    r = subprocess.run(ngspice_command(path), capture_output=True, text=True)
-    out = r.stdout + r.stderr
-    with open(path[:-3] + '.log', 'w') as fh:
-        fh.write(out)
-    got = {}
-    for k, ta, tb, ia in re.findall(r'^pt(\d+)\s+([-+0-9.eE]+)\s+([-+0-9.eE]+)\s+([-+0-9.eE]+)\s*$', out, re.M):
-        got[int(k)] = (float(ta), float(tb), float(ia))
-    res = []
-    for k, p in enumerate(points):
-        if k in got and got[k][1] > got[k][0] > 0:
-            ta, tb, ia = got[k]
-            res.append(dict(p, f_hz=NCYC / (tb - ta), i_a=-ia))
-        else:
-            res.append(None)
-    return res
-
-
-def measure_many(header, netlist, points, workdir, workers=1, name='dco', **kw):
-    """points: dicts with coarse, f1, f2 and optional vp (0.9), fest (frequency guess, Hz).
-    Returns the points with f_hz and i_a added, in order. Points are split over `workers` ngspice
-    sessions; a point whose measure failed (ring slower than guessed) is rerun with a longer run."""
-    os.makedirs(workdir, exist_ok=True)
-    pts = [dict(dict(vp=0.9, fest=6e8), **p) for p in points]
-    net = ring_cells(netlist, workdir, _ring_roots(**kw))
-    vdd, std = header_vdd(header), std_subset(workdir)
-    deck_of = lambda p: deck_text(header, net, [p], vdd, std, **kw)
-    return _shared('quick', pts, deck_of, lambda idx: _many(header, net, [pts[i] for i in idx], workdir,
-                                                            workers, name, **kw))
-
-
-def _many(header, netlist, pts, workdir, workers, name, **kw):
-    out = [None] * len(pts)
-    for attempt in range(3):
-        todo = [i for i in range(len(pts)) if out[i] is None]
-        if not todo:
-            break
-        nw = max(1, min(workers, len(todo)))
-        chunks = [todo[j::nw] for j in range(nw)]
-        def job(j):
-            return _run_chunk(header, netlist, [pts[i] for i in chunks[j]], workdir, f"{name}_a{attempt}_w{j}", **kw)
-        with ThreadPoolExecutor(max_workers=nw) as ex:
-            rs = list(ex.map(job, range(nw)))
-        for j, r in enumerate(rs):
-            for i, v in zip(chunks[j], r):
-                out[i] = v
-        for i in todo:
-            if out[i] is None:
-                pts[i]['fest'] /= 2.5
-    if any(v is None for v in out):
-        bad = [pts[i] for i in range(len(pts)) if out[i] is None]
-        raise DcoSimError(f"simulation failed at {bad[:3]} (see {workdir})")
+def read_levels(wave, points, vdd, mode=PRECISE, grid=None):
+    """Each level's frequency and mean supply current from a staircase's waveform, in the points'
+    order, or the MeasureError that kept a level from giving one. Each level is measured from the
+    crossing that ends its wait (lead)."""
+    grid = grid or mode['grid']
+    cols = waveform.read_columns(wave, ['v(osc)', 'i(vdd)'])
+    t, v, i = cols['time'], cols['v(osc)'], cols['i(vdd)']
+    out = []
+    for k, (p, (begin, end)) in enumerate(zip(points, staircase(points, mode))):
+        threshold = p.get('vdd', vdd) / 2
+        wait = lead(mode, k, p)
+        try:
+            tc, _ = waveform.crossings(t, v, threshold)
+            after = tc[(tc > begin + (EDGE if k else 0.0)) & (tc <= end)]
+            if len(after) <= wait:
+                raise waveform.MeasureError(f"level {k}: {len(after)} rising crossings, {wait + 1} needed to settle")
+            per, t0, t1 = waveform.level_period(t, v, threshold, after[wait], end, count=mode['count'],
+                                                grid=grid if mode['check'] else 1.0)
+            i_a = -waveform.mean_between(t, i, t0, t1)
+        except waveform.MeasureError as error:
+            out.append(error)
+            continue
+        out.append(dict({q: x for q, x in p.items() if q != 'grid'}, f_hz=1.0 / per, i_a=i_a))
     return out
 
 
-def measure(header, netlist, coarse, f1, f2, vp=0.9, workdir='.', fest=6e8, kvp=False, vrep=0.9, **kw):
-    """Frequency (f_hz) and supply current (i_a) at one point; with kvp, also kvp_hz_per_v from
-    vp = vrep -+ 50 mV (the point itself is then measured at vp = vrep)."""
-    if kvp:
-        pts = [dict(coarse=coarse, f1=f1, f2=f2, vp=v, fest=fest) for v in (vrep, vrep - 0.05, vrep + 0.05)]
-        mid, lo, hi = measure_many(header, netlist, pts, workdir, **kw)
-        mid['kvp_hz_per_v'] = (hi['f_hz'] - lo['f_hz']) / 0.1
-        return mid
-    return measure_many(header, netlist, [dict(coarse=coarse, f1=f1, f2=f2, vp=vp, fest=fest)], workdir, **kw)[0]
+def _observed(wave, points, vdd, mode, k):
+    """A better frequency guess for a level that gave no period: from the crossings it did give."""
+    try:
+        cols = waveform.read_columns(wave, ['v(osc)'])
+        begin, end = staircase(points, mode)[k]
+        tc, _ = waveform.crossings(cols['time'], cols['v(osc)'], points[k].get('vdd', vdd) / 2)
+        tc = tc[(tc > begin) & (tc <= end)]
+        if len(tc) >= 4:
+            return 1.0 / float(np.median(np.diff(tc[2:])))
+    except waveform.MeasureError:
+        pass
+    return points[k]['fest'] / 2.5
 
 
-def workers_from_env():
-    n = os.cpu_count() or 1
-    return max(1, min(int(os.environ.get('OSC_WORKERS', '2')), n))
-
-
-def _run_precise_chunk(header, netlist, points, workdir, name, grid=PRECISE_GRID, **kw):
+def _run_staircase(header, netlist, points, workdir, name, mode, grid=None, **kw):
     vdd = header_vdd(header)
     std = std_subset(workdir)
     path = os.path.join(workdir, name + '.sp')
-    prefix = name + '_pt'
+    wave = name + '.txt'
     with open(path, 'w') as fh:
-        fh.write(deck_text(header, netlist, points, vdd, std, precise=True, wave_prefix=prefix, grid=grid, **kw))
+        fh.write(deck_text(header, netlist, points, vdd, std, mode=mode, wave=wave, grid=grid, **kw))
     r = subprocess.run(ngspice_command(path), capture_output=True, text=True, cwd=workdir)
     out = r.stdout + r.stderr
     with open(path[:-3] + '.log', 'w') as fh:
         fh.write(out)
     if r.returncode != 0 or re.search(r'(?im)^\s*error|simulation\(s\) aborted|timestep too small', out):
         raise DcoSimError(f"ngspice failed on {path} (see its log)")
-    res = []
-    for k, p in enumerate(points):
-        wave = os.path.join(workdir, f"{prefix}{k}.txt")
-        try:
-            cols = waveform.read_columns(wave, ['v(osc)', 'i(vdd)'])
-            per = waveform.period(cols['time'], cols['v(osc)'], p.get('vdd', vdd) / 2,
-                                 settle=PRECISE_SETTLE, count=PRECISE_COUNT, grid=grid)
-        except waveform.MeasureError as error:
-            res.append(error)
-            continue
-        tc, _ = waveform.crossings(cols['time'], cols['v(osc)'], p.get('vdd', vdd) / 2)
-        t0, t1 = tc[PRECISE_SETTLE], tc[PRECISE_SETTLE + PRECISE_COUNT]
-        try:
-            i_a = -waveform.mean_between(cols['time'], cols['i(vdd)'], t0, t1)   # over the measured periods
-        except waveform.MeasureError as error:
-            res.append(error)
-            continue
-        res.append(dict(p, f_hz=1.0 / per, i_a=i_a))
-    return res
+    wave = os.path.join(workdir, wave)
+    try:
+        res = read_levels(wave, points, vdd, mode, grid)
+    except waveform.MeasureError as error:
+        raise DcoSimError(f"{path}: {error}")
+    return [r if isinstance(r, dict) else (r, _observed(wave, points, vdd, mode, k)) for k, r in enumerate(res)]
 
 
-def measure_precise(header, netlist, points, workdir, workers=1, name='dcop', **kw):
-    """Frequency and supply current at each point from PRECISE_COUNT periods after PRECISE_SETTLE
-    settling cycles, every crossing interpolated between points at period/grid (bench/measure.py;
-    grid = 200 unless given).
-    A point may set its own supply (vdd). A point whose run was too short or whose grid was too
-    coarse for the frequency it reached is rerun with the frequency it showed; a point that still
-    gives no period raises DcoSimError."""
+def plan_sessions(points, workers, mode=PRECISE):
+    """The sessions (lists of indices into points) that measure the points. The points are sorted by
+    grid and guessed frequency and cut where the grid changes or the frequency falls by more than the
+    mode's bucket, since a session's time step is its fastest level's period/grid. Each run is cut again
+    so that no session costs much more than the whole over `workers`. The costliest sessions come first."""
+    order = sorted(range(len(points)), key=lambda i: (points[i]['grid'], -points[i]['fest']))
+    runs = []
+    for i in order:
+        head = points[runs[-1][0]] if runs else None
+        if head and head['grid'] == points[i]['grid'] and head['fest'] <= points[i]['fest'] * mode['bucket']:
+            runs[-1].append(i)
+        else:
+            runs.append([i])
+
+    def cost(run):
+        head = points[run[0]]
+        levels = sum(head['fest'] / points[i]['fest'] for i in run) * (mode['transition'] + mode['count'])
+        return head['grid'] * (levels + lead(mode, 0, head))
+    share = sum(cost(run) for run in runs) / max(1, workers)
+    sessions = []
+    for run in runs:
+        n = max(1, min(len(run), int(np.ceil(cost(run) / share - 0.25))))
+        size, extra = divmod(len(run), n)
+        at = 0
+        for j in range(n):
+            sessions.append(run[at:at + size + (1 if j < extra else 0)])
+            at += size + (1 if j < extra else 0)
+    # A supply step leaves the ring drifting for tens of nanoseconds, like a start: a level at its own
+    # supply goes last in its session.
+    lowest = lambda run: min(points[i].get('vdd', 0.0) for i in run)
+    sessions = [sorted(run, key=lambda i, low=lowest(run): points[i].get('vdd', 0.0) > low) for run in sessions]
+    return sorted(sessions, key=cost, reverse=True)
+
+
+def _measure(header, netlist, points, workdir, workers, name, mode, grid=None, **kw):
+    """Points as staircases (plan_sessions), at most `workers` sessions at a time. A point may carry
+    its own grid. Levels that gave no period run again with the frequency they showed (three rounds)."""
     os.makedirs(workdir, exist_ok=True)
-    pts = [dict(dict(vp=0.9, fest=6e8), **p) for p in points]
+    grid = grid or mode['grid']
+    pts = [dict(dict(vp=0.9, fest=6e8, grid=grid), **p) for p in points]
     net = ring_cells(netlist, workdir, _ring_roots(**kw))
-    vdd, std = header_vdd(header), std_subset(workdir)
-    grid = kw.get('grid', PRECISE_GRID)
-    deck_of = lambda p: deck_text(header, net, [p], vdd, std, precise=True, wave_prefix='pt', grid=grid,
-                                  **{k: v for k, v in kw.items() if k != 'grid'})
-    return _shared('precise', pts, deck_of, lambda idx: _precise(header, net, [pts[i] for i in idx], workdir,
-                                                                 workers, name, **kw))
-
-
-def _precise(header, netlist, pts, workdir, workers, name, **kw):
     out = [None] * len(pts)
     for attempt in range(3):
         todo = [i for i in range(len(pts)) if not isinstance(out[i], dict)]
         if not todo:
             break
-        nw = max(1, min(workers, len(todo)))
-        chunks = [todo[j::nw] for j in range(nw)]
+        runs = [[todo[j] for j in run] for run in plan_sessions([pts[i] for i in todo], workers, mode)]
 
         def job(j):
-            return _run_precise_chunk(header, netlist, [pts[i] for i in chunks[j]], workdir,
-                                      f"{name}_a{attempt}_w{j}", **kw)
-        with ThreadPoolExecutor(max_workers=nw) as ex:
-            rs = list(ex.map(job, range(nw)))
-        for j, r in enumerate(rs):
-            for i, v in zip(chunks[j], r):
-                out[i] = v
-        for i in todo:
-            if not isinstance(out[i], dict):
-                pts[i]['fest'] = _refit_guess(workdir, f"{name}_a{attempt}_w", chunks, i, pts[i])
-    bad = [(pts[i], out[i]) for i in range(len(pts)) if not isinstance(out[i], dict)]
+            return _run_staircase(header, net, [pts[i] for i in runs[j]], workdir, f"{name}_a{attempt}_s{j}",
+                                  mode, pts[runs[j][0]]['grid'], **kw)
+        with ThreadPoolExecutor(max_workers=max(1, min(workers, len(runs)))) as ex:
+            results = list(ex.map(job, range(len(runs))))
+        for run, res in zip(runs, results):
+            for i, r in zip(run, res):
+                out[i] = r
+                if not isinstance(r, dict):
+                    pts[i]['fest'] = r[1]
+    bad = [(pts[i], out[i][0]) for i in range(len(pts)) if not isinstance(out[i], dict)]
     if bad:
         raise DcoSimError(f"no period at {bad[0][0]}: {bad[0][1]} (see {workdir})")
     return out
 
 
-def _refit_guess(workdir, stem, chunks, i, p):
-    """A better frequency guess for a point that gave no period: from the crossings it did give."""
-    for j, chunk in enumerate(chunks):
-        if i in chunk:
-            wave = os.path.join(workdir, f"{stem}{j}_pt{chunk.index(i)}.txt")
-            try:
-                cols = waveform.read_columns(wave, ['v(osc)'])
-                tc, _ = waveform.crossings(cols['time'], cols['v(osc)'], float(np.max(cols['v(osc)'])) / 2)
-                if len(tc) >= 4:
-                    return 1.0 / float(np.median(np.diff(tc[2:])))
-            except waveform.MeasureError:
-                pass
-    return p['fest'] / 2.5
+def measure_many(header, netlist, points, workdir, workers=1, name='dco', **kw):
+    """Quick points: dicts with coarse, f1, f2 and optional vp (0.9), fest (frequency guess, Hz).
+    Returns the points with f_hz and i_a added, in order. They place codes and give no figure."""
+    return _measure(header, netlist, points, workdir, workers, name, QUICK, **kw)
+
+
+def measure_precise(header, netlist, points, workdir, workers=1, name='dcop', grid=None, **kw):
+    """Frequency and supply current at each point from PRECISE_COUNT periods, every crossing
+    interpolated between points at period/grid (grid = 200 unless given). A point may set its own
+    supply (vdd)."""
+    return _measure(header, netlist, points, workdir, workers, name, PRECISE, grid, **kw)
+
+
+def measure(header, netlist, coarse, f1, f2, vp=0.9, workdir='.', fest=6e8, kvp=False, vrep=0.9, **kw):
+    """Frequency (f_hz) and supply current (i_a) at one precise point; with kvp, also kvp_hz_per_v
+    from vp = vrep -+ 50 mV (the point itself is then measured at vp = vrep)."""
+    if kvp:
+        pts = [dict(coarse=coarse, f1=f1, f2=f2, vp=v, fest=fest) for v in (vrep - 0.05, vrep, vrep + 0.05)]
+        lo, mid, hi = measure_precise(header, netlist, pts, workdir, **kw)
+        mid['kvp_hz_per_v'] = (hi['f_hz'] - lo['f_hz']) / 0.1
+        return mid
+    return measure_precise(header, netlist, [dict(coarse=coarse, f1=f1, f2=f2, vp=vp, fest=fest)], workdir, **kw)[0]
+
+
+def workers_from_env():
+    n = os.cpu_count() or 1
+    return max(1, min(int(os.environ.get('OSC_WORKERS', '2')), n))

@@ -9,9 +9,8 @@
                                     hour a corner, outside CI)
 
 Each runs inside signoff's run folder ($SIGNOFF_DIR) with the corner's model header ($SIGNOFF_HEADER)
-and the leaf cells ($SIGNOFF_NETLIST). The ring's points are shared within one signoff run
-(bench/dco_meas.py): both benches ask for the osc bench's fit near 800 MHz (bench/ring_fit.py), which
-signoff starts first, and read its points when they are made.
+and the leaf cells ($SIGNOFF_NETLIST). Each bench measures the ring's points it uses in its own folder:
+the fit near 800 MHz (bench/ring_fit.py) as staircases of precise points (bench/dco_meas.py).
 
 Block measurements (schematic, this corner):
   pump   vrep, R, and the up/dn current of every pump code 8..63 (vp held at vrep)
@@ -34,6 +33,7 @@ or 20 us if the error's trend over the last 10 cycles is not flat or lock is low
   wander_ps       rms of fb - ref over the last 32 cycles: deterministic wander of a noiseless run
                   (sigma-delta and bang-bang), never random jitter
   sim_time_us, wall_s, and the fitted block figures.
+Both print wall_min and cpu_min: the bench's wall minutes and the CPU minutes of it and its ngspice runs.
 Exit status is non-zero when a simulation fails or a figure can't be measured.
 """
 import math
@@ -50,6 +50,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "bench"))
 sys.path.insert(0, str(ROOT / "model"))
 
+import cost  # noqa: E402
 import dco_meas  # noqa: E402
 import measure  # noqa: E402
 import ring_fit  # noqa: E402
@@ -254,10 +255,10 @@ echo kick 0 $&dv0 $&dvpk $&area $&t37
 # ------------------------------------------------------------------ DCO at this corner
 def ring_at(env, f_target):
     """The ring fitted near f_target at this corner (bench/ring_fit.py), at vp about the vrep of the bias
-    and pump's operating point: the same points as the osc bench's, which signoff's run shares."""
+    and pump's operating point, measured here."""
     vrep = ring_fit.vrep_at(env["header"], env["netlist"], str(env["dir"] / "vrep"))
     return ring_fit.fit_ring(env["header"], env["netlist"], str(env["dir"] / "ring_fit"), env["vdd"], vrep,
-                             f_target, workers=max(1, min(4, ((os.cpu_count() or 1) + 1) // 2)), log=say)
+                             f_target, workers=workers(), log=say)
 
 
 def dco_from_fit(fit, f_target):
@@ -835,6 +836,7 @@ def main():
     figure("icp63_ua", pump["up"][63] * 1e6)
     if mode == "settle":
         run_settle(env, kit, pump)
+        cost.print_figures()
         return 0
     # the model's ring points run at a lower priority than the settling run's, which ends CI
     os.environ["DCO_MEAS_NICE"] = "5"
@@ -849,6 +851,7 @@ def main():
         lock_times(env, pump, fit)
     else:
         run_loop(env, kit, pump, dco800, p)
+    cost.print_figures()
     return 0
 
 

@@ -82,6 +82,26 @@ def period(t, v, level, settle=8, count=20, grid=200):
     return float(slope)
 
 
+def level_period(t, v, level, t0, t1, count=20, grid=200):
+    """Mean period of v over the first `count` periods whose rising crossings lie in [t0, t1]: one
+    level of a staircase, where the controls change between windows in one run. The same line fit and
+    grid check as period()."""
+    if not t1 > t0:
+        raise MeasureError(f"level window {t0:.4g}..{t1:.4g} s is empty")
+    tc, dt = crossings(t, v, level, "rise")
+    inside = (tc >= t0) & (tc <= t1)
+    tc, dt = tc[inside], dt[inside]
+    if len(tc) < count + 1:
+        raise MeasureError(f"{len(tc)} rising crossings in {t0:.4g}..{t1:.4g} s, {count + 1} needed")
+    tc, dt = tc[:count + 1], dt[:count + 1]
+    per = float(np.polyfit(np.arange(len(tc)), tc, 1)[0])
+    if per <= 0:
+        raise MeasureError("crossings do not advance")
+    if np.max(dt) > 1.05 * per / grid:
+        raise MeasureError(f"time step {np.max(dt):.3g} s at a crossing, above period/{grid} ({per / grid:.3g} s)")
+    return per, float(tc[0]), float(tc[-1])
+
+
 def slope(x, y, min_points=5):
     """Least-squares slope dy/dx over at least min_points distinct x."""
     x = np.asarray(x, dtype=float)

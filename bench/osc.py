@@ -5,12 +5,13 @@ Command bench (signoff/ridpll.toml, bench osc). Reads $SIGNOFF_HEADER (corner mo
 $SIGNOFF_NETLIST (the leaf cells dco_line, dco_mux, dco_fine, and bias and cp for vrep), $SIGNOFF_CORNER
 and $SIGNOFF_DIR. Decks: written by bench/dco_meas.py into $SIGNOFF_DIR, each with the kit's hd cells and
 cells/dco.sp; codes enter through the kit cells inside cells/dco.sp, en rises through its kit buffer, vp
-is held about vrep through the pump's R and ripple capacitor, osc drives two kit buf_2 inputs.
-Schematic, junction areas, wire loads.
+is held about vrep through the pump's ripple capacitor, osc drives two kit buf_2 inputs.
+Schematic, junction areas, wire loads. The bench measures every point it uses, in its own folder.
 
-Quick points (2 + 2 cycles at period/50) only place codes. Every figure comes from points of 8
-settling cycles and 20 measured periods (bench/measure.py, tests/measure): at period/200 for the range
-top, K_vp and the steps near 800 MHz (review L3); at period/50 for the range bottom and the fine spans,
+Quick points (2 + 2 cycles at period/50) only place codes. Every figure comes from precise points,
+the levels of staircases (bench/dco_meas.py): 8 settling cycles at the start of each run, 2 after each
+step, then 20 measured periods (bench/measure.py, tests/measure), at period/200 for the range top, K_vp
+and the steps near 800 MHz (review L3), at period/50 for the range bottom and the fine spans,
 differences of hundreds of picoseconds (at most 1.8 ps off a period). vrep is the operating point of
 bias and cp at this corner.
 
@@ -23,7 +24,7 @@ Figures (name = value, nothing else in that form):
   fine2_span_fine1_steps          fine-2 range in fine-1 steps, at the point nearest 800 MHz
   kvp_min_mhz_per_v, kvp_max_mhz_per_v
                                   K_vp, a straight line through vp = vrep - 100, - 50, - 25, + 50,
-                                  + 100 mV: at the point nearest 800 MHz (the ring fit, which adds vrep
+                                  + 100 mV: at the point nearest 800 MHz (the ring fit's centre, which adds vrep
                                   itself), and at fine-1 31, fine-2 3 of the band whose fine mid lies
                                   nearest 400 MHz (every serving band with OSC_KVP_BANDS=all); smallest
                                   and largest
@@ -37,16 +38,18 @@ Figures (name = value, nothing else in that form):
   tt only: power_split_mw, power_fewer_coarse_mw, power_more_coarse_mw, split_margin_pct (the chosen
   split m = 5 and its neighbours m = 4, 6, each built from the same unit cells at equal LSB, and equal
   range where the topology allows, see the DCO datasheet, 'The split'), power_dco_800_mw (cells/dco.sp itself).
+  wall_min, cpu_min               the bench's wall minutes and the CPU minutes of it and its ngspice runs
 Lines starting with '#' give each measured band's K_vp. Exits 1 if any simulation or measure fails.
 
 python3 bench/osc.py --plot [CORNER ...]   runs the sweep at the corners (headers from $HDR_DIR, default
 /tmp/hdr) and draws doc/plots/dco_tuning.png.
 """
-import math
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import cost  # noqa: E402
 import dco_meas as dm  # noqa: E402
 import ring_fit  # noqa: E402
 import measure as waveform  # noqa: E402
@@ -61,6 +64,9 @@ KVP_OFFSETS = (-0.100, -0.050, -0.025, 0.050, 0.100)   # vp - vrep: five points,
 # Span points: differences of hundreds of ps; a crossing on a period/50 grid is off by up to 18 ps, so the
 # mean of 20 periods by at most 1.8 ps (0.5 % of a span). The figures that resolve picoseconds use 200.
 SPAN_GRID = 50
+# Precise points take their frequency guess from quick points (2 + 2 periods at period/50), lifted by
+# how much faster the ring runs at the precise point's grid: a guess 5 % slow fails the grid check.
+QUICK_LIFT = {dm.PRECISE_GRID: 1.03, SPAN_GRID: 1.01}
 
 
 def per(f):
@@ -68,9 +74,8 @@ def per(f):
 
 
 class Sweep:
-    """Points by key (coarse, f1, f2, vp). Quick points (2 + 2 cycles at period/50) only place the
-    codes; every figure comes from precise points (8 settling cycles, 20 measured periods, crossings
-    between points at period/200: bench/measure.py)."""
+    """Points by key (coarse, f1, f2, vp). Quick points only place the codes; every figure comes from
+    precise points (bench/dco_meas.py)."""
 
     def __init__(self, header, netlist, workdir, workers):
         self.h, self.n, self.d, self.w = header, netlist, workdir, workers
@@ -88,40 +93,19 @@ class Sweep:
         for k, r in zip(todo, rs):
             self.quick[k] = r
 
-    def run_precise(self, keys, grid=dm.PRECISE_GRID, fest=None):
-        """fest: a frequency guess for every key (a dict by key, or one number), else guess() below."""
-        todo = [k for k in dict.fromkeys(keys) if (k, grid) not in self.pts]
-        if not todo:
-            return
-        self.batch += 1
-        def guess(k):
-            if isinstance(fest, dict):
-                return fest[k]
-            if fest:
-                return fest
-            # a point inside a band whose fine ends were measured: the period interpolated between them
-            # (quick points at 400 MHz read up to 6 % slow, past the 5 % a precise point's grid allows)
-            c, a, b = k[:3]
-            lo = self.pts.get(((c, 0, 0, self.vrep), SPAN_GRID))
-            hi = self.pts.get(((c, NF1, 7, self.vrep), SPAN_GRID))
-            if lo and hi and (a, b) not in ((0, 0), (NF1, 7)):
-                x = (a + 0.15 * b) / (NF1 + 1.05)
-                return 1.0 / (1.0 / lo['f_hz'] + x * (1.0 / hi['f_hz'] - 1.0 / lo['f_hz']))
-            # else its code's quick point at vrep: vp moves f by at most a few per cent
-            for key in (k[:4], k[:3] + (self.vrep,)):
-                if key in self.quick:
-                    return self.quick[key]['f_hz']
-            return self.between(k[:4])
-        # a key is (coarse, fine-1, fine-2, vp), or with a fifth entry, the point's own supply
-        point = lambda k: dict(coarse=k[0], f1=k[1], f2=k[2], vp=k[3], fest=guess(k), **({'vdd': k[4]} if len(k) > 4 else {}))
-        rs = dm.measure_precise(self.h, self.n, [point(k) for k in todo],
-                                self.d, workers=self.w, name=f"precise{self.batch}", grid=grid)
-        for k, r in zip(todo, rs):
-            self.pts[(k, grid)] = r
+    def guess(self, key, grid):
+        """A precise point's frequency guess from the quick point of its code, or of its band's fine
+        ends. Quick points read the ring 1..6 % slow against period/200, less against period/50."""
+        c, a, b, v = key
+        lift = QUICK_LIFT[grid]
+        for k in (key, (c, a, b, self.vrep)):
+            if k in self.quick:
+                return self.quick[k]['f_hz'] * lift
+        return self.between(key) * lift
 
     def between(self, k):
-        """A frequency guess for a code without a quick point: the period interpolated between its
-        band's two quick fine ends, else the skeleton's line. A guess far off costs a rerun."""
+        """A frequency for a code without a quick point: the period interpolated between its band's
+        two quick fine ends, else the skeleton's line."""
         c, a, b, _ = k
         ends = [key for key in self.quick if key[0] == c and key[1:3] in ((0, 0), (NF1, 7))]
         lo = next((self.quick[e]['f_hz'] for e in ends if e[1] == 0), None)
@@ -138,11 +122,13 @@ class Sweep:
         return self.pts[((c, a, b, v), grid)]['i_a']
 
 
-def sweep(header, netlist, workdir, workers, vrep, after_fit=lambda c8: None):
+def sweep(header, netlist, workdir, workers, vrep):
     s = Sweep(header, netlist, workdir, workers)
     s.vdd = dm.header_vdd(header)
     s.vrep = vrep
-    # 1. quick points: a coarse skeleton (the delay is near linear in the code)
+
+    # QUICK POINTS
+    # a coarse skeleton (the delay is near linear in the code)
     sk = [0, 1, 2, 4, 8, 16]
     guess = lambda c, a, b: 1.0 / (2 * (520e-12 + 120e-12 * c + 2.6e-12 * a + 1e-12 * b))   # ss-like: a run too short costs a rerun
     s.run_quick([(c, 0, 0, vrep) for c in sk] + [(0, NF1, 7, vrep), (NC - 1, NF1, 7, vrep)], guess)
@@ -160,49 +146,53 @@ def sweep(header, netlist, workdir, workers, vrep, after_fit=lambda c8: None):
             base = per(q(1, 0, 0)) + (c - 1) * step
         return base + span * (a + b * 0.15) / (NF1 + 1.05)
     s.qf = lambda c, a, b: 1.0 / tpred(c, a, b)
-    # 2. quick points at both fine ends of every band that may serve 400..800 MHz: which bands serve
+
+    # both fine ends of every band that may serve 400..800 MHz, and the K_vp points' code
     cand = [c for c in range(NC) if 1 / (tpred(c) + span) < F_HI * 1.1 and 1 / tpred(c) > F_LO * 0.9]
-    # the K_vp points' code (fine-1 31, fine-2 3) too: its quick point is their precise runs' guess
     s.run_quick([(c, 0, 0, vrep) for c in cand] + [(c, NF1, 7, vrep) for c in cand] +
                 [(c, 31, 3, vrep) for c in cand], s.qf)
     serving = [c for c in cand if q(c, NF1, 7) <= F_HI * 1.03 and q(c, 0, 0) >= F_LO * 0.97]
 
-    # 3. the point nearest 800 MHz: the ring fit that the model and settling benches take too
-    # (bench/ring_fit.py: the band and fine-1 count from a quick search, then precise points for the
-    # period, the fine steps about it, K_vp over five vp offsets and the pushing), shared within
-    # signoff's run, so it comes first
-    s.fit = ring_fit.fit_ring(header, netlist, os.path.join(workdir, 'fit'), s.vdd, vrep, F_HI,
-                              workers=workers, log=lambda text: print('# ' + text, flush=True))
-    c8, a8 = s.fit['coarse'], s.fit['k']
-    after_fit(c8)
+    # PRECISE POINTS
+    # The band c8 and fine-1 count a8 nearest 800 MHz from the ring fit's quick search, then every
+    # precise point in one call, so that the staircases share the sessions evenly. At period/200: the
+    # centre at (c8, a8, 3) with fine-2 at 0, the five vp offsets and the supply, the fine-1 step over
+    # 16 loads and the fine-2 span about it, the range top, and K_vp over the five vp offsets at the
+    # band whose fine mid lies nearest 400 MHz. At period/50 (SPAN_GRID): the range bottom and each
+    # serving band at both fine ends with the next band's fast end.
+    c8, k0, step1 = ring_fit.search_band(header, netlist, os.path.join(workdir, 'search'), vrep, F_HI)
+    a8 = min(NF1 - 2, max(1, k0 + ring_fit.QUICK_F1_SHIFT))
     a_lo, a_hi = max(0, a8 - 8), min(NF1, a8 + 8)
-    # 4. every other figure from points of 8 settling cycles and 20 measured periods. At period/200
-    # (review L3): the fine-1 step over 16 loads and the fine-2 span about the 800 MHz point, the range
-    # top, and K_vp over the five vp offsets at the band whose fine mid lies nearest 400 MHz
-    # (kvp_bands). At period/50 (SPAN_GRID): the range bottom and each serving band at both fine ends
-    # with the next band's fast end, whose differences are hundreds of picoseconds
-    # the fit's own point (fine-2 at 0) with the fit's guess, so that it is the shared one; the others
-    # guessed by the fit's period law
-    law = lambda a, b: 1e9 / ring_fit.ring_period_ns(s.fit, a, b)
-    extra = {(c8, a8, 0, vrep): F_HI, (c8, a_lo, 0, vrep): law(a_lo, 0), (c8, a_hi, 0, vrep): law(a_hi, 0),
-             (c8, a8, 7, vrep): law(a8, 7)}
-    s.run_precise(list(extra), fest=extra)
+    centre = ring_fit.fit_points(c8, a8, vrep, s.vdd, F_HI)[:2 + len(ring_fit.VP_OFFSETS) + 1]
+    near = lambda a, b: 1.0 / (1.0 / F_HI + (a - a8) * step1 + (b - 3) * 0.2 * step1)
+    keys = {(c8, a_lo, 0, vrep, dm.PRECISE_GRID): near(a_lo, 0),
+            (c8, a_hi, 0, vrep, dm.PRECISE_GRID): near(a_hi, 0),
+            (c8, a8, 7, vrep, dm.PRECISE_GRID): near(a8, 7),
+            (0, 0, 0, vrep, dm.PRECISE_GRID): s.guess((0, 0, 0, vrep), dm.PRECISE_GRID)}
     spans = [(NC - 1, NF1, 7, vrep)]
     for c in sorted(set(serving) | {c8}):
         spans += [(c, 0, 0, vrep), (c, NF1, 7, vrep)] + ([(c + 1, 0, 0, vrep)] if c + 1 < NC else [])
-    s.run_precise(spans, grid=SPAN_GRID)
-    # after the spans, which give the K_vp points' guesses
-    keys = [(0, 0, 0, vrep)]
+    for k in spans:
+        keys[k + (SPAN_GRID,)] = s.guess(k, SPAN_GRID)
     kbands = kvp_bands(serving, lambda c: 2 / (per(q(c, 0, 0)) + per(q(c, NF1, 7))), c8)
     for c in kbands:
-        keys += [(c, 31, 3, vrep + d) for d in KVP_OFFSETS]
-    s.run_precise(keys)
+        for d in KVP_OFFSETS:
+            keys[(c, 31, 3, vrep + d, dm.PRECISE_GRID)] = s.guess((c, 31, 3, vrep), dm.PRECISE_GRID)
+    points = centre + [dict(coarse=k[0], f1=k[1], f2=k[2], vp=k[3], vdd=s.vdd, grid=k[4], fest=f)
+                       for k, f in keys.items()]
+    res = dm.measure_precise(header, netlist, points, workdir, workers=workers, name='precise')
+    s.centre = ring_fit.centre_figures(res[:len(centre)])
+    for k, r in zip(keys, res[len(centre):]):
+        s.pts[(k[:4], k[4])] = r
+    s.pts[((c8, a8, 0, vrep), dm.PRECISE_GRID)] = res[1]
+    print(f"# centre: band {c8}, fine-1 {a8} (quick search placed {k0}), {s.centre['f_centre'] / 1e6:.3f} MHz",
+          flush=True)
     return s, serving, kbands, (c8, a8), (a_lo, a_hi)
 
 
 def kvp_bands(serving, f_mid, c8):
     """The bands whose K_vp is measured at fine-1 31, fine-2 3 besides the 800 MHz point's band c8
-    (whose K_vp is the ring fit's): by default the band whose fine mid lies nearest 400 MHz (five
+    (whose K_vp is the centre point's): by default the band whose fine mid lies nearest 400 MHz (five
     precise points a band cost about 15 CPU-minutes, and every band at every corner would take CI past
     its time); OSC_KVP_BANDS=all measures every serving band (make osc-bands)."""
     if os.environ.get('OSC_KVP_BANDS', '') == 'all':
@@ -236,7 +226,7 @@ def figures(s, serving, kbands, p8, alim, vrep):
     f2span = per(s.f(c8, a8, 7, vrep)) - per(s.f(c8, a8, 0, vrep))
     out['fine2_span_fine1_steps'] = f2span / td2
     # K_vp at each chosen band: a straight line through the five offsets (bench/measure.py)
-    kv = {p8[0]: (s.fit['kvp'], float(np.mean(s.fit['kvp_freqs'])))}
+    kv = {p8[0]: (s.centre['kvp'], float(np.mean(s.centre['kvp_freqs'])))}
     for c in kbands:
         freqs = [s.f(c, 31, 3, vrep + d) for d in KVP_OFFSETS]
         kv[c] = (waveform.kvp(list(KVP_OFFSETS), freqs), float(np.mean(freqs)))
@@ -260,18 +250,18 @@ def figures(s, serving, kbands, p8, alim, vrep):
     out['kvp_400_mhz_per_v'] = kv[cn4][0] / 1e6 * (F_LO / kv[cn4][1]) ** 2
     for c in sorted(kv):
         print(f"# band {c}: at {kv[c][1] / 1e6:.1f} MHz, K_vp {kv[c][0] / 1e6:.2f} MHz/V")
-    f8 = s.fit['f_centre']
+    f8 = s.centre['f_centre']
     out['code800_coarse'] = c8
     out['code800_f1'] = a8
     out['code800_f2'] = 3
     out['f800_mhz'] = f8 / 1e6
-    out['i800_ma'] = s.fit['i_centre'] * 1e3
+    out['i800_ma'] = s.centre['i_centre'] * 1e3
     step8 = per(s.f(c8 + 1, 0, 0, vrep, g)) - per(s.f(c8, 0, 0, vrep, g))
     out['coarse_step_800_mhz'] = f8 * f8 * step8 / 1e6
     out['fine1_step_800_mhz'] = f8 * f8 * td2 / 1e6
     out['fine2_step_800_mhz'] = f8 * f8 * f2span / 7 / 1e6
     # supply pushing at that point, brought to 800 MHz by the f^2 law of a delay-based gain
-    out['pushing_800_mhz_per_v'] = s.fit['pushing'] / 1e6 * (F_HI / f8) ** 2
+    out['pushing_800_mhz_per_v'] = s.centre['pushing'] / 1e6 * (F_HI / f8) ** 2
     return out
 
 
@@ -365,31 +355,22 @@ def main():
     # Three sessions a corner at a lower priority, beside det and buf's mismatch samples and the
     # settling runs. Five would end ff sooner, but every DCO session holds about 770 MB, and fifteen
     # of them with the settling runs' fits and the samples would pass the machine's 23 GB.
-    workers = max(1, min(3, ((os.cpu_count() or 1) + 1) // 3))
+    workers = int(os.environ.get('OSC_WORKERS', max(1, min(3, ((os.cpu_count() or 1) + 1) // 3))))
     os.environ['DCO_MEAS_NICE'] = '10'
     try:
         vrep = ring_fit.vrep_at(header, netlist, os.path.join(workdir, 'vrep'))
-        # at tt, the split's three rings (one ngspice session each) start once the fit has placed the
-        # 800 MHz band, beside the rest of the sweep
-        from concurrent.futures import ThreadPoolExecutor
-        ex = ThreadPoolExecutor(max_workers=3) if corner == 'tt' else None
-        rings, futs = [], []
-
-        def after_fit(c8):
-            if ex is None:
-                return
-            rings.extend(((M_BITS, 1, NF1, c8), (M_BITS - 1, 3, 2 * NF1 + 1, max(0, c8 // 2)),
-                          (M_BITS + 1, 1, (NF1 - 1) // 2, c8)))
-            futs.extend(ex.submit(power_at_800, header, netlist, os.path.join(workdir, f'split_m{r[0]}'),
-                                  1, r[0], r[1], r[2], r[3], vrep) for r in rings)
-        s, serving, kbands, p8, alim = sweep(header, netlist, os.path.join(workdir, 'sweep'), workers, vrep,
-                                             after_fit)
+        s, serving, kbands, p8, alim = sweep(header, netlist, os.path.join(workdir, 'sweep'), workers, vrep)
         out = figures(s, serving, kbands, p8, alim, vrep)
         if corner == 'tt':
+            # the split's three rings, one ngspice session each, at the 800 MHz band
+            c8 = p8[0]
+            rings = ((M_BITS, 1, NF1, c8), (M_BITS - 1, 3, 2 * NF1 + 1, max(0, c8 // 2)),
+                     (M_BITS + 1, 1, (NF1 - 1) // 2, c8))
+            with ThreadPoolExecutor(max_workers=workers) as ex:
+                done = list(ex.map(lambda r: power_at_800(header, netlist, os.path.join(workdir, f'split_m{r[0]}'),
+                                                          1, r[0], r[1], r[2], r[3], vrep), rings))
             vdd = dm.header_vdd(header)
             out['power_dco_800_mw'] = vdd * out['i800_ma'] * F_HI / (out['f800_mhz'] * 1e6)
-            done = [f.result() for f in futs]
-            ex.shutdown()
             pw = {r[0]: d[0] for r, d in zip(rings, done)}
             out['power_split_mw'] = pw[M_BITS]
             out['power_fewer_coarse_mw'] = pw[M_BITS - 1]
@@ -400,6 +381,7 @@ def main():
         return 1
     for k, v in out.items():
         print(f"{k} = {v:.6g}")
+    cost.print_figures()
     return 0
 
 

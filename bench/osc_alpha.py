@@ -62,7 +62,7 @@ def ring_deck(header, netlist, std, vdd, state):
 
 def loop_deck(header, netlist, std, vdd):
     pts = dict(coarse=0, f1=0, f2=0, vp=0.9, fest=0.5e9)
-    txt = dm.deck_text(header, netlist, [pts], vdd, std, title='osc_alpha shortest loop')
+    txt = dm.deck_text(header, netlist, [pts], vdd, std, mode=dm.QUICK, title='osc_alpha shortest loop')
     h = vdd / 2
     meas = []
     for n, v in (('osc', 'v(osc)'), ('t0', 'v(xdut.t0)'), ('y', 'v(xdut.y)'), ('n1', 'v(xdut.xfine.n1)')):
@@ -70,8 +70,7 @@ def loop_deck(header, netlist, std, vdd):
             for k in range(1, 7):
                 nm = f"x_{n}_{e[0]}{k}"
                 meas += [f"meas tran {nm} when {v}={h} {e}={k}", f"print {nm}"]
-    # measure before the point's 'destroy all'
-    return txt.replace("destroy all", "\n".join(meas) + "\ndestroy all", 1)
+    return txt.replace(".endc", "\n".join(meas) + "\n.endc", 1)
 
 
 def stage_delays(out):

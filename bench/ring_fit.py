@@ -1,4 +1,4 @@
-"""The ring's figures near one target frequency, shared by the osc, model and settling benches.
+"""The ring's figures near one target frequency, for the osc, model and settling benches.
 
     import ring_fit
     vrep = ring_fit.vrep_at(header, netlist, workdir)
@@ -6,13 +6,11 @@
 
 vrep_at: the operating point of the bias and the pump with the pump off (vp = vrep).
 search_band: the band and fine-1 count nearest the target from quick points (codes only).
-fit_ring: precise points (bench/measure.py) at that code, in one round: the period, the fine-2 step
-(fine-2 from 3 loads to none), the gain of vp over vrep -100..+100 mV, the supply pushing (vdd +20 mV),
-and the own steps of the fine-1 loads k - 1, k and k + 1 from the counts k - 1 .. k + 2.
-
-The benches ask for the same points with the same vrep (vrep_at), so that within one signoff run each
-point is simulated once (bench/dco_meas.py shares them): the osc bench, which signoff starts first,
-makes them, and the model and settling benches read them.
+fit_ring: precise points (bench/measure.py) at that code, as the levels of staircases
+(bench/dco_meas.py): the period, the fine-2 step (fine-2 from 3 loads to none), the gain of vp over
+vrep -100..+100 mV, the supply pushing (vdd +20 mV), and the own steps of the fine-1 loads k - 1, k
+and k + 1 from the counts k - 1 .. k + 2. Each bench that needs the fit runs it in its own folder.
+centre_figures: the figures of the centre point alone, for a bench that does not use the fine-1 steps.
 """
 import math
 import os
@@ -109,15 +107,31 @@ def fit_ring(header, netlist, workdir, vdd, vrep, f_target, workers=3, log=print
     k = min(F1 - 2, max(1, k0 + QUICK_F1_SHIFT))
     res = dco_meas.measure_precise(header, netlist, fit_points(c, k, vrep, vdd, f_target), workdir,
                                    workers=workers, name="fit")
+    return fit_from(res, c, k, k0, vrep, quick, log)
+
+
+def centre_figures(res, vdd_offset=VDD_OFFSET):
+    """The figures of the centre point from the results of the first eight fit_points (centre, fine-2
+    at 0, the five vp offsets, the supply): its frequency and current, the fine-2 step, K_vp as a
+    straight line and as a parabola over vp - vrep, and the supply pushing."""
     per = lambda r: 1e9 / r["f_hz"]                       # ns
     step2 = (per(res[0]) - per(res[1])) / 3
     if step2 <= 0:
         raise dco_meas.DcoSimError("the fine-2 loads do not slow the ring")
     offsets = [0.0] + list(VP_OFFSETS)
     freqs = [res[0]["f_hz"]] + [r["f_hz"] for r in res[2:2 + len(VP_OFFSETS)]]
-    kvp_lin = measure.kvp(offsets, freqs)
     quad = np.polyfit(offsets, freqs, 2)
-    pushing = (res[2 + len(VP_OFFSETS)]["f_hz"] - res[0]["f_hz"]) / VDD_OFFSET
+    return {"f_centre": res[0]["f_hz"], "i_centre": res[0]["i_a"], "step2_ns": step2,
+            "kvp": measure.kvp(offsets, freqs), "k1": quad[1], "k2": quad[0],
+            "pushing": (res[2 + len(VP_OFFSETS)]["f_hz"] - res[0]["f_hz"]) / vdd_offset,
+            "kvp_freqs": freqs, "kvp_offsets": offsets}
+
+
+def fit_from(res, c, k, k0, vrep, quick, log=print):
+    """The fit's dict from the results of fit_points(c, k, ...), in that order."""
+    per = lambda r: 1e9 / r["f_hz"]                       # ns
+    centre = centre_figures(res)
+    step2 = centre["step2_ns"]
     t_k = {r["f1"]: per(r) for r in [res[0]] + res[-3:]}
     steps = {j: t_k[j + 1] - t_k[j] for j in range(k - 1, k + 2)}   # load j engaged: f1 = j -> j + 1
     if min(steps.values()) <= 0:
@@ -128,11 +142,11 @@ def fit_ring(header, netlist, workdir, vdd, vrep, f_target, workers=3, log=print
     t_base = t_k[k] - sum(all_steps[:k]) - 3 * step2
     log(f"ring fit: band {c}, fine-1 window {k - 1}..{k + 2} (quick search placed {k0}), "
         f"f at {k}: {res[0]['f_hz'] / 1e6:.3f} MHz")
-    return {"coarse": c, "k": k, "f_centre": res[0]["f_hz"], "i_centre": res[0]["i_a"], "t_base_ns": t_base,
+    return {"coarse": c, "k": k, "f_centre": centre["f_centre"], "i_centre": centre["i_centre"], "t_base_ns": t_base,
             "steps_ns": all_steps, "step1_ns": float(np.mean(list(steps.values()))),  # loads k - 1 .. k + 1
-            "step2_ns": step2, "kvp": kvp_lin, "k1": quad[1], "k2": quad[0],
-            "pushing": pushing, "vrep": vrep, "kvp_freqs": freqs, "kvp_offsets": offsets,
-            "bands_quick_hz": quick}
+            "step2_ns": step2, "kvp": centre["kvp"], "k1": centre["k1"], "k2": centre["k2"],
+            "pushing": centre["pushing"], "vrep": vrep, "kvp_freqs": centre["kvp_freqs"],
+            "kvp_offsets": centre["kvp_offsets"], "bands_quick_hz": quick}
 
 
 def ring_period_ns(fit, f1, f2):

@@ -1,0 +1,127 @@
+"""Short tests of the staircase measurement in bench/dco_meas.py and bench/measure.py: a waveform whose
+levels have known periods and currents, in both orders; a level that runs slow, a grid too coarse, and a
+missing or garbled file."""
+import os
+import sys
+import tempfile
+import unittest
+
+import numpy as np
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..", "bench"))
+import dco_meas  # noqa: E402
+import measure  # noqa: E402
+
+VDD = 1.8
+
+
+def stair_wave(points, true_periods, currents, grid=400):
+    """osc and the supply current over the staircase of `points`: each level runs at its true period
+    (phase continuous, edges of a tenth of a period), sampled every period/grid of the fastest level."""
+    spans = dco_meas.staircase(points, dco_meas.PRECISE)
+    t = np.arange(0.0, spans[-1][1], min(true_periods) / grid)
+    freq = np.zeros_like(t)
+    i = np.zeros_like(t)
+    for (begin, end), per, amps in zip(spans, true_periods, currents):
+        sel = (t >= begin) & (t < end)
+        freq[sel] = 1.0 / per
+        i[sel] = -amps
+    phase = np.concatenate(([0.0], np.cumsum(freq[1:] * np.diff(t)))) % 1.0
+    v = VDD * np.clip(np.minimum(phase / 0.1, (0.6 - phase) / 0.1), 0.0, 1.0)
+    return t, v, i
+
+
+def write_wave(path, t, v, i):
+    with open(path, "w") as fh:
+        fh.write("time v(osc) i(vdd)\n")
+        for row in zip(t, v, i):
+            fh.write(" ".join(f"{x:.12e}" for x in row) + "\n")
+
+
+class Staircase(unittest.TestCase):
+    def setUp(self):
+        self.dir = tempfile.mkdtemp()
+        self.wave = os.path.join(self.dir, "stair.txt")
+
+    def levels(self, periods, guesses=None):
+        guesses = guesses or periods
+        return [dict(coarse=1, f1=k, f2=3, vp=0.9, fest=1.0 / g) for k, g in enumerate(guesses)]
+
+    def test_known_periods_both_orders(self):
+        for periods in ([1.25e-9, 1.30e-9, 1.20e-9, 2.5e-9], [2.5e-9, 1.20e-9, 1.30e-9, 1.25e-9]):
+            points = self.levels(periods)
+            currents = [1e-3 * (k + 1) for k in range(len(periods))]
+            write_wave(self.wave, *stair_wave(points, periods, currents))
+            got = dco_meas.read_levels(self.wave, points, VDD)
+            for r, per, amps in zip(got, periods, currents):
+                self.assertIsInstance(r, dict)
+                self.assertAlmostEqual(r["f_hz"] * per, 1.0, delta=2e-4)
+                self.assertAlmostEqual(r["i_a"] / amps, 1.0, delta=1e-6)
+
+    def test_neighbours_do_not_leak(self):
+        # a level 4 % slower than its neighbours, which must not pull it
+        periods = [1.25e-9, 1.30e-9, 1.25e-9]
+        points = self.levels(periods)
+        write_wave(self.wave, *stair_wave(points, periods, [1e-3] * 3))
+        got = dco_meas.read_levels(self.wave, points, VDD)
+        self.assertAlmostEqual(got[1]["f_hz"] * 1.30e-9, 1.0, delta=2e-4)
+
+    def test_slow_level_fails_alone(self):
+        # the middle level runs 30 % slower than guessed: too few crossings in its window
+        guesses = [1.25e-9, 1.25e-9, 1.25e-9]
+        periods = [1.25e-9, 1.625e-9, 1.25e-9]
+        points = self.levels(periods, guesses)
+        write_wave(self.wave, *stair_wave(points, periods, [1e-3] * 3))
+        got = dco_meas.read_levels(self.wave, points, VDD)
+        self.assertIsInstance(got[0], dict)
+        self.assertIsInstance(got[1], measure.MeasureError)
+        self.assertIsInstance(got[2], dict)
+
+    def test_grid_too_coarse(self):
+        periods = [1.25e-9, 1.25e-9]
+        points = self.levels(periods)
+        write_wave(self.wave, *stair_wave(points, periods, [1e-3] * 2, grid=100))
+        got = dco_meas.read_levels(self.wave, points, VDD)
+        self.assertTrue(all(isinstance(r, measure.MeasureError) for r in got))
+        quick = dco_meas.read_levels(self.wave, points, VDD, dco_meas.QUICK)
+        self.assertTrue(all(isinstance(r, dict) for r in quick))
+
+    def test_missing_or_garbled_file(self):
+        points = self.levels([1.25e-9])
+        with self.assertRaises(measure.MeasureError):
+            dco_meas.read_levels(os.path.join(self.dir, "none.txt"), points, VDD)
+        with open(self.wave, "w") as fh:
+            fh.write("time v(osc) i(vdd)\n0 0 0\n1e-12 0.5\n")
+        with self.assertRaises(measure.MeasureError):
+            dco_meas.read_levels(self.wave, points, VDD)
+        with open(self.wave, "w") as fh:
+            fh.write("time v(osc)\n0 0\n1e-12 0.5\n")
+        with self.assertRaises(measure.MeasureError):
+            dco_meas.read_levels(self.wave, points, VDD)
+
+
+class LevelPeriod(unittest.TestCase):
+    def test_window_picks_its_own_edges(self):
+        t = np.arange(0.0, 60e-9, 1.0e-12)
+        per = np.where(t < 30e-9, 1.0e-9, 2.0e-9)
+        phase = np.concatenate(([0.0], np.cumsum(np.diff(t) / per[1:]))) % 1.0
+        v = np.where(phase < 0.5, 1.8, 0.0)
+        first, _, _ = measure.level_period(t, v, 0.9, 2e-9, 30e-9, count=20)
+        second, _, _ = measure.level_period(t, v, 0.9, 31e-9, 60e-9, count=10)
+        self.assertAlmostEqual(first / 1.0e-9, 1.0, places=3)
+        self.assertAlmostEqual(second / 2.0e-9, 1.0, places=3)
+        with self.assertRaises(measure.MeasureError):
+            measure.level_period(t, v, 0.9, 31e-9, 60e-9, count=20)
+        with self.assertRaises(measure.MeasureError):
+            measure.level_period(t, v, 0.9, 40e-9, 31e-9)
+
+
+class Steps(unittest.TestCase):
+    def test_pwl_steps_at_level_times(self):
+        self.assertEqual(dco_meas._pwl([(0.0, 1.8), (5e-9, 1.8)]), "1.8")
+        text = dco_meas._pwl([(0.0, 0.0), (5e-9, 1.8), (9e-9, 0.0)])
+        self.assertEqual(text, "pwl(0 0 5e-09 0 5.05e-09 1.8 9e-09 1.8 9.05e-09 0)")
+
+
+if __name__ == "__main__":
+    unittest.main()

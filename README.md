@@ -82,10 +82,11 @@ one fine-1 step or more slow and about 400 ps late: the largest error over the l
 over the last 32 cycles, never random jitter) is 3.0, 5.0 and 2.2 ps against a 1.5 ps budget
 (budget-wander on signoff/pending). In CI the runs took 1390 s (tt), 1937 s (ss) and 1127 s (ff).
 
-The ring's points are shared within one signoff run: one ring fit near 800 MHz serves the osc, model,
-settling and ten-cycle benches, and a point is simulated once, kept under the hash of its deck
-(`bench/dco_meas.py`). The model bench builds its corner's period law and pump line from its own points
-and runs the logic from reset around the block models for the lock-time row.
+Each bench measures the ring's points it uses, every run, in its own run folder: the osc, model, settling
+and ten-cycle benches each run their own ring fit near 800 MHz (`bench/ring_fit.py`). A session measures
+its points as the levels of one staircase transient, which settles once and steps the codes, vp and the
+supply between levels (`bench/dco_meas.py`). The model bench builds its corner's period law and pump line
+from its own points and runs the logic from reset around the block models for the lock-time row.
 
 The ten-cycle runs (`make cycles`, every analog block on transistors, about 45 minutes a run) are kept
 out of CI for time. They count 32 ring periods in every feedback period at every corner, but they do not

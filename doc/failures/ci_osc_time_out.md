@@ -19,3 +19,9 @@ placed the band, beside the rest of the sweep. buf's deck uses KLU (the same fig
 **Not taken.** Five osc sessions a corner would end ff sooner (the CI of 10aa1de spent its last 20
 minutes on osc at ff alone, on three cores), but a DCO session holds about 770 MB, and fifteen beside
 the settling runs' fits and the mismatch samples would pass the machine's 23 GB; osc keeps three.
+
+**Fix replaced.** Sharing points between benches made one bench read what another had simulated,
+which the sign-off rules forbid. The points are no longer kept anywhere: each bench measures the points
+it uses in its own run folder, as staircases of levels in one transient (bench/dco_meas.py), and
+bench/ring_fit.py runs the fit inside each bench that needs it. The cost of that is in the DCO
+datasheet, 'Measurement cost'.
