@@ -355,8 +355,9 @@ def main():
     # Three sessions a corner at a lower priority, beside det and buf's mismatch samples and the
     # settling runs. Five would end ff sooner, but every DCO session holds about 770 MB, and fifteen
     # of them with the settling runs' fits and the samples would pass the machine's 23 GB.
+    # OSC_WORKERS and DCO_MEAS_NICE override both for a run on its own.
     workers = int(os.environ.get('OSC_WORKERS', max(1, min(3, ((os.cpu_count() or 1) + 1) // 3))))
-    os.environ['DCO_MEAS_NICE'] = '10'
+    os.environ.setdefault('DCO_MEAS_NICE', '10')
     try:
         vrep = ring_fit.vrep_at(header, netlist, os.path.join(workdir, 'vrep'))
         s, serving, kbands, p8, alim = sweep(header, netlist, os.path.join(workdir, 'sweep'), workers, vrep)
