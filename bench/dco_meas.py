@@ -14,7 +14,8 @@ A session runs its points as a staircase: one transient in which the code pins, 
 from one point's levels to the next, with 50 ps edges. The ring settles once at the start of the run;
 each later level waits a few periods after its step, then its periods are measured. Quick points
 settle 2 periods and measure 2 at period/50, and only place codes. Precise points settle 8 periods and
-at least 40 ns at the start, wait 2 after each step and measure 20, every crossing between points at period/grid
+at least 40 ns at the start and after a step that leaves the ring drifting, 2 after any
+other step, and measure 20, every crossing between points at period/grid
 (bench/measure.py; grid = 200 unless given). fest is a guess of a point's frequency that sets its
 level's length and the time step; a level that gives no period is run again in a new staircase with
 the frequency it showed, and raises DcoSimError if it still gives none.
@@ -48,7 +49,8 @@ M_BITS, N_F1, N_F2 = _SPLIT['M'], _SPLIT['F1'], _SPLIT['F2']   # the IP's split,
 # bucket: the levels of one session lie within this frequency ratio (its step is its fastest level's)
 QUICK = dict(settle=2, warmup=0.0, transition=2, count=2, grid=50, check=False, bucket=2.5)
 # A started ring keeps slowing for about 40 ns (0.1 % at 800 MHz, 0.7 ps of a period between the first
-# and second halves of periods 8..28): the first level waits that long as well as its 8 periods.
+# and second halves of periods 8..28), and so does a ring whose supply steps or whose fine loads fall
+# idle: such a level waits that long (lead).
 PRECISE = dict(settle=8, warmup=40e-9, transition=2, count=20, grid=200, check=True, bucket=1.15)
 PRECISE_SETTLE, PRECISE_COUNT, PRECISE_GRID = PRECISE['settle'], PRECISE['count'], PRECISE['grid']
 EDGE = 50e-12            # rise and fall of every step of the staircase
@@ -151,12 +153,22 @@ def _pwl(steps, edge=EDGE):
     return "pwl(" + " ".join(f"{t:.9g} {v:.6g}" for t, v in pts) + ")"
 
 
-def lead(mode, k, p):
-    """Periods that level k waits before its measured periods: the start-up settling (at least the
-    warm-up time) for the first, the transition for every other."""
-    if k:
+def gentle(prev, p):
+    """True if the ring goes from level prev to level p without a slow drift: the same band and supply,
+    and fine loads only engaged (vp may change). Loads that fall idle and supply steps leave the ring
+    drifting for tens of nanoseconds, like a start."""
+    return (prev['coarse'] == p['coarse'] and prev.get('vdd') == p.get('vdd') and prev['f1'] <= p['f1']
+            and prev['f2'] <= p['f2'])
+
+
+def lead(mode, k, points):
+    """Periods that level k of a staircase waits before its measured periods: the start-up settling
+    (8 periods and at least the warm-up time) for the first level and after a step that is not
+    gentle(), the transition after one that is."""
+    p = points[k]
+    if k and gentle(points[k - 1], p):
         return mode['transition']
-    return max(mode['settle'], int(np.ceil(mode['warmup'] * p['fest'])))
+    return max(mode['settle'] if k == 0 else mode['transition'], int(np.ceil(mode['warmup'] * p['fest'])))
 
 
 def staircase(points, mode):
@@ -165,7 +177,7 @@ def staircase(points, mode):
     count + 1.2 periods of its guessed frequency, all LENGTH_MARGIN longer."""
     spans, t = [], 0.0
     for k, p in enumerate(points):
-        length = (lead(mode, k, p) + mode['count'] + 1.2) * LENGTH_MARGIN / p['fest'] + (0.3e-9 if k == 0 else 0.0)
+        length = (lead(mode, k, points) + mode['count'] + 1.2) * LENGTH_MARGIN / p['fest'] + (0.3e-9 if k == 0 else 0.0)
         spans.append((t, t + length))
         t += length
     return spans
@@ -231,7 +243,7 @@ def read_levels(wave, points, vdd, mode=PRECISE, grid=None):
     out = []
     for k, (p, (begin, end)) in enumerate(zip(points, staircase(points, mode))):
         threshold = p.get('vdd', vdd) / 2
-        wait = lead(mode, k, p)
+        wait = lead(mode, k, points)
         try:
             tc, _ = waveform.crossings(t, v, threshold)
             after = tc[(tc > begin + (EDGE if k else 0.0)) & (tc <= end)]
@@ -282,6 +294,13 @@ def _run_staircase(header, netlist, points, workdir, name, mode, grid=None, **kw
     return [r if isinstance(r, dict) else (r, _observed(wave, points, vdd, mode, k)) for k, r in enumerate(res)]
 
 
+def bucket(mode, p):
+    """The frequency ratio that one session may span. At period/50 the ring itself runs 2..8 % slow, and
+    the more so the longer the step, so a precise level coarser than PRECISE_GRID gets a session of
+    its own frequency and runs at its own period/grid, as the separate decks did."""
+    return mode['bucket'] if not mode['check'] or p['grid'] >= PRECISE_GRID else 1.0
+
+
 def plan_sessions(points, workers, mode=PRECISE):
     """The sessions (lists of indices into points) that measure the points. The points are sorted by
     grid and guessed frequency and cut where the grid changes or the frequency falls by more than the
@@ -291,15 +310,16 @@ def plan_sessions(points, workers, mode=PRECISE):
     runs = []
     for i in order:
         head = points[runs[-1][0]] if runs else None
-        if head and head['grid'] == points[i]['grid'] and head['fest'] <= points[i]['fest'] * mode['bucket']:
+        if head and head['grid'] == points[i]['grid'] and head['fest'] <= points[i]['fest'] * bucket(mode, head):
             runs[-1].append(i)
         else:
             runs.append([i])
 
     def cost(run):
         head = points[run[0]]
-        levels = sum(head['fest'] / points[i]['fest'] for i in run) * (mode['transition'] + mode['count'])
-        return head['grid'] * (levels + lead(mode, 0, head))
+        levels = [points[i] for i in run]
+        return head['grid'] * sum(head['fest'] / q['fest'] * (lead(mode, j, levels) + mode['count'])
+                                  for j, q in enumerate(levels))
     share = sum(cost(run) for run in runs) / max(1, workers)
     sessions = []
     for run in runs:
@@ -309,10 +329,9 @@ def plan_sessions(points, workers, mode=PRECISE):
         for j in range(n):
             sessions.append(run[at:at + size + (1 if j < extra else 0)])
             at += size + (1 if j < extra else 0)
-    # A supply step leaves the ring drifting for tens of nanoseconds, like a start: a level at its own
-    # supply goes last in its session.
-    lowest = lambda run: min(points[i].get('vdd', 0.0) for i in run)
-    sessions = [sorted(run, key=lambda i, low=lowest(run): points[i].get('vdd', 0.0) > low) for run in sessions]
+    # in each session the supply, the band and the fine loads rise, so that most steps are gentle()
+    order = lambda i: (points[i].get('vdd', 0.0), points[i]['coarse'], points[i]['f1'], points[i]['f2'], points[i]['vp'])
+    sessions = [sorted(run, key=order) for run in sessions]
     return sorted(sessions, key=cost, reverse=True)
 
 

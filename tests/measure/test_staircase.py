@@ -100,6 +100,24 @@ class Staircase(unittest.TestCase):
             dco_meas.read_levels(self.wave, points, VDD)
 
 
+class Waits(unittest.TestCase):
+    def test_idle_loads_and_supply_wait_the_warm_up(self):
+        base = dict(coarse=1, f1=46, f2=3, vp=0.9, vdd=1.8, fest=8e8)
+        warm = int(np.ceil(dco_meas.PRECISE["warmup"] * 8e8))
+        for prev, wait in ((dict(base, f1=45), 2), (dict(base, vp=1.0), 2), (dict(base, f2=0), 2),
+                           (dict(base, f1=47), warm), (dict(base, f2=7), warm), (dict(base, coarse=2), warm)):
+            self.assertEqual(dco_meas.lead(dco_meas.PRECISE, 1, [prev, base]), wait)
+        self.assertEqual(dco_meas.lead(dco_meas.PRECISE, 1, [base, dict(base, vdd=1.82)]), warm)
+        self.assertEqual(dco_meas.lead(dco_meas.PRECISE, 0, [base]), warm)
+
+    def test_sessions_raise_the_loads_and_the_supply_last(self):
+        base = dict(coarse=1, f1=46, f2=3, vp=0.9, vdd=1.8, fest=8e8, grid=200)
+        points = [dict(base, vdd=1.82), dict(base, f1=54, fest=7.7e8), base, dict(base, f1=38, fest=8.3e8),
+                  dict(base, vp=0.8)]
+        sessions = dco_meas.plan_sessions(points, 1)
+        self.assertEqual(sessions, [[3, 4, 2, 1, 0]])
+
+
 class LevelPeriod(unittest.TestCase):
     def test_window_picks_its_own_edges(self):
         t = np.arange(0.0, 60e-9, 1.0e-12)
