@@ -14,7 +14,7 @@ A session runs its points as a staircase: one transient in which the code pins, 
 from one point's levels to the next, with 50 ps edges. The ring settles once at the start of the run;
 each later level waits a few periods after its step, then its periods are measured. Quick points
 settle 2 periods and measure 2 at period/50, and only place codes. Precise points settle 8 periods and
-at least 40 ns at the start and after a step that leaves the ring drifting, 2 after any
+at least 100 ns at the start and after a step that leaves the ring drifting, 2 after any
 other step, and measure 20, every crossing between points at period/grid
 (bench/measure.py; grid = 200 unless given). fest is a guess of a point's frequency that sets its
 level's length and the time step; a level that gives no period is run again in a new staircase with
@@ -48,10 +48,9 @@ _SPLIT = ip_split.ip_split()
 M_BITS, N_F1, N_F2 = _SPLIT['M'], _SPLIT['F1'], _SPLIT['F2']   # the IP's split, from rtl/ridpll_pkg.sv
 # bucket: the levels of one session lie within this frequency ratio (its step is its fastest level's)
 QUICK = dict(settle=2, warmup=0.0, transition=2, count=2, grid=50, check=False, bucket=2.5)
-# A started ring keeps slowing for about 40 ns (0.1 % at 800 MHz, 0.7 ps of a period between the first
-# and second halves of periods 8..28), and so does a ring whose supply steps or whose fine loads fall
-# idle: such a level waits that long (lead).
-PRECISE = dict(settle=8, warmup=40e-9, transition=2, count=20, grid=200, check=True, bucket=1.15)
+# A started ring keeps slowing for about 100 ns (0.1 % at 800 MHz, most of it in the first 40 ns), and
+# so does a ring whose supply steps or whose fine loads fall idle: such a level waits that long (lead).
+PRECISE = dict(settle=8, warmup=100e-9, transition=2, count=20, grid=200, check=True, bucket=1.15)
 PRECISE_SETTLE, PRECISE_COUNT, PRECISE_GRID = PRECISE['settle'], PRECISE['count'], PRECISE['grid']
 EDGE = 50e-12            # rise and fall of every step of the staircase
 LENGTH_MARGIN = 1.04     # a level lasts this much longer than its guessed periods

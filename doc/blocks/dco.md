@@ -3,7 +3,8 @@
 Coarse/fine delay-line ring of ridpll. Every figure below is from the **schematic** (kit devices with junction
 areas and perimeters, an estimated wire load on every internal net, codes entering through kit cells, osc
 loaded by two kit buf_2 inputs and 2 fF, vp held at the corner's vrep through the pump's R and ripple capacitor: 45 kOhm with 0.3 pF in the
-range table below, 100 kOhm since the pump's R became nine units, which moves f by 0.02 % at 800 MHz) and names the run that made it. Corners are the specification's: tt 1.8 V 27 C; ss 1.71 V 125 C; ff 1.89 V -40 C.
+range table below, 100 kOhm since the pump's R became nine units, which moves f by 0.02 % at 800 MHz, and 2 kOhm in the
+staircases of 'Measurement cost') and names the run that made it. Corners are the specification's: tt 1.8 V 27 C; ss 1.71 V 125 C; ff 1.89 V -40 C.
 
 ## Ports
 
@@ -113,7 +114,7 @@ points). Figures from the osc run of the section below (precise points); the DCO
 
 Run: the clean-clone CI of commit 10aa1de (`signoff run signoff/ridpll.toml`, bench osc, bench/osc.py),
 schematic. Quick points (2 + 2 cycles) only place codes. The point nearest 800 MHz is the ring fit's
-(bench/ring_fit.py, which the model and settling benches share): its period, fine-1 and fine-2 steps, K_vp
+(bench/ring_fit.py, which the model and settling benches run too): its period, fine-1 and fine-2 steps, K_vp
 and pushing come from points of 8 settling cycles and 20 measured periods at period/200, as do the range
 top and K_vp at the band whose fine mid lies nearest 400 MHz. The fine spans and the range bottom come from
 the same at period/50, which reads the ring 2..8 % slow (doc/failures/osc_span_grid_bias.md). K_vp is a
@@ -190,6 +191,54 @@ DCO tuning plot, doc/plots/dco_tuning.png: **not made yet** (its run was stopped
 machine for CI). It is made (schematic) by `OSC_WORKERS=1 python3 bench/osc.py --plot ss ff`, corner headers from
 $HDR_DIR): the frequency of coarse codes 0, 2, 4, 6, 8, 12, 16 at both fine ends (the band between them
 shaded), at ss and ff, over the 400..800 MHz window. tt was left out for time; `--plot ss tt ff` adds it.
+
+## Measurement cost
+
+Each bench measures the ring points it uses, every run, in its own run folder (bench/dco_meas.py). A
+session runs its points as the levels of one staircase: a single transient in which the code pins (PWL
+sources with 50 ps edges into the kit buffers of cells/dco.sp), vp (through 2 kOhm onto the pump's
+0.3 pF) and the supply step from level to level. Each level then measures 20 periods, every crossing
+interpolated from points at period/200, or at its own period/50 for the spans and the range bottom.
+
+- The first level waits 8 periods and at least 40 ns. So does a level after fine loads fall idle, the
+  band changes or the supply steps, because the ring then drifts slowly for tens of nanoseconds
+  (doc/failures/dco_points_start_drift.md).
+- A level after a gentle step (vp only, or loads engaged) waits 2 periods. The sessions order their
+  levels by supply, band and fine code so that most steps are gentle.
+- A session holds levels within 15 % of each other in frequency, since its step is its fastest
+  level's period/200.
+
+### The same eleven points, old and new
+
+Run: the ring fit's eleven points at tt (band 1, fine-1 45..48, fine-2 0 and 3, vp = vrep -100..+100 mV,
+vdd + 20 mV, schematic), one Python driver calling e08435a's bench/dco_meas.py (separate decks in two
+sessions) and 53d5b34's (one staircase), side by side on this 8-core machine while other simulations
+ran on it (load average 8 to 14). Whole-process figures of the driver and its ngspice runs:
+
+| | separate decks, period/200 | staircase, period/200 | staircase, period/100 |
+|---|---|---|---|
+| CPU, s | 853 | 794 | 414 |
+| wall, s | 770 (two sessions) | 1045 (one session) | 431 (one session) |
+| CPU against the separate decks | 1 | 0.93 | 0.49 |
+| f at the centre (fine-1 46, fine-2 3, vrep), MHz | 800.480 | 801.025 | 800.085 |
+| K_vp, MHz/V | 43.69 | 42.08 | 41.90 |
+| mean fine-1 step, loads 45..47, ps | 5.614 | 5.629 | 5.633 |
+| fine-2 step, ps | 1.149 | 1.211 | 1.112 |
+| supply pushing, MHz/V | 610.7 | 611.9 | 600.3 |
+| supply current at the centre, mA | 1.0250 | 1.0253 | 1.0253 |
+
+The staircase at period/200 is only 1.07 times cheaper in CPU, not the three times we aimed at
+(doc/failures/dco_points_cost.md). Every time point costs about 13 ms whatever the deck, and a session's
+model reading only about 3 s, so the step is the one large lever, and L3's period/200 holds it. At
+period/100 the points cost half, but the ring reads 0.12 % slower, the fine-2 step 8 % smaller and the
+pushing 2 % lower, so the benches keep period/200.
+
+The figures moved by more than the step's share. The separate decks measured every point while the
+ring was still slowing after its start, so their frequencies read about 0.07 % low and K_vp 3.8 % high
+against the settled ring. We take the staircase's figures as the better ones, and we have not separated
+the share of the 2 kOhm vp source from the drift's.
+
+OSC_RESULTS_HERE
 
 ## Not met or open
 
