@@ -200,8 +200,8 @@ sources with 50 ps edges into the kit buffers of cells/dco.sp), vp (through 2 kO
 0.3 pF) and the supply step from level to level. Each level then measures 20 periods, every crossing
 interpolated from points at period/200, or at its own period/50 for the spans and the range bottom.
 
-- The first level waits 8 periods and at least 40 ns. So does a level after fine loads fall idle, the
-  band changes or the supply steps, because the ring then drifts slowly for tens of nanoseconds
+- The first level waits 8 periods and at least 100 ns. So does a level after fine loads fall idle, the
+  band changes or the supply steps, because the ring then drifts slowly for up to 100 ns
   (doc/failures/dco_points_start_drift.md).
 - A level after a gentle step (vp only, or loads engaged) waits 2 periods. The sessions order their
   levels by supply, band and fine code so that most steps are gentle.
@@ -212,8 +212,9 @@ interpolated from points at period/200, or at its own period/50 for the spans an
 
 Run: the ring fit's eleven points at tt (band 1, fine-1 45..48, fine-2 0 and 3, vp = vrep -100..+100 mV,
 vdd + 20 mV, schematic), one Python driver calling e08435a's bench/dco_meas.py (separate decks in two
-sessions) and 53d5b34's (one staircase), side by side on this 8-core machine while other simulations
-ran on it (load average 8 to 14). Whole-process figures of the driver and its ngspice runs:
+sessions) and 53d5b34's (one staircase that waits 40 ns at its start), side by side on this 8-core
+machine while other simulations ran on it (load average 8 to 14). Whole-process figures of the driver
+and its ngspice runs:
 
 | | separate decks, period/200 | staircase, period/200 | staircase, period/100 |
 |---|---|---|---|
@@ -238,7 +239,26 @@ ring was still slowing after its start, so their frequencies read about 0.07 % l
 against the settled ring. We take the staircase's figures as the better ones, and we have not separated
 the share of the 2 kOhm vp source from the drift's.
 
-OSC_RESULTS_HERE
+### The osc bench
+
+Runs: `OSC_WORKERS=3 DCO_MEAS_NICE=0 signoff sim signoff/ridpll.toml osc --corner tt` on 76466f0 and
+the same with `--corner ff` on 0bc6254, one after the other on this machine with other simulations
+beside them (load average 4 to 9), schematic. The two commits differ only in the wait after a start or
+a drifting step, 40 ns at tt and 100 ns at ff (doc/failures/dco_points_start_drift.md). Against them,
+the clean-clone CI of 10aa1de, whose osc bench took about 75 minutes at tt and 95 at ff beside the
+other benches:
+
+| figure | tt, CI of 10aa1de | tt, 76466f0 | ff, CI of 10aa1de | ff, 0bc6254 |
+|---|---|---|---|---|
+OSC_TABLE_HERE
+
+At tt the range, the spans, the fine steps and kvp_min stay within 2 % of the CI's. K_vp at 800 MHz
+(40.5 against 43.7 MHz/V) and the pushing (579 against 610 MHz/V) moved because the vp levels were
+split over two sessions and the second one's first level was measured while the ring still drifted
+after its 40 ns wait; the 100 ns wait of 0bc6254 is for that.
+
+FF_TEXT_HERE
+
 
 ## Not met or open
 
@@ -248,8 +268,10 @@ OSC_RESULTS_HERE
   nearest 400 and 800 MHz.
 - **alpha = 1.0, not <= 0.75** (see 'First risk'); the range rows are met with it.
 - **Coarse cells at Lmin**, not 2*Lmin (flicker): speed does not allow it with this alpha.
-- **Bench time.** The osc bench takes 35..68 min a corner on a shared 8-core machine (run above), about two
-  thirds of it in the precise points: more than the 30 minutes a transistor bench may take in CI.
+- **Bench time.** The osc bench takes FF_WALL_NOTE on three cores of a shared 8-core machine
+  ('Measurement cost'), against the 15 minutes we aimed at. The staircases made a precise point at
+  period/200 only 1.07 times cheaper, not three times (doc/failures/dco_points_cost.md). The single-level
+  sessions (the range top and the spans) pay the whole 100 ns wait for one level.
 - **Drift.** The fine half-span covers half a coarse step plus about 67 MHz of drift, against 114 MHz
   (supply) + 56 MHz (temperature) at tt (see the drift section).
 - The ff figures come from the three-band version of the bench (see the range section).

@@ -8,7 +8,7 @@ from 1251.7 ps to 1248.6 ps over 28 periods, and the mean of periods 12..22 lay 
 periods 2..12. A level that followed the 20 mV supply step drifted by 0.12 ps between its halves.
 
 **Cause.** After the enable and after a supply step the ring settles in two parts: within a period or
-two, and then slowly, over about 40 ns. The separate decks measured every point inside that slow part,
+two, and then slowly, over about 100 ns, most of it in the first 40 ns. The separate decks measured every point inside that slow part,
 so all their points read about 0.1 % slow, by amounts that differ a little from point to point. A
 staircase whose first level is measured after 8 periods mixes one such point with settled ones, which
 moved the fine-2 step by 13 % and the supply pushing by 5 %.
@@ -19,3 +19,17 @@ faster than the separate decks at the centre, with K_vp 42.08 against 43.69 MHz/
 1.211 against 1.149 ps, the mean fine-1 step 5.629 against 5.614 ps and the pushing 611.9 against
 610.7 MHz/V. The staircase also drives vp through 2 kOhm instead of the pump's 100 kOhm, and we have not
 separated its share of the K_vp change from the drift's.
+
+**Seen again.** The osc bench at tt on 53d5b34 (`signoff sim signoff/ridpll.toml osc --corner tt`,
+schematic) printed fine_span 1.83 coarse steps and a pushing of 556 MHz/V, against 2.07 and 610.0 in
+the CI of 10aa1de. The span points shared sessions within 15 % of frequency, so a slow band end ran at
+the fast end's period/50, a finer step than its own, and the ring's slowdown at period/50 fell on the
+two ends unequally. The supply level came right after the fine-1 count had dropped by 8 loads. On
+76466f0, which gives each span point a session at its own period/50 and waits 40 ns after loads fall
+idle or the supply steps, fine_span came back to 2.09, but K_vp at 800 MHz read 40.5 MHz/V and the
+pushing 579 MHz/V: the vp levels were split over two sessions, and the first level of the second,
+measured after its 40 ns, was still drifting.
+
+**Fix, second part.** The start and every step that leaves the ring drifting wait 100 ns (0bc6254).
+In the staircase of the eleven points, the levels that began 100 ns or more after the start differed
+between the halves of their periods by 0.01 to 0.02 ps.
