@@ -246,18 +246,31 @@ the same with `--corner ff` on 0bc6254, one after the other on this machine with
 beside them (load average 4 to 9), schematic. The two commits differ only in the wait after a start or
 a drifting step, 40 ns at tt and 100 ns at ff (doc/failures/dco_points_start_drift.md). Against them,
 the clean-clone CI of 10aa1de, whose osc bench took about 75 minutes at tt and 95 at ff beside the
-other benches:
+other benches (wall_min and cpu_min are the bench's own figures):
 
 | figure | tt, CI of 10aa1de | tt, 76466f0 | ff, CI of 10aa1de | ff, 0bc6254 |
 |---|---|---|---|---|
-OSC_TABLE_HERE
+| range_bottom, f_min, MHz | 151.5 | 151.1 | 193.5 | 193.8 |
+| range_top, f_max, MHz | 1287.3 | 1292.5 | 1649.3 | 1658.3 |
+| fine_span, coarse steps | 2.07 | 2.09 | 1.90 | 2.01 |
+| fine2_span, fine-1 steps | 1.32 | 1.31 | 1.30 | 1.30 |
+| kvp_min, MHz/V | 13.1 | 13.4 | 6.6 | 6.6 |
+| K_vp at the point nearest 800 MHz, MHz/V | 43.7 | 40.5 | 22.3 | 20.6 |
+| point nearest 800 MHz, MHz | 800.5 | 801.3 | 809.5 | 810.1 |
+| fine-1 step there, MHz | 3.89 | 3.91 | 3.23 | 3.24 |
+| fine-2 step there, MHz | 0.73 | 0.73 | 0.60 | 0.60 |
+| supply pushing at 800 MHz, MHz/V | 610.0 | 579.1 | 546.6 | 530.2 |
+| split_margin, % | 28.8 | 26.1 |  | - |
+| wall, min |  | 28.7 |  | 47.6 |
+| CPU, min |  | 67.0 |  | 129.9 |
 
-At tt the range, the spans, the fine steps and kvp_min stay within 2 % of the CI's. K_vp at 800 MHz
-(40.5 against 43.7 MHz/V) and the pushing (579 against 610 MHz/V) moved because the vp levels were
-split over two sessions and the second one's first level was measured while the ring still drifted
-after its 40 ns wait; the 100 ns wait of 0bc6254 is for that.
-
-FF_TEXT_HERE
+The range, the fine steps, fine2_span and kvp_min stay within 3 % of the CI's at both corners, and
+fine_span within 6 % (2.01 against 1.90 at ff). K_vp at 800 MHz reads 7 % lower at tt and 8 % lower at
+ff (40.5 and 20.6 against 43.7 and 22.3 MHz/V), and the pushing 5 % and 3 % lower. The 100 ns wait at
+ff did not bring K_vp back, so the drift alone does not explain it. The 2 kOhm vp source of the
+staircase, which lowers vp's ripple against the pump's 100 kOhm, is the other candidate, and we have
+not separated the two. The osc bench took 28.7 minutes (67 CPU-minutes) at tt and 47.6 minutes
+(130 CPU-minutes) at ff, far above the 15 minutes we aimed at.
 
 
 ## Not met or open
@@ -268,7 +281,7 @@ FF_TEXT_HERE
   nearest 400 and 800 MHz.
 - **alpha = 1.0, not <= 0.75** (see 'First risk'); the range rows are met with it.
 - **Coarse cells at Lmin**, not 2*Lmin (flicker): speed does not allow it with this alpha.
-- **Bench time.** The osc bench takes FF_WALL_NOTE on three cores of a shared 8-core machine
+- **Bench time.** The osc bench takes 29 minutes at tt and 48 at ff on three cores of a shared 8-core machine
   ('Measurement cost'), against the 15 minutes we aimed at. The staircases made a precise point at
   period/200 only 1.07 times cheaper, not three times (doc/failures/dco_points_cost.md). The single-level
   sessions (the range top and the spans) pay the whole 100 ns wait for one level.
