@@ -33,3 +33,7 @@ measured after its 40 ns, was still drifting.
 **Fix, second part.** The start and every step that leaves the ring drifting wait 100 ns (0bc6254).
 In the staircase of the eleven points, the levels that began 100 ns or more after the start differed
 between the halves of their periods by 0.01 to 0.02 ps.
+
+**Still open.** With the 100 ns wait, the osc bench at ff on 0bc6254 read K_vp at 800 MHz 8 % below
+the CI of 10aa1de (20.6 against 22.3 MHz/V). The drift alone does not explain that, and the 2 kOhm vp
+source of the staircases has not been compared with the pump's 100 kOhm on the same levels.
