@@ -3,7 +3,8 @@
 Coarse/fine delay-line ring of ridpll. Every figure below is from the **schematic** (kit devices with junction
 areas and perimeters, an estimated wire load on every internal net, codes entering through kit cells, osc
 loaded by two kit buf_2 inputs and 2 fF, vp held at the corner's vrep through the pump's R and ripple capacitor: 45 kOhm with 0.3 pF in the
-range table below, 100 kOhm since the pump's R became nine units, which moves f by 0.02 % at 800 MHz) and names the run that made it. Corners are the specification's: tt 1.8 V 27 C; ss 1.71 V 125 C; ff 1.89 V -40 C.
+range table below, 100 kOhm since the pump's R became nine units, which moves f by 0.02 % at 800 MHz, and 2 kOhm in the
+staircases of 'Measurement cost') and names the run that made it. Corners are the specification's: tt 1.8 V 27 C; ss 1.71 V 125 C; ff 1.89 V -40 C.
 
 ## Ports
 
@@ -113,7 +114,7 @@ points). Figures from the osc run of the section below (precise points); the DCO
 
 Run: the clean-clone CI of commit 10aa1de (`signoff run signoff/ridpll.toml`, bench osc, bench/osc.py),
 schematic. Quick points (2 + 2 cycles) only place codes. The point nearest 800 MHz is the ring fit's
-(bench/ring_fit.py, which the model and settling benches share): its period, fine-1 and fine-2 steps, K_vp
+(bench/ring_fit.py, which the model and settling benches run too): its period, fine-1 and fine-2 steps, K_vp
 and pushing come from points of 8 settling cycles and 20 measured periods at period/200, as do the range
 top and K_vp at the band whose fine mid lies nearest 400 MHz. The fine spans and the range bottom come from
 the same at period/50, which reads the ring 2..8 % slow (doc/failures/osc_span_grid_bias.md). K_vp is a
@@ -191,6 +192,87 @@ machine for CI). It is made (schematic) by `OSC_WORKERS=1 python3 bench/osc.py -
 $HDR_DIR): the frequency of coarse codes 0, 2, 4, 6, 8, 12, 16 at both fine ends (the band between them
 shaded), at ss and ff, over the 400..800 MHz window. tt was left out for time; `--plot ss tt ff` adds it.
 
+## Measurement cost
+
+Each bench measures the ring points it uses, every run, in its own run folder (bench/dco_meas.py). A
+session runs its points as the levels of one staircase: a single transient in which the code pins (PWL
+sources with 50 ps edges into the kit buffers of cells/dco.sp), vp (through 2 kOhm onto the pump's
+0.3 pF) and the supply step from level to level. Each level then measures 20 periods, every crossing
+interpolated from points at period/200, or at its own period/50 for the spans and the range bottom.
+
+- The first level waits 8 periods and at least 100 ns. So does a level after fine loads fall idle, the
+  band changes or the supply steps, because the ring then drifts slowly for up to 100 ns
+  (doc/failures/dco_points_start_drift.md).
+- A level after a gentle step (vp only, or loads engaged) waits 2 periods. The sessions order their
+  levels by supply, band and fine code so that most steps are gentle.
+- A session holds levels within 15 % of each other in frequency, since its step is its fastest
+  level's period/200.
+
+### The same eleven points, old and new
+
+Run: the ring fit's eleven points at tt (band 1, fine-1 45..48, fine-2 0 and 3, vp = vrep -100..+100 mV,
+vdd + 20 mV, schematic), one Python driver calling e08435a's bench/dco_meas.py (separate decks in two
+sessions) and 53d5b34's (one staircase that waits 40 ns at its start), side by side on this 8-core
+machine while other simulations ran on it (load average 8 to 14). Whole-process figures of the driver
+and its ngspice runs:
+
+| | separate decks, period/200 | staircase, period/200 | staircase, period/100 |
+|---|---|---|---|
+| CPU, s | 853 | 794 | 414 |
+| wall, s | 770 (two sessions) | 1045 (one session) | 431 (one session) |
+| CPU against the separate decks | 1 | 0.93 | 0.49 |
+| f at the centre (fine-1 46, fine-2 3, vrep), MHz | 800.480 | 801.025 | 800.085 |
+| K_vp, MHz/V | 43.69 | 42.08 | 41.90 |
+| mean fine-1 step, loads 45..47, ps | 5.614 | 5.629 | 5.633 |
+| fine-2 step, ps | 1.149 | 1.211 | 1.112 |
+| supply pushing, MHz/V | 610.7 | 611.9 | 600.3 |
+| supply current at the centre, mA | 1.0250 | 1.0253 | 1.0253 |
+
+The staircase at period/200 is only 1.07 times cheaper in CPU, not the three times we aimed at
+(doc/failures/dco_points_cost.md). Every time point costs about 13 ms whatever the deck, and a session's
+model reading only about 3 s, so the step is the one large lever, and L3's period/200 holds it. At
+period/100 the points cost half, but the ring reads 0.12 % slower, the fine-2 step 8 % smaller and the
+pushing 2 % lower, so the benches keep period/200.
+
+The figures moved by more than the step's share. The separate decks measured every point while the
+ring was still slowing after its start, so their frequencies read about 0.07 % low and K_vp 3.8 % high
+against the settled ring. We take the staircase's figures as the better ones, and we have not separated
+the share of the 2 kOhm vp source from the drift's.
+
+### The osc bench
+
+Runs: `OSC_WORKERS=3 DCO_MEAS_NICE=0 signoff sim signoff/ridpll.toml osc --corner tt` on 76466f0 and
+the same with `--corner ff` on 0bc6254, one after the other on this machine with other simulations
+beside them (load average 4 to 9), schematic. The two commits differ only in the wait after a start or
+a drifting step, 40 ns at tt and 100 ns at ff (doc/failures/dco_points_start_drift.md). Against them,
+the clean-clone CI of 10aa1de, whose osc bench took about 75 minutes at tt and 95 at ff beside the
+other benches (wall_min and cpu_min are the bench's own figures):
+
+| figure | tt, CI of 10aa1de | tt, 76466f0 | ff, CI of 10aa1de | ff, 0bc6254 |
+|---|---|---|---|---|
+| range_bottom, f_min, MHz | 151.5 | 151.1 | 193.5 | 193.8 |
+| range_top, f_max, MHz | 1287.3 | 1292.5 | 1649.3 | 1658.3 |
+| fine_span, coarse steps | 2.07 | 2.09 | 1.90 | 2.01 |
+| fine2_span, fine-1 steps | 1.32 | 1.31 | 1.30 | 1.30 |
+| kvp_min, MHz/V | 13.1 | 13.4 | 6.6 | 6.6 |
+| K_vp at the point nearest 800 MHz, MHz/V | 43.7 | 40.5 | 22.3 | 20.6 |
+| point nearest 800 MHz, MHz | 800.5 | 801.3 | 809.5 | 810.1 |
+| fine-1 step there, MHz | 3.89 | 3.91 | 3.23 | 3.24 |
+| fine-2 step there, MHz | 0.73 | 0.73 | 0.60 | 0.60 |
+| supply pushing at 800 MHz, MHz/V | 610.0 | 579.1 | 546.6 | 530.2 |
+| split_margin, % | 28.8 | 26.1 |  | - |
+| wall, min |  | 28.7 |  | 47.6 |
+| CPU, min |  | 67.0 |  | 129.9 |
+
+The range, the fine steps, fine2_span and kvp_min stay within 3 % of the CI's at both corners, and
+fine_span within 6 % (2.01 against 1.90 at ff). K_vp at 800 MHz reads 7 % lower at tt and 8 % lower at
+ff (40.5 and 20.6 against 43.7 and 22.3 MHz/V), and the pushing 5 % and 3 % lower. The 100 ns wait at
+ff did not bring K_vp back, so the drift alone does not explain it. The 2 kOhm vp source of the
+staircase, which lowers vp's ripple against the pump's 100 kOhm, is the other candidate, and we have
+not separated the two. The osc bench took 28.7 minutes (67 CPU-minutes) at tt and 47.6 minutes
+(130 CPU-minutes) at ff, far above the 15 minutes we aimed at.
+
+
 ## Not met or open
 
 - **K_vp spread over corners: 4.1:1 against 3:1** (see 'Proportional load'). The sign and the shape are
@@ -199,8 +281,10 @@ shaded), at ss and ff, over the 400..800 MHz window. tt was left out for time; `
   nearest 400 and 800 MHz.
 - **alpha = 1.0, not <= 0.75** (see 'First risk'); the range rows are met with it.
 - **Coarse cells at Lmin**, not 2*Lmin (flicker): speed does not allow it with this alpha.
-- **Bench time.** The osc bench takes 35..68 min a corner on a shared 8-core machine (run above), about two
-  thirds of it in the precise points: more than the 30 minutes a transistor bench may take in CI.
+- **Bench time.** The osc bench takes 29 minutes at tt and 48 at ff on three cores of a shared 8-core machine
+  ('Measurement cost'), against the 15 minutes we aimed at. The staircases made a precise point at
+  period/200 only 1.07 times cheaper, not three times (doc/failures/dco_points_cost.md). The single-level
+  sessions (the range top and the spans) pay the whole 100 ns wait for one level.
 - **Drift.** The fine half-span covers half a coarse step plus about 67 MHz of drift, against 114 MHz
   (supply) + 56 MHz (temperature) at tt (see the drift section).
 - The ff figures come from the three-band version of the bench (see the range section).
