@@ -163,10 +163,13 @@ def gentle(prev, p):
 def lead(mode, k, points):
     """Periods that level k of a staircase waits before its measured periods: the start-up settling
     (8 periods and at least the warm-up time) for the first level and after a step that is not
-    gentle(), the transition after one that is."""
+    gentle(), the transition after one that is. A point may carry its own warm-up (it still waits the
+    8 settling periods)."""
     p = points[k]
     if k and gentle(points[k - 1], p):
         return mode['transition']
+    if 'warmup' in p:
+        return max(mode['settle'], int(np.ceil(p['warmup'] * p['fest'])))
     return max(mode['settle'] if k == 0 else mode['transition'], int(np.ceil(mode['warmup'] * p['fest'])))
 
 

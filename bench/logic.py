@@ -13,6 +13,8 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
+import cost
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "model"))
 import fit_table  # noqa: E402
@@ -699,6 +701,7 @@ def main():
     print("failures = %d" % failures)
     print("cases = %d" % len(todo))
     print("calfail_flagged = %d" % flagged)
+    cost.print_figures()
     return 1 if broken else 0
 
 

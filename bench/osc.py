@@ -178,7 +178,12 @@ def sweep(header, netlist, workdir, workers, vrep):
     for c in kbands:
         for d in KVP_OFFSETS:
             keys[(c, 31, 3, vrep + d, dm.PRECISE_GRID)] = s.guess((c, 31, 3, vrep), dm.PRECISE_GRID)
-    points = centre + [dict(coarse=k[0], f1=k[1], f2=k[2], vp=k[3], vdd=s.vdd, grid=k[4], fest=f)
+    # The range top and the span points take 8 settling periods without the 100 ns warm-up: the ring's
+    # slow drift (0.1 % of its period) is far inside their margins, and the warm-up at the range top's
+    # period/200 cost more than all of their measured periods.
+    absolute = {(0, 0, 0, vrep, dm.PRECISE_GRID)} | {k + (SPAN_GRID,) for k in spans}
+    points = centre + [dict(coarse=k[0], f1=k[1], f2=k[2], vp=k[3], vdd=s.vdd, grid=k[4], fest=f,
+                            **({'warmup': 0.0} if k in absolute else {}))
                        for k, f in keys.items()]
     res = dm.measure_precise(header, netlist, points, workdir, workers=workers, name='precise')
     s.centre = ring_fit.centre_figures(res[:len(centre)])

@@ -15,6 +15,8 @@ import subprocess
 import sys
 import tempfile
 
+import cost
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 FIGURES = ("unknown_outputs", "reset_value_errors", "cases", "noref_lol_us")
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$")
@@ -77,6 +79,7 @@ def run(work):
         fail("figures missing: %s" % " ".join(missing), sim)
     for n in FIGURES:
         print("%s = %s" % (n, figures[n]))
+    cost.print_figures()
 
 
 if __name__ == "__main__":
