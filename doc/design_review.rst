@@ -1,11 +1,12 @@
 Design review table
 ===================
 
-We track every finding of three reviews here. These are the design review of the plan (R1..R12), the
-second review of the plan (S1..S5) and the review of the first closed loop (L1..L8). Each row gives the
-case that showed the finding, its severity, the fix in the design or the reason there is none, the test
-or run that covers it, and its state. The failing cases are the ones stated in the reviews. Figures from
-the block benches are schematic, and model figures are marked as such.
+We track every finding of four reviews here. These are the design review of the plan (R1..R12), the
+second review of the plan (S1..S5), the review of the first closed loop (L1..L8) and the review of the
+calibrating loop (M1..M9). Each row gives the case that showed the finding, its severity, the fix in
+the design or the reason there is none, the test or run that covers it, and its state. The failing
+cases are the ones stated in the reviews. Figures from the block benches are schematic, and model
+figures are marked as such.
 
 Severity is judged by the effect on the specification's rows:
 
@@ -363,3 +364,119 @@ Review of the first closed loop
        benches. The synthesised top has the IP's 121 port bits.
      - ``make rtl`` (Yosys ``stat``). The flow's netlist is not built.
      - Open, ``review-L8``. The flow is not built.
+
+Review of the calibrating loop
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 22 8 22 20 14
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - State
+   * - M1. Benches read each other's results.
+     - bench/dco_meas.py kept every ring point under the hash of its deck in a folder beside the
+       benches' own, and osc, model and settle read the points another bench made.
+     - critical
+     - The shared points are gone (bench/dco_meas.py). Each bench measures the points it uses in its
+       own run folder, every run: osc its sweep, model and settle their own ring fit
+       (bench/ring_fit.py), cycles and step their code search, K_vp points and pre-roll.
+     - Reading bench/dco_meas.py, ring_fit.py, osc.py, loop.py and cycles.py: no file outside the
+       run folder is read but the project's sources and the kit. The clean-clone CI runs every bench.
+     - Met.
+   * - M2. The transistor loop was not in CI.
+     - The ten-cycle runs stood in bench/cycles.toml, outside signoff/ridpll.toml, so cycles_count,
+       cycles_correction, reference_spur, power and model_agreement were pending as run outside CI.
+     - critical
+     - ``cycles`` and ``step`` are benches of signoff/ridpll.toml at tt, ss and ff;
+       bench/cycles.toml and ``make cycles`` are gone.
+     - The clean-clone CI (README, "Results").
+     - Met for the configuration. The rows' states are in the README; cycles_correction at ff and
+       model_agreement are open on signoff/pending.
+   * - M3. A transistor figure cost too much to put the loop in CI.
+     - CI took 95.6 minutes on 8 cores without the ten-cycle runs, which cost about 45 minutes each.
+       A precise DCO point cost about 3 CPU-minutes.
+     - major
+     - DCO points are staircases in one transient a session (bench/dco_meas.py), each level after
+       8 settling periods, a warm-up of 100 ns where the ring drifts, and 20 periods at period/200.
+       osc measures only the points its figures use. The ten-cycle runs take their start from their
+       own deck (one code search session, two K_vp points, one pre-roll) instead of a ring fit.
+     - Side by side on one machine: the fit's eleven points cost 853 CPU-s as separate decks and
+       794 as a staircase (1.07 times), 414 at period/100 (2.06 times, not taken: it reads the ring
+       0.12 % slow and the fine-2 step 8 % small); a ten-cycle run at tt 33.2 against 24.6
+       CPU-minutes (1.35 times). Every command bench prints ``wall_min`` and ``cpu_min``.
+     - Open, ``ci-time``. Neither point reached three times (doc/failures/dco_points_cost.md,
+       cycles_time_step.md).
+   * - M4. On the real divider the detector read a large lead as late.
+     - cells/swc.sp held fb high for three prescaler cycles only and cells/bbpd.sp decides on fb's
+       level at ref's rising edge, so fb leading by more than 7.5 ns (N = 32) read late.
+     - critical
+     - fb is set at the load of P and cleared at count (P >> 1) + 1 (cells/swc.sp), high for
+       0.500..0.548 of its period at N = 16..32 (0.58 at most, N = 19), its rising edge 2..3 ps later
+       than before. The divider model takes fb's high time (``+div_high=``) and the settling run's
+       ring model the duty measured on the transistor divider at its corner.
+     - ``python3 bench/div.py`` (every N and corner, and ``--crossings``); logic bench cases with fb
+       leading 25 % and 40 % at N = 16 and 32; ``settle`` prints ``div_fb_duty``.
+     - Met. With fb high N/2 the four lead cases are back within 100 ps after 2.3..3.0 µs; with the
+       old three prescaler cycles +25 mV steps slip 42..44 cycles and the 40 % lead at N = 32 slips
+       once (model, doc/blocks/logic.md).
+   * - M5. A supply step of a few tens of millivolts slipped cycles.
+     - +20 mV after lock at tt (pushing 608 MHz/V, 12 MHz) took the phase to −20 ns with no return
+       within 40 µs. The proportional path holds about ±2 MHz and the gear slewed about 2 MHz/µs.
+     - critical
+     - The integral step reopens at once to 2^-6 LSB on the 16th equal decision and doubles on each
+       further one, up to 2 fine-2 LSBs a cycle, then stops after 8 steps at the top; the applied
+       codes carry a proportional term of 8 steps toward the last decision (rtl/integ.sv).
+     - Logic bench: ±10 and ±25 mV after lock at every corner's fit; the model bench prints
+       ``supply_step_max_mv`` and ``prop_hold_fine1_steps``; ``settle`` prints
+       ``settle_peak_error_ps``.
+     - Met in the model: no slip, back within 100 ps 2.0..4.2 µs after ±25 mV, lock again, no lol
+       (logic bench on the merged commit 6e98809). The pushing at ss and ff is tt's (``review-L6``).
+   * - M6. lol did not see a lost lock.
+     - In M5's +20 mV run lock fell and fb slipped whole cycles while lol stayed low.
+     - major
+     - lol also rises on a second cycle slip in TRACK before lock is back, and when lock stays low
+       for 2048 reference cycles (82 µs) after it had risen (rtl/lockdet.sv, rtl/ridpll_ctrl.sv). A
+       single slip raises none, since one extra reference edge can't be told from it.
+     - Logic bench ``slip`` case (the ring stepped 5 % in lock); tests/rtl/tb_lockdet.sv and
+       tb_control.sv.
+     - Met. lol 35 and 38 cycles after the faster and slower steps, and no locking case raises it
+       (logic bench on 6e98809, model).
+   * - M7. With no reference at reset release nothing was flagged.
+     - The watchdog runs on dclk, which needs the ring, which the sequencer enabled only after
+       reference edges.
+     - major
+     - The ring runs at its reset codes, pump off, from reset's release until the reference domain
+       leaves reset, and while the watchdog's flag is up in RESET and BIAS.
+     - The reset test's case with no reference (``noref_lol_us``).
+     - Met. lol 1.425 µs after the release, lock low, codes at their reset band (reset test on
+       6e98809).
+   * - M8. The ten-cycle runs did not start in lock.
+     - In TRACK the transistor ring ran 0.1..0.4 % faster than the pre-roll placed it, fb slipped
+       150..650 ps in the first cycles, and the step case started earlier than its own step.
+     - major
+     - Traced (doc/failures/cycles_start_not_in_lock.md): the reference buffer's 120 ps were left out
+       of the edge placement, the pump's enable swings vrep by 0.3..0.4 V for about 80 ns, the ring's
+       loads pull vp after every code change, and clk_out was gated in the pre-roll. The start is now
+       measured in the main run's own deck and step, the reference edge is placed ahead by the
+       buffer's delay, and the pump is enabled four edges before TRACK.
+     - ``cycles`` and ``step`` print ``start_error_ps`` (first three cycles) and
+       ``pump_on_error_ps``.
+     - Open, ``review-L7``. The first edge lands within 14..58 ps, but the enable swing leaves 105..490
+       ps at TRACK's first edges; the pump's quiet enable is later work.
+   * - M9. The corner crossings were not run, and were not listed.
+     - No block's shortest bench had run at ss cold, ff hot at low supply, or with the passives
+       against the transistors.
+     - major
+     - ``make crossings`` (bench/crossings.toml) and ``python3 bench/div.py --crossings`` ran them.
+       The prescaler divided by one at ff, 1.71 V, 125 °C and 400 MHz, mended in cells/psc.sp
+       (doc/failures/div_psc_ff_hot.md).
+     - doc/crossings.md and doc/blocks/divider.md give every figure.
+     - Open, ``crossing-loop-gain``. Every block works at every crossing, but with the trim table's
+       code the loop model misses the bandwidth at ss cold (0.37..0.52 MHz), ff hot (3.4 MHz) and ff
+       with res and cap high (2.25 MHz): K_vp follows the temperature, which the placed band does
+       not show.

@@ -669,7 +669,9 @@ Results of `LOGIC_WORKERS=2 python3 bench/logic.py` on commit c38870a (model, th
 proportional term on the applied codes and fine-1 on the falling edge in TRACK; 36 s on two cores):
 `failures = 0`, `cases = 20`, `calfail_flagged = 1`. The column before gives the same bench on commit
 e08435a, with the cases it had then (the same figures as on commit 368982b): `failures = 2`,
-`cases = 17`.
+`cases = 17`. On commit 6e98809, which adds lol on slips and a lost lock and the ring's start at reset
+(Flags above), the bench gave `failures = 0`, `cases = 21`, `calfail_flagged = 1`: the same cases pass
+with lock times within 0.5 µs of the column below, and the slip case of the last row passes.
 
 | case | what runs | before (e08435a) | result (c38870a) |
 |---|---|---|---|
@@ -693,6 +695,7 @@ e08435a, with the cases it had then (the same figures as on commit 368982b): `fa
 | supply step, ss (M5) | as above | no case (±25 mV slipped, and ±10 mV did at ff) | PASS (below) |
 | supply step, ff (M5) | as above | no case | PASS (below) |
 | fb leading, tt (M4) | TRACK entered with fb stepped early by 25 % and 40 % of a reference period (whole ring cycles) at N = 16 and 32; peak at most 1 ns over the lead, no slip, within 100 ps within 8 µs, no lol, lock at the end | no case | PASS: within 100 ps 2.84, 3.04, 2.32 and 3.04 µs after the step, peak no more than 0.2 ns over the lead |
+| cycle slip, tt (M6) | N = 32, 100 cycles after lock the ring's period steps 5 % up or down in one cycle; lol within 64 cycles of the step, fine-1 not at an end, then lock low, pump off, codes and lol held | no case | PASS on 6e98809: lol 38 cycles (1.52 µs) after the slower step and 35 cycles (1.40 µs) after the faster one, fine-1 at 19 |
 
 The supply steps, all at N = 32 on the corner fits (model, the same run). Times are from the step;
 none slipped and none raised lol.
