@@ -401,10 +401,10 @@ Review of the calibrating loop
      - CI took 95.6 minutes on 8 cores without the ten-cycle runs, which cost about 45 minutes each.
        A precise DCO point cost about 3 CPU-minutes.
      - major
-     - DCO points are staircases in one transient a session (bench/dco_meas.py), each level after
+     - DCO points are staircases, one transient for each ngspice run (bench/dco_meas.py), each level after
        8 settling periods, a warm-up of 100 ns where the ring drifts, and 20 periods at period/200.
        osc measures only the points its figures use. The ten-cycle runs take their start from their
-       own deck (one code search session, two K_vp points, one pre-roll) instead of a ring fit.
+       own deck (one code search ngspice run, two K_vp points, one pre-roll) instead of a ring fit.
      - Side by side on one machine: the fit's eleven points cost 853 CPU-s as separate decks and
        794 as a staircase (1.07 times), 414 at period/100 (2.06 times, not taken: it reads the ring
        0.12 % slow and the fine-2 step 8 % small); a ten-cycle run at tt 33.2 against 24.6

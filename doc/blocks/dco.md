@@ -145,7 +145,7 @@ f^2), same run: **610.0 MHz/V** at tt, 637.2 at ss and 546.6 at ff. 10 mV of sup
 steps.
 
 Wall time in that CI, three corners side by side beside the other benches: ss and tt about 75 minutes,
-ff about 95 (eleven serving bands, five points run twice), three ngspice sessions a corner.
+ff about 95 (eleven serving bands, five points run twice), three ngspice runs a corner.
 
 Power record at tt, same run (split rings built from the same unit cells, equal LSB, one precise point each
 at the band whose fine mid lies nearest 800 MHz, energy a cycle x 800 MHz): **1.67 mW** chosen (m = 5),
@@ -195,7 +195,7 @@ shaded), at ss and ff, over the 400..800 MHz window. tt was left out for time; `
 ## Measurement cost
 
 Each bench measures the ring points it uses, every run, in its own run folder (bench/dco_meas.py). A
-session runs its points as the levels of one staircase: a single transient in which the code pins (PWL
+An ngspice run takes its points as the levels of one staircase: a single transient in which the code pins (PWL
 sources with 50 ps edges into the kit buffers of cells/dco.sp), vp (through 2 kOhm onto the pump's
 0.3 pF) and the supply step from level to level. Each level then measures 20 periods, every crossing
 interpolated from points at period/200, or at its own period/50 for the spans and the range bottom.
@@ -203,23 +203,23 @@ interpolated from points at period/200, or at its own period/50 for the spans an
 - The first level waits 8 periods and at least 100 ns. So does a level after fine loads fall idle, the
   band changes or the supply steps, because the ring then drifts slowly for up to 100 ns
   (doc/failures/dco_points_start_drift.md).
-- A level after a gentle step (vp only, or loads engaged) waits 2 periods. The sessions order their
+- A level after a gentle step (vp only, or loads engaged) waits 2 periods. The ngspice runs order their
   levels by supply, band and fine code so that most steps are gentle.
-- A session holds levels within 15 % of each other in frequency, since its step is its fastest
+- An ngspice run holds levels within 15 % of each other in frequency, since its step is its fastest
   level's period/200.
 
 ### The same eleven points, old and new
 
 Run: the ring fit's eleven points at tt (band 1, fine-1 45..48, fine-2 0 and 3, vp = vrep -100..+100 mV,
 vdd + 20 mV, schematic), one Python driver calling e08435a's bench/dco_meas.py (separate decks in two
-sessions) and 53d5b34's (one staircase that waits 40 ns at its start), side by side on this 8-core
+ngspice runs) and 53d5b34's (one staircase that waits 40 ns at its start), side by side on this 8-core
 machine while other simulations ran on it (load average 8 to 14). Whole-process figures of the driver
 and its ngspice runs:
 
 | | separate decks, period/200 | staircase, period/200 | staircase, period/100 |
 |---|---|---|---|
 | CPU, s | 853 | 794 | 414 |
-| wall, s | 770 (two sessions) | 1045 (one session) | 431 (one session) |
+| wall, s | 770 (two ngspice runs) | 1045 (one ngspice run) | 431 (one ngspice run) |
 | CPU against the separate decks | 1 | 0.93 | 0.49 |
 | f at the centre (fine-1 46, fine-2 3, vrep), MHz | 800.480 | 801.025 | 800.085 |
 | K_vp, MHz/V | 43.69 | 42.08 | 41.90 |
@@ -229,7 +229,7 @@ and its ngspice runs:
 | supply current at the centre, mA | 1.0250 | 1.0253 | 1.0253 |
 
 The staircase at period/200 is only 1.07 times cheaper in CPU, not the three times we aimed at
-(doc/failures/dco_points_cost.md). Every time point costs about 13 ms whatever the deck, and a session's
+(doc/failures/dco_points_cost.md). Every time point costs about 13 ms whatever the deck, and an ngspice run's
 model reading only about 3 s, so the step is the one large lever, and L3's period/200 holds it. At
 period/100 the points cost half, but the ring reads 0.12 % slower, the fine-2 step 8 % smaller and the
 pushing 2 % lower, so the benches keep period/200.
@@ -284,7 +284,7 @@ not separated the two. The osc bench took 28.7 minutes (67 CPU-minutes) at tt an
 - **Bench time.** The osc bench takes 29 minutes at tt and 48 at ff on three cores of a shared 8-core machine
   ('Measurement cost'), against the 15 minutes we aimed at. The staircases made a precise point at
   period/200 only 1.07 times cheaper, not three times (doc/failures/dco_points_cost.md). The single-level
-  sessions (the range top and the spans) pay the whole 100 ns wait for one level.
+  ngspice runs (the range top and the spans) pay the whole 100 ns wait for one level.
 - **Drift.** The fine half-span covers half a coarse step plus about 67 MHz of drift, against 114 MHz
   (supply) + 56 MHz (temperature) at tt (see the drift section).
 - The ff figures come from the three-band version of the bench (see the range section).

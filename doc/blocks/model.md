@@ -62,7 +62,7 @@ The benches `cycles` and `step` (bench/cycles.py, signoff/ridpll.toml) run every
 transistors (cells/ridpll_analog.sp) with the logic in d_cosim, N = 32 at 800 MHz, at period/50. They
 start in lock from a state that the script finds at the corner, in the main run's own deck:
 
-- quick DCO points place the band and a fine-1 count, one ngspice session a stage, and the logic's
+- quick DCO points place the band and a fine-1 count, one ngspice run a stage, and the logic's
   table gives the pump code. Two precise DCO points at vrep -+ 50 mV give K_vp.
 - a pre-roll holds the ring in BAND with clk_out running and steps it through four segments (fine-1
   k at fine-2 1.5 and 4.5, then k - 1 and k + 1). Each segment's period is brought to vp = vrep with

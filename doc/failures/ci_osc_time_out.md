@@ -7,7 +7,7 @@ its 90 minutes at one corner. The settling and model runs had finished.
 **Cause.** Three ring benches measured the same oscillator near 800 MHz, each with its own precise
 points: osc (17 points a corner, and at tt the three split rings after its sweep), model (eight), and
 settle (eleven, 31 minutes of the settling run's wall at tt in an earlier CI). With det and buf's 180
-mismatch samples beside them, 8 cores ran about 14 ngspice sessions at once and the osc sweep at tt
+mismatch samples beside them, 8 cores ran about 14 ngspice runs at once and the osc sweep at tt
 took longer than its time-out.
 
 **Fix.** One ring fit near 800 MHz for every bench (bench/ring_fit.py), with vrep from the same
@@ -16,8 +16,8 @@ operating point, and points shared within one signoff run by the hash of their d
 makes the fit's points; model and settle read them. At tt the split rings start as soon as the fit has
 placed the band, beside the rest of the sweep. buf's deck uses KLU (the same figures, a tenth faster).
 
-**Not taken.** Five osc sessions a corner would end ff sooner (the CI of 10aa1de spent its last 20
-minutes on osc at ff alone, on three cores), but a DCO session holds about 770 MB, and fifteen beside
+**Not taken.** Five osc ngspice runs a corner would end ff sooner (the CI of 10aa1de spent its last 20
+minutes on osc at ff alone, on three cores), but a DCO run of ngspice holds about 770 MB, and fifteen beside
 the settling runs' fits and the mismatch samples would pass the machine's 23 GB; osc keeps three.
 
 **Fix replaced.** Sharing points between benches made one bench read what another had simulated,

@@ -14,7 +14,7 @@ staircase whose first level is measured after 8 periods mixes one such point wit
 moved the fine-2 step by 13 % and the supply pushing by 5 %.
 
 **Fix.** A staircase waits 8 periods and at least 40 ns before its first measured period, and a level at
-its own supply goes last in its session (bench/dco_meas.py of 53d5b34). The same eleven points then read 0.07 %
+its own supply goes last in its ngspice run (bench/dco_meas.py of 53d5b34). The same eleven points then read 0.07 %
 faster than the separate decks at the centre, with K_vp 42.08 against 43.69 MHz/V, the fine-2 step
 1.211 against 1.149 ps, the mean fine-1 step 5.629 against 5.614 ps and the pushing 611.9 against
 610.7 MHz/V. The staircase also drives vp through 2 kOhm instead of the pump's 100 kOhm, and we have not
@@ -22,12 +22,12 @@ separated its share of the K_vp change from the drift's.
 
 **Seen again.** The osc bench at tt on 53d5b34 (`signoff sim signoff/ridpll.toml osc --corner tt`,
 schematic) printed fine_span 1.83 coarse steps and a pushing of 556 MHz/V, against 2.07 and 610.0 in
-the CI of 10aa1de. The span points shared sessions within 15 % of frequency, so a slow band end ran at
+the CI of 10aa1de. The span points shared ngspice runs within 15 % of frequency, so a slow band end ran at
 the fast end's period/50, a finer step than its own, and the ring's slowdown at period/50 fell on the
 two ends unequally. The supply level came right after the fine-1 count had dropped by 8 loads. On
-76466f0, which gives each span point a session at its own period/50 and waits 40 ns after loads fall
+76466f0, which gives each span point an ngspice run at its own period/50 and waits 40 ns after loads fall
 idle or the supply steps, fine_span came back to 2.09, but K_vp at 800 MHz read 40.5 MHz/V and the
-pushing 579 MHz/V: the vp levels were split over two sessions, and the first level of the second,
+pushing 579 MHz/V: the vp levels were split over two ngspice runs, and the first level of the second,
 measured after its 40 ns, was still drifting.
 
 **Fix, second part.** The start and every step that leaves the ring drifting wait 100 ns (0bc6254).
