@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import math
-import os
 import pathlib
 import re
 import resource
@@ -262,8 +261,6 @@ def kvp_at(env, c, f1, f2, vrep):
 def run(mode):
     wall0 = time.time()
     env = loop.environment()
-    # dco_meas keeps points for other benches when it sees signoff's run folder: this bench makes its own
-    os.environ.pop("SIGNOFF_DIR", None)
     kit = loop.loop_kit_cells(env)
     vrep = ring_fit.vrep_at(env["header"], env["netlist"], str(env["dir"] / "vrep"))
     c, k = start_codes(env, vrep)

@@ -36,6 +36,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 import measure as waveform
+import slots
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), 'model'))
 import ip_split  # noqa: E402
@@ -228,6 +229,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
+* only the measured vectors are kept: a staircase holding every node took 1.25 GB a run
+save v(osc) i(vdd)
 tran {step:.4g} {spans[-1][1]:.4g} 0 {step:.4g}
 wrdata {wave} v(osc) i(vdd)
 .endc
@@ -282,7 +285,8 @@ def _run_staircase(header, netlist, points, workdir, name, mode, grid=None, **kw
     wave = name + '.txt'
     with open(path, 'w') as fh:
         fh.write(deck_text(header, netlist, points, vdd, std, mode=mode, wave=wave, grid=grid, **kw))
-    r = subprocess.run(ngspice_command(path), capture_output=True, text=True, cwd=workdir)
+    with slots.slot():
+        r = subprocess.run(ngspice_command(path), capture_output=True, text=True, cwd=workdir)
     out = r.stdout + r.stderr
     with open(path[:-3] + '.log', 'w') as fh:
         fh.write(out)

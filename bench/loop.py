@@ -56,6 +56,7 @@ sys.path.insert(0, str(ROOT / "model"))
 
 import cost  # noqa: E402
 import dco_meas  # noqa: E402
+import slots  # noqa: E402
 import measure  # noqa: E402
 import ring_fit  # noqa: E402
 from ring_fit import VP_OFFSETS, ring_period_ns  # noqa: E402,F401
@@ -126,8 +127,9 @@ def ngspice(deck, name, env, timeout_min=40):
     path.write_text(deck)
     log = env["dir"] / f"{name}.log"
     try:
-        run = subprocess.run(["ngspice", "-b", str(path)], cwd=env["dir"], capture_output=True, text=True,
-                             timeout=timeout_min * 60)
+        with slots.slot():
+            run = subprocess.run(["ngspice", "-b", str(path)], cwd=env["dir"], capture_output=True, text=True,
+                                 timeout=timeout_min * 60)
     except subprocess.TimeoutExpired:
         raise BenchError(f"ngspice {name} ran over {timeout_min} minutes")
     out = run.stdout + run.stderr
