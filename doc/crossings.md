@@ -42,8 +42,9 @@ The benches are these.
   20 periods at period/200). The band nearest 800 MHz is measured again from 20 periods at period/200,
   for its span and for K_vp at fine-1 31, fine-2 3, vp 50 mV either side of vdd/2.
 
-The divider (psc, swc) is left out here. Its cells are being reworked, and its bench runs at these
-crossings with that change.
+The divider (psc, swc) is left out of this configuration. `python3 bench/div.py --crossings` runs it
+at ss_cold and ff_hot, and its figures are in doc/blocks/divider.md (every count right there once the
+prescaler was mended, doc/failures/div_psc_ff_hot.md).
 
 det, buf and the DCO contain no resistor or capacitor device, so at ss_rc_low and ff_rc_high they are
 the main ss and ff corners. Their ss and ff columns below are those runs.
