@@ -98,8 +98,12 @@ module loop_top #(
       while ($fscanf(fd, "%d %d %d %d", edges, f1, f2q, oe) == 4) begin
         repeat (edges) @(posedge dclk);
         @(negedge dclk);
-        for (int i = 0; i < F1; i++) dut.u_integ.fine1_q[i] = (i < f1);
-        dut.u_integ.f1_q = f1;
+        dut.u_integ.f1_q   = f1;
+        dut.u_integ.out1_q = $bits(dut.u_integ.out1_q)'(f1);
+        for (int i = 0; i < F1; i++) begin
+          dut.u_integ.rise_q[i] = (i < f1);
+          dut.u_integ.fall_q[i] = (i < f1);
+        end
         dut.u_sdm.int_q  = f2q >> 12;
         dut.u_sdm.frac_q = (sdm_fb >= 12) ? (f2q << (sdm_fb - 12)) : (f2q >> (12 - sdm_fb));
         if (oe) force dut.oen_q = 1'b1;
