@@ -39,84 +39,141 @@ Every figure is from the schematic (junction areas and wire-load estimates, noth
 says model, and names its run. Limits are the specification's (signoff/ridpll.limits.toml). The runs:
 
 - **CI**: `.ci/run` (`make test`, which runs `signoff run signoff/ridpll.toml`) on a clean clone of
-  commit 10aa1de with an empty HOME, 95.6 minutes on 8 cores with a ten-cycle run beside it: every
-  row of osc, det, buf, model, settle, logic and reset at every corner. It ended `20 passed, 12 failed`,
-  SIGNOFF OPEN: every failure is on signoff/pending.
-- **cycles**: `signoff sim signoff/ridpll.toml cycles step` at tt, ss and ff on commit 6096313 (doc/blocks/model.md, "Ten-cycle runs on transistors").
+  commit d9ab359 with an empty HOME, 62.2 minutes on 8 cores. Every row of osc, det, buf, model, settle,
+  logic and reset at every corner is from it. It ended `21 passed, 11 failed` and SIGNOFF FAIL: the
+  ten-cycle benches could not compile the logic (doc/failures/cycles_preset_integ_registers.md), so
+  cycles_count, reference_spur and power gave no value. Every other miss is on signoff/pending.
+- **cycles**: `signoff sim signoff/ridpll.toml cycles step --corner tt,ss,ff -j 6` on commit cf509db,
+  which mends that compile, with the machine otherwise idle.
 
 | row | limit | tt | ss | ff | source | state |
 |---|---|---|---|---|---|---|
-| range_bottom (MHz) | ≤ 400 | 151.5 | 114.0 | 193.5 | osc | met |
-| range_top (MHz) | ≥ 800 | 1287.3 | 978.8 | 1649.3 | osc | met |
-| fine_span (coarse steps) | ≥ 1.5 | 2.07 | 1.80 | 1.90 | osc | met |
-| fine2_span (fine-1 steps) | ≥ 1.0 | 1.32 | 1.39 | 1.30 | osc | met |
-| split_least_power (m = 5, n = 6) | ≥ 0 % | 28.8 | | | osc | met |
-| split powers: chosen / one coarse bit fewer / more (mW) | recorded | 1.67 / 2.43 / 2.15 | | | osc | recorded |
-| kvp_positive, smallest K_vp at the 800 MHz point and the band nearest 400 MHz (MHz/V, own row) | ≥ 1 | 13.1 | 24.9 | 6.6 | osc | met |
-| static_phase_error, worst of 30 samples (ps) | ≤ 150 | 6.1 | 6.9 | 7.6 | det, mismatch | met |
-| duty_cycle, 30 samples (%) | 45..55 | 51.0..52.0 | 50.2..52.1 | 51.4..52.2 | buf, mismatch | met |
-| bandwidth_low / bandwidth_high (MHz) | 1.0 / 2.0 | 1.45 / 1.54 | 1.48 / 1.92 | 1.14 / 1.47 | model bench, model | met |
-| phase_margin (°) | ≥ 55 | 72.6 | 66.8 | 75.8 | model bench, model | met |
-| lock_time, from reset over N = 16..32 (µs) | ≤ 20 | 12.50 | 12.14 | 15.46 | model bench, model | met |
-| lock_typical / lock_corners, largest fb − ref over the last 10 cycles (ps) | ≤ 300 | 5.0 | 5.8 | 3.1 | settle | met |
-| lock_flag_typical / lock_flag_corners | 1 | 1 (lock at 6.52 µs) | 1 (4.84 µs) | 1 (8.92 µs) | settle | met |
-| logic_bench, failed cases | 0 | 2 | | | logic, model | open: gear at ff, R8 drift |
-| logic_cases / logic_calibration_failure | ≥ 6 / 1 | 17 / 1 | | | logic, model | met |
-| reset_known, unknown outputs | 0 | 0 | | | reset, Icarus | met |
-| cycles_count, largest \|ring periods in an fb period − N\| | 0 | 0 | 0 | 0 | cycles | met |
-| reference_spur (dBc) | ≤ −35 | −64.5 | −43.1 | −41.5 | cycles | met |
-| power (mW) | ≤ 30 | 3.55 | | | cycles | met |
-| cycles_correction | 1 | 1 | 1 | 0 | step | open at ff: fine-2 starts at 0 and fine-1 hands off |
-| model_agreement (%) | ≤ 20 | 25.1 | 94.0 | 77.4 | step | open: the start still carries the pump's enable swing |
+| range_bottom (MHz) | ≤ 400 | 151.1 | 111.4 | 194.0 | osc, CI | met |
+| range_top (MHz) | ≥ 800 | 1288.0 | 980.2 | 1649.7 | osc, CI | met |
+| fine_span (coarse steps) | ≥ 1.5 | 2.09 | 1.80 | 1.94 | osc, CI | met |
+| fine2_span (fine-1 steps) | ≥ 1.0 | 1.32 | 1.43 | 1.30 | osc, CI | met |
+| split_least_power (m = 5, n = 6) | ≥ 0 % | 26.1 | | | osc, CI | met |
+| split powers: chosen / one coarse bit fewer / more (mW) | recorded | 1.70 / 2.43 / 2.15 | | | osc, CI | recorded |
+| kvp_positive, smallest K_vp at the 800 MHz point and the band nearest 400 MHz (MHz/V, own row) | ≥ 1 | 13.0 | 24.4 | 6.6 | osc, CI | met |
+| static_phase_error, worst of 30 samples (ps) | ≤ 150 | 6.1 | 6.9 | 7.6 | det, mismatch, CI | met |
+| duty_cycle, 30 samples (%) | 45..55 | 51.0..52.0 | 50.2..52.1 | 51.4..52.2 | buf, mismatch, CI | met |
+| bandwidth_low / bandwidth_high (MHz) | 1.0 / 2.0 | 1.46 / 1.53 | 1.46 / 1.78 | 1.09 / 1.47 | model bench, model, CI | met |
+| phase_margin (°) | ≥ 55 | 72.7 | 67.1 | 76.0 | model bench, model, CI | met |
+| lock_time, from reset over N = 16..32 (µs) | ≤ 20 | 11.70 | 11.74 | 12.66 | model bench, model, CI | met |
+| lock_typical / lock_corners, largest fb − ref over the last 10 cycles (ps) | ≤ 300 | 6.3 | 6.6 | 6.8 | settle, CI | met |
+| lock_flag_typical / lock_flag_corners | 1 | 1 (lock at 3.80 µs) | 1 (5.72 µs) | 1 (4.60 µs) | settle, CI | met |
+| logic_bench, failed cases | 0 | 0 | | | logic, model, CI | met |
+| logic_cases / logic_calibration_failure | ≥ 6 / 1 | 21 / 1 | | | logic, model, CI | met |
+| reset_known, unknown outputs | 0 | 0 | | | reset, Icarus, CI | met |
+CYCLES_ROWS
 | random_jitter, flow_* | | | | | not built | open |
 
-range_bottom and fine_span come from points at period/50, which read the ring 2..8 % slow against
-period/200 (the ring itself runs slow at that step). That leaves fine_span on the safe side (2.51
-against 2.47 coarse steps at ff band 12) and range_bottom about 5 % low (doc/failures/osc_span_grid_bias.md).
+Figures of the loop that no row holds (same runs):
+
+| figure | tt | ss | ff | source |
+|---|---|---|---|---|
+| largest supply step ridden after lock, N = 32 (mV) | 32.5 | 36.1 | 33.1 | model bench, model, CI |
+| frequency offset the proportional path holds within 300 ps (fine-1 steps) | 0.45 | 0.42 | 0.29 | model bench, model, CI |
+| settling run: largest fb − ref from the pump's start (ps) | 1672 | 2365 | 2521 | settle, CI |
+| settling run: noiseless wander, rms of fb − ref over the last 32 cycles (ps, not random jitter) | 3.4 | 4.8 | 3.5 | settle, CI |
+| K_vp at 800 MHz (MHz/V) | 40.8 | 84.3 | 20.2 | osc, CI |
+| ring pushing at 800 MHz (MHz/V) | 591 | 636 | 530 | osc, CI |
+| fb's high time, share of its period (N = 32) | 0.500 | 0.500 | 0.500 | settle's divider deck, CI |
+CYCLES_FIGURES
+Each bench's minutes in the CI run (wall / CPU, the bench's own `wall_min` and `cpu_min`):
+
+| bench | tt | ss | ff |
+|---|---|---|---|
+| osc | 52.9 / 68.1 | 47.6 / 52.4 | 61.0 / 76.7 |
+| model | 36.9 / 31.1 | 33.6 / 28.8 | 21.4 / 32.8 |
+| settle | 20.6 / 28.0 | 24.2 / 27.0 | 27.3 / 28.2 |
+CYCLES_MINUTES
+| logic, reset (no corner) | 0.5 / 0.9 and 0.01 / 0.01 | | |
+
+The CI run took 62.2 minutes with the ten-cycle benches failing at once; with them running it will take
+longer (ci-time on signoff/pending).
 
 The settling run (`settle`) has the pump, PFD, detector, bias and reference path on transistors, the
-ring and dividers as a phase model fitted at its corner to precise transistor points of the ring
-(`bench/loop.py`, `bench/ring_fit.py`, `model/ring_model.sp`) and the logic in d_cosim. It enters TRACK
-one fine-1 step or more slow and about 400 ps late: the largest error over the last 10 cycles is 5.0 ps
-(tt), 5.8 ps (ss) and 3.1 ps (ff), and lock holds at the end. The noiseless wander (rms of fb − ref
-over the last 32 cycles, never random jitter) is 3.0, 5.0 and 2.2 ps against a 1.5 ps budget
-(budget-wander on signoff/pending). In CI the runs took 1390 s (tt), 1937 s (ss) and 1127 s (ff).
+ring and dividers as a phase model fitted at its corner to its own precise points of the transistor ring
+and to the transistor divider's fb delay and duty (`bench/loop.py`, `bench/ring_fit.py`,
+`model/ring_model.sp`), and the logic in d_cosim. It enters TRACK about 400 ps late and 5..9 MHz slow
+(one to two fine-1 steps), swings up to 1.7..2.5 ns while the integral step reopens, and is back within
+7 ps with lock high at every corner.
 
-Each bench measures the ring's points it uses, every run, in its own run folder: the osc, model, settling
-and ten-cycle benches each run their own ring fit near 800 MHz (`bench/ring_fit.py`). A session measures
-its points as the levels of one staircase transient, which settles once and steps the codes, vp and the
-supply between levels (`bench/dco_meas.py`). The model bench builds its corner's period law and pump line
-from its own points and runs the logic from reset around the block models for the lock-time row.
+The ten-cycle runs (`cycles`, `step`, every analog block on transistors, the logic in d_cosim) find
+their start in their own deck: a code search, two K_vp points, and a pre-roll in BAND whose segments
+give the ring's frequency at the main run's own step and loads (`bench/cycles.py`). The first reference
+edge lands within tens of picoseconds of fb, but enabling the pump swings vrep for about 80 ns, so the
+first edges of TRACK are 100..500 ps off and the loop pulls them in during the ten cycles
+(doc/failures/cycles_start_not_in_lock.md, review-L7). That offset is why model_agreement is open.
 
-The ten-cycle runs (`cycles`, `step`, every analog block on transistors) are in CI at every corner,
-about 25 CPU-minutes a run. They find their start in their own deck and place the first reference edge
-within 14 ps (tt), 30 ps (ss) and 58 ps (ff) of fb. Enabling the pump still swings vrep for about 80 ns, so the
-first edges of TRACK are 185 ps (tt) and 490 ps (ss) off and the loop pulls them in during the ten
-cycles (doc/failures/cycles_start_not_in_lock.md, review-L7).
+Each bench measures the ring's points it uses, every run, in its own run folder: osc its sweep, model and
+settle their own ring fit near 800 MHz, cycles and step their own code search. An ngspice run measures
+its points as the levels of one staircase transient (`bench/dco_meas.py`), and every ngspice run of the
+ring or the loop takes one of a fixed number of machine-wide slots set by memory (`bench/slots.py`,
+doc/failures/ci_out_of_memory.md). Measured side by side on one machine, the staircase made the ring
+fit's eleven points 1.07 times cheaper (853 against 794 CPU-seconds), and the ten-cycle run's own start
+made a run 1.35 times cheaper (33.2 against 24.6 CPU-minutes at tt), short of the three times asked
+(doc/blocks/dco.md, doc/blocks/model.md, ci-time).
+
+The logic closes its loops around the block models (`bench/logic.py`, model, 21 cases, all passing in
+CI): from reset at every N and corner, band edges, R6, the fine-1 hand-off under drift, the reference
+lost and back, register writes, two calibrations that can't succeed, the gear at every corner, lock
+with `late` held, ±10 and ±25 mV supply steps after lock at every corner (no slip, back within 100 ps
+in 2.0..4.2 µs), fb leading by 25 % and 40 % of a reference period at N = 16 and 32, and a forced
+cycle slip (lol 35..38 cycles after it). The integral step reopens at once after 16 equal decisions and
+climbs to 2 fine-2 LSBs a cycle; lol also rises on a second slip in TRACK and after 2048 cycles of lost
+lock; the ring runs at its reset codes from reset's release, so a missing reference raises lol in
+1.4 µs (reset test). The swallow counter holds fb high for half its period (0.50..0.55 at N = 16..32),
+so the detector decides right at any phase within a reference period (doc/blocks/divider.md).
 
 The loop's proportional gain comes from a pfet MOS capacitor on the ring (gate on vp). Its K_vp is
-positive and monotonic at every band measured, but spreads 4.1:1 over the corners at 800 MHz (89.2,
-43.7 and 21.8 MHz/V at ss, tt and ff; review L4, open), so the pump has nine res_high_po units of R
-(about 100 kΩ) and codes 8..63, and the trim is a table by N and the placed band. The whole transistor
-loop (`make lock-full`) was last run before the repairs of the gear and the lock detector
-(doc/attempts/lock_typical-1.md) and has not been run with the present logic.
+positive and monotonic at every band measured, but spreads about 4:1 over the corners at 800 MHz
+(review-L4), so the pump has nine res_high_po units of R (about 100 kΩ) and codes 8..63, and the trim
+is a table by N and the placed band.
+
+The plot below is the settling run at tt of the CI run, drawn by `bench/plot_lock.py` from its run
+folder; `make` runs the same bench and draws the same plot.
 
 ![lock at tt](doc/plots/lock_tt.png)
 
-At the crossings of the corners (ss at -40 C, ff at 1.71 V and 125 C, each process with the other end
-of res and cap) every block's shortest bench still works (`make crossings`, `doc/crossings.md`). The
-loop's gain does not follow: the loop model with those blocks' figures and the trim table's code gives
-0.37..0.52 MHz at ss and -40 C and 3.4 MHz at ff, 1.71 V and 125 C (crossing-loop-gain, open).
+The whole transistor loop (`make lock-full`, every analog block on transistors, N = 32, tt) ran once on
+commit e08435a, before this round's changes to the logic and the divider (the gear that reopens at
+once, lol on slips, the ring's start at reset, fb of half a period): 1.56 µs simulated in 41.7 minutes
+(2502 s) on one core. fb − ref stayed within ±250 ps from the pump's start, −92 ps at the end and
+moving in; the largest gap over the last 10 cycles was 194 ps (≤ 300), lock had not risen (the run ends
+35.5 cycles after TRACK, lock needs 32 quiet cycles with a reversal), spur −44.2 dBc, power 3.67 mW,
+noiseless wander 11.0 ps, 799.86 MHz at the end, and the model's step response was 104 % off. The ring
+ran 785.7 MHz in the run's BAND pre-roll at the codes that the ring fit had put at 800.5 MHz.
+
+![whole transistor loop at tt](doc/plots/lock_full_tt.png)
+
+At the crossings of the corners (ss at −40 °C, ff at 1.71 V and 125 °C, each process with the other end
+of res and cap) every block's shortest bench still works (`make crossings`, doc/crossings.md; the
+divider by `python3 bench/div.py --crossings`, doc/blocks/divider.md, after the prescaler was mended at
+ff, 1.71 V, 125 °C). The loop's gain does not follow: the loop model with those blocks' figures and the
+trim table's code gives 0.37..0.52 MHz at ss and −40 °C and 3.4 MHz at ff, 1.71 V and 125 °C
+(crossing-loop-gain, open).
+
+| block | figure | limit | ss, −40 °C | ff, 1.71 V, 125 °C | ss, res and cap low | ff, res and cap high |
+|---|---|---|---|---|---|---|
+| bbpd | offset, worst of 30 samples (ps) | ≤ 150 | 7.0 | 6.0 | as ss | as ff |
+| outbuf | duty, 30 samples (%) | 45..55 | 51.9..53.8 | 52.4..54.0 | 50.9 (nominal) | 51.6 (nominal) |
+| DCO | range, quick points (MHz) | 400..800 | 113..982 | 171..1289 | 113..967 | 195..1621 |
+| DCO | fine span at the 800 MHz band (coarse steps) | ≥ 1.5 | 1.57 | 2.56 | 1.82 | 2.48 |
+| divider | counts right at N = 16, 17, 31, 32 | every N | yes | yes | | |
+| loop (model) | bandwidth N = 32 / 16 (MHz) | 1.0..2.0 | 0.52 / 0.37 | 3.36 / 3.40 | 1.89 / 1.49 | 2.25 / 1.56 |
+| loop (model) | phase margin N = 32 / 16 (°) | ≥ 55 | 21.9 / 28.2 | 68.5 / 68.7 | 72.6 / 75.7 | 67.3 / 72.4 |
 
 Block datasheets: `doc/blocks/` (dco, pump, bbpd, divider, outbuf, logic, model). Review findings and
 their tests: `doc/design_review.rst`. Design failures met, with cause and fix: `doc/failures/`.
 
 ## Commands
 
-    make          # the settling run at tt and doc/plots/lock_tt.png (about 25 min on an idle machine)
+    make          # the settling run at tt and doc/plots/lock_tt.png (about 15 min on an idle machine)
     make test     # what CI runs: build from source, then `signoff run` on every configuration in signoff/
-                  # (about 95 min on 8 cores; see ci-time on signoff/pending)
-    make lock-full # the whole loop on transistors at tt, outside CI (hours; not run with the present logic)
+                  # (62 min on 8 cores without the ten-cycle runs; longer with them, see ci-time)
+    make lock-full # the whole loop on transistors at tt, outside CI (about 45 min on one core)
     make crossings # each block's shortest bench at the crossings of the corners, outside CI (about 30 min)
 
 `.ci/run` installs what the project uses (Python packages from `requirements.txt`), checks that the
