@@ -43,8 +43,9 @@ says model, and names its run. Limits are the specification's (signoff/ridpll.li
   logic and reset at every corner is from it. It ended `21 passed, 11 failed` and SIGNOFF FAIL: the
   ten-cycle benches could not compile the logic (doc/failures/cycles_preset_integ_registers.md), so
   cycles_count, reference_spur and power gave no value. Every other miss is on signoff/pending.
-- **cycles**: `signoff sim signoff/ridpll.toml cycles step --corner tt,ss,ff -j 6` on commit cf509db,
-  which mends that compile, with the machine otherwise idle.
+- **cycles**: `signoff sim signoff/ridpll.toml cycles step --corner tt,ss,ff -j 6` on commit 07c2653,
+  which mends that compile and the pre-roll's first segment (doc/failures/cycles_first_fb_late.md), on an
+  otherwise idle machine. Its rows and minutes (cycles, step) are from this run, not from CI.
 
 | row | limit | tt | ss | ff | source | state |
 |---|---|---|---|---|---|---|
@@ -65,7 +66,11 @@ says model, and names its run. Limits are the specification's (signoff/ridpll.li
 | logic_bench, failed cases | 0 | 0 | | | logic, model, CI | met |
 | logic_cases / logic_calibration_failure | ≥ 6 / 1 | 21 / 1 | | | logic, model, CI | met |
 | reset_known, unknown outputs | 0 | 0 | | | reset, Icarus, CI | met |
-CYCLES_ROWS
+| cycles_count, largest \|ring periods in an fb period − N\| | 0 | 0 | 0 | 0 | cycles | met |
+| reference_spur (dBc) | ≤ −35 | -67.0 | -49.7 | -45.3 | cycles | met |
+| power (mW) | ≤ 30 | 3.56 | | | cycles | met |
+| cycles_correction | 1 | 1 | 1 | 0 | step | open |
+| model_agreement (%) | ≤ 20 | 6.7 | 36.9 | 81.6 | step | open |
 | random_jitter, flow_* | | | | | not built | open |
 
 Figures of the loop that no row holds (same runs):
@@ -79,7 +84,8 @@ Figures of the loop that no row holds (same runs):
 | K_vp at 800 MHz (MHz/V) | 40.8 | 84.3 | 20.2 | osc, CI |
 | ring pushing at 800 MHz (MHz/V) | 591 | 636 | 530 | osc, CI |
 | fb's high time, share of its period (N = 32) | 0.500 | 0.500 | 0.500 | settle's divider deck, CI |
-CYCLES_FIGURES
+| ten-cycle runs: \|fb − ref\| over the first three cycles of TRACK (ps), cycles / step | 174 / 174 | 448 / 448 | 79 / 79 | cycles, step |
+
 Each bench's minutes in the CI run (wall / CPU, the bench's own `wall_min` and `cpu_min`):
 
 | bench | tt | ss | ff |
@@ -87,7 +93,8 @@ Each bench's minutes in the CI run (wall / CPU, the bench's own `wall_min` and `
 | osc | 52.9 / 68.1 | 47.6 / 52.4 | 61.0 / 76.7 |
 | model | 36.9 / 31.1 | 33.6 / 28.8 | 21.4 / 32.8 |
 | settle | 20.6 / 28.0 | 24.2 / 27.0 | 27.3 / 28.2 |
-CYCLES_MINUTES
+| cycles | 25.3 / 25.3 | 25.0 / 25.0 | 34.9 / 34.8 |
+| step | 25.2 / 25.2 | 25.7 / 25.6 | 35.4 / 35.4 |
 | logic, reset (no corner) | 0.5 / 0.9 and 0.01 / 0.01 | | |
 
 The CI run took 62.2 minutes with the ten-cycle benches failing at once; with them running it will take
