@@ -86,7 +86,8 @@ Figures of the loop that no row holds (same runs):
 | fb's high time, share of its period (N = 32) | 0.500 | 0.500 | 0.500 | settle's divider deck, CI |
 | ten-cycle runs: \|fb − ref\| over the first three cycles of TRACK (ps), cycles / step | 174 / 174 | 448 / 448 | 79 / 79 | cycles, step |
 
-Each bench's minutes in the CI run (wall / CPU, the bench's own `wall_min` and `cpu_min`):
+Each bench's minutes (wall / CPU, the bench's own `wall_min` and `cpu_min`), from the CI run except cycles and
+step, which are from the cycles run:
 
 | bench | tt | ss | ff |
 |---|---|---|---|
