@@ -2,7 +2,6 @@
 import math
 import pathlib
 import re
-import resource
 import sys
 import time
 
@@ -12,6 +11,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "bench"))
 sys.path.insert(0, str(ROOT / "model"))
 
+import cost  # noqa: E402
 import dco_meas  # noqa: E402
 import loop  # noqa: E402
 import loop_linear  # noqa: E402
@@ -84,15 +84,6 @@ def start_codes(env, vrep):
 
 
 # ------------------------------------------------------------------ measurements on the pre-roll
-def mean_between(t, x, t0, t1):
-    """Time average of x over t0..t1 (the simulator's time points are not evenly spaced)."""
-    sel = (t >= t0) & (t <= t1)
-    if np.count_nonzero(sel) < 2:
-        raise BenchError(f"no waveform between {t0 * 1e9:.2f} and {t1 * 1e9:.2f} ns")
-    ts, xs = t[sel], x[sel]
-    return float(np.sum(0.5 * (xs[1:] + xs[:-1]) * np.diff(ts)) / (ts[-1] - ts[0]))
-
-
 def at_vrep(period, vp_offset, kvp):
     """A period measured with vp off vrep by vp_offset, brought to vp = vrep by K_vp (Hz/V)."""
     return 1.0 / (1.0 / period - kvp * vp_offset)
@@ -199,13 +190,6 @@ def accumulator_trace(log_text, edges):
     return out
 
 
-def cpu_seconds():
-    """CPU seconds of this process and its finished simulators."""
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
-
-
 # ------------------------------------------------------------------ the runs
 def pre_roll(env, kit, c, k, trim, tstep, kvp):
     """The ring in BAND through the four segments: their periods at vp = vrep, fb's first edge and
@@ -237,7 +221,7 @@ def pre_roll(env, kit, c, k, trim, tstep, kvp):
     spread = []
     raw = [segment_period(t_ring, a, b, spread=spread) for a, b in zip(starts, ends)]
     vp = w["v(vp)"] - w["v(vrep)"]
-    offsets = [mean_between(w["time"], vp, a, b) for a, b in zip(starts, ends)]
+    offsets = [measure.mean_between(w["time"], vp, a, b) for a, b in zip(starts, ends)]
     periods = [at_vrep(p, v, kvp) for p, v in zip(raw, offsets)]
     first = t_fb[(t_fb > starts[0]) & (t_fb < ends[0] - 1e-9)]
     if len(first) == 0:
@@ -366,7 +350,7 @@ def run(mode):
         figure("model_error_pct", float(np.max(np.abs(e_tr - e_mod)) / STEP * 100))
     figure("sim_time_us", (pre["t_stop"] + tstop) * 1e6)
     figure("wall_min", (time.time() - wall0) / 60)
-    figure("cpu_min", cpu_seconds() / 60)
+    figure("cpu_min", cost.minutes()[1])
 
 
 def main():

@@ -42,15 +42,6 @@ class VpCorrection(unittest.TestCase):
         self.assertAlmostEqual(1 / got / 1e6, 800.4, places=9)
         self.assertAlmostEqual(1 / cycles.at_vrep(1 / 800e6, 0.010, 40e6) / 1e6, 799.6, places=9)
 
-    def test_time_average_of_uneven_points(self):
-        t = np.array([0.0, 1.0, 1.5, 4.0])
-        x = np.array([0.0, 1.0, 1.0, 1.0])
-        self.assertAlmostEqual(cycles.mean_between(t, x, 0.0, 4.0), 3.5 / 4.0)
-        with self.assertRaises(loop.BenchError):
-            cycles.mean_between(t, x, 2.0, 3.0)
-
-
-class FineModel(unittest.TestCase):
     def test_steps(self):
         fine = cycles.fine_model(periods_for(1250 * PS, 7.5 * PS, 6.5 * PS, 1.5 * PS), 40)
         self.assertAlmostEqual(fine["step2"] / PS, 1.5, places=9)
