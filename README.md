@@ -145,14 +145,14 @@ folder; `make` runs the same bench and draws the same plot.
 
 ![lock at tt](doc/plots/lock_tt.png)
 
-The whole transistor loop (`make lock-full`, every analog block on transistors, N = 32, tt) ran once on
-commit e08435a, before this round's changes to the logic and the divider (the gear that reopens at
-once, lol on slips, the ring's start at reset, fb of half a period): 1.56 µs simulated in 41.7 minutes
-(2502 s) on one core. fb − ref stayed within ±250 ps from the pump's start, −92 ps at the end and
-moving in; the largest gap over the last 10 cycles was 194 ps (≤ 300), lock had not risen (the run ends
-35.5 cycles after TRACK, lock needs 32 quiet cycles with a reversal), spur −44.2 dBc, power 3.67 mW,
-noiseless wander 11.0 ps, 799.86 MHz at the end, and the model's step response was 104 % off. The ring
-ran 785.7 MHz in the run's BAND pre-roll at the codes that the ring fit had put at 800.5 MHz.
+The whole transistor loop (`make lock-full`, every analog block on transistors, N = 32, tt, schematic)
+ran once on commit 4494d7b, with the present logic and divider: 1.57 µs simulated in 29.4 wall-minutes
+(38.7 CPU-minutes) at a lower priority beside nothing else. The largest gap over the last 10 cycles was
+442 ps (above the 300 ps of lock_typical), lock had not risen (the run ends 35.5 cycles after TRACK),
+spur −48.7 dBc, power 3.69 mW, noiseless wander 180.7 ps, 799.87 MHz at the end, and the model's step
+response was 79.9 % off. The ring ran 785.9 MHz in the run's BAND pre-roll at the codes that the ring
+fit had put at 800 MHz. The run is too short to show lock: it is a record, not a row, and the loop's
+lock rows are taken from the settling runs.
 
 ![whole transistor loop at tt](doc/plots/lock_full_tt.png)
 
@@ -181,7 +181,7 @@ their tests: `doc/design_review.rst`. Design failures met, with cause and fix: `
     make          # the settling run at tt and doc/plots/lock_tt.png (about 15 min on an idle machine)
     make test     # what CI runs: build from source, then `signoff run` on every configuration in signoff/
                   # (62 min on 8 cores without the ten-cycle runs; longer with them, see ci-time)
-    make lock-full # the whole loop on transistors at tt, outside CI (about 45 min on one core)
+    make lock-full # the whole loop on transistors at tt, outside CI (about 30..45 min on one core)
     make crossings # each block's shortest bench at the crossings of the corners, outside CI (about 30 min)
 
 `.ci/run` installs what the project uses (Python packages from `requirements.txt`), checks that the
