@@ -147,12 +147,12 @@ folder; `make` runs the same bench and draws the same plot.
 
 The whole transistor loop (`make lock-full`, every analog block on transistors, N = 32, tt, schematic)
 ran once on commit 4494d7b, with the present logic and divider: 1.57 µs simulated in 29.4 wall-minutes
-(38.7 CPU-minutes) at a lower priority beside nothing else. The largest gap over the last 10 cycles was
+(38.7 CPU-minutes), with no other simulation on the machine. The largest gap over the last 10 cycles was
 442 ps (above the 300 ps of lock_typical), lock had not risen (the run ends 35.5 cycles after TRACK),
 spur −48.7 dBc, power 3.69 mW, noiseless wander 180.7 ps, 799.87 MHz at the end, and the model's step
 response was 79.9 % off. The ring ran 785.9 MHz in the run's BAND pre-roll at the codes that the ring
 fit had put at 800 MHz. The run is too short to show lock: it is a record, not a row, and the loop's
-lock rows are taken from the settling runs.
+lock rows are taken from the settling runs (doc/failures/lock_full_not_in.md).
 
 ![whole transistor loop at tt](doc/plots/lock_full_tt.png)
 
@@ -180,7 +180,7 @@ their tests: `doc/design_review.rst`. Design failures met, with cause and fix: `
 
     make          # the settling run at tt and doc/plots/lock_tt.png (about 15 min on an idle machine)
     make test     # what CI runs: build from source, then `signoff run` on every configuration in signoff/
-                  # (62 min on 8 cores without the ten-cycle runs; longer with them, see ci-time)
+                  # (6135 s, 102 min, on 8 cores in the CI of commit 4494d7b, over the 45 asked: see ci-time)
     make lock-full # the whole loop on transistors at tt, outside CI (about 30..45 min on one core)
     make crossings # each block's shortest bench at the crossings of the corners, outside CI (about 30 min)
 
