@@ -6,8 +6,8 @@ a noiseless wander of 180.7 ps. On commit e08435a, before the gear that reopens 
 half a period, the same run ended at 194 ps with a wander of 11.0 ps.
 
 **Cause.** Not traced yet. The ring ran 785.9 MHz in the run's BAND pre-roll at the codes that the
-ring fit put at 800 MHz, so TRACK starts about 14 MHz slow, and the surging gear (rtl/integ.sv) is
-still stepping at 35.5 cycles. The settling runs, with the ring as a fitted phase model, lock at
+ring fit put at 800 MHz, so TRACK starts about 14 MHz slow; the gear's steps in this run were not
+read. The settling runs, with the ring as a fitted phase model, lock at
 every corner (lock_error 6.3..6.8 ps in the CI of d9ab359), so the difference lies between the
 transistor ring and its fit, or in the gear's size against the transistor ring's steps.
 
