@@ -672,9 +672,12 @@ def fill(template, fields):
 
 
 def workers():
-    """ngspice sessions for the ring's points. signoff runs the three corners of this bench beside
-    the model's, after the block benches: three sessions a corner keep 8 cores near one a core."""
-    return max(1, min(3, ((os.cpu_count() or 1) + 1) // 3))
+    """ngspice sessions for the ring's points. Every session starts the ring and waits its 100 ns
+    warm-up (80 periods at 800 MHz, about a fifth of the fit's time points), so fewer sessions cost
+    less. The fit's eleven points at 800 MHz plan to 637 ns of ring in one or two sessions and 738 ns in
+    three (dco_meas.plan_sessions: the supply point waits its own warm-up): two a corner, one on a
+    2-core machine."""
+    return max(1, min(2, (os.cpu_count() or 1) // 3))
 
 
 def search_band(env, f_target, vrep, tag):

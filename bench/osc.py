@@ -340,7 +340,9 @@ def power_at_800(header, netlist, workdir, workers, m, k_inv, nf1, step_guess, v
            for c in cs]
     rs = dm.measure_many(header, net2, pts, workdir, workers=workers, name=f'pw_m{m}', **kw)
     best = min(rs, key=lambda r: abs(r['f_hz'] - F_HI))
-    r = dm.measure_precise(header, net2, [dict(best, fest=best['f_hz'])], workdir, workers=1,
+    # no 100 ns warm-up: the ring's slow start drift (0.1 % of f) moves the energy a cycle far less than
+    # the split's margin, and the warm-up was nearly three quarters of this point's time (80 of 109 periods)
+    r = dm.measure_precise(header, net2, [dict(best, fest=best['f_hz'], warmup=0.0)], workdir, workers=1,
                            name=f'pwp_m{m}', **kw)[0]
     vdd = dm.header_vdd(header)
     e_cycle = vdd * r['i_a'] / r['f_hz']

@@ -5,6 +5,9 @@
 * Icp = code x I_unit, code = trim5..trim0 (8..63 in use), I_unit = one nbias finger (nfet
 * W=2 L=2, ~3 uA at the bias block's 21 uA reference): ~24..190 uA, steps <= 1/8 = 12.5%.
 * up = 1 sources Icp into vp (vp rises), dn = 1 sinks Icp from vp. en = 0: pump off, vp = vrep.
+* en steers, it does not switch the sources: with en = 0 both currents run in their dummy paths to
+* vrep, where they cancel, so turning the pump on moves no current in vrep's buffer. (Switching the
+* DAC with en kicked vrep from 0.90 to 1.42 and 0.54 V for about 80 ns at tt: doc/failures/pump_enable_kick.md.)
 *
 *  trim DAC     63 unit nfets (binary groups) mirror nbias; their sum flows in the pfet diode MPD
 *  up source    MPU = copy of MPD; steered by MUP (to vp) / MUD (to vrep, the dummy path)
@@ -29,19 +32,27 @@ XIE1 enb en vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.2
 XIE2 enb en vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * ---------------------------------------------------------------- switch drivers
-* each of up and dn: an inverter (complement) and an always-on transmission gate (true), both one
-* stage. The switch pairs sit near mid-rail, so with full-swing gates both switches of a pair are
-* off around the crossing and the source node floats; the inverters are skewed (up: strong pull-up,
+* each of up and dn: a NAND with en (complement) and a transmission gate opened by en (true), both
+* one stage. The switch pairs sit near mid-rail, so with full-swing gates both switches of a pair are
+* off around the crossing and the source node floats; the complements are skewed (up: strong pull-up,
 * dn: strong pull-down) so that a reset pulse (up and dn together) nets <= 2 fC a cycle at tt/ss/ff
-* (PFD bench in lock, code 40) instead of ~4 fC at tt with balanced inverters
+* (PFD bench in lock, code 40) instead of ~4 fC at tt with balanced inverters. The NANDs' series
+* nfets are twice the inverters' width, so with en = 1 each edge is as strong as before; the en pfet
+* and the true side's pull-down only hold the pump in its dummy paths while en = 0 (static, minimum).
 XIU1 upb up vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XIU2 upb up vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XTU1 upt vdd up vss sky130_fd_pr__nfet_01v8 W=0.6 L=0.15 ad=0.17 as=0.17 pd=1.78 ps=1.78
-XTU2 upt vss up vdd sky130_fd_pr__pfet_01v8 W=1.2 L=0.15 ad=0.35 as=0.35 pd=2.78 ps=2.78
+XIU3 upb en vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XIU2 upb up nu vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XIU4 nu en vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XTU1 upt en up vss sky130_fd_pr__nfet_01v8 W=0.6 L=0.15 ad=0.17 as=0.17 pd=1.78 ps=1.78
+XTU2 upt enb up vdd sky130_fd_pr__pfet_01v8 W=1.2 L=0.15 ad=0.35 as=0.35 pd=2.78 ps=2.78
+XTU3 upt enb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XID1 dnb dn vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XID2 dnb dn vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XTD1 dnt vdd dn vss sky130_fd_pr__nfet_01v8 W=0.6 L=0.15 ad=0.17 as=0.17 pd=1.78 ps=1.78
-XTD2 dnt vss dn vdd sky130_fd_pr__pfet_01v8 W=1.2 L=0.15 ad=0.35 as=0.35 pd=2.78 ps=2.78
+XID3 dnb en vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XID2 dnb dn nd vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XID4 nd en vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XTD1 dnt en dn vss sky130_fd_pr__nfet_01v8 W=0.6 L=0.15 ad=0.17 as=0.17 pd=1.78 ps=1.78
+XTD2 dnt enb dn vdd sky130_fd_pr__pfet_01v8 W=1.2 L=0.15 ad=0.35 as=0.35 pd=2.78 ps=2.78
+XTD3 dnt enb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * ---------------------------------------------------------------- trim DAC (units mirror nbias)
 * unit W=L=2 (not 1/1): a fixed-seed mismatch run at tt gave an 8.1% step with 1/1 units
@@ -58,8 +69,8 @@ XS2 ien trim2 d2 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 m=1 ad=0.12 as=0.12 p
 XS3 ien trim3 d3 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 m=2 mult=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XS4 ien trim4 d4 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 m=4 mult=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XS5 ien trim5 d5 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 m=8 mult=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* series enable switch for the whole DAC
-XSE pg en ien vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* series switch of the whole DAC, always on (its drop is part of the DAC's sizing; en steers, above)
+XSE pg vdd ien vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ---------------------------------------------------------------- current sources
 * pfets W/L = 96 (L=1 for output resistance): VSG ~ 1.2 V at 190 uA, Vov ~ 0.25 V
@@ -69,9 +80,7 @@ XMPM ng pg vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 m=12 mult=12 ad=2.32 as=2.32 
 * nfets W/L = 24, L=2 (area for matching of the dn mirror): VGS ~ 0.8 V at 190 uA
 XMND ng ng vss vss sky130_fd_pr__nfet_01v8 W=12 L=2 m=4 mult=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XMNDN sd ng vss vss sky130_fd_pr__nfet_01v8 W=12 L=2 m=4 mult=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
-* en = 0: pg to vdd, ng to vss (sources fully off)
-XPGE pg en vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XNGE ng enb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* the sources run whenever the bias runs (bias en = 0 takes nbias to vss and turns them off)
 
 * ---------------------------------------------------------------- steering switches
 * up pair: pfets with their well tied to su (no body effect: su sits only ~1 V above vss, and the
@@ -81,6 +90,14 @@ XMUD vrep upt su su sky130_fd_pr__pfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58
 * dn pair: LVT nfets (source near 0.8 V), W=8 for < 0.1 V drop at 190 uA at ss
 XMDN vp dnt sd vss sky130_fd_pr__nfet_01v8_lvt W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMDD vrep dnb sd vss sky130_fd_pr__nfet_01v8_lvt W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* ---------------------------------------------------------------- vp held at vrep while off
+* en = 0: a transmission gate ties vp to vrep (about 10 kOhm, so vp follows vrep within a few ns
+* instead of R*Cr's 30..60 ns): the band search and the count measure the ring at vp = vrep, and the
+* pump starts from there. Minimum devices: their channel charge (~0.3 fC) moves vp well under 1 mV
+* when en rises, and their junctions add a few fF to Cr's 300.
+XHN vp enb vrep vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XHP vp en vrep vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * ---------------------------------------------------------------- R and Cr
 XR1 vp r1 vss sky130_fd_pr__res_high_po w=1 l=33.4
@@ -150,7 +167,7 @@ XCGH gh vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 XCGL gl vdd sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 
 * ---------------------------------------------------------------- wire load estimates
-CW1 enb vss 1f
+CW1 enb vss 2f
 CW2 upb vss 1f
 CW3 upt vss 1f
 CW4 dnb vss 1f
@@ -176,4 +193,6 @@ CW23 d2 vss 0.5f
 CW24 d3 vss 0.5f
 CW25 d4 vss 0.5f
 CW26 d5 vss 0.5f
+CW27 nu vss 0.5f
+CW28 nd vss 0.5f
 .ends cp
