@@ -351,11 +351,11 @@ Review of the first closed loop
        reset release, the ring started near t = 0 and power taken from the ten-cycle run.
      - ``settle`` prints ``wall_s``; ``cycles`` and ``step`` print ``wall_min`` and ``cpu_min``. Both
        ten-cycle benches are in signoff/ridpll.toml at every corner.
-     - Open, ``review-L7``. The ten-cycle runs count 32 ring periods in every feedback period (tt,
-       ss), the spur is -64.5 dBc at tt and -43.1 dBc at ss, power 3.55 mW at tt, and the step is
-       corrected with the right sign at tt. The first edge lands within 30 ps, but the pump's enable
-       swing leaves 185 ps (tt) and 490 ps (ss) at the first edges of TRACK, and model agreement is
-       25.1 % at tt (doc/failures/cycles_start_not_in_lock.md).
+     - Met. The ten-cycle runs start in lock at every corner: TRACK's first three edges within 14.8 /
+       23.4 / 15.6 ps at tt / ss / ff, 32 ring periods in every feedback period, spur -64.2 / -63.3 /
+       -48.7 dBc, power 3.56 mW at tt, the step corrected with the right sign at every corner, each
+       run 24..32 CPU-minutes (cycles and step on the cells and benches of commit 7aba09e, schematic).
+       model_agreement (27.6 / 15.9 / 47.5 %) stays open with three attempts (doc/attempts).
    * - L8. The logic synthesised was not the IP's.
      - The top's defaults were m = 4 and 15 fine-1 loads, but the IP has m = 5 with 63 fine-1 loads
        and 7 fine-2 loads, so synthesis and the flow timed a different design.
@@ -466,8 +466,10 @@ Review of the calibrating loop
        buffer's delay, and the pump is enabled four edges before TRACK.
      - ``cycles`` and ``step`` print ``start_error_ps`` (first three cycles) and
        ``pump_on_error_ps``.
-     - Open, ``review-L7``. The first edge lands within 14..58 ps, but the enable swing leaves 105..490
-       ps at TRACK's first edges; the pump's quiet enable is later work.
+     - Met. The pump's en now steers running sources and holds vp at vrep while off, so turning it
+       on moves vrep by under 0.2 mV and vp by under 1 mV (doc/failures/pump_enable_kick.md); the pump
+       is enabled one edge before TRACK, and TRACK's first three edges lie within 14.8 / 23.4 / 15.6 ps
+       at tt / ss / ff (cycles and step on the cells and benches of commit 7aba09e, schematic).
    * - M9. The corner crossings were not run, and were not listed.
      - No block's shortest bench had run at ss cold, ff hot at low supply, or with the passives
        against the transistors.

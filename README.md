@@ -43,9 +43,10 @@ says model, and names its run. Limits are the specification's (signoff/ridpll.li
   logic and reset at every corner is from it. It ended `21 passed, 11 failed` and SIGNOFF FAIL: the
   ten-cycle benches could not compile the logic (doc/failures/cycles_preset_integ_registers.md), so
   cycles_count, reference_spur and power gave no value. Every other miss is on signoff/pending.
-- **cycles**: `signoff sim signoff/ridpll.toml cycles step --corner tt,ss,ff -j 6` on commit 07c2653,
-  which mends that compile and the pre-roll's first segment (doc/failures/cycles_first_fb_late.md), on an
-  otherwise idle machine. Its rows and minutes (cycles, step) are from this run, not from CI.
+- **cycles**: `signoff sim signoff/ridpll.toml cycles step --corner tt,ss,ff -j 6` on the cells and
+  benches of commit 7aba09e (the pump steered by en and held at vrep while off, run from its working
+  tree before the commit), beside other runs on the same machine. Its rows and minutes (cycles, step)
+  are from this run, not from CI.
 
 | row | limit | tt | ss | ff | source | state |
 |---|---|---|---|---|---|---|
@@ -67,10 +68,10 @@ says model, and names its run. Limits are the specification's (signoff/ridpll.li
 | logic_cases / logic_calibration_failure | ≥ 6 / 1 | 21 / 1 | | | logic, model, CI | met |
 | reset_known, unknown outputs | 0 | 0 | | | reset, Icarus, CI | met |
 | cycles_count, largest \|ring periods in an fb period − N\| | 0 | 0 | 0 | 0 | cycles | met |
-| reference_spur (dBc) | ≤ −35 | -67.0 | -49.7 | -45.3 | cycles | met |
+| reference_spur (dBc) | ≤ −35 | -64.2 | -63.3 | -48.7 | cycles | met |
 | power (mW) | ≤ 30 | 3.56 | | | cycles | met |
-| cycles_correction | 1 | 1 | 1 | 0 | step | open |
-| model_agreement (%) | ≤ 20 | 6.7 | 36.9 | 81.6 | step | open |
+| cycles_correction | 1 | 1 | 1 | 1 | step | met |
+| model_agreement (%) | ≤ 20 | 27.6 | 15.9 | 47.5 | step | open, three attempts (doc/attempts) |
 | random_jitter, flow_* | | | | | not built | open |
 
 Figures of the loop that no row holds (same runs):
@@ -84,7 +85,7 @@ Figures of the loop that no row holds (same runs):
 | K_vp at 800 MHz (MHz/V) | 40.8 | 84.3 | 20.2 | osc, CI |
 | ring pushing at 800 MHz (MHz/V) | 591 | 636 | 530 | osc, CI |
 | fb's high time, share of its period (N = 32) | 0.500 | 0.500 | 0.500 | settle's divider deck, CI |
-| ten-cycle runs: \|fb − ref\| over the first three cycles of TRACK (ps), cycles / step | 174 / 174 | 448 / 448 | 79 / 79 | cycles, step |
+| ten-cycle runs: \|fb − ref\| over the first three cycles of TRACK (ps), cycles / step | 14.8 / 14.8 | 23.4 / 23.4 | 15.6 / 15.6 | cycles, step |
 
 Each bench's minutes (wall / CPU, the bench's own `wall_min` and `cpu_min`), from the CI run except cycles and
 step, which are from the cycles run:
@@ -94,8 +95,8 @@ step, which are from the cycles run:
 | osc | 52.9 / 68.1 | 47.6 / 52.4 | 61.0 / 76.7 |
 | model | 36.9 / 31.1 | 33.6 / 28.8 | 21.4 / 32.8 |
 | settle | 20.6 / 28.0 | 24.2 / 27.0 | 27.3 / 28.2 |
-| cycles | 25.3 / 25.3 | 25.0 / 25.0 | 34.9 / 34.8 |
-| step | 25.2 / 25.2 | 25.7 / 25.6 | 35.4 / 35.4 |
+| cycles | 28.7 / 24.2 | 28.5 / 23.7 | 37.0 / 32.1 |
+| step | 30.4 / 25.1 | 28.4 / 23.8 | 37.8 / 32.5 |
 | logic, reset (no corner) | 0.5 / 0.9 and 0.01 / 0.01 | | |
 
 The CI run took 62.2 minutes with the ten-cycle benches failing at once; with them running it will take
@@ -110,10 +111,12 @@ and to the transistor divider's fb delay and duty (`bench/loop.py`, `bench/ring_
 
 The ten-cycle runs (`cycles`, `step`, every analog block on transistors, the logic in d_cosim) find
 their start in their own deck: a code search, two K_vp points, and a pre-roll in BAND whose segments
-give the ring's frequency at the main run's own step and loads (`bench/cycles.py`). The first reference
-edge lands within tens of picoseconds of fb, but enabling the pump swings vrep for about 80 ns, so the
-first edges of TRACK are 100..500 ps off and the loop pulls them in during the ten cycles
-(doc/failures/cycles_start_not_in_lock.md, review-L7). That offset is why model_agreement is open.
+give the ring's frequency at the main run's own step and loads (`bench/cycles.py`). The pump now turns
+on quietly (its en steers running sources and holds vp at vrep while off, doc/failures/pump_enable_kick.md),
+one edge before TRACK, and TRACK's first three edges lie within 14.8 / 23.4 / 15.6 ps at tt / ss / ff.
+model_agreement stays open after three attempts: the ring keeps slowing by a few hundredths of a
+percent over the ten cycles after its start, which the model, started in lock, does not have
+(doc/attempts/model_agreement-3.md).
 
 Each bench measures the ring's points it uses, every run, in its own run folder: osc its sweep, model and
 settle their own ring fit near 800 MHz, cycles and step their own code search. An ngspice run measures

@@ -112,7 +112,7 @@ its simulators for the new one:
 The run is 1.35 times cheaper, not the three times we aimed at. The main transient sets the floor. It
 took 1023 s of the 1474 s (32,998 time points for 720 ns), the pre-roll 338 s and everything else
 113 s. Dropping the ring fit and the pump bench took the work outside the two transients from 8.9 to
-1.9 CPU-minutes, and the four edges of pump lead add 160 ns to the main run. A coarser step buys little (doc/failures/cycles_time_step.md): at period/25 the
+1.9 CPU-minutes, and the four edges of pump lead added 160 ns to the main run (one edge since the pump enables quietly). A coarser step buys little (doc/failures/cycles_time_step.md): at period/25 the
 same deck took a fifth less time and spoiled the ring's edges.
 
 ## Equations

@@ -50,7 +50,14 @@ Start-up plot: `pump_bias_start.png` (100 ns ramp, each bias loaded by a pump at
 - vrep: two-stage Miller OTA (LVT nfet input) in unity gain on vdd/2 of a res_high_po divider
   (40 uA); its class-A sink follows Icp so it can take a whole dummy current.
 - Clamp: pfet/nfet followers on vp referenced to divider taps at vrep +-100 mV (see below).
-- en low: DAC and sources off, vp = vrep (measured -0.5..-0.6 mV with up held on).
+- en low: the sources keep running and both currents flow in their dummy paths to vrep, where they
+  cancel (the complements are NANDs with en, the true sides transmission gates opened by en), and a
+  minimum transmission gate ties vp to vrep. Turning en on moves vrep by under 0.2 mV and vp by
+  under 1 mV at tt, ss and ff (code 40, up and dn low); with the DAC switched by en, as before,
+  vrep swung from 0.90 to 1.42 and 0.54 V for about 80 ns (doc/failures/pump_enable_kick.md). The
+  cost is the pump's running current while the bias runs and en is low (0.61 against 0.14 mA for
+  bias and pump at code 40, tt). The current, R and clamp figures below are from before the change;
+  `bench/crossings.toml`'s cp bench gives the same R, vrep, clamp and up/dn currents after it (tt).
 
 ### Pump current per code (uA, up / dn), bench/cp.sp, vp held at vrep + dv
 
