@@ -39,68 +39,65 @@ Every figure is from the schematic (junction areas and wire-load estimates, noth
 says model, and names its run. Limits are the specification's (signoff/ridpll.limits.toml). The runs:
 
 - **CI**: `.ci/run` (`make test`, which runs `signoff run signoff/ridpll.toml`) on a clean clone of
-  commit d9ab359 with an empty HOME, 62.2 minutes on 8 cores. Every row of osc, det, buf, model, settle,
-  logic and reset at every corner is from it. It ended `21 passed, 11 failed` and SIGNOFF FAIL: the
-  ten-cycle benches could not compile the logic (doc/failures/cycles_preset_integ_registers.md), so
-  cycles_count, reference_spur and power gave no value. Every other miss is on signoff/pending.
-- **cycles**: `signoff sim signoff/ridpll.toml cycles step --corner tt,ss,ff -j 6` on the cells and
-  benches of commit 7aba09e (the pump steered by en and held at vrep while off, run from its working
-  tree before the commit), beside other runs on the same machine. Its rows and minutes (cycles, step)
-  are from this run, not from CI.
+  commit e0b2321 with an empty HOME, 4289 s (71.5 minutes) on 8 cores, with the ten-cycle benches. It
+  ended `25 passed, 7 failed` and SIGNOFF OPEN: every miss is on signoff/pending (random_jitter and the
+  five flow rows not built, model_agreement after three attempts). Every row at every corner is from
+  it, except det and buf's per-corner spread, which is from the CI of d9ab359 (their cells are
+  unchanged, and this CI gave the same worst figures, 7.57 ps and 52.19 %).
 
 | row | limit | tt | ss | ff | source | state |
 |---|---|---|---|---|---|---|
-| range_bottom (MHz) | ≤ 400 | 151.1 | 111.4 | 194.0 | osc, CI | met |
-| range_top (MHz) | ≥ 800 | 1288.0 | 980.2 | 1649.7 | osc, CI | met |
-| fine_span (coarse steps) | ≥ 1.5 | 2.09 | 1.80 | 1.94 | osc, CI | met |
+| range_bottom (MHz) | ≤ 400 | 151.2 | 114.1 | 194.4 | osc, CI | met |
+| range_top (MHz) | ≥ 800 | 1287.9 | 980.0 | 1649.6 | osc, CI | met |
+| fine_span (coarse steps) | ≥ 1.5 | 2.11 | 1.80 | 2.01 | osc, CI | met |
 | fine2_span (fine-1 steps) | ≥ 1.0 | 1.32 | 1.43 | 1.30 | osc, CI | met |
 | split_least_power (m = 5, n = 6) | ≥ 0 % | 26.1 | | | osc, CI | met |
-| split powers: chosen / one coarse bit fewer / more (mW) | recorded | 1.70 / 2.43 / 2.15 | | | osc, CI | recorded |
-| kvp_positive, smallest K_vp at the 800 MHz point and the band nearest 400 MHz (MHz/V, own row) | ≥ 1 | 13.0 | 24.4 | 6.6 | osc, CI | met |
-| static_phase_error, worst of 30 samples (ps) | ≤ 150 | 6.1 | 6.9 | 7.6 | det, mismatch, CI | met |
-| duty_cycle, 30 samples (%) | 45..55 | 51.0..52.0 | 50.2..52.1 | 51.4..52.2 | buf, mismatch, CI | met |
-| bandwidth_low / bandwidth_high (MHz) | 1.0 / 2.0 | 1.46 / 1.53 | 1.46 / 1.78 | 1.09 / 1.47 | model bench, model, CI | met |
-| phase_margin (°) | ≥ 55 | 72.7 | 67.1 | 76.0 | model bench, model, CI | met |
-| lock_time, from reset over N = 16..32 (µs) | ≤ 20 | 11.70 | 11.74 | 12.66 | model bench, model, CI | met |
-| lock_typical / lock_corners, largest fb − ref over the last 10 cycles (ps) | ≤ 300 | 6.3 | 6.6 | 6.8 | settle, CI | met |
-| lock_flag_typical / lock_flag_corners | 1 | 1 (lock at 3.80 µs) | 1 (5.72 µs) | 1 (4.60 µs) | settle, CI | met |
+| split powers: chosen / one coarse bit fewer / more (mW) | recorded | 1.71 / 2.43 / 2.15 | | | osc, CI | recorded |
+| kvp_positive, smallest K_vp at the 800 MHz point and the band nearest 400 MHz (MHz/V, own row) | ≥ 1 | 12.8 | 24.5 | 6.8 | osc, CI | met |
+| static_phase_error, worst of 30 samples (ps) | ≤ 150 | 6.1 | 6.9 | 7.6 | det, mismatch, CI of d9ab359 (7.57 worst in this CI) | met |
+| duty_cycle, 30 samples (%) | 45..55 | 51.0..52.0 | 50.2..52.1 | 51.4..52.2 | buf, mismatch, CI of d9ab359 (52.19 worst in this CI) | met |
+| bandwidth_low / bandwidth_high (MHz) | 1.0 / 2.0 | 1.46 / 1.53 | 1.46 / 1.79 | 1.10 / 1.47 | model bench, model, CI | met |
+| phase_margin (°) | ≥ 55 | 72.7 | 67.0 | 75.9 | model bench, model, CI | met |
+| lock_time, from reset over N = 16..32 (µs) | ≤ 20 | 12.1 | 11.9 | 14.3 | model bench, model, CI | met |
+| lock_typical / lock_corners, largest fb − ref over the last 10 cycles (ps) | ≤ 300 | 5.8 | 9.4 | 4.2 | settle, CI | met |
+| lock_flag_typical / lock_flag_corners | 1 | 1 (lock at 3.76 µs) | 1 (4.44 µs) | 1 (4.60 µs) | settle, CI | met |
 | logic_bench, failed cases | 0 | 0 | | | logic, model, CI | met |
 | logic_cases / logic_calibration_failure | ≥ 6 / 1 | 21 / 1 | | | logic, model, CI | met |
 | reset_known, unknown outputs | 0 | 0 | | | reset, Icarus, CI | met |
-| cycles_count, largest \|ring periods in an fb period − N\| | 0 | 0 | 0 | 0 | cycles | met |
-| reference_spur (dBc) | ≤ −35 | -64.2 | -63.3 | -48.7 | cycles | met |
-| power (mW) | ≤ 30 | 3.56 | | | cycles | met |
-| cycles_correction | 1 | 1 | 1 | 1 | step | met |
-| model_agreement (%) | ≤ 20 | 27.6 | 15.9 | 47.5 | step | open, three attempts (doc/attempts) |
+| cycles_count, largest \|ring periods in an fb period − N\| | 0 | 0 | 0 | 0 | cycles, CI | met |
+| reference_spur (dBc) | ≤ −35 | -64.2 | -63.3 | -48.7 | cycles, CI | met |
+| power (mW) | ≤ 30 | 3.56 | | | cycles, CI | met |
+| cycles_correction | 1 | 1 | 1 | 1 | step, CI | met |
+| model_agreement (%) | ≤ 20 | 27.6 | 15.9 | 47.5 | step, CI | open, three attempts (doc/attempts) |
 | random_jitter, flow_* | | | | | not built | open |
 
 Figures of the loop that no row holds (same runs):
 
 | figure | tt | ss | ff | source |
 |---|---|---|---|---|
-| largest supply step ridden after lock, N = 32 (mV) | 32.5 | 36.1 | 33.1 | model bench, model, CI |
+| largest supply step ridden after lock, N = 32 (mV) | 33.1 | 36.6 | 33.7 | model bench, model, CI |
 | frequency offset the proportional path holds within 300 ps (fine-1 steps) | 0.45 | 0.42 | 0.29 | model bench, model, CI |
-| settling run: largest fb − ref from the pump's start (ps) | 1672 | 2365 | 2521 | settle, CI |
-| settling run: noiseless wander, rms of fb − ref over the last 32 cycles (ps, not random jitter) | 3.4 | 4.8 | 3.5 | settle, CI |
-| K_vp at 800 MHz (MHz/V) | 40.8 | 84.3 | 20.2 | osc, CI |
+| settling run: largest fb − ref from the pump's start (ps) | 1595 | 2194 | 2553 | settle, CI |
+| settling run: noiseless wander, rms of fb − ref over the last 32 cycles (ps, not random jitter) | 2.9 | 4.2 | 2.3 | settle, CI |
+| K_vp at 800 MHz (MHz/V) | 41.0 | 84.6 | 20.3 | osc, CI |
 | ring pushing at 800 MHz (MHz/V) | 591 | 636 | 530 | osc, CI |
 | fb's high time, share of its period (N = 32) | 0.500 | 0.500 | 0.500 | settle's divider deck, CI |
-| ten-cycle runs: \|fb − ref\| over the first three cycles of TRACK (ps), cycles / step | 14.8 / 14.8 | 23.4 / 23.4 | 15.6 / 15.6 | cycles, step |
+| ten-cycle runs: \|fb − ref\| over the first three cycles of TRACK (ps), cycles / step | 14.8 / 14.8 | 23.4 / 23.4 | 15.6 / 15.6 | cycles, step, CI |
 
-Each bench's minutes (wall / CPU, the bench's own `wall_min` and `cpu_min`), from the CI run except cycles and
-step, which are from the cycles run:
+Each bench's minutes (wall / CPU, the bench's own `wall_min` and `cpu_min`), from the CI run, with up to eight
+benches at once on 8 cores:
 
 | bench | tt | ss | ff |
 |---|---|---|---|
-| osc | 52.9 / 68.1 | 47.6 / 52.4 | 61.0 / 76.7 |
-| model | 36.9 / 31.1 | 33.6 / 28.8 | 21.4 / 32.8 |
-| settle | 20.6 / 28.0 | 24.2 / 27.0 | 27.3 / 28.2 |
-| cycles | 28.7 / 24.2 | 28.5 / 23.7 | 37.0 / 32.1 |
-| step | 30.4 / 25.1 | 28.4 / 23.8 | 37.8 / 32.5 |
+| osc | 54.3 / 61.3 | 46.2 / 50.7 | 62.0 / 71.1 |
+| model | 35.3 / 28.3 | 21.4 / 24.8 | 22.0 / 28.5 |
+| settle | 30.2 / 25.9 | 14.8 / 23.2 | 20.9 / 27.4 |
+| cycles | 34.8 / 20.6 | 25.7 / 20.2 | 27.9 / 26.9 |
+| step | 21.8 / 20.5 | 19.6 / 18.8 | 23.7 / 23.5 |
 | logic, reset (no corner) | 0.5 / 0.9 and 0.01 / 0.01 | | |
 
-The CI run took 62.2 minutes with the ten-cycle benches failing at once; with them running it will take
-longer (ci-time on signoff/pending).
+The CI run took 71.5 minutes, over the 45 asked (ci-time on signoff/pending): the osc bench at ff is its
+longest run, and the steps start only when the first eight benches leave cores free.
 
 The settling run (`settle`) has the pump, PFD, detector, bias and reference path on transistors, the
 ring and dividers as a phase model fitted at its corner to its own precise points of the transistor ring
@@ -183,7 +180,7 @@ their tests: `doc/design_review.rst`. Design failures met, with cause and fix: `
 
     make          # the settling run at tt and doc/plots/lock_tt.png (about 15 min on an idle machine)
     make test     # what CI runs: build from source, then `signoff run` on every configuration in signoff/
-                  # (6135 s, 102 min, on 8 cores in the CI of commit 4494d7b, over the 45 asked: see ci-time)
+                  # (4289 s, 71.5 min, on 8 cores in the CI of commit e0b2321, over the 45 asked: see ci-time)
     make lock-full # the whole loop on transistors at tt, outside CI (about 30..45 min on one core)
     make crossings # each block's shortest bench at the crossings of the corners, outside CI (about 30 min)
 
