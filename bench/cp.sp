@@ -11,6 +11,8 @@
 *       dv = -100, -50, 0, +50, +100 mV.
 *   X2: vp free: the clamp levels (up, then dn, held on), en low (vp must equal vrep), and a
 *       transient at code 63 (up on 0.1..1.1 us, dn on 1.3..2.3 us) for the clamp plot.
+*   X3: in the same transient, en rises at 300 ns with up and dn low: how far vrep and vp move when
+*       the pump turns on (doc/failures/pump_enable_kick.md).
 * R (9 x res_high_po w=1 l=33.4) and Cr (MIM 12 x 12) are measured on copies of the same devices.
 * Lines "fig name = value" are figures; lines "tab ..." are the per-code table.
 
@@ -21,6 +23,7 @@
 vddb vddb 0 {vdd}
 vdd1 vdd1 0 {vdd}
 vdd2 vdd2 0 {vdd}
+vdd3 vdd3 0 {vdd}
 vdl vdl 0 {vdd}
 
 xbias vddb 0 vddb nb pb bias
@@ -48,12 +51,16 @@ xb_d1 s_d1 0 0 vdl vdl dn1 sky130_fd_sc_hd__buf_1
 xb_e2 s_e2 0 0 vdl vdl en2 sky130_fd_sc_hd__buf_1
 xb_u2 s_u2 0 0 vdl vdl up2 sky130_fd_sc_hd__buf_1
 xb_d2 s_d2 0 0 vdl vdl dn2 sky130_fd_sc_hd__buf_1
+vs_e3 s_e3 0 dc 0 pwl(0 0 300n 0 300.1n {vdd})
+xb_e3 s_e3 0 0 vdl vdl en3 sky130_fd_sc_hd__buf_1
 
 * X1: vp forced to vrep + dv
 x1 vdd1 0 up1 dn1 vdl t0 t1 t2 t3 t4 t5 nb pb vp1 vrep1 cp
 vvp vp1 vrep1 dc 0
 * X2: vp free
 x2 vdd2 0 up2 dn2 en2 t0 t1 t2 t3 t4 t5 nb pb vp2 vrep2 cp
+* X3: up and dn low, en rising at 300 ns
+x3 vdd3 0 0 0 en3 t0 t1 t2 t3 t4 t5 nb pb vp3 vrep3 cp
 
 * copies of R and Cr
 vrr rr 0 dc 1
@@ -246,6 +253,19 @@ echo "fig clamp_tran_up_peak_mv = $&q1"
 echo "fig clamp_tran_up_settled_mv = $&q2"
 echo "fig clamp_tran_dn_peak_mv = $&q3"
 echo "fig clamp_tran_dn_settled_mv = $&q4"
+meas tran e_vrep avg v(vrep3) from=250n to=295n
+meas tran e_vrep_max max v(vrep3) from=300n to=600n
+meas tran e_vrep_min min v(vrep3) from=300n to=600n
+meas tran e_vp_max max v(vp3) from=300n to=600n
+meas tran e_vp_min min v(vp3) from=300n to=600n
+let q5 = (e_vrep_max - e_vrep)*1e3
+let q6 = (e_vrep_min - e_vrep)*1e3
+let q7 = (e_vp_max - e_vrep)*1e3
+let q8 = (e_vp_min - e_vrep)*1e3
+echo "fig enable_vrep_max_mv = $&q5"
+echo "fig enable_vrep_min_mv = $&q6"
+echo "fig enable_vp_max_mv = $&q7"
+echo "fig enable_vp_min_mv = $&q8"
 wrdata cp_clamp_wave.txt v(vp2) v(vrep2) v(up2) v(dn2)
 
 .endc

@@ -673,7 +673,7 @@ def fill(template, fields):
 
 def workers():
     """ngspice sessions for the ring's points. Every session starts the ring and waits its 100 ns
-    warm-up (80 periods at 800 MHz, about a fifth of the fit's time points), so fewer sessions cost
+    warm-up (80 periods at 800 MHz, a third of the fit's ring time in two sessions), so fewer sessions cost
     less. The fit's eleven points at 800 MHz plan to 637 ns of ring in one or two sessions and 738 ns in
     three (dco_meas.plan_sessions: the supply point waits its own warm-up): two a corner, one on a
     2-core machine."""

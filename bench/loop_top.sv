@@ -63,7 +63,7 @@ module loop_top #(
     repeat (3) @(posedge refclk);
     @(negedge refclk);
 
-    // Enabling the pump upsets vrep for about 100 ns. In lock the pump has long been on, so the
+    // In lock the pump has long been on; it enables quietly (cells/cp.sp), and the
     // bench turns it on this many edges before TRACK, on edges it has already placed on fb's.
     if (PUMP_LEAD > 0) begin
       force dut.pump_en_q = 1'b1;

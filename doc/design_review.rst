@@ -467,7 +467,7 @@ Review of the calibrating loop
      - ``cycles`` and ``step`` print ``start_error_ps`` (first three cycles) and
        ``pump_on_error_ps``.
      - Met. The pump's en now steers running sources and holds vp at vrep while off, so turning it
-       on moves vrep by under 0.2 mV and vp by under 1 mV (doc/failures/pump_enable_kick.md); the pump
+       on moves vrep by under 0.2 mV and vp by at most 1.3 mV (bench/cp.sp, schematic); the pump
        is enabled one edge before TRACK, and TRACK's first three edges lie within 14.8 / 23.4 / 15.6 ps
        at tt / ss / ff (cycles and step on the cells and benches of commit 7aba09e, schematic).
    * - M9. The corner crossings were not run, and were not listed.

@@ -1,8 +1,8 @@
 # model_agreement, attempt 2
 
 Run: `signoff sim signoff/ridpll.toml cycles step --corner tt,ss,ff -j 6` on the working tree after
-commit 1194365 (schematic), in this session's scratch folder; ff was stopped before its end when the
-next change was made.
+commit 1194365 with the changes below (schematic); ff was stopped before its end when the next change
+was made, so it has no figure.
 
 Change tried: the pump's en steers its running sources instead of switching them (no kick on
 enable, cells/cp.sp), the pump enabled one edge before TRACK (PUMP_LEAD = 1), and the fine-2 loads

@@ -1,8 +1,9 @@
 # model_agreement, attempt 3
 
 Run: `signoff sim signoff/ridpll.toml cycles step --corner tt,ss,ff -j 6` on the cells and benches of
-commit 7aba09e (schematic, run from its working tree before the commit, in this session's scratch
-folder). The same benches with the wider fine-2 loads (not kept) are given after.
+commit 7aba09e (schematic, run from its working tree before the commit); the clean-clone CI of
+e0b2321 gave the same figures to the last digit. The same benches with the wider fine-2 loads (not
+kept) are given after.
 
 Change tried: besides attempt 2's quiet enable, a transmission gate holds vp at vrep while the pump
 is off (cells/cp.sp), so the pump starts from vp = vrep; fine-2 back at W = 0.42.

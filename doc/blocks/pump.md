@@ -53,7 +53,7 @@ Start-up plot: `pump_bias_start.png` (100 ns ramp, each bias loaded by a pump at
 - en low: the sources keep running and both currents flow in their dummy paths to vrep, where they
   cancel (the complements are NANDs with en, the true sides transmission gates opened by en), and a
   minimum transmission gate ties vp to vrep. Turning en on moves vrep by under 0.2 mV and vp by
-  under 1 mV at tt, ss and ff (code 40, up and dn low); with the DAC switched by en, as before,
+  at most 1.3 mV at tt, ss and ff (bench/cp.sp's X3, code 63, up and dn low, schematic); with the DAC switched by en, as before,
   vrep swung from 0.90 to 1.42 and 0.54 V for about 80 ns (doc/failures/pump_enable_kick.md). The
   cost is the pump's running current while the bias runs and en is low (0.61 against 0.14 mA for
   bias and pump at code 40, tt). The current, R and clamp figures below are from before the change;

@@ -11,7 +11,7 @@ rising at 300 ns, schematic, corner headers as signoff writes them) shows it wit
 | ss | 0.858 V | 1.337 / 0.487 V | 0.918 / 0.814 V |
 | ff | 0.947 V | 1.511 / 0.572 V | 1.058 / 0.903 V |
 
-vrep settles back in about 80 ns; vp follows it through R and Cr, and the ring with it.
+vrep settles back in about 80 ns (scratch deck of bias and pump, schematic); vp follows it through R and Cr, and the ring with it.
 
 **Cause.** en switched the pump's sources: it opened the trim DAC's series switch and released pg
 and ng from the rails. The pfet sources (up and its dummy into vrep) come on with pg, the nfet
@@ -30,6 +30,10 @@ opened by en with a minimum pull-down while en = 0. The same deck after the chan
 | tt | 0.8998 V | 0.8998 / 0.8997 V | 0.8998 / 0.8991 V |
 | ss | 0.8549 V | 0.8549 / 0.8547 V | 0.8548 / 0.8501 V |
 | ff | 0.9447 V | 0.9448 / 0.9447 V | 0.9448 / 0.9447 V |
+
+bench/cp.sp now measures the same at code 63 (`signoff sim bench/crossings.toml cp --corner tt,ss,ff`,
+schematic, with the hold gate below): vrep moves +0.12 / -0.07, +0.11 / -0.03 and +0.14 / -0.10 mV and vp
++0.23 / -1.13, +0.37 / -0.90 and +0.30 / -1.32 mV at tt / ss / ff when en rises.
 
 The pump and PFD benches of bench/crossings.toml at tt (`signoff sim bench/crossings.toml cp pfd
 --corner tt`, schematic) give the same R, vrep, clamp and up/dn currents to the last digit before and
