@@ -21,8 +21,8 @@ level's length and the time step; a level that gives no period is run again in a
 the frequency it showed, and raises DcoSimError if it still gives none.
 
 The code pins enter through the kit buffers inside cells/dco.sp; en rises through its buffer at
-0.1 ns; osc drives two kit buf_2 inputs (the prescaler's and the output buffer's input stand-ins) and
-2 fF. vp reaches the ring through 2 kOhm and the pump's 0.3 pF ripple capacitor (see deck_text).
+0.1 ns; osc drives the prescaler and the output buffer (psc, outbuf: the bench's netlist must hold
+them) and the 5 fF wire, as in the IP. vp reaches the ring through 2 kOhm and the pump's 0.3 pF ripple capacitor (see deck_text).
 
 Other helpers: pins() (the parent's pin list after vdd vss), dco_levels(point) (pin levels at a point),
 header_vdd(header), workers_from_env() (OSC_WORKERS, default 2, at most the cores).
@@ -57,6 +57,9 @@ EDGE = 50e-12            # rise and fall of every step of the staircase
 LENGTH_MARGIN = 1.04     # a level lasts this much longer than its guessed periods
 
 
+LOADS = ('psc', 'outbuf')   # the ring's next stages in the IP, which every deck puts on osc
+
+
 class DcoSimError(RuntimeError):
     pass
 
@@ -80,7 +83,8 @@ def header_vdd(header):
     return float(m.group(1))
 
 
-def std_subset(workdir, names=('sky130_fd_sc_hd__buf_1', 'sky130_fd_sc_hd__buf_2', 'sky130_fd_sc_hd__inv_1')):
+def std_subset(workdir, names=('sky130_fd_sc_hd__buf_1', 'sky130_fd_sc_hd__buf_2', 'sky130_fd_sc_hd__inv_1',
+                                'sky130_fd_sc_hd__inv_2', 'sky130_fd_sc_hd__clkbuf_1', 'sky130_fd_sc_hd__clkbuf_16')):
     """The kit cells that the decks use, copied out of the kit's library (parsing all of it costs ~40 s)."""
     txt = open(STDCELLS).read()
     out = []
@@ -127,7 +131,7 @@ def ring_cells(netlist, workdir, roots):
 
 
 def _ring_roots(dco_sp=DCO_SP, subckt='dco', **_):
-    roots = [subckt]
+    roots = [subckt] + list(LOADS)
     if dco_sp:
         roots += _masters(open(dco_sp).read())
     return roots
@@ -220,9 +224,20 @@ Vss vss 0 0
 Rvp vps vp 2k
 Cvp vp 0 0.3p
 Xdut vdd vss {" ".join(pin_list)} osc {subckt}
-Xld1 osc vss vss vdd vdd ld1 sky130_fd_sc_hd__buf_2
-Xld2 osc vss vss vdd vdd ld2 sky130_fd_sc_hd__buf_2
-Cw_osc osc vss 2f
+* osc loaded as in the IP (cells/ridpll_analog.sp): the prescaler, the output buffer and the 5 fF wire.
+* The loads run from their own source at the same supply, so that i(vdd) is the ring's current alone.
+* The prescaler divides by 2 (mc low, as the swallow counter holds it at N = 32) into a clock inverter
+* like the counter's; the output buffer runs at divide-by-1 into a kit clkbuf_16 and 100 fF, as in TRACK.
+Vld vld 0 {_pwl(list(zip(begin, supply)))}
+Xpsc vld vss osc vss p dclk psc
+Xld_p p vss vss vld vld nc_p sky130_fd_sc_hd__inv_2
+Xld_dclk dclk vss vss vld vld nc_dclk sky130_fd_sc_hd__clkbuf_1
+Xout vld vss osc vld vss vss vld clk_out outbuf
+Xld_out clk_out vss vss vld vld nc_out sky130_fd_sc_hd__clkbuf_16
+Cld_out clk_out vss 100f
+Cw_osc osc vss 5f
+Cw_p p vss 3f
+Cw_dclk dclk vss 5f
 .options method=trap klu
 .control
 set num_threads=1
