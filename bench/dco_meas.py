@@ -13,9 +13,9 @@ Every point a bench asks for is simulated by that call, in the bench's own folde
 A session runs its points as a staircase: one transient in which the code pins, vp and the supply step
 from one point's levels to the next, with 50 ps edges. The ring settles once at the start of the run;
 each later level waits a few periods after its step, then its periods are measured. Quick points
-settle 2 periods and measure 2 at period/50, and only place codes. Precise points settle 8 periods and
-at least 100 ns at the start and after a step that leaves the ring drifting, 2 after any
-other step, and measure 20, every crossing between points at period/grid
+settle 2 periods and measure 2 at period/50, and only place codes. Precise points settle 8 periods
+at the start and after a step that leaves the ring drifting, 2 after any other step, and measure 20,
+every crossing between points at period/grid
 (bench/measure.py; grid = 200 unless given). fest is a guess of a point's frequency that sets its
 level's length and the time step; a level that gives no period is run again in a new staircase with
 the frequency it showed, and raises DcoSimError if it still gives none.
@@ -49,9 +49,12 @@ _SPLIT = ip_split.ip_split()
 M_BITS, N_F1, N_F2 = _SPLIT['M'], _SPLIT['F1'], _SPLIT['F2']   # the IP's split, from rtl/ridpll_pkg.sv
 # bucket: the levels of one session lie within this frequency ratio (its step is its fastest level's)
 QUICK = dict(settle=2, warmup=0.0, transition=2, count=2, grid=50, check=False, bucket=2.5)
-# A started ring keeps slowing for about 100 ns (0.1 % at 800 MHz, most of it in the first 40 ns), and
-# so does a ring whose supply steps or whose fine loads fall idle: such a level waits that long (lead).
-PRECISE = dict(settle=8, warmup=100e-9, transition=2, count=20, grid=200, check=True, bucket=1.15)
+# A started ring keeps drifting for over 140 ns (about 0.04 % from 20 to 140 ns at tt, 800 MHz), as the
+# floating inner nodes of the idle fine-1 loads and of the mux's NAND stacks charge from their
+# operating-point values; a wait of 100 ns did not end it. Levels therefore wait 8 periods after the
+# start and after any step that is not gentle(), and a bench that takes a slope over levels orders them
+# so that a linear drift cancels (balanced()).
+PRECISE = dict(settle=8, warmup=0.0, transition=2, count=20, grid=200, check=True, bucket=1.15)
 PRECISE_SETTLE, PRECISE_COUNT, PRECISE_GRID = PRECISE['settle'], PRECISE['count'], PRECISE['grid']
 EDGE = 50e-12            # rise and fall of every step of the staircase
 LENGTH_MARGIN = 1.04     # a level lasts this much longer than its guessed periods
@@ -167,15 +170,30 @@ def gentle(prev, p):
 
 def lead(mode, k, points):
     """Periods that level k of a staircase waits before its measured periods: the start-up settling
-    (8 periods and at least the warm-up time) for the first level and after a step that is not
-    gentle(), the transition after one that is. A point may carry its own warm-up (it still waits the
-    8 settling periods)."""
+    (mode's settle periods, and at least its warm-up time) for the first level and after a step that is
+    not gentle(), the transition after one that is. A point may carry its own warm-up."""
     p = points[k]
     if k and gentle(points[k - 1], p):
         return mode['transition']
-    if 'warmup' in p:
-        return max(mode['settle'], int(np.ceil(p['warmup'] * p['fest'])))
-    return max(mode['settle'] if k == 0 else mode['transition'], int(np.ceil(mode['warmup'] * p['fest'])))
+    warmup = p.get('warmup', mode['warmup'])
+    return max(mode['settle'] if mode['check'] or k == 0 else mode['transition'],
+               int(np.ceil(warmup * p['fest'])))
+
+
+def balanced(values):
+    """The order of values (indices) that makes a straight line fitted over them blind to a linear drift
+    in time: the smallest |sum (x_i - mean)(i - mean_i)| over every order, the first value kept first."""
+    import itertools
+    x = np.asarray(values, dtype=float)
+    if len(x) > 8:
+        raise ValueError("balanced() orders at most 8 levels")
+    best, cost_best = None, None
+    for rest in itertools.permutations(range(1, len(x))):
+        order = (0,) + rest
+        cov = abs(float(np.dot(x[list(order)] - x.mean(), np.arange(len(x)) - (len(x) - 1) / 2)))
+        if cost_best is None or cov < cost_best - 1e-15:
+            best, cost_best = list(order), cov
+    return best
 
 
 def staircase(points, mode):
@@ -275,7 +293,7 @@ def read_levels(wave, points, vdd, mode=PRECISE, grid=None):
         except waveform.MeasureError as error:
             out.append(error)
             continue
-        out.append(dict({q: x for q, x in p.items() if q != 'grid'}, f_hz=1.0 / per, i_a=i_a))
+        out.append(dict({q: x for q, x in p.items() if q not in ('grid', 'seq')}, f_hz=1.0 / per, i_a=i_a))
     return out
 
 
@@ -350,8 +368,10 @@ def plan_sessions(points, workers, mode=PRECISE):
         for j in range(n):
             sessions.append(run[at:at + size + (1 if j < extra else 0)])
             at += size + (1 if j < extra else 0)
-    # in each session the supply, the band and the fine loads rise, so that most steps are gentle()
-    order = lambda i: (points[i].get('vdd', 0.0), points[i]['coarse'], points[i]['f1'], points[i]['f2'], points[i]['vp'])
+    # in each session the supply, the band and the fine loads rise, so that most steps are gentle(); a
+    # point's seq, where given, comes first (a bench's own order, as balanced() gives it)
+    order = lambda i: (points[i].get('seq', 0), points[i].get('vdd', 0.0), points[i]['coarse'], points[i]['f1'],
+                       points[i]['f2'], points[i]['vp'])
     sessions = [sorted(run, key=order) for run in sessions]
     return sorted(sessions, key=cost, reverse=True)
 

@@ -101,9 +101,9 @@ class Staircase(unittest.TestCase):
 
 
 class Waits(unittest.TestCase):
-    def test_idle_loads_and_supply_wait_the_warm_up(self):
+    def test_idle_loads_and_supply_wait_the_settling(self):
         base = dict(coarse=1, f1=46, f2=3, vp=0.9, vdd=1.8, fest=8e8)
-        warm = int(np.ceil(dco_meas.PRECISE["warmup"] * 8e8))
+        warm = dco_meas.PRECISE["settle"]
         for prev, wait in ((dict(base, f1=45), 2), (dict(base, vp=1.0), 2), (dict(base, f2=0), 2),
                            (dict(base, f1=47), warm), (dict(base, f2=7), warm), (dict(base, coarse=2), warm)):
             self.assertEqual(dco_meas.lead(dco_meas.PRECISE, 1, [prev, base]), wait)
@@ -116,6 +116,32 @@ class Waits(unittest.TestCase):
                   dict(base, vp=0.8)]
         sessions = dco_meas.plan_sessions(points, 1)
         self.assertEqual(sessions, [[3, 4, 2, 1, 0]])
+
+    def test_a_point_may_wait_its_own_warm_up(self):
+        base = dict(coarse=1, f1=46, f2=3, vp=0.9, vdd=1.8, fest=8e8)
+        self.assertEqual(dco_meas.lead(dco_meas.PRECISE, 0, [dict(base, warmup=50e-9)]), 40)
+
+    def test_seq_sets_the_order_in_a_session(self):
+        base = dict(coarse=1, f1=46, f2=3, vp=0.9, vdd=1.8, fest=8e8, grid=200)
+        points = [dict(base, vp=0.8, seq=2), dict(base, vp=1.0, seq=0), dict(base, vp=0.9, seq=1)]
+        self.assertEqual(dco_meas.plan_sessions(points, 1), [[1, 2, 0]])
+
+
+class Balanced(unittest.TestCase):
+    def test_a_linear_drift_leaves_the_slope(self):
+        x = [0.0, -0.1, -0.05, -0.025, 0.05, 0.1]
+        order = dco_meas.balanced(x)
+        self.assertEqual(order[0], 0)
+        self.assertEqual(sorted(order), list(range(len(x))))
+        xs = np.array(x)[order]
+        y = 40.0 * xs + 0.3 * np.arange(len(xs))          # slope 40, drift 0.3 a level
+        self.assertAlmostEqual(np.polyfit(xs, y, 1)[0], 40.0, delta=0.2)
+        # the same drift in the values' own order moves the slope by several units
+        self.assertGreater(abs(np.polyfit(np.array(x), 40.0 * np.array(x) + 0.3 * np.arange(len(x)), 1)[0] - 40.0), 2.0)
+
+    def test_too_many_levels_fail(self):
+        with self.assertRaises(ValueError):
+            dco_meas.balanced(list(range(9)))
 
 
 class LevelPeriod(unittest.TestCase):
