@@ -37,7 +37,17 @@ or 20 us if the error's trend over the last 10 cycles is not flat or lock is low
   wander_ps       rms of fb - ref over the last 32 cycles: deterministic wander of a noiseless run
                   (sigma-delta and bang-bang), never random jitter
   sim_time_us, wall_s, and the fitted block figures.
-Both print wall_min and cpu_min: the bench's wall minutes and the CPU minutes of it and its ngspice runs.
+Whole transistor loop (N = 32): the start is found in the loop's own deck as the ten-cycle runs find
+theirs (bench/cycles.py: quick points, K_vp there, a pre-roll of four segments at the main run's step
+and loads). The logic enters TRACK at the top of its gear with the ring on frequency and fb STEP_PS
+behind ref, and the run goes on for 100 reference cycles of TRACK at period/50, writing its waveform
+every 10 cycles, so a run stopped from outside keeps what it reached (and exits non-zero). Figures:
+  start_error_ps  largest |t_fb - t_ref| at the two edges placed on fb's; start_lag_ps at the next
+  lock_error_ps, lock_out, lock_rise_us (from TRACK), trend_ps_per_cycle, lol_out, wander_ps as above
+  spur_dbc, f_locked_mhz   the ring's reference spur and frequency over the last 20 cycles
+  power_mw, vp_minus_vrep_mv   over the last 10 cycles
+  track_time_us, sim_time_us (the pre-roll's and the main run's)
+All print wall_min and cpu_min: the bench's wall minutes and the CPU minutes of it and its ngspice runs.
 Exit status is non-zero when a simulation fails or a figure can't be measured.
 """
 import math
@@ -269,7 +279,7 @@ def ring_at(env, f_target):
 
 
 def dco_from_fit(fit, f_target):
-    """The figures the model and the whole loop take from the fit: code, K_vp, the fine steps."""
+    """The figures the model takes from the fit: code, K_vp, the fine steps."""
     return {"coarse": fit["coarse"], "f1": fit["k"], "f2": 3, "f_hz": fit["f_centre"], "i_a": fit["i_centre"],
             "kvp": fit["kvp"], "lsb2_hz": fit["step2_ns"] * 1e-9 * f_target ** 2, "td2": fit["step1_ns"] * 1e-9,
             "td3": fit["step2_ns"] * 1e-9}
@@ -440,7 +450,27 @@ def ref_pwl(edges, vdd, tstop, tr=100e-12):
     return " ".join(f"{t:.6e} {v:g}" for t, v in pts)
 
 
-def loop_deck(env, kit, vvp, edges, tstop, tstep, trim_unused=None):
+def transient_lines(tstep, tstop, vectors, parts=()):
+    """The transient and its waveform file loop.txt. With parts (times in s), the run pauses at each
+    to write the vectors so far, so a run stopped from outside keeps what it reached. Each write goes
+    to another name and is then renamed, so loop.txt is always whole."""
+    options = ["set wr_singlescale", "set wr_vecnames", "option numdgt=9"]
+    tran = f"tran {tstep:.3e} {tstop:.4e} 0 {tstep:.3e}"
+    if not parts:
+        return [tran, "rusage all"] + options + [f"wrdata loop.txt {vectors}"]
+    lines = list(options)
+    for i, t in enumerate(list(parts) + [tstop]):
+        if i:
+            lines.append("delete all")
+        if t < tstop:
+            lines.append(f"stop when time > {t:.6e}")
+        lines.append(tran if i == 0 else "resume")
+        lines += [f"wrdata loop_part.txt {vectors}", "shell mv loop_part.txt loop.txt",
+                  f"echo loop part {i + 1} of {len(parts) + 1} written"]
+    return lines + ["rusage all"]
+
+
+def loop_deck(env, kit, vvp, edges, tstop, tstep, parts=()):
     vdd = env["vdd"]
     sel = [f"sel{i}" for i in range(M)]
     f1 = [f"f1_{i}" for i in range(F1)]
@@ -455,6 +485,8 @@ def loop_deck(env, kit, vvp, edges, tstop, tstep, trim_unused=None):
     douts = ["d_" + n for n in outs]
     ports = (["vdd", "vss", "ref", "bias_en", "pump_en", "dco_en"] + sel + f1 + f2 + trim + pc + ["S"] + pd +
              ["oen", "clk_out", "fb", "late", "dclk", "vp", "vrep"])
+
+    vectors = "v(ref) v(fb) v(xpll.osc) v(vp) v(vrep) v(lock) v(lol) v(pump_en) v(clk_out) i(vdd)"
 
     def wrap(words, n=14):
         return "\n".join("+ " + " ".join(words[i:i + n]) for i in range(0, len(words), n))
@@ -499,13 +531,8 @@ set num_threads=1
 * keep ngspice's default truncation tolerance (7), which XSPICE devices would cut to 1: the d_cosim
 * events are breakpoints of their own, and the analog part keeps its usual time-step control
 set xtrtol=7
-save time v(ref) v(fb) v(xpll.osc) v(vp) v(vrep) v(lock) v(lol) v(pump_en) v(clk_out) i(vdd)
-tran {tstep:.3e} {tstop:.4e} 0 {tstep:.3e}
-rusage all
-set wr_singlescale
-set wr_vecnames
-option numdgt=9
-wrdata loop.txt v(ref) v(fb) v(xpll.osc) v(vp) v(vrep) v(lock) v(lol) v(pump_en) v(clk_out) i(vdd)
+save time {vectors}
+{chr(10).join(transient_lines(tstep, tstop, vectors, parts))}
 .endc
 .end
 """
@@ -546,109 +573,173 @@ def sinusoid_amplitude(t, x, f):
     return math.hypot(c[2], c[3])
 
 
-def band_pre_roll(env, kit, codes, trim, tstep, name):
-    """The ring in BAND at the preset codes, the pump off and all its loads on: its frequency in the
-    loop (from 30 ns after its start, once fine-2 has its preset), fb's first edge after the
-    presets, and the ring's start time."""
-    vvp = compile_logic(env, codes, trim)
-    t_pre = T0_REF + 4 * T_PRE + 2.1 * T_REF
-    dco_start = T0_REF + 3 * T_PRE
-    # No reference edge after the presets' five: loop_top moves to TRACK on the third edge after BAND,
-    # and a pre-roll that reached it measured the ring with the pump acting on an unaligned phase
-    # (doc/failures/cycles_start_not_in_lock.md).
-    ngspice(loop_deck(env, kit, vvp, ref_edges(t_pre + T_REF), t_pre, tstep), name, env, timeout_min=30)
-    w = read_wave(env)
-    half = env["vdd"] / 2
-    ring = rising(w["time"], w["v(xpll.osc)"], half)
-    ring = ring[(ring > dco_start + 30e-9) & (ring < t_pre - 1e-9)]
-    if len(ring) < 20:
-        raise BenchError("the ring did not run in the pre-roll")
-    t_fb = rising(w["time"], w["v(fb)"], half)
-    later = t_fb[t_fb > T0_REF + 4 * T_PRE + 0.6 * T_REF]
-    if len(later) == 0:
-        raise BenchError("no feedback edge in the pre-roll: the DCO or the dividers did not start")
-    return (len(ring) - 1) / (ring[-1] - ring[0]), float(later[0]), dco_start
+def ngspice_in_parts(deck, name, env, on_part, poll_s=20):
+    """ngspice on a deck that rewrites loop.txt after each part of its transient (transient_lines);
+    on_part(waveform) is called whenever a new one appears. Returns ngspice's exit status, negative
+    when a signal stopped it (loop.txt then holds the parts it finished), and its log."""
+    path = env["dir"] / f"{name}.sp"
+    path.write_text(deck)
+    log = env["dir"] / f"{name}.log"
+    wave = env["dir"] / "loop.txt"
+    wave.unlink(missing_ok=True)      # an earlier run's, in the same folder
+    seen = None
+    # line-buffered, so the log keeps the logic's trace up to a stop from outside
+    with slots.slot(), open(log, "w") as out:
+        run = subprocess.Popen(["stdbuf", "-oL", "-eL", "ngspice", "-b", str(path)], cwd=env["dir"], stdout=out,
+                               stderr=subprocess.STDOUT)
+        try:
+            while True:
+                done = run.poll() is not None
+                stamp = wave.stat().st_mtime_ns if wave.exists() else None
+                if stamp != seen:
+                    seen = stamp
+                    on_part(read_wave(env))
+                if done:
+                    break
+                time.sleep(poll_s)
+        except BaseException:
+            run.kill()
+            run.wait()
+            raise
+    text = log.read_text(errors="replace")
+    bad = re.search(r"(?im)^.*(error|singular matrix|timestep too small|simulation\(s\) aborted).*$", text)
+    if run.returncode > 0 or bad:
+        raise BenchError(f"ngspice {name} failed (exit {run.returncode}): {bad.group(0) if bad else ''} (log {log})")
+    return run.returncode, text
 
 
-def run_loop(env, kit, pump, dco800, p):
-    code, figs, ok = loop_linear.trim(N_LOOP, p)
+def track_trace(log_text, edges):
+    """loop_top's trace at each reference edge in TRACK as rows (edge time s, accumulator, late, gear,
+    fine-1); its lines count the reference's rising edges from the start (edges: their times)."""
+    rows = re.findall(r"loop_top acc (-?\d+) late (\d) at reference edge (\d+) gear (\d+) fine1 (\d+)", log_text)
+    out = []
+    for acc, late, n, gear, f1 in rows:
+        if not 1 <= int(n) <= len(edges):
+            raise BenchError(f"loop_top traced reference edge {n}, the deck has {len(edges)}")
+        out.append((edges[int(n) - 1], int(acc), int(late), int(gear), int(f1)))
+    return out
+
+
+# ------------------------------------------------------------------ the whole transistor loop
+FULL_TRACK_CYCLES = 100    # reference cycles of TRACK (4 us)
+FULL_PART_CYCLES = 10      # reference cycles between the waveform's writes
+WANDER_WINDOW = 32         # reference cycles at the end over which wander_ps is taken
+SPUR_WINDOW = 20           # reference cycles at the end over which the ring's spur and frequency are taken
+
+
+def run_full(env, kit):
+    """The whole loop on transistors at N = 32 from a start found in its own deck, as the ten-cycle
+    runs find theirs. Returns False when ngspice was stopped before the end (the figures are then of
+    the part it reached)."""
+    import cycles
+
+    vdd, half = env["vdd"], env["vdd"] / 2
     f_t = N_LOOP * F_REF
-    dco = dict(dco800, f2q=float(dco800["f2"]))
-    say(f"loop preset: coarse {dco['coarse']} fine1 {dco['f1']} fine2 {dco['f2']} pump code {code} "
-        f"(model f_c {figs['fc_MHz']:.3f} MHz, bw {figs['bw_MHz']:.3f} MHz, pm {figs['pm_deg']:.1f} deg)")
-    tstep = 1.0 / dco800["f_hz"] / 50
-    wall0 = time.time()
-    f_band, first_fb, dco_start = band_pre_roll(env, kit, dco, code, tstep, "loop_pre")
-    # set fine-2's position (integer and fraction, dithered by the sigma-delta) for f_t exactly, from
-    # the fine-2 step of the ring's code search; fine-1 takes whole steps if fine-2 would leave 1..5
-    q = dco["f2"] + (1 / f_t - 1 / f_band) / dco800["td3"]
-    k = dco["f1"]
-    if q < 1 or q > 5:
-        move = int(round((q - 3) * dco800["td3"] / dco800["td2"]))
-        k = min(F1, max(0, k + move))
-        q -= (k - dco["f1"]) * dco800["td2"] / dco800["td3"]
-    q = min(5.999, max(0.0, q))
-    dco.update(f1=k, f2=int(q), f2q=q)
-    # the feedback edge moves with the new frequency from the ring's start on
-    f_new = f_t
-    t_fb_new = dco_start + (first_fb - dco_start) * f_band / f_new
-    t5 = t_fb_new
-    figure("f_band_mhz", f_band / 1e6)
-    say(f"first run: ring at {f_band / 1e6:.3f} MHz in BAND; fine1 {k}, fine2 position {q:.4f}; feedback edge "
-        f"{first_fb * 1e9:.3f} ns, expected at {t_fb_new * 1e9:.3f} ns; reference edge 5 moved there")
-    vvp = compile_logic(env, dco, code)
-    # main run: reference edges 5 and 6 on the feedback's, the pump closes the loop at edge 6, and
-    # edge 7 comes STEP_PS early (the phase step). Lock may rise 32 quiet cycles after TRACK (edge 5);
-    # the run ends 2.5 cycles after that.
-    t_track = t5 + 2 * T_REF - STEP_PS * 1e-12
-    tstop = t5 + 35.5 * T_REF
-    edges = ref_edges(t5, STEP_PS * 1e-12)
-    ngspice(loop_deck(env, kit, vvp, edges, tstop, tstep), "loop_main", env, timeout_min=150)
-    wall = time.time() - wall0
-    w = read_wave(env)
-    t, vdd = w["time"], env["vdd"]
-    tr = rising(t, w["v(ref)"], vdd / 2)
-    tf = rising(t, w["v(fb)"], vdd / 2)
-    tr = tr[(tr > t_track - 0.5 * T_REF) & (tr < tstop - 2e-9)]
-    gaps = fb_ref_gaps(tr, tf)
-    for r, g in gaps:
-        say(f"edge {r * 1e9:9.3f} ns  fb - ref {g * 1e12:8.1f} ps")
-    last = gaps[-LOCK_WINDOW:, 1]
-    lock_err = float(np.max(np.abs(last))) * 1e12
-    lock_out = 1 if w["v(lock)"][-1] > vdd / 2 else 0
-    i_lock = np.nonzero(w["v(lock)"] > vdd / 2)[0]
-    # oscillator edges over the locked window (the last 20 reference cycles)
-    t_win0 = tstop - 20 * T_REF
-    to = rising(t, w["v(xpll.osc)"], vdd / 2)
-    to = to[to > t_win0]
-    k = np.arange(len(to))
-    fit = np.polyfit(k, to, 1)
-    err = to - np.polyval(fit, k)
-    f0 = 1.0 / fit[0]
-    amp = sinusoid_amplitude(to, err, F_REF)
-    spur = 20 * math.log10(max(math.pi * f0 * amp, 1e-12))
-    sel = t > tstop - LOCK_WINDOW * T_REF
-    power = float(-np.mean(w["i(vdd)"][sel]) * vdd) * 1e3
-    figure("lock_error_ps", lock_err)
-    figure("lock_out", lock_out)
-    if len(i_lock):
-        figure("lock_rise_us", (t[i_lock[0]] - t_track) * 1e6)
-    figure("spur_dbc", spur)
-    figure("power_mw", power)
-    figure("wander_ps", float(np.std(err)) * 1e12)
-    figure("f_locked_mhz", f0 / 1e6)
-    figure("sim_time_us", tstop * 1e6)
-    figure("wall_s", wall)
-    # the model's response to the same start: the transistor's gaps from the first pumped edge on
-    e_tr = gaps[:, 1]
-    start = int(np.argmax(np.abs(e_tr) > 0.5 * STEP_PS * 1e-12))
-    e_tr = e_tr[start:]
-    _, e_mod, _ = loop_linear.step_response(N_LOOP, code, p, step=e_tr[0], cycles=len(e_tr), nonlinear=True)
-    e_mod = np.asarray(e_mod)[:len(e_tr)]
-    n = min(len(e_mod), len(e_tr), 30)
-    figure("model_error_pct", float(np.max(np.abs(e_tr[:n] - e_mod[:n])) / abs(e_tr[0]) * 100))
-    np.savetxt(env["dir"] / "loop_gaps.txt", gaps, header="t_ref_s fb_minus_ref_s")
 
+    # START
+    vrep = ring_fit.vrep_at(env["header"], env["netlist"], str(env["dir"] / "vrep"))
+    c, k = cycles.start_codes(env, vrep)
+    trim = cycles.trim_code(N_LOOP, c)
+    say(f"quick points: band {c}, fine-1 about {k}, pump code {trim}")
+    tstep = 1 / f_t / cycles.GRID
+    kvp = cycles.kvp_at(env, c, k, int(cycles.Q_LOW), vrep)
+    pre = cycles.pre_roll(env, kit, c, k, trim, tstep, kvp)
+    periods = pre["periods"]
+    fine = cycles.fine_model(periods, k)
+    k1, q, measured = cycles.start_position(fine, k, 1 / f_t)
+    shift_before = fine["at"](k1) - fine["at"](k)
+    shift_after = fine["at"](k1) + (q - cycles.Q_LOW) * fine["step2"] - periods[0]
+    t5 = cycles.main_fb_edge(pre["t_ring"], pre["fb"], pre["take"], shift_before, shift_after)
+    for i, (per, raw, off) in enumerate(zip(periods, pre["raw"], pre["offsets"])):
+        say(f"pre-roll segment {i}: {1e-6 / raw:.3f} MHz at vp - vrep {off * 1e3:+.2f} mV, {1e-6 / per:.3f} MHz at vrep")
+    say(f"start: band {c}, fine-1 {k} -> {k1} ({'measured' if measured else 'extrapolated'}), fine-2 position "
+        f"{q:.4f}, pump code {trim}; fb's first edge {pre['fb'] * 1e9:.3f} ns, in the main run {t5 * 1e9:.3f} ns")
+    figure("kvp800_mhz_per_v", kvp / 1e6)
+    figure("start_band", c)
+    figure("start_fine1", k1)
+    figure("start_fine2_position", q)
+    figure("trim_code", trim)
+    figure("f_preroll_mhz", 1e-6 / periods[0])
+    figure("fine1_step_ps", fine["step1"] * 1e12)
+    figure("fine2_step_ps", fine["step2"] * 1e12)
+    figure("ref_buffer_delay_ps", pre["ref_delay"] * 1e12)
+
+    # MAIN RUN
+    # Reference edges 5 and 6 land on fb's, the logic enters TRACK at the presets' last edge (5) and
+    # turns the pump on at edge 6, and edges 7 on come STEP_PS early: fb starts STEP_PS late.
+    edges = ref_edges(t5 - pre["ref_delay"], STEP_PS * 1e-12, at=2, spacing=cycles.PRESET_SPACING)
+    t_track = t5 + T_REF
+    tstop = t_track + (FULL_TRACK_CYCLES + 0.5) * T_REF
+    parts = [t_track + (j + 0.5) * T_REF for j in range(0, FULL_TRACK_CYCLES, FULL_PART_CYCLES)]
+    vvp = compile_logic(env, dict(coarse=c, f1=k1, f2q=q), trim, extra=(("TRACE", 1), ("CLK_OUT", 1)))
+    shown = [t5 - 0.5 * T_REF]
+
+    def progress(w):
+        t = w["time"]
+        t_ref = rising(t, w["v(ref)"], half)
+        t_fb = rising(t, w["v(fb)"], half)
+        new = t_ref[(t_ref > shown[0]) & (t_ref < t[-1] - 0.5 * T_REF)]
+        if len(new) and len(t_fb):
+            for r, g in fb_ref_gaps(new, t_fb):
+                say(f"edge {r * 1e9:9.3f} ns  fb - ref {g * 1e12:8.1f} ps{'  (TRACK)' if r > t_track - 1e-9 else ''}")
+            shown[0] = new[-1]
+        say(f"reached {t[-1] * 1e6:.3f} of {tstop * 1e6:.3f} us: lock {int(w['v(lock)'][-1] > half)}, "
+            f"vp - vrep {(w['v(vp)'][-1] - w['v(vrep)'][-1]) * 1e3:+.1f} mV, {cost.minutes()[0]:.1f} wall-min")
+
+    status, log = ngspice_in_parts(loop_deck(env, kit, vvp, edges, tstop, tstep, parts), "full_main", env, progress)
+    w = read_wave(env)
+    t = w["time"]
+    t_end = float(t[-1])
+    if status < 0:
+        say(f"ngspice stopped by signal {-status} at {t_end * 1e6:.3f} us of {tstop * 1e6:.3f} us: "
+            f"the figures below are of the part it reached")
+    elif t_end < tstop - 1e-9:
+        raise BenchError(f"the run ended at {t_end * 1e6:.3f} us, not {tstop * 1e6:.3f} us")
+
+    # EDGES AND THE LOGIC'S TRACE
+    t_ref = rising(t, w["v(ref)"], half)
+    t_fb = rising(t, w["v(fb)"], half)
+    t_ref = t_ref[(t_ref > t5 - 0.5 * T_REF) & (t_ref < t_end - 0.5 * T_REF)]
+    if len(t_ref) < 3 or abs(t_ref[0] - t5) > 0.25 * T_REF:
+        raise BenchError("the run did not reach the reference edge after TRACK's first")
+    gaps = fb_ref_gaps(t_ref, t_fb)
+    np.savetxt(env["dir"] / "loop_gaps.txt", gaps, header="t_ref_s fb_minus_ref_s")
+    trace = track_trace(log, edges)
+    say("fb - ref at each reference edge, with the logic's late, gear, fine-1 and accumulator (fine-2 LSB) there")
+    for r, g in gaps:
+        rows = [row for row in trace if abs(row[0] + pre["ref_delay"] - r) < 1e-9]
+        logic = ""
+        if rows:
+            _, acc, late, gear, f1 = rows[0]
+            logic = f"  late {late} gear {gear} fine1 {f1} acc {acc / 2 ** cycles.FB_BITS:.4f}"
+        say(f"edge {r * 1e9:9.3f} ns  fb - ref {g * 1e12:8.1f} ps{logic}")
+
+    # FIGURES
+    track = t_ref[t_ref > t_track - 1e-9]
+    figure("start_error_ps", float(np.max(np.abs(gaps[:2, 1]))) * 1e12)
+    figure("start_lag_ps", float(gaps[2, 1]) * 1e12)
+    last = measure.edge_gaps(track[-max(LOCK_WINDOW, WANDER_WINDOW):], t_fb, T_REF)
+    figure("lock_error_ps", measure.lock_error(last, LOCK_WINDOW) * 1e12)
+    figure("trend_ps_per_cycle", measure.trend(last, LOCK_WINDOW) * 1e12)
+    figure("wander_ps", measure.rms_error(last, WANDER_WINDOW) * 1e12)
+    figure("lock_out", measure.level_at_end(t, w["v(lock)"], half, 2e-9))
+    figure("lol_out", measure.level_at_end(t, w["v(lol)"], half, 2e-9))
+    after = t > t_track
+    rise = measure.first_time_above(t[after], w["v(lock)"][after], half)
+    if math.isfinite(rise):
+        figure("lock_rise_us", (rise - t_track) * 1e6)
+    else:
+        say(f"lock did not rise in {(t_end - t_track) * 1e6:.3f} us of TRACK")
+    ring = rising(t, w["v(xpll.osc)"], half)
+    f_locked, spur = measure.spur_dbc(ring[ring > t_end - SPUR_WINDOW * T_REF], F_REF)
+    figure("spur_dbc", spur)
+    figure("f_locked_mhz", f_locked / 1e6)
+    window = (t_end - LOCK_WINDOW * T_REF, t_end)
+    figure("power_mw", measure.mean_between(t, -w["i(vdd)"], *window) * vdd * 1e3)
+    figure("vp_minus_vrep_mv", measure.mean_between(t, w["v(vp)"] - w["v(vrep)"], *window) * 1e3)
+    figure("track_time_us", (t_end - t_track) * 1e6)
+    figure("sim_time_us", (pre["t_stop"] + t_end) * 1e6)
+    return status == 0
 
 
 # ------------------------------------------------------------------ the settling run
@@ -885,6 +976,12 @@ def main():
         raise BenchError("usage: loop.py model|settle|full")
     env = environment()
     kit = loop_kit_cells(env)
+    if mode == "full":
+        complete = run_full(env, kit)
+        cost.print_figures()
+        if not complete:
+            raise BenchError("ngspice was stopped before the run's end")
+        return 0
     pump = measure_pump(env, kit)
     say(f"pump: vrep {pump['vrep']:.4f} V, R {pump['r'] / 1e3:.1f} kOhm, Icp(16) {pump['up'][16] * 1e6:.1f}/"
         f"{pump['dn'][16] * 1e6:.1f} uA, Icp(63) {pump['up'][63] * 1e6:.1f}/{pump['dn'][63] * 1e6:.1f} uA")
@@ -906,17 +1003,15 @@ def main():
     say(f"dco at {dco800['f_hz'] / 1e6:.2f} MHz: coarse {dco800['coarse']} fine1 {dco800['f1']} fine2 {dco800['f2']}")
     figure("kvp800_mhz_per_v", dco800["kvp"] / 1e6)
     figure("lsb2_800_mhz", dco800["lsb2_hz"] / 1e6)
-    p = model_params(pump, dco800)
-    if mode == "model":
-        run_model(env, pump, dco800)
-        lock_times(env, pump, fit)
-    else:
-        run_loop(env, kit, pump, dco800, p)
+    run_model(env, pump, dco800)
+    lock_times(env, pump, fit)
     cost.print_figures()
     return 0
 
 
 if __name__ == "__main__":
+    # bench/cycles.py imports this script as `loop`: this very module then, so one BenchError serves both
+    sys.modules.setdefault("loop", sys.modules[__name__])
     try:
         sys.exit(main())
     except (BenchError, dco_meas.DcoSimError, measure.MeasureError, run_start.RunError,

@@ -125,13 +125,15 @@ module loop_top #(
   // ACCUMULATOR TRACE
   // The ten-cycle runs read the integral path's answer here: at its tracking step it moves by
   // thousandths of a fine-2 LSB a cycle, which the fine-2 code does not show in ten cycles. Each line
-  // names its reference edge by count, and the bench takes the edge's time from its own deck.
+  // names its reference edge by count, and the bench takes the edge's time from its own deck. The
+  // gear and fine-1 follow at the end of the line for the whole loop's record.
   if (TRACE) begin : g_trace
     int ref_count = 0;
     always @(posedge refclk) begin
       ref_count <= ref_count + 1;
       if (dut.mode_q == dut.MODE_TRACK)
-        $display("loop_top acc %0d late %0d at reference edge %0d", dut.u_integ.acc_q, late, ref_count + 1);
+        $display("loop_top acc %0d late %0d at reference edge %0d gear %0d fine1 %0d", dut.u_integ.acc_q, late,
+                 ref_count + 1, dut.u_integ.gear_q, dut.u_integ.f1_q);
     end
   end
 endmodule

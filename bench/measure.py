@@ -181,3 +181,33 @@ def mean_between(t, x, t0, t1):
         raise MeasureError("mean: fewer than two points in the window")
     ts, xs = t[sel], x[sel]
     return float(np.sum(0.5 * (xs[1:] + xs[:-1]) * np.diff(ts)) / (ts[-1] - ts[0]))
+
+
+def rms_error(gaps, window=32):
+    """Root mean square of t_fb - t_ref over the last `window` reference edges (its mean included)."""
+    gaps = np.asarray(gaps, dtype=float)
+    if gaps.ndim != 2 or len(gaps) < window:
+        raise MeasureError(f"{len(gaps)} edge gaps, {window} needed")
+    last = gaps[-window:, 1]
+    if not np.all(np.isfinite(last)):
+        raise MeasureError("an edge gap that is not a finite number")
+    return float(np.sqrt(np.mean(last ** 2)))
+
+
+def spur_dbc(edges, f_spur, least=100):
+    """An oscillator's frequency and its spur at f_spur (dBc) from its rising edges. A line through the
+    edge times gives the period; what is left holds a sinusoid of amplitude A (s) at f_spur, a phase
+    modulation of 2 pi f A, whose sidebands stand 20 log10(pi f A) below the carrier."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or len(edges) < least:
+        raise MeasureError(f"{len(edges)} edges, {least} needed")
+    if not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise MeasureError("edge times that are not finite or do not increase")
+    index = np.arange(len(edges))
+    line = np.polyfit(index, edges, 1)
+    rest = edges - np.polyval(line, index)
+    w = 2 * np.pi * f_spur * edges
+    basis = np.column_stack([np.ones_like(edges), edges - edges.mean(), np.cos(w), np.sin(w)])
+    c, *_ = np.linalg.lstsq(basis, rest, rcond=None)
+    f = 1.0 / line[0]
+    return float(f), 20 * math.log10(max(math.pi * f * math.hypot(c[2], c[3]), 1e-12))
