@@ -1,7 +1,7 @@
 # ridpll: hybrid clock-multiplying PLL on SKY130.
 #   make            the settling run at the typical corner and its plot doc/plots/lock_tt.png (about 15 minutes)
 #   make test       what CI runs: build from source, the measurement tests, then `signoff run` on every configuration
-#   make lock-full  the whole transistor loop at the typical corner (one to two hours), its figures recorded in the README
+#   make lock-full  the whole transistor loop at the typical corner (two to three hours), its figures recorded in the README
 #   make osc-bands  K_vp at every band serving 400..800 MHz at every corner, outside CI (about three hours)
 #   make crossings  each block's shortest bench at the crossings of the corners, outside CI (about 30 minutes)
 #   make crossings-main  the same benches at the main corners, to compare with
@@ -43,12 +43,12 @@ measure-test:
 test: build
 	python3 tests/signoff_all.py
 
-# ---- the whole transistor loop at the typical corner, outside CI (one to two hours); its figures are recorded.
+# ---- the whole transistor loop at the typical corner, outside CI (two to three hours); its figures are recorded.
 # A run stopped early keeps its waveform, so the plot is drawn whenever the run left its edges.
 FULL_RUN := build/lock-full/spec/full/tt
 
 lock-full:
-	@echo "whole transistor loop at tt: its start from its own deck, then 4 us of TRACK (one to two hours)"
+	@echo "whole transistor loop at tt: its start from its own deck, then 4 us of TRACK (two to three hours)"
 	@signoff sim bench/lock_full.toml full --corner tt --out build/lock-full & run=$$!; \
 	  log=$(FULL_RUN)/command.log; shown=0; \
 	  while kill -0 $$run 2>/dev/null; do \

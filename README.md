@@ -145,14 +145,37 @@ folder; `make` runs the same bench and draws the same plot.
 
 ![lock at tt](doc/plots/lock_tt.png)
 
-The whole transistor loop (`make lock-full`, every analog block on transistors, N = 32, tt, schematic)
-ran once on commit 4494d7b, with the present logic and divider: 1.57 µs simulated in 29.4 wall-minutes
-(38.7 CPU-minutes), with no other simulation on the machine. The largest gap over the last 10 cycles was
-442 ps (above the 300 ps of lock_typical), lock had not risen (the run ends 35.5 cycles after TRACK),
-spur −48.7 dBc, power 3.69 mW, noiseless wander 180.7 ps, 799.87 MHz at the end, and the model's step
-response was 79.9 % off. The ring ran 785.9 MHz in the run's BAND pre-roll at the codes that the ring
-fit had put at 800 MHz. The run is too short to show lock: it is a record, not a row, and the loop's
-lock rows are taken from the settling runs (doc/failures/lock_full_not_in.md).
+The whole transistor loop (`make lock-full`, every analog block on transistors, N = 32, tt) finds its
+start in its own deck as the ten-cycle runs do, enters TRACK at the top of the gear with fb placed
+400 ps late, and runs 100 reference cycles of TRACK at period/50, writing its waveform every 10 cycles.
+It ran once on commit dfc512f, beside other simulations (load 8 to 10 on 8 cores), and was stopped at
+2.5 hours as planned. It reached 3.37 µs in the main run (3.22 µs of TRACK, 3.61 µs with the
+pre-roll) in 150.3 wall-minutes and 146.8 CPU-minutes. The figures below are from the schematic.
+
+The start missed. The pre-roll's three fine-1 counts (39 to 41) all ran above 800 MHz, so the start took
+count 42 by extrapolation, where the ring ran at 801.65 MHz. fb came 241 and 323 ps early at the two
+edges placed on it (start_error 323 ps), and the 400 ps step left fb only 11.7 ps late. The loop
+therefore met a 1.65 MHz frequency error rather than a phase step. The proportional path held it with fb
+269 ps early for eight cycles while the integral step crept at 1/32 of a fine-2 LSB a cycle. After 16
+equal decisions the step surged to 2 LSBs a cycle, crossed to fine-1 43 and back, and swung fb to +985
+and −708 ps before the reversals brought the gear down. fb came within 100 ps 1.84 µs into TRACK and
+stayed within ±14 ps over the last 15 cycles, and the gear was at 3 when the run stopped. Lock had not
+risen (it needs the gear at 2 or below for 32 quiet cycles). The loop model from the same start
+(`python3 model/run_loop.py --phase-ps 12 --df-mhz -1.65 --cycles 130`, with its default blocks) swings
+to +739 and −469 ps and raises lock 3.84 µs into TRACK.
+
+| figure (end of the run) | value |
+|---|---|
+| largest \|fb − ref\| over the last 10 cycles | 13.6 ps |
+| trend over the last 10 cycles | +1.0 ps a cycle |
+| lock, lol | low, low |
+| reference spur (ring, last 20 cycles) | −54.9 dBc |
+| power (last 10 cycles) | 3.60 mW |
+| frequency (last 20 cycles) | 799.972 MHz |
+| noiseless wander, rms of fb − ref over the last 32 cycles | 29.5 ps |
+
+The wander's 32 cycles still hold the last swing of ±62 ps. The run is a record, not a row, and the
+loop's lock rows are taken from the settling runs (doc/failures/lock_full_not_in.md).
 
 ![whole transistor loop at tt](doc/plots/lock_full_tt.png)
 
@@ -181,7 +204,7 @@ their tests: `doc/design_review.rst`. Design failures met, with cause and fix: `
     make          # the settling run at tt and doc/plots/lock_tt.png (about 15 min on an idle machine)
     make test     # what CI runs: build from source, then `signoff run` on every configuration in signoff/
                   # (4289 s, 71.5 min, on 8 cores in the CI of commit e0b2321, over the 45 asked: see ci-time)
-    make lock-full # the whole loop on transistors at tt, outside CI (about 30..45 min on one core)
+    make lock-full # the whole loop on transistors at tt, outside CI (two to three hours on one core)
     make crossings # each block's shortest bench at the crossings of the corners, outside CI (about 30 min)
 
 `.ci/run` installs what the project uses (Python packages from `requirements.txt`), checks that the
