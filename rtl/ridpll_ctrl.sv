@@ -14,6 +14,7 @@ module ridpll_ctrl #(
   parameter int BIAS_CYCLES = 25                     // BIAS: 1 us of refclk
 ) (
   input  logic refclk, dclk, rst_n,
+  input  logic wdclk,             // wdosc: always on, the watchdog's clock
   input  logic late,              // bang-bang detector: 1 = fb lags ref
   input  logic fb,                // feedback divider output (25 MHz)
   input  logic          reg_we,   // register port, synchronous to refclk: write on we's rising edge
@@ -49,8 +50,8 @@ module ridpll_ctrl #(
 
   // RESETS
   // rst_n asserts everywhere at once and is released through a two-flop synchroniser per domain.
-  logic [1:0] rref_q, rdclk_q;
-  logic       rst_ref_n, rst_dclk_n;
+  logic [1:0] rref_q, rdclk_q, rwd_q;
+  logic       rst_ref_n, rst_dclk_n, rst_wd_n;
   always_ff @(posedge refclk or negedge rst_n) begin
     if (!rst_n) rref_q <= 2'b00;
     else        rref_q <= {rref_q[0], 1'b1};
@@ -59,13 +60,18 @@ module ridpll_ctrl #(
     if (!rst_n) rdclk_q <= 2'b00;
     else        rdclk_q <= {rdclk_q[0], 1'b1};
   end
+  always_ff @(posedge wdclk or negedge rst_n) begin
+    if (!rst_n) rwd_q <= 2'b00;
+    else        rwd_q <= {rwd_q[0], 1'b1};
+  end
   assign rst_ref_n  = rref_q[1];
   assign rst_dclk_n = rdclk_q[1];
+  assign rst_wd_n   = rwd_q[1];
 
-  // RING START WITHOUT THE REFERENCE
+  // RING START AT THE RELEASE
   // The ring runs at its reset codes, pump off, from the release of rst_n until the reference domain
-  // leaves reset, so dclk and the watchdog run even when no reference ever comes. With the reference
-  // present this is a burst of two reference periods at most, far from the watchdog's limit.
+  // leaves reset: two reference periods at most, which release the dclk domain before the first
+  // probe. With no reference it keeps running there; the watchdog counts on wdclk either way.
   logic ring_start;
   assign ring_start = rst_n && !rst_ref_n;
 
@@ -100,14 +106,15 @@ module ridpll_ctrl #(
     .n(n), .pdiv(pdiv_req), .n_write(n_write), .pdiv_write(pdiv_write), .clear(reg_clear));
 
   // WATCHDOG AND LOSS OF LOCK
-  // wd_lost is a dclk flop: it masks lock and pump_en at once while the reference is away, when
+  // wd_lost is a wdclk flop: it masks lock and pump_en at once while the reference is away, when
   // nothing in the reference domain moves. wd_seen is the same flag in the reference domain, where
   // it sets the sticky wd_lol_q. Any lol holds every code and the sequence, turns the pump off and
-  // drops lock; the ring keeps running in its band and clk_out keeps running in TRACK.
+  // drops lock; a running ring keeps running in its band, a stopped one stays stopped, and clk_out
+  // keeps running in TRACK.
   logic wd_lost, wd_seen, wd_lol_q, lost_lock, lost_lol_q, hold;
 
   watchdog u_watchdog (
-    .refclk(refclk), .rst_ref_n(rst_ref_n), .dclk(dclk), .rst_dclk_n(rst_dclk_n),
+    .refclk(refclk), .rst_ref_n(rst_ref_n), .wdclk(wdclk), .rst_wd_n(rst_wd_n),
     .lost(wd_lost), .seen(wd_seen));
 
   always_ff @(posedge refclk or negedge rst_ref_n) begin
@@ -300,17 +307,13 @@ module ridpll_ctrl #(
   // OUTPUTS
   // The two masks by wd_lost mix domains on purpose: with the reference stopped nothing else can
   // drop lock or the pump. lost is one flop and the registers it masks are still while it moves.
-  // wd_lost also keeps the ring running in RESET and BIAS, where no code moves, until the reference
-  // domain has acknowledged it: a reference that comes late must find dclk running to clear the flag.
-  logic before_band;
-  assign before_band = (mode_q == MODE_RESET) || (mode_q == MODE_BIAS);
   assign coarse   = band_q;
   assign trim     = trim_q;
   assign pcnt     = pcnt_q;
   assign scnt     = scnt_q;
   assign pdiv     = pdiv_q;
   assign pump_en  = pump_en_q && !wd_lost;
-  assign dco_en   = dco_en_q || ring_start || (wd_lost && before_band);
+  assign dco_en   = dco_en_q || ring_start;
   assign div_en   = div_en_q;
   assign oen      = oen_q;
   assign lock     = lock_int && !wd_lost;

@@ -1,15 +1,17 @@
 `timescale 1ns/1ps
-// Reference watchdog of ridpll: a dclk counter cleared by synchronised reference toggles.
+// Reference watchdog of ridpll: a counter on the always-on wdclk, cleared by synchronised reference toggles.
 module watchdog #(
-  // 63 dclk cycles: 3.7 reference periods at the fastest dclk (420 MHz, top band at ff), so a single
-  // missing edge never trips it; 8..16 periods in TRACK (dclk 100..200 MHz); 25 at 62 MHz.
-  parameter int LIMIT = 63
+  // 15 wdclk cycles: 100 ns at 150 MHz, the top of wdosc's designed range, so a single missing
+  // reference edge (80 ns between toggles, one more cycle of synchroniser) never trips it; at 30 MHz,
+  // the bottom, a toggle every 40 ns is still seen, and lost rises 20 cycles (0.67 us) after the
+  // last edge at most.
+  parameter int LIMIT = 15
 ) (
   input  logic refclk,
   input  logic rst_ref_n,     // reference-domain reset
-  input  logic dclk,
-  input  logic rst_dclk_n,    // dclk-domain reset
-  output logic lost,          // dclk flop: no reference toggle for LIMIT dclk cycles, not yet acknowledged
+  input  logic wdclk,         // wdosc, running in every sequencer state
+  input  logic rst_wd_n,      // wdclk-domain reset
+  output logic lost,          // wdclk flop: no reference toggle for LIMIT cycles, not yet acknowledged
   output logic seen           // reference domain: lost, synchronised
 );
   localparam int CW = $clog2(LIMIT + 1);
@@ -21,10 +23,10 @@ module watchdog #(
     else            tog_q <= ~tog_q;
   end
 
-  // TOGGLE, REFERENCE TO DCLK: two flops and the last level taken
+  // TOGGLE, REFERENCE TO WDCLK: two flops and the last level taken
   logic t1_q, t2_q, t3_q;
-  always_ff @(posedge dclk or negedge rst_dclk_n) begin
-    if (!rst_dclk_n) begin
+  always_ff @(posedge wdclk or negedge rst_wd_n) begin
+    if (!rst_wd_n) begin
       t1_q <= 1'b0;
       t2_q <= 1'b0;
       t3_q <= 1'b0;
@@ -42,8 +44,8 @@ module watchdog #(
   logic          lost_q, a1_q, a2_q, ack_q;
   logic          quiet;
   assign quiet = (cnt_q == CW'(LIMIT));
-  always_ff @(posedge dclk or negedge rst_dclk_n) begin
-    if (!rst_dclk_n) begin
+  always_ff @(posedge wdclk or negedge rst_wd_n) begin
+    if (!rst_wd_n) begin
       cnt_q  <= '0;
       lost_q <= 1'b0;
       a1_q   <= 1'b0;
@@ -52,13 +54,13 @@ module watchdog #(
       if (t2_q != t3_q) cnt_q <= '0;
       else if (!quiet)  cnt_q <= cnt_q + 1'b1;
       lost_q <= quiet || (lost_q && !a2_q);
-      // ACKNOWLEDGE, REFERENCE TO DCLK: a level, two flops
+      // ACKNOWLEDGE, REFERENCE TO WDCLK: a level, two flops
       a1_q <= ack_q;
       a2_q <= a1_q;
     end
   end
 
-  // LOST, DCLK TO REFERENCE: a level, two flops. The acknowledgement rises one cycle after seen, at
+  // LOST, WDCLK TO REFERENCE: a level, two flops. The acknowledgement rises one cycle after seen, at
   // the edge where the top's pump enable and lock registers fall, so lost, which masks those two
   // outputs while the reference is away, stays high until they are low.
   logic r1_q, r2_q;

@@ -9,8 +9,11 @@
 // late = 1 when fb is still low there (fb lags), valid 0.3 ns later. The proportional path: while
 // pump_en is high, each fb edge sets prop = -ALPHA * (t_fb - t_ref) / N, clamped to +-10 ps (a
 // vp clamp of about 100 mV at 60 MHz/V); with the pump off prop is 0 (vp at vrep).
-// The bench sets t0_ps, td1_ps, td2_ps, td3_ps, drift_ps, alpha and prop_max_ps by hierarchical
-// assignment.
+// The watchdog's oscillator (wdosc) runs from time 0 whatever en does: wdclk at wd_half_ns, 6.95 ns
+// by default (72.0 MHz, wdosc at tt, schematic, `signoff sim signoff/ridpll.toml wdosc` on commit
+// 53645f4).
+// The bench sets t0_ps, td1_ps, td2_ps, td3_ps, drift_ps, alpha, prop_max_ps and wd_half_ns by
+// hierarchical assignment.
 // Design review S2 is watched: s2_errors counts coarse changes while en is high or within 5 ns of
 // its fall, and rises of en within 5 ns of a coarse change.
 module ring_model #(
@@ -30,11 +33,12 @@ module ring_model #(
   input  logic          scnt,
   output logic          osc,
   output logic          dclk,
+  output logic          wdclk,
   output logic          fb,
   output logic          late
 );
   real t0_ps = 800.0, td1_ps = 157.3, td2_ps = 5.91, td3_ps = 1.164;
-  real drift_ps = 0.0, prop_ps = 0.0, alpha = ALPHA, prop_max_ps = 10.0;
+  real drift_ps = 0.0, prop_ps = 0.0, alpha = ALPHA, prop_max_ps = 10.0, wd_half_ns = 6.95;
   int  s2_errors = 0, coarse_changes = 0;
 
   function automatic real period_ps();
@@ -56,6 +60,13 @@ module ring_model #(
       #(t_next - $realtime);
       if (en === 1'b1) osc = ~osc;
     end
+  end
+
+  // WATCHDOG OSCILLATOR
+  initial begin
+    wdclk = 1'b0;
+    #0.37;                                   // unrelated to refclk's phase
+    forever #(wd_half_ns) wdclk = ~wdclk;
   end
 
   // DIVIDE BY 4

@@ -7,7 +7,7 @@
 // writes; the reference stopped (watchdog) and one extra reference edge; lol sticky until a write,
 // from the watchdog and from fine-1 at its end; a held strobe writing N (one restart, relock at the
 // new N); cal_fail cleared by a write of N; cycle slips in TRACK; no reference at the release of
-// reset, then a late one. Fixed cases. Prints one line per check, PASS or FAIL.
+// reset, then a late one; the reference stopped in BIAS, where the ring is stopped. Fixed cases. Prints one line per check, PASS or FAIL.
 module tb_control;
   localparam int M = ridpll_pkg::M, F1 = ridpll_pkg::F1, F2 = ridpll_pkg::F2;
 
@@ -21,10 +21,10 @@ module tb_control;
   logic          pump_en, dco_en, div_en, scnt, oen, lock, lol, cal_fail;
   logic [4:0]    pcnt;
   logic [2:0]    pdiv;
-  logic          osc, dclk, fb, late;
+  logic          osc, dclk, wdclk, fb, late;
 
   ridpll_ctrl dut (
-    .refclk(refclk), .dclk(dclk), .rst_n(rst_n), .late(late), .fb(fb),
+    .refclk(refclk), .dclk(dclk), .wdclk(wdclk), .rst_n(rst_n), .late(late), .fb(fb),
     .reg_we(reg_we), .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_rdata(reg_rdata),
     .coarse(coarse), .fine1(fine1), .fine2(fine2), .trim(trim), .pump_en(pump_en), .dco_en(dco_en),
     .div_en(div_en), .pcnt(pcnt), .scnt(scnt), .pdiv(pdiv), .oen(oen), .lock(lock), .lol(lol),
@@ -32,7 +32,7 @@ module tb_control;
 
   ring_model ring (
     .refclk(refclk), .en(dco_en), .coarse(coarse), .fine1(fine1), .fine2(fine2), .pump_en(pump_en),
-    .div_en(div_en), .pcnt(pcnt), .scnt(scnt), .osc(osc), .dclk(dclk), .fb(fb), .late(late));
+    .div_en(div_en), .pcnt(pcnt), .scnt(scnt), .osc(osc), .dclk(dclk), .wdclk(wdclk), .fb(fb), .late(late));
 
   // REFERENCE: stopped (held low) while ref_run is low; ref_extra adds one edge 8 ns after a rise
   bit ref_run = 1'b1, ref_extra = 1'b0;
@@ -343,7 +343,7 @@ module tb_control;
     read(2'd2, r);
     repeat (100) @(posedge refclk);
     #1 ok &= lol && !dco_en && dut.mode_q == dut.MODE_BIAS && r[1] && !r[0];
-    check(ok, "the reference arrives 10 us late: lol held and read in status, the ring stops once the flag is acknowledged, BIAS holds");
+    check(ok, "the reference arrives 10 us late: lol held and read in status, the ring stopped with the reference domain's release, BIAS holds");
     c0 = band_entries;
     write(2'd2, 8'h00, 1);
     repeat (3) @(posedge refclk); #1;
@@ -351,6 +351,28 @@ module tb_control;
     cycles_until_lock(800, n);
     check(ok && lock && band_entries == c0 + 1 && !cal_fail,
           $sformatf("a status write clears lol: BIAS runs on to BAND and lock %0d cycles after the write", n));
+
+    // ---------------------------------------------- the reference stops in BIAS, the ring stopped (N3)
+    @(negedge refclk);
+    rst_n = 1'b0;
+    #100 rst_n = 1'b1;
+    repeat (12) @(posedge refclk);
+    #1 ok = dut.mode_q == dut.MODE_BIAS && !dco_en && !lol;
+    #19 ref_run = 1'b0;                          // the edge above is the last
+    n = 0;
+    while (!lol && n < 2000) begin #1; n++; end
+    #2000 ok &= lol && !dco_en && !lock && !pump_en && dut.mode_q == dut.MODE_BIAS && coarse == 5'd16
+                && int'(dut.u_integ.f1_q) == (F1 + 1) / 2;
+    check(ok && n < 700, $sformatf("reference stopped in BIAS, ring stopped: lol %.2f us after the last edge, the ring stays stopped at the reset codes",
+                                   (n + 20) * 1.0e-3));
+    ref_run = 1'b1;
+    repeat (100) @(posedge refclk);
+    #1 ok = lol && !dco_en && dut.mode_q == dut.MODE_BIAS;
+    c0 = band_entries;
+    write(2'd2, 8'h00, 1);
+    cycles_until_lock(800, n);
+    check(ok && lock && !lol && band_entries == c0 + 1,
+          $sformatf("reference back: lol held, BIAS held; a status write runs BIAS on to BAND and lock %0d cycles later", n));
 
     check(oen_outside == 0 && not_onehot == 0 && pdiv_open == 0,
           "whole run: oen never high outside TRACK, pdiv always one-hot and never changed with oen high");

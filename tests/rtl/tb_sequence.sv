@@ -22,13 +22,13 @@ module tb_sequence;
   logic          pump_en, dco_en, div_en, scnt, oen, lock, lol, cal_fail;
   logic [4:0]    pcnt;
   logic [2:0]    pdiv;
-  logic          osc, dclk, fb, late_ring, late;
+  logic          osc, dclk, wdclk, fb, late_ring, late;
   bit            late_force = 1'b0, late_forced = 1'b0;
 
   assign late = late_force ? late_forced : late_ring;
 
   ridpll_ctrl dut (
-    .refclk(refclk), .dclk(dclk), .rst_n(rst_n), .late(late), .fb(fb),
+    .refclk(refclk), .dclk(dclk), .wdclk(wdclk), .rst_n(rst_n), .late(late), .fb(fb),
     .reg_we(reg_we), .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_rdata(reg_rdata),
     .coarse(coarse), .fine1(fine1), .fine2(fine2), .trim(trim), .pump_en(pump_en), .dco_en(dco_en),
     .div_en(div_en), .pcnt(pcnt), .scnt(scnt), .pdiv(pdiv), .oen(oen), .lock(lock), .lol(lol),
@@ -36,7 +36,7 @@ module tb_sequence;
 
   ring_model ring (
     .refclk(refclk), .en(dco_en), .coarse(coarse), .fine1(fine1), .fine2(fine2), .pump_en(pump_en),
-    .div_en(div_en), .pcnt(pcnt), .scnt(scnt), .osc(osc), .dclk(dclk), .fb(fb), .late(late_ring));
+    .div_en(div_en), .pcnt(pcnt), .scnt(scnt), .osc(osc), .dclk(dclk), .wdclk(wdclk), .fb(fb), .late(late_ring));
 
   always #20 refclk = ~refclk;
 

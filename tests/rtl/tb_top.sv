@@ -5,7 +5,7 @@
 // Prints one line per check, starting PASS or FAIL.
 module tb_top;
   localparam int M = ridpll_pkg::M, F1 = ridpll_pkg::F1, F2 = ridpll_pkg::F2;
-  logic refclk = 1'b0, dclk = 1'b0, rst_n = 1'b1, late = 1'b0, fb = 1'b0;
+  logic refclk = 1'b0, dclk = 1'b0, wdclk = 1'b0, rst_n = 1'b1, late = 1'b0, fb = 1'b0;
   logic [M-1:0]  coarse;
   logic [F1-1:0] fine1;
   logic [F2-1:0] fine2;
@@ -16,7 +16,7 @@ module tb_top;
   bit            late_fixed = 1'b0, late_val = 1'b0;
 
   ridpll_ctrl dut (
-    .refclk(refclk), .dclk(dclk), .rst_n(rst_n), .late(late), .fb(fb),
+    .refclk(refclk), .dclk(dclk), .wdclk(wdclk), .rst_n(rst_n), .late(late), .fb(fb),
     .reg_we(1'b0), .reg_addr(2'b00), .reg_wdata(8'h00), .reg_rdata(),
     .coarse(coarse), .fine1(fine1), .fine2(fine2), .trim(trim), .pump_en(pump_en), .dco_en(dco_en),
     .div_en(), .pcnt(pcnt), .scnt(scnt), .pdiv(pdiv), .oen(oen), .lock(lock), .lol(lol),
@@ -24,6 +24,7 @@ module tb_top;
 
   always #20  refclk = ~refclk;
   always #2.5 dclk = ~dclk;
+  always #6.95 wdclk = ~wdclk;                // wdosc at tt, 72.0 MHz
   integer seed = 3;
   always @(posedge refclk) begin
     #0.3 fb = 1'b1;
