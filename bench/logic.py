@@ -26,7 +26,8 @@ LOCK_LIMIT_US = 20.0
 F_REF_MHZ = 25.0
 T_REF_NS = 40.0
 MID1, MID2 = 32, 3                 # fine-1 and fine-2 codes of the band search
-BAND, ACQUIRE, TRACK = (rs.MODES.index(m) for m in ("BAND", "ACQUIRE", "TRACK"))
+MID_BAND = 16                      # its first probe
+BIAS, BAND, ACQUIRE, TRACK = (rs.MODES.index(m) for m in ("BIAS", "BAND", "ACQUIRE", "TRACK"))
 LOCK, LOL, CAL_FAIL, OEN, PUMP_EN, DIV_EN, DCO_EN = range(1, 8)
 
 
@@ -385,6 +386,93 @@ def case_reference(fit, high=None):
     return Case("reference_lost", stop + extra, judge)
 
 
+# lol within this of the reference's last edge: the watchdog's 20 wdclk cycles at 30 MHz, the bottom of
+# wdosc's designed range
+LOST_LOL_US = 0.7
+REF_STOPS = {
+    BIAS: ("BIAS", 32, ["+ref_stop_count=12"]),
+    BAND: ("a probe's ring stop", 32, ["+ref_stop_count=2"]),
+    ACQUIRE: ("ACQUIRE's band move", 24, ["+ref_stop_count=1", "+late_slow_acquire=1"]),
+}
+
+
+def case_reference_state(table, mode):
+    """Design review N3: the reference stops while the sequencer holds the ring stopped (in BIAS, after
+    a probe of BAND, in a band move of ACQUIRE, where late is held slow until fine-1 pins), 4 us long.
+    lol within LOST_LOL_US of the last edge with lock low, the pump off, clk_out gated and the ring
+    stopped at its codes; lol held through a status read after the reference is back; a status write
+    then recalibrates and lock rises within the lock-time limit."""
+    where, n, extra = REF_STOPS[mode]
+    writes = [(2, 20, 1, 2, 0, 0), (2, 25, 0, 2, 0, 1)]          # read the status, then clear it
+    runs = [run_spec(table[c], n, extra=["+ref_stop_mode=%d" % mode] + extra, writes=writes,
+                     cycles=cycles(60.0), end_after_lock=50) for c in CORNERS]
+
+    def judge(trs):
+        parts, ok = [], True
+        for tr in trs:
+            c = tr["corner"]
+            stop = [e for e in tr["events"] if e[1] == "ref_stop"]
+            tb = event(tr, "ref_resume")
+            if not stop or tb != tb or int(stop[0][2]) != mode:
+                ok = False
+                parts.append("%s: the reference was not stopped in %s" % (c, where))
+                continue
+            ts = stop[0][0]
+            t_last = ts - T_REF_NS / 2
+            problems = hygiene(tr)
+            t_lol = rises(tr, LOL, t_last)
+            flag_us = (t_lol[0] - t_last) * 1e-3 if t_lol else math.inf
+            if not flag_us <= LOST_LOL_US:
+                problems.append("no lol within %.1f us" % LOST_LOL_US)
+            away = flags_at(tr, tb - 1.0)
+            if away[LOCK] or away[PUMP_EN] or away[OEN] or not away[LOL]:
+                problems.append("away: lock %d, pump %d, clk_out %s, lol %d" % (
+                    away[LOCK], away[PUMP_EN], "on" if away[OEN] else "gated", away[LOL]))
+            stopped = not ever(tr, DCO_EN, 1, ts, tb)
+            moved = [k for k in tr["codes"] if ts < k[0] <= tb]
+            if not stopped or moved:
+                problems.append("away: the ring %s, %d code changes" % ("ran" if not stopped else "stopped",
+                                                                         len(moved)))
+            clears = [x for x in tr["writes"] if x[2] == 2]
+            t_clear = clears[0][1] if clears else math.inf
+            status = [x for x in tr["reads"] if x[2] == 2]
+            if not status or not status[0][3] & 2 or (status[0][3] >> 4) & 7 != mode:
+                problems.append("status read %s" % (status[0][3] if status else "none"))
+            if t_lol and ever(tr, LOL, 0, t_lol[0] + 1.0, t_clear):
+                problems.append("lol fell before the status write")
+            held = [k for k in tr["codes"] if tb + 3 * T_REF_NS < k[0] < t_clear]
+            if held:
+                problems.append("%d code changes between the third edge back and the write" % len(held))
+            relock = rises(tr, LOCK, t_clear)
+            lock_us = (relock[0] - t_clear) * 1e-3 if relock else math.nan
+            search = [q for q in tr["probes"] if q[1] > t_clear]
+            if not search or search[0][2] != MID_BAND or not lock_us <= LOCK_LIMIT_US:
+                problems.append("no new band search from the middle band and lock after the write")
+            e = tr["end"]
+            if e["lol"] or e["cal_fail"] or not e["lock"]:
+                problems.append("at the end lock %d, lol %d, cal_fail %d" % (e["lock"], e["lol"], e["cal_fail"]))
+            ok &= not problems
+            parts.append("%s (wdosc %.1f MHz): %s, ring %s at band %d; lock %s after the write%s" % (
+                c, rs.WDOSC_MHZ[c], "lol %.2f us after the last edge" % flag_us if t_lol else "no lol",
+                "stopped" if stopped else "running", away_band(tr, tb),
+                "%.2f us" % lock_us if relock else "never", " (" + ", ".join(problems) + ")" if problems else ""))
+        return ok, ("reference lost in %s (N3), N %d, stopped 4 us (lol within %.1f us, lock low, pump off, "
+                    "clk_out gated, ring and codes held; after it a status read shows lol and a status write "
+                    "recalibrates): %s" % (where, trs[0]["n"], LOST_LOL_US, "; ".join(parts)))
+    return Case("reference_lost_" + rs.MODES[mode].lower(), runs, judge)
+
+
+def away_band(tr, t_ns):
+    """The coarse code in force at t_ns, from the mode and code traces (-1 before their first line)."""
+    lines = sorted([(m[1], m[3]) for m in tr["modes"]] + [(k[0], k[1]) for k in tr["codes"]])
+    band = -1
+    for t, c in lines:
+        if t > t_ns:
+            break
+        band = c
+    return band
+
+
 PDIV_SEQUENCE = (1, 2, 4, 2, 1, 4)        # from reset's /4: every change between /1, /2 and /4
 
 
@@ -647,6 +735,7 @@ def cases(table):
     out.append(case_drift(table["tt"], 32, 2, 1.0 / 256))
     out.append(case_drift_past(table["tt"], 32, 1.0 / 16))
     out.append(case_reference(table["tt"]))
+    out += [case_reference_state(table, m) for m in (BIAS, BAND, ACQUIRE)]
     out.append(case_registers(table["tt"]))
     out.append(case_cal_fail(table["tt"]))
     out += [case_gear(c, table[c]) for c in CORNERS]

@@ -8,15 +8,17 @@ module reset_case #(
   parameter int  M = ridpll_pkg::M, parameter int F1 = ridpll_pkg::F1, parameter int F2 = ridpll_pkg::F2,
   parameter bit  DCLK_STOPPED = 1'b0,   // dclk (and fb) stand still through reset, start later
   parameter real DCLK_HALF = 2.5,       // dclk half period: 2.5 ns = 800 MHz / 4
+  parameter real WD_HALF = 6.95,        // wdclk half period, always running: wdosc at tt, 72.0 MHz
   parameter bit  NO_REF = 1'b0          // no reference ever; dclk runs while dco_en is high
 ) ();
   localparam int NOUT = M + F1 + F2 + 6 + 2 + 5 + 1 + 3 + 4;
   localparam int LOL_BIT = 1, DCO_EN_BIT = 13;
-  // The watchdog's 63 dclk cycles and its synchronisers at the reset band's slowest dclk (ss:
-  // 183 MHz / 4) take 1.44 us; lol must be up within 2 us of the release.
-  localparam real NOREF_LOL_US = 2.0, NOREF_WATCH_US = 10.0;
+  // The wdclk domain's reset synchroniser, the watchdog's 15 cycles and its own synchronisers take
+  // 22 wdclk cycles, 0.73 us at 30 MHz (the bottom of wdosc's designed range); lol must be up within
+  // 1 us of the release.
+  localparam real NOREF_LOL_US = 1.0, NOREF_WATCH_US = 10.0;
 
-  logic refclk = 1'b0, dclk = 1'b0, rst_n = 1'bx, late = 1'bx, fb = 1'b0;
+  logic refclk = 1'b0, dclk = 1'b0, wdclk = 1'b0, rst_n = 1'bx, late = 1'bx, fb = 1'b0;
   bit   ref_run = !NO_REF, dclk_run = 1'b0;
 
   logic [M-1:0]  coarse;
@@ -28,7 +30,7 @@ module reset_case #(
   logic [2:0]    pdiv;
 
   ridpll_ctrl #(.M(M), .F1(F1), .F2(F2)) dut (
-    .refclk(refclk), .dclk(dclk), .rst_n(rst_n), .late(late), .fb(fb),
+    .refclk(refclk), .dclk(dclk), .wdclk(wdclk), .rst_n(rst_n), .late(late), .fb(fb),
     .reg_we(1'b0), .reg_addr(2'b00), .reg_wdata(8'h00), .reg_rdata(),
     .coarse(coarse), .fine1(fine1), .fine2(fine2), .trim(trim), .pump_en(pump_en), .dco_en(dco_en),
     .div_en(), .pcnt(pcnt), .scnt(scnt), .pdiv(pdiv), .oen(oen), .lock(lock), .lol(lol),
@@ -45,10 +47,12 @@ module reset_case #(
     return {M'(1) << (M - 1), f1, f2, 6'd22, 1'b0, 1'b0, 5'd16, 1'b0, 3'b100, 1'b0, 1'b0, 1'b0, 1'b0};
   endfunction
 
-  // Clocks: ref 25 MHz; dclk gated by dclk_run; fb follows ref 0.3 ns late while dclk runs (the
-  // divider counts the DCO); late is a fixed-seed pseudo-random bit, valid 0.5 ns after ref rises.
+  // Clocks: ref 25 MHz; dclk gated by dclk_run; wdclk from time 0, never frozen (wdosc has no
+  // enable); fb follows ref 0.3 ns late while dclk runs (the divider counts the DCO); late is a
+  // fixed-seed pseudo-random bit, valid 0.5 ns after ref rises.
   always begin #20; if (ref_run) refclk = ~refclk; end
   always begin #(DCLK_HALF); if (dclk_run) dclk = ~dclk; end
+  initial begin #0.29; forever #(WD_HALF) wdclk = ~wdclk; end
   integer seed = 11;
   always @(posedge refclk) begin
     #0.3 if (dclk_run) fb = 1'b1;
@@ -181,9 +185,10 @@ module reset_tb;
   reset_case #(.M(4), .F1(127), .DCLK_STOPPED(1'b0), .DCLK_HALF(5.0))  c_run_m4 ();
   reset_case #(.M(6), .F1(31),  .DCLK_STOPPED(1'b1), .DCLK_HALF(5.0))  c_stop_m6 ();
 
-  // no reference: the reset band's dclk at ss (183 MHz / 4) and at ff (343 MHz / 4)
-  reset_case #(.NO_REF(1'b1), .DCLK_HALF(10.94))                       c_noref_ss ();
-  reset_case #(.M(6), .F1(31), .NO_REF(1'b1), .DCLK_HALF(5.83))        c_noref_m6 ();
+  // no reference: the reset band's dclk and wdosc at ss (183 MHz / 4, 47.4 MHz) and at ff
+  // (343 MHz / 4, 105.6 MHz); wdosc bench, schematic, commit 53645f4
+  reset_case #(.NO_REF(1'b1), .DCLK_HALF(10.94), .WD_HALF(10.54))      c_noref_ss ();
+  reset_case #(.M(6), .F1(31), .NO_REF(1'b1), .DCLK_HALF(5.83), .WD_HALF(4.735)) c_noref_m6 ();
 
   initial begin
     int unknown, wrong;

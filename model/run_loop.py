@@ -37,7 +37,7 @@ import loop_linear  # noqa: E402
 from ip_split import ip_split  # noqa: E402
 import run_start  # noqa: E402
 
-MODELS = ["dco_model.sv", "div_model.sv", "pfd_cp_model.sv", "bbpd_model.sv", "tb_loop.sv"]
+MODELS = ["dco_model.sv", "div_model.sv", "pfd_cp_model.sv", "bbpd_model.sv", "wdosc_model.sv", "tb_loop.sv"]
 
 # The tb's build parameters: the IP's split (rtl/ridpll_pkg.sv), fraction bits and K_i.
 _SPLIT = ip_split()

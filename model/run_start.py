@@ -19,10 +19,12 @@ ROOT = os.path.dirname(HERE)
 sys.path.insert(0, HERE)
 import fit_table  # noqa: E402
 
-MODELS = ["dco_model.sv", "div_model.sv", "pfd_cp_model.sv", "bbpd_model.sv", "tb_start.sv"]
+MODELS = ["dco_model.sv", "div_model.sv", "pfd_cp_model.sv", "bbpd_model.sv", "wdosc_model.sv", "tb_start.sv"]
 MODES = ("RESET", "BIAS", "BAND", "TRIM", "ACQUIRE", "TRACK")
 F_REF = 25e6
 LIMIT_US = 40.0                  # a run from reset ends here if lock has not risen
+# the watchdog oscillator's frequency by corner, MHz: wdosc bench (schematic, commit 53645f4)
+WDOSC_MHZ = {"tt": 71.98, "ss": 47.44, "ff": 105.59}
 
 
 class RunError(RuntimeError):
@@ -35,11 +37,12 @@ def fits(corner, path=fit_table.TABLE):
 
 
 def plusargs(fit):
-    """The ring and pump models' plusargs for one row of the table. The pump's current per code is the
-    straight line through its end codes."""
+    """The ring, pump and watchdog oscillator models' plusargs for one row of the table. The pump's
+    current per code is the straight line through its end codes; the watchdog oscillator runs at its
+    corner's frequency (WDOSC_MHZ; tt's for a row of another name)."""
     i_unit = (fit["icp63_ua"] - fit["icp16_ua"]) / 47.0
     i_zero = fit["icp16_ua"] - 16 * i_unit
-    return ["+dco_t0_ps=%.4f" % fit["t0_ps"], "+dco_td1_ps=%.4f" % fit["td1_ps"],
+    return ["+wdosc_mhz=%.2f" % WDOSC_MHZ.get(fit.get("corner"), WDOSC_MHZ["tt"]),"+dco_t0_ps=%.4f" % fit["t0_ps"], "+dco_td1_ps=%.4f" % fit["td1_ps"],
             "+dco_td2_ps=%.5f" % fit["td2_ps"], "+dco_td3_ps=%.5f" % fit["td3_ps"],
             "+dco_kvp800=%.6g" % (fit["kvp_800_mhz_per_v"] * 1e6), "+dco_vrep=%.5f" % fit["vrep_v"],
             "+dco_kvdd800=%.6g" % (fit["pushing_800_mhz_per_v"] * 1e6),
@@ -84,7 +87,7 @@ def build(workdir):
 def parse(text):
     """tb_start's trace as a dict of lists and arrays; raises RunError without its END line."""
     tr = {"modes": [], "flags": [], "probes": [], "writes": [], "reads": [], "windows": [],
-          "events": [], "rel": None, "end": None}
+          "events": [], "codes": [], "rel": None, "end": None}
     rows = []
     for line in text.splitlines():
         w = line.split()
@@ -100,6 +103,8 @@ def parse(text):
                 tr["flags"].append((float(w[1]),) + tuple(int(x) for x in w[2:]))
             elif k == "P" and len(w) == 5:
                 tr["probes"].append((int(w[1]), float(w[2]), int(w[3]), int(w[4])))
+            elif k == "K" and len(w) == 4:
+                tr["codes"].append((float(w[1]), int(w[2]), int(w[3])))
             elif k == "W" and len(w) == 6:
                 tr["writes"].append((int(w[1]), float(w[2]), int(w[3]), int(w[4]), int(w[5])))
             elif k == "R" and len(w) == 5:

@@ -30,7 +30,7 @@ module tb_loop #(
   parameter int KI       = 4
 );
   logic refclk = 1'b0, rst_n = 1'b1, arm = 1'b0, go = 1'b0;   // rst_n falls at 0.5 ns: an edge
-  logic late, fb, dclk, osc, up, dn;
+  logic late, fb, dclk, wdclk, osc, up, dn;
   logic [M-1:0] coarse;
   logic [F1-1:0] fine1;
   logic [F2-1:0] fine2;
@@ -77,7 +77,7 @@ module tb_loop #(
   wire ref_pd = refclk & arm;        // the detectors see ref from the armed edge on
 
   ridpll_ctrl #(.M(M), .F1(F1), .F2(F2), .F1_IN_F2(F1_IN_F2), .RUN(RUN), .FB(FB), .KI(KI)) dut (
-    .refclk(refclk), .dclk(dclk), .rst_n(rst_n), .late(late), .fb(fb),
+    .refclk(refclk), .dclk(dclk), .wdclk(wdclk), .rst_n(rst_n), .late(late), .fb(fb),
     .reg_we(1'b0), .reg_addr(2'b00), .reg_wdata(8'h00), .reg_rdata(),
     .coarse(coarse), .fine1(fine1), .fine2(fine2), .trim(trim), .pump_en(pump_en), .dco_en(dco_en),
     .div_en(div_en), .pcnt(pcnt), .scnt(scnt), .pdiv(pdiv), .oen(oen), .lock(lock), .lol(lol),
@@ -92,6 +92,8 @@ module tb_loop #(
   pfd_cp_model u_cp (.ref_clk(ref_pd), .fb(fb), .en(pump_en), .trim(trim), .up(up), .dn(dn), .vp(vp));
 
   bbpd_model u_bb (.ref_clk(ref_pd), .fb(fb), .late(late));
+
+  wdosc_model u_wd (.wdclk(wdclk));
 
   // ---- start: reset, preset TRACK, arm the detectors, start the ring with the phase error
   realtime t_r1, t_go, t_arm;

@@ -7,7 +7,7 @@ module tb_start;
   logic          reg_we = 1'b0;
   logic [1:0]    reg_addr = '0;
   logic [7:0]    reg_wdata = '0, reg_rdata;
-  logic          late, late_bb, fb, dclk, osc, up, dn;
+  logic          late, late_bb, fb, dclk, wdclk, osc, up, dn;
   logic [M-1:0]  coarse;
   logic [F1-1:0] fine1;
   logic [F2-1:0] fine2;
@@ -25,7 +25,7 @@ module tb_start;
   int  late_hold_track, late_hold_after_lock, late_hold_cycles;
   int  vdd_step_after_lock;
   real vdd_step_mv;
-  int  ref_stop_after_lock, ref_extra_after_lock;
+  int  ref_stop_after_lock, ref_extra_after_lock, ref_stop_mode, ref_stop_count, late_slow_acquire;
   real ref_stop_ns;
   int  drift_after_lock, drift_back;
   real drift_ps_per_us, drift_us, drift_hold_us;
@@ -35,6 +35,7 @@ module tb_start;
     late_hold_track = 0; late_hold_after_lock = -1; late_hold_cycles = 64;
     vdd_step_after_lock = -1; vdd_step_mv = 0.0;
     ref_stop_after_lock = -1; ref_extra_after_lock = -1; ref_stop_ns = 4000.0;
+    ref_stop_mode = 0; ref_stop_count = 1; late_slow_acquire = 0;
     drift_after_lock = -1; drift_back = 0; drift_ps_per_us = 0.0; drift_us = 0.0; drift_hold_us = 0.0;
     vdd0 = 1.8; vrep = 0.9; dt_ps = 0.0;
     void'($value$plusargs("n=%d", n));
@@ -51,6 +52,9 @@ module tb_start;
     void'($value$plusargs("ref_stop_after_lock=%d", ref_stop_after_lock));
     void'($value$plusargs("ref_stop_ns=%f", ref_stop_ns));
     void'($value$plusargs("ref_extra_after_lock=%d", ref_extra_after_lock));
+    void'($value$plusargs("ref_stop_mode=%d", ref_stop_mode));
+    void'($value$plusargs("ref_stop_count=%d", ref_stop_count));
+    void'($value$plusargs("late_slow_acquire=%d", late_slow_acquire));
     void'($value$plusargs("drift_after_lock=%d", drift_after_lock));
     void'($value$plusargs("drift_ps_per_us=%f", drift_ps_per_us));
     void'($value$plusargs("drift_us=%f", drift_us));
@@ -64,7 +68,7 @@ module tb_start;
 
   // LOOP
   ridpll_ctrl dut (
-    .refclk(refclk), .dclk(dclk), .rst_n(rst_n), .late(late), .fb(fb),
+    .refclk(refclk), .dclk(dclk), .wdclk(wdclk), .rst_n(rst_n), .late(late), .fb(fb),
     .reg_we(reg_we), .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_rdata(reg_rdata),
     .coarse(coarse), .fine1(fine1), .fine2(fine2), .trim(trim), .pump_en(pump_en), .dco_en(dco_en),
     .div_en(div_en), .pcnt(pcnt), .scnt(scnt), .pdiv(pdiv), .oen(oen), .lock(lock), .lol(lol),
@@ -79,6 +83,8 @@ module tb_start;
   pfd_cp_model u_cp (.ref_clk(refclk), .fb(fb), .en(pump_en), .trim(trim), .up(up), .dn(dn), .vp(vp));
 
   bbpd_model u_bb (.ref_clk(refclk), .fb(fb), .late(late_bb));
+
+  wdosc_model u_wd (.wdclk(wdclk));
 
   bit   late_force = 1'b0;
   logic late_held;
@@ -105,7 +111,7 @@ module tb_start;
   end
 
   // RESET AND CYCLE COUNT
-  int      cyc = 0, lock_cyc = -1;
+  int      cyc = 0, lock_cyc = -1, resume_cyc = -1;
   realtime t_rel, t_ref_last = -1.0e9;
   always @(posedge refclk) begin
     t_ref_last = $realtime;
@@ -128,8 +134,9 @@ module tb_start;
 
   // REGISTER PORT
   // N is written in BIAS, where it only sets N; then the list of +writes= runs in order, one entry a
-  // line: base (0 = cycles after the release, 1 = cycles after lock first rose), cycle, operation
-  // (0 = write, 1 = read), address, data, cycles the strobe is held.
+  // line: base (0 = cycles after the release, 1 = cycles after lock first rose, 2 = cycles after a
+  // stopped reference resumed), cycle, operation (0 = write, 1 = read), address, data, cycles the
+  // strobe is held.
   int    w_base[64], w_at[64], w_op[64], w_addr[64], w_data[64], w_held[64];
   int    w_count = 0;
   string w_path;
@@ -150,8 +157,9 @@ module tb_start;
     wait (cyc >= 4);
     port(0, 0, n, 1);
     for (int i = 0; i < w_count; i++) begin
-      if (w_base[i] == 1) after_lock(w_at[i]);
-      else                wait (cyc >= w_at[i]);
+      if (w_base[i] == 1)      after_lock(w_at[i]);
+      else if (w_base[i] == 2) begin wait (resume_cyc >= 0); wait (cyc >= resume_cyc + w_at[i]); end
+      else                     wait (cyc >= w_at[i]);
       port(w_op[i], w_addr[i], w_data[i], w_held[i]);
     end
   end
@@ -226,16 +234,43 @@ module tb_start;
     $display("D %0.3f vdd_step %0.2f", $realtime, vdd_step_mv);
   end
 
+  // The reference stops after lock, or in a sequencer state (ref_stop_mode, a mode's number): in
+  // BIAS after ref_stop_count of its edges, in BAND or ACQUIRE at the ref_stop_count-th stop of the
+  // ring there (a probe's end, a band move). It stops at the falling edge after the last rising one.
   initial begin : ref_stop
     wait (released);
-    if (ref_stop_after_lock < 0) disable ref_stop;
-    after_lock(ref_stop_after_lock);
+    if (ref_stop_after_lock >= 0) begin
+      after_lock(ref_stop_after_lock);
+    end else if (ref_stop_mode == int'(dut.MODE_BIAS)) begin
+      wait (dut.mode_q == dut.MODE_BIAS);
+      repeat (ref_stop_count) @(posedge refclk);
+    end else if (ref_stop_mode == int'(dut.MODE_BAND) || ref_stop_mode == int'(dut.MODE_ACQUIRE)) begin
+      wait (int'(dut.mode_q) == ref_stop_mode);
+      repeat (ref_stop_count) @(negedge dco_en);
+    end else begin
+      disable ref_stop;
+    end
     @(negedge refclk);
     ref_stopped = 1'b1;
-    $display("D %0.3f ref_stop", $realtime);
+    $display("D %0.3f ref_stop %0d", $realtime, dut.mode_q);
     #(ref_stop_ns);
     ref_stopped = 1'b0;
+    resume_cyc = cyc;
     $display("D %0.3f ref_resume", $realtime);
+  end
+
+  // late held slow from ACQUIRE's steering until the ring stops there: fine-1 runs to 0 and the
+  // band moves one faster.
+  initial begin : late_acquire
+    wait (released);
+    if (!late_slow_acquire) disable late_acquire;
+    wait (dut.mode_q == dut.MODE_ACQUIRE && dut.u_acquire.state_q == dut.u_acquire.S_STEER);
+    late_held  = 1'b1;
+    late_force = 1'b1;
+    $display("D %0.3f late_slow", $realtime);
+    @(negedge dco_en);
+    late_force = 1'b0;
+    $display("D %0.3f late_free", $realtime);
   end
 
   initial begin : ref_extra_edge
@@ -355,6 +390,8 @@ module tb_start;
             dco_en);
   always @(posedge dco_en) if (dut.mode_q == dut.MODE_BAND)
     $display("P %0d %0.3f %0d %0d", cyc, $realtime, coarse, dut.u_integ.f1_q);
+  always @(coarse or dut.u_integ.f1_q) if (released)
+    $strobe("K %0.3f %0d %0d", $realtime, coarse, dut.u_integ.f1_q);
   real err;
   always @(posedge fb) if (div_en === 1'b1) begin
     err = ($realtime - t_ref_last) * 1.0e3;
