@@ -65,14 +65,14 @@ osc-bands:
 	OSC_KVP_BANDS=all signoff sim signoff/ridpll.toml osc --corner tt,ss,ff --out build/osc-bands
 
 # ---- each block's shortest bench at the crossings of the corners, outside CI, two simulations at once
-CROSSING_BENCHES := det buf cp bias pfd dco
+CROSSING_BENCHES := det buf cp bias pfd dco wdosc
 CROSSING_CORNERS := ss_cold,ff_hot,ss_rc_low,ff_rc_high
 
 crossings:
 	signoff sim bench/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j 2 --out build/crossings
 
-# the same benches at the main corners; det, buf and dco hold no res or cap, so at ss and ff they repeat
-# ss_rc_low and ff_rc_high
+# the same benches at the main corners; det, buf, dco and wdosc hold no res or cap, so at ss and ff they
+# repeat ss_rc_low and ff_rc_high
 crossings-main:
 	signoff sim bench/crossings.toml $(CROSSING_BENCHES) --corner tt -j 2 --out build/crossings-tt
 	signoff sim bench/crossings.toml cp bias pfd --corner ss,ff -j 2 --out build/crossings-main

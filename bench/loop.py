@@ -484,7 +484,7 @@ def loop_deck(env, kit, vvp, edges, tstop, tstep, parts=()):
         pd[::-1] + ["oen", "lock", "lol", "cal_fail"]
     douts = ["d_" + n for n in outs]
     ports = (["vdd", "vss", "ref", "bias_en", "pump_en", "dco_en"] + sel + f1 + f2 + trim + pc + ["S"] + pd +
-             ["oen", "clk_out", "fb", "late", "dclk", "vp", "vrep"])
+             ["oen", "clk_out", "fb", "late", "dclk", "vp", "vrep", "wdclk"])
 
     vectors = "v(ref) v(fb) v(xpll.osc) v(vp) v(vrep) v(lock) v(lol) v(pump_en) v(clk_out) i(vdd)"
 
@@ -510,22 +510,26 @@ Xrefb refs vss vss vio vio ref sky130_fd_sc_hd__clkbuf_4
 Vbias_en bias_en 0 {{vdd}}
 Vrst rstn 0 PWL(0 0 {T_RST:.3e} 0 {T_RST + 0.1e-9:.4e} {vdd})
 * the logic: rtl/ridpll_ctrl in Icarus through d_cosim, presets by bench/loop_top.sv
-aadc [ref dclk rstn late fb] [d_ref d_dclk d_rst d_late d_fb] adcb
+aadc [wdclk ref dclk rstn late fb] [d_wdclk d_ref d_dclk d_rst d_late d_fb] adcb
 .model adcb adc_bridge in_low={vdd / 2:.4f} in_high={vdd / 2:.4f} rise_delay=1p fall_delay=1p
-acosim [d_ref d_dclk d_rst d_late d_fb] [{' '.join(douts)}] ctrl
+acosim [d_wdclk d_ref d_dclk d_rst d_late d_fb] [{' '.join(douts)}] ctrl
 .model ctrl d_cosim simulation="ivlng" sim_args=["{pathlib.Path(vvp).name}"]
 adac [{' '.join(douts)}] [{' '.join(outs)}] dacb
 .model dacb dac_bridge out_low=0 out_high={vdd:.4f} out_undef={vdd / 2:.4f} t_rise=100p t_fall=100p
 * the IP's analog part: every block as transistors
 Xpll {' '.join(ports[:6])}
 {wrap(ports[6:])} ridpll_analog
-* loads: clk_out drives a kit clkbuf_16 and 100 fF; fb, late and dclk drive the logic's flops
+* loads: clk_out drives a kit clkbuf_16 and 100 fF; fb, late, dclk and wdclk drive the logic's flops
 Xld_out clk_out vss vss vio vio clk_buf sky130_fd_sc_hd__clkbuf_16
 Cld_out clk_out vss 100f
 Xld_fb fb vss vss vss vio vio nc_fb sky130_fd_sc_hd__dfxtp_1
 Xld_late ref_n late vss vss vio vio nc_late sky130_fd_sc_hd__dfxtp_1
 Xld_refn ref vss vss vio vio ref_n sky130_fd_sc_hd__inv_1
 Xld_dclk dclk vss vss vio vio nc_dclk sky130_fd_sc_hd__clkbuf_1
+Xld_wdclk wdclk vss vss vss vio vio nc_wdclk sky130_fd_sc_hd__dfxtp_1
+* the watchdog oscillator has no enable: a steady supply leaves it at its operating point unless one
+* ring node starts low
+.ic v(xpll.xwd.r0)=0
 .control
 set num_threads=1
 * keep ngspice's default truncation tolerance (7), which XSPICE devices would cut to 1: the d_cosim

@@ -15,20 +15,20 @@ module loop_top #(
   parameter int PUMP_LEAD = 0,   // reference edges with the pump on before TRACK
   parameter string SEGMENTS = "" // pre-roll schedule file: lines of dclk edges, fine-1, F2Q, oen
 ) (
-  input  wire [4:0] din,                       // {refclk, dclk, rst_n, late, fb}
+  input  wire [5:0] din,                       // {wdclk, refclk, dclk, rst_n, late, fb}
   output wire [M-1:0]  o_coarse,
   output wire [(F1 > 32 ? F1 - 32 : 1)-1:0] o_f1h,   // fine1[F1-1:32] (one unused bit if F1 <= 32)
   output wire [(F1 > 32 ? 32 : F1)-1:0]      o_f1l,   // fine1[31:0]
   output wire [F2-1:0] o_f2,
   output wire [20:0]   o_misc                          // see the assignment below
 );
-  wire refclk = din[4], dclk = din[3], rst_n = din[2], late = din[1], fb = din[0];
+  wire wdclk = din[5], refclk = din[4], dclk = din[3], rst_n = din[2], late = din[1], fb = din[0];
 
   logic [M-1:0] coarse; logic [F1-1:0] fine1; logic [F2-1:0] fine2; logic [5:0] trim;
   logic pump_en, dco_en, scnt, oen, lock, lol, cal_fail; logic [4:0] pcnt; logic [2:0] pdiv;
 
   ridpll_ctrl #(.M(M), .F1(F1), .F2(F2)) dut (
-    .refclk, .dclk, .rst_n, .late, .fb,
+    .refclk, .dclk, .wdclk, .rst_n, .late, .fb,
     .reg_we(1'b0), .reg_addr(2'b00), .reg_wdata(8'h00), .reg_rdata(),
     .coarse, .fine1, .fine2, .trim, .pump_en, .dco_en, .div_en(), .pcnt, .scnt, .pdiv, .oen,
     .lock, .lol, .cal_fail);

@@ -29,9 +29,9 @@ Rbrk brk 0 1k
 * rtl/ridpll_ctrl in Icarus, wrapped by bench/loop_top.sv, which presets the state at reset release.
 * The image is named relative to the run folder: ngspice lowercases a model's string parameters, and a
 * path with a capital letter in it was not found.
-aadc [ref dclk rstn late fb] [d_ref d_dclk d_rst d_late d_fb] adcb
+aadc [wdclk ref dclk rstn late fb] [d_wdclk d_ref d_dclk d_rst d_late d_fb] adcb
 .model adcb adc_bridge in_low=@VHALF@ in_high=@VHALF@ rise_delay=1p fall_delay=1p
-acosim [d_ref d_dclk d_rst d_late d_fb] [@DIGITAL_OUTS@] ctrl
+acosim [d_wdclk d_ref d_dclk d_rst d_late d_fb] [@DIGITAL_OUTS@] ctrl
 .model ctrl d_cosim simulation="ivlng" sim_args=["@VVP@"]
 adac [@DIGITAL_OUTS@] [@ANALOG_OUTS@] dacb
 .model dacb dac_bridge out_low=0 out_high=@VDD@ out_undef=@VHALF@ t_rise=100p t_fall=100p
@@ -52,6 +52,7 @@ Xbias vdd vss ben nbias pbias bias
 Xpfd vdd vss ref fb up dn pfd
 Xcp vdd vss up dn pen tb0 tb1 tb2 tb3 tb4 tb5 nbias pbias vp vrep cp
 Xbbpd vdd vss ref fb late bbpd
+Xwd vdd vss wdclk wdosc
 
 * BEHAVIOURAL RING AND DIVIDERS
 * fb leaves through a kit buffer, the stand-in for the divider's output stage, because the PFD and
@@ -73,12 +74,17 @@ Cw_up up vss 3f
 Cw_dn dn vss 3f
 Cw_vp vp vss 5f
 Cw_late late vss 3f
+Xld_wdclk wdclk vss vss vss vio vio nc_wdclk sky130_fd_sc_hd__dfxtp_1
+Cw_wdclk wdclk vss 5f
 Cw_nb nbias vss 5f
 Cw_pb pbias vss 5f
 
 * START
 * the ring's phase at t = 0, in cycles (the ring waits for dco_en)
 .ic v(xring.ph)=@PH0@
+* the watchdog oscillator has no enable: one ring node starts low, or a steady supply leaves it at
+* its operating point
+.ic v(xwd.r0)=0
 
 .control
 set num_threads=1

@@ -3,10 +3,11 @@
 * edge). The DCO's own code buffers sit in cells/dco.sp.
 *
 * ports: vdd vss ref bias_en pump_en dco_en sel0..sel4 f1_0..f1_62 f2_0..f2_6 trim0..trim5
-*        P0..P4 S pdiv0 pdiv1 pdiv2 oen  clk_out fb late dclk vp vrep
+*        P0..P4 S pdiv0 pdiv1 pdiv2 oen  clk_out fb late dclk vp vrep wdclk
 *   ref        reference clock in (25 MHz), from the reference's buffer
 *   *_en, sel, f1, f2, trim, P, S, pdiv, oen   logic codes (ref domain; f2 in the dclk domain)
-*   clk_out    output clock; fb, late, dclk to the logic; vp, vrep observed
+*   clk_out    output clock; fb, late, dclk to the logic; vp, vrep observed; wdclk (always on) to the
+*              logic's watchdog
 *
 * Signal flow: ref, fb -> pfd -> up/dn -> cp -> vp -> dco_fine's proportional load (pfet MOS capacitor); ref, fb -> bbpd -> late;
 * dco -> osc -> psc (2/3, and /4 = dclk) -> p -> swc (N = 2P + S) -> fb; osc -> outbuf -> clk_out.
@@ -18,7 +19,7 @@
 + f1_32 f1_33 f1_34 f1_35 f1_36 f1_37 f1_38 f1_39 f1_40 f1_41 f1_42 f1_43 f1_44 f1_45 f1_46 f1_47
 + f1_48 f1_49 f1_50 f1_51 f1_52 f1_53 f1_54 f1_55 f1_56 f1_57 f1_58 f1_59 f1_60 f1_61 f1_62
 + f2_0 f2_1 f2_2 f2_3 f2_4 f2_5 f2_6 trim0 trim1 trim2 trim3 trim4 trim5 P0 P1 P2 P3 P4 S pdiv0 pdiv1 pdiv2 oen
-+ clk_out fb late dclk vp vrep
++ clk_out fb late dclk vp vrep wdclk
 
 * ---- code buffers (kit hd buf_1: the logic's drive; static codes, no load on the loop's timing)
 Xb_ben  bias_en  vss vss vdd vdd ben  sky130_fd_sc_hd__buf_1
@@ -54,6 +55,9 @@ Xdco  vdd vss dco_en vp sel0 sel1 sel2 sel3 sel4
 + f1_48 f1_49 f1_50 f1_51 f1_52 f1_53 f1_54 f1_55 f1_56 f1_57 f1_58 f1_59 f1_60 f1_61 f1_62
 + f2_0 f2_1 f2_2 f2_3 f2_4 f2_5 f2_6 osc dco
 
+* ---- watchdog oscillator (no enable)
+Xwd   vdd vss wdclk wdosc
+
 * ---- dividers and output
 Xpsc  vdd vss osc mc p dclk psc
 Xswc  vdd vss p pb0 pb1 pb2 pb3 pb4 sb mc fb swc
@@ -69,6 +73,7 @@ Cw_osc  osc   vss 5f
 Cw_p    p     vss 3f
 Cw_mc   mc    vss 3f
 Cw_dclk dclk  vss 5f
+Cw_wd   wdclk vss 5f
 Cw_late late  vss 3f
 Cw_nb   nbias vss 5f
 Cw_pb   pbias vss 5f
