@@ -1,9 +1,9 @@
 Design review table
 ===================
 
-We track every finding of four reviews here. These are the design review of the plan (R1..R12), the
-second review of the plan (S1..S5), the review of the first closed loop (L1..L8) and the review of the
-calibrating loop (M1..M9). Each row gives the case that showed the finding, its severity, the fix in
+We track every finding of five reviews here. These are the design review of the plan (R1..R12), the
+second review of the plan (S1..S5), the review of the first closed loop (L1..L8), the review of the
+calibrating loop (M1..M9) and the review of the landed loop (N1..N5). Each row gives the case that showed the finding, its severity, the fix in
 the design or the reason there is none, the test or run that covers it, and its state. The failing
 cases are the ones stated in the reviews. Figures from the block benches are schematic, and model
 figures are marked as such.
@@ -145,13 +145,14 @@ Design review of the plan
      - The reference stops while locked. The logic, clocked by it, freezes with lock high, the PFD
        holds DN, vp rails and the clock moves by tens of MHz.
      - major
-     - A dclk watchdog (rtl/watchdog.sv) is cleared by synchronised reference toggles. On a trip lock
+     - A watchdog (rtl/watchdog.sv) is cleared by synchronised reference toggles. On a trip lock
        drops, lol sets, the pump turns off and the codes hold. A clamp holds vp within vrep ± 100 mV.
+       The watchdog counts the always-on wdclk since N3.
      - tests/rtl/tb_watchdog.sv and tests/rtl/tb_control.sv (reference stopped low, stuck high, one
        missing or extra edge), the logic bench's reference-lost case, and the pump bench
        (bench/cp.sp) for the clamp.
      - Open, ``review-R10``. The watchdog passes on the unit benches and on the logic bench (relock
-       15.54 µs after the clearing write). The clamp holds vp within 0.3..0.63 V of vrep, not 100 mV
+       5.06 µs after the clearing write, logic bench on d5d246a, model). The clamp holds vp within 0.3..0.63 V of vrep, not 100 mV
        (doc/failures/pump_clamp.md).
    * - R11. Register writes and post-divide changes could glitch or deadlock.
      - A post-divide change from 2 to 4 that passes 00 (÷1) sends 800 MHz pulses to a 200 MHz
@@ -451,10 +452,11 @@ Review of the calibrating loop
        reference edges.
      - major
      - The ring runs at its reset codes, pump off, from reset's release until the reference domain
-       leaves reset, and while the watchdog's flag is up in RESET and BIAS.
+       leaves reset. Since N3 the watchdog counts the always-on wdclk instead of dclk, so it needs
+       neither.
      - The reset test's case with no reference (``noref_lol_us``).
-     - Met. lol 1.425 µs after the release, lock low, codes at their reset band (reset test on
-       6e98809).
+     - Met. lol 0.368 µs after the release at ss's wdclk, lock low, codes at their reset band (reset
+       test on d5d246a; 1.425 µs on dclk, 6e98809).
    * - M8. The ten-cycle runs did not start in lock.
      - In TRACK the transistor ring ran 0.1..0.4 % faster than the pre-roll placed it, fb slipped
        150..650 ps in the first cycles, and the step case started earlier than its own step.
@@ -482,3 +484,39 @@ Review of the calibrating loop
        code the loop model misses the bandwidth at ss cold (0.37..0.52 MHz), ff hot (3.4 MHz) and ff
        with res and cap high (2.25 MHz): K_vp follows the temperature, which the placed band does
        not show.
+
+Review of the landed loop
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 22 8 22 20 14
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - State
+   * - N3. A reference that stops while the sequencer holds the ring stopped was never flagged.
+     - The logic in Icarus with the ring giving dclk only while dco_en is high: the reference stopped
+       at 600 ns (BIAS) or at any of 1190, 1230, 1270, 1630, 1670 .. 3670 ns (a probe's ring stop,
+       ACQUIRE's band move) left, 25 µs after reset, dco_en, lock, lol and cal_fail all 0. The
+       watchdog counted dclk, which stops with the ring, in about one cycle in eight of the lock
+       sequence.
+     - major
+     - An always-on watchdog oscillator (cells/wdosc.sp: a three-stage ring of L = 2 inverters with
+       no enable, 47.4..105.6 MHz and 7.8..20.2 µW over ss..ff) clocks the watchdog, whose limit of 15
+       cycles is designed for 30..150 MHz (no trip on one missing edge at the top, every toggle seen
+       at the bottom). The ring stays as the sequencer left it; the crossings stay a toggle and two
+       level synchronisers, now to wdclk. The ring's forced run in RESET and BIAS while the flag was
+       up is gone.
+     - Logic bench cases ``reference_lost_bias``, ``_band`` and ``_acquire`` (each at tt, ss and ff);
+       tests/rtl/tb_watchdog.sv at 30, 47.4, 105.6 and 150 MHz and tb_control.sv (BIAS); the reset
+       test's case with no reference; the wdosc bench and its row ``wdosc_range``.
+     - Met. lol 0.17..0.40 µs after the reference's last edge in every case, with lock low, the pump
+       off, clk_out gated and the ring stopped at its codes; a status write recalibrates and locks
+       7.98..10.82 µs later (logic bench on d5d246a, model). wdosc at 47.44 / 71.98 / 105.59 MHz at
+       ss / tt / ff and 62.28 / 66.11 MHz at ss cold / ff hot (commit 53645f4, schematic). The
+       settling and ten-cycle runs carry wdosc but were not rerun (a 100 ns piece of the pre-roll
+       deck ran).

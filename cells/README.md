@@ -19,6 +19,7 @@ Port orders are fixed once a bench uses them. Every block has `vdd vss` first.
 | psc | `vdd vss osc mc p dclk` | TSPC 2/3 prescaler (mc = 1 divides by 3) and TSPC divide-by-4 of the ring (dclk) |
 | swc | `vdd vss p P0 P1 P2 P3 P4 S mc fb` | pulse-swallow counter, N = 2P + S |
 | outbuf | `vdd vss osc pdiv0 pdiv1 pdiv2 oen clk_out` | one-hot post-divider (pdiv0: /1, pdiv1: /2, pdiv2: /4) and output driver |
+| wdosc | `vdd vss wdclk` | always-on watchdog oscillator, a three-stage ring of L = 2 inverters and a buffer, no enable: 47..106 MHz over ss..ff, 12.7 uW at tt (doc/blocks/wdosc.md) |
 
 Conventions: codes are active high. A fine load whose bit is 1 is engaged (slower ring). A larger coarse
 code selects a longer line (slower ring). The DCO speeds up as vp rises (K_vp > 0), with vp = vrep in lock.

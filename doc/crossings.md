@@ -22,6 +22,9 @@ crossings and, to compare with, the three main corners.
   on the shared machine (48 CPU-minutes), two simulations at once.
 - `make crossings-main` (the target came in commit c1d52c1; benches and cells as in 79223aa): every
   bench at tt, and cp, bias and pfd at ss and ff, 13 minutes.
+- The watchdog oscillator, on commit 53645f4 (the cell's own): `signoff sim bench/crossings.toml wdosc
+  --corner ss_cold,ff_hot`, and `signoff sim signoff/ridpll.toml wdosc --corner tt,ss,ff` for the main
+  corners. `make crossings` now runs it as well.
 - The detector and the buffer with mismatch, 30 samples each, through the specification's own rows
   (benches and cells as in 79223aa): `signoff sim signoff/ridpll.toml det --corner ss --at temp=-40
   --samples 30 -j 2` for ss_cold, the same with `--corner ff --at vdd=1.71 --at temp=125` for ff_hot,
@@ -42,16 +45,20 @@ The benches are these.
   20 periods at period/200). The band nearest 800 MHz is measured again from 20 periods at period/200,
   for its span and for K_vp at fine-1 31, fine-2 3, vp 50 mV either side of vdd/2.
 
+- **wdosc** (`bench/wdosc.sp`): the watchdog oscillator from a supply ramp, loaded by a dfxtp_1 clock
+  pin: frequency over 20 periods and its own supply's power (doc/blocks/wdosc.md).
+
 The divider (psc, swc) is left out of this configuration. `python3 bench/div.py --crossings` runs it
 at ss_cold and ff_hot, and its figures are in doc/blocks/divider.md (every count right there once the
 prescaler was mended, doc/failures/div_psc_ff_hot.md).
 
-det, buf and the DCO contain no resistor or capacitor device, so at ss_rc_low and ff_rc_high they are
-the main ss and ff corners. Their ss and ff columns below are those runs.
+det, buf, the DCO and wdosc contain no resistor or capacitor device, so at ss_rc_low and ff_rc_high
+they are the main ss and ff corners. Their ss and ff columns below are those runs.
 
 ## Results
 
-Schematic, `make crossings` and `make crossings-main`, except where a row names another run. The loop
+Schematic, `make crossings` and `make crossings-main`, except where a row names another run; the wdosc
+rows are the runs on commit 53645f4 named above. The loop
 rows are the loop model with each corner's pump and ring figures (doc/failures/crossing_loop_gain.md).
 
 | block | bench | figure | limit | tt | ss | ff | ss_cold | ff_hot | ss_rc_low | ff_rc_high | what broke |
@@ -81,6 +88,8 @@ rows are the loop model with each corner's pump and ring figures (doc/failures/c
 | DCO | dco | its fine span (coarse steps, precise) | ≥ 1.5 | 2.48 | 1.82 | 2.48 | 1.57 | 2.56 | 1.82 | 2.48 | nothing |
 | DCO | dco | fine span at the band nearest 400 MHz (coarse steps, quick) | ≥ 1.5 | 2.13 | 2.23 | 2.30 | 1.92 | 2.07 | 2.23 | 2.30 | nothing |
 | DCO | dco | K_vp at 800 MHz (MHz/V) | ≥ 1 | 42.7 | 90.0 | 21.3 | 17.0 | 67.9 | 90.0 | 21.3 | see loop rows |
+| wdosc | wdosc | frequency (MHz) | 30..150 | 71.98 | 47.44 | 105.59 | 62.28 | 66.11 | 47.44 | 105.59 | nothing |
+| wdosc | wdosc | power (uW) | none | 12.69 | 7.84 | 20.15 | 9.42 | 11.67 | 7.84 | 20.15 | nothing |
 | loop | model | bandwidth at N = 32 / 16 (MHz) | 1.0..2.0 | 1.58 / 1.57 | 1.95 / 1.59 | 1.54 / 1.07 | 0.52 / 0.37 | 3.36 / 3.40 | 1.89 / 1.49 | 2.25 / 1.56 | ss_cold, ff_hot, ff_rc_high |
 | loop | model | phase margin at N = 32 / 16 (deg) | ≥ 55 | 72.3 / 73.9 | 66.6 / 70.4 | 75.5 / 78.8 | 21.9 / 28.2 | 68.5 / 68.7 | 72.6 / 75.7 | 67.3 / 72.4 | ss_cold |
 

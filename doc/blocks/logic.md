@@ -9,11 +9,12 @@ scripts that read the list pass it to Icarus as `-I`.
 From reset the logic brings the loop up by itself. It waits for the bias, places the ring's band by a
 binary search on a dclk count, sets the pump code from a table, acquires on fine-1 and hands over to
 the integral path on fine-2, where lock is judged. A register port synchronous to the reference sets
-N and the post-divide and reads the status. A watchdog on dclk drops lock and turns the pump off when
-the reference stops, and lol also rises when fb slips cycles or lock stays lost. The ring starts at
-its reset codes when reset releases, so the watchdog also flags a reference that never comes. The
+N and the post-divide and reads the status. A watchdog drops lock and turns the pump off when the
+reference stops, and lol also rises when fb slips cycles or lock stays lost. The watchdog counts on
+its own clock, wdclk from the always-on watchdog oscillator (doc/blocks/wdosc.md), so it flags a
+reference lost in any mode, those that stop the ring included, and one that never comes. The
 sequence follows the architecture ("Sequencer, modes and faults", "Locking technique") with the fixes
-of the design reviews of the plan (R5, R6, R8, R10, R11; S2, S3, S5; M6, M7).
+of the design reviews of the plan (R5, R6, R8, R10, R11; S2, S3, S5; M6, M7; N3).
 
 ## The split: ridpll_pkg
 
@@ -39,13 +40,13 @@ ValueError if one is missing or is not a decimal number).
 | domain | clock | blocks |
 |---|---|---|
 | reference | `refclk`, 25 MHz, rising edge (falling edge for `late`, lockdet's synchroniser and fine1 in TRACK) | ridpll_ctrl's registers, regs, band_search, pump_trim (combinational), acquire, integ, lockdet, the watchdog's toggle and acknowledgement |
-| DCO | `dclk` = f_dco / 4: 100..200 MHz in TRACK, up to about 420 MHz in BAND (top band at ff) | fcount, the watchdog's counter, sdm, the reset synchroniser |
+| DCO | `dclk` = f_dco / 4: 100..200 MHz in TRACK, up to about 420 MHz in BAND (top band at ff); stopped whenever the sequencer stops the ring | fcount, sdm, the reset synchroniser |
+| watchdog | `wdclk` from wdosc, always running: 47.4..105.6 MHz over ss..ff (schematic), designed for 30..150 MHz | the watchdog's synchronisers and counter, the reset synchroniser |
 | fcount's upper bits | `j_q[1]` of fcount, dclk / 4 | fcount's upper eight bits |
 | feedback | `fb`, 25 MHz | one toggle flop in lockdet |
 
 The dclk domain is kept shallow for BAND's rates: fcount runs only two flops at dclk (a Johnson
-prescaler, one gate each) and counts the rest at dclk / 4; the watchdog is a two-flop synchroniser and
-a 6-bit saturating counter; sdm's adder is still outside TRACK, where its fraction is 0 (the band
+prescaler, one gate each) and counts the rest at dclk / 4; sdm's adder is still outside TRACK, where its fraction is 0 (the band
 search and the acquisition load the accumulator at 3.0).
 
 | crossing | from, to | how |
@@ -53,11 +54,10 @@ search and the acquisition load the accumulator at 3.0).
 | accumulator to sdm | reference, dclk | toggle handshake, the holding register still a reference period (sdm below) |
 | fcount's gate | reference, dclk | a level from one flop, two flops; opening and closing pass the same synchroniser |
 | fcount's count | dclk, reference | quasi-static: read only when the gate has been closed two refclk cycles, differences of two readings only |
-| reference toggle | reference, dclk | a toggle flop on refclk, two flops and a third holding the last level |
-| lost | dclk, reference | a level, two flops (`seen`); held in dclk until acknowledged |
-| acknowledgement | reference, dclk | a level, two flops |
-| lost to lock and pump_en | dclk, outputs | one AND each: with the reference stopped nothing else can move them |
-| lost to dco_en | dclk, output | one OR, in RESET and BIAS only, where no code moves: the ring runs until the flag is acknowledged |
+| reference toggle | reference, wdclk | a toggle flop on refclk, two flops and a third holding the last level |
+| lost | wdclk, reference | a level, two flops (`seen`); held in wdclk until acknowledged |
+| acknowledgement | reference, wdclk | a level, two flops |
+| lost to lock and pump_en | wdclk, outputs | one AND each: with the reference stopped nothing else can move them |
 | rst_n to dco_en | reset input, output | one OR with the reference domain's synchroniser: the ring runs from the release until that domain leaves reset |
 | fb edges | feedback, reference | toggle flop, two flops on refclk's falling edge (lockdet below) |
 | register port | reference | synchronous to refclk, no synchroniser |
@@ -84,6 +84,7 @@ outside 8..16.
 | port | dir | width | meaning |
 |---|---|---|---|
 | refclk, dclk, rst_n | in | 1 | reference, f_dco / 4, reset (active low, asynchronous) |
+| wdclk | in | 1 | the watchdog oscillator's clock, running in every mode |
 | late | in | 1 | bang-bang detector: 1 = fb lags ref |
 | fb | in | 1 | feedback divider output |
 | reg_we | in | 1 | register write strobe: one write on each rising edge, however long it is held |
@@ -102,7 +103,7 @@ outside 8..16.
 | lock, lol, cal_fail | out | 1 | lock, loss of lock (sticky until a write; its sources are under "Loss of lock"), calibration failed |
 
 The register port, P, S, pdiv and every enable are refclk registers; `lock` and `pump_en` are also
-masked by the watchdog's dclk flag, and `dco_en` is also raised by the ring start (Reset below). `div_en` has no pin on the swallow counter as drawn (its cell has no
+masked by the watchdog's wdclk flag, and `dco_en` is also raised by the ring start (Reset below). `div_en` has no pin on the swallow counter as drawn (its cell has no
 reset); the restart of design review S3 needs one there.
 
 ### Modes and the sequence
@@ -110,7 +111,7 @@ reset); the restart of design review S3 needs one there.
 | mode | what runs | dco_en | pump_en | div_en | oen | leaves on |
 |---|---|---|---|---|---|---|
 | RESET | until the reference domain leaves reset, then one cycle | 1 (the ring start) | 0 | 0 | 0 | always |
-| BIAS | 1 µs for the bias to settle | 0 (1 while the watchdog's flag waits for its acknowledgement) | 0 | 0 | 0 | 25 cycles |
+| BIAS | 1 µs for the bias to settle | 0 | 0 | 0 | 0 | 25 cycles |
 | BAND | band_search with fcount; S = 0, fine-1 at its middle, fine-2 at 3, pump off (vp at vrep) | per probe | 0 | 0 | 0 | band placed (TRIM) or cal_fail |
 | TRIM | trim from pump_trim, one cycle | 1 | 0 | 0 | 0 | always |
 | ACQUIRE | acquire: fine-1 from the count, swallow counter restart, late steers fine-1 with a kick at each reversal | 1 (0 for a band move) | after the restart | after the restart | 0 | four reversals and a mirror cycle (TRACK) or cal_fail |
@@ -174,15 +175,16 @@ refused bit. A strobe already high when reset releases writes nothing.
 ### Loss of lock and the watchdog
 
 lol is the OR of four sticky sources. On lol lock falls, the pump turns off (vp relaxes to vrep), and
-every code and the sequence hold. The ring keeps running at its codes, and in TRACK clk_out keeps
-running. lol stays until an accepted write.
+every code and the sequence hold. A running ring keeps running at its codes, inside its band, and in
+TRACK clk_out keeps running; a ring that the sequencer had stopped stays stopped. lol stays until an
+accepted write.
 
 | source | lol rises when | time to lol | a clearing write |
 |---|---|---|---|
 | fine-1 at an end (integ) | fine-1 would step past 0 or F1 in TRACK | the same edge | restarts at BAND |
 | cycle slips (lockdet) | a second cycle with no fb edge or two, in TRACK, before lock has come back from the first | 3 cycles (120 ns) after the reference edge of the second slip's missing or extra fb edge; a ring stepped 5 % off in lock gives lol 35..38 cycles (1.40..1.52 µs) after the step | restarts at BAND |
 | lock lost (lockdet) | lock stays low for LOW_LIMIT = 2048 cycles in TRACK after it had risen | 2050 cycles (82.0 µs) after lock fell | restarts at BAND |
-| watchdog | no reference toggle for 63 dclk cycles | 0.15 µs at 420 MHz of dclk, 0.32..0.63 µs in TRACK (dclk 100..200 MHz), 0.7..1.4 µs at the reset band (dclk 46..86 MHz) | resumes TRACK at the held codes in TRACK, else restarts at BAND |
+| watchdog | no reference toggle for 15 wdclk cycles, in any mode | 15..20 wdclk cycles after the last reference edge: 0.17, 0.26 and 0.40 µs at ff, tt and ss (wdclk 105.6, 72.0 and 47.4 MHz), 0.67 µs at most at 30 MHz | resumes TRACK at the held codes in TRACK, else restarts at BAND (from BIAS, BIAS runs on) |
 
 Cycle slips. A cycle with no fb edge or two drops lock at once, as before. A single one is not a
 lol: one extra reference edge, which leaves the ring on frequency, also gives one reference period
@@ -208,27 +210,32 @@ A bound of 1024 cycles (41 µs) raised lol in the first of these with fine-1 at 
 following the drift (doc/failures/logic_lol_bound_1024.md). 2048 cycles is about four times the 20 µs
 lock-time row and leaves 17 µs over the drift case.
 
-Watchdog. While the reference is away nothing in the reference domain moves, so the watchdog's dclk
+Watchdog. While the reference is away nothing in the reference domain moves, so the watchdog's wdclk
 flag `lost` masks lock and pump_en directly and drives lol. When the reference returns, the flag
 reaches the reference domain two edges later (`seen`), where it sets the sticky lol and holds the
 codes; `lost` clears only after that has been acknowledged. The integral path takes those two edges
 (two steps of at most 2^-3 LSB). A write that clears a lol raised by the watchdog alone in TRACK
 resumes tracking at the held codes; any other clearing write restarts at BAND, because fine-1 at its
 end needs another band, a lock lost in TRACK leaves codes that no longer hold the ring, and a search
-or an acquisition that lost its reference has nothing to resume. With the ring stopped (BIAS, between
-probes) the watchdog does not count.
+or an acquisition that lost its reference has nothing to resume. In BIAS the clearing write only clears
+lol, and BIAS runs on to BAND.
+
+The watchdog counts on wdclk, which no mode stops, so a reference that stops while the sequencer holds
+the ring stopped is flagged as in TRACK (design review N3): in BIAS, between two probes of BAND and in
+a band move of ACQUIRE. Before wdclk the watchdog counted dclk, which stopped with the ring, and about
+one cycle in eight of the lock sequence left a lost reference unflagged. The ring stays as the
+sequencer left it: stopped at its codes in those states, running in its band elsewhere. The logic
+bench's three reference-lost cases (Logic bench below) stop the reference in each of these states at
+every corner's wdclk.
 
 No reference at reset. The ring starts at its reset codes, pump off, when rst_n releases, and runs
-until the reference domain's synchroniser releases. With no reference that never happens: dclk runs
-at the reset band (183..343 MHz over ss..ff on the corner fits), the watchdog counts and raises lol
-1.43 µs after the release at the ss rate (reset test, `noref_lol_us`); lock, pump_en and cal_fail stay
-low. With the reference present the ring runs for two reference periods at most, then stops for BIAS;
-at the reset band's dclk that is under 7 of the watchdog's 63 cycles. When a reference comes late, the
-reference domain leaves reset with the watchdog's flag up. `lost` keeps the ring running in RESET and
-BIAS until the flag is acknowledged (a reference edge after `seen`, then two dclk cycles), so that it
-can clear. The sticky lol then
-holds the sequence in BIAS, and a clearing write lets BIAS run on to BAND. A reference that stops in
-BIAS or between two probes of BAND is still not flagged, since the ring is stopped there.
+until the reference domain's synchroniser releases, which releases the dclk domain before the first
+probe. With no reference that never happens and the ring keeps running there. wdclk runs from
+power-up, so the watchdog counts from the wdclk domain's release and raises lol 0.37 µs after the
+release at ss's wdclk (reset test, `noref_lol_us`); lock, pump_en and cal_fail stay low. When a
+reference comes late, the reference domain leaves reset with the watchdog's flag up, the ring stops
+for BIAS, and the flag crosses and is acknowledged as above. The sticky lol then holds the sequence
+in BIAS, and a clearing write lets BIAS run on to BAND.
 
 ### Post-divide change and the output gate
 
@@ -240,7 +247,7 @@ and pdiv changes only while clk_out is held low.
 ### Reset
 
 `rst_n` clears every flop at once (no clock needed) and is released through a two-flop synchroniser in
-each clock domain (`rref_q` on refclk, `rdclk_q` on dclk). With dclk stopped, the dclk domain stays in
+each clock domain (`rref_q` on refclk, `rdclk_q` on dclk, `rwd_q` on wdclk). With dclk stopped, the dclk domain stays in
 reset, and fine2 keeps its reset value, until dclk runs. The feedback domain has one toggle flop, reset
 by the reference-domain reset: only changes of its level are used, so a release that is asynchronous to
 fb can delay lock by one cycle at most.
@@ -487,23 +494,31 @@ turn's code. The acquisition therefore spends one more cycle (S_MIRROR) at the t
 about the centre, C − 1.5 (T − C), clamped to 0..F1: that takes the cycle's drift back and centres the
 rest on zero. The centre is loaded at the following edge, on the mode's change to TRACK.
 
-## watchdog (dclk and reference domains)
+## watchdog (wdclk and reference domains)
 
 | parameter | default | meaning |
 |---|---|---|
-| LIMIT | 63 | dclk cycles without a reference toggle: 3.7 reference periods at 420 MHz, 8..16 in TRACK, 18..34 at the reset band |
+| LIMIT | 15 | wdclk cycles without a reference toggle: 100 ns at 150 MHz, 500 ns at 30 MHz (the ends of wdosc's designed range) |
 
 | port | dir | meaning |
 |---|---|---|
-| refclk, rst_ref_n, dclk, rst_dclk_n | in | both clocks and resets |
-| lost | out | dclk flop: no toggle for LIMIT cycles, held until acknowledged |
+| refclk, rst_ref_n, wdclk, rst_wd_n | in | both clocks and resets |
+| lost | out | wdclk flop: no toggle for LIMIT cycles, held until acknowledged |
 | seen | out | lost, synchronised to refclk |
 
-A toggle flop on refclk is synchronised into dclk; each change clears a 6-bit counter that saturates at
-LIMIT. A single missing or extra reference edge does not trip it at any dclk rate. Without a
-reference the reference domain stays in reset and the toggle flop with it, so the counter runs from
-the dclk domain's release, two dclk cycles after the ring starts, and `lost` rises 66 dclk cycles after
-the ring's start.
+A toggle flop on refclk is synchronised into wdclk; each change clears a 4-bit counter that saturates
+at LIMIT, and `lost` rises at the following edge. The limit follows from wdosc's designed range,
+30..150 MHz (doc/blocks/wdosc.md, which bounds the oscillator to it at every corner):
+
+- At 150 MHz, 15 cycles are 100 ns. A single missing reference edge leaves 80 ns between two toggles,
+  and the synchroniser adds up to one cycle, so it never trips the watchdog; neither does one extra
+  edge, whose two toggles may cancel in the synchroniser and leave the same 80 ns.
+- At 30 MHz a period is 33.3 ns, shorter than the 40 ns that each toggle level lasts, so every change
+  is seen. `lost` rises 15 to 20 cycles after the last reference edge (two or three for the
+  synchroniser), 0.67 µs at most.
+
+Without a reference the reference domain stays in reset and the toggle flop with it, so the counter
+runs from the wdclk domain's release and `lost` rises about 18 cycles after it.
 
 ## regs (reference domain)
 
@@ -673,6 +688,14 @@ e08435a, with the cases it had then (the same figures as on commit 368982b): `fa
 (Flags above), the bench gave `failures = 0`, `cases = 21`, `calfail_flagged = 1`: the same cases pass
 with lock times within 0.5 µs of the column below, and the slip case of the last row passes.
 
+On commit d5d246a, with the watchdog on wdclk and wdclk at each corner's wdosc frequency (71.98,
+47.44 and 105.59 MHz at tt, ss and ff, the wdosc bench on commit 53645f4, typed into
+`model/run_start.py`), `signoff sim signoff/ridpll.toml logic` gave `failures = 0`, `cases = 24`,
+`calfail_flagged = 1` (1.3 wall-minutes). Every older case passes with lock times within 0.5 µs of
+the column below (reference lost, R10: lock again 5.06 µs after the write). The three new cases are
+the last rows of the table. With the watchdog's clock tied to dclk in a copy of the RTL, all three
+fail at every corner: no lol while the reference is away, and the status read shows none.
+
 | case | what runs | before (e08435a) | result (c38870a) |
 |---|---|---|---|
 | from reset, tt | every N = 16..32, lock within 20 µs of the release, no lol, fb's first edge within two ring periods of a ref edge at the divider's restart, S2 and the output gate watched | PASS: longest 12.66 µs (N = 19) | PASS: longest 12.34 µs (N = 18) |
@@ -696,6 +719,9 @@ with lock times within 0.5 µs of the column below, and the slip case of the las
 | supply step, ff (M5) | as above | no case | PASS (below) |
 | fb leading, tt (M4) | TRACK entered with fb stepped early by 25 % and 40 % of a reference period (whole ring cycles) at N = 16 and 32; peak at most 1 ns over the lead, no slip, within 100 ps within 8 µs, no lol, lock at the end | no case | PASS: within 100 ps 2.84, 3.04, 2.32 and 3.04 µs after the step, peak no more than 0.2 ns over the lead |
 | cycle slip, tt (M6) | N = 32, 100 cycles after lock the ring's period steps 5 % up or down in one cycle; lol within 64 cycles of the step, fine-1 not at an end, then lock low, pump off, codes and lol held | no case | PASS on 6e98809: lol 38 cycles (1.52 µs) after the slower step and 35 cycles (1.40 µs) after the faster one, fine-1 at 19 |
+| reference lost in BIAS, tt, ss, ff (N3) | N = 32, the reference stopped 4 µs after 12 edges of BIAS; lol within 0.7 µs of its last edge with lock low, pump off, clk_out gated, the ring stopped and no code moved; after it a status read shows lol and the mode, lol holds to a status write, which lets the sequence recalibrate from the middle band, and lock rises within 20 µs | no case | PASS on d5d246a: lol 0.26, 0.39 and 0.17 µs after the last edge at tt, ss and ff, ring stopped at the reset band 16; lock 9.58, 9.02 and 10.34 µs after the write |
+| reference lost in a probe's ring stop, tt, ss, ff (N3) | as above, the reference stopped at the end of BAND's second probe | no case | PASS on d5d246a: lol 0.26, 0.40 and 0.18 µs after the last edge, ring stopped at band 8; lock 10.82, 8.58 and 9.90 µs after the write |
+| reference lost in ACQUIRE's band move, tt, ss, ff (N3) | N = 24, late held slow in ACQUIRE until fine-1 runs to 0 and the band move stops the ring, the reference stopped there | no case | PASS on d5d246a: lol 0.26, 0.38 and 0.17 µs after the last edge, ring stopped at bands 4, 2 and 7; lock 7.98, 8.22 and 9.54 µs after the write |
 
 The supply steps, all at N = 32 on the corner fits (model, the same run). Times are from the step;
 none slipped and none raised lol.
@@ -740,8 +766,8 @@ With fb high for 7.5 ns at 800 MHz a lead beyond it reads late, so the surge run
 phase slips: the supply-step cases need the divider that holds fb for half of N.
 
 Not covered: the lost-lock bound and a reference that never comes on the fitted models (the unit
-benches and the reset test cover them); ACQUIRE's band moves, its two-move and 256-cycle limits and a
-watchdog trip outside TRACK on the fitted models (the unit benches cover them with `late` forced); detector noise, pump
+benches and the reset test cover them); ACQUIRE's two-move and 256-cycle limits on the fitted models
+(the unit benches cover them with `late` forced); detector noise, pump
 mismatch and the PFD's reset pulse by corner; the clamp's real levels (0.3..0.63 V from vrep); the
 ring's own pushing at ss and ff (tt's stands in); a supply step on the pump, bias and detector as well
 as the ring; drift at real rates (2^-8 LSB a cycle is about 200 times a temperature drift
@@ -754,7 +780,9 @@ on the sky130hd tt Liberty, unplaced), each module as its own top, at the defaul
 368982b. The column before is the same on commit f2c6988; only band_search and acquire changed,
 pump_trim's larger figure being the generated trim table's. integ and the top were run again on commit
 c38870a (the surge, the proportional term and the second fine-1 register): integ 9957 µm² with 186
-flip-flops, ridpll_ctrl 28400 µm² with 467. On commit 04de9cc lockdet gives
+flip-flops, ridpll_ctrl 28400 µm² with 467. On commit fcc0825 (the watchdog on wdclk, a 4-bit counter) the
+watchdog gives 427 µm² and 14 flip-flops and ridpll_ctrl 28990 µm² with 484, against 28968 µm² and 484
+on commit e305464 (two more flops for wdclk's reset synchroniser). On commit 04de9cc lockdet gives
 1461 µm² and 36 flip-flops (the slip flag, the record that lock rose, the 12-bit count of cycles with
 lock low, fb running and the lost flag), and ridpll_ctrl 24290 µm² and 408 flip-flops (lockdet's 16
 and the sticky lol); the others are unchanged.
@@ -772,9 +800,9 @@ and the sticky lol); the others are unchanged.
 | fcount | 423 | 12 | 423, 12 |
 | ridpll_ctrl (all) | 23930 | 391 | 21529, 374 |
 
-The top has 121 port bits (the IP's widths). For the flow's constraints: refclk 40 ns and dclk are
-asynchronous to each other; dclk is 2.4 ns at its fastest (BAND, top band at ff) and 5 ns in TRACK at
-800 MHz; fcount's `j_q[1]` is a generated clock of dclk / 4; the crossings in the table above are false
+The top has 122 port bits (the IP's widths). For the flow's constraints: refclk 40 ns, dclk and wdclk
+are asynchronous to each other; dclk is 2.4 ns at its fastest (BAND, top band at ff) and 5 ns in TRACK at
+800 MHz; wdclk is 6.67 ns at the top of its designed range (9.47 ns at ff); fcount's `j_q[1]` is a generated clock of dclk / 4; the crossings in the table above are false
 paths by design (handshakes, level synchronisers and quasi-static reads); `fb` clocks one flop whose
 output is synchronised; the paths from refclk's falling-edge flops (`late_q`, lockdet's synchroniser)
 to rising-edge flops, and from integ's `out1_q` to its falling-edge fine-1 register, have half a period.
@@ -789,10 +817,12 @@ printed for every design, is not counted). The sequence benches close their loop
 `tests/rtl/ring_model.sv`: a ring whose period is T0 + coarse·T_D1 + fine-1·T_D2 + fine-2·T_D3 (tt steps
 157.3, 5.91, 1.164 ps), stopped by dco_en, with dclk = osc / 4, a swallow counter held by div_en, a
 bang-bang detector that samples fb at ref's edge, and a proportional path that removes half the phase
-error a cycle within ±10 ps of period while the pump is on. It counts coarse changes made while the
+error a cycle within ±10 ps of period while the pump is on. Beside it wdclk runs from time 0 at wdosc's
+tt frequency (72.0 MHz), whatever dco_en does. It counts coarse changes made while the
 ring runs or within 5 ns of its stop or restart.
 
-`bash tests/rtl/run.sh` on commit c38870a gave `218 passed, 0 failed` (217 on commit 368982b):
+`bash tests/rtl/run.sh` on commit fcc0825 gave `249 passed, 0 failed` (tb_watchdog and tb_control as in
+the rows below, the other benches with the counts given); on commit c38870a it gave `218 passed, 0 failed` (217 on commit 368982b):
 
 | bench | checks | what it covers |
 |---|---|---|
@@ -800,11 +830,11 @@ ring runs or within 5 ns of its stop or restart.
 | tb_lockdet | 39 | lockdet, as before, and its lost-lock output (below) |
 | tb_top | 16 | reset values (mode BIAS after the release), the preset names, enables per mode, the crossing, lock in TRACK, the gear surging to its top and lock with `late` held, acquisition steering, lol at fine-1's end |
 | tb_fcount | 8 | counts over 32 cycles at dclk 420, 200, 100 and 62.5 MHz within ±1 of 1280 ns × f, still while the gate is closed, four windows across the wrap of 2^10, dclk stopped with the gate closed, no unknown bit |
-| tb_watchdog | 13 | no alarm over 2000 cycles at 420 and 62.5 MHz, nor for one missing or one extra edge at 420 MHz, nor with dclk stopped; reference stopped low: lost after 66 dclk cycles, seen two edges after it returns, lost and seen fall in order; reference stuck high at 420 MHz |
+| tb_watchdog | 22 | at its default LIMIT of 15: no alarm over 2000 cycles at 150 and 30 MHz (the ends of wdosc's designed range), nor for one missing or one extra edge at 150 MHz; reference stopped low at 47.4, 105.6 and 30 MHz (ss, ff, the bottom): lost 19, 19 and 18 cycles (398, 178, 615 ns) after its last edge, held while it is away, seen two edges after it returns, lost and seen fall in order; reference stuck high at 150 MHz |
 | tb_regs | 14 | reset values, a strobe high at the release, every N 16..32, post-divide 1, 2, 4, a strobe held 200 cycles (one write), data changed under a held strobe, refused writes (N 0, 15, 33, 64, 255; post-divide 0, 3, 5, 8, 255; address 3), the flag cleared by an accepted write, the status write, the status and band map, the registered read |
 | tb_pump_trim | 5 | the generated table's code where ss, tt and ff land at N = 16, 24, 32, between two landings and beyond them; the scale at five values; both clamps (8, 63); a marked table read at its mark only, at the IP's split and at M = 4 and 6 |
 | tb_sequence | 55 | lock from reset around the ring model: R5 with the nearer bracket slower (T0 800 ps, band 2 after probes 16, 8, 4, 2, 1 and a full count of band 2, whose short count of 30 lies 16 from the target once scaled at the prescaler phase that the ring's start at the release leaves) and faster (T0 880 ps, band 1); N = 16, 24, 32 on a tt ring; R6 at the fast end (band 0 judged at fine-1 0) and the slow end (band 31 at fine-1 63, T_D1 40 ps); in each, the probe sequence (for the tt ring: five probes of the search from band 16, at most two full counts of the brackets, then the placed band, every one at fine-1's middle, and the band placed the nearer bracket or either one when their distances lie within two counts), no coarse change with the ring running, ACQUIRE's fine-1 from the count against the ideal code (within 3), the divider restart on a ref edge with fb's first edge within 2 ring periods and the pump a cycle later, one fine-1 step a cycle and 2 KICK + 1 at a kicked reversal, TRACK, lock within 20 µs (8.6..13.7 µs), no lol, clk_out gated until TRACK; ACQUIRE's hand-over with the ring's correction clamped to ±3 ps of period (T0 800, 804, 808 ps), TRACK entered within one fine-1 step of the ideal code; cal_fail with the ring too slow and too fast (sequence stopped 200 cycles, pump off, ring running); a band move (late forced slow until fine-1 pins, then the ring's own), two moves and a third pin, the 256-cycle limit, and a ring 14 % slow after BAND whose cycle slips are neither counted nor kicked, which moves one band faster and locks at the ideal code (within 3) |
-| tb_control | 23 | clk_out gated until TRACK; status and band reads; all six post-divide changes in lock through a behavioural output buffer (one-hot, changed only after two cycles with oen low, oen back two cycles later, no pulse shorter than the faster setting's half period, lock held); refused writes in lock change nothing; one extra reference edge (no lol); reference stopped 4 µs: lock low, lol, pump off within 0.5 µs, codes held, ring and clk_out running, lol held 200 cycles after it returns, through a status read and a refused write, cleared by a status write, lock back in 49 cycles; lol from fine-1 at 0 in TRACK held 100 cycles, cleared by a post-divide write that restarts at BAND; a strobe held over 300 cycles writing N = 24 (one restart, lock at 600 MHz); cal_fail cleared by a write of N; the ring stepped 5 % fast in lock: lol 34 cycles later with fine-1 at 20, lock low, the pump off a cycle later, codes held 100 cycles, and a status write that restarts at BAND and relocks; no reference at the release: the ring runs at the reset codes, lol 0.93 µs later, lock low, pump off; the reference 10 µs late: lol held and read, the ring stopped after the acknowledgement, BIAS held until a status write, then BAND and lock |
+| tb_control | 30 | clk_out gated until TRACK; status and band reads; all six post-divide changes in lock through a behavioural output buffer (one-hot, changed only after two cycles with oen low, oen back two cycles later, no pulse shorter than the faster setting's half period, lock held); refused writes in lock change nothing; one extra reference edge (no lol); reference stopped 4 µs: lock low, lol, pump off within 0.5 µs, codes held, ring and clk_out running, lol held 200 cycles after it returns, through a status read and a refused write, cleared by a status write, lock back in 49 cycles; lol from fine-1 at 0 in TRACK held 100 cycles, cleared by a post-divide write that restarts at BAND; a strobe held over 300 cycles writing N = 24 (one restart, lock at 600 MHz); cal_fail cleared by a write of N; the ring stepped 5 % fast in lock: lol 34 cycles later with fine-1 at 20, lock low, the pump off a cycle later, codes held 100 cycles, and a status write that restarts at BAND and relocks; no reference at the release: the ring runs at the reset codes, lol 0.93 µs later, lock low, pump off; the reference 10 µs late: lol held and read, the ring stopped with the reference domain's release, BIAS held until a status write, then BAND and lock; the reference stopped in BIAS with the ring stopped (N3): lol 0.26 µs after its last edge, the ring stays stopped at the reset codes, lol and BIAS held after it returns, a status write runs on to BAND and lock |
 | lint, synth | 4 | as above |
 
 Details of the older benches:
@@ -850,21 +880,27 @@ Reset test: `python3 bench/reset.py` (also `signoff sim signoff/ridpll.toml rese
 the IP's split with both clocks running, the IP's split with dclk and fb stopped through reset and
 started 23 reference cycles after the release, M = 4 / F1 = 127 running, M = 6 / F1 = 31 with dclk
 stopped, and two with no reference at all, where dclk runs only while dco_en is high: the IP's split
-at the reset band's dclk at ss (183 MHz / 4) and M = 6 / F1 = 31 at ff's (343 MHz / 4). The first four
+at the reset band's dclk and wdosc's frequency at ss (183 MHz / 4, 47.4 MHz) and M = 6 / F1 = 31 at
+ff's (343 MHz / 4, 105.6 MHz). wdclk runs from time 0 in every instance (72.0 MHz in the first four)
+and is never frozen, since wdosc has no enable. The first four
 check every output bit at the assertion, and at every edge of both clocks for 20 reference cycles
 after the release and the synchronisers' latency; then preset a TRACK state, run 200 cycles, freeze
 both clocks, assert rst_n and check the outputs at once, and check again after a second release. The
 two without a reference check every output at the assertion, at the release, at every dclk edge and
 every 100 ns for 10 µs: the reset codes, dco_en high from the release, lock, pump_en and cal_fail low,
-and lol high from 2 µs on. `noref_lol_us` is the later of the two times from the release to lol (the
+and lol high from 1 µs on. `noref_lol_us` is the later of the two times from the release to lol (the
 watch's 10 µs if lol never rises, which also counts as reset_value_errors).
 
-| figure | RTL of commit e08435a, this test | commit 04de9cc |
-|---|---|---|
-| unknown_outputs | 0 | 0 |
-| reset_value_errors | 4 (dco_en and lol in both cases without a reference) | 0 |
-| cases | 12 | 12 |
-| noref_lol_us | 10.000 (lol never rose) | 1.425 |
+| figure | RTL of commit e08435a, this test | commit 04de9cc | commit d5d246a (watchdog on wdclk) |
+|---|---|---|---|
+| unknown_outputs | 0 | 0 | 0 |
+| reset_value_errors | 4 (dco_en and lol in both cases without a reference) | 0 | 0 |
+| cases | 12 | 12 | 12 |
+| noref_lol_us | 10.000 (lol never rose) | 1.425 | 0.368 |
+
+The column for commit d5d246a is `signoff sim signoff/ridpll.toml reset`; the bound on lol in the cases
+without a reference went from 2 µs to 1 µs with it (22 wdclk cycles from the release at 30 MHz are
+0.73 µs).
 
 The four older instances gave the same as on commit 368982b (`unknown_outputs = 0`,
 `reset_value_errors = 0`, `cases = 10` then).
