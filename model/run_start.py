@@ -32,8 +32,8 @@ class RunError(RuntimeError):
 
 
 def fits(corner, path=fit_table.TABLE):
-    """One corner's row of the table, as floats."""
-    return fit_table.read(path)[corner]
+    """One corner's row of the table, as floats, with its corner's name."""
+    return dict(fit_table.read(path)[corner], corner=corner)
 
 
 def plusargs(fit):

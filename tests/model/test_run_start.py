@@ -1,6 +1,7 @@
 """Loop model from reset (model/run_start.py, Icarus): the ss row locks at N = 24 through every mode
 within 20 us; a ring that can't reach N f_ref gives no lock time; the pump's line through its end codes;
-a run without its summary is an error."""
+the watchdog oscillator's frequency by corner; the code trace; a run without its summary or with a
+garbled line is an error."""
 import math
 import os
 import sys
@@ -42,6 +43,23 @@ class RunStart(unittest.TestCase):
         args = dict(a[1:].split("=") for a in run_start.plusargs(fit))
         self.assertAlmostEqual(float(args["cp_i_unit"]), 3e-6, places=12)
         self.assertAlmostEqual(float(args["cp_i_zero"]), 0.0, places=12)
+
+    def test_wdosc_by_corner(self):
+        def mhz(fit):
+            args = dict(a[1:].split("=") for a in run_start.plusargs(fit))
+            return float(args["wdosc_mhz"])
+        self.assertEqual(mhz(run_start.fits("ss")), 47.44)
+        self.assertEqual(mhz(run_start.fits("ff")), 105.59)
+        row = dict(run_start.fits("ss"))
+        del row["corner"]
+        self.assertEqual(mhz(row), 71.98)                          # a row of no corner takes tt's
+
+    def test_code_trace(self):
+        end = "END 10 400.0 0 0 0 2 8 32 0 2 0 0 0 0 cycles\n"
+        tr = run_start.parse("REL 141.0\nK 200.5 16 32\nK 300.25 8 31\n" + end)
+        self.assertEqual(tr["codes"], [(200.5, 16, 32), (300.25, 8, 31)])
+        with self.assertRaises(run_start.RunError):
+            run_start.parse("REL 141.0\nK 200.5 sixteen 32\n" + end)
 
     def test_no_summary_is_an_error(self):
         with self.assertRaises(run_start.RunError):
