@@ -10,18 +10,19 @@
 
 Each runs inside signoff's run folder ($SIGNOFF_DIR) with the corner's model header ($SIGNOFF_HEADER)
 and the leaf cells ($SIGNOFF_NETLIST). Each bench measures the ring's points it uses in its own folder:
-the fit near 800 MHz (bench/ring_fit.py) as staircases of precise points (bench/dco_meas.py).
+the fit near 800 MHz (bench/ring_fit.py fit_loop) as one staircase of precise points at period/100
+(bench/dco_meas.py), placed by one quick session.
 
 Block measurements (schematic, this corner):
   pump   vrep, R, and the up/dn current of every pump code 8..63 (vp held at vrep)
-  ring   the fit near 800 MHz (bench/ring_fit.py, precise points, bench/measure.py): the fine-1 steps
-         near the target, the fine-2 step, vp over vrep -100..+100 mV, the supply pushing. settle adds
-         the dividers' delays on transistors; model takes K_vp at other N by the f^2 law
+  ring   the fit near 800 MHz: vp over vrep -100..+100 mV, the fine-2 step, the fine-1 steps next to
+         the target. model adds the supply pushing and the next band's step and takes K_vp at other N
+         by the f^2 law; settle adds the dividers' delays on transistors
 Model (model/loop_linear.py): the pump code for each N, the closed-loop -3 dB bandwidth and phase
 margin over N = 16..32. lock_time_us: the longest time from reset's release to lock over N = 16..32,
 the logic (rtl/) in Icarus around the block models (model/run_start.py) with this corner's period law
-and pump line (the fit, one more precise point in the next slower band for the coarse step, the
-pump's currents at codes 16 and 63). With the same row at N = 32: supply_step_max_mv, the largest step
+and pump line (the fit with its point in the next slower band for the coarse step, the pump's
+currents at codes 16 and 63). With the same row at N = 32: supply_step_max_mv, the largest step
 on the ring's supply after lock that both signs ride without a cycle slip or lol (a bisection of the loop
 model over 5..80 mV to 1 mV), and prop_hold_fine1_steps, the frequency offset in fine-1 steps that the
 proportional path alone holds with fb 300 ps off.
@@ -260,18 +261,33 @@ echo kick 0 $&dv0 $&dvpk $&area $&t37
 
 
 # ------------------------------------------------------------------ DCO at this corner
-def ring_at(env, f_target):
-    """The ring fitted near f_target at this corner (bench/ring_fit.py), at vp about the vrep of the bias
-    and pump's operating point, measured here."""
+# The ring points of each bench (bench/ring_fit.py fit_loop) at period/100 (ring_fit.LOOP_GRID). The
+# same nine levels at tt read K_vp 39.30 / 41.16 / 41.74 MHz/V and the mean fine-1 step 5.85 / 6.15 /
+# 6.10 ps at period/50 / 100 / 200, for 455 / 769 / 1192 CPU-seconds, one ngspice run each on a
+# loaded machine. At period/50 the ring's period also scatters from one period to the next by up to
+# 0.9 MHz rms on some levels (0.1 at period/100), which at ff read the fine-2 step 36 % low
+# (doc/blocks/model.md, "Cost of the model and settling benches"). The model takes the pushing and
+# the next band's step besides; the settling run's supply is a fixed source, so it takes neither,
+# and the own fine-1 steps at k and k + 1.
+FIT_PARTS = {"model": dict(fine1=(2,), supply=True, band_step=True, grid=ring_fit.LOOP_GRID),
+             "settle": dict(fine1=(1, 2), supply=False, band_step=False, grid=ring_fit.LOOP_GRID)}
+
+
+def ring_at(env, f_target, bench):
+    """The ring fitted near f_target at this corner for a bench of FIT_PARTS (bench/ring_fit.py), at
+    vp about the vrep of the bias and pump's operating point, measured here."""
     vrep = ring_fit.vrep_at(env["header"], env["netlist"], str(env["dir"] / "vrep"))
-    return ring_fit.fit_ring(env["header"], env["netlist"], str(env["dir"] / "ring_fit"), env["vdd"], vrep,
-                             f_target, workers=workers(), log=say)
+    return ring_fit.fit_loop(env["header"], env["netlist"], str(env["dir"] / "ring_fit"), env["vdd"], vrep,
+                             f_target, log=say, **FIT_PARTS[bench])
 
 
 def dco_from_fit(fit, f_target):
-    """The figures the model and the whole loop take from the fit: code, K_vp, the fine steps."""
+    """The figures the model and the whole loop take from the fit: code, K_vp, the fine steps. The fit's
+    centre lies within a fine-1 step or two of f_target, and K_vp is carried there by the f^2 law that
+    the model applies over N."""
     return {"coarse": fit["coarse"], "f1": fit["k"], "f2": 3, "f_hz": fit["f_centre"], "i_a": fit["i_centre"],
-            "kvp": fit["kvp"], "lsb2_hz": fit["step2_ns"] * 1e-9 * f_target ** 2, "td2": fit["step1_ns"] * 1e-9,
+            "kvp": fit["kvp"] * (f_target / fit["f_centre"]) ** 2,
+            "lsb2_hz": fit["step2_ns"] * 1e-9 * f_target ** 2, "td2": fit["step1_ns"] * 1e-9,
             "td3": fit["step2_ns"] * 1e-9}
 
 
@@ -307,18 +323,12 @@ def run_model(env, pump, dco800):
 def corner_row(env, pump, fit):
     """The period law and pump line of model/corner_fits.csv, from this corner's own points: the fit
     near 800 MHz (period, fine-1 and fine-2 steps, K_vp and pushing, brought to 800 MHz by the f^2
-    law), the coarse step from one more precise point at the same fine codes in the next band, and the
-    pump's currents at codes 16 and 63."""
+    law), the coarse step from the fit's point at the same fine codes in the next band, and the pump's
+    currents at codes 16 and 63."""
     f_t = N_LOOP * F_REF
     c, k = fit["coarse"], fit["k"]
-    other = c + 1 if c + 1 < 2 ** M else c - 1      # the next slower band, as the osc bench steps
-    quick = fit["bands_quick_hz"]
-    guess = f_t * quick[other] / quick[c] if other in quick and c in quick else f_t
-    pt = dict(coarse=other, f1=k, f2=3, vp=fit["vrep"], vdd=env["vdd"], fest=guess)
-    r = dco_meas.measure_precise(env["header"], env["netlist"], [pt], str(env["dir"] / "coarse_step"),
-                                 name="coarse")[0]
     f0 = fit["f_centre"]
-    td1 = abs(1 / r["f_hz"] - 1 / f0)
+    td1 = abs(1 / fit["other_band_hz"] - 1 / f0)
     dco = dco_from_fit(fit, f_t)
     td2, td3 = dco["td2"], dco["td3"]
     t0 = 1 / f0 - c * td1 - k * td2 - 3 * td3
@@ -341,9 +351,11 @@ def lock_times(env, pump, fit):
     say("corner row: " + " ".join(f"{k} {row[k]:.6g}" for k in fit_table.COLUMNS[1:]))
     image = run_start.build(str(env["dir"]))
     times = {}
+    cpu0 = cost.minutes()[1]
     for n in range(16, 33):
         times[n] = run_start.lock_from_reset(row, n, image=image)
         say(f"model N {n}: lock from reset {times[n]:.2f} us")
+    say(f"model: {len(times)} runs from reset in Icarus, {(cost.minutes()[1] - cpu0) * 60:.1f} CPU-s")
     missed = [n for n, t in times.items() if math.isnan(t)]
     figure("coarse_step_800_mhz", row["coarse_step_800_mhz"])
     if missed:
@@ -358,12 +370,17 @@ def lock_times(env, pump, fit):
 
 def supply_step_max(row, image):
     """The largest supply step after lock at N = 32 that the loop model rides at this corner's row."""
+    runs, cpu0 = [], cost.minutes()[1]
+
     def rides(mv):
         ok = run_start.rides_supply_step(row, mv, image=image)
+        runs.append(mv)
         say(f"model supply step {mv:+.2f} mV: {'rides' if ok else 'slips or raises lol'}")
         return ok
 
-    figure("supply_step_max_mv", run_start.largest_step(rides))
+    largest = run_start.largest_step(rides)
+    say(f"model: {len(runs)} supply-step runs in Icarus, {(cost.minutes()[1] - cpu0) * 60:.1f} CPU-s")
+    figure("supply_step_max_mv", largest)
 
 
 def prop_hold(row, err=300e-12):
@@ -658,6 +675,9 @@ SETTLE_TRACK_EDGE = 6      # the reference edge (from 0) at which pump_en rises 
 SETTLE_DCO_EDGE = 3        # the reference edge at which dco_en rises
 SETTLE_FLAT = 10e-12       # s a cycle: flat when the trend moves the error under a third of 300 ps in 10 cycles
 SETTLE_RUNS_US = (10.0, 20.0)   # simulated lengths tried in turn until the error is flat and lock high
+# The logic sees dclk at the first time point past its edge (adc_bridge), so the largest step is its
+# latency: at 2 ns the loop did not settle (tt, 4 us), at 1 ns it does.
+SETTLE_TMAX = "1n"
 
 
 def fill(template, fields):
@@ -669,19 +689,6 @@ def fill(template, fields):
     if left:
         raise BenchError(f"{template}: fields not filled: {sorted(set(left))}")
     return text
-
-
-def workers():
-    """ngspice sessions for the ring's points. Every session starts the ring and waits its 100 ns
-    warm-up (80 periods at 800 MHz, a third of the fit's ring time in two sessions), so fewer sessions cost
-    less. The fit's eleven points at 800 MHz plan to 637 ns of ring in one or two sessions and 738 ns in
-    three (dco_meas.plan_sessions: the supply point waits its own warm-up): two a corner, one on a
-    2-core machine."""
-    return max(1, min(2, (os.cpu_count() or 1) // 3))
-
-
-def search_band(env, f_target, vrep, tag):
-    return ring_fit.search_band(env["header"], env["netlist"], str(env["dir"] / f"search_{tag}"), vrep, f_target)
 
 
 def divider_delays(env, kit, f_ring):
@@ -753,7 +760,7 @@ def ring_model_text(fit, d_fb, fb_duty, vdd, n):
         "XFIT": f"{max(abs(d) for d in VP_OFFSETS):.4f}",
         "S_HI": f"{max(0.0, fit['k1'] + 2 * fit['k2'] * max(VP_OFFSETS)) / 1e9:.6e}",
         "S_LO": f"{max(0.0, fit['k1'] + 2 * fit['k2'] * min(VP_OFFSETS)) / 1e9:.6e}",
-        "PUSH": f"{fit['pushing'] / 1e9:.6e}", "VDD0": f"{vdd}", "FNOM": f"{fnom / 1e9:.9f}",
+        "VDD0": f"{vdd}", "FNOM": f"{fnom / 1e9:.9f}",
         "FNOM_HZ": f"{fnom:.6e}", "DIV_DELAY": f"{d_fb:.6e}", "N": n,
         "FB_CENTRE": f"{centre:.9f}", "FB_LEVEL": f"{math.cos(centre):.9f}",
         "SHARP_FB": f"{2.2 * n / (2 * math.pi * fnom * 30e-12) / math.sin(centre):.1f}",
@@ -786,7 +793,7 @@ def settle_deck(env, kit, vvp, ring_file, ph0, tstop, wave):
         "VHALF": f"{vdd / 2:.4f}", "VDD": f"{vdd:.4f}", "VVP": pathlib.Path(vvp).name,
         "DIGITAL_OUTS": " ".join(douts), "ANALOG_OUTS": " ".join(outs),
         "F1_NETS": wrap([f"f1_{i}" for i in range(F1)]), "F2_NETS": wrap([f"f2_{i}" for i in range(F2)]),
-        "TSTEP": "20p", "TSTOP": f"{tstop:.4e}", "TMAX": "1n", "WAVE": wave, "PH0": f"{ph0:.9f}"})
+        "TSTEP": "20p", "TSTOP": f"{tstop:.4e}", "TMAX": SETTLE_TMAX, "WAVE": wave, "PH0": f"{ph0:.9f}"})
     return deck
 
 
@@ -802,10 +809,9 @@ def run_settle(env, kit, pump):
     wall0 = time.time()
     vdd = env["vdd"]
     f_t = N_LOOP * F_REF
-    fit = ring_at(env, f_t)
+    fit = ring_at(env, f_t, "settle")
     figure("kvp800_mhz_per_v", fit["kvp"] / 1e6)
     figure("kvp800_curvature_mhz_per_v2", fit["k2"] / 1e6)
-    figure("pushing_mhz_per_v", fit["pushing"] / 1e6)
     local = fit["step1_ns"]
     figure("fine1_step_ps", local * 1e3)
     figure("fine2_step_ps", fit["step2_ns"] * 1e3)
@@ -901,7 +907,7 @@ def main():
         return 0
     # the model's ring points run at a lower priority than the settling run's, which ends CI
     os.environ["DCO_MEAS_NICE"] = "5"
-    fit = ring_at(env, N_LOOP * F_REF)
+    fit = ring_at(env, N_LOOP * F_REF, "model" if mode == "model" else "settle")
     dco800 = dco_from_fit(fit, N_LOOP * F_REF)
     say(f"dco at {dco800['f_hz'] / 1e6:.2f} MHz: coarse {dco800['coarse']} fine1 {dco800['f1']} fine2 {dco800['f2']}")
     figure("kvp800_mhz_per_v", dco800["kvp"] / 1e6)

@@ -2,20 +2,22 @@
 
     import ring_fit
     vrep = ring_fit.vrep_at(header, netlist, workdir)
-    fit = ring_fit.fit_ring(header, netlist, workdir, vdd, vrep, 800e6, workers=3)
+    fit = ring_fit.fit_loop(header, netlist, workdir, vdd, vrep, 800e6, fine1=(1, 2))
 
 vrep_at: the operating point of the bias and the pump with the pump off (vp = vrep).
-search_band: the band and fine-1 count nearest the target from quick points (codes only).
-fit_ring: precise points (bench/measure.py) at that code, as the levels of staircases
-(bench/dco_meas.py): the period, the fine-2 step (fine-2 from 3 loads to none), the gain of vp over
-vrep -100..+100 mV, the supply pushing (vdd +20 mV), and the own steps of the fine-1 loads k - 1, k
-and k + 1 from the counts k - 1 .. k + 2. Each bench that needs the fit runs it in its own folder.
-centre_figures: the figures of the centre point alone, for a bench that does not use the fine-1 steps.
+search_band, fit_points, centre_figures: the osc bench's band search (quick points, codes only) and
+the figures of its centre point (the centre, fine-2 at 0, the five vp offsets, the supply).
+fit_loop: the model's and the settling run's fit. One quick session places the band and the fine-1
+count (place), then one staircase of precise points (bench/dco_meas.py) gives the gain of vp over vrep
+-100..+100 mV, the fine-2 step (3 to 6 loads), the own steps of the fine-1 loads above the count and,
+when asked, the supply pushing (vdd +20 mV) and the next band's step. Each bench that needs the fit
+runs it in its own folder.
 """
 import math
 import os
 import re
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -90,24 +92,13 @@ def search_band(header, netlist, workdir, vrep, f_target, bands_out=None):
 
 
 def fit_points(c, k, vrep, vdd, f_target):
-    """The fit's precise points at band c around fine-1 count k, in the order fit_ring reads them."""
+    """The centre's eight precise points at band c, fine-1 count k, in the order centre_figures reads
+    them: the centre, fine-2 at 0, the five vp offsets, the supply."""
     centre = dict(coarse=c, f1=k, f2=3, vp=vrep, vdd=vdd, fest=f_target)
     pts = [centre, dict(centre, f2=0)]
     pts += [dict(centre, vp=vrep + d) for d in VP_OFFSETS]
     pts += [dict(centre, vdd=vdd + VDD_OFFSET)]
-    pts += [dict(centre, f1=j) for j in (k - 1, k + 1, k + 2)]
     return pts
-
-
-def fit_ring(header, netlist, workdir, vdd, vrep, f_target, workers=3, log=print):
-    """The ring model at this corner near f_target (see the module's text). Raises DcoSimError when a
-    point can't be measured or a load does not slow the ring."""
-    quick = {}
-    c, k0, _ = search_band(header, netlist, os.path.join(workdir, 'search'), vrep, f_target, quick)
-    k = min(F1 - 2, max(1, k0 + QUICK_F1_SHIFT))
-    res = dco_meas.measure_precise(header, netlist, fit_points(c, k, vrep, vdd, f_target), workdir,
-                                   workers=workers, name="fit")
-    return fit_from(res, c, k, k0, vrep, quick, log)
 
 
 def centre_figures(res, vdd_offset=VDD_OFFSET):
@@ -127,27 +118,189 @@ def centre_figures(res, vdd_offset=VDD_OFFSET):
             "kvp_freqs": freqs, "kvp_offsets": offsets}
 
 
-def fit_from(res, c, k, k0, vrep, quick, log=print):
-    """The fit's dict from the results of fit_points(c, k, ...), in that order."""
+# ------------------------------------------------------------------ the loop benches' fit
+# Bands probed at fine-1 mid, and the band whose fine-1 top gives the fine-1 step. 800 MHz lies in
+# band 0 (ss), 1 (tt) or 3 (ff); band 0 steps to band 1 by 209 ps at tt against 165 ps for the next
+# bands, so every band is probed rather than read off a straight line.
+PROBE_BANDS = 4
+SPAN_BAND = 1
+LOOP_GRID = 100
+FINE2_TOP = 6              # the fine-2 step is taken from 3 to this many loads engaged
+
+
+def probe_points(f_target):
+    """The quick levels that place the loop benches' code: each probed band at fine-1 mid and then the
+    span band at its fine-1 top, fine-2 at 3. The top comes last because loads that fall idle shift
+    the ring for tens of nanoseconds (a band's level read after the top ran 11 ps long). Each guess
+    lies below the level's own frequency at every corner (ss: 506 MHz at band 3's fine mid), so that
+    no level runs short and needs a session again."""
+    mid1 = F1 // 2 + 1
+    pts = [dict(coarse=b, f1=mid1, f2=3, fest=f_target / (1 + 0.3 * b)) for b in range(PROBE_BANDS)]
+    pts.append(dict(coarse=SPAN_BAND, f1=F1, f2=3, fest=f_target / 1.6))
+    return [dict(p, seq=i) for i, p in enumerate(pts)]
+
+
+def place_from(res, f_target):
+    """The band c and fine-1 count k nearest f_target at fine-2 3, from the results of probe_points:
+    the slowest band whose fine-1 mid is at or above the target, and the count that the mean fine-1
+    step of the span band gives within it. Returns (c, k, law); law holds the fine-mid periods and
+    the mean step (ns). Raises DcoSimError when the target lies outside the probed bands' reach."""
+    mid1 = F1 // 2 + 1
+    per = {(r["coarse"], r["f1"]): 1e9 / r["f_hz"] for r in res}
+    mids = [per[(b, mid1)] for b in range(PROBE_BANDS)]
+    step = (per[(SPAN_BAND, F1)] - mids[SPAN_BAND]) / (F1 - mid1)
+    if step <= 0 or any(b <= a for a, b in zip(mids, mids[1:])):
+        raise dco_meas.DcoSimError(f"the probe's periods do not rise with the codes: bands {mids} ns, "
+                                   f"fine-1 step {step} ns")
+    t_target = 1e9 / f_target
+    above = [b for b in range(PROBE_BANDS) if mids[b] <= t_target]
+    c = max(above) if above else 0
+    k = mid1 + (t_target - mids[c]) / step
+    if not 0 <= k <= F1:
+        raise dco_meas.DcoSimError(f"{f_target / 1e6:.1f} MHz lies outside band {c}'s fine-1 range "
+                                   f"(fine-1 {k:.1f} by the probe)")
+    k = int(round(min(F1 - 2, max(1, k))))
+    return c, k, {"mid_ns": mids, "step1_ns": step}
+
+
+def place(header, netlist, workdir, vrep, f_target):
+    """The loop benches' code near f_target from one quick session (probe_points, place_from)."""
+    pts = [dict(p, vp=vrep) for p in probe_points(f_target)]
+    res = dco_meas.measure_many(header, netlist, pts, workdir, workers=1, name="probe")
+    return place_from(res, f_target)
+
+
+def other_band(c):
+    """The band beside c whose step the model takes: the next slower one, as the osc bench steps."""
+    return c + 1 if c + 1 < 2 ** M else c - 1
+
+
+def other_band_guess(law, c, f_target):
+    """other_band(c)'s frequency at the fit's fine codes, from the probe's band periods."""
+    mids = law["mid_ns"]
+    b = other_band(c)
+    rise = mids[b] - mids[c] if b < len(mids) else (mids[-1] - mids[-2]) * (b - c)
+    return 1e9 / (1e9 / f_target + rise)
+
+
+def other_band_point(law, c, k, vrep, vdd, f_target, grid=LOOP_GRID):
+    """The precise point in other_band(c) at the fit's fine codes, at the fit's own time step (period/grid
+    of f_target), since the step itself moves a ring's period (period/50 reads the ring 0.7 % slower
+    than period/200): its grid is scaled to its frequency. Its guess lies 2.5 % under the probe's
+    estimate, so that its level never runs short, yet within the 5 % by which dco_meas lets a
+    crossing's step exceed period/grid."""
+    fest = 0.975 * other_band_guess(law, c, f_target)
+    return dict(coarse=other_band(c), f1=k, f2=3, vp=vrep, vdd=vdd, fest=fest, grid=grid * f_target / fest)
+
+
+def vp_order(offsets=VP_OFFSETS):
+    """The order of the vp offsets in a session: of the orders that balanced() gives with each offset
+    first (each blind to a linear drift), the one least tilted by a drift that bends, as a started
+    ring's does (tt, period/50: +0.25, +0.15, +0.11 MHz over its first three 30 ns levels, then about
+    0.04 MHz a level). Its slope's tilt by that drift is -0.2 % against +1.3 % for balanced() alone."""
+    best = None
+    for first in range(len(offsets)):
+        values = [offsets[first]] + [x for j, x in enumerate(offsets) if j != first]
+        order = [values[i] for i in dco_meas.balanced(values)]
+        x = np.asarray(order) - np.mean(order)
+        at = np.arange(len(x)) - (len(x) - 1) / 2
+        tilt = (abs(float(np.dot(x, at ** 2 - np.mean(at ** 2)))), abs(float(np.dot(x, at))))
+        if best is None or tilt < best[0]:
+            best = (tilt, order)
+    return [offsets.index(x) for x in best[1]]
+
+
+def loop_points(c, k, vrep, vdd, f_target, fine1=(1, 2), supply=False, grid=LOOP_GRID):
+    """The loop benches' precise levels at band c, fine-1 count k, in one session's order: the centre
+    (fine-2 3, vp at vrep) as the start, the five vp offsets (vp_order()), fine-2 at FINE2_TOP, then
+    fine-1 at k + d for each d of fine1, and with supply the last level again 20 mV higher. The start
+    level only takes the ring through its start: at tt an offset level read there lay 0.9 MHz below the
+    parabola through the later four. Every later step but the supply's engages loads only
+    (dco_meas.gentle), so the levels wait 2 periods and no load falls idle to drift anew. Returns
+    (roles, points); roles names each level (start, vp, fine2, fine1, supply)."""
+    if any(d <= 0 for d in fine1) or k + max(fine1, default=0) > F1:
+        raise ValueError(f"fine-1 counts {fine1} above {k} must rise within 0..{F1}")
+    centre = dict(coarse=c, f1=k, f2=3, vp=vrep, vdd=vdd, fest=f_target, grid=grid)
+    levels = [("start", centre)]
+    levels += [("vp", dict(centre, vp=vrep + VP_OFFSETS[i])) for i in vp_order()]
+    levels.append(("fine2", dict(centre, f2=FINE2_TOP)))
+    levels += [("fine1", dict(centre, f1=k + d, f2=FINE2_TOP)) for d in sorted(fine1)]
+    if supply:
+        levels.append(("supply", dict(levels[-1][1], vdd=vdd + VDD_OFFSET)))
+    return [r for r, _ in levels], [dict(p, seq=i) for i, (_, p) in enumerate(levels)]
+
+
+def loop_fit_from(roles, res, c, k, vrep, law, log=print):
+    """The ring model near the target from loop_points' results, as the ring stands after its start
+    level: K_vp (measure.kvp over the five offsets) and the parabola over vp - vrep; the centre's
+    frequency, the last vp level's brought to vrep by that parabola, and that level's current; the
+    fine-2 step from it to FINE2_TOP; the own step of each fine-1 load between the measured counts (a
+    load without one takes the mean of its node, which alternates with the count's parity); the base
+    period; and the supply pushing when measured. Raises DcoSimError when a level is missing or a
+    load does not slow the ring."""
     per = lambda r: 1e9 / r["f_hz"]                       # ns
-    centre = centre_figures(res)
-    step2 = centre["step2_ns"]
-    t_k = {r["f1"]: per(r) for r in [res[0]] + res[-3:]}
-    steps = {j: t_k[j + 1] - t_k[j] for j in range(k - 1, k + 2)}   # load j engaged: f1 = j -> j + 1
-    if min(steps.values()) <= 0:
-        raise dco_meas.DcoSimError(f"a fine-1 load does not slow the ring: steps {steps} ns")
-    even = np.mean([v for j, v in steps.items() if j % 2 == 0])
-    odd = np.mean([v for j, v in steps.items() if j % 2 == 1])
-    all_steps = [steps.get(j, even if j % 2 == 0 else odd) for j in range(F1)]
-    t_base = t_k[k] - sum(all_steps[:k]) - 3 * step2
-    log(f"ring fit: band {c}, fine-1 window {k - 1}..{k + 2} (quick search placed {k0}), "
-        f"f at {k}: {res[0]['f_hz'] / 1e6:.3f} MHz")
-    return {"coarse": c, "k": k, "f_centre": centre["f_centre"], "i_centre": centre["i_centre"], "t_base_ns": t_base,
-            "steps_ns": all_steps, "step1_ns": float(np.mean(list(steps.values()))),  # loads k - 1 .. k + 1
-            "step2_ns": step2, "kvp": centre["kvp"], "k1": centre["k1"], "k2": centre["k2"],
-            "pushing": centre["pushing"], "vrep": vrep, "kvp_freqs": centre["kvp_freqs"],
-            "kvp_offsets": centre["kvp_offsets"], "bands_quick_hz": quick}
+    got = {role: [r for q, r in zip(roles, res) if q == role] for role in set(roles)}
+    missing = [role for role in ("start", "vp", "fine2") if role not in got]
+    if len(roles) != len(res):
+        missing = ["a result"]
+    if missing:
+        raise dco_meas.DcoSimError(f"the ring fit lacks its {', '.join(missing)} level")
+    offsets = [r["vp"] - vrep for r in got["vp"]]
+    freqs = [r["f_hz"] for r in got["vp"]]
+    quad = np.polyfit(offsets, freqs, 2)
+    last = got["vp"][-1]
+    f_centre = last["f_hz"] - (np.polyval(quad, offsets[-1]) - np.polyval(quad, 0.0))
+    top = got["fine2"][0]
+    step2 = (per(top) - 1e9 / f_centre) / (top["f2"] - 3)
+    if step2 <= 0:
+        raise dco_meas.DcoSimError("the fine-2 loads do not slow the ring")
+    t_k = {k: per(top)}
+    t_k.update({r["f1"]: per(r) for r in got.get("fine1", [])})
+    counts = sorted(t_k)
+    steps = {}
+    for a, b in zip(counts, counts[1:]):
+        if t_k[b] - t_k[a] <= 0:
+            raise dco_meas.DcoSimError(f"fine-1 {a} to {b} does not slow the ring: {t_k} ns")
+        for j in range(a, b):
+            steps[j] = (t_k[b] - t_k[a]) / (b - a)
+    mean = float(np.mean(list(steps.values()))) if steps else law["step1_ns"]
+    parity = {p: [v for j, v in steps.items() if j % 2 == p] for p in (0, 1)}
+    node = {p: float(np.mean(v)) if v else mean for p, v in parity.items()}
+    all_steps = [steps.get(j, node[j % 2]) for j in range(F1)]
+    t_base = 1e9 / f_centre - sum(all_steps[:k]) - 3 * step2
+    out = {"coarse": c, "k": k, "f_centre": f_centre, "i_centre": last["i_a"], "t_base_ns": t_base,
+           "steps_ns": all_steps, "step1_ns": mean, "step2_ns": step2, "kvp": measure.kvp(offsets, freqs),
+           "k1": quad[1], "k2": quad[0], "vrep": vrep, "kvp_freqs": freqs, "kvp_offsets": offsets, "law": law}
+    if "supply" in got:
+        below = got["fine1"][-1] if "fine1" in got else top
+        out["pushing"] = (got["supply"][0]["f_hz"] - below["f_hz"]) / VDD_OFFSET
+    rise = (f_centre - got["start"][0]["f_hz"]) / 1e6
+    log(f"ring fit: band {c}, fine-1 {k} ({', '.join(str(j) for j in counts)} measured at fine-2 "
+        f"{FINE2_TOP}), f at {k}: {f_centre / 1e6:.3f} MHz, {rise:+.3f} MHz from the start level")
+    return out
 
 
 def ring_period_ns(fit, f1, f2):
     return fit["t_base_ns"] + sum(fit["steps_ns"][:f1]) + f2 * fit["step2_ns"]
+
+
+def fit_loop(header, netlist, workdir, vdd, vrep, f_target, fine1=(1, 2), supply=False, band_step=False,
+             grid=LOOP_GRID, log=print):
+    """The loop benches' ring fit near f_target: place(), then loop_points() in one session and, with
+    band_step, the centre's codes in other_band() in a session of its own at the same grid, both at
+    once. Returns loop_fit_from()'s dict, with other_band_hz when band_step."""
+    c, k, law = place(header, netlist, os.path.join(workdir, "probe"), vrep, f_target)
+    log(f"ring probe: bands {', '.join(f'{1e3 / t:.1f}' for t in law['mid_ns'])} MHz at fine-1 mid, "
+        f"fine-1 step {law['step1_ns'] * 1e3:.3f} ps: band {c}, fine-1 {k}")
+    roles, pts = loop_points(c, k, vrep, vdd, f_target, fine1, supply, grid)
+    jobs = [(pts, "fit")]
+    if band_step:
+        jobs.append(([other_band_point(law, c, k, vrep, vdd, f_target, grid)], "band"))
+    with ThreadPoolExecutor(max_workers=len(jobs)) as ex:
+        res = list(ex.map(lambda job: dco_meas.measure_precise(header, netlist, job[0],
+                                                               os.path.join(workdir, job[1]), workers=1,
+                                                               name=job[1]), jobs))
+    fit = loop_fit_from(roles, res[0], c, k, vrep, law, log)
+    if band_step:
+        fit["other_band_hz"] = res[1][0]["f_hz"]
+    return fit

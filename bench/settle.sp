@@ -7,7 +7,10 @@
 .include @KIT_CELLS@
 .include @RING_MODEL@
 
-.options method=trap
+* bypass: a device whose terminals did not move is not evaluated again. Most of this deck is idle
+* between edges (bias, code buffers, the pump off its pulses): a quarter less time for the same
+* points (tt, 4 us: 154 s against 199 s; fb's edges within the same 3 ps of the phase model's)
+.options method=trap bypass=1 klu
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vio vio 0 {vdd}
@@ -22,6 +25,11 @@ Xrefb refs vss vss vio vio ref sky130_fd_sc_hd__clkbuf_4
 * The ring model's edges come from B-sources, which give ngspice no breakpoints: a step of up to TMAX
 * that ended on a reference corner once jumped an fb edge, and the PFD then saw fb 450 ps early (tt,
 * 9.46 us). These corners of a 0 V source hold the step to 100 ps within 0.8 ns of each reference edge.
+* ngspice restarts the step at a tenth of the interval after each corner, so they set about 75 of the
+* 200 time points a reference cycle. Corners 200 ps apart saved a fifth of the points and left fb's
+* edges 7 ps rms off the phase model's within the comb, against 3 ps; a tighter charge tolerance in
+* their place (chgtol 1e-16) cost a fifth more points and left fb's edges beyond 0.8 ns of ref 39 ps
+* off, against 26 ps with the comb (tt, 4 us runs).
 Vbrk brk 0 PWL(@BRK_PWL@)
 Rbrk brk 0 1k
 

@@ -1,8 +1,9 @@
 * ring_model: the DCO and its dividers as a phase model, fitted to the oscillator and divider benches at one corner
 * The settling run's script fills in the fields between at signs from its block measurements.
 *
-* f = 1 / (T_BASE + sum of the engaged loads' steps) + K1 x + K2 x^2 + PUSH (vdd - VDD0), x = vp - VREP
-* within the fitted +- XFIT, and each end's slope (never below zero) beyond it
+* f = 1 / (T_BASE + sum of the engaged loads' steps) + K1 x + K2 x^2, x = vp - VREP within the fitted
+* +- XFIT, and each end's slope (never below zero) beyond it. The settling run holds vdd at a fixed
+* source, so the model has no supply term.
 * Periods are in ns and frequencies in GHz, so every node stays near 1 V. Each fine-1 load has its own
 * period step (they alternate between two nodes of the ring); the seven fine-2 loads share one.
 * The ring's phase, less FNOM * time, is the voltage on cph in cycles (1 pF charged by 1 mA per GHz),
@@ -25,7 +26,7 @@ Bper per vss V = @T_BASE@
 Bx x vss V = v(vp) - @VREP@
 Bxc xc vss V = max(-@XFIT@, min(@XFIT@, v(x)))
 Bfreq freq vss V = 1 / v(per) + @K1@ * v(xc) + @K2@ * v(xc) * v(xc)
-+ + @S_HI@ * max(0, v(x) - @XFIT@) + @S_LO@ * min(0, v(x) + @XFIT@) + @PUSH@ * (v(vdd, vss) - @VDD0@)
++ + @S_HI@ * max(0, v(x) - @XFIT@) + @S_LO@ * min(0, v(x) + @XFIT@)
 Bph vss ph I = 1e-3 * (v(freq) * max(0, min(1, v(en, vss) / @VDD0@)) - @FNOM@)
 Cph ph vss 1p
 

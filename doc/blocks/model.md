@@ -40,13 +40,19 @@ detector and bias on transistors and the logic in d_cosim, and replaces the ring
 `model/ring_model.sp`, an ngspice subcircuit whose numbers the script fills in from transistor runs at
 the same corner:
 
-- f = 1/T + K1·(vp − vrep) + K2·(vp − vrep)² + K_dd·(vdd − vdd0), with T = T_base plus the step of
-  every engaged fine-1 load and fine-2 load. The fine-1 loads k − 1, k and k + 1 around the target
-  have their own steps; the others take the mean step of their node (they alternate between n1 and
-  osc). K1 and K2 are a quadratic fit over vrep −100..+100 mV.
-- The points are precise: 8 settling cycles, 20 measured periods, each crossing between points at
-  period/200 (bench/measure.py). Two rounds: the first at the searched codes (centre, fine-2 at 0,
-  five vp offsets, vdd + 20 mV), the second at fine-1 k − 1..k + 2 once k is placed on the target.
+- f = 1/T + K1·(vp − vrep) + K2·(vp − vrep)², with T = T_base plus the step of every engaged
+  fine-1 load and fine-2 load. The fine-1 loads k and k + 1 have their own steps; the others take the
+  mean step of their node (they alternate between n1 and osc, 6.8 and 4.8 ps at tt). K1 and K2 are a
+  quadratic fit over vrep −100..+100 mV. The run's supply is a fixed source, so the model has no
+  supply term.
+- The points are precise (8 settling periods at the start, 2 after each later step, 20 measured
+  periods) and run in one ngspice run at period/100. Period/50, the step of the transistor runs that
+  this model stands for, scatters the ring's period from one period to the next too much for the
+  fine-2 step (below, "Which step"). One quick run first places the band and k: every band 0..3 at fine-1 mid and band 1 at
+  its fine-1 top. The staircase then starts at the centre (a level used for nothing, since a started
+  ring changes fast over its first 20 ns), takes the five vp offsets in an order that neither a
+  linear nor a bending drift tilts, fine-2 from 3 to 6 loads and fine-1 at k + 1 and k + 2, so that
+  every step after the start engages loads only (doc/failures/loop_fit_start_level.md).
 - The phase is the voltage on a 1 pF capacitor charged by 1 mA per GHz of f − N·f_ref, so it stays
   within a few cycles; fb rises every N cycles, the dividers' delay (psc and swc on transistors at
   the corner, modulo a ring period) after the ring edge; dclk every 4 cycles. The ring runs only while
@@ -54,7 +60,7 @@ the same corner:
 - fb stays high for the fraction of its period that the same divider run measures (its falling
   crossing after each counted rise), about half. The bang-bang detector reads fb's level, so a 50 %
   model duty would hide a divider whose fb is high for only part of the period.
-- The vp node carries the load pfet's gate (10 fF); fb leaves through a kit clkbuf_4.
+- The vp node carries the load pfet's gate (35 fF, an estimate); fb leaves through a kit clkbuf_4.
 
 ## Ten-cycle runs on transistors
 
@@ -114,6 +120,127 @@ took 1023 s of the 1474 s (32,998 time points for 720 ns), the pre-roll 338 s an
 113 s. Dropping the ring fit and the pump bench took the work outside the two transients from 8.9 to
 1.9 CPU-minutes, and the four edges of pump lead added 160 ns to the main run (one edge since the pump enables quietly). A coarser step buys little (doc/failures/cycles_time_step.md): at period/25 the
 same deck took a fifth less time and spoiled the ring's edges.
+
+## Cost of the model and settling benches
+
+Both benches measure their own ring points, and those points were most of their cost: at dba9e1a a
+quick band search of seven or eight ngspice runs, then eleven precise points at period/200 in two
+runs, and for the model one more point in a run of its own. Each bench now runs one quick run
+(`ring_fit.place`: bands 0..3 at fine-1 mid and band 1 at its fine-1 top) and one staircase of nine
+levels at period/100 (`ring_fit.fit_loop`, order above); the model's next-band point runs beside it at
+the same time step. The settling run keeps its 10 us and its time points, with device bypass on.
+
+### Which step
+
+The same nine levels at tt (the model's set), one ngspice run each on this machine, schematic, band 1,
+fine-1 42, K_vp carried from the centre's frequency to 800 MHz by f² as the model does:
+
+| step | f centre (MHz) | K_vp (MHz/V) | fine-1 step (ps) | fine-2 step (ps) | pushing (MHz/V) | period-to-period scatter (MHz rms) | CPU |
+|---|---|---|---|---|---|---|---|
+| period/50 | 801.40 | 39.30 | 5.845 | 1.098 | 599.5 | 0.01..0.90 | 455 s |
+| period/100 | 806.20 | 40.52 | 6.149 | 1.087 | 609.8 | 0.05..0.14 | 769 s |
+| period/200 | 807.31 | 40.99 | 6.103 | 1.096 | 612.2 | 0.01..0.18 | 1192 s |
+
+Period/50 reads K_vp and the fine-1 step 4 % below period/200, more than the 1.3 % that single K_vp
+runs at fine-1 46 showed, and on some levels the period jumps from one period to the next by up to
+±1.4 MHz, so a level's 20 periods keep a few tenths of a MHz of it. The settling run's first fits at
+period/50 read the fine-2 step at ff 0.577 ps, 36 % under period/100's 1.054 ps, and seven fine-2
+loads then spanned 0.78 of a fine-1 step. Both benches therefore take period/100 (K_vp 1.1 % low, the
+steps and the pushing within 1 %).
+
+### Side by side at tt
+
+One machine, shared with 6..10 other processes, tt, schematic. Old is dba9e1a (staircases without
+warm-up, levels in rising code order); each bench's own cpu_min and wall_min. A run of b14dc83 on the
+same machine earlier (100 ns warm-up, osc loaded by two buf_2 inputs rather than the IP's next stages)
+is given for its figures and cost.
+
+| model bench | b14dc83 | dba9e1a | new, period/50 | new |
+|---|---|---|---|---|
+| K_vp at 800 MHz (MHz/V) | 41.82 | 41.85 | 39.30 | 40.52 |
+| fine-2 LSB at 800 MHz (MHz) | 0.697 | 0.507 | 0.703 | 0.700 |
+| coarse step at 800 MHz (MHz) | 105.74 | 106.26 | 110.50 | 107.50 |
+| bw_min / bw_max (MHz) | 1.456 / 1.526 | 1.450 / 1.524 | 1.461 / 1.528 | 1.456 / 1.527 |
+| pm_min_deg | 72.73 | 73.63 | 72.76 | 72.60 |
+| lock_time_us | 12.10 | 40 (no lock at N = 20, 30, 32) | 11.02 | 13.54 |
+| supply_step_max_mv | 33.1 | not reached | 33.1 | 33.1 |
+| prop_hold_fine1_steps | 0.449 | not reached | 0.429 | 0.416 |
+| cpu_min / wall_min | 54.4 / 38.2 | exit 1 after 35.1 wall minutes | 11.4 / 10.3 | 17.1 / 15.2 |
+
+At dba9e1a the fine-2 step read 27 % low and the bench failed (doc/failures/loop_fit_start_level.md).
+The period/50 run took its next-band point at that band's own period/50, a coarser step than the
+fit's; the point now runs at the fit's own step.
+
+| settling run at tt | dba9e1a | new, period/50 | new |
+|---|---|---|---|
+| ring model's K_vp, fine-1 step, fine-2 step | 41.85 MHz/V, 6.27 ps, 0.79 ps | 39.44 MHz/V, 5.84 ps, 1.10 ps | 41.15 MHz/V, 6.13 ps, 1.09 ps |
+| start_error_ps / start_freq_error_mhz | 385.3 / −5.43 | 392.3 / −6.03 | 403.2 / −6.47 |
+| lock_error_ps / lock_out | 5.71 / 1 | 3.62 / 1 | 5.56 / 1 |
+| settle_peak_error_ps | 1564 | 1579 | 1555 |
+| wander_ps | 3.30 | 3.14 | 2.80 |
+| lock_rise_us | 8.32 | 3.68 | 4.08 |
+| cpu_min / wall_min | 42.1 / 29.3 | 16.7 / 17.9 | 20.5 / 21.4 |
+
+The old ring model's seven fine-2 loads spanned 0.88 of a fine-1 step, so lock rose late.
+
+### All corners
+
+The model bench (`signoff sim signoff/ridpll.toml model --corner C`, schematic, this change's code at
+period/100, machine shared as above), with the clean-clone CI of e0b2321 beside it:
+
+| model | tt | ss | ff | CI of e0b2321 (tt / ss / ff) |
+|---|---|---|---|---|
+| bw_min_mhz (row ≥ 1.0) | 1.456 | 1.449 | 1.117 | 1.46 / 1.46 / 1.10 |
+| bw_max_mhz (row ≤ 2.0) | 1.527 | 1.770 | 1.476 | 1.53 / 1.79 / 1.47 |
+| pm_min_deg (row ≥ 55) | 72.60 | 67.52 | 75.43 | 72.7 / 67.0 / 75.9 |
+| lock_time_us (row ≤ 20) | 13.54 | 12.98 | 11.78 | 12.1 / 11.9 / 14.3 |
+| supply_step_max_mv | 33.1 | 37.8 | 33.1 | 33.1 / 36.6 / 33.7 |
+| prop_hold_fine1_steps | 0.416 | 0.394 | 0.340 | 0.45 / 0.42 / 0.29 |
+| K_vp at 800 MHz (MHz/V) | 40.52 | 82.83 | 21.81 | |
+| coarse step at 800 MHz (MHz) | 107.5 | 173.0 | 83.6 | |
+| cpu_min / wall_min | 17.1 / 15.2 | 16.2 / 14.7 | 20.3 / 18.2 | CPU 28.3 / 24.8 / 28.5 |
+
+The settling run, same runs:
+
+| settle | tt | ss | ff | CI of e0b2321 (tt / ss / ff) |
+|---|---|---|---|---|
+| lock_error_ps (row ≤ 300) | 5.56 | 12.46 | 5.83 | 5.8 / 9.4 / 4.2 |
+| lock_out (row ≥ 1) | 1 | 1 | 1 | 1 / 1 / 1 |
+| start_error_ps | 403.2 | 391.8 | 402.2 | |
+| start_freq_error_mhz (fine-1 step at 800 MHz) | −6.47 (3.9) | −7.29 (4.7) | −5.71 (3.1) | |
+| settle_peak_error_ps | 1555 | 1658 | 2819 | 1595 / 2194 / 2553 |
+| wander_ps | 2.80 | 5.35 | 2.29 | 2.9 / 4.2 / 2.3 |
+| lock_rise_us | 4.08 | 3.68 | 4.20 | 3.76 / 4.44 / 4.60 |
+| fine2_span_fine1_steps | 1.25 | 1.34 | 1.54 | |
+| main run (s, time points) | 275, 48,070 | 283, 45,350 | 484, 56,051 | |
+| cpu_min / wall_min | 20.5 / 21.4 | 19.6 / 20.4 | 25.8 / 26.8 | CPU 25.9 / 23.2 / 27.4 |
+
+Every row is met at every corner, and each run starts a fine-1 step or more slow and about 400 ps
+late. Neither bench reaches its budget (about 8 and 10 CPU-minutes a corner): at period/100 the
+staircase alone costs about 13 CPU-minutes on this machine, and the settling run's 10 us 5..8.
+
+### Where the time goes now
+
+At tt on the loaded machine: the pump's two decks 0.5 minute, the quick run 1.5..3, the staircase about
+13 (period/100), the model's next-band point beside it, the Icarus runs 0.5, the divider deck 1.3..2,
+the settling run's start runs 0.3..0.5 and its 10 us 6..8.
+
+- Icarus: 17 runs from reset in 9..11 CPU-seconds (each ends when lock rises), 12..15 supply-step runs
+  in 18..26. Nothing there was worth cutting.
+- The divider deck: a run of 3.2 fb periods in place of 4.3, counting from the first fb edge where the
+  counter reloads, read the same delays and duty at tt (fb 669.62 ps, dclk 328.73 ps, duty 0.4998,
+  5,340 against 7,175 time points), but at ff the first fb edge came 62 ring periods after the start
+  and only two followed, so the deck keeps its 4.3 periods. A step of period/20 read fb 18 ps late.
+- The settling run's time points: about 100 of its 200 a reference cycle lie within 1 ns of the
+  reference edge, set by the comb of 100 ps corners (bench/settle.sp); 38 come from the 1 ns largest
+  step and about 4 from each dclk edge. In 4 us runs of one deck at tt: device bypass took 154 s
+  against 199 s for the same points, with fb's edges as close to the phase model's (3 ps rms); corners
+  200 ps apart gave 15,908 points against 19,634 but left fb's edges 7 ps off; a charge tolerance of
+  1e-16 in place of the comb cost a fifth more points and left fb's edges 39 ps off where fb was
+  far from ref; an RC on fb's model edge in its place left them 36 ps off and the loop out of lock; a
+  2 ns largest step left the loop out of lock. Only bypass was kept.
+- A precise level costs its 8 or 2 waiting and 20 measured periods, about 24 periods of 800 MHz at
+  period/100. The count and the DCO deck's options belong to bench/dco_meas.py.
 
 ## Equations
 
@@ -395,8 +522,8 @@ model/run_loop.py --df-mhz -2.7 --phase-ps -400 --cycles 800 --vdd-step-mv -10 -
 
 The model bench (`python3 bench/loop.py model`, in CI) takes the corner's period law and pump line from
 its own points: the ring fit near 800 MHz (period, fine-1 and fine-2 steps, K_vp and pushing, brought
-to 800 MHz by f²), one more precise point at the same fine codes in the next slower band for the
-coarse step, and the pump's currents at codes 16 and 63. With that row it runs the logic from reset
+to 800 MHz by f²), a precise point at the same fine codes in the next slower band, at the fit's own
+time step, for the coarse step, and the pump's currents at codes 16 and 63. With that row it runs the logic from reset
 around the block models (`model/run_start.py`) for N = 16..32 and prints the longest time from the
 release to lock. In the clean-clone CI of commit 10aa1de (model, schematic points):
 
