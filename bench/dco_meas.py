@@ -31,6 +31,7 @@ import os
 import re
 import subprocess
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
@@ -148,16 +149,26 @@ def dco_levels(p, m_bits=M_BITS, n_f1=N_F1, n_f2=N_F2):
     return lv
 
 
-def _pwl(steps, edge=EDGE):
-    """A PWL source text from (time, value) steps: the first value from time 0, each change ramped
-    over `edge` from its time."""
+def _corners(steps, edge=EDGE):
+    """The corners of a PWL waveform from (time, value) steps: the first value from time 0, each change
+    ramped over `edge` from its time."""
     pts = [(0.0, steps[0][1])]
     for t, v in steps[1:]:
         if v != pts[-1][1]:
             pts += [(t, pts[-1][1]), (t + edge, v)]
+    return pts
+
+
+def _points(corners):
+    return " ".join(f"{t:.9g} {v:.6g}" for t, v in corners)
+
+
+def _pwl(steps, edge=EDGE):
+    """A PWL source text from (time, value) steps (a constant if the value never changes)."""
+    pts = _corners(steps, edge)
     if len(pts) == 1:
         return f"{pts[0][1]:.6g}"
-    return "pwl(" + " ".join(f"{t:.9g} {v:.6g}" for t, v in pts) + ")"
+    return "pwl(" + _points(pts) + ")"
 
 
 def gentle(prev, p):
@@ -170,14 +181,16 @@ def gentle(prev, p):
 
 def lead(mode, k, points):
     """Periods that level k of a staircase waits before its measured periods: the start-up settling
-    (mode's settle periods, and at least its warm-up time) for the first level and after a step that is
-    not gentle(), the transition after one that is. A point may carry its own warm-up."""
+    (mode's start periods, else its settle periods, and at least its warm-up time) for the first level,
+    the settle periods after a step that is not gentle(), the transition after one that is. A point
+    may carry its own warm-up."""
     p = points[k]
     if k and gentle(points[k - 1], p):
         return mode['transition']
     warmup = p.get('warmup', mode['warmup'])
-    return max(mode['settle'] if mode['check'] or k == 0 else mode['transition'],
-               int(np.ceil(warmup * p['fest'])))
+    if k == 0:
+        return max(mode.get('start', mode['settle']), int(np.ceil(warmup * p['fest'])))
+    return max(mode['settle'] if mode['check'] else mode['transition'], int(np.ceil(warmup * p['fest'])))
 
 
 def balanced(values):
@@ -199,37 +212,40 @@ def balanced(values):
 def staircase(points, mode):
     """The level times of a staircase: for each point, (begin, end) in seconds. The first level holds
     the enable's rise and the start-up settling, every other level its transition; each then holds
-    count + 1.2 periods of its guessed frequency, all LENGTH_MARGIN longer."""
+    count + 1.2 periods of its guessed frequency (and the mode's spare periods), all LENGTH_MARGIN longer."""
     spans, t = [], 0.0
     for k, p in enumerate(points):
-        length = (lead(mode, k, points) + mode['count'] + 1.2) * LENGTH_MARGIN / p['fest'] + (0.3e-9 if k == 0 else 0.0)
+        length = (lead(mode, k, points) + p.get('count', mode['count']) + 1.2 + mode.get('spare', 0.0)) \
+            * LENGTH_MARGIN / p['fest'] \
+            + (0.3e-9 if k == 0 else 0.0)
         spans.append((t, t + length))
         t += length
     return spans
 
 
-def deck_text(header, netlist, points, vdd, std, mode=PRECISE, dco_sp=DCO_SP, subckt='dco', pin_list=None,
-              levels=dco_levels, title='dco staircase', wave='stair.txt', grid=None):
-    """One deck, one transient: the points as the levels of a staircase.
-    A point is a dict: coarse (binary), f1 (0..63 engaged, thermometer), f2 (0..7), vp, fest, and
-    optionally vdd (its own supply, which the code pins' high level follows).
-    pin_list: the subcircuit's pins between vss and osc (default: those of cells/dco.sp);
-    levels(point): {pin: bool} for every code pin (pins other than en and vp)."""
+def sources(points, vdd, mode=PRECISE, pin_list=None, levels=dco_levels):
+    """The staircase's sources by name as (time, value) steps: the supply (vdd) and the loads' own
+    supply (vld), en (rising at 0.1 ns), every code pin (v + pin) and vp (vvp)."""
     pin_list = pin_list or pins()
-    code_pins = [q for q in pin_list if q not in ('en', 'vp')]
-    grid = grid or mode['grid']
-    spans = staircase(points, mode)
+    begin = [b for b, _ in staircase(points, mode)]
     supply = [p.get('vdd', vdd) for p in points]
-    begin = [b for b, _ in spans]
-    src = [f"Vdd vdd 0 {_pwl(list(zip(begin, supply)))}",
-           f"Ven en 0 pwl(0 0 0.1n 0 0.15n {supply[0]:.6g})"]
-    for q in code_pins:
-        src.append(f"V{q} {q} 0 " + _pwl([(b, s if levels(p)[q] else 0.0)
-                                         for b, s, p in zip(begin, supply, points)]))
-    src.append("Vvp vps 0 " + _pwl([(b, p['vp']) for b, p in zip(begin, points)]))
-    step = min(1.0 / p['fest'] for p in points) / grid
-    return f"""* {title}
-.include {header}
+    src = {'vdd': list(zip(begin, supply)), 'ven': [(0.0, 0.0), (0.1e-9, supply[0])]}
+    for q in pin_list:
+        if q not in ('en', 'vp'):
+            src['v' + q] = [(b, s if levels(p)[q] else 0.0) for b, s, p in zip(begin, supply, points)]
+    src['vvp'] = [(b, p['vp']) for b, p in zip(begin, points)]
+    src['vld'] = src['vdd']
+    return src
+
+
+def circuit_text(header, netlist, std, source_text, dco_sp=DCO_SP, subckt='dco', pin_list=None):
+    """The deck's circuit without its title and control: the ring, its loads as in the IP and the
+    sources (source_text(name) gives each source's value: a PWL text or a constant)."""
+    pin_list = pin_list or pins()
+    src = [f"Vdd vdd 0 {source_text('vdd')}", f"Ven en 0 {source_text('ven')}"]
+    src += [f"V{q} {q} 0 {source_text('v' + q)}" for q in pin_list if q not in ('en', 'vp')]
+    src.append(f"Vvp vps 0 {source_text('vvp')}")
+    return f""".include {header}
 .include {netlist}
 .include {std}
 {'.include ' + dco_sp if dco_sp else ''}
@@ -246,7 +262,7 @@ Xdut vdd vss {" ".join(pin_list)} osc {subckt}
 * The loads run from their own source at the same supply, so that i(vdd) is the ring's current alone.
 * The prescaler divides by 2 (mc low, as the swallow counter holds it at N = 32) into a clock inverter
 * like the counter's; the output buffer runs at divide-by-1 into a kit clkbuf_16 and 100 fF, as in TRACK.
-Vld vld 0 {_pwl(list(zip(begin, supply)))}
+Vld vld 0 {source_text('vld')}
 Xpsc vld vss osc vss p dclk psc
 Xld_p p vss vss vld vld nc_p sky130_fd_sc_hd__inv_2
 Xld_dclk dclk vss vss vld vld nc_dclk sky130_fd_sc_hd__clkbuf_1
@@ -257,7 +273,22 @@ Cw_osc osc vss 5f
 Cw_p p vss 3f
 Cw_dclk dclk vss 5f
 .options method=trap klu
-.control
+"""
+
+
+def deck_text(header, netlist, points, vdd, std, mode=PRECISE, dco_sp=DCO_SP, subckt='dco', pin_list=None,
+              levels=dco_levels, title='dco staircase', wave='stair.txt', grid=None):
+    """One deck, one transient: the points as the levels of a staircase.
+    A point is a dict: coarse (binary), f1 (0..63 engaged, thermometer), f2 (0..7), vp, fest, and
+    optionally vdd (its own supply, which the code pins' high level follows).
+    pin_list: the subcircuit's pins between vss and osc (default: those of cells/dco.sp);
+    levels(point): {pin: bool} for every code pin (pins other than en and vp)."""
+    grid = grid or mode['grid']
+    spans = staircase(points, mode)
+    src = sources(points, vdd, mode, pin_list, levels)
+    step = min(1.0 / p['fest'] for p in points) / grid
+    return f"""* {title}
+{circuit_text(header, netlist, std, lambda name: _pwl(src[name]), dco_sp, subckt, pin_list)}.control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
@@ -271,10 +302,11 @@ wrdata {wave} v(osc) i(vdd)
 """
 
 
-def read_levels(wave, points, vdd, mode=PRECISE, grid=None):
+def read_levels(wave, points, vdd, mode=PRECISE, grid=None, spread=None):
     """Each level's frequency and mean supply current from a staircase's waveform, in the points'
     order, or the MeasureError that kept a level from giving one. Each level is measured from the
-    crossing that ends its wait (lead)."""
+    crossing that ends its wait (lead). spread: how far the measured periods may lie apart, as a share
+    of their mean (a ring that carries a second edge for a while after a band change runs irregularly)."""
     grid = grid or mode['grid']
     cols = waveform.read_columns(wave, ['v(osc)', 'i(vdd)'])
     t, v, i = cols['time'], cols['v(osc)'], cols['i(vdd)']
@@ -287,13 +319,18 @@ def read_levels(wave, points, vdd, mode=PRECISE, grid=None):
             after = tc[(tc > begin + (EDGE if k else 0.0)) & (tc <= end)]
             if len(after) <= wait:
                 raise waveform.MeasureError(f"level {k}: {len(after)} rising crossings, {wait + 1} needed to settle")
-            per, t0, t1 = waveform.level_period(t, v, threshold, after[wait], end, count=mode['count'],
+            per, t0, t1 = waveform.level_period(t, v, threshold, after[wait], end, count=p.get('count', mode['count']),
                                                 grid=grid if mode['check'] else 1.0)
             i_a = -waveform.mean_between(t, i, t0, t1)
+            periods = np.diff(tc[(tc >= t0) & (tc <= t1)])
+            if spread is not None and np.ptp(periods) > spread * per:
+                raise waveform.MeasureError(f"level {k}: periods {np.min(periods):.4g}..{np.max(periods):.4g} s, "
+                                            f"more than {spread:.0%} apart")
         except waveform.MeasureError as error:
             out.append(error)
             continue
-        out.append(dict({q: x for q, x in p.items() if q not in ('grid', 'seq')}, f_hz=1.0 / per, i_a=i_a))
+        out.append(dict({q: x for q, x in p.items() if q not in ('grid', 'seq', 'count')}, f_hz=1.0 / per, i_a=i_a,
+                        t_begin=t0, t_end=t1))
     return out
 
 
@@ -428,6 +465,162 @@ def measure(header, netlist, coarse, f1, f2, vp=0.9, workdir='.', fest=6e8, kvp=
         mid['kvp_hz_per_v'] = (hi['f_hz'] - lo['f_hz']) / 0.1
         return mid
     return measure_precise(header, netlist, [dict(coarse=coarse, f1=f1, f2=f2, vp=vp, fest=fest)], workdir, **kw)[0]
+
+
+class Session:
+    """One ngspice process that holds the ring's deck and runs staircases on it, one transient each.
+    The kit's models are expanded once a session (about 35 s), not once a staircase: between
+    transients only the PWL sources change (alter), and each transient starts from its own operating
+    point with en low. The session holds a machine-wide slot (bench/slots.py) while it lives.
+
+        with dm.Session(header, netlist, workdir, 'span') as s:
+            rs = s.measure(points, mode=dm.PRECISE, grid=50)     # as measure_precise, in this session
+    """
+
+    def __init__(self, header, netlist, workdir, name, dco_sp=DCO_SP, subckt='dco', pin_list=None,
+                 levels=dco_levels):
+        self.dir, self.name = os.path.join(workdir, name), name
+        os.makedirs(self.dir, exist_ok=True)
+        workdir = self.dir
+        self.vdd = header_vdd(header)
+        self.pin_list, self.levels = pin_list or pins(), levels
+        self.runs = 0
+        std = std_subset(workdir)
+        net = ring_cells(netlist, workdir, _ring_roots(dco_sp=dco_sp, subckt=subckt))
+        placeholder = sources([dict(coarse=0, f1=0, f2=0, vp=self.vdd / 2, fest=1e9)], self.vdd,
+                              pin_list=self.pin_list, levels=levels)
+        self.names = list(placeholder)
+        deck = os.path.join(workdir, name + '.sp')
+        with open(deck, 'w') as fh:
+            fh.write(f"* {name}: ring session (bench/dco_meas.py)\n"
+                     + circuit_text(header, net, std, lambda n: "pwl(" + _points(_corners(placeholder[n]) + [(1e-9, placeholder[n][-1][1])]) + ")",
+                                    dco_sp, subckt, self.pin_list)
+                     + ".end\n")
+        self.log = open(os.path.join(workdir, name + '.log'), 'w')
+        self._slot = slots.slot()
+        self._slot.__enter__()
+        nice = int(os.environ.get('DCO_MEAS_NICE', '0'))
+        self.started = time.time()
+        self.proc = subprocess.Popen((['nice', '-n', str(nice)] if nice else []) + ['ngspice', '-p', deck],
+                                     stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                                     text=True, bufsize=1, cwd=workdir)
+        try:
+            out = self._send(['set num_threads=1', 'set wr_singlescale', 'set wr_vecnames', 'option numdgt=12',
+                              'save v(osc) i(vdd)'])
+            if re.search(r'(?im)^\s*error', out):
+                raise DcoSimError(f"session {name}: ngspice could not read {deck} (see {self.log.name})")
+        except DcoSimError:
+            self.close()
+            raise
+
+    def _send(self, commands):
+        """Sends commands and returns what ngspice printed for them, up to its echo of an end mark."""
+        self.runs += 1
+        mark = f"@@ {self.name} {self.runs}"
+        try:
+            self.proc.stdin.write("\n".join(commands + [f"echo {mark}"]) + "\n")
+            self.proc.stdin.flush()
+        except (BrokenPipeError, OSError):
+            raise DcoSimError(f"session {self.name}: ngspice has ended (see {self.log.name})")
+        out = []
+        while True:
+            line = self.proc.stdout.readline()
+            if not line:
+                raise DcoSimError(f"session {self.name}: ngspice ended before {commands[:1]} finished "
+                                  f"(see {self.log.name})")
+            # the progress lines that an interactive transient prints are left out of the log
+            if line.startswith(' Reference value'):
+                continue
+            self.log.write(line)
+            if line.strip() == mark:
+                self.log.write(f"* {time.time() - self.started:.1f} s after the session's start, "
+                               f"{self.cpu():.1f} CPU-seconds\n")
+                self.log.flush()
+                return "".join(out)
+            out.append(line)
+
+    def cpu(self):
+        """The session's CPU seconds so far (from /proc; 0 where that can't be read)."""
+        try:
+            with open(f"/proc/{self.proc.pid}/stat") as fh:
+                fields = fh.read().rsplit(')', 1)[1].split()
+            return (int(fields[11]) + int(fields[12])) / os.sysconf('SC_CLK_TCK')
+        except (OSError, IndexError, ValueError):
+            return 0.0
+
+    def run(self, points, mode=PRECISE, grid=None, step=None, check=None, near=1.33):
+        """One staircase as one transient, at time step `step` (default: the fastest level's period/grid).
+        Returns what read_levels gives, a level without a period as (error, observed frequency).
+        check: the grid that each measured crossing's step must meet (default: grid). near: how far a
+        level may run from its guess (None: any)."""
+        grid = grid or mode['grid']
+        pts = [dict(dict(vp=0.9, fest=6e8), **p) for p in points]
+        spans = staircase(pts, mode)
+        src = sources(pts, self.vdd, mode, self.pin_list, self.levels)
+        step = step or min(1.0 / p['fest'] for p in pts) / grid
+        wave = f"{self.name}_{self.runs + 1}.txt"
+        end = spans[-1][1] + 1e-9
+        commands = [f"alter @{n}[pwl] = [ {_points(_corners(src[n]) + [(end, src[n][-1][1])])} ]" for n in self.names]
+        commands += [f"tran {step:.4g} {spans[-1][1]:.4g} 0 {step:.4g}", f"wrdata {wave} v(osc) i(vdd)", "destroy all"]
+        out = self._send(commands)
+        if re.search(r'(?im)^\s*error|simulation\(s\) aborted|timestep too small', out):
+            raise DcoSimError(f"session {self.name}: ngspice failed on transient {self.runs} (see {self.log.name})")
+        wave = os.path.join(self.dir, wave)
+        try:
+            res = read_levels(wave, pts, self.vdd, mode, check or grid, spread=0.02 if mode['check'] else None)
+        except waveform.MeasureError as error:
+            raise DcoSimError(f"session {self.name}, transient {self.runs}: {error}")
+        out = []
+        for k, (p, r) in enumerate(zip(pts, res)):
+            if isinstance(r, dict) and near and not 1 / near < r['f_hz'] / p['fest'] < near:
+                # a level far from its guess is taken for a ring that still carries a second edge
+                out.append((waveform.MeasureError(f"level {k}: {r['f_hz']:.4g} Hz against a guess of "
+                                                  f"{p['fest']:.4g} Hz"), p['fest']))
+            elif isinstance(r, dict):
+                out.append(r)
+            else:
+                out.append((r, _observed(wave, pts, self.vdd, mode, k)))
+        return out
+
+    def measure(self, points, mode=PRECISE, grid=None, step=None, check=None, near=1.33):
+        """The points as one staircase; levels that gave no period run again, with the frequency they
+        showed, in a staircase of their own (three rounds). Raises DcoSimError if one still gives none."""
+        pts = [dict(p) for p in points]
+        out = [None] * len(pts)
+        for _ in range(3):
+            todo = [i for i in range(len(pts)) if not isinstance(out[i], dict)]
+            if not todo:
+                break
+            again = [pts[i] for i in todo]
+            if todo[0] != 0 and 'warmup' in pts[0]:
+                again[0] = dict(again[0], warmup=pts[0]['warmup'])
+            for i, r in zip(todo, self.run(again, mode, grid, step, check, near)):
+                out[i] = r
+                if not isinstance(r, dict):
+                    pts[i]['fest'] = r[1]
+        bad = [i for i in range(len(pts)) if not isinstance(out[i], dict)]
+        if bad:
+            raise DcoSimError(f"session {self.name}: no period at {pts[bad[0]]}: {out[bad[0]][0]}")
+        return out
+
+    def close(self):
+        if self.proc.poll() is None:
+            try:
+                self.proc.stdin.write("quit\n")
+                self.proc.stdin.close()
+            except (BrokenPipeError, OSError):
+                pass
+        self.proc.wait()
+        self.log.close()
+        if self._slot:
+            self._slot.__exit__(None, None, None)
+            self._slot = None
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        self.close()
 
 
 def workers_from_env():

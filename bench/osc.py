@@ -2,18 +2,12 @@
 """osc: code sweep of the ridpll DCO (cells/dco.sp) at one corner, and the split's power record at tt.
 
 Command bench (signoff/ridpll.toml, bench osc). Reads $SIGNOFF_HEADER (corner models, .param vdd),
-$SIGNOFF_NETLIST (the leaf cells dco_line, dco_mux, dco_fine, and bias and cp for vrep), $SIGNOFF_CORNER
-and $SIGNOFF_DIR. Decks: written by bench/dco_meas.py into $SIGNOFF_DIR, each with the kit's hd cells and
-cells/dco.sp; codes enter through the kit cells inside cells/dco.sp, en rises through its kit buffer, vp
-is held about vrep through the pump's ripple capacitor, osc drives two kit buf_2 inputs.
-Schematic, junction areas, wire loads. The bench measures every point it uses, in its own folder.
-
-Quick points (2 + 2 cycles at period/50) only place codes. Every figure comes from precise points,
-the levels of staircases (bench/dco_meas.py): 8 settling cycles at the start of each run, 2 after each
-step, then 20 measured periods (bench/measure.py, tests/measure), at period/200 for the range top, K_vp
-and the steps near 800 MHz (review L3), at period/50 for the range bottom and the fine spans,
-differences of hundreds of picoseconds (at most 1.8 ps off a period). vrep is the operating point of
-bias and cp at this corner.
+$SIGNOFF_NETLIST (the leaf cells dco_line, dco_mux, dco_fine, psc and outbuf, and bias and cp for vrep),
+$SIGNOFF_CORNER and $SIGNOFF_DIR. The ring is loaded as in the IP (bench/dco_meas.py). Schematic,
+junction areas, wire loads. The bench measures every point it uses, in its own folder, in a few ngspice
+sessions that each run several staircases (bench/dco_meas.py, Session), and plans each step from the
+levels of the one before: a skeleton of quick levels, then the range ends and the span staircases,
+then K_vp and the fine staircase at the point nearest 800 MHz.
 
 Figures (name = value, nothing else in that form):
   vrep_v                          vrep at this corner (the vp about which K_vp is taken)
@@ -24,10 +18,9 @@ Figures (name = value, nothing else in that form):
   fine2_span_fine1_steps          fine-2 range in fine-1 steps, at the point nearest 800 MHz
   kvp_min_mhz_per_v, kvp_max_mhz_per_v
                                   K_vp, a straight line through vp = vrep - 100, - 50, - 25, + 50,
-                                  + 100 mV: at the point nearest 800 MHz (the ring fit's centre, which adds vrep
-                                  itself), and at fine-1 31, fine-2 3 of the band whose fine mid lies
-                                  nearest 400 MHz (every serving band with OSC_KVP_BANDS=all); smallest
-                                  and largest
+                                  + 100 mV, at the point nearest 800 MHz and at fine-1 31, fine-2 3 of the
+                                  band whose fine mid lies nearest 400 MHz (every serving band with
+                                  OSC_KVP_BANDS=all); smallest and largest
   kvp_norm_spread                 largest over smallest K_vp / f^2 over those bands; kvp_bands: how many
   kvp_800_mhz_per_v, kvp_400_mhz_per_v   K_vp of the measured point nearest 800 / 400 MHz,
                                   brought to 800 / 400 MHz by the f^2 law
@@ -39,13 +32,16 @@ Figures (name = value, nothing else in that form):
   split m = 5 and its neighbours m = 4, 6, each built from the same unit cells at equal LSB, and equal
   range where the topology allows, see the DCO datasheet, 'The split'), power_dco_800_mw (cells/dco.sp itself).
   wall_min, cpu_min               the bench's wall minutes and the CPU minutes of it and its ngspice runs
-Lines starting with '#' give each measured band's K_vp. Exits 1 if any simulation or measure fails.
+Lines starting with '#' give each measured band's K_vp and the sessions' work. Exits 1 if any
+simulation or measure fails.
 
 python3 bench/osc.py --plot [CORNER ...]   runs the sweep at the corners (headers from $HDR_DIR, default
 /tmp/hdr) and draws doc/plots/dco_tuning.png.
 """
 import os
+import queue
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
@@ -58,183 +54,285 @@ import numpy as np  # noqa: E402
 M_BITS, NF1, NF2 = dm.M_BITS, dm.N_F1, dm.N_F2
 NC = 2 ** M_BITS
 F_LO, F_HI = 400e6, 800e6
-
-
 KVP_OFFSETS = (-0.100, -0.050, -0.025, 0.050, 0.100)   # vp - vrep: five points, 25..100 mV both sides
-# Span points: differences of hundreds of ps; a crossing on a period/50 grid is off by up to 18 ps, so the
-# mean of 20 periods by at most 1.8 ps (0.5 % of a span). The figures that resolve picoseconds use 200.
-SPAN_GRID = 50
-# Precise points take their frequency guess from quick points (2 + 2 periods at period/50), lifted by
-# how much faster the ring runs at the precise point's grid: a guess 5 % slow fails the grid check.
-QUICK_LIFT = {dm.PRECISE_GRID: 1.03, SPAN_GRID: 1.01}
+VDD_OFFSET = 0.020                                     # supply pushing: the centre again 20 mV higher
+FINE1_WINDOW = 16                                      # loads over which the fine-1 step is taken
+
+# MEASUREMENT MODES
+# skeleton: quick levels that only plan the others. They read the ring 2..8 % slow, so the levels
+# planned from them guess their frequency this much faster.
+SKELETON = dict(dm.QUICK, grid=25)
+SKELETON_LIFT = 1.03
+# After its start the ring's period falls by about 0.3 % over 30 ns and then by some 0.04 % over the
+# next 100 ns (the floating inner nodes of the idle loads and of the mux settle). The first level of
+# every staircase that gives a figure therefore waits 30 ns; what drift remains is far below the
+# figures' differences, and K_vp's levels are put in balanced() order against it.
+WARMUP = 30e-9
+# Range ends: the top at period/50 after 8 settling periods, the bottom (about 150 MHz) at period/100
+# after 4, both with 2 measured periods, since a step of period/50 there (130 ps) moves single periods
+# by up to 3 %. Both read the ring slow.
+ENDS = dict(dm.PRECISE, count=2, grid=50)
+BOTTOM = dict(dm.PRECISE, start=4, count=2, grid=100)
+# Span levels: one time step for every band, the fastest level's period/50. Each level's own
+# period/50 lengthened the slow bands' steps more than their spans, and their ratio read low.
+# Two measured periods (one prescaler cycle) after 2 settling periods at a band change; a band change
+# can delay the ring's next edge, so each level lasts half a period more.
+SPAN = dict(dm.PRECISE, settle=2, transition=2, count=2, grid=50, spare=0.5)
+# K_vp: 20 measured periods (design review L3: 20 averaged periods, crossings interpolated), at every
+# band with the time step of period/50 at 800 MHz. Near 400 MHz the band's own period/50 (50 ps) read
+# the ring 4 % slow and K_vp 30 % high. The supply pushing: 10 periods at vrep and 10 at vdd + 20 mV.
+KVP = dict(dm.PRECISE, grid=50)
+PUSH_COUNT = 10
+# The fine staircase at the point nearest 800 MHz, differences of a few picoseconds: period/100 and
+# four measured periods read the fine-1 step and the fine-2 span within 0.2 % of period/200.
+FINE = dict(dm.PRECISE, count=4, grid=100)
+# the split rings' energy a cycle, every ring at one grid: four bands in one staircase, the band
+# falling from level to level
+SPLIT = dict(dm.PRECISE, settle=2, count=4, grid=50)
+# The span levels read the ring about 0.3 % slow and the fine-1 law bends a little, so the count
+# they place for 800 MHz lies about one load low (tt: 806 MHz at fine-1 42).
+FINE1_SHIFT = 1
 
 
 def per(f):
     return 1.0 / f
 
 
-class Sweep:
-    """Points by key (coarse, f1, f2, vp). Quick points only place the codes; every figure comes from
-    precise points (bench/dco_meas.py)."""
-
-    def __init__(self, header, netlist, workdir, workers):
-        self.h, self.n, self.d, self.w = header, netlist, workdir, workers
-        self.quick, self.pts = {}, {}
-        self.batch = 0
-
-    def run_quick(self, keys, fest):
-        todo = [k for k in dict.fromkeys(keys) if k not in self.quick]
-        if not todo:
-            return
-        self.batch += 1
-        rs = dm.measure_many(self.h, self.n, [dict(coarse=c, f1=a, f2=b, vp=v, fest=fest(c, a, b))
-                                              for c, a, b, v in todo],
-                             self.d, workers=self.w, name=f"quick{self.batch}")
-        for k, r in zip(todo, rs):
-            self.quick[k] = r
-
-    def guess(self, key, grid):
-        """A precise point's frequency guess from the quick point of its code, or of its band's fine
-        ends. Quick points read the ring 1..6 % slow against period/200, less against period/50."""
-        c, a, b, v = key
-        lift = QUICK_LIFT[grid]
-        for k in (key, (c, a, b, self.vrep)):
-            if k in self.quick:
-                return self.quick[k]['f_hz'] * lift
-        return self.between(key) * lift
-
-    def between(self, k):
-        """A frequency for a code without a quick point: the period interpolated between its band's
-        two quick fine ends, else the skeleton's line."""
-        c, a, b, _ = k
-        ends = [key for key in self.quick if key[0] == c and key[1:3] in ((0, 0), (NF1, 7))]
-        lo = next((self.quick[e]['f_hz'] for e in ends if e[1] == 0), None)
-        hi = next((self.quick[e]['f_hz'] for e in ends if e[1] == NF1), None)
-        if lo and hi:
-            x = (a + 0.15 * b) / (NF1 + 1.05)
-            return 1.0 / (1.0 / lo + x * (1.0 / hi - 1.0 / lo))
-        return self.qf(c, a, b)
-
-    def f(self, c, a, b, v, grid=dm.PRECISE_GRID, vdd=None):
-        return self.pts[((c, a, b, v) + ((vdd,) if vdd is not None else ()), grid)]['f_hz']
-
-    def i(self, c, a, b, v, grid=dm.PRECISE_GRID):
-        return self.pts[((c, a, b, v), grid)]['i_a']
+def law_guess(c, a=0, b=0):
+    """A period a little longer than the ring's at ss, for the skeleton's staircase."""
+    return 2 * (540e-12 + 140e-12 * c + 3.7e-12 * a + 1.2e-12 * b)
 
 
-def sweep(header, netlist, workdir, workers, vrep):
-    s = Sweep(header, netlist, workdir, workers)
-    s.vdd = dm.header_vdd(header)
-    s.vrep = vrep
+def fine_period(t0, t1, a, b):
+    """A band's period at fine-1 a, fine-2 b from its two fine ends (0, 0) and (NF1, 7)."""
+    return t0 + (t1 - t0) * (a + 0.15 * b) / (NF1 + 1.05)
 
-    # QUICK POINTS
-    # a coarse skeleton (the delay is near linear in the code)
-    sk = [0, 1, 2, 4, 8, 16]
-    guess = lambda c, a, b: 1.0 / (2 * (520e-12 + 120e-12 * c + 2.6e-12 * a + 1e-12 * b))   # ss-like: a run too short costs a rerun
-    s.run_quick([(c, 0, 0, vrep) for c in sk] + [(0, NF1, 7, vrep), (NC - 1, NF1, 7, vrep)], guess)
-    q = lambda c, a, b: s.quick[(c, a, b, vrep)]['f_hz']
-    t0 = per(q(0, 0, 0))
-    step = (per(q(16, 0, 0)) - per(q(1, 0, 0))) / 15
-    span = per(q(0, NF1, 7)) - t0
 
-    def tpred(c, a=0, b=0):
-        for cc in (c, c - 1, c + 1):
-            if (cc, 0, 0, vrep) in s.quick:
-                base = per(q(cc, 0, 0)) + (c - cc) * step
-                break
-        else:
-            base = per(q(1, 0, 0)) + (c - 1) * step
-        return base + span * (a + b * 0.15) / (NF1 + 1.05)
-    s.qf = lambda c, a, b: 1.0 / tpred(c, a, b)
+def fine_count(t0, t1, f, b=3):
+    return (per(f) - t0) / (t1 - t0) * (NF1 + 1.05) - 0.15 * b
 
-    # both fine ends of every band that may serve 400..800 MHz, and the K_vp points' code
-    cand = [c for c in range(NC) if 1 / (tpred(c) + span) < F_HI * 1.1 and 1 / tpred(c) > F_LO * 0.9]
-    s.run_quick([(c, 0, 0, vrep) for c in cand] + [(c, NF1, 7, vrep) for c in cand] +
-                [(c, 31, 3, vrep) for c in cand], s.qf)
-    serving = [c for c in cand if q(c, NF1, 7) <= F_HI * 1.03 and q(c, 0, 0) >= F_LO * 0.97]
 
-    # PRECISE POINTS
-    # The band c8 and fine-1 count a8 nearest 800 MHz from the ring fit's quick search, then every
-    # precise point in one call, so that the staircases share the sessions evenly. At period/200: the
-    # centre at (c8, a8, 3) with fine-2 at 0, the five vp offsets and the supply, the fine-1 step over
-    # 16 loads and the fine-2 span about it, the range top, and K_vp over the five vp offsets at the
-    # band whose fine mid lies nearest 400 MHz. At period/50 (SPAN_GRID): the range bottom and each
-    # serving band at both fine ends with the next band's fast end.
-    c8, k0, step1 = ring_fit.search_band(header, netlist, os.path.join(workdir, 'search'), vrep, F_HI)
-    a8 = min(NF1 - 2, max(1, k0 + ring_fit.QUICK_F1_SHIFT))
-    a_lo, a_hi = max(0, a8 - 8), min(NF1, a8 + 8)
-    centre = ring_fit.fit_points(c8, a8, vrep, s.vdd, F_HI)[:2 + len(ring_fit.VP_OFFSETS) + 1]
-    near = lambda a, b: 1.0 / (1.0 / F_HI + (a - a8) * step1 + (b - 3) * 0.2 * step1)
-    keys = {(c8, a_lo, 0, vrep, dm.PRECISE_GRID): near(a_lo, 0),
-            (c8, a_hi, 0, vrep, dm.PRECISE_GRID): near(a_hi, 0),
-            (c8, a8, 7, vrep, dm.PRECISE_GRID): near(a8, 7),
-            (0, 0, 0, vrep, dm.PRECISE_GRID): s.guess((0, 0, 0, vrep), dm.PRECISE_GRID)}
-    spans = [(NC - 1, NF1, 7, vrep)]
-    for c in sorted(set(serving) | {c8}):
-        spans += [(c, 0, 0, vrep), (c, NF1, 7, vrep)] + ([(c + 1, 0, 0, vrep)] if c + 1 < NC else [])
-    for k in spans:
-        keys[k + (SPAN_GRID,)] = s.guess(k, SPAN_GRID)
-    kbands = kvp_bands(serving, lambda c: 2 / (per(q(c, 0, 0)) + per(q(c, NF1, 7))), c8)
-    for c in kbands:
-        for d in KVP_OFFSETS:
-            keys[(c, 31, 3, vrep + d, dm.PRECISE_GRID)] = s.guess((c, 31, 3, vrep), dm.PRECISE_GRID)
-    # The range top and the span points take 8 settling periods without the 100 ns warm-up: the ring's
-    # slow drift (0.1 % of its period) is far inside their margins, and the warm-up at the range top's
-    # period/200 cost more than all of their measured periods.
-    absolute = {(0, 0, 0, vrep, dm.PRECISE_GRID)} | {k + (SPAN_GRID,) for k in spans}
-    points = centre + [dict(coarse=k[0], f1=k[1], f2=k[2], vp=k[3], vdd=s.vdd, grid=k[4], fest=f,
-                            **({'warmup': 0.0} if k in absolute else {}))
-                       for k, f in keys.items()]
-    res = dm.measure_precise(header, netlist, points, workdir, workers=workers, name='precise')
-    s.centre = ring_fit.centre_figures(res[:len(centre)])
-    for k, r in zip(keys, res[len(centre):]):
-        s.pts[(k[:4], k[4])] = r
-    s.pts[((c8, a8, 0, vrep), dm.PRECISE_GRID)] = res[1]
-    print(f"# centre: band {c8}, fine-1 {a8} (quick search placed {k0}), {s.centre['f_centre'] / 1e6:.3f} MHz",
-          flush=True)
-    return s, serving, kbands, (c8, a8), (a_lo, a_hi)
+class Pool:
+    """DCO sessions that take jobs (callables of a session) in turn, costliest first."""
+
+    def __init__(self, header, netlist, workdir, count):
+        with ThreadPoolExecutor(max_workers=count) as ex:
+            started = [ex.submit(dm.Session, header, netlist, workdir, f"dco{k}") for k in range(count)]
+        self.sessions = [f.result() for f in started if not f.exception()]
+        if len(self.sessions) < count:
+            self.close()
+            raise next(f.exception() for f in started if f.exception())
+        self.free = queue.Queue()
+        for s in self.sessions:
+            self.free.put(s)
+
+    def map(self, jobs):
+        def run(job):
+            s = self.free.get()
+            try:
+                return job(s)
+            finally:
+                self.free.put(s)
+        with ThreadPoolExecutor(max_workers=len(self.sessions)) as ex:
+            return list(ex.map(run, jobs))
+
+    def close(self):
+        for s in self.sessions:
+            s.close()
+
+
+def point(c, a, b, vp, f, **kw):
+    return dict(coarse=c, f1=a, f2=b, vp=vp, fest=f, **kw)
+
+
+def line(x, xs, ys):
+    """y at x on the broken line through (xs, ys), its end pieces extended."""
+    j = int(np.clip(np.searchsorted(xs, x) - 1, 0, len(xs) - 2))
+    return ys[j] + (x - xs[j]) * (ys[j + 1] - ys[j]) / (xs[j + 1] - xs[j])
+
+
+def skeleton(session, vrep):
+    """Quick levels at bands 1, 5 and 11 and at the slow end of band 1: the period law that plans the
+    other staircases. Returns the period of a band's fast end, as a function of the band, and the
+    fine span, in seconds. No figure comes from them."""
+    # the band falls from level to level: a longer path switched in while an edge runs between the two
+    # taps can start a second edge in the ring
+    bands = (1, 5, 11)
+    keys = [(11, 0, 0), (5, 0, 0), (1, 0, 0), (1, NF1, 7)]
+    rs = session.measure([point(c, a, b, vrep, 1 / law_guess(c, a, b)) for c, a, b in keys], SKELETON, near=None)
+    t = {k[0]: per(r['f_hz']) for k, r in zip(keys, rs) if k[1] == 0}
+    span = per(rs[3]['f_hz']) - t[1]
+    if not (t[1] < t[5] < t[11] and span > 0):
+        raise dm.DcoSimError(f"the skeleton's periods do not rise with the band: {t}, span {span:.4g} s")
+    return (lambda c: line(c, bands, [t[k] for k in bands])), span
+
+
+def plan_spans(t_fast, span, pieces):
+    """The bands that may serve 400..800 MHz, cut into
+    `pieces` runs of neighbouring bands of about equal simulated time."""
+    # The skeleton reads the ring 2..8 % slow, more in the slow bands: its frequencies are lifted by
+    # SKELETON_LIFT, and 5 % more are spared at 400 MHz. A band that turns out to serve all the same is
+    # added after the span staircase.
+    cand = [c for c in range(NC - 1)
+            if SKELETON_LIFT / (t_fast(c) + span) <= F_HI and SKELETON_LIFT / t_fast(c) >= F_LO / 1.05]
+    if not cand:
+        raise dm.DcoSimError("the skeleton places no band in 400..800 MHz")
+    weight = np.cumsum([2 * t_fast(c) + span for c in cand])
+    cut = [int(np.searchsorted(weight, weight[-1] * (j + 1) / pieces - 1e-18)) for j in range(pieces)]
+    runs, at = [], 0
+    for j in cut:
+        if j + 1 > at:
+            runs.append(cand[at:j + 1])
+            at = j + 1
+    return cand, runs
+
+
+def span_levels(bands, t_fast, span, vrep, lift=1.0):
+    """One span staircase: each band's fast end and the next band's, rising, then each band's slow end
+    (every fine load engaged), falling, so that the fine loads engage once and never fall idle. The
+    first level waits WARMUP."""
+    fast = [point(c, 0, 0, vrep, lift / t_fast(c)) for c in list(bands) + [bands[-1] + 1]]
+    slow = [point(c, NF1, 7, vrep, lift / (t_fast(c) + span)) for c in reversed(bands)]
+    fast[0]['warmup'] = WARMUP
+    return fast + slow
+
+
+def kvp_levels(base, vrep, vdd, pushing=False):
+    """A K_vp staircase at one code: vp = vrep while the ring warms up (two periods, no figure), the
+    five offsets in balanced() order, and with pushing, vrep again and then the supply 20 mV higher."""
+    order = dm.balanced([0.0] + list(KVP_OFFSETS))
+    levels = [dict(base, vp=vrep + ([0.0] + list(KVP_OFFSETS))[k]) for k in order]
+    levels[0].update(warmup=WARMUP, count=2)
+    if pushing:
+        levels += [dict(base, vp=vrep, count=PUSH_COUNT),
+                   dict(base, vp=vrep, vdd=vdd + VDD_OFFSET, fest=base['fest'] * 1.01, count=PUSH_COUNT)]
+    return levels
+
+
+def fine_levels(c8, a8, vrep, guess):
+    """The fine staircase: fine-1 at a8 - FINE1_WINDOW (after WARMUP), then at a8, then fine-2 full, the
+    loads only engaging. The point nearest 800 MHz, fine-2 at 3, lies between the last two."""
+    levels = [point(c8, a, b, vrep, guess(c8, a, b)) for a, b in ((a8 - FINE1_WINDOW, 0), (a8, 0), (a8, 7))]
+    levels[0]['warmup'] = WARMUP
+    return levels
+
+
+def sweep(pool, workdir, vrep, vdd, split_start=None):
+    """Every DCO level the figures use, in three rounds of staircases on the pool's sessions.
+    split_start(c8_guess), if given, is called once the skeleton has placed the 800 MHz band."""
+
+    # SKELETON
+    t_fast, span = pool.map([lambda s: skeleton(s, vrep)])[0]
+    cand, runs = plan_spans(t_fast, span, 1)
+    mid = lambda c: fine_period(t_fast(c), t_fast(c) + span, NF1 // 2 + 1, 3)
+    if split_start:
+        split_start(max([c for c in cand if mid(c) <= per(F_HI)], default=cand[0]))
+    print(f"# skeleton: bands {cand[0]}..{cand[-1]} may serve", flush=True)
+
+    # RANGE ENDS AND SPANS
+    # one time step for every span staircase: the fastest span level's period/50
+    step = t_fast(cand[0]) / SKELETON_LIFT / SPAN['grid']
+    spans = lambda s, r: s.measure(span_levels(r, t_fast, span, vrep), SPAN, step=step,
+                                   check=SPAN['grid'] * 0.8)
+    jobs = [lambda s, r=r: spans(s, r) for r in runs]
+    jobs.append(lambda s: s.measure([point(0, 0, 0, vrep, SKELETON_LIFT / t_fast(0))], ENDS, check=ENDS['grid'] * 0.7))
+    jobs.append(lambda s: s.measure([point(NC - 1, NF1, 7, vrep, 1.0 / (t_fast(NC - 1) + span))], BOTTOM,
+                                    check=BOTTOM['grid'] * 0.7))
+    done = pool.map(jobs)
+    fmax, fmin = done[-2][0], done[-1][0]
+    ends = {}
+    for r in [x for rs in done[:-2] for x in rs]:
+        ends[(r['coarse'], r['f1'], r['f2'])] = r
+    t0 = lambda c: per(ends[(c, 0, 0)]['f_hz'])
+    t1 = lambda c: per(ends[(c, NF1, 7)]['f_hz'])
+
+    # The bands that serve: their fine range meets 400..800 MHz, with 2 % to spare for the grid's bias.
+    # A band next to the measured ones that may still serve (the skeleton read it too slow) gets a
+    # staircase of its own, at the same time step.
+    while True:
+        more = []
+        if cand[-1] + 1 < NC - 1 and per(t0(cand[-1] + 1)) >= F_LO / 1.02:
+            more.append(cand[-1] + 1)
+        if cand[0] > 0 and per(t1(cand[0])) <= F_HI * 1.02:
+            more.append(cand[0] - 1)
+        if not more:
+            break
+        print(f"# bands {more} added to the span staircases", flush=True)
+        for r in pool.map([lambda s, c=c: spans(s, [c]) for c in more]):
+            for x in r:
+                ends[(x['coarse'], x['f1'], x['f2'])] = x
+        cand = sorted(set(cand) | set(more))
+    serving = [c for c in cand if per(t1(c)) <= F_HI * 1.02 and per(t0(c)) >= F_LO / 1.02]
+    if not serving:
+        raise dm.DcoSimError("no band serves 400..800 MHz")
+    f_mid = lambda c: per(fine_period(t0(c), t1(c), NF1 // 2 + 1, 3))
+    # the slowest band whose fine mid is at or above 800 MHz, as the ring fit places it
+    above = [c for c in serving if f_mid(c) >= F_HI]
+    c8 = max(above) if above else min(serving)
+    a8 = int(round(fine_count(t0(c8), t1(c8), F_HI))) + FINE1_SHIFT
+    a8 = min(NF1 - 1, max(FINE1_WINDOW, a8))
+    kbands = kvp_bands(serving, f_mid, c8)
+
+    # K_VP, PUSHING AND THE FINE STAIRCASE
+    guess = lambda c, a, b: per(fine_period(t0(c), t1(c), a, b))
+    kv_levels = {c: kvp_levels(point(c, a, 3, vrep, guess(c, a, 3)), vrep, vdd, pushing=c == c8)
+                 for c, a in [(c8, a8)] + [(c, 31) for c in kbands]}
+    kv_step = per(guess(c8, a8, 3)) / KVP['grid']
+    jobs = [lambda s, c=c: s.measure(kv_levels[c], KVP, step=kv_step) for c in kv_levels]
+    jobs.append(lambda s: s.measure(fine_levels(c8, a8, vrep, guess), FINE))
+    done = pool.map(jobs)
+    kv = {}
+    for c, rs in zip(kv_levels, done[:-1]):
+        offsets = [r['vp'] - vrep for r in rs[1:1 + len(KVP_OFFSETS)]]
+        freqs = [r['f_hz'] for r in rs[1:1 + len(KVP_OFFSETS)]]
+        kv[c] = (waveform.kvp(offsets, freqs), float(np.mean(freqs)))
+    push = done[0][-2:]
+    print(f"# point nearest 800 MHz: band {c8}, fine-1 {a8}", flush=True)
+    return dict(ends=ends, fmax=fmax, fmin=fmin, serving=serving, c8=c8, a8=a8, kv=kv, fine=done[-1], push=push)
 
 
 def kvp_bands(serving, f_mid, c8):
-    """The bands whose K_vp is measured at fine-1 31, fine-2 3 besides the 800 MHz point's band c8
-    (whose K_vp is the centre point's): by default the band whose fine mid lies nearest 400 MHz (five
-    precise points a band cost about 15 CPU-minutes, and every band at every corner would take CI past
-    its time); OSC_KVP_BANDS=all measures every serving band (make osc-bands)."""
+    """The bands whose K_vp is measured at fine-1 31, fine-2 3 besides the 800 MHz point's band c8: by
+    default the band whose fine mid lies nearest 400 MHz; OSC_KVP_BANDS=all measures every serving
+    band (make osc-bands)."""
     if os.environ.get('OSC_KVP_BANDS', '') == 'all':
         return [c for c in serving if c != c8]
     return [c for c in {min(serving, key=lambda c: abs(f_mid(c) - F_LO))} if c != c8]
 
 
-def figures(s, serving, kbands, p8, alim, vrep):
+def figures(m, vrep):
     out = {}
     out['vrep_v'] = vrep
-    g = SPAN_GRID
-    out['fmin_mhz'] = s.f(NC - 1, NF1, 7, vrep, g) / 1e6
-    out['fmax_mhz'] = s.f(0, 0, 0, vrep) / 1e6
+    out['fmin_mhz'] = m['fmin']['f_hz'] / 1e6
+    out['fmax_mhz'] = m['fmax']['f_hz'] / 1e6
+    def t(c, a, b):
+        if (c, a, b) not in m['ends']:
+            raise dm.DcoSimError(f"no span level at coarse {c}, fine-1 {a}, fine-2 {b}")
+        return per(m['ends'][(c, a, b)]['f_hz'])
     ratios, spans = [], []
-    for c in serving:
-        if c + 1 < NC:
-            span = per(s.f(c, NF1, 7, vrep, g)) - per(s.f(c, 0, 0, vrep, g))
-            step = per(s.f(c + 1, 0, 0, vrep, g)) - per(s.f(c, 0, 0, vrep, g))
-            ratios.append(span / step)
-            spans.append(span)
-    if not ratios:
-        raise dm.DcoSimError("no band serves 400..800 MHz")
+    for c in m['serving']:
+        span = t(c, NF1, 7) - t(c, 0, 0)
+        step = t(c + 1, 0, 0) - t(c, 0, 0)
+        if span <= 0 or step <= 0:
+            raise dm.DcoSimError(f"band {c}: the fine loads or the next band do not slow the ring")
+        ratios.append(span / step)
+        spans.append(span)
+        print(f"# band {c}: fine span {span * 1e12:.1f} ps, {ratios[-1]:.3f} coarse steps", flush=True)
     out['fine_span_coarse_steps'] = min(ratios)
     out['fine_span_spread_pct'] = (max(spans) - min(spans)) / min(spans) * 100
-    out['serving_bands'] = len(serving)
-    out['serving_band_first'] = serving[0]
-    out['serving_band_last'] = serving[-1]
-    c8, a8 = p8
-    a_lo, a_hi = alim
-    td2 = (per(s.f(c8, a_hi, 0, vrep)) - per(s.f(c8, a_lo, 0, vrep))) / (a_hi - a_lo)
-    f2span = per(s.f(c8, a8, 7, vrep)) - per(s.f(c8, a8, 0, vrep))
+    out['serving_bands'] = len(m['serving'])
+    out['serving_band_first'] = m['serving'][0]
+    out['serving_band_last'] = m['serving'][-1]
+    c8, a8 = m['c8'], m['a8']
+    if len(m['fine']) != 3 or len(m['push']) != 2:
+        raise dm.DcoSimError("the fine or the pushing staircase gave too few levels")
+    lo, f0, f7 = m['fine']
+    td2 = (per(f0['f_hz']) - per(lo['f_hz'])) / FINE1_WINDOW
+    f2span = per(f7['f_hz']) - per(f0['f_hz'])
+    if td2 <= 0 or f2span <= 0:
+        raise dm.DcoSimError("the fine-1 or fine-2 loads do not slow the ring")
     out['fine2_span_fine1_steps'] = f2span / td2
-    # K_vp at each chosen band: a straight line through the five offsets (bench/measure.py)
-    kv = {p8[0]: (s.centre['kvp'], float(np.mean(s.centre['kvp_freqs'])))}
-    for c in kbands:
-        freqs = [s.f(c, 31, 3, vrep + d) for d in KVP_OFFSETS]
-        kv[c] = (waveform.kvp(list(KVP_OFFSETS), freqs), float(np.mean(freqs)))
+    kv = m['kv']
     ks = [k for k, _ in kv.values()]
     out['kvp_min_mhz_per_v'] = min(ks) / 1e6
     out['kvp_max_mhz_per_v'] = max(ks) / 1e6
@@ -248,25 +346,26 @@ def figures(s, serving, kbands, p8, alim, vrep):
     out['f_slowest_band_mhz'] = kv[c_lo][1] / 1e6
     out['kvp_fastest_band_mhz_per_v'] = kv[c_hi][0] / 1e6
     out['f_fastest_band_mhz'] = kv[c_hi][1] / 1e6
-    # K_vp at 800 MHz by the f^2 law from the band whose fine mid lies nearest 800 MHz
     cn = min(kv, key=lambda c: abs(kv[c][1] - F_HI))
     out['kvp_800_mhz_per_v'] = kv[cn][0] / 1e6 * (F_HI / kv[cn][1]) ** 2
     cn4 = min(kv, key=lambda c: abs(kv[c][1] - F_LO))
     out['kvp_400_mhz_per_v'] = kv[cn4][0] / 1e6 * (F_LO / kv[cn4][1]) ** 2
     for c in sorted(kv):
         print(f"# band {c}: at {kv[c][1] / 1e6:.1f} MHz, K_vp {kv[c][0] / 1e6:.2f} MHz/V")
-    f8 = s.centre['f_centre']
+    # the point nearest 800 MHz, fine-2 at 3 of its 7 equal loads, between the fine staircase's last two
+    f8 = per(per(f0['f_hz']) + 3 / 7 * f2span)
     out['code800_coarse'] = c8
     out['code800_f1'] = a8
     out['code800_f2'] = 3
     out['f800_mhz'] = f8 / 1e6
-    out['i800_ma'] = s.centre['i_centre'] * 1e3
-    step8 = per(s.f(c8 + 1, 0, 0, vrep, g)) - per(s.f(c8, 0, 0, vrep, g))
+    out['i800_ma'] = (f0['i_a'] + 3 / 7 * (f7['i_a'] - f0['i_a'])) * 1e3
+    step8 = t(c8 + 1, 0, 0) - t(c8, 0, 0)
     out['coarse_step_800_mhz'] = f8 * f8 * step8 / 1e6
     out['fine1_step_800_mhz'] = f8 * f8 * td2 / 1e6
     out['fine2_step_800_mhz'] = f8 * f8 * f2span / 7 / 1e6
     # supply pushing at that point, brought to 800 MHz by the f^2 law of a delay-based gain
-    out['pushing_800_mhz_per_v'] = s.centre['pushing'] / 1e6 * (F_HI / f8) ** 2
+    base, high = m['push']
+    out['pushing_800_mhz_per_v'] = (high['f_hz'] - base['f_hz']) / VDD_OFFSET / 1e6 * (F_HI / base['f_hz']) ** 2
     return out
 
 
@@ -319,9 +418,10 @@ def ring_levels(m, nf1):
     return lv
 
 
-def power_at_800(header, netlist, workdir, workers, m, k_inv, nf1, step_guess, vrep):
+def power_at_800(header, netlist, workdir, m, k_inv, nf1, step_guess, vrep):
     """Oscillator power at 800 MHz: the band that holds 800 MHz with fine-1 near mid, fine-2 at 3;
-    energy a cycle from the supply current, times 800 MHz."""
+    energy a cycle from the supply current, times 800 MHz. One staircase of four bands about the guess
+    (the charge a cycle hardly depends on the grid); the band nearest 800 MHz gives the figure."""
     name = f'ring_m{m}'
     txt, pins = unit_ring(m, k_inv, nf1, name)
     os.makedirs(workdir, exist_ok=True)
@@ -330,23 +430,23 @@ def power_at_800(header, netlist, workdir, workers, m, k_inv, nf1, step_guess, v
         base = fh.read()
     with open(net2, 'w') as fh:
         fh.write(base + "\n" + txt)
-    lv = ring_levels(m, nf1)
-    kw = dict(dco_sp=None, subckt=name, pin_list=pins, levels=lv)
     mid = nf1 // 2
-    # coarse codes around the guess, fine at mid: quick points place the band, one precise point
-    # (bench/measure.py) gives the energy a cycle
-    cs = sorted(set(max(0, min(2 ** m - 1, c)) for c in range(step_guess - 1, step_guess + 3)))
-    pts = [dict(coarse=c, f1=mid, f2=3, vp=vrep, fest=1 / (2 * (620e-12 + 100e-12 * (k_inv + 1) / 2 * c)))
-           for c in cs]
-    rs = dm.measure_many(header, net2, pts, workdir, workers=workers, name=f'pw_m{m}', **kw)
-    best = min(rs, key=lambda r: abs(r['f_hz'] - F_HI))
-    # no 100 ns warm-up: the ring's slow start drift (0.1 % of f) moves the energy a cycle far less than
-    # the split's margin, and the warm-up was nearly three quarters of this point's time (80 of 109 periods)
-    r = dm.measure_precise(header, net2, [dict(best, fest=best['f_hz'], warmup=0.0)], workdir, workers=1,
-                           name=f'pwp_m{m}', **kw)[0]
-    vdd = dm.header_vdd(header)
-    e_cycle = vdd * r['i_a'] / r['f_hz']
+    cs = sorted(set(max(0, min(2 ** m - 1, c)) for c in range(step_guess - 1, step_guess + 3)), reverse=True)
+    pts = [point(c, mid, 3, vrep, 1 / (2 * (620e-12 + 100e-12 * (k_inv + 1) / 2 * c))) for c in cs]
+    with dm.Session(header, net2, workdir, name, dco_sp=None, subckt=name, pin_list=pins,
+                    levels=ring_levels(m, nf1)) as s:
+        rs = s.measure(pts, SPLIT, check=SPLIT['grid'] * 0.5, near=None)
+    r = min(rs, key=lambda r: abs(r['f_hz'] - F_HI))
+    e_cycle = dm.header_vdd(header) * r['i_a'] / r['f_hz']
     return e_cycle * F_HI * 1e3, r
+
+
+def split_powers(header, netlist, workdir, c8, vrep):
+    """The split's three rings, one session after another, at the band of the 800 MHz point."""
+    rings = ((M_BITS, 1, NF1, c8), (M_BITS - 1, 3, 2 * NF1 + 1, max(0, c8 // 2)),
+             (M_BITS + 1, 1, (NF1 - 1) // 2, c8))
+    return {r[0]: power_at_800(header, netlist, os.path.join(workdir, f'split_m{r[0]}'), *r, vrep)[0]
+            for r in rings}
 
 
 def main():
@@ -359,34 +459,45 @@ def main():
     if not header or not netlist:
         sys.stderr.write("osc: SIGNOFF_HEADER and SIGNOFF_NETLIST must be set\n")
         return 2
-    # Three sessions a corner at a lower priority, beside det and buf's mismatch samples and the
-    # settling runs. Five would end ff sooner, but every DCO session holds about 770 MB, and fifteen
-    # of them with the settling runs' fits and the samples would pass the machine's 23 GB.
-    # OSC_WORKERS and DCO_MEAS_NICE override both for a run on its own.
+    # Three sessions at a lower priority, beside the other benches: every DCO session holds about
+    # 770 MB. At tt one of them runs the split's rings. OSC_WORKERS and DCO_MEAS_NICE override both.
     workers = int(os.environ.get('OSC_WORKERS', max(1, min(3, ((os.cpu_count() or 1) + 1) // 3))))
     os.environ.setdefault('DCO_MEAS_NICE', '10')
+    split = corner == 'tt'
+    pool, thread, powers = None, None, {}
     try:
         vrep = ring_fit.vrep_at(header, netlist, os.path.join(workdir, 'vrep'))
-        s, serving, kbands, p8, alim = sweep(header, netlist, os.path.join(workdir, 'sweep'), workers, vrep)
-        out = figures(s, serving, kbands, p8, alim, vrep)
-        if corner == 'tt':
-            # the split's three rings, one ngspice session each, at the 800 MHz band
-            c8 = p8[0]
-            rings = ((M_BITS, 1, NF1, c8), (M_BITS - 1, 3, 2 * NF1 + 1, max(0, c8 // 2)),
-                     (M_BITS + 1, 1, (NF1 - 1) // 2, c8))
-            with ThreadPoolExecutor(max_workers=workers) as ex:
-                done = list(ex.map(lambda r: power_at_800(header, netlist, os.path.join(workdir, f'split_m{r[0]}'),
-                                                          1, r[0], r[1], r[2], r[3], vrep), rings))
-            vdd = dm.header_vdd(header)
+        vdd = dm.header_vdd(header)
+        pool = Pool(header, netlist, os.path.join(workdir, 'sweep'), max(1, workers - 1) if split else workers)
+
+        def start(c8):
+            def run():
+                try:
+                    powers.update(split_powers(header, netlist, workdir, c8, vrep))
+                except dm.DcoSimError as error:
+                    powers['error'] = error
+            nonlocal thread
+            thread = threading.Thread(target=run)
+            thread.start()
+        m = sweep(pool, os.path.join(workdir, 'sweep'), vrep, vdd, start if split else None)
+        out = figures(m, vrep)
+        if split:
+            thread.join()
+            if 'error' in powers:
+                raise powers['error']
             out['power_dco_800_mw'] = vdd * out['i800_ma'] * F_HI / (out['f800_mhz'] * 1e6)
-            pw = {r[0]: d[0] for r, d in zip(rings, done)}
-            out['power_split_mw'] = pw[M_BITS]
-            out['power_fewer_coarse_mw'] = pw[M_BITS - 1]
-            out['power_more_coarse_mw'] = pw[M_BITS + 1]
-            out['split_margin_pct'] = (min(pw[M_BITS - 1], pw[M_BITS + 1]) - pw[M_BITS]) / pw[M_BITS] * 100
+            out['power_split_mw'] = powers[M_BITS]
+            out['power_fewer_coarse_mw'] = powers[M_BITS - 1]
+            out['power_more_coarse_mw'] = powers[M_BITS + 1]
+            out['split_margin_pct'] = (min(powers[M_BITS - 1], powers[M_BITS + 1]) - powers[M_BITS]) / powers[M_BITS] * 100
     except dm.DcoSimError as e:
         sys.stderr.write(f"osc: {e}\n")
         return 1
+    finally:
+        if thread:
+            thread.join()
+        if pool:
+            pool.close()
     for k, v in out.items():
         print(f"{k} = {v:.6g}")
     cost.print_figures()
