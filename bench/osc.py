@@ -247,13 +247,15 @@ def sweep(pool, workdir, vrep, vdd, split_start=None):
     t1 = lambda c: per(ends[(c, NF1, 7)]['f_hz'])
 
     # The bands that serve: their fine range meets 400..800 MHz, with 2 % to spare for the grid's bias.
-    # A band next to the measured ones that may still serve (the skeleton read it too slow) gets a
-    # staircase of its own, at the same time step.
+    # A band next to the measured ones that may still serve (the skeleton read it too slow or too
+    # fast) gets a staircase of its own, at the same time step.
     while True:
         more = []
         if cand[-1] + 1 < NC - 1 and per(t0(cand[-1] + 1)) >= F_LO / 1.02:
             more.append(cand[-1] + 1)
-        if cand[0] > 0 and per(t1(cand[0])) <= F_HI * 1.02:
+        # the band below the first: its slow end a coarse step (the first band's) faster than the
+        # first band's, which is slower than the ring, since the steps grow towards band 0
+        if cand[0] > 0 and per(t1(cand[0]) - (t0(cand[0] + 1) - t0(cand[0]))) <= F_HI:
             more.append(cand[0] - 1)
         if not more:
             break

@@ -37,3 +37,14 @@ between the halves of their periods by 0.01 to 0.02 ps.
 **Still open.** With the 100 ns wait, the osc bench at ff on 0bc6254 read K_vp at 800 MHz 8 % below
 the CI of 10aa1de (20.6 against 22.3 MHz/V). The drift alone does not explain that, and the 2 kOhm vp
 source of the staircases has not been compared with the pump's 100 kOhm on the same levels.
+
+**Seen a third time.** Levels of two or four measured periods show the drift plainly. A staircase at
+tt (band 1, fine-1 27, 43 and 43 with fine-2 full, period/200, a scratch driver on bench/dco_meas.py's
+Session, working tree before 77890e2) whose first level waited its 8 periods gave the fine-2 span as
+7.449 ps; the same staircase whose first level waited 30 ns gave 7.750 ps, and the old bench at
+dba9e1a 7.72 ps. In a span staircase at tt the first level's periods fell from 2106.8 to 2101.3 ps over
+its first ten periods.
+
+**Fix, third part.** The first level of every staircase that gives a figure waits 30 ns
+(bench/osc.py, WARMUP), and K_vp's staircases begin at vrep, a level that no figure uses, before the
+five offsets in balanced() order.

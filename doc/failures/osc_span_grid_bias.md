@@ -24,5 +24,21 @@ all at period/50. At period/200 the two bands checked give 2.51 (band 12) and 2.
 against 2.47 and 2.40 at period/50, so the row's figure errs low, on the safe side. range_bottom reads
 low by about 5 %, the unsafe side, with the row at 400 MHz against 193.5 MHz measured at ff.
 
-**Fix.** Not made yet: every span point at period/200 costs about four times the steps, about an hour
-of CPU a corner more in CI (review-L3 on signoff/pending).
+**Seen again.** With the IP's load on osc, the old bench at dba9e1a (`signoff sim signoff/ridpll.toml osc
+--corner tt`, schematic) printed fine_span 1.960 coarse steps, from band 9, whose next band's fast end
+ran at its own period/50 with a step 9 % longer than band 9's. The same bands measured again in one
+staircase (a scratch driver on bench/dco_meas.py's Session, working tree before 77890e2, tt, two
+measured periods a level):
+
+| bands 8 and 9, coarse steps | band 8 | band 9 |
+|---|---|---|
+| each level at its own period/50, 20 periods (dba9e1a) | 2.328 | 1.960 |
+| one step for every level, 22 ps (period/50 of the fastest span level) | 2.484 | 2.495 |
+| one step, 22 ps, 20 periods | 2.500 | 2.486 |
+| one step, 11 ps | 2.530 | 2.521 |
+| one step, 5.5 ps (reference) | 2.537 | 2.535 |
+
+**Fix.** Every span level runs at one time step, period/50 of the fastest span level (bench/osc.py,
+SPAN), and fine_span reads about 2 % low against the 5.5 ps reference, the safe side of the row. The
+range bottom is still read at period/100 of its own period, which reads the ring slow (see the DCO
+datasheet, 'Measurement cost').
