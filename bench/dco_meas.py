@@ -24,6 +24,9 @@ The code pins enter through the kit buffers inside cells/dco.sp; en rises throug
 0.1 ns; osc drives the prescaler and the output buffer (psc, outbuf: the bench's netlist must hold
 them) and the 5 fF wire, as in the IP. vp reaches the ring through 2 kOhm and the pump's 0.3 pF ripple capacitor (see deck_text).
 
+Session keeps one ngspice process open and runs staircase after staircase on it, each as its own
+transient, so that the kit's models are expanded once (the osc bench).
+
 Other helpers: pins() (the parent's pin list after vdd vss), dco_levels(point) (pin levels at a point),
 header_vdd(header), workers_from_env() (OSC_WORKERS, default 2, at most the cores).
 """

@@ -77,6 +77,23 @@ class Staircase(unittest.TestCase):
         self.assertIsInstance(got[1], measure.MeasureError)
         self.assertIsInstance(got[2], dict)
 
+    def test_irregular_periods_fail_with_a_spread(self):
+        # the middle level runs at twice its frequency for its first half (a second edge dying out)
+        periods = [1.25e-9, 1.25e-9, 1.25e-9]
+        points = self.levels(periods)
+        t, v, i = stair_wave(points, periods, [1e-3] * 3)
+        begin, end = dco_meas.staircase(points, dco_meas.PRECISE)[1]
+        t2, v2, _ = stair_wave(points, [p / 2 for p in periods], [1e-3] * 3)
+        first_half = (t >= begin) & (t < begin + (end - begin) * 0.45)
+        v = np.where(first_half, np.interp(t, t2, v2), v)
+        write_wave(self.wave, t, v, i)
+        loose = dco_meas.read_levels(self.wave, points, VDD, dco_meas.PRECISE, grid=50)
+        strict = dco_meas.read_levels(self.wave, points, VDD, dco_meas.PRECISE, grid=50, spread=0.02)
+        self.assertIsInstance(strict[0], dict)
+        self.assertIsInstance(strict[1], measure.MeasureError)
+        self.assertIsInstance(strict[2], dict)
+        self.assertIsInstance(loose[0], dict)
+
     def test_grid_too_coarse(self):
         periods = [1.25e-9, 1.25e-9]
         points = self.levels(periods)

@@ -1,10 +1,11 @@
 # DCO: dco_line, dco_mux, dco_fine (parent cells/dco.sp)
 
 Coarse/fine delay-line ring of ridpll. Every figure below is from the **schematic** (kit devices with junction
-areas and perimeters, an estimated wire load on every internal net, codes entering through kit cells, osc
-loaded by two kit buf_2 inputs and 2 fF, vp held at the corner's vrep through the pump's R and ripple capacitor: 45 kOhm with 0.3 pF in the
-range table below, 100 kOhm since the pump's R became nine units, which moves f by 0.02 % at 800 MHz, and 2 kOhm in the
-staircases of 'Measurement cost') and names the run that made it. Corners are the specification's: tt 1.8 V 27 C; ss 1.71 V 125 C; ff 1.89 V -40 C.
+areas and perimeters, an estimated wire load on every internal net, codes entering through kit cells, vp held
+at the corner's vrep through the pump's ripple capacitor) and names the run that made it. osc is loaded as in
+the IP (the prescaler, the output buffer into a clkbuf_16 and 100 fF, and the 5 fF wire; 791.1 against
+800.7 MHz with the older load at tt) in the range table and 'Measurement cost'; the records of the split,
+alpha and drift sections had two kit buf_2 inputs and 2 fF. The staircases drive vp through 2 kOhm. Corners are the specification's: tt 1.8 V 27 C; ss 1.71 V 125 C; ff 1.89 V -40 C.
 
 ## Ports
 
@@ -112,45 +113,57 @@ points). Figures from the osc run of the section below (precise points); the DCO
 
 ## Range, fine spans, steps and K_vp by corner
 
-Run: the clean-clone CI of commit 10aa1de (`signoff run signoff/ridpll.toml`, bench osc, bench/osc.py),
-schematic. Quick points (2 + 2 cycles) only place codes. The point nearest 800 MHz is the ring fit's
-(bench/ring_fit.py, which the model and settling benches run too): its period, fine-1 and fine-2 steps, K_vp
-and pushing come from points of 8 settling cycles and 20 measured periods at period/200, as do the range
-top and K_vp at the band whose fine mid lies nearest 400 MHz. The fine spans and the range bottom come from
-the same at period/50, which reads the ring 2..8 % slow (doc/failures/osc_span_grid_bias.md). K_vp is a
-straight line through vp = vrep - 100, - 50, - 25, + 50, + 100 mV (and vrep itself at 800 MHz); every
-serving band is `make osc-bands`, not run yet.
+Runs: `nice -n 5 signoff sim signoff/ridpll.toml osc --corner C` (bench/osc.py, schematic) on 77890e2 at
+tt and on 60ef2a0 at ss and ff, one after the other on this shared machine. Each figure's grid and
+periods are in 'Measurement cost'. The point nearest 800 MHz is placed from the span levels; its K_vp and
+pushing come from 20 and 10 periods at period/50, its steps from period/100. K_vp is a straight line
+through vp = vrep - 100, - 50, - 25, + 50, + 100 mV; every serving band is `make osc-bands`, not run yet.
 
 | figure | ss | tt | ff |
 |---|---|---|---|
-| vrep (bias and pump at the corner), V | 0.857 | 0.902 | 0.946 |
-| f_max (code 0, fine idle), MHz (row >= 800) | 978.8 | 1287.3 | 1649.3 |
-| f_min (code 31, all fine engaged), MHz (row <= 400) | 114.0 | 151.5 | 193.5 |
-| bands that serve 400..800 MHz | 0..6 | 1..9 | 3..13 |
-| fine span, smallest over those bands, coarse steps (row >= 1.5) | 1.80 | 2.07 | 1.90 |
-| how far the bands' spans differ | 15.7 % | 13.4 % | 27.1 % |
-| fine-2 span at the point nearest 800 MHz, fine-1 steps (row >= 1.0) | 1.39 | 1.32 | 1.30 |
-| point nearest 800 MHz: coarse, f1, f2 -> MHz | 0, 31, 3 -> 799.6 | 1, 46, 3 -> 800.5 | 3, 45, 3 -> 809.5 |
-| supply current there, mA | 0.895 | 1.025 | 1.097 |
-| coarse step there, MHz | 168.2 | 105.5 | 87.8 |
-| fine-1 step there, MHz | 4.69 | 3.89 | 3.23 |
-| fine-2 step there, MHz | 0.93 | 0.73 | 0.60 |
-| K_vp at the point nearest 800 MHz, MHz/V | 88.9 | 43.7 | 22.3 |
-| K_vp, band nearest 400 MHz (fine-1 31, fine-2 3), MHz/V | 24.9 at 424.5 MHz | 13.1 at 438.9 MHz | 6.6 at 432.9 MHz |
-| K_vp brought to 800 / 400 MHz by f^2, MHz/V | 89.2 / 22.1 | 43.7 / 10.9 | 21.8 / 5.6 |
-| K_vp / f^2, largest over smallest of the two | 1.007 | 1.001 | 1.034 |
+| vrep (bias and pump at the corner), V | 0.856 | 0.901 | FF_vrep_v |
+| f_max (code 0, fine idle), MHz (row >= 800) | 957.1 | 1256.9 | FF_fmax_mhz |
+| f_min (code 31, all fine engaged), MHz (row <= 400) | 112.4 | 148.3 | FF_fmin_mhz |
+| bands that serve 400..800 MHz | 0..6 | 1..10 | FF_bands |
+| fine span, smallest over those bands, coarse steps (row >= 1.5) | 1.809 | 2.367 | FF_fine_span_coarse_steps |
+| how far the bands' spans differ | 10.2 % | 4.1 % | FF_fine_span_spread_pct % |
+| fine-2 span at the point nearest 800 MHz, fine-1 steps (row >= 1.0) | 1.369 | 1.344 | FF_fine2_span_fine1_steps |
+| point nearest 800 MHz: coarse, f1, f2 -> MHz | 0, 29, 3 -> 797.2 | 1, 43, 3 -> 801.2 | FF_point |
+| supply current there, mA | 0.872 | 1.000 | FF_i800_ma |
+| coarse step there, MHz | 165.7 | 104.1 | FF_coarse_step_800_mhz |
+| fine-1 step there, MHz | 4.61 | 3.86 | FF_fine1_step_800_mhz |
+| fine-2 step there, MHz | 0.90 | 0.74 | FF_fine2_step_800_mhz |
+| K_vp at the point nearest 800 MHz, MHz/V | 81.8 at 793.8 MHz | 38.0 at 796.2 MHz | FF_kvp800 |
+| K_vp, band nearest 400 MHz (fine-1 31, fine-2 3), MHz/V | 20.2 at 384.5 MHz | 10.8 at 402.8 MHz | FF_kvp400 |
+| K_vp brought to 800 / 400 MHz by f^2, MHz/V | 83.0 / 21.8 | 38.4 / 10.7 | FF_kvpbrought |
+| K_vp / f^2, largest over smallest of the two | 1.052 | 1.113 | FF_kvp_norm_spread |
+| supply pushing at 800 MHz, MHz/V | 654.7 | 578.6 | FF_pushing_800_mhz_per_v |
+| bench's wall_min / cpu_min | 15.7 / 26.2 | 20.6 / 34.4 | FF_minutes |
 
-Supply pushing at the point nearest 800 MHz (that point again with vdd 20 mV higher, brought to 800 MHz by
-f^2), same run: **610.0 MHz/V** at tt, 637.2 at ss and 546.6 at ff. 10 mV of supply is about eight fine-2
-steps.
+At tt the split rings (same run) draw **1.662 mW** chosen (m = 5), 2.434 mW (m = 4) and 2.150 mW (m = 6)
+at 800 MHz: split_margin_pct **29.4 %**. The DCO itself draws 1.000 mA at 801.2 MHz: **1.80 mW at
+800 MHz**.
 
-Wall time in that CI, three corners side by side beside the other benches: ss and tt about 75 minutes,
-ff about 95 (eleven serving bands, five points run twice), three ngspice runs a corner.
+Before, with osc loaded by two kit buf_2 inputs and 2 fF (the clean-clone CI of e0b2321, the old
+bench), and after (the runs above):
 
-Power record at tt, same run (split rings built from the same unit cells, equal LSB, one precise point each
-at the band whose fine mid lies nearest 800 MHz, energy a cycle x 800 MHz): **1.67 mW** chosen (m = 5),
-2.43 mW (m = 4), 2.15 mW (m = 6): split_margin_pct **28.8 %**. The DCO itself (cells/dco.sp with its code
-buffers) draws 1.02 mA at 811.6 MHz: **1.81 mW at 800 MHz**.
+| figure | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| range_bottom, MHz | 151.2 | 148.3 | 114.1 | 112.4 | 194.4 | FF_fmin_mhz |
+| range_top, MHz | 1287.9 | 1256.9 | 980.0 | 957.1 | 1649.6 | FF_fmax_mhz |
+| fine_span, coarse steps | 2.11 | 2.367 | 1.80 | 1.809 | 2.01 | FF_fine_span_coarse_steps |
+| fine2_span, fine-1 steps | 1.32 | 1.344 | 1.43 | 1.369 | 1.30 | FF_fine2_span_fine1_steps |
+| kvp_positive, MHz/V | 12.8 | 10.8 | 24.5 | 20.2 | 6.8 | FF_kvp_min_mhz_per_v |
+| K_vp at 800 MHz, MHz/V | 41.0 | 38.4 | 84.6 | 83.0 | 20.3 | FF_kvp_800_mhz_per_v |
+| ring pushing at 800 MHz, MHz/V | 591 | 579 | 636 | 655 | 530 | FF_pushing_800_mhz_per_v |
+| split powers m = 5 / 4 / 6, mW | 1.71 / 2.43 / 2.15 | 1.66 / 2.43 / 2.15 | | | | |
+| split_least_power, % | 26.1 | 29.4 | | | | |
+| osc wall_min / cpu_min | 54.3 / 61.3 | 20.6 / 34.4 | 46.2 / 50.7 | 15.7 / 26.2 | 62.0 / 71.1 | FF_minutes |
+
+The IP's load slows the ring by about 1.2 % (range top 2.3 % at ss and tt). fine_span rises at tt, where
+the old bench's smallest band came from a next band run at a longer step (doc/failures/osc_span_grid_bias.md);
+at ss the smallest is band 0, whose step to band 1 is the fast path's. K_vp and kvp_positive read lower,
+by the load and by the grid (see 'Measurement cost').
 
 ### Proportional load: gain over corners
 
@@ -194,19 +207,89 @@ shaded), at ss and ff, over the 400..800 MHz window. tt was left out for time; `
 
 ## Measurement cost
 
-Each bench measures the ring points it uses, every run, in its own run folder (bench/dco_meas.py). A
-An ngspice run takes its points as the levels of one staircase: a single transient in which the code pins (PWL
-sources with 50 ps edges into the kit buffers of cells/dco.sp), vp (through 2 kOhm onto the pump's
-0.3 pF) and the supply step from level to level. Each level then measures 20 periods, every crossing
-interpolated from points at period/200, or at its own period/50 for the spans and the range bottom.
+Each bench measures the ring points it uses, every run, in its own run folder (bench/dco_meas.py). Points
+are taken as the levels of a staircase: a single transient in which the code pins (PWL sources with 50 ps
+edges into the kit buffers of cells/dco.sp), vp (through 2 kOhm onto the pump's 0.3 pF) and the supply
+step from level to level. Each level waits a few periods after its step and then measures its periods,
+every crossing interpolated between time points.
 
-- The first level waits 8 periods and at least 100 ns. So does a level after fine loads fall idle, the
-  band changes or the supply steps, because the ring then drifts slowly for up to 100 ns
-  (doc/failures/dco_points_start_drift.md).
-- A level after a gentle step (vp only, or loads engaged) waits 2 periods. The ngspice runs order their
-  levels by supply, band and fine code so that most steps are gentle.
-- An ngspice run holds levels within 15 % of each other in frequency, since its step is its fastest
-  level's period/200.
+- After its start the ring's period falls by about 0.3 % over 30 ns and then by some 0.04 % over the next
+  100 ns, as the floating inner nodes of the idle loads and of the mux settle
+  (doc/failures/dco_points_start_drift.md). A level after fine loads fall idle, the band changes or the
+  supply steps waits 8 periods; a level after a gentle step (vp only, or loads engaged) waits 2.
+- The ring fit and the ten-cycle benches run their staircases as separate ngspice runs
+  (measure_precise, measure_many), 8 settling and 20 measured periods a level at period/200.
+- The osc bench keeps three ngspice sessions open for the whole corner (two and a third for the split's
+  rings at tt), since the kit's models cost each session about 35 s. A session runs one staircase after
+  another (dco_meas.Session): only the PWL sources change between transients (ngspice's alter), and
+  each transient starts from its own operating point (about 6 s).
+
+### The osc bench in sessions
+
+The bench plans each round of staircases from the levels of the one before. Which grid each figure uses,
+and why:
+
+| round | levels | grid, periods | figures |
+|---|---|---|---|
+| skeleton | bands 11, 5 and 1 at their fast end, band 1 at its slow end, the band falling (doc/failures/osc_skeleton_second_edge.md) | period/25 of band 1, 2 + 2 | none: the bands that may serve and the other levels' guesses |
+| range ends | code 0; coarse 31 with every fine load engaged | own period/50, 8 + 2; own period/100, 4 + 2 | fmax (reads slow, the safe side); fmin (reads slow, the unsafe side of a row at 400 MHz, met 2.7 times over) |
+| spans | every band that may serve, both fine ends, and the next band's fast end, in one staircase: fast ends rising, slow ends falling, so the loads engage once | one step for every level, period/50 of the fastest, 30 ns warm-up, then 2 + 2 | fine_span, the coarse step, the bands that serve, the 800 MHz point's code |
+| K_vp, pushing | at the 800 MHz point and at fine-1 31, fine-2 3 of the band whose fine mid lies nearest 400 MHz: vrep (30 ns warm-up, no figure), the five offsets in balanced() order; at 800 MHz then vrep and vdd + 20 mV | one step for both, period/50 at 800 MHz; 2 + 20 a level, 2 + 10 and 8 + 10 for the pushing pair | K_vp (kvp_positive), pushing |
+| fine | at the 800 MHz band: fine-1 at a8 - 16 (30 ns warm-up), a8, and a8 with fine-2 full | period/100, 2 + 4 | fine2_span, the fine-1 and fine-2 steps, f and current at fine-2 3 (between the last two levels: the seven fine-2 loads are equal) |
+| split (tt) | each ring: four bands about the guess, falling | own period/50, 8 (then 2) + 4 | energy a cycle at the band nearest 800 MHz |
+
+A level whose measured periods lie more than 2 % apart, or which runs more than a third away from its
+guess, runs again in a staircase of its own, as does one that gives too few periods.
+
+Each choice was compared with the old method on the same corner and machine. The old bench is that of
+dba9e1a (8 settling and 20 measured periods a level, period/200 at the 800 MHz point, the range top and
+the 400 MHz K_vp band, each span point in its own ngspice run at its own period/50); its run at tt took
+its place beside the new ones on this machine (`signoff sim signoff/ridpll.toml osc --corner tt`,
+schematic, the IP's load on osc, load average 6 to 10). Scratch comparisons ran single staircases with a
+driver calling bench/dco_meas.py's Session, at tt, on the working tree that became 77890e2.
+
+| choice | old | new | other |
+|---|---|---|---|
+| spans at one time step: bands 8 and 9, coarse steps | 2.328 and 1.960 (own period/50, 20 periods) | 2.484 and 2.495 (22 ps, 2 periods) | 2.500 and 2.486 (22 ps, 20 periods); 2.530 and 2.521 (11 ps); 2.537 and 2.535 (5.5 ps, the reference) |
+| fine staircase: fine-1 step, fine-2 span, ratio (band 1, fine-1 43) | 6.02 ps, 7.72 ps, 1.282 | 6.023 ps, 7.756 ps, 1.288 (period/100, 30 ns, 2 + 4) | 6.015, 7.750, 1.288 (period/200, 30 ns, 2 + 2); 5.961, 7.449, 1.250 (period/200, no warm-up, 2 + 2); 5.972, 7.560, 1.266 (period/200, no warm-up, 2 + 20); 6.038, 7.524, 1.246 (period/100, 30 ns, 2 + 2) |
+| K_vp at the band nearest 400 MHz, MHz/V | 11.38 at 407.7 MHz (period/200) | 10.83 at 402.8 MHz (period/100, the step of period/50 at 800 MHz) | 14.79 at 390.2 MHz (own period/50, doc/failures/osc_kvp400_grid.md) |
+
+The fine staircase's ratio moves by several percent between staircases that differ only in their
+levels' order and counts (1.288 with a level at fine-2 3 between fine-2 0 and 7, 1.344 in the bench's run
+without it), more than between the grids; we take about 4 % as its uncertainty. The row (>= 1.0) is met
+either way.
+
+The whole bench at tt, old (dba9e1a) and new (77890e2), one after the other on this machine:
+
+| figure | old | new |
+|---|---|---|
+| range_bottom, f_min, MHz | 148.9 (own period/50, 8 + 20) | 148.3 (own period/100, 4 + 2) |
+| range_top, f_max, MHz | 1264.2 (period/200) | 1256.9 (own period/50) |
+| fine_span, coarse steps (bands that serve) | 1.960 (1..9) | 2.367 (1..10) |
+| fine2_span, fine-1 steps | 1.282 | 1.344 |
+| kvp_min, MHz/V | 11.38 | 10.83 |
+| K_vp at the 800 MHz point, MHz/V (brought to 800 MHz) | 39.43 at 801.7 MHz (39.26) | 37.99 at 796.2 MHz (38.35) |
+| point nearest 800 MHz: band, fine-1 -> MHz | 1, 43 -> 802.48 | 1, 43 -> 801.15 |
+| coarse / fine-1 / fine-2 step there, MHz | 105.68 / 3.877 / 0.710 | 104.06 / 3.860 / 0.741 |
+| supply pushing at 800 MHz, MHz/V | 563.3 | 578.6 |
+| DCO power at 800 MHz, mW | 1.795 | 1.797 |
+| split powers m = 5 / 4 / 6, mW; split_margin | 1.656 / 2.418 / 2.136; 29.0 % | 1.662 / 2.434 / 2.150; 29.4 % |
+| ngspice runs, vrep's operating point included | 48 | 6 (sessions) |
+| wall_min / cpu_min | 52.0 / 113.0 | 20.6 / 34.4 |
+
+- fine_span rises by a fifth: the old figure came from band 9, whose next band's fast end ran at a step
+  9 % longer than band 9's own (doc/failures/osc_span_grid_bias.md). At one step every band reads
+  2.37..2.51, about 2 % below the 5.5 ps reference. Band 10 now serves: its fast end runs at 412 MHz
+  (415 MHz at 5.5 ps), where its own period/50 read 387 MHz.
+- K_vp reads 2.5 % lower at both bands. At 800 MHz the costfacts' comparison of period/50 against
+  period/200, both in balanced order, gave 1.3 % lower; the rest is within what the drift and the 2 kOhm
+  vp source left open before (doc/failures/dco_points_start_drift.md).
+- The pushing now compares vrep and vdd + 20 mV at the same code, one level after the other. The old
+  ring fit put its supply level after two fine-1 loads had fallen idle, whose drift slowed it; the
+  scratch fine staircases, whose supply level followed four fine-2 loads falling idle, read 621..634.
+- The new run added band 0 to the span staircases by a rule that always held (1.8 CPU-minutes); 60ef2a0
+  mends the rule. Its CPU minutes by round: skeleton 1.1, range ends 1.4, spans 8.9 (and band 0 1.8), K_vp
+  at 800 MHz with the pushing 6.2, K_vp near 400 MHz 8.7, fine 2.6, split rings 3.7.
 
 ### The same eleven points, old and new
 
@@ -281,11 +364,12 @@ not separated the two. The osc bench took 28.7 minutes (67 CPU-minutes) at tt an
   nearest 400 and 800 MHz.
 - **alpha = 1.0, not <= 0.75** (see 'First risk'); the range rows are met with it.
 - **Coarse cells at Lmin**, not 2*Lmin (flicker): speed does not allow it with this alpha.
-- **Bench time.** The osc bench takes 29 minutes at tt and 48 at ff on three cores of a shared 8-core machine
-  ('Measurement cost'), against the 15 minutes we aimed at. The staircases made a precise point at
-  period/200 only 1.07 times cheaper, not three times (doc/failures/dco_points_cost.md). The single-level
-  ngspice runs (the range top and the spans) pay the whole 100 ns wait for one level.
+- **Bench time.** The osc bench took 34.4 / 26.2 / FF_cpu CPU-minutes at tt / ss / ff (20.6 / 15.7 /
+  FF_wall wall minutes) on this shared machine, against about 20 at tt and 15 at ss and ff that we aimed
+  at, down from 61 / 51 / 71 in the CI of e0b2321. The two K_vp staircases, 20 periods a level at the
+  step of period/50 at 800 MHz, cost 15 CPU-minutes a corner by themselves, and the span staircase 6 to 9
+  ('Measurement cost'). K_vp keeps its 20 periods (review L3), a coarser step near 400 MHz read it
+  30 % high, and a coarser step for the spans reads fine_span lower still (2 % at period/50 already).
 - **Drift.** The fine half-span covers half a coarse step plus about 67 MHz of drift, against 114 MHz
   (supply) + 56 MHz (temperature) at tt (see the drift section).
-- The ff figures come from the three-band version of the bench (see the range section).
 
