@@ -438,8 +438,10 @@ def _measure(header, netlist, points, workdir, workers, name, mode, grid=None, *
         for run, res in zip(runs, results):
             for i, r in zip(run, res):
                 out[i] = r
+                # A level runs again at the frequency it showed, unless that lies far from its first
+                # guess: a ring still carrying a second edge shows about twice its frequency.
                 if not isinstance(r, dict):
-                    pts[i]['fest'] = r[1]
+                    pts[i]['fest'] = r[1] if near is None or 1 / near < r[1] / first[i] < near else first[i]
     bad = [(pts[i], out[i][0]) for i in range(len(pts)) if not isinstance(out[i], dict)]
     if bad:
         raise DcoSimError(f"no period at {bad[0][0]}: {bad[0][1]} (see {workdir})")
@@ -589,6 +591,7 @@ class Session:
         """The points as one staircase; levels that gave no period run again, with the frequency they
         showed, in a staircase of their own (three rounds). Raises DcoSimError if one still gives none."""
         pts = [dict(p) for p in points]
+        first = [p['fest'] for p in pts]
         out = [None] * len(pts)
         for _ in range(3):
             todo = [i for i in range(len(pts)) if not isinstance(out[i], dict)]
@@ -599,8 +602,10 @@ class Session:
                 again[0] = dict(again[0], warmup=pts[0]['warmup'])
             for i, r in zip(todo, self.run(again, mode, grid, step, check, near)):
                 out[i] = r
+                # A level runs again at the frequency it showed, unless that lies far from its first
+                # guess: a ring still carrying a second edge shows about twice its frequency.
                 if not isinstance(r, dict):
-                    pts[i]['fest'] = r[1]
+                    pts[i]['fest'] = r[1] if near is None or 1 / near < r[1] / first[i] < near else first[i]
         bad = [i for i in range(len(pts)) if not isinstance(out[i], dict)]
         if bad:
             raise DcoSimError(f"session {self.name}: no period at {pts[bad[0]]}: {out[bad[0]][0]}")

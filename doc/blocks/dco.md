@@ -160,7 +160,8 @@ bench), and after (the runs above):
 | split_least_power, % | 26.1 | 29.4 | | | | |
 | osc wall_min / cpu_min | 54.3 / 61.3 | 20.6 / 34.4 | 46.2 / 50.7 | 15.7 / 26.2 | 62.0 / 71.1 | FF_minutes |
 
-The IP's load slows the ring by about 1.2 % (range top 2.3 % at ss and tt). fine_span rises at tt, where
+The IP's load slows the ring by about 1.2 % at 800 MHz and 1.8 % at the range top (tt, the old bench on
+dba9e1a against the CI), and the range top's period/50 reads it 0.6 % slower still. fine_span rises at tt, where
 the old bench's smallest band came from a next band run at a longer step (doc/failures/osc_span_grid_bias.md);
 at ss the smallest is band 0, whose step to band 1 is the fast path's. K_vp and kvp_positive read lower,
 by the load and by the grid (see 'Measurement cost').
