@@ -114,7 +114,8 @@ points). Figures from the osc run of the section below (precise points); the DCO
 ## Range, fine spans, steps and K_vp by corner
 
 Runs: `nice -n 5 signoff sim signoff/ridpll.toml osc --corner C` (bench/osc.py, schematic) on 77890e2 at
-tt and on 60ef2a0 at ss and ff, one after the other on this shared machine. Each figure's grid and
+tt, 60ef2a0 at ss and 84fb509 at ff, one after the other on this shared machine (the commits between
+change only how bands are added and how failed levels run again, which the tt and ss runs did not use). Each figure's grid and
 periods are in 'Measurement cost'. The point nearest 800 MHz is placed from the span levels; its K_vp and
 pushing come from 20 and 10 periods at period/50, its steps from period/100. K_vp is a straight line
 through vp = vrep - 100, - 50, - 25, + 50, + 100 mV; every serving band is `make osc-bands`, not run yet.

@@ -16,3 +16,11 @@ the skeleton checks that its periods rise with the band. Every precise level who
 lie more than 2 % apart, or which runs more than a third away from its guess, runs again in a
 staircase of its own (bench/dco_meas.py, Session). The span staircase still raises the band one step
 at a time; its levels are checked the same way.
+
+**Seen again.** The osc bench at ff on 60ef2a0 failed: the span staircase's fast end of band 16, after
+band 15's, gave no period, and its two reruns took the frequency it had shown, about 990 MHz against a
+guess of 400 MHz, so that each rerun ended before the ring's third crossing. The band changes of that
+staircase also show single short periods (950 ps among 1425 ps ones) where the new path took over.
+
+**Fix, second part.** A level that failed runs again at the frequency it showed only when that lies
+within a third of its first guess, else at its first guess (84fb509).
