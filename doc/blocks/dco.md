@@ -122,24 +122,24 @@ through vp = vrep - 100, - 50, - 25, + 50, + 100 mV; every serving band is `make
 
 | figure | ss | tt | ff |
 |---|---|---|---|
-| vrep (bias and pump at the corner), V | 0.856 | 0.901 | FF_vrep_v |
-| f_max (code 0, fine idle), MHz (row >= 800) | 957.1 | 1256.9 | FF_fmax_mhz |
-| f_min (code 31, all fine engaged), MHz (row <= 400) | 112.4 | 148.3 | FF_fmin_mhz |
-| bands that serve 400..800 MHz | 0..6 | 1..10 | FF_bands |
-| fine span, smallest over those bands, coarse steps (row >= 1.5) | 1.809 | 2.367 | FF_fine_span_coarse_steps |
-| how far the bands' spans differ | 10.2 % | 4.1 % | FF_fine_span_spread_pct % |
-| fine-2 span at the point nearest 800 MHz, fine-1 steps (row >= 1.0) | 1.369 | 1.344 | FF_fine2_span_fine1_steps |
-| point nearest 800 MHz: coarse, f1, f2 -> MHz | 0, 29, 3 -> 797.2 | 1, 43, 3 -> 801.2 | FF_point |
-| supply current there, mA | 0.872 | 1.000 | FF_i800_ma |
-| coarse step there, MHz | 165.7 | 104.1 | FF_coarse_step_800_mhz |
-| fine-1 step there, MHz | 4.61 | 3.86 | FF_fine1_step_800_mhz |
-| fine-2 step there, MHz | 0.90 | 0.74 | FF_fine2_step_800_mhz |
-| K_vp at the point nearest 800 MHz, MHz/V | 81.8 at 793.8 MHz | 38.0 at 796.2 MHz | FF_kvp800 |
-| K_vp, band nearest 400 MHz (fine-1 31, fine-2 3), MHz/V | 20.2 at 384.5 MHz | 10.8 at 402.8 MHz | FF_kvp400 |
-| K_vp brought to 800 / 400 MHz by f^2, MHz/V | 83.0 / 21.8 | 38.4 / 10.7 | FF_kvpbrought |
-| K_vp / f^2, largest over smallest of the two | 1.052 | 1.113 | FF_kvp_norm_spread |
-| supply pushing at 800 MHz, MHz/V | 654.7 | 578.6 | FF_pushing_800_mhz_per_v |
-| bench's wall_min / cpu_min | 15.7 / 26.2 | 20.6 / 34.4 | FF_minutes |
+| vrep (bias and pump at the corner), V | 0.856 | 0.901 | 0.945 |
+| f_max (code 0, fine idle), MHz (row >= 800) | 957.1 | 1256.9 | 1611.3 |
+| f_min (code 31, all fine engaged), MHz (row <= 400) | 112.4 | 148.3 | 190.7 |
+| bands that serve 400..800 MHz | 0..6 | 1..10 | 3..14 |
+| fine span, smallest over those bands, coarse steps (row >= 1.5) | 1.809 | 2.367 | 2.364 |
+| how far the bands' spans differ | 10.2 % | 4.1 % | 1.6 % |
+| fine-2 span at the point nearest 800 MHz, fine-1 steps (row >= 1.0) | 1.369 | 1.344 | 1.120 |
+| point nearest 800 MHz: coarse, f1, f2 -> MHz | 0, 29, 3 -> 797.2 | 1, 43, 3 -> 801.2 | 3, 44, 3 -> 803.9 |
+| supply current there, mA | 0.872 | 1.000 | 1.075 |
+| coarse step there, MHz | 165.7 | 104.1 | 83.6 |
+| fine-1 step there, MHz | 4.61 | 3.86 | 3.20 |
+| fine-2 step there, MHz | 0.90 | 0.74 | 0.51 |
+| K_vp at the point nearest 800 MHz, MHz/V | 81.8 at 793.8 MHz | 38.0 at 796.2 MHz | 24.2 at 796.1 MHz |
+| K_vp, band nearest 400 MHz (fine-1 31, fine-2 3), MHz/V | 20.2 at 384.5 MHz | 10.8 at 402.8 MHz | 3.7 at 401.3 MHz |
+| K_vp brought to 800 / 400 MHz by f^2, MHz/V | 83.0 / 21.8 | 38.4 / 10.7 | 24.4 / 3.7 |
+| K_vp / f^2, largest over smallest of the two | 1.052 | 1.113 | 1.661 |
+| supply pushing at 800 MHz, MHz/V | 654.7 | 578.6 | 544.3 |
+| bench's wall_min / cpu_min | 15.7 / 26.2 | 20.6 / 34.4 | 30.5 / 44.5 |
 
 At tt the split rings (same run) draw **1.662 mW** chosen (m = 5), 2.434 mW (m = 4) and 2.150 mW (m = 6)
 at 800 MHz: split_margin_pct **29.4 %**. The DCO itself draws 1.000 mA at 801.2 MHz: **1.80 mW at
@@ -150,22 +150,30 @@ bench), and after (the runs above):
 
 | figure | tt before | tt after | ss before | ss after | ff before | ff after |
 |---|---|---|---|---|---|---|
-| range_bottom, MHz | 151.2 | 148.3 | 114.1 | 112.4 | 194.4 | FF_fmin_mhz |
-| range_top, MHz | 1287.9 | 1256.9 | 980.0 | 957.1 | 1649.6 | FF_fmax_mhz |
-| fine_span, coarse steps | 2.11 | 2.367 | 1.80 | 1.809 | 2.01 | FF_fine_span_coarse_steps |
-| fine2_span, fine-1 steps | 1.32 | 1.344 | 1.43 | 1.369 | 1.30 | FF_fine2_span_fine1_steps |
-| kvp_positive, MHz/V | 12.8 | 10.8 | 24.5 | 20.2 | 6.8 | FF_kvp_min_mhz_per_v |
-| K_vp at 800 MHz, MHz/V | 41.0 | 38.4 | 84.6 | 83.0 | 20.3 | FF_kvp_800_mhz_per_v |
-| ring pushing at 800 MHz, MHz/V | 591 | 579 | 636 | 655 | 530 | FF_pushing_800_mhz_per_v |
+| range_bottom, MHz | 151.2 | 148.3 | 114.1 | 112.4 | 194.4 | 190.7 |
+| range_top, MHz | 1287.9 | 1256.9 | 980.0 | 957.1 | 1649.6 | 1611.3 |
+| fine_span, coarse steps | 2.11 | 2.367 | 1.80 | 1.809 | 2.01 | 2.364 |
+| fine2_span, fine-1 steps | 1.32 | 1.344 | 1.43 | 1.369 | 1.30 | 1.120 |
+| kvp_positive, MHz/V | 12.8 | 10.8 | 24.5 | 20.2 | 6.8 | 3.7 |
+| K_vp at 800 MHz, MHz/V | 41.0 | 38.4 | 84.6 | 83.0 | 20.3 | 24.4 |
+| ring pushing at 800 MHz, MHz/V | 591 | 579 | 636 | 655 | 530 | 544.3 |
 | split powers m = 5 / 4 / 6, mW | 1.71 / 2.43 / 2.15 | 1.66 / 2.43 / 2.15 | | | | |
 | split_least_power, % | 26.1 | 29.4 | | | | |
-| osc wall_min / cpu_min | 54.3 / 61.3 | 20.6 / 34.4 | 46.2 / 50.7 | 15.7 / 26.2 | 62.0 / 71.1 | FF_minutes |
+| osc wall_min / cpu_min | 54.3 / 61.3 | 20.6 / 34.4 | 46.2 / 50.7 | 15.7 / 26.2 | 62.0 / 71.1 | 30.5 / 44.5 |
 
 The IP's load slows the ring by about 1.2 % at 800 MHz and 1.8 % at the range top (tt, the old bench on
 dba9e1a against the CI), and the range top's period/50 reads it 0.6 % slower still. fine_span rises at tt, where
 the old bench's smallest band came from a next band run at a longer step (doc/failures/osc_span_grid_bias.md);
 at ss the smallest is band 0, whose step to band 1 is the fast path's. K_vp and kvp_positive read lower,
 by the load and by the grid (see 'Measurement cost').
+
+**At ff the K_vp and fine-2 figures are not trustworthy.** At ff the ring's edges are fast enough that a
+25 ps step moves single periods by up to 0.3 % (2483..2500 ps near 400 MHz, 1250..1265 ps near 800 MHz
+in the K_vp staircases of the ff run), while K_vp near 400 MHz moves the period by only about 5 ps over
+the five vp levels. K_vp there read 3.7 MHz/V (3.7 at 400 MHz), against 5.6 in the CI of e0b2321, and
+K_vp / f^2 differs by 1.66 between the two bands, against 1.03 then; fine2_span read 1.120 against
+1.30. The rows (>= 1 MHz/V, >= 1.0 steps) are met, but these ff figures need a finer step for K_vp and
+the fine staircase (period/100 at 800 MHz would double K_vp's cost), which was not run.
 
 ### Proportional load: gain over corners
 
@@ -362,12 +370,14 @@ not separated the two. The osc bench took 28.7 minutes (67 CPU-minutes) at tt an
 
 - **K_vp spread over corners: 4.1:1 against 3:1** (see 'Proportional load'). The sign and the shape are
   mended (positive, monotonic at every band measured).
+- **K_vp near 400 MHz and fine2_span at ff** read 35 % and 14 % below the CI of e0b2321 from the step's
+  noise at ff's fast edges (see the range section); a finer step at ff was not run.
 - **K_vp at every serving band** is measured only by `make osc-bands`, not run yet; CI measures the bands
   nearest 400 and 800 MHz.
 - **alpha = 1.0, not <= 0.75** (see 'First risk'); the range rows are met with it.
 - **Coarse cells at Lmin**, not 2*Lmin (flicker): speed does not allow it with this alpha.
-- **Bench time.** The osc bench took 34.4 / 26.2 / FF_cpu CPU-minutes at tt / ss / ff (20.6 / 15.7 /
-  FF_wall wall minutes) on this shared machine, against about 20 at tt and 15 at ss and ff that we aimed
+- **Bench time.** The osc bench took 34.4 / 26.2 / 44.5 CPU-minutes at tt / ss / ff (20.6 / 15.7 /
+  30.5 wall minutes) on this shared machine, against about 20 at tt and 15 at ss and ff that we aimed
   at, down from 61 / 51 / 71 in the CI of e0b2321. The two K_vp staircases, 20 periods a level at the
   step of period/50 at 800 MHz, cost 15 CPU-minutes a corner by themselves, and the span staircase 6 to 9
   ('Measurement cost'). K_vp keeps its 20 periods (review L3), a coarser step near 400 MHz read it
