@@ -115,8 +115,8 @@ points). Figures from the osc run of the section below (precise points); the DCO
 
 Runs: `nice -n 5 signoff sim signoff/ridpll.toml osc --corner C` (bench/osc.py, schematic) on 77890e2 at
 tt, 60ef2a0 at ss and 84fb509 at ff, one after the other on this shared machine (the commits between
-change only how bands are added and how failed levels run again, which the tt and ss runs did not use). Each figure's grid and
-periods are in 'Measurement cost'. The point nearest 800 MHz is placed from the span levels; its K_vp and
+change only how bands are added and how failed levels run again, which the tt and ss runs did not use).
+Each figure's grid and periods are in 'Measurement cost'. The point nearest 800 MHz is placed from the span levels; its K_vp and
 pushing come from 20 and 10 periods at period/50, its steps from period/100. K_vp is a straight line
 through vp = vrep - 100, - 50, - 25, + 50, + 100 mV; every serving band is `make osc-bands`, not run yet.
 
@@ -156,7 +156,7 @@ bench), and after (the runs above):
 | fine2_span, fine-1 steps | 1.32 | 1.344 | 1.43 | 1.369 | 1.30 | 1.120 |
 | kvp_positive, MHz/V | 12.8 | 10.8 | 24.5 | 20.2 | 6.8 | 3.7 |
 | K_vp at 800 MHz, MHz/V | 41.0 | 38.4 | 84.6 | 83.0 | 20.3 | 24.4 |
-| ring pushing at 800 MHz, MHz/V | 591 | 579 | 636 | 655 | 530 | 544.3 |
+| ring pushing at 800 MHz, MHz/V | 591 | 579 | 636 | 655 | 530 | 544 |
 | split powers m = 5 / 4 / 6, mW | 1.71 / 2.43 / 2.15 | 1.66 / 2.43 / 2.15 | | | | |
 | split_least_power, % | 26.1 | 29.4 | | | | |
 | osc wall_min / cpu_min | 54.3 / 61.3 | 20.6 / 34.4 | 46.2 / 50.7 | 15.7 / 26.2 | 62.0 / 71.1 | 30.5 / 44.5 |
@@ -170,10 +170,11 @@ by the load and by the grid (see 'Measurement cost').
 **At ff the K_vp and fine-2 figures are not trustworthy.** At ff the ring's edges are fast enough that a
 25 ps step moves single periods by up to 0.3 % (2483..2500 ps near 400 MHz, 1250..1265 ps near 800 MHz
 in the K_vp staircases of the ff run), while K_vp near 400 MHz moves the period by only about 5 ps over
-the five vp levels. K_vp there read 3.7 MHz/V (3.7 at 400 MHz), against 5.6 in the CI of e0b2321, and
-K_vp / f^2 differs by 1.66 between the two bands, against 1.03 then; fine2_span read 1.120 against
-1.30. The rows (>= 1 MHz/V, >= 1.0 steps) are met, but these ff figures need a finer step for K_vp and
-the fine staircase (period/100 at 800 MHz would double K_vp's cost), which was not run.
+the five vp levels. K_vp there read 3.7 MHz/V at 401 MHz, against 6.8 at the band near 433 MHz in the CI
+of e0b2321 (5.6 brought to 400 MHz in the CI of 10aa1de), K_vp / f^2 differed by 1.66 between the two
+bands (1.03 in the CI of 10aa1de), and fine2_span read 1.120 against 1.30. The rows (>= 1 MHz/V, >= 1.0
+steps) are met, but these ff figures need finer steps: for K_vp period/100 at 800 MHz, about twice its
+cost, and for the fine staircase period/200. Neither was run at ff.
 
 ### Proportional load: gain over corners
 
