@@ -173,8 +173,11 @@ in the K_vp staircases of the ff run), while K_vp near 400 MHz moves the period 
 the five vp levels. K_vp there read 3.7 MHz/V at 401 MHz, against 6.8 at the band near 433 MHz in the CI
 of e0b2321 (5.6 brought to 400 MHz in the CI of 10aa1de), K_vp / f^2 differed by 1.66 between the two
 bands (1.03 in the CI of 10aa1de), and fine2_span read 1.120 against 1.30. The rows (>= 1 MHz/V, >= 1.0
-steps) are met, but these ff figures need finer steps: for K_vp period/100 at 800 MHz, about twice its
-cost, and for the fine staircase period/200. Neither was run at ff.
+steps) are met, but these ff figures need finer steps. The same K_vp staircase at ff (band 13, a
+scratch driver on bench/dco_meas.py's Session at 84fb509, the ff run's header and cells) gave 3.70 MHz/V
+at a 25 ps step, 5.88 at 12.5 ps and 5.73 at 6.25 ps. K_vp at ff needs period/100 at 800 MHz, about
+twice its cost, and the fine staircase likely period/200; the bench does not do that yet, and no ff
+run with them was made.
 
 ### Proportional load: gain over corners
 

@@ -11,3 +11,11 @@ step.
 
 **Fix.** Every K_vp staircase runs at the time step of period/50 at 800 MHz, so the band near 400 MHz
 runs at its period/100 (bench/osc.py, KVP).
+
+**Seen again.** At ff the fix is not enough: the ff run on 84fb509 read K_vp at band 13 as 3.70 MHz/V at
+the 25 ps step, while the same staircase gave 5.88 at 12.5 ps and 5.73 at 6.25 ps (a scratch driver on
+the Session, the ff run's header and cells). The ring's edges at ff are fast enough that a 25 ps step
+moves single periods by up to 0.3 %.
+
+**Still open.** K_vp at ff wants period/100 at 800 MHz (about twice the cost of its staircases); not
+made yet.
