@@ -375,7 +375,8 @@ not separated the two. The osc bench took 28.7 minutes (67 CPU-minutes) at tt an
 - **K_vp spread over corners: 4.1:1 against 3:1** (see 'Proportional load'). The sign and the shape are
   mended (positive, monotonic at every band measured).
 - **K_vp near 400 MHz and fine2_span at ff** read 35 % and 14 % below the CI of e0b2321 from the step's
-  noise at ff's fast edges (see the range section); a finer step at ff was not run.
+  noise at ff's fast edges (see the range section). K_vp's staircase at a 12.5 ps step gave 5.88 MHz/V
+  there; the bench does not use that step yet.
 - **K_vp at every serving band** is measured only by `make osc-bands`, not run yet; CI measures the bands
   nearest 400 and 800 MHz.
 - **alpha = 1.0, not <= 0.75** (see 'First risk'); the range rows are met with it.
