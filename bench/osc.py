@@ -79,13 +79,16 @@ BOTTOM = dict(dm.PRECISE, start=4, count=2, grid=100)
 # can delay the ring's next edge, so each level lasts half a period more.
 SPAN = dict(dm.PRECISE, settle=2, transition=2, count=2, grid=50, spare=0.5)
 # K_vp: 20 measured periods (design review L3: 20 averaged periods, crossings interpolated), at every
-# band with the time step of period/50 at 800 MHz. Near 400 MHz the band's own period/50 (50 ps) read
-# the ring 4 % slow and K_vp 30 % high. The supply pushing: 10 periods at vrep and 10 at vdd + 20 mV.
-KVP = dict(dm.PRECISE, grid=50)
+# band with the time step of period/100 at 800 MHz (12.5 ps). Near 400 MHz the band's own period/50
+# (50 ps) read the ring 4 % slow and K_vp 30 % high; at ff, whose edges are the fastest, a 25 ps step
+# read K_vp near 400 MHz 3.70 MHz/V against 5.88 at 12.5 ps and 5.73 at 6.25 ps
+# (doc/failures/osc_kvp400_grid.md). The supply pushing: 10 periods at vrep and 10 at vdd + 20 mV.
+KVP = dict(dm.PRECISE, grid=100)
 PUSH_COUNT = 10
-# The fine staircase at the point nearest 800 MHz, differences of a few picoseconds: period/100 and
-# four measured periods read the fine-1 step and the fine-2 span within 0.2 % of period/200.
-FINE = dict(dm.PRECISE, count=4, grid=100)
+# The fine staircase at the point nearest 800 MHz, differences of a few picoseconds: period/200 and
+# four measured periods. At tt period/100 read the fine-1 step and the fine-2 span within 0.2 % of
+# period/200, but ff's faster edges want the finer step, as K_vp's did.
+FINE = dict(dm.PRECISE, count=4, grid=200)
 # the split rings' energy a cycle, every ring at one grid: four bands in one staircase, the band
 # falling from level to level
 SPLIT = dict(dm.PRECISE, settle=2, count=4, grid=50)

@@ -17,5 +17,6 @@ the 25 ps step, while the same staircase gave 5.88 at 12.5 ps and 5.73 at 6.25 p
 the Session, the ff run's header and cells). The ring's edges at ff are fast enough that a 25 ps step
 moves single periods by up to 0.3 %.
 
-**Still open.** K_vp at ff wants period/100 at 800 MHz (about twice the cost of its staircases); not
-made yet.
+**Fix, second part.** K_vp's staircases at every corner now run at period/100 of 800 MHz (12.5 ps), and
+the fine staircase at period/200, for about twice the cost of those staircases (bench/osc.py, KVP and
+FINE). Its figures at every corner are the CI's (README).
