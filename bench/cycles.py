@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import concurrent.futures
 import math
 import pathlib
 import re
@@ -28,6 +29,7 @@ PUMP_LEAD = 1             # reference edges with the pump on before TRACK (loop_
 CYCLES = 10
 START_EDGES = 3           # reference edges over which start_error_ps is taken
 FB_BITS = 12              # fraction bits of the accumulator (rtl/integ.sv FB)
+PAIR_MATCH = 1.5e-12      # largest gap of the two runs of `step` before the step, and of their edges' pairing
 
 # PRE-ROLL SCHEDULE
 PRESET_SPACING = 5e-9                 # reference period while the logic takes its presets, ring stopped
@@ -190,6 +192,74 @@ def accumulator_trace(log_text, edges):
     return out
 
 
+# ------------------------------------------------------------------ the step as a difference of two runs
+def step_difference(stepped, unstepped, t_step, step=STEP, match=PAIR_MATCH):
+    """The step response edge by edge, d(k) = e_stepped(k) - e_unstepped(k), from the (reference edge,
+    fb - ref) rows of two runs from one start, the stepped run's reference edges `step` earlier from
+    t_step on. Before t_step the runs must agree within match: their largest gap there is returned
+    with d."""
+    stepped, unstepped = np.asarray(stepped, dtype=float), np.asarray(unstepped, dtype=float)
+    if stepped.ndim != 2 or unstepped.ndim != 2 or stepped.shape[1:] != (2,) or unstepped.shape[1:] != (2,):
+        raise BenchError("the runs' edge rows are not (reference edge, fb - ref) pairs")
+    if not (np.all(np.isfinite(stepped)) and np.all(np.isfinite(unstepped))):
+        raise BenchError("an edge row of the two runs is not a number")
+    before_s, before_u = stepped[stepped[:, 0] < t_step], unstepped[unstepped[:, 0] < t_step]
+    after_s, after_u = stepped[stepped[:, 0] > t_step], unstepped[unstepped[:, 0] > t_step]
+    if len(before_s) == 0 or len(before_s) != len(before_u):
+        raise BenchError(f"{len(before_s)} and {len(before_u)} reference edges before the step in the stepped "
+                         f"and unstepped runs")
+    if np.max(np.abs(before_s[:, 0] - before_u[:, 0])) > match:
+        raise BenchError("the two runs' reference edges before the step do not coincide")
+    gap = float(np.max(np.abs(before_s[:, 1] - before_u[:, 1])))
+    if gap > match:
+        raise BenchError(f"the stepped and unstepped runs differ by {gap * 1e12:.2f} ps before the step, "
+                         f"more than {match * 1e12:.1f}: they are not the same run there")
+    n = min(len(after_s), len(after_u))
+    if n < 3 or abs(len(after_s) - len(after_u)) > 1:
+        raise BenchError(f"{len(after_s)} and {len(after_u)} reference edges after the step in the stepped "
+                         f"and unstepped runs")
+    moved = after_u[:n, 0] - after_s[:n, 0]
+    if np.max(np.abs(moved - step)) > match:
+        raise BenchError(f"the stepped run's reference edges after the step lie {np.min(moved) * 1e12:.1f}.."
+                         f"{np.max(moved) * 1e12:.1f} ps before the unstepped run's, not {step * 1e12:.0f}")
+    return gap, after_s[:n, 1] - after_u[:n, 1]
+
+
+def accumulator_moves(stepped, unstepped, t_step):
+    """How far the integral path's accumulator moved (fine-2 LSB) from its last value before the step
+    to the last reference edge that both runs traced after it, in the stepped and the unstepped run
+    (traces of accumulator_trace). Before the step the two traces must be the same."""
+    before_s = [a for t, a, _ in stepped if t < t_step]
+    before_u = [a for t, a, _ in unstepped if t < t_step]
+    after_s = [a for t, a, _ in stepped if t > t_step]
+    after_u = [a for t, a, _ in unstepped if t > t_step]
+    if not before_s or not after_s or not after_u:
+        raise BenchError("no accumulator trace around the step (loop_top TRACE)")
+    if before_s != before_u:
+        raise BenchError("the stepped and unstepped runs' accumulators differ before the step")
+    n = min(len(after_s), len(after_u))
+    return (after_s[n - 1] - before_s[-1]) / 2 ** FB_BITS, (after_u[n - 1] - before_u[-1]) / 2 ** FB_BITS
+
+
+def correction_sign(vp_stepped, vp_unstepped, moved_stepped, moved_unstepped):
+    """1 when the step, against the unstepped run, raises the mean of vp - vrep after it (the pump
+    speeds the ring) and moves the accumulator down (fewer fine loads: a faster ring); 0 otherwise."""
+    values = (vp_stepped, vp_unstepped, moved_stepped, moved_unstepped)
+    if not all(isinstance(v, (int, float)) and math.isfinite(v) for v in values):
+        raise BenchError(f"the correction's inputs {values} are not all numbers")
+    return 1 if vp_stepped > vp_unstepped and moved_stepped < moved_unstepped else 0
+
+
+def model_error_pct(difference, model, step=STEP):
+    """Largest |d(k) - m(k)| over the edges after the step, as a share of the step (%)."""
+    d, m = np.asarray(difference, dtype=float), np.asarray(model, dtype=float)
+    if d.ndim != 1 or d.shape != m.shape or len(d) == 0:
+        raise BenchError(f"the step's difference ({d.size} edges) and the model ({m.size}) do not pair")
+    if not (np.all(np.isfinite(d)) and np.all(np.isfinite(m))) or step <= 0:
+        raise BenchError("the step's difference or the model is not a number")
+    return float(np.max(np.abs(d - m)) / step * 100)
+
+
 # ------------------------------------------------------------------ the runs
 def pre_roll(env, kit, c, k, trim, tstep, kvp):
     """The ring in BAND through the four segments: their periods at vp = vrep, fb's first edge and
@@ -242,9 +312,8 @@ def kvp_at(env, c, f1, f2, vrep):
     return kvp
 
 
-def run(mode):
-    wall0 = time.time()
-    env = loop.environment()
+def find_start(env):
+    """The start of both main runs: quick points, K_vp points and the pre-roll, with their figures."""
     kit = loop.loop_kit_cells(env)
     vrep = ring_fit.vrep_at(env["header"], env["netlist"], str(env["dir"] / "vrep"))
     c, k = start_codes(env, vrep)
@@ -279,76 +348,153 @@ def run(mode):
     figure("ref_buffer_delay_ps", pre["ref_delay"] * 1e12)
 
     # MAIN RUN: the reference's edges on fb's from t5, the pump on from there, TRACK as in lock
-    step = STEP if mode == "step" else 0.0
-    edges = loop.ref_edges(t5 - pre["ref_delay"], step, at=PUMP_LEAD + STEP_EDGE, spacing=PRESET_SPACING)
     t_track = t5 + PUMP_LEAD * T_REF
-    tstop = t_track + (CYCLES + 1.5) * T_REF
     vvp = loop.compile_logic(env, dict(coarse=c, f1=k1, f2q=q), trim,
                              extra=(("LOCKED", 1), ("TRACE", 1), ("CLK_OUT", 1), ("PUMP_LEAD", PUMP_LEAD)))
-    log = loop.ngspice(loop.loop_deck(env, kit, vvp, edges, tstop, tstep), f"{mode}_main", env, timeout_min=60)
-    w = loop.read_wave(env)
-    t, vdd = w["time"], env["vdd"]
+    return {"kit": kit, "trim": trim, "kvp": kvp, "fine": fine, "pre": pre, "t5": t5, "tstep": tstep,
+            "t_track": t_track, "tstop": t_track + (CYCLES + 1.5) * T_REF, "vvp": vvp}
+
+
+def main_edges(start, step):
+    return loop.ref_edges(start["t5"] - start["pre"]["ref_delay"], step, at=PUMP_LEAD + STEP_EDGE,
+                          spacing=PRESET_SPACING)
+
+
+def main_deck(env, start, edges, wave):
+    """The main run's deck, its waveform written to `wave` in the run folder."""
+    deck = loop.loop_deck(env, start["kit"], start["vvp"], edges, start["tstop"], start["tstep"])
+    if wave != "loop.txt":
+        deck, count = re.subn(r"(?m)^wrdata loop\.txt ", f"wrdata {wave} ", deck)
+        if count != 1:
+            raise BenchError(f"the loop deck writes its waveform {count} times, not once")
+    return deck
+
+
+def main_gaps(w, start, vdd):
+    """Every reference edge's fb - ref in a main run, and those in TRACK; prints them."""
     half = vdd / 2
-    t_ref = loop.rising(t, w["v(ref)"], half)
-    t_fb = loop.rising(t, w["v(fb)"], half)
-    t_ring = loop.rising(t, w["v(xpll.osc)"], half)
-    t_ref = t_ref[(t_ref > t5 - 0.5 * T_REF) & (t_ref < tstop - 2e-9)]
+    t_ref = loop.rising(w["time"], w["v(ref)"], half)
+    t_fb = loop.rising(w["time"], w["v(fb)"], half)
+    t5, t_track = start["t5"], start["t_track"]
+    t_ref = t_ref[(t_ref > t5 - 0.5 * T_REF) & (t_ref < start["tstop"] - 2e-9)]
     everything = loop.fb_ref_gaps(t_ref, t_fb)
     for r, g in everything:
         say(f"edge {r * 1e9:9.3f} ns  fb - ref {g * 1e12:8.1f} ps{'  (TRACK)' if r > t_track - 1e-9 else ''}")
     gaps = everything[everything[:, 0] > t_track - 1e-9]
     if len(gaps) < CYCLES:
         raise BenchError(f"only {len(gaps)} reference edges in TRACK in the main run")
+    return everything, gaps
+
+
+def run_cycles(env, start):
+    t_track, tstop = start["t_track"], start["tstop"]
+    edges = main_edges(start, 0.0)
+    loop.ngspice(main_deck(env, start, edges, "loop.txt"), "cycles_main", env, timeout_min=60)
+    w = loop.read_wave(env)
+    t, vdd = w["time"], env["vdd"]
+    half = vdd / 2
+    t_fb = loop.rising(t, w["v(fb)"], half)
+    t_ring = loop.rising(t, w["v(xpll.osc)"], half)
+    everything, gaps = main_gaps(w, start, env["vdd"])
     figure("pump_on_error_ps", float(np.max(np.abs(everything[:PUMP_LEAD, 1]))) * 1e12)
     figure("start_error_ps", float(np.max(np.abs(gaps[:START_EDGES, 1]))) * 1e12)
     window = t > tstop - CYCLES * T_REF
     figure("vp_mean_mv", float(np.mean(w["v(vp)"][window] - w["v(vrep)"][window])) * 1e3)
 
-    if mode == "cycles":
-        fb_run = t_fb[t_fb > t_track - 0.5 * T_REF]
-        counts = counts_per_period(t_ring, fb_run)
-        if len(counts) < CYCLES - 1:
-            raise BenchError(f"only {len(counts)} feedback periods in the run")
-        say(f"ring periods in each feedback period: {counts}")
-        figure("count_error", max(abs(n - N) for n in counts))
-        ring = t_ring[t_ring > tstop - CYCLES * T_REF]
-        index = np.arange(len(ring))
-        line = np.polyfit(index, ring, 1)
-        wobble = ring - np.polyval(line, index)
-        f0 = 1.0 / line[0]
-        amp = loop.sinusoid_amplitude(ring, wobble, loop.F_REF)
-        figure("spur_dbc", 20 * math.log10(max(math.pi * f0 * amp, 1e-12)))
-        figure("power_mw", float(-np.mean(w["i(vdd)"][window]) * vdd) * 1e3)
-        figure("f_locked_mhz", f0 / 1e6)
-        figure("lock_error_ps", float(np.max(np.abs(gaps[:, 1]))) * 1e12)
-    else:
-        t_step = edges[5 + PUMP_LEAD + STEP_EDGE] - 0.5 * T_REF
-        after = t > t_step
-        vp_mean = float(np.mean(w["v(vp)"][after] - w["v(vrep)"][after]))
-        trace = accumulator_trace(log, edges)
-        before = [a for ts, a, _ in trace if ts < t_step]
-        later = [a for ts, a, _ in trace if ts > t_step]
-        if not before or not later:
-            raise BenchError("no accumulator trace around the step (loop_top TRACE)")
-        moved = (later[-1] - before[-1]) / 2 ** FB_BITS
-        lates = [lt for ts, _, lt in trace if ts > t_step]
-        say(f"after the step: mean vp - vrep {vp_mean * 1e3:.2f} mV, accumulator moved {moved:+.5f} fine-2 LSB, "
-            f"late {lates}")
-        figure("vp_step_mean_mv", vp_mean * 1e3)
-        figure("acc_moved_lsb", moved)
-        figure("correction_sign", 1 if (vp_mean > 0 and moved < 0) else 0)
+    fb_run = t_fb[t_fb > t_track - 0.5 * T_REF]
+    counts = counts_per_period(t_ring, fb_run)
+    if len(counts) < CYCLES - 1:
+        raise BenchError(f"only {len(counts)} feedback periods in the run")
+    say(f"ring periods in each feedback period: {counts}")
+    figure("count_error", max(abs(n - N) for n in counts))
+    ring = t_ring[t_ring > tstop - CYCLES * T_REF]
+    index = np.arange(len(ring))
+    line = np.polyfit(index, ring, 1)
+    wobble = ring - np.polyval(line, index)
+    f0 = 1.0 / line[0]
+    amp = loop.sinusoid_amplitude(ring, wobble, loop.F_REF)
+    figure("spur_dbc", 20 * math.log10(max(math.pi * f0 * amp, 1e-12)))
+    figure("power_mw", float(-np.mean(w["i(vdd)"][window]) * vdd) * 1e3)
+    figure("f_locked_mhz", f0 / 1e6)
+    figure("lock_error_ps", float(np.max(np.abs(gaps[:, 1]))) * 1e12)
 
-        # the loop model from the same state: in lock, fb lagging by the transistors' gap at the step
-        pump = loop.measure_pump(env, kit)
-        e_tr = gaps[gaps[:, 0] > t_step, 1]
-        if len(e_tr) < 3:
-            raise BenchError("too few reference edges after the step")
-        p = loop.model_params(pump, {"kvp": kvp, "lsb2_hz": fine["step2"] * F_T ** 2})
-        _, e_mod, _ = loop_linear.step_response(N, trim, p, step=e_tr[0], cycles=len(e_tr), nonlinear=True)
-        e_mod = np.asarray(e_mod)[:len(e_tr)]
-        say("model fb - ref: " + " ".join(f"{x * 1e12:.1f}" for x in e_mod))
-        figure("model_error_pct", float(np.max(np.abs(e_tr - e_mod)) / STEP * 100))
-    figure("sim_time_us", (pre["t_stop"] + tstop) * 1e6)
+
+def run_step(env, start):
+    """The unstepped and the stepped main run from one start, two ngspice sessions at once, each with
+    its own deck, log and waveform; the step response is their difference."""
+    tstop = start["tstop"]
+    edges = {"unstepped": main_edges(start, 0.0), "stepped": main_edges(start, STEP)}
+    with concurrent.futures.ThreadPoolExecutor(len(edges)) as pool:
+        jobs = {name: pool.submit(loop.ngspice, main_deck(env, start, e, f"step_{name}.txt"), f"step_{name}",
+                                  env, 60) for name, e in edges.items()}
+        logs = {name: job.result() for name, job in jobs.items()}
+
+    t_step = edges["stepped"][5 + PUMP_LEAD + STEP_EDGE] - 0.5 * T_REF
+    runs = {}
+    for name in ("unstepped", "stepped"):
+        say(f"{name} run:")
+        w = loop.read_wave(env, f"step_{name}.txt")
+        t = w["time"]
+        everything, gaps = main_gaps(w, start, env["vdd"])
+        after = t > t_step
+        window = t > tstop - CYCLES * T_REF
+        runs[name] = {
+            "everything": everything, "gaps": gaps,
+            "pump_on_error": float(np.max(np.abs(everything[:PUMP_LEAD, 1]))),
+            "start_error": float(np.max(np.abs(gaps[:START_EDGES, 1]))),
+            "vp_mean": float(np.mean(w["v(vp)"][window] - w["v(vrep)"][window])),
+            "vp_step": float(np.mean(w["v(vp)"][after] - w["v(vrep)"][after])),
+            "trace": accumulator_trace(logs[name], edges[name]),
+        }
+    st, un = runs["stepped"], runs["unstepped"]
+    figure("pump_on_error_ps", st["pump_on_error"] * 1e12)
+    figure("start_error_ps", st["start_error"] * 1e12)
+    figure("start_error_unstepped_ps", un["start_error"] * 1e12)
+    figure("vp_mean_mv", st["vp_mean"] * 1e3)
+    figure("vp_mean_unstepped_mv", un["vp_mean"] * 1e3)
+
+    # STEP RESPONSE: the difference of the two runs
+    gap, d = step_difference(st["everything"], un["everything"], t_step)
+    figure("pre_step_gap_ps", gap * 1e12)
+    moved_st, moved_un = accumulator_moves(st["trace"], un["trace"], t_step)
+    for name in ("unstepped", "stepped"):
+        say(f"{name} run after the step: mean vp - vrep {runs[name]['vp_step'] * 1e3:.2f} mV, "
+            f"late {[lt for ts, _, lt in runs[name]['trace'] if ts > t_step]}")
+    figure("vp_step_mean_mv", st["vp_step"] * 1e3)
+    figure("vp_step_mean_unstepped_mv", un["vp_step"] * 1e3)
+    figure("acc_moved_lsb", moved_st)
+    figure("acc_moved_unstepped_lsb", moved_un)
+    figure("correction_sign", correction_sign(st["vp_step"], un["vp_step"], moved_st, moved_un))
+
+    # the loop model's response to the same step from lock
+    pump = loop.measure_pump(env, start["kit"])
+    p = loop.model_params(pump, {"kvp": start["kvp"], "lsb2_hz": start["fine"]["step2"] * F_T ** 2})
+    _, e_mod, _ = loop_linear.step_response(N, start["trim"], p, step=STEP, cycles=len(d), nonlinear=True)
+    e_mod = np.asarray(e_mod)[:len(d)]
+    e_st = st["everything"][st["everything"][:, 0] > t_step, 1][:len(d)]
+    e_un = un["everything"][un["everything"][:, 0] > t_step, 1][:len(d)]
+    say("after the step   stepped  unstepped  difference  model (ps)")
+    for i, (a, b, x, m) in enumerate(zip(e_st, e_un, d, e_mod)):
+        say(f"  edge {i:2d}  {a * 1e12:9.1f}  {b * 1e12:9.1f}  {x * 1e12:9.1f}  {m * 1e12:9.1f}")
+    figure("step_diff_first_ps", d[0] * 1e12)
+    figure("step_diff_largest_ps", float(d[np.argmax(np.abs(d))]) * 1e12)
+    figure("step_diff_last_ps", d[-1] * 1e12)
+    _, e_run, _ = loop_linear.step_response(N, start["trim"], p, step=e_st[0], cycles=len(d), nonlinear=True)
+    figure("model_error_stepped_run_pct", model_error_pct(e_st, np.asarray(e_run)[:len(d)]))
+    figure("model_error_edge", int(np.argmax(np.abs(d - e_mod))))
+    figure("model_error_pct", model_error_pct(d, e_mod))
+    return logs
+
+
+def run(mode):
+    wall0 = time.time()
+    env = loop.environment()
+    start = find_start(env)
+    if mode == "cycles":
+        run_cycles(env, start)
+    else:
+        run_step(env, start)
+    figure("sim_time_us", (start["pre"]["t_stop"] + start["tstop"]) * 1e6)
     figure("wall_min", (time.time() - wall0) / 60)
     figure("cpu_min", cost.minutes()[1])
 

@@ -130,5 +130,136 @@ class Trace(unittest.TestCase):
             cycles.accumulator_trace("loop_top acc 5 late 1 at reference edge 9", [1.0, 2.0])
 
 
+def edge_rows(times_ns, gaps_ps):
+    return np.column_stack([np.asarray(times_ns) * 1e-9, np.asarray(gaps_ps) * PS])
+
+
+T_STEP = 200e-9
+BEFORE = [100.0, 140.0, 180.0]
+AFTER = [220.0, 260.0, 300.0, 340.0]
+
+
+def two_runs(pre_stepped=(-5, 3, 10), after_stepped=(212, 170, 130, 100), after_unstepped=(12, 15, 20, 25)):
+    stepped = edge_rows(BEFORE + [t - 0.2 for t in AFTER], list(pre_stepped) + list(after_stepped))
+    unstepped = edge_rows(BEFORE + AFTER, [-5, 3, 10] + list(after_unstepped))
+    return stepped, unstepped
+
+
+class StepDifference(unittest.TestCase):
+    def test_known_difference(self):
+        gap, d = cycles.step_difference(*two_runs(), T_STEP)
+        self.assertAlmostEqual(gap / PS, 0.0, places=9)
+        np.testing.assert_allclose(d / PS, [200, 155, 110, 75], atol=1e-6)
+
+    def test_runs_in_the_wrong_order_fail(self):
+        stepped, unstepped = two_runs()
+        with self.assertRaises(loop.BenchError):
+            cycles.step_difference(unstepped, stepped, T_STEP)
+
+    def test_largest_gap_before_the_step_in_both_orders(self):
+        for pre in ((-4.7, 3, 10.4), (-4.6, 3, 10.3)):
+            gap, _ = cycles.step_difference(*two_runs(pre_stepped=pre), T_STEP)
+            self.assertAlmostEqual(gap / PS, 0.4, places=6)
+
+    def test_runs_apart_before_the_step_fail(self):
+        with self.assertRaises(loop.BenchError):
+            cycles.step_difference(*two_runs(pre_stepped=(-5, 3, 13)), T_STEP)
+
+    def test_garbled_or_missing_rows_fail(self):
+        stepped, unstepped = two_runs()
+        broken = stepped.copy()
+        broken[4, 1] = np.nan
+        with self.assertRaises(loop.BenchError):
+            cycles.step_difference(broken, unstepped, T_STEP)
+        with self.assertRaises(loop.BenchError):
+            cycles.step_difference(stepped[:, :1], unstepped, T_STEP)
+        with self.assertRaises(loop.BenchError):
+            cycles.step_difference(stepped[:5], unstepped[:5], T_STEP)
+        with self.assertRaises(loop.BenchError):
+            cycles.step_difference(stepped[3:], unstepped[3:], T_STEP)
+        with self.assertRaises(loop.BenchError):
+            cycles.step_difference(stepped, unstepped, T_STEP, step=100e-12)
+
+
+def trace(before, after_values, t_step=T_STEP):
+    return [(t_step - (len(before) - i) * 40e-9, a, 1) for i, a in enumerate(before)] + \
+        [(t_step + (i + 1) * 40e-9, a, 1) for i, a in enumerate(after_values)]
+
+
+class AccumulatorMoves(unittest.TestCase):
+    def test_known_moves_at_the_last_common_edge(self):
+        stepped = trace([1000, 1004], [1008, 1012, 1016, 1020])
+        unstepped = trace([1000, 1004], [1000, 1004, 1000])
+        moved_st, moved_un = cycles.accumulator_moves(stepped, unstepped, T_STEP)
+        self.assertAlmostEqual(moved_st, 12 / 4096, places=12)
+        self.assertAlmostEqual(moved_un, -4 / 4096, places=12)
+
+    def test_runs_apart_before_the_step_or_no_trace_fail(self):
+        with self.assertRaises(loop.BenchError):
+            cycles.accumulator_moves(trace([1000, 1004], [1008]), trace([1000, 1000], [1004]), T_STEP)
+        with self.assertRaises(loop.BenchError):
+            cycles.accumulator_moves(trace([1000, 1004], []), trace([1000, 1004], [1008]), T_STEP)
+        with self.assertRaises(loop.BenchError):
+            cycles.accumulator_moves([], [], T_STEP)
+
+
+class CorrectionSign(unittest.TestCase):
+    def test_both_paths_correct(self):
+        self.assertEqual(cycles.correction_sign(0.004, 0.001, -12 / 4096, 4 / 4096), 1)
+
+    def test_runs_in_the_wrong_order_give_no_correction(self):
+        stepped = trace([1000, 1004], [996, 992, 988])
+        unstepped = trace([1000, 1004], [1008, 1004, 1008])
+        moved_st, moved_un = cycles.accumulator_moves(stepped, unstepped, T_STEP)
+        self.assertEqual(cycles.correction_sign(0.004, 0.001, moved_st, moved_un), 1)
+        moved_st, moved_un = cycles.accumulator_moves(unstepped, stepped, T_STEP)
+        self.assertEqual(cycles.correction_sign(0.001, 0.004, moved_st, moved_un), 0)
+
+    def test_one_path_wrong_gives_no_correction(self):
+        self.assertEqual(cycles.correction_sign(0.001, 0.004, -12 / 4096, 4 / 4096), 0)
+        self.assertEqual(cycles.correction_sign(0.004, 0.001, 4 / 4096, -12 / 4096), 0)
+        self.assertEqual(cycles.correction_sign(0.004, 0.004, -12 / 4096, 4 / 4096), 0)
+
+    def test_missing_input_fails(self):
+        with self.assertRaises(loop.BenchError):
+            cycles.correction_sign(float("nan"), 0.001, -1.0, 0.0)
+        with self.assertRaises(loop.BenchError):
+            cycles.correction_sign(0.004, None, -1.0, 0.0)
+
+
+class ModelError(unittest.TestCase):
+    def test_known_error(self):
+        got = cycles.model_error_pct(np.array([200, 150, 100]) * PS, np.array([200, 140, 100]) * PS)
+        self.assertAlmostEqual(got, 5.0, places=9)
+        self.assertAlmostEqual(cycles.model_error_pct(np.array([200, 150]) * PS, np.array([200, 170]) * PS,
+                                                      step=100 * PS), 20.0, places=9)
+
+    def test_worst_edge_in_both_orders(self):
+        d = np.array([200, 150, 100]) * PS
+        early = cycles.model_error_pct(d, np.array([170, 150, 110]) * PS)
+        late = cycles.model_error_pct(d, np.array([210, 150, 70]) * PS)
+        self.assertAlmostEqual(early, 15.0, places=9)
+        self.assertAlmostEqual(late, 15.0, places=9)
+
+    def test_garbled_or_missing_input_fails(self):
+        with self.assertRaises(loop.BenchError):
+            cycles.model_error_pct(np.array([200, 150]) * PS, np.array([200, 150, 100]) * PS)
+        with self.assertRaises(loop.BenchError):
+            cycles.model_error_pct(np.array([200, np.nan]) * PS, np.array([200, 150]) * PS)
+        with self.assertRaises(loop.BenchError):
+            cycles.model_error_pct([], [])
+
+
+class MainDeck(unittest.TestCase):
+    def test_each_run_writes_its_own_waveform(self):
+        env = {"header": "h.spice", "netlist": "n.spice", "corner": "tt", "vdd": 1.8}
+        start = {"kit": "kit.spice", "vvp": "loop_top.vvp", "tstop": 600e-9, "tstep": 25e-12}
+        edges = loop.ref_edges(100e-9)
+        stepped = cycles.main_deck(env, start, edges, "step_stepped.txt")
+        self.assertEqual(stepped.count("wrdata step_stepped.txt "), 1)
+        self.assertNotIn("loop.txt", stepped)
+        self.assertEqual(cycles.main_deck(env, start, edges, "loop.txt").count("wrdata loop.txt "), 1)
+
+
 if __name__ == "__main__":
     unittest.main()
