@@ -360,14 +360,59 @@ def main_edges(start, step):
                           spacing=PRESET_SPACING)
 
 
-def main_deck(env, start, edges, wave):
-    """The main run's deck, its waveform written to `wave` in the run folder."""
+def reference_pwl(edges, nominal, vdd, tstop, tr=100e-12):
+    """The reference source's corners: rising edges at `edges`, each falling edge half a nominal period
+    after its rising edge (nominal: the unstepped run's edges). The stepped deck then differs from the
+    unstepped one from the step's rising edge on only; a fall halfway to a moved edge comes early too,
+    and the logic, which registers late and fine-1 on the falling edge, moved the ring by up to 20 ps
+    before the step (ff)."""
+    if len(edges) != len(nominal) or len(edges) < 2:
+        raise BenchError(f"{len(edges)} reference edges against {len(nominal)} nominal ones")
+    points = [(0.0, 0.0)]
+    for i, e in enumerate(edges):
+        if e - tr / 2 > tstop:
+            break
+        half = 0.5 * ((nominal[i + 1] - nominal[i]) if i + 1 < len(nominal) else T_REF)
+        fall = e + half
+        if not points[-1][0] < e - tr / 2 or fall - tr / 2 <= e + tr / 2:
+            raise BenchError(f"the reference edge at {e * 1e9:.3f} ns overlaps its neighbours")
+        points += [(e - tr / 2, 0.0), (e + tr / 2, vdd), (fall - tr / 2, vdd), (fall + tr / 2, 0.0)]
+    return " ".join(f"{t:.6e} {v:g}" for t, v in points)
+
+
+def main_deck(env, start, edges, wave, nominal=None):
+    """The main run's deck, its waveform written to `wave` in the run folder; with nominal (the
+    unstepped run's edges), the reference's falling edges kept half a nominal period after each rise."""
     deck = loop.loop_deck(env, start["kit"], start["vvp"], edges, start["tstop"], start["tstep"])
     if wave != "loop.txt":
         deck, count = re.subn(r"(?m)^wrdata loop\.txt ", f"wrdata {wave} ", deck)
         if count != 1:
             raise BenchError(f"the loop deck writes its waveform {count} times, not once")
+    if nominal is not None:
+        source = reference_pwl(edges, nominal, env["vdd"], start["tstop"])
+        deck, count = re.subn(r"(?m)^Vrefs refs 0 PWL\(.*\)$", lambda _: f"Vrefs refs 0 PWL({source})", deck)
+        if count != 1:
+            raise BenchError(f"the loop deck has {count} reference sources, not one")
     return deck
+
+
+def ring_gap(stepped, unstepped, t_until, match=PAIR_MATCH):
+    """Largest gap between the two runs' ring edges before t_until (the stepped reference's first
+    moved edge): the runs must be the same run there."""
+    a = np.asarray(stepped, dtype=float)
+    b = np.asarray(unstepped, dtype=float)
+    if a.ndim != 1 or b.ndim != 1 or not (np.all(np.isfinite(a)) and np.all(np.isfinite(b))):
+        raise BenchError("the runs' ring edges are not lists of times")
+    a, b = a[a < t_until], b[b < t_until]
+    n = min(len(a), len(b))
+    if n < 10 or abs(len(a) - len(b)) > 1:
+        raise BenchError(f"{len(a)} and {len(b)} ring edges before the step in the stepped and unstepped runs")
+    gap = float(np.max(np.abs(a[:n] - b[:n])))
+    if gap > match:
+        first = a[:n][np.argmax(np.abs(a[:n] - b[:n]) > match)]
+        raise BenchError(f"the two runs' ring edges part by {gap * 1e12:.2f} ps before the step (from "
+                         f"{first * 1e9:.3f} ns on): they are not the same run there")
+    return gap
 
 
 def main_gaps(w, start, vdd):
@@ -425,8 +470,8 @@ def run_step(env, start):
     tstop = start["tstop"]
     edges = {"unstepped": main_edges(start, 0.0), "stepped": main_edges(start, STEP)}
     with concurrent.futures.ThreadPoolExecutor(len(edges)) as pool:
-        jobs = {name: pool.submit(loop.ngspice, main_deck(env, start, e, f"step_{name}.txt"), f"step_{name}",
-                                  env, 60) for name, e in edges.items()}
+        jobs = {name: pool.submit(loop.ngspice, main_deck(env, start, e, f"step_{name}.txt", edges["unstepped"]),
+                                  f"step_{name}", env, 60) for name, e in edges.items()}
         logs = {name: job.result() for name, job in jobs.items()}
 
     t_step = edges["stepped"][5 + PUMP_LEAD + STEP_EDGE] - 0.5 * T_REF
@@ -439,7 +484,7 @@ def run_step(env, start):
         after = t > t_step
         window = t > tstop - CYCLES * T_REF
         runs[name] = {
-            "everything": everything, "gaps": gaps,
+            "everything": everything, "gaps": gaps, "ring": loop.rising(t, w["v(xpll.osc)"], env["vdd"] / 2),
             "pump_on_error": float(np.max(np.abs(everything[:PUMP_LEAD, 1]))),
             "start_error": float(np.max(np.abs(gaps[:START_EDGES, 1]))),
             "vp_mean": float(np.mean(w["v(vp)"][window] - w["v(vrep)"][window])),
@@ -454,8 +499,10 @@ def run_step(env, start):
     figure("vp_mean_unstepped_mv", un["vp_mean"] * 1e3)
 
     # STEP RESPONSE: the difference of the two runs
+    ring = ring_gap(st["ring"], un["ring"], edges["stepped"][5 + PUMP_LEAD + STEP_EDGE] - 50e-12)
     gap, d = step_difference(st["everything"], un["everything"], t_step)
     figure("pre_step_gap_ps", gap * 1e12)
+    figure("pre_step_ring_gap_ps", ring * 1e12)
     moved_st, moved_un = accumulator_moves(st["trace"], un["trace"], t_step)
     for name in ("unstepped", "stepped"):
         say(f"{name} run after the step: mean vp - vrep {runs[name]['vp_step'] * 1e3:.2f} mV, "

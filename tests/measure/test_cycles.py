@@ -260,6 +260,84 @@ class MainDeck(unittest.TestCase):
         self.assertNotIn("loop.txt", stepped)
         self.assertEqual(cycles.main_deck(env, start, edges, "loop.txt").count("wrdata loop.txt "), 1)
 
+    def test_the_unstepped_deck_keeps_its_reference(self):
+        env = {"header": "h.spice", "netlist": "n.spice", "corner": "tt", "vdd": 1.8}
+        start = {"kit": "kit.spice", "vvp": "loop_top.vvp", "tstop": 600e-9, "tstep": 25e-12}
+        edges = loop.ref_edges(100e-9, spacing=5e-9)
+        plain = cycles.main_deck(env, start, edges, "step_unstepped.txt")
+        self.assertEqual(cycles.main_deck(env, start, edges, "step_unstepped.txt", edges), plain)
+        stepped = cycles.main_deck(env, start, loop.ref_edges(100e-9, 200e-12, at=4, spacing=5e-9),
+                                   "step_stepped.txt", edges)
+        self.assertEqual(stepped.count("Vrefs refs 0 PWL("), 1)
+        self.assertNotEqual(stepped, plain)
+
+
+def corners(text):
+    values = [float(x) for x in text.split()]
+    return np.array(values).reshape(-1, 2)
+
+
+class ReferencePwl(unittest.TestCase):
+    def test_unstepped_matches_the_loop_decks_source(self):
+        edges = loop.ref_edges(100e-9, spacing=5e-9)
+        self.assertEqual(cycles.reference_pwl(edges, edges, 1.8, 600e-9), loop.ref_pwl(edges, 1.8, 600e-9))
+
+    def test_the_step_moves_rising_edges_only_from_the_step_on(self):
+        nominal = loop.ref_edges(100e-9, spacing=5e-9)
+        stepped = loop.ref_edges(100e-9, 200e-12, at=4, spacing=5e-9)
+        a = corners(cycles.reference_pwl(stepped, nominal, 1.8, 600e-9))
+        b = corners(loop.ref_pwl(nominal, 1.8, 600e-9))
+        self.assertEqual(a.shape, b.shape)
+        moved = np.nonzero(np.abs(a[:, 0] - b[:, 0]) > 1e-15)[0]
+        first_step = 1 + 4 * (5 + 4)
+        self.assertEqual(moved[0], first_step)
+        np.testing.assert_allclose((b[moved, 0] - a[moved, 0]) / PS, 200.0, atol=1e-3)
+        # the loop deck's own source moves the fall before the step by half the step
+        c = corners(loop.ref_pwl(stepped, 1.8, 600e-9))
+        self.assertAlmostEqual((b[first_step - 1, 0] - c[first_step - 1, 0]) / PS, 100.0, places=3)
+
+    def test_garbled_edges_fail(self):
+        edges = loop.ref_edges(100e-9, spacing=5e-9)
+        with self.assertRaises(loop.BenchError):
+            cycles.reference_pwl(edges[:-1], edges, 1.8, 600e-9)
+        with self.assertRaises(loop.BenchError):
+            cycles.reference_pwl([100e-9, 100.05e-9, 140e-9], [100e-9, 100.05e-9, 140e-9], 1.8, 600e-9)
+
+
+class RingGap(unittest.TestCase):
+    ring = 100e-9 + 1.25e-9 * np.arange(200)
+
+    def test_same_run_before_the_step(self):
+        later = self.ring.copy()
+        later[150:] += 30 * PS
+        self.assertAlmostEqual(cycles.ring_gap(later, self.ring, 150e-9), 0.0, places=15)
+        self.assertAlmostEqual(cycles.ring_gap(self.ring, later, 150e-9), 0.0, places=15)
+
+    def test_largest_gap_in_both_orders(self):
+        a = self.ring.copy()
+        a[20] += 0.4 * PS
+        a[30] -= 0.9 * PS
+        self.assertAlmostEqual(cycles.ring_gap(a, self.ring, 150e-9) / PS, 0.9, places=6)
+        self.assertAlmostEqual(cycles.ring_gap(self.ring, a, 150e-9) / PS, 0.9, places=6)
+
+    def test_runs_that_part_before_the_step_fail(self):
+        early = self.ring.copy()
+        early[20:] -= 15 * PS
+        with self.assertRaises(loop.BenchError):
+            cycles.ring_gap(early, self.ring, 150e-9)
+        with self.assertRaises(loop.BenchError):
+            cycles.ring_gap(self.ring, early, 150e-9)
+
+    def test_missing_or_garbled_edges_fail(self):
+        with self.assertRaises(loop.BenchError):
+            cycles.ring_gap(self.ring[:5], self.ring[:5], 150e-9)
+        with self.assertRaises(loop.BenchError):
+            cycles.ring_gap(self.ring[5:], self.ring, 150e-9)
+        broken = self.ring.copy()
+        broken[3] = np.nan
+        with self.assertRaises(loop.BenchError):
+            cycles.ring_gap(broken, self.ring, 150e-9)
+
 
 if __name__ == "__main__":
     unittest.main()
