@@ -57,8 +57,9 @@ def start_codes(env, vrep):
     """The band that the logic's band search places for 800 MHz (of the two bands whose fine middles
     bracket it, the nearer) and a fine-1 count near 800 MHz in it, from quick points, which place
     codes only: the ends of the coarse range, the bands near the target and the fine-1 span of the
-    band taken, one ngspice session each. The count is one load below the quick points' own: the
-    ring runs slower in the loop, with its heavier loads, than in the DCO deck."""
+    band taken, one ngspice session each. The count is one load above the quick points' own: they
+    read the ring slower than the pre-roll does (at tt their line put 800 MHz at fine-1 41.4, the
+    pre-roll near 42.5), and a count one below theirs left 800 MHz outside the counts it measures."""
     mid1, mid2, top = loop.F1 // 2 + 1, 3, 2 ** loop.M - 1
     workdir = str(env["dir"] / "codes")
 
@@ -80,7 +81,7 @@ def start_codes(env, vrep):
     if step1 <= 0:
         raise BenchError(f"the fine-1 loads do not slow the ring in band {c}")
     k = int(round((1 / F_T - 1 / low["f_hz"]) / step1))
-    return c, min(loop.F1 - 2, max(2, k - 1))
+    return c, min(loop.F1 - 2, max(2, k + 1))
 
 
 # ------------------------------------------------------------------ measurements on the pre-roll
