@@ -30,9 +30,9 @@ START_EDGES = 3           # reference edges over which start_error_ps is taken
 FB_BITS = 12              # fraction bits of the accumulator (rtl/integ.sv FB)
 
 # PRE-ROLL SCHEDULE
-PRESET_SPACING = 5e-9                 # reference period while the logic takes its presets, ring stopped
+PRESET_SPACING = 2.5e-9               # reference period while the logic takes its presets, ring stopped
 Q_LOW, Q_HIGH = 1.5, 4.5              # fine-2 positions of the segments, the same fraction in both
-FIRST_DCLK = 24                       # dclk edges from the fifth reference edge to segment 1 (the swallow counter's first fb may take 62 ring cycles)
+FIRST_DCLK = 20                       # dclk edges from the fifth reference edge to segment 1 (the swallow counter's first fb may take 62 ring cycles)
 SEGMENT_DCLK = 5                      # dclk edges a segment after that
 SEGMENTS = 4
 SETTLE = 6e-9                         # left out of a segment's window after its codes change

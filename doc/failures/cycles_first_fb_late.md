@@ -13,3 +13,6 @@ the runs before both changes.
 
 **Fix.** The first segment is 24 dclk periods (96 ring cycles), so that at least one fb edge falls in
 its window from any counter state (bench/cycles.py, FIRST_DCLK).
+The presets later moved to 2.5 ns apart and the first segment to 20 dclk periods, which still ends
+over 20 ns after the latest first fb edge (Ten-cycle runs: the loop deck's cost is its time points,
+not its options).

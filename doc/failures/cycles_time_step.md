@@ -19,3 +19,11 @@ moved by several picoseconds, which is the size of the fine-2 step.
 **Fix.** The pre-roll and the main run stay at period/50, where the ring's edges lie within 2 ps of a
 line and the spur's floor, from the crossings' scatter, is far below the -35 dBc limit. The saving a
 coarser step could give (about a fifth) does not pay for the figures it would spoil.
+
+**Seen again.** The main run of the cycles bench on b14dc83 (tt, schematic) took 80 % of its steps at
+exactly period/50, in every phase of the run, so the cap does set most of the points; the ring's own
+edges add four or five points a period and the logic's breakpoints about 1 %. A 150 ns piece of the
+main deck at period/40 (tt, fine-1 42) took 15 % fewer points and 11 % fewer Newton iterations, but
+the ring's edges lay 5.2 ps rms about a line against 1.9 ps, the period read 0.2 % longer and fb's
+second edge came 353 ps later. period/50 stays (Ten-cycle runs: the loop deck's cost is its time
+points, not its options).
