@@ -59,7 +59,7 @@ The pre-roll side by side (tt, fine-1 42, same machine, scratch runs of bench/cy
 | pre-roll | length | time points | Newton iterations | CPU s | segments (MHz at vrep) | fine-1 step | fine-2 step | start |
 |---|---|---|---|---|---|---|---|---|
 | presets 5 ns, first segment 24 dclk | 241 ns | 10,689 | 52,380 | 518 | 802.344, 800.636, 804.932, 797.920 | 5.46 ps | 0.886 ps | 42, 5.62 |
-| presets 2.5 ns, first segment 20 dclk | 210 ns | 9,374 | 46,050 | 493 | 802.349, 800.461, 804.927, 797.846 | 5.51 ps | 0.980 ps | 42, 5.23 |
+| presets 2.5 ns, first segment 20 dclk (40beef9) | 210 ns | 9,374 | 46,050 | 493 | 802.349, 800.461, 804.927, 797.846 | 5.51 ps | 0.980 ps | 42, 5.23 |
 
 The fine-2 step moved by 11 %, less than the spread this measurement shows between neighbouring codes
 (1.157, 0.886 and 1.149 ps at fine-1 40, 42 and 43).
@@ -67,7 +67,7 @@ The fine-2 step moved by 11 %, less than the spread this measurement shows betwe
 The whole bench side by side (`signoff sim signoff/ridpll.toml cycles --corner tt`, schematic, both
 with the start's count of bfa1974, run at the same time on one machine):
 
-| cycles at tt | old schedule (bfa1974) | new schedule |
+| cycles at tt | old schedule (bfa1974) | new schedule (40beef9) |
 |---|---|---|
 | pre-roll: time points, Newton iterations | 10,689, 52,380 | 9,374, 46,050 |
 | main run: time points, Newton iterations | 27,957, 137,979 | 27,624, 136,857 |
