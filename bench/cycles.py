@@ -32,9 +32,9 @@ FB_BITS = 12              # fraction bits of the accumulator (rtl/integ.sv FB)
 PAIR_MATCH = 1.5e-12      # largest gap of the two runs of `step` before the step, and of their edges' pairing
 
 # PRE-ROLL SCHEDULE
-PRESET_SPACING = 5e-9                 # reference period while the logic takes its presets, ring stopped
+PRESET_SPACING = 2.5e-9               # reference period while the logic takes its presets, ring stopped
 Q_LOW, Q_HIGH = 1.5, 4.5              # fine-2 positions of the segments, the same fraction in both
-FIRST_DCLK = 24                       # dclk edges from the fifth reference edge to segment 1 (the swallow counter's first fb may take 62 ring cycles)
+FIRST_DCLK = 20                       # dclk edges from the fifth reference edge to segment 1 (the swallow counter's first fb may take 62 ring cycles)
 SEGMENT_DCLK = 5                      # dclk edges a segment after that
 SEGMENTS = 4
 SETTLE = 6e-9                         # left out of a segment's window after its codes change
@@ -59,8 +59,10 @@ def start_codes(env, vrep):
     """The band that the logic's band search places for 800 MHz (of the two bands whose fine middles
     bracket it, the nearer) and a fine-1 count near 800 MHz in it, from quick points, which place
     codes only: the ends of the coarse range, the bands near the target and the fine-1 span of the
-    band taken, one ngspice session each. The DCO deck loads osc as the loop does, so the count is
-    the quick points' own."""
+    band taken, one ngspice session each. The DCO deck loads osc as the loop does, yet the count is
+    one load above the quick points' own: they read the ring slower than the pre-roll does (at tt
+    their line put 800 MHz at fine-1 41.4, the pre-roll near 42.5), and a count one below theirs left
+    800 MHz outside the counts the pre-roll measures."""
     mid1, mid2, top = loop.F1 // 2 + 1, 3, 2 ** loop.M - 1
     workdir = str(env["dir"] / "codes")
 
@@ -82,7 +84,7 @@ def start_codes(env, vrep):
     if step1 <= 0:
         raise BenchError(f"the fine-1 loads do not slow the ring in band {c}")
     k = int(round((1 / F_T - 1 / low["f_hz"]) / step1))
-    return c, min(loop.F1 - 2, max(2, k))
+    return c, min(loop.F1 - 2, max(2, k + 1))
 
 
 # ------------------------------------------------------------------ measurements on the pre-roll
