@@ -60,6 +60,9 @@ QUICK = dict(settle=2, warmup=0.0, transition=2, count=2, grid=50, check=False, 
 # so that a linear drift cancels (balanced()).
 PRECISE = dict(settle=8, warmup=0.0, transition=2, count=20, grid=200, check=True, bucket=1.15)
 PRECISE_SETTLE, PRECISE_COUNT, PRECISE_GRID = PRECISE['settle'], PRECISE['count'], PRECISE['grid']
+# a level that gave no period runs again at the frequency it showed, unless that lies beyond this ratio
+# of its first guess (a ring still carrying a second edge shows about twice its frequency)
+RETRY_NEAR = 1.33
 EDGE = 50e-12            # rise and fall of every step of the staircase
 LENGTH_MARGIN = 1.04     # a level lasts this much longer than its guessed periods
 
@@ -422,6 +425,7 @@ def _measure(header, netlist, points, workdir, workers, name, mode, grid=None, *
     os.makedirs(workdir, exist_ok=True)
     grid = grid or mode['grid']
     pts = [dict(dict(vp=0.9, fest=6e8, grid=grid), **p) for p in points]
+    first, near = [p['fest'] for p in pts], RETRY_NEAR
     net = ring_cells(netlist, workdir, _ring_roots(**kw))
     out = [None] * len(pts)
     for attempt in range(3):
@@ -553,7 +557,7 @@ class Session:
         except (OSError, IndexError, ValueError):
             return 0.0
 
-    def run(self, points, mode=PRECISE, grid=None, step=None, check=None, near=1.33):
+    def run(self, points, mode=PRECISE, grid=None, step=None, check=None, near=RETRY_NEAR):
         """One staircase as one transient, at time step `step` (default: the fastest level's period/grid).
         Returns what read_levels gives, a level without a period as (error, observed frequency).
         check: the grid that each measured crossing's step must meet (default: grid). near: how far a
@@ -587,7 +591,7 @@ class Session:
                 out.append((r, _observed(wave, pts, self.vdd, mode, k)))
         return out
 
-    def measure(self, points, mode=PRECISE, grid=None, step=None, check=None, near=1.33):
+    def measure(self, points, mode=PRECISE, grid=None, step=None, check=None, near=RETRY_NEAR):
         """The points as one staircase; levels that gave no period run again, with the frequency they
         showed, in a staircase of their own (three rounds). Raises DcoSimError if one still gives none."""
         pts = [dict(p) for p in points]

@@ -186,3 +186,46 @@ class Steps(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class Retry(unittest.TestCase):
+    """_measure runs a level that gave no period again: at the frequency it showed, or at its first
+    guess when that lies far from it. The staircase run is replaced by a stand-in that fails once."""
+
+    def run_with(self, shown):
+        calls = []
+
+        def stand_in(header, net, points, workdir, name, mode, grid=None, **kw):
+            calls.append([p['fest'] for p in points])
+            if len(calls) == 1:
+                return [("no period", shown) for _ in points]
+            return [dict(p, f_hz=p['fest'], i_a=1e-3) for p in points]
+        saved = dco_meas._run_staircase, dco_meas.ring_cells
+        dco_meas._run_staircase, dco_meas.ring_cells = stand_in, lambda netlist, workdir, roots: netlist
+        try:
+            with tempfile.TemporaryDirectory() as d:
+                out = dco_meas.measure_many("* header\n", "* netlist\n",
+                                            [dict(coarse=1, f1=40, f2=3, fest=8e8)], d)
+        finally:
+            dco_meas._run_staircase, dco_meas.ring_cells = saved
+        return calls, out
+
+    def test_a_near_frequency_is_taken(self):
+        calls, out = self.run_with(7.5e8)
+        self.assertEqual(calls, [[8e8], [7.5e8]])
+        self.assertEqual(out[0]['f_hz'], 7.5e8)
+
+    def test_a_second_edge_keeps_the_first_guess(self):
+        calls, out = self.run_with(1.6e9)
+        self.assertEqual(calls, [[8e8], [8e8]])
+
+    def test_a_level_that_never_gives_a_period_fails(self):
+        def never(header, net, points, workdir, name, mode, grid=None, **kw):
+            return [("no period", 8e8) for _ in points]
+        saved = dco_meas._run_staircase, dco_meas.ring_cells
+        dco_meas._run_staircase, dco_meas.ring_cells = never, lambda netlist, workdir, roots: netlist
+        try:
+            with tempfile.TemporaryDirectory() as d, self.assertRaises(dco_meas.DcoSimError):
+                dco_meas.measure_many("* header\n", "* netlist\n", [dict(coarse=1, f1=40, f2=3)], d)
+        finally:
+            dco_meas._run_staircase, dco_meas.ring_cells = saved
