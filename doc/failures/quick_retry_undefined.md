@@ -1,0 +1,16 @@
+# Ten-cycle runs: a quick point that failed once crashed the bench
+
+**Seen.** The landing CI of commit 5ce6506 printed `error` for cycles_count, cycles_correction,
+reference_spur and power at every corner; `signoff sim signoff/ridpll.toml cycles --corner tt` on
+4477692 stopped in the code search with `NameError: name 'near' is not defined` in bench/dco_meas.py.
+
+**Cause.** Commit 84fb509 gave the session measurement (dco_meas.Session) a retry rule: a level that
+gave no period runs again at the frequency it showed, unless that lies far from its first guess. The
+same line went into the separate-deck path (`_measure`, used by the quick points of cycles and step),
+where neither the first guesses nor the ratio exist. The osc, model and settle benches run in sessions,
+and the measurement tests never failed a level in `_measure`, so nothing ran the line before CI.
+
+**Fix.** `_measure` keeps its first guesses and takes the ratio from one constant that both paths use
+(`RETRY_NEAR`), and tests/measure/test_staircase.py runs the retry path of `_measure` with a stand-in
+staircase that fails once: a near frequency is taken, a doubled one keeps the first guess, and a level
+that never gives a period fails.
