@@ -425,7 +425,6 @@ def _measure(header, netlist, points, workdir, workers, name, mode, grid=None, *
     os.makedirs(workdir, exist_ok=True)
     grid = grid or mode['grid']
     pts = [dict(dict(vp=0.9, fest=6e8, grid=grid), **p) for p in points]
-    first, near = [p['fest'] for p in pts], RETRY_NEAR
     net = ring_cells(netlist, workdir, _ring_roots(**kw))
     out = [None] * len(pts)
     for attempt in range(3):
@@ -442,10 +441,10 @@ def _measure(header, netlist, points, workdir, workers, name, mode, grid=None, *
         for run, res in zip(runs, results):
             for i, r in zip(run, res):
                 out[i] = r
-                # A level runs again at the frequency it showed, unless that lies far from its first
-                # guess: a ring still carrying a second edge shows about twice its frequency.
+                # A level runs again at the frequency it showed. The quick points' guesses can lie
+                # far off (the slowest band at ss runs 30 % below its guess), so no ratio bounds it.
                 if not isinstance(r, dict):
-                    pts[i]['fest'] = r[1] if near is None or 1 / near < r[1] / first[i] < near else first[i]
+                    pts[i]['fest'] = r[1]
     bad = [(pts[i], out[i][0]) for i in range(len(pts)) if not isinstance(out[i], dict)]
     if bad:
         raise DcoSimError(f"no period at {bad[0][0]}: {bad[0][1]} (see {workdir})")

@@ -189,8 +189,8 @@ if __name__ == "__main__":
 
 
 class Retry(unittest.TestCase):
-    """_measure runs a level that gave no period again: at the frequency it showed, or at its first
-    guess when that lies far from it. The staircase run is replaced by a stand-in that fails once."""
+    """_measure runs a level that gave no period again at the frequency it showed, however far that
+    lies from its guess. The staircase run is replaced by a stand-in that fails once."""
 
     def run_with(self, shown):
         calls = []
@@ -215,9 +215,10 @@ class Retry(unittest.TestCase):
         self.assertEqual(calls, [[8e8], [7.5e8]])
         self.assertEqual(out[0]['f_hz'], 7.5e8)
 
-    def test_a_second_edge_keeps_the_first_guess(self):
-        calls, out = self.run_with(1.6e9)
-        self.assertEqual(calls, [[8e8], [8e8]])
+    def test_a_far_frequency_is_taken(self):
+        calls, out = self.run_with(5.6e8)
+        self.assertEqual(calls, [[8e8], [5.6e8]])
+        self.assertEqual(out[0]['f_hz'], 5.6e8)
 
     def test_a_level_that_never_gives_a_period_fails(self):
         def never(header, net, points, workdir, name, mode, grid=None, **kw):

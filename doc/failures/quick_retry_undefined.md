@@ -10,7 +10,9 @@ same line went into the separate-deck path (`_measure`, used by the quick points
 where neither the first guesses nor the ratio exist. The osc, model and settle benches run in sessions,
 and the measurement tests never failed a level in `_measure`, so nothing ran the line before CI.
 
-**Fix.** `_measure` keeps its first guesses and takes the ratio from one constant that both paths use
-(`RETRY_NEAR`), and tests/measure/test_staircase.py runs the retry path of `_measure` with a stand-in
-staircase that fails once: a near frequency is taken, a doubled one keeps the first guess, and a level
-that never gives a period fails.
+**Fix.** `_measure` runs a failed level again at the frequency it showed, as it did before 84fb509:
+its quick points' guesses can lie far off, and at ss the slowest band (coarse 31) showed about 112 MHz
+against a guess of 160 MHz, so a ratio bound (tried first, with the sessions' 1.33) kept the wrong
+guess three times and failed the bench. tests/measure/test_staircase.py runs the retry path of
+`_measure` with a stand-in staircase that fails once: a near and a far frequency are taken, and a
+level that never gives a period fails.
