@@ -245,11 +245,16 @@ def accumulator_moves(stepped, unstepped, t_step):
 
 def correction_sign(vp_stepped, vp_unstepped, moved_stepped, moved_unstepped):
     """1 when the step, against the unstepped run, raises the mean of vp - vrep after it (the pump
-    speeds the ring) and moves the accumulator down (fewer fine loads: a faster ring); 0 otherwise."""
+    speeds the ring) and the stepped run's accumulator moves down (fewer fine loads: a faster ring) at
+    least as far as the unstepped run's; 0 otherwise. The detector is bang-bang, so where the
+    unstepped run already decided late at every edge both runs move the accumulator alike; the
+    stepped run's own move must then still be toward a faster ring."""
     values = (vp_stepped, vp_unstepped, moved_stepped, moved_unstepped)
     if not all(isinstance(v, (int, float)) and math.isfinite(v) for v in values):
         raise BenchError(f"the correction's inputs {values} are not all numbers")
-    return 1 if vp_stepped > vp_unstepped and moved_stepped < moved_unstepped else 0
+    pump = vp_stepped > vp_unstepped
+    integral = moved_stepped < 0 and moved_stepped <= moved_unstepped
+    return 1 if pump and integral else 0
 
 
 def model_error_pct(difference, model, step=STEP):

@@ -498,6 +498,27 @@ Review of the landed loop
      - Fix
      - Test or run
      - State
+   * - N2. The ring fit measured a lighter ring at a finer step than the loop runs.
+     - tt, the fit's 800 MHz codes (band 1, fine-1 46, fine-2 3): the fit's deck (osc on two buf_2
+       inputs and 2 fF) at period/200 gave 801.05 MHz, the same deck at period/50 795.65 MHz, and with
+       the loop's own load on osc at period/50 786.08 MHz. The whole transistor loop's pre-roll read
+       785.9 MHz, so every fit started the loop about 15 MHz (two fine-1 steps) off.
+     - major
+     - Every deck that measures the ring (bench/dco_meas.py, used by osc, the ring fits of model and
+       settle, and the code searches of cycles and step) loads osc as cells/ridpll_analog.sp does: the
+       prescaler at divide-by-2 into a clock inverter and a clkbuf_1, the output buffer at divide-by-1
+       into a clkbuf_16 and 100 fF, and the 5 fF wire, on a supply of their own so that i(vdd) is the
+       ring's current alone (commit 2b1cb7d; 800.67 against 791.14 MHz at tt, period/200). The ring
+       fits of model and settle measure at period/100 (bench/ring_fit.py), the ten-cycle runs take
+       their start from a pre-roll in their own deck at their own step, and ``make lock-full`` finds
+       its start the same way.
+     - tests/measure/test_osc_load.py (the deck's subcircuits and wire on osc are the IP's); the osc,
+       model, settle, cycles and step benches at every corner in CI; ``make lock-full`` at tt.
+     - Met. The osc figures before and after the load are in the README (CI of e0b2321, old load, and
+       the clean-clone CI of this work). ``make lock-full`` ran once on dfc512f from its own start
+       (3.22 µs of TRACK in 2.5 hours, last-10 largest \|fb − ref\| 13.6 ps, lock not risen); its start
+       missed by one fine-1 load, which start_codes has taken right since bfa1974
+       (doc/failures/lock_full_not_in.md, cycles_start_count.md).
    * - N3. A reference that stops while the sequencer holds the ring stopped was never flagged.
      - The logic in Icarus with the ring giving dclk only while dco_en is high: the reference stopped
        at 600 ns (BIAS) or at any of 1190, 1230, 1270, 1630, 1670 .. 3670 ns (a probe's ring stop,

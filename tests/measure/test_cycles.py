@@ -220,6 +220,15 @@ class CorrectionSign(unittest.TestCase):
         self.assertEqual(cycles.correction_sign(0.004, 0.001, 4 / 4096, -12 / 4096), 0)
         self.assertEqual(cycles.correction_sign(0.004, 0.004, -12 / 4096, 4 / 4096), 0)
 
+    def test_both_runs_late_at_every_edge(self):
+        self.assertEqual(cycles.correction_sign(0.007, -0.001, -36 / 4096, -36 / 4096), 1)
+        self.assertEqual(cycles.correction_sign(0.007, -0.001, 0.0, 0.0), 0)
+        self.assertEqual(cycles.correction_sign(0.007, -0.001, 36 / 4096, 36 / 4096), 0)
+
+    def test_less_toward_faster_than_unstepped_gives_no_correction(self):
+        self.assertEqual(cycles.correction_sign(0.004, 0.001, -4 / 4096, -12 / 4096), 0)
+        self.assertEqual(cycles.correction_sign(0.004, 0.001, -12 / 4096, -4 / 4096), 1)
+
     def test_missing_input_fails(self):
         with self.assertRaises(loop.BenchError):
             cycles.correction_sign(float("nan"), 0.001, -1.0, 0.0)
