@@ -422,15 +422,15 @@ def ring_gap(stepped, unstepped, t_until, match=PAIR_MATCH):
     return gap
 
 
-def main_gaps(w, start, vdd):
-    """Every reference edge's fb - ref in a main run, and those in TRACK; prints them."""
+def main_gaps(w, start, vdd, show=True):
+    """Every reference edge's fb - ref in a main run, and those in TRACK; prints them (show)."""
     half = vdd / 2
     t_ref = loop.rising(w["time"], w["v(ref)"], half)
     t_fb = loop.rising(w["time"], w["v(fb)"], half)
     t5, t_track = start["t5"], start["t_track"]
     t_ref = t_ref[(t_ref > t5 - 0.5 * T_REF) & (t_ref < start["tstop"] - 2e-9)]
     everything = loop.fb_ref_gaps(t_ref, t_fb)
-    for r, g in everything:
+    for r, g in everything if show else ():
         say(f"edge {r * 1e9:9.3f} ns  fb - ref {g * 1e12:8.1f} ps{'  (TRACK)' if r > t_track - 1e-9 else ''}")
     gaps = everything[everything[:, 0] > t_track - 1e-9]
     if len(gaps) < CYCLES:
@@ -439,36 +439,42 @@ def main_gaps(w, start, vdd):
 
 
 def run_cycles(env, start):
-    t_track, tstop = start["t_track"], start["tstop"]
     edges = main_edges(start, 0.0)
     loop.ngspice(main_deck(env, start, edges, "loop.txt"), "cycles_main", env, timeout_min=60)
-    w = loop.read_wave(env)
+    unstepped_figures(env, start, "loop.txt")
+
+
+def unstepped_figures(env, start, wave, prefix=""):
+    """The figures of an unstepped main run from its waveform: the start's errors, vp, the count, the
+    spur, the power and the lock error over the last ten cycles."""
+    t_track, tstop = start["t_track"], start["tstop"]
+    w = loop.read_wave(env, wave)
     t, vdd = w["time"], env["vdd"]
     half = vdd / 2
     t_fb = loop.rising(t, w["v(fb)"], half)
     t_ring = loop.rising(t, w["v(xpll.osc)"], half)
-    everything, gaps = main_gaps(w, start, env["vdd"])
-    figure("pump_on_error_ps", float(np.max(np.abs(everything[:PUMP_LEAD, 1]))) * 1e12)
-    figure("start_error_ps", float(np.max(np.abs(gaps[:START_EDGES, 1]))) * 1e12)
+    everything, gaps = main_gaps(w, start, env["vdd"], show=not prefix)
+    figure(prefix + "pump_on_error_ps", float(np.max(np.abs(everything[:PUMP_LEAD, 1]))) * 1e12)
+    figure(prefix + "start_error_ps", float(np.max(np.abs(gaps[:START_EDGES, 1]))) * 1e12)
     window = t > tstop - CYCLES * T_REF
-    figure("vp_mean_mv", float(np.mean(w["v(vp)"][window] - w["v(vrep)"][window])) * 1e3)
+    figure(prefix + "vp_mean_mv", float(np.mean(w["v(vp)"][window] - w["v(vrep)"][window])) * 1e3)
 
     fb_run = t_fb[t_fb > t_track - 0.5 * T_REF]
     counts = counts_per_period(t_ring, fb_run)
     if len(counts) < CYCLES - 1:
         raise BenchError(f"only {len(counts)} feedback periods in the run")
     say(f"ring periods in each feedback period: {counts}")
-    figure("count_error", max(abs(n - N) for n in counts))
+    figure(prefix + "count_error", max(abs(n - N) for n in counts))
     ring = t_ring[t_ring > tstop - CYCLES * T_REF]
     index = np.arange(len(ring))
     line = np.polyfit(index, ring, 1)
     wobble = ring - np.polyval(line, index)
     f0 = 1.0 / line[0]
     amp = loop.sinusoid_amplitude(ring, wobble, loop.F_REF)
-    figure("spur_dbc", 20 * math.log10(max(math.pi * f0 * amp, 1e-12)))
-    figure("power_mw", float(-np.mean(w["i(vdd)"][window]) * vdd) * 1e3)
-    figure("f_locked_mhz", f0 / 1e6)
-    figure("lock_error_ps", float(np.max(np.abs(gaps[:, 1]))) * 1e12)
+    figure(prefix + "spur_dbc", 20 * math.log10(max(math.pi * f0 * amp, 1e-12)))
+    figure(prefix + "power_mw", float(-np.mean(w["i(vdd)"][window]) * vdd) * 1e3)
+    figure(prefix + "f_locked_mhz", f0 / 1e6)
+    figure(prefix + "lock_error_ps", float(np.max(np.abs(gaps[:, 1]))) * 1e12)
 
 
 def run_step(env, start):
@@ -537,6 +543,9 @@ def run_step(env, start):
     figure("model_error_stepped_run_pct", model_error_pct(e_st, np.asarray(e_run)[:len(d)]))
     figure("model_error_edge", int(np.argmax(np.abs(d - e_mod))))
     figure("model_error_pct", model_error_pct(d, e_mod))
+
+    # the unstepped run's own count, spur and power (the rows take them from the cycles bench's run)
+    unstepped_figures(env, start, "step_unstepped.txt", prefix="unstepped_")
     return logs
 
 
