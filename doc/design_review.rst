@@ -541,3 +541,25 @@ Review of the landed loop
        ss / tt / ff and 62.28 / 66.11 MHz at ss cold / ff hot (commit 53645f4, schematic). The
        settling and ten-cycle runs carry wdosc but were not rerun (a 100 ns piece of the pre-roll
        deck ran).
+   * - N4. model_agreement compared a stepped transistor run with a drift-free model.
+     - The step bench's figure was max\|e_tr − e_mod\| over the 200 ps step with e_tr the stepped run
+       itself. With no step the same start moved fb − ref from −19 to +28 ps at tt and from −17 to
+       +100 ps at ff (the ring still settling after its start): 23.5 % and 58 % of the step before any
+       model error.
+     - major
+     - The step bench (bench/cycles.py ``run_step``) runs the unstepped and the stepped main run from
+       one start, at once, each deck its own; the stepped deck differs only from the step's reference
+       edge on (the reference's falls stay on the unstepped run's edges). The runs must agree before
+       the step (``ring_gap``, ``step_difference``), the response is their difference, and the model's
+       response to the same step is compared with it. The correction's sign compares the two runs' vp
+       and accumulator (``correction_sign``; with both runs deciding late at every edge, the stepped
+       accumulator must still move toward a faster ring, doc/failures/step_correction_saturated.md).
+       The cycles bench's count, spur and power come from its unstepped run, and the step bench
+       prints its own unstepped run's alike.
+     - tests/measure/test_cycles.py (difference, pairing, accumulator moves, correction sign, model
+       error, each with a known answer, both orders and a garbled input); the step bench at every
+       corner in CI.
+     - Partly met. model_agreement from the difference 10.98 / 22.25 / 26.26 % at tt / ss / ff (step
+       runs on 4477692 and c478246, schematic), against 20.2 / 93.3 / 78.1 % for the stepped run alone:
+       pending after four attempts (doc/attempts/model_agreement-4.md); the runs' ring edges agree to
+       0 ps before the step at every corner.
