@@ -560,6 +560,6 @@ Review of the landed loop
        error, each with a known answer, both orders and a garbled input); the step bench at every
        corner in CI.
      - Partly met. model_agreement from the difference 10.98 / 22.25 / 26.26 % at tt / ss / ff (step
-       runs on 4477692 and c478246, schematic), against 20.2 / 93.3 / 78.1 % for the stepped run alone:
+       runs on 4477692 and c478246, schematic), against 20.2 / 93.3 / 78.1 % for the stepped run alone (the model from its first error):
        pending after four attempts (doc/attempts/model_agreement-4.md); the runs' ring edges agree to
        0 ps before the step at every corner.

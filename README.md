@@ -109,12 +109,17 @@ and to the transistor divider's fb delay and duty (`bench/loop.py`, `bench/ring_
 
 The ten-cycle runs (`cycles`, `step`, every analog block on transistors, the logic in d_cosim) find
 their start in their own deck: a code search, two K_vp points, and a pre-roll in BAND whose segments
-give the ring's frequency at the main run's own step and loads (`bench/cycles.py`). The pump now turns
-on quietly (its en steers running sources and holds vp at vrep while off, doc/failures/pump_enable_kick.md),
-one edge before TRACK, and TRACK's first three edges lie within 14.8 / 23.4 / 15.6 ps at tt / ss / ff.
-model_agreement stays open after three attempts: the ring keeps slowing by a few hundredths of a
-percent over the ten cycles after its start, which the model, started in lock, does not have
-(doc/attempts/model_agreement-3.md).
+give the ring's frequency at the main run's own step and loads (`bench/cycles.py`). The pump turns on
+quietly one edge before TRACK (doc/failures/pump_enable_kick.md). `cycles` runs one main run from its
+start and takes the count, the spur and the power from it. `step` runs two main runs from its start at
+once, unstepped and stepped, whose decks differ only from the step's reference edge on; their ring
+edges agree to 0 ps before the step, and the step response is their difference (review N4). The
+difference removes the ring's slow drift after its start, which the stepped run alone carried
+(model_agreement 20.2 / 93.3 / 78.1 % at tt / ss / ff against the stepped run alone, the model started
+from its first error, and 10.98 / 22.25 / 26.26 % against the difference, step runs on 4477692 and c478246). model_agreement stays open after four
+attempts: the transistors' difference decays more slowly than the model's (doc/attempts/model_agreement-4.md).
+The detector decides late at every edge of both runs, so the integral path's correction is read from
+the stepped run's own accumulator (doc/failures/step_correction_saturated.md).
 
 Each bench measures the ring's points it uses, every run, in its own run folder: osc its sweep, model and
 settle their own ring fit near 800 MHz, cycles and step their own code search. An ngspice run measures

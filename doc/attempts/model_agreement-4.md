@@ -13,8 +13,8 @@ to 0 ps before the step at every corner. The step response is the difference d(k
 fb - ref, compared with the nonlinear loop model's response to the same 200 ps step from lock.
 
 Result: model_error_pct 10.98 / 22.25 / 26.26 % at tt / ss / ff (limit 20): met at tt. Against the
-stepped run alone, as before this change, the same runs give 20.2 / 93.3 / 78.1 %, so the difference
-removes most of the drift. The difference and the model, edge by edge after the step (ps):
+stepped run alone (the model started from the stepped run's own first error), the same runs give
+20.2 / 93.3 / 78.1 %, so the difference removes most of the drift. The difference and the model, edge by edge after the step (ps):
 
 | edge | tt: d | tt: model | ss: d | ss: model | ff: d | ff: model |
 |---|---|---|---|---|---|---|
