@@ -563,3 +563,21 @@ Review of the landed loop
        runs on 4477692 and c478246, schematic), against 20.2 / 93.3 / 78.1 % for the stepped run alone (the model from its first error):
        pending after four attempts (doc/attempts/model_agreement-4.md); the runs' ring edges agree to
        0 ps before the step at every corner.
+   * - N5. CI cost about 400 CPU-minutes, and every part still to build adds to it.
+     - A clean-clone CI of b14dc83 took 3,987 s (66.5 minutes) on 8 cores, and the command benches'
+       own cpu_min added to 378 (osc 145.6, model 54.5, settle 54.0, cycles 59.3, step 64.7). The
+       ring was characterised five times a corner.
+     - major
+     - The osc bench runs its points as staircases in a few persistent ngspice sessions planned from
+       a skeleton, spans at one step and K_vp at period/100 of 800 MHz (bench/osc.py,
+       bench/dco_meas.py ``Session``). The ring fits of model and settle take only the points their
+       figures use, at period/100, in one session each. The ten-cycle runs' presets are 2.5 ns
+       apart and their first pre-roll segment 20 dclk periods. The step bench runs both main runs from
+       one start, at once.
+     - The five command benches' cpu_min at every corner in CI; the benches of b14dc83 and of this
+       work at tt, side by side on one machine (README).
+     - Open (ci-time, review-N5-one-loop-bench). At tt, side by side on one machine, the five benches
+       cost 205.2 CPU-minutes against b14dc83's 323.7 (1.58 times cheaper): osc 46.1 against 108.1,
+       model 20.8 against 60.0, settle 27.2 against 64.9, cycles 41.2 against 43.3, step 69.9
+       against 47.4. The sum over the corners and CI's time are in the README. The locked rows name
+       cycles and step apart, so the two loop benches still each find their own start.
