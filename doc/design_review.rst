@@ -560,7 +560,7 @@ Review of the landed loop
        error, each with a known answer, both orders and a garbled input); the step bench at every
        corner in CI.
      - Partly met. model_agreement from the difference 10.98 / 22.25 / 26.26 % at tt / ss / ff (step
-       runs on 4477692 and c478246, schematic), against 20.2 / 93.3 / 78.1 % for the stepped run alone (the model from its first error):
+       runs on ec375cf and c478246, schematic), against 20.2 / 93.3 / 78.1 % for the stepped run alone (the model from its first error):
        pending after four attempts (doc/attempts/model_agreement-4.md); the runs' ring edges agree to
        0 ps before the step at every corner.
    * - N5. CI cost about 400 CPU-minutes, and every part still to build adds to it.
@@ -577,7 +577,7 @@ Review of the landed loop
      - The five command benches' cpu_min at every corner in CI; the benches of b14dc83 and of this
        work at tt, side by side on one machine (README).
      - Open (ci-time, review-N5-one-loop-bench). At tt, side by side on one machine, the five benches
-       cost 205.2 CPU-minutes against b14dc83's 323.7 (1.58 times cheaper): osc 46.1 against 108.1,
+       cost 205.1 CPU-minutes against b14dc83's 323.8 (1.58 times cheaper): osc 46.1 against 108.1,
        model 20.8 against 60.0, settle 27.2 against 64.9, cycles 41.2 against 43.3, step 69.9
        against 47.4. The sum over the corners and CI's time are in the README. The locked rows name
        cycles and step apart, so the two loop benches still each find their own start.

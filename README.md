@@ -116,7 +116,7 @@ once, unstepped and stepped, whose decks differ only from the step's reference e
 edges agree to 0 ps before the step, and the step response is their difference (review N4). The
 difference removes the ring's slow drift after its start, which the stepped run alone carried
 (model_agreement 20.2 / 93.3 / 78.1 % at tt / ss / ff against the stepped run alone, the model started
-from its first error, and 10.98 / 22.25 / 26.26 % against the difference, step runs on 4477692 and c478246). model_agreement stays open after four
+from its first error, and 10.98 / 22.25 / 26.26 % against the difference, step runs on ec375cf and c478246). model_agreement stays open after four
 attempts: the transistors' difference decays more slowly than the model's (doc/attempts/model_agreement-4.md).
 The detector decides late at every edge of both runs, so the integral path's correction is read from
 the stepped run's own accumulator (doc/failures/step_correction_saturated.md).

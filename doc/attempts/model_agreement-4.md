@@ -1,7 +1,7 @@
 # model_agreement, attempt 4
 
 Run: `signoff sim signoff/ridpll.toml step --corner tt` (and ss, ff) on the cells and benches of
-commit 4477692 (tt, ff) and c478246 (ss), schematic, one bench a corner with `cycles` beside it on a
+commit ec375cf (tt, ff) and c478246 (ss), schematic, one bench a corner with `cycles` beside it on a
 shared machine. The benches' measurement code of the two commits differs only in a retry rule of the
 code search, which the ss run needed.
 

@@ -1,6 +1,6 @@
 # Step bench: no integral correction by difference while both runs decide late
 
-**Seen.** `signoff sim signoff/ridpll.toml step --corner tt` (and ss) on commit 4477692 (schematic):
+**Seen.** `signoff sim signoff/ridpll.toml step --corner tt` on commit ec375cf and at ss on c478246 (schematic):
 correction_sign 0. The pump's share was right (mean vp - vrep after the step 6.92 mV stepped against
 -1.26 mV unstepped at tt, 9.20 against 4.18 mV at ss), and the stepped run's accumulator moved toward a
 faster ring, but by exactly as much as the unstepped run's (-0.0088 fine-2 LSB over nine edges at tt).
