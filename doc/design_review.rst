@@ -538,9 +538,9 @@ Review of the landed loop
      - Met. lol 0.17..0.40 µs after the reference's last edge in every case, with lock low, the pump
        off, clk_out gated and the ring stopped at its codes; a status write recalibrates and locks
        7.98..10.82 µs later (logic bench on d5d246a, model). wdosc at 47.44 / 71.98 / 105.59 MHz at
-       ss / tt / ff and 62.28 / 66.11 MHz at ss cold / ff hot (commit 53645f4, schematic). The
-       settling and ten-cycle runs carry wdosc but were not rerun (a 100 ns piece of the pre-roll
-       deck ran).
+       ss / tt / ff and 62.28 / 66.11 MHz at ss cold / ff hot (commit 53645f4, schematic), the same at
+       ss / tt / ff in the clean-clone CI of 53558e3, where the settling and ten-cycle runs, which
+       carry wdosc, ran at every corner.
    * - N4. model_agreement compared a stepped transistor run with a drift-free model.
      - The step bench's figure was max\|e_tr − e_mod\| over the 200 ps step with e_tr the stepped run
        itself. With no step the same start moved fb − ref from −19 to +28 ps at tt and from −17 to
