@@ -39,73 +39,123 @@ Every figure is from the schematic (junction areas and wire-load estimates, noth
 says model, and names its run. Limits are the specification's (signoff/ridpll.limits.toml). The runs:
 
 - **CI**: `.ci/run` (`make test`, which runs `signoff run signoff/ridpll.toml`) on a clean clone of
-  commit e0b2321 with an empty HOME, 4289 s (71.5 minutes) on 8 cores, with the ten-cycle benches. It
-  ended `25 passed, 7 failed` and SIGNOFF OPEN: every miss is on signoff/pending (random_jitter and the
-  five flow rows not built, model_agreement after three attempts). Every row at every corner is from
-  it, except det and buf's per-corner spread, which is from the CI of d9ab359 (their cells are
-  unchanged, and this CI gave the same worst figures, 7.57 ps and 52.19 %).
+  commit 53558e3 with an empty HOME, 6335 s (105.6 minutes) on 8 cores. It ended
+  `26 passed, 7 failed` and SIGNOFF OPEN: every miss is on signoff/pending (random_jitter and
+  the five flow rows not built, model_agreement after four attempts). At 75 minutes into the run the osc
+  bench's three ngspice sessions at ff, which the bench starts at nice 10, were set to nice 0 by hand,
+  because beside the ten-cycle runs they had had a seventh to a third of a core each and the bench's
+  110-minute time-out was near; the configuration's time-out is 150 minutes since. The run's first 44
+  minutes shared the machine with the last side-by-side runs below (b14dc83's osc and model at tt), and
+  its last 18 minutes with `make`. Every row at every corner is from this run.
+- **Side by side**: the five command benches of b14dc83 and of this work at tt, on this 8-core machine
+  between 05:43 and 08:20 on 2026-12-23 with load 7 to 13 (old: `signoff sim` in a worktree of b14dc83;
+  new: cycles and step on ec375cf, osc, model and settle on c478246, whose benches are those of 53558e3
+  but for step's correction rule).
 
 | row | limit | tt | ss | ff | source | state |
 |---|---|---|---|---|---|---|
-| range_bottom (MHz) | ≤ 400 | 151.2 | 114.1 | 194.4 | osc, CI | met |
-| range_top (MHz) | ≥ 800 | 1287.9 | 980.0 | 1649.6 | osc, CI | met |
-| fine_span (coarse steps) | ≥ 1.5 | 2.11 | 1.80 | 2.01 | osc, CI | met |
-| fine2_span (fine-1 steps) | ≥ 1.0 | 1.32 | 1.43 | 1.30 | osc, CI | met |
-| split_least_power (m = 5, n = 6) | ≥ 0 % | 26.1 | | | osc, CI | met |
-| split powers: chosen / one coarse bit fewer / more (mW) | recorded | 1.71 / 2.43 / 2.15 | | | osc, CI | recorded |
-| kvp_positive, smallest K_vp at the 800 MHz point and the band nearest 400 MHz (MHz/V, own row) | ≥ 1 | 12.8 | 24.5 | 6.8 | osc, CI | met |
-| static_phase_error, worst of 30 samples (ps) | ≤ 150 | 6.1 | 6.9 | 7.6 | det, mismatch, CI of d9ab359 (7.57 worst in this CI) | met |
-| duty_cycle, 30 samples (%) | 45..55 | 51.0..52.0 | 50.2..52.1 | 51.4..52.2 | buf, mismatch, CI of d9ab359 (52.19 worst in this CI) | met |
-| bandwidth_low / bandwidth_high (MHz) | 1.0 / 2.0 | 1.46 / 1.53 | 1.46 / 1.79 | 1.10 / 1.47 | model bench, model, CI | met |
-| phase_margin (°) | ≥ 55 | 72.7 | 67.0 | 75.9 | model bench, model, CI | met |
-| lock_time, from reset over N = 16..32 (µs) | ≤ 20 | 12.1 | 11.9 | 14.3 | model bench, model, CI | met |
-| lock_typical / lock_corners, largest fb − ref over the last 10 cycles (ps) | ≤ 300 | 5.8 | 9.4 | 4.2 | settle, CI | met |
-| lock_flag_typical / lock_flag_corners | 1 | 1 (lock at 3.76 µs) | 1 (4.44 µs) | 1 (4.60 µs) | settle, CI | met |
+| range_bottom (MHz) | ≤ 400 | 148.3 | 112.4 | 190.7 | osc, CI | met |
+| range_top (MHz) | ≥ 800 | 1256.9 | 957.2 | 1611.3 | osc, CI | met |
+| fine_span (coarse steps) | ≥ 1.5 | 2.36 | 1.81 | 2.36 | osc, CI | met |
+| fine2_span (fine-1 steps) | ≥ 1.0 | 1.29 | 1.37 | 1.27 | osc, CI | met |
+| split_least_power (m = 5, n = 6) | ≥ 0 % | 29.4 | | | osc, CI | met |
+| split powers: chosen / one coarse bit fewer / more (mW) | recorded | 1.66 / 2.43 / 2.15 | | | osc, CI | recorded |
+| kvp_positive, smallest K_vp at the 800 MHz point and the band nearest 400 MHz (MHz/V, own row) | ≥ 1 | 10.9 | 20.5 | 5.2 | osc, CI | met |
+| static_phase_error, worst of 30 samples (ps) | ≤ 150 | 6.1 | 6.9 | 7.6 | det, mismatch, CI | met |
+| duty_cycle, 30 samples (%) | 45..55 | 51.0..52.0 | 50.2..52.1 | 51.4..52.2 | buf, mismatch, CI | met |
+| bandwidth_low / bandwidth_high (MHz) | 1.0 / 2.0 | 1.46 / 1.53 | 1.45 / 1.77 | 1.12 / 1.48 | model bench, model, CI | met |
+| phase_margin (°) | ≥ 55 | 72.6 | 67.5 | 75.4 | model bench, model, CI | met |
+| lock_time, from reset over N = 16..32 (µs) | ≤ 20 | 13.5 | 13.0 | 11.8 | model bench, model, CI | met |
+| lock_typical / lock_corners, largest fb − ref over the last 10 cycles (ps) | ≤ 300 | 5.8 | 8.5 | 4.2 | settle, CI | met |
+| lock_flag_typical / lock_flag_corners | 1 | 1 (lock at 3.76 µs) | 1 (3.36 µs) | 1 (4.24 µs) | settle, CI | met |
 | logic_bench, failed cases | 0 | 0 | | | logic, model, CI | met |
-| logic_cases / logic_calibration_failure | ≥ 6 / 1 | 21 / 1 | | | logic, model, CI | met |
+| logic_cases / logic_calibration_failure | ≥ 6 / 1 | 24 / 1 | | | logic, model, CI | met |
 | reset_known, unknown outputs | 0 | 0 | | | reset, Icarus, CI | met |
-| wdosc_range, watchdog oscillator (MHz, own row) | 30..150 | 71.98 | 47.44 | 105.59 | wdosc on commit 53645f4, not yet in CI | met |
+| wdosc_range, watchdog oscillator (MHz, own row) | 30..150 | 71.98 | 47.44 | 105.59 | wdosc, CI | met |
 | cycles_count, largest \|ring periods in an fb period − N\| | 0 | 0 | 0 | 0 | cycles, CI | met |
-| reference_spur (dBc) | ≤ −35 | -64.2 | -63.3 | -48.7 | cycles, CI | met |
-| power (mW) | ≤ 30 | 3.56 | | | cycles, CI | met |
+| reference_spur (dBc) | ≤ −35 | -58.0 | -49.5 | -53.5 | cycles, CI | met |
+| power (mW) | ≤ 30 | 3.57 | | | cycles, CI | met |
 | cycles_correction | 1 | 1 | 1 | 1 | step, CI | met |
-| model_agreement (%) | ≤ 20 | 27.6 | 15.9 | 47.5 | step, CI | open, three attempts (doc/attempts) |
+| model_agreement (%) | ≤ 20 | 10.98 | 22.25 | 26.26 | step, CI | open, four attempts (doc/attempts) |
 | random_jitter, flow_* | | | | | not built | open |
 
 Figures of the loop that no row holds (same runs):
 
 | figure | tt | ss | ff | source |
 |---|---|---|---|---|
-| largest supply step ridden after lock, N = 32 (mV) | 33.1 | 36.6 | 33.7 | model bench, model, CI |
-| frequency offset the proportional path holds within 300 ps (fine-1 steps) | 0.45 | 0.42 | 0.29 | model bench, model, CI |
-| settling run: largest fb − ref from the pump's start (ps) | 1595 | 2194 | 2553 | settle, CI |
-| settling run: noiseless wander, rms of fb − ref over the last 32 cycles (ps, not random jitter) | 2.9 | 4.2 | 2.3 | settle, CI |
-| K_vp at 800 MHz (MHz/V) | 41.0 | 84.6 | 20.3 | osc, CI |
-| ring pushing at 800 MHz (MHz/V) | 591 | 636 | 530 | osc, CI |
+| largest supply step ridden after lock, N = 32 (mV) | 33.1 | 37.8 | 33.1 | model bench, model, CI |
+| frequency offset the proportional path holds within 300 ps (fine-1 steps) | 0.42 | 0.39 | 0.34 | model bench, model, CI |
+| settling run: largest fb − ref from the pump's start (ps) | 1615 | 1524 | 2695 | settle, CI |
+| settling run: noiseless wander, rms of fb − ref over the last 32 cycles (ps, not random jitter) | 3.5 | 4.8 | 2.6 | settle, CI |
+| K_vp at 800 MHz (MHz/V) | 42.5 | 83.6 | 20.6 | osc, CI |
+| ring pushing at 800 MHz (MHz/V) | 609 | 637 | 551 | osc, CI |
 | fb's high time, share of its period (N = 32) | 0.500 | 0.500 | 0.500 | settle's divider deck, CI |
-| ten-cycle runs: \|fb − ref\| over the first three cycles of TRACK (ps), cycles / step | 14.8 / 14.8 | 23.4 / 23.4 | 15.6 / 15.6 | cycles, step, CI |
+| ten-cycle runs: \|fb − ref\| over the first three cycles of TRACK (ps) | 41.5 | 58.7 | 90.6 | cycles, CI |
+| ten-cycle runs: largest \|fb − ref\| over TRACK, unstepped (ps) | 44.8 | 148.3 | 148.3 | cycles, CI |
+| step: mean vp − vrep after the step, stepped / unstepped (mV) | 6.92 / −1.26 | 9.20 / 4.18 | 40.20 / 22.42 | step, CI |
+| step: accumulator's move after the step, stepped / unstepped (fine-2 LSB) | −0.0088 / −0.0088 | −0.0088 / −0.0088 | −0.0088 / −0.0088 | step, CI |
 
-Each bench's minutes (wall / CPU, the bench's own `wall_min` and `cpu_min`), from the CI run, with up to eight
-benches at once on 8 cores:
+The oscillator before and after its load (review N2). Before: osc loaded by two buf_2 inputs and 2 fF,
+the CI of e0b2321 (the same figures as the side-by-side run of b14dc83 at tt). After: osc loaded as in
+cells/ridpll_analog.sp (the prescaler, the output buffer and the 5 fF wire), the osc bench in sessions,
+this CI.
 
-| bench | tt | ss | ff |
+| figure | tt before / after | ss before / after | ff before / after |
 |---|---|---|---|
-| osc | 54.3 / 61.3 | 46.2 / 50.7 | 62.0 / 71.1 |
-| model | 35.3 / 28.3 | 21.4 / 24.8 | 22.0 / 28.5 |
-| settle | 30.2 / 25.9 | 14.8 / 23.2 | 20.9 / 27.4 |
-| cycles | 34.8 / 20.6 | 25.7 / 20.2 | 27.9 / 26.9 |
-| step | 21.8 / 20.5 | 19.6 / 18.8 | 23.7 / 23.5 |
-| logic, reset (no corner) | 0.5 / 0.9 and 0.01 / 0.01 | | |
+| range_bottom (MHz) | 151.2 / 148.3 | 114.1 / 112.4 | 194.4 / 190.7 |
+| range_top (MHz) | 1287.9 / 1256.9 | 980.0 / 957.2 | 1649.6 / 1611.3 |
+| fine_span (coarse steps) | 2.11 / 2.36 | 1.80 / 1.81 | 2.01 / 2.36 |
+| fine2_span (fine-1 steps) | 1.32 / 1.29 | 1.43 / 1.37 | 1.30 / 1.27 |
+| smallest K_vp (MHz/V) | 12.8 / 10.9 | 24.5 / 20.5 | 6.8 / 5.2 |
+| K_vp at 800 MHz (MHz/V) | 41.0 / 42.5 | 84.6 / 83.6 | 20.3 / 20.6 |
+| pushing at 800 MHz (MHz/V) | 591 / 609 | 636 / 637 | 530 / 551 |
+| split margin (%) | 26.1 / 29.4 | | |
 
-The CI run took 71.5 minutes, over the 45 asked (ci-time on signoff/pending): the osc bench at ff is its
-longest run, and the steps start only when the first eight benches leave cores free.
+The range moves down by about 2 % with the heavier load. fine_span rises at tt and ff because every band
+is now read at one time step (doc/failures/osc_span_grid_bias.md). The smallest K_vp, at the band
+nearest 400 MHz, falls at tt from 12.8 to 11.4 MHz/V with the load alone (the osc bench of dba9e1a,
+doc/blocks/dco.md) and to 10.9 with the sessions' drift-cancelling order of levels.
+
+Each bench's minutes (wall / CPU, the bench's own `wall_min` and `cpu_min`), from the CI run, with up to
+eight benches at once on 8 cores:
+
+| bench | tt | ss | ff | CPU, three corners |
+|---|---|---|---|---|
+| osc | 51.6 / 46.0 | 46.9 / 39.3 | 79.7 / 56.0 | 141.3 |
+| model | 19.3 / 19.0 | 16.5 / 16.4 | 22.1 / 21.1 | 56.5 |
+| settle | 30.1 / 23.2 | 25.8 / 21.8 | 37.9 / 34.6 | 79.5 |
+| cycles | 41.4 / 38.4 | 38.7 / 36.9 | 54.3 / 52.7 | 128.0 |
+| step | 40.6 / 63.0 | 39.7 / 60.4 | 51.9 / 79.9 | 203.4 |
+| logic, reset (no corner) | 1.45 / 2.13 and 0.03 / 0.03 | | | |
+| sum of the command benches' cpu_min | | | | 610.8 |
+
+The sum is over the 240 CPU-minutes asked and CI over the 45 minutes (ci-time on signoff/pending). The
+ten-cycle benches start last: signoff starts the runs in the order of the locked rows, so step at ff
+took its core 54 minutes into the run, and its two main runs end CI. The locked rows also
+name cycles and step apart, so cycles runs its own start and unstepped run beside step's
+(review-N5-one-loop-bench).
+
+Side by side at tt on one machine (the runs named above), the five benches cost 205.1 CPU-minutes
+against b14dc83's 323.8, 1.58 times cheaper:
+
+| bench at tt | b14dc83: wall / CPU | this work: wall / CPU |
+|---|---|---|
+| osc | 85.7 / 108.1 | 54.2 / 46.1 |
+| model | 52.4 / 60.0 | 32.0 / 20.8 |
+| settle | 45.0 / 64.9 | 30.6 / 27.2 |
+| cycles | 49.7 / 43.3 | 48.8 / 41.2 |
+| step | 67.7 / 47.4 | 50.2 / 69.9 |
+| sum | 323.8 CPU-minutes | 205.1 CPU-minutes |
+
+step costs more than before because it runs two main runs (the unstepped one that the difference needs);
+each of the other four is cheaper.
 
 The settling run (`settle`) has the pump, PFD, detector, bias and reference path on transistors, the
 ring and dividers as a phase model fitted at its corner to its own precise points of the transistor ring
 and to the transistor divider's fb delay and duty (`bench/loop.py`, `bench/ring_fit.py`,
 `model/ring_model.sp`), and the logic in d_cosim. It enters TRACK about 400 ps late and 5..9 MHz slow
-(one to two fine-1 steps), swings up to 1.7..2.5 ns while the integral step reopens, and is back within
-7 ps with lock high at every corner.
+(one to two fine-1 steps), swings up to 1.5..2.7 ns while the integral step reopens, and is back within
+9 ps with lock high at every corner.
 
 The ten-cycle runs (`cycles`, `step`, every analog block on transistors, the logic in d_cosim) find
 their start in their own deck: a code search, two K_vp points, and a pre-roll in BAND whose segments
@@ -116,8 +166,9 @@ once, unstepped and stepped, whose decks differ only from the step's reference e
 edges agree to 0 ps before the step, and the step response is their difference (review N4). The
 difference removes the ring's slow drift after its start, which the stepped run alone carried
 (model_agreement 20.2 / 93.3 / 78.1 % at tt / ss / ff against the stepped run alone, the model started
-from its first error, and 10.98 / 22.25 / 26.26 % against the difference, step runs on ec375cf and c478246). model_agreement stays open after four
-attempts: the transistors' difference decays more slowly than the model's (doc/attempts/model_agreement-4.md).
+from its first error, and 10.98 / 22.25 / 26.26 % against the difference, CI). model_agreement stays
+open after four attempts: the transistors' difference decays more slowly than the model's
+(doc/attempts/model_agreement-4.md).
 The detector decides late at every edge of both runs, so the integral path's correction is read from
 the stepped run's own accumulator (doc/failures/step_correction_saturated.md).
 
@@ -208,9 +259,10 @@ their tests: `doc/design_review.rst`. Design failures met, with cause and fix: `
 
 ## Commands
 
-    make          # the settling run at tt and doc/plots/lock_tt.png (about 15 min on an idle machine)
+    make          # the settling run at tt and doc/plots/lock_tt.png, with its log as it grows
+                  # (1082 s, 18 min, from a clean clone of 6217b79 on 8 cores beside two or three ngspice runs)
     make test     # what CI runs: build from source, then `signoff run` on every configuration in signoff/
-                  # (4289 s, 71.5 min, on 8 cores in the CI of commit e0b2321, over the 45 asked: see ci-time)
+                  # (6335 s, 105.6 min, on 8 cores in the CI of commit 53558e3, over the 45 asked: see ci-time)
     make lock-full # the whole loop on transistors at tt, outside CI (two to three hours on one core)
     make crossings # each block's shortest bench at the crossings of the corners, outside CI (about 30 min)
 
