@@ -559,10 +559,11 @@ Review of the landed loop
      - tests/measure/test_cycles.py (difference, pairing, accumulator moves, correction sign, model
        error, each with a known answer, both orders and a garbled input); the step bench at every
        corner in CI.
-     - Partly met. model_agreement from the difference 10.98 / 22.25 / 26.26 % at tt / ss / ff (step
-       runs on ec375cf and c478246, schematic), against 20.2 / 93.3 / 78.1 % for the stepped run alone (the model from its first error):
-       pending after four attempts (doc/attempts/model_agreement-4.md); the runs' ring edges agree to
-       0 ps before the step at every corner.
+     - Partly met. model_agreement from the difference 10.98 / 22.25 / 26.26 % at tt / ss / ff (the
+       clean-clone CI of 53558e3 and the step runs of attempt 4, schematic), against 20.2 / 93.3 /
+       78.1 % for the stepped run alone (the model from its first error): pending after four attempts
+       (doc/attempts/model_agreement-4.md). In that CI the runs' ring edges agree to 0 ps before the
+       step, cycles_correction is 1 at every corner, and the count, spur and power of cycles are met.
    * - N5. CI cost about 400 CPU-minutes, and every part still to build adds to it.
      - A clean-clone CI of b14dc83 took 3,987 s (66.5 minutes) on 8 cores, and the command benches'
        own cpu_min added to 378 (osc 145.6, model 54.5, settle 54.0, cycles 59.3, step 64.7). The
@@ -579,5 +580,7 @@ Review of the landed loop
      - Open (ci-time, review-N5-one-loop-bench). At tt, side by side on one machine, the five benches
        cost 205.1 CPU-minutes against b14dc83's 323.8 (1.58 times cheaper): osc 46.1 against 108.1,
        model 20.8 against 60.0, settle 27.2 against 64.9, cycles 41.2 against 43.3, step 69.9
-       against 47.4. The sum over the corners and CI's time are in the README. The locked rows name
-       cycles and step apart, so the two loop benches still each find their own start.
+       against 47.4. In the clean-clone CI of 53558e3 the command benches' cpu_min add to 610.8 and
+       CI took 6335 s (105.6 minutes) on 8 cores, against 240 and 45 asked. The locked rows name
+       cycles and step apart, so the two loop benches still each find their own start, and signoff
+       starts them last.
