@@ -515,7 +515,7 @@ Review of the landed loop
      - tests/measure/test_osc_load.py (the deck's subcircuits and wire on osc are the IP's); the osc,
        model, settle, cycles and step benches at every corner in CI; ``make lock-full`` at tt.
      - Met. The osc figures before and after the load are in the README (CI of e0b2321, old load, and
-       the clean-clone CI of this work). ``make lock-full`` ran once on dfc512f from its own start
+       the clean-clone CI of 53558e3). ``make lock-full`` ran once on dfc512f from its own start
        (3.22 µs of TRACK in 2.5 hours, last-10 largest \|fb − ref\| 13.6 ps, lock not risen); its start
        missed by one fine-1 load, which start_codes has taken right since bfa1974
        (doc/failures/lock_full_not_in.md, cycles_start_count.md).

@@ -176,8 +176,9 @@ bands (1.03 in the CI of 10aa1de), and fine2_span read 1.120 against 1.30. The r
 steps) are met, but these ff figures need finer steps. The same K_vp staircase at ff (band 13, a
 scratch driver on bench/dco_meas.py's Session at 84fb509, the ff run's header and cells) gave 3.70 MHz/V
 at a 25 ps step, 5.88 at 12.5 ps and 5.73 at 6.25 ps. K_vp at ff needs period/100 at 800 MHz, about
-twice its cost, and the fine staircase likely period/200; the bench does not do that yet, and no ff
-run with them was made.
+twice its cost, and the fine staircase period/200. Since 5ce6506 the bench takes both at every corner:
+in the clean-clone CI of 53558e3 ff gives kvp_min 5.21 MHz/V (K_vp near 400 MHz brought to 400 MHz
+4.99), K_vp at 800 MHz 20.55 MHz/V and fine2_span 1.27, and tt 10.87, 42.53 and 1.29.
 
 ### Proportional load: gain over corners
 
@@ -374,16 +375,18 @@ not separated the two. The osc bench took 28.7 minutes (67 CPU-minutes) at tt an
 
 - **K_vp spread over corners: 4.1:1 against 3:1** (see 'Proportional load'). The sign and the shape are
   mended (positive, monotonic at every band measured).
-- **K_vp near 400 MHz and fine2_span at ff** read 35 % and 14 % below the CI of e0b2321 from the step's
-  noise at ff's fast edges (see the range section). K_vp's staircase at a 12.5 ps step gave 5.88 MHz/V
-  there; the bench does not use that step yet.
+- **K_vp near 400 MHz at ff** reads 5.21 MHz/V at the 12.5 ps step the bench has taken since 5ce6506
+  (clean-clone CI of 53558e3), against 6.8 in the CI of e0b2321 on the older load and method; a 25 ps
+  step had read it 3.70 (see the range section).
 - **K_vp at every serving band** is measured only by `make osc-bands`, not run yet; CI measures the bands
   nearest 400 and 800 MHz.
 - **alpha = 1.0, not <= 0.75** (see 'First risk'); the range rows are met with it.
 - **Coarse cells at Lmin**, not 2*Lmin (flicker): speed does not allow it with this alpha.
-- **Bench time.** The osc bench took 34.4 / 26.2 / 44.5 CPU-minutes at tt / ss / ff (20.6 / 15.7 /
-  30.5 wall minutes) on this shared machine, against about 20 at tt and 15 at ss and ff that we aimed
-  at, down from 61 / 51 / 71 in the CI of e0b2321. The two K_vp staircases, 20 periods a level at the
+- **Bench time.** The osc bench took 46.0 / 39.3 / 56.0 CPU-minutes at tt / ss / ff (51.6 / 46.9 /
+  79.7 wall minutes, its sessions at nice 10 beside the other benches) in the clean-clone CI of
+  53558e3, with K_vp at 12.5 ps and the fine staircase at period/200; 34.4 / 26.2 / 44.5 on 77890e2
+  with the coarser steps. We aimed at about 20 at tt and 15 at ss and ff; the CI of e0b2321 took
+  61 / 51 / 71. The two K_vp staircases, 20 periods a level at the
   step of period/50 at 800 MHz, cost 15 CPU-minutes a corner by themselves, and the span staircase 6 to 9
   ('Measurement cost'). K_vp keeps its 20 periods (review L3), a coarser step near 400 MHz read it
   30 % high, and a coarser step for the spans reads fine_span lower still (2 % at period/50 already).
