@@ -1,5 +1,5 @@
 # ridpll: hybrid clock-multiplying PLL on SKY130.
-#   make            the settling run at the typical corner and its plot doc/plots/lock_tt.png (about 18 minutes)
+#   make            the settling run at the typical corner and its plot doc/plots/lock_tt.png (about 15 minutes on an idle machine)
 #   make test       what CI runs: build from source, the measurement tests, then `signoff run` on every configuration
 #   make lock-full  the whole transistor loop at the typical corner (two to three hours), its figures recorded in the README
 #   make osc-bands  K_vp at every band serving 400..800 MHz at every corner, outside CI (about three hours)
@@ -13,7 +13,7 @@ all: settle
 
 # the bench's log is printed as it grows, so a run of half an hour is never silent
 settle:
-	@echo "settling run at tt: pump, dividers and ring fit, then 10 us of loop (about 18 minutes)"
+	@echo "settling run at tt: pump, dividers and ring fit, then 10 us of loop (about 15 minutes)"
 	@signoff sim signoff/ridpll.toml settle --corner tt --out build/settle & run=$$!; \
 	  log=build/settle/spec/settle/tt/command.log; shown=0; \
 	  while kill -0 $$run 2>/dev/null; do \

@@ -260,7 +260,8 @@ their tests: `doc/design_review.rst`. Design failures met, with cause and fix: `
 ## Commands
 
     make          # the settling run at tt and doc/plots/lock_tt.png, with its log as it grows
-                  # (1082 s, 18 min, from a clean clone of 6217b79 on 8 cores beside two or three ngspice runs)
+                  # (922 s, 15.4 min, from a clean clone of 8bd86b0 on an idle 8-core machine; 1082 s
+                  # from one of 6217b79 beside two or three ngspice runs)
     make test     # what CI runs: build from source, then `signoff run` on every configuration in signoff/
                   # (6335 s, 105.6 min, on 8 cores in the CI of commit 53558e3, over the 45 asked: see ci-time)
     make lock-full # the whole loop on transistors at tt, outside CI (two to three hours on one core)
