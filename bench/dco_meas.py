@@ -24,7 +24,7 @@ The code pins enter through the kit buffers inside cells/dco.sp; en rises throug
 0.1 ns; osc drives the prescaler and the output buffer (psc, outbuf: the bench's netlist must hold
 them) and the 5 fF wire, as in the IP. vp reaches the ring through 2 kOhm and the pump's 0.3 pF ripple capacitor (see deck_text).
 
-Session keeps one ngspice process open and runs staircase after staircase on it, each as its own
+Resident keeps one ngspice process open and runs staircase after staircase on it, each as its own
 transient, so that the kit's models are expanded once (the osc bench).
 
 Other helpers: pins() (the parent's pin list after vdd vss), dco_levels(point) (pin levels at a point),
@@ -475,13 +475,13 @@ def measure(header, netlist, coarse, f1, f2, vp=0.9, workdir='.', fest=6e8, kvp=
     return measure_precise(header, netlist, [dict(coarse=coarse, f1=f1, f2=f2, vp=vp, fest=fest)], workdir, **kw)[0]
 
 
-class Session:
+class Resident:
     """One ngspice process that holds the ring's deck and runs staircases on it, one transient each.
     The kit's models are expanded once a session (about 35 s), not once a staircase: between
     transients only the PWL sources change (alter), and each transient starts from its own operating
     point with en low. The session holds a machine-wide slot (bench/slots.py) while it lives.
 
-        with dm.Session(header, netlist, workdir, 'span') as s:
+        with dm.Resident(header, netlist, workdir, 'span') as s:
             rs = s.measure(points, mode=dm.PRECISE, grid=50)     # as measure_precise, in this session
     """
 

@@ -5,7 +5,7 @@ Command bench (signoff/ridpll.toml, bench osc). Reads $SIGNOFF_HEADER (corner mo
 $SIGNOFF_NETLIST (the leaf cells dco_line, dco_mux, dco_fine, psc and outbuf, and bias and cp for vrep),
 $SIGNOFF_CORNER and $SIGNOFF_DIR. The ring is loaded as in the IP (bench/dco_meas.py). Schematic,
 junction areas, wire loads. The bench measures every point it uses, in its own folder, in a few ngspice
-sessions that each run several staircases (bench/dco_meas.py, Session), and plans each step from the
+sessions that each run several staircases (bench/dco_meas.py, Resident), and plans each step from the
 levels of the one before: a skeleton of quick levels, then the range ends and the span staircases,
 then K_vp and the fine staircase at the point nearest 800 MHz.
 
@@ -120,7 +120,7 @@ class Pool:
 
     def __init__(self, header, netlist, workdir, count):
         with ThreadPoolExecutor(max_workers=count) as ex:
-            started = [ex.submit(dm.Session, header, netlist, workdir, f"dco{k}") for k in range(count)]
+            started = [ex.submit(dm.Resident, header, netlist, workdir, f"dco{k}") for k in range(count)]
         self.sessions = [f.result() for f in started if not f.exception()]
         if len(self.sessions) < count:
             self.close()
@@ -438,7 +438,7 @@ def power_at_800(header, netlist, workdir, m, k_inv, nf1, step_guess, vrep):
     mid = nf1 // 2
     cs = sorted(set(max(0, min(2 ** m - 1, c)) for c in range(step_guess - 1, step_guess + 3)), reverse=True)
     pts = [point(c, mid, 3, vrep, 1 / (2 * (620e-12 + 100e-12 * (k_inv + 1) / 2 * c))) for c in cs]
-    with dm.Session(header, net2, workdir, name, dco_sp=None, subckt=name, pin_list=pins,
+    with dm.Resident(header, net2, workdir, name, dco_sp=None, subckt=name, pin_list=pins,
                     levels=ring_levels(m, nf1)) as s:
         rs = s.measure(pts, SPLIT, check=SPLIT['grid'] * 0.5, near=None)
     r = min(rs, key=lambda r: abs(r['f_hz'] - F_HI))

@@ -569,10 +569,10 @@ Review of the landed loop
        own cpu_min added to 378 (osc 145.6, model 54.5, settle 54.0, cycles 59.3, step 64.7). The
        ring was characterised five times a corner.
      - major
-     - The osc bench runs its points as staircases in a few persistent ngspice sessions planned from
+     - The osc bench runs its points as staircases in a few persistent ngspice processes planned from
        a skeleton, spans at one step and K_vp at period/100 of 800 MHz (bench/osc.py,
-       bench/dco_meas.py ``Session``). The ring fits of model and settle take only the points their
-       figures use, at period/100, in one session each. The ten-cycle runs' presets are 2.5 ns
+       bench/dco_meas.py ``Resident``). The ring fits of model and settle take only the points their
+       figures use, at period/100, in one ngspice process each. The ten-cycle runs' presets are 2.5 ns
        apart and their first pre-roll segment 20 dclk periods. The step bench runs both main runs from
        one start, at once.
      - The five command benches' cpu_min at every corner in CI; the benches of b14dc83 and of this

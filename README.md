@@ -42,7 +42,7 @@ says model, and names its run. Limits are the specification's (signoff/ridpll.li
   commit 53558e3 with an empty HOME, 6335 s (105.6 minutes) on 8 cores. It ended
   `26 passed, 7 failed` and SIGNOFF OPEN: every miss is on signoff/pending (random_jitter and
   the five flow rows not built, model_agreement after four attempts). At 75 minutes into the run the osc
-  bench's three ngspice sessions at ff, which the bench starts at nice 10, were set to nice 0 by hand,
+  bench's three ngspice processes at ff, which the bench starts at nice 10, were set to nice 0 by hand,
   because beside the ten-cycle runs they had had a seventh to a third of a core each and the bench's
   110-minute time-out was near; the configuration's time-out is 150 minutes since. The run's first 44
   minutes shared the machine with the last side-by-side runs below (b14dc83's osc and model at tt), and
@@ -97,7 +97,7 @@ Figures of the loop that no row holds (same runs):
 
 The oscillator before and after its load (review N2). Before: osc loaded by two buf_2 inputs and 2 fF,
 the CI of e0b2321 (the same figures as the side-by-side run of b14dc83 at tt). After: osc loaded as in
-cells/ridpll_analog.sp (the prescaler, the output buffer and the 5 fF wire), the osc bench in sessions,
+cells/ridpll_analog.sp (the prescaler, the output buffer and the 5 fF wire), the osc bench on resident ngspice processes,
 this CI.
 
 | figure | tt before / after | ss before / after | ff before / after |
@@ -114,7 +114,7 @@ this CI.
 The range moves down by about 2 % with the heavier load. fine_span rises at tt and ff because every band
 is now read at one time step (doc/failures/osc_span_grid_bias.md). The smallest K_vp, at the band
 nearest 400 MHz, falls at tt from 12.8 to 11.4 MHz/V with the load alone (the osc bench of dba9e1a,
-doc/blocks/dco.md) and to 10.9 with the sessions' drift-cancelling order of levels.
+doc/blocks/dco.md) and to 10.9 with the resident runs' drift-cancelling order of levels.
 
 Each bench's minutes (wall / CPU, the bench's own `wall_min` and `cpu_min`), from the CI run, with up to
 eight benches at once on 8 cores:

@@ -6,7 +6,7 @@ shared machine. The benches' measurement code of the two commits differs only in
 code search, which the ss run needed.
 
 Change tried: the review's fix (N4). The step bench runs the unstepped and the stepped main run from
-one start, two ngspice sessions at once with one deck each, the stepped deck differing from the
+one start, two ngspice processes at once with one deck each, the stepped deck differing from the
 unstepped one only from the step's reference edge on (its reference falls kept on the unstepped run's,
 so the logic's falling-edge registers see the same edges up to the step). The runs' ring edges agree
 to 0 ps before the step at every corner. The step response is the difference d(k) of the two runs'

@@ -174,7 +174,7 @@ the five vp levels. K_vp there read 3.7 MHz/V at 401 MHz, against 6.8 at the ban
 of e0b2321 (5.6 brought to 400 MHz in the CI of 10aa1de), K_vp / f^2 differed by 1.66 between the two
 bands (1.03 in the CI of 10aa1de), and fine2_span read 1.120 against 1.30. The rows (>= 1 MHz/V, >= 1.0
 steps) are met, but these ff figures need finer steps. The same K_vp staircase at ff (band 13, a
-scratch driver on bench/dco_meas.py's Session at 84fb509, the ff run's header and cells) gave 3.70 MHz/V
+scratch driver on bench/dco_meas.py's Resident at 84fb509, the ff run's header and cells) gave 3.70 MHz/V
 at a 25 ps step, 5.88 at 12.5 ps and 5.73 at 6.25 ps. K_vp at ff needs period/100 at 800 MHz, about
 twice its cost, and the fine staircase period/200. Since 5ce6506 the bench takes both at every corner:
 in the clean-clone CI of 53558e3 ff gives kvp_min 5.21 MHz/V (K_vp near 400 MHz brought to 400 MHz
@@ -234,12 +234,12 @@ every crossing interpolated between time points.
   supply steps waits 8 periods; a level after a gentle step (vp only, or loads engaged) waits 2.
 - The ring fit and the ten-cycle benches run their staircases as separate ngspice runs
   (measure_precise, measure_many), 8 settling and 20 measured periods a level at period/200.
-- The osc bench keeps three ngspice sessions open for the whole corner (two and a third for the split's
-  rings at tt), since the kit's models cost each session about 35 s. A session runs one staircase after
-  another (dco_meas.Session): only the PWL sources change between transients (ngspice's alter), and
+- The osc bench keeps three ngspice processes open for the whole corner (two and a third for the split's
+  rings at tt), since the kit's models cost each process about 35 s. A process runs one staircase after
+  another (dco_meas.Resident): only the PWL sources change between transients (ngspice's alter), and
   each transient starts from its own operating point (about 6 s).
 
-### The osc bench in sessions
+### The osc bench on resident ngspice processes
 
 The bench plans each round of staircases from the levels of the one before. Which grid each figure uses,
 and why:
@@ -261,7 +261,7 @@ dba9e1a (8 settling and 20 measured periods a level, period/200 at the 800 MHz p
 the 400 MHz K_vp band, each span point in its own ngspice run at its own period/50); its run at tt took
 its place beside the new ones on this machine (`signoff sim signoff/ridpll.toml osc --corner tt`,
 schematic, the IP's load on osc, load average 6 to 10). Scratch comparisons ran single staircases with a
-driver calling bench/dco_meas.py's Session, at tt, on the working tree that became 77890e2.
+driver calling bench/dco_meas.py's Resident, at tt, on the working tree that became 77890e2.
 
 | choice | old | new | other |
 |---|---|---|---|
@@ -289,7 +289,7 @@ The whole bench at tt, old (dba9e1a) and new (77890e2), one after the other on t
 | supply pushing at 800 MHz, MHz/V | 563.3 | 578.6 |
 | DCO power at 800 MHz, mW | 1.795 | 1.797 |
 | split powers m = 5 / 4 / 6, mW; split_margin | 1.656 / 2.418 / 2.136; 29.0 % | 1.662 / 2.434 / 2.150; 29.4 % |
-| ngspice runs, vrep's operating point included | 48 | 6 (sessions) |
+| ngspice runs, vrep's operating point included | 48 | 6 (resident processes) |
 | wall_min / cpu_min | 52.0 / 113.0 | 20.6 / 34.4 |
 
 - fine_span rises by a fifth: the old figure came from band 9, whose next band's fast end ran at a step
@@ -383,7 +383,7 @@ not separated the two. The osc bench took 28.7 minutes (67 CPU-minutes) at tt an
 - **alpha = 1.0, not <= 0.75** (see 'First risk'); the range rows are met with it.
 - **Coarse cells at Lmin**, not 2*Lmin (flicker): speed does not allow it with this alpha.
 - **Bench time.** The osc bench took 46.0 / 39.3 / 56.0 CPU-minutes at tt / ss / ff (51.6 / 46.9 /
-  79.7 wall minutes, its sessions at nice 10 beside the other benches) in the clean-clone CI of
+  79.7 wall minutes, its ngspice processes at nice 10 beside the other benches) in the clean-clone CI of
   53558e3, with K_vp at 12.5 ps and the fine staircase at period/200; 34.4 / 26.2 / 44.5 on 77890e2
   with the coarser steps. We aimed at about 20 at tt and 15 at ss and ff; the CI of e0b2321 took
   61 / 51 / 71. The two K_vp staircases, 20 periods a level at the

@@ -40,7 +40,7 @@ source of the staircases has not been compared with the pump's 100 kOhm on the s
 
 **Seen a third time.** Levels of two or four measured periods show the drift plainly. A staircase at
 tt (band 1, fine-1 27, 43 and 43 with fine-2 full, period/200, a scratch driver on bench/dco_meas.py's
-Session, working tree before 77890e2) whose first level waited its 8 periods gave the fine-2 span as
+Resident, working tree before 77890e2) whose first level waited its 8 periods gave the fine-2 span as
 7.449 ps; the same staircase whose first level waited 30 ns gave 7.750 ps, and the old bench at
 dba9e1a 7.72 ps. In a span staircase at tt the first level's periods fell from 2106.8 to 2101.3 ps over
 its first ten periods.

@@ -1,6 +1,6 @@
 # osc: K_vp near 400 MHz at the band's own period/50
 
-**Seen.** The session-based osc bench at tt (working tree before 77890e2, schematic) measured K_vp at
+**Seen.** The osc bench on resident ngspice processes at tt (working tree before 77890e2, schematic) measured K_vp at
 band 9, fine-1 31, fine-2 3, at the band's own period/50 (a 49 ps step): 14.79 MHz/V at 390.2 MHz. The
 old bench at dba9e1a, same corner and machine, gave 11.38 MHz/V at 407.7 MHz at period/200.
 
@@ -14,7 +14,7 @@ runs at its period/100 (bench/osc.py, KVP).
 
 **Seen again.** At ff the fix is not enough: the ff run on 84fb509 read K_vp at band 13 as 3.70 MHz/V at
 the 25 ps step, while the same staircase gave 5.88 at 12.5 ps and 5.73 at 6.25 ps (a scratch driver on
-the Session, the ff run's header and cells). The ring's edges at ff are fast enough that a 25 ps step
+the Resident class, the ff run's header and cells). The ring's edges at ff are fast enough that a 25 ps step
 moves single periods by up to 0.3 %.
 
 **Fix, second part.** K_vp's staircases at every corner now run at period/100 of 800 MHz (12.5 ps), and

@@ -1,6 +1,6 @@
 # osc: a band jump started a second edge in the ring
 
-**Seen.** In the first run of the session-based osc bench at tt (`signoff sim signoff/ridpll.toml osc
+**Seen.** In the first run of the osc bench on resident ngspice processes at tt (`signoff sim signoff/ridpll.toml osc
 --corner tt`, working tree before 77890e2, schematic), the skeleton's quick level at band 11 read
 1185 MHz, faster than band 5 before it. Its periods ran 0.7 to 1.0 ns for about 14 ns, then 2.74 ns.
 The period law drawn through it gave the range bottom's level a negative period, and ngspice was
@@ -14,7 +14,7 @@ to die out. The loop's own band changes are one band at a time and were not look
 **Fix.** The skeleton's bands fall from level to level (11, 5, 1), which only shortens the path, and
 the skeleton checks that its periods rise with the band. Every precise level whose measured periods
 lie more than 2 % apart, or which runs more than a third away from its guess, runs again in a
-staircase of its own (bench/dco_meas.py, Session). The span staircase still raises the band one step
+staircase of its own (bench/dco_meas.py, Resident). The span staircase still raises the band one step
 at a time; its levels are checked the same way.
 
 **Seen again.** The osc bench at ff on 60ef2a0 failed: the span staircase's fast end of band 16, after

@@ -27,7 +27,7 @@ low by about 5 %, the unsafe side, with the row at 400 MHz against 193.5 MHz mea
 **Seen again.** With the IP's load on osc, the old bench at dba9e1a (`signoff sim signoff/ridpll.toml osc
 --corner tt`, schematic) printed fine_span 1.960 coarse steps, from band 9, whose next band's fast end
 ran at its own period/50 with a step 9 % longer than band 9's. The same bands measured again in one
-staircase (a scratch driver on bench/dco_meas.py's Session, working tree before 77890e2, tt, two
+staircase (a scratch driver on bench/dco_meas.py's Resident, working tree before 77890e2, tt, two
 measured periods a level):
 
 | bands 8 and 9, coarse steps | band 8 | band 9 |
