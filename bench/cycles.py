@@ -441,14 +441,13 @@ def main_gaps(w, start, vdd, show=True):
 def run_cycles(env, start):
     edges = main_edges(start, 0.0)
     loop.ngspice(main_deck(env, start, edges, "loop.txt"), "cycles_main", env, timeout_min=60)
-    unstepped_figures(env, start, "loop.txt")
+    unstepped_figures(env, start, loop.read_wave(env))
 
 
-def unstepped_figures(env, start, wave, prefix=""):
-    """The figures of an unstepped main run from its waveform: the start's errors, vp, the count, the
-    spur, the power and the lock error over the last ten cycles."""
+def unstepped_figures(env, start, w, prefix=""):
+    """The figures of an unstepped main run from its waveform w: the start's errors, vp, the count,
+    the spur, the power and the lock error over the last ten cycles."""
     t_track, tstop = start["t_track"], start["tstop"]
-    w = loop.read_wave(env, wave)
     t, vdd = w["time"], env["vdd"]
     half = vdd / 2
     t_fb = loop.rising(t, w["v(fb)"], half)
@@ -478,7 +477,7 @@ def unstepped_figures(env, start, wave, prefix=""):
 
 
 def run_step(env, start):
-    """The unstepped and the stepped main run from one start, two ngspice sessions at once, each with
+    """The unstepped and the stepped main run from one start, two ngspice runs at once, each with
     its own deck, log and waveform; the step response is their difference."""
     tstop = start["tstop"]
     edges = {"unstepped": main_edges(start, 0.0), "stepped": main_edges(start, STEP)}
@@ -502,14 +501,12 @@ def run_step(env, start):
             "start_error": float(np.max(np.abs(gaps[:START_EDGES, 1]))),
             "vp_mean": float(np.mean(w["v(vp)"][window] - w["v(vrep)"][window])),
             "vp_step": float(np.mean(w["v(vp)"][after] - w["v(vrep)"][after])),
-            "trace": accumulator_trace(logs[name], edges[name]),
+            "trace": accumulator_trace(logs[name], edges[name]), "wave": w,
         }
     st, un = runs["stepped"], runs["unstepped"]
     figure("pump_on_error_ps", st["pump_on_error"] * 1e12)
     figure("start_error_ps", st["start_error"] * 1e12)
-    figure("start_error_unstepped_ps", un["start_error"] * 1e12)
     figure("vp_mean_mv", st["vp_mean"] * 1e3)
-    figure("vp_mean_unstepped_mv", un["vp_mean"] * 1e3)
 
     # STEP RESPONSE: the difference of the two runs
     ring = ring_gap(st["ring"], un["ring"], edges["stepped"][5 + PUMP_LEAD + STEP_EDGE] - 50e-12)
@@ -544,8 +541,9 @@ def run_step(env, start):
     figure("model_error_edge", int(np.argmax(np.abs(d - e_mod))))
     figure("model_error_pct", model_error_pct(d, e_mod))
 
-    # the unstepped run's own count, spur and power (the rows take them from the cycles bench's run)
-    unstepped_figures(env, start, "step_unstepped.txt", prefix="unstepped_")
+    # the unstepped run's own start errors, vp, count, spur and power (the rows take them from the
+    # cycles bench's run)
+    unstepped_figures(env, start, un["wave"], prefix="unstepped_")
     return logs
 
 

@@ -477,12 +477,12 @@ def measure(header, netlist, coarse, f1, f2, vp=0.9, workdir='.', fest=6e8, kvp=
 
 class Resident:
     """One ngspice process that holds the ring's deck and runs staircases on it, one transient each.
-    The kit's models are expanded once a session (about 35 s), not once a staircase: between
+    The kit's models are expanded once a process (about 35 s), not once a staircase: between
     transients only the PWL sources change (alter), and each transient starts from its own operating
-    point with en low. The session holds a machine-wide slot (bench/slots.py) while it lives.
+    point with en low. The process holds a machine-wide slot (bench/slots.py) while it lives.
 
         with dm.Resident(header, netlist, workdir, 'span') as s:
-            rs = s.measure(points, mode=dm.PRECISE, grid=50)     # as measure_precise, in this session
+            rs = s.measure(points, mode=dm.PRECISE, grid=50)     # as measure_precise, in this process
     """
 
     def __init__(self, header, netlist, workdir, name, dco_sp=DCO_SP, subckt='dco', pin_list=None,
