@@ -2,7 +2,7 @@
 
 Runs: the first 200 ns of the unstepped main deck of the step bench at tt in the clean-clone CI of
 commit 53558e3 (band 1, fine-1 42, fine-2 position 4.48, every analog block on transistors, the logic
-in d_cosim), six ngspice runs side by side on an idle 8-core machine, one option changed in each; and
+in d_cosim), schematic, six ngspice runs side by side on an idle 8-core machine, one option changed in each; and
 the `Total analysis time` of every ten-cycle run in the logs of that CI.
 
 Change tried: the options that the unloaded ring's runs had ruled out (doc/failures/cycles_run_cost.md)
