@@ -283,6 +283,7 @@ def pre_roll(env, kit, c, k, trim, tstep, kvp):
     t_stop = fifth + (FIRST_DCLK + SEGMENT_DCLK * (SEGMENTS - 1)) * dclk * 1.03
     edges = loop.ref_edges(t_stop + T_REF, spacing=PRESET_SPACING)
     log = loop.ngspice(loop.loop_deck(env, kit, vvp, edges, t_stop, tstep), "pre_roll", env, timeout_min=40)
+    kvp = kvp() if callable(kvp) else kvp
     switches = log_times(log, r"loop_top segment \d+ at ([0-9.]+) ns")
     takes = log_times(log, r"loop_top fine-2 takes \d+ at ([0-9.]+) ns")
     takes = [t for t in takes if dco_start < t < fifth + FIRST_DCLK * dclk * 0.8]
@@ -328,11 +329,12 @@ def find_start(env):
     say(f"quick points: band {c}, fine-1 about {k}, pump code {trim}")
     tstep = 1 / F_T / GRID
 
-    kvp = kvp_at(env, c, k, int(Q_LOW), vrep)
+    # K_VP AND PRE-ROLL side by side: the pre-roll needs K_vp only once its run has ended
+    with concurrent.futures.ThreadPoolExecutor(1) as pool:
+        kvp_job = pool.submit(kvp_at, env, c, k, int(Q_LOW), vrep)
+        pre = pre_roll(env, kit, c, k, trim, tstep, kvp_job.result)
+    kvp = kvp_job.result()
     figure("kvp800_mhz_per_v", kvp / 1e6)
-
-    # PRE-ROLL
-    pre = pre_roll(env, kit, c, k, trim, tstep, kvp)
     periods = pre["periods"]
     fine = fine_model(periods, k)
     k1, q, measured = start_position(fine, k, 1 / F_T)
@@ -481,10 +483,13 @@ def run_step(env, start):
     its own deck, log and waveform; the step response is their difference."""
     tstop = start["tstop"]
     edges = {"unstepped": main_edges(start, 0.0), "stepped": main_edges(start, STEP)}
-    with concurrent.futures.ThreadPoolExecutor(len(edges)) as pool:
+    # the pump's deck, which the model's response needs, runs beside the two main runs
+    with concurrent.futures.ThreadPoolExecutor(len(edges) + 1) as pool:
         jobs = {name: pool.submit(loop.ngspice, main_deck(env, start, e, f"step_{name}.txt", edges["unstepped"]),
                                   f"step_{name}", env, 60) for name, e in edges.items()}
+        pump_job = pool.submit(loop.measure_pump, env, start["kit"])
         logs = {name: job.result() for name, job in jobs.items()}
+        pump = pump_job.result()
 
     t_step = edges["stepped"][5 + PUMP_LEAD + STEP_EDGE] - 0.5 * T_REF
     runs = {}
@@ -524,7 +529,6 @@ def run_step(env, start):
     figure("correction_sign", correction_sign(st["vp_step"], un["vp_step"], moved_st, moved_un))
 
     # the loop model's response to the same step from lock
-    pump = loop.measure_pump(env, start["kit"])
     p = loop.model_params(pump, {"kvp": start["kvp"], "lsb2_hz": start["fine"]["step2"] * F_T ** 2})
     _, e_mod, _ = loop_linear.step_response(N, start["trim"], p, step=STEP, cycles=len(d), nonlinear=True)
     e_mod = np.asarray(e_mod)[:len(d)]

@@ -583,6 +583,6 @@ Review of the landed loop
        against 47.4. In the clean-clone CI of 53558e3 the command benches' cpu_min add to 610.8 and
        CI took 6335 s (105.6 minutes) on 8 cores, against 240 and 45 asked. The locked rows name
        cycles and step apart, so the two loop benches still each find their own start, and signoff
-       starts them last. Out of reach after three recorded attempts (doc/attempts/ci-time-1..3.md):
+       starts them last. Out of reach after four recorded attempts (doc/attempts/ci-time-1..4.md):
        the ten-cycle runs' main runs and pre-rolls alone took 294 CPU-minutes of transient in that CI,
        and no deck option or coarser step saves time without moving the edges they measure.

@@ -133,8 +133,8 @@ The sum is over the 240 CPU-minutes asked and CI over the 45 minutes (ci-time on
 ten-cycle benches start last: signoff starts the runs in the order of the locked rows, so step at ff
 took its core 54 minutes into the run, and its two main runs end CI. The locked rows also
 name cycles and step apart, so cycles runs its own start and unstepped run beside step's
-(review-N5-one-loop-bench). ci-time stays open after three recorded attempts
-(doc/attempts/ci-time-1..3.md): in the CI above the ten-cycle benches' main runs and pre-rolls alone took
+(review-N5-one-loop-bench). ci-time stays open after four recorded attempts
+(doc/attempts/ci-time-1..4.md): in the CI above the ten-cycle benches' main runs and pre-rolls alone took
 294 CPU-minutes of transient analysis, and no deck option or coarser step cuts their points without
 moving the edges they measure.
 
