@@ -18,6 +18,7 @@ import loop  # noqa: E402
 import loop_linear  # noqa: E402
 import measure  # noqa: E402
 import ring_fit  # noqa: E402
+import trim_table  # noqa: E402
 
 N = loop.N_LOOP
 F_T = N * loop.F_REF
@@ -47,12 +48,10 @@ say, figure, BenchError = loop.say, loop.figure, loop.BenchError
 
 def trim_code(n, band):
     """The pump code that the logic's table gives for N and the placed band."""
-    text = (ROOT / "rtl" / "pump_trim_table.svh").read_text()
-    for codes, row_n, hi, lo in re.findall(r"((?:6'd\d+,?\s*)+)//\s*N = (\d+), bands (\d+)\.\.(\d+)", text):
-        if int(row_n) == n and int(lo) <= band <= int(hi):
-            values = [int(v) for v in re.findall(r"6'd(\d+)", codes)]
-            return values[int(hi) - band]
-    raise BenchError(f"no trim code for N {n}, band {band} in rtl/pump_trim_table.svh")
+    try:
+        return trim_table.table_code(n, band)
+    except trim_table.TrimError as error:
+        raise BenchError(str(error))
 
 
 def start_codes(env, vrep):

@@ -26,6 +26,14 @@ currents at codes 16 and 63). With the same row at N = 32: supply_step_max_mv, t
 on the ring's supply after lock that both signs ride without a cycle slip or lol (a bisection of the loop
 model over 5..80 mV to 1 mV), and prop_hold_fine1_steps, the frequency offset in fine-1 steps that the
 proportional path alone holds with fb 300 ps off.
+Crossings (ss and ff only, doc/crossings.md): the corner's header with the temperature, the supply or
+the kit's res and cap files moved, in this bench's own decks. At each crossing the pump again, and
+where the crossing moves what the ring sees, the ring's probe and K_vp at 800 MHz from the start and
+five vp levels about that crossing's vrep with fine-2 at its top; then bandwidth and phase margin over
+N = 16..32 with the logic's table code (rtl/pump_trim_table.svh) for each band that the band search
+may place there on the crossing's period law. Figures NAME_bw_min_mhz, NAME_bw_max_mhz, NAME_pm_min_deg,
+NAME_kvp_ratio (K_vp at the crossing over the corner's) and the pump's, each crossing's conditions on a
+'#' line before them.
 Settling run (N = 32, 800 MHz, bench/settle.sp): bench/loop_top.sv presets BAND (ring running, pump
 off, vp at vrep) and then TRACK, which the integral path enters at the top of its gear; the ring
 starts a fine-1 step or more slow and fb 300..500 ps behind ref where the pump starts. It runs 10 us,
@@ -71,6 +79,7 @@ import slots  # noqa: E402
 import measure  # noqa: E402
 import ring_fit  # noqa: E402
 from ring_fit import VP_OFFSETS, ring_period_ns  # noqa: E402,F401
+import crossing_loop  # noqa: E402
 import loop_linear  # noqa: E402
 import fit_table  # noqa: E402
 import run_start  # noqa: E402
@@ -401,6 +410,154 @@ def prop_hold(row, err=300e-12):
     hold = loop_linear.prop_hold_hz(N_LOOP, code, p, err=err)
     say(f"model: at code {code} the proportional path holds {hold / 1e6:.3f} MHz with fb {err * 1e12:.0f} ps off")
     figure("prop_hold_fine1_steps", hold / (row["fine1_step_800_mhz"] * 1e6))
+
+
+# ------------------------------------------------------------------ the corner's crossings
+# The crossings of doc/crossings.md that a corner reaches by moving its temperature, supply or res and
+# cap, and nothing else: ss cold and ss with res and cap low, ff hot at the low supply and ff with res
+# and cap high. Each is run in this bench's own decks on the corner's header with those lines changed.
+CROSSINGS = {"ss": (("ss_cold", dict(temp=-40)), ("ss_rc_low", dict(rescap="low"))),
+             "ff": (("ff_hot", dict(vdd=1.71, temp=125)), ("ff_rc_high", dict(rescap="high")))}
+
+
+def crossing_header(env, name, temp=None, vdd=None, rescap=None):
+    """The corner's header with a crossing's temperature, supply, or the kit's res and cap files of
+    the other end in place of the corner's, written to the crossing's folder. Returns its path and
+    the conditions it states, as text."""
+    text = pathlib.Path(env["header"]).read_text()
+
+    def swap(pattern, new):
+        nonlocal text
+        text, count = re.subn(pattern, new, text, flags=re.M)
+        if count == 0:
+            raise BenchError(f"{env['header']}: no line matches {pattern}, so {name} can't be set")
+
+    if temp is not None:
+        swap(r"^\.temp\s+\S+[ \t]*$", f".temp {temp}")
+    if vdd is not None:
+        swap(r"^\.param\s+vdd\s*=\s*\S+[ \t]*$", f".param vdd={vdd}")
+    if rescap is not None:
+        swap(r"parameters_res_\w+?\.spice", f"parameters_res_{rescap}.spice")
+        swap(r"parameters_cap_\w+?\.spice", f"parameters_cap_{rescap}.spice")
+        swap(r"rescap/res_\w+?__cap_\w+?(__lin)?\.spice",
+             lambda m: f"rescap/res_{rescap}__cap_{rescap}{m.group(1) or ''}.spice")
+    folder = (env["dir"] / name).resolve()
+    folder.mkdir(exist_ok=True)
+    path = folder / "header.spice"
+    path.write_text(f"* {name}: the corner's header with its conditions moved\n" + text)
+    return path, header_state(text)
+
+
+def header_state(text):
+    """Process, supply, temperature and res and cap that a header sets, as text."""
+    found = {}
+    for key, pattern in (("process", r"parameters_fet_(\w+?)\.spice"), ("vdd", r"^\.param\s+vdd\s*=\s*(\S+)"),
+                         ("temp", r"^\.temp\s+(\S+)"), ("res", r"parameters_res_(\w+?)\.spice"),
+                         ("cap", r"parameters_cap_(\w+?)\.spice")):
+        m = re.search(pattern, text, re.M)
+        if not m:
+            raise BenchError(f"the header sets no {key}")
+        found[key] = m.group(1)
+    rc = (f"res and cap {found['res']}" if found["res"] == found["cap"]
+          else f"res {found['res']}, cap {found['cap']}")
+    return f"{found['process']}, {float(found['vdd']):.2f} V, {float(found['temp']):g} C, {rc}"
+
+
+def ring_holds_rc(env):
+    """True when a cell of the ring holds a resistor or capacitor device of the kit."""
+    folder = env["dir"] / "ring_cells"
+    folder.mkdir(exist_ok=True)
+    cells = dco_meas.ring_cells(env["netlist"], str(folder), dco_meas._ring_roots())
+    return bool(re.search(r"sky130_fd_pr__(res|cap)_", pathlib.Path(cells).read_text(), re.I))
+
+
+def period_law(f_hz, coarse, f1, td1_s, td2_s, td3_s):
+    """The ring's period law through one point (coarse, f1, fine-2 3) in model/corner_fits.csv's
+    columns: each step a fixed period step, in ps."""
+    law = {"td1_ps": td1_s * 1e12, "td2_ps": td2_s * 1e12, "td3_ps": td3_s * 1e12}
+    law["t0_ps"] = 1e12 / f_hz - coarse * law["td1_ps"] - f1 * law["td2_ps"] - 3 * law["td3_ps"]
+    return law
+
+
+def corner_law(fit):
+    """The period law of the corner's own fit: its coarse step from the next band's point."""
+    f0 = fit["f_centre"]
+    return period_law(f0, fit["coarse"], fit["k"], abs(1 / fit["other_band_hz"] - 1 / f0),
+                      fit["step1_ns"] * 1e-9, fit["step2_ns"] * 1e-9)
+
+
+def crossing_ring(env, f_target):
+    """K_vp, the fine-2 step and the period law at a crossing: the corner fit's probe and its start and
+    five vp levels about this crossing's vrep, with fine-2 at its top (ring_fit.fit_loop without
+    fine-1 levels, supply or band step). The coarse step comes from the probe's bands at fine-1 mid,
+    the fine-1 step from its span band."""
+    vrep = ring_fit.vrep_at(str(env["header"]), env["netlist"], str(env["dir"] / "vrep"))
+    fit = ring_fit.fit_loop(str(env["header"]), env["netlist"], str(env["dir"] / "ring_fit"), env["vdd"], vrep,
+                            f_target, fine1=(), supply=False, band_step=False, grid=ring_fit.LOOP_GRID, log=say)
+    mids = fit["law"]["mid_ns"]
+    c, b = fit["coarse"], ring_fit.other_band(fit["coarse"])
+    td1 = abs(mids[b] - mids[c]) if b < len(mids) else mids[-1] - mids[-2]
+    fit["period_law"] = period_law(fit["f_centre"], c, fit["k"], td1 * 1e-9, fit["step1_ns"] * 1e-9,
+                                   fit["step2_ns"] * 1e-9)
+    return fit
+
+
+def placed_bands(law, n):
+    """The bands that the logic's band search may place at N on this period law (trim_table.placed)."""
+    bands = trim_table.placed(law, n, 2 ** M, F1)
+    if not bands:
+        raise BenchError(f"no band reaches N {n} on the period law {law}: a calibration fail")
+    return bands
+
+
+def run_crossings(env, kit, fit, dco800):
+    """At each crossing of this corner: the pump (its codes' currents, R and Cr), and the ring where
+    the crossing moves what the ring sees; then bandwidth and phase margin over N = 16..32 with the
+    logic's table code for the band placed there, and K_vp at 800 MHz against the corner's."""
+    crossings = CROSSINGS.get(env["corner"])
+    if not crossings:
+        return
+    f_t = N_LOOP * F_REF
+    rc_in_ring = ring_holds_rc(env)
+    for name, moved in crossings:
+        header, state = crossing_header(env, name, **moved)
+        cross = dict(env, header=str(header), vdd=dco_meas.header_vdd(str(header)), dir=header.parent)
+        own_ring = "temp" in moved or "vdd" in moved or rc_in_ring
+        print(f"# {name}: {state}, set in this bench's own decks ({header.relative_to(env['dir'].resolve())}); "
+              f"{'pump and ring measured there' if own_ring else 'pump measured there, the ring is the corner fit (it holds no resistor or capacitor)'}",
+              flush=True)
+        pump = measure_pump(cross, kit)
+        icp63 = 0.5 * (pump["up"][63] + pump["dn"][63])
+        figure(f"{name}_vrep_v", pump["vrep"])
+        figure(f"{name}_r_eff_kohm", pump["r_eff"] / 1e3)
+        figure(f"{name}_cr_ff", pump["cr"] * 1e15)
+        figure(f"{name}_icp16_ua", pump["up"][16] * 1e6)
+        figure(f"{name}_icp63_ua", pump["up"][63] * 1e6)
+        figure(f"{name}_icp63_r_v", icp63 * pump["r_eff"])
+        if own_ring:
+            ring = crossing_ring(cross, f_t)
+            law = ring["period_law"]
+            dco = dco_from_fit(ring, f_t)
+            figure(f"{name}_band800", ring["coarse"])
+            figure(f"{name}_kvp800_mhz_per_v", dco["kvp"] / 1e6)
+            try:
+                figure(f"{name}_kvp_ratio", crossing_loop.kvp_ratio(dco["kvp"], dco800["kvp"]))
+            except ValueError as error:
+                raise BenchError(f"{name}: {error}")
+        else:
+            law, dco = corner_law(fit), dco800
+        p = model_params(pump, dco)
+        p["kvp_exp"] = 2.0
+        try:
+            rows = crossing_loop.over_n(p, lambda n: placed_bands(law, n), trim_table.table_code)
+            worst = crossing_loop.worst(rows)
+        except (ValueError, trim_table.TrimError) as error:
+            raise BenchError(f"{name}: {error}")
+        for r in rows:
+            say(f"{name} N {r['N']}: band {r['band']} code {r['code']} f_c {r['fc_MHz']:.3f} MHz "
+                f"bw {r['bw_MHz']:.3f} MHz pm {r['pm_deg']:.1f} deg")
+        for key, value in worst.items():
+            figure(f"{name}_{key}", value)
 
 
 # ------------------------------------------------------------------ the transistor loop
@@ -1014,6 +1171,7 @@ def main():
     figure("kvp800_mhz_per_v", dco800["kvp"] / 1e6)
     figure("lsb2_800_mhz", dco800["lsb2_hz"] / 1e6)
     run_model(env, pump, dco800)
+    run_crossings(env, kit, fit, dco800)
     lock_times(env, pump, fit)
     cost.print_figures()
     return 0

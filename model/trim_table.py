@@ -8,6 +8,7 @@
 import argparse
 import math
 import os
+import re
 import sys
 
 HERE = os.path.dirname(os.path.abspath(__file__))
@@ -155,6 +156,17 @@ def build(table, m=None, f1=None, ns=NS):
             codes[b] = code
         rows[n] = fill(codes, bands)
     return {"rows": rows, "land": land, "own": own, "notes": notes, "params": params, "m": m}
+
+
+def table_code(n, band, path=OUT):
+    """The pump code that the logic's table (rtl/pump_trim_table.svh) gives for N and the placed band."""
+    with open(path) as f:
+        text = f.read()
+    for codes, row_n, hi, lo in re.findall(r"((?:6'd\d+,?\s*)+)//\s*N = (\d+), bands (\d+)\.\.(\d+)", text):
+        if int(row_n) == n and int(lo) <= band <= int(hi):
+            values = [int(v) for v in re.findall(r"6'd(\d+)", codes)]
+            return values[int(hi) - band]
+    raise TrimError("no trim code for N %d, band %d in %s" % (n, band, os.path.relpath(path, ROOT)))
 
 
 def svh(result, source):

@@ -1,11 +1,16 @@
-"""Short tests of the crossing benches' figures: the pump table's summary and the DCO's band ends."""
+"""Short tests of the crossing benches' figures: the pump table's summary, the DCO's band ends and the
+model bench's crossing headers."""
 import os
+import pathlib
+import shutil
 import sys
+import tempfile
 import unittest
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..", "bench"))
 import blocks  # noqa: E402
 import dco_ends  # noqa: E402
+import loop  # noqa: E402
 
 
 def pump_table(up_unit=3.0, dn_unit=3.0, dvs=(-0.1, 0.0, 0.1)):
@@ -99,6 +104,50 @@ class DcoEnds(unittest.TestCase):
         span = lambda c: 0.2e-9
         self.assertEqual(dco_ends.nearest_band(fast, span, 1e9 / 1.2), 6)   # middle 1.2 ns
         self.assertEqual(dco_ends.nearest_band(fast, span, 400e6), 19)  # middle 2.5 ns
+
+
+HEADER = """* ss
+.include /kit/continuous/parameters_fet_ss.spice
+.include /kit/continuous/parameters_res_high.spice
+.include /kit/continuous/parameters_cap_high.spice
+.include /kit/rescap/res_high__cap_high.spice
+.include /kit/rescap/res_high__cap_high__lin.spice
+.temp 125
+.param vdd=1.71
+"""
+
+
+class CrossingHeader(unittest.TestCase):
+    def setUp(self):
+        self.dir = pathlib.Path(tempfile.mkdtemp())
+        (self.dir / "header.spice").write_text(HEADER)
+        self.env = {"header": str(self.dir / "header.spice"), "dir": self.dir}
+
+    def tearDown(self):
+        shutil.rmtree(self.dir)
+
+    def test_corner_state(self):
+        self.assertEqual(loop.header_state(HEADER), "ss, 1.71 V, 125 C, res and cap high")
+
+    def test_moved_lines_only(self):
+        path, state = loop.crossing_header(self.env, "cold", temp=-40)
+        self.assertEqual(state, "ss, 1.71 V, -40 C, res and cap high")
+        path, state = loop.crossing_header(self.env, "hot_low", vdd=1.62, temp=85)
+        self.assertEqual(state, "ss, 1.62 V, 85 C, res and cap high")
+        path, state = loop.crossing_header(self.env, "rc_low", rescap="low")
+        self.assertEqual(state, "ss, 1.71 V, 125 C, res and cap low")
+        text = path.read_text()
+        self.assertIn("/kit/rescap/res_low__cap_low.spice", text)
+        self.assertIn("/kit/rescap/res_low__cap_low__lin.spice", text)
+        self.assertNotIn("high", text)
+        self.assertIn(".temp 125", text)
+
+    def test_a_line_missing_fails(self):
+        (self.dir / "header.spice").write_text(HEADER.replace(".temp 125\n", ""))
+        with self.assertRaises(loop.BenchError):
+            loop.crossing_header(self.env, "cold", temp=-40)
+        with self.assertRaises(loop.BenchError):
+            loop.header_state(HEADER.replace(".param vdd=1.71\n", ""))
 
 
 if __name__ == "__main__":

@@ -1,5 +1,6 @@
 """Loop figures from a corner's measured pump and ring gain (model/crossing_loop.py): a corner's own
-figures give its fit's parameters, a lower K_vp or pump current narrows the loop, garbled bands fail."""
+figures give its fit's parameters, a lower K_vp or pump current narrows the loop, garbled bands fail,
+the worst over N and the K_vp ratio."""
 import contextlib
 import io
 import os
@@ -43,6 +44,45 @@ class CrossingParams(unittest.TestCase):
         with self.assertRaises(ValueError), contextlib.redirect_stdout(io.StringIO()):
             crossing_loop.main(args + ["--band", "32-2"])
         self.assertIn("tt", fit_table.read())
+
+
+def row(n, bw, pm):
+    return {"N": n, "bw_MHz": bw, "pm_deg": pm}
+
+
+class Worst(unittest.TestCase):
+    def test_extremes_in_either_order(self):
+        rows = [row(16, 1.2, 70.0), row(24, 2.4, 48.0), row(32, 0.9, 62.0)]
+        for order in (rows, rows[::-1]):
+            self.assertEqual(crossing_loop.worst(order),
+                             {"bw_min_mhz": 0.9, "bw_max_mhz": 2.4, "pm_min_deg": 48.0})
+
+    def test_no_figure_fails(self):
+        with self.assertRaises(ValueError):
+            crossing_loop.worst([])
+        for bad in (row(20, float("nan"), 60.0), row(20, 1.5, float("nan"))):
+            for order in ([row(16, 1.2, 70.0), bad], [bad, row(16, 1.2, 70.0)]):
+                with self.assertRaises(ValueError):
+                    crossing_loop.worst(order)
+
+    def test_every_placed_band_counts(self):
+        p = crossing_loop.crossing_params(FIT, 48.0, 189.0, 100.0, 300.0, 40.0)
+        codes = {(32, 1): 20, (32, 2): 40}
+        rows = crossing_loop.over_n(p, lambda n: [1, 2], lambda n, b: codes[n, b], ns=[32])
+        self.assertEqual([(r["N"], r["band"], r["code"]) for r in rows], [(32, 1, 20), (32, 2, 40)])
+        self.assertGreater(rows[1]["bw_MHz"], rows[0]["bw_MHz"])
+        self.assertEqual(crossing_loop.worst(rows)["bw_max_mhz"], rows[1]["bw_MHz"])
+
+
+class KvpRatio(unittest.TestCase):
+    def test_ratio_either_way(self):
+        self.assertAlmostEqual(crossing_loop.kvp_ratio(17.0, 85.0), 0.2)
+        self.assertAlmostEqual(crossing_loop.kvp_ratio(85.0, 17.0), 5.0)
+
+    def test_gain_not_positive_fails(self):
+        for args in ((0.0, 40.0), (40.0, -1.0), (float("nan"), 40.0)):
+            with self.assertRaises(ValueError):
+                crossing_loop.kvp_ratio(*args)
 
 
 if __name__ == "__main__":
