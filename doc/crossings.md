@@ -115,6 +115,66 @@ temperature. We did not mend it. No change inside a cell moves K_vp's temperatur
 the main corners' figures, and the table lives in the logic. The case is listed on signoff/pending as
 crossing-loop-gain, with its failure note doc/failures/crossing_loop_gain.md.
 
+## Rows judged in CI
+
+The loop's figures at the crossings are now rows of the project's own in `signoff/ridpll.toml`, judged
+by the model bench (`python3 bench/loop.py model`) at ss and at ff. At its corner the bench writes the
+corner's header again for each crossing of that process, with the `.temp` line, the `.param vdd` line
+or the kit's res and cap files of the other end (the four files that the header names, low for high or
+high for low) changed, and runs its own decks on it. A '#' line in the log states each crossing's
+conditions as its header sets them, before its figures.
+
+| crossing | moved from its corner | measured there |
+|---|---|---|
+| ss_cold | -40 C | pump, ring |
+| ss_rc_low | res and cap low | pump |
+| ff_hot | 1.71 V, 125 C | pump, ring |
+| ff_rc_high | res and cap high | pump |
+
+- The pump: its two decks of the corner (every code's current with vp held at vrep, then the charge
+  kick for R and Cr).
+- The ring, where the crossing moves its temperature or supply: vrep there, the fit's probe, then one
+  session at period/100 of the start, the five vp levels about that vrep and fine-2 at its top, as the
+  corner fit takes K_vp. The ring holds no resistor or capacitor, so at ss_rc_low and ff_rc_high it is
+  the corner fit; the bench checks the ring's cells for such devices and measures the ring there if one
+  appears.
+- At each N = 16..32 the bands that the band search may place (`trim_table.placed` on the crossing's
+  period law, the probe giving the coarse and fine-1 steps), the logic's code for each from
+  `rtl/pump_trim_table.svh`, and the linear model (`model/loop_linear.py`) with the crossing's pump,
+  K_vp carried from 800 MHz by the f^2 law, and fine-2 step. Where two bands may be placed both count.
+
+Rows: `NAME_bandwidth_low` (at least 1.0 MHz) and `NAME_bandwidth_high` (at most 2.0 MHz) on the least
+and largest bandwidth over N, `NAME_phase_margin` (at least 55 deg), and at ss_cold and ff_hot
+`NAME_kvp_ratio`, K_vp at 800 MHz at the crossing over the corner's, between 0.5 and 2.
+
+Results from `signoff sim signoff/ridpll.toml model --corner ss` and `--corner ff` on commit bb6c6d4
+(schematic blocks, model loop; run folders build/model-ss and build/model-ff, not committed):
+
+| figure | ss | ss_cold | ss_rc_low | ff | ff_hot | ff_rc_high |
+|---|---|---|---|---|---|---|
+| K_vp at 800 MHz (MHz/V) | 82.83 | 17.07 | as ss | 21.81 | 65.65 | as ff |
+| K_vp against the corner's (row 0.5..2) | | **0.206** | | | **3.01** | |
+| band at 800 MHz | 0 | 0 | as ss | 3 | 1 | as ff |
+| Icp at code 16 / 63 (uA) | 49.6 / 190.8 | 34.0 / 131.2 | 67.0 / 254.1 | 52.7 / 203.8 | 66.2 / 253.7 | 51.5 / 199.4 |
+| load on vp, R_eff (kOhm) | 115.0 | 109.6 | 86.3 | 80.9 | 80.2 | 106.4 |
+| Icp*R at code 63 (V) | 21.9 | 14.5 | 22.0 | 16.5 | 20.4 | 21.4 |
+| bandwidth over N (MHz, row 1.0..2.0) | 1.45..1.77 | **0.33**..0.46 | 1.29..1.66 | 1.12..1.48 | 3.23..**4.01** | 1.48..**2.36** |
+| least phase margin (deg, row 55) | 67.5 | **24.8** | 73.3 | 75.4 | 66.1 | 66.4 |
+
+The corner columns are the bench's own rows, with the code that the model's trim picks for the corner
+rather than the table's. Six crossing rows miss and stand on signoff/pending: ss_cold's bandwidth,
+margin and K_vp ratio, ff_hot's largest bandwidth and K_vp ratio, and ff_rc_high's largest bandwidth
+(2.36 MHz at N = 32, where the band search may place band 4 and its code 42; band 3 gives 1.48 MHz).
+The figures agree with the earlier runs above within the band placed: K_vp 17.07 against 17.0 at
+ss_cold, and ff_hot's 65.65 MHz/V on band 1 against 67.9 on band 2 from bench/dco_ends.py.
+
+The crossings add 6.2 CPU-minutes to the bench at ss (10.73 before, 16.92 after, the corner's figures
+unchanged) and 6.3 at ff (12.36 before, 18.66 after), both measured on this shared machine with the
+two corners running at once. By the runs' own times (one core each) the ring's precise session took
+4.6 minutes at each crossing, its probe 0.8 to 1.0 and the two crossings' pump decks 0.4 together. At
+tt the bench runs as before (`--corner tt` on the same commit: 11.27 CPU-minutes, bandwidth 1.46..1.53
+MHz, margin 72.6 deg, the same code path).
+
 ## Other observations
 
 - At ff_hot the pump's idle load on vp is 15.8 % above 1/R (about 5 % elsewhere), and vp sits 5.5 mV

@@ -562,6 +562,15 @@ c38870a, about 12 s a corner in Icarus):
 The proportional path holds under half a fine-1 step within 300 ps at every corner (clamped at ff),
 so every supply step beyond about 2 mV is the integral path's to carry.
 
+### Crossings — the model bench at ss and ff
+
+At ss and at ff the model bench also measures the pump, and the ring where temperature or supply move,
+at the crossings of that process (doc/crossings.md, "Rows judged in CI"), and prints the bandwidth and
+phase margin over N = 16..32 with the logic's table code for the bands placed there
+(`crossing_loop.over_n` and `crossing_loop.worst`), and K_vp against the corner's
+(`crossing_loop.kvp_ratio`). The table's reader is `trim_table.table_code`, which the ten-cycle benches
+use too.
+
 ## Figures (all from the model; `python3 model/plots.py` writes them)
 
 - `doc/plots/loop_bode.png`: |L|, |H| and ∠L after trim at N = 16, 24, 32 (linear z-domain model).

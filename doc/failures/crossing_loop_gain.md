@@ -53,3 +53,9 @@ figures, and a table by band cannot tell ss cold from ss hot at band 0. The way 
 gain in the trim (the Icp*R hook that the logic holds at unity, extended to K_vp, for example from the
 frequency step that a known pump pulse gives during ACQUIRE), or a proportional load whose gain does not
 follow the temperature. The case stands on signoff/pending as crossing-loop-gain.
+
+**Judged in CI.** The model bench now measures these cases at ss and ff and judges them as own rows
+(doc/crossings.md, "Rows judged in CI"). On commit bb6c6d4 (schematic, model) with the table's code for
+every band the band search may place: ss at -40 C gives 0.33..0.46 MHz and 24.8 deg at least (K_vp 17.07
+against 82.83 MHz/V), ff at 1.71 V and 125 C gives 3.23..4.01 MHz (K_vp 65.65 against 21.81 MHz/V), and
+ff with res and cap high gives up to 2.36 MHz. ss with res and cap low meets the rows.
