@@ -165,15 +165,17 @@ The corner columns are the bench's own rows, with the code that the model's trim
 rather than the table's. Six crossing rows miss and stand on signoff/pending: ss_cold's bandwidth,
 margin and K_vp ratio, ff_hot's largest bandwidth and K_vp ratio, and ff_rc_high's largest bandwidth
 (2.36 MHz at N = 32, where the band search may place band 4 and its code 42; band 3 gives 1.48 MHz).
-The figures agree with the earlier runs above within the band placed: K_vp 17.07 against 17.0 at
-ss_cold, and ff_hot's 65.65 MHz/V on band 1 against 67.9 on band 2 from bench/dco_ends.py.
+K_vp agrees with the earlier runs above: 17.07 against 17.0 MHz/V at ss_cold, and at ff_hot 65.65
+MHz/V on band 1, the band this bench places, against 67.9 on band 2 from bench/dco_ends.py.
 
 The crossings add 6.2 CPU-minutes to the bench at ss (10.73 before, 16.92 after, the corner's figures
 unchanged) and 6.3 at ff (12.36 before, 18.66 after), both measured on this shared machine with the
 two corners running at once. By the runs' own times (one core each) the ring's precise session took
 4.6 minutes at each crossing, its probe 0.8 to 1.0 and the two crossings' pump decks 0.4 together. At
-tt the bench runs as before (`--corner tt` on the same commit: 11.27 CPU-minutes, bandwidth 1.46..1.53
-MHz, margin 72.6 deg, the same code path).
+tt the bench measures no crossing: `--corner tt` on bb6c6d4 and on its parent print the same figures
+(bandwidth 1.46..1.53 MHz, margin 72.6 deg), for 11.27 and 8.02 CPU-minutes, the first beside the ss and
+ff runs and the second alone, so a CPU-minute here moves by a third with the machine's load. At ss and
+ff the corner's own figures are also the same before and after, figure for figure.
 
 ## Other observations
 
