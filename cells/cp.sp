@@ -17,7 +17,7 @@
 *  R            res_high_po, 9 x (w=1 l=33.4) ~ 100 kOhm (tt) from vp to vrep: the MOS-capacitor
 *               load's K_vp at ff, N = 16 needs 2x the Icp*R that 45 kOhm gave at code 63
 *  Cr           MIM 12 x 12 um ~ 0.30 pF (tt) from vp to vss: R*Cr pole ~ 5.3 MHz (tt), 4x f_c
-*  vrep         two-stage Miller OTA in unity gain on vdd/2 from a res_high_po divider; its class-A
+*  vrep         two-stage Miller OTA in unity gain on 7/18 of vdd from a res_high_po divider; its class-A
 *               sink follows Icp (copy of MND) so it can absorb a whole dummy current
 *  clamp        pfet / nfet followers on vp whose gates sit one VGS (replicas 4x, biased well below
 *               1 uA) beyond the divider's taps vrep+100 mV / vrep-100 mV; they barely load R near
@@ -112,7 +112,9 @@ XR9 r8 vrep vss sky130_fd_pr__res_high_po w=1 l=33.4
 XCR vp vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
 * ---------------------------------------------------------------- reference divider (~40 uA)
-* 18 equal res_high_po units (w=1 l=6.5, ~2.5 kOhm): 8 | 1 | 1 | 8, taps vh, vm = vdd/2, vl
+* 18 equal res_high_po units (w=1 l=6.5, ~2.5 kOhm): 10 | 1 | 1 | 6, taps vh, vm = 7/18 of vdd, vl.
+* vm sits below vdd/2 so that vp stays where the proportional load's LVT channel has formed at
+* every corner and crossing (cells/dco_fine.sp); the clamp taps stay one unit (100 mV) either side.
 XV1 vdd v1 vss sky130_fd_pr__res_high_po w=1 l=6.5
 XV2 v1 v2 vss sky130_fd_pr__res_high_po w=1 l=6.5
 XV3 v2 v3 vss sky130_fd_pr__res_high_po w=1 l=6.5
@@ -120,12 +122,12 @@ XV4 v3 v4 vss sky130_fd_pr__res_high_po w=1 l=6.5
 XV5 v4 v5 vss sky130_fd_pr__res_high_po w=1 l=6.5
 XV6 v5 v6 vss sky130_fd_pr__res_high_po w=1 l=6.5
 XV7 v6 v7 vss sky130_fd_pr__res_high_po w=1 l=6.5
-XV8 v7 vh vss sky130_fd_pr__res_high_po w=1 l=6.5
-XV9 vh vm vss sky130_fd_pr__res_high_po w=1 l=6.5
-XV10 vm vl vss sky130_fd_pr__res_high_po w=1 l=6.5
-XV11 vl w7 vss sky130_fd_pr__res_high_po w=1 l=6.5
-XV12 w7 w6 vss sky130_fd_pr__res_high_po w=1 l=6.5
-XV13 w6 w5 vss sky130_fd_pr__res_high_po w=1 l=6.5
+XV8 v7 v8 vss sky130_fd_pr__res_high_po w=1 l=6.5
+XV9 v8 v9 vss sky130_fd_pr__res_high_po w=1 l=6.5
+XV10 v9 vh vss sky130_fd_pr__res_high_po w=1 l=6.5
+XV11 vh vm vss sky130_fd_pr__res_high_po w=1 l=6.5
+XV12 vm vl vss sky130_fd_pr__res_high_po w=1 l=6.5
+XV13 vl w5 vss sky130_fd_pr__res_high_po w=1 l=6.5
 XV14 w5 w4 vss sky130_fd_pr__res_high_po w=1 l=6.5
 XV15 w4 w3 vss sky130_fd_pr__res_high_po w=1 l=6.5
 XV16 w3 w2 vss sky130_fd_pr__res_high_po w=1 l=6.5

@@ -41,15 +41,16 @@ Cw_osc osc vss 2f ; wire load estimate
 * Proportional load: a pfet MOS capacitor, gate on vp, source and drain on y, well on vdd. Its
 * channel forms only while y stands above vp + |Vtp|, so on each falling edge of y the driver first
 * removes a charge Cox*A*(vdd - vp - |Vtp|) and only then reaches D1's threshold: the ring speeds up
-* as vp rises (K_vp > 0), and dQ/dvp = -Cox*A does not depend on where the threshold lies, so the gain
-* is a slope over the whole vp range, not a threshold (an RC-coupled pfet resistor gave zero and
-* negative gains near 400 MHz). It sits on y, whose driver is the mux's small NAND2 R0: the most
-* delay per unit charge, so the smallest capacitor for the gain. Gain over corners follows R0's
-* drive: K_vp/f^2 at 800 MHz = 141 (ss), 68 (tt), 34 (ff) MHz/V per GHz^2 (scratch precise runs,
-* schematic); see the DCO datasheet, 'Proportional load'.
-* W = 10, L = 1: Cox*A ~ 85 fF; K_vp ~ 40 MHz/V at 800 MHz, tt. L = 1 (not 0.15) keeps the channel
-* charge large against the overlap and junction capacitance that load y at every vp.
-XMcv y vp y vdd sky130_fd_pr__pfet_01v8 W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* as vp rises (K_vp > 0). It sits on y, whose driver is the mux's small NAND2 R0: the most delay per
+* unit charge, so the smallest capacitor for the gain.
+* LVT, not the regular pfet: dQ/dvp is the flat Cox*A only once the channel has formed at the vp the
+* pump holds. The regular pfet at vp = vdd/2 sat near its threshold, so dQ/dvp followed temperature
+* (8 fF at ss -40 C, 40 fF at ss 125 C, against 68..75 fF formed) and so did K_vp. The LVT pfet's
+* lower |Vtp| and vrep at 7/18 of vdd (cells/cp.sp) keep it formed at every corner and crossing.
+* W = 2.5, L = 1: the formed channel gives about the gain that W = 10 of the regular pfet gave at
+* tt; L = 1 keeps the channel charge large against the overlap and junctions, and the LVT pfet
+* needs L >= 0.35.
+XMcv y vp y vdd sky130_fd_pr__pfet_01v8_lvt W=2.5 L=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 .ends dco_drv
 
 .subckt dco_fine vdd vss y f1_0 f1_1 f1_2 f1_3 f1_4 f1_5 f1_6 f1_7 f1_8 f1_9 f1_10 f1_11 f1_12 f1_13 f1_14 f1_15 f1_16 f1_17 f1_18 f1_19 f1_20 f1_21 f1_22 f1_23 f1_24 f1_25 f1_26 f1_27 f1_28 f1_29 f1_30 f1_31 f1_32 f1_33 f1_34 f1_35 f1_36 f1_37 f1_38 f1_39 f1_40 f1_41 f1_42 f1_43 f1_44 f1_45 f1_46 f1_47 f1_48 f1_49 f1_50 f1_51 f1_52 f1_53 f1_54 f1_55 f1_56 f1_57 f1_58 f1_59 f1_60 f1_61 f1_62 f2_0 f2_1 f2_2 f2_3 f2_4 f2_5 f2_6 vp osc
