@@ -5,8 +5,8 @@
 * corrects fine-1 only when the frequency is more than 2 % off (see the control section). The duty
 * does not depend on a few steps of fine-1.
 * Code pins are static levels that enter through the kit buffers inside cells/dco.sp; en rises through
-* its kit buffer at 0.1 ns; vp is held at 0.9 V through 100 kOhm with 2 pF (the pump's resistor and
-* ripple capacitor). osc also drives the prescaler's input (stand-in: a kit inv_1 and 2 fF of wire);
+* its kit buffer at 0.1 ns; vp is held at 7/18 of vdd (vrep) through 100 kOhm with 2 pF (the pump's
+* resistor and ripple capacitor). osc also drives the prescaler's input (stand-in: a kit inv_1 and 2 fF of wire);
 * pdiv and oen enter through kit buffers; clk_out drives a kit clkbuf_16 input plus 100 fF.
 * Figures: freq_mhz (osc at the code found), duty_pct (clk_out high time over its period at /1,
 * averaged over cycles 2 to 5), osc_duty_pct (the ring's own duty, for the record),
@@ -94,8 +94,8 @@ Vf2_3 f2_3 0 0
 Vf2_4 f2_4 0 0
 Vf2_5 f2_5 0 0
 Vf2_6 f2_6 0 0
-* ---- vp held at 0.9 V through the pump's resistor, with its ripple capacitor
-Vvp vps 0 0.9
+* ---- vp held at vrep (7/18 of vdd) through the pump's resistor, with its ripple capacitor
+Vvp vps 0 {7*vdd/18}
 Rvp vps vp 100k
 Cvp vp 0 2p
 * ---- the ring

@@ -86,12 +86,12 @@ set vdv = "$&vd"
 let r_k = -1/vrr#branch/1e3
 echo "fig r_kohm = $&r_k"
 let vrep_v = v(vrep1)
-let vrep_off = (v(vrep1) - v(vdd1)/2)*1e3
+let vrep_off = (v(vrep1) - v(x1.vm))*1e3
 let vh_mv = (v(x1.vh) - v(x1.vm))*1e3
 let vl_mv = (v(x1.vl) - v(x1.vm))*1e3
 let ibias_ua = -vddb#branch/3*1e6
 echo "fig vrep_v = $&vrep_v"
-echo "fig vrep_minus_half_vdd_mv = $&vrep_off"
+echo "fig vrep_minus_tap_mv = $&vrep_off"
 echo "fig clamp_tap_high_mv = $&vh_mv"
 echo "fig clamp_tap_low_mv = $&vl_mv"
 echo "fig bias_branch_ua = $&ibias_ua"
@@ -196,6 +196,14 @@ alter vs_t5 dc = $vdv
 op
 let isup = -vdd1#branch*1e6
 echo "fig cp_supply_ua_code63 = $&isup"
+* headroom at code 63 with vp at vrep: each source's drain-source voltage beyond its vdsat, and the
+* buffer's input-pair tail
+let hu = (v(vdd1) - v(x1.su) - abs(@m.x1.xmpu.msky130_fd_pr__pfet_01v8[vdsat]))*1e3
+let hd = (v(x1.sd) - @m.x1.xmndn.msky130_fd_pr__nfet_01v8[vdsat])*1e3
+let ht = (v(x1.bt) - @m.x1.xbt.msky130_fd_pr__nfet_01v8[vdsat])*1e3
+echo "fig up_source_headroom_mv = $&hu"
+echo "fig dn_source_headroom_mv = $&hd"
+echo "fig buffer_tail_headroom_mv = $&ht"
 destroy all
 
 * ---------------------------------------------------------------- current per code (X1)
