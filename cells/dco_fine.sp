@@ -44,12 +44,11 @@ Cw_osc osc vss 2f ; wire load estimate
 * as vp rises (K_vp > 0). It sits on y, whose driver is the mux's small NAND2 R0: the most delay per
 * unit charge, so the smallest capacitor for the gain.
 * LVT, not the regular pfet: dQ/dvp is the flat Cox*A only once the channel has formed at the vp the
-* pump holds. The regular pfet at vp = vdd/2 sat near its threshold, so dQ/dvp followed temperature
-* (8 fF at ss -40 C, 40 fF at ss 125 C, against 68..75 fF formed) and so did K_vp. The LVT pfet's
-* lower |Vtp| and vrep at 7/18 of vdd (cells/cp.sp) keep it formed at every corner and crossing.
-* W = 2.5, L = 1: the formed channel gives about the gain that W = 10 of the regular pfet gave at
-* tt; L = 1 keeps the channel charge large against the overlap and junctions, and the LVT pfet
-* needs L >= 0.35.
+* pump holds. The regular pfet (W = 10) at vp = vdd/2 sat near its threshold, so dQ/dvp followed the
+* temperature (8 fF at ss -40 C, 40 fF at ss 125 C, 68..75 fF formed) and K_vp with it. The LVT pfet
+* at vrep = 7/18 of vdd (cells/cp.sp) gives 68..77 fF at every corner and crossing.
+* W = 2.5: K_vp at 800 MHz 43 MHz/V at tt, the gain the regular pfet's W = 10 gave there. L = 1
+* keeps the channel charge large against the overlap and junctions (the LVT pfet takes L >= 0.35).
 XMcv y vp y vdd sky130_fd_pr__pfet_01v8_lvt W=2.5 L=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 .ends dco_drv
 
