@@ -257,11 +257,15 @@ def case_band_edges(corner, fit):
 
 
 def case_r6(fit):
-    # The ss fit as it stands puts band 0's fine middle at 795 MHz, below 800; the review's case
-    # puts it at 740 MHz.
+    # Band 0's fine middle below 800 MHz: the search must judge band 0 at fine-1 0 before it places
+    # it. The ss fit on the LVT load puts that middle at 824 MHz, so it runs as it stands (band 0
+    # placed, the end probe only if its middle is below the target) and moved to 795 MHz (the ss fit
+    # of the regular-pfet load) and to 740 MHz (the review's case).
     mid = fit["t0_ps"] + MID1 * fit["td2_ps"] + MID2 * fit["td3_ps"]
+    near = shifted(fit, fit["t0_ps"] + 1e6 / 795.0 - mid)
     slow = shifted(fit, fit["t0_ps"] + 1e6 / 740.0 - mid)
     runs = [run_spec(fit, 32, cycles=cycles(30.0), end_after_lock=20, tag="ss fit"),
+            run_spec(near, 32, cycles=cycles(30.0), end_after_lock=20, tag="band 0 middle at 795 MHz"),
             run_spec(slow, 32, cycles=cycles(30.0), end_after_lock=20, tag="band 0 middle at 740 MHz")]
 
     def judge(trs):
@@ -270,7 +274,8 @@ def case_r6(fit):
             f_mid = 1e6 / (tr["fit"]["t0_ps"] + MID1 * tr["fit"]["td2_ps"] + MID2 * tr["fit"]["td3_ps"])
             acq = mode_entries(tr, ACQUIRE)
             end_probe = any(p[2] == 0 and p[3] == 0 for p in tr["probes"])
-            good = (end_probe and acq and acq[0][3] == 0 and not tr["end"]["cal_fail"]
+            judged = end_probe or f_mid >= 32 * F_REF_MHZ
+            good = (judged and acq and acq[0][3] == 0 and not tr["end"]["cal_fail"]
                     and tr["lock_us"] <= LOCK_LIMIT_US and not hygiene(tr))
             ok &= bool(good)
             parts.append("%s (band 0 middle %.1f MHz): band 0 judged at fine-1 0 %s, band %s placed, lock %.2f us"
