@@ -39,10 +39,11 @@ Coarse cells are Lmin, not 2*Lmin: speed does not allow it here, because the ste
 idle delay the shortest loop carries (alpha below); 2*Lmin would lengthen the step (not simulated).
 
 *Fine stage.* 63 fine-1 NOR2 loads alternate between n1 and osc (thermometer); 7 fine-2 inverter loads with
-their rails on the bit and its complement sit on osc (thermometer). The proportional load is a pfet MOS
-capacitor (W = 10 um, L = 1 um) with its gate on vp and its source and drain on y: its channel holds
+their rails on the bit and its complement sit on osc (thermometer). The proportional load is an LVT pfet MOS
+capacitor (pfet_01v8_lvt, W = 2.5 um, L = 1 um) with its gate on vp and its source and drain on y: its channel holds
 Cox*A*(vdd - vp - |Vtp|) while y is high, and each falling edge of y must remove that charge first, so the
-ring speeds up as vp rises with dQ/dvp = -Cox*A, a slope over the whole vp range. It replaced an RC-coupled
+ring speeds up as vp rises with dQ/dvp = -Cox*A once the channel has formed. The pump holds vp at vrep = 7/18
+of vdd, where the LVT channel has formed at every corner and crossing (see 'Proportional load'). It replaced an RC-coupled
 pfet resistor whose gain was a threshold (failure note 'DCO: the RC-coupled pfet load was a threshold, not a
 gain'). It sits on y, behind the mux's small NAND2 R0: the most delay per unit charge.
 
@@ -182,13 +183,42 @@ in the clean-clone CI of 53558e3 ff gives kvp_min 5.21 MHz/V (K_vp near 400 MHz 
 
 ### Proportional load: gain over corners
 
-K_vp / f^2 is nearly the same over the bands of one corner (within 8 %), so the gain follows the f^2 law of
-any delay load, and it is positive and monotonic over vrep +- 100 mV at every band measured. Over corners it
-follows the drive of y's NAND2: at 800 MHz 89.2 (ss), 43.7 (tt) and 21.8 (ff) MHz/V in the CI of 10aa1de,
-**4.1:1** from ss to ff, against the 3:1 the loop's trim can take (review L4): not met. The gain's curvature over +-100 mV is
-about -83 MHz/V^2 at tt (settling run's fit): the slope falls from about 60 to 26 MHz/V across the range, as
-the channel's window vdd - vp - |Vtp| closes. A load whose charge is delivered by a current from the bias
-block, which spreads about +-25 % over corners, instead of by R0's drive, is the way to 3:1.
+The load's gain is its dQ/dvp, which is the flat Cox*A only where its channel has formed. The regular pfet
+(W = 10) at vrep = vdd/2 sat near its threshold, so its dQ/dvp followed the temperature and the loop gain
+with it (review N1, doc/failures/crossing_loop_gain.md). Since 66dc9d4 the load is pfet_01v8_lvt, W = 2.5,
+L = 1, and the pump holds vrep at 7/18 of vdd (its divider's taps 10 | 1 | 1 | 6, cells/cp.sp).
+`python3 bench/load_cv.py [DEVICE W]` (schematic, commit 9c582d3) gives the charge y hands over from vdd
+to vdd/2 against vp, at the corners and at the crossings the review names:
+
+| dQ/dvp (fF) | tt | ss | ss, -40 C | ff | ff, 1.71 V, 125 C |
+|---|---|---|---|---|---|
+| regular pfet W = 10 at vdd/2 (the old load) | 30.5 | 41.1 | 8.7 | 21.8 | 43.6 |
+| regular pfet W = 10 at 7/18 of vdd | 56.4 | 57.7 | 34.9 | 56.9 | 59.3 |
+| LVT pfet W = 2.5 at vdd/2 | 17.8 | 17.2 | 12.4 | 18.5 | 18.1 |
+| LVT pfet W = 2.5 at 7/18 of vdd (the load) | 18.8 | 18.1 | 17.8 | 19.2 | 17.5 |
+
+At 7/18 of vdd the LVT load's dQ/dvp spreads 1.10:1 over the five cases, against 5.0:1 for the old load.
+The regular pfet at the same vrep still loses 40 % at ss, -40 C, and the LVT pfet at vdd/2 30 %.
+
+The osc bench (`signoff sim signoff/ridpll.toml osc --corner C`, schematic, tt on 66dc9d4, ss and ff on
+300ce63, the same cells) and the model bench (tt, ss, ff on 300ce63) with the new load:
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| vrep, V | 0.700 | 0.665 | 0.735 |
+| f_max, MHz (row >= 800) | 1312.5 | 1010.6 | 1669.9 |
+| f_min, MHz (row <= 400) | 149.6 | 113.2 | 192.4 |
+| fine_span, coarse steps (row >= 1.5) | 2.374 | 1.751 | 2.355 |
+| fine2_span, fine-1 steps (row >= 1.0) | 1.298 | 1.395 | 1.276 |
+| kvp_min, MHz/V (row >= 1) | 11.11 | 14.08 | 8.85 |
+| K_vp at the point nearest 800 MHz (osc), MHz/V | 43.40 | 63.90 | 30.73 |
+| K_vp near 400 MHz (osc), MHz/V | 10.41 | 14.33 | 8.36 |
+| K_vp at 800 MHz (model bench's fit), MHz/V | 43.20 | 63.63 | 31.60 |
+| supply pushing at 800 MHz, MHz/V | 599.7 | 639.1 | 507.3 |
+| split_margin, % (tt only) | 26.8 | | |
+
+K_vp at 800 MHz spreads 2.08:1 from ss to ff (osc), against 4.1:1 with the old load and the 3:1 that
+review L4 asks. K_vp / f^2 stays within the bands' 8 %, as before.
 
 ## Supply and temperature drift at a fixed code
 
@@ -373,8 +403,8 @@ not separated the two. The osc bench took 28.7 minutes (67 CPU-minutes) at tt an
 
 ## Not met or open
 
-- **K_vp spread over corners: 4.1:1 against 3:1** (see 'Proportional load'). The sign and the shape are
-  mended (positive, monotonic at every band measured).
+- **K_vp spread over corners** is 2.08:1 from ss to ff at 800 MHz since the LVT load (see 'Proportional
+  load'), within the 3:1 of review L4; the crossings' loop gain is not measured yet on this load.
 - **K_vp near 400 MHz at ff** reads 5.21 MHz/V at the 12.5 ps step the bench has taken since 5ce6506
   (clean-clone CI of 53558e3), against 6.8 in the CI of e0b2321 on the older load and method; a 25 ps
   step had read it 3.70 (see the range section).

@@ -47,8 +47,9 @@ Start-up plot: `pump_bias_start.png` (100 ns ramp, each bias loaded by a pump at
 - Current steering: each source is always on and is switched between vp and a dummy path to vrep;
   up pair pfets with their well on the source node, dn pair LVT nfets.
 - R = 9 x res_high_po (w=1 l=33.4) from vp to vrep; Cr = MIM 12 x 12 um from vp to vss.
-- vrep: two-stage Miller OTA (LVT nfet input) in unity gain on vdd/2 of a res_high_po divider
-  (40 uA); its class-A sink follows Icp so it can take a whole dummy current.
+- vrep: two-stage Miller OTA (LVT nfet input) in unity gain on 7/18 of vdd from a res_high_po divider
+  (40 uA, taps 10 | 1 | 1 | 6); its class-A sink follows Icp so it can take a whole dummy current.
+  vrep sat at vdd/2 until the DCO's proportional load became an LVT pfet (review N1, see below).
 - Clamp: pfet/nfet followers on vp referenced to divider taps at vrep +-100 mV (see below).
 - en low: the sources keep running and both currents flow in their dummy paths to vrep, where they
   cancel (the complements are NANDs with en, the true sides transmission gates opened by en), and a
@@ -107,6 +108,34 @@ the failure note on the vp clamp): a clamp without gain that does not load R at 
 190 uA within 100 mV, and a clamp with gain would have to close a loop around 0.3 pF above
 3 GHz. The passive clamp keeps vp from railing (it stops 0.3..0.63 V from vrep) and adds 4.6..5.6%
 to 1/R near vrep (row above), a gain loss of the proportional path that the trim absorbs.
+
+### vrep at 7/18 of vdd (review N1)
+
+The divider's taps moved from 8 | 1 | 1 | 8 to 10 | 1 | 1 | 6, so vrep = 7/18 of vdd (0.70 V at tt), where
+the DCO's LVT load has formed its channel at every corner and crossing (DCO datasheet, 'Proportional
+load'). The clamp taps stay one unit either side. `python3 bench/blocks.py cp ss|ff` (schematic, cells of
+66dc9d4; ff with the bench of 300ce63, which adds the headroom figures) and the same deck at ss, -40 C
+(ss header with `.temp -40`, a run folder of its own), with the figures of the table above for vdd/2:
+
+| figure | ss | ss, -40 C | ff |
+|---|---|---|---|
+| vrep (V) | 0.667 | 0.667 | 0.736 |
+| vrep - its tap (mV) | +1.8 | +1.2 | +1.5 |
+| vrep with up held on / dn held on, code 63 (V) | 0.662 / 0.667 | 0.664 / 0.667 | 0.733 / 0.736 |
+| (up - dn)/mean, worst over codes 8..63 and vrep +-100 mV (%) | -1.9 | | -2.9 |
+| of the load on vp above 1/R (%) | +4.9 | +1.2 | +2.8 |
+| vp - vrep, up / dn held on, code 63 (mV) | +675 / -510 | +538 / -367 | +486 / -364 |
+| up source, vsd beyond vdsat, code 63 (mV) | | 388 | 580 |
+| dn source, vds beyond vdsat, code 63 (mV) | | 490 | 534 |
+| buffer's input-pair tail, vds beyond vdsat (mV) | | **-28** | 41 |
+
+The sources gain headroom at the lower vrep (the up source's drain sits lower, the dn source's still
+0.5 V above its vdsat). The clamps stop vp further from vrep above it (+486..+675 mV against +453..+632)
+and nearer below it. The buffer's LVT input pair now sits at a lower common mode: at ss, -40 C its tail
+runs 28 mV below BSIM's vdsat, where it still holds vrep within 1.2 mV of its tap and within 3.3 mV with
+a whole dummy current. A scratch sweep of the pair (ss, -40 C) gave -3 mV at W = 8 and +9 mV at W = 12,
+both at L = 0.5 (shorter L raises VGS here), so widening the pair does not buy real headroom; a pfet input
+pair does (doc/failures/vrep_buffer_tail_cold.md). Not changed.
 
 ## pfd
 
@@ -172,4 +201,6 @@ capacitance on top of Cr (not separately measured here).
   different action.
 - Charge of a reset pulse: 1..2 fC a cycle remains; limited-swing switch drivers would cut it and
   the -55 mV dip.
+- The vrep buffer's input-pair tail at ss, -40 C runs 28 mV below vdsat at vrep = 7/18 of vdd (above);
+  a pfet input pair would restore it.
 - The benches are schematic only; no layout.

@@ -1,0 +1,16 @@
+# Pump: vrep's buffer loses its tail headroom at 7/18 of vdd, ss, -40 C
+
+**Seen.** With vrep moved to 7/18 of vdd for the DCO's LVT load (review N1), bench/cp.sp's headroom
+figures (cells of 66dc9d4, bench of 300ce63, schematic) give the buffer's input-pair tail 41 mV beyond
+BSIM's vdsat at ff, and the same deck at ss, -40 C (1.71 V, vrep 0.667 V) 28 mV below it.
+
+**Cause.** The buffer's first stage is an LVT nfet pair whose gates sit at vrep. At vdd/2 its tail
+node stood about 0.35 V up; 0.2 V lower, the pair's VGS at ss and -40 C leaves less than the tail
+mirror's vdsat. A wider pair helps little: at ss, -40 C the tail gave -3 mV at W = 8 and +9 mV at
+W = 12 (L = 0.5, against -28 mV at W = 4); a shorter L raised the pair's VGS.
+
+**Effect.** None measured: vrep stays within 1.2 mV of its tap and within 3.3 mV of it with a whole
+dummy current at ss, -40 C (the deck above), and the loop benches read vrep where they run.
+
+**Fix.** Not made. A pfet input pair, whose common mode range reaches down to vss, restores the tail
+at any vrep below vdd/2; it comes with the buffer's next change.
