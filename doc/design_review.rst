@@ -312,9 +312,10 @@ Review of the first closed loop
        model/trim_table.py).
      - ``osc`` ``kvp_positive`` at every corner, K_vp / f² by corner in doc/blocks/dco.md, and the
        ``model`` rows ``bandwidth_low``, ``bandwidth_high`` and ``phase_margin`` at every corner.
-     - Open, ``review-L4``. The gain is positive and monotonic at every band measured, but K_vp / f²
-       spreads 4.1:1 from ss to ff against 3:1 (CI of 10aa1de). The bandwidth rows are met at every corner in the
-       model, with the ss end at code 8 and the ff end at code 63.
+     - Met since N1. The gain is positive and monotonic at every band measured. K_vp at 800 MHz spread
+       4.1:1 from ss to ff (CI of 10aa1de); with the LVT load at 7/18 of vdd it spreads 2.08:1 (osc at
+       tt on 66dc9d4, ss and ff on 300ce63, schematic), and the trim uses codes 9..54, so neither end
+       of the trim is reached at the main corners.
    * - L5. The closed-loop bench did not measure what its figures claimed.
      - TRACK entered with the gear at its floor (the logic enters at its top) and 2.7 MHz off
        frequency. 35 cycles were judged from the last 10 without a check that the error had stopped
@@ -498,6 +499,28 @@ Review of the landed loop
      - Fix
      - Test or run
      - State
+   * - N1. The proportional load sat at its threshold, so the loop gain followed the temperature.
+     - The crossing runs (doc/failures/crossing_loop_gain.md, commit 79223aa) gave 0.37..0.52 MHz and
+       22..28° at ss, −40 °C with the trim table's code, and 3.4 MHz at ff, 1.71 V, 125 °C. The load's
+       regular pfet (W = 10, L = 1) at vp = vrep = vdd/2 gave dQ/dvp of 30.6 fF at tt, 39.7 at ss
+       125 °C, 8.1 at ss −40 °C, 20.3 at ff −40 °C and 42.2 at ff 1.71 V 125 °C, against 68..75 fF in
+       strong inversion.
+     - critical
+     - The load is pfet_01v8_lvt, W = 2.5, L = 1 (cells/dco_fine.sp), and vrep is 7/18 of vdd from
+       the pump's divider taps 10 | 1 | 1 | 6 (cells/cp.sp), where the LVT channel has formed at every
+       corner and crossing. Its dQ/dvp there is 18.8 / 18.1 / 17.8 / 19.2 / 17.5 fF at tt, ss,
+       ss −40 °C, ff, ff 1.71 V 125 °C (1.10:1; bench/load_cv.py on 9c582d3, schematic), against 5.0:1
+       before. R is unchanged; the corner fits and the trim table were refitted (codes 9..54).
+     - bench/load_cv.py at the three corners and two crossings; ``osc`` ``kvp_positive`` and K_vp at
+       800 MHz by corner; ``model`` ``bandwidth_low``, ``bandwidth_high``, ``phase_margin`` and
+       ``lock_time``; ``settle``, ``cycles`` and ``step`` at every corner in CI.
+     - Partly met. K_vp at 800 MHz 43.40 / 63.90 / 30.73 MHz/V at tt / ss / ff (osc, tt on 66dc9d4,
+       ss and ff on 300ce63, schematic), 2.08:1 from ss to ff. Model bench (300ce63, model):
+       bandwidth 1.457..1.533 / 1.479..1.636 / 1.430..1.485 MHz, phase margin 72.7 / 68.1 / 75.5°,
+       lock time 12.58 / 11.66 / 13.62 µs. Settling run: lock error 10.7 / 6.8 ps at tt / ss with the
+       lock flag up (9c582d3, schematic); K_vp's curvature over vrep ± 100 mV −3.5 MHz/V² at tt
+       against about −83 before. K_vp and the loop at the crossings are not measured on this load yet
+       (``crossing-loop-gain``).
    * - N2. The ring fit measured a lighter ring at a finer step than the loop runs.
      - tt, the fit's 800 MHz codes (band 1, fine-1 46, fine-2 3): the fit's deck (osc on two buf_2
        inputs and 2 fF) at period/200 gave 801.05 MHz, the same deck at period/50 795.65 MHz, and with

@@ -48,8 +48,12 @@ for the ring's corner. At the crossings it does not.
 - At ff with res and cap high the pump's R rises by a third while the bias current falls only 2 %, so
   Icp*R rises by 29 %.
 
-**Fix.** Not made. No change inside a cell moves K_vp's temperature law without moving the main corners'
-figures, and a table by band cannot tell ss cold from ss hot at band 0. The way out is a measured loop
-gain in the trim (the Icp*R hook that the logic holds at unity, extended to K_vp, for example from the
-frequency step that a known pump pulse gives during ACQUIRE), or a proportional load whose gain does not
-follow the temperature. The case stands on signoff/pending as crossing-loop-gain.
+**Fix.** The first cause is taken out at the load (review N1). The regular pfet at vdd/2 sat near its
+threshold, so its dQ/dvp followed the temperature (30.5 / 41.1 / 8.7 / 21.8 / 43.6 fF at tt, ss, ss -40 C,
+ff, ff 1.71 V 125 C for W = 10, bench/load_cv.py on 9c582d3, schematic). The load is now pfet_01v8_lvt,
+W = 2.5, L = 1, with vrep at 7/18 of vdd, where the same run gives 18.8 / 18.1 / 17.8 / 19.2 / 17.5 fF
+(1.10:1) and the osc bench gives K_vp at 800 MHz 43.4 / 63.9 / 30.7 MHz/V at tt / ss / ff. The crossing
+runs above are of the old load and are not run again yet. The PTAT pump current at ss, -40 C and the
+pump's R at ff with res and cap high do not depend on the load; a measured loop gain in the trim (the
+Icp*R hook that the logic holds at unity) remains the way to cover them. The case stands on
+signoff/pending as crossing-loop-gain.
