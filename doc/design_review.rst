@@ -517,10 +517,13 @@ Review of the landed loop
      - Partly met. K_vp at 800 MHz 43.40 / 63.90 / 30.73 MHz/V at tt / ss / ff (osc, tt on 66dc9d4,
        ss and ff on 300ce63, schematic), 2.08:1 from ss to ff. Model bench (300ce63, model):
        bandwidth 1.457..1.533 / 1.479..1.636 / 1.430..1.485 MHz, phase margin 72.7 / 68.1 / 75.5°,
-       lock time 12.58 / 11.66 / 13.62 µs. Settling run: lock error 10.7 / 6.8 ps at tt / ss with the
-       lock flag up (9c582d3, schematic); K_vp's curvature over vrep ± 100 mV −3.5 MHz/V² at tt
-       against about −83 before. K_vp and the loop at the crossings are not measured on this load yet
-       (``crossing-loop-gain``).
+       lock time 12.58 / 11.66 / 13.62 µs. Settling run: lock error 10.7 / 6.8 / 15.8 ps at tt / ss /
+       ff with the lock flag up (tt and ss on 9c582d3, ff on ee96b49, schematic); K_vp's curvature over
+       vrep ± 100 mV −3.5 / −11.1 / −56.8 MHz/V² against about −83 at tt before. Step bench at tt
+       (ee96b49, schematic): cycles_correction 1, model_agreement 11.27 %, and its unstepped run's
+       count error 0, spur −59.85 dBc, power 3.460 mW. Step at ss and ff and cycles at ss and ff are
+       not run on this load yet. K_vp and the loop at the crossings are not measured on this load
+       yet (``crossing-loop-gain``).
    * - N2. The ring fit measured a lighter ring at a finer step than the loop runs.
      - tt, the fit's 800 MHz codes (band 1, fine-1 46, fine-2 3): the fit's deck (osc on two buf_2
        inputs and 2 fF) at period/200 gave 801.05 MHz, the same deck at period/50 795.65 MHz, and with
