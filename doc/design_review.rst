@@ -521,8 +521,8 @@ Review of the landed loop
        ff with the lock flag up (tt and ss on 9c582d3, ff on ee96b49, schematic); K_vp's curvature over
        vrep ± 100 mV −3.5 / −11.1 / −56.8 MHz/V² against about −83 at tt before. Step bench at tt
        (ee96b49, schematic): cycles_correction 1, model_agreement 11.27 %, and its unstepped run's
-       count error 0, spur −59.85 dBc, power 3.460 mW. Step at ss and ff and cycles at ss and ff are
-       not run on this load yet. K_vp and the loop at the crossings are not measured on this load
+       count error 0, spur −59.85 dBc, power 3.460 mW; the cycles bench at tt (ee96b49) gives the
+       same count, spur and power. Step and cycles at ss and ff are not run on this load yet. K_vp and the loop at the crossings are not measured on this load
        yet (``crossing-loop-gain``).
    * - N2. The ring fit measured a lighter ring at a finer step than the loop runs.
      - tt, the fit's 800 MHz codes (band 1, fine-1 46, fine-2 3): the fit's deck (osc on two buf_2
