@@ -59,7 +59,11 @@ Icp*R hook that the logic holds at unity) remains the way to cover them. The cas
 signoff/pending as crossing-loop-gain.
 
 **Judged in CI.** The model bench now measures these cases at ss and ff and judges them as own rows
-(doc/crossings.md, "Rows judged in CI"). On commit bb6c6d4 (schematic, model) with the table's code for
-every band the band search may place: ss at -40 C gives 0.33..0.46 MHz and 24.8 deg at least (K_vp 17.07
-against 82.83 MHz/V), ff at 1.71 V and 125 C gives 3.23..4.01 MHz (K_vp 65.65 against 21.81 MHz/V), and
-ff with res and cap high gives up to 2.36 MHz. ss with res and cap low meets the rows.
+(doc/crossings.md, "Rows judged in CI"). With the regular pfet (commit bb6c6d4, schematic, model) ss at
+-40 C gave 0.33..0.46 MHz and 24.8 deg at least (K_vp 17.07 against 82.83 MHz/V), ff at 1.71 V and
+125 C 3.23..4.01 MHz (K_vp 65.65 against 21.81 MHz/V), and ff with res and cap high up to 2.36 MHz.
+With the LVT load (commit 096e71b, schematic, model) K_vp stays within 2:1 at both crossings (0.79 and
+1.55) and every margin is at least 66.5 deg, but three bandwidth rows still miss on the pump's Icp*R:
+ss at -40 C gives 0.73..1.04 MHz (Icp*R 14.5 V at code 63 against 22.2), ff at 1.71 V and 125 C
+2.04..2.51 MHz (21.1 V against 17.0) and ff with res and cap high 2.21..2.28 MHz (22.0 V). ss with res
+and cap low meets the rows.
