@@ -522,8 +522,12 @@ Review of the landed loop
        vrep ± 100 mV −3.5 / −11.1 / −56.8 MHz/V² against about −83 at tt before. Step bench at tt
        (ee96b49, schematic): cycles_correction 1, model_agreement 11.27 %, and its unstepped run's
        count error 0, spur −59.85 dBc, power 3.460 mW; the cycles bench at tt (ee96b49) gives the
-       same count, spur and power. Step and cycles at ss and ff are not run on this load yet. K_vp and the loop at the crossings are not measured on this load
-       yet (``crossing-loop-gain``).
+       same count, spur and power. Cycles and step at ss / ff (5a4c0d8, schematic): count error 0 / 0,
+       spur −53.82 / −45.58 dBc, power 3.180 / 4.128 mW, cycles_correction 1 / 1, model_agreement
+       3.08 / 20.27 % (ff still open, ``model_agreement``). At the crossings (model bench at ss and
+       ff on 096e71b, model) K_vp at 800 MHz is 0.79 (ss −40 °C) and 1.55 (ff 1.71 V 125 °C) times its
+       corner's, within 2:1, and every phase margin is at least 66.5°; three bandwidth rows still miss
+       on the pump's Icp·R, which follows the temperature (``crossing-loop-gain``).
    * - N2. The ring fit measured a lighter ring at a finer step than the loop runs.
      - tt, the fit's 800 MHz codes (band 1, fine-1 46, fine-2 3): the fit's deck (osc on two buf_2
        inputs and 2 fF) at period/200 gave 801.05 MHz, the same deck at period/50 795.65 MHz, and with

@@ -39,14 +39,11 @@ Every figure is from the schematic (junction areas and wire-load estimates, noth
 says model, and names its run. Limits are the specification's (signoff/ridpll.limits.toml). The runs:
 
 - **CI**: `.ci/run` (`make test`, which runs `signoff run signoff/ridpll.toml`) on a clean clone of
-  commit 53558e3 with an empty HOME, 6335 s (105.6 minutes) on 8 cores. It ended
-  `26 passed, 7 failed` and SIGNOFF OPEN: every miss is on signoff/pending (random_jitter and
-  the five flow rows not built, model_agreement after four attempts). At 75 minutes into the run the osc
-  bench's three ngspice processes at ff, which the bench starts at nice 10, were set to nice 0 by hand,
-  because beside the ten-cycle runs they had had a seventh to a third of a core each and the bench's
-  110-minute time-out was near; the configuration's time-out is 150 minutes since. The run's first 44
-  minutes shared the machine with the last side-by-side runs below (b14dc83's osc and model at tt), and
-  its last 18 minutes with `make`. Every row at every corner is from this run.
+  commit 44634f6 with an empty HOME, about 65 minutes on an 8-core machine with nothing else running
+  (21:33 to 22:38 UTC on 2026-12-23). It ended `37 passed, 10 failed` and SIGNOFF OPEN: every miss is
+  on signoff/pending (random_jitter and the five flow rows not built, model_agreement at ff after four
+  attempts, and three bandwidth rows at the corners' crossings, crossing-loop-gain). Every row at every
+  corner in the first table is from this run, on the LVT proportional load at 7/18 of vdd.
 - **Side by side**: the five command benches of b14dc83 and of this work at tt, on this 8-core machine
   between 05:43 and 08:20 on 2026-12-23 with load 7 to 13 (old: `signoff sim` in a worktree of b14dc83;
   new: cycles and step on ec375cf, osc, model and settle on c478246, whose benches are those of 53558e3
@@ -54,51 +51,54 @@ says model, and names its run. Limits are the specification's (signoff/ridpll.li
 
 | row | limit | tt | ss | ff | source | state |
 |---|---|---|---|---|---|---|
-| range_bottom (MHz) | ≤ 400 | 148.3 | 112.4 | 190.7 | osc, CI | met |
-| range_top (MHz) | ≥ 800 | 1256.9 | 957.2 | 1611.3 | osc, CI | met |
-| fine_span (coarse steps) | ≥ 1.5 | 2.36 | 1.81 | 2.36 | osc, CI | met |
-| fine2_span (fine-1 steps) | ≥ 1.0 | 1.29 | 1.37 | 1.27 | osc, CI | met |
-| split_least_power (m = 5, n = 6) | ≥ 0 % | 29.4 | | | osc, CI | met |
-| split powers: chosen / one coarse bit fewer / more (mW) | recorded | 1.66 / 2.43 / 2.15 | | | osc, CI | recorded |
-| kvp_positive, smallest K_vp at the 800 MHz point and the band nearest 400 MHz (MHz/V, own row) | ≥ 1 | 10.9 | 20.5 | 5.2 | osc, CI | met |
+| range_bottom (MHz) | ≤ 400 | 149.6 | 113.2 | 192.4 | osc, CI | met |
+| range_top (MHz) | ≥ 800 | 1312.5 | 1010.6 | 1669.9 | osc, CI | met |
+| fine_span (coarse steps) | ≥ 1.5 | 2.37 | 1.75 | 2.35 | osc, CI | met |
+| fine2_span (fine-1 steps) | ≥ 1.0 | 1.30 | 1.40 | 1.28 | osc, CI | met |
+| split_least_power (m = 5, n = 6) | ≥ 0 % | 26.8 | | | osc, CI | met |
+| split powers: chosen / one coarse bit fewer / more (mW) | recorded | 1.68 / 2.41 / 2.14 | | | osc, CI | recorded |
+| kvp_positive, smallest K_vp at the 800 MHz point and the band nearest 400 MHz (MHz/V, own row) | ≥ 1 | 11.1 | 14.1 | 8.9 | osc, CI | met |
 | static_phase_error, worst of 30 samples (ps) | ≤ 150 | 6.1 | 6.9 | 7.6 | det, mismatch, CI | met |
-| duty_cycle, 30 samples (%) | 45..55 | 51.0..52.0 | 50.2..52.1 | 51.4..52.2 | buf, mismatch, CI | met |
-| bandwidth_low / bandwidth_high (MHz) | 1.0 / 2.0 | 1.46 / 1.53 | 1.45 / 1.77 | 1.12 / 1.48 | model bench, model, CI | met |
-| phase_margin (°) | ≥ 55 | 72.6 | 67.5 | 75.4 | model bench, model, CI | met |
-| lock_time, from reset over N = 16..32 (µs) | ≤ 20 | 13.5 | 13.0 | 11.8 | model bench, model, CI | met |
-| lock_typical / lock_corners, largest fb − ref over the last 10 cycles (ps) | ≤ 300 | 5.8 | 8.5 | 4.2 | settle, CI | met |
-| lock_flag_typical / lock_flag_corners | 1 | 1 (lock at 3.76 µs) | 1 (3.36 µs) | 1 (4.24 µs) | settle, CI | met |
+| duty_cycle, 30 samples (%) | 45..55 | 50.3..52.1 | 49.3..51.8 | 50.9..52.0 | buf, mismatch, CI | met |
+| bandwidth_low / bandwidth_high (MHz) | 1.0 / 2.0 | 1.46 / 1.53 | 1.48 / 1.64 | 1.43 / 1.48 | model bench, model, CI | met |
+| phase_margin (°) | ≥ 55 | 72.7 | 68.1 | 75.5 | model bench, model, CI | met |
+| lock_time, from reset over N = 16..32 (µs) | ≤ 20 | 12.6 | 11.8 | 12.4 | model bench, model, CI | met |
+| lock_typical / lock_corners, largest fb − ref over the last 10 cycles (ps) | ≤ 300 | 10.7 | 6.8 | 15.8 | settle, CI | met |
+| lock_flag_typical / lock_flag_corners | 1 | 1 (lock at 4.40 µs) | 1 (5.24 µs) | 1 (4.04 µs) | settle, CI | met |
 | logic_bench, failed cases | 0 | 0 | | | logic, model, CI | met |
 | logic_cases / logic_calibration_failure | ≥ 6 / 1 | 24 / 1 | | | logic, model, CI | met |
 | reset_known, unknown outputs | 0 | 0 | | | reset, Icarus, CI | met |
 | wdosc_range, watchdog oscillator (MHz, own row) | 30..150 | 71.98 | 47.44 | 105.59 | wdosc, CI | met |
 | cycles_count, largest \|ring periods in an fb period − N\| | 0 | 0 | 0 | 0 | cycles, CI | met |
-| reference_spur (dBc) | ≤ −35 | -58.0 | -49.5 | -53.5 | cycles, CI | met |
-| power (mW) | ≤ 30 | 3.57 | | | cycles, CI | met |
+| reference_spur (dBc) | ≤ −35 | -59.9 | -53.8 | -45.6 | cycles, CI | met |
+| power (mW) | ≤ 30 | 3.46 | | | cycles, CI | met |
 | cycles_correction | 1 | 1 | 1 | 1 | step, CI | met |
-| model_agreement (%) | ≤ 20 | 10.98 | 22.25 | 26.26 | step, CI | open, four attempts (doc/attempts) |
+| model_agreement (%) | ≤ 20 | 11.27 | 3.08 | 20.27 | step, CI | open at ff, four attempts (doc/attempts) |
+| crossing K_vp ratio to the corner's, ss at −40 °C / ff at 1.71 V, 125 °C (own rows) | 0.5..2 | | 0.79 | 1.55 | model bench, CI | met |
+| crossing bandwidth (MHz): ss −40 °C, ss res/cap low / ff 1.71 V 125 °C, ff res/cap high (own rows) | 1.0..2.0 | | 0.73..1.04, 1.35..1.48 | 2.01..2.51, 2.21..2.28 | model bench, model, CI | open (crossing-loop-gain): ss −40 °C low, both ff high |
+| crossing phase margin, least of the two crossings (°, own rows) | ≥ 55 | | 66.5 | 66.7 | model bench, model, CI | met |
 | random_jitter, flow_* | | | | | not built | open |
 
 Figures of the loop that no row holds (same runs):
 
 | figure | tt | ss | ff | source |
 |---|---|---|---|---|
-| largest supply step ridden after lock, N = 32 (mV) | 33.1 | 37.8 | 33.1 | model bench, model, CI |
-| frequency offset the proportional path holds within 300 ps (fine-1 steps) | 0.42 | 0.39 | 0.34 | model bench, model, CI |
-| settling run: largest fb − ref from the pump's start (ps) | 1615 | 1524 | 2695 | settle, CI |
-| settling run: noiseless wander, rms of fb − ref over the last 32 cycles (ps, not random jitter) | 3.5 | 4.8 | 2.6 | settle, CI |
-| K_vp at 800 MHz (MHz/V) | 42.5 | 83.6 | 20.6 | osc, CI |
-| ring pushing at 800 MHz (MHz/V) | 609 | 637 | 551 | osc, CI |
+| largest supply step ridden after lock, N = 32 (mV) | 34.3 | 35.5 | 36.1 | model bench, model, CI |
+| frequency offset the proportional path holds within 300 ps (fine-1 steps) | 0.41 | 0.35 | 0.45 | model bench, model, CI |
+| settling run: largest fb − ref from the pump's start (ps) | 1303 | 1395 | 1934 | settle, CI |
+| settling run: noiseless wander, rms of fb − ref over the last 32 cycles (ps, not random jitter) | 5.1 | 5.8 | 4.1 | settle, CI |
+| K_vp at 800 MHz (MHz/V) | 43.4 | 63.9 | 30.7 | osc, CI |
+| ring pushing at 800 MHz (MHz/V) | 600 | 639 | 507 | osc, CI |
 | fb's high time, share of its period (N = 32) | 0.500 | 0.500 | 0.500 | settle's divider deck, CI |
-| ten-cycle runs: \|fb − ref\| over the first three cycles of TRACK (ps) | 41.5 | 58.7 | 90.6 | cycles, CI |
-| ten-cycle runs: largest \|fb − ref\| over TRACK, unstepped (ps) | 44.8 | 148.3 | 148.3 | cycles, CI |
-| step: mean vp − vrep after the step, stepped / unstepped (mV) | 6.92 / −1.26 | 9.20 / 4.18 | 40.20 / 22.42 | step, CI |
-| step: accumulator's move after the step, stepped / unstepped (fine-2 LSB) | −0.0088 / −0.0088 | −0.0088 / −0.0088 | −0.0088 / −0.0088 | step, CI |
+| ten-cycle runs: \|fb − ref\| over the first three cycles of TRACK (ps) | 57.7 | 69.2 | 143.2 | cycles, CI |
+| ten-cycle runs: largest \|fb − ref\| over TRACK, unstepped (ps) | 57.7 | 69.2 | 146.3 | cycles, CI |
+| step: mean vp − vrep after the step, stepped / unstepped (mV) | 6.56 / −3.46 | −3.06 / −9.43 | 34.48 / 22.48 | step, CI |
+| step: accumulator's move after the step, stepped / unstepped (fine-2 LSB) | −0.0088 / −0.0068 | −0.0049 / +0.0088 | −0.0088 / −0.0088 | step, CI |
 
 The oscillator before and after its load (review N2). Before: osc loaded by two buf_2 inputs and 2 fF,
 the CI of e0b2321 (the same figures as the side-by-side run of b14dc83 at tt). After: osc loaded as in
 cells/ridpll_analog.sp (the prescaler, the output buffer and the 5 fF wire), the osc bench on resident ngspice processes,
-this CI.
+the CI of 53558e3 (the regular-pfet proportional load at vdd/2).
 
 | figure | tt before / after | ss before / after | ff before / after |
 |---|---|---|---|
@@ -121,22 +121,24 @@ eight benches at once on 8 cores:
 
 | bench | tt | ss | ff | CPU, three corners |
 |---|---|---|---|---|
-| osc | 51.6 / 46.0 | 46.9 / 39.3 | 79.7 / 56.0 | 141.3 |
-| model | 19.3 / 19.0 | 16.5 / 16.4 | 22.1 / 21.1 | 56.5 |
-| settle | 30.1 / 23.2 | 25.8 / 21.8 | 37.9 / 34.6 | 79.5 |
-| cycles | 41.4 / 38.4 | 38.7 / 36.9 | 54.3 / 52.7 | 128.0 |
-| step | 40.6 / 63.0 | 39.7 / 60.4 | 51.9 / 79.9 | 203.4 |
-| logic, reset (no corner) | 1.45 / 2.13 and 0.03 / 0.03 | | | |
-| sum of the command benches' cpu_min | | | | 610.8 |
+| osc | 32.3 / 32.0 | 24.5 / 27.3 | 55.3 / 39.8 | 99.1 |
+| model | 12.4 / 12.2 | 22.9 / 19.6 | 21.1 / 21.8 | 53.6 |
+| settle | 14.0 / 13.6 | 13.7 / 13.2 | 19.0 / 18.4 | 45.2 |
+| cycles | 25.9 / 25.7 | 24.4 / 24.4 | 33.8 / 35.2 | 85.3 |
+| step | 24.9 / 41.1 | 23.0 / 37.5 | 31.5 / 52.1 | 130.6 |
+| logic, reset (no corner) | 0.96 / 1.32 and 0.04 / 0.02 | | | |
+| sum of the command benches' cpu_min | | | | 415.1 |
 
-The sum is over the 240 CPU-minutes asked and CI over the 45 minutes (ci-time on signoff/pending). The
-ten-cycle benches start last: signoff starts the runs in the order of the locked rows, so step at ff
-took its core 54 minutes into the run, and its two main runs end CI. The locked rows also
-name cycles and step apart, so cycles runs its own start and unstepped run beside step's
-(review-N5-one-loop-bench). ci-time stays open after four recorded attempts
-(doc/attempts/ci-time-1..4.md): in the CI above the ten-cycle benches' main runs and pre-rolls alone took
-294 CPU-minutes of transient analysis, and no deck option or coarser step cuts their points without
-moving the edges they measure.
+This machine runs a loop point about 1.8 times as fast as the one of the CI of 53558e3 (26 against
+47 ms, doc/attempts/ci-time-4.md), where the same benches took 610.8 CPU-minutes and 105.6 minutes; the
+model bench now also measures the crossings at ss and ff (about 6 CPU-minutes at each). The sum is still
+over the 240 CPU-minutes asked and CI over the 45 minutes (ci-time on signoff/pending). The ten-cycle
+benches start last: signoff starts the runs in the order of the locked rows, so step at ff starts about
+33 minutes in and its two main runs end CI. The locked rows also name cycles and step apart, so cycles
+runs its own start and unstepped run beside step's (review-N5-one-loop-bench). ci-time stays open after
+four recorded attempts (doc/attempts/ci-time-1..4.md): the ten-cycle benches' main runs and pre-rolls
+cost most of it, no deck option or coarser step cuts their points without moving the edges they
+measure, and an idle kit transistor costs nearly as much time as a switching one.
 
 Side by side at tt on one machine (the runs named above), the five benches cost 205.1 CPU-minutes
 against b14dc83's 323.8, 1.58 times cheaper:
