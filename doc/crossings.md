@@ -134,7 +134,7 @@ conditions as its header sets them, before its figures.
 - The pump: its two decks of the corner (every code's current with vp held at vrep, then the charge
   kick for R and Cr).
 - The ring, where the crossing moves its temperature or supply: vrep there, the fit's probe, then one
-  session at period/100 of the start, the five vp levels about that vrep and fine-2 at its top, as the
+  ngspice run at period/100 of the start, the five vp levels about that vrep and fine-2 at its top, as the
   corner fit takes K_vp. The ring holds no resistor or capacitor, so at ss_rc_low and ff_rc_high it is
   the corner fit; the bench checks the ring's cells for such devices and measures the ring there if one
   appears.
@@ -147,8 +147,23 @@ Rows: `NAME_bandwidth_low` (at least 1.0 MHz) and `NAME_bandwidth_high` (at most
 and largest bandwidth over N, `NAME_phase_margin` (at least 55 deg), and at ss_cold and ff_hot
 `NAME_kvp_ratio`, K_vp at 800 MHz at the crossing over the corner's, between 0.5 and 2.
 
-Results from `signoff sim signoff/ridpll.toml model --corner ss` and `--corner ff` on commit bb6c6d4
-(schematic blocks, model loop; run folders build/model-ss and build/model-ff, not committed):
+Results on the LVT proportional load at 7/18 of vdd, from the clean-clone CI of commit 44634f6
+(schematic blocks, model loop):
+
+| figure | ss | ss_cold | ss_rc_low | ff | ff_hot | ff_rc_high |
+|---|---|---|---|---|---|---|
+| K_vp at 800 MHz (MHz/V) | 63.6 | 50.3 | as ss | 31.6 | 48.9 | as ff |
+| K_vp against the corner's (row 0.5..2) | | 0.79 | | | 1.55 | |
+| Icp*R at code 63 (V) | 22.2 | 14.5 | 22.1 | 17.0 | 21.1 | 22.0 |
+| bandwidth over N (MHz, row 1.0..2.0) | 1.48..1.64 | **0.73**..1.04 | 1.35..1.48 | 1.43..1.48 | 2.01..**2.51** | 2.21..**2.28** |
+| least phase margin (deg, row 55) | 68.1 | 66.5 | 73.7 | 75.5 | 71.3 | 66.7 |
+
+Three rows miss and stand on signoff/pending: ss_cold's least bandwidth, and ff_hot's and ff_rc_high's
+largest. K_vp now stays within 2:1 of its corner, and what remains is the pump's Icp*R, whose bias
+current follows the temperature and whose R follows the res corner (crossing-loop-gain).
+
+Results on the earlier regular-pfet load at vdd/2, from `signoff sim signoff/ridpll.toml model
+--corner ss` and `--corner ff` on commit bb6c6d4 (schematic blocks, model loop):
 
 | figure | ss | ss_cold | ss_rc_low | ff | ff_hot | ff_rc_high |
 |---|---|---|---|---|---|---|
@@ -162,15 +177,15 @@ Results from `signoff sim signoff/ridpll.toml model --corner ss` and `--corner f
 | least phase margin (deg, row 55) | 67.5 | **24.8** | 73.3 | 75.4 | 66.1 | 66.4 |
 
 The corner columns are the bench's own rows, with the code that the model's trim picks for the corner
-rather than the table's. Six crossing rows miss and stand on signoff/pending: ss_cold's bandwidth,
+rather than the table's. On that load six crossing rows missed: ss_cold's bandwidth,
 margin and K_vp ratio, ff_hot's largest bandwidth and K_vp ratio, and ff_rc_high's largest bandwidth
 (2.36 MHz at N = 32, where the band search may place band 4 and its code 42; band 3 gives 1.48 MHz).
 K_vp agrees with the earlier runs above: 17.07 against 17.0 MHz/V at ss_cold, and at ff_hot 65.65
 MHz/V on band 1, the band this bench places, against 67.9 on band 2 from bench/dco_ends.py.
 
 The crossings add 6.2 CPU-minutes to the bench at ss (10.73 before, 16.92 after, the corner's figures
-unchanged) and 6.3 at ff (12.36 before, 18.66 after), both measured on this shared machine with the
-two corners running at once. By the runs' own times (one core each) the ring's precise session took
+unchanged) and 6.3 at ff (12.36 before, 18.66 after), both measured with the
+two corners running at once on one machine. By the runs' own times (one core each) the ring's precise run took
 4.6 minutes at each crossing, its probe 0.8 to 1.0 and the two crossings' pump decks 0.4 together. At
 tt the bench measures no crossing: `--corner tt` on bb6c6d4 and on its parent print the same figures
 (bandwidth 1.46..1.53 MHz, margin 72.6 deg), for 11.27 and 8.02 CPU-minutes, the first beside the ss and
