@@ -26,6 +26,7 @@ Corners (the same as the project's development headers):
     ff  fet ff, res/cap low,     1.89 V,  -40 C
 """
 import os
+import re
 import subprocess
 import sys
 
@@ -70,6 +71,27 @@ def header(corner, seed=None):
         f".param vdd={vdd}",
     ]
     return "\n".join(lines) + "\n"
+
+
+def moved_header(text, temp=None, vdd=None, rescap=None):
+    """A model header with its temperature, its supply or the kit's res and cap files of the other end
+    in place of its own. Raises ValueError when a line to change is not there."""
+    def swap(pattern, new):
+        nonlocal text
+        text, count = re.subn(pattern, new, text, flags=re.M)
+        if count == 0:
+            raise ValueError(f"no line of the header matches {pattern}")
+
+    if temp is not None:
+        swap(r"^\.temp\s+\S+[ \t]*$", f".temp {temp}")
+    if vdd is not None:
+        swap(r"^\.param\s+vdd\s*=\s*\S+[ \t]*$", f".param vdd={vdd}")
+    if rescap is not None:
+        swap(r"parameters_res_\w+?\.spice", f"parameters_res_{rescap}.spice")
+        swap(r"parameters_cap_\w+?\.spice", f"parameters_cap_{rescap}.spice")
+        swap(r"rescap/res_\w+?__cap_\w+?(__lin)?\.spice",
+             lambda m: f"rescap/res_{rescap}__cap_{rescap}{m.group(1) or ''}.spice")
+    return text
 
 
 def cells():

@@ -42,8 +42,7 @@ def main():
     os.makedirs(workdir, exist_ok=True)
     print(f"{device} W = {w} L = 1: dQ/dvp (fF) at 7/18 of vdd, vdd/2, 0.7 V")
     for name, corner, temp, vdd in CASES:
-        header = re.sub(r"^\.temp .*$", f".temp {temp}", blocks.header(corner), flags=re.M)
-        header = re.sub(r"^\.param vdd=.*$", f".param vdd={vdd}", header, flags=re.M)
+        header = blocks.moved_header(blocks.header(corner), temp=temp, vdd=vdd)
         vps = (vdd * 7 / 18, vdd / 2, 0.7)
         path = os.path.join(workdir, f"cv_{corner}_{temp}_{vdd}.sp")
         with open(path, "w") as fh:

@@ -73,6 +73,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "bench"))
 sys.path.insert(0, str(ROOT / "model"))
 
+import blocks  # noqa: E402
 import cost  # noqa: E402
 import dco_meas  # noqa: E402
 import slots  # noqa: E402
@@ -424,23 +425,10 @@ def crossing_header(env, name, temp=None, vdd=None, rescap=None):
     """The corner's header with a crossing's temperature, supply, or the kit's res and cap files of
     the other end in place of the corner's, written to the crossing's folder. Returns its path and
     the conditions it states, as text."""
-    text = pathlib.Path(env["header"]).read_text()
-
-    def swap(pattern, new):
-        nonlocal text
-        text, count = re.subn(pattern, new, text, flags=re.M)
-        if count == 0:
-            raise BenchError(f"{env['header']}: no line matches {pattern}, so {name} can't be set")
-
-    if temp is not None:
-        swap(r"^\.temp\s+\S+[ \t]*$", f".temp {temp}")
-    if vdd is not None:
-        swap(r"^\.param\s+vdd\s*=\s*\S+[ \t]*$", f".param vdd={vdd}")
-    if rescap is not None:
-        swap(r"parameters_res_\w+?\.spice", f"parameters_res_{rescap}.spice")
-        swap(r"parameters_cap_\w+?\.spice", f"parameters_cap_{rescap}.spice")
-        swap(r"rescap/res_\w+?__cap_\w+?(__lin)?\.spice",
-             lambda m: f"rescap/res_{rescap}__cap_{rescap}{m.group(1) or ''}.spice")
+    try:
+        text = blocks.moved_header(pathlib.Path(env["header"]).read_text(), temp=temp, vdd=vdd, rescap=rescap)
+    except ValueError as error:
+        raise BenchError(f"{env['header']}: {error}, so {name} can't be set")
     folder = (env["dir"] / name).resolve()
     folder.mkdir(exist_ok=True)
     path = folder / "header.spice"
@@ -473,10 +461,8 @@ def ring_holds_rc(env):
 
 def period_law(f_hz, coarse, f1, td1_s, td2_s, td3_s):
     """The ring's period law through one point (coarse, f1, fine-2 3) in model/corner_fits.csv's
-    columns: each step a fixed period step, in ps."""
-    law = {"td1_ps": td1_s * 1e12, "td2_ps": td2_s * 1e12, "td3_ps": td3_s * 1e12}
-    law["t0_ps"] = 1e12 / f_hz - coarse * law["td1_ps"] - f1 * law["td2_ps"] - 3 * law["td3_ps"]
-    return law
+    columns (fit_table.period_law), in ps."""
+    return fit_table.period_law(1e12 / f_hz, (coarse, f1, 3), (td1_s * 1e12, td2_s * 1e12, td3_s * 1e12))
 
 
 def corner_law(fit):

@@ -85,14 +85,19 @@ def row(corner, osc, model):
 
     # a step of f MHz at f800 is a period step of step / f800^2
     f2 = r["f800_mhz"] ** 2
-    r["td1_ps"] = r["coarse_step_800_mhz"] / f2 * 1e6
-    r["td2_ps"] = r["fine1_step_800_mhz"] / f2 * 1e6
-    r["td3_ps"] = r["fine2_step_800_mhz"] / f2 * 1e6
-    r["t0_ps"] = (1e6 / r["f800_mhz"] - r["code800_coarse"] * r["td1_ps"]
-                  - r["code800_f1"] * r["td2_ps"] - r["code800_f2"] * r["td3_ps"])
+    steps = [r[n] / f2 * 1e6 for n in ("coarse_step_800_mhz", "fine1_step_800_mhz", "fine2_step_800_mhz")]
+    r.update(period_law(1e6 / r["f800_mhz"], [r[n] for n in CODES], steps))
     if not r["t0_ps"] > 0:
         raise FitError("%s: the law's T0 comes out %.1f ps" % (corner, r["t0_ps"]))
     return r
+
+
+def period_law(period_ps, codes, steps_ps):
+    """The ring's period law through one point: T = T0 + coarse TD1 + fine-1 TD2 + fine-2 TD3, each
+    step a fixed period step. codes (coarse, fine-1, fine-2) give period_ps there."""
+    law = dict(zip(LAW[1:], steps_ps))
+    law["t0_ps"] = period_ps - sum(c * t for c, t in zip(codes, steps_ps))
+    return law
 
 
 def read_log(path):
