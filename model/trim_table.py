@@ -26,7 +26,8 @@ MID1, MID2 = 32, 3                 # fine-1 and fine-2 codes of the band search'
 COUNT_MHZ = F_REF_MHZ / 8          # one count of fcount: f_dco / 4 over 32 reference cycles
 CODE_MIN, CODE_MAX = 8, 63
 FC_WINDOW = (0.8e6, 1.6e6)         # the benches' window, centred on the bandwidth's
-SPREAD = (0.75, 1.25)              # Icp*R of the bias and R, which the band does not see
+SPREAD = (0.9, 1.1)                # Icp*R that the band does not see: the supply at a crossing (the
+                                   # pump's reference is a fraction of vdd over R's type) and mismatch
 
 
 class TrimError(ValueError):

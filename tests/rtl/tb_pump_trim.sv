@@ -26,11 +26,11 @@ module tb_pump_trim;
   endtask
 
   // Codes of rtl/pump_trim_table.svh as python3 model/trim_table.py prints them where each corner
-  // lands (ss, tt, ff at N = 16, 24, 32), one band between two landings (N = 16, band 7: 19 and 36
+  // lands (ss, tt, ff at N = 16, 24, 32), one band between two landings (N = 16, band 7: 24 and 34
   // log-interpolated) and one beyond them (N = 32, band 31). They change with the table.
   int cell_n[10]    = '{16, 16, 16, 24, 24, 24, 32, 32, 32, 16};
   int cell_band[10] = '{ 5,  9, 13,  2,  4,  7,  0,  2,  4,  7};
-  int cell_code[10] = '{19, 36, 54, 12, 24, 36,  9, 17, 27, 26};
+  int cell_code[10] = '{24, 34, 47, 16, 23, 31, 11, 17, 23, 29};
   int scales[5]     = '{8, 13, 16, 20, 31};
 
   initial begin
@@ -46,7 +46,7 @@ module tb_pump_trim;
       end
     end
     n = 6'd32; band = 5'd31; #1;
-    check(ok && code == 6'd27, {"generated table: the code where ss, tt and ff land at N = 16, 24, 32, ",
+    check(ok && code == 6'd23, {"generated table: the code where ss, tt and ff land at N = 16, 24, 32, ",
                                 "a band between two landings and one beyond them"});
 
     ok = 1'b1;
@@ -64,11 +64,11 @@ module tb_pump_trim;
     ok = (code == 6'd63);
     n = 6'd32; band = 5'd0; scale = 5'd8; #1;
     ok &= (code == 6'd8);
-    n = 6'd24; band = 5'd2; scale = 5'd11; #1;
+    n = 6'd24; band = 5'd2; scale = 5'd8; #1;
     ok &= (code == 6'd8);
-    scale = 5'd8; #1;
-    check(ok && code == 6'd8, {"clamps: 54 x 31/16 is held at 63; 9 x 8/16 (5) is held at 8; 12 x 11/16 gives 8 and ",
-                               "12 x 8/16 (6) is held at 8"});
+    scale = 5'd7; #1;
+    check(ok && code == 6'd8, {"clamps: 47 x 31/16 is held at 63; 11 x 8/16 (6) is held at 8; 16 x 8/16 gives 8 and ",
+                               "16 x 7/16 (7) is held at 8"});
     scale = 5'd16;
 
     hits = 0;
