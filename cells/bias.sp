@@ -2,23 +2,23 @@
 *
 * ports: vdd vss en nbias pbias
 *
-* I_ref = (6/22 x vdd) / R_U. R_U is two units of the pump's R (res_high_po w=1 l=33.4), so the pump's
+* I_ref = (5/21 x vdd) / R_U. R_U is two units of the pump's R (res_high_po w=1 l=33.4), so the pump's
 * Icp*R = code x I_unit x R holds over temperature and the res corner and moves only with vdd: the
 * proportional gain then follows the ring's K_vp alone (doc/failures/crossing_loop_gain.md; the earlier
 * beta multiplier gave a PTAT current, 0.65 of ss's Icp*R at ss and -40 C).
 *
 * Core: a two-stage OTA holds s (the low end of R_U, whose high end is vdd) at the divider's tap vt,
-* 6/22 of vdd below vdd, by the gate of MPV; MPV's drain current, (vdd - vt)/R_U, is the reference and
+* 5/21 of vdd below vdd, by the gate of MPV; MPV's drain current, (vdd - vt)/R_U, is the reference and
 * flows into the nfet diode MNO (nbias). MNB copies it into the pfet diode MP2 (pbias).
-*   s ~ 1.24 V at 1.71 V: MPV keeps 0.3 V across it above nbias, and the OTA's LVT nfet pair a tail of
+*   s ~ 1.30 V at 1.71 V: MPV keeps 0.5 V across it above nbias, and the OTA's LVT nfet pair a tail of
 *   ~0.7 V; the load mirror and stage 2 are LVT pfets so the pair keeps its VDS at ss and -40 C.
 * The OTA's own currents come from a resistor into an nfet diode (no loop, so no start-up circuit).
 *
 * Reference devices (mirror these; same L, same finger width, ratio by finger count):
 *   nbias = gate of MNO : sky130_fd_pr__nfet_01v8, 7 fingers of W=2 L=2, drain = gate,
-*           source vss, carrying I_ref ~ 21 uA at tt (3 uA a finger; W=L=2 for matching)
+*           source vss, carrying I_ref ~ 19 uA at tt, 15..24 uA over the corners (2.8 uA a finger)
 *   pbias = gate of MP2 : sky130_fd_pr__pfet_01v8, 8 fingers of W=4 L=2, drain = gate,
-*           source vdd, carrying I_ref (2.6 uA a finger)
+*           source vdd, carrying I_ref (2.4 uA a finger)
 * en = 1: running. en = 0: every branch off (divider included), nbias at vss, pbias at vdd.
 *
 * Multi-finger devices carry mult=m as well as m: the kit's mismatch term scales as 1/sqrt(mult).
@@ -28,16 +28,16 @@
 XIE1 enb en vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XIE2 enb en vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* ---------------------------------------------------------------- divider: vt = vdd x 16/22
-* 22 units of the pump's resistor (w=1 l=33.4, ~11 kOhm): 6 above vt, 16 below, ~7 uA at tt.
+* ---------------------------------------------------------------- divider: vt = vdd x 16/21
+* 21 units of the pump's resistor (w=1 l=33.4, ~11 kOhm): 5 above vt, 16 below, ~8 uA at tt.
+* 5/21 sets I_ref at 19 uA at tt, so that with R's corners it stays inside 20 uA +-25 %.
 * Only the ratio counts, so the units match R_U's and each other's. The off switch XDS (W=4, ~0.2 kOhm
 * against the lower 180 kOhm: 0.1 %) sits at the bottom, where its drop moves vt least.
 XT1 vdd t1 vss sky130_fd_pr__res_high_po w=1 l=33.4
 XT2 t1 t2 vss sky130_fd_pr__res_high_po w=1 l=33.4
 XT3 t2 t3 vss sky130_fd_pr__res_high_po w=1 l=33.4
 XT4 t3 t4 vss sky130_fd_pr__res_high_po w=1 l=33.4
-XT5 t4 t5 vss sky130_fd_pr__res_high_po w=1 l=33.4
-XT6 t5 vt vss sky130_fd_pr__res_high_po w=1 l=33.4
+XT5 t4 vt vss sky130_fd_pr__res_high_po w=1 l=33.4
 XB1 vt b1 vss sky130_fd_pr__res_high_po w=1 l=33.4
 XB2 b1 b2 vss sky130_fd_pr__res_high_po w=1 l=33.4
 XB3 b2 b3 vss sky130_fd_pr__res_high_po w=1 l=33.4
@@ -55,14 +55,14 @@ XB14 b13 b14 vss sky130_fd_pr__res_high_po w=1 l=33.4
 XB15 b14 b15 vss sky130_fd_pr__res_high_po w=1 l=33.4
 XB16 b15 bs vss sky130_fd_pr__res_high_po w=1 l=33.4
 XDS bs en vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* filter on the tap (the divider's and the supply's noise into Icp): ~48 kOhm x 0.8 pF, ~4 MHz
+* filter on the tap (the divider's and the supply's noise into Icp): ~43 kOhm x 0.8 pF, ~5 MHz
 XCT vt vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * ---------------------------------------------------------------- V/R: R_U and MPV
 * R_U: two units of the pump's R in series, ~22 kOhm at tt
 XRU1 vdd u1 vss sky130_fd_pr__res_high_po w=1 l=33.4
 XRU2 u1 s vss sky130_fd_pr__res_high_po w=1 l=33.4
-* MPV: LVT pfet, W/L = 64 so its overdrive stays ~0.12 V at 28 uA (ff) and its gate (~0.5 V at ss
+* MPV: LVT pfet, W/L = 64 so its overdrive stays ~0.12 V at 24 uA (ff) and its gate (~0.5 V at ss
 * -40 C) stays inside stage 2's swing
 XMPV nbias g2 s vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 m=4 mult=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * nbias: the reference diode (see above)

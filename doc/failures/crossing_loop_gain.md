@@ -54,16 +54,25 @@ ff, ff 1.71 V 125 C for W = 10, bench/load_cv.py on 9c582d3, schematic). The loa
 W = 2.5, L = 1, with vrep at 7/18 of vdd, where the same run gives 18.8 / 18.1 / 17.8 / 19.2 / 17.5 fF
 (1.10:1) and the osc bench gives K_vp at 800 MHz 43.4 / 63.9 / 30.7 MHz/V at tt / ss / ff. The crossing
 runs above are of the old load and are not run again yet. The PTAT pump current at ss, -40 C and the
-pump's R at ff with res and cap high do not depend on the load; a measured loop gain in the trim (the
-Icp*R hook that the logic holds at unity) remains the way to cover them. The case stands on
-signoff/pending as crossing-loop-gain.
+pump's R at ff with res and cap high do not depend on the load; the second fix below takes them out.
 
 **Judged in CI.** The model bench now measures these cases at ss and ff and judges them as own rows
 (doc/crossings.md, "Rows judged in CI"). With the regular pfet (commit bb6c6d4, schematic, model) ss at
 -40 C gave 0.33..0.46 MHz and 24.8 deg at least (K_vp 17.07 against 82.83 MHz/V), ff at 1.71 V and
 125 C 3.23..4.01 MHz (K_vp 65.65 against 21.81 MHz/V), and ff with res and cap high up to 2.36 MHz.
 With the LVT load (commit 096e71b, schematic, model) K_vp stays within 2:1 at both crossings (0.79 and
-1.55) and every margin is at least 66.5 deg, but three bandwidth rows still miss on the pump's Icp*R:
-ss at -40 C gives 0.73..1.04 MHz (Icp*R 14.5 V at code 63 against 22.2), ff at 1.71 V and 125 C
-2.04..2.51 MHz (21.1 V against 17.0) and ff with res and cap high 2.21..2.28 MHz (22.0 V). ss with res
-and cap low meets the rows.
+1.55) and every margin is at least 66.5 deg, but three bandwidth rows still missed on the pump's Icp*R:
+ss at -40 C gave 0.73..1.04 MHz (Icp*R 14.5 V at code 63 against 22.2), ff at 1.71 V and 125 C
+2.04..2.51 MHz (21.1 V against 17.0) and ff with res and cap high 2.21..2.28 MHz (22.0 V).
+
+**Second fix, at the bias.** The beta multiplier's current was PTAT and, at ff, barely followed its
+resistor, so Icp*R moved with the temperature and the res corner. The bias (cells/bias.sp) is now a
+two-stage OTA that holds a fraction of vdd (5/21) across two units of the pump's own resistor, and the
+current through them is the reference. Icp*R is then a fixed number of the same resistor's units times a
+fraction of vdd, and moves only with the supply. The model bench's own pump decks (`signoff sim
+signoff/ridpll.toml model --corner ss,ff` on commit 034be86, schematic) give Icp*R at code 63 over the
+load on vp of 17.76 V at ss, 17.60 at ss -40 C and 17.57 with res and cap low, and 19.64 V at ff, 16.81
+at ff 1.71 V 125 C and 19.73 with res and cap high: 0.99, 0.99, 0.86 and 1.00 of the corner, against
+0.65, 1.00, 1.24 and 1.29 before. At ff 1.71 V 125 C the supply gives 0.90 and the pump's idle load
+on vp, about 10 % above 1/R there, the rest. The trim table was refitted to the new pump figures. The
+crossing rows are met, with the figures in doc/crossings.md.
