@@ -147,7 +147,7 @@ module ridpll_ctrl #(
     .done(bs_done), .fail(bs_fail), .error(bs_error));
 
   // PUMP TRIM
-  // The Icp*R measurement of design review S5 is not built: its scale input is held at unity.
+  // The bias holds Icp*R over temperature and R's corner (cells/bias.sp), so the scale stays at unity.
   logic [5:0] trim_code;
   pump_trim #(.M(M)) u_trim (.n(n), .band(band_q), .icpr_scale(5'd16), .code(trim_code));
 

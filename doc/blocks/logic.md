@@ -426,27 +426,27 @@ inside, or the geometric mean of theirs, and the generator says so. A band that 
 the code of the nearest reached band, log-interpolated between reached bands. A top built at another
 split reads for band b the code of band b · 2^MT / 2^M, which covers the same share of the coarse range.
 
-The committed table comes from the corner figures with the pump's R the 9-unit design's estimate (the
-4-unit figure × 9/4: 99.1, 117.8, 83.0 kΩ at tt, ss, ff), to be regenerated when the model bench
-measures the 9-unit pump. No two corners share a band at any N. The loop model's figures where each
-corner lands (model, `python3 model/trim_table.py`):
+The committed table comes from the corner figures in `tests/cases/corner_figures_<corner>.log` (the
+osc bench's ring figures and the model bench's pump figures, schematic, with the bias that sets a
+fraction of vdd over units of the pump's resistor; each file names its runs). Where two bands may be
+placed at one N, both take the same corner's code; no two corners share a band at any N. The loop
+model's figures where each corner lands (model, `python3 model/trim_table.py` on the corner figures of f4c898a):
 
 | corner | bands (N = 16 → 32) | codes (N = 16 → 32) | f_c (MHz) | −3 dB (MHz) | PM (°) |
 |---|---|---|---|---|---|
-| ss | 5 → 0 | 14 13 12 11 11 10 10 9 9 9 8 8 8 8 8 8 8 | 1.01..1.24 | 1.45..1.92 | ≥ 67.9 |
-| tt | 9 → 2 | 39 36 34 32 31 29 28 27 25 24 23 23 22 21 20 20 19 | 1.06..1.10 | 1.45..1.53 | ≥ 73.4 |
-| ff | 13 → 4 | 63 63 63 63 63 63 61 58 56 54 51 50 48 46 44 43 42 | 0.83..1.12 | 1.02..1.46 | ≥ 76.3 |
+| ss | 5 → 0 | 27 25 24 23 22 20 19 19 18 17 16 16 15 15 14 14 13 | 1.01..1.05 | 1.50..1.61 | ≥ 67.7 |
+| tt | 9 → 2 | 39 37 35 33 31 30 28 27 26 25 24 23 22 21 20 20 19 | 1.04..1.08 | 1.47..1.52 | ≥ 72.5 |
+| ff | 13 → 4 | 54 50 48 45 43 41 39 37 35 34 33 31 30 29 28 27 26 | 1.08..1.11 | 1.43..1.47 | ≥ 75.7 |
 
-Every cell is inside the windows. Two ends of the code range are reached: ss from N = 26 sits at
-code 8, where its bandwidth climbs to 1.92 MHz at N = 32, and ff up to N = 21 sits at code 63, where
-its bandwidth falls to 1.02 MHz at N = 16. The architecture asks that the ±25 % of Icp·R that the band
-does not see (bias, R) fit inside the window. At the table's codes it does not (model): the bandwidth
-spans 1.04..2.01 MHz at tt, 1.05..2.47 MHz at ss (20 of 38 cells above 2.0 MHz) and 0.76..1.93 MHz at
-ff (5 of 36 below 1.0 MHz).
+Every cell is inside the windows, and no code sits at either end of the range (13..54 of 8..63).
+What the band does not see is Icp·R's spread with the supply at a crossing (the corner ties each
+process to one supply) and the bias's mismatch. At ±10 % of Icp·R the bandwidth spans 1.30..1.71 MHz at tt, 1.33..1.79 MHz at ss and 1.26..1.65 MHz at ff, with no cell outside (model). The crossings
+themselves are the model bench's rows (doc/crossings.md).
 
-The code is multiplied by icpr_scale / 16, rounded and clamped to 8..63. This is the hook for the
-measurement of Icp·R spread that the second review of the plan asks for (S5); no comparator is built
-and the top holds the scale at 16.
+The code is multiplied by icpr_scale / 16, rounded and clamped to 8..63. The input was meant for a
+measurement of Icp·R spread (second review of the plan, S5). The bias now holds Icp·R by its own
+construction, a fraction of vdd over units of the pump's resistor (cells/bias.sp), so no comparator
+is built and the top holds the scale at 16.
 
 ## acquire (reference domain)
 
@@ -936,8 +936,8 @@ bits on commit 04de9cc.
 - **Trim table from estimated R; K_COUNT at tt only.** The pump table is fitted per corner and band
   (model/trim_table.py), but from the 9-unit R estimated as the 4-unit figure × 9/4; it is to be
   regenerated from a run folder once the model bench measures the 9-unit pump. acquire's fine-1 gain
-  still takes T_D2 at tt. The Icp·R measurement (S5) is a hook held at unity, and without it the ±25 %
-  of Icp·R does not fit the bandwidth window at the table's codes (pump_trim above).
+  still takes T_D2 at tt. The Icp·R scale (S5) is held at unity, since the bias now holds Icp·R over
+  temperature and R's corner (pump_trim above).
 - **ACQUIRE against a large frequency error.** A ring more than a few fine-1 steps off at ACQUIRE's
   start slips cycles under the bang-bang steering. The slip check keeps such a loop out of TRACK, and
   since a slip takes no kick while every real reversal kicks the same way, fine-1 pins and the band
