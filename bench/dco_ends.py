@@ -9,6 +9,8 @@ NC = 2 ** dm.M_BITS
 FULL = (dm.N_F1, dm.N_F2)
 TARGETS = (800e6, 400e6)
 KVP_STEP = 0.1
+# vp at the pump's reference tap, 7/18 of vdd (cells/cp.sp); vrep sits within 3 mV of it
+VREP_FRACTION = 7 / 18
 
 
 class EndsError(RuntimeError):
@@ -74,7 +76,7 @@ def main():
         sys.exit("dco_ends: SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR must be set")
     # Quick points (2 + 2 cycles at period/50) read the ring a few per cent slow against precise ones.
     # They place the bands and show the range; the span and K_vp near 800 MHz are measured precisely.
-    vp = dm.header_vdd(header) / 2
+    vp = dm.header_vdd(header) * VREP_FRACTION
     points = {}
 
     def run(keys, guess, name):
@@ -111,7 +113,7 @@ def main():
     # PRECISE SPAN AND K_VP NEAR 800 MHZ
     # The quick points' bias differs from band to band, and the band nearest 800 MHz has the largest
     # coarse step, so its span is measured again from 20 periods at period/200. K_vp is taken there
-    # at fine-1 31, fine-2 3, vp 50 mV either side of vdd/2.
+    # at fine-1 31, fine-2 3, vp 50 mV either side of vrep.
     c = bands[TARGETS[0]]
     keys = [(c, (0, 0)), (c, FULL), (c + 1, (0, 0))]
     pts = [dict(coarse=k[0], f1=k[1][0], f2=k[1][1], vp=vp, fest=points[k]) for k in keys]

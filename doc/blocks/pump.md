@@ -1,6 +1,7 @@
 # Pump blocks: bias, cp, pfd (datasheet)
 
-The proportional path's analog front: a beta-multiplier reference (`cells/bias.sp`), a 6-bit
+The proportional path's analog front: a reference current of vdd over the pump's resistor type
+(`cells/bias.sp`), a 6-bit
 charge pump with its resistor, ripple capacitor, replica buffer and clamp (`cells/cp.sp`), and a
 tri-state PFD (`cells/pfd.sp`). Every figure below is from the **schematic** (kit devices, junction
 areas, estimated wire loads), made by the design benches `bench/bias.sp`, `bench/cp.sp` and
@@ -18,25 +19,42 @@ ff: 1.89 V -40 C, res/cap low). Mismatch runs add a seed (`... cp tt 1`). Plots:
 | pfd | `vdd vss ref fb up dn` |
 
 Reference devices for mirroring (stated in `cells/bias.sp`):
-- **nbias** = gate of an nfet `sky130_fd_pr__nfet_01v8`, 7 fingers of W=2 L=2, diode, ~21 uA
-  (3 uA a finger).
-- **pbias** = gate of a pfet `sky130_fd_pr__pfet_01v8`, 8 fingers of W=4 L=2, diode, ~21 uA
-  (2.6 uA a finger). Its VSG is 1.09..1.28 V (the kit's pfet |Vth| is ~1 V at L=2).
+- **nbias** = gate of an nfet `sky130_fd_pr__nfet_01v8`, 7 fingers of W=2 L=2, diode, ~19 uA at tt
+  (2.8 uA a finger).
+- **pbias** = gate of a pfet `sky130_fd_pr__pfet_01v8`, 8 fingers of W=4 L=2, diode, ~19 uA at tt
+  (2.4 uA a finger).
 
 ## bias
 
-Beta multiplier in near-weak inversion (MN2 = 8 x MN1, RS res_high_po ~3.8 kOhm), so I ~ n·Vt·ln8/RS
-and mobility drops out; start-up pfet/nfet pair; en low pulls nbias to vss and pbias to vdd.
+A two-stage OTA (LVT nfet pair, LVT pfet load and output stage, Miller compensation) holds the low end
+s of R_U, two units of the pump's resistor (res_high_po w=1 l=33.4) from vdd, at a tap 5/21 of vdd
+below vdd. The current through R_U flows through the LVT pfet MPV into the nbias diode, and a copy into
+the pbias diode. So I_ref = (5/21 vdd) / R_U, and the pump's Icp·R, a number of the same resistor's
+units times that current, moves only with the supply. The OTA's own currents come from a resistor into
+an nfet diode, so nothing in the block has a zero-current state and there is no start-up circuit.
+en low opens the tail's resistor and the divider, holds MPV's gate at vdd, nbias at vss and pbias at
+vdd. The beta multiplier that came before gave a PTAT current that at ff barely followed its
+resistor, so Icp·R followed the temperature and the res corner (doc/failures/crossing_loop_gain.md).
 
-| figure (bench/bias.sp) | tt | ss | ff |
-|---|---|---|---|
-| reference current, nbias copy (uA) | 21.16 | 22.36 | 23.26 |
-| reference current, pbias copy (uA) | 20.85 | 22.03 | 22.92 |
-| spread vs the 21 uA design value | +1% | +6% | +11% |
-| supply current, on (uA) | 64.2 | 67.4 | 71.0 |
-| en low: nbias (V) / pbias below vdd (mV) / supply (uA) | 0.00 / 0.00 / 0.0001 | 0.00 / 0.02 / 0.004 | 0.00 / 0.00 / 0.0001 |
-| start-up, 0 -> vdd in 100 ns: within 5% of final, after the ramp ends (ns) | 51 | 73 | 44 |
-| start-up, 0 -> vdd in 10 us: within 5% before the ramp ends (us) | 1.9 | 2.1 | 0.13 |
+Schematic, `signoff sim bench/crossings.toml bias cp pfd --corner tt,ss,ff,ss_cold,ff_hot,ss_rc_low,ff_rc_high`
+on commit f4c898a (ss_cold is ss at -40 C, ff_hot ff at 1.71 V and 125 C, ss_rc_low and ff_rc_high
+the corner with res and cap at the other end):
+
+| figure (bench/bias.sp, bench/cp.sp) | tt | ss | ff | ss_cold | ff_hot | ss_rc_low | ff_rc_high |
+|---|---|---|---|---|---|---|---|
+| reference current, nbias copy (uA) | 19.31 | 15.40 | 24.16 | 16.74 | 20.10 | 20.49 | 18.16 |
+| reference current, pbias copy (uA) | 18.85 | 15.12 | 23.53 | 15.97 | 19.71 | 20.08 | 17.69 |
+| pump's R (kOhm) | 101.06 | 120.58 | 84.74 | 110.61 | 92.36 | 90.36 | 113.06 |
+| Icp up at code 63 (uA) | 166.2 | 133.4 | 207.3 | 139.4 | 174.8 | 176.2 | 156.4 |
+| Icp up at code 63 x R (V) | 16.79 | 16.09 | 17.57 | 15.42 | 16.14 | 15.92 | 17.68 |
+| supply current, on (uA) | 73.1 | 58.4 | 91.8 | 61.3 | 76.7 | 76.8 | 69.6 |
+| supply current, en low (uA) | 0.002 | 0.064 | 0.0002 | 0.00004 | 1.38 | 0.064 | 0.0002 |
+| start-up, 0 -> vdd in 100 ns: within 5 % of final, after the ramp ends (ns) | 23 | 34 | 11 | 50 | 9 | 17 | 26 |
+
+The current spans 15.4..24.2 uA, inside the architecture's 20 uA ±25 % at every corner and crossing,
+and follows 1/R by design. Icp·R at code 63 spans 15.4..17.7 V (0.92..1.05 of tt's), where the beta
+multiplier gave 14.5..22.2 V. On the 10 us ramp every copy is within 5 % about 0.6 us before the
+ramp ends. The 1.4 uA with en low at ff_hot is leakage at 125 C.
 
 Start-up plot: `pump_bias_start.png` (100 ns ramp, each bias loaded by a pump at code 63).
 
