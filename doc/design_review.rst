@@ -246,7 +246,7 @@ Second review of the plan
      - Met by the bias. The pump's reference current is a fraction of vdd over two units of the
        loop filter's resistor (cells/bias.sp), so Icp·R holds over the bias's spread, R's corner and
        the temperature, and moves only with the supply. The trim's scale input stays at unity. Model
-       bench at ss and ff with their crossings (00c6e96, model): Icp·R at code 63 over the load on vp
+       bench at ss and ff with their crossings (de17f34, model): Icp·R at code 63 over the load on vp
        is 0.86..1.00 of its corner's at every crossing, and every crossing's bandwidth stays inside
        1..2 MHz (doc/crossings.md).
 
@@ -523,7 +523,7 @@ Review of the landed loop
      - bench/load_cv.py at the three corners and two crossings; ``osc`` ``kvp_positive`` and K_vp at
        800 MHz by corner; ``model`` ``bandwidth_low``, ``bandwidth_high``, ``phase_margin`` and
        ``lock_time``; ``settle``, ``cycles`` and ``step`` at every corner in CI.
-     - Partly met. K_vp at 800 MHz 43.40 / 63.90 / 30.73 MHz/V at tt / ss / ff (osc, tt on 66dc9d4,
+     - Met. K_vp at 800 MHz 43.40 / 63.90 / 30.73 MHz/V at tt / ss / ff (osc, tt on 66dc9d4,
        ss and ff on 300ce63, schematic), 2.08:1 from ss to ff. Model bench (300ce63, model):
        bandwidth 1.457..1.533 / 1.479..1.636 / 1.430..1.485 MHz, phase margin 72.7 / 68.1 / 75.5°,
        lock time 12.58 / 11.66 / 13.62 µs. Settling run: lock error 10.7 / 6.8 / 15.8 ps at tt / ss /
@@ -537,9 +537,9 @@ Review of the landed loop
        ff on 096e71b, model) K_vp at 800 MHz is 0.79 (ss −40 °C) and 1.55 (ff 1.71 V 125 °C) times its
        corner's, within 2:1, and every phase margin is at least 66.5°; three bandwidth rows missed
        there on the pump's Icp·R, which followed the temperature. With the bias over the pump's
-       resistor (model bench at ss and ff on 00c6e96, model) every crossing row is met: bandwidth
-       BW_SS_COLD MHz at ss −40 °C, BW_SS_RC MHz at ss with res and cap low, BW_FF_HOT MHz at ff 1.71 V
-       125 °C and BW_FF_RC MHz at ff with res and cap high, phase margin at least PM_X°.
+       resistor (model bench at ss and ff on de17f34, model) every crossing row is met: bandwidth
+       1.11..1.47 MHz at ss −40 °C, 1.38..1.47 MHz at ss with res and cap low, 1.47..1.76 MHz at ff
+       1.71 V 125 °C and 1.64..1.68 MHz at ff with res and cap high, phase margin at least 70.1°.
    * - N2. The ring fit measured a lighter ring at a finer step than the loop runs.
      - tt, the fit's 800 MHz codes (band 1, fine-1 46, fine-2 3): the fit's deck (osc on two buf_2
        inputs and 2 fF) at period/200 gave 801.05 MHz, the same deck at period/50 795.65 MHz, and with

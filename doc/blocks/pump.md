@@ -1,14 +1,18 @@
 # Pump blocks: bias, cp, pfd (datasheet)
 
 The proportional path's analog front: a reference current of vdd over the pump's resistor type
-(`cells/bias.sp`), a 6-bit
-charge pump with its resistor, ripple capacitor, replica buffer and clamp (`cells/cp.sp`), and a
+(`cells/bias.sp`), a 6-bit charge pump with its resistor, ripple capacitor, replica buffer and clamp (`cells/cp.sp`), and a
 tri-state PFD (`cells/pfd.sp`). Every figure below is from the **schematic** (kit devices, junction
 areas, estimated wire loads), made by the design benches `bench/bias.sp`, `bench/cp.sp` and
 `bench/pfd.sp` run through `python3 bench/blocks.py BLOCK CORNER` (header built from
 `$PDK_ROOT/sky130A/libs.tech/combined`; tt: 1.80 V 27 C; ss: 1.71 V 125 C, res/cap high;
 ff: 1.89 V -40 C, res/cap low). Mismatch runs add a seed (`... cp tt 1`). Plots:
-`python3 bench/plot_pump.py`. These are design benches, not signoff rows.
+`python3 bench/plot_pump.py`. These are design benches, not signoff rows. The bias section, the
+pump's current per code and the plots are from the bias that sets vdd over the pump's resistor type
+(bias on commit f4c898a, `bench/blocks.py bias|cp|pfd tt|ss|ff` on commit 5689576); the sections
+from "R, Cr, vrep, clamp, supply" down were run on the beta-multiplier bias that came before, whose
+current was 21.2 / 22.4 / 23.3 uA at tt / ss / ff against 19.3 / 15.4 / 24.2 uA now, and are not run
+again.
 
 ## Ports (fixed)
 
@@ -75,27 +79,26 @@ Start-up plot: `pump_bias_start.png` (100 ns ramp, each bias loaded by a pump at
   at most 1.3 mV at tt, ss and ff (bench/cp.sp's X3, code 63, up and dn low, schematic); with the DAC switched by en, as before,
   vrep swung from 0.90 to 1.42 and 0.54 V for about 80 ns (doc/failures/pump_enable_kick.md). The
   cost is the pump's running current while the bias runs and en is low (0.61 against 0.14 mA for
-  bias and pump at code 40, tt). The current, R and clamp figures below are from before the change;
-  `bench/crossings.toml`'s cp bench gives the same R, vrep, clamp and up/dn currents after it (tt).
+  bias and pump at code 40, tt).
 
 ### Pump current per code (uA, up / dn), bench/cp.sp, vp held at vrep + dv
 
 | corner | dv (mV) | code 16 | code 32 | code 48 | code 63 |
 |---|---|---|---|---|---|
-| tt | -100 | 47.1 / 47.9 | 93.4 / 94.5 | 139.2 / 140.4 | 181.7 / 183.0 |
-| tt | 0 | 47.0 / 48.2 | 93.3 / 95.0 | 139.0 / 141.1 | 181.4 / 183.8 |
-| tt | +100 | 46.9 / 48.5 | 93.0 / 95.4 | 138.7 / 141.6 | 181.1 / 184.4 |
-| ss | -100 | 49.8 / 50.4 | 98.7 / 99.4 | 146.9 / 147.4 | 191.4 / 191.7 |
-| ss | 0 | 49.7 / 50.7 | 98.5 / 99.8 | 146.6 / 148.1 | 191.0 / 192.4 |
-| ss | +100 | 49.5 / 50.9 | 98.2 / 100.2 | 146.2 / 148.5 | 190.5 / 193.0 |
-| ff | -100 | 51.6 / 52.7 | 102.4 / 104.1 | 152.8 / 154.8 | 199.6 / 201.8 |
-| ff | 0 | 51.5 / 53.2 | 102.3 / 104.8 | 152.6 / 155.7 | 199.4 / 202.9 |
-| ff | +100 | 51.4 / 53.6 | 102.2 / 105.4 | 152.4 / 156.4 | 199.0 / 203.8 |
+| tt | -100 | 43.0 / 43.1 | 85.4 / 85.2 | 127.3 / 126.8 | 166.2 / 165.4 |
+| tt | 0 | 43.0 / 43.4 | 85.4 / 85.8 | 127.2 / 127.6 | 166.2 / 166.4 |
+| tt | +100 | 43.0 / 43.7 | 85.3 / 86.3 | 127.2 / 128.4 | 166.0 / 167.3 |
+| ss | -100 | 34.6 / 34.5 | 68.6 / 68.3 | 102.2 / 101.5 | 133.5 / 132.3 |
+| ss | 0 | 34.5 / 34.8 | 68.5 / 68.7 | 102.2 / 102.2 | 133.4 / 133.2 |
+| ss | +100 | 34.5 / 35.0 | 68.4 / 69.1 | 102.0 / 102.7 | 133.2 / 133.9 |
+| ff | -100 | 53.6 / 53.8 | 106.5 / 106.5 | 158.8 / 158.5 | 207.5 / 206.9 |
+| ff | 0 | 53.6 / 54.2 | 106.4 / 107.2 | 158.7 / 159.6 | 207.3 / 208.2 |
+| ff | +100 | 53.6 / 54.7 | 106.4 / 108.0 | 158.6 / 160.6 | 207.2 / 209.4 |
 
 All 48 codes at five dv values are in the run folder's `cp_table.txt`; plot `pump_icp.png`.
 - Largest step over codes 16..63 (up): 6.21% tt, 6.23% ss, 6.21% ff (16 -> 17; the floor is 1/16).
-- (up - dn)/mean over all used codes: -1.3..-2.5% (tt), -0.7..-2.0% (ss), -1.8..-3.1% (ff) at vp = vrep;
-  worst -4.1% (ff, code 16, vrep + 100 mV); dn is always the larger.
+- (up - dn)/mean over all used codes: -1.4..-0.2% (tt), -1.3..0.2% (ss), -1.7..-0.4% (ff) at vp = vrep;
+  worst -2.8% (ff, code 8, vrep +100 mV).
 - Mismatch (fixed seeds 1..3, tt): see "Mismatch" below.
 
 ### R, Cr, vrep, clamp, supply (bench/cp.sp)

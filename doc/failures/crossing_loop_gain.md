@@ -70,9 +70,11 @@ resistor, so Icp*R moved with the temperature and the res corner. The bias (cell
 two-stage OTA that holds a fraction of vdd (5/21) across two units of the pump's own resistor, and the
 current through them is the reference. Icp*R is then a fixed number of the same resistor's units times a
 fraction of vdd, and moves only with the supply. The model bench's own pump decks (`signoff sim
-signoff/ridpll.toml model --corner ss,ff` on commit 034be86, schematic) give Icp*R at code 63 over the
-load on vp of 17.76 V at ss, 17.60 at ss -40 C and 17.57 with res and cap low, and 19.64 V at ff, 16.81
-at ff 1.71 V 125 C and 19.73 with res and cap high: 0.99, 0.99, 0.86 and 1.00 of the corner, against
+signoff/ridpll.toml model --corner ss,ff` on commit de17f34, schematic) give Icp*R at code 63 over the
+load on vp of 15.64 V at ss, 15.43 at ss -40 C and 15.50 with res and cap low, and 17.26 V at ff, 14.88
+at ff 1.71 V 125 C and 17.33 with res and cap high: 0.99, 0.99, 0.86 and 1.00 of the corner, against
 0.65, 1.00, 1.24 and 1.29 before. At ff 1.71 V 125 C the supply gives 0.90 and the pump's idle load
-on vp, about 10 % above 1/R there, the rest. The trim table was refitted to the new pump figures. The
-crossing rows are met, with the figures in doc/crossings.md.
+on vp, about 10 % above 1/R there, the rest. The trim table was refitted to the new pump figures, and
+the same runs meet every crossing row (model): bandwidth 1.11..1.47 MHz at ss -40 C, 1.38..1.47 MHz
+at ss with res and cap low, 1.47..1.76 MHz at ff 1.71 V 125 C and 1.64..1.68 MHz at ff with res and
+cap high, phase margin at least 70.1 deg (doc/crossings.md).
