@@ -14,3 +14,9 @@ dummy current at ss, -40 C (the deck above), and the loop benches read vrep wher
 
 **Fix.** Not made. A pfet input pair, whose common mode range reaches down to vss, restores the tail
 at any vrep below vdd/2; it comes with the buffer's next change.
+
+**With the bias over the pump's resistor.** The tail now carries four of nbias's seven units of a
+current that follows 1/R, so it shrinks where R is high and grows where R is low. `signoff sim
+bench/crossings.toml cp` on commit f4c898a (schematic) gives the tail 14 / 1 / 37 mV above its vdsat
+at tt / ss / ff and 32 mV below it at ss, -40 C and at ss with res and cap low, where vrep stays within
+1.2 and 2.2 mV of its tap.
