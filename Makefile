@@ -5,9 +5,11 @@
 #   make osc-bands  K_vp at every band serving 400..800 MHz at every corner, outside CI (about three hours)
 #   make crossings  each block's shortest bench at the crossings of the corners, outside CI (about 30 minutes)
 #   make crossings-main  the same benches at the main corners, to compare with
+#   make layout     the drawn block dco_fine from its Magic script, into build/layout (part of make build)
+#   make plot-layout  its picture doc/plots/dco_fine_layout.png
 SHELL := /bin/bash
 
-.PHONY: all settle build rtl rtl-test measure-test test lock-full osc-bands crossings crossings-main clean
+.PHONY: all settle build rtl rtl-test measure-test layout plot-layout test lock-full osc-bands crossings crossings-main clean
 
 all: settle
 
@@ -24,8 +26,9 @@ settle:
 	  done; wait $$run
 	python3 bench/plot_lock.py build/settle/spec/settle/tt doc/plots/lock_tt.png
 
-# ---- build from source: the logic compiles in Icarus and synthesises in Yosys, and its unit benches pass
-build: rtl rtl-test measure-test
+# ---- build from source: the logic compiles in Icarus and synthesises in Yosys, its unit benches pass,
+# and the drawn block's layout is written
+build: rtl rtl-test measure-test layout
 
 rtl:
 	mkdir -p build/rtl
@@ -39,6 +42,18 @@ rtl-test:
 # ---- the measurements that the benches print, on signals with known answers
 measure-test:
 	python3 -m unittest discover -s tests/measure -v
+
+# ---- the drawn block: Magic in batch writes build/layout/dco_fine.gds; a script that stops early leaves none
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
+
+layout:
+	rm -f build/layout/dco_fine.gds
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/dco_fine.tcl </dev/null >/dev/null
+	test -s build/layout/dco_fine.gds
+
+plot-layout: layout
+	$(PYTHON_EXE) layout/plot.py build/layout/dco_fine.gds doc/plots/dco_fine_layout.png
 
 test: build
 	python3 tests/signoff_all.py
