@@ -259,7 +259,7 @@ trim table's code gives 0.37..0.52 MHz at ss and −40 °C and 3.4 MHz at ff, 1.
 | loop (model) | bandwidth N = 32 / 16 (MHz) | 1.0..2.0 | 0.52 / 0.37 | 3.36 / 3.40 | 1.89 / 1.49 | 2.25 / 1.56 |
 | loop (model) | phase margin N = 32 / 16 (°) | ≥ 55 | 21.9 / 28.2 | 68.5 / 68.7 | 72.6 / 75.7 | 67.3 / 72.4 |
 
-Block datasheets: `doc/blocks/` (dco, pump, bbpd, divider, outbuf, wdosc, logic, model). Review findings and
+Block datasheets: `doc/blocks/` (dco, dco_fine_layout, pump, bbpd, divider, outbuf, wdosc, logic, model). Review findings and
 their tests: `doc/design_review.rst`. Design failures met, with cause and fix: `doc/failures/`.
 
 ## Commands
@@ -271,6 +271,9 @@ their tests: `doc/design_review.rst`. Design failures met, with cause and fix: `
                   # (6335 s, 105.6 min, on 8 cores in the CI of commit 53558e3, over the 45 asked: see ci-time)
     make lock-full # the whole loop on transistors at tt, outside CI (two to three hours on one core)
     make crossings # each block's shortest bench at the crossings of the corners, outside CI (about 30 min)
+    make layout   # the drawn block dco_fine from layout/dco_fine.tcl into build/layout (part of make test);
+                  # signoff/dco_fine.toml judges it: DRC, LVS, extraction and its fine bench
+    make plot-layout # its picture, doc/plots/dco_fine_layout.png
 
 `.ci/run` installs what the project uses (Python packages from `requirements.txt`), checks that the
 tools are there, and runs `make test`, which ends with one line `N passed, N failed` counting
@@ -283,5 +286,5 @@ signoff's items (a miss on signoff/pending counts as failed and is named as a pe
   (`signoff/ridpll.limits.toml`, an unchanged copy of the lock). Only a last line of **SIGNOFF PASS**
   is signed off; SIGNOFF OPEN means that everything that failed is on `signoff/pending`, which lists
   every row not met yet and every part not built yet, with its reason.
-- ngspice 45 with its Icarus bridge (d_cosim), Icarus Verilog 13, Verilator, Yosys (read_slang),
-  the SKY130 kit under `$PDK_ROOT`, Python 3 with numpy, scipy and matplotlib.
+- ngspice 45 with its Icarus bridge (d_cosim), Icarus Verilog 13, Verilator, Yosys (read_slang), Magic
+  (the drawn block), the SKY130 kit under `$PDK_ROOT`, Python 3 with numpy, scipy and matplotlib.
