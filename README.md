@@ -272,7 +272,7 @@ their tests: `doc/design_review.rst`. Design failures met, with cause and fix: `
     make lock-full # the whole loop on transistors at tt, outside CI (two to three hours on one core)
     make crossings # each block's shortest bench at the crossings of the corners, outside CI (about 30 min)
     make layout   # the drawn block dco_fine from layout/dco_fine.tcl into build/layout (part of make test);
-                  # signoff/dco_fine.toml judges it: DRC, LVS, extraction and its fine bench
+                  # not yet judged in CI nor in the loop (doc/blocks/dco_fine_layout.md)
     make plot-layout # its picture, doc/plots/dco_fine_layout.png
 
 `.ci/run` installs what the project uses (Python packages from `requirements.txt`), checks that the

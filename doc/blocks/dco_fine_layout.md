@@ -3,10 +3,13 @@
 dco_fine is drawn by one Magic Tcl script, `layout/dco_fine.tcl`, from the kit's device generators
 (`magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8`, `pfet_01v8`, `pfet_01v8_lvt`) with plain
 drawing commands for the wiring. `make layout` writes `build/layout/dco_fine.gds`; `make plot-layout`
-draws `doc/plots/dco_fine_layout.png` with `layout/plot.py` (KLayout's Python module). The block is
-judged alone by `signoff run signoff/dco_fine.toml`: DRC (the kit's KLayout deck and Magic's full
-rules), LVS against `cells/dco_fine.sp`, capacitance extraction and the row fine2_span_drawn on the
-extracted netlist, with the fine bench (`bench/fine.py`).
+draws `doc/plots/dco_fine_layout.png` with `layout/plot.py` (KLayout's Python module). The block was
+judged alone by a configuration of its own, `signoff/dco_fine.toml` at commit 548bb52: DRC (the kit's
+KLayout deck and Magic's full rules), LVS against `cells/dco_fine.sp` without its wire-load
+estimates, capacitance extraction and the row fine2_span_drawn on the extracted netlist, with the fine
+bench (`bench/fine.py`), and a layout fault. That configuration, the fault and the schematic without
+estimates are withheld from the tree for now (see "Not done here"); `make layout` still draws the block
+in every build.
 
 ![dco_fine layout](../plots/dco_fine_layout.png)
 
@@ -94,5 +97,14 @@ above.
 
 ## Not done here
 
-signoff/ridpll.toml does not give dco_fine its layout key yet, so the loop's benches still simulate the
-schematic, which has lost its wire-load estimates now that extraction gives the real ones.
+The drawn block is not in the loop, and its own configuration is out of CI until it is. LVS needs
+`cells/dco_fine.sp` without its ideal wire-load capacitors, and the loop's benches, which simulate that
+schematic until signoff/ridpll.toml gives dco_fine its layout key, would then run a ring lighter than
+the one the corner fits and the trim table came from. Giving the key instead puts a fine stage 44..48 %
+slower into every ring. At ss the fine bench's delay through the block grows by about 190 ps a pass,
+against a half period of 497 ps at the ring's fastest code there (1006 MHz at coarse 0 on the
+schematic, the crossings' quick points on commit 5689576), so the range at 800 MHz is at risk. The
+drivers and the trunks must first be sized for the drawn wiring, and the osc bench, the corner fits and
+the trim table rerun on the extracted block. Until then `cells/dco_fine.sp` keeps its estimates
+(2 fF on n1 and on osc, against 34 and 38 fF drawn), and layout-dco_fine and fault-layout stand on
+signoff/pending.
