@@ -211,8 +211,9 @@ The budget for cp + vrep + bias is 2.5 mW and for pfd + bbpd 0.5 mW (architectur
 
 ## Spread the loop must absorb
 
-Icp·R at a fixed code, relative to tt: ss x1.26 (Icp +5%, R +19%), ff x0.92 (Icp +10%, R -16%).
-The ripple pole moves from 5.3 MHz (tt) to 3.9 MHz (ss) and 7.3 MHz (ff): R and the MIM are
+Icp·R at a fixed code, relative to tt: ss x0.96 (Icp -20%, R +19%), ff x1.05 (Icp +25%, R -16%),
+and 0.92..1.05 over the four crossings (bias section). With the beta multiplier it was ss x1.26 and
+ff x0.92. The ripple pole moves from 5.3 MHz (tt) to 3.9 MHz (ss) and 7.3 MHz (ff): R and the MIM are
 both high at ss. The vp node also carries the switches' and clamps' junction and overlap
 capacitance on top of Cr (not separately measured here).
 
@@ -222,6 +223,7 @@ capacitance on top of Cr (not separately measured here).
   different action.
 - Charge of a reset pulse: 1..2 fC a cycle remains; limited-swing switch drivers would cut it and
   the -55 mV dip.
-- The vrep buffer's input-pair tail at ss, -40 C runs 28 mV below vdsat at vrep = 7/18 of vdd (above);
-  a pfet input pair would restore it.
+- The vrep buffer's input-pair tail at ss, -40 C and at ss with res and cap low runs 32 mV below
+  vdsat at vrep = 7/18 of vdd (doc/failures/vrep_buffer_tail_cold.md); a pfet input pair would
+  restore it.
 - The benches are schematic only; no layout.
