@@ -540,6 +540,10 @@ Review of the landed loop
        resistor (model bench at ss and ff on de17f34, model) every crossing row is met: bandwidth
        1.11..1.47 MHz at ss −40 °C, 1.38..1.47 MHz at ss with res and cap low, 1.47..1.76 MHz at ff
        1.71 V 125 °C and 1.64..1.68 MHz at ff with res and cap high, phase margin at least 70.1°.
+       The clean-clone CI of 7a2dd8c gives the same crossing figures, and on this bias cycles and
+       step give count error 0 at every corner, spur −49.9 / −52.8 / −40.6 dBc, power 3.48 mW at tt,
+       and model_agreement 12.23 / 12.91 / 22.91 % (ff open); the ten-cycle runs' fb settles
+       100..200 ps late in TRACK where it stayed within 58..146 ps on the beta multiplier.
    * - N2. The ring fit measured a lighter ring at a finer step than the loop runs.
      - tt, the fit's 800 MHz codes (band 1, fine-1 46, fine-2 3): the fit's deck (osc on two buf_2
        inputs and 2 fF) at period/200 gave 801.05 MHz, the same deck at period/50 795.65 MHz, and with

@@ -39,11 +39,11 @@ Every figure is from the schematic (junction areas and wire-load estimates, noth
 says model, and names its run. Limits are the specification's (signoff/ridpll.limits.toml). The runs:
 
 - **CI**: `.ci/run` (`make test`, which runs `signoff run signoff/ridpll.toml`) on a clean clone of
-  commit 44634f6 with an empty HOME, about 65 minutes on an 8-core machine with nothing else running
-  (21:33 to 22:38 UTC on 2026-12-23). It ended `37 passed, 10 failed` and SIGNOFF OPEN: every miss is
-  on signoff/pending (random_jitter and the five flow rows not built, model_agreement at ff after four
-  attempts, and three bandwidth rows at the corners' crossings, crossing-loop-gain). Every row at every
-  corner in the first table is from this run, on the LVT proportional load at 7/18 of vdd.
+  commit 7a2dd8c with an empty HOME, 57.9 minutes on an 8-core machine with nothing else running
+  (01:17 to 02:15 UTC on 2026-12-24). It ended `40 passed, 7 failed` and SIGNOFF OPEN: every miss is
+  on signoff/pending (random_jitter and the five flow rows not built, and model_agreement at ff after
+  four attempts). Every row at every corner in the first table is from this run, on the LVT
+  proportional load at 7/18 of vdd and the bias that sets vdd over the pump's resistor type.
 - **Side by side**: the five command benches of b14dc83 and of this work at tt, on this 8-core machine
   between 05:43 and 08:20 on 2026-12-23 with load 7 to 13 (old: `signoff sim` in a worktree of b14dc83;
   new: cycles and step on ec375cf, osc, model and settle on c478246, whose benches are those of 53558e3
@@ -51,49 +51,49 @@ says model, and names its run. Limits are the specification's (signoff/ridpll.li
 
 | row | limit | tt | ss | ff | source | state |
 |---|---|---|---|---|---|---|
-| range_bottom (MHz) | ≤ 400 | 149.6 | 113.2 | 192.4 | osc, CI | met |
-| range_top (MHz) | ≥ 800 | 1312.5 | 1010.6 | 1669.9 | osc, CI | met |
-| fine_span (coarse steps) | ≥ 1.5 | 2.37 | 1.75 | 2.35 | osc, CI | met |
-| fine2_span (fine-1 steps) | ≥ 1.0 | 1.30 | 1.40 | 1.28 | osc, CI | met |
+| range_bottom (MHz) | ≤ 400 | 149.4 | 113.3 | 192.5 | osc, CI | met |
+| range_top (MHz) | ≥ 800 | 1312.6 | 1010.6 | 1670.2 | osc, CI | met |
+| fine_span (coarse steps) | ≥ 1.5 | 2.35 | 1.75 | 2.37 | osc, CI | met |
+| fine2_span (fine-1 steps) | ≥ 1.0 | 1.30 | 1.40 | 1.26 | osc, CI | met |
 | split_least_power (m = 5, n = 6) | ≥ 0 % | 26.8 | | | osc, CI | met |
 | split powers: chosen / one coarse bit fewer / more (mW) | recorded | 1.68 / 2.41 / 2.14 | | | osc, CI | recorded |
-| kvp_positive, smallest K_vp at the 800 MHz point and the band nearest 400 MHz (MHz/V, own row) | ≥ 1 | 11.1 | 14.1 | 8.9 | osc, CI | met |
+| kvp_positive, smallest K_vp at the 800 MHz point and the band nearest 400 MHz (MHz/V, own row) | ≥ 1 | 11.1 | 14.1 | 8.8 | osc, CI | met |
 | static_phase_error, worst of 30 samples (ps) | ≤ 150 | 6.1 | 6.9 | 7.6 | det, mismatch, CI | met |
 | duty_cycle, 30 samples (%) | 45..55 | 50.3..52.1 | 49.3..51.8 | 50.9..52.0 | buf, mismatch, CI | met |
-| bandwidth_low / bandwidth_high (MHz) | 1.0 / 2.0 | 1.46 / 1.53 | 1.48 / 1.64 | 1.43 / 1.48 | model bench, model, CI | met |
-| phase_margin (°) | ≥ 55 | 72.7 | 68.1 | 75.5 | model bench, model, CI | met |
-| lock_time, from reset over N = 16..32 (µs) | ≤ 20 | 12.6 | 11.8 | 12.4 | model bench, model, CI | met |
-| lock_typical / lock_corners, largest fb − ref over the last 10 cycles (ps) | ≤ 300 | 10.7 | 6.8 | 15.8 | settle, CI | met |
-| lock_flag_typical / lock_flag_corners | 1 | 1 (lock at 4.40 µs) | 1 (5.24 µs) | 1 (4.04 µs) | settle, CI | met |
+| bandwidth_low / bandwidth_high (MHz) | 1.0 / 2.0 | 1.46 / 1.53 | 1.51 / 1.61 | 1.43 / 1.47 | model bench, model, CI | met |
+| phase_margin (°) | ≥ 55 | 72.5 | 67.7 | 75.6 | model bench, model, CI | met |
+| lock_time, from reset over N = 16..32 (µs) | ≤ 20 | 12.4 | 11.6 | 12.3 | model bench, model, CI | met |
+| lock_typical / lock_corners, largest fb − ref over the last 10 cycles (ps) | ≤ 300 | 6.4 | 7.2 | 4.1 | settle, CI | met |
+| lock_flag_typical / lock_flag_corners | 1 | 1 (lock at 5.16 µs) | 1 (4.92 µs) | 1 (5.88 µs) | settle, CI | met |
 | logic_bench, failed cases | 0 | 0 | | | logic, model, CI | met |
 | logic_cases / logic_calibration_failure | ≥ 6 / 1 | 24 / 1 | | | logic, model, CI | met |
 | reset_known, unknown outputs | 0 | 0 | | | reset, Icarus, CI | met |
 | wdosc_range, watchdog oscillator (MHz, own row) | 30..150 | 71.98 | 47.44 | 105.59 | wdosc, CI | met |
 | cycles_count, largest \|ring periods in an fb period − N\| | 0 | 0 | 0 | 0 | cycles, CI | met |
-| reference_spur (dBc) | ≤ −35 | -59.9 | -53.8 | -45.6 | cycles, CI | met |
-| power (mW) | ≤ 30 | 3.46 | | | cycles, CI | met |
+| reference_spur (dBc) | ≤ −35 | -49.9 | -52.8 | -40.6 | cycles, CI | met |
+| power (mW) | ≤ 30 | 3.48 | | | cycles, CI | met |
 | cycles_correction | 1 | 1 | 1 | 1 | step, CI | met |
-| model_agreement (%) | ≤ 20 | 11.27 | 3.08 | 20.27 | step, CI | open at ff, four attempts (doc/attempts) |
-| crossing K_vp ratio to the corner's, ss at −40 °C / ff at 1.71 V, 125 °C (own rows) | 0.5..2 | | 0.79 | 1.55 | model bench, CI | met |
-| crossing bandwidth (MHz): ss −40 °C, ss res/cap low / ff 1.71 V 125 °C, ff res/cap high (own rows) | 1.0..2.0 | | 0.73..1.04, 1.35..1.48 | 2.01..2.51, 2.21..2.28 | model bench, model, CI | open (crossing-loop-gain): ss −40 °C low, both ff high |
-| crossing phase margin, least of the two crossings (°, own rows) | ≥ 55 | | 66.5 | 66.7 | model bench, model, CI | met |
+| model_agreement (%) | ≤ 20 | 12.23 | 12.91 | 22.91 | step, CI | open at ff, four attempts (doc/attempts) |
+| crossing K_vp ratio to the corner's, ss at −40 °C / ff at 1.71 V, 125 °C (own rows) | 0.5..2 | | 0.79 | 1.54 | model bench, CI | met |
+| crossing bandwidth (MHz): ss −40 °C, ss res/cap low / ff 1.71 V 125 °C, ff res/cap high (own rows) | 1.0..2.0 | | 1.11..1.47, 1.38..1.47 | 1.47..1.76, 1.64..1.68 | model bench, model, CI | met |
+| crossing phase margin, least of the two crossings (°, own rows) | ≥ 55 | | 70.2 | 70.1 | model bench, model, CI | met |
 | random_jitter, flow_* | | | | | not built | open |
 
 Figures of the loop that no row holds (same runs):
 
 | figure | tt | ss | ff | source |
 |---|---|---|---|---|
-| largest supply step ridden after lock, N = 32 (mV) | 34.3 | 35.5 | 36.1 | model bench, model, CI |
-| frequency offset the proportional path holds within 300 ps (fine-1 steps) | 0.41 | 0.35 | 0.45 | model bench, model, CI |
-| settling run: largest fb − ref from the pump's start (ps) | 1303 | 1395 | 1934 | settle, CI |
-| settling run: noiseless wander, rms of fb − ref over the last 32 cycles (ps, not random jitter) | 5.1 | 5.8 | 4.1 | settle, CI |
-| K_vp at 800 MHz (MHz/V) | 43.4 | 63.9 | 30.7 | osc, CI |
-| ring pushing at 800 MHz (MHz/V) | 600 | 639 | 507 | osc, CI |
+| largest supply step ridden after lock, N = 32 (mV) | 34.3 | 34.3 | 36.1 | model bench, model, CI |
+| frequency offset the proportional path holds within 300 ps (fine-1 steps) | 0.42 | 0.34 | 0.45 | model bench, model, CI |
+| settling run: largest fb − ref from the pump's start (ps) | 1223 | 1596 | 2078 | settle, CI |
+| settling run: noiseless wander, rms of fb − ref over the last 32 cycles (ps, not random jitter) | 3.6 | 4.8 | 4.8 | settle, CI |
+| K_vp at 800 MHz (MHz/V) | 43.3 | 63.9 | 30.4 | osc, CI |
+| ring pushing at 800 MHz (MHz/V) | 600 | 639 | 508 | osc, CI |
 | fb's high time, share of its period (N = 32) | 0.500 | 0.500 | 0.500 | settle's divider deck, CI |
-| ten-cycle runs: \|fb − ref\| over the first three cycles of TRACK (ps) | 57.7 | 69.2 | 143.2 | cycles, CI |
-| ten-cycle runs: largest \|fb − ref\| over TRACK, unstepped (ps) | 57.7 | 69.2 | 146.3 | cycles, CI |
-| step: mean vp − vrep after the step, stepped / unstepped (mV) | 6.56 / −3.46 | −3.06 / −9.43 | 34.48 / 22.48 | step, CI |
-| step: accumulator's move after the step, stepped / unstepped (fine-2 LSB) | −0.0088 / −0.0068 | −0.0049 / +0.0088 | −0.0088 / −0.0088 | step, CI |
+| ten-cycle runs: \|fb − ref\| over the first three cycles of TRACK (ps) | 106.7 | 132.2 | 169.4 | cycles, CI |
+| ten-cycle runs: largest \|fb − ref\| over TRACK, unstepped (ps) | 156.9 | 132.2 | 203.4 | cycles, CI |
+| step: mean vp − vrep after the step, stepped / unstepped (mV) | 18.78 / 11.43 | 7.10 / 1.28 | 43.01 / 30.40 | step, CI |
+| step: accumulator's move after the step, stepped / unstepped (fine-2 LSB) | −0.0088 / −0.0088 | −0.0088 / −0.0088 | −0.0088 / −0.0088 | step, CI |
 
 The oscillator before and after its load (review N2). Before: osc loaded by two buf_2 inputs and 2 fF,
 the CI of e0b2321 (the same figures as the side-by-side run of b14dc83 at tt). After: osc loaded as in
@@ -121,20 +121,21 @@ eight benches at once on 8 cores:
 
 | bench | tt | ss | ff | CPU, three corners |
 |---|---|---|---|---|
-| osc | 32.3 / 32.0 | 24.5 / 27.3 | 55.3 / 39.8 | 99.1 |
-| model | 12.4 / 12.2 | 22.9 / 19.6 | 21.1 / 21.8 | 53.6 |
-| settle | 14.0 / 13.6 | 13.7 / 13.2 | 19.0 / 18.4 | 45.2 |
-| cycles | 25.9 / 25.7 | 24.4 / 24.4 | 33.8 / 35.2 | 85.3 |
-| step | 24.9 / 41.1 | 23.0 / 37.5 | 31.5 / 52.1 | 130.6 |
-| logic, reset (no corner) | 0.96 / 1.32 and 0.04 / 0.02 | | | |
-| sum of the command benches' cpu_min | | | | 415.1 |
+| osc | 28.2 / 28.0 | 23.3 / 23.9 | 40.3 / 30.3 | 82.1 |
+| model | 8.6 / 9.7 | 15.7 / 16.7 | 20.3 / 18.3 | 44.7 |
+| settle | 13.5 / 12.1 | 12.2 / 12.1 | 14.9 / 14.5 | 38.7 |
+| cycles | 20.1 / 19.9 | 19.0 / 18.8 | 28.7 / 28.2 | 66.9 |
+| step | 18.7 / 31.1 | 18.3 / 30.9 | 28.6 / 48.1 | 110.1 |
+| logic, reset (no corner) | 0.66 / 1.12 and 0.02 / 0.02 | | | |
+| sum of the command benches' cpu_min | | | | 343.8 |
 
-This machine runs a loop point about 1.8 times as fast as the one of the CI of 53558e3 (26 against
-47 ms, doc/attempts/ci-time-4.md), where the same benches took 610.8 CPU-minutes and 105.6 minutes; the
-model bench now also measures the crossings at ss and ff (about 6 CPU-minutes at each). The sum is still
+The same benches took 415.1 CPU-minutes and about 65 minutes in the clean-clone CI of 44634f6 on a
+machine of the same kind (the run's load differs from CI to CI, so a CPU-minute here moves by up to a
+fifth), and 610.8 CPU-minutes and 105.6 minutes in the CI of 53558e3 on a machine that ran a loop
+point 1.8 times slower (26 against 47 ms, doc/attempts/ci-time-4.md). The sum is still
 over the 240 CPU-minutes asked and CI over the 45 minutes (ci-time on signoff/pending). The ten-cycle
 benches start last: signoff starts the runs in the order of the locked rows, so step at ff starts about
-33 minutes in and its two main runs end CI. The locked rows also name cycles and step apart, so cycles
+29 minutes in and its two main runs end CI. The locked rows also name cycles and step apart, so cycles
 runs its own start and unstepped run beside step's (review-N5-one-loop-bench). ci-time stays open after
 four recorded attempts (doc/attempts/ci-time-1..4.md): the ten-cycle benches' main runs and pre-rolls
 cost most of it, no deck option or coarser step cuts their points without moving the edges they
@@ -197,10 +198,12 @@ lock; the ring runs at its reset codes from reset's release, so a missing refere
 1.4 µs (reset test). The swallow counter holds fb high for half its period (0.50..0.55 at N = 16..32),
 so the detector decides right at any phase within a reference period (doc/blocks/divider.md).
 
-The loop's proportional gain comes from a pfet MOS capacitor on the ring (gate on vp). Its K_vp is
-positive and monotonic at every band measured, but spreads about 4:1 over the corners at 800 MHz
-(review-L4), so the pump has nine res_high_po units of R (about 100 kΩ) and codes 8..63, and the trim
-is a table by N and the placed band.
+The loop's proportional gain comes from an LVT pfet MOS capacitor on the ring (gate on vp, at 7/18 of
+vdd where its channel has formed at every corner and crossing). Its K_vp is positive and monotonic at
+every band measured and spreads about 2:1 over the corners at 800 MHz, so the pump has nine
+res_high_po units of R (about 100 kΩ) and codes 8..63, and the trim is a table by N and the placed
+band. The pump's current is vdd over two units of the same resistor, so Icp·R moves only with the
+supply.
 
 The plot below is the settling run at tt of the CI run, drawn by `bench/plot_lock.py` from its run
 folder; `make` runs the same bench and draws the same plot.
@@ -244,20 +247,26 @@ loop's lock rows are taken from the settling runs (doc/failures/lock_full_not_in
 At the crossings of the corners (ss at −40 °C, ff at 1.71 V and 125 °C, each process with the other end
 of res and cap) every block's shortest bench still works (`make crossings`, doc/crossings.md; the
 divider by `python3 bench/div.py --crossings`, doc/blocks/divider.md, after the prescaler was mended at
-ff, 1.71 V, 125 °C). The loop's gain does not follow: the loop model with those blocks' figures and the
-trim table's code gives 0.37..0.52 MHz at ss and −40 °C and 3.4 MHz at ff, 1.71 V and 125 °C
-(crossing-loop-gain, open).
+ff, 1.71 V, 125 °C). The pump's bias is a fraction of vdd over two units of the pump's own resistor
+(cells/bias.sp), so its Icp·R stays within 0.92..1.05 of tt's at every corner and crossing, and the
+loop's crossing rows, judged by the model bench at ss and ff, are met (rows above). With the beta
+multiplier before it Icp·R followed the temperature and the res corner, and three of those rows missed
+(doc/failures/crossing_loop_gain.md). Block figures below are schematic: det, buf and wdosc from
+`signoff sim bench/crossings.toml` on commit 034be86, the pump on f4c898a, the DCO (vp at vrep) on
+5689576; the 30-sample rows from the cells of 79223aa, unchanged since but for the ring the buffer sees.
 
 | block | figure | limit | ss, −40 °C | ff, 1.71 V, 125 °C | ss, res and cap low | ff, res and cap high |
 |---|---|---|---|---|---|---|
-| bbpd | offset, worst of 30 samples (ps) | ≤ 150 | 7.0 | 6.0 | as ss | as ff |
-| outbuf | duty, 30 samples (%) | 45..55 | 51.9..53.8 | 52.4..54.0 | 50.9 (nominal) | 51.6 (nominal) |
-| DCO | range, quick points (MHz) | 400..800 | 113..982 | 171..1289 | 113..967 | 195..1621 |
-| DCO | fine span at the 800 MHz band (coarse steps) | ≥ 1.5 | 1.57 | 2.56 | 1.82 | 2.48 |
+| bbpd | offset, nominal / worst of 30 samples (ps) | ≤ 150 | 0.49 / 7.0 | 1.29 / 6.0 | 1.18 | 0.65 |
+| outbuf | duty, nominal / 30 samples (%) | 45..55 | 51.4 / 51.9..53.8 | 52.9 / 52.4..54.0 | 50.6 | 51.1 |
+| DCO | range, quick points (MHz) | 400..800 | 117..1026 | 156..1313 | 112..1006 | 196..1652 |
+| DCO | fine span at the 800 MHz band (coarse steps, precise) | ≥ 1.5 at the corners | **1.495** | 2.547 | 1.746 | 2.453 |
+| pump | Icp·R at code 63 against tt | none | 0.92 | 0.96 | 0.95 | 1.05 |
 | divider | counts right at N = 16, 17, 31, 32 | every N | yes | yes | | |
-| wdosc | frequency (MHz), wdosc on commit 53645f4 | 30..150 | 62.28 | 66.11 | as ss | as ff |
-| loop (model) | bandwidth N = 32 / 16 (MHz) | 1.0..2.0 | 0.52 / 0.37 | 3.36 / 3.40 | 1.89 / 1.49 | 2.25 / 1.56 |
-| loop (model) | phase margin N = 32 / 16 (°) | ≥ 55 | 21.9 / 28.2 | 68.5 / 68.7 | 72.6 / 75.7 | 67.3 / 72.4 |
+| wdosc | frequency (MHz) | 30..150 | 62.27 | 66.11 | as ss | as ff |
+
+The fine span at ss, −40 °C is just under what the row asks at the main corners; it is not a row there,
+and the bands still overlap by half a coarse step (crossing-fine-span on signoff/pending).
 
 Block datasheets: `doc/blocks/` (dco, dco_fine_layout, pump, bbpd, divider, outbuf, wdosc, logic, model). Review findings and
 their tests: `doc/design_review.rst`. Design failures met, with cause and fix: `doc/failures/`.
