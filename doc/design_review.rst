@@ -543,7 +543,8 @@ Review of the landed loop
        The clean-clone CI of 7a2dd8c gives the same crossing figures, and on this bias cycles and
        step give count error 0 at every corner, spur −49.9 / −52.8 / −40.6 dBc, power 3.48 mW at tt,
        and model_agreement 12.23 / 12.91 / 22.91 % (ff open); the ten-cycle runs' fb settles
-       100..200 ps late in TRACK where it stayed within 58..146 ps on the beta multiplier.
+       130..200 ps late in TRACK where it stayed within 58..146 ps on the beta multiplier, since
+       their start now meets a ring still drifting (doc/failures/cycles_start_op_drift.md).
    * - N2. The ring fit measured a lighter ring at a finer step than the loop runs.
      - tt, the fit's 800 MHz codes (band 1, fine-1 46, fine-2 3): the fit's deck (osc on two buf_2
        inputs and 2 fF) at period/200 gave 801.05 MHz, the same deck at period/50 795.65 MHz, and with

@@ -166,7 +166,10 @@ and to the transistor divider's fb delay and duty (`bench/loop.py`, `bench/ring_
 The ten-cycle runs (`cycles`, `step`, every analog block on transistors, the logic in d_cosim) find
 their start in their own deck: a code search, two K_vp points, and a pre-roll in BAND whose segments
 give the ring's frequency at the main run's own step and loads (`bench/cycles.py`). The pump turns on
-quietly one edge before TRACK (doc/failures/pump_enable_kick.md). `cycles` runs one main run from its
+quietly one edge before TRACK (doc/failures/pump_enable_kick.md). In the CI of 7a2dd8c their start no longer holds: the
+bias's new operating point brings fb's first edge 27 ns earlier, onto a ring still drifting after its
+start, and fb settles 130..200 ps late in TRACK (every row still met; cycles-start-drift,
+doc/failures/cycles_start_op_drift.md). `cycles` runs one main run from its
 start and takes the count, the spur and the power from it. `step` runs two main runs from its start at
 once, unstepped and stepped, whose decks differ only from the step's reference edge on; their ring
 edges agree to 0 ps before the step, and the step response is their difference (review N4). The
