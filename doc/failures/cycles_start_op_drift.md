@@ -27,7 +27,7 @@ begins on a ring that is still speeding up relative to what the pre-roll's windo
 then spends its ten cycles catching up, with vp 11 mV above vrep at tt where it was 3 mV below.
 That the counter's start state decides this was not checked by a run with the counter's state forced.
 
-**Fix.** Not made: the CI of this change was the session's one. The start should not rest on the
+**Fix.** Not made yet; the deck's change has no CI run behind it. The start should not rest on the
 counter's operating point. A preset of the swallow counter for a late first edge (about 100 ns after
 the ring starts, the opposite of the withdrawn preset), or a ring warm-up before the divider counts,
 gives the ring's drift time to die in every deck. The case stands on signoff/pending as
