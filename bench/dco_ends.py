@@ -4,13 +4,12 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import dco_meas as dm  # noqa: E402
+import ring_fit  # noqa: E402
 
 NC = 2 ** dm.M_BITS
 FULL = (dm.N_F1, dm.N_F2)
 TARGETS = (800e6, 400e6)
 KVP_STEP = 0.1
-# vp at the pump's reference tap, 7/18 of vdd (cells/cp.sp); vrep sits within 3 mV of it
-VREP_FRACTION = 7 / 18
 
 
 class EndsError(RuntimeError):
@@ -76,7 +75,7 @@ def main():
         sys.exit("dco_ends: SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR must be set")
     # Quick points (2 + 2 cycles at period/50) read the ring a few per cent slow against precise ones.
     # They place the bands and show the range; the span and K_vp near 800 MHz are measured precisely.
-    vp = dm.header_vdd(header) * VREP_FRACTION
+    vp = ring_fit.vrep_at(header, netlist, os.path.join(workdir, 'vrep'))
     points = {}
 
     def run(keys, guess, name):
