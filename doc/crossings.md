@@ -24,7 +24,11 @@ at all seven conditions, on the schematic:
 - `signoff sim bench/crossings.toml bias cp pfd` at the same seven on commit f4c898a, the bias at
   5/21 of vdd over two units of the pump's resistor (cells/bias.sp);
 - `signoff sim bench/crossings.toml dco --corner ss_cold,ff_hot,tt,ss,ff` on commit 5689576, with the
-  DCO's vp at vrep (7/18 of vdd) rather than at vdd/2, where the pump holds it since the LVT load.
+  DCO's vp at 7/18 of vdd rather than at vdd/2, where the pump holds it since the LVT load. Since
+  commit 801e412 the bench takes vp from the bias and pump's own operating point (`ring_fit.vrep_at`);
+  run there at ss_cold and tt, vp moved by under 1.5 mV and the precise figures by under 0.3 % (span
+  1.4946 against 1.4947 coarse steps at ss_cold, K_vp 59.2 against 59.3 MHz/V), while the quick
+  points' range bottom and 400 MHz span moved by up to 2.7 % and 5.4 %.
 
 det, buf, the DCO and wdosc contain no resistor or capacitor device, so at ss_rc_low and ff_rc_high
 they are the main ss and ff corners, and those columns repeat them. The divider (psc, swc) is left out
