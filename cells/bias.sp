@@ -88,7 +88,7 @@ XRT10 rt9 nt vss sky130_fd_pr__res_high_po w=1 l=33.4
 XMNT nt nt vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ---------------------------------------------------------------- two-stage OTA
-* stage 1: LVT nfet pair (tail ~0.7 V at s ~ 1.24 V), LVT pfet mirror load (its diode ~0.7 V below
+* stage 1: LVT nfet pair (tail ~0.75 V at s ~ 1.30 V), LVT pfet mirror load (its diode ~0.7 V below
 * vdd, so the pair keeps ~0.25 V of VDS at ss -40 C). s on the diode side, vt on the output side: s
 * high (too little current) raises o1, stage 2 then lowers g2 and MPV carries more.
 XOT ot nt vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -106,7 +106,7 @@ XORZ o1 oz vss sky130_fd_pr__res_high_po w=1 l=33.4
 XOCC oz g2 sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
 * ---------------------------------------------------------------- enable pulls (en = 0)
-* g2 to vdd (MPV off), pbias to vdd, nbias, nt and o1 to vss
+* g2 to vdd (MPV off), pbias to vdd, nbias and nt to vss
 XMEG g2 en vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMEP pbias en vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMEN nbias enb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
