@@ -16,7 +16,7 @@ all: settle
 # the bench's log is printed as it grows, so a run of half an hour is never silent
 settle:
 	@echo "settling run at tt: pump, dividers and ring fit, then 10 us of loop (about 15 minutes)"
-	@signoff sim signoff/ridpll.toml settle --corner tt --out build/settle & run=$$!; \
+	@signoff sim bench/settle.toml settle --corner tt --out build/settle & run=$$!; \
 	  log=build/settle/spec/settle/tt/command.log; shown=0; \
 	  while kill -0 $$run 2>/dev/null; do \
 	    sleep 20; \

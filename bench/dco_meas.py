@@ -39,6 +39,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
+import cost
 import measure as waveform
 import slots
 
@@ -362,7 +363,7 @@ def _run_staircase(header, netlist, points, workdir, name, mode, grid=None, **kw
     with open(path, 'w') as fh:
         fh.write(deck_text(header, netlist, points, vdd, std, mode=mode, wave=wave, grid=grid, **kw))
     with slots.slot():
-        r = subprocess.run(ngspice_command(path), capture_output=True, text=True, cwd=workdir)
+        r = cost.run(ngspice_command(path), cost.label_of(workdir, name), cwd=workdir)
     out = r.stdout + r.stderr
     with open(path[:-3] + '.log', 'w') as fh:
         fh.write(out)
@@ -615,13 +616,13 @@ class Resident:
         return out
 
     def close(self):
-        if self.proc.poll() is None:
+        if not cost.exited(self.proc):
             try:
                 self.proc.stdin.write("quit\n")
                 self.proc.stdin.close()
             except (BrokenPipeError, OSError):
                 pass
-        self.proc.wait()
+        cost.wait(self.proc, cost.label_of(self.dir, self.name))
         self.log.close()
         if self._slot:
             self._slot.__exit__(None, None, None)

@@ -3,8 +3,8 @@
 
     python3 bench/plot_lock.py RUN_FOLDER OUT.png
 
-RUN_FOLDER is a run folder of bench/loop.py: the settling run's (settle_gaps.txt and its last
-settle_main*.txt) or the whole transistor loop's (loop_gaps.txt and loop.txt).
+RUN_FOLDER is a run folder of the settling run (bench/model_bench.py: settle_gaps.txt and its last
+settle_main*.txt) or of the whole transistor loop (bench/loop.py full: loop_gaps.txt and loop.txt).
 """
 import pathlib
 import sys

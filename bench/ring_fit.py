@@ -21,6 +21,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
+import cost
 import dco_meas
 import measure
 
@@ -52,7 +53,7 @@ print v(vrep) v(vp)
 .endc
 .end
 """)
-    r = subprocess.run(['ngspice', '-b', deck], capture_output=True, text=True, cwd=workdir)
+    r = cost.run(['ngspice', '-b', deck], cost.label_of(workdir, 'vrep'), cwd=workdir)
     out = r.stdout + r.stderr
     with open(deck[:-3] + '.log', 'w') as fh:
         fh.write(out)

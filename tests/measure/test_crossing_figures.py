@@ -10,7 +10,8 @@ import unittest
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..", "bench"))
 import blocks  # noqa: E402
 import dco_ends  # noqa: E402
-import loop  # noqa: E402
+import loop_common  # noqa: E402
+import model_bench  # noqa: E402
 
 
 def pump_table(up_unit=3.0, dn_unit=3.0, dvs=(-0.1, 0.0, 0.1)):
@@ -127,14 +128,14 @@ class CrossingHeader(unittest.TestCase):
         shutil.rmtree(self.dir)
 
     def test_corner_state(self):
-        self.assertEqual(loop.header_state(HEADER), "ss, 1.71 V, 125 C, res and cap high")
+        self.assertEqual(model_bench.header_state(HEADER), "ss, 1.71 V, 125 C, res and cap high")
 
     def test_moved_lines_only(self):
-        path, state = loop.crossing_header(self.env, "cold", temp=-40)
+        path, state = model_bench.crossing_header(self.env, "cold", temp=-40)
         self.assertEqual(state, "ss, 1.71 V, -40 C, res and cap high")
-        path, state = loop.crossing_header(self.env, "hot_low", vdd=1.62, temp=85)
+        path, state = model_bench.crossing_header(self.env, "hot_low", vdd=1.62, temp=85)
         self.assertEqual(state, "ss, 1.62 V, 85 C, res and cap high")
-        path, state = loop.crossing_header(self.env, "rc_low", rescap="low")
+        path, state = model_bench.crossing_header(self.env, "rc_low", rescap="low")
         self.assertEqual(state, "ss, 1.71 V, 125 C, res and cap low")
         text = path.read_text()
         self.assertIn("/kit/rescap/res_low__cap_low.spice", text)
@@ -144,10 +145,10 @@ class CrossingHeader(unittest.TestCase):
 
     def test_a_line_missing_fails(self):
         (self.dir / "header.spice").write_text(HEADER.replace(".temp 125\n", ""))
-        with self.assertRaises(loop.BenchError):
-            loop.crossing_header(self.env, "cold", temp=-40)
-        with self.assertRaises(loop.BenchError):
-            loop.header_state(HEADER.replace(".param vdd=1.71\n", ""))
+        with self.assertRaises(loop_common.BenchError):
+            model_bench.crossing_header(self.env, "cold", temp=-40)
+        with self.assertRaises(loop_common.BenchError):
+            model_bench.header_state(HEADER.replace(".param vdd=1.71\n", ""))
 
 
 if __name__ == "__main__":

@@ -1,4 +1,4 @@
-"""Short tests of the settling run's divider figures in bench/loop.py: fb's high fraction."""
+"""Short tests of the settling run's divider figures in bench/model_bench.py: fb's high fraction."""
 import os
 import sys
 import unittest
@@ -6,7 +6,8 @@ import unittest
 import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..", "bench"))
-import loop  # noqa: E402
+import loop_common  # noqa: E402
+import model_bench  # noqa: E402
 import measure  # noqa: E402
 
 
@@ -22,31 +23,31 @@ class HighFraction(unittest.TestCase):
         t, v = square(40e-9, 14e-9, 5, 3e-9)
         rises, _ = measure.crossings(t, v, 0.9, "rise")
         falls, _ = measure.crossings(t, v, 0.9, "fall")
-        self.assertAlmostEqual(loop.high_fraction(rises, falls), 0.35, delta=0.005)
+        self.assertAlmostEqual(model_bench.high_fraction(rises, falls), 0.35, delta=0.005)
 
     def test_swapped_edges_give_the_low_fraction(self):
         t, v = square(40e-9, 14e-9, 5, 3e-9)
         rises, _ = measure.crossings(t, v, 0.9, "rise")
         falls, _ = measure.crossings(t, v, 0.9, "fall")
-        self.assertAlmostEqual(loop.high_fraction(falls, rises), 0.65, delta=0.005)
+        self.assertAlmostEqual(model_bench.high_fraction(falls, rises), 0.65, delta=0.005)
 
     def test_fall_before_first_rise_is_ignored(self):
         rises = np.array([10.0, 50.0, 90.0])
         falls = np.array([2.0, 30.0, 70.0])
-        self.assertAlmostEqual(loop.high_fraction(rises, falls), 0.5)
+        self.assertAlmostEqual(model_bench.high_fraction(rises, falls), 0.5)
 
     def test_unequal_high_times_average(self):
         rises = np.array([0.0, 40.0, 80.0])
-        self.assertAlmostEqual(loop.high_fraction(rises, np.array([10.0, 70.0])), 0.5)
-        self.assertAlmostEqual(loop.high_fraction(rises, np.array([30.0, 50.0])), 0.5)
+        self.assertAlmostEqual(model_bench.high_fraction(rises, np.array([10.0, 70.0])), 0.5)
+        self.assertAlmostEqual(model_bench.high_fraction(rises, np.array([30.0, 50.0])), 0.5)
 
     def test_garbled(self):
-        with self.assertRaises(loop.BenchError):
-            loop.high_fraction([1.0], [2.0])
-        with self.assertRaises(loop.BenchError):
-            loop.high_fraction([5.0, 45.0], [1.0, 2.0])
-        with self.assertRaises(loop.BenchError):
-            loop.high_fraction([0.0, 40.0], [])
+        with self.assertRaises(loop_common.BenchError):
+            model_bench.high_fraction([1.0], [2.0])
+        with self.assertRaises(loop_common.BenchError):
+            model_bench.high_fraction([5.0, 45.0], [1.0, 2.0])
+        with self.assertRaises(loop_common.BenchError):
+            model_bench.high_fraction([0.0, 40.0], [])
 
 
 if __name__ == "__main__":

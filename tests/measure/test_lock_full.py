@@ -1,4 +1,4 @@
-"""Short tests of the whole transistor loop's figures and run in parts (bench/measure.py, bench/loop.py):
+"""Short tests of the whole transistor loop's figures and run in parts (bench/measure.py, bench/loop_common.py, bench/loop.py):
 known answers, swapped signs, garbled input."""
 import math
 import os
@@ -9,6 +9,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..", "bench"))
 import loop  # noqa: E402
+import loop_common  # noqa: E402
 import measure  # noqa: E402
 
 PS = 1e-12
@@ -86,16 +87,15 @@ class TrackTrace(unittest.TestCase):
 
     def test_rows_take_their_edges_times(self):
         edges = [10e-9 * i for i in range(1, 11)]
-        rows = loop.track_trace(self.LOG, edges)
+        rows = loop_common.track_trace(self.LOG, edges)
         self.assertEqual(rows, [(70e-9, 12288, 1, 9, 44), (80e-9, -20, 0, 8, 43)])
 
     def test_an_edge_beyond_the_deck_fails(self):
-        with self.assertRaises(loop.BenchError):
-            loop.track_trace(self.LOG, [10e-9 * i for i in range(1, 8)])
+        with self.assertRaises(loop_common.BenchError):
+            loop_common.track_trace(self.LOG, [10e-9 * i for i in range(1, 8)])
 
     def test_the_ten_cycle_runs_still_read_the_line(self):
-        import cycles
-        got = cycles.accumulator_trace(self.LOG, [10e-9 * i for i in range(1, 11)])
+        got = loop.accumulator_trace(self.LOG, [10e-9 * i for i in range(1, 11)])
         self.assertEqual(got, [(70e-9, 12288, 1), (80e-9, -20, 0)])
 
 
@@ -103,13 +103,13 @@ class TransientInParts(unittest.TestCase):
     VECTORS = "v(ref) v(fb)"
 
     def test_one_go_writes_once_at_the_end(self):
-        lines = loop.transient_lines(25e-12, 1e-6, self.VECTORS)
+        lines = loop_common.transient_lines(25e-12, 1e-6, self.VECTORS)
         self.assertTrue(lines[0].startswith("tran "))
         self.assertEqual(lines[-1], "wrdata loop.txt v(ref) v(fb)")
         self.assertFalse(any(line.startswith(("stop", "resume")) for line in lines))
 
     def test_parts_pause_write_and_resume_to_the_end(self):
-        lines = loop.transient_lines(25e-12, 1e-6, self.VECTORS, parts=[0.2e-6, 0.6e-6])
+        lines = loop_common.transient_lines(25e-12, 1e-6, self.VECTORS, parts=[0.2e-6, 0.6e-6])
         stops = [line for line in lines if line.startswith("stop when time")]
         self.assertEqual(stops, ["stop when time > 2.000000e-07", "stop when time > 6.000000e-07"])
         order = [line.split()[0] for line in lines if line.split()[0] in ("stop", "tran", "resume", "delete", "shell")]
