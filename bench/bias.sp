@@ -1,95 +1,153 @@
-* bias design bench (ridpll): reference current, enable, start-up on a supply ramp; schematic
+* bias: reference and amplifier currents, start-up, enable and supply step, each bias loaded by a pump (ridpll)
 *
-* Run through the block runner, which supplies header.spice (corner) and cells.spice:
-*     python3 bench/blocks.py bias tt|ss|ff
-*
-* Each bias block is loaded by a pump (cp, code 63, enabled, up and dn low), its real load on
-* nbias and pbias. The current is read from two probe devices that copy the reference devices
-* named in bias.sp (nfet 7 x W=2 L=2 on nbias, pfet 8 x W=4 L=2 on pbias) into 0.9 V sources.
-*   A: vdd steady, en high          -> reference current, node voltages, supply current
-*   B: vdd steady, en low (buffer)  -> off: nbias, pbias, supply current
-*   C: vdd ramps 0 -> vdd in 100 ns -> start-up time (probe current within 5% of final)
-*   D: vdd ramps 0 -> vdd in 10 us  -> start-up on a slow ramp
-* en of C and D is tied to their own ramping supply through a kit buffer (en follows the supply).
+* Every bias is loaded as in the IP by a pump (cp at code 63, enabled) on the same supply. Currents are
+* read from probe copies of the reference devices (nbias and ntail: nfet 7 x W=2 L=2; pbias: pfet
+* 8 x W=4 L=2) into 0.9 V.
 
-.include header.spice
-.include cells.spice
+* ---- supplies
+* a: steady, +90 mV in 1 ns at 1 us; b: steady, en low; c: 0 -> vdd in 100 ns; d: 0 -> vdd in 100 us
+Va va 0 pwl(0 {vdd} 1u {vdd} 1.001u {vdd+0.09})
+Vb vb 0 {vdd}
+Vc vc 0 pwl(0 0 100n {vdd})
+Vd vd 0 pwl(0 0 100u {vdd})
+Vl vl 0 {vdd}
+
+* ---- bias supply current, apart from the pump's (a, b)
+Vma va vab 0
+Vmb vb vbb 0
+
+* ---- enables and pump inputs through kit buffers; c and d take en from their own ramping supply
+Vsu su 0 0
+Vsh sh 0 {vdd}
+Vsl sl 0 0
+Xbu su 0 0 vl vl upa sky130_fd_sc_hd__buf_1
+Xbh sh 0 0 vl vl hi sky130_fd_sc_hd__buf_1
+Xbl sl 0 0 vl vl lo sky130_fd_sc_hd__buf_1
+Xbc vc 0 0 vc vc enc sky130_fd_sc_hd__buf_1
+Xbd vd 0 0 vd vd end sky130_fd_sc_hd__buf_1
+
+* ---- a: running, pump at code 63 with vp held at vrep, up from upa
+Xa vab 0 va nba pba nta bias
+Xpa va 0 upa lo hi hi hi hi hi hi hi nba pba vpa vra nta cp
+Vvp vpa vra 0
+
+* ---- b: en low
+Xb vbb 0 lo nbb pbb ntb bias
+Xpb vb 0 lo lo hi hi hi hi hi hi hi nbb pbb vpb vrb ntb cp
+
+* ---- c, d: supply ramps, en following the supply
+Xc vc 0 enc nbc pbc ntc bias
+Xpc vc 0 0 0 vc vc vc vc vc vc vc nbc pbc vpc vrc ntc cp
+Xd vd 0 end nbd pbd ntd bias
+Xpd vd 0 0 0 vd vd vd vd vd vd vd nbd pbd vpd vrd ntd cp
+
+* ---- probes
+Vra pra 0 0.9
+XPRA pra nba 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 m=7 mult=7 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Vta pta 0 0.9
+XPTA pta nta 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 m=7 mult=7 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Vpa ppa 0 0.9
+XPPA ppa pba vl vl sky130_fd_pr__pfet_01v8 W=4 L=2 m=8 mult=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Vrc prc 0 0.9
+XPRC prc nbc 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 m=7 mult=7 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Vtc ptc 0 0.9
+XPTC ptc ntc 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 m=7 mult=7 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Vrd prd 0 0.9
+XPRD prd nbd 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 m=7 mult=7 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Vtd ptd 0 0.9
+XPTD ptd ntd 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 m=7 mult=7 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* ---- a copy of the pump's R (9 units in series)
+Vr rr 0 1
+XR1 rr r1 0 sky130_fd_pr__res_high_po w=1 l=33.4
+XR2 r1 r2 0 sky130_fd_pr__res_high_po w=1 l=33.4
+XR3 r2 r3 0 sky130_fd_pr__res_high_po w=1 l=33.4
+XR4 r3 r4 0 sky130_fd_pr__res_high_po w=1 l=33.4
+XR5 r4 r5 0 sky130_fd_pr__res_high_po w=1 l=33.4
+XR6 r5 r6 0 sky130_fd_pr__res_high_po w=1 l=33.4
+XR7 r6 r7 0 sky130_fd_pr__res_high_po w=1 l=33.4
+XR8 r7 r8 0 sky130_fd_pr__res_high_po w=1 l=33.4
+XR9 r8 0 0 sky130_fd_pr__res_high_po w=1 l=33.4
+
 .options method=trap
-
-vda vda 0 {vdd}
-vdb vdb 0 {vdd}
-vdc vdc 0 pwl(0 0 1u 0 1.1u {vdd})
-vdd_d vdd_d 0 pwl(0 0 1u 0 11u {vdd})
-vdl vdl 0 {vdd}
-vla vla 0 {vdd}
-vlb vlb 0 {vdd}
-
-* enables through kit buffers
-ven_b s_enb 0 0
-xbe_b s_enb 0 0 vdl vdl enb sky130_fd_sc_hd__buf_1
-xbe_c vdc 0 0 vdc vdc enc sky130_fd_sc_hd__buf_1
-xbe_d vdd_d 0 0 vdd_d vdd_d end sky130_fd_sc_hd__buf_1
-
-* devices under test
-xa vda 0 vda nba pba bias
-xb vdb 0 enb nbb pbb bias
-xc vdc 0 enc nbc pbc bias
-xd vdd_d 0 end nbd pbd bias
-
-* loads: a pump each (code 63, en high, up = dn = 0); A's and B's pumps on their own supplies
-xla vla 0 0 0 vla vla vla vla vla vla vla nba pba vpa vra cp
-xlb vlb 0 0 0 vlb vlb vlb vlb vlb vlb vlb nbb pbb vpb vrb cp
-xlc vdc 0 0 0 vdc vdc vdc vdc vdc vdc vdc nbc pbc vpc vrc cp
-xld vdd_d 0 0 0 vdd_d vdd_d vdd_d vdd_d vdd_d vdd_d vdd_d nbd pbd vpd vrd cp
-
-* probes (copies of the reference devices into 0.9 V)
-vpna pna 0 0.9
-xpna pna nba 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 m=7 mult=7 ad=0.58 as=0.58 pd=4.58 ps=4.58
-vppa ppa 0 0.9
-xppa ppa pba vda vda sky130_fd_pr__pfet_01v8 W=4 L=2 m=8 mult=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-vpnc pnc 0 0.9
-xpnc pnc nbc 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 m=7 mult=7 ad=0.58 as=0.58 pd=4.58 ps=4.58
-vpnd pnd 0 0.9
-xpnd pnd nbd 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 m=7 mult=7 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
 .control
 set num_threads=1
-op
-let in_ua = -vpna#branch*1e6
-let ip_ua = vppa#branch*1e6
-let nb_v = v(nba)
-let pb_v = v(pba)
-let vsg_v = v(vda) - v(pba)
-let nboff = v(nbb)
-let pboff_below_vdd = (v(vdb) - v(pbb))*1e3
-echo "fig iref_nbias_ua = $&in_ua"
-echo "fig iref_pbias_ua = $&ip_ua"
-echo "fig nbias_v = $&nb_v"
-echo "fig pbias_vsg_v = $&vsg_v"
-echo "fig off_nbias_v = $&nboff"
-echo "fig off_pbias_below_vdd_mv = $&pboff_below_vdd"
-* supply of the bias block alone (A and B: the pumps have their own sources vla, vlb; vda also
-* feeds the pfet probe, which is subtracted)
-let isup_on = -vda#branch*1e6 - ip_ua
-let isup_off = -vdb#branch*1e6
-echo "fig bias_supply_on_ua = $&isup_on"
-echo "fig bias_supply_off_ua = $&isup_off"
 
-tran 2n 16u 0 5n
-meas tran ic_end avg i(vpnc) from=2.9u to=3u
-meas tran id_end avg i(vpnd) from=15.5u to=16u
-let ic95 = 0.95*ic_end
-let id95 = 0.95*id_end
-meas tran tc95 when i(vpnc)=$&ic95 cross=1
-meas tran td95 when i(vpnd)=$&id95 cross=1
-let c_ua = -ic_end*1e6
-let d_ua = -id_end*1e6
-let c_ns = (tc95 - 1.1u)*1e9
-let d_ns = (td95 - 11u)*1e9
-echo "fig ramp100ns_final_ua = $&c_ua"
-echo "fig ramp100ns_settle95_after_ramp_end_ns = $&c_ns"
-echo "fig ramp10us_final_ua = $&d_ua"
-echo "fig ramp10us_settle95_after_ramp_end_ns = $&d_ns"
-wrdata bias_start_wave.txt v(vdc) i(vpnc) v(vdd_d) i(vpnd)
+* ---- operating point, pump idle
+op
+let iref_ua = -vra#branch*1e6
+let iref_pbias_ua = vpa#branch*1e6
+let itail_ua = -vta#branch*1e6
+let r_kohm = -1/vr#branch/1e3
+let supply_on_ua = vma#branch*1e6
+let supply_off_ua = vmb#branch*1e6
+let off_nbias_mv = v(nbb)*1e3
+let off_ntail_mv = v(ntb)*1e3
+let off_pbias_below_vdd_mv = (v(vb) - v(pbb))*1e3
+let start_node_mv = v(xa.start)*1e3
+print iref_ua
+print iref_pbias_ua
+print itail_ua
+print r_kohm
+print supply_on_ua
+print supply_off_ua
+print off_nbias_mv
+print off_ntail_mv
+print off_pbias_below_vdd_mv
+print start_node_mv
+set rk = "$&r_kohm"
+set idle = "$&vvp#branch"
+
+* ---- Icp at code 63: up held, less the idle current
+let vh = v(vl)
+alter Vsu dc = $&vh
+op
+let icp63_ua = (vvp#branch - $idle)*1e6
+let icp_r63_v = icp63_ua*$rk*1e-3
+print icp63_ua
+print icp_r63_v
+destroy all
+
+* ---- supply step (a, up held) and the fast ramp (c)
+tran 0.2n 3u 0 1n
+let before = (time gt 0.8u)*(time lt 0.99u)
+let after = (time gt 2.8u)
+let icp_before = vecmax(i(Vvp)*before)
+let icp_after = vecmax(i(Vvp)*after)
+let dev = abs(i(Vvp)/icp_before - 1)*(time gt 1u)
+let step_peak_pct = vecmax(dev)*100
+let step_settled_pct = (icp_after/icp_before - 1)*100
+let rc_end = vecmax(-i(Vrc)*after)
+let tc_end = vecmax(-i(Vtc)*after)
+let rc_out = abs(-i(Vrc)/rc_end - 1) gt 0.05
+let tc_out = abs(-i(Vtc)/tc_end - 1) gt 0.05
+let start_fast_ref_ns = vecmax(rc_out*time)*1e9
+let start_fast_tail_ns = vecmax(tc_out*time)*1e9
+let ramp_fast_ref_ua = rc_end*1e6
+let ramp_fast_tail_ua = tc_end*1e6
+print step_peak_pct
+print step_settled_pct
+print start_fast_ref_ns
+print start_fast_tail_ns
+print ramp_fast_ref_ua
+print ramp_fast_tail_ua
+wrdata bias_start_fast.txt v(vc) i(Vrc) i(Vtc) i(Vvp)
+destroy all
+
+* ---- slow ramp (d)
+tran 10n 150u 0 50n
+let after = time gt 140u
+let rd_end = vecmax(-i(Vrd)*after)
+let td_end = vecmax(-i(Vtd)*after)
+let rd_out = abs(-i(Vrd)/rd_end - 1) gt 0.05
+let td_out = abs(-i(Vtd)/td_end - 1) gt 0.05
+let start_slow_ref_us = vecmax(rd_out*time)*1e6
+let start_slow_tail_us = vecmax(td_out*time)*1e6
+let ramp_slow_ref_ua = rd_end*1e6
+let ramp_slow_tail_ua = td_end*1e6
+print start_slow_ref_us
+print start_slow_tail_us
+print ramp_slow_ref_ua
+print ramp_slow_tail_ua
 .endc
 .end

@@ -14,7 +14,9 @@ build/blocks/BLOCK_CORNER/, writes there
 
 and runs ngspice in batch mode in that folder (one process, one thread). The deck prints its
 figures as `fig name = value` lines; the runner copies them to stdout and exits non-zero if
-ngspice fails or prints no figure.
+ngspice fails or prints no figure. bench/bias.sp is a signoff deck (bench bias of
+signoff/ridpll.toml), printing `name = value`: the runner adds the two .include lines after its
+title and copies those lines too.
 
 Under signoff (BLOCK alone) the run folder is $SIGNOFF_DIR/BLOCK, header.spice includes $SIGNOFF_HEADER,
 cells.spice includes the kit's hd cells and $SIGNOFF_NETLIST, and the figures are printed as
@@ -159,6 +161,10 @@ def main():
         f.write(cell_lines)
     with open(os.path.join(ROOT, "bench", block + ".sp")) as f:
         deck = f.read()
+    if ".include header.spice" not in deck:
+        # a signoff deck (bench/bias.sp) names no models or cells of its own
+        title, rest = deck.split("\n", 1)
+        deck = f"{title}\n.include header.spice\n.include cells.spice\n{rest}"
     with open(os.path.join(run, block + ".sp"), "w") as f:
         f.write(deck)
     env = dict(os.environ, OMP_NUM_THREADS="1")
@@ -167,6 +173,8 @@ def main():
     with open(os.path.join(run, "ngspice.log"), "w") as f:
         f.write(p.stdout + p.stderr)
     figures = [l.strip() for l in p.stdout.splitlines() if l.startswith("fig ")]
+    if block == "bias":
+        figures = ["fig " + l.strip() for l in p.stdout.splitlines() if re.match(r"^\w+ = \S+$", l.strip())]
     for l in figures:
         print(l[4:] if name is None else f"{name} {l[4:]}")
     table = [l.strip()[4:] for l in p.stdout.splitlines() if l.startswith("tab ")]

@@ -26,7 +26,7 @@ vdd2 vdd2 0 {vdd}
 vdd3 vdd3 0 {vdd}
 vdl vdl 0 {vdd}
 
-xbias vddb 0 vddb nb pb bias
+xbias vddb 0 vddb nb pb nt bias
 
 * digital sources and kit buffers (the buffers run on vdl)
 vs_t0 s_t0 0 0
@@ -55,12 +55,12 @@ vs_e3 s_e3 0 dc 0 pwl(0 0 300n 0 300.1n {vdd})
 xb_e3 s_e3 0 0 vdl vdl en3 sky130_fd_sc_hd__buf_1
 
 * X1: vp forced to vrep + dv
-x1 vdd1 0 up1 dn1 vdl t0 t1 t2 t3 t4 t5 nb pb vp1 vrep1 cp
+x1 vdd1 0 up1 dn1 vdl t0 t1 t2 t3 t4 t5 nb pb vp1 vrep1 nt cp
 vvp vp1 vrep1 dc 0
 * X2: vp free
-x2 vdd2 0 up2 dn2 en2 t0 t1 t2 t3 t4 t5 nb pb vp2 vrep2 cp
+x2 vdd2 0 up2 dn2 en2 t0 t1 t2 t3 t4 t5 nb pb vp2 vrep2 nt cp
 * X3: up and dn low, en rising at 300 ns
-x3 vdd3 0 0 0 en3 t0 t1 t2 t3 t4 t5 nb pb vp3 vrep3 cp
+x3 vdd3 0 0 0 en3 t0 t1 t2 t3 t4 t5 nb pb vp3 vrep3 nt cp
 
 * copies of R and Cr
 vrr rr 0 dc 1

@@ -193,7 +193,7 @@ def measure_pump(env, kit):
 .include {kit}
 Vdd vdd 0 {{vdd}}
 Vdl vdl 0 {{vdd}}
-Xb bvdd 0 vdd nbias pbias bias
+Xb bvdd 0 vdd nbias pbias ntail bias
 Vbb bvdd 0 {{vdd}}
 Ven sen 0 {{vdd}}
 Vu su 0 0
@@ -203,7 +203,7 @@ Xben sen 0 0 vdl vdl en sky130_fd_sc_hd__buf_1
 Xbu su 0 0 vdl vdl up sky130_fd_sc_hd__buf_1
 Xbd sd 0 0 vdl vdl dn sky130_fd_sc_hd__buf_1
 {chr(10).join(f'Xbt{i} st{i} 0 0 vdl vdl t{i} sky130_fd_sc_hd__buf_1' for i in range(6))}
-Xcp vdd 0 up dn en t0 t1 t2 t3 t4 t5 nbias pbias vp vrep cp
+Xcp vdd 0 up dn en t0 t1 t2 t3 t4 t5 nbias pbias vp vrep ntail cp
 * vp held at vrep by a follower of vrep's own value: a 0 V source from a copy node that the
 * control section sets to the measured vrep (two passes below)
 Vfrc vp vfix 0
@@ -249,13 +249,13 @@ echo ir50 0 $&ir5
 Vdd vdd 0 {{vdd}}
 Vdl vdl 0 {{vdd}}
 Vbb bvdd 0 {{vdd}}
-Xb bvdd 0 vdd nbias pbias bias
+Xb bvdd 0 vdd nbias pbias ntail bias
 Ven sen 0 {{vdd}}
 Xben sen 0 0 vdl vdl en sky130_fd_sc_hd__buf_1
 Xbu 0 0 0 vdl vdl up sky130_fd_sc_hd__buf_1
 Xbd 0 0 0 vdl vdl dn sky130_fd_sc_hd__buf_1
 Xbt 0 0 0 vdl vdl t0 sky130_fd_sc_hd__buf_1
-Xcp vdd 0 up dn en t0 t0 t0 t0 t0 t0 nbias pbias vp vrep cp
+Xcp vdd 0 up dn en t0 t0 t0 t0 t0 t0 nbias pbias vp vrep ntail cp
 Ikick 0 vp PULSE(0 10u 20n 10p 10p 1n 1)
 .options method=trap
 .control

@@ -38,10 +38,10 @@ xpb vddp 0 refb fbb upb dnb pfd
 xpc vddp 0 refc fbc upc dnc pfd
 
 * loads: the pump's inputs (a cp each, code 40 = 101000, enabled), one bias
-xbias vdd 0 vdd nb pb bias
-xca vdd 0 upa dna vdd 0 0 0 vdd 0 vdd nb pb vpa vrepa cp
-xcb vdd 0 upb dnb vdd 0 0 0 vdd 0 vdd nb pb vpb vrepb cp
-xcc vdd 0 upc dnc vdd 0 0 0 vdd 0 vdd nb pb vpc vrepc cp
+xbias vdd 0 vdd nb pb nt bias
+xca vdd 0 upa dna vdd 0 0 0 vdd 0 vdd nb pb vpa vrepa nt cp
+xcb vdd 0 upb dnb vdd 0 0 0 vdd 0 vdd nb pb vpb vrepb nt cp
+xcc vdd 0 upc dnc vdd 0 0 0 vdd 0 vdd nb pb vpc vrepc nt cp
 
 .control
 set num_threads=1

@@ -43,8 +43,8 @@ def vrep_at(header, netlist, workdir):
 .include {header}
 .include {netlist}
 Vdd vdd 0 {{vdd}}
-Xb vdd 0 vdd nbias pbias bias
-Xcp vdd 0 0 0 0 0 0 0 0 vdd 0 nbias pbias vp vrep cp
+Xb vdd 0 vdd nbias pbias ntail bias
+Xcp vdd 0 0 0 0 0 0 0 0 vdd 0 nbias pbias vp vrep ntail cp
 .control
 set num_threads=1
 op

@@ -56,9 +56,9 @@ Xb_t5 trim5 vss vss vdd vdd tb5 sky130_fd_sc_hd__buf_1
 Vbias_en bias_en 0 {vdd}
 
 * TRANSISTOR BLOCKS
-Xbias vdd vss ben nbias pbias bias
+Xbias vdd vss ben nbias pbias ntail bias
 Xpfd vdd vss ref fb up dn pfd
-Xcp vdd vss up dn pen tb0 tb1 tb2 tb3 tb4 tb5 nbias pbias vp vrep cp
+Xcp vdd vss up dn pen tb0 tb1 tb2 tb3 tb4 tb5 nbias pbias vp vrep ntail cp
 Xbbpd vdd vss ref fb late bbpd
 Xwd vdd vss wdclk wdosc
 

@@ -1,6 +1,6 @@
 * cp: 6-bit binary-weighted charge pump with R to a replica buffer, ripple C and vp clamp (ridpll)
 *
-* ports: vdd vss up dn en trim0 trim1 trim2 trim3 trim4 trim5 nbias pbias vp vrep
+* ports: vdd vss up dn en trim0 trim1 trim2 trim3 trim4 trim5 nbias pbias vp vrep ntail
 *
 * Icp = code x I_unit, code = trim5..trim0 (8..63 in use), I_unit = one nbias finger (nfet
 * W=2 L=2, ~3 uA at the bias block's 21 uA reference): ~24..190 uA, steps <= 1/8 = 12.5%.
@@ -17,7 +17,8 @@
 *  R            res_high_po, 9 x (w=1 l=33.4) ~ 100 kOhm (tt) from vp to vrep: the MOS-capacitor
 *               load's K_vp at ff, N = 16 needs 2x the Icp*R that 45 kOhm gave at code 63
 *  Cr           MIM 12 x 12 um ~ 0.30 pF (tt) from vp to vss: R*Cr pole ~ 5.3 MHz (tt), 4x f_c
-*  vrep         two-stage Miller OTA in unity gain on 7/18 of vdd from a res_high_po divider; its class-A
+*  vrep         two-stage Miller OTA in unity gain on 7/18 of vdd from a res_high_po divider, its tail
+*               and standing sink from ntail (the bias block's amplifier current); a second class-A
 *               sink follows Icp (copy of MND) so it can absorb a whole dummy current
 *  clamp        pfet / nfet followers on vp whose gates sit one VGS (replicas 4x, biased well below
 *               1 uA) beyond the divider's taps vrep+100 mV / vrep-100 mV; they barely load R near
@@ -25,7 +26,7 @@
 *               without gain cannot do better without loading R; see the pump datasheet)
 *
 * Multi-finger devices carry mult=m as well as m: the kit's mismatch term scales as 1/sqrt(mult).
-.subckt cp vdd vss up dn en trim0 trim1 trim2 trim3 trim4 trim5 nbias pbias vp vrep
+.subckt cp vdd vss up dn en trim0 trim1 trim2 trim3 trim4 trim5 nbias pbias vp vrep ntail
 
 * ---------------------------------------------------------------- enable
 XIE1 enb en vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -137,17 +138,17 @@ XV18 w1 vss vss sky130_fd_pr__res_high_po w=1 l=6.5
 XCVM vm vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * ---------------------------------------------------------------- vrep buffer
-* stage 1: LVT nfet pair (tail node ~0.35 V at vm = 0.86 V, ss), pfet mirror; tail 4 units ~12 uA
+* stage 1: LVT nfet pair, pfet mirror; tail 4 units of ntail
 * diode side gate = vrep, output side gate = vm: with the inverting stage 2 the loop is negative
-XBT bt nbias vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XBT bt ntail vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XBI1 bd vrep bt vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XBI2 bo vm bt vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XBL1 bd bd vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=1 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XBL2 bo bd vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=1 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* stage 2: pfet common source; class-A sink = 7 units (~21 uA) + a copy of Icp, so the buffer can
+* stage 2: pfet common source; class-A sink = 7 units of ntail + a copy of Icp, so the buffer can
 * take a whole dummy current (continuous dn) while vrep stays put
 XBO vrep bo vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=0.5 m=8 mult=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XBS1 vrep nbias vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 m=7 mult=7 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XBS1 vrep ntail vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 m=7 mult=7 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XBS2 vrep ng vss vss sky130_fd_pr__nfet_01v8 W=12 L=2 m=4 mult=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
 * Miller compensation with a nulling resistor (~2.5 kOhm)
 XBRZ bo bz vss sky130_fd_pr__res_high_po w=1 l=6.5

@@ -42,9 +42,9 @@ Xb_d2 pdiv2 vss vss vdd vdd db2 sky130_fd_sc_hd__buf_1
 Xb_oe oen vss vss vdd vdd oeb sky130_fd_sc_hd__buf_1
 
 * ---- bias, proportional path, detectors
-Xbias vdd vss ben nbias pbias bias
+Xbias vdd vss ben nbias pbias ntail bias
 Xpfd  vdd vss ref fb up dn pfd
-Xcp   vdd vss up dn pen tb0 tb1 tb2 tb3 tb4 tb5 nbias pbias vp vrep cp
+Xcp   vdd vss up dn pen tb0 tb1 tb2 tb3 tb4 tb5 nbias pbias vp vrep ntail cp
 Xbbpd vdd vss ref fb late bbpd
 
 * ---- oscillator (cells/dco.sp: dco_line, dco_mux, dco_fine and their code buffers)

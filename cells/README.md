@@ -9,8 +9,8 @@ Port orders are fixed once a bench uses them. Every block has `vdd vss` first.
 
 | block | ports (in order) | meaning |
 |---|---|---|
-| bias | `vdd vss en nbias pbias` | a fraction of vdd over two units of the pump's resistor, held by a two-stage OTA, so the pump's Icp·R holds over temperature and the res corner; nbias/pbias are mirror gates (see bias.sp for the reference devices) |
-| cp | `vdd vss up dn en trim0 trim1 trim2 trim3 trim4 trim5 nbias pbias vp vrep` | 6-bit binary pump; up sources current into vp (vp rises), dn sinks; vp has R (res_high_po) to vrep and Cr (MIM) to vss; vrep is the replica buffer's output |
+| bias | `vdd vss en nbias pbias ntail` | a fraction of vdd over two units of the pump's resistor, held by a two-stage OTA, so the pump's Icp·R holds over temperature and the res corner (nbias, pbias); a beta multiplier with start-up for the amplifiers' tails (ntail). All three are mirror gates (see bias.sp for the reference devices) |
+| cp | `vdd vss up dn en trim0 trim1 trim2 trim3 trim4 trim5 nbias pbias vp vrep ntail` | 6-bit binary pump; up sources current into vp (vp rises), dn sinks; vp has R (res_high_po) to vrep and Cr (MIM) to vss; vrep is the replica buffer's output, whose tail and standing sink mirror ntail |
 | pfd | `vdd vss ref fb up dn` | tri-state PFD; up while ref leads fb |
 | bbpd | `vdd vss ref fb late` | StrongARM sense amplifier clocked by ref's rising edge, sampling fb; late = 1 when fb lags ref |
 | dco_line | `vdd vss en osc t0 .. t(2^m-1)` | enable NAND (en, osc) then 2^m coarse cells; t0 is the NAND's output |
