@@ -94,8 +94,8 @@ XMNA ntail ntail vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 m=7 mult=7 ad=0.58 as=0
 
 * ---------------------------------------------------------------- start-up
 * MSP charges start while en = 1 and the core is off, so MSI draws current from pcore and the core
-* starts. Once ntail is up MSN (about 5 uA) holds start near vss against MSP (well under 1 uA) and MSI
-* is off. MSK holds start low while en = 0.
+* starts. Once ntail is up MSN (two of MNA's seven units, 4..8 uA) holds start within 40 mV of vss
+* against MSP's 1..2 uA, and MSI is off. MSK holds start low while en = 0.
 XMSP start enb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMSN start ntail vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMSK start enb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
