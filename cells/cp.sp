@@ -3,7 +3,7 @@
 * ports: vdd vss up dn en trim0 trim1 trim2 trim3 trim4 trim5 nbias pbias vp vrep ntail
 *
 * Icp = code x I_unit, code = trim5..trim0 (8..63 in use), I_unit = one nbias finger (nfet
-* W=2 L=2, ~3 uA at the bias block's 21 uA reference): ~24..190 uA, steps <= 1/8 = 12.5%.
+* W=2 L=2): 2.6 uA at tt, 2.1 at ss, 3.3 at ff, so 17..210 uA over the codes, steps <= 1/8 = 12.5%.
 * up = 1 sources Icp into vp (vp rises), dn = 1 sinks Icp from vp. en = 0: pump off, vp = vrep.
 * en steers, it does not switch the sources: with en = 0 both currents run in their dummy paths to
 * vrep, where they cancel, so turning the pump on moves no current in vrep's buffer. (Switching the
@@ -85,7 +85,8 @@ XMNDN sd ng vss vss sky130_fd_pr__nfet_01v8 W=12 L=2 m=4 mult=4 ad=3.48 as=3.48 
 
 * ---------------------------------------------------------------- steering switches
 * up pair: pfets with their well tied to su (no body effect: su sits only ~1 V above vss, and the
-* kit's pfet |Vth| with the well at vdd would need su > 1.2 V); W=12 keeps su - vp < 0.2 V at 190 uA
+* kit's pfet |Vth| with the well at vdd would need su > 1.2 V); W=12: su - vp is 0.21..0.50 V at
+* code 63 with vp at vrep over the corners and crossings, the most at ss and -40 C
 XMUP vp upb su su sky130_fd_pr__pfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XMUD vrep upt su su sky130_fd_pr__pfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 * dn pair: LVT nfets (source near 0.8 V), W=8 for < 0.1 V drop at 190 uA at ss
