@@ -3,12 +3,14 @@
 bench/blocks.py writes under build/blocks/ (run `python3 bench/blocks.py BLOCK CORNER` first).
 
     python3 bench/plot_pump.py
+    python3 bench/plot_pump.py RUN       the bias plot alone, from a signoff run folder of bench bias
 
 writes doc/blocks/pump_icp.png (pump current per code, tt/ss/ff), pump_clamp.png (clamp
 transient, code 63), pump_pfd.png (PFD outputs and vp, tt) and pump_bias_start.png (bias
 start-up on a 100 ns supply ramp, tt/ss/ff), and prints the per-code summary of each corner.
 """
 import os
+import sys
 
 import matplotlib
 matplotlib.use("Agg")
@@ -117,22 +119,26 @@ def pfd():
     plt.close(fig)
 
 
-def bias():
+def bias(run=None):
+    """Start-up on the 100 ns ramp from bench/bias.sp's bias_start_fast.txt: from build/blocks/bias_CORNER,
+    or with run, a signoff run folder, from its spec/bias/CORNER."""
     fig, ax = plt.subplots(figsize=(6.5, 3.2))
     for c in CORNERS:
-        p = os.path.join(RUNS, f"bias_{c}", "bias_start_wave.txt")
+        p = (os.path.join(run, "spec", "bias", c, "bias_start_fast.txt") if run
+             else os.path.join(RUNS, f"bias_{c}", "bias_start_fast.txt"))
         if not os.path.exists(p):
             continue
-        t, (vdc, ic, vdd_d, idd) = wave(p)
-        m = t < 1.4e-6
-        ax.plot(t[m] * 1e9, -ic[m] * 1e6, color=COLORS[c], label=f"{c} reference current")
-        ax.plot(t[m] * 1e9, vdc[m] * 10, color=COLORS[c], ls=":", label=f"{c} vdd x 10")
+        t, (vc, iref, itail, _) = wave(p)
+        m = t < 0.6e-6
+        ax.plot(t[m] * 1e9, -iref[m] * 1e6, color=COLORS[c], label=f"{c} reference (nbias)")
+        ax.plot(t[m] * 1e9, -itail[m] * 1e6, color=COLORS[c], ls="--", label=f"{c} beta multiplier (ntail)")
+        ax.plot(t[m] * 1e9, vc[m] * 10, color=COLORS[c], ls=":", label=f"{c} vdd x 10")
     ax.set_xlabel("time (ns)")
     ax.set_ylabel("uA  /  V x 10")
-    ax.set_title("bias bench (bench/bias.sp), 100 ns vdd ramp, schematic", fontsize=9)
-    ax.set_xlim(950, 1300)
+    ax.set_title("bias bench (bench/bias.sp), 0 -> vdd in 100 ns, schematic", fontsize=9)
+    ax.set_ylim(0, 60)
     ax.grid(True, alpha=0.3)
-    ax.legend(fontsize=6)
+    ax.legend(fontsize=6, ncol=3)
     fig.tight_layout()
     fig.savefig(os.path.join(OUT, "pump_bias_start.png"), dpi=90)
     plt.close(fig)
@@ -140,7 +146,10 @@ def bias():
 
 if __name__ == "__main__":
     os.makedirs(OUT, exist_ok=True)
-    icp()
-    clamp()
-    pfd()
-    bias()
+    if len(sys.argv) > 1:
+        bias(sys.argv[1])
+    else:
+        icp()
+        clamp()
+        pfd()
+        bias()
