@@ -46,7 +46,7 @@ Cw_osc osc vss 2f ; wire load estimate
 * LVT, not the regular pfet: dQ/dvp is the flat Cox*A only once the channel has formed at the vp the
 * pump holds. The regular pfet (W = 10) at vp = vdd/2 sat near its threshold, so dQ/dvp followed the
 * temperature (8 fF at ss -40 C, 40 fF at ss 125 C, 68..75 fF formed) and K_vp with it. The LVT pfet
-* at vrep = 7/18 of vdd (cells/cp.sp) gives 68..77 fF at every corner and crossing.
+* at vrep = 7/18 of vdd (cells/cp.sp) gives 17.5..19.2 fF at W = 2.5 at every corner and crossing.
 * W = 2.5: K_vp at 800 MHz 43 MHz/V at tt, the gain the regular pfet's W = 10 gave there. L = 1
 * keeps the channel charge large against the overlap and junctions (the LVT pfet takes L >= 0.35).
 XMcv y vp y vdd sky130_fd_pr__pfet_01v8_lvt W=2.5 L=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
