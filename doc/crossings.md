@@ -21,8 +21,9 @@ at all seven conditions, on the schematic:
 
 - `signoff sim bench/crossings.toml det buf cp bias pfd dco wdosc --corner ss_cold,ff_hot,ss_rc_low,ff_rc_high,tt,ss,ff`
   on commit 034be86, for det, buf and wdosc, whose cells have not changed since;
-- `signoff sim bench/crossings.toml bias cp pfd` at the same seven on commit f4c898a, the bias at
-  5/21 of vdd over two units of the pump's resistor (cells/bias.sp);
+- `signoff sim bench/crossings.toml bias cp pfd -j 2` at the same seven on commit 31faf0a, the pump's
+  reference at 5/21 of vdd over two units of the pump's resistor and the amplifiers' currents from a
+  beta multiplier (cells/bias.sp);
 - `signoff sim bench/crossings.toml dco --corner ss_cold,ff_hot,tt,ss,ff` on commit 5689576, with the
   DCO's vp at 7/18 of vdd rather than at vdd/2, where the pump holds it since the LVT load. Since
   commit 801e412 the bench takes vp from the bias and pump's own operating point (`ring_fit.vrep_at`);
@@ -42,7 +43,10 @@ The benches are these.
 - **buf** (`bench/buf.sp`): duty cycle of the DCO through the output buffer at 800 MHz, one nominal
   sample. The deck picks its start code from the supply, so every 1.71 V crossing starts from ss's code
   and moves fine-1 until the ring is within 2 % of 800 MHz.
-- **cp, bias, pfd**: the pump's design decks, run by `bench/blocks.py` on signoff's header and netlist.
+- **bias** (`bench/bias.sp`): the bias's own deck, each bias loaded by a pump at code 63. The pump's
+  reference and the beta multiplier's current, start-up on a 100 ns and a 100 us supply ramp, the
+  pump's Icp·R at code 63 and Icp after a +90 mV supply step in 1 ns ("Bias (datasheet)").
+- **cp, pfd**: the pump's design decks, run by `bench/blocks.py` on signoff's header and netlist.
   The pump's per-code table is summed up into the currents at codes 16 and 63, the worst up/dn
   difference and the least and largest code step.
 - **dco** (`bench/dco_ends.py`): quick points (2 + 2 cycles at period/50) at coarse 0 with no fine load
@@ -72,7 +76,11 @@ own, in the next section.
 | bbpd | det | late resolved after ref (ps) | none | 265 | 352 | 205 | 342 | 262 | 352 | 205 | nothing |
 | outbuf | buf | duty cycle, nominal (%) | 45..55 | 51.0 | 50.6 | 51.1 | 51.4 | 52.9 | 50.6 | 51.1 | nothing |
 | bias | bias | reference current (uA) | none (architecture: 20 ± 25 %) | 19.3 | 15.4 | 24.2 | 16.7 | 20.1 | 20.5 | 18.2 | nothing |
-| bias | bias | start-up after a 100 ns ramp, within 5 % (ns) | none | 23 | 34 | 11 | 50 | 9 | 17 | 26 | nothing |
+| bias | bias | beta multiplier's current (uA) | none | 19.7 | 20.8 | 20.2 | 14.7 | 27.7 | 28.2 | 14.8 | nothing |
+| bias | bias | start-up, 100 ns ramp: reference within 5 % from the ramp's start (ns) | none | 196 | 231 | 168 | 223 | 183 | 199 | 207 | nothing |
+| bias | bias | start-up, 100 us ramp: reference within 5 % from the ramp's start (us) | none | 95.0 | 95.0 | 95.0 | 95.0 | 95.0 | 95.0 | 95.0 | nothing |
+| bias | bias | Icp·R at code 63 (V) | none | 16.79 | 16.09 | 17.57 | 15.42 | 16.14 | 15.92 | 17.68 | nothing |
+| bias | bias | Icp's peak after +90 mV in 1 ns (%) | none | 5.87 | 5.97 | 5.71 | 6.56 | 5.99 | 6.06 | 5.74 | nothing |
 | cp | cp | Icp up at code 16 / 63 (uA) | none | 43.0 / 166.2 | 34.5 / 133.4 | 53.6 / 207.3 | 36.1 / 139.4 | 45.3 / 174.8 | 45.8 / 176.2 | 40.4 / 156.4 | nothing |
 | cp | cp | R (kOhm) | none | 101.1 | 120.6 | 84.7 | 110.6 | 92.4 | 90.4 | 113.1 | nothing |
 | cp | cp | load on vp at vrep above 1/R (%) | none | 3.5 | 3.6 | 2.9 | 1.2 | 9.1 | 3.4 | 3.2 | nothing |
@@ -81,11 +89,11 @@ own, in the next section.
 | cp | cp | largest code step, 16..63 (%) | none | 6.21 | 6.23 | 6.21 | 6.21 | 6.21 | 6.22 | 6.21 | nothing |
 | cp | cp | vp - vrep, up held, code 63 (mV) | none | 563 | 641 | 491 | 544 | 612 | 665 | 464 | nothing |
 | cp | cp | vp - vrep, en low, up held (mV) | none | -0.03 | -0.02 | -0.02 | 0.02 | -0.12 | -0.03 | -0.02 | nothing |
-| cp | cp | vrep buffer tail above its vdsat (mV) | none | 14 | 1 | 37 | -32 | 16 | -32 | 61 | below vdsat at ss_cold and ss_rc_low, vrep still within 3 mV of its tap |
+| cp | cp | vrep buffer tail above its vdsat (mV) | none | 12 | -33 | 52 | -23 | -23 | -70 | 77 | below vdsat at ss, ss_cold, ff_hot and ss_rc_low, vrep still within 2.6 mV of its tap |
 | pfd | pfd | reset pulse (ps) | none | 339 | 481 | 252 | 442 | 315 | 480 | 253 | nothing |
 | pfd | pfd | ref leads 300 ps, up width (ps) | none | 638 | 772 | 554 | 748 | 609 | 772 | 554 | nothing |
-| pfd | pfd | in lock, mean of vp - vrep (mV) | none | 2.5 | 4.4 | 0.0 | 5.9 | -5.5 | 5.7 | -2.9 | nothing |
-| pfd | pfd | in lock, deepest vp - vrep (mV) | none | -29 | -26 | -32 | -21 | -37 | -45 | -22 | nothing |
+| pfd | pfd | in lock, mean of vp - vrep (mV) | none | 2.5 | 3.5 | 0.0 | 5.9 | -5.6 | 5.7 | -2.9 | nothing |
+| pfd | pfd | in lock, deepest vp - vrep (mV) | none | -29 | -28 | -32 | -21 | -37 | -45 | -22 | nothing |
 | DCO | dco | f_max, coarse 0 (MHz, quick) | ≥ 800 | 1304 | 1006 | 1652 | 1026 | 1313 | 1006 | 1652 | nothing |
 | DCO | dco | f_min, coarse 31, every fine load (MHz, quick) | ≤ 400 | 152 | 112 | 196 | 117 | 156 | 112 | 196 | nothing |
 | DCO | dco | band nearest 800 MHz | none | 2 | 0 | 4 | 0 | 2 | 0 | 4 | nothing |
@@ -101,8 +109,10 @@ No block stops working at a crossing. The detector resolves and its flip-flop ta
 the bias starts on both ramps and turns off, the pump's codes stay monotonic, the PFD's pulses keep
 their widths, and the DCO covers 400 to 800 MHz at every condition.
 
-- The bias's current follows 1/R, 15.4..24.2 uA, and the pump's Icp*R at code 63 stays within
-  0.92..1.05 of tt's at every condition. With the beta multiplier before it, Icp*R spanned 0.81..1.24
+- The bias's reference follows 1/R, 15.4..24.2 uA, and the pump's Icp*R at code 63 stays within
+  0.92..1.05 of tt's at every condition. The beta multiplier that feeds the amplifiers gives
+  14.7..28.2 uA, the most where it is hot and RS is low, and a supply step moves Icp by no more than
+  its settled change (5.7..6.6 %). With the beta multiplier before it, Icp*R spanned 0.81..1.24
   of tt's, since its PTAT current fell at ss -40 C and barely followed its resistor at ff
   (doc/failures/crossing_loop_gain.md).
 - K_vp at 800 MHz with vp at vrep stays within 0.89 (ss_cold against ss) and 1.43 (ff_hot against ff)
@@ -111,8 +121,9 @@ their widths, and the DCO covers 400 to 800 MHz at every condition.
   just under the 1.5 that the fine-span row asks at the main corners (1.746 at ss). The span is not a
   row at the crossings, and the bands still overlap by half a coarse step, so the band search keeps a
   band with 800 MHz inside its fine range. It stands on signoff/pending as crossing-fine-span.
-- The vrep buffer's tail sits 32 mV below its vdsat at ss_cold and ss_rc_low
-  (doc/failures/vrep_buffer_tail_cold.md); vrep stays within 3 mV of its tap there.
+- The vrep buffer's tail, now on the beta multiplier, sits 23..70 mV below its vdsat at ss, ss_cold,
+  ff_hot and ss_rc_low (failure note "Pump: vrep's buffer loses its tail headroom"); vrep stays
+  within 2.6 mV of its tap there.
 
 ## Rows judged in CI
 
@@ -210,7 +221,7 @@ ff the corner's own figures are also the same before and after, figure for figur
 - At ff_hot the pump's idle load on vp is 9.1 % above 1/R (about 3 % elsewhere), and vp sits 5.5 mV
   below vrep in lock. Leakage at 125 C in ff is the likely source, which we did not trace. It lowers
   the proportional gain slightly (Icp*R over the load 0.86 of ff's) and moves vp by a few millivolts,
-  which the integral path absorbs. The bias itself leaks 1.4 uA there with en low.
+  which the integral path absorbs. The bias itself leaks 1.17 uA there with en low.
 - At ss_rc_low the PFD's reset pulse dips vp 45 mV below vrep (26 mV at ss). Cr is at its smallest
   there, the pump current at its largest and the reset pulse at its longest.
 - buf's duty is highest at ff_hot, 52.9 % nominal.

@@ -1,71 +1,49 @@
 # Pump blocks: bias, cp, pfd (datasheet)
 
-The proportional path's analog front: a reference current of vdd over the pump's resistor type
-(`cells/bias.sp`), a 6-bit charge pump with its resistor, ripple capacitor, replica buffer and clamp (`cells/cp.sp`), and a
-tri-state PFD (`cells/pfd.sp`). Every figure below is from the **schematic** (kit devices, junction
-areas, estimated wire loads), made by the design benches `bench/bias.sp`, `bench/cp.sp` and
-`bench/pfd.sp` run through `python3 bench/blocks.py BLOCK CORNER` (header built from
+The proportional path's analog front: the IP's current references (`cells/bias.sp`), a 6-bit charge
+pump with its resistor, ripple capacitor, replica buffer and clamp (`cells/cp.sp`), and a tri-state PFD
+(`cells/pfd.sp`). The bias has a datasheet of its own, "Bias (datasheet)". Every figure below is from
+the **schematic** (kit devices, junction areas, estimated wire loads), made by the design benches
+`bench/cp.sp` and `bench/pfd.sp` run through `python3 bench/blocks.py BLOCK CORNER` (header built from
 `$PDK_ROOT/sky130A/libs.tech/combined`; tt: 1.80 V 27 C; ss: 1.71 V 125 C, res/cap high;
 ff: 1.89 V -40 C, res/cap low). Mismatch runs add a seed (`... cp tt 1`). Plots:
-`python3 bench/plot_pump.py`. These are design benches, not signoff rows. The bias section, the
-pump's current per code and the plots are from the bias that sets vdd over the pump's resistor type
-(bias on commit f4c898a, `bench/blocks.py bias|cp|pfd tt|ss|ff` on commit 5689576); the sections
-from "R, Cr, vrep, clamp, supply" down were run on the beta-multiplier bias that came before, whose
-current was 21.2 / 22.4 / 23.3 uA at tt / ss / ff against 19.3 / 15.4 / 24.2 uA now, and are not run
-again.
+`python3 bench/plot_pump.py`. These are design benches, not signoff rows. The pump's current per code
+and the plots of cp and pfd are from the bias that sets vdd over the pump's resistor type
+(`bench/blocks.py cp|pfd tt|ss|ff` on commit 5689576); the sections from "R, Cr, vrep, clamp, supply"
+down were run on the beta-multiplier bias that first served as the pump's reference, whose current was
+21.2 / 22.4 / 23.3 uA at tt / ss / ff against 19.3 / 15.4 / 24.2 uA now, and are not run again.
+Feeding the vrep buffer from the bias's beta multiplier (commit 3aac0ca) moved none of the pump's
+currents by more than 0.01 % ("Bias (datasheet)", section "The pump's currents").
 
 ## Ports (fixed)
 
 | block | ports |
 |---|---|
-| bias | `vdd vss en nbias pbias` |
-| cp | `vdd vss up dn en trim0 trim1 trim2 trim3 trim4 trim5 nbias pbias vp vrep` |
+| bias | `vdd vss en nbias pbias ntail` |
+| cp | `vdd vss up dn en trim0 trim1 trim2 trim3 trim4 trim5 nbias pbias vp vrep ntail` |
 | pfd | `vdd vss ref fb up dn` |
 
 Reference devices for mirroring (stated in `cells/bias.sp`):
 - **nbias** = gate of an nfet `sky130_fd_pr__nfet_01v8`, 7 fingers of W=2 L=2, diode, ~19 uA at tt
-  (2.8 uA a finger).
+  (2.8 uA a finger). The pump's trim DAC and the clamp's high replica mirror it.
 - **pbias** = gate of a pfet `sky130_fd_pr__pfet_01v8`, 8 fingers of W=4 L=2, diode, ~19 uA at tt
-  (2.4 uA a finger).
+  (2.4 uA a finger). The clamp's low replica mirrors it.
+- **ntail** = gate of an nfet `sky130_fd_pr__nfet_01v8`, 7 fingers of W=2 L=2, diode, ~20 uA at tt
+  from the beta multiplier. The vrep buffer's tail (4 fingers) and its standing sink (7 fingers)
+  mirror it.
 
 ## bias
 
-A two-stage OTA (LVT nfet pair, LVT pfet load and output stage, Miller compensation) holds the low end
-s of R_U, two units of the pump's resistor (res_high_po w=1 l=33.4) from vdd, at a tap 5/21 of vdd
-below vdd. The current through R_U flows through the LVT pfet MPV into the nbias diode, and a copy into
-the pbias diode. So I_ref = (5/21 vdd) / R_U, and the pump's Icp·R, a number of the same resistor's
-units times that current, moves only with the supply. The OTA's own currents come from a resistor into
-an nfet diode, so nothing in the block has a zero-current state and there is no start-up circuit.
-en low opens the tail's resistor and the divider, holds MPV's gate at vdd, nbias at vss and pbias at
-vdd. The beta multiplier that came before gave a PTAT current that at ff barely followed its
-resistor, so Icp·R followed the temperature and the res corner (doc/failures/crossing_loop_gain.md).
-
-Schematic, `signoff sim bench/crossings.toml bias cp pfd --corner tt,ss,ff,ss_cold,ff_hot,ss_rc_low,ff_rc_high`
-on commit f4c898a (ss_cold is ss at -40 C, ff_hot ff at 1.71 V and 125 C, ss_rc_low and ff_rc_high
-the corner with res and cap at the other end):
-
-| figure (bench/bias.sp, bench/cp.sp) | tt | ss | ff | ss_cold | ff_hot | ss_rc_low | ff_rc_high |
-|---|---|---|---|---|---|---|---|
-| reference current, nbias copy (uA) | 19.31 | 15.40 | 24.16 | 16.74 | 20.10 | 20.49 | 18.16 |
-| reference current, pbias copy (uA) | 18.85 | 15.12 | 23.53 | 15.97 | 19.71 | 20.08 | 17.69 |
-| pump's R (kOhm) | 101.06 | 120.58 | 84.74 | 110.61 | 92.36 | 90.36 | 113.06 |
-| Icp up at code 63 (uA) | 166.2 | 133.4 | 207.3 | 139.4 | 174.8 | 176.2 | 156.4 |
-| Icp up at code 63 x R (V) | 16.79 | 16.09 | 17.57 | 15.42 | 16.14 | 15.92 | 17.68 |
-| supply current, on (uA) | 73.1 | 58.4 | 91.8 | 61.3 | 76.7 | 76.8 | 69.6 |
-| supply current, en low (uA) | 0.002 | 0.064 | 0.0002 | 0.00004 | 1.38 | 0.064 | 0.0002 |
-| start-up, 0 -> vdd in 100 ns: within 5 % of final, after the ramp ends (ns) | 23 | 34 | 11 | 50 | 9 | 17 | 26 |
-
-The current spans 15.4..24.2 uA, inside the architecture's 20 uA ±25 % at every corner and crossing,
-and follows 1/R by design. Icp·R at code 63 spans 15.4..17.7 V (0.92..1.05 of tt's), where the beta
-multiplier gave 14.5..22.2 V. On the 10 us ramp every copy is within 5 % about 0.6 us before the
-ramp ends. The 1.4 uA with en low at ff_hot is leakage at 125 C.
+See "Bias (datasheet)". The pump's current comes from nbias, a fraction of vdd over two units of the
+pump's resistor, so Icp·R at code 63 holds within 0.92..1.05 of tt's at every corner and crossing.
+The amplifiers' currents come from ntail, the beta multiplier's.
 
 Start-up plot: `pump_bias_start.png` (100 ns ramp, each bias loaded by a pump at code 63).
 
 ## cp
 
 - Trim DAC: 63 nfet units (W=2 L=2) mirroring nbias in binary groups, summed into a pfet diode;
-  up source = copy of it, dn source through a second copy into an nfet diode. Icp = code x ~3 uA.
+  up source = copy of it, dn source through a second copy into an nfet diode. Icp = code x 2.6 uA at tt (2.1 at ss, 3.3 at ff).
 - Current steering: each source is always on and is switched between vp and a dummy path to vrep;
   up pair pfets with their well on the source node, dn pair LVT nfets.
 - R = 9 x res_high_po (w=1 l=33.4) from vp to vrep; Cr = MIM 12 x 12 um from vp to vss.
@@ -212,7 +190,7 @@ The budget for cp + vrep + bias is 2.5 mW and for pfd + bbpd 0.5 mW (architectur
 ## Spread the loop must absorb
 
 Icp·R at a fixed code, relative to tt: ss x0.96 (Icp -20%, R +19%), ff x1.05 (Icp +25%, R -16%),
-and 0.92..1.05 over the four crossings (bias section). With the beta multiplier it was ss x1.26 and
+and 0.92..1.05 over the four crossings ("Bias (datasheet)"). With the beta multiplier it was ss x1.26 and
 ff x0.92. The ripple pole moves from 5.3 MHz (tt) to 3.9 MHz (ss) and 7.3 MHz (ff): R and the MIM are
 both high at ss. The vp node also carries the switches' and clamps' junction and overlap
 capacitance on top of Cr (not separately measured here).

@@ -20,3 +20,12 @@ current that follows 1/R, so it shrinks where R is high and grows where R is low
 bench/crossings.toml cp` on commit f4c898a (schematic) gives the tail 14 / 1 / 37 mV above its vdsat
 at tt / ss / ff and 32 mV below it at ss, -40 C and at ss with res and cap low, where vrep stays within
 1.2 and 2.2 mV of its tap.
+
+**With the tail on the beta multiplier.** The tail and the stage-2 standing sink now mirror ntail,
+the bias's beta multiplier, whose current rises with the temperature and falls with RS (14.7..28.2 uA
+over the corners and crossings, against nbias's 15.4..24.2 uA). The tail gains where it is cold and
+loses where it is hot. `signoff sim bench/crossings.toml bias cp pfd -j 2` on commit 31faf0a
+(schematic) gives the tail 12 / -33 / 52 mV against its vdsat at tt / ss / ff, -23 mV at ss, -40 C
+and at ff, 1.71 V, 125 C, -70 mV at ss with res and cap low and 77 mV at ff with res and cap high.
+vrep stays within 2.6 mV of its tap at every condition, and the pump's currents and vrep at tt, ss
+and ff moved by under 0.01 % ("Bias (datasheet)"). The pfet input pair remains the fix.
