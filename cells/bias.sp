@@ -86,7 +86,7 @@ XMP4 pcore pcore vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 m=8 mult=8 ad=1.16 as=1
 * nfet pair near weak inversion, MN2 = 8 x MN1: I_tail ~ n Vt ln(8) / RS
 XMN1 ncore ncore vss vss sky130_fd_pr__nfet_01v8 W=5 L=0.5 m=4 mult=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMN2 pcore ncore rsource vss sky130_fd_pr__nfet_01v8 W=5 L=0.5 m=32 mult=32 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* RS ~ 3.8 kOhm at tt: I_tail ~ 20 uA at tt, 15..28 uA over the corners and crossings
+* RS 4.1 kOhm at tt: I_tail ~ 20 uA at tt, 15..28 uA over the corners and crossings
 XRS rsource vss vss sky130_fd_pr__res_high_po w=1 l=11.4
 * output branch into the ntail diode
 XMP5 ntail pcore vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 m=8 mult=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
