@@ -89,6 +89,9 @@ The two runs gave the same figures at tt, ss and ff. ss_cold is ss at -40 C, ff_
 - I_tail spans 14.7..28.2 uA. It follows the temperature and RS, as a beta multiplier's current does,
   and the amplifiers need only enough of it.
 - With en low every branch is off; 1.17 uA at ff_hot is leakage at 125 C.
+- The beta multiplier's three branches add about 50 uA to the block's supply at tt (73 uA with the
+  resistor that fed the OTA before, from the old bias deck on commit 4a20068), 0.09 mW of the 2.5 mW that the architecture's budget gives the
+  pump, its buffer and the bias together.
 
 Start-up on the 100 ns ramp at tt, ss and ff, from the main run (`python3 bench/plot_pump.py RUN`,
 RUN being that run's `--out` folder): `pump_bias_start.png`.

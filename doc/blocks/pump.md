@@ -179,11 +179,15 @@ seed 1; the units are now W=L=2 and the dn mirror L=2.
 
 ## Supply, bias + cp + pfd
 
+Each block's own supply, idle (up and dn low), on commit 31faf0a, schematic: the bias from
+`signoff sim signoff/ridpll.toml bias --corner tt,ss,ff`, the pump and the PFD from
+`signoff sim bench/crossings.toml bias cp pfd -j 2`.
+
 | | tt | ss | ff |
 |---|---|---|---|
-| code 16 (uA) | 64 + 264 + 7 = 335 | 67 + 268 + 7 = 342 | 71 + 297 + 7 = 375 |
-| code 63 (uA) | 64 + 809 + 7 = 880 | 67 + 840 + 7 = 914 | 71 + 897 + 7 = 975 |
-| power at code 63 (mW) | 1.58 | 1.56 | 1.84 |
+| code 16, bias + cp + pfd (uA) | 122 + 243 + 7 = 372 | 117 + 202 + 7 = 326 | 136 + 297 + 7 = 440 |
+| code 63, bias + cp + pfd (uA) | 122 + 739 + 7 = 868 | 117 + 598 + 7 = 722 | 136 + 917 + 7 = 1060 |
+| power at code 63 (mW) | 1.56 | 1.23 | 2.00 |
 
 The budget for cp + vrep + bias is 2.5 mW and for pfd + bbpd 0.5 mW (architecture, "Budgets").
 
