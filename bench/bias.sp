@@ -5,11 +5,13 @@
 * 8 x W=4 L=2) into 0.9 V.
 
 * ---- supplies
-* a: steady, +90 mV in 1 ns at 1 us; b: steady, en low; c: 0 -> vdd in 100 ns; d: 0 -> vdd in 100 us
+* a: steady, +90 mV in 1 ns at 1 us; b: steady, en low; c: 0 -> vdd in 100 ns; d: 0 -> vdd in 100 us;
+* e: steady, en rising at 1 us
 Va va 0 pwl(0 {vdd} 1u {vdd} 1.001u {vdd+0.09})
 Vb vb 0 {vdd}
 Vc vc 0 pwl(0 0 100n {vdd})
 Vd vd 0 pwl(0 0 100u {vdd})
+Ve ve 0 {vdd}
 Vl vl 0 {vdd}
 
 * ---- bias supply current, apart from the pump's (a, b)
@@ -20,9 +22,11 @@ Vmb vb vbb 0
 Vsu su 0 0
 Vsh sh 0 {vdd}
 Vsl sl 0 0
+Vse se 0 pwl(0 0 1u 0 1.001u {vdd})
 Xbu su 0 0 vl vl upa sky130_fd_sc_hd__buf_1
 Xbh sh 0 0 vl vl hi sky130_fd_sc_hd__buf_1
 Xbl sl 0 0 vl vl lo sky130_fd_sc_hd__buf_1
+Xbe se 0 0 vl vl ene sky130_fd_sc_hd__buf_1
 Xbc vc 0 0 vc vc enc sky130_fd_sc_hd__buf_1
 Xbd vd 0 0 vd vd end sky130_fd_sc_hd__buf_1
 
@@ -41,6 +45,10 @@ Xpc vc 0 0 0 vc vc vc vc vc vc vc nbc pbc vpc vrc ntc cp
 Xd vd 0 end nbd pbd ntd bias
 Xpd vd 0 0 0 vd vd vd vd vd vd vd nbd pbd vpd vrd ntd cp
 
+* ---- e: en rising on a steady supply
+Xe ve 0 ene nbe pbe nte bias
+Xpe ve 0 0 0 hi hi hi hi hi hi hi nbe pbe vpe vre nte cp
+
 * ---- probes
 Vra pra 0 0.9
 XPRA pra nba 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 m=7 mult=7 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -56,6 +64,10 @@ Vrd prd 0 0.9
 XPRD prd nbd 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 m=7 mult=7 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Vtd ptd 0 0.9
 XPTD ptd ntd 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 m=7 mult=7 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Vre pre 0 0.9
+XPRE pre nbe 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 m=7 mult=7 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Vte pte 0 0.9
+XPTE pte nte 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 m=7 mult=7 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ---- a copy of the pump's R (9 units in series)
 Vr rr 0 1
@@ -108,7 +120,7 @@ print icp63_ua
 print icp_r63_v
 destroy all
 
-* ---- supply step (a, up held) and the fast ramp (c)
+* ---- supply step (a, up held), the fast ramp (c) and en rising (e)
 tran 0.2n 3u 0 1n
 let before = (time gt 0.8u)*(time lt 0.99u)
 let after = (time gt 2.8u)
@@ -125,12 +137,24 @@ let start_fast_ref_ns = vecmax(rc_out*time)*1e9
 let start_fast_tail_ns = vecmax(tc_out*time)*1e9
 let ramp_fast_ref_ua = rc_end*1e6
 let ramp_fast_tail_ua = tc_end*1e6
+let re_end = vecmax(-i(Vre)*after)
+let te_end = vecmax(-i(Vte)*after)
+let re_out = abs(-i(Vre)/re_end - 1) gt 0.05
+let te_out = abs(-i(Vte)/te_end - 1) gt 0.05
+let start_en_ref_ns = (vecmax(re_out*time) - 1u)*1e9
+let start_en_tail_ns = (vecmax(te_out*time) - 1u)*1e9
+let vrep_end = vecmax(v(vre)*after)
+let vrep_out = abs(v(vre) - vrep_end) gt 1m
+let start_en_vrep_ns = (vecmax(vrep_out*time) - 1u)*1e9
 print step_peak_pct
 print step_settled_pct
 print start_fast_ref_ns
 print start_fast_tail_ns
 print ramp_fast_ref_ua
 print ramp_fast_tail_ua
+print start_en_ref_ns
+print start_en_tail_ns
+print start_en_vrep_ns
 wrdata bias_start_fast.txt v(vc) i(Vrc) i(Vtc) i(Vvp)
 destroy all
 
