@@ -51,12 +51,14 @@ nbias, ncore, ntail and start to vss.
 
 Schematic, each bias loaded by a pump (cp at code 63, enabled) on the same supply, as in the IP. The
 bench is `bench/bias.sp`, bench `bias` of `signoff/ridpll.toml` and of `bench/crossings.toml`. Runs on
-commit 31faf0a:
+commit cd2a104:
 
-- `signoff sim signoff/ridpll.toml bias --corner tt,ss,ff` (the main run)
-- `signoff sim bench/crossings.toml bias cp pfd -j 2`, at all seven conditions
+- `signoff sim signoff/ridpll.toml bias --corner tt,ss,ff -j 2` (the main run)
+- `signoff sim bench/crossings.toml bias -j 2`, at all seven conditions
 
-The two runs gave the same figures at tt, ss and ff. ss_cold is ss at -40 C, ff_hot ff at 1.71 V and
+The two runs gave the same figures at tt, ss and ff. The same deck without its fifth bias (en rising)
+ran on commit 31faf0a, alone and as `signoff sim bench/crossings.toml bias cp pfd -j 2`, and gave
+every other figure within 0.1 %. ss_cold is ss at -40 C, ff_hot ff at 1.71 V and
 125 C, ss_rc_low and ff_rc_high the corner with res and cap at the other end.
 
 | figure | tt | ss | ff | ss_cold | ff_hot | ss_rc_low | ff_rc_high |
@@ -67,7 +69,10 @@ The two runs gave the same figures at tt, ss and ff. ss_cold is ss at -40 C, ff_
 | start-up, 0 -> vdd in 100 ns: I_ref within 5 % from the ramp's start (ns) | 196 | 231 | 168 | 223 | 183 | 199 | 207 |
 | the same, I_tail (ns) | 148 | 163 | 160 | 209 | 144 | 155 | 181 |
 | start-up, 0 -> vdd in 100 us: I_ref within 5 % from the ramp's start (us) | 95.0 | 95.0 | 95.0 | 95.0 | 95.0 | 95.0 | 95.0 |
-| the same, I_tail (us) | 81.6 | 78.8 | 84.2 | 85.5 | 80.4 | 80.3 | 84.0 |
+| the same, I_tail (us) | 81.6 | 78.8 | 84.2 | 85.5 | 80.5 | 80.4 | 84.0 |
+| en rising on a steady supply: I_ref within 5 % (ns) | 133 | 178 | 101 | 160 | 123 | 139 | 153 |
+| the same, I_tail (ns) | 74 | 91 | 57 | 138 | 71 | 83 | 64 |
+| the same, the pump's vrep within 1 mV (ns) | 1105 | 195 | 962 | 1088 | 693 | 164 | 1479 |
 | pump's R, a copy of its 9 units (kOhm) | 101.06 | 120.58 | 84.73 | 110.61 | 92.36 | 90.36 | 113.06 |
 | Icp up at code 63, from the pump (uA) | 166.15 | 133.41 | 207.31 | 139.43 | 174.78 | 176.19 | 156.37 |
 | Icp·R at code 63 (V) | 16.79 | 16.09 | 17.57 | 15.42 | 16.14 | 15.92 | 17.68 |
@@ -81,6 +86,12 @@ The two runs gave the same figures at tt, ss and ff. ss_cold is ss at -40 C, ff_
 - Both references start on both ramps at every condition, and each ramp ends at the steady
   operating point's currents. I_tail comes first and overshoots to 30..54 uA, more than 5 % above
   its final value for 22..42 ns; I_ref follows as the tap's filter carries vt down from vdd.
+- When en rises on a steady supply, both currents settle within 180 ns, well inside the
+  sequencer's 1 us in BIAS. vrep's last millivolt takes up to 1.5 us. The waveform at tt (the same
+  deck writing v(vre) as well) shows vrep within 0.1 mV of its final value 200 ns after en, then
+  a wander of up to 1.3 mV until about 2 us. The pump's clamp replicas, biased well below 1 uA from
+  nbias and pbias, slew their decoupled gates for about a microsecond and then load the divider's
+  taps. The cells of commit 4a20068 do the same on this deck (1096 ns at tt, against 1105 ns).
 - On the 100 us ramp I_ref follows vdd, as 5/21 of it over R_U should, and so reaches 5 % of its
   final value where vdd does.
 - After the supply step Icp's peak equals its settled change within 0.002 points: I_ref moves with
