@@ -89,9 +89,10 @@ every other figure within 0.1 %. ss_cold is ss at -40 C, ff_hot ff at 1.71 V and
 - When en rises on a steady supply, both currents settle within 180 ns, well inside the
   sequencer's 1 us in BIAS. vrep's last millivolt takes up to 1.5 us. The waveform at tt (the same
   deck writing v(vre) as well) shows vrep within 0.1 mV of its final value 200 ns after en, then
-  a wander of up to 1.3 mV until about 2 us. The pump's clamp replicas, biased well below 1 uA from
+  a wander of up to 1.3 mV until about 2.4 us. The pump's clamp replicas, biased well below 1 uA from
   nbias and pbias, slew their decoupled gates for about a microsecond and then load the divider's
-  taps. The cells of commit 4a20068 do the same on this deck (1096 ns at tt, against 1105 ns).
+  taps. The cells of commit 4a20068 do the same on this deck with the ntail ports taken out (1096 ns at
+  tt, against 1105 ns).
 - On the 100 us ramp I_ref follows vdd, as 5/21 of it over R_U should, and so reaches 5 % of its
   final value where vdd does.
 - After the supply step Icp's peak equals its settled change within 0.002 points: I_ref moves with
@@ -100,9 +101,10 @@ every other figure within 0.1 %. ss_cold is ss at -40 C, ff_hot ff at 1.71 V and
 - I_tail spans 14.7..28.2 uA. It follows the temperature and RS, as a beta multiplier's current does,
   and the amplifiers need only enough of it.
 - With en low every branch is off; 1.17 uA at ff_hot is leakage at 125 C.
-- The beta multiplier's three branches add about 50 uA to the block's supply at tt (73 uA with the
-  resistor that fed the OTA before, from the old bias deck on commit 4a20068), 0.09 mW of the 2.5 mW that the architecture's budget gives the
-  pump, its buffer and the bias together.
+- The beta multiplier's three branches add about 50 uA to the block's supply at tt. The old bias
+  deck gave 73 uA on commit 4a20068 (`signoff sim bench/crossings.toml cp bias --corner tt,ss,ff -j 2`),
+  with a resistor feeding the OTA. The 0.09 mW more is a small part of the 2.5 mW that the
+  architecture's budget gives the pump, its buffer and the bias together.
 
 Start-up on the 100 ns ramp at tt, ss and ff, from the main run (`python3 bench/plot_pump.py RUN`,
 RUN being that run's `--out` folder): `pump_bias_start.png`.
@@ -110,8 +112,9 @@ RUN being that run's `--out` folder): `pump_bias_start.png`.
 ## The pump's currents
 
 The pump's reference did not change. We ran the pump's design deck `bench/cp.sp` before and after the
-change, as `signoff sim bench/crossings.toml cp --corner tt,ss,ff -j 2` on commit 4a20068 (before) and
-on commit 3aac0ca (after, with one port more on its instance lines), schematic.
+change, schematic, as `signoff sim bench/crossings.toml cp bias --corner tt,ss,ff -j 2` on commit
+4a20068 (before) and `signoff sim bench/crossings.toml cp --corner tt,ss,ff -j 2` on commit 3aac0ca
+(after, with one port more on the deck's instance lines).
 
 | figure | tt before | tt after | ss before | ss after | ff before | ff after |
 |---|---|---|---|---|---|---|
