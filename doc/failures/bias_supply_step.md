@@ -1,4 +1,4 @@
-# Bias: a supply step landed across R_U and moved Icp by 15 % for tens of nanoseconds
+# Bias: a supply step landed across R_U and moved Icp by 15 %
 
 **Seen.** A +90 mV supply step in 1 ns, on the bias and its pump together, moved the pump's current
 at code 63 (up held, vp held at vrep) by up to 15.2 % at tt and 15.6 % at ss, where it settles 5.9 %
@@ -7,7 +7,7 @@ ports taken out, on the cells of commit 4a20068, with bench/blocks.py's corner h
 
 **Cause.** The divider's tap vt had its filter capacitor XCT to vss. A fast step moves vdd at once
 while vt stays where it was, and the OTA holds R_U's low end at vt, so the whole step lands across
-R_U on top of its 5/21 of vdd (about 0.41 V). That is +22 % of the reference current until the
+R_U on top of its 5/21 of vdd (about 0.41 V). That is up to +22 % of the reference current until the
 divider's 35 ns filter has moved vt.
 
 **Fix.** XCT returns to vdd (commit 3aac0ca). vt then moves with vdd at once and R_U keeps 5/21 of
