@@ -4,7 +4,7 @@
 * read from probe copies of the reference devices (nbias and ntail: nfet 7 x W=2 L=2; pbias: pfet
 * 8 x W=4 L=2) into 0.9 V.
 
-* ---- supplies
+* SUPPLIES
 * a: steady, +90 mV in 1 ns at 1 us; b: steady, en low; c: 0 -> vdd in 100 ns; d: 0 -> vdd in 100 us;
 * e: steady, en rising at 1 us
 Va va 0 pwl(0 {vdd} 1u {vdd} 1.001u {vdd+0.09})
@@ -14,11 +14,12 @@ Vd vd 0 pwl(0 0 100u {vdd})
 Ve ve 0 {vdd}
 Vl vl 0 {vdd}
 
-* ---- bias supply current, apart from the pump's (a, b)
+* BIAS SUPPLY CURRENT
 Vma va vab 0
 Vmb vb vbb 0
 
-* ---- enables and pump inputs through kit buffers; c and d take en from their own ramping supply
+* ENABLES AND PUMP INPUTS
+* Kit buffers drive them. c and d take en from their own ramping supply, as at power-up.
 Vsu su 0 0
 Vsh sh 0 {vdd}
 Vsl sl 0 0
@@ -30,26 +31,26 @@ Xbe se 0 0 vl vl ene sky130_fd_sc_hd__buf_1
 Xbc vc 0 0 vc vc enc sky130_fd_sc_hd__buf_1
 Xbd vd 0 0 vd vd end sky130_fd_sc_hd__buf_1
 
-* ---- a: running, pump at code 63 with vp held at vrep, up from upa
+* A: RUNNING, PUMP AT CODE 63
 Xa vab 0 va nba pba nta bias
 Xpa va 0 upa lo hi hi hi hi hi hi hi nba pba vpa vra nta cp
 Vvp vpa vra 0
 
-* ---- b: en low
+* B: EN LOW
 Xb vbb 0 lo nbb pbb ntb bias
 Xpb vb 0 lo lo hi hi hi hi hi hi hi nbb pbb vpb vrb ntb cp
 
-* ---- c, d: supply ramps, en following the supply
+* C, D: SUPPLY RAMPS
 Xc vc 0 enc nbc pbc ntc bias
 Xpc vc 0 0 0 vc vc vc vc vc vc vc nbc pbc vpc vrc ntc cp
 Xd vd 0 end nbd pbd ntd bias
 Xpd vd 0 0 0 vd vd vd vd vd vd vd nbd pbd vpd vrd ntd cp
 
-* ---- e: en rising on a steady supply
+* E: EN RISING
 Xe ve 0 ene nbe pbe nte bias
 Xpe ve 0 0 0 hi hi hi hi hi hi hi nbe pbe vpe vre nte cp
 
-* ---- probes
+* PROBES
 Vra pra 0 0.9
 XPRA pra nba 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 m=7 mult=7 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Vta pta 0 0.9
@@ -69,7 +70,7 @@ XPRE pre nbe 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 m=7 mult=7 ad=0.58 as=0.58 pd=4
 Vte pte 0 0.9
 XPTE pte nte 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 m=7 mult=7 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* ---- a copy of the pump's R (9 units in series)
+* COPY OF THE PUMP'S R
 Vr rr 0 1
 XR1 rr r1 0 sky130_fd_pr__res_high_po w=1 l=33.4
 XR2 r1 r2 0 sky130_fd_pr__res_high_po w=1 l=33.4
@@ -85,7 +86,7 @@ XR9 r8 0 0 sky130_fd_pr__res_high_po w=1 l=33.4
 .control
 set num_threads=1
 
-* ---- operating point, pump idle
+* OPERATING POINT, PUMP IDLE
 op
 let iref_ua = -vra#branch*1e6
 let iref_pbias_ua = vpa#branch*1e6
@@ -110,7 +111,7 @@ print start_node_mv
 set rk = "$&r_kohm"
 set idle = "$&vvp#branch"
 
-* ---- Icp at code 63: up held, less the idle current
+* ICP AT CODE 63, UP HELD LESS IDLE
 let vh = v(vl)
 alter Vsu dc = $&vh
 op
@@ -120,7 +121,7 @@ print icp63_ua
 print icp_r63_v
 destroy all
 
-* ---- supply step (a, up held), the fast ramp (c) and en rising (e)
+* SUPPLY STEP, FAST RAMP, EN RISING
 tran 0.2n 3u 0 1n
 let before = (time gt 0.8u)*(time lt 0.99u)
 let after = (time gt 2.8u)
@@ -158,7 +159,7 @@ print start_en_vrep_ns
 wrdata bias_start_fast.txt v(vc) i(Vrc) i(Vtc) i(Vvp)
 destroy all
 
-* ---- slow ramp (d)
+* SLOW RAMP
 tran 10n 150u 0 50n
 let after = time gt 140u
 let rd_end = vecmax(-i(Vrd)*after)
