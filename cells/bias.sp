@@ -137,10 +137,10 @@ CW5 o1 vss 0.5f
 CW6 od vss 0.5f
 CW7 ot vss 0.5f
 CW8 ntail vss 2f
+CW9 pbias vss 2f
+CW10 nbias vss 2f
 CW11 ncore vss 2f
 CW12 pcore vss 2f
 CW13 rsource vss 1f
 CW14 start vss 0.5f
-CW9 pbias vss 2f
-CW10 nbias vss 2f
 .ends bias
