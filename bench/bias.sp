@@ -5,12 +5,12 @@
 * 8 x W=4 L=2) into 0.9 V.
 
 * SUPPLIES
-* a: steady, +90 mV in 1 ns at 1 us; b: steady, en low; c: 0 -> vdd in 100 ns; d: 0 -> vdd in 100 us;
+* a: steady, +90 mV in 1 ns at 1 us; b: steady, en low; c: 0 -> vdd in 100 ns; d: 0 -> vdd in 10 ms;
 * e: steady, en rising at 1 us
 Va va 0 pwl(0 {vdd} 1u {vdd} 1.001u {vdd+0.09})
 Vb vb 0 {vdd}
 Vc vc 0 pwl(0 0 100n {vdd})
-Vd vd 0 pwl(0 0 100u {vdd})
+Vd vd 0 pwl(0 0 10m {vdd})
 Ve ve 0 {vdd}
 Vl vl 0 {vdd}
 
@@ -160,18 +160,18 @@ wrdata bias_start_fast.txt v(vc) i(Vrc) i(Vtc) i(Vvp)
 destroy all
 
 * SLOW RAMP
-tran 10n 150u 0 50n
-let after = time gt 140u
+tran 1u 11m 0 5u
+let after = time gt 10.5m
 let rd_end = vecmax(-i(Vrd)*after)
 let td_end = vecmax(-i(Vtd)*after)
 let rd_out = abs(-i(Vrd)/rd_end - 1) gt 0.05
 let td_out = abs(-i(Vtd)/td_end - 1) gt 0.05
-let start_slow_ref_us = vecmax(rd_out*time)*1e6
-let start_slow_tail_us = vecmax(td_out*time)*1e6
+let start_slow_ref_ms = vecmax(rd_out*time)*1e3
+let start_slow_tail_ms = vecmax(td_out*time)*1e3
 let ramp_slow_ref_ua = rd_end*1e6
 let ramp_slow_tail_ua = td_end*1e6
-print start_slow_ref_us
-print start_slow_tail_us
+print start_slow_ref_ms
+print start_slow_tail_ms
 print ramp_slow_ref_ua
 print ramp_slow_tail_ua
 .endc
