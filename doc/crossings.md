@@ -23,7 +23,8 @@ at all seven conditions, on the schematic:
   on commit 034be86, for det, buf and wdosc, whose cells have not changed since;
 - `signoff sim bench/crossings.toml bias cp pfd -j 2` at the same seven on commit 31faf0a, the pump's
   reference at 5/21 of vdd over two units of the pump's resistor and the amplifiers' currents from a
-  beta multiplier (cells/bias.sp);
+  beta multiplier (cells/bias.sp), and `signoff sim bench/crossings.toml bias -j 2` on commit e107fd2
+  for the bias's start-up on a 10 ms ramp (its other figures within 0.1 % of the first run's);
 - `signoff sim bench/crossings.toml dco --corner ss_cold,ff_hot,tt,ss,ff` on commit 5689576, with the
   DCO's vp at 7/18 of vdd rather than at vdd/2, where the pump holds it since the LVT load. Since
   commit 801e412 the bench takes vp from the bias and pump's own operating point (`ring_fit.vrep_at`);
@@ -44,7 +45,7 @@ The benches are these.
   sample. The deck picks its start code from the supply, so every 1.71 V crossing starts from ss's code
   and moves fine-1 until the ring is within 2 % of 800 MHz.
 - **bias** (`bench/bias.sp`): the bias's own deck, each bias loaded by a pump at code 63. The pump's
-  reference and the beta multiplier's current, start-up on a 100 ns and a 100 us supply ramp, the
+  reference and the beta multiplier's current, start-up on a 100 ns and a 10 ms supply ramp, the
   pump's Icp·R at code 63 and Icp after a +90 mV supply step in 1 ns ("Bias (datasheet)").
 - **cp, pfd**: the pump's design decks, run by `bench/blocks.py` on signoff's header and netlist.
   The pump's per-code table is summed up into the currents at codes 16 and 63, the worst up/dn
@@ -78,7 +79,7 @@ own, in the next section.
 | bias | bias | reference current (uA) | none (architecture: 20 ± 25 %) | 19.3 | 15.4 | 24.2 | 16.7 | 20.1 | 20.5 | 18.2 | nothing |
 | bias | bias | beta multiplier's current (uA) | none | 19.7 | 20.8 | 20.2 | 14.7 | 27.7 | 28.2 | 14.8 | nothing |
 | bias | bias | start-up, 100 ns ramp: reference within 5 % from the ramp's start (ns) | none | 196 | 231 | 168 | 223 | 183 | 199 | 207 | nothing |
-| bias | bias | start-up, 100 us ramp: reference within 5 % from the ramp's start (us) | none | 95.0 | 95.0 | 95.0 | 95.0 | 95.0 | 95.0 | 95.0 | nothing |
+| bias | bias | start-up, 10 ms ramp: reference within 5 % from the ramp's start (ms) | none | 9.49 | 9.49 | 9.49 | 9.50 | 9.49 | 9.50 | 9.50 | nothing |
 | bias | bias | Icp·R at code 63 (V) | none | 16.79 | 16.09 | 17.57 | 15.42 | 16.14 | 15.92 | 17.68 | nothing |
 | bias | bias | Icp's peak after +90 mV in 1 ns (%) | none | 5.87 | 5.97 | 5.71 | 6.56 | 5.99 | 6.06 | 5.74 | nothing |
 | cp | cp | Icp up at code 16 / 63 (uA) | none | 43.0 / 166.2 | 34.5 / 133.4 | 53.6 / 207.3 | 36.1 / 139.4 | 45.3 / 174.8 | 45.8 / 176.2 | 40.4 / 156.4 | nothing |

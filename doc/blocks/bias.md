@@ -51,14 +51,14 @@ nbias, ncore, ntail and start to vss.
 
 Schematic, each bias loaded by a pump (cp at code 63, enabled) on the same supply, as in the IP. The
 bench is `bench/bias.sp`, bench `bias` of `signoff/ridpll.toml` and of `bench/crossings.toml`. Runs on
-commit cd2a104:
+commit e107fd2:
 
 - `signoff sim signoff/ridpll.toml bias --corner tt,ss,ff -j 2` (the main run)
 - `signoff sim bench/crossings.toml bias -j 2`, at all seven conditions
 
-The two runs gave the same figures at tt, ss and ff. The same deck without its fifth bias (en rising)
-ran on commit 31faf0a, alone and as `signoff sim bench/crossings.toml bias cp pfd -j 2`, and gave
-every other figure within 0.1 %. ss_cold is ss at -40 C, ff_hot ff at 1.71 V and
+The two runs gave the same figures at tt, ss and ff. The same deck with its slow ramp at 100 us and
+without its fifth bias (en rising) ran on commit 31faf0a, alone and as `signoff sim
+bench/crossings.toml bias cp pfd -j 2`, and gave every other figure within 0.1 %. ss_cold is ss at -40 C, ff_hot ff at 1.71 V and
 125 C, ss_rc_low and ff_rc_high the corner with res and cap at the other end.
 
 | figure | tt | ss | ff | ss_cold | ff_hot | ss_rc_low | ff_rc_high |
@@ -68,8 +68,8 @@ every other figure within 0.1 %. ss_cold is ss at -40 C, ff_hot ff at 1.71 V and
 | I_tail, ntail copy (uA) | 19.72 | 20.82 | 20.15 | 14.68 | 27.67 | 28.24 | 14.82 |
 | start-up, 0 -> vdd in 100 ns: I_ref within 5 % from the ramp's start (ns) | 196 | 231 | 168 | 223 | 183 | 199 | 207 |
 | the same, I_tail (ns) | 148 | 163 | 160 | 209 | 144 | 155 | 181 |
-| start-up, 0 -> vdd in 100 us: I_ref within 5 % from the ramp's start (us) | 95.0 | 95.0 | 95.0 | 95.0 | 95.0 | 95.0 | 95.0 |
-| the same, I_tail (us) | 81.6 | 78.8 | 84.2 | 85.5 | 80.5 | 80.4 | 84.0 |
+| start-up, 0 -> vdd in 10 ms: I_ref within 5 % from the ramp's start (ms) | 9.49 | 9.49 | 9.49 | 9.50 | 9.49 | 9.50 | 9.50 |
+| the same, I_tail (ms) | 8.16 | 7.88 | 8.43 | 8.56 | 8.05 | 8.04 | 8.41 |
 | en rising on a steady supply: I_ref within 5 % (ns) | 133 | 178 | 101 | 160 | 123 | 139 | 153 |
 | the same, I_tail (ns) | 74 | 91 | 57 | 138 | 71 | 83 | 64 |
 | the same, the pump's vrep within 1 mV (ns) | 1105 | 195 | 962 | 1088 | 693 | 164 | 1479 |
@@ -93,7 +93,7 @@ every other figure within 0.1 %. ss_cold is ss at -40 C, ff_hot ff at 1.71 V and
   nbias and pbias, slew their decoupled gates for about a microsecond and then load the divider's
   taps. The cells of commit 4a20068 do the same on this deck with the ntail ports taken out (1096 ns at
   tt, against 1105 ns).
-- On the 100 us ramp I_ref follows vdd, as 5/21 of it over R_U should, and so reaches 5 % of its
+- On the 10 ms ramp I_ref follows vdd, as 5/21 of it over R_U should, and so reaches 5 % of its
   final value where vdd does.
 - After the supply step Icp's peak equals its settled change within 0.002 points: I_ref moves with
   vdd and nothing overshoots. With the capacitor to vss the same step gave 15.2 % at tt and 15.6 %
