@@ -80,12 +80,14 @@ def wait(proc, label, timeout_s=None):
 
 def run(args, label, cwd=None, timeout_s=None):
     """subprocess.run(args, capture_output=True, text=True) with the run's CPU time booked under
-    label. Output goes through a file, so the child never blocks on a full pipe while it is waited for."""
-    with tempfile.TemporaryFile("w+") as out:
-        proc = subprocess.Popen(args, cwd=cwd, stdout=out, stderr=subprocess.STDOUT, text=True)
+    label. Output goes through files, so the child never blocks on a full pipe while it is waited for;
+    stdout and stderr stay apart, as capture_output keeps them."""
+    with tempfile.TemporaryFile("w+") as out, tempfile.TemporaryFile("w+") as err:
+        proc = subprocess.Popen(args, cwd=cwd, stdout=out, stderr=err, text=True)
         code = wait(proc, label, timeout_s)
         out.seek(0)
-        return subprocess.CompletedProcess(args, code, out.read(), "")
+        err.seek(0)
+        return subprocess.CompletedProcess(args, code, out.read(), err.read())
 
 
 def print_parts():

@@ -3,7 +3,8 @@ Design review table
 
 We track every finding of five reviews here. These are the design review of the plan (R1..R12), the
 second review of the plan (S1..S5), the review of the first closed loop (L1..L8), the review of the
-calibrating loop (M1..M9) and the review of the landed loop (N1..N5). Each row gives the case that showed the finding, its severity, the fix in
+calibrating loop (M1..M9), the review of the landed loop (N1..N5) and the review of the path to the
+whole specification (P1..P8). Each row gives the case that showed the finding, its severity, the fix in
 the design or the reason there is none, the test or run that covers it, and its state. The failing
 cases are the ones stated in the reviews. Figures from the block benches are schematic, and model
 figures are marked as such.
@@ -633,3 +634,118 @@ Review of the landed loop
        starts them last. Out of reach after four recorded attempts (doc/attempts/ci-time-1..4.md):
        the ten-cycle runs' main runs and pre-rolls alone took 294 CPU-minutes of transient in that CI,
        and no deck option or coarser step saves time without moving the edges they measure.
+
+Review of the path to the whole specification
+---------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 22 8 22 20 14
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - State
+   * - P1. With the drawn fine stage, the ring at ss tops out at 738 MHz.
+     - ss, fastest code (coarse 0, fine-1 0, fine-2 0), osc loaded as in the IP: 1014 MHz on the
+       schematic, 819 MHz with the drawn wiring lumped on n1 and osc (34.1 and 37.5 fF), and
+       737.9 MHz with the extracted netlist of 548bb52 in the same ring deck. Drivers 1.5 times wider
+       give about 905 MHz but cut the fine-1 steps so far that fine_span at ss falls near 1.1.
+     - critical
+     - Cut the drawn wiring to 14..20 fF a ring node (mirrored loads on one stub, bits away from the
+       stubs, trunks on a higher metal), then size the drivers and NOR2 loads for the drawn block:
+       code 0 at ss at least 880 MHz and a mean fine-1 step of at least 6.2 ps (7.3 ps at ss,
+       −40 °C).
+     - The osc bench on the extracted block at every corner (range_top, fine_span), the crossings'
+       DCO figures on it, then the fits and the trim table.
+     - Open (layout-dco_fine). The drawn block stays out of CI and the loop until then.
+   * - P2. The reference clock's half-cycle path from late_q into the integral path misses by 11 ns
+       at the slow corner.
+     - sky130_fd_sc_hd ss_100C_1v60, refclk 40 ns, derate 1.05 / 0.95: late_q, taken on refclk's
+       falling edge, feeds the accumulator's sum, the TRACK compares and shifts, the spill and the
+       clip (41 cells, 13 maj3), arriving 30.7 ns after the fall against 19.7 ns required. Slack
+       −10.96 ns, 84 refclk endpoints failing.
+     - critical
+     - A full cycle for that path: both branches computed from rising-edge state with late_q on the
+       last mux only, or late resampled on the rising edge with its cycle of latency in the model.
+     - The flow's refclk worst slack at slow and fast; the logic bench and the loop's rows.
+     - Open (flow_setup_slow and the other flow rows, not built).
+   * - P3. dclk's sigma-delta carry takes 10.5 ns at the slow corner, against 5 ns in TRACK at
+       800 MHz.
+     - dclk is 200 MHz in TRACK at 800 MHz, about 252 MHz at the ss top band and 417 MHz at the ff
+       top band, which the band search visits. The 12-bit ph + frac carry, the integer add, the
+       thermometer and fine2_q (16 cells, 8 maj3) arrive at 10.49 ns: slack −5.80 ns at 5.0 ns and
+       −6.84 ns at 3.96 ns (ss_100C_1v60), −0.42 ns at 2.395 ns (ff_n40C_1v95).
+     - critical
+     - Registered carries between slices of 3..4 bits (one dclk of latency, the same noise shaping)
+       or a prefix adder; the SDC constrains dclk at the top band that the search visits at each
+       corner.
+     - The flow's dclk worst slack at the top band's period at slow and fast; the logic bench.
+     - Open (flow rows, not built).
+   * - P4. The specification's beta-multiplier bias had been replaced without a line on the pending
+       list.
+     - cells/bias.sp was a fraction of vdd over two units of the loop resistor's type, and the blocks'
+       amplifiers took their currents from a resistor into a diode. No beta multiplier stood in the
+       IP and signoff/pending did not name it.
+     - major
+     - cells/bias.sp holds a beta multiplier (nfet pair 1 : 8 at L = 0.5, res_high_po source resistor
+       of about 4.1 kOhm, L = 2 pfet mirror) with a start-up branch that turns itself off once the
+       core runs. Its current reaches the V/R's two-stage amplifier (tail and stage-2 sink) and the
+       vrep buffer's tail and standing sink through the new port ntail. The pump's reference stays
+       the V/R of the loop resistor's type, so Icp·R still holds over temperature and the res corner.
+     - The bias bench (``bias``, bench/bias.sp) at tt, ss and ff in CI: reference and beta currents,
+       start-up on a 100 ns and a 10 ms supply ramp and on en rising, Icp·R at code 63, Icp after a
+       90 mV step; the same deck at the four crossings (bench/crossings.toml); the crossing rows of
+       the model bench in CI.
+     - @P4@
+   * - P5. A supply step landed across the bias resistor, and some size reasons no longer held.
+     - +90 mV on vdd in 1 ns at ss: Icp peaked +15 % for about 35 ns, because the divider tap's filter
+       capacitor returned to vss. cells/dco_fine.sp credited the LVT load with 68..77 fF (its gate
+       capacitance is about 19 fF at tt); cells/cp.sp said su − vp < 0.2 V and about 3 µA a unit.
+     - minor
+     - The tap's capacitor returns to vdd, so the tap follows a supply step. The comments state the
+       load's 17.5..19.2 fF (bench/load_cv.py), the pump's unit current of 2.6 / 2.1 / 3.3 µA at
+       tt / ss / ff and su − vp of 0.21..0.50 V at code 63.
+     - The bias bench's step figures (step_peak_pct, step_settled_pct) at every corner.
+     - @P5@
+   * - P6. CI's time follows the machine, and on a slow day it passes 120 minutes.
+     - A clean-clone CI of 396360c on an 8-core machine took 8,074 s (134.6 minutes) with the figures
+       of the CI of 7a2dd8c. Its command benches spent 796 CPU-minutes (osc 166.0, model 100.9,
+       settle 108.7, cycles 161.7, step 256.0). The locked rows named three closed-loop benches, so
+       the blocks were measured four times a corner and the ten-cycle start found twice.
+     - critical
+     - The lock names two scripts a corner. ``model`` (bench/model_bench.py) measures the pump, the
+       ring's fit and the dividers at once, then runs the settling run beside the crossings and the
+       model's runs in Icarus. ``loop`` (bench/loop.py) measures the pump beside its start's search,
+       then runs the unstepped and stepped main runs at once. What both use is in
+       bench/loop_common.py, and neither script imports the other. The osc bench measures only the
+       points that a row or a table uses. Every bench prints its CPU minutes by part.
+     - The command benches' cpu_min in a clean-clone CI and CI's wall time; the five benches of
+       396360c against the three of this work at tt, side by side on one machine (README,
+       doc/attempts/ci-time-5.md).
+     - @P6@
+   * - P7. A frequency step larger than one surge's walk froze the integral path with lol low for about
+       100 µs.
+     - The loop model from reset (tt fits), N = 16, the reference stepped from 25.0 to 25.5 MHz 40
+       cycles after lock: fine-1 walked from 42 to 39 and stopped, vp rested on its clamp, fb stayed
+       17.1..18.1 ns late for 80 µs, and lol rose only when the phase slipped, 100 µs after the step.
+     - major
+     - A spent surge (or lock low in TRACK for a few µs) raises lol at once, so the SoC's status write
+       recalibrates; the logic datasheet states the surge's walk in per cent at N = 16 and 32.
+     - Logic bench cases with the reference stepped by ±2 % after lock at N = 16 and 32 at every
+       corner's fit.
+     - Open (review-P7): the logic's repair comes with the flow.
+   * - P8. A slow drift kept lock low, and after 2048 cycles lol opened a loop that was tracking.
+     - The loop model from reset (tt and ff fits), N = 32, the ring's supply ramped +60 mV over 150 µs
+       after lock: fb − ref stayed within 13..61 ps, but lock fell 1..2 µs into the ramp, lol rose at
+       83..84 µs, turned the pump off and held the codes, and fb ran away to ±13 ns.
+     - critical
+     - Lock means the phase is inside a window judged every cycle; lol in TRACK comes from slips or
+       the phase outside its window for a stated number of cycles and only flags; only the
+       watchdog's reference loss holds the codes and stops the pump.
+     - Logic bench cases at every corner's fit, N = 16 and 32, with the supply ramped ±60 mV over
+       150 µs after lock; the slip, lost-reference and held-decision cases.
+     - Open (review-P8): the logic's repair comes with the flow.
+

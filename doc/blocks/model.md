@@ -35,7 +35,8 @@ figures replace the defaults at each corner.
 
 ## Ring model of the settling run
 
-The settling run (`signoff sim signoff/ridpll.toml settle`, bench/loop.py) keeps the pump, PFD,
+The settling run (part of the model bench, `signoff sim signoff/ridpll.toml model`, bench/model_bench.py;
+alone at tt, `make`) keeps the pump, PFD,
 detector and bias on transistors and the logic in d_cosim, and replaces the ring and its dividers by
 `model/ring_model.sp`, an ngspice subcircuit whose numbers the script fills in from transistor runs at
 the same corner:
@@ -64,7 +65,8 @@ the same corner:
 
 ## Ten-cycle runs on transistors
 
-The benches `cycles` and `step` (bench/cycles.py, signoff/ridpll.toml) run every analog block on
+The loop bench (`loop`, bench/loop.py, signoff/ridpll.toml; until commit adfac82 the benches `cycles`
+and `step` of bench/cycles.py) runs every analog block on
 transistors (cells/ridpll_analog.sp) with the logic in d_cosim, N = 32 at 800 MHz, at period/50. They
 start in lock from a state that the script finds at the corner, in the main run's own deck:
 
