@@ -7,7 +7,8 @@ $SIGNOFF_CORNER and $SIGNOFF_DIR. The ring is loaded as in the IP (bench/dco_mea
 junction areas, wire loads. The bench measures every point it uses, in its own folder, in a few ngspice
 sessions that each run several staircases (bench/dco_meas.py, Resident), and plans each step from the
 levels of the one before: a skeleton of quick levels, then the range ends and the span staircases,
-then K_vp and the fine staircase at the point nearest 800 MHz.
+then one staircase at the point nearest 800 MHz (its fine levels, K_vp and the supply pushing) and
+K_vp near 400 MHz.
 
 Figures (name = value, nothing else in that form):
   vrep_v                          vrep at this corner (the vp about which K_vp is taken)
@@ -18,7 +19,8 @@ Figures (name = value, nothing else in that form):
   fine2_span_fine1_steps          fine-2 range in fine-1 steps, at the point nearest 800 MHz
   kvp_min_mhz_per_v, kvp_max_mhz_per_v
                                   K_vp, a straight line through vp = vrep - 100, - 50, - 25, + 50,
-                                  + 100 mV, at the point nearest 800 MHz and at fine-1 31, fine-2 3 of the
+                                  + 100 mV, at the point nearest 800 MHz (there with fine-2 at 7,
+                                  behind the fine levels) and at fine-1 31, fine-2 3 of the
                                   band whose fine mid lies nearest 400 MHz (every serving band with
                                   OSC_KVP_BANDS=all); smallest and largest
   kvp_norm_spread                 largest over smallest K_vp / f^2 over those bands; kvp_bands: how many
@@ -32,8 +34,8 @@ Figures (name = value, nothing else in that form):
   split m = 5 and its neighbours m = 4, 6, each built from the same unit cells at equal LSB, and equal
   range where the topology allows, see the DCO datasheet, 'The split'), power_dco_800_mw (cells/dco.sp itself).
   wall_min, cpu_min               the bench's wall minutes and the CPU minutes of it and its ngspice runs
-Lines starting with '#' give each measured band's K_vp and the sessions' work. Exits 1 if any
-simulation or measure fails.
+Lines starting with '#' give each measured band's K_vp, the sessions' work and the CPU minutes of
+each part ('# cost: PART X CPU-min'). Exits 1 if any simulation or measure fails.
 
 python3 bench/osc.py --plot [CORNER ...]   runs the sweep at the corners (headers from $HDR_DIR, default
 /tmp/hdr) and draws doc/plots/dco_tuning.png.
@@ -78,17 +80,20 @@ BOTTOM = dict(dm.PRECISE, start=4, count=2, grid=100)
 # Two measured periods (one prescaler cycle) after 2 settling periods at a band change; a band change
 # can delay the ring's next edge, so each level lasts half a period more.
 SPAN = dict(dm.PRECISE, settle=2, transition=2, count=2, grid=50, spare=0.5)
-# K_vp: 20 measured periods (design review L3: 20 averaged periods, crossings interpolated), at every
-# band with the time step of period/100 at 800 MHz (12.5 ps). Near 400 MHz the band's own period/50
-# (50 ps) read the ring 4 % slow and K_vp 30 % high; at ff, whose edges are the fastest, a 25 ps step
-# read K_vp near 400 MHz 3.70 MHz/V against 5.88 at 12.5 ps and 5.73 at 6.25 ps
-# (doc/failures/osc_kvp400_grid.md). The supply pushing: 10 periods at vrep and 10 at vdd + 20 mV.
+# K_vp: every band at the time step of period/100 at 800 MHz (12.5 ps), with its crossings
+# interpolated. Near 400 MHz the band's own period/50 (50 ps) read the ring 4 % slow and K_vp 30 % high;
+# at ff, whose edges are the fastest, a 25 ps step read K_vp near 400 MHz 3.70 MHz/V against 5.88 at
+# 12.5 ps and 5.73 at 6.25 ps (doc/failures/osc_kvp400_grid.md). Four measured periods a level: at tt
+# near 400 MHz 2, 4, 6 and 10 periods read K_vp within 1.6 % of 20 periods, 4 within 0.2 %. The
+# supply pushing: 10 periods at vrep and 10 at vdd + 20 mV.
 KVP = dict(dm.PRECISE, grid=100)
+KVP_COUNT = 4
 PUSH_COUNT = 10
-# The fine staircase at the point nearest 800 MHz, differences of a few picoseconds: period/200 and
-# four measured periods. At tt period/100 read the fine-1 step and the fine-2 span within 0.2 % of
-# period/200, but ff's faster edges want the finer step, as K_vp's did.
-FINE = dict(dm.PRECISE, count=4, grid=200)
+# The fine levels, differences of a few picoseconds, open the staircase of the point nearest 800 MHz
+# at K_vp's step, four measured periods each. The fastest of them, fine-1 16 loads lower, runs at
+# about period/92 of that step, so the staircase checks its crossings against period/90.
+FINE_COUNT = 4
+CENTRE_CHECK = 90
 # the split rings' energy a cycle, every ring at one grid: four bands in one staircase, the band
 # falling from level to level
 SPLIT = dict(dm.PRECISE, settle=2, count=4, grid=50)
@@ -115,13 +120,35 @@ def fine_count(t0, t1, f, b=3):
     return (per(f) - t0) / (t1 - t0) * (NF1 + 1.05) - 0.15 * b
 
 
+class Ledger:
+    """CPU seconds of the bench's ngspice work by part, summed over threads."""
+
+    def __init__(self):
+        self.lock = threading.Lock()
+        self.parts = {}
+
+    def add(self, part, seconds):
+        with self.lock:
+            self.parts[part] = self.parts.get(part, 0.0) + seconds
+
+    def print(self):
+        for part, seconds in self.parts.items():
+            print(f"# cost: {part} {seconds / 60:.2f} CPU-min", flush=True)
+
+
+LEDGER = Ledger()
+
+
 class Pool:
-    """DCO sessions that take jobs (callables of a session) in turn, costliest first."""
+    """DCO sessions that take jobs, (part, callable of a session) pairs, in turn, costliest first. Each
+    job's CPU seconds go to its part in LEDGER, and what a session spent outside its jobs (reading the
+    deck, expanding the kit's models) to 'sessions, outside their staircases'."""
 
     def __init__(self, header, netlist, workdir, count):
         with ThreadPoolExecutor(max_workers=count) as ex:
             started = [ex.submit(dm.Resident, header, netlist, workdir, f"dco{k}") for k in range(count)]
         self.sessions = [f.result() for f in started if not f.exception()]
+        self.spent = {id(s): 0.0 for s in self.sessions}
         if len(self.sessions) < count:
             self.close()
             raise next(f.exception() for f in started if f.exception())
@@ -131,16 +158,22 @@ class Pool:
 
     def map(self, jobs):
         def run(job):
+            part, work = job
             s = self.free.get()
+            before = s.cpu()
             try:
-                return job(s)
+                return work(s)
             finally:
+                spent = s.cpu() - before
+                self.spent[id(s)] += spent
+                LEDGER.add(part, spent)
                 self.free.put(s)
         with ThreadPoolExecutor(max_workers=len(self.sessions)) as ex:
             return list(ex.map(run, jobs))
 
     def close(self):
         for s in self.sessions:
+            LEDGER.add('sessions, outside their staircases', s.cpu() - self.spent.get(id(s), 0.0))
             s.close()
 
 
@@ -204,7 +237,7 @@ def kvp_levels(base, vrep, vdd, pushing=False):
     """A K_vp staircase at one code: vp = vrep while the ring warms up (two periods, no figure), the
     five offsets in balanced() order, and with pushing, vrep again and then the supply 20 mV higher."""
     order = dm.balanced([0.0] + list(KVP_OFFSETS))
-    levels = [dict(base, vp=vrep + ([0.0] + list(KVP_OFFSETS))[k]) for k in order]
+    levels = [dict(base, vp=vrep + ([0.0] + list(KVP_OFFSETS))[k], count=KVP_COUNT) for k in order]
     levels[0].update(warmup=WARMUP, count=2)
     if pushing:
         levels += [dict(base, vp=vrep, count=PUSH_COUNT),
@@ -212,12 +245,17 @@ def kvp_levels(base, vrep, vdd, pushing=False):
     return levels
 
 
-def fine_levels(c8, a8, vrep, guess):
-    """The fine staircase: fine-1 at a8 - FINE1_WINDOW (after WARMUP), then at a8, then fine-2 full, the
-    loads only engaging. The point nearest 800 MHz, fine-2 at 3, lies between the last two."""
-    levels = [point(c8, a, b, vrep, guess(c8, a, b)) for a, b in ((a8 - FINE1_WINDOW, 0), (a8, 0), (a8, 7))]
-    levels[0]['warmup'] = WARMUP
-    return levels
+def centre_levels(c8, a8, vrep, vdd, guess):
+    """The staircase of the point nearest 800 MHz: fine-1 at a8 - FINE1_WINDOW (after WARMUP), at a8,
+    then fine-2 full, the loads only engaging; there K_vp's levels and the pushing pair follow. The
+    point itself, fine-2 at 3, lies between the second and third level."""
+    fine = [point(c8, a, b, vrep, guess(c8, a, b), count=FINE_COUNT)
+            for a, b in ((a8 - FINE1_WINDOW, 0), (a8, 0))]
+    fine[0]['warmup'] = WARMUP
+    kvp = kvp_levels(point(c8, a8, 7, vrep, guess(c8, a8, 7)), vrep, vdd, pushing=True)
+    kvp[0].pop('warmup')
+    kvp[0]['count'] = FINE_COUNT
+    return fine + kvp
 
 
 def sweep(pool, workdir, vrep, vdd, split_start=None):
@@ -225,7 +263,7 @@ def sweep(pool, workdir, vrep, vdd, split_start=None):
     split_start(c8_guess), if given, is called once the skeleton has placed the 800 MHz band."""
 
     # SKELETON
-    t_fast, span = pool.map([lambda s: skeleton(s, vrep)])[0]
+    t_fast, span = pool.map([('skeleton', lambda s: skeleton(s, vrep))])[0]
     cand, runs = plan_spans(t_fast, span, 1)
     mid = lambda c: fine_period(t_fast(c), t_fast(c) + span, NF1 // 2 + 1, 3)
     if split_start:
@@ -237,10 +275,11 @@ def sweep(pool, workdir, vrep, vdd, split_start=None):
     step = t_fast(cand[0]) / SKELETON_LIFT / SPAN['grid']
     spans = lambda s, r: s.measure(span_levels(r, t_fast, span, vrep), SPAN, step=step,
                                    check=SPAN['grid'] * 0.8)
-    jobs = [lambda s, r=r: spans(s, r) for r in runs]
-    jobs.append(lambda s: s.measure([point(0, 0, 0, vrep, SKELETON_LIFT / t_fast(0))], ENDS, check=ENDS['grid'] * 0.7))
-    jobs.append(lambda s: s.measure([point(NC - 1, NF1, 7, vrep, 1.0 / (t_fast(NC - 1) + span))], BOTTOM,
-                                    check=BOTTOM['grid'] * 0.7))
+    jobs = [('spans', lambda s, r=r: spans(s, r)) for r in runs]
+    jobs.append(('range top', lambda s: s.measure([point(0, 0, 0, vrep, SKELETON_LIFT / t_fast(0))], ENDS,
+                                                  check=ENDS['grid'] * 0.7)))
+    jobs.append(('range bottom', lambda s: s.measure([point(NC - 1, NF1, 7, vrep, 1.0 / (t_fast(NC - 1) + span))],
+                                                     BOTTOM, check=BOTTOM['grid'] * 0.7)))
     done = pool.map(jobs)
     fmax, fmin = done[-2][0], done[-1][0]
     ends = {}
@@ -263,7 +302,7 @@ def sweep(pool, workdir, vrep, vdd, split_start=None):
         if not more:
             break
         print(f"# bands {more} added to the span staircases", flush=True)
-        for r in pool.map([lambda s, c=c: spans(s, [c]) for c in more]):
+        for r in pool.map([('spans, added bands', lambda s, c=c: spans(s, [c])) for c in more]):
             for x in r:
                 ends[(x['coarse'], x['f1'], x['f2'])] = x
         cand = sorted(set(cand) | set(more))
@@ -278,22 +317,25 @@ def sweep(pool, workdir, vrep, vdd, split_start=None):
     a8 = min(NF1 - 1, max(FINE1_WINDOW, a8))
     kbands = kvp_bands(serving, f_mid, c8)
 
-    # K_VP, PUSHING AND THE FINE STAIRCASE
+    # K_VP, PUSHING AND THE FINE LEVELS
+    # One step for both staircases, period/100 at 800 MHz. The point nearest 800 MHz takes K_vp and
+    # the pushing at fine-2 7, behind the fine levels, so that no load falls idle in its staircase.
     guess = lambda c, a, b: per(fine_period(t0(c), t1(c), a, b))
-    kv_levels = {c: kvp_levels(point(c, a, 3, vrep, guess(c, a, 3)), vrep, vdd, pushing=c == c8)
-                 for c, a in [(c8, a8)] + [(c, 31) for c in kbands]}
     kv_step = per(guess(c8, a8, 3)) / KVP['grid']
-    jobs = [lambda s, c=c: s.measure(kv_levels[c], KVP, step=kv_step) for c in kv_levels]
-    jobs.append(lambda s: s.measure(fine_levels(c8, a8, vrep, guess), FINE))
+    centre = centre_levels(c8, a8, vrep, vdd, guess)
+    jobs = [('K_vp 800 MHz, fine, pushing', lambda s: s.measure(centre, KVP, step=kv_step, check=CENTRE_CHECK))]
+    jobs += [(f'K_vp band {c}', lambda s, c=c: s.measure(kvp_levels(point(c, 31, 3, vrep, guess(c, 31, 3)), vrep, vdd),
+                                                      KVP, step=kv_step))
+             for c in kbands]
     done = pool.map(jobs)
     kv = {}
-    for c, rs in zip(kv_levels, done[:-1]):
+    for c, rs in zip([c8] + kbands, [done[0][2:2 + len(KVP_OFFSETS) + 1]] + done[1:]):
         offsets = [r['vp'] - vrep for r in rs[1:1 + len(KVP_OFFSETS)]]
         freqs = [r['f_hz'] for r in rs[1:1 + len(KVP_OFFSETS)]]
         kv[c] = (waveform.kvp(offsets, freqs), float(np.mean(freqs)))
-    push = done[0][-2:]
+    fine, push = done[0][:3], done[0][-2:]
     print(f"# point nearest 800 MHz: band {c8}, fine-1 {a8}", flush=True)
-    return dict(ends=ends, fmax=fmax, fmin=fmin, serving=serving, c8=c8, a8=a8, kv=kv, fine=done[-1], push=push)
+    return dict(ends=ends, fmax=fmax, fmin=fmin, serving=serving, c8=c8, a8=a8, kv=kv, fine=fine, push=push)
 
 
 def kvp_bands(serving, f_mid, c8):
@@ -425,8 +467,10 @@ def ring_levels(m, nf1):
 
 def power_at_800(header, netlist, workdir, m, k_inv, nf1, step_guess, vrep):
     """Oscillator power at 800 MHz: the band that holds 800 MHz with fine-1 near mid, fine-2 at 3;
-    energy a cycle from the supply current, times 800 MHz. One staircase of four bands about the guess
-    (the charge a cycle hardly depends on the grid); the band nearest 800 MHz gives the figure."""
+    energy a cycle from the supply current, times 800 MHz. One staircase of the guessed band and the
+    two slower ones (the charge a cycle hardly depends on the grid); the band nearest 800 MHz gives the
+    figure. The next faster band runs too, in a staircase of its own, only if the guessed band turns
+    out slower than 800 MHz."""
     name = f'ring_m{m}'
     txt, pins = unit_ring(m, k_inv, nf1, name)
     os.makedirs(workdir, exist_ok=True)
@@ -436,11 +480,17 @@ def power_at_800(header, netlist, workdir, m, k_inv, nf1, step_guess, vrep):
     with open(net2, 'w') as fh:
         fh.write(base + "\n" + txt)
     mid = nf1 // 2
-    cs = sorted(set(max(0, min(2 ** m - 1, c)) for c in range(step_guess - 1, step_guess + 3)), reverse=True)
-    pts = [point(c, mid, 3, vrep, 1 / (2 * (620e-12 + 100e-12 * (k_inv + 1) / 2 * c))) for c in cs]
+    level = lambda c: point(c, mid, 3, vrep, 1 / (2 * (620e-12 + 100e-12 * (k_inv + 1) / 2 * c)))
+    first = max(0, min(2 ** m - 3, step_guess))
     with dm.Resident(header, net2, workdir, name, dco_sp=None, subckt=name, pin_list=pins,
                     levels=ring_levels(m, nf1)) as s:
-        rs = s.measure(pts, SPLIT, check=SPLIT['grid'] * 0.5, near=None)
+        try:
+            rs = s.measure([level(c) for c in (first + 2, first + 1, first)], SPLIT, check=SPLIT['grid'] * 0.5,
+                           near=None)
+            if first > 0 and rs[-1]['f_hz'] < F_HI:
+                rs += s.measure([level(first - 1)], SPLIT, check=SPLIT['grid'] * 0.5, near=None)
+        finally:
+            LEDGER.add(f'split ring m = {m}', s.cpu())
     r = min(rs, key=lambda r: abs(r['f_hz'] - F_HI))
     e_cycle = dm.header_vdd(header) * r['i_a'] / r['f_hz']
     return e_cycle * F_HI * 1e3, r
@@ -471,7 +521,9 @@ def main():
     split = corner == 'tt'
     pool, thread, powers = None, None, {}
     try:
+        before = cost.minutes()[1]
         vrep = ring_fit.vrep_at(header, netlist, os.path.join(workdir, 'vrep'))
+        LEDGER.add('vrep', (cost.minutes()[1] - before) * 60)
         vdd = dm.header_vdd(header)
         pool = Pool(header, netlist, os.path.join(workdir, 'sweep'), max(1, workers - 1) if split else workers)
 
@@ -505,6 +557,7 @@ def main():
             pool.close()
     for k, v in out.items():
         print(f"{k} = {v:.6g}")
+    LEDGER.print()
     cost.print_figures()
     return 0
 
