@@ -511,21 +511,27 @@ def main():
     netlist = os.environ.get('SIGNOFF_NETLIST')
     corner = os.environ.get('SIGNOFF_CORNER', '')
     workdir = os.environ.get('SIGNOFF_DIR', os.path.join(dm.ROOT, 'build', 'osc'))
+    split = corner == 'tt'
     if not header or not netlist:
         sys.stderr.write("osc: SIGNOFF_HEADER and SIGNOFF_NETLIST must be set\n")
         return 2
-    # Three sessions at a lower priority, beside the other benches: every DCO session holds about
+    # Up to three sessions at a lower priority, beside the other benches: every DCO session holds about
     # 770 MB. At tt one of them runs the split's rings. OSC_WORKERS and DCO_MEAS_NICE override both.
     workers = int(os.environ.get('OSC_WORKERS', max(1, min(3, ((os.cpu_count() or 1) + 1) // 3))))
+    # The sweep keeps at most two sessions: no round has more than two long staircases, and a third
+    # session would expand the kit's models (about a minute of CPU) only to run the two range ends.
+    # make osc-bands, with a K_vp staircase for every serving band, takes them all.
+    sweep_sessions = max(1, workers - 1) if split else workers
+    if os.environ.get('OSC_KVP_BANDS', '') != 'all':
+        sweep_sessions = min(sweep_sessions, 2)
     os.environ.setdefault('DCO_MEAS_NICE', '10')
-    split = corner == 'tt'
     pool, thread, powers = None, None, {}
     try:
         before = cost.minutes()[1]
         vrep = ring_fit.vrep_at(header, netlist, os.path.join(workdir, 'vrep'))
         LEDGER.add('vrep', (cost.minutes()[1] - before) * 60)
         vdd = dm.header_vdd(header)
-        pool = Pool(header, netlist, os.path.join(workdir, 'sweep'), max(1, workers - 1) if split else workers)
+        pool = Pool(header, netlist, os.path.join(workdir, 'sweep'), sweep_sessions)
 
         def start(c8):
             def run():

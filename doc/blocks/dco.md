@@ -279,9 +279,9 @@ and why:
 | skeleton | bands 11, 5 and 1 at their fast end, band 1 at its slow end, the band falling (doc/failures/osc_skeleton_second_edge.md) | period/25 of band 1, 2 + 2 | none: the bands that may serve and the other levels' guesses |
 | range ends | code 0; coarse 31 with every fine load engaged | own period/50, 8 + 2; own period/100, 4 + 2 | fmax (reads slow, the safe side); fmin (reads slow, the unsafe side of a row at 400 MHz, met 2.7 times over) |
 | spans | every band that may serve, both fine ends, and the next band's fast end, in one staircase: fast ends rising, slow ends falling, so the loads engage once | one step for every level, period/50 of the fastest, 30 ns warm-up, then 2 + 2 | fine_span, the coarse step, the bands that serve, the 800 MHz point's code |
-| K_vp, pushing | at the 800 MHz point and at fine-1 31, fine-2 3 of the band whose fine mid lies nearest 400 MHz: vrep (30 ns warm-up, no figure), the five offsets in balanced() order; at 800 MHz then vrep and vdd + 20 mV | one step for both, period/50 at 800 MHz; 2 + 20 a level, 2 + 10 and 8 + 10 for the pushing pair | K_vp (kvp_positive), pushing |
-| fine | at the 800 MHz band: fine-1 at a8 - 16 (30 ns warm-up), a8, and a8 with fine-2 full | period/100, 2 + 4 | fine2_span, the fine-1 and fine-2 steps, f and current at fine-2 3 (between the last two levels: the seven fine-2 loads are equal) |
-| split (tt) | each ring: four bands about the guess, falling | own period/50, 8 (then 2) + 4 | energy a cycle at the band nearest 800 MHz |
+| 800 MHz point | at the 800 MHz band: fine-1 at a8 - 16 (30 ns warm-up) and at a8, then fine-2 full at vrep, the five vp offsets in balanced() order, vrep again and vdd + 20 mV, so that loads only engage | period/100 at 800 MHz (12.5 ps); 2 + 4 a level, 2 + 10 and 8 + 10 for the pushing pair | fine2_span, the fine-1 and fine-2 steps, f and current at fine-2 3 (between the second and third level: the seven fine-2 loads are equal), K_vp at 800 MHz (at fine-2 7), pushing |
+| K_vp near 400 MHz | fine-1 31, fine-2 3 of the band whose fine mid lies nearest 400 MHz: vrep (30 ns warm-up, no figure), the five offsets in balanced() order | the same 12.5 ps step, 2 + 4 a level | K_vp (kvp_positive with the 800 MHz point's) |
+| split (tt) | each ring: the guessed band and the two slower ones, falling; the next faster band in a staircase of its own only if the guessed band runs below 800 MHz | period/50 of the fastest guess, 2 + 4 | energy a cycle at the band nearest 800 MHz |
 
 A level whose measured periods lie more than 2 % apart, or which runs more than a third away from its
 guess, runs again in a staircase of its own, as does one that gives too few periods.
