@@ -28,8 +28,8 @@ Figures (name = value, nothing else in that form):
                                   brought to 800 / 400 MHz by the f^2 law
   code800_coarse, code800_f1, f800_mhz, i800_ma, coarse_step_800_mhz, fine1_step_800_mhz,
   fine2_step_800_mhz              the point nearest 800 MHz and the steps there
-  pushing_800_mhz_per_v           supply pushing: that point again with vdd 20 mV higher, brought to
-                                  800 MHz by the f^2 law
+  pushing_800_mhz_per_v           supply pushing: that point with fine-2 at 7, again with vdd 20 mV
+                                  higher, brought to 800 MHz by the f^2 law
   tt only: power_split_mw, power_fewer_coarse_mw, power_more_coarse_mw, split_margin_pct (the chosen
   split m = 5 and its neighbours m = 4, 6, each built from the same unit cells at equal LSB, and equal
   range where the topology allows, see the DCO datasheet, 'The split'), power_dco_800_mw (cells/dco.sp itself).
@@ -387,12 +387,6 @@ def figures(m, vrep):
     norm = [k / f ** 2 for k, f in kv.values()]
     out['kvp_norm_spread'] = max(norm) / min(norm) if min(norm) > 0 else float('inf')
     out['kvp_bands'] = len(kv)
-    c_lo = max(kv, key=lambda c: per(kv[c][1]))
-    c_hi = min(kv, key=lambda c: per(kv[c][1]))
-    out['kvp_slowest_band_mhz_per_v'] = kv[c_lo][0] / 1e6
-    out['f_slowest_band_mhz'] = kv[c_lo][1] / 1e6
-    out['kvp_fastest_band_mhz_per_v'] = kv[c_hi][0] / 1e6
-    out['f_fastest_band_mhz'] = kv[c_hi][1] / 1e6
     cn = min(kv, key=lambda c: abs(kv[c][1] - F_HI))
     out['kvp_800_mhz_per_v'] = kv[cn][0] / 1e6 * (F_HI / kv[cn][1]) ** 2
     cn4 = min(kv, key=lambda c: abs(kv[c][1] - F_LO))
