@@ -83,16 +83,19 @@ SPAN = dict(dm.PRECISE, settle=2, transition=2, count=2, grid=50, spare=0.5)
 # K_vp: every band at the time step of period/100 at 800 MHz (12.5 ps), with its crossings
 # interpolated. Near 400 MHz the band's own period/50 (50 ps) read the ring 4 % slow and K_vp 30 % high;
 # at ff, whose edges are the fastest, a 25 ps step read K_vp near 400 MHz 3.70 MHz/V against 5.88 at
-# 12.5 ps and 5.73 at 6.25 ps (doc/failures/osc_kvp400_grid.md). Four measured periods a level: at tt
-# near 400 MHz 2, 4, 6 and 10 periods read K_vp within 1.6 % of 20 periods, 4 within 0.2 %. The
-# supply pushing: 10 periods at vrep and 10 at vdd + 20 mV.
+# 12.5 ps and 5.73 at 6.25 ps (doc/failures/osc_kvp400_grid.md). At 12.5 ps the simulated ring's single
+# periods still beat with the step, by up to 2 ps at ff in a pattern of 2 to 5 periods, so a level
+# measures 10 periods: 4 read K_vp within 0.2 % at tt but 8 % low near 400 MHz and 15 % high at
+# 800 MHz at ff (doc/failures/osc_kvp_short_levels.md). The supply pushing: 10 periods at vrep and 10
+# at vdd + 20 mV.
 KVP = dict(dm.PRECISE, grid=100)
-KVP_COUNT = 4
+KVP_COUNT = 10
 PUSH_COUNT = 10
 # The fine levels, differences of a few picoseconds, open the staircase of the point nearest 800 MHz
-# at K_vp's step, four measured periods each. The fastest of them, fine-1 16 loads lower, runs at
-# about period/92 of that step, so the staircase checks its crossings against period/90.
-FINE_COUNT = 4
+# at K_vp's step, with as many periods as a K_vp level against the same beat. The fastest of them,
+# fine-1 16 loads lower, runs at about period/92 of that step, so the staircase checks its crossings
+# against period/90.
+FINE_COUNT = KVP_COUNT
 CENTRE_CHECK = 90
 # the split rings' energy a cycle, every ring at one grid: four bands in one staircase, the band
 # falling from level to level
