@@ -7,8 +7,7 @@ $SIGNOFF_CORNER and $SIGNOFF_DIR. The ring is loaded as in the IP (bench/dco_mea
 junction areas, wire loads. The bench measures every point it uses, in its own folder, in a few ngspice
 sessions that each run several staircases (bench/dco_meas.py, Resident), and plans each step from the
 levels of the one before: a skeleton of quick levels, then the range ends and the span staircases,
-then one staircase at the point nearest 800 MHz (its fine levels, K_vp and the supply pushing) and
-K_vp near 400 MHz.
+then K_vp and the fine staircase at the point nearest 800 MHz.
 
 Figures (name = value, nothing else in that form):
   vrep_v                          vrep at this corner (the vp about which K_vp is taken)
@@ -19,8 +18,7 @@ Figures (name = value, nothing else in that form):
   fine2_span_fine1_steps          fine-2 range in fine-1 steps, at the point nearest 800 MHz
   kvp_min_mhz_per_v, kvp_max_mhz_per_v
                                   K_vp, a straight line through vp = vrep - 100, - 50, - 25, + 50,
-                                  + 100 mV, at the point nearest 800 MHz (there with fine-2 at 7,
-                                  behind the fine levels) and at fine-1 31, fine-2 3 of the
+                                  + 100 mV, at the point nearest 800 MHz and at fine-1 31, fine-2 3 of the
                                   band whose fine mid lies nearest 400 MHz (every serving band with
                                   OSC_KVP_BANDS=all); smallest and largest
   kvp_norm_spread                 largest over smallest K_vp / f^2 over those bands; kvp_bands: how many
@@ -28,8 +26,8 @@ Figures (name = value, nothing else in that form):
                                   brought to 800 / 400 MHz by the f^2 law
   code800_coarse, code800_f1, f800_mhz, i800_ma, coarse_step_800_mhz, fine1_step_800_mhz,
   fine2_step_800_mhz              the point nearest 800 MHz and the steps there
-  pushing_800_mhz_per_v           supply pushing: that point with fine-2 at 7, again with vdd 20 mV
-                                  higher, brought to 800 MHz by the f^2 law
+  pushing_800_mhz_per_v           supply pushing: that point again with vdd 20 mV higher, brought to
+                                  800 MHz by the f^2 law
   tt only: power_split_mw, power_fewer_coarse_mw, power_more_coarse_mw, split_margin_pct (the chosen
   split m = 5 and its neighbours m = 4, 6, each built from the same unit cells at equal LSB, and equal
   range where the topology allows, see the DCO datasheet, 'The split'), power_dco_800_mw (cells/dco.sp itself).
@@ -80,23 +78,17 @@ BOTTOM = dict(dm.PRECISE, start=4, count=2, grid=100)
 # Two measured periods (one prescaler cycle) after 2 settling periods at a band change; a band change
 # can delay the ring's next edge, so each level lasts half a period more.
 SPAN = dict(dm.PRECISE, settle=2, transition=2, count=2, grid=50, spare=0.5)
-# K_vp: every band at the time step of period/100 at 800 MHz (12.5 ps), with its crossings
-# interpolated. Near 400 MHz the band's own period/50 (50 ps) read the ring 4 % slow and K_vp 30 % high;
-# at ff, whose edges are the fastest, a 25 ps step read K_vp near 400 MHz 3.70 MHz/V against 5.88 at
-# 12.5 ps and 5.73 at 6.25 ps (doc/failures/osc_kvp400_grid.md). At 12.5 ps the simulated ring's single
-# periods still beat with the step, by up to 2 ps at ff in a pattern of 2 to 5 periods, so a level
-# measures 10 periods: 4 read K_vp within 0.2 % at tt but 8 % low near 400 MHz and 15 % high at
-# 800 MHz at ff (doc/failures/osc_kvp_short_levels.md). The supply pushing: 10 periods at vrep and 10
-# at vdd + 20 mV.
+# K_vp: 20 measured periods (design review L3: 20 averaged periods, crossings interpolated), at every
+# band with the time step of period/100 at 800 MHz (12.5 ps). Near 400 MHz the band's own period/50
+# (50 ps) read the ring 4 % slow and K_vp 30 % high; at ff, whose edges are the fastest, a 25 ps step
+# read K_vp near 400 MHz 3.70 MHz/V against 5.88 at 12.5 ps and 5.73 at 6.25 ps
+# (doc/failures/osc_kvp400_grid.md). The supply pushing: 10 periods at vrep and 10 at vdd + 20 mV.
 KVP = dict(dm.PRECISE, grid=100)
-KVP_COUNT = 10
 PUSH_COUNT = 10
-# The fine levels, differences of a few picoseconds, open the staircase of the point nearest 800 MHz
-# at K_vp's step, with as many periods as a K_vp level against the same beat. The fastest of them,
-# fine-1 16 loads lower, runs at about period/92 of that step, so the staircase checks its crossings
-# against period/90.
-FINE_COUNT = KVP_COUNT
-CENTRE_CHECK = 90
+# The fine staircase at the point nearest 800 MHz, differences of a few picoseconds: period/200 and
+# four measured periods. At tt period/100 read the fine-1 step and the fine-2 span within 0.2 % of
+# period/200, but ff's faster edges want the finer step, as K_vp's did.
+FINE = dict(dm.PRECISE, count=4, grid=200)
 # the split rings' energy a cycle, every ring at one grid: four bands in one staircase, the band
 # falling from level to level
 SPLIT = dict(dm.PRECISE, settle=2, count=4, grid=50)
@@ -240,7 +232,7 @@ def kvp_levels(base, vrep, vdd, pushing=False):
     """A K_vp staircase at one code: vp = vrep while the ring warms up (two periods, no figure), the
     five offsets in balanced() order, and with pushing, vrep again and then the supply 20 mV higher."""
     order = dm.balanced([0.0] + list(KVP_OFFSETS))
-    levels = [dict(base, vp=vrep + ([0.0] + list(KVP_OFFSETS))[k], count=KVP_COUNT) for k in order]
+    levels = [dict(base, vp=vrep + ([0.0] + list(KVP_OFFSETS))[k]) for k in order]
     levels[0].update(warmup=WARMUP, count=2)
     if pushing:
         levels += [dict(base, vp=vrep, count=PUSH_COUNT),
@@ -248,17 +240,12 @@ def kvp_levels(base, vrep, vdd, pushing=False):
     return levels
 
 
-def centre_levels(c8, a8, vrep, vdd, guess):
-    """The staircase of the point nearest 800 MHz: fine-1 at a8 - FINE1_WINDOW (after WARMUP), at a8,
-    then fine-2 full, the loads only engaging; there K_vp's levels and the pushing pair follow. The
-    point itself, fine-2 at 3, lies between the second and third level."""
-    fine = [point(c8, a, b, vrep, guess(c8, a, b), count=FINE_COUNT)
-            for a, b in ((a8 - FINE1_WINDOW, 0), (a8, 0))]
-    fine[0]['warmup'] = WARMUP
-    kvp = kvp_levels(point(c8, a8, 7, vrep, guess(c8, a8, 7)), vrep, vdd, pushing=True)
-    kvp[0].pop('warmup')
-    kvp[0]['count'] = FINE_COUNT
-    return fine + kvp
+def fine_levels(c8, a8, vrep, guess):
+    """The fine staircase: fine-1 at a8 - FINE1_WINDOW (after WARMUP), then at a8, then fine-2 full, the
+    loads only engaging. The point nearest 800 MHz, fine-2 at 3, lies between the last two."""
+    levels = [point(c8, a, b, vrep, guess(c8, a, b)) for a, b in ((a8 - FINE1_WINDOW, 0), (a8, 0), (a8, 7))]
+    levels[0]['warmup'] = WARMUP
+    return levels
 
 
 def sweep(pool, workdir, vrep, vdd, split_start=None):
@@ -320,25 +307,23 @@ def sweep(pool, workdir, vrep, vdd, split_start=None):
     a8 = min(NF1 - 1, max(FINE1_WINDOW, a8))
     kbands = kvp_bands(serving, f_mid, c8)
 
-    # K_VP, PUSHING AND THE FINE LEVELS
-    # One step for both staircases, period/100 at 800 MHz. The point nearest 800 MHz takes K_vp and
-    # the pushing at fine-2 7, behind the fine levels, so that no load falls idle in its staircase.
+    # K_VP, PUSHING AND THE FINE STAIRCASE
     guess = lambda c, a, b: per(fine_period(t0(c), t1(c), a, b))
+    kv_levels = {c: kvp_levels(point(c, a, 3, vrep, guess(c, a, 3)), vrep, vdd, pushing=c == c8)
+                 for c, a in [(c8, a8)] + [(c, 31) for c in kbands]}
     kv_step = per(guess(c8, a8, 3)) / KVP['grid']
-    centre = centre_levels(c8, a8, vrep, vdd, guess)
-    jobs = [('K_vp 800 MHz, fine, pushing', lambda s: s.measure(centre, KVP, step=kv_step, check=CENTRE_CHECK))]
-    jobs += [(f'K_vp band {c}', lambda s, c=c: s.measure(kvp_levels(point(c, 31, 3, vrep, guess(c, 31, 3)), vrep, vdd),
-                                                      KVP, step=kv_step))
-             for c in kbands]
+    jobs = [(f'K_vp band {c}' + (', pushing' if c == c8 else ''), lambda s, c=c: s.measure(kv_levels[c], KVP, step=kv_step))
+            for c in kv_levels]
+    jobs.append(('fine', lambda s: s.measure(fine_levels(c8, a8, vrep, guess), FINE)))
     done = pool.map(jobs)
     kv = {}
-    for c, rs in zip([c8] + kbands, [done[0][2:2 + len(KVP_OFFSETS) + 1]] + done[1:]):
+    for c, rs in zip(kv_levels, done[:-1]):
         offsets = [r['vp'] - vrep for r in rs[1:1 + len(KVP_OFFSETS)]]
         freqs = [r['f_hz'] for r in rs[1:1 + len(KVP_OFFSETS)]]
         kv[c] = (waveform.kvp(offsets, freqs), float(np.mean(freqs)))
-    fine, push = done[0][:3], done[0][-2:]
+    push = done[0][-2:]
     print(f"# point nearest 800 MHz: band {c8}, fine-1 {a8}", flush=True)
-    return dict(ends=ends, fmax=fmax, fmin=fmin, serving=serving, c8=c8, a8=a8, kv=kv, fine=fine, push=push)
+    return dict(ends=ends, fmax=fmax, fmin=fmin, serving=serving, c8=c8, a8=a8, kv=kv, fine=done[-1], push=push)
 
 
 def kvp_bands(serving, f_mid, c8):
@@ -464,10 +449,8 @@ def ring_levels(m, nf1):
 
 def power_at_800(header, netlist, workdir, m, k_inv, nf1, step_guess, vrep):
     """Oscillator power at 800 MHz: the band that holds 800 MHz with fine-1 near mid, fine-2 at 3;
-    energy a cycle from the supply current, times 800 MHz. One staircase of the guessed band and the
-    two slower ones (the charge a cycle hardly depends on the grid); the band nearest 800 MHz gives the
-    figure. The next faster band runs too, in a staircase of its own, only if the guessed band turns
-    out slower than 800 MHz."""
+    energy a cycle from the supply current, times 800 MHz. One staircase of four bands about the guess
+    (the charge a cycle hardly depends on the grid); the band nearest 800 MHz gives the figure."""
     name = f'ring_m{m}'
     txt, pins = unit_ring(m, k_inv, nf1, name)
     os.makedirs(workdir, exist_ok=True)
@@ -477,15 +460,12 @@ def power_at_800(header, netlist, workdir, m, k_inv, nf1, step_guess, vrep):
     with open(net2, 'w') as fh:
         fh.write(base + "\n" + txt)
     mid = nf1 // 2
-    level = lambda c: point(c, mid, 3, vrep, 1 / (2 * (620e-12 + 100e-12 * (k_inv + 1) / 2 * c)))
-    first = max(0, min(2 ** m - 3, step_guess))
+    cs = sorted(set(max(0, min(2 ** m - 1, c)) for c in range(step_guess - 1, step_guess + 3)), reverse=True)
+    pts = [point(c, mid, 3, vrep, 1 / (2 * (620e-12 + 100e-12 * (k_inv + 1) / 2 * c))) for c in cs]
     with dm.Resident(header, net2, workdir, name, dco_sp=None, subckt=name, pin_list=pins,
                     levels=ring_levels(m, nf1)) as s:
         try:
-            rs = s.measure([level(c) for c in (first + 2, first + 1, first)], SPLIT, check=SPLIT['grid'] * 0.5,
-                           near=None)
-            if first > 0 and rs[-1]['f_hz'] < F_HI:
-                rs += s.measure([level(first - 1)], SPLIT, check=SPLIT['grid'] * 0.5, near=None)
+            rs = s.measure(pts, SPLIT, check=SPLIT['grid'] * 0.5, near=None)
         finally:
             LEDGER.add(f'split ring m = {m}', s.cpu())
     r = min(rs, key=lambda r: abs(r['f_hz'] - F_HI))

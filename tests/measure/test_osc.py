@@ -102,20 +102,6 @@ class Planning(unittest.TestCase):
         self.assertEqual([(p["vp"], p.get("vdd")) for p in levels[6:]], [(0.9, None), (0.9, 1.8 + osc.VDD_OFFSET)])
         self.assertEqual(len(osc.kvp_levels(base, 0.9, 1.8)), 6)
 
-    def test_centre_levels_fine_then_kvp_then_supply(self):
-        guess = lambda c, a, b: 1 / (1.1e-9 + a * 6e-12 + b * 1.1e-12)
-        levels = osc.centre_levels(1, 46, 0.9, 1.8, guess)
-        self.assertEqual([(p["f1"], p["f2"]) for p in levels[:3]], [(30, 0), (46, 0), (46, 7)])
-        self.assertEqual({(p["coarse"], p["f1"], p["f2"]) for p in levels[2:]}, {(1, 46, 7)})
-        self.assertEqual(sorted(round(p["vp"] - 0.9, 3) for p in levels[3:8]), sorted(osc.KVP_OFFSETS))
-        self.assertEqual([(p["vp"], p.get("vdd")) for p in levels[8:]], [(0.9, None), (0.9, 1.8 + osc.VDD_OFFSET)])
-        self.assertEqual([p["count"] for p in levels[:3]], [osc.FINE_COUNT] * 3)
-        self.assertEqual({p["count"] for p in levels[3:8]}, {osc.KVP_COUNT})
-        # only the first level waits the warm-up, and only the supply step is not gentle
-        self.assertEqual([k for k, p in enumerate(levels) if "warmup" in p], [0])
-        rough = [k for k in range(1, len(levels)) if not dco_meas.gentle(levels[k - 1], levels[k])]
-        self.assertEqual(rough, [len(levels) - 1])
-
     def test_fine_position_round_trip(self):
         t0, t1 = 1100 * PS, 1450 * PS
         for a in (16, 31, 46, 62):

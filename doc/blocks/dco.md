@@ -279,9 +279,9 @@ and why:
 | skeleton | bands 11, 5 and 1 at their fast end, band 1 at its slow end, the band falling (doc/failures/osc_skeleton_second_edge.md) | period/25 of band 1, 2 + 2 | none: the bands that may serve and the other levels' guesses |
 | range ends | code 0; coarse 31 with every fine load engaged | own period/50, 8 + 2; own period/100, 4 + 2 | fmax (reads slow, the safe side); fmin (reads slow, the unsafe side of a row at 400 MHz, met 2.7 times over) |
 | spans | every band that may serve, both fine ends, and the next band's fast end, in one staircase: fast ends rising, slow ends falling, so the loads engage once | one step for every level, period/50 of the fastest, 30 ns warm-up, then 2 + 2 | fine_span, the coarse step, the bands that serve, the 800 MHz point's code |
-| 800 MHz point | at the 800 MHz band: fine-1 at a8 - 16 (30 ns warm-up) and at a8, then fine-2 full at vrep, the five vp offsets in balanced() order, vrep again and vdd + 20 mV, so that loads only engage | period/100 at 800 MHz (12.5 ps); 2 + 4 a level, 2 + 10 and 8 + 10 for the pushing pair | fine2_span, the fine-1 and fine-2 steps, f and current at fine-2 3 (between the second and third level: the seven fine-2 loads are equal), K_vp at 800 MHz (at fine-2 7), pushing |
-| K_vp near 400 MHz | fine-1 31, fine-2 3 of the band whose fine mid lies nearest 400 MHz: vrep (30 ns warm-up, no figure), the five offsets in balanced() order | the same 12.5 ps step, 2 + 4 a level | K_vp (kvp_positive with the 800 MHz point's) |
-| split (tt) | each ring: the guessed band and the two slower ones, falling; the next faster band in a staircase of its own only if the guessed band runs below 800 MHz | period/50 of the fastest guess, 2 + 4 | energy a cycle at the band nearest 800 MHz |
+| K_vp, pushing | at the 800 MHz point and at fine-1 31, fine-2 3 of the band whose fine mid lies nearest 400 MHz: vrep (30 ns warm-up, no figure), the five offsets in balanced() order; at 800 MHz then vrep and vdd + 20 mV | one step for both, period/50 at 800 MHz; 2 + 20 a level, 2 + 10 and 8 + 10 for the pushing pair | K_vp (kvp_positive), pushing |
+| fine | at the 800 MHz band: fine-1 at a8 - 16 (30 ns warm-up), a8, and a8 with fine-2 full | period/100, 2 + 4 | fine2_span, the fine-1 and fine-2 steps, f and current at fine-2 3 (between the last two levels: the seven fine-2 loads are equal) |
+| split (tt) | each ring: four bands about the guess, falling | own period/50, 8 (then 2) + 4 | energy a cycle at the band nearest 800 MHz |
 
 A level whose measured periods lie more than 2 % apart, or which runs more than a third away from its
 guess, runs again in a staircase of its own, as does one that gives too few periods.
@@ -399,6 +399,61 @@ ff did not bring K_vp back, so the drift alone does not explain it. The 2 kOhm v
 staircase, which lowers vp's ripple against the pump's 100 kOhm, is the other candidate, and we have
 not separated the two. The osc bench took 28.7 minutes (67 CPU-minutes) at tt and 47.6 minutes
 (130 CPU-minutes) at ff, far above the 15 minutes we aimed at.
+
+
+### Cheaper osc points: what held and what did not
+
+We tried to halve the bench's CPU at each corner against 4a20068, measured side by side on this
+machine. The bench now prints each part's CPU (`# cost: PART X CPU-min`), keeps two sweep sessions at
+most (no round has more than two long staircases, so a third session only expanded the kit's models
+for the range ends) and no longer prints the slowest and fastest K_vp band figures, which repeated
+kvp_min and kvp_max. Its points and steps are those of 4a20068, because the cheaper ones below did not
+hold at ff (failure note 'osc: the bench's CPU was not halved').
+
+A scratch driver on bench/dco_meas.py's Resident ran the tt span staircase (bands 1 to 10, the tt run's
+header and cells of 4a20068, schematic) at other steps:
+
+| span step | smallest fine_span, coarse steps | largest error of a band against period/100 | CPU |
+|---|---|---|---|
+| period/100 (9.5 ps, the reference) | 2.399 | | 563 s |
+| period/50 (19.0 ps, the bench, run of 4a20068) | 2.351 | -2.0 % | 342 s |
+| period/35 (27.2 ps) | 2.363 | -5.7 % | 206 s |
+| period/25 (38.1 ps) | 2.209 | -12.7 % | 205 s |
+
+A longer step saves less than its length, as each time point takes more iterations, and its errors
+scatter from band to band, so the smallest band's figure could read up to 6 % low at period/35.
+
+The K_vp staircase near 400 MHz at tt (band 9, fine-1 31, fine-2 3, 12.5 ps, the same scratch
+driver) at other period counts, against the 20 periods of the run of 4a20068:
+
+| periods a level | 20 | 10 | 6 | 4 | 2 |
+|---|---|---|---|---|---|
+| K_vp, MHz/V | 11.057 | 10.901 | 11.081 | 11.039 | 11.229 |
+| against 20 periods | | -1.4 % | +0.2 % | -0.2 % | +1.6 % |
+
+At ff four periods were not enough (failure note 'osc: four periods a K_vp level read K_vp 8 to 15 %
+off at ff').
+
+The osc bench at ff, `OSC_WORKERS=1 signoff sim signoff/ridpll.toml osc --corner ff`, schematic, the
+runs of 4a20068 and 5374c39 side by side on this machine, that of 03a94a4 after them. 5374c39 puts the
+fine levels ahead of K_vp and the pushing at the 800 MHz point in one staircase at 12.5 ps (K_vp and
+the pushing there with fine-2 at 7), with 4 periods a K_vp level; 03a94a4 takes 10 periods a K_vp and
+fine level.
+
+| figure | 4a20068 | 5374c39 | 03a94a4 |
+|---|---|---|---|
+| fmin, fmax, MHz | 192.5, 1670.2 | the same | the same |
+| fine_span, coarse steps | 2.372 | the same | the same |
+| fine2_span, fine-1 steps | 1.264 | 1.207 | 1.075 |
+| kvp_min (band 13 near 400 MHz), MHz/V | 8.85 | 8.15 | 8.58 |
+| K_vp at 800 MHz (band 3), MHz/V | 30.71 | 35.39 | 32.67 |
+| fine-1 / fine-2 step at 800 MHz, MHz | 3.186 / 0.575 | 3.174 / 0.547 | 3.181 / 0.489 |
+| supply pushing at 800 MHz, MHz/V | 508 | 538 | 537 |
+| cpu_min | 26.7 | 16.6 | 17.1 |
+
+The fine-2 span falls as the fine levels get more periods at 12.5 ps, so the step, not the count,
+reads it low at ff: the fine levels need period/200 there, as the comment on FINE says. K_vp and the
+pushing at 800 MHz also moved by 6 % at 10 periods.
 
 
 ## Not met or open
