@@ -312,8 +312,8 @@ def sweep(pool, workdir, vrep, vdd, split_start=None):
     kv_levels = {c: kvp_levels(point(c, a, 3, vrep, guess(c, a, 3)), vrep, vdd, pushing=c == c8)
                  for c, a in [(c8, a8)] + [(c, 31) for c in kbands]}
     kv_step = per(guess(c8, a8, 3)) / KVP['grid']
-    jobs = [(f'K_vp band {c}' + (', pushing' if c == c8 else ''), lambda s, c=c: s.measure(kv_levels[c], KVP, step=kv_step))
-            for c in kv_levels]
+    jobs = [(f'K_vp band {c}' + (', pushing' if c == c8 else ''),
+             lambda s, c=c: s.measure(kv_levels[c], KVP, step=kv_step)) for c in kv_levels]
     jobs.append(('fine', lambda s: s.measure(fine_levels(c8, a8, vrep, guess), FINE)))
     done = pool.map(jobs)
     kv = {}
