@@ -32,8 +32,8 @@ Figures (name = value, nothing else in that form):
   split m = 5 and its neighbours m = 4, 6, each built from the same unit cells at equal LSB, and equal
   range where the topology allows, see the DCO datasheet, 'The split'), power_dco_800_mw (cells/dco.sp itself).
   wall_min, cpu_min               the bench's wall minutes and the CPU minutes of it and its ngspice runs
-Lines starting with '#' give each measured band's K_vp and the sessions' work. Exits 1 if any
-simulation or measure fails.
+Lines starting with '#' give each measured band's K_vp, the sessions' work and the CPU minutes of
+each part ('# cost: PART X CPU-min'). Exits 1 if any simulation or measure fails.
 
 python3 bench/osc.py --plot [CORNER ...]   runs the sweep at the corners (headers from $HDR_DIR, default
 /tmp/hdr) and draws doc/plots/dco_tuning.png.
@@ -115,13 +115,35 @@ def fine_count(t0, t1, f, b=3):
     return (per(f) - t0) / (t1 - t0) * (NF1 + 1.05) - 0.15 * b
 
 
+class Ledger:
+    """CPU seconds of the bench's ngspice work by part, summed over threads."""
+
+    def __init__(self):
+        self.lock = threading.Lock()
+        self.parts = {}
+
+    def add(self, part, seconds):
+        with self.lock:
+            self.parts[part] = self.parts.get(part, 0.0) + seconds
+
+    def print(self):
+        for part, seconds in self.parts.items():
+            print(f"# cost: {part} {seconds / 60:.2f} CPU-min", flush=True)
+
+
+LEDGER = Ledger()
+
+
 class Pool:
-    """DCO sessions that take jobs (callables of a session) in turn, costliest first."""
+    """DCO sessions that take jobs, (part, callable of a session) pairs, in turn, costliest first. Each
+    job's CPU seconds go to its part in LEDGER, and what a session spent outside its jobs (reading the
+    deck, expanding the kit's models) to 'sessions, outside their staircases'."""
 
     def __init__(self, header, netlist, workdir, count):
         with ThreadPoolExecutor(max_workers=count) as ex:
             started = [ex.submit(dm.Resident, header, netlist, workdir, f"dco{k}") for k in range(count)]
         self.sessions = [f.result() for f in started if not f.exception()]
+        self.spent = {id(s): 0.0 for s in self.sessions}
         if len(self.sessions) < count:
             self.close()
             raise next(f.exception() for f in started if f.exception())
@@ -131,16 +153,22 @@ class Pool:
 
     def map(self, jobs):
         def run(job):
+            part, work = job
             s = self.free.get()
+            before = s.cpu()
             try:
-                return job(s)
+                return work(s)
             finally:
+                spent = s.cpu() - before
+                self.spent[id(s)] += spent
+                LEDGER.add(part, spent)
                 self.free.put(s)
         with ThreadPoolExecutor(max_workers=len(self.sessions)) as ex:
             return list(ex.map(run, jobs))
 
     def close(self):
         for s in self.sessions:
+            LEDGER.add('sessions, outside their staircases', s.cpu() - self.spent.get(id(s), 0.0))
             s.close()
 
 
@@ -225,7 +253,7 @@ def sweep(pool, workdir, vrep, vdd, split_start=None):
     split_start(c8_guess), if given, is called once the skeleton has placed the 800 MHz band."""
 
     # SKELETON
-    t_fast, span = pool.map([lambda s: skeleton(s, vrep)])[0]
+    t_fast, span = pool.map([('skeleton', lambda s: skeleton(s, vrep))])[0]
     cand, runs = plan_spans(t_fast, span, 1)
     mid = lambda c: fine_period(t_fast(c), t_fast(c) + span, NF1 // 2 + 1, 3)
     if split_start:
@@ -237,10 +265,11 @@ def sweep(pool, workdir, vrep, vdd, split_start=None):
     step = t_fast(cand[0]) / SKELETON_LIFT / SPAN['grid']
     spans = lambda s, r: s.measure(span_levels(r, t_fast, span, vrep), SPAN, step=step,
                                    check=SPAN['grid'] * 0.8)
-    jobs = [lambda s, r=r: spans(s, r) for r in runs]
-    jobs.append(lambda s: s.measure([point(0, 0, 0, vrep, SKELETON_LIFT / t_fast(0))], ENDS, check=ENDS['grid'] * 0.7))
-    jobs.append(lambda s: s.measure([point(NC - 1, NF1, 7, vrep, 1.0 / (t_fast(NC - 1) + span))], BOTTOM,
-                                    check=BOTTOM['grid'] * 0.7))
+    jobs = [('spans', lambda s, r=r: spans(s, r)) for r in runs]
+    jobs.append(('range top', lambda s: s.measure([point(0, 0, 0, vrep, SKELETON_LIFT / t_fast(0))], ENDS,
+                                                  check=ENDS['grid'] * 0.7)))
+    jobs.append(('range bottom', lambda s: s.measure([point(NC - 1, NF1, 7, vrep, 1.0 / (t_fast(NC - 1) + span))],
+                                                     BOTTOM, check=BOTTOM['grid'] * 0.7)))
     done = pool.map(jobs)
     fmax, fmin = done[-2][0], done[-1][0]
     ends = {}
@@ -263,7 +292,7 @@ def sweep(pool, workdir, vrep, vdd, split_start=None):
         if not more:
             break
         print(f"# bands {more} added to the span staircases", flush=True)
-        for r in pool.map([lambda s, c=c: spans(s, [c]) for c in more]):
+        for r in pool.map([('spans, added bands', lambda s, c=c: spans(s, [c])) for c in more]):
             for x in r:
                 ends[(x['coarse'], x['f1'], x['f2'])] = x
         cand = sorted(set(cand) | set(more))
@@ -283,8 +312,9 @@ def sweep(pool, workdir, vrep, vdd, split_start=None):
     kv_levels = {c: kvp_levels(point(c, a, 3, vrep, guess(c, a, 3)), vrep, vdd, pushing=c == c8)
                  for c, a in [(c8, a8)] + [(c, 31) for c in kbands]}
     kv_step = per(guess(c8, a8, 3)) / KVP['grid']
-    jobs = [lambda s, c=c: s.measure(kv_levels[c], KVP, step=kv_step) for c in kv_levels]
-    jobs.append(lambda s: s.measure(fine_levels(c8, a8, vrep, guess), FINE))
+    jobs = [(f'K_vp band {c}' + (', pushing' if c == c8 else ''),
+             lambda s, c=c: s.measure(kv_levels[c], KVP, step=kv_step)) for c in kv_levels]
+    jobs.append(('fine', lambda s: s.measure(fine_levels(c8, a8, vrep, guess), FINE)))
     done = pool.map(jobs)
     kv = {}
     for c, rs in zip(kv_levels, done[:-1]):
@@ -345,12 +375,6 @@ def figures(m, vrep):
     norm = [k / f ** 2 for k, f in kv.values()]
     out['kvp_norm_spread'] = max(norm) / min(norm) if min(norm) > 0 else float('inf')
     out['kvp_bands'] = len(kv)
-    c_lo = max(kv, key=lambda c: per(kv[c][1]))
-    c_hi = min(kv, key=lambda c: per(kv[c][1]))
-    out['kvp_slowest_band_mhz_per_v'] = kv[c_lo][0] / 1e6
-    out['f_slowest_band_mhz'] = kv[c_lo][1] / 1e6
-    out['kvp_fastest_band_mhz_per_v'] = kv[c_hi][0] / 1e6
-    out['f_fastest_band_mhz'] = kv[c_hi][1] / 1e6
     cn = min(kv, key=lambda c: abs(kv[c][1] - F_HI))
     out['kvp_800_mhz_per_v'] = kv[cn][0] / 1e6 * (F_HI / kv[cn][1]) ** 2
     cn4 = min(kv, key=lambda c: abs(kv[c][1] - F_LO))
@@ -440,7 +464,10 @@ def power_at_800(header, netlist, workdir, m, k_inv, nf1, step_guess, vrep):
     pts = [point(c, mid, 3, vrep, 1 / (2 * (620e-12 + 100e-12 * (k_inv + 1) / 2 * c))) for c in cs]
     with dm.Resident(header, net2, workdir, name, dco_sp=None, subckt=name, pin_list=pins,
                     levels=ring_levels(m, nf1)) as s:
-        rs = s.measure(pts, SPLIT, check=SPLIT['grid'] * 0.5, near=None)
+        try:
+            rs = s.measure(pts, SPLIT, check=SPLIT['grid'] * 0.5, near=None)
+        finally:
+            LEDGER.add(f'split ring m = {m}', s.cpu())
     r = min(rs, key=lambda r: abs(r['f_hz'] - F_HI))
     e_cycle = dm.header_vdd(header) * r['i_a'] / r['f_hz']
     return e_cycle * F_HI * 1e3, r
@@ -461,19 +488,27 @@ def main():
     netlist = os.environ.get('SIGNOFF_NETLIST')
     corner = os.environ.get('SIGNOFF_CORNER', '')
     workdir = os.environ.get('SIGNOFF_DIR', os.path.join(dm.ROOT, 'build', 'osc'))
+    split = corner == 'tt'
     if not header or not netlist:
         sys.stderr.write("osc: SIGNOFF_HEADER and SIGNOFF_NETLIST must be set\n")
         return 2
-    # Three sessions at a lower priority, beside the other benches: every DCO session holds about
+    # Up to three sessions at a lower priority, beside the other benches: every DCO session holds about
     # 770 MB. At tt one of them runs the split's rings. OSC_WORKERS and DCO_MEAS_NICE override both.
     workers = int(os.environ.get('OSC_WORKERS', max(1, min(3, ((os.cpu_count() or 1) + 1) // 3))))
+    # The sweep keeps at most two sessions: no round has more than two long staircases, and a third
+    # session would expand the kit's models (about a minute of CPU) only to run the two range ends.
+    # make osc-bands, with a K_vp staircase for every serving band, takes them all.
+    sweep_sessions = max(1, workers - 1) if split else workers
+    if os.environ.get('OSC_KVP_BANDS', '') != 'all':
+        sweep_sessions = min(sweep_sessions, 2)
     os.environ.setdefault('DCO_MEAS_NICE', '10')
-    split = corner == 'tt'
     pool, thread, powers = None, None, {}
     try:
+        before = cost.minutes()[1]
         vrep = ring_fit.vrep_at(header, netlist, os.path.join(workdir, 'vrep'))
+        LEDGER.add('vrep', (cost.minutes()[1] - before) * 60)
         vdd = dm.header_vdd(header)
-        pool = Pool(header, netlist, os.path.join(workdir, 'sweep'), max(1, workers - 1) if split else workers)
+        pool = Pool(header, netlist, os.path.join(workdir, 'sweep'), sweep_sessions)
 
         def start(c8):
             def run():
@@ -505,6 +540,7 @@ def main():
             pool.close()
     for k, v in out.items():
         print(f"{k} = {v:.6g}")
+    LEDGER.print()
     cost.print_figures()
     return 0
 

@@ -114,6 +114,38 @@ class Planning(unittest.TestCase):
         self.assertAlmostEqual(osc.line(18, xs, ys), 5.0)
 
 
+class FakeSession:
+    def __init__(self):
+        self.seconds = 5.0
+
+    def cpu(self):
+        return self.seconds
+
+
+class Cost(unittest.TestCase):
+    def test_pool_books_each_job_to_its_part(self):
+        pool = osc.Pool.__new__(osc.Pool)
+        pool.sessions = [FakeSession()]
+        pool.spent = {id(pool.sessions[0]): 0.0}
+        pool.free = osc.queue.Queue()
+        pool.free.put(pool.sessions[0])
+        ledger, osc.LEDGER = osc.LEDGER, osc.Ledger()
+        try:
+            def work(seconds):
+                def job(s):
+                    s.seconds += seconds
+                    return seconds
+                return job
+            got = pool.map([("spans", work(60.0)), ("skeleton", work(6.0)), ("spans", work(30.0))])
+            self.assertEqual(got, [60.0, 6.0, 30.0])
+            pool.sessions[0].close = lambda: None
+            pool.close()
+            self.assertEqual(osc.LEDGER.parts, {"spans": 90.0, "skeleton": 6.0,
+                                                "sessions, outside their staircases": 5.0})
+        finally:
+            osc.LEDGER = ledger
+
+
 class SessionCommands(unittest.TestCase):
     def test_sources_hold_every_pin(self):
         points = [dict(coarse=5, f1=2, f2=1, vp=0.9, fest=8e8), dict(coarse=6, f1=2, f2=1, vp=0.95, fest=8e8, vdd=1.82)]

@@ -401,6 +401,61 @@ not separated the two. The osc bench took 28.7 minutes (67 CPU-minutes) at tt an
 (130 CPU-minutes) at ff, far above the 15 minutes we aimed at.
 
 
+### Cheaper osc points: what held and what did not
+
+We tried to halve the bench's CPU at each corner against 4a20068, measured side by side on this
+machine. The bench now prints each part's CPU (`# cost: PART X CPU-min`), keeps two sweep sessions at
+most (no round has more than two long staircases, so a third session only expanded the kit's models
+for the range ends) and no longer prints the slowest and fastest K_vp band figures, which repeated
+kvp_min and kvp_max. Its points and steps are those of 4a20068, because the cheaper ones below did not
+hold at ff (failure note 'osc: the bench's CPU was not halved').
+
+A scratch driver on bench/dco_meas.py's Resident ran the tt span staircase (bands 1 to 10, the tt run's
+header and cells of 4a20068, schematic) at other steps:
+
+| span step | smallest fine_span, coarse steps | largest error of a band against period/100 | CPU |
+|---|---|---|---|
+| period/100 (9.5 ps, the reference) | 2.399 | | 563 s |
+| period/50 (19.0 ps, the bench, run of 4a20068) | 2.351 | -2.0 % | 342 s |
+| period/35 (27.2 ps) | 2.363 | -5.7 % | 206 s |
+| period/25 (38.1 ps) | 2.209 | -12.7 % | 205 s |
+
+A longer step saves less than its length, as each time point takes more iterations, and its errors
+scatter from band to band, so the smallest band's figure could read up to 6 % low at period/35.
+
+The K_vp staircase near 400 MHz at tt (band 9, fine-1 31, fine-2 3, 12.5 ps, the same scratch
+driver) at other period counts, against the 20 periods of the run of 4a20068:
+
+| periods a level | 20 | 10 | 6 | 4 | 2 |
+|---|---|---|---|---|---|
+| K_vp, MHz/V | 11.057 | 10.901 | 11.081 | 11.039 | 11.229 |
+| against 20 periods | | -1.4 % | +0.2 % | -0.2 % | +1.6 % |
+
+At ff four periods were not enough (failure note 'osc: four periods a K_vp level read K_vp 8 to 15 %
+off at ff').
+
+The osc bench at ff, `OSC_WORKERS=1 signoff sim signoff/ridpll.toml osc --corner ff`, schematic, the
+runs of 4a20068 and 5374c39 side by side on this machine, that of 03a94a4 after them. 5374c39 puts the
+fine levels ahead of K_vp and the pushing at the 800 MHz point in one staircase at 12.5 ps (K_vp and
+the pushing there with fine-2 at 7), with 4 periods a K_vp level; 03a94a4 takes 10 periods a K_vp and
+fine level.
+
+| figure | 4a20068 | 5374c39 | 03a94a4 |
+|---|---|---|---|
+| fmin, fmax, MHz | 192.5, 1670.2 | the same | the same |
+| fine_span, coarse steps | 2.372 | the same | the same |
+| fine2_span, fine-1 steps | 1.264 | 1.207 | 1.075 |
+| kvp_min (band 13 near 400 MHz), MHz/V | 8.85 | 8.15 | 8.58 |
+| K_vp at 800 MHz (band 3), MHz/V | 30.71 | 35.39 | 32.67 |
+| fine-1 / fine-2 step at 800 MHz, MHz | 3.186 / 0.575 | 3.174 / 0.547 | 3.181 / 0.489 |
+| supply pushing at 800 MHz, MHz/V | 508 | 538 | 537 |
+| cpu_min | 26.7 | 16.6 | 17.1 |
+
+The fine-2 span falls as the fine levels get more periods at 12.5 ps, so the step, not the count,
+reads it low at ff: the fine levels need period/200 there, as the comment on FINE says. K_vp and the
+pushing at 800 MHz also moved by 6 % at 10 periods.
+
+
 ## Not met or open
 
 - **K_vp spread over corners** is 2.08:1 from ss to ff at 800 MHz since the LVT load (see 'Proportional
