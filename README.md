@@ -23,7 +23,7 @@ synthesisable SystemVerilog (`rtl/`); the loop's equations and real-number block
       ├──► BBPD ─late─► logic @ref ─ coarse[4:0], fine1[62:0], fine2[6:0] ─(kit buffers)─►  DCO ──► outbuf ÷1/2/4 ─► clk_out
       │      ▲           │  logic @dclk: ΣΔ ◄── dclk = f_dco/4 ◄─ psc ÷4 ◄──────────────────────┤
       │      └─── fb ◄───┴──── swallow counter (P, S) ◄── TSPC ÷2/3 ◄─────────────────────────┘
- bias (vdd/R, R of the loop's type) ─► CP legs, vrep     lock, lol, cal_fail ◄─ logic
+ bias (beta multiplier ─► amplifiers; vdd·k/R, R of the loop's type ─► CP legs)   lock, lol, cal_fail ◄─ logic
 ```
 
 Leaf blocks (`cells/`, one a file): bias, cp, pfd, bbpd, dco_line, dco_mux, dco_fine, psc, swc,
