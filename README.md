@@ -156,23 +156,23 @@ against b14dc83's 323.8, 1.58 times cheaper:
 step costs more than before because it runs two main runs (the unstepped one that the difference needs);
 each of the other four is cheaper.
 
-The settling run (`settle`) has the pump, PFD, detector, bias and reference path on transistors, the
-ring and dividers as a phase model fitted at its corner to its own precise points of the transistor ring
-and to the transistor divider's fb delay and duty (`bench/loop.py`, `bench/ring_fit.py`,
-`model/ring_model.sp`), and the logic in d_cosim. It enters TRACK about 400 ps late and 5..9 MHz slow
+The settling run (part of the `model` bench) has the pump, PFD, detector, bias and reference path on
+transistors, the ring and dividers as a phase model fitted at its corner to the bench's own precise
+points of the transistor ring and to the transistor divider's fb delay and duty (`bench/model_bench.py`,
+`bench/ring_fit.py`, `model/ring_model.sp`), and the logic in d_cosim. It enters TRACK about 400 ps late and 5..9 MHz slow
 (one to two fine-1 steps), swings up to 1.5..2.7 ns while the integral step reopens, and is back within
 9 ps with lock high at every corner.
 
-The ten-cycle runs (`cycles`, `step`, every analog block on transistors, the logic in d_cosim) find
+The ten-cycle runs (the `loop` bench, every analog block on transistors, the logic in d_cosim) find
 their start in their own deck: a code search, two K_vp points, and a pre-roll in BAND whose segments
-give the ring's frequency at the main run's own step and loads (`bench/cycles.py`). The pump turns on
+give the ring's frequency at the main run's own step and loads (`bench/loop.py`). The pump turns on
 quietly one edge before TRACK (doc/failures/pump_enable_kick.md). In the CI of 7a2dd8c their start no longer holds: the
 bias's new operating point brings fb's first edge 27 ns earlier, onto a ring still drifting after its
 start, and fb settles 130..200 ps late in TRACK (every row still met; cycles-start-drift,
-doc/failures/cycles_start_op_drift.md). `cycles` runs one main run from its
-start and takes the count, the spur and the power from it. `step` runs two main runs from its start at
+doc/failures/cycles_start_op_drift.md). The bench runs two main runs from its start at
 once, unstepped and stepped, whose decks differ only from the step's reference edge on; their ring
-edges agree to 0 ps before the step, and the step response is their difference (review N4). The
+edges agree to 0 ps before the step, and the step response is their difference (review N4). The unstepped run
+gives the count, the spur and the power. The
 difference removes the ring's slow drift after its start, which the stepped run alone carried
 (model_agreement 20.2 / 93.3 / 78.1 % at tt / ss / ff against the stepped run alone, the model started
 from its first error, and 10.98 / 22.25 / 26.26 % against the difference, CI). model_agreement stays
@@ -181,8 +181,8 @@ open after four attempts: the transistors' difference decays more slowly than th
 The detector decides late at every edge of both runs, so the integral path's correction is read from
 the stepped run's own accumulator (doc/failures/step_correction_saturated.md).
 
-Each bench measures the ring's points it uses, every run, in its own run folder: osc its sweep, model and
-settle their own ring fit near 800 MHz, cycles and step their own code search. An ngspice run measures
+Each bench measures the ring's points it uses, every run, in its own run folder: osc its sweep, model
+its ring fit near 800 MHz, loop its own code search. An ngspice run measures
 its points as the levels of one staircase transient (`bench/dco_meas.py`), and every ngspice run of the
 ring or the loop takes one of a fixed number of machine-wide slots set by memory (`bench/slots.py`,
 doc/failures/ci_out_of_memory.md). Measured side by side on one machine, the staircase made the ring
@@ -206,7 +206,8 @@ vdd where its channel has formed at every corner and crossing). Its K_vp is posi
 every band measured and spreads about 2:1 over the corners at 800 MHz, so the pump has nine
 res_high_po units of R (about 100 kΩ) and codes 8..63, and the trim is a table by N and the placed
 band. The pump's current is vdd over two units of the same resistor, so Icp·R moves only with the
-supply.
+supply. A beta multiplier with its start-up (cells/bias.sp, doc/blocks/bias.md) feeds the amplifiers:
+the V/R's own and the vrep buffer.
 
 The plot below is the settling run at tt of the CI run, drawn by `bench/plot_lock.py` from its run
 folder; `make` runs the same bench and draws the same plot.
@@ -276,7 +277,7 @@ their tests: `doc/design_review.rst`. Design failures met, with cause and fix: `
 
 ## Commands
 
-    make          # the settling run at tt and doc/plots/lock_tt.png, with its log as it grows
+    make          # the settling run alone at tt (bench/settle.toml) and doc/plots/lock_tt.png, with its log as it grows
                   # (922 s, 15.4 min, from a clean clone of 8bd86b0 on an idle 8-core machine; 1082 s
                   # from one of 6217b79 beside two or three ngspice runs)
     make test     # what CI runs: build from source, then `signoff run` on every configuration in signoff/
