@@ -699,7 +699,11 @@ Review of the path to the whole specification
        start-up on a 100 ns and a 10 ms supply ramp and on en rising, Icp·R at code 63, Icp after a
        90 mV step; the same deck at the four crossings (bench/crossings.toml); the crossing rows of
        the model bench in CI.
-     - @P4@
+     - Met. bias_reference 19.3 / 15.4 / 24.2 µA and bias_start 196 / 231 / 168 ns at tt / ss / ff
+       (``signoff sim signoff/ridpll.toml bias`` on 0fa20af, schematic). The two rows came after the
+       clean-clone CI of d2ab9b0, whose model and loop benches ran on the beta multiplier with every
+       row met. Beta current 19.7 / 20.8 / 20.2 µA; Icp·R at code 63 within 0.92..1.05 of tt's at
+       every corner and crossing (doc/blocks/bias.md).
    * - P5. A supply step landed across the bias resistor, and some size reasons no longer held.
      - +90 mV on vdd in 1 ns at ss: Icp peaked +15 % for about 35 ns, because the divider tap's filter
        capacitor returned to vss. cells/dco_fine.sp credited the LVT load with 68..77 fF (its gate
@@ -709,7 +713,8 @@ Review of the path to the whole specification
        load's 17.5..19.2 fF (bench/load_cv.py), the pump's unit current of 2.6 / 2.1 / 3.3 µA at
        tt / ss / ff and su − vp of 0.21..0.50 V at code 63.
      - The bias bench's step figures (step_peak_pct, step_settled_pct) at every corner.
-     - @P5@
+     - Met. Icp's peak after +90 mV in 1 ns is 5.9 / 6.0 / 5.7 % at tt / ss / ff and equals its settled
+       change (15.2 % at tt before), in the same run.
    * - P6. CI's time follows the machine, and on a slow day it passes 120 minutes.
      - A clean-clone CI of 396360c on an 8-core machine took 8,074 s (134.6 minutes) with the figures
        of the CI of 7a2dd8c. Its command benches spent 796 CPU-minutes (osc 166.0, model 100.9,
@@ -725,7 +730,11 @@ Review of the path to the whole specification
      - The command benches' cpu_min in a clean-clone CI and CI's wall time; the five benches of
        396360c against the three of this work at tt, side by side on one machine (README,
        doc/attempts/ci-time-5.md).
-     - @P6@
+     - Open (ci-time), after a fifth attempt (doc/attempts/ci-time-5.md). The clean-clone CI of
+       d2ab9b0 took 2739 s (45.6 minutes) on 8 cores, and its command benches' cpu_min add to 253.0
+       (osc 77.1, model 59.0, loop 115.7, logic and reset 1.1) against 200. Side by side at tt the two
+       scripts cost 0.60 of the four benches they replace and the whole set about 0.70 of 396360c's,
+       against 0.55. Every row met in the CI of 7a2dd8c is met again, and model_agreement now too.
    * - P7. A frequency step larger than one surge's walk froze the integral path with lol low for about
        100 µs.
      - The loop model from reset (tt fits), N = 16, the reference stepped from 25.0 to 25.5 MHz 40

@@ -61,4 +61,20 @@ step, since ngspice can't continue a transient from another run's state with the
 
 ## Result
 
-@RESULT@
+The clean-clone CI of d2ab9b0 (`bash .ci/run` with an empty HOME, 8 cores, nothing else running,
+09:16 to 10:02 UTC) took 2739 s, 45.6 minutes, and ended `41 passed, 6 failed` with SIGNOFF OPEN (the
+six misses are random_jitter and the five flow rows, all not built). Its command benches' cpu_min:
+
+| bench | tt | ss | ff | sum |
+|---|---|---|---|---|
+| osc | 26.5 | 23.1 | 27.4 | 77.1 |
+| model | 13.0 | 20.3 | 25.7 | 59.0 |
+| loop | 37.1 | 34.3 | 44.3 | 115.7 |
+| logic, reset | 1.1 | | | 1.1 |
+| sum | | | | 253.0 |
+
+Against 7a2dd8c's CI on a machine of the same kind (343.8 CPU-minutes, 57.9 minutes), this is 0.74 of
+the cost and 0.79 of the time, but it is still over the 200 CPU-minutes asked, and 45.6 minutes is just
+over the 45 asked. The target stays missed: ci-time stays on signoff/pending. Halving what is left
+needs the loop's main runs cheaper a point (fewer idle kit transistors in the loop's netlist) or the
+step's shared first 260 ns run once.
