@@ -39,122 +39,107 @@ Every figure is from the schematic (junction areas and wire-load estimates, noth
 says model, and names its run. Limits are the specification's (signoff/ridpll.limits.toml). The runs:
 
 - **CI**: `.ci/run` (`make test`, which runs `signoff run signoff/ridpll.toml`) on a clean clone of
-  commit 7a2dd8c with an empty HOME, 57.9 minutes on an 8-core machine with nothing else running
-  (01:17 to 02:15 UTC on 2026-12-24). It ended `40 passed, 7 failed` and SIGNOFF OPEN: every miss is
-  on signoff/pending (random_jitter and the five flow rows not built, and model_agreement at ff after
-  four attempts). Every row at every corner in the first table is from this run, on the LVT
-  proportional load at 7/18 of vdd and the bias that sets vdd over the pump's resistor type.
-- **Side by side**: the five command benches of b14dc83 and of this work at tt, on this 8-core machine
-  between 05:43 and 08:20 on 2026-12-23 with load 7 to 13 (old: `signoff sim` in a worktree of b14dc83;
-  new: cycles and step on ec375cf, osc, model and settle on c478246, whose benches are those of 53558e3
-  but for step's correction rule).
+  commit d2ab9b0 with an empty HOME, 2739 s (45.6 minutes) on an 8-core machine with nothing else
+  running (09:16 to 10:02 UTC on 2026-12-24). It ended `41 passed, 6 failed` and SIGNOFF OPEN: every
+  miss is on signoff/pending (random_jitter and the five flow rows, not built). Every row at every
+  corner in the first table is from this run, with the beta-multiplier bias, the model bench (which
+  makes the settling run) and the loop bench (both ten-cycle runs).
+- **Bias**: `signoff sim signoff/ridpll.toml bias --corner tt,ss,ff` on 0fa20af, which adds the two
+  bias rows after that CI; nothing else that CI runs changed.
+- **Side by side**: the five command benches of 396360c and the model and loop benches of adfac82 at
+  tt, on this 8-core machine between 07:00 and 07:46 UTC on 2026-12-24, loaded by each other and two
+  other jobs (doc/attempts/ci-time-5.md).
 
 | row | limit | tt | ss | ff | source | state |
 |---|---|---|---|---|---|---|
-| range_bottom (MHz) | ≤ 400 | 149.4 | 113.3 | 192.5 | osc, CI | met |
-| range_top (MHz) | ≥ 800 | 1312.6 | 1010.6 | 1670.2 | osc, CI | met |
-| fine_span (coarse steps) | ≥ 1.5 | 2.35 | 1.75 | 2.37 | osc, CI | met |
+| range_bottom (MHz) | ≤ 400 | 149.6 | 113.3 | 192.3 | osc, CI | met |
+| range_top (MHz) | ≥ 800 | 1312.5 | 1010.6 | 1669.7 | osc, CI | met |
+| fine_span (coarse steps) | ≥ 1.5 | 2.36 | 1.75 | 2.36 | osc, CI | met |
 | fine2_span (fine-1 steps) | ≥ 1.0 | 1.30 | 1.40 | 1.26 | osc, CI | met |
-| split_least_power (m = 5, n = 6) | ≥ 0 % | 26.8 | | | osc, CI | met |
-| split powers: chosen / one coarse bit fewer / more (mW) | recorded | 1.68 / 2.41 / 2.14 | | | osc, CI | recorded |
-| kvp_positive, smallest K_vp at the 800 MHz point and the band nearest 400 MHz (MHz/V, own row) | ≥ 1 | 11.1 | 14.1 | 8.8 | osc, CI | met |
-| static_phase_error, worst of 30 samples (ps) | ≤ 150 | 6.1 | 6.9 | 7.6 | det, mismatch, CI | met |
-| duty_cycle, 30 samples (%) | 45..55 | 50.3..52.1 | 49.3..51.8 | 50.9..52.0 | buf, mismatch, CI | met |
-| bandwidth_low / bandwidth_high (MHz) | 1.0 / 2.0 | 1.46 / 1.53 | 1.51 / 1.61 | 1.43 / 1.47 | model bench, model, CI | met |
-| phase_margin (°) | ≥ 55 | 72.5 | 67.7 | 75.6 | model bench, model, CI | met |
-| lock_time, from reset over N = 16..32 (µs) | ≤ 20 | 12.4 | 11.6 | 12.3 | model bench, model, CI | met |
-| lock_typical / lock_corners, largest fb − ref over the last 10 cycles (ps) | ≤ 300 | 6.4 | 7.2 | 4.1 | settle, CI | met |
-| lock_flag_typical / lock_flag_corners | 1 | 1 (lock at 5.16 µs) | 1 (4.92 µs) | 1 (5.88 µs) | settle, CI | met |
-| logic_bench, failed cases | 0 | 0 | | | logic, model, CI | met |
-| logic_cases / logic_calibration_failure | ≥ 6 / 1 | 24 / 1 | | | logic, model, CI | met |
+| split_least_power (m = 5, n = 6) | ≥ 0 % | 26.7 | | | osc, CI | met |
+| split powers: chosen / one coarse bit fewer / more (mW) | recorded | 1.69 / 2.41 / 2.14 | | | osc, CI | recorded |
+| kvp_positive, smallest K_vp at the 800 MHz point and the band nearest 400 MHz (MHz/V, own row) | ≥ 1 | 11.0 | 14.1 | 8.8 | osc, CI | met |
+| static_phase_error, worst of 90 samples over the three corners (ps) | ≤ 150 | 7.6 (ff) | | | det, mismatch, CI | met |
+| duty_cycle, 90 samples over the three corners (%) | 45..55 | 49.3..52.1 | | | buf, mismatch, CI | met |
+| bandwidth_low / bandwidth_high (MHz) | 1.0 / 2.0 | 1.46 / 1.53 | 1.50 / 1.60 | 1.42 / 1.48 | model, model, CI | met |
+| phase_margin (°) | ≥ 55 | 72.6 | 68.0 | 76.1 | model, model, CI | met |
+| lock_time, from reset over N = 16..32 (µs) | ≤ 20 | 12.1 | 11.7 | 15.3 | model, model, CI | met |
+| lock_typical / lock_corners, largest fb − ref over the last 10 cycles (ps) | ≤ 300 | 6.9 | 6.7 | 21.2 | model (settling run), CI | met |
+| lock_flag_typical / lock_flag_corners | 1 | 1 (lock at 5.24 µs) | 1 (5.12 µs) | 1 (4.80 µs) | model (settling run), CI | met |
+| logic_bench, failed cases / logic_cases / logic_calibration_failure | 0 / ≥ 6 / 1 | 0 / 24 / 1 | | | logic, model, CI | met |
 | reset_known, unknown outputs | 0 | 0 | | | reset, Icarus, CI | met |
-| wdosc_range, watchdog oscillator (MHz, own row) | 30..150 | 71.98 | 47.44 | 105.59 | wdosc, CI | met |
-| cycles_count, largest \|ring periods in an fb period − N\| | 0 | 0 | 0 | 0 | cycles, CI | met |
-| reference_spur (dBc) | ≤ −35 | -49.9 | -52.8 | -40.6 | cycles, CI | met |
-| power (mW) | ≤ 30 | 3.48 | | | cycles, CI | met |
-| cycles_correction | 1 | 1 | 1 | 1 | step, CI | met |
-| model_agreement (%) | ≤ 20 | 12.23 | 12.91 | 22.91 | step, CI | open at ff, four attempts (doc/attempts) |
-| crossing K_vp ratio to the corner's, ss at −40 °C / ff at 1.71 V, 125 °C (own rows) | 0.5..2 | | 0.79 | 1.54 | model bench, CI | met |
-| crossing bandwidth (MHz): ss −40 °C, ss res/cap low / ff 1.71 V 125 °C, ff res/cap high (own rows) | 1.0..2.0 | | 1.11..1.47, 1.38..1.47 | 1.47..1.76, 1.64..1.68 | model bench, model, CI | met |
-| crossing phase margin, least of the two crossings (°, own rows) | ≥ 55 | | 70.2 | 70.1 | model bench, model, CI | met |
+| wdosc_range, watchdog oscillator (MHz, own row) | 30..150 | 47.4..105.6 over the three corners | | | wdosc, CI | met |
+| cycles_count, largest \|ring periods in an fb period − N\| | 0 | 0 | 0 | 0 | loop, CI | met |
+| reference_spur (dBc) | ≤ −35 | −55.1 | −57.5 | −45.2 | loop, CI | met |
+| power (mW) | ≤ 30 | 3.57 | | | loop, CI | met |
+| cycles_correction | 1 | 1 | 1 | 1 | loop, CI | met |
+| model_agreement (%) | ≤ 20 | 9.32 | 5.13 | 10.87 | loop, CI | met |
+| crossing K_vp ratio to the corner's, ss at −40 °C / ff at 1.71 V, 125 °C (own rows) | 0.5..2 | | 0.79 | 1.55 | model, CI | met |
+| crossing bandwidth (MHz): ss −40 °C, ss res/cap low / ff 1.71 V 125 °C, ff res/cap high (own rows) | 1.0..2.0 | | 1.11..1.47, 1.37..1.46 | 1.46..1.75, 1.62..1.67 | model, model, CI | met |
+| crossing phase margin, least of the two crossings (°, own rows) | ≥ 55 | | 70.1 | 70.6 | model, model, CI | met |
+| bias_reference, the pump's reference current (µA, own row) | 15..25 | 19.3 | 15.4 | 24.2 | bias, Bias run | met |
+| bias_start, 100 ns supply ramp to the reference within 5 % (ns, own row) | ≤ 1000 | 196 | 231 | 168 | bias, Bias run | met |
 | random_jitter, flow_* | | | | | not built | open |
 
 Figures of the loop that no row holds (same runs):
 
 | figure | tt | ss | ff | source |
 |---|---|---|---|---|
-| largest supply step ridden after lock, N = 32 (mV) | 34.3 | 34.3 | 36.1 | model bench, model, CI |
-| frequency offset the proportional path holds within 300 ps (fine-1 steps) | 0.42 | 0.34 | 0.45 | model bench, model, CI |
-| settling run: largest fb − ref from the pump's start (ps) | 1223 | 1596 | 2078 | settle, CI |
-| settling run: noiseless wander, rms of fb − ref over the last 32 cycles (ps, not random jitter) | 3.6 | 4.8 | 4.8 | settle, CI |
-| K_vp at 800 MHz (MHz/V) | 43.3 | 63.9 | 30.4 | osc, CI |
-| ring pushing at 800 MHz (MHz/V) | 600 | 639 | 508 | osc, CI |
-| fb's high time, share of its period (N = 32) | 0.500 | 0.500 | 0.500 | settle's divider deck, CI |
-| ten-cycle runs: \|fb − ref\| over the first three cycles of TRACK (ps) | 106.7 | 132.2 | 169.4 | cycles, CI |
-| ten-cycle runs: largest \|fb − ref\| over TRACK, unstepped (ps) | 156.9 | 132.2 | 203.4 | cycles, CI |
-| step: mean vp − vrep after the step, stepped / unstepped (mV) | 18.78 / 11.43 | 7.10 / 1.28 | 43.01 / 30.40 | step, CI |
-| step: accumulator's move after the step, stepped / unstepped (fine-2 LSB) | −0.0088 / −0.0088 | −0.0088 / −0.0088 | −0.0088 / −0.0088 | step, CI |
+| largest supply step ridden after lock, N = 32 (mV) | 34.3 | 34.3 | 33.7 | model, model, CI |
+| frequency offset the proportional path holds within 300 ps (fine-1 steps) | 0.42 | 0.34 | 0.48 | model, model, CI |
+| settling run: largest fb − ref from the pump's start (ps) | 1291 | 1660 | 1057 | model, CI |
+| settling run: noiseless wander, rms of fb − ref over the last 32 cycles (ps, not random jitter) | 2.8 | 4.4 | 7.0 | model, CI |
+| K_vp at 800 MHz (MHz/V) | 43.2 | 63.9 | 30.4 | osc, CI |
+| ring pushing at 800 MHz (MHz/V) | 600 | 639 | 514 | osc, CI |
+| fb's high time, share of its period (N = 32) | 0.500 | 0.500 | 0.500 | model's divider deck, CI |
+| ten-cycle runs: \|fb − ref\| over the first three cycles of TRACK, unstepped (ps) | 80.7 | 26.6 | 106.7 | loop, CI |
+| ten-cycle runs: largest \|fb − ref\| over TRACK, unstepped (ps) | 80.7 | 26.6 | 125.7 | loop, CI |
+| step: mean vp − vrep after the step, stepped / unstepped (mV) | 10.11 / 0.65 | 1.61 / −5.19 | 28.16 / 18.23 | loop, CI |
+| bias: beta multiplier's current (µA) | 19.7 | 20.8 | 20.2 | bias, Bias run |
+| bias: Icp at code 63 after +90 mV in 1 ns, peak (%) | 5.9 | 6.0 | 5.7 | bias, Bias run |
 
-The oscillator before and after its load (review N2). Before: osc loaded by two buf_2 inputs and 2 fF,
-the CI of e0b2321 (the same figures as the side-by-side run of b14dc83 at tt). After: osc loaded as in
-cells/ridpll_analog.sp (the prescaler, the output buffer and the 5 fF wire), the osc bench on resident ngspice processes,
-the CI of 53558e3 (the regular-pfet proportional load at vdd/2).
-
-| figure | tt before / after | ss before / after | ff before / after |
-|---|---|---|---|
-| range_bottom (MHz) | 151.2 / 148.3 | 114.1 / 112.4 | 194.4 / 190.7 |
-| range_top (MHz) | 1287.9 / 1256.9 | 980.0 / 957.2 | 1649.6 / 1611.3 |
-| fine_span (coarse steps) | 2.11 / 2.36 | 1.80 / 1.81 | 2.01 / 2.36 |
-| fine2_span (fine-1 steps) | 1.32 / 1.29 | 1.43 / 1.37 | 1.30 / 1.27 |
-| smallest K_vp (MHz/V) | 12.8 / 10.9 | 24.5 / 20.5 | 6.8 / 5.2 |
-| K_vp at 800 MHz (MHz/V) | 41.0 / 42.5 | 84.6 / 83.6 | 20.3 / 20.6 |
-| pushing at 800 MHz (MHz/V) | 591 / 609 | 636 / 637 | 530 / 551 |
-| split margin (%) | 26.1 / 29.4 | | |
-
-The range moves down by about 2 % with the heavier load. fine_span rises at tt and ff because every band
-is now read at one time step (doc/failures/osc_span_grid_bias.md). The smallest K_vp, at the band
-nearest 400 MHz, falls at tt from 12.8 to 11.4 MHz/V with the load alone (the osc bench of dba9e1a,
-doc/blocks/dco.md) and to 10.9 with the resident runs' drift-cancelling order of levels.
-
-Each bench's minutes (wall / CPU, the bench's own `wall_min` and `cpu_min`), from the CI run, with up to
-eight benches at once on 8 cores:
+Each command bench's minutes (wall / CPU, the bench's own `wall_min` and `cpu_min`) in the CI run, with
+up to eight runs at once on 8 cores:
 
 | bench | tt | ss | ff | CPU, three corners |
 |---|---|---|---|---|
-| osc | 28.2 / 28.0 | 23.3 / 23.9 | 40.3 / 30.3 | 82.1 |
-| model | 8.6 / 9.7 | 15.7 / 16.7 | 20.3 / 18.3 | 44.7 |
-| settle | 13.5 / 12.1 | 12.2 / 12.1 | 14.9 / 14.5 | 38.7 |
-| cycles | 20.1 / 19.9 | 19.0 / 18.8 | 28.7 / 28.2 | 66.9 |
-| step | 18.7 / 31.1 | 18.3 / 30.9 | 28.6 / 48.1 | 110.1 |
-| logic, reset (no corner) | 0.66 / 1.12 and 0.02 / 0.02 | | | |
-| sum of the command benches' cpu_min | | | | 343.8 |
+| osc | 32.4 / 26.5 | 30.5 / 23.1 | 35.0 / 27.4 | 77.1 |
+| model | 10.7 / 13.0 | 16.1 / 20.3 | 22.4 / 25.7 | 59.0 |
+| loop | 25.7 / 37.1 | 20.0 / 34.3 | 27.3 / 44.3 | 115.7 |
+| logic, reset (no corner) | 0.66 / 1.09 and 0.02 / 0.02 | | | 1.1 |
+| sum of the command benches' cpu_min | | | | 253.0 |
 
-The same benches took 415.1 CPU-minutes and about 65 minutes in the clean-clone CI of 44634f6 on a
-machine of the same kind (the run's load differs from CI to CI, so a CPU-minute here moves by up to a
-fifth), and 610.8 CPU-minutes and 105.6 minutes in the CI of 53558e3 on a machine that ran a loop
-point 1.8 times slower (26 against 47 ms, doc/attempts/ci-time-4.md). The sum is still
-over the 240 CPU-minutes asked and CI over the 45 minutes (ci-time on signoff/pending). The ten-cycle
-benches start last: signoff starts the runs in the order of the locked rows, so step at ff starts about
-29 minutes in and its two main runs end CI. The locked rows also name cycles and step apart, so cycles
-runs its own start and unstepped run beside step's (review-N5-one-loop-bench). ci-time stays open after
-four recorded attempts (doc/attempts/ci-time-1..4.md): the ten-cycle benches' main runs and pre-rolls
-cost most of it, no deck option or coarser step cuts their points without moving the edges they
-measure, and an idle kit transistor costs nearly as much time as a switching one.
+Each bench prints its CPU minutes by part on `# cost:` lines. The dearest parts in that CI (CPU
+minutes at tt / ss / ff):
 
-Side by side at tt on one machine (the runs named above), the five benches cost 205.1 CPU-minutes
-against b14dc83's 323.8, 1.58 times cheaper:
+| bench | part | tt | ss | ff |
+|---|---|---|---|---|
+| loop | stepped main run | 14.3 | 12.6 | 16.2 |
+| loop | unstepped main run | 14.1 | 13.1 | 16.2 |
+| loop | pre-roll | 4.7 | 4.6 | 6.6 |
+| loop | code search and K_vp points | 3.6 | 3.7 | 4.9 |
+| model | ring fit near 800 MHz (ten levels) | 7.1 | 7.3 | 8.7 |
+| model | the crossing's ring fit (ss −40 °C, ff 1.71 V 125 °C) | | 6.4 | 6.1 |
+| model | settling run | 2.5 | 2.8 | 5.6 |
+| model | next band's point, probe, divider | 2.6 | 2.4 | 3.7 |
+| osc | K_vp at the bands nearest 400 and 800 MHz, with pushing | 14.5 | 14.7 | 14.1 |
+| osc | span staircases | 6.0 | 4.3 | 7.8 |
+| osc | fine staircase, skeleton, range ends, split rings | 6.0 | 4.0 | 5.4 |
 
-| bench at tt | b14dc83: wall / CPU | this work: wall / CPU |
+CI took 0.79 of the time and 0.74 of the CPU-minutes of 7a2dd8c's CI (57.9 minutes, 343.8), on a
+machine of the same kind on another day, but stays over the 200 CPU-minutes and, by 0.6 minutes, over
+the 45 minutes asked (ci-time on signoff/pending, doc/attempts/ci-time-5.md).
+
+Side by side at tt (the run named above), the model and loop benches cost 53.3 CPU-minutes against the
+88.1 of the four benches of 396360c that they replace (0.60). osc measures the same points as before,
+since its cheaper points missed at ff (doc/failures/osc_kvp_short_levels.md), so the whole set costs
+about 0.70 of 396360c's, against the 0.55 asked:
+
+| bench at tt | 396360c: wall / CPU | this work: wall / CPU |
 |---|---|---|
-| osc | 85.7 / 108.1 | 54.2 / 46.1 |
-| model | 52.4 / 60.0 | 32.0 / 20.8 |
-| settle | 45.0 / 64.9 | 30.6 / 27.2 |
-| cycles | 49.7 / 43.3 | 48.8 / 41.2 |
-| step | 67.7 / 47.4 | 50.2 / 69.9 |
-| sum | 323.8 CPU-minutes | 205.1 CPU-minutes |
-
-step costs more than before because it runs two main runs (the unstepped one that the difference needs);
-each of the other four is cheaper.
+| osc | 37.8 / 26.2 | same points |
+| model and settle | 24.5 / 11.7 and 16.8 / 13.3 | model 16.7 / 15.2 |
+| cycles and step | 27.5 / 24.3 and 27.7 / 38.8 | loop 25.5 / 38.1 |
 
 The settling run (part of the `model` bench) has the pump, PFD, detector, bias and reference path on
 transistors, the ring and dividers as a phase model fitted at its corner to the bench's own precise
@@ -281,7 +266,7 @@ their tests: `doc/design_review.rst`. Design failures met, with cause and fix: `
                   # (922 s, 15.4 min, from a clean clone of 8bd86b0 on an idle 8-core machine; 1082 s
                   # from one of 6217b79 beside two or three ngspice runs)
     make test     # what CI runs: build from source, then `signoff run` on every configuration in signoff/
-                  # (6335 s, 105.6 min, on 8 cores in the CI of commit 53558e3, over the 45 asked: see ci-time)
+                  # (2739 s, 45.6 min, on 8 cores in the clean-clone CI of commit d2ab9b0: see ci-time)
     make lock-full # the whole loop on transistors at tt, outside CI (two to three hours on one core)
     make crossings # each block's shortest bench at the crossings of the corners, outside CI (about 30 min)
     make layout   # the drawn block dco_fine from layout/dco_fine.tcl into build/layout (part of make test);
