@@ -151,18 +151,18 @@ points of the transistor ring and to the transistor divider's fb delay and duty 
 The ten-cycle runs (the `loop` bench, every analog block on transistors, the logic in d_cosim) find
 their start in their own deck: a code search, two K_vp points, and a pre-roll in BAND whose segments
 give the ring's frequency at the main run's own step and loads (`bench/loop.py`). The pump turns on
-quietly one edge before TRACK (doc/failures/pump_enable_kick.md). In the CI of 7a2dd8c their start no longer holds: the
-bias's new operating point brings fb's first edge 27 ns earlier, onto a ring still drifting after its
-start, and fb settles 130..200 ps late in TRACK (every row still met; cycles-start-drift,
-doc/failures/cycles_start_op_drift.md). The bench runs two main runs from its start at
-once, unstepped and stepped, whose decks differ only from the step's reference edge on; their ring
-edges agree to 0 ps before the step, and the step response is their difference (review N4). The unstepped run
-gives the count, the spur and the power. The
-difference removes the ring's slow drift after its start, which the stepped run alone carried
-(model_agreement 20.2 / 93.3 / 78.1 % at tt / ss / ff against the stepped run alone, the model started
-from its first error, and 10.98 / 22.25 / 26.26 % against the difference, CI). model_agreement stays
-open after four attempts: the transistors' difference decays more slowly than the model's
-(doc/attempts/model_agreement-4.md).
+quietly one edge before TRACK (doc/failures/pump_enable_kick.md). fb's first edge comes onto a ring
+still drifting after its start, so fb settles 27..126 ps late in TRACK in the CI of d2ab9b0 (130..200 ps
+in that of 7a2dd8c, before the beta multiplier; every row met; cycles-start-drift,
+doc/failures/cycles_start_op_drift.md). The bench runs two main runs from its start at once,
+unstepped and stepped, whose decks differ only from the step's reference edge on; their ring edges
+agree to 0 ps before the step, and the step response is their difference (review N4). The unstepped
+run gives the count, the spur and the power. The difference removes the ring's slow drift after its
+start, which the stepped run alone carried (model_agreement 20.2 / 93.3 / 78.1 % at tt / ss / ff against
+the stepped run alone in the CI of 53558e3). Against the difference, model_agreement is 9.32 / 5.13 /
+10.87 % in the CI of d2ab9b0, met at every corner; it had missed at ff after four attempts
+(22.91 % in the CI of 7a2dd8c, doc/attempts/model_agreement-4.md), and no change aimed at it since: the
+start that now settles closer to lock at ff is the likely cause, not a repair.
 The detector decides late at every edge of both runs, so the integral path's correction is read from
 the stepped run's own accumulator (doc/failures/step_correction_saturated.md).
 
