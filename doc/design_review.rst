@@ -612,6 +612,8 @@ Review of the landed loop
        78.1 % for the stepped run alone (the model from its first error): pending after four attempts
        (doc/attempts/model_agreement-4.md). In that CI the runs' ring edges agree to 0 ps before the
        step, cycles_correction is 1 at every corner, and the count, spur and power of cycles are met.
+       In the clean-clone CI of d2ab9b0 the loop bench (both runs from one start) gives
+       model_agreement 9.32 / 5.13 / 10.87 %, met at every corner.
    * - N5. CI cost about 400 CPU-minutes, and every part still to build adds to it.
      - A clean-clone CI of b14dc83 took 3,987 s (66.5 minutes) on 8 cores, and the command benches'
        own cpu_min added to 378 (osc 145.6, model 54.5, settle 54.0, cycles 59.3, step 64.7). The

@@ -257,7 +257,7 @@ multiplier before it Icp·R followed the temperature and the res corner, and thr
 The fine span at ss, −40 °C is just under what the row asks at the main corners; it is not a row there,
 and the bands still overlap by half a coarse step (crossing-fine-span on signoff/pending).
 
-Block datasheets: `doc/blocks/` (dco, dco_fine_layout, pump, bbpd, divider, outbuf, wdosc, logic, model). Review findings and
+Block datasheets: `doc/blocks/` (dco, dco_fine_layout, bias, pump, bbpd, divider, outbuf, wdosc, logic, model). Review findings and
 their tests: `doc/design_review.rst`. Design failures met, with cause and fix: `doc/failures/`.
 
 ## Commands
