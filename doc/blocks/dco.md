@@ -405,7 +405,7 @@ not separated the two. The osc bench took 28.7 minutes (67 CPU-minutes) at tt an
 
 We tried to halve the bench's CPU at each corner against 4a20068, measured side by side on this
 machine. The bench now prints each part's CPU (`# cost: PART X CPU-min`), keeps two sweep sessions at
-most (no round has more than two long staircases, so a third session only expanded the kit's models
+most (no round has more than two long staircases, so a third ngspice process only expanded the kit's models
 for the range ends) and no longer prints the slowest and fastest K_vp band figures, which repeated
 kvp_min and kvp_max. Its points and steps are those of 4a20068, because the cheaper ones below did not
 hold at ff (failure note 'osc: the bench's CPU was not halved').

@@ -14,6 +14,6 @@ shortest levels: at tt a span step of period/35 saved 40 % of the span staircase
 up to 5.7 % low against 2.0 % at period/50. The split rings at tt cost 2.6 CPU-minutes.
 
 **Fix.** Not reached. The bench keeps 4a20068's points and steps. It prints each part's CPU and keeps
-two sweep sessions, which saves one session's model expansion (about a minute of CPU) at ss and ff on
+two sweep processes, which saves one process's model expansion (about a minute of CPU) at ss and ff on
 8 cores, where it kept three. What remains to try is a K_vp level of 10 periods with the fine staircase
 apart at period/200, compared at ff, and a span step between period/50 and period/35.
