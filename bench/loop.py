@@ -322,9 +322,9 @@ def kvp_at(env, c, f1, f2, vrep):
     return kvp
 
 
-def find_start(env):
-    """The start of both main runs: quick points, K_vp points and the pre-roll, with their figures."""
-    kit = loop.loop_kit_cells(env)
+def find_start(env, kit):
+    """The start of both main runs: quick points, K_vp points and the pre-roll, with their figures.
+    kit: the decks' kit cells (loop_common.loop_kit_cells), written once for the whole bench."""
     vrep = ring_fit.vrep_at(env["header"], env["netlist"], str(env["dir"] / "vrep"))
     c, k = start_codes(env, vrep)
     trim = trim_code(N, c)
@@ -678,10 +678,13 @@ def run(mode):
         if not complete:
             raise BenchError("ngspice was stopped before the run's end")
         return
-    # the pump's deck, which only the model's response needs, runs beside the start's search
+    # the pump's deck, which only the model's response needs, runs beside the start's search. The kit
+    # cells' file is written once, before either starts: a second write could meet the pump's ngspice
+    # reading it
+    kit = loop.loop_kit_cells(env)
     with concurrent.futures.ThreadPoolExecutor(1) as pool:
-        pump_job = pool.submit(loop.measure_pump, env, loop.loop_kit_cells(env))
-        start = find_start(env)
+        pump_job = pool.submit(loop.measure_pump, env, kit)
+        start = find_start(env, kit)
         run_step(env, start, pump_job)
     figure("sim_time_us", (start["pre"]["t_stop"] + start["tstop"]) * 1e6)
     cost.print_parts()
