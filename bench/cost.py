@@ -93,7 +93,7 @@ def run(args, label, cwd=None, timeout_s=None):
 def print_parts():
     """'#' lines with each part's CPU minutes, dearest first, and what no part holds (the script's own
     time, and runs not booked by part)."""
-    wall, cpu = minutes()
+    _, cpu = minutes()
     with _lock:
         parts = sorted(_parts.items(), key=lambda item: -item[1][0])
     booked = sum(p[0] for _, p in parts) / 60
@@ -102,8 +102,10 @@ def print_parts():
     print(f"# cost: not booked by part (the script, Icarus and the rest) {cpu - booked:.2f} CPU-min", flush=True)
 
 
-def print_figures():
-    print_parts()
+def print_figures(parts=True):
+    """wall_min and cpu_min, after the parts' lines unless the bench prints its own (parts=False)."""
+    if parts:
+        print_parts()
     wall, cpu = minutes()
     print(f"wall_min = {wall:.6g}")
     print(f"cpu_min = {cpu:.6g}", flush=True)

@@ -541,7 +541,7 @@ def main():
     for k, v in out.items():
         print(f"{k} = {v:.6g}")
     LEDGER.print()
-    cost.print_figures()
+    cost.print_figures(parts=False)
     return 0
 
 
