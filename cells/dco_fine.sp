@@ -4,6 +4,7 @@
 * the parent's kit inverters make the dco pins active high. Fine-2 pins: 1 = engaged (slower).
 * y -> D1 -> n1 -> D2 -> osc (non-inverting; the enable NAND makes the ring's inversion odd).
 * Fine-1 loads alternate between n1 and osc; fine-2 loads sit on osc; the proportional load on y.
+* Drawn in layout/dco_fine.tcl: its wiring capacitance comes from the extracted layout, not from here.
 
 * dco_f1: NOR2 load. Input a is the ring node, b the active-low bit (the parent's kit inverter makes
 * the dco pin active high). Engaged (b = 0): the NOR switches, pA forms its channel and adds Miller
@@ -15,8 +16,6 @@ Xpb x b vdd vdd sky130_fd_pr__pfet_01v8 W=1.3 L=0.15 ad=0.377 as=0.377 pd=3.18 p
 Xpa o a x vdd sky130_fd_pr__pfet_01v8 W=1.3 L=0.5 ad=0.377 as=0.377 pd=3.18 ps=3.18 ; pA on the output side: its switched channel is the step
 Xna o a vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; nA minimum: its channel is there in both states
 Xnb o b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Cw_o o vss 0.3f ; wire load estimate
-Cw_x x vss 0.2f ; wire load estimate
 .ends dco_f1
 
 * dco_f2: inverter load whose rails are the bit (pmos source) and its complement (nmos source):
@@ -26,18 +25,21 @@ Xin eb en vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1
 Xip eb en vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xp o a en vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; source on the bit
 Xn o a eb vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; source on the bit complement
-Cw_o o vss 0.2f ; wire load estimate
-Cw_eb eb vss 0.3f ; wire load estimate
 .ends dco_f2
 
-* dco_drv: the fine drivers D1 (y -> n1) and D2 (n1 -> osc) and the proportional load on y
+* dco_drv: the fine drivers D1 (y -> n1) and D2 (n1 -> osc) and the proportional load on y.
+* Drawn as fingers of 0.5 um nfets and 1 um pfets (layout/dco_fine.tcl): D1 five, D2 six. Sized on the
+* extracted block in the ring at ss, coarse 0 (doc/failures/dco_fine_drawn_speed.md): D1 4, D2 6 ran
+* at 778 MHz with a mean fine-1 step of 7.7 ps; D1 5, D2 6 (with R0 at 4 um) 856 MHz and 6.6 ps,
+* the fine span 1.59 coarse steps; D1 6 gave 887 MHz but 6.0 ps (span 1.44, under the 1.5 asked).
+* An n1 load's step (7.8 ps) is larger than an osc load's (5.3 ps): it also slows D2's input edge.
+* Equal steps need D1 / D2 near 8 / 6, where the mean step is 5.3 ps; fine-2's span (9.7 ps) covers
+* the larger step instead.
 .subckt dco_drv vdd vss y n1 osc vp
-Xd1n n1 y vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; D1: drives 32 fine-1 loads
-Xd1p n1 y vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xd1n n1 y vss vss sky130_fd_pr__nfet_01v8 W=2.5 L=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; D1: drives 32 fine-1 loads and D2
+Xd1p n1 y vdd vdd sky130_fd_pr__pfet_01v8 W=5 L=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 Xd2n osc n1 vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; D2: 31 fine-1 and 7 fine-2 loads, the enable NAND, the next stages
 Xd2p osc n1 vdd vdd sky130_fd_pr__pfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-Cw_n1 n1 vss 2f ; wire load estimate
-Cw_osc osc vss 2f ; wire load estimate
 * Proportional load: a pfet MOS capacitor, gate on vp, source and drain on y, well on vdd. Its
 * channel forms only while y stands above vp + |Vtp|, so on each falling edge of y the driver first
 * removes a charge Cox*A*(vdd - vp - |Vtp|) and only then reaches D1's threshold: the ring speeds up

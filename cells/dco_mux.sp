@@ -21,16 +21,20 @@ Cw_t_x t_x vss 0.3f ; wire load estimate
 Cw_r_x r_x vss 0.3f ; wire load estimate
 .ends dco_lvl
 
-* dco_lvl0: level 0, the fast path: T0 1.5 um, R0 2 um (R0 drives dco_fine's first driver)
+* dco_lvl0: level 0, the fast path: T0 1.5 um, R0 4 um. R0 drives y: dco_fine's first driver (5 fingers,
+* 7.5 um of gate) and the proportional load. At 2 um it held the ring with the drawn fine stage to
+* 821 MHz at ss (coarse 0, fine 0), at 4 um 856 MHz; every band passes R0, so the coarse step stays.
+* T0 stays at 1.5 um: at 3 um band 0 ran faster but band 1 did not, and the coarse step
+* from band 0 grew from 263 to 319 ps, past band 0's fine span (doc/failures/dco_fine_drawn_speed.md)
 .subckt dco_lvl0 vdd vss t a rin r
 Xtna g t t_x vss sky130_fd_pr__nfet_01v8_lvt W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; T0, fast path
 Xtnb t_x a vss vss sky130_fd_pr__nfet_01v8_lvt W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 Xtpa g t vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 Xtpb g a vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-Xrna r g r_x vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; R0, fast path
-Xrnb r_x rin vss vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xrpa r g vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xrpb r rin vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xrna r g r_x vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; R0, fast path
+Xrnb r_x rin vss vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xrpa r g vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xrpb r rin vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Cw_g g vss 1f ; wire load estimate
 Cw_t_x t_x vss 0.3f ; wire load estimate
 Cw_r_x r_x vss 0.3f ; wire load estimate

@@ -1,8 +1,13 @@
 # dco_fine drawn from the kit's device generators; make layout writes build/layout/dco_fine.gds.
-# Sizes in um. The load cells are drawn upright (vss rail at y = 0, vdd rail at y = 4.0).
+# Sizes in um. The load cells are drawn upright (vss rail at y = 0, vdd rail at y = 4.0); the top level
+# mirrors a second row of them above the vdd rail.
 
 set out build/layout
 file mkdir $out
+
+# the drivers' fingers, 0.5 um nfet and 1 um pfet each, as cells/dco_fine.sp sizes D1 and D2
+set d1_fingers 5
+set d2_fingers 6
 
 # ---------------------------------------------------------------- HELPERS
 proc rect {layer x1 y1 x2 y2} {
@@ -64,7 +69,8 @@ proc pin {name layer x1 y1 x2 y2} {
 # ---------------------------------------------------------------- FINE-1 LOAD
 # NOR2 load, upright: vss rail at y = 0, vdd rail at y = 4.0, b's poly column at x = 0, pitch 1.84.
 # pB and pA share their middle diffusion (x), nA and nB their drain (o). Both gates run straight from
-# the nfet to the pfet. b is contacted in the gap, a above the pfets, next to the trunk.
+# the nfet to the pfet. b is contacted in the gap and leaves downwards; a is contacted above the pfets,
+# under the vdd rail, where the top level joins it to the load mirrored above (one stub for two).
 cellname create fine1_load
 load fine1_load
 device nfet_01v8 0 0.66 w 0.42 l 0.15
@@ -76,9 +82,8 @@ rect poly -0.075 0.95 0.075 1.72
 rect poly 0.365 0.95 0.515 1.72
 # b is moved left of its column to keep poly spacing to a
 polypad -0.02 1.49
-rect poly 0.365 3.2 0.865 3.595
+rect poly 0.45 3.2 0.78 3.3
 polypad 0.615 3.43
-rect li 0.365 3.345 0.865 3.515
 # o: shared nfet drain to pA's drain, under the b contact
 rect li 0.135 0.85 0.305 1.235
 rect li 0.135 1.065 1.095 1.235
@@ -87,17 +92,15 @@ rect li 0.925 1.065 1.095 1.83
 rect li -0.305 0 -0.135 0.85
 rect li 0.575 0 0.745 0.85
 rect li -0.305 3.09 -0.135 4.0
-# a onto the trunk
-mcon 0.615 3.43
-via12 0.615 3.43
-# b out on metal 2
+# b out on metal 2, downwards past the nfets and the vss rail to the block's edge, away from a's stub
 mcon 0 1.49
 via1 0 1.49
-rect m2 -0.13 1.33 0.13 4.0
+rect m2 -0.13 -1.3 0.13 1.65
 
 # ---------------------------------------------------------------- FINE-2 LOAD
 # Inverter load whose rails are the bit (en) and its complement (eb), upright like fine1_load, en's
-# column at x = 0, pitch 2.0. Xin and Xn share eb; Xip and Xp stand on their own diffusions.
+# column at x = 0, pitch 2.0, a's contact at x = 1.0. Xin and Xn share eb; Xip and Xp stand on their
+# own diffusions.
 cellname create fine2_load
 load fine2_load
 device nfet_01v8 0 0.66 w 0.42 l 0.15
@@ -127,149 +130,177 @@ rect m1 -0.4 1.84 0.925 2.16
 # supplies
 rect li -0.305 0 -0.135 0.85
 rect li -0.305 2.69 -0.135 4.0
-# a onto the trunk, en out on metal 2
-mcon 1.0 3.43
-via12 1.0 3.43
+# en out on metal 2, downwards to the block's edge like fine1_load's bit
 via1 -0.2 2.0
-rect m2 -0.33 1.84 -0.07 4.0
+rect m2 -0.33 -1.3 -0.07 2.16
 
 # ---------------------------------------------------------------- TOP
-# Two rows share the vss rail in the middle, n1's loads above it and osc's below (mirrored), with the
-# vdd rails and n-well taps on the outer edges. Each driver sits in the middle of its row, so its
-# farthest load is half a row away, and D1 stands over D2, so n1 reaches D2's gate in one short wire.
+# Two node blocks side by side, n1's loads on the left and osc's on the right, the drivers between
+# them. Each block is two rows of loads mirrored about one vdd rail (y = 4.0), with vss rails at y = 0
+# and y = 8.0: the a contacts of the two loads in a column face each other under the vdd rail, so one
+# li bridge and one via serve both, and the node's metal-2 trunk runs once along the block at
+# y = 3.43, half the length of a single row of 32. The bits leave away from the trunk, the lower row's
+# at the bottom edge and the upper row's at the top, so no bit line runs beside a stub.
 cellname create dco_fine
 load dco_fine
 
 set pitch 1.84
-set half [expr {16 * $pitch}]
-set center 18.6
-set xc [expr {$half}]
-set xr [expr {$half + $center}]
-set xend [expr {$xr + $half}]
-set xd [expr {$xc + 10.0}]
+set pitch2 2.0
+set ytrunk 3.43
 
-# FINE-1 LOADS: load 2j in the n1 row and load 2j+1 under it in the osc row, alternating as in the
-# schematic. One cell drawn once, so every load sees the same stub onto its row's metal-3 trunk. Bits
-# leave on metal 2 straight to the edge, even ones at the top, odd ones at the bottom. The osc row
-# holds 31 loads; its last slot stays empty.
-for {set j 0} {$j < 32} {incr j} {
-    set x [expr {$j < 16 ? 0.46 + $j * $pitch : $xr + 0.46 + ($j - 16) * $pitch}]
+# one stub for a column: a's li bridge from the lower load's contact (y = 3.43) under the vdd rail to
+# the upper load's (y = 4.57), and one via from the lower contact onto the trunk
+proc stub {x} {
+    global ytrunk
+    rect li [expr {$x - 0.085}] $ytrunk [expr {$x + 0.085}] [expr {8.0 - $ytrunk}]
+    mcon $x $ytrunk
+    via1 $x $ytrunk
+}
+
+# N1 BLOCK: fine-1 loads 0, 2, .. 62, column j holding load 4j below and 4j+2 above
+set bridges {}
+set n1_first [expr {0.46 + 0.615}]
+for {set j 0} {$j < 16} {incr j} {
+    set x [expr {0.46 + $j * $pitch}]
     place fine1_load $x 0
-    pin f1_[expr {2 * $j}] m2 [expr {$x - 0.13}] 4.0 [expr {$x + 0.13}] 5.3
-    if {2 * $j + 1 < 63} {
-        place fine1_load $x 0 v
-        pin f1_[expr {2 * $j + 1}] m2 [expr {$x - 0.13}] -5.3 [expr {$x + 0.13}] -4.0
-    }
+    place fine1_load $x 8.0 v
+    pin f1_[expr {4 * $j}] m2 [expr {$x - 0.13}] -1.3 [expr {$x + 0.13}] -0.9
+    pin f1_[expr {4 * $j + 2}] m2 [expr {$x - 0.13}] 8.9 [expr {$x + 0.13}] 9.3
+    stub [expr {$x + 0.615}]
+    lappend bridges [expr {$x + 0.615}]
 }
-
-# FINE-2 LOADS on the osc trunk beside D2, four left of it and three right
-set k 0
-foreach x [list 0.5 2.5 4.5 6.5 13.0 15.0 17.0] {
-    set x [expr {$xc + $x}]
-    place fine2_load $x 0 v
-    pin f2_$k m2 [expr {$x - 0.33}] -5.3 [expr {$x - 0.07}] -4.0
-    incr k
-}
+set xn1_end [expr {0.46 + 15 * $pitch + 1.16}]
 
 # D1 (y -> n1) and D2 (n1 -> osc): fingers of 0.5 um nfets and 1 um pfets drawn one by one (the
 # generator's own fingers at L = 0.15 bring gate contacts into the rails), sharing their diffusion
-# contacts; gates joined by a poly bar in the gap and contacted at its right end
-proc driver {x sign fingers} {
-    set y1 [expr {$sign * 0.95}]
-    set y2 [expr {$sign * 1.9}]
+# contacts; gates joined by a poly bar in the gap and contacted at its left end, at pad
+proc driver {pad fingers} {
+    set x [expr {$pad + $fingers * 0.22 + 0.6}]
     for {set i 0} {$i < $fingers} {incr i} {
         set g [expr {$x + ($i - ($fingers - 1) / 2.0) * 0.44}]
-        device nfet_01v8 $g [expr {$sign * 0.70}] w 0.5 l 0.15
-        device pfet_01v8 $g [expr {$sign * 2.40}] w 1.0 l 0.15
-        rect poly [expr {$g - 0.075}] $y1 [expr {$g + 0.075}] $y2
+        device nfet_01v8 $g 0.70 w 0.5 l 0.15
+        device pfet_01v8 $g 2.40 w 1.0 l 0.15
+        rect poly [expr {$g - 0.075}] 0.95 [expr {$g + 0.075}] 1.9
     }
-    set pad [expr {$x + ($fingers + 1) * 0.22 + 0.38}]
-    set gl [expr {$x - ($fingers - 1) * 0.22 - 0.075}]
-    rect poly $gl [expr {$sign * 1.2}] [expr {$pad + 0.165}] [expr {$sign * 1.53}]
-    polypad $pad [expr {$sign * 1.365}]
-    mcon $pad [expr {$sign * 1.365}]
-    via1 $pad [expr {$sign * 1.365}]
+    set gr [expr {$x + ($fingers - 1) * 0.22 + 0.075}]
+    rect poly [expr {$pad - 0.165}] 1.2 $gr 1.53
+    polypad $pad 1.365
+    mcon $pad 1.365
+    via1 $pad 1.365
     # sources to the rails, drains strapped on metal 1 up to the trunk's height
     for {set j 0} {$j <= $fingers} {incr j} {
         set c [expr {$x + ($j - $fingers / 2.0) * 0.44}]
         if {$j % 2 == 0} {
-            rect li [expr {$c - 0.085}] 0 [expr {$c + 0.085}] [expr {$sign * 0.47}]
-            rect li [expr {$c - 0.085}] [expr {$sign * 2.88}] [expr {$c + 0.085}] [expr {$sign * 4.0}]
+            rect li [expr {$c - 0.085}] 0 [expr {$c + 0.085}] 0.47
+            rect li [expr {$c - 0.085}] 2.88 [expr {$c + 0.085}] 4.0
         } else {
-            mcon $c [expr {$sign * 0.70}]
-            mcon $c [expr {$sign * 2.40}]
-            rect m1 [expr {$c - 0.115}] [expr {$sign * 0.555}] [expr {$c + 0.115}] [expr {$sign * 3.59}]
+            mcon $c 0.70
+            mcon $c 2.40
+            rect m1 [expr {$c - 0.115}] 0.555 [expr {$c + 0.115}] 3.59
         }
     }
     set d0 [expr {$x + (1 - $fingers / 2.0) * 0.44}]
-    set d1 [expr {$x + ($fingers - 1 - $fingers / 2.0) * 0.44}]
-    rect m1 [expr {$d0 - 0.115}] [expr {$sign * 3.27}] [expr {$d1 + 0.115}] [expr {$sign * 3.59}]
-    return $pad
+    set d1 [expr {$x + (($fingers % 2 ? $fingers : $fingers - 1) - $fingers / 2.0) * 0.44}]
+    rect m1 [expr {$d0 - 0.115}] 3.27 [expr {$d1 + 0.115}] 3.59
+    return [list $d0 $d1 [expr {$x + $fingers * 0.22 + 0.1}]]
 }
-set pad1 [driver $xd 1 4]
-set pad2 [driver $xd -1 6]
+set pad1 [expr {$xn1_end + 0.7}]
+lassign [driver $pad1 $d1_fingers] d1_first d1_last d1_end
+set pad2 [expr {$d1_end + 1.2}]
+lassign [driver $pad2 $d2_fingers] d2_first d2_last d2_end
 
-# n1 trunk: the left half ends on D1's left drain; the right half drops past the proportional load to
-# D1's right drain at the nfet's height
-rect m3 -1.0 3.245 [expr {$xd - 0.44 + 0.185}] 3.615
-via12 [expr {$xd - 0.44}] 3.43
-set xdrop [expr {$xr - 1.6}]
-rect m3 [expr {$xdrop - 0.15}] 3.245 [expr {$xend + 1.0}] 3.615
-rect m3 [expr {$xdrop - 0.15}] 0.515 [expr {$xdrop + 0.15}] 3.615
-rect m3 [expr {$xd + 0.44}] 0.515 [expr {$xdrop + 0.15}] 0.885
-via12 [expr {$xd + 0.44}] 0.70
-# n1 down to D2's gate
-rect m2 [expr {$xd + 0.44 - 0.13}] -1.495 [expr {$xd + 0.44 + 0.13}] 0.70
-rect m2 [expr {$xd + 0.44 - 0.13}] -1.495 [expr {$pad2 + 0.13}] -1.235
+# n1 trunk: along the n1 block, onto every drain of D1, and down to D2's gate contact
+rect m2 [expr {$n1_first - 0.16}] [expr {$ytrunk - 0.15}] [expr {$pad2 + 0.16}] [expr {$ytrunk + 0.15}]
+for {set c $d1_first} {$c <= $d1_last + 0.01} {set c [expr {$c + 0.88}]} { via1 $c $ytrunk }
+rect m2 [expr {$pad2 - 0.13}] 1.365 [expr {$pad2 + 0.13}] $ytrunk
 
-# osc trunk, on every drain of D2; the pin is its right end
-rect m3 -1.0 -3.615 [expr {$xend + 2.2}] -3.245
-foreach c [list -0.88 0 0.88] { via12 [expr {$xd + $c}] -3.43 }
-pin osc m3 [expr {$xend + 1.9}] -3.615 [expr {$xend + 2.2}] -3.245
+# OSC BLOCK: the seven fine-2 loads next to D2 (four below, three above), then fine-1 loads 1, 3, .. 61,
+# column j holding load 4j+1 below and 4j+3 above; the upper slot of the last column stays empty
+set xo [expr {$d2_end + 1.1}]
+set osc_first [expr {$xo + 1.0}]
+for {set k 0} {$k < 7} {incr k} {
+    set x [expr {$xo + ($k / 2) * $pitch2}]
+    if {$k % 2 == 0} {
+        place fine2_load $x 0
+        pin f2_$k m2 [expr {$x - 0.33}] -1.3 [expr {$x - 0.07}] -0.9
+    } else {
+        place fine2_load $x 8.0 v
+        pin f2_$k m2 [expr {$x - 0.33}] 8.9 [expr {$x - 0.07}] 9.3
+    }
+    if {$k % 2 == 0} {
+        stub [expr {$x + 1.0}]
+        lappend bridges [expr {$x + 1.0}]
+    }
+}
+set xf [expr {$xo + 4 * $pitch2 + 0.3}]
+for {set j 0} {$j < 16} {incr j} {
+    set x [expr {$xf + $j * $pitch}]
+    place fine1_load $x 0
+    pin f1_[expr {4 * $j + 1}] m2 [expr {$x - 0.13}] -1.3 [expr {$x + 0.13}] -0.9
+    if {4 * $j + 3 < 63} {
+        place fine1_load $x 8.0 v
+        pin f1_[expr {4 * $j + 3}] m2 [expr {$x - 0.13}] 8.9 [expr {$x + 0.13}] 9.3
+    }
+    stub [expr {$x + 0.615}]
+    lappend bridges [expr {$x + 0.615}]
+}
+set xend [expr {$xf + 15 * $pitch + 1.16}]
 
-# PROPORTIONAL LOAD: pfet_01v8_lvt W = 2.5 (two fingers of 1.25) L = 1, in the n1 row's well beside
-# D1, its three diffusion contacts strapped to D1's gate contact (y). Its gate vp comes straight down
-# from the top edge, and no n1 or osc wire passes over it or beside vp: the n1 trunk's right half
-# passes below it at the nfets' height.
-set xm [expr {$xd + 4.0}]
-device pfet_01v8_lvt $xm 2.475 w 1.25 l 1 nf 2
-foreach c [list -1.29 0 1.29] { mcon [expr {$xm + $c}] 2.0 }
-rect m1 [expr {$xm - 1.405}] 1.855 [expr {$xm + 1.405}] 2.145
-rect m1 [expr {$pad1 - 0.16}] 1.205 [expr {$pad1 + 0.16}] 2.145
-rect m1 [expr {$pad1 - 0.16}] 1.855 [expr {$xm - 1.2}] 2.145
-rect poly [expr {$xm - 1.145}] 3.23 [expr {$xm + 1.145}] 3.595
-polypad $xm 3.43
-mcon $xm 3.43
-via1 $xm 3.43
-pin vp m2 [expr {$xm - 0.13}] 3.27 [expr {$xm + 0.13}] 5.3
-pin y m2 [expr {$pad1 - 0.13}] 1.205 [expr {$pad1 + 0.13}] 5.3
+# osc trunk: on every drain of D2, along the osc block; the pin is its right end
+rect m2 [expr {$d2_first - 0.16}] [expr {$ytrunk - 0.15}] [expr {$xend + 0.6}] [expr {$ytrunk + 0.15}]
+for {set c $d2_first} {$c <= $d2_last + 0.01} {set c [expr {$c + 0.88}]} { via1 $c $ytrunk }
+pin osc m2 [expr {$xend + 0.3}] [expr {$ytrunk - 0.15}] [expr {$xend + 0.6}] [expr {$ytrunk + 0.15}]
 
-# RAILS AND TAPS: vss in the middle, vdd on the outer edges, each over a tap the length of the block
+# PROPORTIONAL LOAD: pfet_01v8_lvt W = 2.5 (two fingers of 1.25) L = 1, in the upper row's well above
+# D1, its three diffusion contacts strapped on metal 1 to y. y runs on metal 3 from D1's gate contact
+# straight up to its pin, crossing the n1 trunk once; vp's gate contact is above the device, its wire
+# straight up to the top edge, and no n1 or osc wire passes over the device or beside vp.
+set xm [expr {$pad1 + 1.6}]
+set ym 5.525
+device pfet_01v8_lvt $xm $ym w 1.25 l 1 nf 2
+foreach c [list -1.29 0 1.29] { mcon [expr {$xm + $c}] 5.05 }
+rect m1 [expr {$pad1 - 0.16}] 4.905 [expr {$xm + 1.405}] 5.195
+via12 $pad1 1.365
+via12 $pad1 5.05
+rect m3 [expr {$pad1 - 0.15}] 1.18 [expr {$pad1 + 0.15}] 9.3
+pin y m3 [expr {$pad1 - 0.15}] 8.9 [expr {$pad1 + 0.15}] 9.3
+rect poly [expr {$xm - 1.145}] 6.28 [expr {$xm + 1.145}] 6.665
+polypad $xm 6.5
+mcon $xm 6.5
+via1 $xm 6.5
+pin vp m2 [expr {$xm - 0.13}] 6.3 [expr {$xm + 0.13}] 9.3
+
+# RAILS AND TAPS: vss at y = 0 and y = 8.0 over p-taps, vdd at y = 4.0 over an n-tap, the length of the
+# block. The vdd rail's li and its contacts stop 0.17 short of each a bridge, which passes under it.
 set x0 -2.0
 set x1 [expr {$xend + 2.0}]
-foreach {y tap cont} {0 psubdiff psc 4.0 nsubdiff nsc -4.0 nsubdiff nsc} {
+foreach {y tap cont} {0 psubdiff psc 8.0 psubdiff psc} {
     rect $tap [expr {$x0 + 0.9}] [expr {$y - 0.145}] [expr {$x1 - 0.9}] [expr {$y + 0.145}]
     rect $cont [expr {$x0 + 1.02}] [expr {$y - 0.085}] [expr {$x1 - 1.02}] [expr {$y + 0.085}]
     rect li [expr {$x0 + 0.9}] [expr {$y - 0.17}] [expr {$x1 - 0.9}] [expr {$y + 0.17}]
     rect mcon [expr {$x0 + 1.02}] [expr {$y - 0.085}] [expr {$x1 - 1.02}] [expr {$y + 0.085}]
-    rect m1 [expr {$x0 + 0.9}] [expr {$y - 0.24}] [expr {$x1 - 0.9}] [expr {$y + 0.24}]
+    rect m1 $x0 [expr {$y - 0.24}] $x1 [expr {$y + 0.24}]
 }
-rect m1 $x0 -0.24 $x1 0.24
-rect nwell [expr {$x0 + 0.6}] 1.45 [expr {$x1 - 0.6}] 4.4
-rect nwell [expr {$x0 + 0.6}] -4.4 [expr {$x1 - 0.6}] -1.45
-# the two vdd rails joined at both ends on metal 2
-foreach x [list [expr {$x0 + 1.0}] [expr {$x1 - 1.0}]] {
-    rect m2 [expr {$x - 0.2}] -4.24 [expr {$x + 0.2}] 4.24
-    via1 $x 4.0
-    via1 $x -4.0
+rect nsubdiff [expr {$x0 + 0.9}] 3.855 [expr {$x1 - 0.9}] 4.145
+set s [expr {$x0 + 0.9}]
+foreach b [concat [lsort -real $bridges] [expr {$x1 - 0.9 + 0.255}]] {
+    set e [expr {$b - 0.255}]
+    rect li $s 3.83 $e 4.17
+    if {$e - $s > 0.45} {
+        rect nsc [expr {$s + 0.12}] 3.915 [expr {$e - 0.12}] 4.085
+        rect mcon [expr {$s + 0.12}] 3.915 [expr {$e - 0.12}] 4.085
+    }
+    set s [expr {$b + 0.255}]
 }
+rect m1 [expr {$x0 + 0.9}] 3.76 [expr {$x1 - 0.9}] 4.24
+rect nwell [expr {$x0 + 0.6}] 1.45 [expr {$x1 - 0.6}] 6.55
 pin vdd m1 [expr {$x0 + 1.4}] 3.76 [expr {$x0 + 1.8}] 4.24
 pin vss m1 [expr {$x0 + 1.4}] -0.24 [expr {$x0 + 1.8}] 0.24
 
 # GUARD RING: p-tap on vss around the block, against substrate noise from its neighbours; its
-# contacts stop 0.12 short of each corner
-set ring [list $x0 -5.09 $x1 -4.8  $x0 4.8 $x1 5.09  $x0 -5.09 [expr {$x0 + 0.29}] 5.09 \
-               [expr {$x1 - 0.29}] -5.09 $x1 5.09]
+# contacts stop 0.12 short of each corner. The vss rails reach it at both ends.
+set ring [list $x0 -1.09 $x1 -0.8  $x0 8.8 $x1 9.09  $x0 -1.09 [expr {$x0 + 0.29}] 9.09 \
+               [expr {$x1 - 0.29}] -1.09 $x1 9.09]
 foreach {a b c d} $ring {
     rect psubdiff $a $b $c $d
     rect li $a $b $c $d
