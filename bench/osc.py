@@ -40,6 +40,7 @@ python3 bench/osc.py --plot [CORNER ...]   runs the sweep at the corners (header
 """
 import os
 import queue
+import re
 import sys
 import threading
 from concurrent.futures import ThreadPoolExecutor
@@ -399,6 +400,27 @@ def figures(m, vrep):
 
 
 # ------------------------------------------------------------------ split neighbours (tt)
+# dco_fine is drawn, and the bench's netlist holds it extracted and flat, without the unit cells that
+# the split's rings are built from. Every split ring takes those cells from the schematic
+# (cells/dco_fine.sp) and the drawn block's wiring lumped on n1 and osc, per load as extracted:
+# 24.97 fF over n1's 32 loads and 28.74 fF over osc's 31 + 7 (signoff run signoff/dco_fine.toml on
+# 7132658), about 0.78 fF a load. A ring's energy a cycle counts its capacitance, lumped or not.
+FINE_SP = os.path.join(dm.ROOT, 'cells', 'dco_fine.sp')
+UNIT_CELLS = ('dco_f1', 'dco_f2', 'dco_drv')
+WIRE_PER_LOAD_F = 0.78e-15
+
+
+def unit_cells_text(base):
+    """The fine stage's unit cells from cells/dco_fine.sp that `base` (the bench's netlist) lacks."""
+    have = {m.group(1).lower() for m in re.finditer(r'^\.subckt\s+(\S+)', base, re.M | re.I)}
+    txt = open(FINE_SP).read()
+    out = []
+    for m in re.finditer(r'^\.subckt\s+(\S+).*?^\.ends\b[^\n]*', txt, re.M | re.S | re.I):
+        if m.group(1).lower() in UNIT_CELLS and m.group(1).lower() not in have:
+            out.append(m.group(0))
+    return "\n".join(out) + "\n" if out else ""
+
+
 def unit_ring(m, k_inv, nf1, name):
     """A DCO of 2^m taps, k_inv forward inverters a tap, nf1 fine-1 loads and 7 fine-2 loads, built from
     the unit cells of the leaf files (dco_en, dco_tap, dco_lvl0, dco_lvl, dco_drv, dco_f1, dco_f2).
@@ -427,6 +449,9 @@ def unit_ring(m, k_inv, nf1, name):
         L.append(f"Xl{k} vdd vss t{k} a{k} {rin} {ro} {'dco_lvl0' if k == 0 else 'dco_lvl'}")
         L.append(f"Cw_{ro} {ro} vss {1.5 if k == 0 else 1}f ; wire load estimate")
     L.append("Xdrv vdd vss y n1 osc vp dco_drv")
+    n_osc = nf1 // 2 + 7
+    L.append(f"Cw_n1 n1 vss {WIRE_PER_LOAD_F * (nf1 - nf1 // 2) * 1e15:.3g}f ; drawn wiring, per load as extracted")
+    L.append(f"Cw_osc osc vss {WIRE_PER_LOAD_F * n_osc * 1e15:.3g}f ; drawn wiring, per load as extracted")
     for i in range(nf1):
         L.append(f"Xf1_{i} vdd vss {'n1' if i % 2 == 0 else 'osc'} b{i} dco_f1")
     for i in range(7):
@@ -458,7 +483,7 @@ def power_at_800(header, netlist, workdir, m, k_inv, nf1, step_guess, vrep):
     with open(netlist) as fh:
         base = fh.read()
     with open(net2, 'w') as fh:
-        fh.write(base + "\n" + txt)
+        fh.write(base + "\n" + unit_cells_text(base) + txt)
     mid = nf1 // 2
     cs = sorted(set(max(0, min(2 ** m - 1, c)) for c in range(step_guess - 1, step_guess + 3)), reverse=True)
     pts = [point(c, mid, 3, vrep, 1 / (2 * (620e-12 + 100e-12 * (k_inv + 1) / 2 * c))) for c in cs]
