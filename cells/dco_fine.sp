@@ -43,15 +43,18 @@ Xd2p osc n1 vdd vdd sky130_fd_pr__pfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 
 * Proportional load: a pfet MOS capacitor, gate on vp, source and drain on y, well on vdd. Its
 * channel forms only while y stands above vp + |Vtp|, so on each falling edge of y the driver first
 * removes a charge Cox*A*(vdd - vp - |Vtp|) and only then reaches D1's threshold: the ring speeds up
-* as vp rises (K_vp > 0). It sits on y, whose driver is the mux's small NAND2 R0: the most delay per
-* unit charge, so the smallest capacitor for the gain.
+* as vp rises (K_vp > 0). It sits on y, whose driver is the mux's NAND2 R0: the most delay per unit
+* charge, so the smallest capacitor for the gain.
 * LVT, not the regular pfet: dQ/dvp is the flat Cox*A only once the channel has formed at the vp the
 * pump holds. The regular pfet (W = 10) at vp = vdd/2 sat near its threshold, so dQ/dvp followed the
 * temperature (8 fF at ss -40 C, 40 fF at ss 125 C, 68..75 fF formed) and K_vp with it. The LVT pfet
 * at vrep = 7/18 of vdd (cells/cp.sp) gives 17.5..19.2 fF at W = 2.5 at every corner and crossing.
-* W = 2.5: K_vp at 800 MHz 43 MHz/V at tt, the gain the regular pfet's W = 10 gave there. L = 1
+* W = 4 (four fingers drawn): with R0 at 2 um, W = 2.5 gave K_vp at 800 MHz 43 / 64 / 30 MHz/V at
+* tt / ss / ff (schematic); R0 at 4 um, which the drawn fine stage needs for speed, halves the delay
+* per unit charge, and W = 2.5 then gave 23.6 / 34.2 / 17.7 MHz/V, too little for the pump's 63 codes
+* at ff, N = 16 (model/trim_table.py). L = 1
 * keeps the channel charge large against the overlap and junctions (the LVT pfet takes L >= 0.35).
-XMcv y vp y vdd sky130_fd_pr__pfet_01v8_lvt W=2.5 L=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMcv y vp y vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends dco_drv
 
 .subckt dco_fine vdd vss y f1_0 f1_1 f1_2 f1_3 f1_4 f1_5 f1_6 f1_7 f1_8 f1_9 f1_10 f1_11 f1_12 f1_13 f1_14 f1_15 f1_16 f1_17 f1_18 f1_19 f1_20 f1_21 f1_22 f1_23 f1_24 f1_25 f1_26 f1_27 f1_28 f1_29 f1_30 f1_31 f1_32 f1_33 f1_34 f1_35 f1_36 f1_37 f1_38 f1_39 f1_40 f1_41 f1_42 f1_43 f1_44 f1_45 f1_46 f1_47 f1_48 f1_49 f1_50 f1_51 f1_52 f1_53 f1_54 f1_55 f1_56 f1_57 f1_58 f1_59 f1_60 f1_61 f1_62 f2_0 f2_1 f2_2 f2_3 f2_4 f2_5 f2_6 vp osc

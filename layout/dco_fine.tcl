@@ -251,20 +251,20 @@ rect m2 [expr {$d2_first - 0.16}] [expr {$ytrunk - 0.15}] [expr {$xend + 0.6}] [
 for {set c $d2_first} {$c <= $d2_last + 0.01} {set c [expr {$c + 0.88}]} { via1 $c $ytrunk }
 pin osc m2 [expr {$xend + 0.3}] [expr {$ytrunk - 0.15}] [expr {$xend + 0.6}] [expr {$ytrunk + 0.15}]
 
-# PROPORTIONAL LOAD: pfet_01v8_lvt W = 2.5 (two fingers of 1.25) L = 1, in the upper row's well above
-# D1, its three diffusion contacts strapped on metal 1 to y. y runs on metal 3 from D1's gate contact
-# straight up to its pin, crossing the n1 trunk once; vp's gate contact is above the device, its wire
-# straight up to the top edge, and no n1 or osc wire passes over the device or beside vp.
-set xm [expr {$pad1 + 1.6}]
-set ym 5.525
-device pfet_01v8_lvt $xm $ym w 1.25 l 1 nf 2
-foreach c [list -1.29 0 1.29] { mcon [expr {$xm + $c}] 5.05 }
-rect m1 [expr {$pad1 - 0.16}] 4.905 [expr {$xm + 1.405}] 5.195
+# PROPORTIONAL LOAD: pfet_01v8_lvt W = 4 (four fingers of 1.0) L = 1, in the upper row's well above
+# D1 and D2, its five diffusion contacts strapped on metal 1 to y. y runs on metal 3 from D1's gate
+# contact straight up to its pin, crossing the n1 trunk once; vp's gate contact is above the device,
+# its wire straight up to the top edge, and no n1 or osc wire passes over the device or beside vp.
+set xm [expr {$pad1 + 3.1}]
+set ym 5.65
+device pfet_01v8_lvt $xm $ym w 1.0 l 1 nf 4
+foreach c [list -2.58 -1.29 0 1.29 2.58] { mcon [expr {$xm + $c}] 5.3 }
+rect m1 [expr {$pad1 - 0.16}] 5.155 [expr {$xm + 2.695}] 5.445
 via12 $pad1 1.365
-via12 $pad1 5.05
+via12 $pad1 5.3
 rect m3 [expr {$pad1 - 0.15}] 1.18 [expr {$pad1 + 0.15}] 9.3
 pin y m3 [expr {$pad1 - 0.15}] 8.9 [expr {$pad1 + 0.15}] 9.3
-rect poly [expr {$xm - 1.145}] 6.28 [expr {$xm + 1.145}] 6.665
+rect poly [expr {$xm - 2.435}] 6.28 [expr {$xm + 2.435}] 6.665
 polypad $xm 6.5
 mcon $xm 6.5
 via1 $xm 6.5
