@@ -304,6 +304,10 @@ def sweep(pool, workdir, vrep, vdd, split_start=None):
     # the slowest band whose fine mid is at or above 800 MHz, as the ring fit places it
     above = [c for c in serving if f_mid(c) >= F_HI]
     c8 = max(above) if above else min(serving)
+    # a band whose slowest fine-1 code is still above 800 MHz cannot hold it: the next slower band
+    # does (at tt band 0 serves only 800..808 MHz once the drawn fine stage slowed the ring)
+    if per(fine_period(t0(c8), t1(c8), NF1 - 1, 3)) > F_HI and c8 + 1 in serving:
+        c8 += 1
     a8 = int(round(fine_count(t0(c8), t1(c8), F_HI))) + FINE1_SHIFT
     a8 = min(NF1 - 1, max(FINE1_WINDOW, a8))
     kbands = kvp_bands(serving, f_mid, c8)

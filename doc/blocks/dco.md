@@ -25,6 +25,9 @@ inverter per load (63 fewer inverters). Unit cells used by the split bench: `dco
 
 ## Circuit
 
+dco_fine is drawn (layout/dco_fine.tcl) and every bench simulates its extracted netlist since 7132658;
+see 'The drawn fine stage: before and after extraction' below and doc/blocks/dco_fine_layout.md.
+
 Ring: enable NAND (osc, en) -> t0 -> forward line of 32 inverters (16 cells of two inverters, tapped after
 each inverter) -> caterpillar NAND2 mux -> y -> D1 -> n1 -> D2 -> osc -> enable NAND.
 
@@ -40,12 +43,13 @@ idle delay the shortest loop carries (alpha below); 2*Lmin would lengthen the st
 
 *Fine stage.* 63 fine-1 NOR2 loads alternate between n1 and osc (thermometer); 7 fine-2 inverter loads with
 their rails on the bit and its complement sit on osc (thermometer). The proportional load is an LVT pfet MOS
-capacitor (pfet_01v8_lvt, W = 2.5 um, L = 1 um) with its gate on vp and its source and drain on y: its channel holds
+capacitor (pfet_01v8_lvt, W = 4 um since 848a996, four fingers of 1 um; 2.5 um before; L = 1 um) with its gate on vp and its source and drain on y: its channel holds
 Cox*A*(vdd - vp - |Vtp|) while y is high, and each falling edge of y must remove that charge first, so the
 ring speeds up as vp rises with dQ/dvp = -Cox*A once the channel has formed. The pump holds vp at vrep = 7/18
 of vdd, where the LVT channel has formed at every corner and crossing (see 'Proportional load'). It replaced an RC-coupled
 pfet resistor whose gain was a threshold (failure note 'DCO: the RC-coupled pfet load was a threshold, not a
-gain'). It sits on y, behind the mux's small NAND2 R0: the most delay per unit charge.
+gain'). It sits on y, behind the mux's NAND2 R0 (4 um since 7132658, 2 um before): the most delay per unit charge.
+The sections below that name older runs were measured with W = 2.5 and R0 at 2 um, on the schematic.
 
 ## First risk (review R1): alpha and the shortest loop at ss
 

@@ -19,6 +19,10 @@ its end caps and the contact pad, inside the n-well), which the cell cannot lose
   bottom edge, the upper row's at the top). n1 24.97 fF, osc 28.74 fF (from 34.1 and 37.5).
 - The drivers were sized on the extracted block in the ring, and R0, the mux's last NAND2 that drives
   y, was widened from 2 to 4 um (cells/dco_mux.sp).
+- R0 at 4 um halved the delay that the proportional load's charge costs, so K_vp at 800 MHz fell
+  from 43 / 64 / 30 to 23.6 / 34.2 / 17.7 MHz/V at tt / ss / ff (osc bench on f66b8bc, extracted),
+  and the pump's 63 codes no longer kept the bandwidth at ff, N = 16 (0.92 MHz,
+  model/trim_table.py). The proportional load went from W = 2.5 to 4 (848a996).
 
 Variants compared (each drawn from this script with the sizes shown, extracted by
 `signoff extract`, and simulated in a ring deck of the osc bench's own points,
