@@ -662,7 +662,14 @@ Review of the path to the whole specification
        −40 °C).
      - The osc bench on the extracted block at every corner (range_top, fine_span), the crossings'
        DCO figures on it, then the fits and the trim table.
-     - Open (layout-dco_fine). The drawn block stays out of CI and the loop until then.
+     - Partly met. The drawn block is in CI (signoff/dco_fine.toml, SIGNOFF PASS on 848a996:
+       DRC, LVS, extraction, fine2_span_drawn 1.165 / 1.132 / 1.217, the layout fault caught) and every
+       bench that holds dco_fine simulates its extraction. Rows met on the extracted block (osc bench
+       on 848a996 at ss and ff, 6893b78 at tt): range_top at ss 836.4 MHz (4.6 % over 800),
+       fine_span 1.66 at ss. Wiring 25.0 / 28.7 fF on n1 / osc (from 34.1 / 37.5); D1 five fingers, R0
+       4 um, the proportional load W = 4. The review's 880 MHz at ss with a mean step of 6.2 ps and
+       14..20 fF a node were not reached together: 13 variants in
+       doc/failures/dco_fine_drawn_speed.md (review-P1 on signoff/pending).
    * - P2. The reference clock's half-cycle path from late_q into the integral path misses by 11 ns
        at the slow corner.
      - sky130_fd_sc_hd ss_100C_1v60, refclk 40 ns, derate 1.05 / 0.95: late_q, taken on refclk's

@@ -26,11 +26,11 @@ module tb_pump_trim;
   endtask
 
   // Codes of rtl/pump_trim_table.svh as python3 model/trim_table.py prints them where each corner
-  // lands (ss, tt, ff at N = 16, 24, 32), one band between two landings (N = 16, band 7: 27 and 39
+  // lands (ss, tt, ff at N = 16, 24, 32), one band between two landings (N = 16, band 7: 33 and 47
   // log-interpolated) and one beyond them (N = 32, band 31). They change with the table.
   int cell_n[10]    = '{16, 16, 16, 24, 24, 24, 32, 32, 32, 16};
-  int cell_band[10] = '{ 5,  9, 13,  2,  4,  7,  0,  2,  4,  7};
-  int cell_code[10] = '{27, 39, 54, 18, 26, 35, 13, 19, 26, 32};
+  int cell_band[10] = '{ 4,  9, 12,  1,  3,  6,  0,  1,  3,  7};
+  int cell_code[10] = '{33, 47, 59, 22, 31, 39, 16, 23, 29, 41};
   int scales[5]     = '{8, 13, 16, 20, 31};
 
   initial begin
@@ -46,7 +46,7 @@ module tb_pump_trim;
       end
     end
     n = 6'd32; band = 5'd31; #1;
-    check(ok && code == 6'd26, {"generated table: the code where ss, tt and ff land at N = 16, 24, 32, ",
+    check(ok && code == 6'd29, {"generated table: the code where ss, tt and ff land at N = 16, 24, 32, ",
                                 "a band between two landings and one beyond them"});
 
     ok = 1'b1;
@@ -60,15 +60,15 @@ module tb_pump_trim;
     end
     check(ok, "Icp*R scale 8, 13, 16, 20, 31 (in 1/16): code = round(table * scale / 16), clamped to 8..63");
 
-    n = 6'd16; band = 5'd13; scale = 5'd31; #1;
+    n = 6'd16; band = 5'd12; scale = 5'd31; #1;
     ok = (code == 6'd63);
     n = 6'd32; band = 5'd0; scale = 5'd8; #1;
     ok &= (code == 6'd8);
-    n = 6'd24; band = 5'd2; scale = 5'd7; #1;
+    scale = 5'd7; #1;
     ok &= (code == 6'd8);
     scale = 5'd6; #1;
-    check(ok && code == 6'd8, {"clamps: 54 x 31/16 is held at 63; 13 x 8/16 (7) is held at 8; 18 x 7/16 gives 8 and ",
-                               "18 x 6/16 (7) is held at 8"});
+    check(ok && code == 6'd8, {"clamps: 59 x 31/16 is held at 63; 16 x 8/16 gives 8; 16 x 7/16 (7) and ",
+                               "16 x 6/16 (6) are held at 8"});
     scale = 5'd16;
 
     hits = 0;
