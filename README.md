@@ -11,7 +11,9 @@ digital (a sense-amplifier bang-bang detector, an accumulator and a first-order 
 fine-2 loads). From reset the logic biases the blocks, finds the band by counting the ring against the
 reference, sets the pump current from a table by N and band, acquires on fine-1 and then tracks.
 
-Every analog block is hand-written SPICE on the kit's devices (`cells/`); the control logic is
+Every analog block is hand-written SPICE on the kit's devices (`cells/`); the fine stage dco_fine is also
+drawn (`layout/dco_fine.tcl`, Magic Tcl on the kit's device generators), and every bench that holds it
+simulates its extracted netlist; the control logic is
 synthesisable SystemVerilog (`rtl/`); the loop's equations and real-number block models are in
 `model/`; benches in `bench/`.
 
@@ -254,8 +256,10 @@ multiplier before it Icp·R followed the temperature and the res corner, and thr
 | divider | counts right at N = 16, 17, 31, 32 | every N | yes | yes | | |
 | wdosc | frequency (MHz) | 30..150 | 62.27 | 66.11 | as ss | as ff |
 
-The fine span at ss, −40 °C is just under what the row asks at the main corners; it is not a row there,
-and the bands still overlap by half a coarse step (crossing-fine-span on signoff/pending).
+The DCO's figures at ss_cold above are the schematic's; on the extracted dco_fine (6893b78) the band
+nearest 800 MHz at ss, −40 °C spans 1.458 coarse steps, under what the row asks at the main corners; it
+is not a row there, and the bands still overlap by 0.46 of a coarse step (crossing-fine-span on
+signoff/pending).
 
 Block datasheets: `doc/blocks/` (dco, dco_fine_layout, bias, pump, bbpd, divider, outbuf, wdosc, logic, model). Review findings and
 their tests: `doc/design_review.rst`. Design failures met, with cause and fix: `doc/failures/`.
@@ -270,7 +274,7 @@ their tests: `doc/design_review.rst`. Design failures met, with cause and fix: `
     make lock-full # the whole loop on transistors at tt, outside CI (two to three hours on one core)
     make crossings # each block's shortest bench at the crossings of the corners, outside CI (about 30 min)
     make layout   # the drawn block dco_fine from layout/dco_fine.tcl into build/layout (part of make test);
-                  # not yet judged in CI nor in the loop (doc/blocks/dco_fine_layout.md)
+                  # judged alone by signoff/dco_fine.toml and simulated extracted in every bench (doc/blocks/dco_fine_layout.md)
     make plot-layout # its picture, doc/plots/dco_fine_layout.png
 
 `.ci/run` installs what the project uses (Python packages from `requirements.txt`), checks that the
@@ -281,7 +285,9 @@ signoff's items (a miss on signoff/pending counts as failed and is named as a pe
 
 - `signoff` (installed on this kind of machine) is the project's sign-off. It runs the benches of
   `signoff/ridpll.toml` at the specification's corners and holds each figure to the locked limits
-  (`signoff/ridpll.limits.toml`, an unchanged copy of the lock). Only a last line of **SIGNOFF PASS**
+  (`signoff/ridpll.limits.toml`, an unchanged copy of the lock), and judges the drawn dco_fine alone
+  with `signoff/dco_fine.toml` (DRC, LVS, extraction, its row, a layout fault; limits in
+  `signoff/dco_fine.limits.toml`). Only a last line of **SIGNOFF PASS**
   is signed off; SIGNOFF OPEN means that everything that failed is on `signoff/pending`, which lists
   every row not met yet and every part not built yet, with its reason.
 - ngspice 45 with its Icarus bridge (d_cosim), Icarus Verilog 13, Verilator, Yosys (read_slang), Magic

@@ -31,6 +31,12 @@ at all seven conditions, on the schematic:
   run there at ss_cold and tt, vp moved by under 1.5 mV and the precise figures by under 0.3 % (span
   1.4946 against 1.4947 coarse steps at ss_cold, K_vp 59.2 against 59.3 MHz/V), while the quick
   points' range bottom and 400 MHz span moved by up to 2.7 % and 5.4 %.
+- `signoff sim bench/crossings.toml dco --corner ss_cold` on commit 6893b78, on the **extracted**
+  dco_fine (D1 five fingers, R0 4 um, proportional load W = 4; crossings.toml gives dco_fine its layout
+  key since f66b8bc): range top 828.1 MHz, range bottom 116.5 MHz, the band nearest 800 MHz (band 0)
+  1.458 coarse steps on precise points (1.461 quick), the band nearest 400 MHz 2.053, K_vp 55.7 MHz/V
+  at 716.6 MHz. The DCO's columns in the table below are still the schematic's of 5689576; ff_hot was
+  not run on the extracted block.
 
 det, buf, the DCO and wdosc contain no resistor or capacitor device, so at ss_rc_low and ff_rc_high
 they are the main ss and ff corners, and those columns repeat them. The divider (psc, swc) is left out

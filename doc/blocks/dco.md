@@ -1,6 +1,7 @@
 # DCO: dco_line, dco_mux, dco_fine (parent cells/dco.sp)
 
-Coarse/fine delay-line ring of ridpll. Every figure below is from the **schematic** (kit devices with junction
+Coarse/fine delay-line ring of ridpll. The section 'The drawn fine stage: before and after extraction' gives
+the ring on the **extracted** dco_fine; every figure in the other sections is from the **schematic** (kit devices with junction
 areas and perimeters, an estimated wire load on every internal net, codes entering through kit cells, vp held
 at the corner's vrep through the pump's ripple capacitor) and names the run that made it. osc is loaded as in
 the IP (the prescaler, the output buffer into a clkbuf_16 and 100 fF, and the 5 fF wire; 791.1 against
@@ -50,6 +51,48 @@ of vdd, where the LVT channel has formed at every corner and crossing (see 'Prop
 pfet resistor whose gain was a threshold (failure note 'DCO: the RC-coupled pfet load was a threshold, not a
 gain'). It sits on y, behind the mux's NAND2 R0 (4 um since 7132658, 2 um before): the most delay per unit charge.
 The sections below that name older runs were measured with W = 2.5 and R0 at 2 um, on the schematic.
+
+## The drawn fine stage: before and after extraction
+
+Since 7132658 dco_fine is drawn (doc/blocks/dco_fine_layout.md) and every bench that holds it
+simulates its extracted netlist, capacitance only. Before: the clean-clone CI of d2ab9b0, osc bench on
+the **schematic** with wire-load estimates (D1 four fingers, R0 2 um, proportional load W = 2.5).
+Extracted: `signoff sim signoff/ridpll.toml osc --corner ss,ff` on 848a996 and `--corner tt` on
+6893b78 (the same cells; 6893b78 moves the 800 MHz point to the next slower band when its band cannot
+reach 800 MHz, which only tt needed), on the **extracted** dco_fine with D1 five fingers, R0 4 um and
+W = 4; the rest of the ring on its schematic. The split's rings at tt take dco_fine's unit cells from
+its schematic with the drawn wiring lumped per load (bench/osc.py, 0.78 fF a load).
+
+| figure | tt before | tt extracted | ss before | ss extracted | ff before | ff extracted |
+|---|---|---|---|---|---|---|
+| range_bottom, f_min (MHz, row <= 400) | 149.6 | 146.0 | 113.3 | 110.9 | 192.3 | 188.1 |
+| range_top, f_max (MHz, row >= 800) | 1312.5 | 1105.7 | 1010.6 | 836.4 | 1669.7 | 1410.0 |
+| fine_span, smallest serving band (coarse steps, row >= 1.5) | 2.356 | 1.658 | 1.752 | 1.660 | 2.363 | 2.395 |
+| fine2_span at the 800 MHz point (fine-1 steps, row >= 1.0) | 1.299 | 1.397 | 1.396 | 1.464 | 1.264 | 1.347 |
+| K_vp at the 800 MHz point (MHz/V) | 43.2 | 36.3 | 63.9 | 52.3 | 30.4 | 27.8 |
+| kvp_positive, smallest K_vp measured (MHz/V, row >= 1) | 11.03 | 8.63 | 14.09 | 12.01 | 8.82 | 7.06 |
+| point nearest 800 MHz: f (MHz) | 800.6 | 800.6 | 800.4 | 768.6 | 806.8 | 801.9 |
+| coarse step there (MHz) | 104.5 | 101.7 | 167.2 | 153.8 | 82.7 | 82.3 |
+| fine-1 step there (MHz) | 3.85 | 3.54 | 4.55 | 3.95 | 3.18 | 3.15 |
+| fine-2 step there, the LSB (MHz) | 0.714 | 0.706 | 0.906 | 0.827 | 0.575 | 0.607 |
+| supply pushing there (MHz/V) | 600 | 660 | 639 | 737 | 514 | 522 |
+| DCO power at that point, supply current times vdd (mW) | 1.85 | 1.80 | 1.56 | 1.45 | 2.08 | 2.31 |
+| that point's code: coarse, fine-1, fine-2 | 1, 49, 3 | 1, 27, 3 | 0, 37, 3 | 0, 16, 3 | 3, 48, 3 | 2, 53, 3 |
+| split powers m = 5 / 4 / 6 at 800 MHz (mW), split_least_power (%) | 1.69 / 2.41 / 2.14, 26.7 | 1.81 / 2.64 / 2.21, 22.4 | | | | |
+| osc wall_min / cpu_min | 32.4 / 26.5 | 14.9 / 25.4 | 30.5 / 23.1 | 14.2 / 23.9 | 35.0 / 27.4 | 23.9 / 34.6 |
+
+The extracted ring tops out at 836.4 MHz at ss: range_top holds with 4.6 % to spare, short of the
+review's 880 MHz (review-P1 on signoff/pending; the variants are in the failure note 'dco_fine drawn:
+the ring at ss lost its top band to the fine stage's wiring'). At tt band 0 now serves only 800 to
+808 MHz, and its fine span (1.658, the step from band 0 to band 1 is the mux's fast path, 201 ps against
+159 ps between the other bands) sets fine_span there; band 1 holds 800 MHz at fine-1 27. At ss the
+point nearest 800 MHz is 768.6 MHz, band 0 fine-1 16: the bench places it by interpolating between
+the band's fine ends, and the n1 loads' larger steps bend the band's fine curve. K_vp is 9 to 18 %
+lower than before (R0 at 4 um halves the delay per unit of the proportional load's charge, and W = 4
+restores most of it); the corner fits and the pump trim table are refitted to these figures
+(model/corner_fits.csv, rtl/pump_trim_table.svh: codes 16..59). At ss, -40 C the band nearest 800 MHz
+spans 1.458 coarse steps (`signoff sim bench/crossings.toml dco --corner ss_cold` on 6893b78, precise
+points, extracted), not a row (crossing-fine-span on signoff/pending).
 
 ## First risk (review R1): alpha and the shortest loop at ss
 
