@@ -157,6 +157,11 @@ def place_from(res, f_target):
     above = [b for b in range(PROBE_BANDS) if mids[b] <= t_target]
     c = max(above) if above else 0
     k = mid1 + (t_target - mids[c]) / step
+    # a band whose fine-1 top is still faster than the target cannot hold it: the next slower band
+    # does (at tt band 0 reaches only about 808 MHz on the drawn fine stage)
+    if k > F1 and c + 1 < PROBE_BANDS:
+        c += 1
+        k = mid1 + (t_target - mids[c]) / step
     if not 0 <= k <= F1:
         raise dco_meas.DcoSimError(f"{f_target / 1e6:.1f} MHz lies outside band {c}'s fine-1 range "
                                    f"(fine-1 {k:.1f} by the probe)")

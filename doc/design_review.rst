@@ -669,7 +669,9 @@ Review of the path to the whole specification
        fine_span 1.66 at ss. Wiring 25.0 / 28.7 fF on n1 / osc (from 34.1 / 37.5); D1 five fingers, R0
        4 um, the proportional load W = 4. The review's 880 MHz at ss with a mean step of 6.2 ps and
        14..20 fF a node were not reached together: 13 variants in
-       doc/failures/dco_fine_drawn_speed.md (review-P1 on signoff/pending).
+       doc/failures/dco_fine_drawn_speed.md (review-P1 on signoff/pending). In the clean-clone CI
+       of 630b0af the loop's rows were not all met on the extracted ring: cycles_correction at tt,
+       model_agreement at ff, and the model bench at tt stopped (signoff/pending).
    * - P2. The reference clock's half-cycle path from late_q into the integral path misses by 11 ns
        at the slow corner.
      - sky130_fd_sc_hd ss_100C_1v60, refclk 40 ns, derate 1.05 / 0.95: late_q, taken on refclk's
