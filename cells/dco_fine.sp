@@ -1,4 +1,4 @@
-* dco_fine: fine stage of the ridpll DCO: two drivers, 63 fine-1 NOR2 loads (thermometer), 7 fine-2
+* dco_fine: fine stage of the ridpll DCO: two drivers, 63 fine-1 loads (thermometer), 7 fine-2
 * inverter loads (thermometer) and the proportional load on vp (a pfet MOS capacitor)
 * Ports: vdd vss y f1_0 .. f1_62 f2_0 .. f2_6 vp osc. Fine-1 pins are active low here (0 = engaged);
 * the parent's kit inverters make the dco pins active high. Fine-2 pins: 1 = engaged (slower).
@@ -6,16 +6,21 @@
 * Fine-1 loads alternate between n1 and osc; fine-2 loads sit on osc; the proportional load on y.
 * Drawn in layout/dco_fine.tcl: its wiring capacitance comes from the extracted layout, not from here.
 
-* dco_f1: NOR2 load. Input a is the ring node, b the active-low bit (the parent's kit inverter makes
-* the dco pin active high). Engaged (b = 0): the NOR switches, pA forms its channel and adds Miller
-* charge. Idle (b = 1): pB is off and pA's source floats near |Vtp|, so pA's channel mostly stays
-* away; nA's channel stays. Measured alpha (idle delay / engaged extra delay) = 1.0 at ss: see
-* the DCO datasheet, 'First risk'. pA long (0.5 um) for the most switched channel.
+* dco_f1: the fine-1 load. Input a is the ring node, b the active-low bit (the parent's kit inverter
+* makes the dco pin active high). Engaged (b = 0): pB holds x at vdd and pA / nA switch as an
+* inverter, so pA forms its channel and adds Miller charge. Idle (b = 1): nB holds x at vss and pB is
+* off, so pA, its source and drain at vss, never forms a channel; nA's channel stays. nB drains x,
+* not o (as a NOR would): with o only held by nA, an idle x that floated would settle toward |Vtp|
+* through pA over hundreds of ns after every change (the ring ran 970 ppm faster 500 ns after its
+* start at tt, doc/failures/cycles_correction_tt_drawn.md); on x it removes that memory, and the idle
+* load is lighter: at ss, coarse 0, the extracted ring ran 856.1 against 841.3 MHz with a mean fine-1
+* step of 7.19 against 6.71 ps (doc/failures/dco_fine_drawn_speed.md). pA long (0.5 um) for the most
+* switched channel.
 .subckt dco_f1 vdd vss a b
 Xpb x b vdd vdd sky130_fd_pr__pfet_01v8 W=1.3 L=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 ; pB on the supply side: off when idle
 Xpa o a x vdd sky130_fd_pr__pfet_01v8 W=1.3 L=0.5 ad=0.377 as=0.377 pd=3.18 ps=3.18 ; pA on the output side: its switched channel is the step
 Xna o a vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; nA minimum: its channel is there in both states
-Xnb o b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xnb x b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; nB minimum: holds x at vss when idle
 .ends dco_f1
 
 * dco_f2: inverter load whose rails are the bit (pmos source) and its complement (nmos source):
@@ -28,16 +33,17 @@ Xn o a eb vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 
 .ends dco_f2
 
 * dco_drv: the fine drivers D1 (y -> n1) and D2 (n1 -> osc) and the proportional load on y.
-* Drawn as fingers of 0.5 um nfets and 1 um pfets (layout/dco_fine.tcl): D1 five, D2 six. Sized on the
-* extracted block in the ring at ss, coarse 0 (doc/failures/dco_fine_drawn_speed.md): D1 4, D2 6 ran
-* at 778 MHz with a mean fine-1 step of 7.7 ps; D1 5, D2 6 (with R0 at 4 um) 856 MHz and 6.6 ps,
-* the fine span 1.59 coarse steps; D1 6 gave 887 MHz but 6.0 ps (span 1.44, under the 1.5 asked).
-* An n1 load's step (7.8 ps) is larger than an osc load's (5.3 ps): it also slows D2's input edge.
-* Equal steps need D1 / D2 near 8 / 6, where the mean step is 5.3 ps; fine-2's span (9.7 ps) covers
-* the larger step instead.
+* Drawn as fingers of 0.5 um nfets and 1 um pfets (layout/dco_fine.tcl): D1 six, D2 six. Sized on the
+* extracted block in the ring at ss, coarse 0 (doc/failures/dco_fine_drawn_speed.md). With the fine-1
+* load's nB on o, D1 5 gave 856 MHz and a mean fine-1 step of 6.6 ps and D1 6 887 MHz and 6.0 ps
+* (fine span 1.44, under the 1.5 asked). With nB on x the idle load is lighter and the step larger:
+* D1 5 854.0 MHz and 7.12 ps (span 1.74), D1 6 893.9 MHz and 6.40 ps (span 1.57), which is the
+* review's aim (at least 880 MHz and 6.2 ps at ss) with the span still over 1.5.
+* An n1 load's step (7.6 ps) is larger than an osc load's (5.4 ps): it also slows D2's input edge.
+* Equal steps need D1 / D2 near 8 / 6 and a smaller mean step; fine-2's span covers the larger step.
 .subckt dco_drv vdd vss y n1 osc vp
-Xd1n n1 y vss vss sky130_fd_pr__nfet_01v8 W=2.5 L=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; D1: drives 32 fine-1 loads and D2
-Xd1p n1 y vdd vdd sky130_fd_pr__pfet_01v8 W=5 L=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xd1n n1 y vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; D1: drives 32 fine-1 loads and D2
+Xd1p n1 y vdd vdd sky130_fd_pr__pfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 Xd2n osc n1 vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; D2: 31 fine-1 and 7 fine-2 loads, the enable NAND, the next stages
 Xd2p osc n1 vdd vdd sky130_fd_pr__pfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * Proportional load: a pfet MOS capacitor, gate on vp, source and drain on y, well on vdd. Its

@@ -6,7 +6,7 @@ set out build/layout
 file mkdir $out
 
 # the drivers' fingers, 0.5 um nfet and 1 um pfet each, as cells/dco_fine.sp sizes D1 and D2
-set d1_fingers 5
+set d1_fingers 6
 set d2_fingers 6
 
 # ---------------------------------------------------------------- HELPERS
@@ -67,8 +67,8 @@ proc pin {name layer x1 y1 x2 y2} {
 }
 
 # ---------------------------------------------------------------- FINE-1 LOAD
-# NOR2 load, upright: vss rail at y = 0, vdd rail at y = 4.0, b's poly column at x = 0, pitch 1.84.
-# pB and pA share their middle diffusion (x), nA and nB their drain (o). Both gates run straight from
+# NOR2-like load, upright: vss rail at y = 0, vdd rail at y = 4.0, b's poly column at x = 0, pitch 1.84.
+# pB and pA share their middle diffusion (x), nB and nA their source (vss); nB's drain is x, nA's o. Both gates run straight from
 # the nfet to the pfet. b is contacted in the gap and leaves downwards; a is contacted above the pfets,
 # under the vdd rail, where the top level joins it to the load mirrored above (one stub for two).
 cellname create fine1_load
@@ -84,13 +84,18 @@ rect poly 0.365 0.95 0.515 1.72
 polypad -0.02 1.49
 rect poly 0.45 3.2 0.78 3.3
 polypad 0.615 3.43
-# o: shared nfet drain to pA's drain, under the b contact
-rect li 0.135 0.85 0.305 1.235
-rect li 0.135 1.065 1.095 1.235
+# o: nA's drain (the right contact) to pA's drain
+rect li 0.575 0.85 0.745 1.235
+rect li 0.575 1.065 1.095 1.235
 rect li 0.925 1.065 1.095 1.83
-# supplies
-rect li -0.305 0 -0.135 0.85
-rect li 0.575 0 0.745 0.85
+# x: nB's drain (the left contact) on metal 1, left of b's pad, up to the pfets' shared diffusion
+mcon -0.22 0.66
+rect m1 -0.44 0.515 -0.105 0.805
+rect m1 -0.44 0.515 -0.30 2.445
+rect m1 -0.44 2.155 0.335 2.445
+mcon 0.22 2.30
+# supplies: the nfets' shared source to vss, pB's source to vdd
+rect li 0.135 0 0.305 0.85
 rect li -0.305 3.09 -0.135 4.0
 # b out on metal 2, downwards past the nfets and the vss rail to the block's edge, away from a's stub
 mcon 0 1.49
