@@ -662,16 +662,18 @@ Review of the path to the whole specification
        −40 °C).
      - The osc bench on the extracted block at every corner (range_top, fine_span), the crossings'
        DCO figures on it, then the fits and the trim table.
-     - Partly met. The drawn block is in CI (signoff/dco_fine.toml, SIGNOFF PASS on 848a996:
-       DRC, LVS, extraction, fine2_span_drawn 1.165 / 1.132 / 1.217, the layout fault caught) and every
-       bench that holds dco_fine simulates its extraction. Rows met on the extracted block (osc bench
-       on 848a996 at ss and ff, 6893b78 at tt): range_top at ss 836.4 MHz (4.6 % over 800),
-       fine_span 1.66 at ss. Wiring 25.0 / 28.7 fF on n1 / osc (from 34.1 / 37.5); D1 five fingers, R0
-       4 um, the proportional load W = 4. The review's 880 MHz at ss with a mean step of 6.2 ps and
-       14..20 fF a node were not reached together: 13 variants in
-       doc/failures/dco_fine_drawn_speed.md (review-P1 on signoff/pending). In the clean-clone CI
-       of 630b0af the loop's rows were not all met on the extracted ring: cycles_correction at tt,
-       model_agreement at ff, and the model bench at tt stopped (signoff/pending).
+     - Partly met. The drawn block is in CI (signoff/dco_fine.toml, SIGNOFF PASS on 96da563:
+       DRC, LVS, extraction, fine2_span_drawn 1.322 / 1.165 / 1.310, the layout fault caught) and every
+       bench that holds dco_fine simulates its extraction. Speed and step met since 96da563: the
+       fine-1 load's nB drains x, so an idle load has no floating node and a lighter gate, and D1 has
+       six fingers; in the variants' ring deck at ss 893.9 MHz with a mean fine-1 step of 6.40 ps
+       (841.3 MHz and 6.71 ps with nB on o and D1 five fingers), and in the osc bench at ss on
+       96da563 range_top 889.7 MHz (11.2 % over 800) and fine_span 1.585. Not met: the fine span at
+       ss, −40 °C, 1.423 coarse steps (crossing-fine-span), and the wiring, 25.4 / 29.0 fF on n1 /
+       osc (from 34.1 / 37.5), most of it each load's own gate poly and contacts to vdd. The
+       variants are in doc/failures/dco_fine_drawn_speed.md (review-P1 on signoff/pending). The
+       same change took away the start drift that lost cycles_correction at tt (loop bench at tt on
+       96da563: met, fb - ref within ±13 ps); model_agreement at ff is 21.7 % (attempt 5).
    * - P2. The reference clock's half-cycle path from late_q into the integral path misses by 11 ns
        at the slow corner.
      - sky130_fd_sc_hd ss_100C_1v60, refclk 40 ns, derate 1.05 / 0.95: late_q, taken on refclk's

@@ -17,6 +17,22 @@ correction against the step is there (less up than the unstepped run by 0.0078 L
 direction is set by the start's drift (cycles-start-drift on signoff/pending, which was late by 27..126
 ps in earlier CIs and is early now).
 
-**Fix.** Not made in this session. The figure's rule stays as it is. What remains: a start that does
-not drift on the extracted ring (the pre-roll's segments read the ring at vrep; the drift after the
-start is the open cycles-start-drift), then the loop bench at tt again.
+**Why the start drifted.** In the fine-1 load as drawn at 630b0af (nB draining o, as a NOR2), an idle
+load's inner node x, between pB and pA, is held by nothing: pB is off, and x reaches o (held at vss
+by nB) only through pA, which conducts only while the ring node stands below x - |Vtp|. The deck's
+operating point leaves x near vdd, and once the ring runs x sinks toward |Vtp| over hundreds of ns,
+while pA's channel on each low half-cycle shrinks with it: a scratch run of the extracted ring alone
+(tt, band 1, fine-1 25, fine-2 3, vp at vrep 0.7015 V, on 352d5ef's cells) read 802.626 MHz in its
+first 100 ns window and 803.403 MHz 500 ns later, +970 ppm. The pre-roll reads the ring early, while
+it is still slow, and the main run, which goes on for longer, then runs early of the reference. In the
+product the same memory follows every fine-1 code that turns a load off: its full effect comes
+hundreds of ns after the code.
+
+**Fix.** In the circuit (96da563): nB drains x instead of o, so an idle load holds x at vss and pA,
+its source and drain both at vss, forms no channel. There is no floating node left in a fine-1 load
+and the idle load is lighter (the failure note on the drawn stage's speed gives the ring figures).
+The loop bench at tt on 96da563's cells (`signoff sim signoff/ridpll.toml loop --corner tt`,
+extracted dco_fine): the unstepped run's fb - ref stays within -13.0..+12.4 ps over its thirteen
+edges (from -3.8 to -85.1 ps before), both accumulators move down (-0.0049 LSB unstepped, -0.0068
+stepped), correction_sign = 1 (met), model_error_pct 13.19 (met), spur -58.2 dBc. The figure's rule
+is unchanged.

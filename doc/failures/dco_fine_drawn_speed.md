@@ -52,9 +52,28 @@ charge: slower at the same step. A wider T0 speeds band 0 alone, so the step to 
 to 319 ps and band 0's fine span falls. 5 / 6 with R0 at 4 um keeps the fine span above 1.5 with a
 margin at ss; D1 / D2 near 8 / 6 makes the two loads' steps equal, but only at a mean step of 5.3 ps.
 
+The same deck, later (ss, vp at vrep 0.666 V; proportional load at W = 4 from 848a996 on; the first
+three rows on 352d5ef's drawn block with the extracted netlist edited, the last two drawn and
+extracted from the working tree that became 96da563):
+
+| fine-1 load | D1 / D2 fingers | fmax (MHz) | mean step (ps) | n1 / osc step (ps) | span |
+|---|---|---|---|---|---|
+| nB on o (352d5ef) | 5 / 6 | 841.3 | 6.71 | 8.25 / 4.89 | 1.62 |
+| nB on o, and an added nfet pulling x to vss when idle | 5 / 6 | 849.8 | 6.90 | 8.46 / 5.45 | 1.68 |
+| nB on x (netlist edit) | 5 / 6 | 856.1 | 7.19 | 8.79 / 5.71 | 1.75 |
+| nB on x, drawn | 5 / 6 | 854.0 | 7.12 | 8.70 / 5.67 | 1.74 |
+| **nB on x, drawn (96da563)** | **6 / 6** | **893.9** | **6.40** | **7.56 / 5.35** | **1.57** |
+
+With nB on o, an idle load's x floats: pB is off and x reaches o only through pA, so x sits wherever
+it was left and sinks toward |Vtp| as pA leaks, and pA's channel forms on part of each low half-cycle
+of the ring node. With nB on x, x sits at vss when idle and pA, its source and drain at vss, forms no
+channel at all; its gate charge falls and the engaged-minus-idle step grows. The step's gain then
+pays for a sixth finger of D1, which the earlier rows could not afford (6 / 6 there gave 6.0..6.1 ps).
+The same change removes the idle loads' memory (doc/failures/cycles_correction_tt_drawn.md).
+
 **Not reached.** The design review asked for at least 880 MHz at ss (a tenth over the 800 MHz row)
-with a mean fine-1 step of at least 6.2 ps, and for 14..20 fF a ring node. No variant above met both
-figures at once; the chosen sizes give 856.0 MHz and 6.62 ps in this deck, and the wiring is 25.0 and
-28.7 fF. The osc bench's figures on the committed block are in the DCO datasheet. What remains to try:
-fewer idle charges per load (the idle NOR2 still carries nA's gate and pA's floating source, alpha
-near 1), and the fine-2 loads moved above D2 to shorten the osc trunk by 8 um.
+with a mean fine-1 step of at least 6.2 ps, and for 14..20 fF a ring node. With nB on x and D1 six
+fingers (96da563) the ring deck gives 893.9 MHz and 6.40 ps at ss; the wiring is still 25.4 and
+29.0 fF on n1 and osc (doc/blocks/dco_fine_layout.md). The osc bench's figures on the committed block
+are in the DCO datasheet. What remains to try for the wiring: the fine-2 loads moved above D2 to
+shorten the osc trunk by 8 um, and nA's gate poly shortened (about 0.27 fF a load to vdd).

@@ -1,0 +1,44 @@
+# model_agreement, attempt 5
+
+Run: `signoff sim signoff/ridpll.toml loop --corner tt` and `--corner ff` on the cells and benches of
+commit 96da563 (dco_fine extracted, the rest of the ring and loop on their schematics), each with
+other benches beside it on an 8-core machine.
+
+Change tried: the fine-1 load's nB drains x instead of o (cells/dco_fine.sp, layout/dco_fine.tcl), so
+no idle load leaves a node floating: the idle loads' x had sunk toward |Vtp| over hundreds of ns after
+the ring's start and sped the ring by about 970 ppm in 500 ns at tt (doc/failures/cycles_correction_tt_drawn.md),
+which the pre-roll read early and the main runs then drifted from. D1 has six fingers (the failure
+note on the drawn stage's speed).
+
+Result: model_error_pct 13.19 % at tt (met; 7.4 % in the clean-clone CI of 630b0af) and 21.70 % at
+ff (limit 20; 38.3 % in that CI). ss was not run in this attempt (10.1 % in that CI). At tt the
+unstepped run now holds fb - ref within -13.0..+12.4 ps over thirteen edges (it drifted from -3.8 to
+-85.1 ps before) and cycles_correction is met. At ff the unstepped run still falls late, from 52.3 ps
+at the pump's first edge to 92.0 ps twelve edges on (167..189 ps before), with vp 9.4 mV above vrep
+after the step; the pre-roll's first segment is read with its edges 5.85 ps rms off a line against
+1.75..2.43 ps for the others, so something in the ff deck still settles during the first 100 ns.
+
+The difference of the two runs and the model, edge by edge after the step (ff, ps):
+
+| edge | difference | model |
+|---|---|---|
+| 0 | 199.2 | 200.0 |
+| 1 | 159.0 | 144.3 |
+| 2 | 112.5 | 93.2 |
+| 3 | 98.8 | 57.3 |
+| 4 | 65.9 | 34.2 |
+| 5 | 63.3 | 20.1 |
+| 6 | 55.0 | 11.6 |
+| 7 | 35.6 | 6.5 |
+| 8 | 27.3 | 3.5 |
+
+The detector decided late at all nine edges of both runs, and both accumulators moved by the same
+-0.0088 LSB, so the integral path cancels in the difference. The transistors' difference falls by
+about 20 % a cycle against the model's 28 %: as in attempt 4, the transistor loop's proportional path
+corrects less per cycle than the measured K_vp (34.3 MHz/V at the start's codes), the pump's Icp and
+R give the model. Its largest gap is at edge 6 (43.4 ps, 21.7 % of the step).
+
+Next: the proportional path measured as the loop applies it (the ring's period change after one pump
+pulse of a known width at the start's codes, against K_vp times the pulse's vp bump), to find which
+of the pulse's charge, its shape on the ripple capacitor or K_vp during the edge the model gets wrong
+at ff; and the source of the ff deck's first-100-ns settling.
