@@ -38,7 +38,19 @@ about 20 % a cycle against the model's 28 %: as in attempt 4, the transistor loo
 corrects less per cycle than the measured K_vp (34.3 MHz/V at the start's codes), the pump's Icp and
 R give the model. Its largest gap is at edge 6 (43.4 ps, 21.7 % of the step).
 
-Next: the proportional path measured as the loop applies it (the ring's period change after one pump
-pulse of a known width at the start's codes, against K_vp times the pulse's vp bump), to find which
-of the pulse's charge, its shape on the ripple capacitor or K_vp during the edge the model gets wrong
-at ff; and the source of the ff deck's first-100-ns settling.
+The clean-clone CI of a2160ec (these cells) gave the same figures to the last digit at tt and ff, and
+3.31 % at ss. In that CI the three benches read K_vp at 800 MHz at ff apart, at nearly the same
+codes: 34.34 MHz/V in the loop bench (band 3, fine-1 35, two levels at vrep -+50 mV, from which its
+model is built), 30.33 in the osc bench (band 3, fine-1 36, five levels in balanced order) and 24.25 in
+the model bench's ring fit; at tt they agree (36.04 / 35.53 / 35.23) and at ss too (51.87 / 52.01 /
+52.01). A loop gain 0.7 times the one the model is given would explain the ff gap (24.25 / 34.34 =
+0.71). A ring that still drifts at ff during the first few hundred ns would bias a two-level read
+and not a balanced one: the idle fine-2 loads' output o also floats (its pfet's source is at vss
+and its nfet's at vdd, so it settles between |Vtp| and vdd - Vtn by subthreshold conduction, slowest
+at -40 C), a smaller cousin of the fine-1 x fixed here. Not yet checked by a run.
+
+Next: K_vp at ff in the loop bench measured in a balanced order (or from the ring fit) and compared
+with the osc bench's at the same codes; a long run of the ring alone at ff with fine-2 at 3 to see
+whether the idle fine-2 loads drift; then the proportional path measured as the loop applies it (the
+ring's period change after one pump pulse of a known width at the start's codes, against K_vp times
+the pulse's vp bump).

@@ -57,42 +57,44 @@ The sections below that name older runs were measured with W = 2.5 and R0 at 2 u
 Since 7132658 dco_fine is drawn (doc/blocks/dco_fine_layout.md) and every bench that holds it
 simulates its extracted netlist, capacitance only. Before: the clean-clone CI of d2ab9b0, osc bench on
 the **schematic** with wire-load estimates (D1 four fingers, R0 2 um, proportional load W = 2.5).
-Extracted: `signoff sim signoff/ridpll.toml osc --corner ss,ff` on 848a996 and `--corner tt` on
+848a996: `signoff sim signoff/ridpll.toml osc --corner ss,ff` on 848a996 and `--corner tt` on
 6893b78 (the same cells; 6893b78 moves the 800 MHz point to the next slower band when its band cannot
-reach 800 MHz, which only tt needed), on the **extracted** dco_fine with D1 five fingers, R0 4 um and
-W = 4; the rest of the ring on its schematic. The split's rings at tt take dco_fine's unit cells from
+reach 800 MHz, which only tt needed), on the **extracted** dco_fine with the fine-1 load's nB on o,
+D1 five fingers, R0 4 um and W = 4. 96da563: the osc bench in the clean-clone CI of a2160ec, on the
+**extracted** dco_fine with nB on x (no floating node in an idle load) and D1 six fingers. The rest
+of the ring is on its schematic in every column. The split's rings at tt take dco_fine's unit cells from
 its schematic with the drawn wiring lumped per load (bench/osc.py, 0.78 fF a load).
 
-| figure | tt before | tt extracted | ss before | ss extracted | ff before | ff extracted |
-|---|---|---|---|---|---|---|
-| range_bottom, f_min (MHz, row <= 400) | 149.6 | 146.0 | 113.3 | 110.9 | 192.3 | 188.1 |
-| range_top, f_max (MHz, row >= 800) | 1312.5 | 1105.7 | 1010.6 | 836.4 | 1669.7 | 1410.0 |
-| fine_span, smallest serving band (coarse steps, row >= 1.5) | 2.356 | 1.658 | 1.752 | 1.660 | 2.363 | 2.395 |
-| fine2_span at the 800 MHz point (fine-1 steps, row >= 1.0) | 1.299 | 1.397 | 1.396 | 1.464 | 1.264 | 1.347 |
-| K_vp at the 800 MHz point (MHz/V) | 43.2 | 36.3 | 63.9 | 52.3 | 30.4 | 27.8 |
-| kvp_positive, smallest K_vp measured (MHz/V, row >= 1) | 11.03 | 8.63 | 14.09 | 12.01 | 8.82 | 7.06 |
-| point nearest 800 MHz: f (MHz) | 800.6 | 800.6 | 800.4 | 768.6 | 806.8 | 801.9 |
-| coarse step there (MHz) | 104.5 | 101.7 | 167.2 | 153.8 | 82.7 | 82.3 |
-| fine-1 step there (MHz) | 3.85 | 3.54 | 4.55 | 3.95 | 3.18 | 3.15 |
-| fine-2 step there, the LSB (MHz) | 0.714 | 0.706 | 0.906 | 0.827 | 0.575 | 0.607 |
-| supply pushing there (MHz/V) | 600 | 660 | 639 | 737 | 514 | 522 |
-| DCO power at that point, supply current times vdd (mW) | 1.85 | 1.80 | 1.56 | 1.45 | 2.08 | 2.31 |
-| that point's code: coarse, fine-1, fine-2 | 1, 49, 3 | 1, 27, 3 | 0, 37, 3 | 0, 16, 3 | 3, 48, 3 | 2, 53, 3 |
-| split powers m = 5 / 4 / 6 at 800 MHz (mW), split_least_power (%) | 1.69 / 2.41 / 2.14, 26.7 | 1.81 / 2.64 / 2.21, 22.4 | | | | |
-| osc wall_min / cpu_min | 32.4 / 26.5 | 14.9 / 25.4 | 30.5 / 23.1 | 14.2 / 23.9 | 35.0 / 27.4 | 23.9 / 34.6 |
+| figure | tt before | tt 848a996 | tt 96da563 | ss before | ss 848a996 | ss 96da563 | ff before | ff 848a996 | ff 96da563 |
+|---|---|---|---|---|---|---|---|---|---|
+| range_bottom, f_min (MHz, row <= 400) | 149.6 | 146.0 | 148.2 | 113.3 | 110.9 | 112.2 | 192.3 | 188.1 | 190.5 |
+| range_top, f_max (MHz, row >= 800) | 1312.5 | 1105.7 | 1172.8 | 1010.6 | 836.4 | 889.7 | 1669.7 | 1410.0 | 1497.6 |
+| fine_span, smallest serving band (coarse steps, row >= 1.5) | 2.356 | 1.658 | 2.102 | 1.752 | 1.660 | 1.585 | 2.363 | 2.395 | 2.168 |
+| fine2_span at the 800 MHz point (fine-1 steps, row >= 1.0) | 1.299 | 1.397 | 1.461 | 1.396 | 1.464 | 1.438 | 1.264 | 1.347 | 1.442 |
+| K_vp at the 800 MHz point (MHz/V) | 43.2 | 36.3 | 35.5 | 63.9 | 52.3 | 52.0 | 30.4 | 27.8 | 30.3 |
+| kvp_positive, smallest K_vp measured (MHz/V, row >= 1) | 11.03 | 8.63 | 8.76 | 14.09 | 12.01 | 12.61 | 8.82 | 7.06 | 6.83 |
+| point nearest 800 MHz: f (MHz) | 800.6 | 800.6 | 802.7 | 800.4 | 768.6 | 798.1 | 806.8 | 801.9 | 808.0 |
+| coarse step there (MHz) | 104.5 | 101.7 | 102.2 | 167.2 | 153.8 | 165.2 | 82.7 | 82.3 | 84.2 |
+| fine-1 step there (MHz) | 3.85 | 3.54 | 3.36 | 4.55 | 3.95 | 4.10 | 3.18 | 3.15 | 2.95 |
+| fine-2 step there, the LSB (MHz) | 0.714 | 0.706 | 0.702 | 0.906 | 0.827 | 0.842 | 0.575 | 0.607 | 0.608 |
+| supply pushing there (MHz/V) | 600 | 660 | 643 | 639 | 737 | 707 | 514 | 522 | 579 |
+| DCO power at that point, supply current times vdd (mW) | 1.85 | 1.80 | 1.92 | 1.56 | 1.45 | 1.54 | 2.08 | 2.31 | 2.14 |
+| that point's code: coarse, fine-1, fine-2 | 1, 49, 3 | 1, 27, 3 | 1, 38, 3 | 0, 37, 3 | 0, 16, 3 | 0, 20, 3 | 3, 48, 3 | 2, 53, 3 | 3, 36, 3 |
+| split powers m = 5 / 4 / 6 at 800 MHz (mW), split_least_power (%) | 1.69 / 2.41 / 2.14, 26.7 | 1.81 / 2.64 / 2.21, 22.4 | 1.82 / 2.58 / 2.23, 22.9 |  |  |  |  |  |  |
+| osc wall_min / cpu_min | 32.4 / 26.5 | 14.9 / 25.4 | 44.4 / 37.5 | 30.5 / 23.1 | 14.2 / 23.9 | 41.0 / 30.3 | 35.0 / 27.4 | 23.9 / 34.6 | 50.8 / 42.9 |
 
-The extracted ring tops out at 836.4 MHz at ss: range_top holds with 4.6 % to spare, short of the
-review's 880 MHz (review-P1 on signoff/pending; the variants are in the failure note 'dco_fine drawn:
-the ring at ss lost its top band to the fine stage's wiring'). At tt band 0 now serves only 800 to
-808 MHz, and its fine span (1.658, the step from band 0 to band 1 is the mux's fast path, 201 ps against
-159 ps between the other bands) sets fine_span there; band 1 holds 800 MHz at fine-1 27. At ss the
-point nearest 800 MHz is 768.6 MHz, band 0 fine-1 16: the bench places it by interpolating between
-the band's fine ends, and the n1 loads' larger steps bend the band's fine curve. K_vp is 9 to 18 %
-lower than before (R0 at 4 um halves the delay per unit of the proportional load's charge, and W = 4
-restores most of it); the corner fits and the pump trim table are refitted to these figures
-(model/corner_fits.csv, rtl/pump_trim_table.svh: codes 16..59). At ss, -40 C the band nearest 800 MHz
-spans 1.458 coarse steps (`signoff sim bench/crossings.toml dco --corner ss_cold` on 6893b78, precise
-points, extracted), not a row (crossing-fine-span on signoff/pending).
+On 96da563 the extracted ring tops out at 889.7 MHz at ss: range_top holds with 11.2 % to spare (4.6 %
+on 848a996, whose 836.4 MHz was short of the review's 880 MHz; the variants are in the failure note
+'dco_fine drawn: the ring at ss lost its top band to the fine stage's wiring'). fine_span at ss is
+1.585 (1.660 on 848a996): D1's sixth finger buys the speed at some of the span, and the lighter idle
+load gives part of it back. At tt band 0 no longer serves 800 MHz; band 1 holds it at fine-1 38, and
+the smallest serving band's span rises to 2.10. At ss the point nearest 800 MHz is 798.1 MHz, band 0
+fine-1 20. K_vp at 800 MHz is within 2 % of 848a996's at tt and ss and 9 % higher at ff; the corner
+fits and the pump trim table were not refitted (model/corner_fits.csv, rtl/pump_trim_table.svh), and
+every loop row but model_agreement at ff is met on them in the same CI (README). At ss, -40 C the
+band nearest 800 MHz spans 1.423 coarse steps (`signoff sim bench/crossings.toml dco --corner ss_cold`
+on 96da563, precise points, extracted; 1.458 on 6893b78), not a row (crossing-fine-span on
+signoff/pending).
 
 ## First risk (review R1): alpha and the shortest loop at ss
 
