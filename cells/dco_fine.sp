@@ -13,8 +13,8 @@
 * not o (as a NOR would): with o only held by nA, an idle x that floated would settle toward |Vtp|
 * through pA over hundreds of ns after every change (the ring ran 970 ppm faster 500 ns after its
 * start at tt, doc/failures/cycles_correction_tt_drawn.md); on x it removes that memory, and the idle
-* load is lighter: at ss, coarse 0, the extracted ring ran 856.1 against 841.3 MHz with a mean fine-1
-* step of 7.19 against 6.71 ps (doc/failures/dco_fine_drawn_speed.md). pA long (0.5 um) for the most
+* load is lighter: at ss, coarse 0, the extracted ring ran 854.7 against 840.0 MHz with a mean fine-1
+* step of 7.18 against 6.71 ps (doc/failures/dco_fine_drawn_speed.md). pA long (0.5 um) for the most
 * switched channel.
 .subckt dco_f1 vdd vss a b
 Xpb x b vdd vdd sky130_fd_pr__pfet_01v8 W=1.3 L=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 ; pB on the supply side: off when idle
@@ -37,7 +37,7 @@ Xn o a eb vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 
 * extracted block in the ring at ss, coarse 0 (doc/failures/dco_fine_drawn_speed.md). With the fine-1
 * load's nB on o, D1 5 gave 856 MHz and a mean fine-1 step of 6.6 ps and D1 6 887 MHz and 6.0 ps
 * (fine span 1.44, under the 1.5 asked). With nB on x the idle load is lighter and the step larger:
-* D1 5 854.0 MHz and 7.12 ps (span 1.74), D1 6 893.9 MHz and 6.40 ps (span 1.57), which is the
+* D1 5 852.6 MHz and 7.11 ps (span 1.73), D1 6 892.4 MHz and 6.39 ps (span 1.56), which is the
 * review's aim (at least 880 MHz and 6.2 ps at ss) with the span still over 1.5.
 * An n1 load's step (7.6 ps) is larger than an osc load's (5.4 ps): it also slows D2's input edge.
 * Equal steps need D1 / D2 near 8 / 6 and a smaller mean step; fine-2's span covers the larger step.

@@ -666,8 +666,8 @@ Review of the path to the whole specification
        DRC, LVS, extraction, fine2_span_drawn 1.322 / 1.165 / 1.310, the layout fault caught) and every
        bench that holds dco_fine simulates its extraction. Speed and step met since 96da563: the
        fine-1 load's nB drains x, so an idle load has no floating node and a lighter gate, and D1 has
-       six fingers; in the variants' ring deck at ss 893.9 MHz with a mean fine-1 step of 6.40 ps
-       (841.3 MHz and 6.71 ps with nB on o and D1 five fingers), and in the osc bench at ss on
+       six fingers; in the variants' ring deck at ss 892.4 MHz with a mean fine-1 step of 6.39 ps
+       (840.0 MHz and 6.71 ps with nB on o and D1 five fingers), and in the osc bench at ss on
        96da563 range_top 889.7 MHz (11.2 % over 800) and fine_span 1.585. Not met: the fine span at
        ss, −40 °C, 1.423 coarse steps (crossing-fine-span), and the wiring, 25.4 / 29.0 fF on n1 /
        osc (from 34.1 / 37.5), most of it each load's own gate poly and contacts to vdd. The

@@ -44,13 +44,18 @@ codes: 34.34 MHz/V in the loop bench (band 3, fine-1 35, two levels at vrep -+50
 model is built), 30.33 in the osc bench (band 3, fine-1 36, five levels in balanced order) and 24.25 in
 the model bench's ring fit; at tt they agree (36.04 / 35.53 / 35.23) and at ss too (51.87 / 52.01 /
 52.01). A loop gain 0.7 times the one the model is given would explain the ff gap (24.25 / 34.34 =
-0.71). A ring that still drifts at ff during the first few hundred ns would bias a two-level read
-and not a balanced one: the idle fine-2 loads' output o also floats (its pfet's source is at vss
-and its nfet's at vdd, so it settles between |Vtp| and vdd - Vtn by subthreshold conduction, slowest
-at -40 C), a smaller cousin of the fine-1 x fixed here. Not yet checked by a run.
+0.71). Whether a drift after the ring's start biases the loop bench's two-level read was checked
+after that CI: the same two points (band 3, fine-1 35, fine-2 1, vp = vrep -+ 50 mV, ff, period/100,
+the CI's header and extracted cells, ngspice started with signoff's start-up file) measured low vp
+first gave 34.34 MHz/V, as in the CI, and high vp first 33.81 MHz/V. The order moves it by 1.5 %
+only, so the ring at those codes has about 34 MHz/V and the other benches' lower figures come from
+their own points or fits (the osc bench's fine-2 3 and +-100 mV, the model bench's fit), not yet
+traced. At ss and ff the unstepped run still falls late after its start (to 70 and 92 ps); the idle
+fine-2 loads' output o also floats (its pfet's source is at vss and its nfet's at vdd, so it settles
+between |Vtp| and vdd - Vtn by subthreshold conduction, slowest at -40 C), a smaller cousin of the
+fine-1 x fixed here. Not yet checked by a run.
 
-Next: K_vp at ff in the loop bench measured in a balanced order (or from the ring fit) and compared
-with the osc bench's at the same codes; a long run of the ring alone at ff with fine-2 at 3 to see
+Next: K_vp at ff from the three benches' own points traced to one figure at the same codes; a long run of the ring alone at ff with fine-2 at 3 to see
 whether the idle fine-2 loads drift; then the proportional path measured as the loop applies it (the
 ring's period change after one pump pulse of a known width at the start's codes, against K_vp times
 the pulse's vp bump).

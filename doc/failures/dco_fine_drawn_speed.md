@@ -27,7 +27,8 @@ its end caps and the contact pad, inside the n-well), which the cell cannot lose
 Variants compared (each drawn from this script with the sizes shown, extracted by
 `signoff extract`, and simulated in a ring deck of the osc bench's own points,
 `dco_meas.measure_precise`: vp at vrep, osc loaded as in the IP, 20 periods at period/200; ss, 1.71 V,
-125 C; working-tree runs, not committed). fmax is coarse 0, fine 0; the mean step is the fine-1 span
+125 C; working-tree runs, not committed; whether these ran with signoff's ngspice start-up file was
+not recorded, see doc/failures/scratch_runs_without_start_file.md). fmax is coarse 0, fine 0; the mean step is the fine-1 span
 over 63; the n1 and osc steps are fine-1 30 to 31 and 31 to 32; the span is the fine-1 span over the
 step from coarse 0 to 1.
 
@@ -54,15 +55,17 @@ margin at ss; D1 / D2 near 8 / 6 makes the two loads' steps equal, but only at a
 
 The same deck, later (ss, vp at vrep 0.666 V; proportional load at W = 4 from 848a996 on; the first
 three rows on 352d5ef's drawn block with the extracted netlist edited, the last two drawn and
-extracted from the working tree that became 96da563):
+extracted from the working tree that became 96da563). Every row but the second was run with
+signoff's ngspice start-up file (doc/failures/scratch_runs_without_start_file.md); the second was run
+without it, which moved the other rows by 0.2 % at most:
 
 | fine-1 load | D1 / D2 fingers | fmax (MHz) | mean step (ps) | n1 / osc step (ps) | span |
 |---|---|---|---|---|---|
-| nB on o (352d5ef) | 5 / 6 | 841.3 | 6.71 | 8.25 / 4.89 | 1.62 |
-| nB on o, and an added nfet pulling x to vss when idle | 5 / 6 | 849.8 | 6.90 | 8.46 / 5.45 | 1.68 |
-| nB on x (netlist edit) | 5 / 6 | 856.1 | 7.19 | 8.79 / 5.71 | 1.75 |
-| nB on x, drawn | 5 / 6 | 854.0 | 7.12 | 8.70 / 5.67 | 1.74 |
-| **nB on x, drawn (96da563)** | **6 / 6** | **893.9** | **6.40** | **7.56 / 5.35** | **1.57** |
+| nB on o (352d5ef) | 5 / 6 | 840.0 | 6.71 | 8.24 / 4.88 | 1.61 |
+| nB on o, and an added nfet pulling x to vss when idle (no start-up file) | 5 / 6 | 849.8 | 6.90 | 8.46 / 5.45 | 1.68 |
+| nB on x (netlist edit) | 5 / 6 | 854.7 | 7.18 | 8.79 / 5.70 | 1.75 |
+| nB on x, drawn | 5 / 6 | 852.6 | 7.11 | 8.69 / 5.66 | 1.73 |
+| **nB on x, drawn (96da563)** | **6 / 6** | **892.4** | **6.39** | **7.55 / 5.35** | **1.56** |
 
 With nB on o, an idle load's x floats: pB is off and x reaches o only through pA, so x sits wherever
 it was left and sinks toward |Vtp| as pA leaks, and pA's channel forms on part of each low half-cycle
@@ -73,7 +76,8 @@ The same change removes the idle loads' memory (doc/failures/cycles_correction_t
 
 **Not reached.** The design review asked for at least 880 MHz at ss (a tenth over the 800 MHz row)
 with a mean fine-1 step of at least 6.2 ps, and for 14..20 fF a ring node. With nB on x and D1 six
-fingers (96da563) the ring deck gives 893.9 MHz and 6.40 ps at ss; the wiring is still 25.4 and
+fingers (96da563) the ring deck gives 892.4 MHz and 6.39 ps at ss (the osc bench in the clean-clone CI
+of a2160ec: range_top 889.7 MHz, fine_span 1.585); the wiring is still 25.4 and
 29.0 fF on n1 and osc (doc/blocks/dco_fine_layout.md). The osc bench's figures on the committed block
 are in the DCO datasheet. What remains to try for the wiring: the fine-2 loads moved above D2 to
 shorten the osc trunk by 8 um, and nA's gate poly shortened (about 0.27 fF a load to vdd).
