@@ -50,12 +50,15 @@ the CI's header and extracted cells, ngspice started with signoff's start-up fil
 first gave 34.34 MHz/V, as in the CI, and high vp first 33.81 MHz/V. The order moves it by 1.5 %
 only, so the ring at those codes has about 34 MHz/V and the other benches' lower figures come from
 their own points or fits (the osc bench's fine-2 3 and +-100 mV, the model bench's fit), not yet
-traced. At ss and ff the unstepped run still falls late after its start (to 70 and 92 ps); the idle
-fine-2 loads' output o also floats (its pfet's source is at vss and its nfet's at vdd, so it settles
-between |Vtp| and vdd - Vtn by subthreshold conduction, slowest at -40 C), a smaller cousin of the
-fine-1 x fixed here. Not yet checked by a run.
+traced. At ss and ff the unstepped run still falls late after its start (to 70 and 92 ps, about
+80 ppm slow at ff). The ring alone does not explain it: a scratch run of the extracted ring at ff
+(96da563's cells, band 3, fine-1 35, fine-2 1, vp held at vrep 0.7351 V through the staircase's 2 kOhm,
+osc loaded as in the IP, 6.25 ps steps (period/197), signoff's ngspice start-up file) read 811.7036 MHz in its first
+80 ns window after 21 ns and 811.7157 MHz 560 ns later: +15 ppm, faster, not slower. The idle
+fine-2 loads' output o, which floats between |Vtp| and vdd - Vtn, therefore moves the ring by no
+more than that; what makes the loop's ring slow at ff lies outside the ring alone (vp and the pump,
+the bias, or the divider's start).
 
-Next: K_vp at ff from the three benches' own points traced to one figure at the same codes; a long run of the ring alone at ff with fine-2 at 3 to see
-whether the idle fine-2 loads drift; then the proportional path measured as the loop applies it (the
+Next: K_vp at ff from the three benches' own points traced to one figure at the same codes; vp, vrep and the pump's output traced over the unstepped run's first 500 ns at ff; then the proportional path measured as the loop applies it (the
 ring's period change after one pump pulse of a known width at the start's codes, against K_vp times
 the pulse's vp bump).

@@ -24,7 +24,9 @@ operating point leaves x near vdd, and once the ring runs x sinks toward |Vtp| o
 while pA's channel on each low half-cycle shrinks with it: a scratch run of the extracted ring alone
 (tt, band 1, fine-1 25, fine-2 3, vp at vrep 0.7015 V, on 352d5ef's cells) read 802.626 MHz in its
 first 100 ns window and 803.403 MHz 500 ns later, +970 ppm (whether that run had signoff's ngspice
-start-up file was not recorded; doc/failures/scratch_runs_without_start_file.md). The pre-roll reads the ring early, while
+start-up file was not recorded; doc/failures/scratch_runs_without_start_file.md). Run again with
+it on 2026-12-25 (352d5ef's extracted cells, band 1, fine-1 37, fine-2 1, vp at vrep 0.7005 V, 80 ns
+windows), the ring read 767.3113 MHz 21 ns after its start and 767.7888 MHz 560 ns later: +622 ppm. The pre-roll reads the ring early, while
 it is still slow, and the main run, which goes on for longer, then runs early of the reference. In the
 product the same memory follows every fine-1 code that turns a load off: its full effect comes
 hundreds of ns after the code.
