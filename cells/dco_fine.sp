@@ -11,7 +11,7 @@
 * inverter, so pA forms its channel and adds Miller charge. Idle (b = 1): nB holds x at vss and pB is
 * off, so pA, its source and drain at vss, never forms a channel; nA's channel stays. nB drains x,
 * not o (as a NOR would): with o only held by nA, an idle x that floated would settle toward |Vtp|
-* through pA over hundreds of ns after every change (the ring ran 970 ppm faster 500 ns after its
+* through pA over hundreds of ns after every change (the ring ran 622 ppm faster 560 ns after its
 * start at tt, doc/failures/cycles_correction_tt_drawn.md); on x it removes that memory, and the idle
 * load is lighter: at ss, coarse 0, the extracted ring ran 854.7 against 840.0 MHz with a mean fine-1
 * step of 7.18 against 6.71 ps (doc/failures/dco_fine_drawn_speed.md). pA long (0.5 um) for the most

@@ -6,7 +6,7 @@ other benches beside it on an 8-core machine.
 
 Change tried: the fine-1 load's nB drains x instead of o (cells/dco_fine.sp, layout/dco_fine.tcl), so
 no idle load leaves a node floating: the idle loads' x had sunk toward |Vtp| over hundreds of ns after
-the ring's start and sped the ring by about 970 ppm in 500 ns at tt (doc/failures/cycles_correction_tt_drawn.md),
+the ring's start and sped the ring by about 622 ppm in 560 ns at tt (doc/failures/cycles_correction_tt_drawn.md),
 which the pre-roll read early and the main runs then drifted from. D1 has six fingers (the failure
 note on the drawn stage's speed).
 

@@ -35,7 +35,7 @@ cycles-start-drift.
 
 **Fix (96da563).** The floating inner node was found: an idle fine-1 load's x, between pB (off) and
 pA, which the deck's operating point left near vdd and which then sank toward |Vtp| over hundreds of
-ns while the ring ran (+970 ppm in 500 ns at tt, extracted; doc/failures/cycles_correction_tt_drawn.md).
+ns while the ring ran (+622 ppm in 560 ns at tt, extracted; doc/failures/cycles_correction_tt_drawn.md).
 The load's nB now drains x, which it holds at vss when idle, so no node of the ring floats. The loop
 bench at tt on 96da563's cells: the unstepped run's fb - ref within -13.0..+12.4 ps over thirteen
 edges, spur -58.2 dBc (from -85.1 ps drift and -50.7 dBc in the clean-clone CI of 630b0af).
