@@ -26,7 +26,9 @@ while pA's channel on each low half-cycle shrinks with it: a scratch run of the 
 first 100 ns window and 803.403 MHz 500 ns later, +970 ppm (whether that run had signoff's ngspice
 start-up file was not recorded; doc/failures/scratch_runs_without_start_file.md). Run again with
 it on 2026-12-25 (352d5ef's extracted cells, band 1, fine-1 37, fine-2 1, vp at vrep 0.7005 V, 80 ns
-windows), the ring read 767.3113 MHz 21 ns after its start and 767.7888 MHz 560 ns later: +622 ppm. The pre-roll reads the ring early, while
+windows), the ring read 767.3113 MHz 21 ns after its start and 767.7888 MHz 560 ns later: +622 ppm. On
+96da563's extracted cells, the same run at the same codes read 806.9944 MHz at 21 ns and 806.9943 MHz
+560 ns later: flat within 0.2 ppm. The pre-roll reads the ring early, while
 it is still slow, and the main run, which goes on for longer, then runs early of the reference. In the
 product the same memory follows every fine-1 code that turns a load off: its full effect comes
 hundreds of ns after the code.
