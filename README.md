@@ -4,7 +4,7 @@ ridpll is a hybrid clock-multiplying PLL for the general clock generator of a sy
 at 1.8 V (±5 %, −40 to 125 °C). From a 25 MHz reference it makes 400 to 800 MHz with a digitally
 controlled ring oscillator (integer-N, N = 16..32, 25 MHz steps); a post-divider of 1, 2 or 4 reaches
 down to 100 MHz. The oscillator is a coarse/fine delay-line DCO whose control bits are split for least
-power (coarse cells of two inverters behind a skewed NAND2 tree, a first fine stage of NOR2 loads, a
+power (coarse cells of two inverters behind a skewed NAND2 tree, a first fine stage of NOR2-like loads whose inner node is held when idle, a
 second of seven inverter loads). The proportional path is analog (PFD, charge pump into a res_high_po
 resistor to a replica bias, a pfet MOS capacitor on the ring whose gate is vp); the integral path is
 digital (a sense-amplifier bang-bang detector, an accumulator and a first-order ΣΔ at f_dco/4 on the

@@ -20,7 +20,7 @@ alpha and drift sections had two kit buf_2 inputs and 2 fF. The staircases drive
 At the parent every code is active high: a larger coarse code is a longer (slower) path, a fine bit at 1
 engages its load (slower), vp up makes the ring faster (K_vp > 0). The parent puts a kit
 `sky130_fd_sc_hd__buf_1` on en, sel and f2 pins and a kit `sky130_fd_sc_hd__inv_1` on each f1 pin: the
-NOR2 load takes its enable active low, so the kit inverter is the code buffer and the leaf has no extra
+fine-1 load takes its enable active low, so the kit inverter is the code buffer and the leaf has no extra
 inverter per load (63 fewer inverters). Unit cells used by the split bench: `dco_en`, `dco_tap`
 (dco_line.sp), `dco_lvl0`, `dco_lvl`, `dco_dec5` (dco_mux.sp), `dco_drv`, `dco_f1`, `dco_f2` (dco_fine.sp).
 
@@ -42,7 +42,7 @@ one return NAND. A tree with t0 two gates from the output cannot have steps belo
 Coarse cells are Lmin, not 2*Lmin: speed does not allow it here, because the step sets the fine span, whose
 idle delay the shortest loop carries (alpha below); 2*Lmin would lengthen the step (not simulated).
 
-*Fine stage.* 63 fine-1 NOR2 loads alternate between n1 and osc (thermometer); 7 fine-2 inverter loads with
+*Fine stage.* 63 fine-1 loads alternate between n1 and osc (thermometer): NOR2-like, with nB holding the inner node x at vss when idle since 96da563 (a NOR2 before, whose x floated); 7 fine-2 inverter loads with
 their rails on the bit and its complement sit on osc (thermometer). The proportional load is an LVT pfet MOS
 capacitor (pfet_01v8_lvt, W = 4 um since 848a996, four fingers of 1 um; 2.5 um before; L = 1 um) with its gate on vp and its source and drain on y: its channel holds
 Cox*A*(vdd - vp - |Vtp|) while y is high, and each falling edge of y must remove that charge first, so the
