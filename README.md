@@ -66,8 +66,8 @@ says model, and names its run. Limits are the specification's (signoff/ridpll.li
 | kvp_positive, smallest K_vp at the 800 MHz point and the band nearest 400 MHz (MHz/V, own row) | ≥ 1 | 8.76 | 12.61 | 6.83 | osc, CI | met |
 | static_phase_error, worst of 90 samples over the three corners (ps) | ≤ 150 | 7.57 | | | det, mismatch, CI | met |
 | duty_cycle, 90 samples over the three corners (%) | 45..55 | 49.5..53.2 | | | buf, mismatch, CI | met |
-| bandwidth_low / bandwidth_high (MHz) | 1.0 / 2.0 | 1.47 / 1.52 | 1.51 / 1.58 | 1.32 / 1.48 | model, model, CI | met |
-| phase_margin (°) | ≥ 55 | 72.7 | 68.4 | 75.9 | model, model, CI | met |
+| bandwidth_low / bandwidth_high, each N at the corner's own best pump code (MHz) | 1.0 / 2.0 | 1.47 / 1.52 | 1.51 / 1.58 | 1.32 / 1.48 | model, model, CI | met |
+| phase_margin, each N at the corner's own best pump code (°) | ≥ 55 | 72.7 | 68.4 | 75.9 | model, model, CI | met |
 | lock_time, from reset over N = 16..32 (µs) | ≤ 20 | 12.0 | 13.0 | 12.1 | model, model, CI | met |
 | lock_typical / lock_corners, largest fb − ref over the last 10 cycles (ps) | ≤ 300 | 6.9 | 11.2 | 7.0 | model (settling run), CI | met |
 | lock_flag_typical / lock_flag_corners | 1 | 1 (lock at 6.88 µs) | 1 (4.84 µs) | 1 (6.36 µs) | model (settling run), CI | met |
@@ -85,6 +85,11 @@ says model, and names its run. Limits are the specification's (signoff/ridpll.li
 | bias_reference, the pump's reference current (µA, own row) | 15..25 | 19.3 | 15.4 | 24.2 | bias, CI | met |
 | bias_start, 100 ns supply ramp to the reference within 5 % (ns, own row) | ≤ 1000 | 196 | 231 | 168 | bias, CI | met |
 | random_jitter, flow_* | | | | | not built | open |
+
+The bandwidth and phase-margin rows of the three corners take, for each N, the pump code that the
+model's trim (`loop_linear.trim`) picks from that corner's own pump and ring figures, not the logic's
+table code (rtl/pump_trim_table.svh) for the band that the band search places, which the chip applies.
+The crossing rows take the table's code.
 
 The drawn block alone (`signoff run signoff/dco_fine.toml`, same CI): DRC clean, LVS match (285
 devices, 75 ports), area 850.23 µm², wiring 202.7 fF (25.4 fF on n1, 29.0 fF on osc),
@@ -247,16 +252,16 @@ multiplier before it Icp·R followed the temperature and the res corner, and thr
 | bbpd | offset, nominal / worst of 30 samples (ps) | ≤ 150 | 0.49 / 7.0 | 1.29 / 6.0 | 1.18 | 0.65 |
 | outbuf | duty, nominal / 30 samples (%) | 45..55 | 51.4 / 51.9..53.8 | 52.9 / 52.4..54.0 | 50.6 | 51.1 |
 | DCO | range, quick points (MHz) | 400..800 | 117..1026 | 156..1313 | 112..1006 | 196..1652 |
-| DCO | fine span at the 800 MHz band (coarse steps, precise) | ≥ 1.5 at the corners | **1.495** | 2.547 | 1.746 | 2.453 |
+| DCO | fine span at the 800 MHz band (coarse steps, precise; fine_span) | ≥ 1.5 | **1.495** | 2.547 | 1.746 | 2.453 |
 | pump | Icp·R at code 63 against tt | none | 0.92 | 0.96 | 0.95 | 1.05 |
 | divider | counts right at N = 16, 17, 31, 32 | every N | yes | yes | | |
 | wdosc | frequency (MHz) | 30..150 | 62.27 | 66.11 | as ss | as ff |
 
 The DCO's figures at ss_cold above are the schematic's; on the extracted dco_fine of 96da563
 (`signoff sim bench/crossings.toml dco --corner ss_cold`, precise points) the band nearest 800 MHz at
-ss, −40 °C spans 1.423 coarse steps (1.458 on 6893b78, before D1's sixth finger), under what the row
-asks at the main corners; it is not a row there, and the bands still overlap by 0.42 of a coarse step
-(crossing-fine-span on signoff/pending).
+ss, −40 °C spans 1.423 coarse steps (1.458 on 6893b78, before D1's sixth finger). The fine_span row is
+therefore missed at ss, 1.71 V, −40 °C (1.423 against 1.5), and it stands on signoff/pending as
+crossing-fine-span. The bands still overlap by 0.42 of a coarse step there.
 
 Block datasheets: `doc/blocks/` (dco, dco_fine_layout, bias, pump, bbpd, divider, outbuf, wdosc, logic, model). Review findings and
 their tests: `doc/design_review.rst`. Design failures met, with cause and fix: `doc/failures/`.

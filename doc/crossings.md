@@ -104,7 +104,7 @@ own, in the next section.
 | DCO | dco | f_max, coarse 0 (MHz, quick) | ≥ 800 | 1304 | 1006 | 1652 | 1026 | 1313 | 1006 | 1652 | nothing |
 | DCO | dco | f_min, coarse 31, every fine load (MHz, quick) | ≤ 400 | 152 | 112 | 196 | 117 | 156 | 112 | 196 | nothing |
 | DCO | dco | band nearest 800 MHz | none | 2 | 0 | 4 | 0 | 2 | 0 | 4 | nothing |
-| DCO | dco | its fine span (coarse steps, precise) | ≥ 1.5 at the corners | 2.433 | 1.746 | 2.453 | 1.495 | 2.547 | 1.746 | 2.453 | 1.495 at ss_cold |
+| DCO | dco | its fine span (coarse steps, precise) | ≥ 1.5 (fine_span) | 2.433 | 1.746 | 2.453 | **1.495** | 2.547 | 1.746 | 2.453 | fine_span missed at ss_cold |
 | DCO | dco | fine span at the band nearest 400 MHz (coarse steps, quick) | ≥ 1.5 | 2.09 | 2.25 | 1.98 | 2.00 | 2.30 | 2.25 | 1.98 | nothing |
 | DCO | dco | K_vp at 800 MHz, vp = vrep ± 50 mV (MHz/V) | ≥ 1 | 47.3 | 66.6 | 32.7 | 59.3 | 46.6 | 66.6 | 32.7 | nothing |
 | wdosc | wdosc | frequency (MHz) | 30..150 | 71.98 | 47.44 | 105.59 | 62.27 | 66.11 | 47.44 | 105.59 | nothing |
@@ -114,7 +114,8 @@ own, in the next section.
 
 No block stops working at a crossing. The detector resolves and its flip-flop takes the right value,
 the bias starts on both ramps and turns off, the pump's codes stay monotonic, the PFD's pulses keep
-their widths, and the DCO covers 400 to 800 MHz at every condition.
+their widths, and the DCO covers 400 to 800 MHz at every condition. One row is missed: fine_span at
+ss_cold (below).
 
 - The bias's reference follows 1/R, 15.4..24.2 uA, and the pump's Icp*R at code 63 stays within
   0.92..1.05 of tt's at every condition. The beta multiplier that feeds the amplifiers gives
@@ -124,10 +125,12 @@ their widths, and the DCO covers 400 to 800 MHz at every condition.
   (doc/failures/crossing_loop_gain.md).
 - K_vp at 800 MHz with vp at vrep stays within 0.89 (ss_cold against ss) and 1.43 (ff_hot against ff)
   of its corner's. ff_hot places tt's band, where K_vp is 0.98 of tt's.
-- The band nearest 800 MHz at ss_cold spans 1.495 coarse steps from precise points, the least seen and
-  just under the 1.5 that the fine-span row asks at the main corners (1.746 at ss). The span is not a
-  row at the crossings, and the bands still overlap by half a coarse step, so the band search keeps a
-  band with 800 MHz inside its fine range. It stands on signoff/pending as crossing-fine-span.
+- The fine_span row is missed at ss_cold. Every corner takes in the crossings of its process with the
+  supply and temperature ranges, and there the band nearest 800 MHz spans 1.495 coarse steps from
+  precise points on the schematic (1.746 at ss) and 1.423 on the extracted dco_fine of 96da563
+  (`signoff sim bench/crossings.toml dco --corner ss_cold`), against 1.5. The bands still overlap, by
+  0.42 of a coarse step on the extracted block, so the band search keeps a band with 800 MHz inside
+  its fine range. The miss stands on signoff/pending as crossing-fine-span.
 - The vrep buffer's tail, now on the beta multiplier, sits 23..70 mV below its vdsat at ss, ss_cold,
   ff_hot and ss_rc_low (failure note "Pump: vrep's buffer loses its tail headroom"); vrep stays
   within 2.6 mV of its tap there.

@@ -91,10 +91,10 @@ load gives part of it back. At tt band 0 no longer serves 800 MHz; band 1 holds 
 the smallest serving band's span rises to 2.10. At ss the point nearest 800 MHz is 798.1 MHz, band 0
 fine-1 20. K_vp at 800 MHz is within 2 % of 848a996's at tt and ss and 9 % higher at ff; the corner
 fits and the pump trim table were not refitted (model/corner_fits.csv, rtl/pump_trim_table.svh), and
-every loop row but model_agreement at ff is met on them in the same CI (README). At ss, -40 C the
-band nearest 800 MHz spans 1.423 coarse steps (`signoff sim bench/crossings.toml dco --corner ss_cold`
-on 96da563, precise points, extracted; 1.458 on 6893b78), not a row (crossing-fine-span on
-signoff/pending).
+every loop row but model_agreement at ff is met on them in the same CI (README). The fine_span row is
+missed at ss, 1.71 V, -40 C: the band nearest 800 MHz spans 1.423 coarse steps there against 1.5
+(`signoff sim bench/crossings.toml dco --corner ss_cold` on 96da563, precise points, extracted; 1.458
+on 6893b78), and the miss stands on signoff/pending as crossing-fine-span.
 
 ## First risk (review R1): alpha and the shortest loop at ss
 

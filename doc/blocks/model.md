@@ -188,7 +188,10 @@ The old ring model's seven fine-2 loads spanned 0.88 of a fine-1 step, so lock r
 ### All corners
 
 The model bench (`signoff sim signoff/ridpll.toml model --corner C`, schematic, this change's code at
-period/100, machine shared as above), with the clean-clone CI of e0b2321 beside it:
+period/100, machine shared as above), with the clean-clone CI of e0b2321 beside it. Its bandwidth and
+phase margin take, for each N, the code that `trim` picks from the corner's own pump and ring figures,
+not the logic's table code for the band placed (`rtl/pump_trim_table.svh`), which the chip applies;
+only the crossing rows take the table's code:
 
 | model | tt | ss | ff | CI of e0b2321 (tt / ss / ff) |
 |---|---|---|---|---|
