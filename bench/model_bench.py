@@ -21,9 +21,11 @@ Block measurements (schematic, this corner):
          high time, on transistors at 800 MHz
 Model (model/loop_linear.py): the pump code for each N, the closed-loop -3 dB bandwidth and phase
 margin over N = 16..32. lock_time_us: the longest time from reset's release to lock over N = 16..32,
+each with the swallow counter's count started 0, 2, .. 30 ring cycles into its period at the release,
 the logic (rtl/) in Icarus around the block models (model/run_start.py) with this corner's period law
 and pump line (the fit with its point in the next slower band for the coarse step, the pump's
-currents at codes 16 and 63). With the same row at N = 32: supply_step_max_mv, the largest step
+currents at codes 16 and 63), and the divider's restart input only where the swallow counter has one;
+lock_phase_misses: how many of those 272 runs never raised lock. With the same row at N = 32: supply_step_max_mv, the largest step
 on the ring's supply after lock that both signs ride without a cycle slip or lol (a bisection of the loop
 model over 5..80 mV to 1 mV), and prop_hold_fine1_steps, the frequency offset in fine-1 steps that the
 proportional path alone holds with fb 300 ps off.
@@ -157,26 +159,40 @@ def corner_row(env, pump, fit):
     return fit_table.row(env["corner"], osc, model)
 
 
-def lock_times(env, pump, fit):
-    """Lock from reset's release over N = 16..32: the logic (rtl/) in Icarus around the block models
-    (model/run_start.py) with this corner's row."""
+def swc_ports(env):
+    """The swallow counter's ports as its subcircuit in the netlist declares them."""
+    m = re.search(r"^\.subckt\s+swc\s+(.*(?:\n\+.*)*)", pathlib.Path(env["netlist"]).read_text(), re.M | re.I)
+    if not m:
+        raise BenchError("no swc subcircuit in the netlist")
+    return m.group(1).replace("\n+", " ").split()
+
+
+def lock_times(env, pump, fit, restart):
+    """Lock from reset's release over N = 16..32 with the swallow counter's count started at each of
+    run_start.PHASES ring cycles into its period at the release: the logic (rtl/) in Icarus around the
+    block models (model/run_start.py) with this corner's row, and the divider with its restart input
+    only where the cell has one."""
     row = corner_row(env, pump, fit)
     say("corner row: " + " ".join(f"{k} {row[k]:.6g}" for k in fit_table.COLUMNS[1:]))
     image = run_start.build(str(env["dir"]))
-    times = {}
     cpu0 = cost.minutes()[1]
+    phases = run_start.PHASES
+    times = run_start.lock_over_phases(row, range(16, 33), phases, image, restart=restart,
+                                       workers=max(1, min(4, (os.cpu_count() or 2) // 2)))
     for n in range(16, 33):
-        times[n] = run_start.lock_from_reset(row, n, image=image)
-        say(f"model N {n}: lock from reset {times[n]:.2f} us")
-    say(f"model: {len(times)} runs from reset in Icarus, {(cost.minutes()[1] - cpu0) * 60:.1f} CPU-s")
-    missed = [n for n, t in times.items() if math.isnan(t)]
+        got = [times[(n, k)] for k in phases]
+        failed = [k for k, t in zip(phases, got) if math.isnan(t)]
+        say(f"model N {n}: lock from reset {np.nanmin(got) if len(failed) < len(got) else math.nan:.2f}.."
+            f"{np.nanmax(got) if len(failed) < len(got) else math.nan:.2f} us over {len(phases)} start phases"
+            + (f", no lock within {run_start.LIMIT_US:.0f} us from phases {failed}" if failed else ""))
+    say(f"model: {len(times)} runs from reset in Icarus ({'with' if restart else 'without'} the divider's "
+        f"restart), {(cost.minutes()[1] - cpu0) * 60:.1f} CPU-s")
+    failed = sum(1 for t in times.values() if math.isnan(t))
     figure("coarse_step_800_mhz", row["coarse_step_800_mhz"])
-    if missed:
-        # printed as the run's length, a bound that fails the row, never a time that was not seen
-        say(f"model: lock did not rise within {run_start.LIMIT_US:.0f} us at N {missed}")
-        figure("lock_time_us", run_start.LIMIT_US)
-    else:
-        figure("lock_time_us", max(times.values()))
+    figure("lock_phase_misses", failed)
+    # a run without lock is printed as the run's length, a bound that fails the row, never a time that
+    # was not seen
+    figure("lock_time_us", run_start.LIMIT_US if failed else max(times.values()))
     supply_step_max(row, image)
     prop_hold(row)
 
@@ -574,7 +590,7 @@ def run(env, mode):
     with ThreadPoolExecutor(3) as pool:
         jobs = [pool.submit(run_settle, env, kit, pump, fit, delays),
                 pool.submit(run_crossings, env, kit, fit, dco800),
-                pool.submit(lock_times, env, pump, fit)]
+                pool.submit(lock_times, env, pump, fit, "run" in swc_ports(env))]
     for job in jobs:
         job.result()
 

@@ -4,6 +4,9 @@ row of model/corner_fits.csv, and give the time from reset's release to lock.
 
     python3 model/run_start.py --corner ss --n 32
     python3 model/run_start.py --corner tt --all-n      every N = 16..32, and the longest lock time
+    python3 model/run_start.py --corner ss --phases [--free]
+                      every N with the swallow counter's count started 0, 2, .. 30 ring cycles into its
+                      period at the release; --free without the divider's restart input
 """
 import argparse
 import math
@@ -11,6 +14,7 @@ import os
 import subprocess
 import sys
 import tempfile
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -23,6 +27,7 @@ MODELS = ["dco_model.sv", "div_model.sv", "pfd_cp_model.sv", "bbpd_model.sv", "w
 MODES = ("RESET", "BIAS", "BAND", "TRIM", "ACQUIRE", "TRACK")
 F_REF = 25e6
 LIMIT_US = 40.0                  # a run from reset ends here if lock has not risen
+PHASES = range(0, 32, 2)         # the count's start, ring cycles into its period at the release
 # the watchdog oscillator's frequency by corner, MHz: wdosc bench (schematic, commit 53645f4)
 WDOSC_MHZ = {"tt": 71.98, "ss": 47.44, "ff": 105.59}
 
@@ -180,12 +185,26 @@ def run(fit, n, extra=(), writes=None, cycles=1000, end_after_lock=None, image=N
     return tr
 
 
-def lock_from_reset(fit, n, image=None, limit_us=LIMIT_US):
+def lock_from_reset(fit, n, image=None, limit_us=LIMIT_US, extra=()):
     """Time in us from reset's release to lock's first rise, band search, trim and acquisition
     included, for the RTL around the models with one row of the table (fits(corner)); nan if lock does
     not rise within limit_us. Raises RunError when Icarus fails."""
-    tr = run(fit, n, cycles=int(limit_us * F_REF * 1e-6) + 1, end_after_lock=0, image=image)
+    tr = run(fit, n, extra=extra, cycles=int(limit_us * F_REF * 1e-6) + 1, end_after_lock=0, image=image)
     return tr["lock_us"]
+
+
+def lock_over_phases(fit, ns, phases, image, restart=True, workers=1, limit_us=LIMIT_US):
+    """lock_from_reset at every N of ns with the swallow counter's count started each of phases ring
+    cycles into its period at reset's release (model/div_model.sv PHASE); restart False runs a
+    divider without the restart input, which counts whatever div_en does. Returns {(n, phase): us}."""
+    def one(case):
+        n, k = case
+        extra = ["+div_phase=%d" % k] + ([] if restart else ["+div_free=1"])
+        return case, lock_from_reset(fit, n, image=image, limit_us=limit_us, extra=extra)
+
+    cases = [(n, k) for n in ns for k in phases]
+    with ThreadPoolExecutor(max(1, workers)) as pool:
+        return dict(pool.map(one, cases))
 
 
 def slip_count(tr, after_ns=0.0):
@@ -199,7 +218,7 @@ def rides_supply_step(fit, mv, image=None, n=32):
     """Whether the loop rides a step of mv millivolts on the ring's supply, 100 cycles after lock, at
     N with one row of the table: no cycle slip and no lol over the 400 cycles after it. Raises
     RunError when Icarus fails or the step did not happen."""
-    tr = run(fit, n, extra=["+vdd_step_after_lock=100", "+vdd_step_mv=%g" % mv, "+div_high=%d" % (n // 2)],
+    tr = run(fit, n, extra=["+vdd_step_after_lock=100", "+vdd_step_mv=%g" % mv],
              cycles=int(LIMIT_US * F_REF * 1e-6) + 500, end_after_lock=500, image=image)
     steps = [e[0] for e in tr["events"] if e[1] == "vdd_step"]
     if not steps:
@@ -236,12 +255,16 @@ def main(argv=None):
     ap.add_argument("--n", type=int, default=32)
     ap.add_argument("--all-n", action="store_true")
     ap.add_argument("--table", default=fit_table.TABLE)
+    ap.add_argument("--phases", action="store_true")
+    ap.add_argument("--free", action="store_true")
     a = ap.parse_args(argv)
     try:
         fit = fits(a.corner, a.table)
     except fit_table.FitError as e:
         print("run_start: %s" % e, file=sys.stderr)
         return 2
+    if a.phases:
+        return main_phases(fit, a)
     ns = range(16, 33) if a.all_n else [a.n]
     times = []
     with tempfile.TemporaryDirectory(prefix="ridpll_start_") as tmp:
@@ -261,6 +284,25 @@ def main(argv=None):
     worst = max(times) if not any(math.isnan(t) for t in times) else math.nan
     print("lock_time_us = %.3f" % worst)
     return 0 if worst == worst else 1
+
+
+def main_phases(fit, a):
+    with tempfile.TemporaryDirectory(prefix="ridpll_start_") as tmp:
+        try:
+            times = lock_over_phases(fit, range(16, 33), PHASES, build(tmp), restart=not a.free,
+                                     workers=os.cpu_count() or 1)
+        except RunError as e:
+            print("run_start: %s" % e, file=sys.stderr)
+            return 2
+    for n in range(16, 33):
+        missed = [k for k in PHASES if not times[(n, k)] <= 20.0]
+        got = [times[(n, k)] for k in PHASES if times[(n, k)] == times[(n, k)]]
+        print("N %2d at %s: longest lock %s, no lock within 20 us at %d of %d phases%s" % (
+            n, a.corner, "%.2f us" % max(got) if got else "none", len(missed), len(PHASES),
+            " (%s)" % ", ".join("%d" % k for k in missed) if missed else ""))
+    misses = sum(1 for t in times.values() if not t <= 20.0)
+    print("lock_phase_misses = %d" % misses)
+    return 0 if misses == 0 else 1
 
 
 if __name__ == "__main__":

@@ -78,7 +78,10 @@ module tb_start;
     .en(dco_en), .coarse(coarse), .fine1(fine1), .fine2(fine2), .vp(vp), .vdd(vdd), .dt_ps(dt_ps),
     .osc(osc), .period_ps(period_ps));
 
-  div_model u_div (.osc(osc), .rst_n(rst_n), .run(div_en), .p(pcnt), .s(scnt), .fb(fb), .dclk(dclk));
+  // +div_free=1: a swallow counter without the restart input, which counts on whatever div_en does
+  bit div_free = 1'b0;
+  initial void'($value$plusargs("div_free=%d", div_free));
+  div_model u_div (.osc(osc), .rst_n(rst_n), .run(div_en | div_free), .p(pcnt), .s(scnt), .fb(fb), .dclk(dclk));
 
   pfd_cp_model u_cp (.ref_clk(refclk), .fb(fb), .en(pump_en), .trim(trim), .up(up), .dn(dn), .vp(vp));
 
@@ -199,7 +202,7 @@ module tb_start;
     wait (dut.mode_q == dut.MODE_TRACK);
     @(posedge fb);
     #0.01;
-    u_div.cnt = u_div.cnt + track_lead;
+    u_div.skip(track_lead);
     $display("D %0.3f track_lead %0d", $realtime, track_lead);
   end
 
