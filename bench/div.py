@@ -9,9 +9,11 @@ there (at most two at once, each single-threaded) and prints a summary:
   tt at 0.8 GHz : N = 32, power of psc + swc
   ss at 1.3 GHz : N = 17, 32 (margin of the counter)
   and bench/psc_toggle.sp at ss: the prescaler alone, mc held at 0 and at 1, 1.1 to 3 GHz
-At every N it prints fb's high time as a fraction of its period and fb's rise after the osc edge.
-Exit status is non-zero when any simulation fails, any count is wrong or fb's high time is not
-within 40..60 % of its period.
+At every N it prints fb's high time as a fraction of its period and fb's rise after the osc edge, and
+the two restarts of bench/div.sp: fb's first rise after run's and its first period.
+Exit status is non-zero when any simulation fails, any count is wrong, fb's high time is not
+within 40..60 % of its period, fb is high while run holds the counter, its first rise after a
+restart comes more than RESTART_MAX osc periods after run's, or its first period is not N.
 With --outbuf it runs the output buffer's design deck bench/outbuf_dev.sp instead, at tt, ss and
 ff, 800 MHz, and prints its figures (duty at /1, /2, /4, the outbuf's own duty error, power, gating).
 With --crossings it runs the crossed corners instead: ss models at 1.71 V and -40 C, ff models at
@@ -22,6 +24,9 @@ import os, re, subprocess, sys
 from concurrent.futures import ThreadPoolExecutor
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+# the first edge of p after run's rise comes within 2 osc periods, one more when run misses its set-up;
+# psc and swc add their delays, up to 2 osc periods at 1.3 GHz and ss
+RESTART_MAX = 5.0
 PDK = os.environ.get("PDK_ROOT", "/opt/pdk")
 COMB = f"{PDK}/sky130A/libs.tech/combined"
 
@@ -64,7 +69,7 @@ def run(case):
     r = subprocess.run(["ngspice", "-b", "div.sp"], cwd=d, capture_output=True, text=True)
     log = r.stdout + r.stderr
     open(os.path.join(d, "run.log"), "w").write(log)
-    figs = re.findall(r"^([nhd]\d+|dclk_ratio|p_uw) = ([-+0-9.eE]+)\s*$", log, re.M)
+    figs = re.findall(r"^([nhdrfq]\d+|dclk_ratio|p_uw) = ([-+0-9.eE]+)\s*$", log, re.M)
     return name, corner, fin, nlist, r.returncode, figs
 
 
@@ -131,11 +136,18 @@ def main():
                 high = got.get(f"h{n}", [float("nan")])[0]
                 rise = got.get(f"d{n}", [float("nan")])[0]
                 half = 0.4 <= high <= 0.6
-                ok &= good and half
+                firsts, periods = got.get(f"r{n}", []), got.get(f"f{n}", [])
+                held = got.get(f"q{n}", [float("nan")])[0]
+                restart = (len(firsts) == 2 and len(periods) == 2 and held < 10.0
+                           and all(0.0 < r <= RESTART_MAX for r in firsts)
+                           and all(abs(f - n) < 0.05 for f in periods))
+                ok &= good and half and restart
                 print(f"{name}: corner {corner} fin {fin/1e6:.0f} MHz: N {n}: counted "
                       + " ".join(f"{v:.3f}" for v in vals) + ("" if good else "  WRONG")
                       + f", fb high {high:.3f} of its period" + ("" if half else "  OUT OF 40..60 %")
-                      + f", fb {rise:.0f} ps after osc")
+                      + f", fb {rise:.0f} ps after osc; restarts: fb high {held:.0f} ps while held, first fb "
+                      + " and ".join(f"{r:.2f}" for r in firsts) + " osc periods after run, first period "
+                      + " and ".join(f"{f:.3f}" for f in periods) + ("" if restart else "  WRONG"))
             if "dclk_ratio" in got:
                 ok &= abs(got["dclk_ratio"][0] - 4) < 0.01
                 print(f"{name}: dclk ratio {got['dclk_ratio'][0]:.3f}")

@@ -143,15 +143,12 @@ class Case:
         self.name, self.runs, self.judge = name, runs, judge
 
 
-def fb_high(n):
-    """fb's high time in ring cycles: the swallow counter sets fb at its terminal count and clears it
-    near half of P, N/2 rounded down."""
-    return n // 2
-
-
 def run_spec(fit, n, high=None, **kw):
+    """A run's keyword arguments; high overrides fb's high time in ring cycles, which is otherwise the
+    swallow counter's own (P - (P >> 1) prescaler cycles, model/div_model.sv)."""
     kw.setdefault("cycles", cycles(40.0))
-    kw["extra"] = list(kw.get("extra", ())) + ["+div_high=%d" % (fb_high(n) if high is None else high)]
+    if high is not None:
+        kw["extra"] = list(kw.get("extra", ())) + ["+div_high=%d" % high]
     return dict(fit=fit, n=n, **kw)
 
 
@@ -675,7 +672,7 @@ def case_lead(fit, high=None):
                 "rose" if lol else "low", tr["end"]["lock"]))
         return ok, ("fb leading at TRACK's entry (M4) at tt, fb high %s (peak at most 1 ns over the lead, "
                     "within 100 ps within %.0f us, no lol): %s" % (
-                        "N/2 ring cycles" if high is None else "%d ring cycles" % high, LEAD_BACK_US,
+                        "as the swallow counter holds it" if high is None else "%d ring cycles" % high, LEAD_BACK_US,
                         "; ".join(parts)))
     return Case("fb_lead", runs, judge)
 

@@ -314,10 +314,10 @@ def loop_deck(env, kit, vvp, edges, tstop, tstep, parts=()):
     pd = [f"pdiv{i}" for i in range(3)]
     # d_cosim's output ports in order, each top bit first (loop_top.sv)
     f1_nodes = f1[::-1] if F1 > 32 else ["f1h_unused"] + f1[::-1]
-    outs = sel[::-1] + f1_nodes + f2[::-1] + trim[::-1] + ["pump_en", "dco_en"] + pc[::-1] + ["S"] + \
+    outs = sel[::-1] + f1_nodes + f2[::-1] + trim[::-1] + ["pump_en", "dco_en", "div_en"] + pc[::-1] + ["S"] + \
         pd[::-1] + ["oen", "lock", "lol", "cal_fail"]
     douts = ["d_" + n for n in outs]
-    ports = (["vdd", "vss", "ref", "bias_en", "pump_en", "dco_en"] + sel + f1 + f2 + trim + pc + ["S"] + pd +
+    ports = (["vdd", "vss", "ref", "bias_en", "pump_en", "dco_en", "div_en"] + sel + f1 + f2 + trim + pc + ["S"] + pd +
              ["oen", "clk_out", "fb", "late", "dclk", "vp", "vrep", "wdclk"])
 
     vectors = "v(ref) v(fb) v(xpll.osc) v(vp) v(vrep) v(lock) v(lol) v(pump_en) v(clk_out) i(vdd)"
@@ -351,8 +351,8 @@ acosim [d_wdclk d_ref d_dclk d_rst d_late d_fb] [{' '.join(douts)}] ctrl
 adac [{' '.join(douts)}] [{' '.join(outs)}] dacb
 .model dacb dac_bridge out_low=0 out_high={vdd:.4f} out_undef={vdd / 2:.4f} t_rise=100p t_fall=100p
 * the IP's analog part: every block as transistors
-Xpll {' '.join(ports[:6])}
-{wrap(ports[6:])} ridpll_analog
+Xpll {' '.join(ports[:7])}
+{wrap(ports[7:])} ridpll_analog
 * loads: clk_out drives a kit clkbuf_16 and 100 fF; fb, late, dclk and wdclk drive the logic's flops
 Xld_out clk_out vss vss vio vio clk_buf sky130_fd_sc_hd__clkbuf_16
 Cld_out clk_out vss 100f

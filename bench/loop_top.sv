@@ -5,7 +5,9 @@
 // One input vector and output ports of at most 32 bits each, because ngspice's Icarus bridge maps a
 // wider vector wrongly. Three reference edges after reset's release the wrapper presets BAND (band,
 // trim, P/S, fine-1 and the accumulator), whose band search stays idle and leaves the ring running.
-// Three edges later, or PUMP_LEAD edges after that with the pump on, it presets TRACK.
+// Three edges later, or PUMP_LEAD edges after that with the pump on, it presets TRACK. From the BAND
+// preset on div_en is held high, as in lock, so the swallow counter counts from the ring's start;
+// in TRACK the logic holds it high itself.
 module loop_top #(
   parameter int M = 5, F1 = 63, F2 = 7,
   parameter int COARSE = 0, FINE1 = 7, F2Q = 3 * 4096, TRIM = 32, P = 16, S = 0,  // F2Q: fine-2 position in 1/4096 LSB
@@ -20,17 +22,17 @@ module loop_top #(
   output wire [(F1 > 32 ? F1 - 32 : 1)-1:0] o_f1h,   // fine1[F1-1:32] (one unused bit if F1 <= 32)
   output wire [(F1 > 32 ? 32 : F1)-1:0]      o_f1l,   // fine1[31:0]
   output wire [F2-1:0] o_f2,
-  output wire [20:0]   o_misc                          // see the assignment below
+  output wire [21:0]   o_misc                          // see the assignment below
 );
   wire wdclk = din[5], refclk = din[4], dclk = din[3], rst_n = din[2], late = din[1], fb = din[0];
 
   logic [M-1:0] coarse; logic [F1-1:0] fine1; logic [F2-1:0] fine2; logic [5:0] trim;
-  logic pump_en, dco_en, scnt, oen, lock, lol, cal_fail; logic [4:0] pcnt; logic [2:0] pdiv;
+  logic pump_en, dco_en, div_en, scnt, oen, lock, lol, cal_fail; logic [4:0] pcnt; logic [2:0] pdiv;
 
   ridpll_ctrl #(.M(M), .F1(F1), .F2(F2)) dut (
     .refclk, .dclk, .wdclk, .rst_n, .late, .fb,
     .reg_we(1'b0), .reg_addr(2'b00), .reg_wdata(8'h00), .reg_rdata(),
-    .coarse, .fine1, .fine2, .trim, .pump_en, .dco_en, .div_en(), .pcnt, .scnt, .pdiv, .oen,
+    .coarse, .fine1, .fine2, .trim, .pump_en, .dco_en, .div_en, .pcnt, .scnt, .pdiv, .oen,
     .lock, .lol, .cal_fail);
 
   assign o_coarse = coarse;
@@ -42,7 +44,7 @@ module loop_top #(
     assign o_f1l = fine1;
   end
   assign o_f2   = fine2;
-  assign o_misc = {trim, pump_en, dco_en, pcnt, scnt, pdiv, oen, lock, lol, cal_fail};
+  assign o_misc = {trim, pump_en, dco_en, div_en, pcnt, scnt, pdiv, oen, lock, lol, cal_fail};
 
   int fbw;
   initial begin
@@ -58,6 +60,7 @@ module loop_top #(
     fbw = $bits(dut.u_integ.acc_q) - $clog2(F2);              // the accumulator's fraction bits
     dut.u_integ.acc_q = (fbw >= 12) ? (F2Q << (fbw - 12)) : (F2Q >> (12 - fbw));
     dut.mode_q        = dut.MODE_BAND;
+    force dut.div_en_q = 1'b1;
     if (CLK_OUT) force dut.oen_q = 1'b1;
     $display("loop_top preset BAND at %0.3f ns", $realtime);
     repeat (3) @(posedge refclk);
@@ -72,6 +75,7 @@ module loop_top #(
       release dut.pump_en_q;
     end
     dut.mode_q        = dut.MODE_TRACK;
+    release dut.div_en_q;
     if (CLK_OUT) release dut.oen_q;
     if (LOCKED) begin
       dut.u_integ.gear_q    = '0;

@@ -159,19 +159,11 @@ def corner_row(env, pump, fit):
     return fit_table.row(env["corner"], osc, model)
 
 
-def swc_ports(env):
-    """The swallow counter's ports as its subcircuit in the netlist declares them."""
-    m = re.search(r"^\.subckt\s+swc\s+(.*(?:\n\+.*)*)", pathlib.Path(env["netlist"]).read_text(), re.M | re.I)
-    if not m:
-        raise BenchError("no swc subcircuit in the netlist")
-    return m.group(1).replace("\n+", " ").split()
-
-
 def lock_times(env, pump, fit, restart):
     """Lock from reset's release over N = 16..32 with the swallow counter's count started at each of
     run_start.PHASES ring cycles into its period at the release: the logic (rtl/) in Icarus around the
-    block models (model/run_start.py) with this corner's row, and the divider with its restart input
-    only where the cell has one."""
+    block models (model/run_start.py) with this corner's row, and the divider's restart as the
+    divider deck found it on transistors."""
     row = corner_row(env, pump, fit)
     say("corner row: " + " ".join(f"{k} {row[k]:.6g}" for k in fit_table.COLUMNS[1:]))
     image = run_start.build(str(env["dir"]))
@@ -367,23 +359,43 @@ SETTLE_RUNS_US = (10.0, 20.0)   # simulated lengths tried in turn until the erro
 SETTLE_TMAX = "1n"
 
 
+RUN_AT = 12.3             # ring periods from the divider deck's start to run's rise
+RESTART_MAX = 5.0         # ring periods from run's rise to fb's first: 2 to an edge of p, one more
+                          # at a set-up miss, and the dividers' delay
+
+
 def divider_delays(env, kit, f_ring):
-    """Delay from the ring's rising edge to fb's and to dclk's, modulo the ring period, and fb's high
-    time as a fraction of its period, at N = 32."""
+    """Delay from the ring's rising edge to fb's and to dclk's, modulo the ring period, fb's high time
+    as a fraction of its period, at N = 32, and the swallow counter's restart: with run low fb stays
+    low, and from run's rise it comes within RESTART_MAX ring periods with a first period of N."""
     per = 1.0 / f_ring
     wave = env["dir"] / "divider.txt"
+    t_run = RUN_AT * per
     deck = fill(ROOT / "bench" / "settle_divider.sp", {
         "HEADER": env["header"], "NETLIST": env["netlist"], "KIT_CELLS": kit,
         "HALF": f"{0.5 * per - 60e-12:.6e}", "PERIOD": f"{per:.6e}",
-        "TSTEP": f"{per / 40:.4e}", "TSTOP": f"{0.2e-9 + 4.3 * N_LOOP * per:.4e}", "WAVE": wave})
+        "TRUN": f"{t_run:.6e}", "TRUN_END": f"{t_run + 60e-12:.6e}",
+        "TSTEP": f"{per / 40:.4e}", "TSTOP": f"{t_run + 4.3 * N_LOOP * per:.4e}", "WAVE": wave})
     ngspice(deck, "divider", env, timeout_min=20)
-    w = measure.read_columns(wave, ["v(osc)", "v(fb)", "v(dclk)"])
+    w = measure.read_columns(wave, ["v(osc)", "v(fb)", "v(dclk)", "v(run)"])
     half = env["vdd"] / 2
     to, _ = measure.crossings(w["time"], w["v(osc)"], half)
+    rises = measure.crossings(w["time"], w["v(fb)"], half)[0]
+    t_go = measure.crossings(w["time"], w["v(run)"], half)[0]
+    if len(t_go) != 1:
+        raise BenchError(f"run crossed half the supply {len(t_go)} times, not once")
 
-    # the counter starts from whatever state the operating point left: skip two fb periods
-    settled = to[0] + 2.1 * N_LOOP * per
-    out = {}
+    # the restart: nothing while run is low (once 8 ring periods have passed, which the hold needs from
+    # whatever state the operating point left), then fb's first rise and its first period
+    low = measure.mean_between(w["time"], w["v(fb)"], 8 * per, t_go[0]) < 0.1 * half
+    held, first, first_period, restart = restart_figures(rises, t_go[0], per, N_LOOP, 8 * per, low)
+    say(f"divider restart: fb {'low' if held else 'not held low'} while run is low, first rise {first:.2f} ring "
+        f"periods after run's, first period {first_period:.2f}")
+    figure("div_restart", 1 if restart else 0)
+    figure("div_restart_periods", first)
+
+    settled = t_go[0] + 2.1 * N_LOOP * per
+    out = {"restart": restart}
     for name in ("fb", "dclk"):
         te, _ = measure.crossings(w["time"], w[f"v({name})"], half)
         te = te[te > settled]
@@ -391,8 +403,7 @@ def divider_delays(env, kit, f_ring):
             raise BenchError(f"the divider gave no {name} edge")
         d = [(e - to[to < e][-1]) for e in te]
         out[name] = float(np.mean(d))
-    count = measure.crossings(w["time"], w["v(fb)"], half)[0]
-    count = count[count > settled]
+    count = rises[rises > settled]
     if len(count) < 2:
         raise BenchError("the divider gave fewer than two fb edges to count")
     if abs((count[1] - count[0]) / per - N_LOOP) > 0.5:
@@ -401,6 +412,23 @@ def divider_delays(env, kit, f_ring):
     falls, _ = measure.crossings(w["time"], w["v(fb)"], half, edge="fall")
     out["fb_duty"] = high_fraction(count, falls)
     return out
+
+
+def restart_figures(rises, t_run, per, n, t_from, low):
+    """The swallow counter's restart from fb's rising edges: held (no rise from t_from to run's rise
+    at t_run, and low, fb's level there, true), fb's first rise after t_run in ring periods per, its
+    first period in ring periods, and whether the restart is right: held, the first rise within
+    RESTART_MAX ring periods and the first period N (n) within half a period."""
+    rises = np.asarray(rises, dtype=float)
+    if rises.ndim != 1 or not np.all(np.isfinite(rises)) or not per > 0 or not t_from < t_run:
+        raise BenchError("the restart's edges or times are not numbers in order")
+    after = rises[rises > t_run]
+    if len(after) < 2:
+        raise BenchError("the divider gave fewer than two fb edges after run's rise")
+    held = bool(low) and not np.any((rises > t_from) & (rises < t_run))
+    first = float((after[0] - t_run) / per)
+    first_period = float((after[1] - after[0]) / per)
+    return held, first, first_period, held and 0.0 < first <= RESTART_MAX and abs(first_period - n) < 0.5
 
 
 def high_fraction(rises, falls):
@@ -452,7 +480,7 @@ def cosim_nets():
     pc = [f"P{i}" for i in range(5)]
     pd = [f"pdiv{i}" for i in range(3)]
     f1_nodes = f1[::-1] if F1 > 32 else ["f1h_unused"] + f1[::-1]
-    outs = sel[::-1] + f1_nodes + f2[::-1] + trim[::-1] + ["pump_en", "dco_en"] + pc[::-1] + ["S"] + \
+    outs = sel[::-1] + f1_nodes + f2[::-1] + trim[::-1] + ["pump_en", "dco_en", "div_en"] + pc[::-1] + ["S"] + \
         pd[::-1] + ["oen", "lock", "lol", "cal_fail"]
     return outs, ["d_" + n for n in outs]
 
@@ -590,7 +618,7 @@ def run(env, mode):
     with ThreadPoolExecutor(3) as pool:
         jobs = [pool.submit(run_settle, env, kit, pump, fit, delays),
                 pool.submit(run_crossings, env, kit, fit, dco800),
-                pool.submit(lock_times, env, pump, fit, "run" in swc_ports(env))]
+                pool.submit(lock_times, env, pump, fit, delays["restart"])]
     for job in jobs:
         job.result()
 

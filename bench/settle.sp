@@ -47,6 +47,7 @@ adac [@DIGITAL_OUTS@] [@ANALOG_OUTS@] dacb
 * CODE BUFFERS
 Xb_ben bias_en vss vss vdd vdd ben sky130_fd_sc_hd__buf_1
 Xb_pen pump_en vss vss vdd vdd pen sky130_fd_sc_hd__buf_1
+Xb_den div_en vss vss vdd vdd den sky130_fd_sc_hd__buf_1
 Xb_t0 trim0 vss vss vdd vdd tb0 sky130_fd_sc_hd__buf_1
 Xb_t1 trim1 vss vss vdd vdd tb1 sky130_fd_sc_hd__buf_1
 Xb_t2 trim2 vss vss vdd vdd tb2 sky130_fd_sc_hd__buf_1

@@ -2,10 +2,11 @@
 * standard-cell buffers through which the logic's static codes enter (so every control pin sees a real
 * edge). The DCO's own code buffers sit in cells/dco.sp.
 *
-* ports: vdd vss ref bias_en pump_en dco_en sel0..sel4 f1_0..f1_62 f2_0..f2_6 trim0..trim5
+* ports: vdd vss ref bias_en pump_en dco_en div_en sel0..sel4 f1_0..f1_62 f2_0..f2_6 trim0..trim5
 *        P0..P4 S pdiv0 pdiv1 pdiv2 oen  clk_out fb late dclk vp vrep wdclk
 *   ref        reference clock in (25 MHz), from the reference's buffer
-*   *_en, sel, f1, f2, trim, P, S, pdiv, oen   logic codes (ref domain; f2 in the dclk domain)
+*   *_en, sel, f1, f2, trim, P, S, pdiv, oen   logic codes (ref domain; f2 in the dclk domain);
+*              div_en low holds the swallow counter, and its rise restarts it
 *   clk_out    output clock; fb, late, dclk to the logic; vp, vrep observed; wdclk (always on) to the
 *              logic's watchdog
 *
@@ -13,7 +14,7 @@
 * dco -> osc -> psc (2/3, and /4 = dclk) -> p -> swc (N = 2P + S) -> fb; osc -> outbuf -> clk_out.
 * Inter-block nets carry wire-load estimates (routes of 50..150 um: about 0.1 fF/um of metal 1/2).
 *
-.subckt ridpll_analog vdd vss ref bias_en pump_en dco_en sel0 sel1 sel2 sel3 sel4
+.subckt ridpll_analog vdd vss ref bias_en pump_en dco_en div_en sel0 sel1 sel2 sel3 sel4
 + f1_0 f1_1 f1_2 f1_3 f1_4 f1_5 f1_6 f1_7 f1_8 f1_9 f1_10 f1_11 f1_12 f1_13 f1_14 f1_15
 + f1_16 f1_17 f1_18 f1_19 f1_20 f1_21 f1_22 f1_23 f1_24 f1_25 f1_26 f1_27 f1_28 f1_29 f1_30 f1_31
 + f1_32 f1_33 f1_34 f1_35 f1_36 f1_37 f1_38 f1_39 f1_40 f1_41 f1_42 f1_43 f1_44 f1_45 f1_46 f1_47
@@ -24,6 +25,7 @@
 * ---- code buffers (kit hd buf_1: the logic's drive; static codes, no load on the loop's timing)
 Xb_ben  bias_en  vss vss vdd vdd ben  sky130_fd_sc_hd__buf_1
 Xb_pen  pump_en  vss vss vdd vdd pen  sky130_fd_sc_hd__buf_1
+Xb_den  div_en   vss vss vdd vdd den  sky130_fd_sc_hd__buf_1
 Xb_t0 trim0 vss vss vdd vdd tb0 sky130_fd_sc_hd__buf_1
 Xb_t1 trim1 vss vss vdd vdd tb1 sky130_fd_sc_hd__buf_1
 Xb_t2 trim2 vss vss vdd vdd tb2 sky130_fd_sc_hd__buf_1
@@ -60,7 +62,7 @@ Xwd   vdd vss wdclk wdosc
 
 * ---- dividers and output
 Xpsc  vdd vss osc mc p dclk psc
-Xswc  vdd vss p pb0 pb1 pb2 pb3 pb4 sb mc fb swc
+Xswc  vdd vss p pb0 pb1 pb2 pb3 pb4 sb den mc fb swc
 Xout  vdd vss osc db0 db1 db2 oeb clk_out outbuf
 
 * ---- wire-load estimates of the inter-block nets

@@ -1,23 +1,31 @@
 * swc: pulse-swallow counter of ridpll, N = 2P + S
-* Ports: vdd vss p P0 P1 P2 P3 P4 S mc fb
+* Ports: vdd vss p P0 P1 P2 P3 P4 S run mc fb
 *   p      : prescaler output (psc); the counter clocks on p's rising edge
 *   P4..P0 : P, 8..16 (static, from the logic through kit buffers); S: 0 or 1
+*   run    : the logic's div_en through a kit buffer; low holds the counter, rising restarts it
 *   mc     : to psc; 1 for one prescaler cycle in P when S = 1 (that cycle divides by 3)
 *   fb     : one rising edge every P prescaler cycles = 2P + S osc cycles; high for P - (P >> 1)
-*            prescaler cycles (2P - 2(P >> 1) + S osc cycles: 16 of 16, 9 of 17, 17 of 31,
+*            prescaler cycles (2P - 2(P >> 1) + S osc cycles: 8 of 16, 9 of 17, 17 of 31,
 *            16 of 32), about half the period. fb is a flip-flop output, so it is glitch-free;
 *            the pfd times its rising edge only. The bbpd samples its level at ref's rising edge,
 *            so its sign is right for any phase error within about half a period either way.
 *
 * Counter: five static master-slave flip-flops hold cnt, counting P, P-1, .., 1 and loading P at
 * cnt = 1 (tc). There is no reset: any state (0 wraps to 31) reaches 1 within 32 cycles.
-*   next = tc ? P : cnt - 1, each bit through an AOI22 mux into its flip-flop, whose QB is the bit.
+*   next = ld ? P : cnt - 1, each bit through an AOI22 mux into its flip-flop, whose QB is the bit.
 *   cnt - 1: d0 = not b0, d1 = xnor(b1, b0), di = xor(bi, z(i-1)), z(i) = no bit 0..i set (the borrow).
-*   mc flip-flop: D = nand(S, tc), mc = QB = S and tc, one cycle later: a clean level that changes
-*   just after p's rising edge, which psc samples only 2 osc periods later (the setup budget).
-*   fb flip-flop: D = tc or (fb and cnt[3:0] != q), q = (P >> 1) + 1 from static gates on P, so
-*   fb is set at the load of P and cleared at the edge that leaves cnt = q; fb = Q through two
-*   inverters. The compare is three gates from the bits, well off the borrow chain's path.
+*   mc flip-flop: D = nand(S, tc or (fb and not rq)), mc = QB, one cycle later: a clean level that
+*   changes just after p's rising edge, which psc samples only 2 osc periods later (the setup budget).
+*   fb flip-flop: D = go or rq and (tc or (fb and cnt[3:0] != q)), q = (P >> 1) + 1 from static
+*   gates on P, so fb is set at the load of P and cleared at the edge that leaves cnt = q; fb = Q
+*   through two inverters. The compare is three gates from the bits, well off the borrow chain's path.
+* Restart: while run is low, rq is low, fb is cleared and the counter loads P at every edge of p
+* (ld = tc or not (rq or fb)), with mc low, so the prescaler divides by 2. The first edge of p that
+* sees run high (go = run and not rq) sets fb, and the counter, loaded with P there, counts on from
+* the next edge, where mc = S (fb and not rq) swallows a cycle and rq rises (D = run and (rq or fb)).
+* So fb's first rise comes within two osc periods of run's rise, and its first period is N. Only the
+* fb flip-flop samples run while rq is low, and only rq's while rq or fb is high, which run's rise has
+* long passed: at a set-up violation fb rises at the next edge instead, and nothing is torn.
 * The longest path (p to the clock buffer, clock to b0, the borrow chain of three NOR2/INV pairs,
 * the XOR AOI22, the mux AOI22, set-up) is about 1.2 ns at ss: at N = 32 the count is right with
 * osc at 1.35 GHz (p period 1.48 ns) and wrong at 1.4 GHz (1.43 ns); 1.1 GHz is required.
@@ -25,9 +33,9 @@
 * the feedback devices of the flip-flops are minimum and clocked, so a write never fights them.
 * Wire load estimate: 1 fF on each internal net, 3 fF on the two clock nets.
 
-.subckt swc vdd vss p P0 P1 P2 P3 P4 S mc fb
+.subckt swc vdd vss p P0 P1 P2 P3 P4 S run mc fb
 
-* ---- clock buffer: ckb = not p, ck = not ckb; each drives 28 gates of the 7 flip-flops (~25 fF)
+* ---- clock buffer: ckb = not p, ck = not ckb; each drives 32 gates of the 8 flip-flops (~28 fF)
 XMcb1n ckb p vss vss sky130_fd_pr__nfet_01v8 W=1.0 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMcb1p ckb p vdd vdd sky130_fd_pr__pfet_01v8 W=2.0 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMcb2n ck ckb vss vss sky130_fd_pr__nfet_01v8 W=1.0 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -145,6 +153,54 @@ XMtcn1 tcb tu tc_s vss sky130_fd_pr__nfet_01v8 W=0.64 L=0.15 ad=0.1856 as=0.1856
 XMtcn2 tc_s tv vss vss sky130_fd_pr__nfet_01v8 W=0.64 L=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 XMtin tc tcb vss vss sky130_fd_pr__nfet_01v8 W=0.64 L=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 XMtip tc tcb vdd vdd sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+* ---- restart: rq <= run and (rq or fb), go = run and not rq, ld = tc or not (rq or fb)
+* rqdb = not (run and (rq or fb)), an OAI21; minimum, it has a whole p period
+XMrdn1 rqdb run rd_s vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMrdn2 rd_s rq vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMrdn3 rd_s fb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMrdp1 rqdb run vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMrdp2 rd_t rq vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMrdp3 rqdb fb rd_t vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* flip-flop FR: D = rqdb, Q = rqb, QB = rq
+XMFRt1n rqdb ckb FRm vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMFRt1p rqdb ck FRm vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMFRi1n FRmb FRm vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMFRi1p FRmb FRm vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMFRf1n FRm ck FRfa vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMFRf1a FRfa FRmb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMFRf1p FRm ckb FRfb vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMFRf1b FRfb FRmb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMFRt2n FRmb ck FRs vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMFRt2p FRmb ckb FRs vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMFRi2n rqb FRs vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMFRi2p rqb FRs vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMFRf2n FRs ckb FRfc vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMFRf2a FRfc rqb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMFRf2p FRs ck FRfd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMFRf2b FRfd rqb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMFRi3n rq rqb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMFRi3p rq rqb vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* gob = nand(run, rqb): the only path from run to the fb flip-flop
+XMgon1 gob run go_s vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMgon2 go_s rqb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMgop1 gob run vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMgop2 gob rqb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* hz = nor(rq, fb): the counter held; hzb its complement
+XMhzn1 hz rq vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMhzn2 hz fb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMhzp1 hz_s rq vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMhzp2 hz fb hz_s vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMhzin hzb hz vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMhzip hzb hz vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* ld = nand(tcb, hzb), ldb = nor(tc, hz): each drives the five mux AOI22s (10 gates, ~14 fF), as tc did
+XMldn1 ld tcb ld_s vss sky130_fd_pr__nfet_01v8 W=1.0 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ two in series: wider than tc's inverter
+XMldn2 ld_s hzb vss vss sky130_fd_pr__nfet_01v8 W=1.0 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMldp1 ld tcb vdd vdd sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XMldp2 ld hzb vdd vdd sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XMlbn1 ldb tc vss vss sky130_fd_pr__nfet_01v8 W=0.64 L=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XMlbn2 ldb hz vss vss sky130_fd_pr__nfet_01v8 W=0.64 L=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XMlbp1 lb_s tc vdd vdd sky130_fd_pr__pfet_01v8 W=2.0 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMlbp2 ldb hz lb_s vdd sky130_fd_pr__pfet_01v8 W=2.0 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * ---- decrement: borrow chain z01 = nor(b0,b1), z012 = z01 and not b2, z0123 = z012 and not b3
 XMz1n1 z01 b0 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMz1n2 z01 b1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -197,53 +253,57 @@ XMx4p1 x4_t b4 vdd vdd sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 ad=0.3654 as=0.3654
 XMx4p2 x4_t z0123 vdd vdd sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 XMx4p3 d4 b4b x4_t vdd sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 XMx4p4 d4 z0123b x4_t vdd sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-* ---- load mux: nx_ib = not (tc and P_i or tcb and d_i)
+* ---- load mux: nx_ib = not (ld and P_i or ldb and d_i)
 *      (d0 = b0b; the AOI22 above give d1..d4 true, since each inverts an xor/xnor of its inputs)
-XMm0n1 nx0b tc m0_a vss sky130_fd_pr__nfet_01v8 W=0.64 L=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XMm0n1 nx0b ld m0_a vss sky130_fd_pr__nfet_01v8 W=0.64 L=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 XMm0n2 m0_a P0 vss vss sky130_fd_pr__nfet_01v8 W=0.64 L=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
-XMm0n3 nx0b tcb m0_b vss sky130_fd_pr__nfet_01v8 W=0.64 L=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XMm0n3 nx0b ldb m0_b vss sky130_fd_pr__nfet_01v8 W=0.64 L=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 XMm0n4 m0_b b0b vss vss sky130_fd_pr__nfet_01v8 W=0.64 L=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
-XMm0p1 m0_t tc vdd vdd sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XMm0p1 m0_t ld vdd vdd sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 XMm0p2 m0_t P0 vdd vdd sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-XMm0p3 nx0b tcb m0_t vdd sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XMm0p3 nx0b ldb m0_t vdd sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 XMm0p4 nx0b b0b m0_t vdd sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-XMm1n1 nx1b tc m1_a vss sky130_fd_pr__nfet_01v8 W=0.64 L=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XMm1n1 nx1b ld m1_a vss sky130_fd_pr__nfet_01v8 W=0.64 L=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 XMm1n2 m1_a P1 vss vss sky130_fd_pr__nfet_01v8 W=0.64 L=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
-XMm1n3 nx1b tcb m1_b vss sky130_fd_pr__nfet_01v8 W=0.64 L=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XMm1n3 nx1b ldb m1_b vss sky130_fd_pr__nfet_01v8 W=0.64 L=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 XMm1n4 m1_b d1 vss vss sky130_fd_pr__nfet_01v8 W=0.64 L=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
-XMm1p1 m1_t tc vdd vdd sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XMm1p1 m1_t ld vdd vdd sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 XMm1p2 m1_t P1 vdd vdd sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-XMm1p3 nx1b tcb m1_t vdd sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XMm1p3 nx1b ldb m1_t vdd sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 XMm1p4 nx1b d1 m1_t vdd sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-XMm2n1 nx2b tc m2_a vss sky130_fd_pr__nfet_01v8 W=0.64 L=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XMm2n1 nx2b ld m2_a vss sky130_fd_pr__nfet_01v8 W=0.64 L=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 XMm2n2 m2_a P2 vss vss sky130_fd_pr__nfet_01v8 W=0.64 L=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
-XMm2n3 nx2b tcb m2_b vss sky130_fd_pr__nfet_01v8 W=0.64 L=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XMm2n3 nx2b ldb m2_b vss sky130_fd_pr__nfet_01v8 W=0.64 L=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 XMm2n4 m2_b d2 vss vss sky130_fd_pr__nfet_01v8 W=0.64 L=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
-XMm2p1 m2_t tc vdd vdd sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XMm2p1 m2_t ld vdd vdd sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 XMm2p2 m2_t P2 vdd vdd sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-XMm2p3 nx2b tcb m2_t vdd sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XMm2p3 nx2b ldb m2_t vdd sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 XMm2p4 nx2b d2 m2_t vdd sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-XMm3n1 nx3b tc m3_a vss sky130_fd_pr__nfet_01v8 W=0.64 L=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XMm3n1 nx3b ld m3_a vss sky130_fd_pr__nfet_01v8 W=0.64 L=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 XMm3n2 m3_a P3 vss vss sky130_fd_pr__nfet_01v8 W=0.64 L=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
-XMm3n3 nx3b tcb m3_b vss sky130_fd_pr__nfet_01v8 W=0.64 L=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XMm3n3 nx3b ldb m3_b vss sky130_fd_pr__nfet_01v8 W=0.64 L=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 XMm3n4 m3_b d3 vss vss sky130_fd_pr__nfet_01v8 W=0.64 L=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
-XMm3p1 m3_t tc vdd vdd sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XMm3p1 m3_t ld vdd vdd sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 XMm3p2 m3_t P3 vdd vdd sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-XMm3p3 nx3b tcb m3_t vdd sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XMm3p3 nx3b ldb m3_t vdd sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 XMm3p4 nx3b d3 m3_t vdd sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-XMm4n1 nx4b tc m4_a vss sky130_fd_pr__nfet_01v8 W=0.64 L=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XMm4n1 nx4b ld m4_a vss sky130_fd_pr__nfet_01v8 W=0.64 L=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 XMm4n2 m4_a P4 vss vss sky130_fd_pr__nfet_01v8 W=0.64 L=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
-XMm4n3 nx4b tcb m4_b vss sky130_fd_pr__nfet_01v8 W=0.64 L=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XMm4n3 nx4b ldb m4_b vss sky130_fd_pr__nfet_01v8 W=0.64 L=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 XMm4n4 m4_b d4 vss vss sky130_fd_pr__nfet_01v8 W=0.64 L=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
-XMm4p1 m4_t tc vdd vdd sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XMm4p1 m4_t ld vdd vdd sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 XMm4p2 m4_t P4 vdd vdd sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-XMm4p3 nx4b tcb m4_t vdd sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XMm4p3 nx4b ldb m4_t vdd sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 XMm4p4 nx4b d4 m4_t vdd sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-* ---- swallow control: mc = S and tc, registered
+* ---- swallow control: mc = S and (tc or (fb and not rq)), registered
 XMmcnp1 mcd S vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMmcnp2 mcd tc vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMmcnp2 mcp_s tc vdd vdd sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XMmcnp3 mcd fb mcp_s vdd sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XMmcnp4 mcd rqb mcp_s vdd sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 XMmcnn1 mcd S mcn_s vss sky130_fd_pr__nfet_01v8 W=0.64 L=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 XMmcnn2 mcn_s tc vss vss sky130_fd_pr__nfet_01v8 W=0.64 L=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XMmcnn3 mcn_s fb mcn_r vss sky130_fd_pr__nfet_01v8 W=0.64 L=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XMmcnn4 mcn_r rqb vss vss sky130_fd_pr__nfet_01v8 W=0.64 L=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 * flip-flop FM: D = mcd, Q = mcq, QB = mc
 XMFMt1n mcd ckb FMm vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMFMt1p mcd ck FMm vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -357,20 +417,26 @@ XMhmp1 hmb e0 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 
 XMhmp2 hmb e1 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMhmp3 hmb e2 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMhmp4 hmb e3 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* ---- feedback output: fbd = tc or (fb and hmb), registered, then two inverters to the pin
+* ---- feedback output: fbd = go or rq and (tc or (fb and hmb)), registered, then two inverters to the pin
 *      fb rises at the edge that loads P and falls at the edge that leaves cnt = q: high for
 *      P - q + 1 = P - (P >> 1) prescaler cycles, the swallowed cycle among them.
 *      (fb drives the pfd's two flip-flop clocks, the bbpd input buffer and wire: ~15 fF)
-*      The hold input taps the pin and not fbq or fbqb. The pin's driver barely feels one more
-*      gate, while a load inside the flip-flop's output chain would slow fb's rising edge.
+*      The hold input and the restart's gates (rqdb, hz, mcd) tap the pin and not fbq or fbqb. The
+*      pin's driver barely feels five more gates, while a load inside the flip-flop's output chain
+*      would slow fb's rising edge.
 XMfbsn1 fbdb fb fbs_a vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum: fbd has a whole p period
 XMfbsn2 fbs_a hmb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMfbsn3 fbdb tc vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMfbsp1 fbs_t fb vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMfbsp2 fbs_t hmb vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMfbsp3 fbdb tc fbs_t vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMfbsin fbd fbdb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ drives one transmission gate
-XMfbsip fbd fbdb vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* fbd = not ((rqb or fbdb) and gob), an OAI21 that drives one transmission gate
+XMfbon1 fbd gob fbo_s vss sky130_fd_pr__nfet_01v8 W=0.64 L=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XMfbon2 fbo_s rqb vss vss sky130_fd_pr__nfet_01v8 W=0.64 L=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XMfbon3 fbo_s fbdb vss vss sky130_fd_pr__nfet_01v8 W=0.64 L=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XMfbop1 fbd gob vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMfbop2 fbo_t rqb vdd vdd sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XMfbop3 fbd fbdb fbo_t vdd sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 * flip-flop FB: D = fbd, Q = fbq, QB = fbqb
 XMFBt1n fbd ckb FBm vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMFBt1p fbd ck FBm vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -561,4 +627,29 @@ Cwh44 hm_s3 vss 1f
 Cwh45 fbdb vss 1f
 Cwh46 fbs_a vss 1f
 Cwh47 fbs_t vss 1f
+Cwr0 FRm vss 1f
+Cwr1 FRmb vss 1f
+Cwr2 FRfa vss 1f
+Cwr3 FRfb vss 1f
+Cwr4 FRs vss 1f
+Cwr5 FRfc vss 1f
+Cwr6 FRfd vss 1f
+Cwr7 rq vss 1f
+Cwr8 rqb vss 1f
+Cwr9 rqdb vss 1f
+Cwr10 rd_s vss 1f
+Cwr11 rd_t vss 1f
+Cwr12 gob vss 1f
+Cwr13 go_s vss 1f
+Cwr14 hz vss 1f
+Cwr15 hz_s vss 1f
+Cwr16 hzb vss 1f
+Cwr17 ld vss 1f
+Cwr18 ld_s vss 1f
+Cwr19 ldb vss 1f
+Cwr20 lb_s vss 1f
+Cwr21 mcp_s vss 1f
+Cwr22 mcn_r vss 1f
+Cwr23 fbo_s vss 1f
+Cwr24 fbo_t vss 1f
 .ends swc

@@ -4,12 +4,12 @@
 // It follows the cells prescaler cycle by prescaler cycle. The prescaler's output p rises at an osc
 // rise and again 2 osc rises later, or 3 when the swallow counter's mc was high at that rise. At each
 // rise of p the counter steps as cells/swc.sp does:
-//   tc  = (cnt == 1)                      terminal count
-//   go  = run and not rq                  run has risen, the synchroniser has not yet
-//   rq  <= run                            the synchroniser
-//   cnt <= (tc or not rq) ? P : cnt - 1   held at P while rq is low
-//   fb  <= rq and (tc or (fb and cnt[3:0] != (P >> 1) + 1)) or go
-//   mc  <= S and (tc or go)
+//   tc  = (cnt == 1)                               terminal count
+//   go  = run and not rq                           the restart, seen by fb alone
+//   cnt <= (tc or not (rq or fb)) ? P : cnt - 1    held at P while rq and fb are low
+//   fb  <= go or rq and (tc or (fb and cnt[3:0] != (P >> 1) + 1))
+//   mc  <= S and (tc or (fb and not rq))
+//   rq  <= run and (rq or fb)
 // So N = 2P + S, fb is high for P - (P >> 1) prescaler cycles, and with run low the counter is held
 // at P, fb low and the prescaler at 2. fb's first rise after run rises comes at the first rise of p
 // that sees it, within 2 osc periods, and its first period is N.
@@ -57,15 +57,18 @@ module div_model #(
   endfunction
 
   function automatic void p_rise();
-    bit tc, go, fb_next;
+    bit tc, go, ld, fb_next, mc_next, rq_next;
     tc = (cnt == 1);
     go = run && !rq;
-    fb_next = (rq && (tc || (fbq && (cnt % 16) != (int'(p) >> 1) + 1))) || go;
+    ld = tc || !(rq || fbq);
+    fb_next = go || (rq && (tc || (fbq && (cnt % 16) != (int'(p) >> 1) + 1)));
+    mc_next = s && (tc || (fbq && !rq));
+    rq_next = run && (rq || fbq);
     left = mc ? 3 : 2;                                   // mc as the prescaler samples it here
-    mc = s && (tc || go);
-    cnt = (tc || !rq) ? int'(p) : (cnt == 0 ? 31 : cnt - 1);
-    rq = run;
+    cnt = ld ? int'(p) : (cnt == 0 ? 31 : cnt - 1);
     fbq = fb_next;
+    mc = mc_next;
+    rq = rq_next;
   endfunction
 
   // One osc rise: the prescaler, the counter at a rise of p, and fb as the pin shows it.

@@ -1,4 +1,5 @@
-"""Short tests of the settling run's divider figures in bench/model_bench.py: fb's high fraction."""
+"""Short tests of the divider figures in bench/model_bench.py: fb's high fraction and the swallow
+counter's restart."""
 import os
 import sys
 import unittest
@@ -52,3 +53,46 @@ class HighFraction(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class Restart(unittest.TestCase):
+    PER, RUN = 1.25e-9, 15.375e-9
+
+    def rises(self, first, period, before=()):
+        return np.array(list(before) + [self.RUN + first * self.PER + k * period * self.PER for k in range(3)])
+
+    def test_right_restart(self):
+        held, first, period, ok = model_bench.restart_figures(self.rises(1.6, 32), self.RUN, self.PER, 32,
+                                                              10e-9, True)
+        self.assertTrue(held and ok)
+        self.assertAlmostEqual(first, 1.6, places=6)
+        self.assertAlmostEqual(period, 32.0, places=6)
+
+    def test_a_rise_while_held_fails(self):
+        rises = self.rises(1.6, 32, before=(12e-9,))
+        held, _, _, ok = model_bench.restart_figures(rises, self.RUN, self.PER, 32, 10e-9, True)
+        self.assertFalse(held or ok)
+
+    def test_fb_high_while_held_fails(self):
+        held, _, _, ok = model_bench.restart_figures(self.rises(1.6, 32), self.RUN, self.PER, 32, 10e-9, False)
+        self.assertFalse(held or ok)
+
+    def test_a_free_counter_fails(self):
+        # the next rise of a counter that ignores run comes anywhere in its period
+        _, first, _, ok = model_bench.restart_figures(self.rises(17.0, 32), self.RUN, self.PER, 32, 10e-9, True)
+        self.assertFalse(ok)
+        self.assertAlmostEqual(first, 17.0, places=6)
+
+    def test_a_wrong_first_period_fails(self):
+        for period in (30, 34):
+            _, _, _, ok = model_bench.restart_figures(self.rises(1.6, period), self.RUN, self.PER, 32, 10e-9,
+                                                      True)
+            self.assertFalse(ok)
+
+    def test_too_few_edges_or_garbage_fail(self):
+        with self.assertRaises(loop_common.BenchError):
+            model_bench.restart_figures(self.rises(1.6, 32)[:1], self.RUN, self.PER, 32, 10e-9, True)
+        with self.assertRaises(loop_common.BenchError):
+            model_bench.restart_figures(np.array([np.nan, 20e-9, 60e-9]), self.RUN, self.PER, 32, 10e-9, True)
+        with self.assertRaises(loop_common.BenchError):
+            model_bench.restart_figures(self.rises(1.6, 32), self.RUN, 0.0, 32, 10e-9, True)

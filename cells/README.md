@@ -17,7 +17,7 @@ Port orders are fixed once a bench uses them. Every block has `vdd vss` first.
 | dco_mux | `vdd vss t0 .. t(2^m-1) sel0 .. sel(m-1) y` | skewed NAND2 tree, binary select |
 | dco_fine | `vdd vss y f1_0 .. f1_(2^n-2) f2_0 .. f2_6 vp osc` | drivers with fine-1 NOR2 loads, fine-2 inverter loads and the proportional load (pfet MOS capacitor, gate on vp) |
 | psc | `vdd vss osc mc p dclk` | TSPC 2/3 prescaler (mc = 1 divides by 3) and TSPC divide-by-4 of the ring (dclk) |
-| swc | `vdd vss p P0 P1 P2 P3 P4 S mc fb` | pulse-swallow counter, N = 2P + S |
+| swc | `vdd vss p P0 P1 P2 P3 P4 S run mc fb` | pulse-swallow counter, N = 2P + S; run low holds it, and fb's first rise comes at the first edge of p after run rises |
 | outbuf | `vdd vss osc pdiv0 pdiv1 pdiv2 oen clk_out` | one-hot post-divider (pdiv0: /1, pdiv1: /2, pdiv2: /4) and output driver |
 | wdosc | `vdd vss wdclk` | always-on watchdog oscillator, a three-stage ring of L = 2 inverters and a buffer, no enable: 47..106 MHz over ss..ff, 12.7 uW at tt (doc/blocks/wdosc.md) |
 

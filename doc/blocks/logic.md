@@ -96,15 +96,16 @@ outside 8..16.
 | fine2 | out | F2 | thermometer, F2 equal loads |
 | trim | out | 6 | pump code (8..63 used) |
 | pump_en, dco_en | out | 1 | pump and ring enables; dco_en is also high from reset's release until the reference domain leaves reset |
-| div_en | out | 1 | 0 holds the swallow counter at its start (fb low); rises on a refclk edge in ACQUIRE |
+| div_en | out | 1 | 0 holds the swallow counter at P with fb low; rises on a refclk edge in ACQUIRE, and fb's first rise follows at the divider's first prescaler edge |
 | pcnt, scnt | out | 5, 1 | P and S of the swallow counter, N = 2P + S |
 | pdiv | out | 3 | one-hot post-divide: bit 0 = ÷1, bit 1 = ÷2, bit 2 = ÷4 |
 | oen | out | 1 | clk_out enable |
 | lock, lol, cal_fail | out | 1 | lock, loss of lock (sticky until a write; its sources are under "Loss of lock"), calibration failed |
 
 The register port, P, S, pdiv and every enable are refclk registers; `lock` and `pump_en` are also
-masked by the watchdog's wdclk flag, and `dco_en` is also raised by the ring start (Reset below). `div_en` has no pin on the swallow counter as drawn (its cell has no
-reset); the restart of design review S3 needs one there.
+masked by the watchdog's wdclk flag, and `dco_en` is also raised by the ring start (Reset below). `div_en`
+reaches the swallow counter's run pin through a kit buffer (cells/ridpll_analog.sp), which holds the
+counter while it is low and restarts it at its rise (doc/blocks/divider.md).
 
 ### Modes and the sequence
 
@@ -930,9 +931,6 @@ bits on commit 04de9cc.
   at ss and ff is not measured. The largest step that rides is 32.5, 37.8 and 29.6 mV at tt, ss and ff
   on the corner fits (the model bench's `supply_step_max_mv`, loop model datasheet), so ±25 mV leaves
   little room at ff.
-- **The swallow counter has no restart pin.** `div_en` is an output of the logic, but the swallow
-  counter as drawn has no reset, so the restart of design review S3 does not reach the divider cell.
-  The loop model's divider takes it (model/div_model.sv) and the logic bench runs the hand-over with it.
 - **Trim table from estimated R; K_COUNT at tt only.** The pump table is fitted per corner and band
   (model/trim_table.py), but from the 9-unit R estimated as the 4-unit figure × 9/4; it is to be
   regenerated from a run folder once the model bench measures the 9-unit pump. acquire's fine-1 gain
