@@ -38,7 +38,7 @@ PAIR_MATCH = 1.5e-12      # largest gap of the two runs of `step` before the ste
 # PRE-ROLL SCHEDULE
 PRESET_SPACING = 2.5e-9               # reference period while the logic takes its presets, ring stopped
 Q_LOW, Q_HIGH = 1.5, 4.5              # fine-2 positions of the segments, the same fraction in both
-FIRST_DCLK = 20                       # dclk edges from the fifth reference edge to segment 1 (the swallow counter's first fb may take 62 ring cycles)
+FIRST_DCLK = 20                       # dclk edges from the fifth reference edge to segment 1
 SEGMENT_DCLK = 5                      # dclk edges a segment after that
 SEGMENTS = 4
 SETTLE = 6e-9                         # left out of a segment's window after its codes change

@@ -17,18 +17,20 @@ Block measurements (schematic, this corner):
   ring   the fit near 800 MHz: vp over vrep -100..+100 mV, the fine-2 step, the own steps of the
          fine-1 loads next to the target, the supply pushing and the next band's step; K_vp at other N
          by the f^2 law
-  divider  the prescaler's and swallow counter's delays from the ring's edge to fb and dclk, and fb's
-         high time, on transistors at 800 MHz
+  divider  the prescaler's and swallow counter's delays from the ring's edge to fb and dclk, fb's
+         high time, and the counter's restart on div_en (div_restart, div_restart_periods), on
+         transistors at 800 MHz
 Model (model/loop_linear.py): the pump code for each N, the closed-loop -3 dB bandwidth and phase
 margin over N = 16..32. lock_time_us: the longest time from reset's release to lock over N = 16..32,
 each with the swallow counter's count started 0, 2, .. 30 ring cycles into its period at the release,
 the logic (rtl/) in Icarus around the block models (model/run_start.py) with this corner's period law
 and pump line (the fit with its point in the next slower band for the coarse step, the pump's
-currents at codes 16 and 63), and the divider's restart input only where the swallow counter has one;
-lock_phase_misses: how many of those 272 runs never raised lock. With the same row at N = 32: supply_step_max_mv, the largest step
-on the ring's supply after lock that both signs ride without a cycle slip or lol (a bisection of the loop
-model over 5..80 mV to 1 mV), and prop_hold_fine1_steps, the frequency offset in fine-1 steps that the
-proportional path alone holds with fb 300 ps off.
+currents at codes 16 and 63), and the divider's restart only where the divider deck found it on
+transistors; lock_phase_misses: how many of those 272 runs never raised lock. With the same row at
+N = 32: supply_step_max_mv, the largest step on the ring's supply after lock that both signs ride
+without a cycle slip or lol (a bisection of the loop model over 5..80 mV to 1 mV), and
+prop_hold_fine1_steps, the frequency offset in fine-1 steps that the proportional path alone holds
+with fb 300 ps off.
 Crossings (ss and ff only, doc/crossings.md): the corner's header with the temperature, the supply or
 the kit's res and cap files moved, in this bench's own decks. At each crossing the pump again, and
 where the crossing moves what the ring sees, the ring's probe and K_vp at 800 MHz from the start and

@@ -219,11 +219,15 @@ Second review of the plan
        frequency is wrong.
      - critical
      - ACQUIRE sets fine-1 from fcount's frequency error, restarts the swallow counter on a reference
-       edge through div_en, and then lets ``late`` steer (rtl/acquire.sv).
-     - tests/rtl/tb_sequence.sv (the hand-over around a behavioural ring) and the logic bench's
-       from-reset cases, whose model divider takes div_en.
-     - Open, ``review2-S3``. The divider cell has no restart input yet, so div_en reaches no
-       transistor divider.
+       edge through div_en, and then lets ``late`` steer (rtl/acquire.sv). The counter's run pin
+       (cells/swc.sp, a kit buffer in ridpll_analog) holds it while div_en is low, and fb's first rise
+       comes at the first edge of p after div_en's, with a first period of N.
+     - tests/rtl/tb_sequence.sv; the logic bench's from-reset cases, around model/div_model.sv, which
+       steps as the cell does; bench/div.sp (two restarts a case); the model bench's divider deck
+       (the restart on transistors at each corner) and its lock from reset over 16 phases of the
+       count at every N (``lock_phase_misses``, ``lock_time``).
+     - Met. Without the restart 16 of 272 runs from reset ended in cal_fail at ss
+       (doc/failures/div_no_restart.md).
    * - S4. The tracking K_i was far too small to finish the hand-off.
      - TRACK entered with ACQUIRE's residual of up to half a fine-1 step (±1.9 MHz) and an integral
        step of 2^-10 fine-2 LSB. A residual of 2.7 MHz takes about 3,700 cycles (150 µs).

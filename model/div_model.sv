@@ -1,9 +1,9 @@
 `timescale 1ns/1ps
 // div_model: real-number model of the feedback divider (psc + swc) and the dclk divider.
 //
-// It follows the cells prescaler cycle by prescaler cycle. The prescaler's output p rises at an osc
-// rise and again 2 osc rises later, or 3 when the swallow counter's mc was high at that rise. At each
-// rise of p the counter steps as cells/swc.sp does:
+// It follows cells/psc.sp and cells/swc.sp prescaler cycle by prescaler cycle. The prescaler's output
+// p rises at an osc rise and again 2 osc rises later, or 3 when the swallow counter's mc was high at
+// that rise. At each rise of p the counter steps as the cell does:
 //   tc  = (cnt == 1)                               terminal count
 //   go  = run and not rq                           the restart, seen by fb alone
 //   cnt <= (tc or not (rq or fb)) ? P : cnt - 1    held at P while rq and fb are low

@@ -24,7 +24,7 @@ synthesisable SystemVerilog (`rtl/`); the loop's equations and real-number block
       │                 ▲                  ▲ trim[5:0]                                        ▼
       ├──► BBPD ─late─► logic @ref ─ coarse[4:0], fine1[62:0], fine2[6:0] ─(kit buffers)─►  DCO ──► outbuf ÷1/2/4 ─► clk_out
       │      ▲           │  logic @dclk: ΣΔ ◄── dclk = f_dco/4 ◄─ psc ÷4 ◄──────────────────────┤
-      │      └─── fb ◄───┴──── swallow counter (P, S) ◄── TSPC ÷2/3 ◄─────────────────────────┘
+      │      └─── fb ◄───┴──── swallow counter (P, S, div_en) ◄── TSPC ÷2/3 ◄─────────────────┘
  bias (beta multiplier ─► amplifiers; vdd·k/R, R of the loop's type ─► CP legs)   lock, lol, cal_fail ◄─ logic
 ```
 
@@ -68,7 +68,8 @@ says model, and names its run. Limits are the specification's (signoff/ridpll.li
 | duty_cycle, 90 samples over the three corners (%) | 45..55 | 49.5..53.2 | | | buf, mismatch, CI | met |
 | bandwidth_low / bandwidth_high, each N at the corner's own best pump code (MHz) | 1.0 / 2.0 | 1.47 / 1.52 | 1.51 / 1.58 | 1.32 / 1.48 | model, model, CI | met |
 | phase_margin, each N at the corner's own best pump code (°) | ≥ 55 | 72.7 | 68.4 | 75.9 | model, model, CI | met |
-| lock_time, from reset over N = 16..32 (µs) | ≤ 20 | 12.0 | 13.0 | 12.1 | model, model, CI | met |
+| lock_time, from reset over N = 16..32 and 16 phases of the swallow counter's count at the release (µs) | ≤ 20 | 12.0 | 13.0 | 12.1 | model, model, CI | met |
+| lock_phase_misses, runs of those 272 that never lock (own row) | 0 | 0 | 0 | 0 | model, model, CI | met |
 | lock_typical / lock_corners, largest fb − ref over the last 10 cycles (ps) | ≤ 300 | 6.9 | 11.2 | 7.0 | model (settling run), CI | met |
 | lock_flag_typical / lock_flag_corners | 1 | 1 (lock at 6.88 µs) | 1 (4.84 µs) | 1 (6.36 µs) | model (settling run), CI | met |
 | logic_bench, failed cases / logic_cases / logic_calibration_failure | 0 / ≥ 6 / 1 | 0 / 24 / 1 | | | logic, model, CI | met |
@@ -187,7 +188,11 @@ cycle slip (lol 35..38 cycles after it). The integral step reopens at once after
 climbs to 2 fine-2 LSBs a cycle; lol also rises on a second slip in TRACK and after 2048 cycles of lost
 lock; the ring runs at its reset codes from reset's release, so a missing reference raises lol in
 1.4 µs (reset test). The swallow counter holds fb high for half its period (0.50..0.55 at N = 16..32),
-so the detector decides right at any phase within a reference period (doc/blocks/divider.md).
+so the detector decides right at any phase within a reference period (doc/blocks/divider.md). While
+the logic's div_en is low the counter is held with fb low, and at its rise, a reference edge in
+ACQUIRE, fb's first edge comes within two ring periods (its run pin, `bench/div.py` at every corner
+case). The lock from reset runs with the count started at 16 phases of its period at every N, and
+without that restart 16 of 272 runs ended in cal_fail at ss (model, doc/failures/div_no_restart.md).
 
 The loop's proportional gain comes from an LVT pfet MOS capacitor on the ring (gate on vp, at 7/18 of
 vdd where its channel has formed at every corner and crossing). Its K_vp is positive and monotonic at

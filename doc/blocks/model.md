@@ -22,7 +22,7 @@ figures replace the defaults at each corner.
 |---|---|
 | `model/loop_linear.py` | the loop sampled at f_ref (z-domain): gains, f_c, PM, -3 dB bandwidth, step response, pump trim |
 | `model/dco_model.sv` | ring: period from coarse, fine-1 and fine-2 counts, vp and the supply; exact phase integration |
-| `model/div_model.sv` | N = 2P + S feedback divider and dclk = osc/4 |
+| `model/div_model.sv` | N = 2P + S feedback divider as the cells count, prescaler cycle by prescaler cycle, with the swallow counter's restart, and dclk = osc/4 |
 | `model/pfd_cp_model.sv` | tri-state PFD with reset pulse, 6-bit pump into R ‖ Cr to vrep, vp clamp, exact RC solution |
 | `model/bbpd_model.sv` | bang-bang detector: late = fb lags ref at ref's rising edge, offset, seeded noise |
 | `model/tb_loop.sv` | the closed loop of those models around `ridpll_ctrl` (rtl/files.f), preset in TRACK |
@@ -364,13 +364,19 @@ passes the corner's fitted figures without recompiling.
   K_vdd800 = 608 MHz/V (below, "Supply step at N = 32"). The input dt_ps (0 when unconnected) adds to
   the period, for drift. Plusargs `+dco_t0_ps= +dco_td1_ps=
   +dco_td2_ps= +dco_td3_ps= +dco_kvp800= +dco_vrep= +dco_kvdd800= +dco_vdd0=`.
-- `div_model #(DLY_PS, HIGH) (osc, rst_n, run, p[4:0], s → fb, dclk)`: fb rises every N = 2P + S osc
-  edges (N taken at each wrap) and stays high HIGH osc cycles, N/2 rounded down when HIGH is 0 (the
-  swallow counter that clears fb near half of P; 6 is a counter that holds fb three prescaler cycles);
+- `div_model #(DLY_PS, HIGH, PHASE) (osc, rst_n, run, p[4:0], s → fb, dclk)`: the prescaler and the
+  swallow counter as cells/psc.sp and cells/swc.sp step. p rises every 2 osc rises, or 3 where mc
+  was high, and at each rise of p the counter takes tc = (cnt = 1), go = run and not rq,
+  cnt ← (tc or not (rq or fb)) ? P : cnt − 1, fb ← go or rq and (tc or (fb and cnt[3:0] ≠ (P >> 1) + 1)),
+  mc ← S and (tc or (fb and not rq)), rq ← run and (rq or fb). So fb rises every N = 2P + S osc
+  cycles and is high P − (P >> 1) prescaler cycles (8 of 16, 9 of 17, 17 of 31, 16 of 32); with run
+  (the logic's div_en) low the counter is held with fb low, and fb's first rise comes at the first
+  rise of p that sees run, with a first period of N. HIGH > 0 overrides fb's high time in osc cycles.
   dclk toggles every second osc edge. The detector reads fb's level, so fb leading by more than its
-  high time reads late. run (the logic's div_en, high when
-  unconnected) low holds the swallow counter at its start with fb low, so fb's first rise is the first
-  osc rise after run rises. `+div_dly_ps= +div_high=`.
+  high time reads late. At rst_n's release the divider is held, or with PHASE ≥ 0 it counts from
+  fb's rise moved on by PHASE osc cycles; `skip(k)` moves the count on by k osc cycles at once.
+  tb_start's `+div_free=1` ties run high, a counter without the restart. `+div_dly_ps= +div_high=
+  +div_phase=`.
 - `pfd_cp_model #(I_UNIT, I_ZERO, R, CR, VREP, VCLAMP, T_RST_PS, MISMATCH, DV_MV) (ref_clk, fb, en, trim[5:0] →
   up, dn, vp)`: flip-flop PFD with a T_RST (200 ps) reset; I = en·(up − dn·(1 + mismatch))·(trim·I_unit + I_zero);
   v(t) = I·R + (v0 − I·R)·e^(−t/RCr) between events, clipped at ±VCLAMP. vp is published as the exact
@@ -529,8 +535,19 @@ The model bench (`python3 bench/loop.py model`, in CI) takes the corner's period
 its own points: the ring fit near 800 MHz (period, fine-1 and fine-2 steps, K_vp and pushing, brought
 to 800 MHz by f²), a precise point at the same fine codes in the next slower band, at the fit's own
 time step, for the coarse step, and the pump's currents at codes 16 and 63. With that row it runs the logic from reset
-around the block models (`model/run_start.py`) for N = 16..32 and prints the longest time from the
-release to lock. In the clean-clone CI of commit 10aa1de (model, schematic points):
+around the block models (`model/run_start.py`) for N = 16..32, each with the swallow counter's count
+started 0, 2, .. 30 ring cycles into its period at reset's release (272 runs), and prints the longest
+time from the release to lock (`lock_time_us`, 40 when a run never locks) and the runs that never
+lock (`lock_phase_misses`, a row of the project's own, at most 0). The divider restarts on div_en
+only where the bench's divider deck found the cell restarting on transistors at the corner (fb low
+while run is low, its first rise within 5 ring periods of run's and a first period of N;
+`div_restart`, `div_restart_periods`); otherwise it counts free, as a counter without the restart
+would. Without the restart, on the corner fits (`python3 model/run_start.py --corner C --phases
+--free`), 16, 7 and 5 of the 272 runs end in cal_fail at ss, tt and ff, and the model bench at ss on
+9d75af1, before the cell restarted, gave lock_phase_misses 24 (doc/failures/div_no_restart.md). With
+the restart every run locks within 11.3, 12.5 and 13.1 µs at ss, tt and ff on the corner fits
+(`--phases`, model). The figures of the first runs of N = 16..32 from one phase, in the clean-clone CI
+of commit 10aa1de (model, schematic points):
 
 | corner | coarse step at 800 MHz | lock_time_us (row ≤ 20) |
 |---|---|---|
