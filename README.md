@@ -191,8 +191,7 @@ lock; the ring runs at its reset codes from reset's release, so a missing refere
 so the detector decides right at any phase within a reference period (doc/blocks/divider.md). While
 the logic's div_en is low the counter is held with fb low, and at its rise, a reference edge in
 ACQUIRE, fb's first edge comes within two ring periods (its run pin, `bench/div.py` at every corner
-case). The lock from reset runs with the count started at 16 phases of its period at every N, and
-without that restart 16 of 272 runs ended in cal_fail at ss (model, doc/failures/div_no_restart.md).
+case), and the lock from reset is run with the count started at 16 phases of its period at every N.
 
 The loop's proportional gain comes from an LVT pfet MOS capacitor on the ring (gate on vp, at 7/18 of
 vdd where its channel has formed at every corner and crossing). Its K_vp is positive and monotonic at

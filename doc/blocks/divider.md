@@ -84,8 +84,7 @@ cells on this branch.
 
 The scatter of up to ±0.012 cycles is the crossing interpolation at 50 steps a cycle (18 ps steps at
 1.1 GHz, 50 ps at 400 MHz). The counts and the restarts above are from one run of `python3
-bench/div.py` on commit ddaecb3 (the counter with its restart). The counter before the restart
-(commit 0bff228 and earlier) counted the same at every case.
+bench/div.py` on commit ddaecb3.
 
 | case (corner, osc) | fb high, N = 16 | N = 17 | N = 31 | N = 32 | fb rise after osc |
 |---|---|---|---|---|---|
@@ -96,9 +95,8 @@ bench/div.py` on commit ddaecb3 (the counter with its restart). The counter befo
 | ff, 0.8 GHz | 0.499 | 0.528 | 0.548 | 0.499 | 546..547 ps |
 | ff, 0.4 GHz | 0.500 | 0.529 | 0.548 | 0.500 | 549..552 ps |
 
-The restart's gates add about 5 fF to the fb pin: fb rises 15 to 27 ps later than on the counter
-without them (666 ps at tt, 889..891 ps at ss, 1.1 GHz, 526..534 ps at ff, 0.8 GHz), and psc and swc
-take 6 to 9 µW more (325 µW at tt).
+The restart's gates load the fb pin with about 5 fF, which delays fb's rise by 15 to 27 ps, and
+take 6 to 9 µW.
 
 **Restarts** (same run). The deck holds run low for 12.3 osc periods, high for 3N + 8, low for 10.55
 and high again, so the counter restarts from its power-up state and after counting, at two phases of
@@ -147,7 +145,7 @@ every case: fb stayed low while held, its first rise came 0.51..2.40 osc periods
 first period was N within 0.014 cycles.
 
 fb rises 904..913 ps and 910..916 ps after osc in the ss cases, 639..645 ps and 663..670 ps in
-the ff cases (876..893 and 620..644 ps before the restart). With the clocked pfet at the supply end of the prescaler's first stages, the ff case
+the ff cases. With the clocked pfet at the supply end of the prescaler's first stages, the ff case
 at 0.4 GHz counted 8 and 24 at N = 16 and was wrong at every N, because p rose at every osc edge.
 Single runs of the same deck at that corner counted right at 0.6 and 0.8 GHz and wrong at 0.5 GHz.
 The swc with the three-cycle fb failed in the same way (failure note "Divider: the prescaler

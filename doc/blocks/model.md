@@ -542,12 +542,10 @@ lock (`lock_phase_misses`, a row of the project's own, at most 0). The divider r
 only where the bench's divider deck found the cell restarting on transistors at the corner (fb low
 while run is low, its first rise within 5 ring periods of run's and a first period of N;
 `div_restart`, `div_restart_periods`); otherwise it counts free, as a counter without the restart
-would. Without the restart, on the corner fits (`python3 model/run_start.py --corner C --phases
---free`), 16, 7 and 5 of the 272 runs end in cal_fail at ss, tt and ff, and the model bench at ss on
-9d75af1, before the cell restarted, gave lock_phase_misses 24 (doc/failures/div_no_restart.md). With
-the restart every run locks within 11.3, 12.5 and 13.1 µs at ss, tt and ff on the corner fits
-(`--phases`, model). The figures of the first runs of N = 16..32 from one phase, in the clean-clone CI
-of commit 10aa1de (model, schematic points):
+would (`python3 model/run_start.py --corner C --phases --free`; doc/failures/div_no_restart.md). On
+the corner fits every run locks within 11.3, 12.5 and 13.1 µs at ss, tt and ff (`python3
+model/run_start.py --corner C --phases`, model). The figures of the runs of N = 16..32 from one
+phase of the count, in the clean-clone CI of commit 10aa1de (model, schematic points):
 
 | corner | coarse step at 800 MHz | lock_time_us (row ≤ 20) |
 |---|---|---|
