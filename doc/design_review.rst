@@ -677,7 +677,8 @@ Review of the path to the whole specification
        osc (from 34.1 / 37.5), most of it each load's own gate poly and contacts to vdd. The
        variants are in doc/failures/dco_fine_drawn_speed.md (review-P1 on signoff/pending). The
        same change took away the start drift that lost cycles_correction at tt (loop bench at tt on
-       96da563: met, fb - ref within ±13 ps); model_agreement at ff is 21.7 % (attempt 5).
+       96da563: met, fb - ref within ±13 ps); model_agreement at ff was 21.7 % in the CI of
+       a2160ec and is 27.6 % in that of 47295c1 (attempt 5).
    * - P2. The reference clock's half-cycle path from late_q into the integral path misses by 11 ns
        at the slow corner.
      - sky130_fd_sc_hd ss_100C_1v60, refclk 40 ns, derate 1.05 / 0.95: late_q, taken on refclk's
