@@ -170,23 +170,18 @@ def lock_times(env, pump, fit, restart):
     say("corner row: " + " ".join(f"{k} {row[k]:.6g}" for k in fit_table.COLUMNS[1:]))
     image = run_start.build(str(env["dir"]))
     cpu0 = cost.minutes()[1]
-    phases = run_start.PHASES
-    times = run_start.lock_over_phases(row, range(16, 33), phases, image, restart=restart,
+    phases, ns = run_start.PHASES, range(16, 33)
+    times = run_start.lock_over_phases(row, ns, phases, image, restart=restart,
                                        workers=max(1, min(4, (os.cpu_count() or 2) // 2)))
-    for n in range(16, 33):
-        got = [times[(n, k)] for k in phases]
-        failed = [k for k, t in zip(phases, got) if math.isnan(t)]
-        say(f"model N {n}: lock from reset {np.nanmin(got) if len(failed) < len(got) else math.nan:.2f}.."
-            f"{np.nanmax(got) if len(failed) < len(got) else math.nan:.2f} us over {len(phases)} start phases"
+    by_n, misses, worst = run_start.phase_summary(times, ns, phases)
+    for n, (shortest, longest, failed) in by_n.items():
+        say(f"model N {n}: lock from reset {shortest:.2f}..{longest:.2f} us over {len(phases)} start phases"
             + (f", no lock within {run_start.LIMIT_US:.0f} us from phases {failed}" if failed else ""))
     say(f"model: {len(times)} runs from reset in Icarus ({'with' if restart else 'without'} the divider's "
         f"restart), {(cost.minutes()[1] - cpu0) * 60:.1f} CPU-s")
-    failed = sum(1 for t in times.values() if math.isnan(t))
     figure("coarse_step_800_mhz", row["coarse_step_800_mhz"])
-    figure("lock_phase_misses", failed)
-    # a run without lock is printed as the run's length, a bound that fails the row, never a time that
-    # was not seen
-    figure("lock_time_us", run_start.LIMIT_US if failed else max(times.values()))
+    figure("lock_phase_misses", misses)
+    figure("lock_time_us", worst)
     supply_step_max(row, image)
     prop_hold(row)
 

@@ -207,6 +207,21 @@ def lock_over_phases(fit, ns, phases, image, restart=True, workers=1, limit_us=L
         return dict(pool.map(one, cases))
 
 
+def phase_summary(times, ns, phases):
+    """lock_over_phases' times by N: {n: (shortest, longest, [phases that never locked])} over the
+    phases that locked (nan, nan when none did), the runs that never locked, and the longest time,
+    LIMIT_US when a run never locked (a bound, never a time that was not seen)."""
+    by_n = {}
+    for n in ns:
+        got = [times[(n, k)] for k in phases]
+        locked = [t for t in got if not math.isnan(t)]
+        failed = [k for k, t in zip(phases, got) if math.isnan(t)]
+        by_n[n] = (min(locked) if locked else math.nan, max(locked) if locked else math.nan, failed)
+    misses = sum(len(v[2]) for v in by_n.values())
+    worst = LIMIT_US if misses else max(v[1] for v in by_n.values())
+    return by_n, misses, worst
+
+
 def slip_count(tr, after_ns=0.0):
     """Cycle slips after after_ns: consecutive fb edges whose error, wrapped to a reference period,
     jumps by more than half a period."""
@@ -287,22 +302,22 @@ def main(argv=None):
 
 
 def main_phases(fit, a):
+    ns = range(16, 33)
     with tempfile.TemporaryDirectory(prefix="ridpll_start_") as tmp:
         try:
-            times = lock_over_phases(fit, range(16, 33), PHASES, build(tmp), restart=not a.free,
+            times = lock_over_phases(fit, ns, PHASES, build(tmp), restart=not a.free,
                                      workers=os.cpu_count() or 1)
         except RunError as e:
             print("run_start: %s" % e, file=sys.stderr)
             return 2
-    for n in range(16, 33):
-        missed = [k for k in PHASES if not times[(n, k)] <= 20.0]
-        got = [times[(n, k)] for k in PHASES if times[(n, k)] == times[(n, k)]]
-        print("N %2d at %s: longest lock %s, no lock within 20 us at %d of %d phases%s" % (
-            n, a.corner, "%.2f us" % max(got) if got else "none", len(missed), len(PHASES),
-            " (%s)" % ", ".join("%d" % k for k in missed) if missed else ""))
-    misses = sum(1 for t in times.values() if not t <= 20.0)
+    by_n, misses, worst = phase_summary(times, ns, PHASES)
+    for n, (shortest, longest, failed) in by_n.items():
+        print("N %2d at %s: lock %.2f..%.2f us over %d phases%s" % (
+            n, a.corner, shortest, longest, len(PHASES),
+            ", no lock within %.0f us from phases %s" % (LIMIT_US, failed) if failed else ""))
     print("lock_phase_misses = %d" % misses)
-    return 0 if misses == 0 else 1
+    print("lock_time_us = %.3f" % worst)
+    return 0 if misses == 0 and worst <= 20.0 else 1
 
 
 if __name__ == "__main__":

@@ -87,3 +87,32 @@ class SlipCount(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class PhaseSummary(unittest.TestCase):
+    NS, PHASES = (16, 17), (0, 2)
+
+    def test_longest_and_spread_by_n(self):
+        times = {(16, 0): 11.0, (16, 2): 12.5, (17, 0): 13.0, (17, 2): 9.0}
+        by_n, misses, worst = run_start.phase_summary(times, self.NS, self.PHASES)
+        self.assertEqual(by_n[16][:2], (11.0, 12.5))
+        self.assertEqual(by_n[17][:2], (9.0, 13.0))
+        self.assertEqual(misses, 0)
+        self.assertEqual(worst, 13.0)
+
+    def test_the_worst_in_both_orders(self):
+        a = {(16, 0): 15.0, (16, 2): 12.0, (17, 0): 11.0, (17, 2): 10.0}
+        b = {(16, 0): 10.0, (16, 2): 11.0, (17, 0): 12.0, (17, 2): 15.0}
+        for times in (a, b):
+            self.assertEqual(run_start.phase_summary(times, self.NS, self.PHASES)[2], 15.0)
+
+    def test_a_run_without_lock_counts_and_bounds_the_time(self):
+        times = {(16, 0): 11.0, (16, 2): float("nan"), (17, 0): 13.0, (17, 2): 9.0}
+        by_n, misses, worst = run_start.phase_summary(times, self.NS, self.PHASES)
+        self.assertEqual(misses, 1)
+        self.assertEqual(by_n[16][2], [2])
+        self.assertEqual(worst, run_start.LIMIT_US)
+
+    def test_a_missing_run_fails(self):
+        with self.assertRaises(KeyError):
+            run_start.phase_summary({(16, 0): 11.0}, self.NS, self.PHASES)
