@@ -127,21 +127,22 @@ set num_threads=1
 * models again (about 40 s). Values that must outlive a run's vectors are kept in shell variables
 * (destroy all clears the run's plot).
 * ---- the code: the corner is read from the supply (1.71 V ss, 1.8 V tt, 1.89 V ff), and each
-* corner starts at the code where most of its 30 samples ended in a run of the MOS-capacitor ring:
-* ss coarse 0 fine-1 29, tt coarse 2 fine-1 19, ff coarse 4 fine-1 19, fine-2 3. The duty run
+* corner starts near the middle of the codes where its 30 samples ended in the clean-clone CI of commit
+* 47295c1 (the drawn fine stage): ss coarse 0 fine-1 19, tt coarse 2 fine-1 10, ff coarse 4 fine-1 11,
+* fine-2 3. From the MOS-capacitor ring's codes every sample there took two duty runs. The duty run
 * measures the frequency; if it is more than 2 % from 800 MHz (another ring, a sample far off),
 * fine-1 moves by the frequency error over 0.5 % a step (a band's mean), into the next band when
 * it leaves 0..63, and the run is repeated, at most twice.
 let vsup = @vdd[dc]
 let cc = 2
-let f1 = 19
+let f1 = 10
 if vsup < 1.75
   let cc = 0
-  let f1 = 29
+  let f1 = 19
 end
 if vsup > 1.85
   let cc = 4
-  let f1 = 19
+  let f1 = 11
 end
 let tries = 0
 let again = 1

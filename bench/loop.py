@@ -4,6 +4,7 @@ transistors, started in lock, unstepped and stepped from one start, and their di
 model; `python3 bench/loop.py full` is the whole transistor loop (bench/lock_full.toml, outside CI)."""
 import concurrent.futures
 import math
+import os
 import pathlib
 import re
 import sys
@@ -696,6 +697,9 @@ def main():
     mode = sys.argv[1] if len(sys.argv) > 1 else "loop"
     if mode not in ("loop", "full"):
         raise BenchError("usage: loop.py [loop|full]")
+    # signoff starts this bench last and its chain of runs is the longest: its runs go first to a free
+    # slot (bench/slots.py)
+    os.environ.setdefault("RIDPLL_SLOT_PRIORITY", "2")
     run(mode)
     return 0
 

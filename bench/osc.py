@@ -531,6 +531,9 @@ def main():
     if os.environ.get('OSC_KVP_BANDS', '') != 'all':
         sweep_sessions = min(sweep_sessions, 2)
     os.environ.setdefault('DCO_MEAS_NICE', '10')
+    # signoff starts this bench first, and its sessions hold their slots; a new one waits for the
+    # closed-loop benches' waiting runs (bench/slots.py)
+    os.environ.setdefault('RIDPLL_SLOT_PRIORITY', '0')
     pool, thread, powers = None, None, {}
     try:
         before = cost.minutes()[1]

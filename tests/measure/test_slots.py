@@ -40,6 +40,35 @@ class SlotTest(unittest.TestCase):
                 inside = [i, j]
         self.assertEqual(sorted(inside), [0, 1])
 
+    def test_higher_priority_waiter_goes_first(self):
+        folder = tempfile.mkdtemp()
+        order = []
+
+        def hold(name, prio, seconds):
+            with slots.slot(folder, slots=1, poll_s=0.05, prio=prio):
+                order.append(name)
+                time.sleep(seconds)
+
+        first = threading.Thread(target=hold, args=("holder", 1, 0.4))
+        first.start()
+        time.sleep(0.1)
+        low = threading.Thread(target=hold, args=("low", 0, 0.0))
+        low.start()
+        time.sleep(0.1)
+        high = threading.Thread(target=hold, args=("high", 2, 0.0))
+        high.start()
+        for t in (first, low, high):
+            t.join()
+        self.assertEqual(order, ["holder", "high", "low"])
+
+    def test_stale_marker_is_removed(self):
+        folder = tempfile.mkdtemp()
+        dead = 2 ** 22 + 12345          # above the kernel's default pid_max: no such process
+        open(os.path.join(folder, f"wait-9-{dead}-0"), "w").close()
+        with slots.slot(folder, slots=1, poll_s=0.05, prio=0) as i:
+            self.assertEqual(i, 0)
+        self.assertEqual(os.listdir(folder), ["0.lock"])
+
 
 if __name__ == "__main__":
     unittest.main()
