@@ -8,8 +8,8 @@ model, the crossings, the lock from reset and the settling run, in one script.
 
 It runs inside signoff's run folder ($SIGNOFF_DIR) with the corner's model header ($SIGNOFF_HEADER) and
 the leaf cells ($SIGNOFF_NETLIST), and measures every point it uses there, every run. The pump, the ring's
-fit near 800 MHz (bench/ring_fit.py fit_loop: one staircase of precise points at period/100, placed by one
-quick session) and the dividers' delays run at once; then the settling run, the crossings and the model's
+fit near 800 MHz (bench/ring_fit.py fit_loop: two staircases of precise points at period/100 at once,
+placed by one quick session) and the dividers' delays run at once; then the settling run, the crossings and the model's
 runs in Icarus run side by side, since none waits on another.
 
 Block measurements (schematic, this corner):

@@ -8,9 +8,10 @@ vrep_at: the operating point of the bias and the pump with the pump off (vp = vr
 search_band, fit_points, centre_figures: the osc bench's band search (quick points, codes only) and
 the figures of its centre point (the centre, fine-2 at 0, the five vp offsets, the supply).
 fit_loop: the model's and the settling run's fit. One quick session places the band and the fine-1
-count (place), then one staircase of precise points (bench/dco_meas.py) gives the gain of vp over vrep
--100..+100 mV, the fine-2 step (3 to 6 loads), the own steps of the fine-1 loads above the count and,
-when asked, the supply pushing (vdd +20 mV) and the next band's step. Each bench that needs the fit
+count (place), then two staircases of precise points at once (bench/dco_meas.py, loop_sessions) give
+the gain of vp over vrep -100..+100 mV, and the fine-2 step (3 to 6 loads), the own steps of the
+fine-1 loads above the count and, when asked, the supply pushing (vdd +20 mV); the next band's step
+runs beside them. Each bench that needs the fit
 runs it in its own folder.
 """
 import math
@@ -236,6 +237,30 @@ def loop_points(c, k, vrep, vdd, f_target, fine1=(1, 2), supply=False, grid=LOOP
     return [r for r, _ in levels], [dict(p, seq=i) for i, (_, p) in enumerate(levels)]
 
 
+def loop_sessions(roles, points):
+    """loop_points' levels as two staircases run at once: the start and the five vp levels, and a
+    start of its own followed by fine-2 at FINE2_TOP, the fine-1 counts and the supply. Each session
+    starts the ring at the centre's codes, and the second's levels come five levels sooner after the
+    ring's start than in one staircase. Since the idle fine-1 loads' x is drained (nB), the started
+    ring hardly drifts: six equal centre levels at tt (period/100, band 1, fine-1 38, b939651's cells)
+    read 801.6032, 801.6094, 801.6106, 801.6105, 801.6104 and 801.6118 MHz, 0.006 MHz after the start
+    level and within 0.0015 MHz a level after it (0.002 ps in the period; the fine-2 step is about
+    1.1 ps). Two sessions at once take the fit's six levels' time, not its ten.
+    Returns two (roles, points) pairs; joined() puts their results back in loop_points' order."""
+    cut = roles.index("fine2")
+    first = (roles[:cut], points[:cut])
+    second = (["start"] + roles[cut:],
+              [dict(points[0], seq=0)] + [dict(p, seq=i + 1) for i, p in enumerate(points[cut:])])
+    return first, second
+
+
+def joined(first, second):
+    """The two sessions' roles and results as one list, in loop_points' order, without the second
+    session's start level."""
+    (roles_a, res_a), (roles_b, res_b) = first, second
+    return roles_a + roles_b[1:], res_a + res_b[1:]
+
+
 def loop_fit_from(roles, res, c, k, vrep, law, log=print):
     """The ring model near the target from loop_points' results, as the ring stands after its start
     level: K_vp (measure.kvp over the five offsets) and the parabola over vp - vrep; the centre's
@@ -292,21 +317,21 @@ def ring_period_ns(fit, f1, f2):
 
 def fit_loop(header, netlist, workdir, vdd, vrep, f_target, fine1=(1, 2), supply=False, band_step=False,
              grid=LOOP_GRID, log=print):
-    """The loop benches' ring fit near f_target: place(), then loop_points() in one session and, with
-    band_step, the centre's codes in other_band() in a session of its own at the same grid, both at
-    once. Returns loop_fit_from()'s dict, with other_band_hz when band_step."""
+    """The loop benches' ring fit near f_target: place(), then loop_points() in two sessions
+    (loop_sessions()) and, with band_step, the centre's codes in other_band() in a session of its own
+    at the same grid, all at once. Returns loop_fit_from()'s dict, with other_band_hz when band_step."""
     c, k, law = place(header, netlist, os.path.join(workdir, "probe"), vrep, f_target)
     log(f"ring probe: bands {', '.join(f'{1e3 / t:.1f}' for t in law['mid_ns'])} MHz at fine-1 mid, "
         f"fine-1 step {law['step1_ns'] * 1e3:.3f} ps: band {c}, fine-1 {k}")
-    roles, pts = loop_points(c, k, vrep, vdd, f_target, fine1, supply, grid)
-    jobs = [(pts, "fit")]
+    (roles_a, pts_a), (roles_b, pts_b) = loop_sessions(*loop_points(c, k, vrep, vdd, f_target, fine1, supply, grid))
+    jobs = [(pts_a, "fit"), (pts_b, "fine")]
     if band_step:
         jobs.append(([other_band_point(law, c, k, vrep, vdd, f_target, grid)], "band"))
     with ThreadPoolExecutor(max_workers=len(jobs)) as ex:
         res = list(ex.map(lambda job: dco_meas.measure_precise(header, netlist, job[0],
                                                                os.path.join(workdir, job[1]), workers=1,
                                                                name=job[1]), jobs))
-    fit = loop_fit_from(roles, res[0], c, k, vrep, law, log)
+    fit = loop_fit_from(*joined((roles_a, res[0]), (roles_b, res[1])), c, k, vrep, law, log)
     if band_step:
-        fit["other_band_hz"] = res[1][0]["f_hz"]
+        fit["other_band_hz"] = res[2][0]["f_hz"]
     return fit

@@ -148,6 +148,28 @@ class FitFrom(unittest.TestCase):
         fit = ring_fit.loop_fit_from(roles, res, 1, 45, 0.9, {}, log=lambda _: None)
         self.assertAlmostEqual(fit["kvp"] / still["kvp"], 1.0, delta=1e-9)
 
+    def test_two_sessions_give_the_same_fit(self):
+        for fine1, supply in (((1, 2), True), ((), False)):
+            roles, pts = ring_fit.loop_points(1, 45, 0.9, 1.8, F_T, fine1=fine1, supply=supply)
+            (roles_a, pts_a), (roles_b, pts_b) = ring_fit.loop_sessions(roles, pts)
+            self.assertEqual(roles_a, ["start"] + ["vp"] * 5)
+            self.assertEqual(roles_b[:2], ["start", "fine2"])
+            self.assertEqual(pts_b[0], dict(pts[0], seq=0))
+            for session in (pts_a, pts_b):
+                self.assertEqual([p["seq"] for p in session], list(range(len(session))))
+                waits = [dco_meas.lead(dco_meas.PRECISE, j, session) for j in range(len(session))]
+                self.assertEqual(waits[0], dco_meas.PRECISE_SETTLE)
+            roles_j, pts_j = ring_fit.joined((roles_a, pts_a), (roles_b, pts_b))
+            self.assertEqual(roles_j, roles)
+            self.assertEqual([{q: v for q, v in p.items() if q != "seq"} for p in pts_j],
+                             [{q: v for q, v in p.items() if q != "seq"} for p in pts])
+        roles, res = self.results((1, 2), True)
+        one = ring_fit.loop_fit_from(roles, res, 1, 45, 0.9, {}, log=lambda _: None)
+        (ra, xa), (rb, xb) = ring_fit.loop_sessions(roles, res)
+        two = ring_fit.loop_fit_from(*ring_fit.joined((ra, xa), (rb, xb)), 1, 45, 0.9, {}, log=lambda _: None)
+        for key in ("step2_ns", "kvp", "f_centre", "t_base_ns", "pushing"):
+            self.assertEqual(one[key], two[key])
+
     def test_bad_levels_fail(self):
         roles, res = self.results((1, 2), False)
         swapped = list(res)

@@ -189,7 +189,8 @@ Each bench measures the ring's points it uses, every run, in its own run folder:
 its ring fit near 800 MHz, loop its own code search. An ngspice run measures
 its points as the levels of one staircase transient (`bench/dco_meas.py`), and every ngspice run of the
 ring or the loop takes one of a fixed number of machine-wide slots set by memory (`bench/slots.py`,
-doc/failures/ci_out_of_memory.md). Measured side by side on one machine, the staircase made the ring
+doc/failures/ci_out_of_memory.md); a waiting run of the loop bench, which signoff starts last, goes
+first to a free slot, and one of the osc bench last (doc/attempts/ci-time-6.md). Measured side by side on one machine, the staircase made the ring
 fit's eleven points 1.07 times cheaper (853 against 794 CPU-seconds), and the ten-cycle run's own start
 made a run 1.35 times cheaper (33.2 against 24.6 CPU-minutes at tt), short of the three times asked
 (doc/blocks/dco.md, doc/blocks/model.md, ci-time).

@@ -47,13 +47,19 @@ the same corner:
   quadratic fit over vrep −100..+100 mV. The run's supply is a fixed source, so the model has no
   supply term.
 - The points are precise (8 settling periods at the start, 2 after each later step, 20 measured
-  periods) and run in one ngspice run at period/100. Period/50, the step of the transistor runs that
+  periods) and run at period/100 as two staircases at once (`ring_fit.loop_sessions`): the start and
+  the five vp offsets in one, a start of its own, fine-2 and fine-1 and the supply in the other. Since
+  the idle loads' x is drained the started ring hardly drifts (six equal levels at tt: 0.006 MHz after
+  the start level, then within 0.0015 MHz a level), so the second session's levels read as they did
+  after the vp levels in one staircase, and the fit takes six levels' time rather than ten
+  (doc/attempts/ci-time-6.md). Period/50, the step of the transistor runs that
   this model stands for, scatters the ring's period from one period to the next too much for the
   fine-2 step (below, "Which step"). One quick run first places the band and k: every band 0..3 at fine-1 mid and band 1 at
-  its fine-1 top. The staircase then starts at the centre (a level used for nothing, since a started
-  ring changes fast over its first 20 ns), takes the five vp offsets in an order that neither a
-  linear nor a bending drift tilts, fine-2 from 3 to 6 loads and fine-1 at k + 1 and k + 2, so that
-  every step after the start engages loads only (doc/failures/loop_fit_start_level.md).
+  its fine-1 top. Each staircase starts at the centre (a level used for nothing, since a started
+  ring changes fast over its first 20 ns); the first takes the five vp offsets in an order that
+  neither a linear nor a bending drift tilts, the second fine-2 from 3 to 6 loads and fine-1 at k + 1
+  and k + 2, so that every step after the start engages loads only
+  (doc/failures/loop_fit_start_level.md).
 - The phase is the voltage on a 1 pF capacitor charged by 1 mA per GHz of f − N·f_ref, so it stays
   within a few cycles; fb rises every N cycles, the dividers' delay (psc and swc on transistors at
   the corner, modulo a ring period) after the ring edge; dclk every 4 cycles. The ring runs only while
