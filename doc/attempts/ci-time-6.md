@@ -130,6 +130,31 @@ the pushing move by 0.5 % or less.
   continued from another's state with the logic in d_cosim, so the main runs' shared first 260 ns
   still run twice.
 
-## Result
+## Result: the clean-clone CI of ab60628
 
-See the clean-clone CI in the README and on signoff/pending (ci-time).
+`.ci/run` on a clean clone of ab60628 (mktemp -d, empty HOME), 06:50 to 07:17 UTC on 2026-12-26, on
+an 8-core machine with nothing else running: green, `49 passed, 7 failed` (every miss pending),
+1624 s in all, its command benches 151.2 CPU-minutes. Its timeline, from its run folders (minutes
+from the start of `signoff run signoff/ridpll.toml`, 2.1 minutes after the CI's):
+
+| bench | tt | ss | ff |
+|---|---|---|---|
+| osc | 0.0 to 19.9 | 0.0 to 18.5 | 0.0 to 21.3 |
+| det, 30 samples a corner | 0.0 to 0.3 | 0.3 to 0.6 | 0.6 to 0.9 |
+| buf, 30 samples a corner | 0.9 to 1.7 | 1.5 to 2.4 | 2.3 to 3.2 |
+| model | 3.1 to 9.2 | 3.2 to 14.9 | 3.2 to 16.1 |
+| loop | 3.2 to 16.3 | 3.2 to 16.1 | **9.2 to 24.9** |
+| logic, reset, flow, wdosc, bias | 14.9 to 16.3 | | |
+
+Every buf sample took one duty run. The model bench at tt took 6.0 minutes (its two staircases 3.5
+minutes, then the settling run), and the loop bench at ff started as it ended: code search 2.0
+minutes, pre-roll with the K_vp points 4.4, the two main runs side by side 9.3.
+
+The osc and loop benches, whose runs did not change, cost 43.9 and 67.2 CPU-minutes here against 160.6 and 254.0 in
+47295c1's CI (0.27 and 0.26): this day's machine ran about 3.7 times as fast, so the two runs' wall
+times do not compare directly. By that ratio the same run would take about 100 minutes on 47295c1's
+day (an estimate, not a run), against 127.2 for 47295c1: its chain to the loop bench at ff's start
+is 9.2 minutes here, against 46.3 there (about 12.5 at this day's speed). The figures of every row
+are the same as in 47295c1's CI except duty_cycle (the buf deck's start codes: 49.45..53.02 % against
+49.5..53.2) and those that take the model bench's ring fit (lock_time, lock_typical and lock_corners,
+the supply step and the settling run's figures; README).
