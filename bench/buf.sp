@@ -127,9 +127,9 @@ set num_threads=1
 * models again (about 40 s). Values that must outlive a run's vectors are kept in shell variables
 * (destroy all clears the run's plot).
 * ---- the code: the corner is read from the supply (1.71 V ss, 1.8 V tt, 1.89 V ff), and each
-* corner starts near the middle of the codes where its 30 samples ended in the clean-clone CI of commit
-* 47295c1 (the drawn fine stage): ss coarse 0 fine-1 19, tt coarse 2 fine-1 10, ff coarse 4 fine-1 11,
-* fine-2 3. From the MOS-capacitor ring's codes every sample there took two duty runs. The duty run
+* corner starts near the middle of the codes at which its 30 samples reach 800 MHz on the drawn fine
+* stage (clean-clone CI of 47295c1): ss coarse 0 fine-1 19, tt coarse 2 fine-1 10, ff coarse 4
+* fine-1 11, fine-2 3, so that most samples take one duty run. The duty run
 * measures the frequency; if it is more than 2 % from 800 MHz (another ring, a sample far off),
 * fine-1 moves by the frequency error over 0.5 % a step (a band's mean), into the next band when
 * it leaves 0..63, and the run is repeated, at most twice.

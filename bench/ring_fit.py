@@ -239,13 +239,12 @@ def loop_points(c, k, vrep, vdd, f_target, fine1=(1, 2), supply=False, grid=LOOP
 
 def loop_sessions(roles, points):
     """loop_points' levels as two staircases run at once: the start and the five vp levels, and a
-    start of its own followed by fine-2 at FINE2_TOP, the fine-1 counts and the supply. Each session
-    starts the ring at the centre's codes, and the second's levels come five levels sooner after the
-    ring's start than in one staircase. Since the idle fine-1 loads' x is drained (nB), the started
-    ring hardly drifts: six equal centre levels at tt (period/100, band 1, fine-1 38, b939651's cells)
-    read 801.6032, 801.6094, 801.6106, 801.6105, 801.6104 and 801.6118 MHz, 0.006 MHz after the start
-    level and within 0.0015 MHz a level after it (0.002 ps in the period; the fine-2 step is about
-    1.1 ps). Two sessions at once take the fit's six levels' time, not its ten.
+    start of its own followed by fine-2 at FINE2_TOP, the fine-1 counts and the supply. Each starts
+    the ring at the centre's codes. With the idle fine-1 loads' x drained (nB) the started ring hardly
+    drifts: six equal centre levels at tt (period/100, band 1, fine-1 38, extracted dco_fine of
+    b939651) read 801.6032, 801.6094, 801.6106, 801.6105, 801.6104 and 801.6118 MHz, 0.006 MHz after
+    the start level and within 0.0015 MHz a level after it (0.002 ps in the period; the fine-2 step
+    is about 1.1 ps), so the two staircases' levels compare as levels of one.
     Returns two (roles, points) pairs; joined() puts their results back in loop_points' order."""
     cut = roles.index("fine2")
     first = (roles[:cut], points[:cut])

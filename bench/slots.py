@@ -8,8 +8,7 @@ never a result.
 
 Runs wait by their bench's priority (RIDPLL_SLOT_PRIORITY, default 1; the loop bench sets 2 and the
 osc bench 0). signoff starts the loop bench last, after the slots are taken, and its chain of runs
-is the longest; at ff in the clean-clone CI of 47295c1 its first quick points waited ten minutes for
-a slot. A run waits while a run of higher priority waits: each waiting run leaves a marker file
+is the longest, so its runs go first. A run waits while a run of higher priority waits: each waiting run leaves a marker file
 (wait-PRIORITY-PID-N) in the folder until it holds a slot, and a marker whose process has gone is
 removed by the next run that reads it.
 """

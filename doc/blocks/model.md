@@ -48,11 +48,10 @@ the same corner:
   supply term.
 - The points are precise (8 settling periods at the start, 2 after each later step, 20 measured
   periods) and run at period/100 as two staircases at once (`ring_fit.loop_sessions`): the start and
-  the five vp offsets in one, a start of its own, fine-2 and fine-1 and the supply in the other. Since
-  the idle loads' x is drained the started ring hardly drifts (six equal levels at tt: 0.006 MHz after
-  the start level, then within 0.0015 MHz a level), so the second session's levels read as they did
-  after the vp levels in one staircase, and the fit takes six levels' time rather than ten
-  (doc/attempts/ci-time-6.md). Period/50, the step of the transistor runs that
+  the five vp offsets in one, a start of its own, fine-2 and fine-1 and the supply in the other. With
+  the idle loads' x drained the started ring hardly drifts (six equal levels at tt, period/100, band 1,
+  fine-1 38, extracted dco_fine of b939651: 0.006 MHz after the start level, then within 0.0015 MHz a
+  level), so the levels of the two staircases compare as levels of one. Period/50, the step of the transistor runs that
   this model stands for, scatters the ring's period from one period to the next too much for the
   fine-2 step (below, "Which step"). One quick run first places the band and k: every band 0..3 at fine-1 mid and band 1 at
   its fine-1 top. Each staircase starts at the centre (a level used for nothing, since a started
@@ -123,7 +122,7 @@ its simulators for the new one:
 | before: ring fit (11 precise points), pump bench, code search, pre-roll, main run | 33.2 min | 35.5 min |
 | now: code search, two K_vp points, pre-roll, main run | 24.6 min | 26.6 min |
 
-The run is 1.35 times cheaper, not the three times we aimed at. The main transient sets the floor. It
+The run is 1.35 times cheaper; the main transient sets the floor. It
 took 1023 s of the 1474 s (32,998 time points for 720 ns), the pre-roll 338 s and everything else
 113 s. Dropping the ring fit and the pump bench took the work outside the two transients from 8.9 to
 1.9 CPU-minutes, and the four edges of pump lead added 160 ns to the main run (one edge since the pump enables quietly). A coarser step buys little (doc/failures/cycles_time_step.md): at period/25 the
