@@ -47,7 +47,10 @@ and signoff/ridpll.toml SIGNOFF OPEN, every miss a pending miss (model_agreement
 and the five flow rows, not built). It took 1624 s (27.1 minutes) on an 8-core machine with nothing
 else running, and its command benches 151.2 CPU-minutes, on a day when the unchanged osc bench cost
 0.27 of its CPU-minutes in the CI of 47295c1 (7630 s on its day): the time follows the day's machine,
-and the set's cost against 396360c's is still over its aim (ci-time on signoff/pending).
+and the set's cost against 396360c's is still over its aim (ci-time on signoff/pending). The clean-clone CI
+of 50c548d, whose changes from ab60628 are comments and documents, gave the same value of every row
+(spec/values.csv alike), `49 passed, 7 failed`, exit 0, in 1712 s and 161.5 CPU-minutes on the same
+machine, 07:28 to 07:57 UTC.
 
 Every figure below is from the **extracted** dco_fine and the schematic of every other block unless it
 says model, and names its run. Limits are the specification's (signoff/ridpll.limits.toml). The runs:
